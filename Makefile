@@ -1,0 +1,57 @@
+# ==========================================================================
+# Makefile  receiver lane: set-up, benches, tests, sign-off
+# ==========================================================================
+
+PYTHON   ?= python3
+CORNER   ?= tt
+PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
+
+.PHONY: setup channel lane blocks test check signoff clean
+
+# --------------------------------------------------------------------------
+# Set-up
+# --------------------------------------------------------------------------
+
+build/.setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 under PDK_ROOT"; exit 1; }
+	mkdir -p build && touch $@
+
+setup: build/.setup
+
+# --------------------------------------------------------------------------
+# Generated sources
+# --------------------------------------------------------------------------
+
+channel: setup
+	$(PYTHON) model/channel.py
+
+# --------------------------------------------------------------------------
+# Benches
+# --------------------------------------------------------------------------
+
+# The main job: the transistor lane at one corner, with its eye plot
+lane: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py --plot doc/plots/eye_$(CORNER).png
+
+blocks: setup
+	@for deck in benches/blocks/*_tb.sp; do \
+	  echo "== $$deck"; $(PYTHON) benches/run_block.py $$deck --corner $(CORNER) || exit 1; done
+
+# --------------------------------------------------------------------------
+# Tests and sign-off
+# --------------------------------------------------------------------------
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run signoff/lane.toml 2>&1 | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "sign-off failed"; exit 1; }
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,481 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# lane.py  transistor lane bench: code choice, free run, PRBS7 run
+# ==========================================================================
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice  # noqa: E402
+from model.bits import BitsError, compare, serial_stream  # noqa: E402
+from model.energy import EnergyError, energy_per_bit  # noqa: E402
+from model.eye import EyeError, crossing_times, crossings, eye, mean_phase  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
+from model.tx import tx_lines  # noqa: E402
+
+# --------------------------------------------------------------------------
+# Lane plan
+# --------------------------------------------------------------------------
+
+REFERENCE_HZ = 1e9
+TARGET_HZ = 4 * REFERENCE_HZ
+UI = 1 / (4 * TARGET_HZ)
+BIT_RATE = 1 / UI
+PREAMBLE = 32
+CHECKED = 127
+PRBS_SEED = 0x7F
+
+TX_START = 0.5e-9            # first bit leaves the transmitter
+RELEASE_EARLIEST = 0.3e-9    # supply and bias settle before the ring runs
+SETTLE_AFTER_RELEASE = 1.2e-9
+TAIL_BITS = 40               # retimer, demux and channel latency after the last checked bit
+
+SEARCH_STOP = 2.3e-9
+FREE_RUN_STOP = 3.5e-9
+FREE_RUN_RELEASE = 0.3e-9
+FREE_RUN_SETTLE = 0.6e-9
+
+# KLU and a 2 ps ceiling on the time step: about twice as fast as SPARSE at
+# 1 ps, with ring edges within 0.3 ps of it over 1.5 ns of free run at tt.
+# KLU's operating point failed on some codes with the default gmin steps
+# and converged with 50.
+TRAN = "option klu gminsteps=50\ntran 1p {stop:.4e} 0 2p"
+SPARSE = ("option klu gminsteps=50", "option gminsteps=50")
+
+CELLS = ["rx_pad", "rx_term", "cal_switch", "cml_buffer", "sampler", "clock_buffer", "ring",
+         "freq_dac", "band_source", "retimer", "alexander_pd", "charge_pump", "divider",
+         "demux", "bias", "rx_lane"]
+CHANNEL = spice.ROOT / "benches" / "package_pair.sp"
+
+# Retimer word in time order: slice 3 is held one cycle, so it leads slice 0
+WORD_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
+
+DATA_CLOCKS = ["ck0", "ck2", "ck4", "ck6"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+
+def simulate(deck, folder, name):
+    """One run; an operating point that KLU misses is tried once more on SPARSE."""
+    try:
+        return spice.run(deck, folder, name)
+    except spice.SpiceError:
+        if SPARSE[0] not in deck:
+            raise
+        return spice.run(deck.replace(*SPARSE), folder, name)
+
+
+def operating_point(deck, folder):
+    """Node voltages of the deck's DC operating point, as .nodeset lines.
+
+    ngspice's own operating point inside a transient failed on the lane at
+    some codes where a plain op converged, so every transient starts from
+    nodesets that a plain op found.
+    """
+    body, _, _ = deck.partition(".control")
+    log = simulate(body + ".control\noption klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
+                   Path(folder), "op")
+    lines = []
+    for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
+        if "#" in match[1]:
+            continue
+        try:
+            lines.append(f".nodeset v({match[1]})={float(match[2]):.9e}")
+        except ValueError:
+            continue
+    if len(lines) < 100:
+        raise BenchError("operating point printed too few node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def simulate_from(deck, folder, name, nodeset):
+    """A transient started from nodesets; if those miss, from the deck's own operating point."""
+    try:
+        return simulate(deck.replace(".control", nodeset + ".control", 1), folder, name)
+    except spice.SpiceError:
+        own = operating_point(deck, folder)
+        return simulate(deck.replace(".control", own + ".control", 1), folder, name)
+
+
+# --------------------------------------------------------------------------
+# Deck text
+# --------------------------------------------------------------------------
+
+def lane_instance(band, code, trims, cal=0):
+    """Bench nets and the rx_lane instance, with static codes on the control pins."""
+    bits = [f"b{(band >> 1) & 1}", f"b{band & 1}"] + [f"b{(code >> k) & 1}" for k in range(7, -1, -1)]
+    trim_nets = []
+    for name in ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]:
+        value = trims.get(name, 0)
+        sign = 1 if value >= 0 else 0
+        magnitude = min(abs(value), 31)
+        trim_nets += [f"b{sign}"] + [f"b{(magnitude >> k) & 1}" for k in range(4, -1, -1)]
+    outputs = [f"d2g{k}" for k in range(7, -1, -1)] + [f"e2g{k}" for k in range(7, -1, -1)]
+    ports = ["rxp", "rxn", "vdd", "0", "ibias", "ring_rst", f"b{cal}", "cp_en", *bits, *trim_nets,
+             "clk2g", *outputs]
+    lines = ["* static levels of the logic's codes",
+             "vb0 b0 0 0",
+             "vb1 b1 0 {vdd}",
+             "* bias current from the bench, drawn from the lane supply",
+             "ibias vdd ibias 50u",
+             "xlane " + " ".join(ports) + " rx_lane",
+             "* logic inputs and their wire, 20 um",
+             "cl_clk2g clk2g 0 {5f*wire}"]
+    lines += [f"cl_{net} {net} 0 {{5f*wire}}" for net in outputs]
+    return "\n".join(lines)
+
+
+def release_source(release):
+    return ("* ring reset from the logic, 200 ohm driver, 20 ps edge\n"
+            f"vrst rst_drv 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)\n"
+            "rrst rst_drv ring_rst 200")
+
+
+def cp_source(enable_at=None):
+    """Proportional path off, or switched on when the first bits reach the samplers.
+
+    Until then the lane and its free run are the same circuit from the same
+    operating point, so the free run predicts the lane's clock edges.
+    """
+    if enable_at is None:
+        return "vcpen cp_drv 0 0\nrcpen cp_drv cp_en 200"
+    return (f"vcpen cp_drv 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {{vdd}})\n"
+            "rcpen cp_drv cp_en 200")
+
+
+def includes(header, with_channel):
+    lines = [f".include {header}"] + spice.netlist_lines(CELLS)
+    if with_channel:
+        lines.append(f".include {CHANNEL}")
+    return "\n".join(lines)
+
+
+def free_run_deck(header, band, code, stop=FREE_RUN_STOP, release=FREE_RUN_RELEASE):
+    """Loaded oscillator inside the whole lane, line idle, proportional path off."""
+    return f"""* free-running lane oscillator, band {band} code {code}
+{includes(header, False)}
+vdd vdd 0 {{vdd}}
+* idle line: transmitter at its common mode behind 50 ohm per side
+vtx txcm 0 0.45
+rtxp txcm rxp 50
+rtxn txcm rxn 50
+{lane_instance(band, code, {})}
+{release_source(release)}
+{cp_source()}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{TRAN.format(stop=stop)}
+wrdata ck0.txt v(xlane.ck0)
+.endc
+.end
+"""
+
+
+def lane_deck(header, band, code, trims, bits, release, enable_at, stop):
+    saved = ["v(xlane.sip)", "v(xlane.sin)", "v(clk2g)", "i(vdd)"]
+    saved += [f"v(xlane.{clock})" for clock in DATA_CLOCKS + ["ck1", "ck3", "ck5", "ck7"]]
+    saved += [f"v(d2g{k})" for k in range(8)]
+    return f"""* transistor lane, PRBS7 through the package pair
+{includes(header, True)}
+vdd vdd 0 {{vdd}}
+{tx_lines(bits, "txp", "txn", TX_START, UI)}
+xpair txp txn rxp rxn 0 package_pair
+{lane_instance(band, code, trims)}
+{release_source(release)}
+{cp_source(enable_at)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{TRAN.format(stop=stop)}
+wrdata lane.txt {" ".join(saved)}
+.endc
+.end
+"""
+
+
+def front_end_deck(header, bits, stop):
+    """Transmitter, pair and receive front end with the samplers idle, for the eye's delay."""
+    return f"""* front end alone, for the delay from transmitter to sampler input
+{includes(header, True)}
+vdd vdd 0 {{vdd}}
+{tx_lines(bits, "txp", "txn", TX_START, UI)}
+xpair txp txn rxp rxn 0 package_pair
+ibias vdd ibias 50u
+xpadp rxp padp vdd 0 rx_pad
+xpadn rxn padn vdd 0 rx_pad
+xterm padp padn vct 0 rx_term
+xcal padp padn bufip bufin 0 vct vdd 0 cal_switch
+xbuf bufip bufin sip sin ib_cml vdd 0 cml_buffer
+xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
+* idle samplers as the buffer's load, clocks low
+{chr(10).join(f"xs{k} sip sin 0 q{k} qb{k} 0 0 0 0 0 0 vdd 0 sampler" for k in range(8))}
+cw_sip sip 0 {{8f*wire}}
+cw_sin sin 0 {{8f*wire}}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{TRAN.format(stop=stop)}
+wrdata front.txt v(sip) v(sin)
+.endc
+.end
+"""
+
+
+# --------------------------------------------------------------------------
+# Waveforms
+# --------------------------------------------------------------------------
+
+def read_columns(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no waveform file {path.name}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"waveform file {path.name} is empty")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"waveform file {path.name} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"waveform file {path.name} has ragged columns")
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    return {name.lower(): data[keep, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    for key in (name, name.lower()):
+        if key in table:
+            return table[key]
+    raise BenchError(f"waveform lacks {name}")
+
+
+# --------------------------------------------------------------------------
+# Steps
+# --------------------------------------------------------------------------
+
+def oscillator_frequency(folder, header, vdd, nodeset, band, code, stop=FREE_RUN_STOP):
+    """Frequency of the lane's restored ck0 after the ring settles, and its rising edges."""
+    run_folder = Path(folder) / f"osc_b{band}_c{code}_{stop * 1e9:.1f}ns"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    simulate_from(free_run_deck(header, band, code, stop), run_folder, "osc", nodeset)
+    table = read_columns(run_folder / "ck0.txt")
+    time = table["time"]
+    edges = crossing_times(time, column(table, "v(xlane.ck0)"), vdd / 2)
+    settled = edges[edges > FREE_RUN_RELEASE + FREE_RUN_SETTLE]
+    if settled.size < 4:
+        raise BenchError(f"ring did not run at band {band} code {code}: {edges.size} edges of ck0")
+    period = (settled[-1] - settled[0]) / (settled.size - 1)
+    return 1 / period, edges - FREE_RUN_RELEASE
+
+
+def choose_code(folder, header, vdd, nodeset):
+    """Band from the two middle bands at code 128, code from two more codes, then a free run.
+
+    Bands are evenly spaced by design, so the band nearest the target is
+    found by extrapolation from bands 1 and 2. Every free run is a transient
+    of the whole lane, line idle, proportional path off.
+    """
+    def frequency(band_code, stop=SEARCH_STOP):
+        return oscillator_frequency(folder, header, vdd, nodeset, *band_code, stop=stop)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (f1, _), (f2, _) = pool.map(frequency, [(1, 128), (2, 128)])
+    if f2 <= f1:
+        raise BenchError("frequency does not rise from band 1 to band 2")
+    band = int(min(max(round(1 + (TARGET_HZ - f1) / (f2 - f1)), 0), 3))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (low, _), (high, _) = pool.map(frequency, [(band, 64), (band, 192)])
+    if high <= low:
+        raise BenchError(f"frequency does not rise with the code in band {band}")
+    step = (high - low) / 128
+    code = int(min(max(round(64 + (TARGET_HZ - low) / step), 0), 255))
+    survey = {"f_band1": f1, "f_band2": f2, "band": band, "f_code64": low, "f_code192": high}
+
+    tried = {}
+    for _ in range(2):
+        tried[code] = frequency((band, code), FREE_RUN_STOP)
+        move = int(round((TARGET_HZ - tried[code][0]) / step))
+        if move == 0 or not 0 <= code + move <= 255 or code + move in tried:
+            break
+        code += move
+    code = min(tried, key=lambda key: abs(tried[key][0] - TARGET_HZ))
+    return band, code, tried[code][0], tried[code][1], survey
+
+
+def eye_centre_delay(folder, header, bits):
+    run_folder = Path(folder) / "front"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    stop = TX_START + (len(bits) + 8) * UI
+    simulate(front_end_deck(header, bits, stop), run_folder, "front")
+    table = read_columns(run_folder / "front.txt")
+    differential = column(table, "v(sip)") - column(table, "v(sin)")
+    checked = bits[PREAMBLE:PREAMBLE + CHECKED]
+    found = eye(table["time"], differential, checked, TX_START + PREAMBLE * UI, UI,
+                np.arange(0, 6 * UI, UI))
+    return found["centre"]
+
+
+def release_time(edges_from_release, centre_delay):
+    """Release so that a ck0 edge, settled, falls on the centre of a bit near the first checked one."""
+    settled = edges_from_release[edges_from_release > SETTLE_AFTER_RELEASE]
+    target_bits = [PREAMBLE - shift for shift in range(4)]
+    for edge in settled:
+        for bit in target_bits:
+            release = TX_START + bit * UI + centre_delay - edge
+            if release >= RELEASE_EARLIEST:
+                return release, bit
+    raise BenchError("no ring edge falls on the first checked bits after settling")
+
+
+def start_phase_error(time, differential, clocks, vdd, first_bit_time):
+    """Data clock edge nearest the first checked bit against the lock phase, in UI.
+
+    The lock phase is taken where the edge samplers sit on the mean zero
+    crossing of the sampler input, so the data clocks sit half a UI after it.
+    """
+    window = crossings(time, differential, first_bit_time, first_bit_time + CHECKED * UI)
+    crossing = mean_phase(window, UI, TX_START)
+    edges = np.concatenate([crossing_times(time, clock, vdd / 2) for clock in clocks])
+    nearest = edges[np.argmin(np.abs(edges - (first_bit_time + UI / 2)))]
+    error = (nearest - TX_START - crossing - UI / 2) / UI
+    return abs(error - round(error)), nearest
+
+
+def received_words(table, vdd, start, stop):
+    """d2g words sampled at the falling edges of clk2g, halfway through each hold."""
+    time = table["time"]
+    clock = column(table, "v(clk2g)")
+    falling = crossing_times(time, vdd - clock, vdd / 2)
+    falling = falling[(falling > start) & (falling < stop)]
+    if falling.size < 4:
+        raise BenchError("clk2g does not run")
+    words = []
+    for instant in falling:
+        levels = [np.interp(instant, time, column(table, f"v(d2g{k})")) for k in range(8)]
+        if any(vdd * 0.2 < level < vdd * 0.8 for level in levels):
+            raise BenchError(f"d2g is not at a logic level at {instant * 1e9:.3f} ns")
+        words.append([int(level > vdd / 2) for level in levels])
+    return np.array(words)
+
+
+def eye_plot(path, time, differential, centre, first_start, count):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for n in range(count):
+        middle = first_start + n * UI + centre
+        inside = (time >= middle - UI) & (time <= middle + UI)
+        axes.plot((time[inside] - middle) / UI, differential[inside] * 1e3, color="tab:blue",
+                  linewidth=0.5, alpha=0.5)
+    axes.set_xlim(-1, 1)
+    axes.set_xlabel("time from eye centre (UI)")
+    axes.set_ylabel("sampler input, differential (mV)")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# --------------------------------------------------------------------------
+# Bench
+# --------------------------------------------------------------------------
+
+def run_lane(folder, plot=None):
+    corner = spice.corner_from_environment()
+    vdd = float(corner["vdd"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = spice.header_path(folder, corner)
+    if not CHANNEL.is_file():
+        raise BenchError(f"no channel netlist {CHANNEL.name}")
+
+    total_bits = PREAMBLE + CHECKED + TAIL_BITS
+    bits = prbs7(total_bits, PRBS_SEED)
+
+    op_folder = folder / "op"
+    op_folder.mkdir(parents=True, exist_ok=True)
+    nodeset = operating_point(free_run_deck(header, 1, 128), op_folder)
+    band, code, frequency, edges, survey = choose_code(folder, header, vdd, nodeset)
+    free_run_ppm = (frequency / TARGET_HZ - 1) * 1e6
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"free_run_ghz = {frequency / 1e9:.6f}")
+    print(f"free_run_error_ppm = {abs(free_run_ppm):.1f}")
+
+    centre = eye_centre_delay(folder, header, bits)
+    release, aimed_bit = release_time(edges, centre)
+    stop = TX_START + total_bits * UI
+    run_folder = folder / "lane"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    enable_at = TX_START + centre - UI / 2
+    simulate_from(lane_deck(header, band, code, {}, bits, release, enable_at, stop), run_folder, "lane",
+                  nodeset)
+    table = read_columns(run_folder / "lane.txt")
+    time = table["time"]
+    differential = column(table, "v(xlane.sip)") - column(table, "v(xlane.sin)")
+
+    first_bit_time = TX_START + PREAMBLE * UI + centre - UI / 2
+    error_ui, _ = start_phase_error(time, differential,
+                                    [column(table, f"v(xlane.{clock})") for clock in DATA_CLOCKS],
+                                    vdd, first_bit_time)
+    print(f"release_ns = {release * 1e9:.4f}")
+    print(f"start_phase_error_ui = {error_ui:.4f}")
+
+    checked = bits[PREAMBLE:PREAMBLE + CHECKED]
+    found = eye(time, differential, checked, TX_START + PREAMBLE * UI, UI,
+                centre - UI / 2 + np.arange(-2, 3) * UI / 2)
+    print(f"eye_height_mv = {found['height'] * 1e3:.2f}")
+    print(f"eye_width_ui = {found['width']:.4f}")
+
+    words = received_words(table, vdd, release + SETTLE_AFTER_RELEASE, stop)
+    received = serial_stream(words, WORD_ORDER)
+    result = compare(received, bits, PREAMBLE, CHECKED)
+    print(f"errors = {result['errors']}")
+    print(f"bits_checked = {result['bits_checked']}")
+    print(f"latency_bits = {result['shift']}")
+
+    energy = energy_per_bit(time, -column(table, "i(vdd)"), vdd, BIT_RATE,
+                            TX_START + PREAMBLE * UI, TX_START + (PREAMBLE + CHECKED) * UI)
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+
+    if plot:
+        eye_plot(plot, time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", help="PNG of the eye at the sampler inputs")
+    parser.add_argument("--out", help="run folder when signoff gives none")
+    arguments = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR") or arguments.out or \
+        spice.ROOT / "build" / "lane" / os.environ.get("SIGNOFF_CORNER", "tt")
+    try:
+        run_lane(folder, arguments.plot)
+    except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,130 @@
+# ==========================================================================
+# spice.py  ngspice runs at a corner of the lock
+# ==========================================================================
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# Lines that void a run, after the ones that signoff itself reads as fatal
+FATAL = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+    r"interrupted due to error|Timestep too small|no such command|"
+    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+    r"^Too (few|many) parameters for subcircuit|measure .* failed|Could not find include file",
+    re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Corners
+# --------------------------------------------------------------------------
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def corner_from_environment():
+    """The corner that signoff hands a command bench, else tt."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    table = corners()
+    if name not in table:
+        raise SpiceError(f"unknown corner {name!r}")
+    corner = dict(table[name])
+    corner["params"] = dict(corner["params"])
+    if "SIGNOFF_WIRE" in os.environ:
+        corner["params"]["wire"] = float(os.environ["SIGNOFF_WIRE"])
+    return corner
+
+
+def header_text(corner, seed=1):
+    lines = [f"* {corner['name']}",
+             f".include {PDK / 'models' / 'ngspice' / MODEL_FILES[corner['process']]}",
+             f".option seed={seed}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def header_path(folder, corner):
+    """signoff's header where signoff runs the bench, else one written here."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        if not Path(given).is_file():
+            raise SpiceError(f"missing header {given}")
+        return Path(given)
+    path = Path(folder).resolve() / "header.spice"
+    path.write_text(header_text(corner))
+    return path
+
+
+def netlist_lines(cells):
+    """Includes for the block files, from signoff's netlist when it gives one."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        if not Path(given).is_file():
+            raise SpiceError(f"missing netlist {given}")
+        return [f".include {given}"]
+    return [f".include {ROOT / 'cells' / (cell + '.sp')}" for cell in cells]
+
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+def write_spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {PDK / 'models' / 'osdi' / 'bsimcmg.osdi'}\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+def run(deck_text, folder, name, timeout_s=3600):
+    """Runs one deck in its folder and returns the log. Any fatal line raises."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=timeout_s)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout_s} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = [line.strip() for line in log.splitlines() if FATAL.search(line)]
+    if done.returncode != 0 or fatal:
+        reason = fatal[0] if fatal else f"exit code {done.returncode}"
+        raise SpiceError(f"{name}: {reason} (see {folder / (name + '.log')})")
+    return log
+
+
+def values(log):
+    """name = number lines of a log, last value of each name."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$", log, re.M):
+        if re.search(r"\b(bytes|MB)\b", match[3]):
+            continue
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            pass
+    return found
