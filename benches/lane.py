@@ -41,6 +41,7 @@ SEARCH_STOP = 2.3e-9
 FREE_RUN_STOP = 3.5e-9
 FREE_RUN_RELEASE = 0.3e-9
 FREE_RUN_SETTLE = 0.6e-9
+REFINE_ABOVE = 400e-6        # a second free run only when the first is this far off
 
 # KLU and a 2 ps ceiling on the time step: about twice as fast as SPARSE at
 # 1 ps, with ring edges within 0.3 ps of it over 1.5 ns of free run at tt.
@@ -83,8 +84,9 @@ def operating_point(deck, folder):
     """Node voltages of the deck's DC operating point, as .nodeset lines.
 
     ngspice's own operating point inside a transient failed on the lane at
-    some codes where a plain op converged, so every transient starts from
-    nodesets that a plain op found.
+    some codes where a plain op of the same deck converged, and nodesets
+    taken from another code failed too, so every transient starts from
+    nodesets that a plain op of its own deck found.
     """
     body, _, _ = deck.partition(".control")
     log = simulate(body + ".control\noption klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
@@ -102,13 +104,10 @@ def operating_point(deck, folder):
     return "\n".join(lines) + "\n"
 
 
-def simulate_from(deck, folder, name, nodeset):
-    """A transient started from nodesets; if those miss, from the deck's own operating point."""
-    try:
-        return simulate(deck.replace(".control", nodeset + ".control", 1), folder, name)
-    except spice.SpiceError:
-        own = operating_point(deck, folder)
-        return simulate(deck.replace(".control", own + ".control", 1), folder, name)
+def simulate_settled(deck, folder, name):
+    """A transient started from nodesets at the deck's own operating point."""
+    nodeset = operating_point(deck, folder)
+    return simulate(deck.replace(".control", nodeset + ".control", 1), folder, name)
 
 
 # --------------------------------------------------------------------------
@@ -272,11 +271,11 @@ def column(table, name):
 # Steps
 # --------------------------------------------------------------------------
 
-def oscillator_frequency(folder, header, vdd, nodeset, band, code, stop=FREE_RUN_STOP):
+def oscillator_frequency(folder, header, vdd, band, code, stop=FREE_RUN_STOP):
     """Frequency of the lane's restored ck0 after the ring settles, and its rising edges."""
     run_folder = Path(folder) / f"osc_b{band}_c{code}_{stop * 1e9:.1f}ns"
     run_folder.mkdir(parents=True, exist_ok=True)
-    simulate_from(free_run_deck(header, band, code, stop), run_folder, "osc", nodeset)
+    simulate_settled(free_run_deck(header, band, code, stop), run_folder, "osc")
     table = read_columns(run_folder / "ck0.txt")
     time = table["time"]
     edges = crossing_times(time, column(table, "v(xlane.ck0)"), vdd / 2)
@@ -287,7 +286,7 @@ def oscillator_frequency(folder, header, vdd, nodeset, band, code, stop=FREE_RUN
     return 1 / period, edges - FREE_RUN_RELEASE
 
 
-def choose_code(folder, header, vdd, nodeset):
+def choose_code(folder, header, vdd):
     """Band from the two middle bands at code 128, code from two more codes, then a free run.
 
     Bands are evenly spaced by design, so the band nearest the target is
@@ -295,7 +294,7 @@ def choose_code(folder, header, vdd, nodeset):
     of the whole lane, line idle, proportional path off.
     """
     def frequency(band_code, stop=SEARCH_STOP):
-        return oscillator_frequency(folder, header, vdd, nodeset, *band_code, stop=stop)
+        return oscillator_frequency(folder, header, vdd, *band_code, stop=stop)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         (f1, _), (f2, _) = pool.map(frequency, [(1, 128), (2, 128)])
@@ -313,8 +312,10 @@ def choose_code(folder, header, vdd, nodeset):
     tried = {}
     for _ in range(2):
         tried[code] = frequency((band, code), FREE_RUN_STOP)
-        move = int(round((TARGET_HZ - tried[code][0]) / step))
-        if move == 0 or not 0 <= code + move <= 255 or code + move in tried:
+        error = TARGET_HZ - tried[code][0]
+        move = int(round(error / step))
+        if abs(error) < REFINE_ABOVE * TARGET_HZ or move == 0 or not 0 <= code + move <= 255 \
+                or code + move in tried:
             break
         code += move
     code = min(tried, key=lambda key: abs(tried[key][0] - TARGET_HZ))
@@ -413,10 +414,7 @@ def run_lane(folder, plot=None):
     total_bits = PREAMBLE + CHECKED + TAIL_BITS
     bits = prbs7(total_bits, PRBS_SEED)
 
-    op_folder = folder / "op"
-    op_folder.mkdir(parents=True, exist_ok=True)
-    nodeset = operating_point(free_run_deck(header, 1, 128), op_folder)
-    band, code, frequency, edges, survey = choose_code(folder, header, vdd, nodeset)
+    band, code, frequency, edges, survey = choose_code(folder, header, vdd)
     free_run_ppm = (frequency / TARGET_HZ - 1) * 1e6
     print(f"band = {band}")
     print(f"code = {code}")
@@ -429,8 +427,7 @@ def run_lane(folder, plot=None):
     run_folder = folder / "lane"
     run_folder.mkdir(parents=True, exist_ok=True)
     enable_at = TX_START + centre - UI / 2
-    simulate_from(lane_deck(header, band, code, {}, bits, release, enable_at, stop), run_folder, "lane",
-                  nodeset)
+    simulate_settled(lane_deck(header, band, code, {}, bits, release, enable_at, stop), run_folder, "lane")
     table = read_columns(run_folder / "lane.txt")
     time = table["time"]
     differential = column(table, "v(xlane.sip)") - column(table, "v(xlane.sin)")

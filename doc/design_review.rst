@@ -204,3 +204,68 @@ in it. Each change is listed with the case that showed it.
        output, rd2p, the previous word's rd2; up2 compares rd2p with re2.
      - Lane bench at tt (PRBS through the closed loop); retimer block
        bench.
+
+4. Review of the changed plan
+-----------------------------
+
+The changes of section 3, with the ring reset switches, the local 80 uA
+references of the band source and the DAC, and the lane bench's shared
+operating point, were reviewed by a reviewer who had only the specification
+and the changed plan. The findings are below.
+
+.. list-table:: Findings on the changed plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - The retimed word spans two sampling words: rd0 to rd2 hold bits
+       4n to 4n+2 but rd3 holds bit 4n-1. Read in port order, every
+       fourth bit is the PRBS7 bit four places earlier, about one error in
+       two words, and votes formed in that order pair re2 with a bit 3.5 UI
+       away.
+     - serious
+     - The map is stated once: data in time order is rd3, rd0, rd1, rd2;
+       edges in time order are re2, re3, re0, re1. The lane bench
+       reconstructs the stream in that order.
+     - ``tests/test_bits.py`` (serial order) and the lane bench's
+       comparison; the logic's own test with this map and a mis-ordered
+       case comes with the logic (``logic`` in ``signoff/pending``).
+   * - C2
+     - e2 now waits for ckb and then cka, so the retimer delays become
+       3.5, 2.5, 5.5 and 4.5 UI: 9 UI on average and 13 UI on slice 2,
+       against 8 and 12 in the budget. Dither grows to 0.058 UI, the
+       timing margin falls to 0.203 UI, and the drift budget to 0.086 UI.
+     - minor
+     - The budgets are carried at 9 UI mean latency; drift still meets
+       0.1 UI. A ckb rank for slices 2 and 3 (mean 3 UI) is the option
+       if the margin row needs it.
+     - Rows ``drift`` and ``timing_margin`` (model bench, not built yet).
+   * - C3
+     - With the ring held, vring sits at the supply and every current
+       source is in triode. At release the ring first runs near 1.5 times
+       its frequency and the output devices kick the shared mirror gate,
+       so a free run measured from release reads fast.
+     - minor
+     - The free run is measured only after a settling window (0.6 ns
+       after release at tt), and the ring is released at least 1.2 ns
+       before the ck0 edge aimed at the first checked bits. A replica load
+       that holds vring near its operating point during reset is not built.
+     - Row ``free_run`` (lane bench); replica load listed in
+       ``signoff/pending`` under ``ring-reset-load``.
+   * - C4
+     - The release timing had no defined data side, and the sampler's
+       effective sampling instant is a few ps after its clock pin's 50 %
+       crossing, which the 0.1 UI start-phase row cannot absorb unstated.
+     - minor
+     - The data side is the eye centre of the front end's own transient
+       at that corner (pad to sampler input), the clock side the free
+       run's ck0 edges at the sampler pins, and cp_en rises when the first
+       bits reach the samplers. The lock phase is taken at the pins until
+       the model gives its own.
+     - Row ``start_phase`` (lane bench); the model's lock phase comes with
+       the model bench.

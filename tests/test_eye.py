@@ -104,3 +104,16 @@ def test_crossings_and_phase():
     assert mean_phase([UI - 1e-12, 1e-12], UI) in (pytest.approx(0, abs=1e-15), pytest.approx(UI, abs=1e-15))
     with pytest.raises(EyeError):
         mean_phase([], UI)
+
+
+def test_worst_bit_found_early_or_late():
+    # One weak one, first near the start and then near the end: the height is set by it both times
+    for weak in (3, 120):
+        time, voltage = nrz(BITS, 0.1, 20e-12, delay=300e-12)
+        ones = [n for n in range(len(BITS)) if BITS[n] == 1]
+        target = min(ones, key=lambda n: abs(n - weak))
+        centre = 300e-12 + (target + 0.5) * UI
+        window = np.abs(time - centre) < UI / 2
+        voltage = np.where(window, voltage - 0.03, voltage)
+        result = eye(time, voltage, BITS, 0.0, UI, DELAYS)
+        assert result["height"] == pytest.approx(0.17, abs=2e-3), weak
