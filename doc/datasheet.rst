@@ -77,7 +77,11 @@ lane's own oscillator nearest four times the 1 GHz reference, runs that
 oscillator free, times the ring's release so that the data clocks meet the
 eye centre at the first checked bit, and then runs the whole transistor
 lane with PRBS7 through the package pair: 32 preamble bits and 127 checked
-bits, compared at the demux outputs. Its results at tt are below.
+bits, compared at the demux outputs. Its results at tt are below, from the
+run ``SIGNOFF_CORNER=tt python3 benches/lane.py`` (the job of ``make lane``)
+on the design as committed with this datasheet. It chose band 1 and DAC
+code 176, which ran free at 4.000406 GHz, and released the ring at
+1.394 ns. The run took 38 minutes on one core per simulation.
 
 .. list-table:: Lane at tt (lane bench, schematic)
    :header-rows: 1
@@ -87,30 +91,40 @@ bits, compared at the demux outputs. Its results at tt are below.
      - Value
      - Limit
    * - bit errors over 127 checked bits
-     - LANE_ERRORS
+     - 0
      - 0
    * - bits compared
-     - LANE_BITS
+     - 127
      - at least 127
    * - eye height at the sampler inputs
-     - LANE_HEIGHT mV
+     - 324 mV
      - at least 70 mV (row at ss)
    * - eye width at the sampler inputs
-     - LANE_WIDTH UI
+     - 0.91 UI
      - at least 0.5 UI (row at ss)
    * - energy per bit, whole lane supply
-     - LANE_ENERGY pJ/bit
+     - 0.173 pJ/bit
      - at most 1.2 pJ/bit
    * - start phase error at the first checked bit
-     - LANE_PHASE UI
+     - 0.025 UI
      - at most 0.1 UI
    * - free-running error at the chosen code
-     - LANE_FREE ppm
+     - 101 ppm
      - at most 1000 ppm
 
 A short run proves no low error rate: the lane compares 127 bits, and
 ngspice's devices are silent in a transient. The eye is the deterministic
-eye of the same 127 bits at the differential sampler input.
+eye of the same 127 bits at the differential sampler input, shown in
+``doc/plots/eye_tt.png``. The energy is the mean current of the lane's
+supply, bench bias current included, over the checked bits, times the
+supply, divided by 16 Gb/s; the termination is fed by the transmitter and
+is not counted.
+
+The retimed word holds its bits out of port order. In time order the data
+bits are rd3, rd0, rd1, rd2 and the edge bits re2, re3, re0, re1, because
+slice 3 and the edge of slice 2 are held one cycle on ck4. The demux keeps
+that order in each half of its 8-bit words (d2g3, d2g0, d2g1, d2g2, then
+d2g7, d2g4, d2g5, d2g6).
 
 4. Block results
 ----------------

@@ -34,9 +34,27 @@ come from schematic (transistor) simulation unless the source column says
 otherwise; nothing is drawn or extracted. Rows of the specification that are
 not met or not built yet are listed in `signoff/pending`.
 
-| Figure | Value | Corner | Source |
-|---|---|---|---|
-| PRBS7 errors over 127 checked bits after a 32-bit preamble | see `doc/datasheet.rst` | tt | lane bench, schematic |
+The lane figures come from one run of the lane bench at tt
+(`SIGNOFF_CORNER=tt python3 benches/lane.py`, the job of `make lane`) on the
+design as committed with this file; the start-up figures from the start-up
+deck (`benches/startup.sp`) at each corner.
+
+| Figure | Value | Limit | Corner | Source |
+|---|---|---|---|---|
+| PRBS7 errors over 127 checked bits after a 32-bit preamble | 0 | 0 | tt | lane bench, schematic |
+| bits compared at the demux outputs | 127 | at least 127 | tt | lane bench, schematic |
+| eye height at the sampler inputs | 324 mV | at least 70 mV (at ss) | tt | lane bench, schematic |
+| eye width at the sampler inputs | 0.91 UI | at least 0.5 UI (at ss) | tt | lane bench, schematic |
+| energy per bit, whole lane supply | 0.173 pJ/bit | at most 1.2 pJ/bit | tt | lane bench, schematic |
+| start phase error at the first checked bit | 0.025 UI | at most 0.1 UI | tt | lane bench, schematic |
+| free-running error at band 1, code 176 | 101 ppm | at most 1000 ppm | tt | lane bench, schematic |
+| ring start from rest | 1.80 / 1.91 / 1.92 ns | at most 5 ns | tt / ss / ff | start-up deck, schematic |
+
+The lane is closed at tt only. At ss and ff the ring at band 1, code 128
+runs at 3.00 and 5.07 GHz, so bands and DAC do not yet reach 4 GHz there;
+the lane bench runs at those corners and its rows stay in `signoff/pending`.
+The model, the logic, the mismatch benches and the flow are not built yet.
+The datasheet, `doc/datasheet.rst`, gives the block figures.
 
 ## 3 Use
 
