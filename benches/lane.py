@@ -397,6 +397,10 @@ def eye_plot(path, time, differential, centre, first_start, count):
     figure.savefig(path)
     plt.close(figure)
 
+    # A palette keeps the committed plot small
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
+
 
 # --------------------------------------------------------------------------
 # Bench
