@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.bits import BitsError, align, compare, serial_stream
-from tests.test_eye import prbs7
+from model.prbs import prbs7
 
 SENT = np.array(prbs7(200))
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model.eye import EyeError, crossing_times, crossings, eye, mean_phase
+from model.prbs import prbs7
 
 UI = 62.5e-12
 STEP = 0.25e-12
@@ -25,15 +26,6 @@ def nrz(bits, amplitude, rise, delay, jitter=None):
         voltage = np.where(time >= edge - rise / 2, level + (target - level) * ramp, voltage)
         level = target
     return time, voltage
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 BITS = prbs7(127)
