@@ -42,6 +42,7 @@ FREE_RUN_STOP = 3.5e-9
 FREE_RUN_RELEASE = 0.3e-9
 FREE_RUN_SETTLE = 0.6e-9
 REFINE_ABOVE = 400e-6        # a second free run only when the first is this far off
+OP_TIMEOUT_S = 300
 
 # KLU and a 2 ps ceiling on the time step: about twice as fast as SPARSE at
 # 1 ps, with ring edges within 0.3 ps of it over 1.5 ns of free run at tt.
@@ -70,14 +71,14 @@ class BenchError(RuntimeError):
 # --------------------------------------------------------------------------
 
 
-def simulate(deck, folder, name):
+def simulate(deck, folder, name, timeout_s=3600):
     """One run; an operating point that KLU misses is tried once more on SPARSE."""
     try:
-        return spice.run(deck, folder, name)
+        return spice.run(deck, folder, name, timeout_s)
     except spice.SpiceError:
         if SPARSE[0] not in deck:
             raise
-        return spice.run(deck.replace(*SPARSE), folder, name)
+        return spice.run(deck.replace(*SPARSE), folder, name, timeout_s)
 
 
 def operating_point(deck, folder):
@@ -89,8 +90,10 @@ def operating_point(deck, folder):
     nodesets that a plain op of its own deck found.
     """
     body, _, _ = deck.partition(".control")
+    # A plain op that converges takes under a minute; a failing one can
+    # search for most of an hour, so it is cut short.
     log = simulate(body + ".control\noption klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
-                   Path(folder), "op")
+                   Path(folder), "op", OP_TIMEOUT_S)
     lines = []
     for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
         if "#" in match[1]:

@@ -49,3 +49,12 @@ the period drifted from 217 to 260 ps over 3 ns (lane free run, band 0 code
 192, tt, schematic). Both blocks now copy the 10 uA into a local reference at
 80 uA that drives the mirror gates. The startup bench then gave start_ns
 1.80 ns with the ring at 4.00 GHz (tt, schematic).
+
+No operating point for the lane at ff
+-------------------------------------
+At ff the lane's plain operating point (KLU with 50 gmin steps, and SPARSE)
+fails at band 1 code 128 with singular-matrix warnings inside the samplers,
+where the same deck converges at tt and ss (lane bench under signoff, ff,
+schematic). An idle line held at a differential level did not help. The
+cause is not found yet; the lane bench now cuts a failing operating point
+short after 300 s and the rows at ff stay in the pending list.

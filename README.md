@@ -49,10 +49,18 @@ deck (`benches/startup.sp`) at each corner.
 | start phase error at the first checked bit | 0.025 UI | at most 0.1 UI | tt | lane bench, schematic |
 | free-running error at band 1, code 176 | 101 ppm | at most 1000 ppm | tt | lane bench, schematic |
 | ring start from rest | 1.80 / 1.91 / 1.92 ns | at most 5 ns | tt / ss / ff | start-up deck, schematic |
+| eye height at the sampler inputs | 313 mV | at least 70 mV | ss | lane bench under `signoff run`, schematic |
+| eye width at the sampler inputs | 0.906 UI | at least 0.5 UI | ss | lane bench under `signoff run`, schematic |
+| PRBS7 errors over 127 checked bits | 51 | 0 | ss | lane bench under `signoff run`, schematic; ring at band 3, code 255 runs 17.6 % slow |
 
 The lane is closed at tt only. At ss and ff the ring at band 1, code 128
-runs at 3.00 and 5.07 GHz, so bands and DAC do not yet reach 4 GHz there;
-the lane bench runs at those corners and its rows stay in `signoff/pending`.
+runs at 3.00 and 5.07 GHz, so bands and DAC do not yet reach 4 GHz there:
+at ss the lane bench picks band 3, code 255, which runs free at 3.29 GHz,
+and the data cannot be tracked. At ff the lane's DC operating point does not
+converge yet, so the bench stops there. Those rows stay in `signoff/pending`.
+The tt and ss figures of the lane bench under `signoff run` are the CI run of
+this commit; the tt row of the first table is the separate `make lane` run,
+which chose code 176 where the CI run chose 175 (240 ppm).
 The model, the logic, the mismatch benches and the flow are not built yet.
 The datasheet, `doc/datasheet.rst`, gives the block figures.
 
