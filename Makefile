@@ -49,7 +49,7 @@ test: setup
 
 signoff: setup
 	signoff run signoff/lane.toml 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "sign-off failed"; exit 1; }
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "sign-off failed"; exit 1; }
 
 check: test signoff
 

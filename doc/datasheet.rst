@@ -112,6 +112,14 @@ code 176, which ran free at 4.000406 GHz, and released the ring at
      - 101 ppm
      - at most 1000 ppm
 
+Under ``signoff run`` the same bench ran at every corner. At tt it chose
+code 175, which ran free 240 ppm from the target, and passed with no error.
+At ss it picked band 3, code 255, which ran free at 3.29 GHz, 17.6 % slow,
+so the loop could not follow the data and 51 of the 127 bits were wrong;
+the eye at the sampler inputs there was 313 mV high and 0.906 UI wide, which
+meets the eye rows of the slow corner. At ff the lane's DC operating point
+did not converge, and the bench stopped.
+
 A short run proves no low error rate: the lane compares 127 bits, and
 ngspice's devices are silent in a transient. The eye is the deterministic
 eye of the same 127 bits at the differential sampler input, shown in
