@@ -310,7 +310,6 @@ def choose_code(folder, header, vdd):
         raise BenchError(f"frequency does not rise with the code in band {band}")
     step = (high - low) / 128
     code = int(min(max(round(64 + (TARGET_HZ - low) / step), 0), 255))
-    survey = {"f_band1": f1, "f_band2": f2, "band": band, "f_code64": low, "f_code192": high}
 
     tried = {}
     for _ in range(2):
@@ -322,7 +321,7 @@ def choose_code(folder, header, vdd):
             break
         code += move
     code = min(tried, key=lambda key: abs(tried[key][0] - TARGET_HZ))
-    return band, code, tried[code][0], tried[code][1], survey
+    return band, code, tried[code][0], tried[code][1]
 
 
 def eye_centre_delay(folder, header, bits):
@@ -421,7 +420,7 @@ def run_lane(folder, plot=None):
     total_bits = PREAMBLE + CHECKED + TAIL_BITS
     bits = prbs7(total_bits, PRBS_SEED)
 
-    band, code, frequency, edges, survey = choose_code(folder, header, vdd)
+    band, code, frequency, edges = choose_code(folder, header, vdd)
     free_run_ppm = (frequency / TARGET_HZ - 1) * 1e6
     print(f"band = {band}")
     print(f"code = {code}")
