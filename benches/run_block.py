@@ -16,6 +16,10 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wire", type=float)
+    parser.add_argument("--vdd", type=float, help="supply in V, for a crossed corner")
+    parser.add_argument("--temp", type=float, help="temperature in C, for a crossed corner")
+    parser.add_argument("--rscale", type=float, help="resistor scale, for a crossed corner")
+    parser.add_argument("--cscale", type=float, help="capacitor scale, for a crossed corner")
     parser.add_argument("--out")
     arguments = parser.parse_args()
 
@@ -26,10 +30,16 @@ def main():
     if arguments.corner not in table:
         sys.exit(f"run_block: unknown corner {arguments.corner}")
     corner = table[arguments.corner]
-    if arguments.wire is not None:
-        corner["params"]["wire"] = arguments.wire
+    for name in ("wire", "rscale", "cscale"):
+        if getattr(arguments, name) is not None:
+            corner["params"][name] = getattr(arguments, name)
+    for name in ("vdd", "temp"):
+        if getattr(arguments, name) is not None:
+            corner[name] = getattr(arguments, name)
 
-    folder = Path(arguments.out or spice.ROOT / "build" / "blocks" / f"{deck.stem}-{arguments.corner}")
+    crossed = "".join(f"-{name}{getattr(arguments, name)}" for name in ("vdd", "temp", "rscale", "cscale", "wire")
+                      if getattr(arguments, name) is not None)
+    folder = Path(arguments.out or spice.ROOT / "build" / "blocks" / f"{deck.stem}-{arguments.corner}{crossed}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(spice.header_text(corner))
     text = deck.read_text()
