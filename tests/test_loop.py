@@ -1,0 +1,161 @@
+# ==========================================================================
+# test_loop.py  phase-domain loop on nominal parameters
+# ==========================================================================
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model.loop import LaneModel, LoopError, LoopParams, VoteCounter
+
+CASES = "tests/cases"
+ZERO_TRIMS = [0] * 8
+
+
+def quiet(**changes):
+    """Nominal parameters with noise and jitter off, so answers are exact."""
+    return dataclasses.replace(LoopParams.nominal(), noise_mv=0.0, jitter_ui=0.0, **changes)
+
+
+def train(params, data_ppm, words, seed=1, code=128):
+    """Proportional path and the plan's vote counter; errors over the last 500 words."""
+    lane = LaneModel(params, data_ppm, seed=seed)
+    counter = VoteCounter(code)
+    errors = 0
+    phases = []
+    for index in range(words):
+        word = lane.word(1, counter.code, True, False, ZERO_TRIMS)
+        counter.update(word)
+        if index >= words - 500:
+            errors += int(np.count_nonzero(np.array(word.data) != lane.sent))
+            phases.append(lane.phase_ui)
+    return counter.code, errors, np.array(phases)
+
+
+# --------------------------------------------------------------------------
+# Lock
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("data_ppm, expected_code", [(0, 128), (5000, 138), (-5000, 118)])
+def test_locks_with_nominal_parameters(data_ppm, expected_code):
+    # 500 ppm a code: 5000 ppm is ten codes from 4 GHz at band 1 code 128
+    code, errors, phases = train(LoopParams.nominal(), data_ppm, 3000)
+    assert abs(code - expected_code) <= 2
+    assert errors == 0
+    assert abs(np.mean(phases)) < 0.1
+
+
+def test_reversed_pump_does_not_lock():
+    # With Kp reversed the detector's stable point puts the data samplers on
+    # the crossings.
+    params = dataclasses.replace(LoopParams.nominal(), kp_ppm=-700.0)
+    lane = LaneModel(params, 0, seed=2)
+    errors = 0
+    for index in range(1500):
+        word = lane.word(1, 128, True, False, ZERO_TRIMS)
+        if index >= 1000:
+            errors += int(np.count_nonzero(np.array(word.data) != lane.sent))
+    assert errors > 0.1 * 500 * 16
+
+
+# --------------------------------------------------------------------------
+# Drift and timing
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("data_ppm", [700.0, -350.0])
+def test_drift_over_64_bits(data_ppm):
+    # Ring at exactly 4 GHz and no proportional path: 64 * df/f UI
+    lane = LaneModel(quiet(), data_ppm, phase_ui=0.0, pattern="ones")
+    lane.word(1, 128, False, False, ZERO_TRIMS)
+    start = lane.x
+    for _ in range(4):
+        lane.word(1, 128, False, False, ZERO_TRIMS)
+    assert lane.x - start - 64 == pytest.approx(64 * data_ppm * 1e-6, rel=1e-6)
+
+
+def test_word_duration_is_four_ring_periods():
+    lane = LaneModel(quiet(), 0)
+    word = lane.word(2, 40, False, False, ZERO_TRIMS)
+    assert word.duration_s == pytest.approx(4 / lane.params.f_table[2, 40], rel=1e-12)
+    assert lane.frequency_hz == pytest.approx(lane.params.f_table[2, 40])
+    assert len(word.data) == 16 and len(word.edges) == 16
+
+
+@pytest.mark.parametrize("phase, edges_follow", [(0.2, "data"), (-0.2, "previous")])
+def test_edge_sample_half_a_ui_before_data(phase, edges_follow):
+    # Late clock: an edge sample after a transition takes the new bit
+    params = quiet(eye_width_ui=1.0)
+    lane = LaneModel(params, 0, phase_ui=phase)
+    previous = None
+    for _ in range(8):
+        word = lane.word(1, 128, False, False, ZERO_TRIMS)
+        data = np.array(word.data)
+        edges = np.array(word.edges)
+        assert np.array_equal(data, lane.sent)
+        if previous is not None:
+            before = np.concatenate([[previous], data[:-1]])
+            expected = data if edges_follow == "data" else before
+            assert np.array_equal(edges, expected)
+        previous = data[-1]
+
+
+# --------------------------------------------------------------------------
+# Calibration
+# --------------------------------------------------------------------------
+
+def test_cal_decisions_follow_offset_and_sampler_order():
+    # Only d2 and e0 sit above zero: d2 decides data[2], data[6], ...; e0
+    # decides edges[1], edges[5], ...
+    offsets = [-5, -5, 5, -5, 5, -5, -5, -5]
+    lane = LaneModel(quiet(offsets_mv=offsets), 0)
+    word = lane.word(1, 128, False, True, ZERO_TRIMS)
+    slot = np.arange(16)
+    assert word.data == (slot % 4 == 2).astype(int).tolist()
+    assert word.edges == (slot % 4 == 1).astype(int).tolist()
+
+
+def test_trim_shift_sign_and_size():
+    # 3 mV a code: code +2 takes a -5 mV offset to +1 mV, code +1 leaves -2 mV
+    lane = LaneModel(quiet(offsets_mv=[-5.0] * 8), 0)
+    assert set(lane.word(1, 128, False, True, [2] * 8).data) == {1}
+    assert set(lane.word(1, 128, False, True, [1] * 8).data) == {0}
+    assert set(lane.word(1, 128, False, True, [-2] * 8).data) == {0}
+
+
+# --------------------------------------------------------------------------
+# Parameters
+# --------------------------------------------------------------------------
+
+def test_json_round_trip(tmp_path):
+    params = LoopParams.nominal()
+    path = tmp_path / "loop.json"
+    params.to_json(path)
+    again = LoopParams.from_json(path)
+    assert np.array_equal(again.f_table, params.f_table)
+    assert again.trim_table()[31 + 5] == pytest.approx(15.0)
+    assert again.kp_ppm == 700.0 and again.latency_ui == 8.0 and again.rpcr_ui == 3.0
+
+
+def test_nominal_bands_and_step():
+    table = LoopParams.nominal().f_table
+    assert table[1, 128] == pytest.approx(4e9)
+    assert table[1, 129] / table[1, 128] - 1 == pytest.approx(500e-6, rel=1e-3)
+    spacing = table[2, 128] - table[1, 128]
+    assert 255 * (table[1, 1] - table[1, 0]) == pytest.approx(1.25 * spacing)
+
+
+@pytest.mark.parametrize("name", ["model_loop_missing.json", "model_loop_garbled.json"])
+def test_bad_parameter_file_fails(name):
+    with pytest.raises(LoopError):
+        LoopParams.from_json(f"{CASES}/{name}")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(LoopError):
+        LoopParams.from_json(tmp_path / "none.json")
+
+
+def test_bad_table_shape_fails():
+    with pytest.raises(LoopError):
+        dataclasses.replace(LoopParams.nominal(), f_table=np.ones((256, 4)))
