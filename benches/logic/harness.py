@@ -1,0 +1,169 @@
+# ==========================================================================
+# harness.py  closes rx_logic's loops around the lane model
+# ==========================================================================
+
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge
+
+from model.loop import SAMPLERS, LaneModel
+
+# --------------------------------------------------------------------------
+# Lane pins
+# --------------------------------------------------------------------------
+
+# Pin of each time slot in a clk2g word, oldest first: the retimer holds
+# slice 3 and the edge of slice 2 one cycle, and the demux puts the older
+# retimed word on pins 0 to 3.
+DATA_PINS = [3, 0, 1, 2, 7, 4, 5, 6]
+EDGE_PINS = [2, 3, 0, 1, 6, 7, 4, 5]
+
+# the same with the two retimed words swapped, for the wrong-order case
+SWAPPED_DATA_PINS = DATA_PINS[4:] + DATA_PINS[:4]
+SWAPPED_EDGE_PINS = EDGE_PINS[4:] + EDGE_PINS[:4]
+
+# fields of logic_tb.outputs
+TRIMS, DAC, BAND, CP_EN, CAL, RING_RST, FAILED, LOCKED, RDATA = 0, 48, 56, 58, 59, 60, 61, 62, 63
+OUTPUT_BITS = 79
+
+HELD_WORD_PS = 1000.0
+LAUNCH_PS = 30.0
+
+# registers
+CONTROL, STATUS, ERRORS, CODES, WINDOW = 0x00, 0x01, 0x02, 0x03, 0x08
+START, HOLD = 1, 2
+
+
+def pack(bits, pins):
+    value = 0
+    for slot, pin in enumerate(pins):
+        value |= int(bits[slot]) << pin
+    return value
+
+
+def signed_trim(field):
+    magnitude = field & 31
+    return -magnitude if field & 32 else magnitude
+
+
+def unknown_bits(value):
+    """Output bits that are neither 0 nor 1."""
+    text = str(value)
+    if len(text) != OUTPUT_BITS:
+        raise RuntimeError(f"expected {OUTPUT_BITS} output bits, read {len(text)}")
+    return sum(1 for bit in text if bit not in "01")
+
+
+def now_us():
+    return float(get_sim_time("us"))
+
+
+# --------------------------------------------------------------------------
+# Lane
+# --------------------------------------------------------------------------
+
+class Lane:
+    """Feeds the model's words to the logic and its codes back to the model."""
+
+    def __init__(self, dut, params, data_ppm, seed=1, pattern="prbs7"):
+        self.dut = dut
+        self.model = LaneModel(params, data_ppm, seed=seed, pattern=pattern)
+        self.data_pins = DATA_PINS
+        self.edge_pins = EDGE_PINS
+        self.exact_s = 0.0
+        self.emitted_fs = 0
+        self.carry_data = 0
+        self.carry_edge = 0
+        self.words = 0
+        self.codes = []
+        self.trace = []
+        self.pins = 0
+        self.record_codes = False
+
+    def wrong_order(self):
+        self.data_pins = SWAPPED_DATA_PINS
+        self.edge_pins = SWAPPED_EDGE_PINS
+
+    def field(self, offset, width):
+        return (self.pins >> offset) & ((1 << width) - 1)
+
+    def delays(self, duration_s):
+        """Four half periods in ps, rounded to fs without drift."""
+        halves = []
+        for _ in range(4):
+            self.exact_s += duration_s / 4
+            target_fs = int(round(self.exact_s * 1e15))
+            halves.append((target_fs - self.emitted_fs) / 1000.0)
+            self.emitted_fs = target_fs
+        return halves
+
+    async def run(self):
+        dut = self.dut
+        dut.launch.value = LAUNCH_PS
+        while True:
+            await dut.word_req.value_change
+            try:
+                self.pins = int(dut.outputs.value)
+            except ValueError:
+                self.pins = 1 << RING_RST
+
+            if self.field(RING_RST, 1):
+                dut.running.value = 0
+                dut.half_0.value = HELD_WORD_PS
+                dut.word_ack.value = not dut.word_ack.value
+                continue
+
+            band = self.field(BAND, 2)
+            code = self.field(DAC, 8)
+            trims = [signed_trim(self.field(TRIMS + 6 * k, 6)) for k in range(8)]
+            word = self.model.word(band, code, self.field(CP_EN, 1), self.field(CAL, 1), trims)
+
+            # one-bit shift: the retimed word starts with slice 3 of the previous ring cycle
+            data = [self.carry_data] + word.data[:15]
+            edges = [self.carry_edge] + word.edges[:15]
+            self.carry_data = word.data[15]
+            self.carry_edge = word.edges[15]
+
+            halves = self.delays(word.duration_s)
+            dut.first_d.value = pack(data[:8], self.data_pins)
+            dut.first_e.value = pack(edges[:8], self.edge_pins)
+            dut.second_d.value = pack(data[8:], self.data_pins)
+            dut.second_e.value = pack(edges[8:], self.edge_pins)
+            dut.half_0.value, dut.half_1.value, dut.half_2.value, dut.half_3.value = halves
+            dut.running.value = 1
+            dut.word_ack.value = not dut.word_ack.value
+
+            self.words += 1
+            if self.record_codes:
+                self.codes.append(code)
+            if self.words % 16 == 0:
+                self.trace.append((round(now_us(), 4), band, code))
+
+    def trims(self):
+        return {name: signed_trim(self.field(TRIMS + 6 * k, 6)) for k, name in enumerate(SAMPLERS)}
+
+
+# --------------------------------------------------------------------------
+# Register port
+# --------------------------------------------------------------------------
+
+async def write_register(dut, address, value):
+    await FallingEdge(dut.clk_ref)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_write.value = 1
+    await FallingEdge(dut.clk_ref)
+    dut.reg_write.value = 0
+
+
+async def read_register(dut, address):
+    await FallingEdge(dut.clk_ref)
+    dut.reg_addr.value = address
+    await FallingEdge(dut.clk_ref)
+    await FallingEdge(dut.clk_ref)
+    return int(dut.reg_rdata.value)
+
+
+def status_fields(word):
+    return {"state": word & 15, "cause": (word >> 4) & 15, "locked": (word >> 8) & 1,
+            "failed": (word >> 9) & 1, "sync": (word >> 10) & 1, "at_min": (word >> 11) & 1,
+            "at_max": (word >> 12) & 1, "researched": (word >> 13) & 1}

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# run.py  logic bench: cocotb cases around the lane model
+# ==========================================================================
+
+import argparse
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from bench import ROOT, BenchError, build, simulate  # noqa: E402
+from model.loop import LoopParams  # noqa: E402
+
+WORKERS = 2
+
+# --------------------------------------------------------------------------
+# Parameters of the cases
+# --------------------------------------------------------------------------
+
+
+def offset_params():
+    """Sampler d2 offset beyond the trim range (31 codes of 3 mV)."""
+    params = LoopParams.nominal()
+    offsets = list(params.offsets_mv)
+    offsets[2] = 150.0
+    params.offsets_mv = offsets
+    params.source = "nominal, d2 offset 150 mV"
+    return params
+
+
+def band_edge_params():
+    """4 GHz falls at code 249 of band 1 and code 23 of band 2.
+
+    A 450 ppm step with the nominal band spacing leaves no overlap above code
+    243, so the first DAC search ends within 12 codes of the top.
+    """
+    params = LoopParams.nominal()
+    step = 450e-6
+    band_step = 255 * 500e-6 / 1.25
+    bands = np.arange(4)[:, None] - 1
+    codes = np.arange(256)[None, :] - 128
+    base = 4e9 * 0.9998 / (1 + step * 121)
+    params.f_table = base * (1 + step * codes + band_step * bands)
+    params.source = "nominal, 450 ppm steps, target at the top of band 1"
+    return params
+
+
+def cases(folder):
+    nominal = folder / "nominal.json"
+    LoopParams.nominal().to_json(nominal)
+    offset = folder / "offset.json"
+    offset_params().to_json(offset)
+    edge = folder / "band_edge.json"
+    band_edge_params().to_json(edge)
+    return [
+        {"name": "reset_in_tracking", "kind": "reset", "params": str(nominal), "data_ppm": 0},
+        {"name": "hold_long_run", "kind": "hold", "params": str(nominal), "data_ppm": 0,
+         "zeros_at_us": 44.0, "zeros": 256, "release_us": 46.0},
+        {"name": "band_edge", "kind": "band_edge", "params": str(edge), "data_ppm": 0, "band": 2},
+        {"name": "train_p5000", "kind": "train", "params": str(nominal), "data_ppm": 5000},
+        {"name": "train_0", "kind": "train", "params": str(nominal), "data_ppm": 0},
+        {"name": "train_m5000", "kind": "train", "params": str(nominal), "data_ppm": -5000},
+        {"name": "wrong_order", "kind": "wrong_order", "params": str(nominal), "data_ppm": 0,
+         "limit_us": 60.0},
+        {"name": "cal_fail", "kind": "cal_fail", "params": str(offset), "data_ppm": 0},
+    ]
+
+
+# --------------------------------------------------------------------------
+# Run
+# --------------------------------------------------------------------------
+
+
+def run_case(spec, folder, build_dir):
+    try:
+        return simulate(spec, folder / spec["name"], build_dir)
+    except BenchError as error:
+        return {"name": spec["name"], "error": str(error)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
+    parser.add_argument("--only", nargs="*", help="case names")
+    args = parser.parse_args()
+
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    selected = [spec for spec in cases(folder) if not args.only or spec["name"] in args.only]
+    if not selected:
+        print("no case selected")
+        return 1
+
+    try:
+        build_dir = build(folder)
+    except BenchError as error:
+        print(error)
+        return 1
+
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(run_case, selected, [folder] * len(selected), [build_dir] * len(selected)))
+
+    failures = 0
+    unknown = 0
+    broken = 0
+    for result in results:
+        if "error" in result:
+            broken += 1
+            failures += 1
+            print(f"case {result['name']}: no result ({result['error']})")
+            continue
+        failures += not result["passed"]
+        unknown += result.get("unknown_outputs", 0)
+        print(f"case {result['name']}: {'passed' if result['passed'] else 'FAILED'}")
+        for text, ok in result["checks"]:
+            print(f"    {'ok  ' if ok else 'MISS'} {text}")
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(results)}")
+    print(f"unknown_outputs = {unknown}")
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
