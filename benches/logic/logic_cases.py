@@ -11,7 +11,7 @@ from cocotb.triggers import First, RisingEdge, Timer
 
 from harness import (CONTROL, ERRORS, CODES, HOLD, START, STATUS, Lane, now_us, read_register,
                      status_fields, unknown_bits, write_register)
-from model.loop import LoopParams
+from model.loop import SAMPLERS, LoopParams
 from model.prbs import PERIOD, prbs7
 
 STATES = ["IDLE", "RESET", "CAL", "BAND", "DAC", "TRACK", "CHECK", "LOCKED", "FAIL"]
@@ -102,6 +102,19 @@ async def case_band_edge(dut, lane, spec, checks, result):
                result["researched"] and result["band"] == spec["band"])
 
 
+async def case_cal_trims(dut, lane, spec, checks, result):
+    await case_train(dut, lane, spec, checks, result)
+    params = lane.model.params
+    table = params.trim_table()
+    step = float(np.max(np.abs(np.diff(table))))
+    residuals = {name: params.offsets_mv[k] + table[result["trims"][name] + 31]
+                 for k, name in enumerate(SAMPLERS)}
+    worst = max(residuals, key=lambda name: abs(residuals[name]))
+    checks.add(f"every trim cancels its own sampler's offset within one step of {step:.1f} mV "
+               f"(worst {worst}, {residuals[worst]:+.1f} mV)",
+               all(abs(value) <= step for value in residuals.values()))
+
+
 async def case_cal_fail(dut, lane, spec, checks, result):
     result["unknown_outputs"], start = await power_on(dut)
     await settle(dut, TRAIN_LIMIT_US)
@@ -172,7 +185,8 @@ async def case_reset(dut, lane, spec, checks, result):
         await after_lock(dut, checks, "after reset: ")
 
 
-CASES = {"train": case_train, "band_edge": case_band_edge, "cal_fail": case_cal_fail,
+CASES = {"train": case_train, "band_edge": case_band_edge, "cal_trims": case_cal_trims,
+         "cal_fail": case_cal_fail,
          "wrong_order": case_wrong_order, "hold": case_hold, "reset": case_reset}
 
 

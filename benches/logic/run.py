@@ -33,6 +33,14 @@ def offset_params():
     return params
 
 
+def trimmed_params():
+    """Offsets within the trim range on data and edge samplers."""
+    params = LoopParams.nominal()
+    params.offsets_mv = [0.0, 40.0, -20.0, 0.0, 10.0, 0.0, 0.0, -25.0]
+    params.source = "nominal, offsets on d1, d2, e0 and e3"
+    return params
+
+
 def band_edge_params():
     """4 GHz falls at code 249 of band 1 and code 23 of band 2.
 
@@ -55,6 +63,8 @@ def cases(folder):
     LoopParams.nominal().to_json(nominal)
     offset = folder / "offset.json"
     offset_params().to_json(offset)
+    trimmed = folder / "trimmed.json"
+    trimmed_params().to_json(trimmed)
     edge = folder / "band_edge.json"
     band_edge_params().to_json(edge)
     return [
@@ -65,6 +75,7 @@ def cases(folder):
         {"name": "train_p5000", "kind": "train", "params": str(nominal), "data_ppm": 5000},
         {"name": "train_0", "kind": "train", "params": str(nominal), "data_ppm": 0},
         {"name": "train_m5000", "kind": "train", "params": str(nominal), "data_ppm": -5000},
+        {"name": "cal_offsets", "kind": "cal_trims", "params": str(trimmed), "data_ppm": 0},
         {"name": "wrong_order", "kind": "wrong_order", "params": str(nominal), "data_ppm": 0,
          "limit_us": 60.0},
         {"name": "cal_fail", "kind": "cal_fail", "params": str(offset), "data_ppm": 0},

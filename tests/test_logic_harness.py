@@ -1,0 +1,98 @@
+# ==========================================================================
+# test_logic_harness.py  lane pin mapping and training entry of the logic bench
+# ==========================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
+from bench import BenchError  # noqa: E402
+from harness import (DATA_PINS, EDGE_PINS, OUTPUT_BITS, SWAPPED_DATA_PINS, Lane, pack,  # noqa: E402
+                     signed_trim, unknown_bits)
+from run import band_edge_params  # noqa: E402
+from train import train  # noqa: E402
+
+from model.loop import LoopParams  # noqa: E402
+
+
+# --------------------------------------------------------------------------
+# Pin mapping
+# --------------------------------------------------------------------------
+
+def one_hot(slot):
+    return [1 if index == slot else 0 for index in range(8)]
+
+
+def test_data_slots_reach_demux_pins():
+    # slot order d2g3, d2g0, d2g1, d2g2, then d2g7, d2g4, d2g5, d2g6
+    assert [pack(one_hot(slot), DATA_PINS) for slot in range(8)] == [8, 1, 2, 4, 128, 16, 32, 64]
+
+
+def test_edge_slots_reach_demux_pins():
+    # slot order e2g2, e2g3, e2g0, e2g1, then e2g6, e2g7, e2g4, e2g5
+    assert [pack(one_hot(slot), EDGE_PINS) for slot in range(8)] == [4, 8, 1, 2, 64, 128, 16, 32]
+
+
+def test_swapped_order_moves_the_older_word_up():
+    assert pack(one_hot(0), SWAPPED_DATA_PINS) == 128
+    assert pack(one_hot(4), SWAPPED_DATA_PINS) == 8
+
+
+def test_trim_sign_and_magnitude():
+    assert signed_trim(0b000101) == 5
+    assert signed_trim(0b100101) == -5
+    assert signed_trim(0b111111) == -31
+    assert signed_trim(0b100000) == 0
+
+
+# --------------------------------------------------------------------------
+# Unknown outputs
+# --------------------------------------------------------------------------
+
+def test_unknown_bits_are_counted():
+    assert unknown_bits("0" * OUTPUT_BITS) == 0
+    assert unknown_bits("1" * (OUTPUT_BITS - 3) + "xzX") == 3
+
+
+def test_short_output_vector_fails():
+    with pytest.raises(RuntimeError):
+        unknown_bits("01" * 10)
+
+
+# --------------------------------------------------------------------------
+# Clock edges
+# --------------------------------------------------------------------------
+
+def test_half_periods_keep_exact_time():
+    lane = Lane(None, LoopParams.nominal(), 0)
+    duration = 1e-9 * (1 + 1.2345e-6)
+    total = sum(sum(lane.delays(duration)) for _ in range(1000))
+    assert abs(total - 1000 * duration * 1e12) < 1e-3
+    halves = lane.delays(duration)
+    assert all(abs(half - duration / 4 * 1e12) <= 1e-3 for half in halves)
+
+
+# --------------------------------------------------------------------------
+# Cases and training entry
+# --------------------------------------------------------------------------
+
+def test_band_edge_target_sits_near_the_top_of_band_1():
+    table = band_edge_params().f_table
+    assert table[2, 32] > 4e9 > table[1, 32]
+    assert np.argmin(np.abs(table[1] - 4e9)) >= 243
+    assert 12 < np.argmin(np.abs(table[2] - 4e9)) < 243
+
+
+def test_train_refuses_missing_parameters(tmp_path):
+    with pytest.raises(BenchError):
+        train(tmp_path / "none.json", 0, tmp_path)
+
+
+def test_train_fails_on_garbled_parameters(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    with pytest.raises(BenchError):
+        train(garbled, 0, tmp_path / "run")
