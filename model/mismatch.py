@@ -34,12 +34,26 @@ class MismatchError(RuntimeError):
 # --------------------------------------------------------------------------
 
 def netlist_text(cell):
-    """signoff's netlist where it gives one, else the cell's own file."""
+    """signoff's netlist where it gives one, else the cell's own file, includes expanded."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    path = Path(given) if given else ROOT / "cells" / f"{cell}.sp"
+    return read_with_includes(Path(given) if given else ROOT / "cells" / f"{cell}.sp")
+
+
+def read_with_includes(path, depth=0):
+    path = Path(path)
+    if depth > 8:
+        raise MismatchError(f"includes nested too deep at {path}")
     if not path.is_file():
         raise MismatchError(f"missing netlist {path}")
-    return path.read_text()
+    lines = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if found:
+            name = Path(found[1].strip("'\""))
+            lines.append(read_with_includes(name if name.is_absolute() else path.parent / name, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def logical_lines(text):

@@ -48,6 +48,19 @@ def test_signoff_netlist_is_read(monkeypatch):
     assert "xone" in mismatch.netlist_text("sampler").lower()
 
 
+def test_signoff_includes_are_followed(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "sampler_includes.spice"))
+    text = mismatch.netlist_text("sampler")
+    assert len(mismatch.transistors(text, "top")) == 5
+    assert "spare" in mismatch.subcircuits(text)
+
+
+def test_missing_include_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "sampler_include_missing.spice"))
+    with pytest.raises(MismatchError):
+        mismatch.netlist_text("sampler")
+
+
 @pytest.mark.parametrize("case, top", [("sampler_unclosed.sp", "sampler"),
                                        ("sampler_nofin.sp", "sampler"),
                                        ("sampler_missing_child.sp", "sampler"),
