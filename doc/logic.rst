@@ -362,7 +362,9 @@ accumulated rounding. It launches d2g and e2g 30 ps after the rising edge
 of clk2g in the lane's pin order and feeds band, code, cp_en, cal and trims
 back into the model every word. While ring_rst is high clk2g stands still.
 Each case starts with a reset, and the output bits that are neither 0 nor 1
-during reset are counted. The cases are listed below.
+during reset are counted. In every case the bench also mirrors the
+random-walk filter on the counter's own votes and requires the counter's
+code to match the mirror after every vote. The cases are listed below.
 
 .. list-table:: Cases of the logic bench
    :header-rows: 1
@@ -400,3 +402,51 @@ during reset are counted. The cases are listed below.
 With the nominal parameters the DAC search cannot end within 12 codes of
 an end, because the bands are 204 codes apart and searched at code 32. The
 band_edge case therefore narrows the DAC step.
+
+7. Results
+----------
+
+The bench passed all nine cases with no unknown output bit during reset,
+in the run ``python3 benches/logic/run.py`` on the logic as committed with
+this section (nominal model parameters, seed 1, 3 min 56 s on two
+processes). Its training figures are below. Training time runs from the
+release of reset to LOCKED, and the codes are those read at LOCKED.
+
+.. list-table:: Training on the model (logic bench)
+   :header-rows: 1
+   :widths: 22 16 10 10 42
+
+   * - Case
+     - Training (us)
+     - Band
+     - Code
+     - Note
+   * - train_p5000
+     - 23.28
+     - 1
+     - 137
+     - data at +5000 ppm
+   * - train_0
+     - 22.96
+     - 1
+     - 127
+     - data at 0 ppm
+   * - train_m5000
+     - 23.00
+     - 1
+     - 119
+     - data at -5000 ppm
+   * - cal_offsets
+     - 22.96
+     - 1
+     - 127
+     - worst residual offset after trim -2.0 mV (d2)
+   * - band_edge
+     - 39.64
+     - 2
+     - 22
+     - second DAC search after code 249 in band 1
+
+The sequencer's own step lengths account for most of the time: 1 us of
+ring hold, 4.2 us of band search and 16.6 us of DAC search. Calibration,
+tracking and the check take the rest.

@@ -85,10 +85,10 @@ module rx_sequencer (
     localparam logic [8:0]  STILL_OFF    = 9'd32;
 
     // step phases
-    localparam logic [1:0] SET     = 2'd0;
+    localparam logic [1:0] SET      = 2'd0;
     localparam logic [1:0] SETTLING = 2'd1;
-    localparam logic [1:0] MEASURE = 2'd2;
-    localparam logic [1:0] RELEASE = 2'd3;
+    localparam logic [1:0] MEASURE  = 2'd2;
+    localparam logic [1:0] RELEASE  = 2'd3;
 
     logic [1:0]  phase;
     logic [2:0]  step;

@@ -3,7 +3,7 @@
 # ==========================================================================
 
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 from model.loop import SAMPLERS, LaneModel
 
@@ -140,6 +140,75 @@ class Lane:
 
     def trims(self):
         return {name: signed_trim(self.field(TRIMS + 6 * k, 6)) for k, name in enumerate(SAMPLERS)}
+
+
+# --------------------------------------------------------------------------
+# Random-walk filter
+# --------------------------------------------------------------------------
+
+class FilterMonitor:
+    """Mirrors the filter on the counter's own votes and compares its code.
+
+    A step is due after three consecutive like votes. A zero vote, an
+    opposite vote, the counter's load and hold all restart the run.
+    """
+
+    RUN_LENGTH = 3
+
+    def __init__(self, dut):
+        self.logic = dut.dut
+        self.run = 0
+        self.direction = 0
+        self.restart = True
+        self.votes = 0
+        self.steps = 0
+        self.mismatches = []
+
+    async def watch_restarts(self, signal):
+        while True:
+            await RisingEdge(signal)
+            self.restart = True
+
+    def expected(self, code, vote):
+        if self.restart:
+            self.run = 0
+            self.restart = False
+        if vote == 0:
+            self.run = 0
+            return code
+        if self.run and vote == self.direction:
+            self.run += 1
+        else:
+            self.run = 1
+            self.direction = vote
+        if self.run < self.RUN_LENGTH:
+            return code
+        self.run = 0
+        return min(max(code + vote, 0), 255)
+
+    async def watch(self):
+        logic = self.logic
+        while True:
+            await RisingEdge(logic.vote_valid)
+            await ReadOnly()
+            if not (int(logic.track_1g.value) and int(logic.tracking.value)) or int(logic.hold_1g.value):
+                self.restart = True
+                continue
+            code = int(logic.counter_code.value)
+            vote = int(logic.vote_up.value) - int(logic.vote_down.value)
+            want = self.expected(code, vote)
+            await RisingEdge(logic.clk1g)
+            await ReadOnly()
+            got = int(logic.counter_code.value)
+            self.votes += 1
+            self.steps += got != code
+            if got != want:
+                self.mismatches.append((now_us(), code, vote, want, got))
+
+    def start(self, spawn):
+        spawn(self.watch_restarts(self.logic.tracking))
+        spawn(self.watch_restarts(self.logic.hold_1g))
+        spawn(self.watch())
 
 
 # --------------------------------------------------------------------------

@@ -9,8 +9,8 @@ import cocotb
 import numpy as np
 from cocotb.triggers import First, RisingEdge, Timer
 
-from harness import (CONTROL, ERRORS, CODES, HOLD, START, STATUS, Lane, now_us, read_register,
-                     status_fields, unknown_bits, write_register)
+from harness import (CONTROL, ERRORS, CODES, HOLD, START, STATUS, FilterMonitor, Lane, now_us,
+                     read_register, status_fields, unknown_bits, write_register)
 from model.loop import SAMPLERS, LoopParams
 from model.prbs import PERIOD, prbs7
 
@@ -212,8 +212,14 @@ async def logic_case(dut):
     lane = Lane(dut, params, spec["data_ppm"], seed=spec.get("seed", 1), pattern=pattern_for(spec))
     checks = Checks()
     result = {"name": spec["name"], "unknown_outputs": 0}
+    monitor = FilterMonitor(dut)
     cocotb.start_soon(lane.run())
+    monitor.start(cocotb.start_soon)
     await CASES[spec["kind"]](dut, lane, spec, checks, result)
+    if monitor.votes:
+        first = monitor.mismatches[0] if monitor.mismatches else None
+        checks.add(f"counter follows three like votes: {monitor.votes} votes, {monitor.steps} steps, "
+                   f"{len(monitor.mismatches)} mismatches (first {first})", not monitor.mismatches)
     result["checks"] = checks.items
     result["passed"] = checks.passed
     result["words"] = lane.words

@@ -34,3 +34,13 @@ rate reaches the re-search. This is the intended effect of searching bands
 at code 32. The case uses a table with 450 ppm steps and the nominal band
 spacing, where 4 GHz lies at code 249 of band 1, and it locks in band 2 at
 code 22 after a second DAC search (logic bench, case band_edge, 39.64 us).
+
+A two-vote filter passes the closed loop
+----------------------------------------
+
+A copy of the logic whose filter stepped after two like votes trained to
+LOCKED in 23.05 us at +5000 ppm and stayed locked with no errored word, so
+the closed-loop checks alone cannot tell it from the three-vote filter
+(logic bench, case train_p5000, on that copy). The bench therefore mirrors
+the filter on the counter's own votes in every case and compares the code
+after each vote. On that copy it found 86 mismatches in 155 votes.
