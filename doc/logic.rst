@@ -391,7 +391,8 @@ code to match the mirror after every vote. The cases are listed below.
    * - hold_long_run
      - hold set at lock, 256 zeros at 44 us, hold cleared at 46 us
      - code constant over the hold, unchanged for 40 words after it and at
-       most one step in 200, then LOCKED, in sync and no new errored word
+       most one step in 200, errored words counted at the ends of the run,
+       then LOCKED, in sync and no new errored word
    * - reset_in_tracking
      - reset 1 us after lock
      - LOCKED again within 50 us of the release
@@ -450,3 +451,9 @@ release of reset to LOCKED, and the codes are those read at LOCKED.
 The sequencer's own step lengths account for most of the time: 1 us of
 ring hold, 4.2 us of band search and 16.6 us of DAC search. Calibration,
 tracking and the check take the rest.
+
+With the planted fault ``tests/faults/logic_vote_sign.patch`` applied to a
+copy, which swaps the early and late sums of the vote, seven of the nine
+cases failed in the same bench. Every training ended in FAIL with cause 7,
+because the counter walked away from the data rate before 128 error-free
+words.

@@ -167,6 +167,8 @@ async def case_hold(dut, lane, spec, checks, result):
     await Timer(round(AFTER_LOCK_US * 1000), "ns")
     status = status_fields(await read_register(dut, STATUS))
     errors = await read_register(dut, ERRORS)
+    checks.add(f"checker counted the broken sequence at the run's ends ({before} errored words)",
+               before > 0)
     checks.add(f"LOCKED and in sync after the run, no new errored word ({before} then {errors})",
                status["locked"] and status["sync"] and errors == before)
 
