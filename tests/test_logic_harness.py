@@ -2,20 +2,31 @@
 # test_logic_harness.py  lane pin mapping and training entry of the logic bench
 # ==========================================================================
 
+import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
-from bench import BenchError  # noqa: E402
-from harness import (DATA_PINS, EDGE_PINS, OUTPUT_BITS, SWAPPED_DATA_PINS, Lane, pack,  # noqa: E402
-                     signed_trim, unknown_bits)
-from run import band_edge_params  # noqa: E402
-from train import train  # noqa: E402
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "logic"
+sys.path.insert(0, str(BENCH))
+from logic_harness import (DATA_PINS, EDGE_PINS, OUTPUT_BITS, SWAPPED_DATA_PINS, Lane,  # noqa: E402
+                           pack, signed_trim, unknown_bits)
+from logic_sim import BenchError  # noqa: E402
 
 from model.loop import LoopParams  # noqa: E402
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"logic_{name}", BENCH / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+band_edge_params = load("run").band_edge_params
+train = load("train").train
 
 
 # --------------------------------------------------------------------------

@@ -9,8 +9,8 @@ import cocotb
 import numpy as np
 from cocotb.triggers import First, RisingEdge, Timer
 
-from harness import (CONTROL, ERRORS, CODES, HOLD, START, STATUS, FilterMonitor, Lane, now_us,
-                     read_register, status_fields, unknown_bits, write_register)
+from logic_harness import (CODES, CONTROL, ERRORS, HOLD, START, STATUS, FilterMonitor, Lane,
+                           now_us, read_register, status_fields, unknown_bits, write_register)
 from model.loop import SAMPLERS, LoopParams
 from model.prbs import PERIOD, prbs7
 

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from bench import ROOT, BenchError, build, simulate  # noqa: E402
+from logic_sim import ROOT, BenchError, build, simulate  # noqa: E402
 from model.loop import LoopParams  # noqa: E402
 
 WORKERS = 2

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench import BenchError, build, simulate  # noqa: E402
+from logic_sim import BenchError, build, simulate  # noqa: E402
 
 
 def train(params_json, data_ppm, folder, seed=1):

@@ -1,9 +1,9 @@
 # ==========================================================================
-# bench.py  Icarus build and one case of the logic bench
+# logic_sim.py  Icarus build and one case of the logic bench
 # ==========================================================================
 
 import json
-import os
+import sys
 from pathlib import Path
 
 from cocotb_tools.runner import get_runner
@@ -12,6 +12,11 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 TOP = "logic_tb"
 TIMESCALE = ("1ps", "1fs")
+
+# The runner hands this process's sys.path to the simulator's Python
+for folder in (ROOT, HERE):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 
 class BenchError(RuntimeError):
@@ -46,16 +51,13 @@ def simulate(spec, folder, build_dir):
     result_path = folder / "result.json"
     if result_path.exists():
         result_path.unlink()
-    path = os.pathsep.join([str(HERE), str(ROOT)] +
-                           ([os.environ["PYTHONPATH"]] if os.environ.get("PYTHONPATH") else []))
     runner = get_runner("icarus")
     try:
         runner.test(test_module="logic_cases", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
                     build_dir=build_dir,
                     test_dir=folder, results_xml=str(folder / "results.xml"),
                     log_file=folder / "sim.log", timescale=TIMESCALE,
-                    extra_env={"LOGIC_CASE": json.dumps(spec), "LOGIC_RESULT": str(result_path),
-                               "PYTHONPATH": path})
+                    extra_env={"LOGIC_CASE": json.dumps(spec), "LOGIC_RESULT": str(result_path)})
     except (SystemExit, Exception):
         pass
     if not result_path.is_file():

@@ -1,5 +1,5 @@
 # ==========================================================================
-# harness.py  closes rx_logic's loops around the lane model
+# logic_harness.py  closes rx_logic's loops around the lane model
 # ==========================================================================
 
 from cocotb.simtime import get_sim_time
