@@ -42,9 +42,10 @@ The logic runs in three clock domains, listed below.
      - 16-bit words, votes, filter, counter, PRBS7 checker, calibration
        counts, clock count
 
-Counts that move by one per clk1g cycle (the clock count, the counter code
-and the errored-word count) cross to clk_ref in Gray code through two-flop
-synchronisers. The calibration counts are held still while their done level
+Counts that move by at most one per clk1g cycle (the clock count, the
+counter code and the errored-word count) cross to clk_ref in Gray code
+through two-flop synchronisers. The counter code jumps only when it is
+loaded, while the sequencer still waits for the track acknowledge. The calibration counts are held still while their done level
 is high and are read only then. Levels from clk_ref (track, hold,
 calibration request, check arm) pass two-flop synchronisers into clk1g, and
 track and arm are synchronised back as acknowledges. Every flip-flop has an

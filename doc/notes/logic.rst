@@ -44,3 +44,14 @@ the closed-loop checks alone cannot tell it from the three-vote filter
 (logic bench, case train_p5000, on that copy). The bench therefore mirrors
 the filter on the counter's own votes in every case and compares the code
 after each vote. On that copy it found 86 mismatches in 155 votes.
+
+Training entry without the project on the path
+----------------------------------------------
+
+``benches/logic/train.py`` run from the command line gave no result: the
+simulator's Python could not import the model. The cocotb runner hands the
+calling process's own ``sys.path`` to the simulator and replaces any
+PYTHONPATH given to it, and only the bench's own folder was on that path.
+The simulation module now puts the project root and its own folder on
+``sys.path`` before it calls the runner, and a training from the command
+line at +5000 ppm locked in 23.28 us.
