@@ -5,26 +5,33 @@
 .subckt cml_buffer inp inn outp outn ibias vdd vss
 
 * bias reference
-* 2 fins: 5 uA per fin, the tails' own current density
+* 2 fins: the 10 uA bias line and about 8 uA through Rref
 Nref    ibias  ibias  vss    vss  nmos_lvt  l=20n nfin=2  adej=1.84e-15 asej=1.84e-15 pdej=1.22e-7  psej=1.22e-7
 
-* split tails
-* 32 fins each: 16 x the reference, about 150 uA per side at 0.2 V.
-* Two tails keep the degeneration resistor out of the DC path.
-Ntp     sp     ibias  vss    vss  nmos_lvt  l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-7  psej=9.32e-7
-Ntn     sn     ibias  vss    vss  nmos_lvt  l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-7  psej=9.32e-7
+* supply-referred part of the reference
+* 40 kohm: this current rises with the supply and falls with the resistor
+* corner, so the load drop follows vdd and no longer shrinks with the loads.
+* It narrows the output common mode spread and holds the gain at low rscale.
+Rref    vdd    ibias  {40k*rscale}
 
-* resistive half of the tails
-* 1.4 kohm: the other 150 uA per side. Because this half scales with the
-* load resistors, the output common mode moves less across corners.
-Rtp     sp     vss    {1400*rscale}
-Rtn     sn     vss    {1400*rscale}
+* split tails
+* 16 fins each: 8 x the reference, about 145 uA per side.
+* Two tails keep the degeneration resistor out of the DC path.
+Ntp     sp     ibias  vss    vss  nmos_lvt  l=20n nfin=16  adej=1.472e-14 asej=1.472e-14 pdej=5e-7     psej=5e-7
+Ntn     sn     ibias  vss    vss  nmos_lvt  l=20n nfin=16  adej=1.472e-14 asej=1.472e-14 pdej=5e-7     psej=5e-7
+
+* resistive part of the tails
+* 1 kohm: about 170 uA per side. This part scales with the load resistors,
+* so the output common mode moves less across corners.
+Rtp     sp     vss    {1000*rscale}
+Rtn     sn     vss    {1000*rscale}
 
 * input pair
-* 96 fins each: 3 uA per fin keeps the SLVT pair near weak inversion
-* for the most gm per current and a 0.25 V gate-source drop
-Ninp    outn   inp    sp     vss  nmos_slvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-6  psej=2.66e-6
-Ninn    outp   inn    sn     vss  nmos_slvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-6  psej=2.66e-6
+* 160 fins each: 2 uA per fin keeps the pair in weak inversion for the most
+* gm per current. LVT rather than SLVT sets the sources near 0.17 V instead
+* of 0.22 V, so the pair leaves saturation later on the falling output.
+Ninp    outn   inp    sp     vss  nmos_lvt  l=20n nfin=160 adej=1.472e-13 asej=1.472e-13 pdej=4.388e-6 psej=4.388e-6
+Ninn    outp   inn    sn     vss  nmos_lvt  l=20n nfin=160 adej=1.472e-13 asej=1.472e-13 pdej=4.388e-6 psej=4.388e-6
 
 * source degeneration
 * 500 ohm trades gain for linearity, 25 fF puts its zero near 13 GHz
