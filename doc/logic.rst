@@ -410,7 +410,7 @@ band_edge case therefore narrows the DAC step.
 
 The bench passed all nine cases with no unknown output bit during reset,
 in the run ``python3 benches/logic/run.py`` on the logic as committed with
-this section (nominal model parameters, seed 1, 3 min 56 s on two
+this section (nominal model parameters, seed 1, 4 min 0 s on two
 processes). Its training figures are below. Training time runs from the
 release of reset to LOCKED, and the codes are those read at LOCKED.
 
