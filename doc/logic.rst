@@ -97,8 +97,8 @@ The ports of ``rx_logic`` are listed below.
      - ring band and frequency DAC code
    * - trim_d0 .. trim_d3, trim_e0 .. trim_e3 [5:0]
      - out
-     - sampler trims, bit 5 the sign (1 for a negative code), bits 4 to 0
-       the magnitude
+     - sampler trims, bit 5 the sign (1 raises the sampler's count of
+       ones with shorted inputs), bits 4 to 0 the magnitude
    * - locked, failed
      - out
      - sequencer in LOCKED or in FAIL

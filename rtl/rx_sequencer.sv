@@ -238,12 +238,14 @@ module rx_sequencer (
                     end
 
                     // offset trims: sign first, then five magnitude bits
+                    // A sampler's trim bit 5 high raises its count of ones,
+                    // so a sampler found high gets bit 5 low.
                     CAL: begin
                         case (phase)
                             SET: if (!hold) begin
                                 for (int k = 0; k < 8; k++)
                                     trims[6*k +: 6] <= step == 3'd0 ? 6'd0
-                                        : {high_side[k], magnitude[5*k +: 5] | trial_bit};
+                                        : {~high_side[k], magnitude[5*k +: 5] | trial_bit};
                                 wait_count <= '0;
                                 phase      <= SETTLING;
                             end
@@ -274,7 +276,7 @@ module rx_sequencer (
                                     cal   <= 1'b0;
                                 end else begin
                                     for (int k = 0; k < 8; k++)
-                                        trims[6*k +: 6] <= {high_side[k], magnitude[5*k +: 5]};
+                                        trims[6*k +: 6] <= {~high_side[k], magnitude[5*k +: 5]};
                                     state      <= BAND;
                                     cal        <= 1'b0;
                                     code       <= SEARCH_CODE;

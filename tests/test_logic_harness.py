@@ -53,10 +53,12 @@ def test_swapped_order_moves_the_older_word_up():
 
 
 def test_trim_sign_and_magnitude():
-    assert signed_trim(0b000101) == 5
-    assert signed_trim(0b100101) == -5
-    assert signed_trim(0b111111) == -31
+    assert signed_trim(0b100101) == 5
+    assert signed_trim(0b000101) == -5
+    assert signed_trim(0b011111) == -31
+    assert signed_trim(0b111111) == 31
     assert signed_trim(0b100000) == 0
+    assert signed_trim(0b000000) == 0
 
 
 # --------------------------------------------------------------------------

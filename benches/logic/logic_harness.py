@@ -41,8 +41,9 @@ def pack(bits, pins):
 
 
 def signed_trim(field):
+    """Signed code of a trim field: bit 5 high raises the count of ones, as in the sampler."""
     magnitude = field & 31
-    return -magnitude if field & 32 else magnitude
+    return magnitude if field & 32 else -magnitude
 
 
 def unknown_bits(value):
