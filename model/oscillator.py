@@ -1,0 +1,203 @@
+# ==========================================================================
+# oscillator.py  ring frequency against band and DAC code
+# ==========================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+TARGET_HZ = 4e9
+BANDS = 4
+CODES = 256
+
+
+class OscillatorError(ValueError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Ring and sources
+# --------------------------------------------------------------------------
+
+@dataclass
+class Ring:
+    """Ring frequency F(I) and supply node voltage V(I) against its current."""
+
+    current: np.ndarray
+    frequency: np.ndarray
+    voltage: np.ndarray
+
+    def __post_init__(self):
+        self.current = np.asarray(self.current, dtype=float)
+        self.frequency = np.asarray(self.frequency, dtype=float)
+        self.voltage = np.asarray(self.voltage, dtype=float)
+        if not (self.current.shape == self.frequency.shape == self.voltage.shape) or self.current.size < 4:
+            raise OscillatorError("ring curves need at least 4 points of current, frequency and voltage")
+        if not (np.all(np.isfinite(self.current)) and np.all(np.isfinite(self.frequency))
+                and np.all(np.isfinite(self.voltage))):
+            raise OscillatorError("ring curves hold a value that is not a number")
+        order = np.argsort(self.current)
+        self.current, self.frequency, self.voltage = \
+            self.current[order], self.frequency[order], self.voltage[order]
+        if np.any(np.diff(self.current) <= 0):
+            raise OscillatorError("ring currents repeat")
+        if np.any(np.diff(self.frequency) <= 0) or np.any(np.diff(self.voltage) <= 0):
+            raise OscillatorError("ring frequency or voltage does not rise with its current")
+        self._f = PchipInterpolator(self.current, self.frequency, extrapolate=True)
+        self._v = PchipInterpolator(self.current, self.voltage, extrapolate=True)
+        self._df = self._f.derivative()
+
+    def f(self, current):
+        return self._checked(self._f, current)
+
+    def v(self, current):
+        return self._checked(self._v, current)
+
+    def gain_hz_per_a(self, current):
+        return self._checked(self._df, current)
+
+    def _checked(self, curve, current):
+        current = np.asarray(current, dtype=float)
+        low, high = self.current[0], self.current[-1]
+        # The stairs end at the extreme codes, whose current moves a little
+        # with VRING, so 2 % of the span is allowed beyond them.
+        margin = 0.02 * (high - low)
+        if np.any(current < low - margin) or np.any(current > high + margin):
+            raise OscillatorError(f"current {np.min(current) * 1e3:.4g} to {np.max(current) * 1e3:.4g} mA "
+                                  f"lies outside the ring's measured {low * 1e3:.4g} to {high * 1e3:.4g} mA")
+        return curve(current)
+
+
+@dataclass
+class Sources:
+    """Band, DAC and resting pump current into VRING, I[band, code, level]."""
+
+    current: np.ndarray
+    levels: np.ndarray
+
+    def __post_init__(self):
+        self.current = np.asarray(self.current, dtype=float)
+        self.levels = np.asarray(self.levels, dtype=float)
+        if self.current.shape != (BANDS, CODES, self.levels.size) or self.levels.size < 2:
+            raise OscillatorError(f"source currents must be {BANDS} x {CODES} x levels, at 2 levels or more")
+        if np.any(np.diff(self.levels) <= 0):
+            raise OscillatorError("VRING levels must rise")
+        if not np.all(np.isfinite(self.current)):
+            raise OscillatorError("source currents hold a value that is not a number")
+
+    def at(self, voltage):
+        """Current of every band and code at a VRING voltage per code (4 x 256).
+
+        Quadratic through three levels, linear through two, extrapolated by
+        at most a quarter of the swept range.
+        """
+        voltage = np.asarray(voltage, dtype=float)
+        span = self.levels[-1] - self.levels[0]
+        if np.any(voltage < self.levels[0] - span / 4) or np.any(voltage > self.levels[-1] + span / 4):
+            raise OscillatorError(f"VRING {np.min(voltage):.3f} to {np.max(voltage):.3f} V lies outside "
+                                  f"the swept {self.levels[0]:.3f} to {self.levels[-1]:.3f} V")
+        degree = min(self.levels.size - 1, 2)
+        x = self.levels - self.levels.mean()
+        flat = self.current.reshape(-1, self.levels.size)
+        coefficients = np.polyfit(x, flat.T, degree)
+        powers = (voltage.reshape(-1) - self.levels.mean())[None, :] ** np.arange(degree, -1, -1)[:, None]
+        return np.sum(coefficients * powers, axis=0).reshape(BANDS, CODES)
+
+
+# --------------------------------------------------------------------------
+# Operating point of every code
+# --------------------------------------------------------------------------
+
+def solve(sources, ring, iterations=40, tolerance=1e-9):
+    """Ring current, VRING and frequency of every band and code.
+
+    The sources feed the ring, whose node voltage sets their output
+    current, so I = I_src(band, code, V_ring(I)) is iterated from the
+    middle level. Returns (current, voltage, frequency), each 4 x 256.
+    """
+    voltage = np.full((BANDS, CODES), sources.levels.mean())
+    current = sources.at(voltage)
+    for _ in range(iterations):
+        voltage = ring.v(current)
+        updated = sources.at(voltage)
+        change = np.max(np.abs(updated - current))
+        current = updated
+        if change < tolerance:
+            break
+    else:
+        raise OscillatorError(f"ring current did not settle, last change {change * 1e6:.3g} uA")
+    return current, ring.v(current), ring.f(current)
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+def check_table(table):
+    table = np.asarray(table, dtype=float)
+    if table.shape != (BANDS, CODES):
+        raise OscillatorError(f"frequency table must be {BANDS} x {CODES}, got {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise OscillatorError("frequency table holds a value that is not a positive number")
+    return table
+
+
+def steps_ppm(table):
+    """Step of one code against the lower code's frequency, 4 x 255."""
+    table = check_table(table)
+    return np.diff(table, axis=1) / table[:, :-1] * 1e6
+
+
+def monotonic(table):
+    return int(np.all(steps_ppm(table) > 0))
+
+
+def step_max_ppm(table):
+    return float(np.max(np.abs(steps_ppm(table))))
+
+
+def step_mean_ppm(table):
+    return float(np.mean(steps_ppm(table)))
+
+
+def cover(table, target=TARGET_HZ):
+    """The connected part of the bands' union that holds the target.
+
+    Returns (low, high, contains). When no band reaches the target, the
+    connected part nearest it is returned with contains False.
+    """
+    table = check_table(table)
+    spans = sorted((float(min(row[0], row[-1])), float(max(row[0], row[-1]))) for row in table)
+    merged = [list(spans[0])]
+    for low, high in spans[1:]:
+        if low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    for low, high in merged:
+        if low <= target <= high:
+            return low, high, True
+    low, high = min(merged, key=lambda span: min(abs(span[0] - target), abs(span[1] - target)))
+    return low, high, False
+
+
+def direct_error_ppm(table, direct):
+    """Largest |f_model - f_direct| / f_direct over (band, code, f_direct) rows."""
+    table = check_table(table)
+    if len(direct) == 0:
+        raise OscillatorError("no direct transient to compare with")
+    errors = [abs(table[band, code] - frequency) / frequency * 1e6 for band, code, frequency in direct]
+    return float(max(errors))
+
+
+def figures(table, direct=None):
+    low, high, _ = cover(table)
+    result = {"dac_monotonic": monotonic(table),
+              "dac_step_max_ppm": step_max_ppm(table),
+              "dac_step_mean_ppm": step_mean_ppm(table),
+              "cover_low_ghz": low / 1e9,
+              "cover_high_ghz": high / 1e9}
+    if direct is not None:
+        result["dac_direct_error_ppm"] = direct_error_ppm(table, direct)
+    return result
