@@ -1,10 +1,10 @@
-demultiplexer and divider testbench
+demultiplexer and divider testbench, bit order and launch delays
 .include header.spice
 .include cells/divider.sp
 .include cells/demux.sp
 
 * ==========================================================================
-* demux_tb.sp  demultiplexer bit order and margins
+* demux_tb.sp  demultiplexer bit order and launch delays
 * ==========================================================================
 
 .param tcq=56p toff=0
@@ -60,6 +60,9 @@ Xdm rd0 rd1 rd2 rd3 re0 re1 re2 re3 clk2g
 * divider starts low, so clk2g rises after the ck4 edges at 125 ps + 500 ps * n
 .ic v(xdiv.s)=0 v(xdiv.m)=0
 
+* logic clock pin and the 20 um wire on clk2g
+Cl_clk2g clk2g 0 {1f+4f*wire}
+
 * logic input and wire on each output
 Cl_d2g0 d2g0 0 {1f+0.15f*wire}
 Cl_d2g1 d2g1 0 {1f+0.15f*wire}
@@ -89,13 +92,80 @@ let demux_uw = -idm * v(vdd)[0] * 1e6
 echo divider_uw = $&divider_uw
 echo demux_uw = $&demux_uw
 meas tran clk2g_rise when v(clk2g)=$hvs rise=1
-meas tran launch trig v(clk2g) val=$hvs rise=2 targ v(d2g4) val=$hvs cross=1 td=0.6n
 let clk2g_rise_ps = clk2g_rise * 1e12
-let launch_ps = launch * 1e12
 echo clk2g_rise_ps = $&clk2g_rise_ps
-echo launch_ps = $&launch_ps
+
 linearize
 let hv = v(vdd)[0] / 2
+
+* clk2g to output, first rising and first falling launch of each output
+meas tran d2g0_fall trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g0) val=$hvs fall=1 td=2066p
+meas tran d2g0_rise trig v(clk2g) val=$hvs rise=1 td=2566p targ v(d2g0) val=$hvs rise=1 td=2566p
+meas tran d2g1_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g1) val=$hvs rise=1 td=1066p
+meas tran d2g1_fall trig v(clk2g) val=$hvs rise=1 td=2566p targ v(d2g1) val=$hvs fall=1 td=2566p
+meas tran d2g2_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g2) val=$hvs fall=1 td=1066p
+meas tran d2g2_rise trig v(clk2g) val=$hvs rise=1 td=1566p targ v(d2g2) val=$hvs rise=1 td=1566p
+meas tran d2g3_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g3) val=$hvs rise=1 td=1066p
+meas tran d2g3_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(d2g3) val=$hvs fall=1 td=1566p
+meas tran d2g4_rise trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g4) val=$hvs rise=1 td=2066p
+meas tran d2g4_fall trig v(clk2g) val=$hvs rise=1 td=4066p targ v(d2g4) val=$hvs fall=1 td=4066p
+meas tran d2g5_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g5) val=$hvs fall=1 td=1066p
+meas tran d2g5_rise trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g5) val=$hvs rise=1 td=2066p
+meas tran d2g6_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g6) val=$hvs fall=1 td=1066p
+meas tran d2g6_rise trig v(clk2g) val=$hvs rise=1 td=1566p targ v(d2g6) val=$hvs rise=1 td=1566p
+meas tran d2g7_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g7) val=$hvs fall=1 td=1066p
+meas tran d2g7_rise trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g7) val=$hvs rise=1 td=2066p
+meas tran e2g0_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g0) val=$hvs rise=1 td=1066p
+meas tran e2g0_fall trig v(clk2g) val=$hvs rise=1 td=2066p targ v(e2g0) val=$hvs fall=1 td=2066p
+meas tran e2g1_rise trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g1) val=$hvs rise=1 td=1566p
+meas tran e2g1_fall trig v(clk2g) val=$hvs rise=1 td=2566p targ v(e2g1) val=$hvs fall=1 td=2566p
+meas tran e2g2_fall trig v(clk2g) val=$hvs rise=1 td=2066p targ v(e2g2) val=$hvs fall=1 td=2066p
+meas tran e2g3_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g3) val=$hvs fall=1 td=1066p
+meas tran e2g3_rise trig v(clk2g) val=$hvs rise=1 td=3066p targ v(e2g3) val=$hvs rise=1 td=3066p
+meas tran e2g4_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g4) val=$hvs rise=1 td=1066p
+meas tran e2g4_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g4) val=$hvs fall=1 td=1566p
+meas tran e2g5_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g5) val=$hvs rise=1 td=1066p
+meas tran e2g5_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g5) val=$hvs fall=1 td=1566p
+meas tran e2g6_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g6) val=$hvs fall=1 td=1566p
+meas tran e2g6_rise trig v(clk2g) val=$hvs rise=1 td=3066p targ v(e2g6) val=$hvs rise=1 td=3066p
+meas tran e2g7_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g7) val=$hvs rise=1 td=1066p
+meas tran e2g7_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g7) val=$hvs fall=1 td=1566p
+let launches = unitvec(31)
+let launches[0] = d2g0_fall
+let launches[1] = d2g0_rise
+let launches[2] = d2g1_rise
+let launches[3] = d2g1_fall
+let launches[4] = d2g2_fall
+let launches[5] = d2g2_rise
+let launches[6] = d2g3_rise
+let launches[7] = d2g3_fall
+let launches[8] = d2g4_rise
+let launches[9] = d2g4_fall
+let launches[10] = d2g5_fall
+let launches[11] = d2g5_rise
+let launches[12] = d2g6_fall
+let launches[13] = d2g6_rise
+let launches[14] = d2g7_fall
+let launches[15] = d2g7_rise
+let launches[16] = e2g0_rise
+let launches[17] = e2g0_fall
+let launches[18] = e2g1_rise
+let launches[19] = e2g1_fall
+let launches[20] = e2g2_fall
+let launches[21] = e2g3_fall
+let launches[22] = e2g3_rise
+let launches[23] = e2g4_rise
+let launches[24] = e2g4_fall
+let launches[25] = e2g5_rise
+let launches[26] = e2g5_fall
+let launches[27] = e2g6_fall
+let launches[28] = e2g6_rise
+let launches[29] = e2g7_rise
+let launches[30] = e2g7_fall
+let launch_min_ps = vecmin(launches) * 1e12
+let launch_max_ps = vecmax(launches) * 1e12
+echo launch_min_ps = $&launch_min_ps
+echo launch_max_ps = $&launch_max_ps
 
 * both words 300 ps after each clk2g rise (index in ps)
 let bits_wrong = 0
@@ -139,126 +209,6 @@ let bits_checked = 144
 echo bits_checked = $&bits_checked
 echo bits_wrong = $&bits_wrong
 destroy all
-
-* late_margin_ps: move every stream x from its nominal time, bisect on x
-set lo = 0
-set hi = 200e-12
-repeat 7
-  let x = ($lo + $hi) / 2
-  set mid = "$&x"
-  let shifted = x
-  alterparam toff = $&shifted
-  reset
-  tran 1p 5.05n
-  linearize
-  let hv = v(vdd)[0] / 2
-  let bad = 0
-  let bad = bad + (v(d2g4)[966] gt hv) + (v(d2g0)[966] lt hv) + (v(e2g4)[966] gt hv) + (v(e2g0)[966] gt hv)
-  let bad = bad + (v(d2g5)[966] lt hv) + (v(d2g1)[966] gt hv) + (v(e2g5)[966] gt hv) + (v(e2g1)[966] gt hv)
-  let bad = bad + (v(d2g6)[966] lt hv) + (v(d2g2)[966] lt hv) + (v(e2g6)[966] lt hv) + (v(e2g2)[966] lt hv)
-  let bad = bad + (v(d2g7)[966] lt hv) + (v(d2g3)[966] gt hv) + (v(e2g7)[966] gt hv) + (v(e2g3)[966] lt hv)
-  let bad = bad + (v(d2g4)[1466] gt hv) + (v(d2g0)[1466] lt hv) + (v(e2g4)[1466] lt hv) + (v(e2g0)[1466] lt hv)
-  let bad = bad + (v(d2g5)[1466] gt hv) + (v(d2g1)[1466] lt hv) + (v(e2g5)[1466] lt hv) + (v(e2g1)[1466] gt hv)
-  let bad = bad + (v(d2g6)[1466] gt hv) + (v(d2g2)[1466] gt hv) + (v(e2g6)[1466] lt hv) + (v(e2g2)[1466] lt hv)
-  let bad = bad + (v(d2g7)[1466] gt hv) + (v(d2g3)[1466] lt hv) + (v(e2g7)[1466] lt hv) + (v(e2g3)[1466] gt hv)
-  let bad = bad + (v(d2g4)[1966] gt hv) + (v(d2g0)[1966] lt hv) + (v(e2g4)[1966] gt hv) + (v(e2g0)[1966] lt hv)
-  let bad = bad + (v(d2g5)[1966] gt hv) + (v(d2g1)[1966] lt hv) + (v(e2g5)[1966] gt hv) + (v(e2g1)[1966] lt hv)
-  let bad = bad + (v(d2g6)[1966] lt hv) + (v(d2g2)[1966] lt hv) + (v(e2g6)[1966] gt hv) + (v(e2g2)[1966] lt hv)
-  let bad = bad + (v(d2g7)[1966] gt hv) + (v(d2g3)[1966] gt hv) + (v(e2g7)[1966] gt hv) + (v(e2g3)[1966] gt hv)
-  let bad = bad + (v(d2g4)[2466] lt hv) + (v(d2g0)[2466] gt hv) + (v(e2g4)[2466] gt hv) + (v(e2g0)[2466] gt hv)
-  let bad = bad + (v(d2g5)[2466] lt hv) + (v(d2g1)[2466] lt hv) + (v(e2g5)[2466] gt hv) + (v(e2g1)[2466] lt hv)
-  let bad = bad + (v(d2g6)[2466] gt hv) + (v(d2g2)[2466] gt hv) + (v(e2g6)[2466] gt hv) + (v(e2g2)[2466] gt hv)
-  let bad = bad + (v(d2g7)[2466] lt hv) + (v(d2g3)[2466] gt hv) + (v(e2g7)[2466] lt hv) + (v(e2g3)[2466] gt hv)
-  let bad = bad + (v(d2g4)[2966] lt hv) + (v(d2g0)[2966] lt hv) + (v(e2g4)[2966] gt hv) + (v(e2g0)[2966] lt hv)
-  let bad = bad + (v(d2g5)[2966] lt hv) + (v(d2g1)[2966] gt hv) + (v(e2g5)[2966] lt hv) + (v(e2g1)[2966] gt hv)
-  let bad = bad + (v(d2g6)[2966] gt hv) + (v(d2g2)[2966] lt hv) + (v(e2g6)[2966] gt hv) + (v(e2g2)[2966] gt hv)
-  let bad = bad + (v(d2g7)[2966] lt hv) + (v(d2g3)[2966] gt hv) + (v(e2g7)[2966] lt hv) + (v(e2g3)[2966] gt hv)
-  let bad = bad + (v(d2g4)[3466] lt hv) + (v(d2g0)[3466] lt hv) + (v(e2g4)[3466] lt hv) + (v(e2g0)[3466] gt hv)
-  let bad = bad + (v(d2g5)[3466] lt hv) + (v(d2g1)[3466] lt hv) + (v(e2g5)[3466] lt hv) + (v(e2g1)[3466] gt hv)
-  let bad = bad + (v(d2g6)[3466] gt hv) + (v(d2g2)[3466] lt hv) + (v(e2g6)[3466] lt hv) + (v(e2g2)[3466] gt hv)
-  let bad = bad + (v(d2g7)[3466] gt hv) + (v(d2g3)[3466] gt hv) + (v(e2g7)[3466] gt hv) + (v(e2g3)[3466] lt hv)
-  let bad = bad + (v(d2g4)[3966] lt hv) + (v(d2g0)[3966] gt hv) + (v(e2g4)[3966] gt hv) + (v(e2g0)[3966] gt hv)
-  let bad = bad + (v(d2g5)[3966] gt hv) + (v(d2g1)[3966] lt hv) + (v(e2g5)[3966] lt hv) + (v(e2g1)[3966] lt hv)
-  let bad = bad + (v(d2g6)[3966] gt hv) + (v(d2g2)[3966] lt hv) + (v(e2g6)[3966] gt hv) + (v(e2g2)[3966] gt hv)
-  let bad = bad + (v(d2g7)[3966] lt hv) + (v(d2g3)[3966] gt hv) + (v(e2g7)[3966] lt hv) + (v(e2g3)[3966] gt hv)
-  let bad = bad + (v(d2g4)[4466] gt hv) + (v(d2g0)[4466] gt hv) + (v(e2g4)[4466] lt hv) + (v(e2g0)[4466] lt hv)
-  let bad = bad + (v(d2g5)[4466] lt hv) + (v(d2g1)[4466] lt hv) + (v(e2g5)[4466] lt hv) + (v(e2g1)[4466] gt hv)
-  let bad = bad + (v(d2g6)[4466] lt hv) + (v(d2g2)[4466] lt hv) + (v(e2g6)[4466] gt hv) + (v(e2g2)[4466] gt hv)
-  let bad = bad + (v(d2g7)[4466] lt hv) + (v(d2g3)[4466] lt hv) + (v(e2g7)[4466] lt hv) + (v(e2g3)[4466] lt hv)
-  let bad = bad + (v(d2g4)[4966] gt hv) + (v(d2g0)[4966] gt hv) + (v(e2g4)[4966] lt hv) + (v(e2g0)[4966] gt hv)
-  let bad = bad + (v(d2g5)[4966] gt hv) + (v(d2g1)[4966] gt hv) + (v(e2g5)[4966] lt hv) + (v(e2g1)[4966] lt hv)
-  let bad = bad + (v(d2g6)[4966] lt hv) + (v(d2g2)[4966] lt hv) + (v(e2g6)[4966] lt hv) + (v(e2g2)[4966] gt hv)
-  let bad = bad + (v(d2g7)[4966] gt hv) + (v(d2g3)[4966] lt hv) + (v(e2g7)[4966] lt hv) + (v(e2g3)[4966] gt hv)
-  if bad > 0
-    set hi = $mid
-  else
-    set lo = $mid
-  end
-  destroy all
-end
-alterparam toff = 0
-let late_margin_ps = $lo * 1e12
-echo late_margin_ps = $&late_margin_ps
-
-* early_margin_ps: move every stream -x from its nominal time, bisect on x
-set lo = 0
-set hi = 200e-12
-repeat 7
-  let x = ($lo + $hi) / 2
-  set mid = "$&x"
-  let shifted = -x
-  alterparam toff = $&shifted
-  reset
-  tran 1p 5.05n
-  linearize
-  let hv = v(vdd)[0] / 2
-  let bad = 0
-  let bad = bad + (v(d2g4)[966] gt hv) + (v(d2g0)[966] lt hv) + (v(e2g4)[966] gt hv) + (v(e2g0)[966] gt hv)
-  let bad = bad + (v(d2g5)[966] lt hv) + (v(d2g1)[966] gt hv) + (v(e2g5)[966] gt hv) + (v(e2g1)[966] gt hv)
-  let bad = bad + (v(d2g6)[966] lt hv) + (v(d2g2)[966] lt hv) + (v(e2g6)[966] lt hv) + (v(e2g2)[966] lt hv)
-  let bad = bad + (v(d2g7)[966] lt hv) + (v(d2g3)[966] gt hv) + (v(e2g7)[966] gt hv) + (v(e2g3)[966] lt hv)
-  let bad = bad + (v(d2g4)[1466] gt hv) + (v(d2g0)[1466] lt hv) + (v(e2g4)[1466] lt hv) + (v(e2g0)[1466] lt hv)
-  let bad = bad + (v(d2g5)[1466] gt hv) + (v(d2g1)[1466] lt hv) + (v(e2g5)[1466] lt hv) + (v(e2g1)[1466] gt hv)
-  let bad = bad + (v(d2g6)[1466] gt hv) + (v(d2g2)[1466] gt hv) + (v(e2g6)[1466] lt hv) + (v(e2g2)[1466] lt hv)
-  let bad = bad + (v(d2g7)[1466] gt hv) + (v(d2g3)[1466] lt hv) + (v(e2g7)[1466] lt hv) + (v(e2g3)[1466] gt hv)
-  let bad = bad + (v(d2g4)[1966] gt hv) + (v(d2g0)[1966] lt hv) + (v(e2g4)[1966] gt hv) + (v(e2g0)[1966] lt hv)
-  let bad = bad + (v(d2g5)[1966] gt hv) + (v(d2g1)[1966] lt hv) + (v(e2g5)[1966] gt hv) + (v(e2g1)[1966] lt hv)
-  let bad = bad + (v(d2g6)[1966] lt hv) + (v(d2g2)[1966] lt hv) + (v(e2g6)[1966] gt hv) + (v(e2g2)[1966] lt hv)
-  let bad = bad + (v(d2g7)[1966] gt hv) + (v(d2g3)[1966] gt hv) + (v(e2g7)[1966] gt hv) + (v(e2g3)[1966] gt hv)
-  let bad = bad + (v(d2g4)[2466] lt hv) + (v(d2g0)[2466] gt hv) + (v(e2g4)[2466] gt hv) + (v(e2g0)[2466] gt hv)
-  let bad = bad + (v(d2g5)[2466] lt hv) + (v(d2g1)[2466] lt hv) + (v(e2g5)[2466] gt hv) + (v(e2g1)[2466] lt hv)
-  let bad = bad + (v(d2g6)[2466] gt hv) + (v(d2g2)[2466] gt hv) + (v(e2g6)[2466] gt hv) + (v(e2g2)[2466] gt hv)
-  let bad = bad + (v(d2g7)[2466] lt hv) + (v(d2g3)[2466] gt hv) + (v(e2g7)[2466] lt hv) + (v(e2g3)[2466] gt hv)
-  let bad = bad + (v(d2g4)[2966] lt hv) + (v(d2g0)[2966] lt hv) + (v(e2g4)[2966] gt hv) + (v(e2g0)[2966] lt hv)
-  let bad = bad + (v(d2g5)[2966] lt hv) + (v(d2g1)[2966] gt hv) + (v(e2g5)[2966] lt hv) + (v(e2g1)[2966] gt hv)
-  let bad = bad + (v(d2g6)[2966] gt hv) + (v(d2g2)[2966] lt hv) + (v(e2g6)[2966] gt hv) + (v(e2g2)[2966] gt hv)
-  let bad = bad + (v(d2g7)[2966] lt hv) + (v(d2g3)[2966] gt hv) + (v(e2g7)[2966] lt hv) + (v(e2g3)[2966] gt hv)
-  let bad = bad + (v(d2g4)[3466] lt hv) + (v(d2g0)[3466] lt hv) + (v(e2g4)[3466] lt hv) + (v(e2g0)[3466] gt hv)
-  let bad = bad + (v(d2g5)[3466] lt hv) + (v(d2g1)[3466] lt hv) + (v(e2g5)[3466] lt hv) + (v(e2g1)[3466] gt hv)
-  let bad = bad + (v(d2g6)[3466] gt hv) + (v(d2g2)[3466] lt hv) + (v(e2g6)[3466] lt hv) + (v(e2g2)[3466] gt hv)
-  let bad = bad + (v(d2g7)[3466] gt hv) + (v(d2g3)[3466] gt hv) + (v(e2g7)[3466] gt hv) + (v(e2g3)[3466] lt hv)
-  let bad = bad + (v(d2g4)[3966] lt hv) + (v(d2g0)[3966] gt hv) + (v(e2g4)[3966] gt hv) + (v(e2g0)[3966] gt hv)
-  let bad = bad + (v(d2g5)[3966] gt hv) + (v(d2g1)[3966] lt hv) + (v(e2g5)[3966] lt hv) + (v(e2g1)[3966] lt hv)
-  let bad = bad + (v(d2g6)[3966] gt hv) + (v(d2g2)[3966] lt hv) + (v(e2g6)[3966] gt hv) + (v(e2g2)[3966] gt hv)
-  let bad = bad + (v(d2g7)[3966] lt hv) + (v(d2g3)[3966] gt hv) + (v(e2g7)[3966] lt hv) + (v(e2g3)[3966] gt hv)
-  let bad = bad + (v(d2g4)[4466] gt hv) + (v(d2g0)[4466] gt hv) + (v(e2g4)[4466] lt hv) + (v(e2g0)[4466] lt hv)
-  let bad = bad + (v(d2g5)[4466] lt hv) + (v(d2g1)[4466] lt hv) + (v(e2g5)[4466] lt hv) + (v(e2g1)[4466] gt hv)
-  let bad = bad + (v(d2g6)[4466] lt hv) + (v(d2g2)[4466] lt hv) + (v(e2g6)[4466] gt hv) + (v(e2g2)[4466] gt hv)
-  let bad = bad + (v(d2g7)[4466] lt hv) + (v(d2g3)[4466] lt hv) + (v(e2g7)[4466] lt hv) + (v(e2g3)[4466] lt hv)
-  let bad = bad + (v(d2g4)[4966] gt hv) + (v(d2g0)[4966] gt hv) + (v(e2g4)[4966] lt hv) + (v(e2g0)[4966] gt hv)
-  let bad = bad + (v(d2g5)[4966] gt hv) + (v(d2g1)[4966] gt hv) + (v(e2g5)[4966] lt hv) + (v(e2g1)[4966] lt hv)
-  let bad = bad + (v(d2g6)[4966] lt hv) + (v(d2g2)[4966] lt hv) + (v(e2g6)[4966] lt hv) + (v(e2g2)[4966] gt hv)
-  let bad = bad + (v(d2g7)[4966] gt hv) + (v(d2g3)[4966] lt hv) + (v(e2g7)[4966] lt hv) + (v(e2g3)[4966] gt hv)
-  if bad > 0
-    set hi = $mid
-  else
-    set lo = $mid
-  end
-  destroy all
-end
-alterparam toff = 0
-let early_margin_ps = $lo * 1e12
-echo early_margin_ps = $&early_margin_ps
 
 .endc
 

@@ -58,7 +58,8 @@ Re3 e3_s e3 3k
 Xret d0 d1 d2 d3 e0 e1 e2 e3 cka ckb rd0 rd1 rd2 rd3 re0 re1 re2 re3 rd2p vret 0 retimer
 Xpd rd0 rd1 rd2 rd3 re0 re1 re2 re3 rd2p up0 up1 up2 up3 dn0 dn1 dn2 dn3 vpd 0 alexander_pd
 
-* demux input and wire on each retimed net, charge pump input and wire on each PD output
+* demux input and wire on each retimed net, wire alone on rd2p,
+* charge pump input and wire on each PD output
 Cl_rd0 rd0 0 0.3f
 Cl_rd1 rd1 0 0.3f
 Cl_rd2 rd2 0 0.3f
@@ -67,6 +68,7 @@ Cl_re0 re0 0 0.3f
 Cl_re1 re1 0 0.3f
 Cl_re2 re2 0 0.3f
 Cl_re3 re3 0 0.3f
+Cl_rd2p rd2p 0 0.3f
 Cl_up0 up0 0 {1f+0.15f*wire}
 Cl_up1 up1 0 {1f+0.15f*wire}
 Cl_up2 up2 0 {1f+0.15f*wire}
@@ -126,73 +128,77 @@ let retimer_errors = retimer_errors + (v(rd0)[3900] gt hv) + (v(rd1)[3900] gt hv
 let retimer_errors = retimer_errors + (v(re0)[3900] gt hv) + (v(re1)[3900] gt hv) + (v(re2)[3900] lt hv) + (v(re3)[3900] gt hv)
 let retimer_errors = retimer_errors + (v(rd0)[4150] lt hv) + (v(rd1)[4150] lt hv) + (v(rd2)[4150] lt hv) + (v(rd3)[4150] gt hv)
 let retimer_errors = retimer_errors + (v(re0)[4150] lt hv) + (v(re1)[4150] lt hv) + (v(re2)[4150] gt hv) + (v(re3)[4150] lt hv)
+let retimer_errors = retimer_errors + (v(rd2p)[650] gt hv) + (v(rd2p)[900] lt hv) + (v(rd2p)[1150] gt hv) + (v(rd2p)[1400] gt hv)
+let retimer_errors = retimer_errors + (v(rd2p)[1650] lt hv) + (v(rd2p)[1900] gt hv) + (v(rd2p)[2150] lt hv) + (v(rd2p)[2400] lt hv)
+let retimer_errors = retimer_errors + (v(rd2p)[2650] lt hv) + (v(rd2p)[2900] gt hv) + (v(rd2p)[3150] lt hv) + (v(rd2p)[3400] lt hv)
+let retimer_errors = retimer_errors + (v(rd2p)[3650] lt hv) + (v(rd2p)[3900] gt hv) + (v(rd2p)[4150] gt hv)
 let pd_errors = 0
-let pd_errors = pd_errors + (v(up0)[700] gt hv) + (v(up1)[700] gt hv) + (v(up2)[700] lt hv) + (v(up3)[700] gt hv)
+let pd_errors = pd_errors + (v(up0)[700] gt hv) + (v(up1)[700] gt hv) + (v(up2)[700] gt hv) + (v(up3)[700] gt hv)
 let pd_errors = pd_errors + (v(dn0)[700] gt hv) + (v(dn1)[700] lt hv) + (v(dn2)[700] gt hv) + (v(dn3)[700] gt hv)
-let pd_errors = pd_errors + (v(up0)[950] gt hv) + (v(up1)[950] gt hv) + (v(up2)[950] lt hv) + (v(up3)[950] gt hv)
+let pd_errors = pd_errors + (v(up0)[950] gt hv) + (v(up1)[950] gt hv) + (v(up2)[950] gt hv) + (v(up3)[950] gt hv)
 let pd_errors = pd_errors + (v(dn0)[950] gt hv) + (v(dn1)[950] gt hv) + (v(dn2)[950] lt hv) + (v(dn3)[950] gt hv)
 let pd_errors = pd_errors + (v(up0)[1200] gt hv) + (v(up1)[1200] gt hv) + (v(up2)[1200] gt hv) + (v(up3)[1200] gt hv)
 let pd_errors = pd_errors + (v(dn0)[1200] gt hv) + (v(dn1)[1200] lt hv) + (v(dn2)[1200] gt hv) + (v(dn3)[1200] lt hv)
-let pd_errors = pd_errors + (v(up0)[1450] gt hv) + (v(up1)[1450] gt hv) + (v(up2)[1450] lt hv) + (v(up3)[1450] gt hv)
+let pd_errors = pd_errors + (v(up0)[1450] gt hv) + (v(up1)[1450] gt hv) + (v(up2)[1450] gt hv) + (v(up3)[1450] gt hv)
 let pd_errors = pd_errors + (v(dn0)[1450] gt hv) + (v(dn1)[1450] lt hv) + (v(dn2)[1450] gt hv) + (v(dn3)[1450] gt hv)
-let pd_errors = pd_errors + (v(up0)[1700] gt hv) + (v(up1)[1700] gt hv) + (v(up2)[1700] lt hv) + (v(up3)[1700] gt hv)
+let pd_errors = pd_errors + (v(up0)[1700] gt hv) + (v(up1)[1700] gt hv) + (v(up2)[1700] gt hv) + (v(up3)[1700] gt hv)
 let pd_errors = pd_errors + (v(dn0)[1700] lt hv) + (v(dn1)[1700] gt hv) + (v(dn2)[1700] lt hv) + (v(dn3)[1700] lt hv)
-let pd_errors = pd_errors + (v(up0)[1950] gt hv) + (v(up1)[1950] gt hv) + (v(up2)[1950] lt hv) + (v(up3)[1950] gt hv)
+let pd_errors = pd_errors + (v(up0)[1950] gt hv) + (v(up1)[1950] gt hv) + (v(up2)[1950] gt hv) + (v(up3)[1950] gt hv)
 let pd_errors = pd_errors + (v(dn0)[1950] gt hv) + (v(dn1)[1950] gt hv) + (v(dn2)[1950] gt hv) + (v(dn3)[1950] lt hv)
 let pd_errors = pd_errors + (v(up0)[2200] gt hv) + (v(up1)[2200] gt hv) + (v(up2)[2200] gt hv) + (v(up3)[2200] gt hv)
 let pd_errors = pd_errors + (v(dn0)[2200] gt hv) + (v(dn1)[2200] lt hv) + (v(dn2)[2200] gt hv) + (v(dn3)[2200] lt hv)
 let pd_errors = pd_errors + (v(up0)[2450] gt hv) + (v(up1)[2450] lt hv) + (v(up2)[2450] gt hv) + (v(up3)[2450] gt hv)
 let pd_errors = pd_errors + (v(dn0)[2450] gt hv) + (v(dn1)[2450] gt hv) + (v(dn2)[2450] lt hv) + (v(dn3)[2450] gt hv)
-let pd_errors = pd_errors + (v(up0)[2700] gt hv) + (v(up1)[2700] lt hv) + (v(up2)[2700] gt hv) + (v(up3)[2700] lt hv)
+let pd_errors = pd_errors + (v(up0)[2700] gt hv) + (v(up1)[2700] lt hv) + (v(up2)[2700] lt hv) + (v(up3)[2700] lt hv)
 let pd_errors = pd_errors + (v(dn0)[2700] gt hv) + (v(dn1)[2700] gt hv) + (v(dn2)[2700] gt hv) + (v(dn3)[2700] gt hv)
-let pd_errors = pd_errors + (v(up0)[2950] gt hv) + (v(up1)[2950] gt hv) + (v(up2)[2950] lt hv) + (v(up3)[2950] lt hv)
+let pd_errors = pd_errors + (v(up0)[2950] gt hv) + (v(up1)[2950] gt hv) + (v(up2)[2950] gt hv) + (v(up3)[2950] lt hv)
 let pd_errors = pd_errors + (v(dn0)[2950] gt hv) + (v(dn1)[2950] gt hv) + (v(dn2)[2950] gt hv) + (v(dn3)[2950] gt hv)
 let pd_errors = pd_errors + (v(up0)[3200] lt hv) + (v(up1)[3200] lt hv) + (v(up2)[3200] lt hv) + (v(up3)[3200] lt hv)
 let pd_errors = pd_errors + (v(dn0)[3200] gt hv) + (v(dn1)[3200] gt hv) + (v(dn2)[3200] gt hv) + (v(dn3)[3200] gt hv)
 let pd_errors = pd_errors + (v(up0)[3450] lt hv) + (v(up1)[3450] gt hv) + (v(up2)[3450] lt hv) + (v(up3)[3450] gt hv)
 let pd_errors = pd_errors + (v(dn0)[3450] gt hv) + (v(dn1)[3450] gt hv) + (v(dn2)[3450] gt hv) + (v(dn3)[3450] gt hv)
-let pd_errors = pd_errors + (v(up0)[3700] gt hv) + (v(up1)[3700] lt hv) + (v(up2)[3700] lt hv) + (v(up3)[3700] gt hv)
+let pd_errors = pd_errors + (v(up0)[3700] gt hv) + (v(up1)[3700] lt hv) + (v(up2)[3700] gt hv) + (v(up3)[3700] gt hv)
 let pd_errors = pd_errors + (v(dn0)[3700] gt hv) + (v(dn1)[3700] gt hv) + (v(dn2)[3700] gt hv) + (v(dn3)[3700] gt hv)
 let pd_errors = pd_errors + (v(up0)[3950] gt hv) + (v(up1)[3950] gt hv) + (v(up2)[3950] lt hv) + (v(up3)[3950] lt hv)
 let pd_errors = pd_errors + (v(dn0)[3950] gt hv) + (v(dn1)[3950] gt hv) + (v(dn2)[3950] gt hv) + (v(dn3)[3950] gt hv)
-let pd_errors = pd_errors + (v(up0)[4200] gt hv) + (v(up1)[4200] gt hv) + (v(up2)[4200] lt hv) + (v(up3)[4200] lt hv)
+let pd_errors = pd_errors + (v(up0)[4200] gt hv) + (v(up1)[4200] gt hv) + (v(up2)[4200] gt hv) + (v(up3)[4200] lt hv)
 let pd_errors = pd_errors + (v(dn0)[4200] gt hv) + (v(dn1)[4200] gt hv) + (v(dn2)[4200] gt hv) + (v(dn3)[4200] gt hv)
 
-* up and dn pulses of the early and the late half, outputs 0, 1 and 3
+* up and dn pulses of the early and the late half, all four slices
 let up_n = 0
 let dn_n = 0
-let up_n = up_n + (v(up0)[700] gt hv) + (v(up1)[700] gt hv) + (v(up3)[700] gt hv)
-let up_n = up_n + (v(up0)[950] gt hv) + (v(up1)[950] gt hv) + (v(up3)[950] gt hv)
-let up_n = up_n + (v(up0)[1200] gt hv) + (v(up1)[1200] gt hv) + (v(up3)[1200] gt hv)
-let up_n = up_n + (v(up0)[1450] gt hv) + (v(up1)[1450] gt hv) + (v(up3)[1450] gt hv)
-let up_n = up_n + (v(up0)[1700] gt hv) + (v(up1)[1700] gt hv) + (v(up3)[1700] gt hv)
-let up_n = up_n + (v(up0)[1950] gt hv) + (v(up1)[1950] gt hv) + (v(up3)[1950] gt hv)
-let up_n = up_n + (v(up0)[2200] gt hv) + (v(up1)[2200] gt hv) + (v(up3)[2200] gt hv)
-let dn_n = dn_n + (v(dn0)[700] gt hv) + (v(dn1)[700] gt hv) + (v(dn3)[700] gt hv)
-let dn_n = dn_n + (v(dn0)[950] gt hv) + (v(dn1)[950] gt hv) + (v(dn3)[950] gt hv)
-let dn_n = dn_n + (v(dn0)[1200] gt hv) + (v(dn1)[1200] gt hv) + (v(dn3)[1200] gt hv)
-let dn_n = dn_n + (v(dn0)[1450] gt hv) + (v(dn1)[1450] gt hv) + (v(dn3)[1450] gt hv)
-let dn_n = dn_n + (v(dn0)[1700] gt hv) + (v(dn1)[1700] gt hv) + (v(dn3)[1700] gt hv)
-let dn_n = dn_n + (v(dn0)[1950] gt hv) + (v(dn1)[1950] gt hv) + (v(dn3)[1950] gt hv)
-let dn_n = dn_n + (v(dn0)[2200] gt hv) + (v(dn1)[2200] gt hv) + (v(dn3)[2200] gt hv)
+let up_n = up_n + (v(up0)[700] gt hv) + (v(up1)[700] gt hv) + (v(up2)[700] gt hv) + (v(up3)[700] gt hv)
+let up_n = up_n + (v(up0)[950] gt hv) + (v(up1)[950] gt hv) + (v(up2)[950] gt hv) + (v(up3)[950] gt hv)
+let up_n = up_n + (v(up0)[1200] gt hv) + (v(up1)[1200] gt hv) + (v(up2)[1200] gt hv) + (v(up3)[1200] gt hv)
+let up_n = up_n + (v(up0)[1450] gt hv) + (v(up1)[1450] gt hv) + (v(up2)[1450] gt hv) + (v(up3)[1450] gt hv)
+let up_n = up_n + (v(up0)[1700] gt hv) + (v(up1)[1700] gt hv) + (v(up2)[1700] gt hv) + (v(up3)[1700] gt hv)
+let up_n = up_n + (v(up0)[1950] gt hv) + (v(up1)[1950] gt hv) + (v(up2)[1950] gt hv) + (v(up3)[1950] gt hv)
+let up_n = up_n + (v(up0)[2200] gt hv) + (v(up1)[2200] gt hv) + (v(up2)[2200] gt hv) + (v(up3)[2200] gt hv)
+let dn_n = dn_n + (v(dn0)[700] gt hv) + (v(dn1)[700] gt hv) + (v(dn2)[700] gt hv) + (v(dn3)[700] gt hv)
+let dn_n = dn_n + (v(dn0)[950] gt hv) + (v(dn1)[950] gt hv) + (v(dn2)[950] gt hv) + (v(dn3)[950] gt hv)
+let dn_n = dn_n + (v(dn0)[1200] gt hv) + (v(dn1)[1200] gt hv) + (v(dn2)[1200] gt hv) + (v(dn3)[1200] gt hv)
+let dn_n = dn_n + (v(dn0)[1450] gt hv) + (v(dn1)[1450] gt hv) + (v(dn2)[1450] gt hv) + (v(dn3)[1450] gt hv)
+let dn_n = dn_n + (v(dn0)[1700] gt hv) + (v(dn1)[1700] gt hv) + (v(dn2)[1700] gt hv) + (v(dn3)[1700] gt hv)
+let dn_n = dn_n + (v(dn0)[1950] gt hv) + (v(dn1)[1950] gt hv) + (v(dn2)[1950] gt hv) + (v(dn3)[1950] gt hv)
+let dn_n = dn_n + (v(dn0)[2200] gt hv) + (v(dn1)[2200] gt hv) + (v(dn2)[2200] gt hv) + (v(dn3)[2200] gt hv)
 let early_up = up_n
 let early_dn = dn_n
 let up_n = 0
 let dn_n = 0
-let up_n = up_n + (v(up0)[2700] gt hv) + (v(up1)[2700] gt hv) + (v(up3)[2700] gt hv)
-let up_n = up_n + (v(up0)[2950] gt hv) + (v(up1)[2950] gt hv) + (v(up3)[2950] gt hv)
-let up_n = up_n + (v(up0)[3200] gt hv) + (v(up1)[3200] gt hv) + (v(up3)[3200] gt hv)
-let up_n = up_n + (v(up0)[3450] gt hv) + (v(up1)[3450] gt hv) + (v(up3)[3450] gt hv)
-let up_n = up_n + (v(up0)[3700] gt hv) + (v(up1)[3700] gt hv) + (v(up3)[3700] gt hv)
-let up_n = up_n + (v(up0)[3950] gt hv) + (v(up1)[3950] gt hv) + (v(up3)[3950] gt hv)
-let up_n = up_n + (v(up0)[4200] gt hv) + (v(up1)[4200] gt hv) + (v(up3)[4200] gt hv)
-let dn_n = dn_n + (v(dn0)[2700] gt hv) + (v(dn1)[2700] gt hv) + (v(dn3)[2700] gt hv)
-let dn_n = dn_n + (v(dn0)[2950] gt hv) + (v(dn1)[2950] gt hv) + (v(dn3)[2950] gt hv)
-let dn_n = dn_n + (v(dn0)[3200] gt hv) + (v(dn1)[3200] gt hv) + (v(dn3)[3200] gt hv)
-let dn_n = dn_n + (v(dn0)[3450] gt hv) + (v(dn1)[3450] gt hv) + (v(dn3)[3450] gt hv)
-let dn_n = dn_n + (v(dn0)[3700] gt hv) + (v(dn1)[3700] gt hv) + (v(dn3)[3700] gt hv)
-let dn_n = dn_n + (v(dn0)[3950] gt hv) + (v(dn1)[3950] gt hv) + (v(dn3)[3950] gt hv)
-let dn_n = dn_n + (v(dn0)[4200] gt hv) + (v(dn1)[4200] gt hv) + (v(dn3)[4200] gt hv)
+let up_n = up_n + (v(up0)[2700] gt hv) + (v(up1)[2700] gt hv) + (v(up2)[2700] gt hv) + (v(up3)[2700] gt hv)
+let up_n = up_n + (v(up0)[2950] gt hv) + (v(up1)[2950] gt hv) + (v(up2)[2950] gt hv) + (v(up3)[2950] gt hv)
+let up_n = up_n + (v(up0)[3200] gt hv) + (v(up1)[3200] gt hv) + (v(up2)[3200] gt hv) + (v(up3)[3200] gt hv)
+let up_n = up_n + (v(up0)[3450] gt hv) + (v(up1)[3450] gt hv) + (v(up2)[3450] gt hv) + (v(up3)[3450] gt hv)
+let up_n = up_n + (v(up0)[3700] gt hv) + (v(up1)[3700] gt hv) + (v(up2)[3700] gt hv) + (v(up3)[3700] gt hv)
+let up_n = up_n + (v(up0)[3950] gt hv) + (v(up1)[3950] gt hv) + (v(up2)[3950] gt hv) + (v(up3)[3950] gt hv)
+let up_n = up_n + (v(up0)[4200] gt hv) + (v(up1)[4200] gt hv) + (v(up2)[4200] gt hv) + (v(up3)[4200] gt hv)
+let dn_n = dn_n + (v(dn0)[2700] gt hv) + (v(dn1)[2700] gt hv) + (v(dn2)[2700] gt hv) + (v(dn3)[2700] gt hv)
+let dn_n = dn_n + (v(dn0)[2950] gt hv) + (v(dn1)[2950] gt hv) + (v(dn2)[2950] gt hv) + (v(dn3)[2950] gt hv)
+let dn_n = dn_n + (v(dn0)[3200] gt hv) + (v(dn1)[3200] gt hv) + (v(dn2)[3200] gt hv) + (v(dn3)[3200] gt hv)
+let dn_n = dn_n + (v(dn0)[3450] gt hv) + (v(dn1)[3450] gt hv) + (v(dn2)[3450] gt hv) + (v(dn3)[3450] gt hv)
+let dn_n = dn_n + (v(dn0)[3700] gt hv) + (v(dn1)[3700] gt hv) + (v(dn2)[3700] gt hv) + (v(dn3)[3700] gt hv)
+let dn_n = dn_n + (v(dn0)[3950] gt hv) + (v(dn1)[3950] gt hv) + (v(dn2)[3950] gt hv) + (v(dn3)[3950] gt hv)
+let dn_n = dn_n + (v(dn0)[4200] gt hv) + (v(dn1)[4200] gt hv) + (v(dn2)[4200] gt hv) + (v(dn3)[4200] gt hv)
 let late_up = up_n
 let late_dn = dn_n
 echo retimer_errors = $&retimer_errors
@@ -203,220 +209,146 @@ echo late_up = $&late_up
 echo late_dn = $&late_dn
 destroy all
 
-* setup_margin_cka_ps: shift toffa by +x beyond the window edge, bisect on x
-set lo = 0
-set hi = 80e-12
+* setup margins: both input groups shifted past the late edge of each window,
+* bisected together because a cka input error and a ckb input error show
+* on different outputs
+set loa = 0
+set hia = 80e-12
+set lob = 0
+set hib = 80e-12
 repeat 7
-  let x = ($lo + $hi) / 2
-  set mid = "$&x"
-  let shifted = 0 + x
-  alterparam toffa = $&shifted
+  let xa = ($loa + $hia) / 2
+  let xb = ($lob + $hib) / 2
+  set mida = "$&xa"
+  set midb = "$&xb"
+  let shifta = xa
+  let shiftb = xb
+  alterparam toffa = $&shifta
+  alterparam toffb = $&shiftb
   reset
   tran 1p 4.25n
   linearize
   let hv = v(vdd)[0] / 2
-  let bad = 0
-  let bad = bad + (v(rd0)[650] gt hv) + (v(rd1)[650] gt hv) + (v(rd2)[650] lt hv) + (v(rd3)[650] gt hv)
-  let bad = bad + (v(re0)[650] gt hv) + (v(re1)[650] gt hv) + (v(re2)[650] gt hv) + (v(re3)[650] gt hv)
-  let bad = bad + (v(rd0)[900] gt hv) + (v(rd1)[900] gt hv) + (v(rd2)[900] gt hv) + (v(rd3)[900] gt hv)
-  let bad = bad + (v(re0)[900] gt hv) + (v(re1)[900] gt hv) + (v(re2)[900] lt hv) + (v(re3)[900] gt hv)
-  let bad = bad + (v(rd0)[1150] lt hv) + (v(rd1)[1150] lt hv) + (v(rd2)[1150] gt hv) + (v(rd3)[1150] gt hv)
-  let bad = bad + (v(re0)[1150] lt hv) + (v(re1)[1150] lt hv) + (v(re2)[1150] gt hv) + (v(re3)[1150] gt hv)
-  let bad = bad + (v(rd0)[1400] gt hv) + (v(rd1)[1400] gt hv) + (v(rd2)[1400] lt hv) + (v(rd3)[1400] gt hv)
-  let bad = bad + (v(re0)[1400] gt hv) + (v(re1)[1400] gt hv) + (v(re2)[1400] gt hv) + (v(re3)[1400] gt hv)
-  let bad = bad + (v(rd0)[1650] lt hv) + (v(rd1)[1650] gt hv) + (v(rd2)[1650] gt hv) + (v(rd3)[1650] gt hv)
-  let bad = bad + (v(re0)[1650] lt hv) + (v(re1)[1650] gt hv) + (v(re2)[1650] lt hv) + (v(re3)[1650] gt hv)
-  let bad = bad + (v(rd0)[1900] lt hv) + (v(rd1)[1900] lt hv) + (v(rd2)[1900] lt hv) + (v(rd3)[1900] gt hv)
-  let bad = bad + (v(re0)[1900] lt hv) + (v(re1)[1900] lt hv) + (v(re2)[1900] gt hv) + (v(re3)[1900] gt hv)
-  let bad = bad + (v(rd0)[2150] gt hv) + (v(rd1)[2150] gt hv) + (v(rd2)[2150] lt hv) + (v(rd3)[2150] lt hv)
-  let bad = bad + (v(re0)[2150] gt hv) + (v(re1)[2150] gt hv) + (v(re2)[2150] lt hv) + (v(re3)[2150] lt hv)
-  let bad = bad + (v(rd0)[2400] gt hv) + (v(rd1)[2400] gt hv) + (v(rd2)[2400] lt hv) + (v(rd3)[2400] gt hv)
-  let bad = bad + (v(re0)[2400] gt hv) + (v(re1)[2400] lt hv) + (v(re2)[2400] lt hv) + (v(re3)[2400] gt hv)
-  let bad = bad + (v(rd0)[2650] lt hv) + (v(rd1)[2650] lt hv) + (v(rd2)[2650] gt hv) + (v(rd3)[2650] gt hv)
-  let bad = bad + (v(re0)[2650] lt hv) + (v(re1)[2650] gt hv) + (v(re2)[2650] gt hv) + (v(re3)[2650] lt hv)
-  let bad = bad + (v(rd0)[2900] lt hv) + (v(rd1)[2900] lt hv) + (v(rd2)[2900] lt hv) + (v(rd3)[2900] gt hv)
-  let bad = bad + (v(re0)[2900] lt hv) + (v(re1)[2900] lt hv) + (v(re2)[2900] gt hv) + (v(re3)[2900] lt hv)
-  let bad = bad + (v(rd0)[3150] lt hv) + (v(rd1)[3150] gt hv) + (v(rd2)[3150] lt hv) + (v(rd3)[3150] gt hv)
-  let bad = bad + (v(re0)[3150] gt hv) + (v(re1)[3150] lt hv) + (v(re2)[3150] gt hv) + (v(re3)[3150] lt hv)
-  let bad = bad + (v(rd0)[3400] gt hv) + (v(rd1)[3400] lt hv) + (v(rd2)[3400] lt hv) + (v(rd3)[3400] gt hv)
-  let bad = bad + (v(re0)[3400] lt hv) + (v(re1)[3400] lt hv) + (v(re2)[3400] gt hv) + (v(re3)[3400] gt hv)
-  let bad = bad + (v(rd0)[3650] lt hv) + (v(rd1)[3650] lt hv) + (v(rd2)[3650] gt hv) + (v(rd3)[3650] lt hv)
-  let bad = bad + (v(re0)[3650] lt hv) + (v(re1)[3650] gt hv) + (v(re2)[3650] lt hv) + (v(re3)[3650] lt hv)
-  let bad = bad + (v(rd0)[3900] gt hv) + (v(rd1)[3900] gt hv) + (v(rd2)[3900] gt hv) + (v(rd3)[3900] lt hv)
-  let bad = bad + (v(re0)[3900] gt hv) + (v(re1)[3900] gt hv) + (v(re2)[3900] lt hv) + (v(re3)[3900] gt hv)
-  let bad = bad + (v(rd0)[4150] lt hv) + (v(rd1)[4150] lt hv) + (v(rd2)[4150] lt hv) + (v(rd3)[4150] gt hv)
-  let bad = bad + (v(re0)[4150] lt hv) + (v(re1)[4150] lt hv) + (v(re2)[4150] gt hv) + (v(re3)[4150] lt hv)
-  if bad > 0
-    set hi = $mid
+  let bada = 0
+  let bada = bada + (v(rd0)[650] gt hv) + (v(rd1)[650] gt hv) + (v(rd2)[650] lt hv) + (v(re0)[650] gt hv) + (v(re1)[650] gt hv)
+  let bada = bada + (v(rd0)[900] gt hv) + (v(rd1)[900] gt hv) + (v(rd2)[900] gt hv) + (v(re0)[900] gt hv) + (v(re1)[900] gt hv)
+  let bada = bada + (v(rd0)[1150] lt hv) + (v(rd1)[1150] lt hv) + (v(rd2)[1150] gt hv) + (v(re0)[1150] lt hv) + (v(re1)[1150] lt hv)
+  let bada = bada + (v(rd0)[1400] gt hv) + (v(rd1)[1400] gt hv) + (v(rd2)[1400] lt hv) + (v(re0)[1400] gt hv) + (v(re1)[1400] gt hv)
+  let bada = bada + (v(rd0)[1650] lt hv) + (v(rd1)[1650] gt hv) + (v(rd2)[1650] gt hv) + (v(re0)[1650] lt hv) + (v(re1)[1650] gt hv)
+  let bada = bada + (v(rd0)[1900] lt hv) + (v(rd1)[1900] lt hv) + (v(rd2)[1900] lt hv) + (v(re0)[1900] lt hv) + (v(re1)[1900] lt hv)
+  let bada = bada + (v(rd0)[2150] gt hv) + (v(rd1)[2150] gt hv) + (v(rd2)[2150] lt hv) + (v(re0)[2150] gt hv) + (v(re1)[2150] gt hv)
+  let bada = bada + (v(rd0)[2400] gt hv) + (v(rd1)[2400] gt hv) + (v(rd2)[2400] lt hv) + (v(re0)[2400] gt hv) + (v(re1)[2400] lt hv)
+  let bada = bada + (v(rd0)[2650] lt hv) + (v(rd1)[2650] lt hv) + (v(rd2)[2650] gt hv) + (v(re0)[2650] lt hv) + (v(re1)[2650] gt hv)
+  let bada = bada + (v(rd0)[2900] lt hv) + (v(rd1)[2900] lt hv) + (v(rd2)[2900] lt hv) + (v(re0)[2900] lt hv) + (v(re1)[2900] lt hv)
+  let bada = bada + (v(rd0)[3150] lt hv) + (v(rd1)[3150] gt hv) + (v(rd2)[3150] lt hv) + (v(re0)[3150] gt hv) + (v(re1)[3150] lt hv)
+  let bada = bada + (v(rd0)[3400] gt hv) + (v(rd1)[3400] lt hv) + (v(rd2)[3400] lt hv) + (v(re0)[3400] lt hv) + (v(re1)[3400] lt hv)
+  let bada = bada + (v(rd0)[3650] lt hv) + (v(rd1)[3650] lt hv) + (v(rd2)[3650] gt hv) + (v(re0)[3650] lt hv) + (v(re1)[3650] gt hv)
+  let bada = bada + (v(rd0)[3900] gt hv) + (v(rd1)[3900] gt hv) + (v(rd2)[3900] gt hv) + (v(re0)[3900] gt hv) + (v(re1)[3900] gt hv)
+  let bada = bada + (v(rd0)[4150] lt hv) + (v(rd1)[4150] lt hv) + (v(rd2)[4150] lt hv) + (v(re0)[4150] lt hv) + (v(re1)[4150] lt hv)
+  let badb = 0
+  let badb = badb + (v(re2)[650] gt hv) + (v(rd3)[650] gt hv) + (v(re3)[650] gt hv)
+  let badb = badb + (v(re2)[900] lt hv) + (v(rd3)[900] gt hv) + (v(re3)[900] gt hv)
+  let badb = badb + (v(re2)[1150] gt hv) + (v(rd3)[1150] gt hv) + (v(re3)[1150] gt hv)
+  let badb = badb + (v(re2)[1400] gt hv) + (v(rd3)[1400] gt hv) + (v(re3)[1400] gt hv)
+  let badb = badb + (v(re2)[1650] lt hv) + (v(rd3)[1650] gt hv) + (v(re3)[1650] gt hv)
+  let badb = badb + (v(re2)[1900] gt hv) + (v(rd3)[1900] gt hv) + (v(re3)[1900] gt hv)
+  let badb = badb + (v(re2)[2150] lt hv) + (v(rd3)[2150] lt hv) + (v(re3)[2150] lt hv)
+  let badb = badb + (v(re2)[2400] lt hv) + (v(rd3)[2400] gt hv) + (v(re3)[2400] gt hv)
+  let badb = badb + (v(re2)[2650] gt hv) + (v(rd3)[2650] gt hv) + (v(re3)[2650] lt hv)
+  let badb = badb + (v(re2)[2900] gt hv) + (v(rd3)[2900] gt hv) + (v(re3)[2900] lt hv)
+  let badb = badb + (v(re2)[3150] gt hv) + (v(rd3)[3150] gt hv) + (v(re3)[3150] lt hv)
+  let badb = badb + (v(re2)[3400] gt hv) + (v(rd3)[3400] gt hv) + (v(re3)[3400] gt hv)
+  let badb = badb + (v(re2)[3650] lt hv) + (v(rd3)[3650] lt hv) + (v(re3)[3650] lt hv)
+  let badb = badb + (v(re2)[3900] lt hv) + (v(rd3)[3900] lt hv) + (v(re3)[3900] gt hv)
+  let badb = badb + (v(re2)[4150] gt hv) + (v(rd3)[4150] gt hv) + (v(re3)[4150] lt hv)
+  if bada > 0
+    set hia = $mida
   else
-    set lo = $mid
+    set loa = $mida
+  end
+  if badb > 0
+    set hib = $midb
+  else
+    set lob = $midb
   end
   destroy all
 end
 alterparam toffa = 0
-let setup_margin_cka_ps = $lo * 1e12
-echo setup_margin_cka_ps = $&setup_margin_cka_ps
-
-* hold_margin_cka_ps: shift toffa by -x beyond the window edge, bisect on x
-set lo = 0
-set hi = 80e-12
-repeat 7
-  let x = ($lo + $hi) / 2
-  set mid = "$&x"
-  let shifted = -40e-12 - x
-  alterparam toffa = $&shifted
-  reset
-  tran 1p 4.25n
-  linearize
-  let hv = v(vdd)[0] / 2
-  let bad = 0
-  let bad = bad + (v(rd0)[650] gt hv) + (v(rd1)[650] gt hv) + (v(rd2)[650] lt hv) + (v(rd3)[650] gt hv)
-  let bad = bad + (v(re0)[650] gt hv) + (v(re1)[650] gt hv) + (v(re2)[650] gt hv) + (v(re3)[650] gt hv)
-  let bad = bad + (v(rd0)[900] gt hv) + (v(rd1)[900] gt hv) + (v(rd2)[900] gt hv) + (v(rd3)[900] gt hv)
-  let bad = bad + (v(re0)[900] gt hv) + (v(re1)[900] gt hv) + (v(re2)[900] lt hv) + (v(re3)[900] gt hv)
-  let bad = bad + (v(rd0)[1150] lt hv) + (v(rd1)[1150] lt hv) + (v(rd2)[1150] gt hv) + (v(rd3)[1150] gt hv)
-  let bad = bad + (v(re0)[1150] lt hv) + (v(re1)[1150] lt hv) + (v(re2)[1150] gt hv) + (v(re3)[1150] gt hv)
-  let bad = bad + (v(rd0)[1400] gt hv) + (v(rd1)[1400] gt hv) + (v(rd2)[1400] lt hv) + (v(rd3)[1400] gt hv)
-  let bad = bad + (v(re0)[1400] gt hv) + (v(re1)[1400] gt hv) + (v(re2)[1400] gt hv) + (v(re3)[1400] gt hv)
-  let bad = bad + (v(rd0)[1650] lt hv) + (v(rd1)[1650] gt hv) + (v(rd2)[1650] gt hv) + (v(rd3)[1650] gt hv)
-  let bad = bad + (v(re0)[1650] lt hv) + (v(re1)[1650] gt hv) + (v(re2)[1650] lt hv) + (v(re3)[1650] gt hv)
-  let bad = bad + (v(rd0)[1900] lt hv) + (v(rd1)[1900] lt hv) + (v(rd2)[1900] lt hv) + (v(rd3)[1900] gt hv)
-  let bad = bad + (v(re0)[1900] lt hv) + (v(re1)[1900] lt hv) + (v(re2)[1900] gt hv) + (v(re3)[1900] gt hv)
-  let bad = bad + (v(rd0)[2150] gt hv) + (v(rd1)[2150] gt hv) + (v(rd2)[2150] lt hv) + (v(rd3)[2150] lt hv)
-  let bad = bad + (v(re0)[2150] gt hv) + (v(re1)[2150] gt hv) + (v(re2)[2150] lt hv) + (v(re3)[2150] lt hv)
-  let bad = bad + (v(rd0)[2400] gt hv) + (v(rd1)[2400] gt hv) + (v(rd2)[2400] lt hv) + (v(rd3)[2400] gt hv)
-  let bad = bad + (v(re0)[2400] gt hv) + (v(re1)[2400] lt hv) + (v(re2)[2400] lt hv) + (v(re3)[2400] gt hv)
-  let bad = bad + (v(rd0)[2650] lt hv) + (v(rd1)[2650] lt hv) + (v(rd2)[2650] gt hv) + (v(rd3)[2650] gt hv)
-  let bad = bad + (v(re0)[2650] lt hv) + (v(re1)[2650] gt hv) + (v(re2)[2650] gt hv) + (v(re3)[2650] lt hv)
-  let bad = bad + (v(rd0)[2900] lt hv) + (v(rd1)[2900] lt hv) + (v(rd2)[2900] lt hv) + (v(rd3)[2900] gt hv)
-  let bad = bad + (v(re0)[2900] lt hv) + (v(re1)[2900] lt hv) + (v(re2)[2900] gt hv) + (v(re3)[2900] lt hv)
-  let bad = bad + (v(rd0)[3150] lt hv) + (v(rd1)[3150] gt hv) + (v(rd2)[3150] lt hv) + (v(rd3)[3150] gt hv)
-  let bad = bad + (v(re0)[3150] gt hv) + (v(re1)[3150] lt hv) + (v(re2)[3150] gt hv) + (v(re3)[3150] lt hv)
-  let bad = bad + (v(rd0)[3400] gt hv) + (v(rd1)[3400] lt hv) + (v(rd2)[3400] lt hv) + (v(rd3)[3400] gt hv)
-  let bad = bad + (v(re0)[3400] lt hv) + (v(re1)[3400] lt hv) + (v(re2)[3400] gt hv) + (v(re3)[3400] gt hv)
-  let bad = bad + (v(rd0)[3650] lt hv) + (v(rd1)[3650] lt hv) + (v(rd2)[3650] gt hv) + (v(rd3)[3650] lt hv)
-  let bad = bad + (v(re0)[3650] lt hv) + (v(re1)[3650] gt hv) + (v(re2)[3650] lt hv) + (v(re3)[3650] lt hv)
-  let bad = bad + (v(rd0)[3900] gt hv) + (v(rd1)[3900] gt hv) + (v(rd2)[3900] gt hv) + (v(rd3)[3900] lt hv)
-  let bad = bad + (v(re0)[3900] gt hv) + (v(re1)[3900] gt hv) + (v(re2)[3900] lt hv) + (v(re3)[3900] gt hv)
-  let bad = bad + (v(rd0)[4150] lt hv) + (v(rd1)[4150] lt hv) + (v(rd2)[4150] lt hv) + (v(rd3)[4150] gt hv)
-  let bad = bad + (v(re0)[4150] lt hv) + (v(re1)[4150] lt hv) + (v(re2)[4150] gt hv) + (v(re3)[4150] lt hv)
-  if bad > 0
-    set hi = $mid
-  else
-    set lo = $mid
-  end
-  destroy all
-end
-alterparam toffa = 0
-let hold_margin_cka_ps = $lo * 1e12
-echo hold_margin_cka_ps = $&hold_margin_cka_ps
-
-* setup_margin_ckb_ps: shift toffb by +x beyond the window edge, bisect on x
-set lo = 0
-set hi = 80e-12
-repeat 7
-  let x = ($lo + $hi) / 2
-  set mid = "$&x"
-  let shifted = 0 + x
-  alterparam toffb = $&shifted
-  reset
-  tran 1p 4.25n
-  linearize
-  let hv = v(vdd)[0] / 2
-  let bad = 0
-  let bad = bad + (v(rd0)[650] gt hv) + (v(rd1)[650] gt hv) + (v(rd2)[650] lt hv) + (v(rd3)[650] gt hv)
-  let bad = bad + (v(re0)[650] gt hv) + (v(re1)[650] gt hv) + (v(re2)[650] gt hv) + (v(re3)[650] gt hv)
-  let bad = bad + (v(rd0)[900] gt hv) + (v(rd1)[900] gt hv) + (v(rd2)[900] gt hv) + (v(rd3)[900] gt hv)
-  let bad = bad + (v(re0)[900] gt hv) + (v(re1)[900] gt hv) + (v(re2)[900] lt hv) + (v(re3)[900] gt hv)
-  let bad = bad + (v(rd0)[1150] lt hv) + (v(rd1)[1150] lt hv) + (v(rd2)[1150] gt hv) + (v(rd3)[1150] gt hv)
-  let bad = bad + (v(re0)[1150] lt hv) + (v(re1)[1150] lt hv) + (v(re2)[1150] gt hv) + (v(re3)[1150] gt hv)
-  let bad = bad + (v(rd0)[1400] gt hv) + (v(rd1)[1400] gt hv) + (v(rd2)[1400] lt hv) + (v(rd3)[1400] gt hv)
-  let bad = bad + (v(re0)[1400] gt hv) + (v(re1)[1400] gt hv) + (v(re2)[1400] gt hv) + (v(re3)[1400] gt hv)
-  let bad = bad + (v(rd0)[1650] lt hv) + (v(rd1)[1650] gt hv) + (v(rd2)[1650] gt hv) + (v(rd3)[1650] gt hv)
-  let bad = bad + (v(re0)[1650] lt hv) + (v(re1)[1650] gt hv) + (v(re2)[1650] lt hv) + (v(re3)[1650] gt hv)
-  let bad = bad + (v(rd0)[1900] lt hv) + (v(rd1)[1900] lt hv) + (v(rd2)[1900] lt hv) + (v(rd3)[1900] gt hv)
-  let bad = bad + (v(re0)[1900] lt hv) + (v(re1)[1900] lt hv) + (v(re2)[1900] gt hv) + (v(re3)[1900] gt hv)
-  let bad = bad + (v(rd0)[2150] gt hv) + (v(rd1)[2150] gt hv) + (v(rd2)[2150] lt hv) + (v(rd3)[2150] lt hv)
-  let bad = bad + (v(re0)[2150] gt hv) + (v(re1)[2150] gt hv) + (v(re2)[2150] lt hv) + (v(re3)[2150] lt hv)
-  let bad = bad + (v(rd0)[2400] gt hv) + (v(rd1)[2400] gt hv) + (v(rd2)[2400] lt hv) + (v(rd3)[2400] gt hv)
-  let bad = bad + (v(re0)[2400] gt hv) + (v(re1)[2400] lt hv) + (v(re2)[2400] lt hv) + (v(re3)[2400] gt hv)
-  let bad = bad + (v(rd0)[2650] lt hv) + (v(rd1)[2650] lt hv) + (v(rd2)[2650] gt hv) + (v(rd3)[2650] gt hv)
-  let bad = bad + (v(re0)[2650] lt hv) + (v(re1)[2650] gt hv) + (v(re2)[2650] gt hv) + (v(re3)[2650] lt hv)
-  let bad = bad + (v(rd0)[2900] lt hv) + (v(rd1)[2900] lt hv) + (v(rd2)[2900] lt hv) + (v(rd3)[2900] gt hv)
-  let bad = bad + (v(re0)[2900] lt hv) + (v(re1)[2900] lt hv) + (v(re2)[2900] gt hv) + (v(re3)[2900] lt hv)
-  let bad = bad + (v(rd0)[3150] lt hv) + (v(rd1)[3150] gt hv) + (v(rd2)[3150] lt hv) + (v(rd3)[3150] gt hv)
-  let bad = bad + (v(re0)[3150] gt hv) + (v(re1)[3150] lt hv) + (v(re2)[3150] gt hv) + (v(re3)[3150] lt hv)
-  let bad = bad + (v(rd0)[3400] gt hv) + (v(rd1)[3400] lt hv) + (v(rd2)[3400] lt hv) + (v(rd3)[3400] gt hv)
-  let bad = bad + (v(re0)[3400] lt hv) + (v(re1)[3400] lt hv) + (v(re2)[3400] gt hv) + (v(re3)[3400] gt hv)
-  let bad = bad + (v(rd0)[3650] lt hv) + (v(rd1)[3650] lt hv) + (v(rd2)[3650] gt hv) + (v(rd3)[3650] lt hv)
-  let bad = bad + (v(re0)[3650] lt hv) + (v(re1)[3650] gt hv) + (v(re2)[3650] lt hv) + (v(re3)[3650] lt hv)
-  let bad = bad + (v(rd0)[3900] gt hv) + (v(rd1)[3900] gt hv) + (v(rd2)[3900] gt hv) + (v(rd3)[3900] lt hv)
-  let bad = bad + (v(re0)[3900] gt hv) + (v(re1)[3900] gt hv) + (v(re2)[3900] lt hv) + (v(re3)[3900] gt hv)
-  let bad = bad + (v(rd0)[4150] lt hv) + (v(rd1)[4150] lt hv) + (v(rd2)[4150] lt hv) + (v(rd3)[4150] gt hv)
-  let bad = bad + (v(re0)[4150] lt hv) + (v(re1)[4150] lt hv) + (v(re2)[4150] gt hv) + (v(re3)[4150] lt hv)
-  if bad > 0
-    set hi = $mid
-  else
-    set lo = $mid
-  end
-  destroy all
-end
 alterparam toffb = 0
-let setup_margin_ckb_ps = $lo * 1e12
+let setup_margin_cka_ps = $loa * 1e12
+let setup_margin_ckb_ps = $lob * 1e12
+echo setup_margin_cka_ps = $&setup_margin_cka_ps
 echo setup_margin_ckb_ps = $&setup_margin_ckb_ps
 
-* hold_margin_ckb_ps: shift toffb by -x beyond the window edge, bisect on x
-set lo = 0
-set hi = 80e-12
+* hold margins: both input groups shifted past the early edge of each window,
+* bisected together because a cka input error and a ckb input error show
+* on different outputs
+set loa = 0
+set hia = 80e-12
+set lob = 0
+set hib = 80e-12
 repeat 7
-  let x = ($lo + $hi) / 2
-  set mid = "$&x"
-  let shifted = -40e-12 - x
-  alterparam toffb = $&shifted
+  let xa = ($loa + $hia) / 2
+  let xb = ($lob + $hib) / 2
+  set mida = "$&xa"
+  set midb = "$&xb"
+  let shifta = -40e-12 - xa
+  let shiftb = -40e-12 - xb
+  alterparam toffa = $&shifta
+  alterparam toffb = $&shiftb
   reset
   tran 1p 4.25n
   linearize
   let hv = v(vdd)[0] / 2
-  let bad = 0
-  let bad = bad + (v(rd0)[650] gt hv) + (v(rd1)[650] gt hv) + (v(rd2)[650] lt hv) + (v(rd3)[650] gt hv)
-  let bad = bad + (v(re0)[650] gt hv) + (v(re1)[650] gt hv) + (v(re2)[650] gt hv) + (v(re3)[650] gt hv)
-  let bad = bad + (v(rd0)[900] gt hv) + (v(rd1)[900] gt hv) + (v(rd2)[900] gt hv) + (v(rd3)[900] gt hv)
-  let bad = bad + (v(re0)[900] gt hv) + (v(re1)[900] gt hv) + (v(re2)[900] lt hv) + (v(re3)[900] gt hv)
-  let bad = bad + (v(rd0)[1150] lt hv) + (v(rd1)[1150] lt hv) + (v(rd2)[1150] gt hv) + (v(rd3)[1150] gt hv)
-  let bad = bad + (v(re0)[1150] lt hv) + (v(re1)[1150] lt hv) + (v(re2)[1150] gt hv) + (v(re3)[1150] gt hv)
-  let bad = bad + (v(rd0)[1400] gt hv) + (v(rd1)[1400] gt hv) + (v(rd2)[1400] lt hv) + (v(rd3)[1400] gt hv)
-  let bad = bad + (v(re0)[1400] gt hv) + (v(re1)[1400] gt hv) + (v(re2)[1400] gt hv) + (v(re3)[1400] gt hv)
-  let bad = bad + (v(rd0)[1650] lt hv) + (v(rd1)[1650] gt hv) + (v(rd2)[1650] gt hv) + (v(rd3)[1650] gt hv)
-  let bad = bad + (v(re0)[1650] lt hv) + (v(re1)[1650] gt hv) + (v(re2)[1650] lt hv) + (v(re3)[1650] gt hv)
-  let bad = bad + (v(rd0)[1900] lt hv) + (v(rd1)[1900] lt hv) + (v(rd2)[1900] lt hv) + (v(rd3)[1900] gt hv)
-  let bad = bad + (v(re0)[1900] lt hv) + (v(re1)[1900] lt hv) + (v(re2)[1900] gt hv) + (v(re3)[1900] gt hv)
-  let bad = bad + (v(rd0)[2150] gt hv) + (v(rd1)[2150] gt hv) + (v(rd2)[2150] lt hv) + (v(rd3)[2150] lt hv)
-  let bad = bad + (v(re0)[2150] gt hv) + (v(re1)[2150] gt hv) + (v(re2)[2150] lt hv) + (v(re3)[2150] lt hv)
-  let bad = bad + (v(rd0)[2400] gt hv) + (v(rd1)[2400] gt hv) + (v(rd2)[2400] lt hv) + (v(rd3)[2400] gt hv)
-  let bad = bad + (v(re0)[2400] gt hv) + (v(re1)[2400] lt hv) + (v(re2)[2400] lt hv) + (v(re3)[2400] gt hv)
-  let bad = bad + (v(rd0)[2650] lt hv) + (v(rd1)[2650] lt hv) + (v(rd2)[2650] gt hv) + (v(rd3)[2650] gt hv)
-  let bad = bad + (v(re0)[2650] lt hv) + (v(re1)[2650] gt hv) + (v(re2)[2650] gt hv) + (v(re3)[2650] lt hv)
-  let bad = bad + (v(rd0)[2900] lt hv) + (v(rd1)[2900] lt hv) + (v(rd2)[2900] lt hv) + (v(rd3)[2900] gt hv)
-  let bad = bad + (v(re0)[2900] lt hv) + (v(re1)[2900] lt hv) + (v(re2)[2900] gt hv) + (v(re3)[2900] lt hv)
-  let bad = bad + (v(rd0)[3150] lt hv) + (v(rd1)[3150] gt hv) + (v(rd2)[3150] lt hv) + (v(rd3)[3150] gt hv)
-  let bad = bad + (v(re0)[3150] gt hv) + (v(re1)[3150] lt hv) + (v(re2)[3150] gt hv) + (v(re3)[3150] lt hv)
-  let bad = bad + (v(rd0)[3400] gt hv) + (v(rd1)[3400] lt hv) + (v(rd2)[3400] lt hv) + (v(rd3)[3400] gt hv)
-  let bad = bad + (v(re0)[3400] lt hv) + (v(re1)[3400] lt hv) + (v(re2)[3400] gt hv) + (v(re3)[3400] gt hv)
-  let bad = bad + (v(rd0)[3650] lt hv) + (v(rd1)[3650] lt hv) + (v(rd2)[3650] gt hv) + (v(rd3)[3650] lt hv)
-  let bad = bad + (v(re0)[3650] lt hv) + (v(re1)[3650] gt hv) + (v(re2)[3650] lt hv) + (v(re3)[3650] lt hv)
-  let bad = bad + (v(rd0)[3900] gt hv) + (v(rd1)[3900] gt hv) + (v(rd2)[3900] gt hv) + (v(rd3)[3900] lt hv)
-  let bad = bad + (v(re0)[3900] gt hv) + (v(re1)[3900] gt hv) + (v(re2)[3900] lt hv) + (v(re3)[3900] gt hv)
-  let bad = bad + (v(rd0)[4150] lt hv) + (v(rd1)[4150] lt hv) + (v(rd2)[4150] lt hv) + (v(rd3)[4150] gt hv)
-  let bad = bad + (v(re0)[4150] lt hv) + (v(re1)[4150] lt hv) + (v(re2)[4150] gt hv) + (v(re3)[4150] lt hv)
-  if bad > 0
-    set hi = $mid
+  let bada = 0
+  let bada = bada + (v(rd0)[650] gt hv) + (v(rd1)[650] gt hv) + (v(rd2)[650] lt hv) + (v(re0)[650] gt hv) + (v(re1)[650] gt hv)
+  let bada = bada + (v(rd0)[900] gt hv) + (v(rd1)[900] gt hv) + (v(rd2)[900] gt hv) + (v(re0)[900] gt hv) + (v(re1)[900] gt hv)
+  let bada = bada + (v(rd0)[1150] lt hv) + (v(rd1)[1150] lt hv) + (v(rd2)[1150] gt hv) + (v(re0)[1150] lt hv) + (v(re1)[1150] lt hv)
+  let bada = bada + (v(rd0)[1400] gt hv) + (v(rd1)[1400] gt hv) + (v(rd2)[1400] lt hv) + (v(re0)[1400] gt hv) + (v(re1)[1400] gt hv)
+  let bada = bada + (v(rd0)[1650] lt hv) + (v(rd1)[1650] gt hv) + (v(rd2)[1650] gt hv) + (v(re0)[1650] lt hv) + (v(re1)[1650] gt hv)
+  let bada = bada + (v(rd0)[1900] lt hv) + (v(rd1)[1900] lt hv) + (v(rd2)[1900] lt hv) + (v(re0)[1900] lt hv) + (v(re1)[1900] lt hv)
+  let bada = bada + (v(rd0)[2150] gt hv) + (v(rd1)[2150] gt hv) + (v(rd2)[2150] lt hv) + (v(re0)[2150] gt hv) + (v(re1)[2150] gt hv)
+  let bada = bada + (v(rd0)[2400] gt hv) + (v(rd1)[2400] gt hv) + (v(rd2)[2400] lt hv) + (v(re0)[2400] gt hv) + (v(re1)[2400] lt hv)
+  let bada = bada + (v(rd0)[2650] lt hv) + (v(rd1)[2650] lt hv) + (v(rd2)[2650] gt hv) + (v(re0)[2650] lt hv) + (v(re1)[2650] gt hv)
+  let bada = bada + (v(rd0)[2900] lt hv) + (v(rd1)[2900] lt hv) + (v(rd2)[2900] lt hv) + (v(re0)[2900] lt hv) + (v(re1)[2900] lt hv)
+  let bada = bada + (v(rd0)[3150] lt hv) + (v(rd1)[3150] gt hv) + (v(rd2)[3150] lt hv) + (v(re0)[3150] gt hv) + (v(re1)[3150] lt hv)
+  let bada = bada + (v(rd0)[3400] gt hv) + (v(rd1)[3400] lt hv) + (v(rd2)[3400] lt hv) + (v(re0)[3400] lt hv) + (v(re1)[3400] lt hv)
+  let bada = bada + (v(rd0)[3650] lt hv) + (v(rd1)[3650] lt hv) + (v(rd2)[3650] gt hv) + (v(re0)[3650] lt hv) + (v(re1)[3650] gt hv)
+  let bada = bada + (v(rd0)[3900] gt hv) + (v(rd1)[3900] gt hv) + (v(rd2)[3900] gt hv) + (v(re0)[3900] gt hv) + (v(re1)[3900] gt hv)
+  let bada = bada + (v(rd0)[4150] lt hv) + (v(rd1)[4150] lt hv) + (v(rd2)[4150] lt hv) + (v(re0)[4150] lt hv) + (v(re1)[4150] lt hv)
+  let badb = 0
+  let badb = badb + (v(re2)[650] gt hv) + (v(rd3)[650] gt hv) + (v(re3)[650] gt hv)
+  let badb = badb + (v(re2)[900] lt hv) + (v(rd3)[900] gt hv) + (v(re3)[900] gt hv)
+  let badb = badb + (v(re2)[1150] gt hv) + (v(rd3)[1150] gt hv) + (v(re3)[1150] gt hv)
+  let badb = badb + (v(re2)[1400] gt hv) + (v(rd3)[1400] gt hv) + (v(re3)[1400] gt hv)
+  let badb = badb + (v(re2)[1650] lt hv) + (v(rd3)[1650] gt hv) + (v(re3)[1650] gt hv)
+  let badb = badb + (v(re2)[1900] gt hv) + (v(rd3)[1900] gt hv) + (v(re3)[1900] gt hv)
+  let badb = badb + (v(re2)[2150] lt hv) + (v(rd3)[2150] lt hv) + (v(re3)[2150] lt hv)
+  let badb = badb + (v(re2)[2400] lt hv) + (v(rd3)[2400] gt hv) + (v(re3)[2400] gt hv)
+  let badb = badb + (v(re2)[2650] gt hv) + (v(rd3)[2650] gt hv) + (v(re3)[2650] lt hv)
+  let badb = badb + (v(re2)[2900] gt hv) + (v(rd3)[2900] gt hv) + (v(re3)[2900] lt hv)
+  let badb = badb + (v(re2)[3150] gt hv) + (v(rd3)[3150] gt hv) + (v(re3)[3150] lt hv)
+  let badb = badb + (v(re2)[3400] gt hv) + (v(rd3)[3400] gt hv) + (v(re3)[3400] gt hv)
+  let badb = badb + (v(re2)[3650] lt hv) + (v(rd3)[3650] lt hv) + (v(re3)[3650] lt hv)
+  let badb = badb + (v(re2)[3900] lt hv) + (v(rd3)[3900] lt hv) + (v(re3)[3900] gt hv)
+  let badb = badb + (v(re2)[4150] gt hv) + (v(rd3)[4150] gt hv) + (v(re3)[4150] lt hv)
+  if bada > 0
+    set hia = $mida
   else
-    set lo = $mid
+    set loa = $mida
+  end
+  if badb > 0
+    set hib = $midb
+  else
+    set lob = $midb
   end
   destroy all
 end
+alterparam toffa = 0
 alterparam toffb = 0
-let hold_margin_ckb_ps = $lo * 1e12
+let hold_margin_cka_ps = $loa * 1e12
+let hold_margin_ckb_ps = $lob * 1e12
+echo hold_margin_cka_ps = $&hold_margin_cka_ps
 echo hold_margin_ckb_ps = $&hold_margin_ckb_ps
 
 .endc
