@@ -29,10 +29,17 @@ INSTANCE = "xdut"
 PERIOD = 250e-12
 FIRST_EDGE = 20e-12
 READ_AFTER_EDGE = 220e-12    # q is held by the SR latch through the reset phase
+
+# A 2 ps step moved seed 1's threshold at tt by 0.03 mV against 1 ps and
+# 0.5 ps, and takes about 30 % less time than 1 ps.
 TIME_STEP = "2p"
 
-SEARCH_SPAN = 0.128          # V differential, either side of zero
-SEARCH_STEPS = 12            # 0.0625 mV resolution
+# A trim that runs the wrong way leaves more than 100 mV, which the search
+# must still measure.
+SEARCH_SPAN = 0.256          # V differential, either side of zero
+SEARCH_STEPS = 12            # 0.125 mV resolution
+RESIDUAL_WINDOW = 8e-3       # V, tried first after trim
+RESIDUAL_STEPS = 7           # 0.125 mV resolution inside the window
 TRIM_DECISIONS = 2           # per step of the trim search, inputs shorted
 LINE_COMMON_MODE = 0.45      # buffer inputs during calibration
 BUFFER_LOAD_OHMS = 675       # cml_buffer load resistor, times rscale
@@ -73,9 +80,8 @@ def threshold(points):
     return (max(zeros) + min(ones)) / 2
 
 
-def bisect(decide, span=SEARCH_SPAN, steps=SEARCH_STEPS):
-    """Threshold by bisection over -span..span, and the (level, decision) pairs."""
-    low, high = -span, span
+def bisection(decide, low, high, steps):
+    """(level, decision) pairs of a bisection between low and high."""
     points = []
     for _ in range(steps):
         middle = (low + high) / 2
@@ -85,6 +91,22 @@ def bisect(decide, span=SEARCH_SPAN, steps=SEARCH_STEPS):
             high = middle
         else:
             low = middle
+    return points
+
+
+def bisect(decide, low=-SEARCH_SPAN, high=SEARCH_SPAN, steps=SEARCH_STEPS):
+    """Threshold by bisection between low and high, and the (level, decision) pairs."""
+    points = bisection(decide, low, high, steps)
+    return threshold(points), points
+
+
+def residual_search(decide, window=RESIDUAL_WINDOW, steps=RESIDUAL_STEPS):
+    """Threshold after trim: inside a window about zero when its ends bracket it, else over the whole range."""
+    ends = [(-window, decide(-window)), (window, decide(window))]
+    if [decision for _, decision in ends] == [0, 1]:
+        points = ends + bisection(decide, -window, window, steps)
+    else:
+        points = ends + bisection(decide, -SEARCH_SPAN, SEARCH_SPAN, SEARCH_STEPS)
     return threshold(points), points
 
 
@@ -155,6 +177,9 @@ def decisions_from(values, count, supply):
     decided = []
     for k in range(1, count + 1):
         q, qb = values[f"q_{k}"], values[f"qb_{k}"]
+        # A spurious operating point can leave nodes far outside the rails
+        if not all(-0.1 * supply < level < 1.1 * supply for level in (q, qb)):
+            raise BenchError(f"decision {k} outside the rails: q {q:.3g} V, qb {qb:.3g} V")
         if abs(q - qb) < 0.5 * supply:
             raise BenchError(f"decision {k} unresolved: q {q:.3f} V, qb {qb:.3f} V")
         decided.append(int(q > qb))
@@ -349,7 +374,7 @@ def run_seed(folder, header, common_mode, devices, seed):
         sampler = Sampler(session, devices, seed)
         offset, _ = bisect(lambda level: sampler.decide(level, 0, 0, 1)[0])
         sign, magnitude, _ = trim_search(lambda s, m: sum(sampler.decide(0.0, s, m, TRIM_DECISIONS)))
-        residual, _ = bisect(lambda level: sampler.decide(level, sign, magnitude, 1)[0])
+        residual, _ = residual_search(lambda level: sampler.decide(level, sign, magnitude, 1)[0])
     finally:
         session.close()
     return {"seed": seed, "offset_mv": offset * 1e3, "trim5": sign, "magnitude": magnitude,

@@ -51,9 +51,32 @@ def test_bisection_finds_comparator_threshold(true_threshold):
     assert abs(found - true_threshold) <= resolution
 
 
+@pytest.mark.parametrize("true_threshold", [1.3e-3, -7.9e-3, 0.0])
+def test_residual_search_inside_window(true_threshold):
+    found, points = bench.residual_search(lambda level: int(level > true_threshold))
+    assert len(points) == 2 + bench.RESIDUAL_STEPS
+    resolution = 2 * bench.RESIDUAL_WINDOW / 2 ** bench.RESIDUAL_STEPS
+    assert abs(found - true_threshold) <= resolution
+
+
+@pytest.mark.parametrize("true_threshold", [50e-3, -101.3e-3])
+def test_residual_search_outside_window(true_threshold):
+    found, points = bench.residual_search(lambda level: int(level > true_threshold))
+    assert len(points) == 2 + bench.SEARCH_STEPS
+    resolution = 2 * bench.SEARCH_SPAN / 2 ** bench.SEARCH_STEPS
+    assert abs(found - true_threshold) <= resolution
+
+
+def test_residual_search_with_swapped_decisions_fails():
+    with pytest.raises(BenchError):
+        bench.residual_search(lambda level: int(level < 1e-3))
+
+
 def test_bisection_outside_range_fails():
     with pytest.raises(BenchError):
-        bench.bisect(lambda level: int(level > 0.2))
+        bench.bisect(lambda level: int(level > 1.5 * bench.SEARCH_SPAN))
+    with pytest.raises(BenchError):
+        bench.bisect(lambda level: int(level > -1.5 * bench.SEARCH_SPAN))
 
 
 # --------------------------------------------------------------------------
@@ -154,6 +177,12 @@ def test_value_printed_twice_fails():
     text = (CASES / "sampler_step.log").read_text()
     with pytest.raises(BenchError):
         bench.read_values(text + text, NAMES)
+
+
+def test_decision_outside_the_rails_fails():
+    values = {"q_1": 3.1e15, "qb_1": 0.0}
+    with pytest.raises(BenchError):
+        bench.decisions_from(values, 1, 0.7)
 
 
 def test_unresolved_decision_fails():
