@@ -9,7 +9,7 @@ Nin1 in_s1 ibias vdd vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=
 Nin2 ibias ibias in_s1 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 
 * local reference at 8 x 10 uA
-* The output gates carry about 2000 fins. Fed by the 10 uA diode they
+* The output gates carry about 3000 fins. Fed by the 10 uA diode they
 * settled in several ns and took a kick from vring through Cgd at every
 * reset release, so a copy at 80 uA drives them.
 Nup1 up_s1 ibias vdd vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
@@ -17,32 +17,34 @@ Nup2 ndiode ibias up_s1 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14
 * 8 fins: 10 uA per fin
 Nnd ndiode ndiode vss vss nmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Nnm pgate ndiode vss vss nmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-* two in series of 32 fins: 2.5 uA per fin of every output stack
-Nref1 ref_s1 pgate vdd vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
-Nref2 pgate pgate ref_s1 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
+* two in series of 64 fins: 1.25 uA per fin of every output stack, low
+* enough that the drain devices keep 90 mV over saturation at ss
+Nref1 ref_s1 pgate vdd vdd pmos_lvt l=20n nfin=64 adej=5.888e-14 asej=5.888e-14 pdej=1.796e-06 psej=1.796e-06
+Nref2 pgate pgate ref_s1 vdd pmos_lvt l=20n nfin=64 adej=5.888e-14 asej=5.888e-14 pdej=1.796e-06 psej=1.796e-06
 
-* base, 616 fins: 1.54 mA, puts 4 GHz mid-DAC in band 1
-Nbase1 base_s1 pgate vdd vdd pmos_lvt l=20n nfin=616 adej=5.667e-13 asej=5.667e-13 pdej=1.670e-05 psej=1.670e-05
-Nbase2 vring pgate base_s1 vdd pmos_lvt l=20n nfin=616 adej=5.667e-13 asej=5.667e-13 pdej=1.670e-05 psej=1.670e-05
+* base, 1210 fins: 1.55 mA, with the transconductor's rest current the
+* lowest frequency of band 0 sits below 3.8 GHz at every corner
+Nbase1 base_s1 pgate vdd vdd pmos_lvt l=20n nfin=1210 adej=1.113e-12 asej=1.113e-12 pdej=3.274e-05 psej=3.274e-05
+Nbase2 vring pgate base_s1 vdd pmos_lvt l=20n nfin=1210 adej=1.113e-12 asej=1.113e-12 pdej=3.274e-05 psej=3.274e-05
 
-* band switches act on the gates: no series drop in the 0.24 V of headroom
+* band switches act on the gates, so no switch drop eats into the headroom
 * band0 select
 Xsel0 band0 band0_b vdd vss band_source_inv
 Npass0n gate0 band0 pgate vss nmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 Npass0p gate0 band0_b pgate vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 Noff0 gate0 band0 vdd vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-* 112 fins: 280 uA
-Nband01 band0_s1 gate0 vdd vdd pmos_lvt l=20n nfin=112 adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nband02 vring gate0 band0_s1 vdd pmos_lvt l=20n nfin=112 adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
+* 142 fins: 177 uA, 0.42 of the DAC's range
+Nband01 band0_s1 gate0 vdd vdd pmos_lvt l=20n nfin=142 adej=1.306e-13 asej=1.306e-13 pdej=3.902e-06 psej=3.902e-06
+Nband02 vring gate0 band0_s1 vdd pmos_lvt l=20n nfin=142 adej=1.306e-13 asej=1.306e-13 pdej=3.902e-06 psej=3.902e-06
 
 * band1 select
 Xsel1 band1 band1_b vdd vss band_source_inv
 Npass1n gate1 band1 pgate vss nmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 Npass1p gate1 band1_b pgate vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 Noff1 gate1 band1 vdd vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-* 224 fins: 560 uA
-Nband11 band1_s1 gate1 vdd vdd pmos_lvt l=20n nfin=224 adej=2.061e-13 asej=2.061e-13 pdej=6.116e-06 psej=6.116e-06
-Nband12 vring gate1 band1_s1 vdd pmos_lvt l=20n nfin=224 adej=2.061e-13 asej=2.061e-13 pdej=6.116e-06 psej=6.116e-06
+* 284 fins: 354 uA
+Nband11 band1_s1 gate1 vdd vdd pmos_lvt l=20n nfin=284 adej=2.613e-13 asej=2.613e-13 pdej=7.736e-06 psej=7.736e-06
+Nband12 vring gate1 band1_s1 vdd pmos_lvt l=20n nfin=284 adej=2.613e-13 asej=2.613e-13 pdej=7.736e-06 psej=7.736e-06
 
 * wire load
 Cw_ref_s1 ref_s1   vss {0.15f*wire}

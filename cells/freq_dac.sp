@@ -79,29 +79,19 @@ Cw_up  up  vss {0.15f*wire}
 * --------------------------------------------------------------------------
 
 .subckt freq_dac_unit on_b bias vring vdd vss
-* eight in series, 16 fins: 12.3 uA at about 0.39 V of gate drive, so the
-* stack stays saturated with 0.2 V across it and averages its mismatch
+* three in series, 16 fins: 13.3 uA at 0.83 uA per fin. Three leave the
+* drain device 80 mV above saturation at ss with vring at 4.2 GHz.
 Nsrc1 src_s1 bias vdd vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 Nsrc2 src_s2 bias src_s1 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nsrc3 src_s3 bias src_s2 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nsrc4 src_s4 bias src_s3 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nsrc5 src_s5 bias src_s4 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nsrc6 src_s6 bias src_s5 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nsrc7 src_s7 bias src_s6 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nsrc8 drain bias src_s7 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nsrc3 drain bias src_s2 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 * steered, never switched off, so the stack stays biased and settles fast
 Xon on_b on vdd vss freq_dac_inv
-* 2 fins: a few mV drop at 12 uA
-Nsw   vring on_b drain vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Ndump vss   on   drain vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+* 4 fins slvt: under 10 mV drop with vring near 0.36 V
+Nsw   vring on_b drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Ndump vss   on   drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 
 Cw_src_s1 src_s1 vss {0.15f*wire}
 Cw_src_s2 src_s2 vss {0.15f*wire}
-Cw_src_s3 src_s3 vss {0.15f*wire}
-Cw_src_s4 src_s4 vss {0.15f*wire}
-Cw_src_s5 src_s5 vss {0.15f*wire}
-Cw_src_s6 src_s6 vss {0.15f*wire}
-Cw_src_s7 src_s7 vss {0.15f*wire}
 Cw_drain drain  vss {0.15f*wire}
 Cw_on    on     vss {0.15f*wire}
 .ends
@@ -117,7 +107,7 @@ Nin1 in_s1 ibias vdd vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=
 Nin2 ibias ibias in_s1 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 
 * local reference at 8 x 10 uA
-* The unit stacks put about 5000 fins on the bias gate. Fed by 10 uA it
+* The unit stacks put about 1800 fins on the bias gate. Fed by 10 uA it
 * settled in several ns, so a copy at 80 uA drives it.
 Nup1 up_s1 ibias vdd vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
 Nup2 ndiode ibias up_s1 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
@@ -125,15 +115,10 @@ Nup2 ndiode ibias up_s1 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14
 Nnd ndiode ndiode vss vss nmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Nnm bias ndiode vss vss nmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 
-* reference stack, 96 fins: 80 uA, 0.83 uA per fin of every output stack
-Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-06 psej=2.66e-06
-Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-06 psej=2.66e-06
-Nref3 ref_s3 bias ref_s2 vdd pmos_lvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-06 psej=2.66e-06
-Nref4 ref_s4 bias ref_s3 vdd pmos_lvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-06 psej=2.66e-06
-Nref5 ref_s5 bias ref_s4 vdd pmos_lvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-06 psej=2.66e-06
-Nref6 ref_s6 bias ref_s5 vdd pmos_lvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-06 psej=2.66e-06
-Nref7 ref_s7 bias ref_s6 vdd pmos_lvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-06 psej=2.66e-06
-Nref8 bias bias ref_s7 vdd pmos_lvt l=20n nfin=96 adej=8.832e-14 asej=8.832e-14 pdej=2.66e-06 psej=2.66e-06
+* reference stack, three in series of 92 fins: 80 uA at the unit density
+Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=92 adej=8.464e-14 asej=8.464e-14 pdej=2.552e-06 psej=2.552e-06
+Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=92 adej=8.464e-14 asej=8.464e-14 pdej=2.552e-06 psej=2.552e-06
+Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=92 adej=8.464e-14 asej=8.464e-14 pdej=2.552e-06 psej=2.552e-06
 
 * row thermometer from code7 code6
 Xrow1n code7 code6 row1_b vdd vss freq_dac_nor2
@@ -230,38 +215,23 @@ Xbit0n code0 bit0_b vdd vss freq_dac_inv
 * 2 fins in the stack: 1 LSB
 Nbit01 bit0_s1 bias vdd vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 Nbit02 bit0_s2 bias bit0_s1 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nbit03 bit0_s3 bias bit0_s2 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nbit04 bit0_s4 bias bit0_s3 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nbit05 bit0_s5 bias bit0_s4 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nbit06 bit0_s6 bias bit0_s5 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nbit07 bit0_s7 bias bit0_s6 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nbit08 bit0_drain bias bit0_s7 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nbit0sw vring bit0_b bit0_drain vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nbit0dump vss code0 bit0_drain vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nbit03 bit0_drain bias bit0_s2 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Nbit0sw vring bit0_b bit0_drain vdd pmos_slvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nbit0dump vss code0 bit0_drain vdd pmos_slvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
 Xbit1n code1 bit1_b vdd vss freq_dac_inv
 * 4 fins in the stack: 2 LSB
 Nbit11 bit1_s1 bias vdd vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Nbit12 bit1_s2 bias bit1_s1 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nbit13 bit1_s3 bias bit1_s2 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nbit14 bit1_s4 bias bit1_s3 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nbit15 bit1_s5 bias bit1_s4 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nbit16 bit1_s6 bias bit1_s5 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nbit17 bit1_s7 bias bit1_s6 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nbit18 bit1_drain bias bit1_s7 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nbit1sw vring bit1_b bit1_drain vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nbit1dump vss code1 bit1_drain vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nbit13 bit1_drain bias bit1_s2 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit1sw vring bit1_b bit1_drain vdd pmos_slvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nbit1dump vss code1 bit1_drain vdd pmos_slvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
 Xbit2n code2 bit2_b vdd vss freq_dac_inv
 * 8 fins in the stack: 4 LSB
 Nbit21 bit2_s1 bias vdd vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Nbit22 bit2_s2 bias bit2_s1 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nbit23 bit2_s3 bias bit2_s2 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nbit24 bit2_s4 bias bit2_s3 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nbit25 bit2_s5 bias bit2_s4 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nbit26 bit2_s6 bias bit2_s5 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nbit27 bit2_s7 bias bit2_s6 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nbit28 bit2_drain bias bit2_s7 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nbit2sw vring bit2_b bit2_drain vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nbit2dump vss code2 bit2_drain vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nbit23 bit2_drain bias bit2_s2 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit2sw vring bit2_b bit2_drain vdd pmos_slvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Nbit2dump vss code2 bit2_drain vdd pmos_slvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 
 * wire load
 Cw_in_s1 in_s1 vss {0.15f*wire}
@@ -270,11 +240,6 @@ Cw_ndiode ndiode vss {0.15f*wire}
 Cw_bias bias vss {0.15f*wire}
 Cw_ref_s1 ref_s1     vss {0.15f*wire}
 Cw_ref_s2 ref_s2     vss {0.15f*wire}
-Cw_ref_s3 ref_s3     vss {0.15f*wire}
-Cw_ref_s4 ref_s4     vss {0.15f*wire}
-Cw_ref_s5 ref_s5     vss {0.15f*wire}
-Cw_ref_s6 ref_s6     vss {0.15f*wire}
-Cw_ref_s7 ref_s7     vss {0.15f*wire}
 Cw_row1_b row1_b     vss {0.15f*wire}
 Cw_row1 row1       vss {0.15f*wire}
 Cw_row2_b row2_b     vss {0.15f*wire}
@@ -329,28 +294,13 @@ Cw_unit31_b unit31_b   vss {0.15f*wire}
 Cw_bit0_b bit0_b     vss {0.15f*wire}
 Cw_bit0_s1 bit0_s1    vss {0.15f*wire}
 Cw_bit0_s2 bit0_s2    vss {0.15f*wire}
-Cw_bit0_s3 bit0_s3    vss {0.15f*wire}
-Cw_bit0_s4 bit0_s4    vss {0.15f*wire}
-Cw_bit0_s5 bit0_s5    vss {0.15f*wire}
-Cw_bit0_s6 bit0_s6    vss {0.15f*wire}
-Cw_bit0_s7 bit0_s7    vss {0.15f*wire}
 Cw_bit0_drain bit0_drain vss {0.15f*wire}
 Cw_bit1_b bit1_b     vss {0.15f*wire}
 Cw_bit1_s1 bit1_s1    vss {0.15f*wire}
 Cw_bit1_s2 bit1_s2    vss {0.15f*wire}
-Cw_bit1_s3 bit1_s3    vss {0.15f*wire}
-Cw_bit1_s4 bit1_s4    vss {0.15f*wire}
-Cw_bit1_s5 bit1_s5    vss {0.15f*wire}
-Cw_bit1_s6 bit1_s6    vss {0.15f*wire}
-Cw_bit1_s7 bit1_s7    vss {0.15f*wire}
 Cw_bit1_drain bit1_drain vss {0.15f*wire}
 Cw_bit2_b bit2_b     vss {0.15f*wire}
 Cw_bit2_s1 bit2_s1    vss {0.15f*wire}
 Cw_bit2_s2 bit2_s2    vss {0.15f*wire}
-Cw_bit2_s3 bit2_s3    vss {0.15f*wire}
-Cw_bit2_s4 bit2_s4    vss {0.15f*wire}
-Cw_bit2_s5 bit2_s5    vss {0.15f*wire}
-Cw_bit2_s6 bit2_s6    vss {0.15f*wire}
-Cw_bit2_s7 bit2_s7    vss {0.15f*wire}
 Cw_bit2_drain bit2_drain vss {0.15f*wire}
 .ends
