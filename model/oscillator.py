@@ -5,7 +5,6 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 TARGET_HZ = 4e9
 BANDS = 4
@@ -22,18 +21,27 @@ class OscillatorError(ValueError):
 
 @dataclass
 class Ring:
-    """Ring frequency F(I) and supply node voltage V(I) against its current."""
+    """Ring frequency F(I) and supply node voltage V(I) against its current.
+
+    Both are cubic fits over the measured points, because points of
+    different bands and decks interleave in current and carry the
+    measurement's own scatter of about 100 ppm.
+    """
 
     current: np.ndarray
     frequency: np.ndarray
     voltage: np.ndarray
+    degree: int = 3
+    worst_fit_ppm: float = 2000.0
 
     def __post_init__(self):
         self.current = np.asarray(self.current, dtype=float)
         self.frequency = np.asarray(self.frequency, dtype=float)
         self.voltage = np.asarray(self.voltage, dtype=float)
-        if not (self.current.shape == self.frequency.shape == self.voltage.shape) or self.current.size < 4:
-            raise OscillatorError("ring curves need at least 4 points of current, frequency and voltage")
+        if not (self.current.shape == self.frequency.shape == self.voltage.shape) or \
+                self.current.size < self.degree + 3:
+            raise OscillatorError(f"ring curves need at least {self.degree + 3} points of current, "
+                                  "frequency and voltage")
         if not (np.all(np.isfinite(self.current)) and np.all(np.isfinite(self.frequency))
                 and np.all(np.isfinite(self.voltage))):
             raise OscillatorError("ring curves hold a value that is not a number")
@@ -42,22 +50,30 @@ class Ring:
             self.current[order], self.frequency[order], self.voltage[order]
         if np.any(np.diff(self.current) <= 0):
             raise OscillatorError("ring currents repeat")
-        if np.any(np.diff(self.frequency) <= 0) or np.any(np.diff(self.voltage) <= 0):
+        self.centre = float(np.mean(self.current))
+        self.scale = float(np.ptp(self.current))
+        x = (self.current - self.centre) / self.scale
+        self._f = np.polynomial.Polynomial.fit(x, self.frequency, self.degree, domain=[-1, 1])
+        self._v = np.polynomial.Polynomial.fit(x, self.voltage, self.degree, domain=[-1, 1])
+        self._df = self._f.deriv()
+        residual = (self.frequency - self._f(x)) / self.frequency * 1e6
+        self.fit_ppm = float(np.max(np.abs(residual)))
+        if self.fit_ppm > self.worst_fit_ppm:
+            raise OscillatorError(f"ring frequency departs {self.fit_ppm:.0f} ppm from a smooth F(I)")
+        grid = np.linspace(x[0] - 0.02, x[-1] + 0.02, 200)
+        if np.any(self._df(grid) <= 0) or np.any(self._v.deriv()(grid) <= 0):
             raise OscillatorError("ring frequency or voltage does not rise with its current")
-        self._f = PchipInterpolator(self.current, self.frequency, extrapolate=True)
-        self._v = PchipInterpolator(self.current, self.voltage, extrapolate=True)
-        self._df = self._f.derivative()
 
     def f(self, current):
-        return self._checked(self._f, current)
+        return self._f(self._checked(current))
 
     def v(self, current):
-        return self._checked(self._v, current)
+        return self._v(self._checked(current))
 
     def gain_hz_per_a(self, current):
-        return self._checked(self._df, current)
+        return self._df(self._checked(current)) / self.scale
 
-    def _checked(self, curve, current):
+    def _checked(self, current):
         current = np.asarray(current, dtype=float)
         low, high = self.current[0], self.current[-1]
         # The stairs end at the extreme codes, whose current moves a little
@@ -66,7 +82,7 @@ class Ring:
         if np.any(current < low - margin) or np.any(current > high + margin):
             raise OscillatorError(f"current {np.min(current) * 1e3:.4g} to {np.max(current) * 1e3:.4g} mA "
                                   f"lies outside the ring's measured {low * 1e3:.4g} to {high * 1e3:.4g} mA")
-        return curve(current)
+        return (current - self.centre) / self.scale
 
 
 @dataclass
@@ -116,10 +132,12 @@ def solve(sources, ring, iterations=40, tolerance=1e-9):
     current, so I = I_src(band, code, V_ring(I)) is iterated from the
     middle level. Returns (current, voltage, frequency), each 4 x 256.
     """
+    low, high = ring.current[0], ring.current[-1]
     voltage = np.full((BANDS, CODES), sources.levels.mean())
     current = sources.at(voltage)
     for _ in range(iterations):
-        voltage = ring.v(current)
+        # early iterates may stray past the measured ring, the answer may not
+        voltage = ring.v(np.clip(current, low, high))
         updated = sources.at(voltage)
         change = np.max(np.abs(updated - current))
         current = updated

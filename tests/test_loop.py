@@ -159,3 +159,24 @@ def test_missing_parameter_file_fails(tmp_path):
 def test_bad_table_shape_fails():
     with pytest.raises(LoopError):
         dataclasses.replace(LoopParams.nominal(), f_table=np.ones((256, 4)))
+
+
+# --------------------------------------------------------------------------
+# Bench figures on the loop
+# --------------------------------------------------------------------------
+
+def test_drift_figure_at_the_worst_step():
+    # Largest step of the nominal table is 2 MHz at band 0 code 0, 600 ppm:
+    # 64 bits drift about 64 x 600 ppm, less what the pump's last votes hold
+    from model import bench
+    found = bench.drift(LoopParams.nominal())
+    assert found["drift_step_ppm"] == pytest.approx(599.5, abs=0.5)
+    assert (found["drift_band"], found["drift_code"]) == (0, 0)
+    assert 0.5 * 64 * 600e-6 < found["drift_ui"] < 1.2 * 64 * 600e-6
+    assert found["drift_errors"] == 0
+
+
+def test_figures_list_only_what_was_made():
+    from model import bench
+    result = {"margin_ui": 0.3, "dac_monotonic": 1, "params": None}
+    assert bench.figures(result) == [("dac_monotonic", 1.0), ("margin_ui", 0.3)]

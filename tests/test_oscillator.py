@@ -151,3 +151,21 @@ def test_ring_that_does_not_rise_fails():
     frequency = np.array([3.0, 3.2, 3.1, 3.5, 3.6, 3.7]) * 1e9
     with pytest.raises(OscillatorError):
         Ring(current, frequency, np.linspace(0.4, 0.5, 6))
+
+
+def test_ring_fit_through_scatter_and_its_gain():
+    # 2 GHz/mA with +/-100 ppm of alternating scatter: the fit keeps the gain
+    current = np.linspace(1.5e-3, 2.5e-3, 24)
+    frequency = (4e9 + 2e12 * (current - 2e-3)) * (1 + 100e-6 * (-1) ** np.arange(24))
+    ring = Ring(current, frequency, 0.46 + 100 * (current - 2e-3))
+    assert 50 < ring.fit_ppm < 150
+    assert ring.gain_hz_per_a(2e-3) == pytest.approx(2e12, rel=0.01)
+    assert ring.f(2e-3) == pytest.approx(4e9, rel=1e-4)
+
+
+def test_ring_with_an_outlier_fails():
+    current = np.linspace(1.5e-3, 2.5e-3, 24)
+    frequency = 4e9 + 2e12 * (current - 2e-3)
+    frequency[7] *= 1.005
+    with pytest.raises(OscillatorError):
+        Ring(current, frequency, 0.46 + 100 * (current - 2e-3))

@@ -1,0 +1,324 @@
+# ==========================================================================
+# bench.py  block simulations to model figures at one corner
+# ==========================================================================
+
+import dataclasses
+import importlib.util
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import blocks, oscillator, spice, statistical
+from model.loop import LaneModel, LoopParams, VoteCounter
+from model.prbs import PERIOD, prbs7
+from model.pulse import deterministic_eye
+from model.tx import UI
+
+WORKERS = 2
+TARGET_HZ = 4e9
+STAIR_CODES = 6               # ring points a band, two staircases of two bands
+DIRECT_CODES = [0, 85, 170, 255]
+NOISE_MV = 1.0
+JITTER_UI = 0.01
+TRAIN_PPM = [5000.0, -5000.0, 0.0]
+DRIFT_BITS = 64
+DRIFT_LOCK_PERIODS = 40       # PRBS7 periods before the identical bits
+DITHER_WORDS = 2000
+
+FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz", "dac_direct_error_ppm",
+           "train_us", "drift_ui", "drift_errors", "margin_ui"]
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Block simulations
+# --------------------------------------------------------------------------
+
+def source_levels(voltage):
+    """Two VRING levels for the source sweeps, 20 mV outside the ring's range."""
+    return [round(float(np.min(voltage)) - 0.02, 3), round(float(np.max(voltage)) + 0.02, 3)]
+
+
+def stair_steps():
+    """(band, code) steps of the two staircases: eight codes of each band, ends included."""
+    codes = np.round(np.linspace(0, 255, STAIR_CODES)).astype(int)
+    steps = [(band, int(code)) for band in range(4) for code in codes]
+    return steps[:len(steps) // 2], steps[len(steps) // 2:]
+
+
+def simulate_blocks(folder, header, vdd, lane_only):
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        return _simulate_blocks(pool, folder, header, vdd, lane_only)
+    except BaseException:
+        # a failed run ends the bench without waiting for the queued ones
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    finally:
+        pool.shutdown(wait=True)
+
+
+def _simulate_blocks(pool, folder, header, vdd, lane_only):
+    # longest runs first, two at a time
+    load = blocks.clock_load(folder, header)
+    first, second = stair_steps()
+    stairs = [pool.submit(blocks.ring_curves, folder, header, vdd, first, "stairs_a", load),
+              pool.submit(blocks.ring_curves, folder, header, vdd, second, "stairs_b", load)]
+    offsets = pool.submit(blocks.sampler_offsets, folder, header)
+    trim = pool.submit(blocks.sampler_trim, folder, header)
+
+    # sources swept at VRING levels that bracket the ring's own
+    parts = [future.result() for future in stairs]
+    ring = oscillator.Ring(*[np.concatenate([part[index] for part in parts]) for index in range(3)])
+    levels = source_levels(ring.voltage)
+    pump = pool.submit(blocks.pump, folder, header, levels)
+    sources = [pool.submit(blocks.source_currents, folder, header, level) for level in levels]
+    front = pool.submit(blocks.front_pulse, folder, header)
+    directs = {}
+    if not lane_only:
+        for band in range(4):
+            for code in DIRECT_CODES:
+                directs[(band, code)] = pool.submit(blocks.direct_frequency, folder, header, vdd, band, code,
+                                                   load)
+
+    # the pump's resting current joins the band and DAC at VRING
+    slopes, rest, tau = pump.result()
+    currents = np.stack([future.result() for future in sources], axis=2) + rest[None, None, :]
+    source_table = oscillator.Sources(currents, levels)
+    current, voltage, table = oscillator.solve(source_table, ring)
+
+    sampler_result = dict(trim.result(), offsets_mv=offsets.result())
+    lock_band, lock_code = lock_point(table)
+    latency = pool.submit(blocks.latency, folder, header, vdd, lock_band, lock_code,
+                          sampler_result["sampling_delay_s"], tau)
+    pulse_time, pulse = front.result()
+    direct = [(band, code, future.result()) for (band, code), future in directs.items()]
+    latency_ui, latency_hz = latency.result()
+
+    return {"levels": levels, "source_currents": currents, "ring": ring, "current": current,
+            "voltage": voltage, "f_table": table, "pump_slopes": slopes, "tau_s": tau,
+            "samplers": sampler_result, "pulse_time": pulse_time, "pulse": pulse, "direct": direct,
+            "latency_ui": latency_ui, "latency_ring_hz": latency_hz,
+            "lock_band": lock_band, "lock_code": lock_code, "clock_load_f": load}
+
+
+def lock_point(table):
+    """Band and code nearest 4 GHz, in the band where that code is most central."""
+    choices = []
+    for band in range(4):
+        code = int(np.argmin(np.abs(table[band] - TARGET_HZ)))
+        choices.append((abs(table[band, code] / TARGET_HZ - 1) > 1e-3, abs(code - 128), band, code))
+    _, _, band, code = min(choices)
+    return band, code
+
+
+# --------------------------------------------------------------------------
+# Loop parameters
+# --------------------------------------------------------------------------
+
+def loop_params(simulated, eye_found):
+    ring = simulated["ring"]
+    band, code = simulated["lock_band"], simulated["lock_code"]
+    current = simulated["current"][band, code]
+    voltage = simulated["voltage"][band, code]
+    slope = float(np.interp(voltage, simulated["levels"], simulated["pump_slopes"]))
+    kp_ppm = slope * float(ring.gain_hz_per_a(current)) / float(ring.f(current)) * 1e6
+    sampler = simulated["samplers"]
+    trims = blocks.trim_table(sampler["trim_codes"], sampler["trim_shift_mv"])
+    return LoopParams(f_table=simulated["f_table"], kp_ppm=kp_ppm,
+                      latency_ui=simulated["latency_ui"], rpcr_ui=simulated["tau_s"] / UI,
+                      offsets_mv=sampler["offsets_mv"], trim_mv=trims.tolist(),
+                      eye_mv=eye_found["height"] * 1e3 / 2, noise_mv=NOISE_MV, jitter_ui=JITTER_UI,
+                      sampling_delay_ui=sampler["sampling_delay_s"] / UI,
+                      eye_width_ui=max(min(eye_found["width"], 1.0), 0.05), source="block simulations")
+
+
+# --------------------------------------------------------------------------
+# Loop figures
+# --------------------------------------------------------------------------
+
+def drift(params, seed=1):
+    """Largest phase excursion and errors over 64 identical bits, code one worst step off.
+
+    The code is frozen at the band and code with the corner's largest
+    step, and the data runs at the next code's frequency, above or below.
+    """
+    steps = oscillator.steps_ppm(params.f_table)
+    band, code = np.unravel_index(np.argmax(np.abs(steps)), steps.shape)
+    worst = {"drift_ui": 0.0, "drift_errors": 0}
+    for frozen, data in ((code, code + 1), (code + 1, code)):
+        data_ppm = (params.f_table[band, data] / TARGET_HZ - 1) * 1e6
+        start = DRIFT_LOCK_PERIODS * PERIOD
+        bits = prbs7(start, 0x7F) + [1] * DRIFT_BITS + prbs7(2 * PERIOD, 0x7F)
+        lane = LaneModel(params, data_ppm, seed=seed, pattern=bits)
+        positions, slots, errors = [], [], []
+        for word in range((start + DRIFT_BITS + 64) // 16):
+            result = lane.word(int(band), int(frozen), True, False, [0] * 8)
+            positions.append(lane.positions.copy())
+            errors.append(np.array(result.data) != lane.sent)
+        positions = np.concatenate(positions)
+        errors = np.concatenate(errors)
+        slots = np.arange(positions.size)
+        bit = np.floor(positions).astype(int)
+        inside = (bit >= start) & (bit < start + DRIFT_BITS)
+        if np.count_nonzero(inside) < DRIFT_BITS - 2:
+            raise ModelBenchError("the lane model did not reach the identical bits in lock")
+        phase = positions - slots
+        first = np.argmax(inside)
+        excursion = float(np.max(np.abs(phase[inside] - phase[first])))
+        # errors over the identical bits and the 32 after them
+        window = (bit >= start) & (bit < start + DRIFT_BITS + 32)
+        worst["drift_ui"] = max(worst["drift_ui"], excursion)
+        worst["drift_errors"] = max(worst["drift_errors"], int(np.count_nonzero(errors[window])))
+    worst.update({"drift_band": int(band), "drift_code": int(code), "drift_step_ppm": float(np.max(np.abs(steps)))})
+    return worst
+
+
+def dither(params, seed=1):
+    """Peak-to-peak phase of the locked loop at 0 ppm with the plan's vote counter,
+    and its mean offset from the bit centre (late positive)."""
+    band, code = lock_point(params.f_table)
+    lane = LaneModel(params, (params.f_table[band, code] / TARGET_HZ - 1) * 1e6, seed=seed)
+    counter = VoteCounter(code)
+    phases = []
+    for word in range(DITHER_WORDS):
+        counter.update(lane.word(band, counter.code, True, False, [0] * 8))
+        if word >= DITHER_WORDS // 2:
+            phases.append(lane.positions - 0.5 - (np.arange(16) + 16 * word))
+    phases = np.concatenate(phases)
+    return float(np.ptp(phases)), float(np.mean(phases) - np.round(np.mean(phases)))
+
+
+# --------------------------------------------------------------------------
+# Training on the logic
+# --------------------------------------------------------------------------
+
+def logic_trainer():
+    """train() of the logic's cocotb harness, or None where it is not in the tree."""
+    path = spice.ROOT / "benches" / "logic" / "train.py"
+    if not path.is_file():
+        return None
+    specification = importlib.util.spec_from_file_location("logic_train", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module.train
+
+
+def training(params, folder, lane_only):
+    trainer = logic_trainer()
+    if trainer is None:
+        return None
+    path = Path(folder) / "loop_params.json"
+    params.to_json(path)
+    runs = {}
+    for ppm in ([0.0] if lane_only else TRAIN_PPM):
+        runs[ppm] = trainer(path, ppm, Path(folder) / f"train_{ppm:+.0f}ppm")
+    result = {"runs": runs, "band": runs[0.0]["band"], "code": runs[0.0]["code"],
+              "trims": runs[0.0]["trims"], "passed_0ppm": runs[0.0]["passed"]}
+    if not lane_only:
+        # a run that never passes counts as its whole length
+        result["train_us"] = max(runs[ppm]["train_us"] for ppm in (5000.0, -5000.0))
+        result["passed"] = all(runs[ppm]["passed"] for ppm in TRAIN_PPM)
+    return result
+
+
+# --------------------------------------------------------------------------
+# Bench
+# --------------------------------------------------------------------------
+
+def run(folder, corner, header, netlist_lines, lane_only=False):
+    """Block simulations at the corner, the model built from them, and its figures.
+
+    Any failing simulation raises. The result holds the figures of
+    FIGURES that were made and the parameters that the lane needs.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(corner["vdd"])
+    blocks.use_netlist(netlist_lines)
+    try:
+        simulated = simulate_blocks(folder, header, vdd, lane_only)
+    finally:
+        blocks.use_netlist(None)
+
+    table = simulated["f_table"]
+    result = {"corner": corner["name"], "f_table": table, "lock_band": simulated["lock_band"],
+              "lock_code": simulated["lock_code"]}
+    result.update(oscillator.figures(table, simulated["direct"] if not lane_only else None))
+    result["cover_contains_target"] = oscillator.cover(table)[2]
+
+    eye_found = deterministic_eye(simulated["pulse_time"], simulated["pulse"])
+    params = loop_params(simulated, eye_found)
+    params.to_json(folder / "loop_params.json")
+    result.update({"params": params, "kp_ppm": params.kp_ppm, "latency_ui": params.latency_ui,
+                   "rpcr_ui": params.rpcr_ui, "sampling_delay_s": simulated["samplers"]["sampling_delay_s"],
+                   "offsets_mv": params.offsets_mv, "trim_shift_mv": simulated["samplers"]["trim_shift_mv"],
+                   "pulse_time": simulated["pulse_time"], "pulse": simulated["pulse"],
+                   "eye_height_mv": eye_found["height"] * 1e3, "eye_width_ui": eye_found["width"],
+                   "direct": simulated["direct"]})
+
+    crossing = statistical.mean_crossing_phase(simulated["pulse_time"], simulated["pulse"])
+    result["lock_phase"] = {"crossing_ui": crossing,
+                            "edge_clock_ui": (crossing - params.sampling_delay_ui) % 1.0,
+                            "data_clock_ui": (crossing + 0.5 - params.sampling_delay_ui) % 1.0}
+
+    if not lane_only:
+        result.update(drift(params))
+        dither_pp, offset = dither(params)
+        found = statistical.margin(simulated["pulse_time"], simulated["pulse"], dither_pp)
+        result.update({"dither_ui": dither_pp, "loop_phase_offset_ui": offset,
+                       "margin_ui": found["margin_ui"], "stat_width_ui": found["width_ui"],
+                       "stat_height_mv": found["height_v"] * 1e3, "bathtub": (found["phase"], found["rate"]),
+                       "bathtub_sampling_ui": found["sampling_ui"]})
+
+    trained = training(params, folder, lane_only)
+    result["training"] = trained
+    if trained is not None:
+        result.update({"band": trained["band"], "code": trained["code"], "trims": trained["trims"]})
+        if "train_us" in trained:
+            result["train_us"] = trained["train_us"]
+    (folder / "model_figures.json").write_text(json.dumps(
+        {name: result[name] for name in FIGURES if name in result}, indent=1) + "\n")
+    return result
+
+
+def figures(result):
+    """(name, value) of every model figure that the result holds, in print order."""
+    return [(name, float(result[name])) for name in FIGURES if name in result]
+
+
+def main():
+    import argparse
+    import os
+    import sys
+
+    parser = argparse.ArgumentParser(description="model bench at the corner that signoff gives, else tt")
+    parser.add_argument("--out", help="run folder when signoff gives none")
+    parser.add_argument("--lane-only", action="store_true", help="only what the lane uses")
+    parser.add_argument("--bathtub", help="PNG of the bathtub")
+    arguments = parser.parse_args()
+    corner = spice.corner_from_environment()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or
+                  spice.ROOT / "build" / "model" / corner["name"])
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        header = spice.header_path(folder, corner)
+        result = run(folder, corner, header, spice.netlist_lines(blocks.OSCILLATOR_CELLS + ["alexander_pd"]),
+                     arguments.lane_only)
+    except (spice.SpiceError, blocks.BlockError, oscillator.OscillatorError, ModelBenchError,
+            ValueError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures(result):
+        print(f"{name} = {value:.6g}")
+    if arguments.bathtub and "bathtub" in result:
+        statistical.bathtub_plot(arguments.bathtub, *result["bathtub"], result["bathtub_sampling_ui"])
+
+
+if __name__ == "__main__":
+    main()

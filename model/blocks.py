@@ -1,0 +1,818 @@
+# ==========================================================================
+# blocks.py  block simulations that the model is built from
+# ==========================================================================
+
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import mismatch, spice
+from model.eye import crossing_times
+from model.prbs import prbs7
+from model.tx import UI
+
+RING_CELLS = ["ring", "clock_buffer", "sampler", "retimer", "divider"]
+OSCILLATOR_CELLS = ["bias", "band_source", "freq_dac", "charge_pump"] + RING_CELLS
+LATENCY_CELLS = OSCILLATOR_CELLS + ["alexander_pd"]
+SAMPLERS = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
+
+# KLU with a 2 ps ceiling, as the lane bench runs, so that ring edges here
+# and in the lane come from the same time step.
+TRAN = "option klu gminsteps=50\ntran 1p {stop:.4e} 0 2p"
+SPARSE = ("option klu gminsteps=50", "option gminsteps=50")
+
+RELEASE = 50e-12              # ring reset released
+STAIR_START = 0.6e-9          # first step of the staircase
+STAIR_DWELL = 1.2e-9          # each band and code held
+# The ring follows VRING within 50 ps, so its frequency and current are
+# read together while the DAC's bias still settles.
+STAIR_SETTLE = 0.35e-9        # of the dwell, before the edges are counted
+DIRECT_SETTLE = 0.85e-9       # after release, before the edges are counted
+DIRECT_STOP = 2.85e-9
+TRIM_CODES = [-31, -16, -8, 0, 8, 16, 31]
+BISECTION_STEPS = 10
+THRESHOLD_RANGE = 0.16        # V either side, 0.31 mV after the bisection
+SAMPLER_COMMON_MODE = 0.5
+# gates of the retimer's and divider's first clock stages, about 7 and 4 fins
+RETIMER_CLOCK_LOAD = 1.0e-15
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Runs and waveforms
+# --------------------------------------------------------------------------
+
+def simulate(deck, folder, name):
+    """One run in its own folder; an operating point that KLU misses is tried on SPARSE."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        return spice.run(deck, folder, name)
+    except spice.SpiceError:
+        if SPARSE[0] not in deck:
+            raise
+        log = folder / f"{name}.log"
+        if log.is_file():
+            log.rename(folder / f"{name}_klu.log")
+        return spice.run(deck.replace(*SPARSE), folder, name)
+
+
+def settled(deck, folder, name):
+    """A transient started from nodesets that a plain operating point of its deck found.
+
+    ngspice's operating point inside a transient fails on the ring decks
+    where a plain operating point of the same deck converges.
+    """
+    body, _, _ = deck.partition(".control")
+    log = simulate(body + ".control\noption klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
+                   folder, f"{name}_op")
+    lines = []
+    for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
+        if "#" in match[1]:
+            continue
+        try:
+            lines.append(f".nodeset v({match[1]})={float(match[2]):.9e}")
+        except ValueError:
+            continue
+    if len(lines) < 20:
+        raise BlockError(f"{name}: the operating point printed too few node voltages")
+    return simulate(deck.replace(".control", "\n".join(lines) + "\n.control", 1), folder, name)
+
+
+def read_columns(path):
+    """wrdata file with a header line, as columns by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BlockError(f"waveform file {path.name} is empty")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise BlockError(f"waveform file {path.name} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BlockError(f"waveform file {path.name} has ragged columns")
+    if not np.all(np.isfinite(data)):
+        raise BlockError(f"waveform file {path.name} holds a value that is not a number")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name.lower() not in table:
+        raise BlockError(f"waveform lacks {name}")
+    return table[name.lower()]
+
+
+def printed(log, names):
+    """Values that a deck printed, each of them required."""
+    found = spice.values(log)
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise BlockError(f"run printed no {', '.join(missing[:4])}")
+    values = [found[name.lower()] for name in names]
+    if not all(np.isfinite(values)):
+        raise BlockError("run printed a value that is not a number")
+    return values
+
+
+def ring_frequency(table, vdd, start, stop):
+    """Mean frequency of the eight clocks between start and stop, from whole periods."""
+    time = table["time"]
+    spans, counts = [], []
+    for k in range(8):
+        edges = crossing_times(time, column(table, f"v(ck{k})"), vdd / 2)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size < 2:
+            raise BlockError(f"ck{k} has {edges.size} rising edges between "
+                             f"{start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        spans.append(edges[-1] - edges[0])
+        counts.append(edges.size - 1)
+    periods = np.array(spans) / np.array(counts)
+    if np.ptp(periods) > 0.02 * np.mean(periods):
+        raise BlockError("the eight clocks do not share one period")
+    return float(np.sum(counts) / np.sum(spans))
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BlockError("too few points to average")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+# --------------------------------------------------------------------------
+# Deck pieces
+# --------------------------------------------------------------------------
+
+NETLIST = {"lines": None}
+
+
+def use_netlist(lines):
+    """Include lines for every deck here, in place of the cells' own files."""
+    NETLIST["lines"] = None if lines is None else list(lines)
+
+
+def includes(header, cells):
+    lines = NETLIST["lines"] if NETLIST["lines"] is not None else spice.netlist_lines(cells)
+    return "\n".join([f".include {header}"] + lines)
+
+
+def code_bits(prefix, value, count):
+    """Static sources for the bits of a code, most significant first."""
+    return "\n".join(f"v{prefix}{k} {prefix}{k} 0 {{{'vdd' if (value >> k) & 1 else 0}}}"
+                     for k in range(count - 1, -1, -1))
+
+
+def loaded_ring(inputs="static", clock_load=None):
+    """Ring, clock buffers and their loads as the lane places them.
+
+    The samplers, the retimer and the divider hang on the clocks, and the
+    sampler inputs are driven by the bench. Given clock_load, the sampler
+    clock pins are capacitors of that value and the retimer and divider
+    are their clock inputs alone.
+    """
+    lines = ["* ring and clock buffers",
+             "xring vring ring_rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring"]
+    lines += [f"xcb{k} ph{k} ck{k} vdd 0 clock_buffer" for k in range(8)]
+    lines += ["xcbra ph0 ck_ra vdd 0 clock_buffer", "xcbrb ph4 ck_rb vdd 0 clock_buffer"]
+    lines += [f"xcbx{k} ph{k} ckx{k} vdd 0 clock_buffer" for k in (1, 2, 3, 5, 6, 7)]
+    lines += ["* ring reset from the logic, 200 ohm driver, 20 ps edge",
+              f"vrst rst_drv 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)",
+              "rrst rst_drv ring_rst 200"]
+    lines += [f"cw_ph{k} ph{k} 0 {{2f*wire}}" for k in range(8)]
+    lines += [f"cw_ck{k} ck{k} 0 {{4f*wire}}" for k in range(8)]
+    lines += ["cw_ck_ra ck_ra 0 {3f*wire}", "cw_ck_rb ck_rb 0 {3f*wire}"]
+    lines += [f"cw_ckx{k} ckx{k} 0 {{3f*wire}}" for k in (1, 2, 3, 5, 6, 7)]
+    lines += ["cw_vring vring 0 {3f*wire}"]
+    if clock_load is not None:
+        # The samplers' clock pins are replaced by the charge that one draws
+        # on a rising edge, which halves the run time of the ring decks.
+        lines += ["* sampler clock pins, as measured, and the retimer and divider clock inputs"]
+        lines += [f"cs_ck{k} ck{k} 0 {clock_load:.4e}" for k in range(8)]
+        lines += [f"cr_{name} {name} 0 {RETIMER_CLOCK_LOAD:.4e}" for name in ("ck_ra", "ck_rb")]
+        return "\n".join(lines)
+
+    lines += ["* samplers at trim code 0, their retimer and the divider",
+              "vsign trim_sign 0 {vdd}", "vzero trim_zero 0 0"]
+    zero = " ".join(["trim_zero"] * 5)
+    for k, name in enumerate(SAMPLERS):
+        clock = 2 * k if k < 4 else 2 * (k - 4) + 1
+        lines.append(f"xs{name} sip sin ck{clock} {name} {name}b trim_sign {zero} vdd 0 sampler")
+    lines += ["xret d0 d1 d2 d3 e0 e1 e2 e3 ck_ra ck_rb rd0 rd1 rd2 rd3 re0 re1 re2 re3 rd2p vdd 0 retimer",
+              "xdiv ck_rb clk2g vdd 0 divider"]
+    lines += ["* wires as in the lane, the demux clock input and the logic's wire on clk2g",
+              "cw_sip sip 0 {8f*wire}", "cw_sin sin 0 {8f*wire}", "cw_clk2g clk2g 0 {9f*wire}"]
+    lines += [f"cw_{name} {name} 0 {{3f*wire}}" for name in SAMPLERS]
+    lines += [f"cw_r{name} r{name} 0 {{2f*wire}}" for name in SAMPLERS + ["d2p"]]
+    if inputs == "static":
+        lines += ["* sampler inputs held 30 mV apart behind the buffer's 300 ohm",
+                  f"vsip sip_src 0 {SAMPLER_COMMON_MODE + 0.015}", "rsip sip_src sip 300",
+                  f"vsin sin_src 0 {SAMPLER_COMMON_MODE - 0.015}", "rsin sin_src sin 300"]
+    return "\n".join(lines)
+
+
+def control(stop, saved, name):
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{TRAN.format(stop=stop)}
+wrdata {name}.txt {" ".join(saved)}
+.endc
+.end
+"""
+
+
+CLOCKS = [f"v(ck{k})" for k in range(8)]
+
+
+# --------------------------------------------------------------------------
+# Band, DAC and resting pump current into VRING
+# --------------------------------------------------------------------------
+
+SOURCE_BAND_TIME = 1e-9       # each band held at code 0, bands 3 to 0
+SOURCE_CODE_TIME = 1e-9       # each code held, counting from 0 at band 0
+SOURCE_SAMPLE = (0.75, 0.95)  # part of each hold that is averaged
+SOURCE_EDGE = 40e-12
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def source_deck(header, level):
+    """Band and DAC counted through in one transient, VRING held.
+
+    A DC sweep over the codes fails to converge where switched-off cells
+    leave floating nodes, and so does an operating point at every code, so
+    each code is held and its settled current averaged. The codes follow
+    Gray order, so one bit switches at a time: a binary count aborted with
+    a time step too small where several bits switched at once.
+    """
+    counting = 4 * SOURCE_BAND_TIME
+    codes = []
+    for k in range(8):
+        points = [(0.0, 0)]
+        for index in range(1, 256):
+            bit = (gray(index) >> k) & 1
+            if bit != points[-1][1]:
+                change = counting + index * SOURCE_CODE_TIME
+                points += [(change - SOURCE_EDGE / 2, points[-1][1]), (change + SOURCE_EDGE / 2, bit)]
+        pwl = " ".join(f"{time:.5e} {'{vdd}' if bit else 0}" for time, bit in points)
+        codes.append(f"vcode{k} code{k} 0 pwl({pwl})")
+    band1 = f"pwl(0 {{vdd}} {2 * SOURCE_BAND_TIME - 10e-12:.5e} {{vdd}} {2 * SOURCE_BAND_TIME + 10e-12:.5e} 0)"
+    band0 = (f"pwl(0 {{vdd}} {SOURCE_BAND_TIME - 10e-12:.5e} {{vdd}} {SOURCE_BAND_TIME + 10e-12:.5e} 0 "
+             f"{2 * SOURCE_BAND_TIME - 10e-12:.5e} 0 {2 * SOURCE_BAND_TIME + 10e-12:.5e} {{vdd}} "
+             f"{3 * SOURCE_BAND_TIME - 10e-12:.5e} {{vdd}} {3 * SOURCE_BAND_TIME + 10e-12:.5e} 0)")
+    stop = counting + 256 * SOURCE_CODE_TIME
+    return f"""* band and DAC current into VRING held at {level:.3f} V
+{includes(header, ["bias", "band_source", "freq_dac"])}
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 50u
+xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
+cw_ib_cml ib_cml 0 {{6f*wire}}
+cw_ib_cp ib_cp 0 {{6f*wire}}
+vring vring 0 {level:.4f}
+{chr(10).join(codes)}
+vband1 band1 0 {band1}
+vband0 band0 0 {band0}
+xband band1 band0 vring ib_band vdd 0 band_source
+xdac code7 code6 code5 code4 code3 code2 code1 code0 vring ib_dac vdd 0 freq_dac
+cw_ib_band ib_band 0 {{6f*wire}}
+cw_ib_dac ib_dac 0 {{6f*wire}}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+option klu gminsteps=50
+tran 1n {stop:.5e} 0 20p
+wrdata sweep.txt i(vring)
+.endc
+.end
+"""
+
+
+def held_means(time, value, starts, hold):
+    """Mean of value over the sampled part of each hold."""
+    means = []
+    for start in starts:
+        means.append(window_mean(time, value, start + SOURCE_SAMPLE[0] * hold, start + SOURCE_SAMPLE[1] * hold))
+    return np.array(means)
+
+
+def sweep_currents(table, level):
+    """4 x 256 currents from the counted transient.
+
+    The DAC is counted at band 0 and each band adds its own current, found
+    at code 0. The blocks meet only at VRING, which the bench holds, so
+    their currents add. ngspice gives the current into the source's
+    positive node, which is the current driven into VRING.
+    """
+    time = table["time"]
+    current = column(table, "i(vring)")
+    counting = 4 * SOURCE_BAND_TIME
+    if time[-1] < counting + 255.95 * SOURCE_CODE_TIME:
+        raise BlockError(f"VRING {level:.3f} V: the count stops at {time[-1] * 1e9:.2f} ns")
+    bands = held_means(time, current, np.arange(3, -1, -1) * SOURCE_BAND_TIME, SOURCE_BAND_TIME)
+    held = held_means(time, current, counting + np.arange(256) * SOURCE_CODE_TIME, SOURCE_CODE_TIME)
+    codes = np.empty(256)
+    codes[[gray(index) for index in range(256)]] = held
+    if abs(bands[0] - codes[0]) > 2e-3 * abs(codes[0]):
+        raise BlockError(f"VRING {level:.3f} V: code 0 at band 0 differs before and after the band steps")
+    return codes[None, :] + (bands - bands[0])[:, None]
+
+
+def source_currents(folder, header, level):
+    """Current into VRING held at one level, for every band and code, 4 x 256 (A)."""
+    folder = Path(folder) / f"sources_{level * 1e3:.0f}mv"
+    simulate(source_deck(header, level), folder, "sources")
+    return sweep_currents(read_columns(folder / "sweep.txt"), level)
+
+
+# --------------------------------------------------------------------------
+# Ring F(I) and V(I)
+# --------------------------------------------------------------------------
+
+def stepped_bits(prefix, values, count):
+    """PWL sources holding each value for a stair step, 20 ps edges."""
+    lines = []
+    for k in range(count):
+        points = [(0.0, (values[0] >> k) & 1)]
+        for index in range(1, len(values)):
+            bit = (values[index] >> k) & 1
+            if bit != points[-1][1]:
+                change = STAIR_START + index * STAIR_DWELL
+                points += [(change - 10e-12, points[-1][1]), (change + 10e-12, bit)]
+        pwl = " ".join(f"{time:.5e} {'{vdd}' if bit else 0}" for time, bit in points)
+        lines.append(f"v{prefix}{k} {prefix}{k} 0 pwl({pwl})")
+    return "\n".join(lines)
+
+
+def sources_into_ring(band_bits, code_bits_text):
+    """Bias, band source, DAC and resting pump as the lane joins them, into node vsrc."""
+    return f"""ibias vdd ibias 50u
+xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
+{band_bits}
+{code_bits_text}
+xband band1 band0 vsrc ib_band vdd 0 band_source
+xdac code7 code6 code5 code4 code3 code2 code1 code0 vsrc ib_dac vdd 0 freq_dac
+vcpen cp_en 0 0
+vvote vote 0 0
+xcp vote vote vote vote vote vote vote vote vp vsrc cp_en ib_cp vdd 0 charge_pump
+cw_vp vp 0 {{1f*wire}}
+cw_ib ib_cml 0 {{6f*wire}}
+cw_ib_band ib_band 0 {{6f*wire}}
+cw_ib_dac ib_dac 0 {{6f*wire}}
+cw_ib_cp ib_cp 0 {{6f*wire}}
+* ring current sensed between the sources and the ring
+vsense vsrc vring 0"""
+
+
+def staircase_deck(header, steps, clock_load):
+    """The loaded ring fed by the band source and DAC, stepped through (band, code) pairs.
+
+    The ring current is sensed, so the steps need not be known in advance.
+    A bench current source has no supply limit, and the ring held in reset
+    takes none, so the operating point of an ideal source fails.
+    """
+    bands = stepped_bits("band", [band for band, _ in steps], 2)
+    codes = stepped_bits("code", [code for _, code in steps], 8)
+    stop = STAIR_START + len(steps) * STAIR_DWELL
+    return f"""* loaded ring fed through a sense source, band and code stepped
+{includes(header, OSCILLATOR_CELLS)}
+vdd vdd 0 {{vdd}}
+{sources_into_ring(bands, codes)}
+{loaded_ring(clock_load=clock_load)}
+{control(stop, CLOCKS + ["v(vring)", "i(vsense)"], "stairs")}"""
+
+
+def ring_curves(folder, header, vdd, steps, name, clock_load):
+    """(current, frequency, VRING) of the ring at each step of a staircase."""
+    folder = Path(folder) / name
+    settled(staircase_deck(header, steps, clock_load), folder, "stairs")
+    table = read_columns(folder / "stairs.txt")
+    current, frequency, voltage = [], [], []
+    for index in range(len(steps)):
+        start = STAIR_START + index * STAIR_DWELL
+        begin, end = start + STAIR_SETTLE, start + STAIR_DWELL
+        frequency.append(ring_frequency(table, vdd, begin, end))
+        voltage.append(window_mean(table["time"], column(table, "v(vring)"), begin, end))
+        current.append(window_mean(table["time"], column(table, "i(vsense)"), begin, end))
+    current = np.array(current)
+    if np.any(current <= 0):
+        raise BlockError("the sensed ring current is not positive")
+    return current, np.array(frequency), np.array(voltage)
+
+
+def clock_load_deck(header):
+    return f"""* charge that a sampler's clock pin draws from a clock buffer
+{includes(header, ["sampler", "clock_buffer"])}
+vdd vdd 0 {{vdd}}
+* ring-like phase into the buffer, 250 ps period, 40 ps edges
+vphase phase 0 pulse(0 0.45 100p 40p 40p 85p 250p)
+xcb phase ck vdd 0 clock_buffer
+vsense ck clk 0
+vsign trim_sign 0 {{vdd}}
+vzero trim_zero 0 0
+vsip sip_src 0 {SAMPLER_COMMON_MODE + 0.015}
+rsip sip_src sip 300
+vsin sin_src 0 {SAMPLER_COMMON_MODE - 0.015}
+rsin sin_src sin 300
+xs sip sin clk q qb trim_sign trim_zero trim_zero trim_zero trim_zero trim_zero vdd 0 sampler
+cq q 0 1.5f
+cqb qb 0 1.5f
+{control(1.0e-9, ["i(vsense)", "v(clk)"], "clock")}"""
+
+
+def clock_load(folder, header):
+    """Capacitance that draws the sampler clock pin's charge of one rising edge (F)."""
+    folder = Path(folder) / "clock_load"
+    simulate(clock_load_deck(header), folder, "clock")
+    table = read_columns(folder / "clock.txt")
+    time = table["time"]
+    clock = column(table, "v(clk)")
+    supply = float(np.max(clock))
+    rising = crossing_times(time, clock, supply / 2)
+    falling = crossing_times(time, supply - clock, supply / 2)
+    rising = rising[rising > 0.5e-9]
+    if rising.size == 0 or supply < 0.5:
+        raise BlockError("the sampler clock does not rise")
+    start = falling[falling < rising[0]][-1]
+    stop = falling[falling > rising[0]]
+    if stop.size == 0:
+        raise BlockError("the sampler clock does not fall after its rise")
+    inside = (time >= start) & (time <= stop[0])
+    charge = np.trapezoid(column(table, "i(vsense)")[inside], time[inside])
+    # current into the sense source's positive node flows into the pin
+    load = abs(charge) / supply
+    if not 0.05e-15 < load < 20e-15:
+        raise BlockError(f"sampler clock load of {load * 1e15:.3f} fF is not believable")
+    return load
+
+
+# --------------------------------------------------------------------------
+# Loaded oscillator, direct
+# --------------------------------------------------------------------------
+
+def direct_deck(header, band, code, clock_load):
+    return f"""* loaded oscillator at band {band} code {code}, pump at rest
+{includes(header, OSCILLATOR_CELLS)}
+vdd vdd 0 {{vdd}}
+{sources_into_ring(code_bits("band", band, 2), code_bits("code", code, 8))}
+{loaded_ring(clock_load=clock_load)}
+{control(DIRECT_STOP, CLOCKS + ["v(vring)"], "direct")}"""
+
+
+def direct_frequency(folder, header, vdd, band, code, clock_load):
+    folder = Path(folder) / f"direct_b{band}_c{code}"
+    settled(direct_deck(header, band, code, clock_load), folder, "direct")
+    table = read_columns(folder / "direct.txt")
+    return ring_frequency(table, vdd, DIRECT_SETTLE, DIRECT_STOP)
+
+
+# --------------------------------------------------------------------------
+# Charge pump and transconductor
+# --------------------------------------------------------------------------
+
+def pump_deck(header, levels):
+    votes = range(-4, 5)
+    runs = []
+    for index, level in enumerate(levels):
+        runs += [f"alter vring dc = {level:.4f}", "alter vcpen dc = 0"]
+        runs += [f"alter vup{unit} dc = 0\nalter vdn{unit} dc = 0" for unit in range(4)]
+        runs += ["op", f"let rest_l{index} = i(vring)", f"print rest_l{index}", "alter vcpen dc = $&supply"]
+        for net in votes:
+            for unit in range(4):
+                runs.append(f"alter vup{unit} dc = {'$&supply' if unit < net else 0}")
+                runs.append(f"alter vdn{unit} dc = {'$&supply' if unit < -net else 0}")
+            label = f"l{index}_{'p' if net >= 0 else 'm'}{abs(net)}"
+            runs += ["op", f"let pump_{label} = i(vring)", f"print pump_{label}"]
+    sources = "\n".join(f"vup{unit} up{unit} 0 0\nvdn{unit} dn{unit} 0 0" for unit in range(4))
+    return f"""* charge pump: ring current per net vote, and RP*CR
+{includes(header, ["bias", "charge_pump"])}
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 50u
+xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
+vring vring 0 0.45
+vcpen cp_en 0 {{vdd}}
+{sources}
+xcp up3 up2 up1 up0 dn3 dn2 dn1 dn0 vp vring cp_en ib_cp vdd 0 charge_pump
+cw_vp vp 0 {{1f*wire}}
+cw_ib ib_cml 0 {{6f*wire}}
+* one up vote for the time constant: up0 through 100 ohm, 20 ps edge
+vstep step_src 0 pwl(0 0 200p 0 220p {{vdd}})
+rstep step_src up_step 100
+xcpt up_step 0 0 0 0 0 0 0 vpt vringt cp_en ib_cpt vdd 0 charge_pump
+ibiast vdd ibiast 50u
+xbiast ibiast ib_cmlt ib_bandt ib_dact ib_cpt vdd 0 bias
+vringt vringt 0 0.45
+cw_vpt vpt 0 {{1f*wire}}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+option gminsteps=50
+let supply = @vdd[dc]
+{chr(10).join(runs)}
+tran 1p 1.6n 0 1p
+wrdata step.txt v(vpt) v(xcpt.vref)
+.endc
+.end
+"""
+
+
+def pump(folder, header, levels):
+    """Ring current per net vote and at rest (cp_en low) at each VRING level (A),
+    and the time constant at vp (s)."""
+    folder = Path(folder) / "pump"
+    log = simulate(pump_deck(header, levels), folder, "pump")
+    rest = np.array(printed(log, [f"rest_l{index}" for index in range(len(levels))]))
+    slopes = []
+    for index in range(len(levels)):
+        names = [f"pump_l{index}_{'p' if net >= 0 else 'm'}{abs(net)}" for net in range(-4, 5)]
+        current = np.array(printed(log, names))
+        slopes.append(np.polyfit(np.arange(-4, 5), current, 1)[0])
+    table = read_columns(folder / "step.txt")
+    return np.array(slopes), rest, step_time_constant(table["time"], column(table, "v(vpt)") -
+                                                column(table, "v(xcpt.vref)"), 210e-12)
+
+
+def step_time_constant(time, value, start):
+    """63 % time of a first-order step that begins at start."""
+    before = window_mean(time, value, start - 100e-12, start)
+    after = window_mean(time, value, time[-1] - 200e-12, time[-1])
+    if abs(after - before) < 1e-4:
+        raise BlockError("vp does not step with an up vote")
+    level = before + 0.632 * (after - before)
+    crossing = crossing_times(time, np.sign(after - before) * (value - level), 0.0)
+    crossing = crossing[crossing > start]
+    if crossing.size == 0:
+        raise BlockError("vp does not reach 63 % of its step")
+    return float(crossing[0] - start)
+
+
+# --------------------------------------------------------------------------
+# Retimer and detector latency
+# --------------------------------------------------------------------------
+
+LATENCY_STEP = 1.3e-9
+LATENCY_STOP = 2.6e-9
+
+
+def latency_deck(header, band, code):
+    return f"""* one transition through samplers, retimer, detector and pump
+{includes(header, LATENCY_CELLS)}
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 50u
+xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
+{code_bits("band", band, 2)}
+{code_bits("code", code, 8)}
+xband band1 band0 vring ib_band vdd 0 band_source
+xdac code7 code6 code5 code4 code3 code2 code1 code0 vring ib_dac vdd 0 freq_dac
+cw_ib ib_cml 0 {{6f*wire}}
+cw_ib_band ib_band 0 {{6f*wire}}
+cw_ib_dac ib_dac 0 {{6f*wire}}
+cw_ib_cp ib_cp 0 {{6f*wire}}
+vcpen cp_en 0 {{vdd}}
+{loaded_ring(inputs="step")}
+xpd rd0 rd1 rd2 rd3 re0 re1 re2 re3 rd2p up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd 0 alexander_pd
+xcp up3 up2 up1 up0 dn3 dn2 dn1 dn0 vp vring cp_en ib_cp vdd 0 charge_pump
+cw_vp vp 0 {{1f*wire}}
+* one transition at the sampler inputs, -50 to +50 mV in 20 ps behind 300 ohm
+vsip sip_src 0 pwl(0 {SAMPLER_COMMON_MODE - 0.025} {LATENCY_STEP:.4e} {SAMPLER_COMMON_MODE - 0.025} {LATENCY_STEP + 20e-12:.4e} {SAMPLER_COMMON_MODE + 0.025})
+vsin sin_src 0 pwl(0 {SAMPLER_COMMON_MODE + 0.025} {LATENCY_STEP:.4e} {SAMPLER_COMMON_MODE + 0.025} {LATENCY_STEP + 20e-12:.4e} {SAMPLER_COMMON_MODE - 0.025})
+rsip sip_src sip 300
+rsin sin_src sin 300
+{control(LATENCY_STOP, CLOCKS + ["v(sip)", "v(sin)", "v(vp)", "v(xcp.vref)"], "latency")}"""
+
+
+def latency(folder, header, vdd, band, code, sampling_delay, tau):
+    """Slots from the data sample that completes a vote to the pump's change of current."""
+    folder = Path(folder) / "latency"
+    settled(latency_deck(header, band, code), folder, "latency")
+    table = read_columns(folder / "latency.txt")
+    time = table["time"]
+    frequency = ring_frequency(table, vdd, 0.55e-9, LATENCY_STEP)
+    slot = 1 / (4 * frequency)
+
+    # data sample that first takes the new bit
+    differential = column(table, "v(sip)") - column(table, "v(sin)")
+    crossing = crossing_times(time, differential, 0.0)
+    crossing = crossing[crossing > LATENCY_STEP - 50e-12]
+    if crossing.size == 0:
+        raise BlockError("the sampler inputs do not cross")
+    samples = np.sort(np.concatenate([crossing_times(time, column(table, f"v(ck{k})"), vdd / 2)
+                                      for k in (0, 2, 4, 6)])) + sampling_delay
+    after = samples[samples > crossing[0]]
+    if after.size == 0:
+        raise BlockError("no data sample after the transition")
+    sample = after[0]
+
+    # start of the pump's vote current, from the first-order rise of vp
+    vp = column(table, "v(vp)") - column(table, "v(xcp.vref)")
+    base = window_mean(time, vp, crossing[0] - 150e-12, crossing[0])
+    later = time > crossing[0]
+    excursion = vp[later] - base
+    peak = excursion[np.argmax(np.abs(excursion))]
+    if abs(peak) < 2e-3:
+        raise BlockError(f"vp moved {peak * 1e3:.2f} mV after the transition, no vote seen")
+    level = 0.2 * peak
+    rise = crossing_times(time[later], np.sign(peak) * (excursion - level), 0.0)
+    if rise.size == 0:
+        raise BlockError("vp does not rise through a fifth of its vote")
+    width = 4 * slot
+    # a fifth of the pulse's peak is reached this long after the current steps
+    lag = -tau * np.log(1 - 0.2 * (1 - np.exp(-width / tau)))
+    start = rise[0] - lag
+    return float((start - sample) / slot), float(frequency)
+
+
+# --------------------------------------------------------------------------
+# Samplers: offsets, trim transfer, effective sampling instant
+# --------------------------------------------------------------------------
+
+def trim_pins(code):
+    """Sign and magnitude pins of a trim code, sign high for zero and up as the lane sets them."""
+    sign = "{vdd}" if code >= 0 else "0"
+    magnitude = min(abs(code), 31)
+    return sign, ["{vdd}" if (magnitude >> k) & 1 else "0" for k in range(4, -1, -1)]
+
+
+def sampler_deck(header, units, seed_lines, timing):
+    """Samplers whose thresholds are bisected at once, each on its own input.
+
+    units are (name, trim code). With timing, one more sampler bisects the
+    time of an input step against its clock instead.
+    """
+    lines = []
+    for unit, code in units:
+        sign, bits = trim_pins(code)
+        lines += [f"vtr{unit}5 tr{unit}5 0 {sign}"]
+        lines += [f"vtr{unit}{4 - k} tr{unit}{4 - k} 0 {bit}" for k, bit in enumerate(bits)]
+        lines += [f"vp{unit} inp_src{unit} cm 0", f"vn{unit} inn_src{unit} cm 0",
+                  f"rp{unit} inp_src{unit} inp{unit} 300", f"rn{unit} inn_src{unit} inn{unit} 300",
+                  f"x{unit} inp{unit} inn{unit} clk q{unit} qb{unit} "
+                  + " ".join(f"tr{unit}{k}" for k in range(5, -1, -1)) + " vdd 0 sampler",
+                  f"cq{unit} q{unit} 0 1.5f", f"cqb{unit} qb{unit} 0 1.5f",
+                  f"cw{unit}p inp{unit} 0 {{8f*wire}}", f"cw{unit}n inn{unit} 0 {{8f*wire}}"]
+    if timing:
+        # a step of -50 to +50 mV in 30 ps whose time is bisected
+        lines += ["vtime_p tinp_src cm pwl(0 -0.025 300p -0.025 330p 0.025)",
+                  "vtime_n tinn_src cm pwl(0 0.025 300p 0.025 330p -0.025)",
+                  "rtime_p tinp_src tinp 300", "rtime_n tinn_src tinn 300",
+                  "vtrim_one trim_one 0 {vdd}",
+                  "xtiming tinp tinn clk tq tqb trim_one 0 0 0 0 0 vdd 0 sampler",
+                  "ctq tq 0 1.5f", "ctqb tqb 0 1.5f",
+                  "cwtp tinp 0 {8f*wire}", "cwtn tinn 0 {8f*wire}"]
+
+    search = ["let supply = @vdd[dc]", "let half = supply/2"]
+    for unit, _ in units:
+        search += [f"let low_{unit} = -{THRESHOLD_RANGE}", f"let high_{unit} = {THRESHOLD_RANGE}"]
+    search += ["let early = 250e-12", "let late = 450e-12", "let step = 0",
+               f"while step lt {BISECTION_STEPS}"]
+    for unit, _ in units:
+        search += [f"  let middle = (low_{unit} + high_{unit})/2",
+                   "  let plus = middle/2", "  let minus = -middle/2",
+                   f"  alter vp{unit} dc = $&plus", f"  alter vn{unit} dc = $&minus"]
+    if timing:
+        search += ["  let t_step = (early + late)/2", "  let t_end = t_step + 30e-12",
+                   "  alter @vtime_p[pwl] = [ 0 -0.025 $&t_step -0.025 $&t_end 0.025 ]",
+                   "  alter @vtime_n[pwl] = [ 0 0.025 $&t_step 0.025 $&t_end -0.025 ]"]
+    search += ["  tran 1p 460p 0 1p"]
+    for unit, _ in units:
+        search += [f"  let q_end = v(q{unit})[length(v(q{unit}))-1]",
+                   f"  let middle = (low_{unit} + high_{unit})/2",
+                   "  if q_end gt half", f"    let high_{unit} = middle",
+                   "  else", f"    let low_{unit} = middle", "  end"]
+    if timing:
+        # a decision of 1 means the step came before the sampling instant
+        search += ["  let q_end = v(tq)[length(v(tq))-1]",
+                   "  if q_end gt half", "    let early = t_step", "  else", "    let late = t_step", "  end"]
+    search += ["  destroy all", "  let step = step + 1", "end"]
+    for unit, _ in units:
+        search += [f"let threshold_{unit} = (low_{unit} + high_{unit})/2", f"print threshold_{unit}"]
+    if timing:
+        search += ["let t_step = (early + late)/2", "let t_end = t_step + 30e-12",
+                   "alter @vtime_p[pwl] = [ 0 -0.025 $&t_step -0.025 $&t_end 0.025 ]",
+                   "alter @vtime_n[pwl] = [ 0 0.025 $&t_step 0.025 $&t_end -0.025 ]",
+                   "tran 1p 460p 0 1p",
+                   "set wr_singlescale", "set wr_vecnames",
+                   "wrdata timing.txt v(tinp) v(tinn) v(clk)",
+                   "let step_window = late - early", "print step_window"]
+
+    return f"""* sampler thresholds by bisection{", and the sampling instant" if timing else ""}
+{includes(header, ["sampler"])}
+vdd vdd 0 {{vdd}}
+vcm cm 0 {SAMPLER_COMMON_MODE}
+* clock from a 100 ohm driver with 10 ps edges, two cycles of 250 ps
+vclk clk_src 0 pulse(0 {{vdd}} 100p 10p 10p 115p 250p)
+rclk clk_src clk 100
+cwclk clk 0 {{4f*wire}}
+{chr(10).join(lines)}
+.control
+option numdgt=10
+{chr(10).join(seed_lines)}
+{chr(10).join(search)}
+.endc
+.end
+"""
+
+
+def thresholds_mv(log, units):
+    values = np.array(printed(log, [f"threshold_{unit}" for unit, _ in units])) * 1e3
+    if np.any(np.abs(values) > THRESHOLD_RANGE * 1e3 * 0.99):
+        raise BlockError("a threshold bisection ran to the end of its range")
+    return values
+
+
+def sampler_offsets(folder, header):
+    """Input-referred offsets (mV) of the lane's eight samplers under their fixed seeds."""
+    devices = mismatch.transistors(mismatch.netlist_text("sampler"), "sampler")
+    units = [(f"m{name}", 0) for name in SAMPLERS]
+    seed_lines = []
+    for name in SAMPLERS:
+        seed_lines += mismatch.alter_lines(f"xm{name}", devices, mismatch.LANE_SEEDS[name])
+    folder = Path(folder) / "offsets"
+    log = simulate(sampler_deck(header, units, seed_lines, False), folder, "offsets")
+    return (-thresholds_mv(log, units)).tolist()
+
+
+def sampler_trim(folder, header):
+    """Trim transfer of a sampler without mismatch, and its effective sampling delay."""
+    units = [(f"t{index}", code) for index, code in enumerate(TRIM_CODES)]
+    folder = Path(folder) / "trim"
+    log = simulate(sampler_deck(header, units, [], True), folder, "trim")
+    thresholds = thresholds_mv(log, units)
+    window = printed(log, ["step_window"])[0]
+    if window > 0.5e-12:
+        raise BlockError(f"sampling instant bisection left a {window * 1e12:.2f} ps window")
+    return {"trim_codes": list(TRIM_CODES),
+            "trim_shift_mv": (-(thresholds - thresholds[TRIM_CODES.index(0)])).tolist(),
+            "sampling_delay_s": sampling_delay(read_columns(folder / "timing.txt"))}
+
+
+def sampling_delay(table):
+    """Input zero crossing against the second rising clock edge at mid-supply."""
+    time = table["time"]
+    clock = column(table, "v(clk)")
+    supply = float(np.max(clock))
+    edges = crossing_times(time, clock, supply / 2)
+    if edges.size < 2 or supply < 0.5:
+        raise BlockError("the timing sampler's clock does not rise twice")
+    differential = column(table, "v(tinp)") - column(table, "v(tinn)")
+    crossing = crossing_times(time, differential, 0.0)
+    if crossing.size != 1:
+        raise BlockError(f"the timing sampler's input crosses zero {crossing.size} times, not once")
+    return float(crossing[0] - edges[1])
+
+
+def trim_table(codes, shifts):
+    """Shift for every code -31..31, by straight lines between the measured codes."""
+    return np.interp(np.arange(-31, 32), codes, shifts)
+
+
+# --------------------------------------------------------------------------
+# Front end pulse response
+# --------------------------------------------------------------------------
+
+PULSE_LEAD = 40
+PULSE_TAIL = 40
+
+
+def lane_bench():
+    path = spice.ROOT / "benches" / "lane.py"
+    if not path.is_file():
+        raise BlockError("no lane bench to take the front end deck from")
+    specification = importlib.util.spec_from_file_location("lane_bench", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def front_pulse(folder, header):
+    """Pulse response at the sampler inputs: half a lone one less the idle zeros.
+
+    Returns (time from the one's transmitter edge, volts).
+    """
+    lane = lane_bench()
+    bits = [0] * PULSE_LEAD + [1] + [0] * PULSE_TAIL
+    folder = Path(folder) / "front"
+    stop = lane.TX_START + len(bits) * UI
+    simulate(lane.front_end_deck(header, bits, stop), folder, "front")
+    table = read_columns(folder / "front.txt")
+    time = table["time"]
+    differential = column(table, "v(sip)") - column(table, "v(sin)")
+    edge = lane.TX_START + PULSE_LEAD * UI
+    baseline = window_mean(time, differential, edge - 4 * UI, edge)
+    if baseline > -0.02:
+        raise BlockError(f"the idle zeros sit at {baseline * 1e3:.1f} mV, not below the threshold")
+    keep = time >= edge - 2 * UI
+    return time[keep] - edge, (differential[keep] - baseline) / 2
+

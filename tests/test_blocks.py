@@ -1,0 +1,143 @@
+# ==========================================================================
+# test_blocks.py  parsing and measurement of the model's block runs
+# ==========================================================================
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model.blocks import BlockError
+
+CASES = "tests/cases"
+STEP = 0.5e-12
+
+
+def clocks(frequency, vdd=0.7, stop=3e-9, skew=None):
+    """Eight square clocks with 10 ps edges, ck k a k/8 period after ck0."""
+    time = np.arange(0, stop, STEP)
+    table = {"time": time}
+    period = 1 / frequency
+    for k in range(8):
+        shift = k * period / 8 + (skew[k] if skew is not None else 0.0)
+        phase = ((time - shift) / period) % 1.0
+        rise = np.clip(phase * period / 10e-12, 0, 1)
+        fall = np.clip((0.5 - phase) * period / 10e-12, 0, 1)
+        table[f"v(ck{k})"] = vdd * np.minimum(rise, fall) * (phase < 0.5)
+    return table
+
+
+# --------------------------------------------------------------------------
+# Waveform files and logs
+# --------------------------------------------------------------------------
+
+def test_read_columns_of_a_good_file():
+    table = blocks.read_columns(f"{CASES}/model_sweep_good.txt")
+    assert set(table) == {"time", "i(vring)"}
+    assert table["i(vring)"][1] == pytest.approx(2.001e-3)
+
+
+@pytest.mark.parametrize("name", ["model_sweep_garbled.txt", "model_sweep_ragged.txt", "model_sweep_empty.txt",
+                                  "model_sweep_none.txt"])
+def test_bad_waveform_file_fails(name):
+    with pytest.raises(BlockError):
+        blocks.read_columns(f"{CASES}/{name}")
+
+
+def test_missing_printed_value_fails():
+    log = open(f"{CASES}/model_pump.log").read()
+    assert blocks.printed(log, ["pump_l0_p1"]) == [pytest.approx(1.234e-4)]
+    with pytest.raises(BlockError):
+        blocks.printed(log, ["pump_l0_p1", "pump_l0_p2"])
+
+
+def test_sweep_that_stops_early_fails():
+    time = np.arange(0, 100e-9, 10e-12)
+    with pytest.raises(BlockError):
+        blocks.sweep_currents({"time": time, "i(vring)": np.ones_like(time)}, 0.45)
+
+
+def test_sweep_currents_of_a_known_count():
+    # 2 mA at band 0 code 0, 300 uA a band, 2 uA a code
+    counting = 4 * blocks.SOURCE_BAND_TIME
+    time = np.arange(0, counting + 256 * blocks.SOURCE_CODE_TIME + 1e-12, 10e-12)
+    band = np.clip(3 - np.floor(time / blocks.SOURCE_BAND_TIME), 0, 3)
+    # codes are held in Gray order
+    index = np.clip(np.floor((time - counting) / blocks.SOURCE_CODE_TIME), 0, 255).astype(int)
+    code = index ^ (index >> 1)
+    current = 2e-3 + 300e-6 * np.where(time < counting, band, 0) + 2e-6 * code
+    found = blocks.sweep_currents({"time": time, "i(vring)": current}, 0.45)
+    assert found.shape == (4, 256)
+    assert found[0, 0] == pytest.approx(2e-3, rel=1e-6)
+    assert found[3, 0] == pytest.approx(2.9e-3, rel=1e-6)
+    assert found[2, 255] == pytest.approx(2e-3 + 600e-6 + 510e-6, rel=1e-6)
+    assert np.allclose(np.diff(found[1]), 2e-6)
+
+
+# --------------------------------------------------------------------------
+# Measurements
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [3.6e9, 4.4e9])
+def test_ring_frequency_of_known_clocks(frequency):
+    table = clocks(frequency)
+    assert blocks.ring_frequency(table, 0.7, 0.5e-9, 2.9e-9) == pytest.approx(frequency, rel=2e-4)
+
+
+def test_clocks_that_disagree_fail():
+    table = clocks(4e9)
+    table["v(ck3)"] = clocks(4.4e9)["v(ck3)"]
+    with pytest.raises(BlockError):
+        blocks.ring_frequency(table, 0.7, 0.5e-9, 2.9e-9)
+
+
+def test_stopped_clock_fails():
+    table = clocks(4e9)
+    table["v(ck5)"] = np.zeros_like(table["time"])
+    with pytest.raises(BlockError):
+        blocks.ring_frequency(table, 0.7, 0.5e-9, 2.9e-9)
+
+
+@pytest.mark.parametrize("tau, sign", [(170e-12, 1), (85e-12, -1)])
+def test_step_time_constant(tau, sign):
+    time = np.arange(0, 1.6e-9, 1e-12)
+    value = 0.43 + sign * 0.01 * np.where(time > 210e-12, 1 - np.exp(-(time - 210e-12) / tau), 0)
+    assert blocks.step_time_constant(time, value, 210e-12) == pytest.approx(tau, rel=0.02)
+
+
+def test_flat_step_fails():
+    time = np.arange(0, 1.6e-9, 1e-12)
+    with pytest.raises(BlockError):
+        blocks.step_time_constant(time, np.full(time.size, 0.43), 210e-12)
+
+
+@pytest.mark.parametrize("delay", [8e-12, 14e-12])
+def test_sampling_delay_from_crossings(delay):
+    time = np.arange(0, 460e-12, 0.25e-12)
+    clock = 0.7 * np.clip(((time % 250e-12) - 100e-12) / 10e-12, 0, 1) * ((time % 250e-12) < 215e-12)
+    edge = 355e-12
+    differential = 0.05 * np.clip((time - edge - delay) / 30e-12, -1, 1)
+    table = {"time": time, "v(clk)": clock, "v(tinp)": 0.5 + differential / 2, "v(tinn)": 0.5 - differential / 2}
+    assert blocks.sampling_delay(table) == pytest.approx(delay, abs=0.3e-12)
+
+
+def test_sampling_delay_with_two_crossings_fails():
+    time = np.arange(0, 460e-12, 0.25e-12)
+    clock = 0.7 * np.clip(((time % 250e-12) - 100e-12) / 10e-12, 0, 1) * ((time % 250e-12) < 215e-12)
+    differential = 0.05 * np.sin(2 * np.pi * time / 200e-12)
+    table = {"time": time, "v(clk)": clock, "v(tinp)": differential, "v(tinn)": 0 * time}
+    with pytest.raises(BlockError):
+        blocks.sampling_delay(table)
+
+
+def test_trim_table_between_measured_codes():
+    table = blocks.trim_table([-31, -16, 0, 16, 31], [93.0, 48.0, 0.0, -48.0, -93.0])
+    assert table.size == 63
+    assert table[31] == 0.0
+    assert table[31 + 8] == pytest.approx(-24.0)
+    assert table[0] == pytest.approx(93.0)
+
+
+def test_trim_pins_as_the_lane_sets_them():
+    assert blocks.trim_pins(5) == ("{vdd}", ["0", "0", "{vdd}", "0", "{vdd}"])
+    assert blocks.trim_pins(-5)[0] == "0"
+    assert blocks.trim_pins(0)[0] == "{vdd}"
