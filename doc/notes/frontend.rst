@@ -1,19 +1,20 @@
 Front end design notes
 ======================
 
-Output common mode at the slow corner
--------------------------------------
+1. Output common mode at the slow corner
+----------------------------------------
 
 With the whole tail current mirrored from the 10 uA reference, the buffer
 output common mode fell to 0.41 V at ss (cml_buffer_tb, ss, schematic
 simulation), below the 0.45 V that the samplers accept. The reference
 current does not follow the 15 % rise of the load resistors, and the supply
-is 35 mV lower at the same time. Half of each tail is now a resistor to vss,
-which scales with the load resistors, and the common mode is centred at
-0.50 V at tt. The same bench then gives 0.45 V at ss and 0.55 V at ff.
+is 35 mV lower at the same time. Half of each tail was made a resistor to
+vss, which scales with the load resistors, and the common mode was centred
+at 0.50 V at tt. The same bench then gave 0.45 V at ss and 0.55 V at ff.
+Section 5 changes the split again.
 
-Degeneration capacitor
-----------------------
+2. Degeneration capacitor
+-------------------------
 
 A 100 fF degeneration capacitor put the zero near 3 GHz. The step response
 then settled with a time constant of about 50 ps, so the 8 GHz square wave
@@ -22,8 +23,8 @@ of the pair was hidden. The capacitor was reduced to 25 fF, which leaves no
 peaking, a chain bandwidth of 16 GHz and a square wave that settles within
 each bit.
 
-Series gate resistance at ss
-----------------------------
+3. Series gate resistance at ss
+-------------------------------
 
 The first series gates (60 PMOS and 40 NMOS fins) measured 120 ohm at tt but
 181 ohm at ss (cal_switch_tb, schematic simulation), because the NMOS has
@@ -31,8 +32,8 @@ little gate drive at a 0.45 V common mode and the PMOS loses drive at 105 C.
 They were widened to 76 and 48 fins, which gives 96 ohm at tt and 145 ohm at
 ss for 10.7 fF per side.
 
-Spurious operating points
--------------------------
+4. Spurious operating points
+----------------------------
 
 In exploratory decks with an ideal 10 uA source on ibias, the first Newton
 solve of the operating point converged, at a few isolated sizes, to a
@@ -41,3 +42,180 @@ error. Adding ``.option rshunt=1e12`` to such a deck removed it. The final
 benches converge at every corner, and each prints the output common mode so
 that a bad operating point is seen at once. Decks that hold the buffer
 should check an operating-point voltage in the same way.
+
+5. Buffer gain at hot and low-resistance corners
+------------------------------------------------
+
+The buffer of section 1 (SLVT pair of 96 fins, 500 ohm degeneration, tails
+of 32 mirrored fins and 1.4 kohm) gave a gain of 1.48 at ss, 1.47 at ff with
+105 C and 0.665 V, and 1.33 at ss with resistors and capacitors at 0.85
+(cml_buffer_tb at those settings, schematic simulation), against the
+buffer's target of 1.5. The gain is the load drop divided by the sum of
+n·kT/q and half the degeneration drop. The load drop is held near 0.2 V by
+the common mode window, so the 1/gm term, which grows with temperature and
+with the current density of the pair, takes a large share. With low
+resistors the mirrored half of the tail does not rise, so the load drop
+shrinks as well.
+
+The pair was changed to 160 LVT fins, which runs it at 2 uA per fin in weak
+inversion and sets its sources about 50 mV lower than SLVT at the same
+current. A 40 kohm resistor from vdd to the reference adds about 8 uA that
+rises with the supply and falls with the resistor corner, the mirrored tails
+went to 16 fins and the resistive tails to 1 kohm. The output common mode
+now spans 0.452 to 0.536 V over the three corners and the four crossings,
+where it spanned 0.450 to 0.546 V before. Section 7 gives the figures.
+
+6. Linearity at 0.4 Vppd
+------------------------
+
+The buffer compresses a 0.4 Vppd 8 GHz square wave by 1.0 to 1.9 dB against
+its small-signal gain (cml_buffer_tb at the three corners and four
+crossings, schematic simulation), so the customary 1 dB limit is not met
+at 0.4 Vppd. The buffer before section 5 gave 0.9 to 1.8 dB at lower gain.
+This stays open. The load drop of about 0.2 V that the common mode window
+allows limits the differential output to 0.4 V peak, and an output of
+0.6 Vppd at a gain of 1.5 sits at three quarters of that limit, where the
+falling side also pushes the pair towards triode. A fix needs more load
+drop for the signal than for the bias, for example a PMOS current bleed
+into the loads with common mode feedback. No such circuit has been tried.
+
+7. Crossed corners
+------------------
+
+Each front-end bench was run at the three corners and at the crossings that
+the specification's ranges allow, with ``benches/run_block.py``. The
+crossings are ss at 0 C (ss0c), ff at 105 C and 0.665 V (ff105), ss with
+rscale and cscale at 0.85 (ss-rc) and ff with rscale and cscale at 1.15
+(ff-rc). The pad bench runs at the pad's 0.45 V line level.
+
+The pad gave the figures below (rx_pad_tb, schematic simulation). Its
+capacitance follows cscale, and every value lies within the 15 % spread of
+150 fF (127.5 to 172.5 fF).
+
+.. list-table:: Pad at every setting
+   :header-rows: 1
+
+   * - Setting
+     - Capacitance at 8 GHz (fF)
+     - Leakage (nA)
+   * - tt
+     - 150.0
+     - 0.02
+   * - ss
+     - 172.0
+     - 13.4
+   * - ff
+     - 128.1
+     - 0.17
+   * - ss0c
+     - 172.0
+     - 0.05
+   * - ff105
+     - 128.1
+     - 13.5
+   * - ss-rc
+     - 127.9
+     - 13.4
+   * - ff-rc
+     - 172.1
+     - 0.17
+
+The calibration switch gave the figures below (cal_switch_tb, schematic
+simulation). Its series resistance stays within 150 ohm and its capacitance
+within 15 fF per side everywhere. The switch holds no resistor or
+capacitor, so ss-rc and ff-rc repeat ss and ff exactly.
+
+.. list-table:: Calibration switch at every setting
+   :header-rows: 1
+
+   * - Setting
+     - Series resistance (ohm)
+     - Capacitance, on (fF)
+     - Short to common mode (ohm)
+   * - tt
+     - 96
+     - 10.7
+     - 533
+   * - ss
+     - 145
+     - 9.5
+     - 821
+   * - ff
+     - 67
+     - 12.3
+     - 360
+   * - ss0c
+     - 134
+     - 9.6
+     - 789
+   * - ff105
+     - 88
+     - 11.7
+     - 496
+   * - ss-rc
+     - 145
+     - 9.5
+     - 821
+   * - ff-rc
+     - 67
+     - 12.3
+     - 360
+
+The buffer of section 5 gave the figures below (cml_buffer_tb, schematic
+simulation). The gain is taken from the buffer input at 100 MHz, the
+bandwidth is that of the whole chain from the transmitter into the eight
+sampler inputs and their wire, and the compression is that of the 0.4 Vppd
+square wave. The targets are a gain of at least 1.5, a bandwidth of at
+least 10 GHz and an output common mode between about 0.45 and 0.54 V.
+
+.. list-table:: CML buffer at every setting
+   :header-rows: 1
+
+   * - Setting
+     - Gain
+     - Bandwidth (GHz)
+     - Common mode (V)
+     - Compression (dB)
+     - Power (mW)
+   * - tt
+     - 1.85
+     - 13.7
+     - 0.501
+     - 1.35
+     - 0.42
+   * - ss
+     - 1.71
+     - 12.4
+     - 0.459
+     - 1.86
+     - 0.36
+   * - ff
+     - 1.91
+     - 15.0
+     - 0.536
+     - 1.02
+     - 0.52
+   * - ss0c
+     - 1.86
+     - 12.8
+     - 0.478
+     - 1.83
+     - 0.33
+   * - ff105
+     - 1.72
+     - 14.7
+     - 0.452
+     - 1.43
+     - 0.51
+   * - ss-rc
+     - 1.57
+     - 14.2
+     - 0.482
+     - 1.07
+     - 0.43
+   * - ff-rc
+     - 2.04
+     - 13.6
+     - 0.514
+     - 1.58
+     - 0.43
