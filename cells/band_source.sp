@@ -22,10 +22,10 @@ Nnm pgate ndiode vss vss nmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=
 Nref1 ref_s1 pgate vdd vdd pmos_lvt l=20n nfin=64 adej=5.888e-14 asej=5.888e-14 pdej=1.796e-06 psej=1.796e-06
 Nref2 pgate pgate ref_s1 vdd pmos_lvt l=20n nfin=64 adej=5.888e-14 asej=5.888e-14 pdej=1.796e-06 psej=1.796e-06
 
-* base, 1210 fins: 1.55 mA, with the transconductor's rest current the
+* base, 1234 fins: 1.5 mA, with the transconductor's rest current the
 * lowest frequency of band 0 sits below 3.8 GHz at every corner
-Nbase1 base_s1 pgate vdd vdd pmos_lvt l=20n nfin=1210 adej=1.113e-12 asej=1.113e-12 pdej=3.274e-05 psej=3.274e-05
-Nbase2 vring pgate base_s1 vdd pmos_lvt l=20n nfin=1210 adej=1.113e-12 asej=1.113e-12 pdej=3.274e-05 psej=3.274e-05
+Nbase1 base_s1 pgate vdd vdd pmos_lvt l=20n nfin=1234 adej=1.135e-12 asej=1.135e-12 pdej=3.339e-05 psej=3.339e-05
+Nbase2 vring pgate base_s1 vdd pmos_lvt l=20n nfin=1234 adej=1.135e-12 asej=1.135e-12 pdej=3.339e-05 psej=3.339e-05
 
 * band switches act on the gates, so no switch drop eats into the headroom
 * band0 select

@@ -102,15 +102,15 @@ Xunit3    up3 dn3 cp_en vp vref ibias nbias vdd vss charge_pump_unit
 * 8 fins slvt: 10 uA leaves the tails about 0.22 V of drain voltage
 Nn_in_p   gm_dp  vp     gm_sp  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
 Nn_in_n   gm_dn  vref   gm_sn  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-* 45k: about 2.2 uA of ring current per vote, 700 ppm at 1.28 GHz/mA
+* 45k: 2.35 uA of ring current per vote, 740 ppm at 1.26 GHz/mA (tt)
 Rgm       gm_sp  gm_sn  {45k*rscale}
 * 25 fins: 10 uA tails, 1:1 with the nbias diode
 Nn_tail_p gm_sp  nbias  vss    vss nmos_lvt l=20n nfin=25 adej=2.3e-14 asej=2.3e-14 pdej=7.43e-7 psej=7.43e-7
 Nn_tail_n gm_sn  nbias  vss    vss nmos_lvt l=20n nfin=25 adej=2.3e-14 asej=2.3e-14 pdej=7.43e-7 psej=7.43e-7
-* 8 fins: low density keeps the output device saturated near vring = 0.6 V
+* 8 fins: low density keeps the output device saturated with vring near 0.4 V
 Np_load_p gm_dp  gm_dp  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
 Np_load_n gm_dn  gm_dn  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-* 78 fins: 100 uA at vring = 0.5 V
+* 78 fins: 110 uA at vring = 0.36 V
 Np_out    vring  gm_dp  vdd    vdd pmos_lvt l=20n nfin=78 adej=7.176e-14 asej=7.176e-14 pdej=2.174e-6 psej=2.174e-6
 
 * wire load

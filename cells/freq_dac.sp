@@ -79,16 +79,17 @@ Cw_up  up  vss {0.15f*wire}
 * --------------------------------------------------------------------------
 
 .subckt freq_dac_unit on_b bias vring vdd vss
-* three in series, 16 fins: 13.3 uA at 0.83 uA per fin. Three leave the
+* three in series, 16 fins: 13 uA at 0.8 uA per fin. Three leave the
 * drain device 80 mV above saturation at ss with vring at 4.2 GHz.
 Nsrc1 src_s1 bias vdd vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 Nsrc2 src_s2 bias src_s1 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 Nsrc3 drain bias src_s2 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 * steered, never switched off, so the stack stays biased and settles fast
 Xon on_b on vdd vss freq_dac_inv
-* 4 fins slvt: under 10 mV drop with vring near 0.36 V
-Nsw   vring on_b drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Ndump vss   on   drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+* 16 fins slvt, as many as the stack: 4 fins dropped 50 mV with vring at
+* 0.375 V, which the source's headroom cannot spare at ss
+Nsw   vring on_b drain vdd pmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Ndump vss   on   drain vdd pmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 
 Cw_src_s1 src_s1 vss {0.15f*wire}
 Cw_src_s2 src_s2 vss {0.15f*wire}
@@ -115,10 +116,10 @@ Nup2 ndiode ibias up_s1 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14
 Nnd ndiode ndiode vss vss nmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Nnm bias ndiode vss vss nmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 
-* reference stack, three in series of 92 fins: 80 uA at the unit density
-Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=92 adej=8.464e-14 asej=8.464e-14 pdej=2.552e-06 psej=2.552e-06
-Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=92 adej=8.464e-14 asej=8.464e-14 pdej=2.552e-06 psej=2.552e-06
-Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=92 adej=8.464e-14 asej=8.464e-14 pdej=2.552e-06 psej=2.552e-06
+* reference stack, three in series of 95 fins: 80 uA, 1.63 uA per LSB
+Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=95 adej=8.74e-14 asej=8.74e-14 pdej=2.633e-06 psej=2.633e-06
+Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=95 adej=8.74e-14 asej=8.74e-14 pdej=2.633e-06 psej=2.633e-06
+Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=95 adej=8.74e-14 asej=8.74e-14 pdej=2.633e-06 psej=2.633e-06
 
 * row thermometer from code7 code6
 Xrow1n code7 code6 row1_b vdd vss freq_dac_nor2
@@ -216,22 +217,22 @@ Xbit0n code0 bit0_b vdd vss freq_dac_inv
 Nbit01 bit0_s1 bias vdd vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 Nbit02 bit0_s2 bias bit0_s1 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 Nbit03 bit0_drain bias bit0_s2 vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nbit0sw vring bit0_b bit0_drain vdd pmos_slvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nbit0dump vss code0 bit0_drain vdd pmos_slvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nbit0sw vring bit0_b bit0_drain vdd pmos_slvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Nbit0dump vss code0 bit0_drain vdd pmos_slvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 Xbit1n code1 bit1_b vdd vss freq_dac_inv
 * 4 fins in the stack: 2 LSB
 Nbit11 bit1_s1 bias vdd vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Nbit12 bit1_s2 bias bit1_s1 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Nbit13 bit1_drain bias bit1_s2 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nbit1sw vring bit1_b bit1_drain vdd pmos_slvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nbit1dump vss code1 bit1_drain vdd pmos_slvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nbit1sw vring bit1_b bit1_drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit1dump vss code1 bit1_drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Xbit2n code2 bit2_b vdd vss freq_dac_inv
 * 8 fins in the stack: 4 LSB
 Nbit21 bit2_s1 bias vdd vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Nbit22 bit2_s2 bias bit2_s1 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Nbit23 bit2_drain bias bit2_s2 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nbit2sw vring bit2_b bit2_drain vdd pmos_slvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nbit2dump vss code2 bit2_drain vdd pmos_slvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Nbit2sw vring bit2_b bit2_drain vdd pmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit2dump vss code2 bit2_drain vdd pmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 
 * wire load
 Cw_in_s1 in_s1 vss {0.15f*wire}

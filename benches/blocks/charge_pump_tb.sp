@@ -6,7 +6,7 @@ charge pump testbench
 * Supplies and bias
 * ==========================================================================
 Vdd       vdd    0      {vdd}
-Vring     vring  0      0.5
+Vring     vring  0      0.36
 * 10 uA pulled out of ibias, as the bias block does
 Ibias     ibias  0      10u
 
@@ -101,8 +101,8 @@ let kstep_m2_ua = step_m2 * 1e6
 let kstep_m4_ua = step_m4 * 1e6
 let kstep_fit_ua = slope * 1e6
 let nonlinearity_pct = 100 * worst / (4 * slope)
-* ring sensitivity of 1.29 GHz per mA near 4 GHz (osc_tb, band 1, tt)
-let kp_ppm = slope * 1.29e9 / 1e-3 / 4e9 * 1e6
+* ring sensitivity of 1.26 GHz per mA near 4 GHz (ring_tb sweep, tt)
+let kp_ppm = slope * 1.26e9 / 1e-3 / 4e9 * 1e6
 let vstep_mv = vstep * 1e3
 let gm_us = slope / vstep * 1e6
 let vp_offset_mv = v_0 * 1e3
@@ -118,11 +118,11 @@ print kstep_fit_ua nonlinearity_pct kp_ppm vstep_mv gm_us vp_offset_mv tau_ps
 print updown_step_pct updown_mix_pct i_gm_off_ua idd_ua power_uw
 
 * rest current against the ring node voltage
-dc Vring 0.4 0.6 0.1
-let i_gm0_v400_ua = i(Vring)[0] * 1e6
-let i_gm0_v500_ua = i(Vring)[1] * 1e6
-let i_gm0_v600_ua = i(Vring)[2] * 1e6
-print i_gm0_v400_ua i_gm0_v500_ua i_gm0_v600_ua
+dc Vring 0.32 0.40 0.04
+let i_gm0_v320_ua = i(Vring)[0] * 1e6
+let i_gm0_v360_ua = i(Vring)[1] * 1e6
+let i_gm0_v400_ua = i(Vring)[2] * 1e6
+print i_gm0_v320_ua i_gm0_v360_ua i_gm0_v400_ua
 .endc
 
 .end

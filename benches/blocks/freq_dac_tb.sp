@@ -1,20 +1,21 @@
 freq_dac_tb  band and DAC current into a held vring, every code
 .include header.spice
+.include cells/bias.sp
 .include cells/freq_dac.sp
 .include cells/band_source.sp
 
 * ==========================================================================
 * Sources
 * ==========================================================================
-* vring is held near its level at 4 GHz. A DC sweep over the codes fails to
-* converge on the self-heating nodes of the off switches, and an operating
-* point a code takes 20 minutes, so the codes are counted in a transient.
-* Each code is read 1.9 ns after its bits switch.
+* vring is held near its level at 4 GHz. A DC sweep over the codes fails on
+* singular internal nodes of the switches, and an operating point a code
+* takes 20 minutes, so the codes are counted in a transient.
 .param vring_dc=0.36
 Vdd    vdd    0 {vdd}
 Vring  vring  0 {vring_dc}
-Ibias  ibias  0 10u
-Ibandb bandb  0 10u
+* bench reference with the wire of its pad
+Ibias  vdd    ibias 50u
+Cbias  ibias  0 20f
 
 * binary count, one code every 2 ns, then bands 1 to 3 with codes 1 to 3
 Vcode0 code0 0 PULSE(0 {vdd} 2n 20p 20p 1.98n 4n)
@@ -28,17 +29,32 @@ Vcode7 code7 0 PULSE(0 {vdd} 256n 20p 20p 255.98n 512n)
 Vband0 band0 0 PWL(0 0 514n 0 514.02n {vdd} 516n {vdd} 516.02n 0 518n 0 518.02n {vdd})
 Vband1 band1 0 PWL(0 0 516n 0 516.02n {vdd})
 
-Xdac  code7 code6 code5 code4 code3 code2 code1 code0 vring ibias vdd 0 freq_dac
-Xband band1 band0 vring bandb vdd 0 band_source
+* references from the bias block, as in the lane
+Xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
+Ncml  ib_cml ib_cml 0 0 nmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-7 psej=1.22e-7
+Ncp   ib_cp ib_cp vdd vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-7 psej=1.76e-7
+Xdac  code7 code6 code5 code4 code3 code2 code1 code0 vring ib_dac vdd 0 freq_dac
+Xband band1 band0 vring ib_band vdd 0 band_source
 
 * ==========================================================================
 * Every code at band 0, then the bands
 * ==========================================================================
 .control
-option klu
-tran 2n 519.95n 1.9n 50p
-linearize i(vring)
-let current = -i(vring)
+* Gear integration: the trapezoidal rule stopped with a time step too small
+* 44 ps after a code edge at tt
+option klu method=gear
+tran 10p 520n 0 20p
+* the current into an ideal source rings from step to step, so each code
+* is read as its mean over the last 0.5 ns
+let current = vector(260)
+let index = 0
+while index < 260
+  let t1 = 2e-9*index + 1.4e-9
+  let t2 = 2e-9*index + 1.9e-9
+  meas tran level avg i(vring) from=$&t1 to=$&t2
+  let current[index] = level
+  let index = index + 1
+end
 let dac = current[0,255] - current[0]
 let steps = dac[1,255] - dac[0,254]
 let lsb_ua = 1e6*dac[255]/255

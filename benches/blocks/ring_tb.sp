@@ -19,47 +19,52 @@ Istep 0 vring PWL(0 0 {tstep} 0 {tstep+1p} {istep})
 * ==========================================================================
 Xring vring ring_rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
 
-* sampler clocks, 1 fF sampler input and 4 fF wire each
-Xck0 ph0 ck0 vdd 0 clock_buffer
-Cck0 ck0 0 5f
-Xck1 ph1 ck1 vdd 0 clock_buffer
-Cck1 ck1 0 5f
-Xck2 ph2 ck2 vdd 0 clock_buffer
-Cck2 ck2 0 5f
-Xck3 ph3 ck3 vdd 0 clock_buffer
-Cck3 ck3 0 5f
-Xck4 ph4 ck4 vdd 0 clock_buffer
-Cck4 ck4 0 5f
-Xck5 ph5 ck5 vdd 0 clock_buffer
-Cck5 ck5 0 5f
-Xck6 ph6 ck6 vdd 0 clock_buffer
-Cck6 ck6 0 5f
-Xck7 ph7 ck7 vdd 0 clock_buffer
-Cck7 ck7 0 5f
+* sampler clocks: 1.3 fF of sampler clock pin and 4 fF of wire
+Xcb0 ph0 ck0 vdd 0 clock_buffer
+Xcb1 ph1 ck1 vdd 0 clock_buffer
+Xcb2 ph2 ck2 vdd 0 clock_buffer
+Xcb3 ph3 ck3 vdd 0 clock_buffer
+Xcb4 ph4 ck4 vdd 0 clock_buffer
+Xcb5 ph5 ck5 vdd 0 clock_buffer
+Xcb6 ph6 ck6 vdd 0 clock_buffer
+Xcb7 ph7 ck7 vdd 0 clock_buffer
+Cck0 ck0 0 {5.3f*wire}
+Cck1 ck1 0 {5.3f*wire}
+Cck2 ck2 0 {5.3f*wire}
+Cck3 ck3 0 {5.3f*wire}
+Cck4 ck4 0 {5.3f*wire}
+Cck5 ck5 0 {5.3f*wire}
+Cck6 ck6 0 {5.3f*wire}
+Cck7 ck7 0 {5.3f*wire}
 
-* retimer and divider clocks on ph0 and ph4, 12 fF each
-Xretime0 ph0 retime0 vdd 0 clock_buffer
-Cretime0 retime0 0 12f
-Xdivide0 ph0 divide0 vdd 0 clock_buffer
-Cdivide0 divide0 0 12f
-Xretime4 ph4 retime4 vdd 0 clock_buffer
-Cretime4 retime4 0 12f
-Xdivide4 ph4 divide4 vdd 0 clock_buffer
-Cdivide4 divide4 0 12f
+* retimer, divider and even-load buffers
+Xcbra ph0 ck_ra vdd 0 clock_buffer
+Xcbrb ph4 ck_rb vdd 0 clock_buffer
+Xcbx1 ph1 ckx1 vdd 0 clock_buffer
+Xcbx2 ph2 ckx2 vdd 0 clock_buffer
+Xcbx3 ph3 ckx3 vdd 0 clock_buffer
+Xcbx5 ph5 ckx5 vdd 0 clock_buffer
+Xcbx6 ph6 ckx6 vdd 0 clock_buffer
+Xcbx7 ph7 ckx7 vdd 0 clock_buffer
+Cck_ra ck_ra 0 {12f*wire}
+Cck_rb ck_rb 0 {12f*wire}
+Cckx1 ckx1 0 {3f*wire}
+Cckx2 ckx2 0 {3f*wire}
+Cckx3 ckx3 0 {3f*wire}
+Cckx5 ckx5 0 {3f*wire}
+Cckx6 ckx6 0 {3f*wire}
+Cckx7 ckx7 0 {3f*wire}
 
-* dummy buffers so every phase carries three buffer inputs
-Xdummy1_0 ph1 dummy1_0 vdd 0 clock_buffer
-Xdummy1_1 ph1 dummy1_1 vdd 0 clock_buffer
-Xdummy2_0 ph2 dummy2_0 vdd 0 clock_buffer
-Xdummy2_1 ph2 dummy2_1 vdd 0 clock_buffer
-Xdummy3_0 ph3 dummy3_0 vdd 0 clock_buffer
-Xdummy3_1 ph3 dummy3_1 vdd 0 clock_buffer
-Xdummy5_0 ph5 dummy5_0 vdd 0 clock_buffer
-Xdummy5_1 ph5 dummy5_1 vdd 0 clock_buffer
-Xdummy6_0 ph6 dummy6_0 vdd 0 clock_buffer
-Xdummy6_1 ph6 dummy6_1 vdd 0 clock_buffer
-Xdummy7_0 ph7 dummy7_0 vdd 0 clock_buffer
-Xdummy7_1 ph7 dummy7_1 vdd 0 clock_buffer
+* wires of the lane floorplan
+Cw_vring vring 0 {3f*wire}
+Cw_ph0 ph0 0 {2f*wire}
+Cw_ph1 ph1 0 {2f*wire}
+Cw_ph2 ph2 0 {2f*wire}
+Cw_ph3 ph3 0 {2f*wire}
+Cw_ph4 ph4 0 {2f*wire}
+Cw_ph5 ph5 0 {2f*wire}
+Cw_ph6 ph6 0 {2f*wire}
+Cw_ph7 ph7 0 {2f*wire}
 
 * ==========================================================================
 * Analysis

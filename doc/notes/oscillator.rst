@@ -58,3 +58,73 @@ where the same deck converges at tt and ss (lane bench under signoff, ff,
 schematic). An idle line held at a differential level did not help. The
 cause is not found yet; the lane bench now cuts a failing operating point
 short after 300 s and the rows at ff stay in the pending list.
+
+Ring frequency followed the passive spread
+-------------------------------------------
+The 66 fF phase loads were ideal capacitors that scale with cscale, and they
+set most of the ring's period. At 2 mA from an ideal source, with the lane's
+clock buffers on every phase, the ring ran 3.28 GHz at ss, 4.03 GHz at tt and
+4.78 GHz at ff (ring with lane loading, schematic), so no band and DAC range
+could hold 3.8 to 4.2 GHz at every corner. The phase loads are now NMOS gate
+capacitors, which carry no passive spread and whose threshold moves the
+other way from the drivers' delay. The drivers were doubled to 512 fins, the
+keepers to 128 fins, and each phase carries 1850 fins of gate capacitance.
+At 2 mA the ring then runs 3.97 GHz at ss, 4.00 GHz at tt and 3.97 GHz at ff,
+and 4.00 GHz at ss 0 C (same deck, schematic).
+
+Sources out of saturation at ss
+-------------------------------
+At ss band 3 code 255 put 2.03 mA into vring at 0.528 V, which left 0.137 V
+across the two-device band stacks and the DAC's eight-device stacks, and
+they left saturation (osc_tb, ss, schematic). The wider ring now takes 2 mA
+at 0.36 V. The band source uses pairs of devices at 1.25 uA per fin and the
+DAC uses stacks of three at 0.83 uA per fin, the most that keep the drain
+device of every stack at least 50 mV above its saturation voltage at ss with
+vring at its 4.2 GHz level (headroom_tb, ss, schematic). The DAC's steering
+switches became slvt devices, because with vring at 0.36 V an lvt switch had
+too little gate drive.
+
+Junction areas of the wider ring
+--------------------------------
+The wider drivers and keepers were first sized with the junction areas of
+the old devices. With the areas of the new fin counts the ring ran 3.70 GHz
+at 2 mA instead of 4.00 GHz (ring with lane loading, tt, schematic). The
+gate capacitors were cut from 2250 to 1850 fins.
+
+No operating point with the ring held
+-------------------------------------
+With ring_rst high the ring draws no current, so vring had no DC path for the
+bench's ideal 100 uA and osc_tb found no operating point at ss 0 C. A real
+source would instead pull vring to the supply, and each release would start
+far from the running point. The ring now carries a replica load, a 320-fin
+NMOS diode switched in by ring_rst, which sinks about 2 mA at 0.36 V, the
+ring's own load line at tt. osc_tb now feeds vring from the bias block, the
+band source, the DAC and the charge pump's transconductor at rest (cp_en low),
+as in the lane. Held, vring sat between 0.34 and 0.41 V at every code and
+corner run (osc_tb, schematic).
+
+DAC count read ringing as settling error
+----------------------------------------
+With stacks of three, the transient count at one code per ns read the step
+into each thermometer unit 0.4 LSB low and the next one 0.3 LSB high
+(freq_dac_tb, tt, schematic), and 2 ns a code changed little. The error was
+not settling. The current into the ideal source that holds vring rings from
+one time point to the next under trapezoidal integration, and a single
+sample picks up that ringing. A DC sweep over the codes stopped with
+singular-matrix warnings at the switches' internal nodes, and an operating
+point for each code took about 5 s, so the count stays. Each code now holds
+2 ns and is read as the mean current over its last 0.5 ns, which gives a
+largest DNL of 0.0005 LSB.
+With an ideal 10 uA sink on the DAC's input, or a 50 ps step ceiling, the
+transient stopped with a time step too small at the input node, so the
+references come from the bias block as in the lane. The trapezoidal rule
+still stopped once at tt, 44 ps after a code edge, and the count now runs
+with Gear integration.
+
+Steering switches took the DAC's headroom
+-----------------------------------------
+With 4-fin slvt switches the thermometer units' drains sat 51 mV above
+vring, and the drain device of each stack kept only 32 mV over saturation at
+ss with vring at 0.375 V (headroom_tb, ss, schematic). Every switch now has
+as many fins as its source stack (16 for a unit), which leaves 14 mV of drop
+and 68 mV of margin.

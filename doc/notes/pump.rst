@@ -49,3 +49,16 @@ band 1, so the 1.38 uA step per vote gave only about 450 ppm, under the
 600 ppm floor of the loop budget. Rgm was lowered from 95 kohm to 45 kohm,
 which gives 2.14 uA per vote, 690 ppm at tt, with RP and CR and so the
 170 ps time constant at vp unchanged (``charge_pump_tb``, tt, schematic).
+
+Kp against the reworked ring
+----------------------------
+
+The ring now runs at vring near 0.36 V, where the transconductor's output
+device has 0.34 V across it instead of 0.2 V. The current step per vote rose
+from 2.14 to 2.35 uA at tt, 2.28 uA at ss and 2.48 uA at ff
+(``charge_pump_tb`` with vring at 0.36 V, schematic). With the ring's
+sensitivity at 2 mA of 1.24 GHz per mA at tt, 1.12 at ss and 1.28 at ff
+(``ring_tb``, schematic), Kp is 728 ppm at tt, 637 ppm at ss and 795 ppm at
+ff, before the few percent that the output conductance of the band and DAC
+sources takes off. Rgm stays at 45 kohm, which centres the spread in the
+600 to 800 ppm window.
