@@ -2,7 +2,6 @@
 # bench.py  block simulations to model figures at one corner
 # ==========================================================================
 
-import dataclasses
 import importlib.util
 import json
 from concurrent.futures import ThreadPoolExecutor
@@ -51,8 +50,8 @@ def stair_steps():
     return steps[:len(steps) // 2], steps[len(steps) // 2:]
 
 
-def simulate_blocks(folder, header, vdd, lane_only):
-    pool = ThreadPoolExecutor(max_workers=WORKERS)
+def simulate_blocks(folder, header, vdd, lane_only, workers):
+    pool = ThreadPoolExecutor(max_workers=workers)
     try:
         return _simulate_blocks(pool, folder, header, vdd, lane_only)
     except BaseException:
@@ -219,11 +218,10 @@ def training(params, folder, lane_only):
     for ppm in ([0.0] if lane_only else TRAIN_PPM):
         runs[ppm] = trainer(path, ppm, Path(folder) / f"train_{ppm:+.0f}ppm")
     result = {"runs": runs, "band": runs[0.0]["band"], "code": runs[0.0]["code"],
-              "trims": runs[0.0]["trims"], "passed_0ppm": runs[0.0]["passed"]}
+              "trims": runs[0.0]["trims"], "passed": all(run["passed"] for run in runs.values())}
     if not lane_only:
-        # a run that never passes counts as its whole length
+        # a run that never locks reports the whole length of its run
         result["train_us"] = max(runs[ppm]["train_us"] for ppm in (5000.0, -5000.0))
-        result["passed"] = all(runs[ppm]["passed"] for ppm in TRAIN_PPM)
     return result
 
 
@@ -231,18 +229,28 @@ def training(params, folder, lane_only):
 # Bench
 # --------------------------------------------------------------------------
 
-def run(folder, corner, header, netlist_lines, lane_only=False):
+def run(folder, corner, header, netlist_lines, lane_only=False, workers=WORKERS):
     """Block simulations at the corner, the model built from them, and its figures.
 
-    Any failing simulation raises. The result holds the figures of
-    FIGURES that were made and the parameters that the lane needs.
+    Any failing simulation or measurement raises ModelBenchError. The
+    result holds the figures of FIGURES that were made and the parameters
+    that the lane needs.
     """
+    try:
+        return _run(folder, corner, header, netlist_lines, lane_only, workers)
+    except ModelBenchError:
+        raise
+    except Exception as error:
+        raise ModelBenchError(f"{type(error).__name__}: {error}") from error
+
+
+def _run(folder, corner, header, netlist_lines, lane_only, workers):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(corner["vdd"])
     blocks.use_netlist(netlist_lines)
     try:
-        simulated = simulate_blocks(folder, header, vdd, lane_only)
+        simulated = simulate_blocks(folder, header, vdd, lane_only, workers)
     finally:
         blocks.use_netlist(None)
 
@@ -301,6 +309,7 @@ def main():
     parser.add_argument("--out", help="run folder when signoff gives none")
     parser.add_argument("--lane-only", action="store_true", help="only what the lane uses")
     parser.add_argument("--bathtub", help="PNG of the bathtub")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     arguments = parser.parse_args()
     corner = spice.corner_from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or
@@ -309,9 +318,8 @@ def main():
     try:
         header = spice.header_path(folder, corner)
         result = run(folder, corner, header, spice.netlist_lines(blocks.OSCILLATOR_CELLS + ["alexander_pd"]),
-                     arguments.lane_only)
-    except (spice.SpiceError, blocks.BlockError, oscillator.OscillatorError, ModelBenchError,
-            ValueError, RuntimeError) as error:
+                     arguments.lane_only, arguments.workers)
+    except (ModelBenchError, spice.SpiceError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in figures(result):

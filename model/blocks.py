@@ -10,7 +10,6 @@ import numpy as np
 
 from model import mismatch, spice
 from model.eye import crossing_times
-from model.prbs import prbs7
 from model.tx import UI
 
 RING_CELLS = ["ring", "clock_buffer", "sampler", "retimer", "divider"]
@@ -24,7 +23,7 @@ TRAN = "option klu gminsteps=50\ntran 1p {stop:.4e} 0 2p"
 SPARSE = ("option klu gminsteps=50", "option gminsteps=50")
 
 RELEASE = 50e-12              # ring reset released
-STAIR_START = 0.6e-9          # first step of the staircase
+STAIR_START = 0.9e-9          # first step of the staircase
 STAIR_DWELL = 1.2e-9          # each band and code held
 # The ring follows VRING within 50 ps, so its frequency and current are
 # read together while the DAC's bias still settles.
@@ -35,6 +34,7 @@ TRIM_CODES = [-31, -16, -8, 0, 8, 16, 31]
 BISECTION_STEPS = 10
 THRESHOLD_RANGE = 0.16        # V either side, 0.31 mV after the bisection
 SAMPLER_COMMON_MODE = 0.5
+OP_TIMEOUT_S = 900
 # gates of the retimer's and divider's first clock stages, about 7 and 4 fins
 RETIMER_CLOCK_LOAD = 1.0e-15
 
@@ -47,19 +47,19 @@ class BlockError(RuntimeError):
 # Runs and waveforms
 # --------------------------------------------------------------------------
 
-def simulate(deck, folder, name):
+def simulate(deck, folder, name, timeout_s=3600):
     """One run in its own folder; an operating point that KLU misses is tried on SPARSE."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        return spice.run(deck, folder, name)
+        return spice.run(deck, folder, name, timeout_s)
     except spice.SpiceError:
         if SPARSE[0] not in deck:
             raise
         log = folder / f"{name}.log"
         if log.is_file():
             log.rename(folder / f"{name}_klu.log")
-        return spice.run(deck.replace(*SPARSE), folder, name)
+        return spice.run(deck.replace(*SPARSE), folder, name, timeout_s)
 
 
 def settled(deck, folder, name):
@@ -69,8 +69,10 @@ def settled(deck, folder, name):
     where a plain operating point of the same deck converges.
     """
     body, _, _ = deck.partition(".control")
+    # An operating point that converges takes a few minutes; a failing one
+    # can search for most of an hour, so it is cut short.
     log = simulate(body + ".control\noption klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
-                   folder, f"{name}_op")
+                   folder, f"{name}_op", OP_TIMEOUT_S)
     lines = []
     for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
         if "#" in match[1]:
@@ -170,7 +172,7 @@ def code_bits(prefix, value, count):
                      for k in range(count - 1, -1, -1))
 
 
-def loaded_ring(inputs="static", clock_load=None):
+def loaded_ring(inputs="static", clock_load=None, release=RELEASE):
     """Ring, clock buffers and their loads as the lane places them.
 
     The samplers, the retimer and the divider hang on the clocks, and the
@@ -184,7 +186,7 @@ def loaded_ring(inputs="static", clock_load=None):
     lines += ["xcbra ph0 ck_ra vdd 0 clock_buffer", "xcbrb ph4 ck_rb vdd 0 clock_buffer"]
     lines += [f"xcbx{k} ph{k} ckx{k} vdd 0 clock_buffer" for k in (1, 2, 3, 5, 6, 7)]
     lines += ["* ring reset from the logic, 200 ohm driver, 20 ps edge",
-              f"vrst rst_drv 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)",
+              f"vrst rst_drv 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
               "rrst rst_drv ring_rst 200"]
     lines += [f"cw_ph{k} ph{k} 0 {{2f*wire}}" for k in range(8)]
     lines += [f"cw_ck{k} ck{k} 0 {{4f*wire}}" for k in range(8)]
@@ -393,13 +395,31 @@ vdd vdd 0 {{vdd}}
 {control(stop, CLOCKS + ["v(vring)", "i(vsense)"], "stairs")}"""
 
 
+def held_steps(steps):
+    """Steps with the first code of every band held twice, and whether each is read.
+
+    After a band change the band source's gates settle over more than a
+    step, and VRING moves meanwhile, so the sensed current is not the
+    ring's own. The first hold of such a step is not read.
+    """
+    held, read = [], []
+    for index, step in enumerate(steps):
+        if index and step[0] != steps[index - 1][0]:
+            held.append(step)
+            read.append(False)
+        held.append(step)
+        read.append(True)
+    return held, read
+
+
 def ring_curves(folder, header, vdd, steps, name, clock_load):
     """(current, frequency, VRING) of the ring at each step of a staircase."""
     folder = Path(folder) / name
-    settled(staircase_deck(header, steps, clock_load), folder, "stairs")
+    held, read = held_steps(steps)
+    settled(staircase_deck(header, held, clock_load), folder, "stairs")
     table = read_columns(folder / "stairs.txt")
     current, frequency, voltage = [], [], []
-    for index in range(len(steps)):
+    for index in np.nonzero(read)[0]:
         start = STAIR_START + index * STAIR_DWELL
         begin, end = start + STAIR_SETTLE, start + STAIR_DWELL
         frequency.append(ring_frequency(table, vdd, begin, end))
@@ -562,14 +582,26 @@ def step_time_constant(time, value, start):
 # Retimer and detector latency
 # --------------------------------------------------------------------------
 
-LATENCY_STEP = 1.3e-9
-LATENCY_STOP = 2.6e-9
+LATENCY_RAMP = 0.1e-9
+LATENCY_RELEASE = 1.0e-9
+LATENCY_ENABLE = 1.5e-9
+LATENCY_STEP = 3.0e-9
+LATENCY_STOP = 4.3e-9
 
 
 def latency_deck(header, band, code):
+    """Supply ramped from rest, ring released, pump enabled, then one transition.
+
+    The deck has no operating point to start from: with the real samplers,
+    retimer and detector on the held ring the plain operating point searched
+    for more than 10 minutes, so the run starts at rest, as the start-up
+    deck does.
+    """
+    low, high = SAMPLER_COMMON_MODE - 0.025, SAMPLER_COMMON_MODE + 0.025
+    edge = LATENCY_STEP + 20e-12
     return f"""* one transition through samplers, retimer, detector and pump
 {includes(header, LATENCY_CELLS)}
-vdd vdd 0 {{vdd}}
+vdd vdd 0 pwl(0 0 {LATENCY_RAMP:.4e} {{vdd}})
 ibias vdd ibias 50u
 xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
 {code_bits("band", band, 2)}
@@ -580,26 +612,37 @@ cw_ib ib_cml 0 {{6f*wire}}
 cw_ib_band ib_band 0 {{6f*wire}}
 cw_ib_dac ib_dac 0 {{6f*wire}}
 cw_ib_cp ib_cp 0 {{6f*wire}}
-vcpen cp_en 0 {{vdd}}
-{loaded_ring(inputs="step")}
+* pump enabled after the ring runs, as the logic does
+vcpen cpen_drv 0 pwl(0 0 {LATENCY_ENABLE:.4e} 0 {LATENCY_ENABLE + 20e-12:.4e} {{vdd}})
+rcpen cpen_drv cp_en 200
+{loaded_ring(inputs="step", release=LATENCY_RELEASE)}
 xpd rd0 rd1 rd2 rd3 re0 re1 re2 re3 rd2p up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd 0 alexander_pd
 xcp up3 up2 up1 up0 dn3 dn2 dn1 dn0 vp vring cp_en ib_cp vdd 0 charge_pump
 cw_vp vp 0 {{1f*wire}}
 * one transition at the sampler inputs, -50 to +50 mV in 20 ps behind 300 ohm
-vsip sip_src 0 pwl(0 {SAMPLER_COMMON_MODE - 0.025} {LATENCY_STEP:.4e} {SAMPLER_COMMON_MODE - 0.025} {LATENCY_STEP + 20e-12:.4e} {SAMPLER_COMMON_MODE + 0.025})
-vsin sin_src 0 pwl(0 {SAMPLER_COMMON_MODE + 0.025} {LATENCY_STEP:.4e} {SAMPLER_COMMON_MODE + 0.025} {LATENCY_STEP + 20e-12:.4e} {SAMPLER_COMMON_MODE - 0.025})
+vsip sip_src 0 pwl(0 {low} {LATENCY_STEP:.4e} {low} {edge:.4e} {high})
+vsin sin_src 0 pwl(0 {high} {LATENCY_STEP:.4e} {high} {edge:.4e} {low})
 rsip sip_src sip 300
 rsin sin_src sin 300
-{control(LATENCY_STOP, CLOCKS + ["v(sip)", "v(sin)", "v(vp)", "v(xcp.vref)"], "latency")}"""
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+option klu
+tran 1p {LATENCY_STOP:.4e} 0 2p uic
+wrdata latency.txt {" ".join(CLOCKS + ["v(sip)", "v(sin)", "v(vp)", "v(xcp.vref)"])}
+.endc
+.end
+"""
 
 
 def latency(folder, header, vdd, band, code, sampling_delay, tau):
     """Slots from the data sample that completes a vote to the pump's change of current."""
     folder = Path(folder) / "latency"
-    settled(latency_deck(header, band, code), folder, "latency")
+    simulate(latency_deck(header, band, code), folder, "latency")
     table = read_columns(folder / "latency.txt")
     time = table["time"]
-    frequency = ring_frequency(table, vdd, 0.55e-9, LATENCY_STEP)
+    frequency = ring_frequency(table, vdd, LATENCY_STEP - 0.9e-9, LATENCY_STEP)
     slot = 1 / (4 * frequency)
 
     # data sample that first takes the new bit

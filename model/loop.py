@@ -339,7 +339,3 @@ class VoteCounter:
             self.code = int(min(max(self.code + vote, 0), 255))
             self.run = 0
         return self.code
-
-
-def nearest_code(params, band, frequency_hz):
-    return int(np.argmin(np.abs(params.f_table[band] - frequency_hz)))

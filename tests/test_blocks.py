@@ -141,3 +141,9 @@ def test_trim_pins_as_the_lane_sets_them():
     assert blocks.trim_pins(5) == ("{vdd}", ["0", "0", "{vdd}", "0", "{vdd}"])
     assert blocks.trim_pins(-5)[0] == "0"
     assert blocks.trim_pins(0)[0] == "{vdd}"
+
+
+def test_first_code_of_a_band_is_held_twice():
+    held, read = blocks.held_steps([(0, 0), (0, 255), (1, 0), (1, 255)])
+    assert held == [(0, 0), (0, 255), (1, 0), (1, 0), (1, 255)]
+    assert read == [True, True, False, True, True]
