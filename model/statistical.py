@@ -165,7 +165,7 @@ def bathtub_plot(path, phase, rate, sampling_ui=None):
     if sampling_ui is not None:
         axes.axvline(sampling_ui, color="tab:green", linewidth=0.7)
     axes.set_ylim(1e-18, 1)
-    axes.set_xlabel("sampling phase from the bit's transmitter edge (UI)")
+    axes.set_xlabel("sampling phase after the bit edge, less whole UIs of delay (UI)")
     axes.set_ylabel("error rate (model estimate)")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -1,0 +1,304 @@
+Model design notes
+==================
+
+1 Design
+--------
+
+The model is built at one corner from block simulations made at that corner,
+and from nothing else. The run ``model.bench.run`` simulates the blocks two
+decks at a time, turns their waveforms into parameters, and then runs the
+oscillator table, the eyes and the phase-domain loop on those parameters.
+The logic is trained on the loop model through the logic's own cocotb
+harness. Every figure that it returns comes from the model, built from
+schematic (transistor) simulation.
+
+The block simulations are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Result
+   * - clock load
+     - one sampler clocked by a clock buffer
+     - charge of its clock pin on a rising edge, as a capacitance
+   * - stairs
+     - bias, band source, DAC and resting pump feed the ring through a
+       sense source; the ring carries the sixteen clock buffers of the lane
+       and their wires, with the sampler clock pins as the measured
+       capacitance; band and code stepped through six codes of each band,
+       two bands a deck, 1.2 ns a step, the first code of a band held twice
+     - ring current, F(I) and VRING(I)
+   * - sources
+     - band source and frequency DAC, 10 uA bias currents from the bench,
+       VRING held 20 mV below and above the ring's range, every code
+       counted in Gray order in one transient, 1 ns a code
+     - band and DAC current into VRING, 4 x 256 x 2
+   * - pump
+     - bias block and charge pump, VRING held at the same two levels,
+       static votes -4 to +4 and cp_en low as operating points, one up vote
+       as a transient
+     - ring current per net vote and at rest, time constant at vp
+   * - direct
+     - the stairs circuit at four codes of each band, static, 2 ns
+       measured after 0.85 ns
+     - ring frequency at 16 codes
+   * - latency
+     - the loaded ring with the real samplers, retimer and divider, band
+       source, DAC, detector and pump, at the lock code, and one transition
+       at the sampler inputs
+     - latency from the completing data sample to the pump's current
+   * - offsets
+     - the eight lane samplers under their fixed mismatch seeds, thresholds
+       bisected at once
+     - input-referred offsets
+   * - trim
+     - seven samplers at trim codes -31 to 31, and one whose input step is
+       bisected in time
+     - trim transfer and effective sampling delay
+   * - front
+     - the lane bench's front end deck: transmitter, package pair, pads,
+       termination, calibration switch, buffer and eight idle samplers
+     - pulse response at the sampler inputs
+
+2 Oscillator table
+------------------
+
+The band, DAC and resting pump currents feed the ring, whose node voltage
+sets their output current. For every band and code the ring current is
+solved from
+
+    I = I_src(band, code, V_ring(I))
+
+with I_src interpolated between the two held VRING levels and V_ring(I)
+and F(I) interpolated (monotone cubic) between the stairs points. Then
+f(band, code) = F(I). A current more than 2 % of the stairs' span outside
+them fails the run.
+
+The figures are defined as follows. A step is the change of one code
+against the lower code's frequency. The cover is the connected part of the
+union of the four bands' ranges that holds 4 GHz; when no part holds it,
+the part nearest 4 GHz is reported and the rows fail. The direct error is
+the largest difference between the table and the 16 direct transients,
+in ppm of the direct frequency.
+
+3 Eyes and timing margin
+------------------------
+
+The pulse response is half the difference between the front end's
+response to a lone one on a line of zeros and the settled zero level. The
+deterministic eye superposes it over the lane's own 32-bit preamble and
+127 checked PRBS7 bits and is measured by the same eye function, centre
+search and trial delays as the transistor eye of the lane bench, so that
+the two can be compared.
+
+The statistical eye takes the ISI of every position of the PRBS7 period,
+1 mV rms Gaussian noise at the sampler inputs and 0.01 UI rms random
+jitter on the sampling phase, and gives the error rate against phase. The
+data samplers sit half a UI after the mean zero crossing, where the loop
+places them. The timing margin at 1e-12 is the symmetric opening about
+that phase at 1e-12, less
+
+* the loop's dither, peak to peak, from 1000 words of the loop model in
+  lock at 0 ppm with the plan's vote counter (ISI, noise and jitter
+  included),
+* the sampler aperture, 0.050 UI, from the plan's timing budget,
+* the phase spacing error of the clocks, 2 x 1.5 ps, from the plan's
+  timing budget.
+
+The margin is an estimate of the model. Errors of the sampler offsets are
+not in it, since the trims null them.
+
+4 Loop model
+------------
+
+The loop model advances the lane by one recovered-clock word of 16 UI
+slots. The ring runs at
+
+    f = f(band, code) (1 + Kp 1e-6 y)
+
+where y is the net vote of the four pump slices. Each slice holds its
+Alexander vote (late minus early) for one ring period, the votes reach the
+pump after the measured latency, and y follows them through the time
+constant RP·CR. Data samples are taken at positions in data UI that advance
+by the data rate over 4f each slot, with the edge sample half a slot
+earlier. A sampler decides 1 when v + offset + trim shift + noise > 0,
+where v is the received signal at the sample position. The received
+signal is a full swing of half the deterministic eye height at the bit
+centre, with transitions that cross zero within the deterministic eye
+width. With cal asserted v is zero.
+
+The parameters, all at the corner, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - f_table
+     - oscillator table
+   * - kp_ppm
+     - pump current per vote at the lock point's VRING, times dF/dI over F
+       at the lock current
+   * - latency_ui
+     - latency run
+   * - rpcr_ui
+     - pump run, 63 % time of vp after one up vote
+   * - offsets_mv, trim_mv
+     - offsets and trim runs, input-referred (a positive shift makes a 1
+       more likely), straight lines between the measured codes
+   * - eye_mv, eye_width_ui
+     - deterministic eye
+   * - noise_mv, jitter_ui
+     - 1 mV and 0.01 UI, the specification's assumptions
+   * - sampling_delay_ui
+     - trim run
+
+A trim code is signed as the lane bench sets its pins: the sign pin is
+high for zero and above.
+
+5 Drift
+-------
+
+The code is frozen at the band and code of the corner's largest step, and
+the data runs at the next code's frequency, so the ring is one worst step
+off. After 40 PRBS7 periods in lock, 64 identical bits follow. The drift
+is the largest excursion of the data sampling phase over those bits from
+its value at their start, and the errors are counted over the identical
+bits and the 32 bits after them, decided against the model's eye. Both
+directions of the step are run and the worse is reported.
+
+6 Results
+---------
+
+The figures below come from the model, built from schematic (transistor)
+block simulations of the cells as committed with the oscillator rework, at
+tt. The block runs are those of ``python3 -m model.bench`` at tt with two
+workers. Two parts of that run were finished apart from it: its stairs
+were read once per step (the hold after a band change came later), and its
+latency deck found no operating point, so the latency comes from the deck
+started from rest (section 7) at the lock code. The training figures are
+the logic's own, trained on these parameters through its cocotb harness.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - dac_monotonic
+     - 1
+   * - dac_step_max_ppm (band 0, code 2)
+     - 672
+   * - dac_step_mean_ppm
+     - 502
+   * - cover_low_ghz / cover_high_ghz
+     - 3.455 / 4.598
+   * - dac_direct_error_ppm (16 direct transients)
+     - 214
+   * - F(I) fit, largest residual
+     - 626 ppm
+   * - lock point (band, code)
+     - 1, 148
+   * - kp_ppm per net vote
+     - 749
+   * - rpcr_ui
+     - 2.80
+   * - latency_ui
+     - 6.68
+   * - sampling delay
+     - 8.19 ps (0.131 UI)
+   * - sampler offsets d0..e3 (mV, input-referred)
+     - -4.22 -4.22 0.78 2.66 5.47 7.03 0.47 -4.53
+   * - trim shift at codes -31, 0, 31 (mV)
+     - -91.6, 0, 91.3
+   * - deterministic eye, height / width
+     - 375 mV / 0.926 UI
+   * - drift_ui / drift_errors (672 ppm step)
+     - 0.039 / 0
+   * - loop dither, peak to peak
+     - 0.089 UI
+   * - statistical opening at 1e-12 / margin_ui
+     - 0.796 UI / 0.609
+   * - train_us (worse of +5000 and -5000 ppm)
+     - 23.14
+   * - 0 ppm training: band, code, trims d0..e3
+     - 2, 44, +1 +1 0 0 -1 -2 0 +1
+
+The direct errors are all negative, from -23 to -214 ppm: the table sits
+below the direct transients, most at the top of each band. The largest
+residual of the F(I) fit sits at the first step after a band change, which
+the hold now removes.
+
+7 Design failures
+-----------------
+
+Every failure below was met while building the block runs, on schematic
+(transistor) simulation at tt, with the cells of the first lane unless
+stated.
+
+DC sweep of the DAC codes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A DC sweep of the code, with the bits decoded from one swept source,
+needed source stepping at code 0 and aborted at code 1 with a time step
+too small at node ibias. The codes are now counted in a transient.
+
+Binary count aborted where several bits switched
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A binary count at 1 ns a code, with the bias block in the deck, aborted
+at code 120 (four bits switching) with a time step too small at ib_dac,
+on KLU and on SPARSE. Gear integration and 80 ps edges moved the abort to
+code 32. The count now runs in Gray order, so one bit switches at a time,
+with 10 uA bench currents on the blocks' bias inputs, and it runs through
+every code.
+
+Settling residue at 0.6 ns a code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 0.6 ns a code the steps of one code ranged from -0.39 to 3.15 uA, and
+at 1 ns from 0.93 to 2.0 uA with the same mean of 1.50 uA, so the shorter
+hold showed the DAC's settling and not its steps. The count holds 1 ns.
+
+No operating point for a ring fed by an ideal current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring held in reset takes no current, so an ideal current into VRING
+has no operating point (the iteration ran to NaN). An exponential clamp
+near the supply and a start from the ring's balanced point each left the
+plain operating point searching for more than 4 minutes. The ring is now
+fed by the band source and the DAC, which saturate at the supply as in
+the lane, through a sense source that measures the ring current.
+
+Ring decks at the lane's cost per ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the eight samplers, the retimer and the divider on the clocks, a
+ring deck ran at about 45 s a nanosecond, close to the whole lane. The
+sampler clock pins are now capacitors that draw the charge of one pin on
+a rising edge (0.35 fF at tt), measured at the same corner, and the ring
+decks run at about 20 s a nanosecond. The latency run keeps the real
+samplers and retimer.
+
+Band change within a step
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the stairs run at tt the first step after each band change lay 630 and
+500 ppm off a cubic fit through the other points, which scatter by about
+150 ppm. The band source's gates settle over more than the 0.35 ns before
+the step is read, and VRING moves with them, so the sensed current is
+not the ring's own. The first code of every band is now held twice and
+only the second hold is read.
+
+No operating point for the latency deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the cells of the oscillator rework, the latency deck (real samplers,
+retimer, detector and pump on the held ring) searched for its operating
+point for more than 10 minutes at tt, with cp_en high and with cp_en low,
+where the same deck converged in under a minute with the first ring. The
+deck now starts at rest with the supply ramped in 100 ps, releases the
+ring at 1 ns, enables the pump at 1.5 ns and makes the transition at 3 ns,
+and it runs in 3.5 minutes. Every operating point of the model's decks is
+also cut off after 15 minutes, so a search like this one fails the run.
