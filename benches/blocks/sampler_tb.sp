@@ -4,8 +4,22 @@ sampler testbench: threshold, trim, decision delay, supply current, kickback
 * ==========================================================================
 .include header.spice
 .include cells/sampler.sp
+.include cells/cml_buffer.sp
+.include cells/bias.sp
 
 .param vcm=0.5
+
+* --------------------------------------------------------------------------
+* Buffer and bias on their own supply, for the input common mode
+* --------------------------------------------------------------------------
+Vddbuf   vddbuf   0        {vdd}
+Vline    line     0        0.45
+Ibias    vddbuf   ibias    50u
+Xbias    ibias ib_cml ib_band ib_dac ib_cp vddbuf 0 bias
+Vsink    ib_band  0        {vdd}
+Rsink_dac ib_dac  ib_band  1
+Rsink_cp ib_cp    ib_band  1
+Xbuf     line line bufoutp bufoutn ib_cml vddbuf 0 cml_buffer
 
 * --------------------------------------------------------------------------
 * Supplies and clock
@@ -16,14 +30,14 @@ Vclk     clk_src  0        PULSE(0 {vdd} 100p 10p 10p 115p 250p)
 Rclk     clk_src  clk      100
 
 * --------------------------------------------------------------------------
-* Input from 600 ohm per side
+* Input behind the buffer's load resistor
 * --------------------------------------------------------------------------
 Vcm_p    cm_p     0        {vcm} AC 1
 Vcm_n    cm_n     0        {vcm}
 Vdiff_p  inp_src  cm_p     PULSE(0 0 240p 20p 20p 230p 500p)
 Vdiff_n  inn_src  cm_n     PULSE(0 0 240p 20p 20p 230p 500p)
-Rinp     inp_src  inp      600
-Rinn     inn_src  inn      600
+Rinp     inp_src  inp      {675*rscale}
+Rinn     inn_src  inn      {675*rscale}
 
 * --------------------------------------------------------------------------
 * Trim bits
@@ -47,6 +61,15 @@ let supply = @vdd[dc]
 let half = supply/2
 set supply = "$&supply"
 set half = "$&half"
+
+* The input sits at the buffer's output common mode of this corner, because
+* the trim step follows the overdrive of the input pair.
+op
+let common = (v(bufoutp) + v(bufoutn))/2
+echo "common_mode_v = $&common"
+alter vcm_p dc = $&common
+alter vcm_n dc = $&common
+destroy all
 
 * Decision delay, supply current, clock charge and kickback. The input
 * toggles between +a/2 and -a/2 in every reset phase, so q rises after the

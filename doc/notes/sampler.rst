@@ -1,12 +1,233 @@
 Sampler design notes
 ====================
 
-The failures below were met while sizing the sampler. Every figure comes from
-the schematic (transistor) simulation of an earlier version of the cell in the
-sampler testbench (``benches/blocks/sampler_tb.sp``) at the tt corner.
+The sampler is a StrongARM latch whose outputs are buffered by two inverters
+into a NAND SR latch. Its offset trim has a sign bit (trim5) and five
+magnitude bits (trim4 to trim0). Bit k moves 2^k varactor fins of
+capacitance from one integration node to the other. Every figure below comes
+from schematic (transistor) simulation in ngspice, and each names the run that
+made it.
+
+1. Trim polarity and calibration
+--------------------------------
+
+A nonzero magnitude with trim5 = 1 lowers the threshold, so with shorted
+inputs q is high more often. With trim5 = 0 it raises the threshold. The
+calibration search must therefore give trim5 = 0 to a sampler whose q is high
+more than half the time at code zero, and trim5 = 1 to one whose q is low.
+The search then sets the magnitude bits from trim4 down and keeps each bit
+unless it turns the majority of q over. The threshold is the differential
+input (inp minus inn) above which q goes high.
+
+The thresholds below come from the sampler testbench at tt (``python3
+benches/run_block.py benches/blocks/sampler_tb.sp --corner tt``) with the
+input at the buffer's output common mode of 0.502 V.
+
+.. list-table:: Threshold against trim code at tt (sampler_tb, schematic)
+   :header-rows: 1
+
+   * - Magnitude
+     - trim5 = 0 (mV)
+     - trim5 = 1 (mV)
+   * - 0
+     - 0.02
+     - -0.02
+   * - 1
+     - 2.76
+     - -2.76
+   * - 4
+     - 11.25
+     - -11.25
+   * - 16
+     - 47.68
+     - -47.68
+   * - 31
+     - 92.36
+     - -92.41
+
+2. Mismatch bench
+-----------------
+
+The sampler bench (``benches/sampler.py``) gives every device of the sampler a
+threshold offset (DELVTRAND) of 12 mV divided by the square root of its fin
+count, drawn for each of 64 fixed seeds. Each device draws from its own
+generator seeded by the seed and the device's name, so a seed gives the same
+offsets at every corner and in the lane, whose eight samplers take the first
+eight seeds. A positive DELVTRAND lowers the threshold magnitude of both
+device polarities (nmos_lvt at tt went from 287.3 mV to 257.3 mV for +30 mV).
+
+The input is driven through the buffer's load resistance (675 ohm times
+rscale) at the buffer's output common mode, found from an operating point of
+the cml_buffer and bias cells at the same corner. The clock has 10 ps edges
+behind 100 ohm, and q and qb each drive a retimer input inverter. Every
+step of a search starts from the deck's operating point, so no step carries
+the memory of the one before. For each seed the bench finds the threshold at code
+zero by bisection, runs the six-step search of section 1 with two decisions a
+step at shorted inputs, and finds the threshold at the chosen code. The
+thresholds are resolved to 0.125 mV. The bench writes the offset, code and
+residual of every seed to ``sampler_offsets.csv`` in its run folder.
+
+The figures below come from ``signoff sim signoff/lane.toml sampler --corner
+C`` at each corner. The buffer's output common mode was 0.503 V at tt,
+0.461 V at ss and 0.536 V at ff.
+
+.. list-table:: Sampler bench, 64 seeds (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma before trim (mV)
+     - Worst offset before trim (mV)
+     - Worst offset after trim (mV)
+     - Largest magnitude
+   * - tt
+     - 5.80
+     - 14.69
+     - 3.19
+     - 5
+   * - ss
+     - 5.79
+     - 14.44
+     - 2.19
+     - 6
+   * - ff
+     - 5.83
+     - 14.81
+     - 3.56
+     - 4
+
+The specification allows 12 mV after trim. The search leaves at most about
+one step, on the side of the offset before trim, because it keeps a bit only
+while the majority of q holds.
+
+The fault ``tests/faults/sampler_trim_sign_swapped.patch`` swaps trim5 and its
+inverse on the select gates, so the cell's polarity no longer matches the
+search. Every seed then runs to magnitude 31 away from zero. On the first
+eight seeds at tt the bench gave 103.1 mV after trim (``python3
+benches/sampler.py --seeds 8`` with the patched cell as the netlist).
+
+3. Crossed corners
+------------------
+
+The corners of the specification pair slow devices with a hot die and fast
+devices with a cold one. The sampler was also run with the temperature, the
+supply or the passive spread crossed, once with the sampler testbench
+(``python3 benches/run_block.py benches/blocks/sampler_tb.sp --corner C`` with
+``--temp``, ``--vdd``, ``--rscale`` and ``--cscale``) and once with the sampler
+bench on its first 12 seeds (``SIGNOFF_CORNER``, ``SIGNOFF_TEMP``,
+``SIGNOFF_VDD``, ``SIGNOFF_RSCALE`` and ``SIGNOFF_CSCALE`` set, ``--seeds
+12``). Both take the input common mode from the buffer at the same setting.
+The step is the local step per LSB between the codes 0, 1, 2, 4, 8, 16 and 31
+of either sign, and the range is the threshold at magnitude 31.
+
+.. list-table:: Sampler at crossed corners (schematic)
+   :header-rows: 1
+
+   * - Setting
+     - Common mode (V)
+     - Step (mV per LSB)
+     - Range (mV)
+     - Decision at 5 mV (ps)
+     - Offset after trim, 12 seeds (mV)
+   * - tt
+     - 0.502
+     - 2.73 to 3.08
+     - ±92.3
+     - 52.0
+     - 3.19 (64 seeds)
+   * - ff
+     - 0.536
+     - 3.52 to 3.88
+     - ±118.0
+     - 40.7
+     - 3.56 (64 seeds)
+   * - ss at 0 C
+     - 0.483
+     - 2.10 to 2.40
+     - ±71.0
+     - 64.8
+     - 2.06
+   * - ff at 105 C and 0.665 V
+     - 0.452
+     - 2.78 to 3.11
+     - ±94.5
+     - 51.1
+     - 2.44
+   * - ss with rscale and cscale 0.85
+     - 0.484
+     - 2.39 to 2.74
+     - ±80.7
+     - 69.1
+     - 2.31
+   * - ff with rscale and cscale 1.15
+     - 0.513
+     - 3.27 to 3.58
+     - ±109.3
+     - 41.8
+     - 2.56
+
+Every setting meets the sampler's budget of a 2 to 4 mV step, a range of at
+least ±60 mV, a decision within 80 ps at 5 mV and the specification's 12 mV
+after trim. The smallest margins are the step of 2.10 mV at ss and 0 C, where
+the supply is low and the common mode sits between those of ss and tt, and
+the step of 3.88 mV at ff. The step follows the input pair's overdrive.
+Interpolated between this run and the 4.4 mV at 0.58 V of section 5, a buffer
+common mode about 10 mV above the 0.536 V of ff would take the ff step past
+4 mV.
+
+4. Operating point of the lane at ff
+------------------------------------
+
+At ff the lane's DC operating point failed, and the singular-matrix warnings
+named sampler nodes (varactor and cross-pair devices of xsd0 and xsd1). The
+failure was reproduced with the operating point of the lane's free-running
+deck at band 1, code 128, as the lane bench builds it (KLU with
+``gminsteps=50``). The runs below took the same deck, schematic, at ff.
+
+.. list-table:: Operating point of the lane at ff (free-running deck, band 1, code 128)
+   :header-rows: 1
+
+   * - Deck
+     - Result
+   * - as built by the lane bench
+     - fails after gmin, source stepping and transient operating point
+   * - with the eight mismatch seeds of the lane
+     - fails in the same way
+   * - samplers replaced by resistive stubs
+     - converges by source stepping
+   * - samplers without their varactors
+     - fails
+   * - samplers without their SR latch
+     - converges by source stepping, fails with the mismatch seeds
+   * - SR latch with 3 fins on one hold PMOS
+     - converges by source stepping, fails with the mismatch seeds
+   * - without ``gminsteps=50``
+     - converges by dynamic gmin stepping in 44 s
+   * - without ``gminsteps=50``, with the mismatch seeds
+     - converges by dynamic gmin stepping in 78 s
+
+The option ``gminsteps=50`` makes ngspice run the older gmin stepping in
+place of its default dynamic gmin stepping. With this kit's devices the older
+stepping failed on every deck tried, down to a chain of two inverters at tt,
+so the lane's operating point rests on source stepping alone. Source stepping
+could not follow the samplers' latches at ff. The SR latch holds with both
+set inputs high, and the held ring keeps the clocks of four samplers high, so
+their StrongARM latches are in evaluation with equal inputs. All of these sit
+near their metastable points. A deliberate asymmetry in the SR latch gave it a
+defined power-up state and let the deck converge without mismatch, but not
+with the lane's mismatch, so the cell is unchanged. The operating point with
+ngspice's default dynamic gmin stepping converged with every node between the
+rails, so the lane's operating point needs that stepping as a fallback when
+the one with ``gminsteps=50`` fails.
+
+5. Earlier design failures
+--------------------------
+
+The failures below were met while sizing the sampler. Their figures come from
+the sampler testbench at tt on earlier versions of the cell, with the input at
+a fixed 0.5 V common mode behind 600 ohm.
 
 Memory of the previous decision
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the NAND SR latch driven straight from the StrongARM outputs, a 5 mV input
 of alternating sign was resolved to the same value every cycle. The NAND input
@@ -17,7 +238,7 @@ buffer each StrongARM output. The thresholds after a -50 mV and after a +50 mV
 decision now agree within the 0.01 mV resolution of the bisection.
 
 Offset at trim code zero
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first trim drove every varactor control straight from a NAND gate. At code
 zero a NAND output held high by one PMOS faced one held by two, and the
@@ -26,7 +247,7 @@ by 2.6 mV with the sign bit alone. An inverter now drives every control node, so
 both sides see the same driver in every state.
 
 Compressed upper trim bits
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a 1-fin driver on every control node, the 16-fin bit gave 60 % of its
 binary weight. The channel charge of the large varactor moved the control node
@@ -34,7 +255,7 @@ during integration. The pull-down of each driver now has as many fins as its
 varactor, and the bits scale within 10 %.
 
 Non-linear trim with one-sided capacitors
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Adding capacitance to one integration node only made the step compressive
 (2.4 mV per LSB at code 1, 1.5 mV per LSB between codes 16 and 31), and
@@ -43,21 +264,22 @@ capacitance from one node to the other, so the sum stays constant, and the
 local step stays within 2.7 to 3.1 mV over the whole code.
 
 Step too small at the slow corner
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With an 8-fin tail the step was 2.2 mV per LSB at ss, close to the 2 mV floor.
 The step grows with the tail current, and a 16-fin tail centres it between 2.4
 and 3.4 mV over the three corners at a 0.5 V input common mode.
 
-Step against input common mode (open)
---------------------------------------
+Step against input common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The step follows the overdrive of the input pair, so it rises with the input
 common mode. At tt it is 2.2 to 2.4 mV per LSB at 0.45 V and 3.5 to 3.9 mV at
 0.58 V. At ff with 0.58 V it reaches 4.0 to 4.4 mV, above the 4 mV limit,
 and at ss with 0.45 V it is 2.1 to 2.3 mV. These figures come from the sampler
 testbench cut down to the codes 0, 1 and 31, with its common mode parameter
-changed (schematic simulation). By interpolation, the three corners meet the
-limit for a common mode up to about 0.54 V. An SLVT input pair narrowed the
-spread from 0.45 V to 0.58 V only from a factor 1.58 to 1.49, and varactors on
-the latch nodes widened it.
+changed. By interpolation, the three corners meet the limit for a common mode
+up to about 0.54 V. An SLVT input pair narrowed the spread from 0.45 V to
+0.58 V only from a factor 1.58 to 1.49, and varactors on the latch nodes
+widened it. The testbench now takes its common mode from the buffer at each
+corner, so its step is the one the lane sees (section 3).
