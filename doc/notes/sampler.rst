@@ -207,8 +207,9 @@ deck at band 1, code 128, as the lane bench builds it (KLU with
 
 The option ``gminsteps=50`` makes ngspice run the older gmin stepping in
 place of its default dynamic gmin stepping. With this kit's devices the older
-stepping failed on every deck tried, down to a chain of two inverters at tt,
-so the lane's operating point rests on source stepping alone. Source stepping
+stepping failed in every deck tried where plain Newton iteration did not
+converge, down to a chain of two inverters at tt, so the lane's operating
+point rests on source stepping alone. Source stepping
 could not follow the samplers' latches at ff. The SR latch holds with both
 set inputs high, and the held ring keeps the clocks of four samplers high, so
 their StrongARM latches are in evaluation with equal inputs. All of these sit
