@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: setup channel lane blocks test check signoff clean
+.PHONY: setup channel model lane sampler logic blocks test check signoff clean
 
 # --------------------------------------------------------------------------
 # Set-up
@@ -32,9 +32,19 @@ channel: setup
 # Benches
 # --------------------------------------------------------------------------
 
-# The main job: the transistor lane at one corner, with its eye plot
+# Block simulations at one corner, the model built from them, the logic trained on it
+model: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model
+
+# The main job: the model's lane part, then the transistor lane at one corner, with its eye plot
 lane: setup
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py --plot doc/plots/eye_$(CORNER).png
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py lane --plot doc/plots/eye_$(CORNER).png
+
+sampler: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/sampler.py
+
+logic: setup
+	$(PYTHON) benches/logic/run.py
 
 blocks: setup
 	@for deck in benches/blocks/*_tb.sp; do \

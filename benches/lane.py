@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# lane.py  transistor lane bench: code choice, free run, PRBS7 run
+# lane.py  model and transistor lane benches
 # ==========================================================================
 
 import argparse
@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
+from model import bench as model_bench  # noqa: E402
+from model import mismatch, spice  # noqa: E402
 from model.bits import BitsError, compare, serial_stream  # noqa: E402
 from model.energy import EnergyError, energy_per_bit  # noqa: E402
 from model.eye import EyeError, crossing_times, crossings, eye, mean_phase  # noqa: E402
@@ -37,19 +38,22 @@ RELEASE_EARLIEST = 0.3e-9    # supply and bias settle before the ring runs
 SETTLE_AFTER_RELEASE = 1.2e-9
 TAIL_BITS = 40               # retimer, demux and channel latency after the last checked bit
 
-SEARCH_STOP = 2.3e-9
 FREE_RUN_STOP = 3.5e-9
 FREE_RUN_RELEASE = 0.3e-9
 FREE_RUN_SETTLE = 0.6e-9
-REFINE_ABOVE = 400e-6        # a second free run only when the first is this far off
-OP_TIMEOUT_S = 300
+OP_TIMEOUT_S = 180
 
 # KLU and a 2 ps ceiling on the time step: about twice as fast as SPARSE at
 # 1 ps, with ring edges within 0.3 ps of it over 1.5 ns of free run at tt.
 # KLU's operating point failed on some codes with the default gmin steps
 # and converged with 50.
 TRAN = "option klu gminsteps=50\ntran 1p {stop:.4e} 0 2p"
-SPARSE = ("option klu gminsteps=50", "option gminsteps=50")
+
+# Solver options tried in turn when a run fails. gminsteps=50 selects the
+# older gmin stepping, which fails wherever plain Newton fails, and then
+# source stepping alone could not pass the samplers' latches at ff, while
+# the default dynamic gmin stepping converged there.
+RETRIES = ("option klu gminsteps=50", ["option klu", "option gminsteps=50", "option"])
 
 CELLS = ["rx_pad", "rx_term", "cal_switch", "cml_buffer", "sampler", "clock_buffer", "ring",
          "freq_dac", "band_source", "retimer", "alexander_pd", "charge_pump", "divider",
@@ -72,13 +76,20 @@ class BenchError(RuntimeError):
 
 
 def simulate(deck, folder, name, timeout_s=3600):
-    """One run; an operating point that KLU misses is tried once more on SPARSE."""
+    """One run, tried again with the other solver options of RETRIES when it fails."""
+    options, others = RETRIES
     try:
         return spice.run(deck, folder, name, timeout_s)
     except spice.SpiceError:
-        if SPARSE[0] not in deck:
+        if options not in deck:
             raise
-        return spice.run(deck.replace(*SPARSE), folder, name, timeout_s)
+        failure = None
+        for other in others:
+            try:
+                return spice.run(deck.replace(options, other), folder, name, timeout_s)
+            except spice.SpiceError as error:
+                failure = error
+        raise failure
 
 
 def operating_point(deck, folder):
@@ -89,10 +100,11 @@ def operating_point(deck, folder):
     taken from another code failed too, so every transient starts from
     nodesets that a plain op of its own deck found.
     """
-    body, _, _ = deck.partition(".control")
+    body, _, control = deck.partition(".control")
+    alters = "".join(line + "\n" for line in control.splitlines() if line.startswith("alter "))
     # A plain op that converges takes under a minute; a failing one can
     # search for most of an hour, so it is cut short.
-    log = simulate(body + ".control\noption klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
+    log = simulate(body + ".control\n" + alters + "option klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
                    Path(folder), "op", OP_TIMEOUT_S)
     lines = []
     for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
@@ -141,6 +153,15 @@ def lane_instance(band, code, trims, cal=0):
     return "\n".join(lines)
 
 
+def sampler_mismatch():
+    """alter lines giving each of the eight samplers its fixed mismatch seed."""
+    devices = mismatch.transistors(mismatch.netlist_text("sampler"), "sampler")
+    lines = ["* sampler mismatch, fixed seeds"]
+    for name, seed in mismatch.LANE_SEEDS.items():
+        lines += mismatch.alter_lines(mismatch.LANE_INSTANCES[name], devices, seed)
+    return "\n".join(lines)
+
+
 def release_source(release):
     return ("* ring reset from the logic, 200 ohm driver, 20 ps edge\n"
             f"vrst rst_drv 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)\n"
@@ -166,7 +187,7 @@ def includes(header, with_channel):
     return "\n".join(lines)
 
 
-def free_run_deck(header, band, code, stop=FREE_RUN_STOP, release=FREE_RUN_RELEASE):
+def free_run_deck(header, band, code, trims, stop=FREE_RUN_STOP, release=FREE_RUN_RELEASE):
     """Loaded oscillator inside the whole lane, line idle, proportional path off."""
     return f"""* free-running lane oscillator, band {band} code {code}
 {includes(header, False)}
@@ -175,10 +196,11 @@ vdd vdd 0 {{vdd}}
 vtx txcm 0 0.45
 rtxp txcm rxp 50
 rtxn txcm rxn 50
-{lane_instance(band, code, {})}
+{lane_instance(band, code, trims)}
 {release_source(release)}
 {cp_source()}
 .control
+{sampler_mismatch()}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -202,6 +224,7 @@ xpair txp txn rxp rxn 0 package_pair
 {release_source(release)}
 {cp_source(enable_at)}
 .control
+{sampler_mismatch()}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -274,11 +297,11 @@ def column(table, name):
 # Steps
 # --------------------------------------------------------------------------
 
-def oscillator_frequency(folder, header, vdd, band, code, stop=FREE_RUN_STOP):
+def oscillator_frequency(folder, header, vdd, band, code, trims, stop=FREE_RUN_STOP):
     """Frequency of the lane's restored ck0 after the ring settles, and its rising edges."""
-    run_folder = Path(folder) / f"osc_b{band}_c{code}_{stop * 1e9:.1f}ns"
+    run_folder = Path(folder) / f"osc_b{band}_c{code}"
     run_folder.mkdir(parents=True, exist_ok=True)
-    simulate_settled(free_run_deck(header, band, code, stop), run_folder, "osc")
+    simulate_settled(free_run_deck(header, band, code, trims, stop), run_folder, "osc")
     table = read_columns(run_folder / "ck0.txt")
     time = table["time"]
     edges = crossing_times(time, column(table, "v(xlane.ck0)"), vdd / 2)
@@ -289,78 +312,63 @@ def oscillator_frequency(folder, header, vdd, band, code, stop=FREE_RUN_STOP):
     return 1 / period, edges - FREE_RUN_RELEASE
 
 
-def choose_code(folder, header, vdd):
-    """Band from the two middle bands at code 128, code from two more codes, then a free run.
-
-    Bands are evenly spaced by design, so the band nearest the target is
-    found by extrapolation from bands 1 and 2. Every free run is a transient
-    of the whole lane, line idle, proportional path off.
-    """
-    def frequency(band_code, stop=SEARCH_STOP):
-        return oscillator_frequency(folder, header, vdd, *band_code, stop=stop)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        (f1, _), (f2, _) = pool.map(frequency, [(1, 128), (2, 128)])
-    if f2 <= f1:
-        raise BenchError("frequency does not rise from band 1 to band 2")
-    band = int(min(max(round(1 + (TARGET_HZ - f1) / (f2 - f1)), 0), 3))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        (low, _), (high, _) = pool.map(frequency, [(band, 64), (band, 192)])
-    if high <= low:
-        raise BenchError(f"frequency does not rise with the code in band {band}")
-    step = (high - low) / 128
-    code = int(min(max(round(64 + (TARGET_HZ - low) / step), 0), 255))
-
-    tried = {}
-    for _ in range(2):
-        tried[code] = frequency((band, code), FREE_RUN_STOP)
-        error = TARGET_HZ - tried[code][0]
-        move = int(round(error / step))
-        if abs(error) < REFINE_ABOVE * TARGET_HZ or move == 0 or not 0 <= code + move <= 255 \
-                or code + move in tried:
-            break
-        code += move
-    code = min(tried, key=lambda key: abs(tried[key][0] - TARGET_HZ))
-    return band, code, tried[code][0], tried[code][1]
-
-
-def eye_centre_delay(folder, header, bits):
+def front_end(folder, header, bits):
+    """Differential sampler input of the front end alone, driven by the lane's bits."""
     run_folder = Path(folder) / "front"
     run_folder.mkdir(parents=True, exist_ok=True)
     stop = TX_START + (len(bits) + 8) * UI
     simulate(front_end_deck(header, bits, stop), run_folder, "front")
     table = read_columns(run_folder / "front.txt")
-    differential = column(table, "v(sip)") - column(table, "v(sin)")
+    return table["time"], column(table, "v(sip)") - column(table, "v(sin)")
+
+
+def lock_instant(time, differential, bits):
+    """Delay from a bit's launch to the data samplers' lock instant at the sampler input.
+
+    The edge samplers lock where their effective sampling instants sit on
+    the mean zero crossing, so the data samplers sample half a UI after it.
+    The whole UIs of the delay are those of the eye centre.
+    """
+    start = TX_START + PREAMBLE * UI
     checked = bits[PREAMBLE:PREAMBLE + CHECKED]
-    found = eye(table["time"], differential, checked, TX_START + PREAMBLE * UI, UI,
-                np.arange(0, 6 * UI, UI))
-    return found["centre"]
+    centre = eye(time, differential, checked, start, UI, np.arange(0, 8 * UI, UI))["centre"]
+    crossing = mean_phase(crossings(time, differential, start, start + CHECKED * UI), UI, TX_START)
+    lock = (crossing + UI / 2) % UI
+    return centre + (lock - centre + UI / 2) % UI - UI / 2
 
 
-def release_time(edges_from_release, centre_delay):
-    """Release so that a ck0 edge, settled, falls on the centre of a bit near the first checked one."""
+def release_time(edges_from_release, delay):
+    """Release so that a settled ck0 pin edge falls `delay` after the launch of a bit near the first checked one."""
     settled = edges_from_release[edges_from_release > SETTLE_AFTER_RELEASE]
     target_bits = [PREAMBLE - shift for shift in range(4)]
     for edge in settled:
         for bit in target_bits:
-            release = TX_START + bit * UI + centre_delay - edge
+            release = TX_START + bit * UI + delay - edge
             if release >= RELEASE_EARLIEST:
                 return release, bit
     raise BenchError("no ring edge falls on the first checked bits after settling")
 
 
-def start_phase_error(time, differential, clocks, vdd, first_bit_time):
-    """Data clock edge nearest the first checked bit against the lock phase, in UI.
+def start_phase_error(time, differential, clocks, vdd, first_bit_time, sampling_delay):
+    """Data sampling instant nearest the first checked bit against the lock phase, in UI.
 
-    The lock phase is taken where the edge samplers sit on the mean zero
-    crossing of the sampler input, so the data clocks sit half a UI after it.
+    The sampling instant is the clock pin edge plus the samplers' effective
+    sampling delay, and the lock phase lies half a UI after the mean zero
+    crossing of the sampler input.
     """
     window = crossings(time, differential, first_bit_time, first_bit_time + CHECKED * UI)
     crossing = mean_phase(window, UI, TX_START)
-    edges = np.concatenate([crossing_times(time, clock, vdd / 2) for clock in clocks])
+    edges = np.concatenate([crossing_times(time, clock, vdd / 2) for clock in clocks]) + sampling_delay
     nearest = edges[np.argmin(np.abs(edges - (first_bit_time + UI / 2)))]
     error = (nearest - TX_START - crossing - UI / 2) / UI
     return abs(error - round(error)), nearest
+
+
+def agreement_pct(transistor, model):
+    """Model against transistors, in percent of the transistor figure."""
+    if transistor <= 0:
+        raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
+    return abs(model - transistor) / transistor * 100
 
 
 def received_words(table, vdd, start, stop):
@@ -408,6 +416,24 @@ def eye_plot(path, time, differential, centre, first_start, count):
 # Bench
 # --------------------------------------------------------------------------
 
+def model_plan(folder, corner, header):
+    """The part of the model that the lane uses, run at the corner: codes, trims, sampling delay."""
+    found = model_bench.run(Path(folder) / "model", corner, header, spice.netlist_lines(CELLS),
+                            lane_only=True)
+    if found.get("training") is None or not found["training"].get("passed_0ppm"):
+        raise BenchError("the logic did not train on the model at 0 ppm, so the lane has no codes")
+    return found
+
+
+def run_model(folder):
+    corner = spice.corner_from_environment()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found = model_bench.run(folder, corner, spice.header_path(folder, corner), spice.netlist_lines(CELLS))
+    for name, value in model_bench.figures(found):
+        print(f"{name} = {value:.6g}")
+
+
 def run_lane(folder, plot=None):
     corner = spice.corner_from_environment()
     vdd = float(corner["vdd"])
@@ -420,36 +446,50 @@ def run_lane(folder, plot=None):
     total_bits = PREAMBLE + CHECKED + TAIL_BITS
     bits = prbs7(total_bits, PRBS_SEED)
 
-    band, code, frequency, edges = choose_code(folder, header, vdd)
-    free_run_ppm = (frequency / TARGET_HZ - 1) * 1e6
+    # model and front end side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        front = pool.submit(front_end, folder, header, bits)
+        plan = model_plan(folder, corner, header)
+        front_time, front_differential = front.result()
+    band, code, trims = plan["band"], plan["code"], plan["trims"]
+    sampling_delay = plan["sampling_delay_s"]
     print(f"band = {band}")
     print(f"code = {code}")
-    print(f"free_run_ghz = {frequency / 1e9:.6f}")
-    print(f"free_run_error_ppm = {abs(free_run_ppm):.1f}")
+    for name in mismatch.LANE_SEEDS:
+        print(f"trim_{name} = {trims[name]}")
+    print(f"sampling_delay_ps = {sampling_delay * 1e12:.3f}")
 
-    centre = eye_centre_delay(folder, header, bits)
-    release, aimed_bit = release_time(edges, centre)
+    frequency, edges = oscillator_frequency(folder, header, vdd, band, code, trims)
+    print(f"free_run_ghz = {frequency / 1e9:.6f}")
+    print(f"free_run_error_ppm = {abs(frequency / TARGET_HZ - 1) * 1e6:.1f}")
+
+    lock = lock_instant(front_time, front_differential, bits)
+    release, _ = release_time(edges, lock - sampling_delay)
     stop = TX_START + total_bits * UI
     run_folder = folder / "lane"
     run_folder.mkdir(parents=True, exist_ok=True)
-    enable_at = TX_START + centre - UI / 2
-    simulate_settled(lane_deck(header, band, code, {}, bits, release, enable_at, stop), run_folder, "lane")
+    enable_at = TX_START + lock - UI / 2
+    simulate_settled(lane_deck(header, band, code, trims, bits, release, enable_at, stop), run_folder, "lane")
     table = read_columns(run_folder / "lane.txt")
     time = table["time"]
     differential = column(table, "v(xlane.sip)") - column(table, "v(xlane.sin)")
 
-    first_bit_time = TX_START + PREAMBLE * UI + centre - UI / 2
+    first_bit_time = TX_START + PREAMBLE * UI + lock - UI / 2
     error_ui, _ = start_phase_error(time, differential,
                                     [column(table, f"v(xlane.{clock})") for clock in DATA_CLOCKS],
-                                    vdd, first_bit_time)
+                                    vdd, first_bit_time, sampling_delay)
     print(f"release_ns = {release * 1e9:.4f}")
     print(f"start_phase_error_ui = {error_ui:.4f}")
 
     checked = bits[PREAMBLE:PREAMBLE + CHECKED]
     found = eye(time, differential, checked, TX_START + PREAMBLE * UI, UI,
-                centre - UI / 2 + np.arange(-2, 3) * UI / 2)
+                lock - UI / 2 + np.arange(-2, 3) * UI / 2)
     print(f"eye_height_mv = {found['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {found['width']:.4f}")
+    print(f"model_eye_height_mv = {plan['eye_height_mv']:.2f}")
+    print(f"model_eye_width_ui = {plan['eye_width_ui']:.4f}")
+    print(f"eye_height_error_pct = {agreement_pct(found['height'] * 1e3, plan['eye_height_mv']):.2f}")
+    print(f"eye_width_error_pct = {agreement_pct(found['width'], plan['eye_width_ui']):.2f}")
 
     words = received_words(table, vdd, release + SETTLE_AFTER_RELEASE, stop)
     received = serial_stream(words, WORD_ORDER)
@@ -468,15 +508,21 @@ def run_lane(folder, plot=None):
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("part", nargs="?", choices=["model", "lane"], default="lane",
+                        help="the model bench alone, or the model's lane part and the transistor lane")
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs")
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR") or arguments.out or \
-        spice.ROOT / "build" / "lane" / os.environ.get("SIGNOFF_CORNER", "tt")
+        spice.ROOT / "build" / arguments.part / os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        run_lane(folder, arguments.plot)
-    except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError) as error:
-        print(f"lane: {error}", file=sys.stderr)
+        if arguments.part == "model":
+            run_model(folder)
+        else:
+            run_lane(folder, arguments.plot)
+    except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError,
+            mismatch.MismatchError, model_bench.ModelBenchError) as error:
+        print(f"{arguments.part}: {error}", file=sys.stderr)
         sys.exit(1)
 
 
