@@ -225,6 +225,31 @@ the logic's own, trained on these parameters through its cocotb harness.
    * - 0 ppm training: band, code, trims d0..e3
      - 2, 44, +1 +1 0 0 -1 -2 0 +1
 
+The run times of the block runs at tt, each one ngspice process, are given
+below. The whole bench takes about 48 CPU minutes a corner, 24 minutes with
+two workers, and the lane's part without the direct transients about 34
+CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time
+   * - stairs, each of two
+     - 5 min
+   * - sources, each of two levels
+     - 4 min
+   * - offsets and trim, each
+     - 5 min
+   * - direct, each of 16
+     - 53 s
+   * - latency
+     - 3.5 min
+   * - front
+     - 1.6 min
+   * - pump, clock load
+     - 30 s
+
 The direct errors are all negative, from -23 to -214 ppm: the table sits
 below the direct transients, most at the top of each band. The largest
 residual of the F(I) fit sits at the first step after a band change, which
