@@ -159,9 +159,11 @@ The demultiplexer testbench (demux_tb) checks the bit order of 144 outputs
 and measures the launch delay from clk2g to every output, at its first
 rising and first falling change. clk2g carries the logic's clock pin (1 fF)
 and the 20 um wire to it. The timing margins, which take 14 transients, are
-in their own testbench (demux_margin_tb), which has not been run since the
-split. The launch delays below are the
-input delays for the logic's flow (demux_tb, schematic simulation).
+in their own testbench (demux_margin_tb). At tt every stream can move
+114 ps later and 117 ps earlier than its nominal time with no wrong bit
+(demux_margin_tb, tt, schematic simulation). It was not run at the other
+settings. The launch delays below are the input delays for the logic's
+flow (demux_tb, schematic simulation).
 
 .. list-table:: Demultiplexer at every setting
    :header-rows: 1
