@@ -19,7 +19,7 @@ FATAL = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
     r"interrupted due to error|Timestep too small|no such command|"
     r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-    r"^Too (few|many) parameters for subcircuit|measure .* failed|Could not find include file",
+    r"^Too (few|many) parameters for subcircuit|(measure|\bmeas) .* failed|Could not find include file",
     re.M)
 
 
