@@ -18,16 +18,28 @@ Ibias  vdd    ibias 50u
 Cbias  ibias  0 20f
 
 * binary count, one code every 2 ns, then bands 1 to 3 with codes 1 to 3
-Vcode0 code0 0 PULSE(0 {vdd} 2n 20p 20p 1.98n 4n)
-Vcode1 code1 0 PULSE(0 {vdd} 4n 20p 20p 3.98n 8n)
-Vcode2 code2 0 PULSE(0 {vdd} 8n 20p 20p 7.98n 16n)
-Vcode3 code3 0 PULSE(0 {vdd} 16n 20p 20p 15.98n 32n)
-Vcode4 code4 0 PULSE(0 {vdd} 32n 20p 20p 31.98n 64n)
-Vcode5 code5 0 PULSE(0 {vdd} 64n 20p 20p 63.98n 128n)
-Vcode6 code6 0 PULSE(0 {vdd} 128n 20p 20p 127.98n 256n)
-Vcode7 code7 0 PULSE(0 {vdd} 256n 20p 20p 255.98n 512n)
-Vband0 band0 0 PWL(0 0 514n 0 514.02n {vdd} 516n {vdd} 516.02n 0 518n 0 518.02n {vdd})
-Vband1 band1 0 PWL(0 0 516n 0 516.02n {vdd})
+Vcode0 code0_drive 0 PULSE(0 {vdd} 2n 20p 20p 1.98n 4n)
+Vcode1 code1_drive 0 PULSE(0 {vdd} 4n 20p 20p 3.98n 8n)
+Vcode2 code2_drive 0 PULSE(0 {vdd} 8n 20p 20p 7.98n 16n)
+Vcode3 code3_drive 0 PULSE(0 {vdd} 16n 20p 20p 15.98n 32n)
+Vcode4 code4_drive 0 PULSE(0 {vdd} 32n 20p 20p 31.98n 64n)
+Vcode5 code5_drive 0 PULSE(0 {vdd} 64n 20p 20p 63.98n 128n)
+Vcode6 code6_drive 0 PULSE(0 {vdd} 128n 20p 20p 127.98n 256n)
+Vcode7 code7_drive 0 PULSE(0 {vdd} 256n 20p 20p 255.98n 512n)
+Vband0 band0_drive 0 PWL(0 0 514n 0 514.02n {vdd} 516n {vdd} 516.02n 0 518n 0 518.02n {vdd})
+Vband1 band1_drive 0 PWL(0 0 516n 0 516.02n {vdd})
+
+* logic outputs, 500 ohm each
+Rcode7 code7_drive code7 500
+Rcode6 code6_drive code6 500
+Rcode5 code5_drive code5 500
+Rcode4 code4_drive code4 500
+Rcode3 code3_drive code3 500
+Rcode2 code2_drive code2 500
+Rcode1 code1_drive code1 500
+Rcode0 code0_drive code0 500
+Rband1 band1_drive band1 500
+Rband0 band0_drive band0 500
 
 * references from the bias block, as in the lane
 Xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
@@ -40,8 +52,8 @@ Xband band1 band0 vring ib_band vdd 0 band_source
 * Every code at band 0, then the bands
 * ==========================================================================
 .control
-* Gear integration: the trapezoidal rule stopped with a time step too small
-* 44 ps after a code edge at tt
+* Gear integration and 500 ohm code lines: without them the run stopped
+* with a time step too small just after a code edge at tt or ff
 option klu method=gear
 tran 10p 520n 0 20p
 * the current into an ideal source rings from step to step, so each code

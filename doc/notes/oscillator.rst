@@ -60,17 +60,18 @@ cause is not found yet; the lane bench now cuts a failing operating point
 short after 300 s and the rows at ff stay in the pending list.
 
 Ring frequency followed the passive spread
--------------------------------------------
+------------------------------------------
 The 66 fF phase loads were ideal capacitors that scale with cscale, and they
 set most of the ring's period. At 2 mA from an ideal source, with the lane's
 clock buffers on every phase, the ring ran 3.28 GHz at ss, 4.03 GHz at tt and
-4.78 GHz at ff (ring with lane loading, schematic), so no band and DAC range
-could hold 3.8 to 4.2 GHz at every corner. The phase loads are now NMOS gate
-capacitors, which carry no passive spread and whose threshold moves the
-other way from the drivers' delay. The drivers were doubled to 512 fins, the
-keepers to 128 fins, and each phase carries 1850 fins of gate capacitance.
-At 2 mA the ring then runs 3.97 GHz at ss, 4.00 GHz at tt and 3.97 GHz at ff,
-and 4.00 GHz at ss 0 C (same deck, schematic).
+4.78 GHz at ff (ring_tb with the lane's loading, schematic), so no band and
+DAC range could hold 3.8 to 4.2 GHz at every corner. The phase loads are now
+NMOS gate capacitors, which carry no passive spread and whose threshold
+moves the other way from the drivers' delay. The drivers were widened from
+128 to 512 fins, the enable switches from 256 to 512 fins and the keepers
+from 64 to 128 fins, and each phase carries 1850 fins of gate capacitance.
+At 2 mA the ring then runs 3.97 GHz at ss, 4.00 GHz at tt and 3.97 GHz at ff
+(ring_tb, schematic), and the time constant of vring is 25 to 32 ps.
 
 Sources out of saturation at ss
 -------------------------------
@@ -88,7 +89,7 @@ Junction areas of the wider ring
 --------------------------------
 The wider drivers and keepers were first sized with the junction areas of
 the old devices. With the areas of the new fin counts the ring ran 3.70 GHz
-at 2 mA instead of 4.00 GHz (ring with lane loading, tt, schematic). The
+at 2 mA instead of 4.00 GHz (ring_tb, tt, schematic). The
 gate capacitors were cut from 2250 to 1850 fins.
 
 No operating point with the ring held
@@ -118,8 +119,12 @@ largest DNL of 0.0005 LSB.
 With an ideal 10 uA sink on the DAC's input, or a 50 ps step ceiling, the
 transient stopped with a time step too small at the input node, so the
 references come from the bias block as in the lane. The trapezoidal rule
-still stopped once at tt, 44 ps after a code edge, and the count now runs
-with Gear integration.
+still stopped at tt 44 ps after a code edge, and Gear integration alone
+stopped the same way at ff. The count now runs with Gear integration and
+drives the code lines through 500 ohm, as the logic's outputs would. It
+completes at tt, ss and ff, but at ss 0 C it still stops with a time step
+too small 44 ps after the edge into code 176 (freq_dac_tb, ss 0 C,
+schematic). The cause is not found yet.
 
 Steering switches took the DAC's headroom
 -----------------------------------------
@@ -128,3 +133,15 @@ vring, and the drain device of each stack kept only 32 mV over saturation at
 ss with vring at 0.375 V (headroom_tb, ss, schematic). Every switch now has
 as many fins as its source stack (16 for a unit), which leaves 14 mV of drop
 and 68 mV of margin.
+
+Open at the crossed corners
+---------------------------
+At ff with 105 C and 0.665 V the ring runs faster at a fixed code than at
+any corner of the lock, and band 0 code 0 gives 3.87 GHz, so the low end of
+the range is not covered there (osc_tb, ff at 105 C and 0.665 V, schematic).
+At ss with 0 C it spans 3.17 to 4.23 GHz and covers. The band and DAC
+currents follow the bias chain by -6 % at ss and +9 % at ff against tt at
+the same code (freq_dac_tb, schematic), which accounts for most of the
+remaining spread of the frequency at a fixed code. The sampler clocks leave
+the clock buffers with 31 to 43 % high time, because the buffers' restorers
+now see a 0.30 to 0.40 V ring swing (osc_tb, schematic).

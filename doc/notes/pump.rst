@@ -62,3 +62,14 @@ sensitivity at 2 mA of 1.24 GHz per mA at tt, 1.12 at ss and 1.28 at ff
 ff, before the few percent that the output conductance of the band and DAC
 sources takes off. Rgm stays at 45 kohm, which centres the spread in the
 600 to 800 ppm window.
+
+Kp with the passives crossed against the devices
+------------------------------------------------
+
+The current step per vote does not follow RP over Rgm exactly. With
+resistors and capacitors at 0.85 on ss devices it falls to 2.04 uA, and at
+1.15 on ff devices it rises to 2.75 uA (``charge_pump_tb``, schematic),
+which gives about 570 and 880 ppm against the ring's sensitivity of those
+device corners. Both lie outside 600 to 800 ppm. At ss 0 C the step is
+2.24 uA and at ff with 105 C and 0.665 V it is 2.34 uA, inside the window.
+This is not mended yet.
