@@ -5,8 +5,9 @@
 .subckt clock_buffer in out vdd vss
 * level restorer: the input tops out near vring, so the NMOS is strong and
 * the PMOS is a weak rvt device that is nearly off at vdd - vring
-* 4 fins lvt against 2 fins rvt: threshold near half the ring swing
-Nrest restored_b in vss vss nmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+* 10 fins lvt against 2 fins rvt: threshold near half of the 0.36 V ring
+* swing, for a clock high time of 42 to 45 %
+Nrest restored_b in vss vss nmos_lvt l=20n nfin=10 adej=9.2e-15 asej=9.2e-15 pdej=3.38e-07 psej=3.38e-07
 Nprest restored_b in vdd vdd pmos_rvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 
 * taper

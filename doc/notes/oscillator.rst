@@ -142,6 +142,13 @@ the range is not covered there (osc_tb, ff at 105 C and 0.665 V, schematic).
 At ss with 0 C it spans 3.17 to 4.23 GHz and covers. The band and DAC
 currents follow the bias chain by -6 % at ss and +9 % at ff against tt at
 the same code (freq_dac_tb, schematic), which accounts for most of the
-remaining spread of the frequency at a fixed code. The sampler clocks leave
-the clock buffers with 31 to 43 % high time, because the buffers' restorers
-now see a 0.30 to 0.40 V ring swing (osc_tb, schematic).
+remaining spread of the frequency at a fixed code.
+
+Clock high time fell with the ring swing
+----------------------------------------
+With the ring swing cut from about 0.48 to 0.36 V, the clock buffers'
+restorers switched late on the rising phase, and the sampler clocks were
+high for 38.6 % of the period at tt against 46.5 % before (osc_tb, band 1
+code 128, tt, schematic). The restorer's NMOS was widened from 4 to 10 fins,
+which gives 43.6 % at tt, 45.4 % at ss and 41.7 % at ff and slows the ring
+by 0.3 % with the larger input load (same bench).
