@@ -212,6 +212,7 @@ def training(params, folder, lane_only):
     trainer = logic_trainer()
     if trainer is None:
         return None
+    Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / "loop_params.json"
     params.to_json(path)
     runs = {}

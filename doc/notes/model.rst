@@ -173,12 +173,15 @@ directions of the step are run and the worse is reported.
 ---------
 
 The figures below come from the model, built from schematic (transistor)
-block simulations of the cells as committed with the oscillator rework, at
-tt. The block runs are those of ``python3 -m model.bench`` at tt with two
+block simulations of the cells as committed with the oscillator rework.
+At tt the block runs are those of ``python3 -m model.bench`` with two
 workers. Two parts of that run were finished apart from it: its stairs
 were read once per step (the hold after a band change came later), and its
 latency deck found no operating point, so the latency comes from the deck
-started from rest (section 7) at the lock code. The training figures are
+started from rest (section 7) at the lock code. At ss and ff the runs are
+``python3 -m model.bench --lane-only --workers 1``, so they hold no direct
+transients, and the drift, margin and the trainings at 5000 ppm either side
+were run on the parameters that each run wrote. The training figures are
 the logic's own, trained on these parameters through its cocotb harness.
 
 .. list-table::
@@ -186,44 +189,91 @@ the logic's own, trained on these parameters through its cocotb harness.
 
    * - Figure
      - tt
+     - ss
+     - ff
    * - dac_monotonic
      - 1
-   * - dac_step_max_ppm (band 0, code 2)
+     - 1
+     - 1
+   * - dac_step_max_ppm
      - 672
+     - 618
+     - 685
    * - dac_step_mean_ppm
      - 502
+     -
+     -
    * - cover_low_ghz / cover_high_ghz
      - 3.455 / 4.598
+     - 3.359 / 4.354
+     - 3.621 / 4.850
    * - dac_direct_error_ppm (16 direct transients)
      - 214
-   * - F(I) fit, largest residual
-     - 626 ppm
+     - not run
+     - not run
+   * - F(I) fit, largest residual (ppm)
+     - 626
+     - 100
+     - 137
    * - lock point (band, code)
      - 1, 148
+     - 2, 139
+     - 0, 160
    * - kp_ppm per net vote
      - 749
+     - 641
+     - 849
    * - rpcr_ui
      - 2.80
+     - 3.60
+     - 2.14
    * - latency_ui
      - 6.68
-   * - sampling delay
-     - 8.19 ps (0.131 UI)
+     - 7.18
+     - 6.39
+   * - sampling delay (UI)
+     - 0.131
+     - 0.148
+     - 0.116
    * - sampler offsets d0..e3 (mV, input-referred)
-     - -4.22 -4.22 0.78 2.66 5.47 7.03 0.47 -4.53
-   * - trim shift at codes -31, 0, 31 (mV)
-     - -91.6, 0, 91.3
-   * - deterministic eye, height / width
-     - 375 mV / 0.926 UI
-   * - drift_ui / drift_errors (672 ppm step)
+     - -4.2 -4.2 0.8 2.7 5.5 7.0 0.5 -4.5
+     - -5.5 -4.5 0.5 2.3 6.1 7.7 0.2 -4.5
+     - -3.6 -4.2 0.8 2.7 5.5 6.7 0.8 -4.5
+   * - trim shift at code -31 / +31 (mV)
+     - -91.6 / 91.3
+     - -84.7 / 84.7
+     - -104.1 / 103.8
+   * - deterministic eye, height (mV) / width (UI)
+     - 375 / 0.926
+     - 370 / 0.936
+     - 356 / 0.922
+   * - drift_ui / drift_errors
      - 0.039 / 0
-   * - loop dither, peak to peak
-     - 0.089 UI
-   * - statistical opening at 1e-12 / margin_ui
-     - 0.796 UI / 0.609
+     - 0.035 / 0
+     - 0.044 / 0
+   * - loop dither, peak to peak (UI)
+     - 0.089
+     - 0.076
+     - 0.095
+   * - statistical opening at 1e-12 (UI) / margin_ui
+     - 0.796 / 0.609
+     - 0.804 / 0.630
+     - 0.786 / 0.593
    * - train_us (worse of +5000 and -5000 ppm)
      - 23.14
-   * - 0 ppm training: band, code, trims d0..e3
-     - 2, 44, +1 +1 0 0 -1 -2 0 +1
+     - 23.41
+     - 23.07
+   * - 0 ppm training: band, code
+     - 2, 44
+     - 3, 35
+     - 1, 56
+   * - 0 ppm training: trims d0..e3
+     - +1 +1 0 0 -1 -2 0 +1
+     - +2 +1 0 0 -2 -2 0 +1
+     - +1 +1 0 0 -1 -2 0 +1
+
+The kp_ppm at ff (849) is above the plan's 800 ppm ceiling for the drift
+budget, and the drift there is still 0.044 UI.
 
 The run times of the block runs at tt, each one ngspice process, are given
 below. The whole bench takes about 48 CPU minutes a corner, 24 minutes with
@@ -250,10 +300,11 @@ CPU minutes.
    * - pump, clock load
      - 30 s
 
-The direct errors are all negative, from -23 to -214 ppm: the table sits
-below the direct transients, most at the top of each band. The largest
-residual of the F(I) fit sits at the first step after a band change, which
-the hold now removes.
+The direct errors at tt are all negative, from -23 to -214 ppm: the table
+sits below the direct transients, most at the top of each band. The
+largest residual of the F(I) fit at tt sat at the first step after a band
+change, which the hold removes (ss and ff, run with it, fit within 100 and
+137 ppm).
 
 7 Design failures
 -----------------
