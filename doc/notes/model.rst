@@ -201,8 +201,8 @@ the logic's own, trained on these parameters through its cocotb harness.
      - 685
    * - dac_step_mean_ppm
      - 502
-     -
-     -
+     - not kept
+     - not kept
    * - cover_low_ghz / cover_high_ghz
      - 3.455 / 4.598
      - 3.359 / 4.354
