@@ -5,12 +5,13 @@
 
 import argparse
 import csv
+import math
 import os
 import re
+import resource
 import select
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,23 +25,28 @@ from model import mismatch, spice  # noqa: E402
 # --------------------------------------------------------------------------
 
 CELLS = ["sampler", "cml_buffer", "bias"]
-INSTANCE = "xdut"
 
 PERIOD = 250e-12
 FIRST_EDGE = 20e-12
-READ_AFTER_EDGE = 220e-12    # q is held by the SR latch through the reset phase
+# q is read and the sources for the next decision are changed 40 ps into
+# the reset phase, which leaves 100 ps for the input to settle.
+READ_AFTER_EDGE = 175e-12
+STOP_LATE = 20e-12
 
-# A 2 ps step moved seed 1's threshold at tt by 0.03 mV against 1 ps and
-# 0.5 ps, and takes about 30 % less time than 1 ps.
+# The transient runs on through stops, and with a step ceiling of 8 ps or
+# more it ended in "timestep too small" at a clock edge after a stop. 5 ps
+# kept every seed within 0.31 mV of decisions made from a fresh operating
+# point with 2 ps.
 TIME_STEP = "2p"
+MAX_STEP = "5p"
 
 # A trim that runs the wrong way leaves more than 100 mV, which the search
 # must still measure.
 SEARCH_SPAN = 0.256          # V differential, either side of zero
-SEARCH_STEPS = 12            # 0.125 mV resolution
-RESIDUAL_WINDOW = 8e-3       # V, tried first after trim
-RESIDUAL_STEPS = 7           # 0.125 mV resolution inside the window
-TRIM_DECISIONS = 2           # per step of the trim search, inputs shorted
+RESOLUTION = 0.25e-3         # V, width of the last bracket
+OFFSET_WINDOW = 32e-3        # V, searched first before trim
+RESIDUAL_WINDOW = 8e-3       # V, searched first after trim
+TRIM_DECISIONS = 1           # per step of the trim search, inputs shorted
 LINE_COMMON_MODE = 0.45      # buffer inputs during calibration
 BUFFER_LOAD_OHMS = 675       # cml_buffer load resistor, times rscale
 
@@ -48,7 +54,7 @@ BUFFER_LOAD_OHMS = 675       # cml_buffer load resistor, times rscale
 # shorted inputs), so a sampler whose q is high too often gets trim5 = 0.
 SIGN_RAISES = False
 
-STEP_TIMEOUT_S = 120
+BANK_SIZE = 16               # samplers in one deck
 WORKERS = 4
 
 
@@ -57,8 +63,10 @@ class BenchError(RuntimeError):
 
 
 # --------------------------------------------------------------------------
-# Measurement
+# Searches
 # --------------------------------------------------------------------------
+# Each search is a generator that yields the next request and is sent the
+# decision (0 or 1), so many samplers can be searched in one transient.
 
 def threshold(points):
     """Input level where the decisions turn from 0 to 1, from (level, decision) pairs.
@@ -80,12 +88,16 @@ def threshold(points):
     return (max(zeros) + min(ones)) / 2
 
 
-def bisection(decide, low, high, steps):
-    """(level, decision) pairs of a bisection between low and high."""
+def steps_for(low, high, resolution=RESOLUTION):
+    return max(1, math.ceil(math.log2((high - low) / resolution - 1e-9)))
+
+
+def bisection(low, high, resolution=RESOLUTION):
+    """Yields levels between low and high, and returns the (level, decision) pairs."""
     points = []
-    for _ in range(steps):
+    for _ in range(steps_for(low, high, resolution)):
         middle = (low + high) / 2
-        decision = decide(middle)
+        decision = yield middle
         points.append((middle, decision))
         if decision:
             high = middle
@@ -94,47 +106,131 @@ def bisection(decide, low, high, steps):
     return points
 
 
-def bisect(decide, low=-SEARCH_SPAN, high=SEARCH_SPAN, steps=SEARCH_STEPS):
-    """Threshold by bisection between low and high, and the (level, decision) pairs."""
-    points = bisection(decide, low, high, steps)
+def windowed_search(window, resolution=RESOLUTION, span=SEARCH_SPAN):
+    """Threshold inside a window about zero, else beyond it out to the span.
+
+    Decisions all alike in the window put the threshold beyond its last
+    level, and a second bisection runs from there to the end of the span.
+    """
+    points = yield from bisection(-window, window, resolution)
+    decisions = {decision for _, decision in points}
+    if decisions == {1}:
+        points += yield from bisection(-span, min(level for level, _ in points), resolution)
+    elif decisions == {0}:
+        points += yield from bisection(max(level for level, _ in points), span, resolution)
     return threshold(points), points
 
 
-def residual_search(decide, window=RESIDUAL_WINDOW, steps=RESIDUAL_STEPS):
-    """Threshold after trim: inside a window about zero when its ends bracket it, else over the whole range."""
-    ends = [(-window, decide(-window)), (window, decide(window))]
-    if [decision for _, decision in ends] == [0, 1]:
-        points = ends + bisection(decide, -window, window, steps)
-    else:
-        points = ends + bisection(decide, -SEARCH_SPAN, SEARCH_SPAN, SEARCH_STEPS)
-    return threshold(points), points
-
-
-def trim_search(count_ones, decisions=TRIM_DECISIONS, sign_raises=SIGN_RAISES):
+def trim_search(decisions=TRIM_DECISIONS, sign_raises=SIGN_RAISES):
     """Sign, then the five magnitude bits from the top, on counts with inputs shorted.
 
-    count_ones(sign, magnitude) gives the number of ones in decisions. q high
-    more than half the time means the threshold lies below zero and must be
-    raised. A magnitude bit is kept unless it turns the majority over.
+    Yields (sign, magnitude) once for every decision. q high more than half
+    the time means the threshold lies below zero and must be raised. A
+    magnitude bit is kept unless it turns the majority over.
     """
     history = []
 
     def high(sign, magnitude):
-        ones = count_ones(sign, magnitude)
-        if not 0 <= ones <= decisions:
-            raise BenchError(f"{ones} ones out of {decisions} decisions")
+        ones = 0
+        for _ in range(decisions):
+            decision = yield sign, magnitude
+            if decision not in (0, 1):
+                raise BenchError(f"decision {decision!r} is neither 0 nor 1")
+            ones += decision
         history.append((sign, magnitude, ones))
         return 2 * ones > decisions
 
-    start = high(0, 0)
+    start = yield from high(0, 0)
     sign = int(start == sign_raises)
     magnitude = 0
     for bit in range(4, -1, -1):
         trial = magnitude | (1 << bit)
-        if high(sign, trial) == start:
+        if (yield from high(sign, trial)) == start:
             magnitude = trial
     return sign, magnitude, history
 
+
+def at_code(search, sign, magnitude):
+    """A level search turned into (level, sign, magnitude) requests."""
+    try:
+        level = next(search)
+        while True:
+            level = search.send((yield level, sign, magnitude))
+    except StopIteration as done:
+        return done.value
+
+
+def shorted(search):
+    """A trim search turned into (level, sign, magnitude) requests at zero input."""
+    try:
+        sign, magnitude = next(search)
+        while True:
+            sign, magnitude = search.send((yield 0.0, sign, magnitude))
+    except StopIteration as done:
+        return done.value
+
+
+def settled(search, code=(0, 0)):
+    """Repeats the first request at every new trim code and drops its decision.
+
+    A change of trim5 with bit 4 had not settled 100 ps later at ss, and
+    the first decision came out on the wrong side.
+    """
+    try:
+        request = next(search)
+        while True:
+            if tuple(request[1:]) != code:
+                code = tuple(request[1:])
+                yield request
+            request = search.send((yield request))
+    except StopIteration as done:
+        return done.value
+
+
+def calibration():
+    """Offset at code zero, the trim search, and the offset left at the code found."""
+    return (yield from settled(trimmed_offsets()))
+
+
+def trimmed_offsets():
+    offset, _ = yield from at_code(windowed_search(OFFSET_WINDOW), 0, 0)
+    sign, magnitude, _ = yield from shorted(trim_search())
+    residual, _ = yield from at_code(windowed_search(RESIDUAL_WINDOW), sign, magnitude)
+    return {"offset_mv": offset * 1e3, "trim5": sign, "magnitude": magnitude,
+            "residual_mv": residual * 1e3}
+
+
+def lockstep(searches, cycle):
+    """Runs searches side by side, one decision each per call of cycle.
+
+    cycle(requests) gets one request per search (None once it has ended)
+    and returns one decision per search.
+    """
+    requests = [next(search) for search in searches]
+    results = [None] * len(searches)
+    while any(request is not None for request in requests):
+        decisions = cycle(list(requests))
+        if len(decisions) != len(searches):
+            raise BenchError(f"{len(decisions)} decisions for {len(searches)} samplers")
+        for index, search in enumerate(searches):
+            if requests[index] is None:
+                continue
+            try:
+                requests[index] = search.send(decisions[index])
+            except StopIteration as done:
+                results[index] = done.value
+                requests[index] = None
+    return results
+
+
+def drive(search, decide):
+    """Runs one search on decide(request), for a single sampler."""
+    return lockstep([search], lambda requests: [decide(requests[0])])[0]
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
 
 def worst_magnitude(values):
     if len(values) == 0:
@@ -153,10 +249,14 @@ def spread(values):
     return float(np.std(values, ddof=1))
 
 
+# --------------------------------------------------------------------------
+# Logs
+# --------------------------------------------------------------------------
+
 def read_values(text, names):
-    """The measured values named, each printed exactly once in the step's text."""
+    """The values named, each printed exactly once in the step's text."""
     found = {}
-    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", text, re.M):
+    for match in re.finditer(r"^\s*([A-Za-z_][\w]*(?:\[last\])?)\s*=\s*(\S+)\s*$", text, re.M):
         name = match[1].lower()
         if name not in names:
             continue
@@ -172,18 +272,14 @@ def read_values(text, names):
     return found
 
 
-def decisions_from(values, count, supply):
-    """0 or 1 for each decision, from q and qb read before the next clock edge."""
-    decided = []
-    for k in range(1, count + 1):
-        q, qb = values[f"q_{k}"], values[f"qb_{k}"]
-        # A spurious operating point can leave nodes far outside the rails
-        if not all(-0.1 * supply < level < 1.1 * supply for level in (q, qb)):
-            raise BenchError(f"decision {k} outside the rails: q {q:.3g} V, qb {qb:.3g} V")
-        if abs(q - qb) < 0.5 * supply:
-            raise BenchError(f"decision {k} unresolved: q {q:.3f} V, qb {qb:.3f} V")
-        decided.append(int(q > qb))
-    return decided
+def decision(q, qb, supply, label):
+    """0 or 1 from q and qb read in the reset phase."""
+    # A spurious operating point can leave nodes far outside the rails
+    if not all(-0.1 * supply < level < 1.1 * supply for level in (q, qb)):
+        raise BenchError(f"{label} outside the rails: q {q:.3g} V, qb {qb:.3g} V")
+    if abs(q - qb) < 0.5 * supply:
+        raise BenchError(f"{label} unresolved: q {q:.3f} V, qb {qb:.3f} V")
+    return int(q > qb)
 
 
 # --------------------------------------------------------------------------
@@ -225,7 +321,6 @@ class Session:
         return text
 
     def read_until(self, marker):
-        deadline = time.monotonic() + STEP_TIMEOUT_S
         pattern = re.compile(rb"^" + re.escape(marker.encode()) + rb"\r?$", re.M)
         stream = self.process.stdout.fileno()
         while True:
@@ -234,16 +329,12 @@ class Session:
                 text = self.buffer[:found.end()].decode(errors="replace")
                 self.buffer = self.buffer[found.end():]
                 return text
-            left = deadline - time.monotonic()
-            if left <= 0:
-                raise BenchError(f"ngspice step timed out after {STEP_TIMEOUT_S} s")
-            ready, _, _ = select.select([stream], [], [], left)
-            if ready:
-                chunk = os.read(stream, 65536)
-                if not chunk:
-                    self.log.write(self.buffer.decode(errors="replace"))
-                    raise BenchError(f"ngspice quit (see {self.log.name})")
-                self.buffer += chunk
+            select.select([stream], [], [])
+            chunk = os.read(stream, 65536)
+            if not chunk:
+                self.log.write(self.buffer.decode(errors="replace"))
+                raise BenchError(f"ngspice quit (see {self.log.name})")
+            self.buffer += chunk
 
     def close(self):
         try:
@@ -298,91 +389,165 @@ print common
 """
 
 
-def sampler_deck(header, common_mode):
-    bits = "\n".join(f"vtrim{k} trim{k} 0 0" for k in range(6))
-    return f"""* sampler with seeded mismatch, trim search
+def instance(index):
+    return f"xs{index}"
+
+
+def sampler_lines(index):
+    """One sampler of the bank with its own sources and loads."""
+    trims = " ".join(f"trim{bit}_{index}" for bit in range(5, -1, -1))
+    sources = "\n".join(f"vtrim{bit}_{index} trim{bit}_{index} 0 0" for bit in range(6))
+    return f"""
+* sampler {index}
+vdiff_p{index} inp_src{index} cm dc 0
+vdiff_n{index} inn_src{index} cm dc 0
+rsrc_p{index} inp_src{index} inp{index} {{{BUFFER_LOAD_OHMS}*rscale}}
+rsrc_n{index} inn_src{index} inn{index} {{{BUFFER_LOAD_OHMS}*rscale}}
+cw_inp{index} inp{index} 0 {{8f*wire}}
+cw_inn{index} inn{index} 0 {{8f*wire}}
+rclk{index} clk_src clk{index} 100
+cw_clk{index} clk{index} 0 {{4f*wire}}
+{sources}
+{instance(index)} inp{index} inn{index} clk{index} q_{index} qb_{index} {trims} vdd 0 sampler
+nload_q_up{index}  q_load{index}  q_{index}  vdd vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+nload_q_dn{index}  q_load{index}  q_{index}  0   0   nmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+nload_qb_up{index} qb_load{index} qb_{index} vdd vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+nload_qb_dn{index} qb_load{index} qb_{index} 0   0   nmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+cw_q{index}       q_{index}       0 {{3f*wire}}
+cw_qb{index}      qb_{index}      0 {{3f*wire}}
+cw_q_load{index}  q_load{index}   0 {{0.15f*wire}}
+cw_qb_load{index} qb_load{index}  0 {{0.15f*wire}}
+"""
+
+
+def bank_deck(header, common_mode, count):
+    samplers = "".join(sampler_lines(index) for index in range(1, count + 1))
+    return f"""* sampler bank with seeded mismatch, trim search in lockstep
 {includes(header)}
 vdd vdd 0 {{vdd}}
 
 * input: buffer output common mode behind the buffer's load resistor,
 * and the lane's wire from buffer to samplers
 vcm cm 0 {common_mode:.6f}
-vdiff_p inp_src cm dc 0
-vdiff_n inn_src cm dc 0
-rsrc_p inp_src inp {{{BUFFER_LOAD_OHMS}*rscale}}
-rsrc_n inn_src inn {{{BUFFER_LOAD_OHMS}*rscale}}
-cw_inp inp 0 {{8f*wire}}
-cw_inn inn 0 {{8f*wire}}
 
 * clock: 10 ps edges behind 100 ohm, as from a clock buffer, and 20 um of wire
 vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e12:.0f}p 10p 10p 115p {PERIOD * 1e12:.0f}p)
-rclk clk_src clk 100
-cw_clk clk 0 {{4f*wire}}
-
-* trim bits, static from the logic
-{bits}
-
-{INSTANCE} inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 sampler
 
 * retimer input inverter on each output, and 15 um of wire
-nload_q_up   q_load  q  vdd vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-nload_q_dn   q_load  q  0   0   nmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-nload_qb_up  qb_load qb vdd vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-nload_qb_dn  qb_load qb 0   0   nmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-cw_q      q       0 {{3f*wire}}
-cw_qb     qb      0 {{3f*wire}}
-cw_q_load  q_load  0 {{0.15f*wire}}
-cw_qb_load qb_load 0 {{0.15f*wire}}
+{samplers}
 .end
 """
 
 
 # --------------------------------------------------------------------------
-# One seed
+# Bank of samplers
 # --------------------------------------------------------------------------
 
-class Sampler:
-    """The sampler of one seed in its own ngspice session."""
+class Bank:
+    """Samplers of several seeds in one deck, one decision each per clock cycle.
 
-    def __init__(self, session, devices, seed):
+    The transient runs on from cycle to cycle. It stops in every reset phase,
+    where q is read and the sources for the next decision are changed.
+    """
+
+    def __init__(self, session, devices, seeds):
         self.session = session
-        text = session.step(["option klu"] + mismatch.alter_lines(INSTANCE, devices, seed)
-                            + ["let supply = @vdd[dc]", "print supply"])
+        self.count = len(seeds)
+        commands = ["option klu"]
+        for index, seed in enumerate(seeds, 1):
+            commands += mismatch.alter_lines(instance(index), devices, seed)
+        commands += ["let supply = @vdd[dc]", "print supply"]
+        text = session.step(commands)
         self.supply = read_values(text, ["supply"])["supply"]
         if not 0.5 < self.supply < 1.0:
             raise BenchError(f"supply read as {self.supply} V")
+        self.sources = {}
+        self.cycles = 0
+        saved = " ".join(f"q_{index} qb_{index}" for index in range(1, self.count + 1))
+        self.session.step([f"save time {saved}"])
 
-    def decide(self, level, sign, magnitude, count):
-        commands = [f"alter vdiff_p dc={level / 2:.9e}", f"alter vdiff_n dc={-level / 2:.9e}",
-                    f"alter vtrim5 dc={self.supply * sign:.6f}"]
-        commands += [f"alter vtrim{k} dc={self.supply * ((magnitude >> k) & 1):.6f}" for k in range(5)]
-        commands.append(f"tran {TIME_STEP} {count * PERIOD * 1e12:.0f}p")
-        names = []
-        for k in range(1, count + 1):
-            at = (FIRST_EDGE + (k - 1) * PERIOD + READ_AFTER_EDGE) * 1e12
-            commands += [f"meas tran q_{k} find v(q) at={at:.0f}p", f"meas tran qb_{k} find v(qb) at={at:.0f}p"]
-            names += [f"q_{k}", f"qb_{k}"]
-        commands.append("destroy all")
-        return decisions_from(read_values(self.session.step(commands), names), count, self.supply)
+    def source_commands(self, requests):
+        commands = []
+        for index, request in enumerate(requests, 1):
+            if request is None:
+                continue
+            level, sign, magnitude = request
+            wanted = {f"vdiff_p{index}": level / 2, f"vdiff_n{index}": -level / 2,
+                      f"vtrim5_{index}": self.supply * sign}
+            wanted.update({f"vtrim{bit}_{index}": self.supply * ((magnitude >> bit) & 1)
+                           for bit in range(5)})
+            for name, value in wanted.items():
+                if self.sources.get(name) != value:
+                    commands.append(f"alter {name} dc={value:.9e}")
+                    self.sources[name] = value
+        return commands
+
+    def cycle(self, requests, judged=True):
+        if len(requests) != self.count:
+            raise BenchError(f"{len(requests)} requests for {self.count} samplers")
+        commands = self.source_commands(requests)
+        read_at = FIRST_EDGE + self.cycles * PERIOD + READ_AFTER_EDGE
+        # The saves are taken when the transient starts, so deleting every
+        # breakpoint later leaves them in place
+        if self.cycles == 0:
+            commands += [f"stop when time > {read_at * 1e12:.3f}p",
+                         f"tran {TIME_STEP} {(MAX_CYCLES + 2) * PERIOD * 1e12:.0f}p 0 {MAX_STEP}"]
+        else:
+            commands += ["delete all", f"stop when time > {read_at * 1e12:.3f}p", "resume"]
+        self.cycles += 1
+        if self.cycles > MAX_CYCLES + 1:
+            raise BenchError(f"search took more than {MAX_CYCLES} cycles")
+
+        names = ["time[last]"]
+        for index in range(1, self.count + 1):
+            names += [f"q_{index}[last]", f"qb_{index}[last]"]
+        commands += ["let last = length(time) - 1", "print " + " ".join(names)]
+        values = read_values(self.session.step(commands), names)
+
+        # The stop lands on the first time point past read_at
+        if not read_at <= values["time[last]"] < read_at + STOP_LATE:
+            raise BenchError(f"cycle {self.cycles} stopped at {values['time[last]']:.4g} s, "
+                             f"not after {read_at:.4g} s")
+        if not judged:
+            return []
+        return [decision(values[f"q_{index}[last]"], values[f"qb_{index}[last]"], self.supply,
+                         f"sampler {index}, cycle {self.cycles}")
+                for index in range(1, self.count + 1)]
+
+    def warm_up(self):
+        """One cycle at zero input and code zero, not judged.
+
+        The operating point leaves every SR latch near its metastable point,
+        which the first clock edge may not resolve by the time q is read.
+        """
+        self.cycle([(0.0, 0, 0)] * self.count, judged=False)
 
 
-def run_seed(folder, header, common_mode, devices, seed):
-    seed_folder = Path(folder) / f"seed{seed:02d}"
-    seed_folder.mkdir(parents=True, exist_ok=True)
-    session = Session(seed_folder, "sampler", sampler_deck(header, common_mode))
+def longest_calibration():
+    """Cycles of the longest calibration, with both windows missed and a settling cycle at every code."""
+    outer = steps_for(OFFSET_WINDOW, SEARCH_SPAN) + steps_for(RESIDUAL_WINDOW, SEARCH_SPAN)
+    return (steps_for(-OFFSET_WINDOW, OFFSET_WINDOW) + steps_for(-RESIDUAL_WINDOW, RESIDUAL_WINDOW)
+            + outer + 6 * TRIM_DECISIONS + 6)
+
+
+MAX_CYCLES = longest_calibration()
+
+
+def run_bank(folder, header, common_mode, devices, seeds):
+    bank_folder = Path(folder) / f"bank{seeds[0]:02d}"
+    bank_folder.mkdir(parents=True, exist_ok=True)
+    session = Session(bank_folder, "bank", bank_deck(header, common_mode, len(seeds)))
     try:
-        sampler = Sampler(session, devices, seed)
-        offset, _ = bisect(lambda level: sampler.decide(level, 0, 0, 1)[0])
-        sign, magnitude, _ = trim_search(lambda s, m: sum(sampler.decide(0.0, s, m, TRIM_DECISIONS)))
-        residual, _ = residual_search(lambda level: sampler.decide(level, sign, magnitude, 1)[0])
+        bank = Bank(session, devices, seeds)
+        bank.warm_up()
+        results = lockstep([calibration() for _ in seeds], bank.cycle)
     finally:
         session.close()
-    return {"seed": seed, "offset_mv": offset * 1e3, "trim5": sign, "magnitude": magnitude,
-            "residual_mv": residual * 1e3}
+    return [{"seed": seed, **result} for seed, result in zip(seeds, results)]
 
 
 def buffer_common_mode(folder, header):
-    log = spice.run(common_mode_deck(header), folder, "common_mode", STEP_TIMEOUT_S)
+    log = spice.run(common_mode_deck(header), folder, "common_mode", 600)
     value = read_values(log, ["common"])["common"]
     if not 0.2 < value < 0.8:
         raise BenchError(f"buffer output common mode {value:.3f} V is off")
@@ -393,7 +558,11 @@ def buffer_common_mode(folder, header):
 # Bench
 # --------------------------------------------------------------------------
 
-def run_bench(folder, seeds, workers):
+def banks(seeds, size):
+    return [list(seeds[start:start + size]) for start in range(0, len(seeds), size)]
+
+
+def run_bench(folder, seeds, workers, bank_size):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner_from_environment()
@@ -403,7 +572,9 @@ def run_bench(folder, seeds, workers):
     print(f"common_mode_v = {common_mode:.4f}")
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda seed: run_seed(folder, header, common_mode, devices, seed), seeds))
+        groups = list(pool.map(lambda group: run_bank(folder, header, common_mode, devices, group),
+                               banks(seeds, bank_size)))
+    results = [result for group in groups for result in group]
 
     with open(folder / "sampler_offsets.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(results[0]))
@@ -412,11 +583,13 @@ def run_bench(folder, seeds, workers):
 
     offsets = [result["offset_mv"] for result in results]
     residuals = [result["residual_mv"] for result in results]
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"seeds = {len(results)}")
     print(f"offset_untrimmed_max_mv = {worst_magnitude(offsets):.3f}")
     print(f"offset_sigma_mv = {spread(offsets):.3f}")
     print(f"offset_trimmed_mv = {worst_magnitude(residuals):.3f}")
     print(f"trim_magnitude_max = {max(result['magnitude'] for result in results)}")
+    print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 def main():
@@ -424,13 +597,14 @@ def main():
     parser.add_argument("--seeds", type=int, help="first N seeds of the bench only")
     parser.add_argument("--workers", type=int,
                         default=int(os.environ.get("SAMPLER_WORKERS", WORKERS)))
+    parser.add_argument("--bank", type=int, default=BANK_SIZE, help="samplers in one deck")
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()
     seeds = mismatch.BENCH_SEEDS[:arguments.seeds] if arguments.seeds else mismatch.BENCH_SEEDS
     folder = os.environ.get("SIGNOFF_DIR") or arguments.out or \
         spice.ROOT / "build" / "sampler" / os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        run_bench(folder, seeds, max(1, arguments.workers))
+        run_bench(folder, seeds, max(1, arguments.workers), max(1, arguments.bank))
     except (spice.SpiceError, mismatch.MismatchError, BenchError) as error:
         print(f"sampler: {error}", file=sys.stderr)
         sys.exit(1)
