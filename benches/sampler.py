@@ -33,12 +33,11 @@ FIRST_EDGE = 20e-12
 READ_AFTER_EDGE = 175e-12
 STOP_LATE = 20e-12
 
-# The transient runs on through stops, and with a step ceiling of 8 ps or
-# more it ended in "timestep too small" at a clock edge after a stop. 5 ps
-# kept every seed within 0.31 mV of decisions made from a fresh operating
-# point with 2 ps.
+# The transient runs on through stops, and with a step ceiling of 5 ps at
+# ff, or 8 ps and more at tt, it ended in "timestep too small" within 30 ps
+# of a rising clock edge after a stop.
 TIME_STEP = "2p"
-MAX_STEP = "5p"
+MAX_STEP = "2p"
 
 # A trim that runs the wrong way leaves more than 100 mV, which the search
 # must still measure.
@@ -398,7 +397,7 @@ def sampler_lines(index):
     trims = " ".join(f"trim{bit}_{index}" for bit in range(5, -1, -1))
     sources = "\n".join(f"vtrim{bit}_{index} trim{bit}_{index} 0 0" for bit in range(6))
     return f"""
-* sampler {index}
+* sampler {index}: differential input about the common mode, trim bits from the logic
 vdiff_p{index} inp_src{index} cm dc 0
 vdiff_n{index} inn_src{index} cm dc 0
 rsrc_p{index} inp_src{index} inp{index} {{{BUFFER_LOAD_OHMS}*rscale}}
@@ -408,7 +407,10 @@ cw_inn{index} inn{index} 0 {{8f*wire}}
 rclk{index} clk_src clk{index} 100
 cw_clk{index} clk{index} 0 {{4f*wire}}
 {sources}
+
 {instance(index)} inp{index} inn{index} clk{index} q_{index} qb_{index} {trims} vdd 0 sampler
+
+* retimer input inverter on each output, and 15 um of wire
 nload_q_up{index}  q_load{index}  q_{index}  vdd vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
 nload_q_dn{index}  q_load{index}  q_{index}  0   0   nmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
 nload_qb_up{index} qb_load{index} qb_{index} vdd vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
@@ -430,10 +432,8 @@ vdd vdd 0 {{vdd}}
 * and the lane's wire from buffer to samplers
 vcm cm 0 {common_mode:.6f}
 
-* clock: 10 ps edges behind 100 ohm, as from a clock buffer, and 20 um of wire
+* clock: 10 ps edges behind 100 ohm each, as from a clock buffer, and 20 um of wire
 vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e12:.0f}p 10p 10p 115p {PERIOD * 1e12:.0f}p)
-
-* retimer input inverter on each output, and 15 um of wire
 {samplers}
 .end
 """
