@@ -59,17 +59,42 @@ device polarities (nmos_lvt at tt went from 287.3 mV to 257.3 mV for +30 mV).
 The input is driven through the buffer's load resistance (675 ohm times
 rscale) at the buffer's output common mode, found from an operating point of
 the cml_buffer and bias cells at the same corner. The clock has 10 ps edges
-behind 100 ohm, and q and qb each drive a retimer input inverter. Every
-step of a search starts from the deck's operating point, so no step carries
-the memory of the one before. For each seed the bench finds the threshold at code
-zero by bisection, runs the six-step search of section 1 with two decisions a
-step at shorted inputs, and finds the threshold at the chosen code. The
-thresholds are resolved to 0.125 mV. The bench writes the offset, code and
-residual of every seed to ``sampler_offsets.csv`` in its run folder.
+behind 100 ohm, and q and qb each drive a retimer input inverter.
+
+Sixteen samplers share one deck, each with its own seed, instance, input
+sources, trim sources, clock resistor and loads, and four decks run side by
+side. The samplers of a deck are searched in lockstep, so one clock cycle of
+one transient gives every sampler its next decision. The transient is never
+restarted. It stops 175 ps after every rising clock edge, in the reset phase,
+where q is read from the SR latch and the sources for the next decision are
+changed, which leaves 100 ps for the input to settle. A decision can
+therefore carry the memory of the one before, which section 5 bounds at
+0.01 mV. The first cycle is not judged, because the operating point leaves
+every SR latch near its metastable point.
+
+Each sampler then takes the following steps:
+
+#. the threshold at code zero, by bisection within ±32 mV to a 0.25 mV
+   bracket (8 decisions),
+#. the six-step search of section 1 at shorted inputs, with one decision a
+   step (6 decisions),
+#. the threshold at the chosen code, by bisection within ±8 mV to a 0.25 mV
+   bracket (6 decisions).
+
+Every change of trim code is followed by one cycle whose decision is
+dropped, so the trim controls have 350 ps to settle. A threshold is the
+middle of its last bracket. When every decision in a
+window falls on one side, the bisection goes on from the window's last level
+out to ±256 mV, so a trim that runs the wrong way is still measured. A deck
+with no window missed takes at most 27 clock cycles. The bench writes the offset,
+code and residual of every seed to ``sampler_offsets.csv`` in its run folder.
 
 The figures below come from ``signoff sim signoff/lane.toml sampler --corner
-C`` at each corner. The buffer's output common mode was 0.503 V at tt,
-0.461 V at ss and 0.536 V at ff.
+C`` at each corner, on a machine shared with other simulations. The buffer's
+output common mode was 0.503 V at tt, 0.461 V at ss and 0.536 V at ff. The ss
+and tt rows were run with a 5 ps step ceiling, before the ff failure below
+set it to 2 ps, and the tt row also with two decisions a step and no
+settling cycle.
 
 .. list-table:: Sampler bench, 64 seeds (schematic)
    :header-rows: 1
@@ -79,31 +104,74 @@ C`` at each corner. The buffer's output common mode was 0.503 V at tt,
      - Worst offset before trim (mV)
      - Worst offset after trim (mV)
      - Largest magnitude
+     - Step ceiling (ps)
+     - Wall time (s)
+     - ngspice CPU time (s)
    * - tt
-     - 5.80
-     - 14.69
-     - 3.19
+     - 5.75
+     - 14.63
+     - 2.63
      - 5
+     - 5
+     - 172
+     - 574
    * - ss
-     - 5.79
-     - 14.44
-     - 2.19
+     - 5.77
+     - 14.38
+     - 2.38
      - 6
+     - 5
+     - 158
+     - 613
    * - ff
-     - 5.83
-     - 14.81
-     - 3.56
+     - 5.81
+     - 14.88
+     - 3.63
      - 4
+     - 2
+     - 483
+     - 1212
 
 The specification allows 12 mV after trim. The search leaves at most about
 one step, on the side of the offset before trim, because it keeps a bit only
 while the majority of q holds.
 
+An earlier form of the bench ran every decision as its own transient from a
+fresh operating point, with a 2 ps step ceiling and 0.125 mV brackets, and
+took about 30 CPU seconds a seed. On seeds 1 to 16 at tt both forms found the
+same code for every seed. The offsets before trim differed by at most
+0.31 mV and those after trim by at most 0.56 mV (seed 13, at magnitude 4).
+
 The fault ``tests/faults/sampler_trim_sign_swapped.patch`` swaps trim5 and its
 inverse on the select gates, so the cell's polarity no longer matches the
-search. Every seed then runs to magnitude 31 away from zero. On the first
-eight seeds at tt the bench gave 103.1 mV after trim (``python3
-benches/sampler.py --seeds 8`` with the patched cell as the netlist).
+search. Every seed then runs to magnitude 31 away from zero. With the patch
+applied to a copy of the project, the bench at tt (``SIGNOFF_CORNER=tt
+python3 benches/sampler.py``, 5 ps step ceiling) gave 105.1 mV after trim, and
+no seed less than 100.2 mV, in 270 s of wall time and 763 s of ngspice CPU
+time.
+
+Bench failures
+~~~~~~~~~~~~~~
+
+The step ceiling is 2 ps, as in the earlier form. With 8, 10, 15 or 20 ps
+at tt, with the trapezoidal and with the Gear method, the transient that runs
+on through the stops ended in "timestep too small" within 30 ps of a rising
+clock edge on one of the first few cycles. With 5 ps the decks at tt and ss
+ran through, but at ff one deck ended in the same way on its tenth cycle
+(trouble reported at an input node) and another stalled. With 2 ps a deck
+costs about twice the CPU time of 5 ps.
+
+With two decisions a step and no settling cycle, every seed at ss whose
+search set trim5 ended at magnitude 16 with about -30 mV left (39.1 mV worst
+after trim). The change of trim5 together with bit 4 had not reached the
+varactor controls 100 ps later, so the first decision at magnitude 16 came
+out as at code zero and the bit was kept. The decision after every change of
+code is now dropped.
+
+With the Gear method the first read found q and qb of one sampler at 0.44 V
+and 0.25 V, because the SR latch had not left the metastable state of the
+operating point. The first cycle is now a warm-up at zero input and code
+zero that is not judged.
 
 3. Crossed corners
 ------------------
