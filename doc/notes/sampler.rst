@@ -92,9 +92,8 @@ code and residual of every seed to ``sampler_offsets.csv`` in its run folder.
 The figures below come from ``signoff sim signoff/lane.toml sampler --corner
 C`` at each corner, on a machine shared with other simulations. The buffer's
 output common mode was 0.503 V at tt, 0.461 V at ss and 0.536 V at ff. The ss
-and tt rows were run with a 5 ps step ceiling, before the ff failure below
-set it to 2 ps, and the tt row also with two decisions a step and no
-settling cycle.
+row was run with a 5 ps step ceiling, before the ff failure below set it to
+2 ps.
 
 .. list-table:: Sampler bench, 64 seeds (schematic)
    :header-rows: 1
@@ -108,13 +107,13 @@ settling cycle.
      - Wall time (s)
      - ngspice CPU time (s)
    * - tt
-     - 5.75
+     - 5.77
      - 14.63
      - 2.63
      - 5
-     - 5
-     - 172
-     - 574
+     - 2
+     - 360
+     - 1146
    * - ss
      - 5.77
      - 14.38
@@ -140,7 +139,8 @@ An earlier form of the bench ran every decision as its own transient from a
 fresh operating point, with a 2 ps step ceiling and 0.125 mV brackets, and
 took about 30 CPU seconds a seed. On seeds 1 to 16 at tt both forms found the
 same code for every seed. The offsets before trim differed by at most
-0.31 mV and those after trim by at most 0.56 mV (seed 13, at magnitude 4).
+0.19 mV and those after trim by at most 0.31 mV. The bench now takes about
+18 CPU seconds a seed at tt.
 
 The fault ``tests/faults/sampler_trim_sign_swapped.patch`` swaps trim5 and its
 inverse on the select gates, so the cell's polarity no longer matches the
