@@ -63,12 +63,12 @@ def simulate_blocks(folder, header, vdd, lane_only, workers):
 
 
 def _simulate_blocks(pool, folder, header, vdd, lane_only):
-    # longest runs first, two at a time
+    # Runs on the path to the latency run go first, and the runs that
+    # nothing waits for fill the workers after it.
     load = blocks.clock_load(folder, header)
     first, second = stair_steps()
     stairs = [pool.submit(blocks.ring_curves, folder, header, vdd, first, "stairs_a", load),
               pool.submit(blocks.ring_curves, folder, header, vdd, second, "stairs_b", load)]
-    offsets = pool.submit(blocks.sampler_offsets, folder, header)
     trim = pool.submit(blocks.sampler_trim, folder, header)
 
     # sources swept at VRING levels that bracket the ring's own
@@ -77,6 +77,17 @@ def _simulate_blocks(pool, folder, header, vdd, lane_only):
     levels = source_levels(ring.voltage)
     pump = pool.submit(blocks.pump, folder, header, levels)
     sources = [pool.submit(blocks.source_currents, folder, header, level) for level in levels]
+    offsets = pool.submit(blocks.sampler_offsets, folder, header)
+
+    # the pump's resting current joins the band and DAC at VRING
+    slopes, rest, tau = pump.result()
+    currents = np.stack([future.result() for future in sources], axis=2) + rest[None, None, :]
+    source_table = oscillator.Sources(currents, levels)
+    current, voltage, table = oscillator.solve(source_table, ring)
+
+    lock_band, lock_code = lock_point(table)
+    sampling_delay = trim.result()["sampling_delay_s"]
+    latency = pool.submit(blocks.latency, folder, header, vdd, lock_band, lock_code, sampling_delay, tau)
     front = pool.submit(blocks.front_pulse, folder, header)
     directs = {}
     if not lane_only:
@@ -85,16 +96,7 @@ def _simulate_blocks(pool, folder, header, vdd, lane_only):
                 directs[(band, code)] = pool.submit(blocks.direct_frequency, folder, header, vdd, band, code,
                                                    load)
 
-    # the pump's resting current joins the band and DAC at VRING
-    slopes, rest, tau = pump.result()
-    currents = np.stack([future.result() for future in sources], axis=2) + rest[None, None, :]
-    source_table = oscillator.Sources(currents, levels)
-    current, voltage, table = oscillator.solve(source_table, ring)
-
     sampler_result = dict(trim.result(), offsets_mv=offsets.result())
-    lock_band, lock_code = lock_point(table)
-    latency = pool.submit(blocks.latency, folder, header, vdd, lock_band, lock_code,
-                          sampler_result["sampling_delay_s"], tau)
     pulse_time, pulse = front.result()
     direct = [(band, code, future.result()) for (band, code), future in directs.items()]
     latency_ui, latency_hz = latency.result()

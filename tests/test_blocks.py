@@ -147,3 +147,33 @@ def test_first_code_of_a_band_is_held_twice():
     held, read = blocks.held_steps([(0, 0), (0, 255), (1, 0), (1, 255)])
     assert held == [(0, 0), (0, 255), (1, 0), (1, 0), (1, 255)]
     assert read == [True, True, False, True, True]
+
+
+def test_thresholds_in_millivolts_within_their_span():
+    log = "threshold_ma = 6.2500000000e-03\nthreshold_mb = -4.1250000000e-02\n"
+    units = [("ma", 0), ("mb", 0)]
+    assert blocks.thresholds_mv(log, units, 0.08).tolist() == [pytest.approx(6.25), pytest.approx(-41.25)]
+    with pytest.raises(BlockError):
+        blocks.thresholds_mv(log, units, 0.04)
+    with pytest.raises(BlockError):
+        blocks.thresholds_mv("threshold_ma = 6.25e-03\n", units, 0.08)
+
+
+def test_bisection_reaches_the_resolution_it_claims():
+    assert 2 * blocks.OFFSET_RANGE / 2 ** blocks.BISECTION_STEPS <= 0.32e-3
+    assert 2 * blocks.TRIM_RANGE / 2 ** blocks.BISECTION_STEPS <= 0.63e-3
+    deck = blocks.sampler_deck("header.spice", [("ma", 0)], [], False, blocks.OFFSET_RANGE)
+    assert "let low_ma = -0.08" in deck and "let high_ma = 0.08" in deck
+
+
+def test_current_averaged_over_the_counted_periods():
+    # a current ramp read over a window whose ends fall between edges
+    table = clocks(4e9)
+    time = table["time"]
+    ramp = 1e-3 + 1e-3 * time / 3e-9
+    frequency, ends = blocks.ring_periods(table, 0.7, 0.52e-9, 1.47e-9)
+    assert frequency == pytest.approx(4e9, rel=2e-4)
+    middle = np.mean([(start + stop) / 2 for start, stop in ends])
+    assert blocks.spanned_mean(time, ramp, ends) == pytest.approx(1e-3 + 1e-3 * middle / 3e-9, rel=1e-4)
+    assert blocks.spanned_mean(time, ramp, ends) != pytest.approx(blocks.window_mean(time, ramp, 0.52e-9, 1.47e-9),
+                                                                  rel=1e-3)
