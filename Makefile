@@ -34,7 +34,7 @@ channel: setup
 
 # Block simulations at one corner, the model built from them, the logic trained on it
 model: setup
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model --plot doc/plots/training_$(CORNER).png
 
 # The main job: the model's lane part, then the transistor lane at one corner, with its eye plot
 lane: setup

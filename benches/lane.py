@@ -420,18 +420,47 @@ def model_plan(folder, corner, header):
     """The part of the model that the lane uses, run at the corner: codes, trims, sampling delay."""
     found = model_bench.run(Path(folder) / "model", corner, header, spice.netlist_lines(CELLS),
                             lane_only=True)
-    if found.get("training") is None or not found["training"].get("passed_0ppm"):
+    if found.get("training") is None or not found["training"]["runs"][0.0]["passed"]:
         raise BenchError("the logic did not train on the model at 0 ppm, so the lane has no codes")
     return found
 
 
-def run_model(folder):
+def training_plot(path, runs):
+    """Band and code against time for each training of the logic on the model."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for ppm, run in sorted(runs.items()):
+        trace = np.asarray(run["trace"], dtype=float)
+        if trace.ndim != 2 or trace.shape[0] < 2:
+            raise BenchError(f"the training at {ppm:+.0f} ppm left no trace")
+        axes.step(trace[:, 0], trace[:, 1] * 256 + trace[:, 2], where="post", linewidth=0.8,
+                  label=f"{ppm:+.0f} ppm")
+    axes.set_xlabel("time from reset release (us)")
+    axes.set_ylabel("256 x band + DAC code")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
+
+
+def run_model(folder, plot=None):
     corner = spice.corner_from_environment()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     found = model_bench.run(folder, corner, spice.header_path(folder, corner), spice.netlist_lines(CELLS))
     for name, value in model_bench.figures(found):
         print(f"{name} = {value:.6g}")
+    if plot:
+        if found.get("training") is None:
+            raise BenchError("no training to plot")
+        training_plot(plot, found["training"]["runs"])
 
 
 def run_lane(folder, plot=None):
@@ -510,14 +539,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("part", nargs="?", choices=["model", "lane"], default="lane",
                         help="the model bench alone, or the model's lane part and the transistor lane")
-    parser.add_argument("--plot", help="PNG of the eye at the sampler inputs")
+    parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR") or arguments.out or \
         spice.ROOT / "build" / arguments.part / os.environ.get("SIGNOFF_CORNER", "tt")
     try:
         if arguments.part == "model":
-            run_model(folder)
+            run_model(folder, arguments.plot)
         else:
             run_lane(folder, arguments.plot)
     except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError,

@@ -32,9 +32,10 @@ and its rows stay in ``signoff/pending`` until the part exists.
      - Each vote is the sign of the early-minus-late count over 16 words;
        latency at most 8 UI on average; Kp 600 to 800 ppm; hold range
        budgeted as 2·Kp.
-     - Loop model sweep of Kp and DAC step, pull-in from 1000 to 7000 ppm,
-       rows ``training`` and ``drift`` at every corner (model bench, not
-       built yet).
+     - Rows ``training`` and ``drift`` at every corner (model bench: the
+       logic trained on the loop model at +5000, 0 and -5000 ppm, and 64
+       identical bits with the code one worst step off); the loop model's
+       tests of lock from ±5000 ppm and of a reversed pump.
    * - R2
      - The lane run placed the ring node, not the sampler clocks, at the
        lock phase; the clock buffers add 0.6 UI (ff) to 1.4 UI (ss), more
@@ -53,7 +54,7 @@ and its rows stay in ``signoff/pending`` until the part exists.
        own oscillator runs free at those codes before the data; f(band,
        code) of the model is checked against direct transients.
      - Rows ``free_run`` (lane bench) and ``dac_model_error`` (model
-       bench, not built yet).
+       bench, 16 direct transients of the loaded oscillator).
    * - R4
      - Searching bands at code 128 with bands 9 % apart and a DAC of
        ±6 % strands the DAC at code 255, and tracking cannot pull in
@@ -62,8 +63,9 @@ and its rows stay in ``signoff/pending`` until the part exists.
      - Bands are searched at code 32; a DAC result within 12 codes of
        either end moves the band and searches again; 255·I_LSB is at
        least 1.25·ΔI_band.
-     - Logic bench case with the target at a band edge (logic bench, not
-       built yet); rows ``training``, ``cover_low`` and ``cover_high``.
+     - Logic bench case ``band_edge`` (the DAC search ends near an end,
+       the band moves and the search repeats); rows ``training``,
+       ``cover_low`` and ``cover_high`` at every corner (model bench).
    * - R5
      - The four-stage pseudo-differential ring has four inversions in its
        common mode, so the power-up state ph[k] = ph[k+4] latches, and
@@ -78,23 +80,25 @@ and its rows stay in ``signoff/pending`` until the part exists.
      - serious
      - Largest DAC step 700 ppm, Kp at most 800 ppm, latency 8 UI, RP·CR
        at most 4 UI, which gives 0.083 UI.
-     - Row ``drift`` at every corner (model bench, not built yet).
+     - Row ``drift`` at every corner (model bench).
    * - R7
      - A 5-bit trim with a step of at most 4 mV and ±55 mV of range
        leaves a 9 % window for the step, which moves 12 to 38 % over
        temperature.
      - serious
      - Sign and 5 bits, step 2 to 4 mV, range ±60 mV, 6-step search.
-     - Row ``sampler_offset`` at every corner (sampler bench, not built
-       yet); logic bench case where calibration cannot succeed.
+     - Row ``sampler_offset`` at every corner (sampler bench, 64 fixed
+       seeds and the logic's 6-step search); logic bench case
+       ``cal_fail``, which must end in FAIL with the calibration cause.
    * - R8
      - A statistical eye at 1e-12 compared with the 127-bit eye of silent
        devices misses by 12 to 23 % with a perfect model.
      - serious
      - The model's eye for agreement is the deterministic eye of the same
        bits; the statistical eye serves the timing-margin row alone.
-     - Rows ``agree_eye_height`` and ``agree_eye_width`` (model bench, not
-       built yet).
+     - Rows ``agree_eye_height`` and ``agree_eye_width`` (lane bench:
+       the model's deterministic eye of the same 32 + 127 bits against the
+       transistor eye at the sampler inputs).
    * - R9
      - With 15 binary units below one thermometer unit, a typical seed
        gives a 1030 ppm step at an 800 ppm mean; at 400 ppm, 255 steps
@@ -102,8 +106,9 @@ and its rows stay in ``signoff/pending`` until the part exists.
      - serious
      - At least 5 thermometer MSBs, σ(DNL) at most 0.15 LSB, mean step
        450 to 550 ppm, largest step 700 ppm.
-     - Rows ``dac_monotonic`` and ``dac_step`` (model bench) and the
-       stretch row ``dac_step_mismatch`` (mismatch bench), not built yet.
+     - Rows ``dac_monotonic`` and ``dac_step`` at every corner (model
+       bench); the stretch row ``dac_step_mismatch`` waits for the DAC
+       mismatch bench (``bench-dac_mismatch`` in ``signoff/pending``).
    * - R10
      - 1024 transient ring frequencies a corner take about 51 minutes,
        and a fault on a model row would repeat them at three corners.
@@ -116,27 +121,29 @@ and its rows stay in ``signoff/pending`` until the part exists.
      - The voltage budget subtracted the sampler offset once.
      - minor
      - The budget is held per side; the trimmed offset is aimed at 6 mV.
-     - Row ``sampler_offset`` (sampler bench, not built yet).
+     - Row ``sampler_offset`` (sampler bench).
    * - R12
      - One-sided timing errors were counted once; a data clock 3 ps off
        centre costs 0.096 UI of symmetric margin.
      - minor
      - Phase spacing error ±1.5 ps, counted on both sides.
      - Clock spacing measured in the oscillator block bench; row
-       ``timing_margin`` (model bench, not built yet).
+       ``timing_margin`` (model bench).
    * - R13
      - The reference count window was read as ±490 ppm; both ends pass
        through synchronisers, so it is ±980 ppm.
      - minor
      - Pull-in is budgeted and shown from 7000 ppm.
-     - Row ``training`` (model bench, not built yet).
+     - Row ``training`` at every corner (model bench), trained at
+       ±5000 ppm through the logic's synchronised reference count.
    * - R14
      - Calibration ran at the reset codes, outside the budgeted clock
        rate.
      - minor
      - Reset holds the lowest band at code 32; divider and count path
        work up to the ring's highest frequency.
-     - Divider block bench at 5 GHz; logic bench (not built yet).
+     - Divider block bench at 4, 5 and 6 GHz; logic bench (RESET holds
+       band 0 and code 32).
 
 2. Second plan review
 ---------------------
@@ -175,9 +182,12 @@ Each was checked against the design as it stands.
      - The logic captures d2g and e2g on the falling edge of clk2g; the
        flow's input delays are set from the demux delays measured at ss
        and ff with the logic's load on clk2g.
-     - Not built yet (logic and flow); listed in ``signoff/pending`` under
-       ``logic-demux-capture``. The demux bench measures clk2g to output
-       at 49 ps (tt), 66 ps (ss) and 39 ps (ff), schematic.
+     - The falling-edge capture is built in the logic (rx_capture). The
+       flow and its input delays are not built yet, listed in
+       ``signoff/pending`` under ``logic-demux-capture``. The demux bench
+       with the logic's load on clk2g measures clk2g to output at 53.7 to
+       60.2 ps (tt), 73.2 to 82.1 ps (ss) and 41.9 to 47.1 ps (ff),
+       schematic.
 
 3. Changes made during design
 -----------------------------
@@ -232,9 +242,9 @@ and the changed plan. The findings are below.
      - The map is stated once: data in time order is rd3, rd0, rd1, rd2;
        edges in time order are re2, re3, re0, re1. The lane bench
        reconstructs the stream in that order.
-     - ``tests/test_bits.py`` (serial order) and the lane bench's
-       comparison; the logic's own test with this map and a mis-ordered
-       case comes with the logic (``logic`` in ``signoff/pending``).
+     - ``tests/test_bits.py`` (serial order), the lane bench's
+       comparison, the logic bench's harness with the same map, and its
+       case ``wrong_order``, which the PRBS7 checker must flag.
    * - C2
      - e2 now waits for ckb and then cka, so the retimer delays become
        3.5, 2.5, 5.5 and 4.5 UI: 9 UI on average and 13 UI on slice 2,
@@ -244,7 +254,8 @@ and the changed plan. The findings are below.
      - The budgets are carried at 9 UI mean latency; drift still meets
        0.1 UI. A ckb rank for slices 2 and 3 (mean 3 UI) is the option
        if the margin row needs it.
-     - Rows ``drift`` and ``timing_margin`` (model bench, not built yet).
+     - Rows ``drift`` and ``timing_margin`` (model bench, with the
+       latency that the model measures on the retimer and detector).
    * - C3
      - With the ring held, vring sits at the supply and every current
        source is in triode. At release the ring first runs near 1.5 times
@@ -253,10 +264,12 @@ and the changed plan. The findings are below.
      - minor
      - The free run is measured only after a settling window (0.6 ns
        after release at tt), and the ring is released at least 1.2 ns
-       before the ck0 edge aimed at the first checked bits. A replica load
-       that holds vring near its operating point during reset is not built.
-     - Row ``free_run`` (lane bench); replica load listed in
-       ``signoff/pending`` under ``ring-reset-load``.
+       before the ck0 edge aimed at the first checked bits. A replica
+       diode of the ring is switched onto vring while the ring is held, so
+       vring sits near its running level (0.34 to 0.42 V over the corners
+       and ss at 0 C, osc_tb, schematic).
+     - Row ``free_run`` (lane bench); osc_tb's held operating point at
+       every corner and at ss 0 C.
    * - C4
      - The release timing had no defined data side, and the sampler's
        effective sampling instant is a few ps after its clock pin's 50 %
@@ -265,7 +278,143 @@ and the changed plan. The findings are below.
      - The data side is the eye centre of the front end's own transient
        at that corner (pad to sampler input), the clock side the free
        run's ck0 edges at the sampler pins, and cp_en rises when the first
-       bits reach the samplers. The lock phase is taken at the pins until
-       the model gives its own.
-     - Row ``start_phase`` (lane bench); the model's lock phase comes with
-       the model bench.
+       bits reach the samplers. The lock phase is where the edge
+       samplers' effective sampling instants sit on the mean zero
+       crossing, with the sampling delay measured by the model on a
+       sampler at that corner (0.116 to 0.148 UI).
+     - Row ``start_phase`` (lane bench), measured at the data samplers'
+       effective sampling instants.
+
+5. Review of the first lane
+---------------------------
+
+The first lane, closed at tt only, was measured once more at every corner
+before the oscillator, the model and the logic were built. The findings and
+their fixes are below.
+
+.. list-table:: Findings on the first lane
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - At ss (0.665 V, 105 C) band 3 and the full DAC put 2.03 mA into
+       VRING at 0.528 V and the ring ran at 3.37 GHz, because the
+       two-device PMOS stacks left saturation with 0.137 V of headroom. At
+       ff band 0, code 0 already ran at 4.24 GHz, so no corner reached
+       both ends of 3.8 to 4.2 GHz.
+     - serious
+     - The ring runs near 0.36 V at 2 mA with wider stages, the band
+       source keeps two-device stacks and the DAC three, sized for at
+       least 68 mV over saturation at 4.2 GHz at ss (headroom_tb, ss,
+       schematic).
+     - Rows ``cover_low``, ``cover_high``, ``dac_monotonic`` and
+       ``dac_step`` at every corner (model bench).
+   * - L2
+     - The 66 fF phase loads were ideal capacitors that follow cscale and
+       moved the ring by 15 % each way across corners.
+     - serious
+     - The phase loads are NMOS gate capacitors, which follow the devices'
+       own corner. The ring at a fixed code now moves by a factor of 1.08
+       to 1.11 between ss and ff (osc_tb, schematic), against 1.69.
+     - Rows ``cover_low`` and ``cover_high`` at every corner.
+   * - L3
+     - At ff the lane's operating point failed with a singular matrix in
+       the samplers.
+     - serious
+     - The cause was the solver option gminsteps=50, which selects the
+       older gmin stepping; it fails wherever plain Newton fails, and
+       source stepping alone could not pass the samplers' latches, which
+       sit near their metastable points in DC at ff. The lane bench now
+       tries the default dynamic gmin stepping when that option fails.
+       The circuit is unchanged, since the samplers' DC state is their
+       normal held state.
+     - The lane bench at ff (rows ``prbs``, ``prbs_bits``,
+       ``start_phase``, ``free_run``).
+   * - L4
+     - The lane did not start at the loop's lock point: the detector gave
+       up votes on 1.5 to 2.4 of its 4 slices a cycle and almost no down
+       votes, and the data clocks drifted 0.1 UI early at -606 ppm a bit,
+       because a sampler decides some picoseconds after its clock pin
+       crosses mid-supply and the release aimed the pins at the lock
+       phase.
+     - serious
+     - The model measures the samplers' effective sampling delay on a
+       sampler at that corner (0.131 UI at tt, 0.148 at ss, 0.116 at ff,
+       model bench, schematic block runs), the release aims the effective
+       sampling instant at the lock phase, and ``start_phase`` is measured
+       there.
+     - Row ``start_phase`` at every corner (lane bench); test
+       ``test_start_phase_adds_the_sampling_delay_to_the_pins``.
+   * - L5
+     - At ss 0 C the oscillator bench found no operating point: with the
+       ring held its ideal 100 uA into VRING had no DC path.
+     - minor
+     - A replica diode of the ring holds VRING near its running level
+       while the ring is held, and osc_tb feeds VRING from the real
+       transconductor at rest.
+     - osc_tb at tt, ss, ff and ss 0 C (held VRING 0.34 to 0.42 V,
+       schematic).
+   * - L6
+     - The README named tests/cases/ for the project's own test inputs,
+       and the folder did not exist.
+     - minor
+     - The model, sampler and lane tests keep their inputs there.
+     - ``tests/test_blocks.py``, ``tests/test_sampler.py``.
+   * - L7
+     - The retimer block bench's detector check still expected up2 from
+       rd2 and re2, the pairing before rd2p.
+     - minor
+     - The expected outputs are computed from the stimulus with the rd2p
+       pairing; the bench also checks rd2p.
+     - retimer_tb at tt, ss and ff: 0 detector errors (schematic).
+
+6. Review of the work after the first lane
+------------------------------------------
+
+The plan for the oscillator, the model and the logic after the first lane
+was checked against the budgets by reading and arithmetic. The findings are
+below.
+
+.. list-table:: Findings on the work after the first lane
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - With the first ring at 0.75 times its tt frequency at ss and 1.27
+       times at ff, each corner needs a tuning ratio of 1.87, and four
+       overlapping bands would need a 723 ppm mean DAC step, above the
+       700 ppm largest step of the budget.
+     - serious
+     - The ring's spread at a fixed code is cut to a factor of 1.3 at most
+       between ss and ff (1.08 to 1.11 reached, L2), which a 450 to
+       550 ppm mean step covers.
+     - Rows ``cover_low`` and ``cover_high`` at every corner (model
+       bench).
+   * - F2
+     - 64 x 1000 ppm plus 4·Kp·(8 + 4) UI at 800 ppm is 0.102 UI, and
+       0.115 UI with the 12 UI latency of slice 3, against the 0.1 UI
+       drift row.
+     - serious
+     - The DAC is designed to a 700 ppm largest step and Kp to 600 to
+       800 ppm at every corner, and drift is budgeted with 16 UI.
+     - Rows ``drift`` and ``dac_step`` at every corner (model bench).
+   * - F3
+     - The lane bench at four settings, the model bench at three and a
+       fault on a model row at three more repeat the block simulations
+       about twelve times, 183 to 276 CPU minutes before F(I), against
+       232 in 29 minutes on 8 cores.
+     - serious
+     - The lane bench runs only the part of the model that the lane uses,
+       direct transients start from an initial condition and last about
+       2 ns, and the model's fault aims at the shortest model row.
+     - The CI wall time, recorded with each landing.
