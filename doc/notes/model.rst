@@ -28,12 +28,13 @@ The block simulations are listed below.
        sense source; the ring carries the sixteen clock buffers of the lane
        and their wires, with the sampler clock pins as the measured
        capacitance; band and code stepped through six codes of each band,
-       two bands a deck, 1.2 ns a step, the first code of a band held twice
-     - ring current, F(I) and VRING(I)
+       two bands a deck, 0.9 ns a step, the first code of a band held twice
+     - ring current, F(I) and VRING(I), the current and VRING averaged
+       over the whole periods counted after 0.25 ns
    * - sources
      - band source and frequency DAC, 10 uA bias currents from the bench,
        VRING held 20 mV below and above the ring's range, every code
-       counted in Gray order in one transient, 1 ns a code
+       counted in Gray order in one transient, 0.6 ns a code
      - band and DAC current into VRING, 4 x 256 x 2
    * - pump
      - bias block and charge pump, VRING held at the same two levels,
@@ -41,7 +42,7 @@ The block simulations are listed below.
        as a transient
      - ring current per net vote and at rest, time constant at vp
    * - direct
-     - the stairs circuit at four codes of each band, static, 2 ns
+     - the stairs circuit at four codes of each band, static, 1 ns
        measured after 0.85 ns
      - ring frequency at 16 codes
    * - latency
@@ -51,11 +52,11 @@ The block simulations are listed below.
      - latency from the completing data sample to the pump's current
    * - offsets
      - the eight lane samplers under their fixed mismatch seeds, thresholds
-       bisected at once
+       bisected at once, nine steps over +-80 mV (0.31 mV)
      - input-referred offsets
    * - trim
-     - seven samplers at trim codes -31 to 31, and one whose input step is
-       bisected in time
+     - seven samplers at trim codes -31 to 31, nine steps over +-160 mV
+       (0.63 mV), and one whose input step is bisected in time (0.39 ps)
      - trim transfer and effective sampling delay
    * - front
      - the lane bench's front end deck: transmitter, package pair, pads,
@@ -173,12 +174,11 @@ directions of the step are run and the worse is reported.
 ---------
 
 The figures below come from the model, built from schematic (transistor)
-block simulations of the cells as committed with the oscillator rework.
-At tt the block runs are those of ``python3 -m model.bench`` with two
-workers. Two parts of that run were finished apart from it: its stairs
-were read once per step (the hold after a band change came later), and its
-latency deck found no operating point, so the latency comes from the deck
-started from rest (section 7) at the lock code. At ss and ff the runs are
+block simulations. At tt they come from one run of ``python3 -m model.bench``
+with two workers, with the cells that carry the widened clock buffer
+restorer and the block runs of section 1. The loop dither at tt was rerun on
+the parameters that this run wrote. At ss and ff the cells are those of the
+oscillator rework, before the restorer was widened, and the runs are
 ``python3 -m model.bench --lane-only --workers 1``, so they hold no direct
 transients, and the drift, margin and the trainings at 5000 ppm either side
 were run on the parameters that each run wrote. The training figures are
@@ -196,43 +196,43 @@ the logic's own, trained on these parameters through its cocotb harness.
      - 1
      - 1
    * - dac_step_max_ppm
-     - 672
+     - 640
      - 618
      - 685
    * - dac_step_mean_ppm
-     - 502
+     - 484
      - not kept
      - not kept
    * - cover_low_ghz / cover_high_ghz
-     - 3.455 / 4.598
+     - 3.481 / 4.600
      - 3.359 / 4.354
      - 3.621 / 4.850
    * - dac_direct_error_ppm (16 direct transients)
-     - 214
+     - 211
      - not run
      - not run
    * - F(I) fit, largest residual (ppm)
-     - 626
+     - 69
      - 100
      - 137
    * - lock point (band, code)
-     - 1, 148
+     - 1, 142
      - 2, 139
      - 0, 160
    * - kp_ppm per net vote
-     - 749
+     - 744
      - 641
      - 849
    * - rpcr_ui
-     - 2.80
+     - 2.81
      - 3.60
      - 2.14
    * - latency_ui
-     - 6.68
+     - 6.54
      - 7.18
      - 6.39
    * - sampling delay (UI)
-     - 0.131
+     - 0.133
      - 0.148
      - 0.116
    * - sampler offsets d0..e3 (mV, input-referred)
@@ -240,7 +240,7 @@ the logic's own, trained on these parameters through its cocotb harness.
      - -5.5 -4.5 0.5 2.3 6.1 7.7 0.2 -4.5
      - -3.6 -4.2 0.8 2.7 5.5 6.7 0.8 -4.5
    * - trim shift at code -31 / +31 (mV)
-     - -91.6 / 91.3
+     - -91.9 / 91.3
      - -84.7 / 84.7
      - -104.1 / 103.8
    * - deterministic eye, height (mV) / width (UI)
@@ -248,23 +248,23 @@ the logic's own, trained on these parameters through its cocotb harness.
      - 370 / 0.936
      - 356 / 0.922
    * - drift_ui / drift_errors
-     - 0.039 / 0
+     - 0.038 / 0
      - 0.035 / 0
      - 0.044 / 0
    * - loop dither, peak to peak (UI)
-     - 0.089
+     - 0.092
      - 0.076
      - 0.095
    * - statistical opening at 1e-12 (UI) / margin_ui
-     - 0.796 / 0.609
+     - not kept / 0.606
      - 0.804 / 0.630
      - 0.786 / 0.593
    * - train_us (worse of +5000 and -5000 ppm)
-     - 23.14
+     - 23.11
      - 23.41
      - 23.07
    * - 0 ppm training: band, code
-     - 2, 44
+     - 2, 36
      - 3, 35
      - 1, 56
    * - 0 ppm training: trims d0..e3
@@ -276,9 +276,12 @@ The kp_ppm at ff (849) is above the plan's 800 ppm ceiling for the drift
 budget, and the drift there is still 0.044 UI.
 
 The run times of the block runs at tt, each one ngspice process, are given
-below. The whole bench takes about 48 CPU minutes a corner, 24 minutes with
-two workers, and the lane's part without the direct transients about 34
-CPU minutes.
+below for the run of the tt column, made while other runs shared the eight
+cores. That run took 36 CPU minutes and 21 minutes of wall time with two
+workers, the three trainings included. The lane's part, without the direct
+transients and the trainings at 5000 ppm, is about 28 CPU minutes. The
+latency run waits for the stairs, the sources and the trim, so these are
+started first.
 
 .. list-table::
    :header-rows: 1
@@ -286,25 +289,38 @@ CPU minutes.
    * - Run
      - Time
    * - stairs, each of two
-     - 5 min
+     - 3.6 min
    * - sources, each of two levels
-     - 4 min
-   * - offsets and trim, each
-     - 5 min
+     - 2.7 min
+   * - offsets
+     - 4.8 min
+   * - trim and sampling instant
+     - 3.9 min
    * - direct, each of 16
-     - 53 s
+     - 37 s
    * - latency
-     - 3.5 min
+     - 4.4 min
    * - front
-     - 1.6 min
-   * - pump, clock load
-     - 30 s
+     - 1.7 min
+   * - pump
+     - 22 s
+   * - clock load
+     - 3 s
 
-The direct errors at tt are all negative, from -23 to -214 ppm: the table
-sits below the direct transients, most at the top of each band. The
-largest residual of the F(I) fit at tt sat at the first step after a band
-change, which the hold removes (ss and ff, run with it, fit within 100 and
-137 ppm).
+The shorter holds were chosen on the waveforms of 1.2 ns steps and 1 ns
+codes. Read over 0.25 to 0.9 ns of a 1.2 ns step, with the current and
+VRING averaged over the counted periods, the stairs points at ss lay within
+70 ppm of the F(I) through the full steps, whose own scatter was 100 ppm
+with the window average. A direct transient read from 0.85 to 1.85 ns lay
+within 42 ppm of the 2 ns reading at all 16 codes at tt, with the cells of
+the oscillator rework.
+
+The direct errors at tt are all negative, from -55 to -211 ppm: the table
+sits below the direct transients, most at the top of each band. Because
+the shorter direct reading is lower, these errors can read up to 42 ppm
+smaller than with the 2 ns reading. The F(I) fit at tt holds within 69 ppm
+with the hold after a band change and the current read over the counted
+periods.
 
 7 Design failures
 -----------------
@@ -333,9 +349,14 @@ every code.
 Settling residue at 0.6 ns a code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 0.6 ns a code the steps of one code ranged from -0.39 to 3.15 uA, and
-at 1 ns from 0.93 to 2.0 uA with the same mean of 1.50 uA, so the shorter
-hold showed the DAC's settling and not its steps. The count holds 1 ns.
+With the DAC of the first lane, at 0.6 ns a code the steps of one code
+ranged from -0.39 to 3.15 uA, and at 1 ns from 0.93 to 2.0 uA with the same
+mean of 1.50 uA, so the shorter hold showed the DAC's settling and not its
+steps. The reworked DAC, whose switches are sized with their stacks,
+settles within the shorter hold. At tt its steps of one code range from
+1.606 to 1.654 uA at 0.6 ns a code (VRING 322 mV, the tt run of
+section 6). On the waveforms of a 1 ns count, a reading at 0.6 ns of the
+hold lay within 0.04 LSB of the reading at 1 ns, so the count holds 0.6 ns.
 
 No operating point for a ring fed by an ideal current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
