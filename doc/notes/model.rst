@@ -315,6 +315,19 @@ with the window average. A direct transient read from 0.85 to 1.85 ns lay
 within 42 ppm of the 2 ns reading at all 16 codes at tt, with the cells of
 the oscillator rework.
 
+The sources run counts the DAC at band 0 and adds each band's current at
+code 0, since the two blocks meet only at VRING, which the deck holds. At
+tt this sum was checked against band and code set together and held for
+1 ns, at band 1 code 128, band 2 code 37, band 3 code 255 and band 0 code
+201, at both VRING levels. The sum read 0.10 to 0.28 uA (53 to 150 ppm)
+below the held currents, which is 0.06 to 0.17 LSB.
+
+With the DAC fault of the oscillator (thermometer unit 20 on the select
+line of unit 21) applied to a copy of the tree, ``python3 -m model.bench
+--lane-only --workers 1`` at tt gives dac_monotonic 0 and dac_step_max_ppm
+4837, from a step back of 11.5 uA (7 LSB) at code 160. That run took 26
+CPU minutes and 28 minutes of wall time.
+
 The direct errors at tt are all negative, from -55 to -211 ppm: the table
 sits below the direct transients, most at the top of each band. Because
 the shorter direct reading is lower, these errors can read up to 42 ppm
