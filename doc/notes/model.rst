@@ -275,6 +275,38 @@ the logic's own, trained on these parameters through its cocotb harness.
 The kp_ppm at ff (849) is above the plan's 800 ppm ceiling for the drift
 budget, and the drift there is still 0.044 UI.
 
+The lane's part was rerun at ss and ff with the block runs of section 1
+and the widened restorer, by ``python3 -m model.bench --lane-only`` with two
+workers at ss and three at ff. Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - dac_monotonic
+     - 1
+     - 1
+   * - dac_step_max_ppm
+     - 586
+     - 652
+   * - cover_low_ghz / cover_high_ghz
+     - 3.381 / 4.357
+     - 3.650 / 4.852
+   * - F(I) fit, largest residual (ppm)
+     - 72
+     - 103
+   * - kp_ppm per net vote / rpcr_ui / latency_ui
+     - 636 / 3.60 / 7.03
+     - 843 / 2.14 / 6.24
+   * - 0 ppm training: band, code
+     - 2, 133
+     - 1, 46
+   * - CPU / wall time (min)
+     - 24.5 / 13.0
+     - 25.7 / 11.0
+
 The run times of the block runs at tt, each one ngspice process, are given
 below for the run of the tt column, made while other runs shared the eight
 cores. That run took 36 CPU minutes and 21 minutes of wall time with two
