@@ -67,27 +67,31 @@ The datasheet, `doc/datasheet.rst`, gives the block figures.
 ## 3 Use
 
 The project needs these tools on the PATH: ngspice 45 with OSDI, the ASAP7
-kit under `$PDK_ROOT/asap7`, Python 3.11, and `signoff`, the project's
-sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
+kit under `$PDK_ROOT/asap7`, Icarus Verilog 13, Python 3.11, and `signoff`,
+the project's sign-off command. Only a run whose last line is `SIGNOFF PASS`
+is signed off; `SIGNOFF OPEN` means every failing item is listed in
+`signoff/pending`.
 
-Two commands do all the set-up on a fresh machine (they install the Python
-packages first):
+The Makefile installs the Python packages (numpy, scipy, scikit-rf,
+matplotlib, pytest, cocotb) before its first job:
 
-    make lane     # the main job: the transistor lane at tt, with its eye plot
+    make lane     # the main job: the model's lane part, then the transistor lane at tt, with its eye plot
     make check    # the tests, then signoff run on signoff/lane.toml
 
-`make lane CORNER=ss` runs another corner, and `make blocks` runs every block
-testbench at one corner. `make channel` regenerates the package pair and its
-loss plot.
+`make lane CORNER=ss` runs another corner. `make model` runs the model bench
+(block simulations, the model, the logic trained on it) and plots the
+trainings, `make sampler` the sampler mismatch bench, `make logic` the
+logic's cocotb bench, and `make blocks` every block testbench at one corner.
+`make channel` regenerates the package pair and its loss plot.
 
 ## 4 Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `rx_lane` |
-| `benches/` | the lane bench (`lane.py`), the start-up deck, the package pair, block testbenches in `benches/blocks/` |
-| `model/` | channel model, transmitter, PRBS, and the eye, bit and energy measurements |
-| `tests/` | tests of the model and the measurements; `tests/cases/` holds inputs written here |
+| `rtl/` | the logic, synthesisable SystemVerilog, top `rx_logic` |
+| `benches/` | the model and lane benches (`lane.py`), the sampler mismatch bench, the start-up deck, the package pair, block testbenches in `benches/blocks/`, the logic bench in `benches/logic/` |
+| `model/` | channel, transmitter, PRBS, the model's block runs, oscillator table, eyes and loop, mismatch, and the eye, bit and energy measurements |
+| `tests/` | tests of the model and the measurements; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, review table, design notes and plots |
