@@ -17,10 +17,18 @@ VRING is fed by a band current, an 8-bit current DAC and the transconductor
 of a bang-bang charge pump, and their currents sum there. The DAC and band
 codes come from the logic; the proportional path is closed in the circuit.
 
-Every figure below comes from a schematic (transistor) simulation in
-ngspice on the ASAP7 models, with junction areas on every device and the
-estimated wire loads of the plan. Nothing is drawn, so no figure comes from
-an extracted layout. The model and the logic are not built yet.
+The logic (section 6) trains the lane from reset: it trims the eight
+samplers with the buffer inputs shorted, searches the band and the DAC code
+by counting the recovered clock against the 1 GHz reference, hands over to
+the twin loop and checks PRBS7. The model (section 5) takes its parameters
+from block simulations at each corner, and the logic is trained on it; the
+transistor lane runs at the band, code and trims that this training finds.
+
+Each figure below says whether it comes from a schematic (transistor)
+simulation in ngspice on the ASAP7 models, with junction areas on every
+device and the estimated wire loads of the plan, or from the model built
+from such simulations. Nothing is drawn, so no figure comes from an
+extracted layout.
 
 2. Pins
 -------
@@ -72,61 +80,86 @@ The top level ``rx_lane`` has the pins below.
 3. Lane results
 ---------------
 
-The lane bench (``benches/lane.py``) chooses the band and DAC code of the
-lane's own oscillator nearest four times the 1 GHz reference, runs that
-oscillator free, times the ring's release so that the data clocks meet the
-eye centre at the first checked bit, and then runs the whole transistor
-lane with PRBS7 through the package pair: 32 preamble bits and 127 checked
-bits, compared at the demux outputs. Its results at tt are below, from the
-run ``SIGNOFF_CORNER=tt python3 benches/lane.py`` (the job of ``make lane``)
-on the design as committed with this datasheet. It chose band 1 and DAC
-code 176, which ran free at 4.000406 GHz, and released the ring at
-1.394 ns. The run took 38 minutes on one core per simulation.
+The lane bench (``benches/lane.py lane``, the job of ``make lane``) first
+repeats the part of the model that the lane uses at its corner: the band and
+DAC currents, the ring's F(I), the pump, the samplers' offsets, trim
+transfer and effective sampling delay, the latency and the front end's
+pulse response, and the 0 ppm training of the logic on that model. The
+lane's own oscillator then runs free at the band and code that the training
+chose, with the trims it found and the fixed mismatch seeds of the eight
+samplers (delvtrand on every sampler device, 12 mV/√nfin), and the ring is
+released so that the data samplers' effective sampling instants meet the
+lock phase at the first checked bit. The lock phase is where the edge
+samplers' effective sampling instants sit on the mean zero crossing of the
+sampler input. Last, the whole transistor lane runs with PRBS7 through the
+package pair, 32 preamble bits and 127 checked bits, compared at the demux
+outputs, with the proportional path closed.
 
-.. list-table:: Lane at tt (lane bench, schematic)
+The results below come from the lane bench under ``signoff run`` in the run
+named in the table's title (schematic, the model's figures from the model
+built from schematic block runs).
+
+.. list-table:: Lane at each corner (lane bench under signoff run, schematic)
    :header-rows: 1
-   :widths: 45 20 35
+   :widths: 40 20 20 20
 
    * - Figure
-     - Value
-     - Limit
-   * - bit errors over 127 checked bits
-     - 0
-     - 0
-   * - bits compared
-     - 127
-     - at least 127
-   * - eye height at the sampler inputs
-     - 324 mV
-     - at least 70 mV (row at ss)
-   * - eye width at the sampler inputs
-     - 0.91 UI
-     - at least 0.5 UI (row at ss)
-   * - energy per bit, whole lane supply
-     - 0.173 pJ/bit
-     - at most 1.2 pJ/bit
-   * - start phase error at the first checked bit
-     - 0.025 UI
-     - at most 0.1 UI
-   * - free-running error at the chosen code
-     - 101 ppm
-     - at most 1000 ppm
-
-Under ``signoff run`` the same bench ran at every corner. At tt it chose
-code 175, which ran free 240 ppm from the target, and passed with no error.
-At ss it picked band 3, code 255, which ran free at 3.29 GHz, 17.6 % slow,
-so the loop could not follow the data and 51 of the 127 bits were wrong;
-the eye at the sampler inputs there was 313 mV high and 0.906 UI wide, which
-meets the eye rows of the slow corner. At ff the lane's DC operating point
-did not converge, and the bench stopped.
+     - tt
+     - ss
+     - ff
+   * - band / DAC code from the 0 ppm training
+     - not run / not run
+     - not run / not run
+     - not run / not run
+   * - trims d0 d1 d2 d3 e0 e1 e2 e3
+     - not run not run not run not run not run not run not run not run
+     - not run not run not run not run not run not run not run not run
+     - not run not run not run not run not run not run not run not run
+   * - free-running error (ppm), at most 1000
+     - not run
+     - not run
+     - not run
+   * - effective sampling delay (ps)
+     - not run
+     - not run
+     - not run
+   * - start phase error (UI), at most 0.1
+     - not run
+     - not run
+     - not run
+   * - eye height at the sampler inputs (mV), at least 70 at ss
+     - not run
+     - not run
+     - not run
+   * - eye width at the sampler inputs (UI), at least 0.5 at ss
+     - not run
+     - not run
+     - not run
+   * - model eye height (mV) / width (UI)
+     - not run / not run
+     - not run / not run
+     - not run / not run
+   * - model against transistors, height / width (%), at most 20
+     - not run / not run
+     - not run / not run
+     - not run / not run
+   * - bit errors / bits compared
+     - not run / not run
+     - not run / not run
+     - not run / not run
+   * - energy per bit (pJ), at most 1.2 at tt
+     - not run
+     - not run
+     - not run
 
 A short run proves no low error rate: the lane compares 127 bits, and
 ngspice's devices are silent in a transient. The eye is the deterministic
-eye of the same 127 bits at the differential sampler input, shown in
-``doc/plots/eye_tt.png``. The energy is the mean current of the lane's
-supply, bench bias current included, over the checked bits, times the
-supply, divided by 16 Gb/s; the termination is fed by the transmitter and
-is not counted.
+eye of the 127 checked bits at the differential sampler input; the model's
+eye is the superposition of the front end's pulse response over the same
+bits, measured the same way. ``doc/plots/eye_ss.png`` shows the eye at ss.
+The energy is the mean current of the lane's supply, bench bias current
+included, over the checked bits, times the supply, divided by 16 Gb/s; the
+termination is fed by the transmitter and is not counted.
 
 The retimed word holds its bits out of port order. In time order the data
 bits are rd3, rd0, rd1, rd2 and the edge bits re2, re3, re0, re1, because
@@ -138,12 +171,13 @@ d2g7, d2g4, d2g5, d2g6).
 ----------------
 
 The block testbenches in ``benches/blocks/`` gave the figures below
-(``python3 benches/run_block.py DECK --corner C``, schematic). Where a block
-changed after its run, the run named is the latest one.
+(``python3 benches/run_block.py DECK --corner C``, schematic), on the blocks
+as committed with this datasheet. The sampler figures take the input common
+mode from the buffer at the same corner.
 
-.. list-table:: Block figures
+.. list-table:: Block figures (schematic)
    :header-rows: 1
-   :widths: 30 14 14 14 28
+   :widths: 34 13 13 13 27
 
    * - Figure
      - tt
@@ -151,19 +185,19 @@ changed after its run, the run named is the latest one.
      - ff
      - Bench
    * - CML buffer gain, input to output
-     - 1.62
-     - 1.48
-     - 1.65
+     - 1.85
+     - 1.71
+     - 1.91
      - cml_buffer_tb
    * - CML chain bandwidth (GHz)
-     - 15.8
-     - 14.4
-     - 17.2
+     - 13.7
+     - 12.4
+     - 15.0
      - cml_buffer_tb
    * - CML output common mode (V)
-     - 0.500
-     - 0.450
-     - 0.546
+     - 0.501
+     - 0.459
+     - 0.536
      - cml_buffer_tb
    * - calibration switch Ron (ohm)
      - 96
@@ -175,62 +209,743 @@ changed after its run, the run named is the latest one.
      - 172.0
      - 128.1
      - rx_pad_tb
-   * - sampler trim step (mV per LSB, mean)
-     - 2.96
-     - 2.74
-     - 3.37
-     - sampler_tb, 0.5 V common mode
-   * - sampler decision at 5 mV (ps)
-     - 52.1
-     - 68.1
-     - 42.4
+   * - sampler trim step (mV per LSB)
+     - 2.73 to 3.08
+     -
+     - 3.52 to 3.88
      - sampler_tb
-   * - charge pump ring current per vote (uA)
-     - 2.14
+   * - sampler trim range (mV)
+     - ±92.3
      -
+     - ±118.0
+     - sampler_tb
+   * - sampler decision at 5 mV (ps)
+     - 52.0
      -
-     - charge_pump_tb, Rgm 45 kohm
-   * - Kp at 1.29 GHz/mA (ppm per vote)
-     - 690
+     - 40.7
+     - sampler_tb
+   * - ring at band 0 code 0 / band 1 code 128 / band 3 code 255 (GHz)
+     - 3.495 / 3.989 / 4.619
+     - 3.396 / 3.830 / 4.376
+     - 3.665 / 4.194 / 4.872
+     - osc_tb, lane loading
+   * - DAC LSB / full scale (uA)
+     - 1.629 / 415
+     - 1.530 / 390
+     - 1.762 / 449
+     - freq_dac_tb
+   * - 255·I_LSB over the band step (at least 1.25)
+     - 2.41
+     - 2.41
+     - 2.40
+     - freq_dac_tb
+   * - ring current step per net vote (uA)
+     - 2.35
+     - 2.28
+     - 2.48
+     - charge_pump_tb, vring 0.36 V
+   * - source margin over saturation at 4.2 GHz (mV)
      -
+     - 68 (DAC), 94 (band), 139 (Gm)
      -
-     - charge_pump_tb
-   * - charge pump time constant at vp (ps)
-     - 171
-     -
-     -
-     - charge_pump_tb
+     - headroom_tb
+   * - held vring (V)
+     - 0.35 to 0.40
+     - 0.36 to 0.41
+     - 0.34 to 0.38
+     - osc_tb
    * - ring start from rest (ns)
-     - 1.80
-     - 1.91
-     - 1.92
-     - startup deck
-   * - ring frequency, band 1 code 128 (GHz)
-     - 4.00
-     - 3.00
-     - 5.07
-     - startup deck
+     - 1.596
+     - 1.602
+     - 1.594
+     - start-up deck
    * - retimer setup / hold margin (ps)
-     - 39 / 32
-     - 36 / 33
-     - 41 / 31
-     - retimer_tb, before rd2p was added
+     - 40.0 / 30.0
+     - 37.5 / 30.6
+     - 42.5 / 30.0
+     - retimer_tb
    * - demux bits wrong of 144
      - 0
      - 0
      - 0
      - demux_tb
+   * - demux clk2g to output, logic load on clk2g (ps)
+     - 53.7 to 60.2
+     - 73.2 to 82.1
+     - 41.9 to 47.1
+     - demux_tb
 
-The ring's frequency at band 1 code 128 spans 3.00 GHz at ss to 5.07 GHz at
-ff, so the four bands and the DAC do not yet cover 3.8 to 4.2 GHz at every
-corner. This is the main open item of the oscillator.
+The ring's frequency at a fixed code moves by a factor of 1.08 to 1.11
+between ss and ff. The oscillator and its bias (ring, band source, DAC,
+charge pump and bias block) take 1.88 mW at tt at band 1 code 128, and the
+16 clock buffers 0.31 mW (osc_tb, schematic).
 
-5. Status
+The sampler mismatch bench (``benches/sampler.py``, 64 fixed seeds,
+delvtrand on every sampler device with a sigma of 12 mV/√nfin, the logic's
+6-step trim search on the sampler's own decisions) gave the figures below
+under ``signoff sim``.
+
+.. list-table:: Sampler offsets over 64 seeds (schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - offset sigma before trim (mV)
+     - 5.77
+     - 5.77
+     - 5.81
+   * - worst offset before trim (mV)
+     - 14.63
+     - 14.38
+     - 14.88
+   * - worst offset after trim (mV), at most 12
+     - 2.63
+     - 2.38
+     - 3.63
+
+5. Model
+--------
+
+The model (``model/``) is built at each corner from block simulations made
+at that corner: the band and DAC currents into VRING, the ring's F(I) and
+VRING(I), direct transients of the loaded oscillator, the charge pump and
+transconductor, the retimer and detector latency, the front end's pulse
+response, the eight samplers' offsets under the lane's mismatch seeds, their
+trim transfer and their effective sampling delay. From these it gives the
+ring's f(band, code), the deterministic and statistical eyes and a
+phase-domain loop on which the logic is trained. Its method is written up
+in ``doc/notes/model.rst``. The figures below come from the model bench
+(``python3 benches/lane.py model``, the job of ``make model``) in the runs
+named in section 6 of those notes: at tt one whole run, at ss and ff the
+lane part with drift, margin and the ±5000 ppm trainings run on the
+parameters it wrote, and no direct transients.
+
+.. list-table:: Model figures (model, from schematic block simulations)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - DAC monotonic in every band
+     - yes
+     - yes
+     - yes
+   * - largest DAC step (ppm), at most 1000
+     - 640
+     - 618
+     - 685
+   * - bands and DAC cover (GHz), 3.8 to 4.2 needed
+     - 3.481 to 4.600
+     - 3.359 to 4.354
+     - 3.621 to 4.850
+   * - f(band, code) against 16 direct transients (ppm), at most 250
+     - 211
+     - not run
+     - not run
+   * - Kp (ppm per net vote)
+     - 744
+     - 641
+     - 849
+   * - RP·CR / latency (UI)
+     - 2.81 / 6.54
+     - 3.60 / 7.18
+     - 2.14 / 6.39
+   * - effective sampling delay (UI)
+     - 0.133
+     - 0.148
+     - 0.116
+   * - deterministic eye at the sampler inputs, height / width
+     - 375 mV / 0.926 UI
+     - 370 mV / 0.936 UI
+     - 356 mV / 0.922 UI
+   * - drift over 64 identical bits (UI), at most 0.1; errors
+     - 0.038; 0
+     - 0.035; 0
+     - 0.044; 0
+   * - timing margin at 1e-12 (UI), stretch 0.2
+     - 0.606
+     - 0.630
+     - 0.593
+   * - training at ±5000 ppm, worse (us), at most 50
+     - 23.11
+     - 23.41
+     - 23.07
+
+The error rate behind the timing margin is an estimate of the model, with
+0.01 UI rms random jitter and 1 mV rms noise at the sampler inputs; the
+margin also deducts the loop's dither, the plan's sampler aperture (0.05
+UI) and its clock spacing error (2 × 1.5 ps), which are not measured. Kp at
+ff is above the 800 ppm of the drift budget, and drift there still meets
+its row. ``doc/plots/training_tt.png`` shows the band and code of the
+three trainings at tt against time.
+
+6. Logic
+--------
+
+6.1 Design
+~~~~~~~~~~
+
+The logic ``rx_logic`` is synthesisable SystemVerilog in ``rtl/``, one
+module a file. It captures the demultiplexed data and edge bits of the lane
+at 2 GHz, forms 16 data and 16 edge bits at 1 GHz in time order, and trains
+the lane from reset: offset calibration of the eight samplers, band and DAC
+search against the reference, hand-off to the twin loop, and a PRBS7 check.
+In tracking it closes the digital frequency path. Each vote is the sign of
+late minus early edges summed over 16 words, a random-walk filter steps the
+counter only after three consecutive like votes, and the saturating 8-bit
+counter drives the DAC.
+
+The logic runs in three clock domains, listed below.
+
+.. list-table:: Clock domains
+   :header-rows: 1
+   :widths: 14 26 12 48
+
+   * - Clock
+     - Source
+     - Frequency
+     - Contents
+   * - clk_ref
+     - reference pin
+     - 1 GHz
+     - sequencer and time-outs, reference window, registers
+   * - clk2g
+     - lane divider
+     - 2 GHz
+     - capture of d2g and e2g on the falling edge
+   * - clk1g
+     - clk2g divided by 2 in the logic
+     - 1 GHz
+     - 16-bit words, votes, filter, counter, PRBS7 checker, calibration
+       counts, clock count
+
+Counts that move by at most one per clk1g cycle (the clock count, the
+counter code and the errored-word count) cross to clk_ref in Gray code
+through two-flop synchronisers. The counter code jumps only when it is
+loaded, while the sequencer still waits for the track acknowledge. The calibration counts are held still while their done level
+is high and are read only then. Levels from clk_ref (track, hold,
+calibration request, check arm) pass two-flop synchronisers into clk1g, and
+track and arm are synchronised back as acknowledges. Every flip-flop has an
+asynchronous reset from ``rst_n``, released in each domain by its own
+synchroniser, so every output is defined while the ring is held and clk2g
+stands still.
+
+6.2 Ports
+~~~~~~~~~
+
+The ports of ``rx_logic`` are listed below.
+
+.. list-table:: Ports of rx_logic
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - 1 GHz reference
+   * - rst_n
+     - in
+     - reset, low active, asynchronous assertion
+   * - reg_addr[4:0], reg_write, reg_wdata[15:0]
+     - in
+     - register port on clk_ref, write on the rising edge with reg_write high
+   * - reg_rdata[15:0]
+     - out
+     - register addressed on the previous clk_ref cycle
+   * - clk2g
+     - in
+     - 2 GHz clock of the lane divider
+   * - d2g[7:0], e2g[7:0]
+     - in
+     - data and edge bits of the demux, launched on the rising edge of clk2g
+   * - ring_rst
+     - out
+     - holds the ring in its start-up state
+   * - cal
+     - out
+     - shorts the buffer inputs for offset calibration
+   * - cp_en
+     - out
+     - closes the proportional path
+   * - band[1:0], dac[7:0]
+     - out
+     - ring band and frequency DAC code
+   * - trim_d0 .. trim_d3, trim_e0 .. trim_e3 [5:0]
+     - out
+     - sampler trims, bit 5 the sign (1 raises the sampler's count of
+       ones with shorted inputs), bits 4 to 0 the magnitude
+   * - locked, failed
+     - out
+     - sequencer in LOCKED or in FAIL
+
+6.3 Word order
+~~~~~~~~~~~~~~
+
+The retimer holds slice 3 and the edge of slice 2 for one ring cycle, and
+the demux puts the older retimed word on pins 0 to 3. The logic captures
+both on the falling edge of clk2g and maps the pins to time slots as below,
+slot 0 being the oldest. Edge slot n is the edge sample taken half a UI
+before data slot n.
+
+.. list-table:: Time slots of one clk2g word
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 10
+
+   * - Slot
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - data pin
+     - d2g3
+     - d2g0
+     - d2g1
+     - d2g2
+     - d2g7
+     - d2g4
+     - d2g5
+     - d2g6
+   * - edge pin
+     - e2g2
+     - e2g3
+     - e2g0
+     - e2g1
+     - e2g6
+     - e2g7
+     - e2g4
+     - e2g5
+
+Two clk2g words make one clk1g word, the older in bits 7 to 0. Data slot n
+of a clk1g word comes from sampler d[(n + 3) mod 4] and edge slot n from
+e[(n + 2) mod 4], which is how the calibration counts sort the bits. An
+edge slot that equals the data bit before it is early, one that equals the
+data bit after it is late, and late moves the code up.
+
+6.4 Sequencer
+~~~~~~~~~~~~~
+
+The sequencer runs on clk_ref and leaves IDLE as soon as the start bit is
+set, which it is after reset. Its states are listed below. Every state from
+RESET to CHECK has a time-out, counted in units of 256 clk_ref cycles from
+the state's entry and paused while hold is set.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+   :widths: 8 12 40 40
+
+   * - Code
+     - State
+     - Lane pins
+     - Next state
+   * - 0
+     - IDLE
+     - ring_rst = 1, band 0, code 32, trims 0
+     - RESET when start is set
+   * - 1
+     - RESET
+     - ring_rst = 1 for the reset time, then released
+     - CAL once clk1g has counted 16 cycles
+   * - 2
+     - CAL
+     - cal = 1, each trim searched on its own sampler's count of ones
+     - BAND, or FAIL with cause 3
+   * - 3
+     - BAND
+     - cp_en = 0, code 32, band bits 1 then 0 kept while the ring is slower
+       than the reference
+     - DAC
+   * - 4
+     - DAC
+     - cp_en = 0, code bits 7 to 0 kept while the ring is slower than the
+       reference
+     - TRACK, or DAC again in the next band
+   * - 5
+     - TRACK
+     - cp_en = 1, counter loaded with the searched code and running
+     - CHECK after 256 cycles with the checker in sync
+   * - 6
+     - CHECK
+     - as TRACK, checker armed
+     - LOCKED after 128 consecutive error-free words
+   * - 7
+     - LOCKED
+     - as CHECK
+     - none
+   * - 8
+     - FAIL
+     - cal = 0, cp_en = 0, codes kept
+     - none
+
+Calibration takes six steps of 256 samples for every sampler at once. The
+first step measures at code 0 and sets the sign that reduces the count's
+distance from 128. The next five try the magnitude bits from bit 4 down and
+keep a bit while the count stays on its first side. A sampler that ends at
+magnitude 31 still on its first side, with its count more than 32 away from
+128, fails calibration.
+
+Each search step waits 32 clk_ref cycles and counts clk1g over 2048
+clk_ref cycles, against 2048 counts for a ring at four times the
+reference. Because the band search runs at code 32, the DAC search finds
+the target above code 32 unless bands are wider than the DAC. A DAC result
+of at most 12 or at least 243 moves the band once towards the target and
+repeats the DAC search. A second result near an end, or one at the end of
+the lowest or highest band, goes to TRACK as it is.
+
+Hold freezes the trims, band and code. The counter stops, its vote sums and
+filter run are cleared, and the proportional path stays closed. In the
+searches a step that is due waits until hold is cleared.
+
+The causes of FAIL are listed below.
+
+.. list-table:: Causes
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Code
+     - Cause
+     - Condition
+   * - 0
+     - none
+     - no failure
+   * - 1
+     - clock
+     - RESET time-out: clk1g did not start after the ring's release
+   * - 2
+     - calibration time-out
+     - CAL time-out
+   * - 3
+     - calibration range
+     - a trim at full scale with its count still off
+   * - 4
+     - band time-out
+     - BAND time-out
+   * - 5
+     - DAC time-out
+     - DAC time-out, counted from the start of each DAC search
+   * - 6
+     - sync
+     - TRACK time-out: the checker found no PRBS7 sync
+   * - 7
+     - check
+     - CHECK time-out: no run of 128 error-free words
+
+The checker tests every bit against the bits 6 and 7 before it
+(x^7 + x^6 + 1). A word is good when it has no mismatch and is not all
+zeros. Four good words in a row give sync. The errored-word count counts
+words with a mismatch from the first pass of the check on, until the arm
+level drops.
+
+6.5 Registers
+~~~~~~~~~~~~~
+
+The registers are 16 bits wide on clk_ref. Their map is below. Reserved
+bits read 0.
+
+.. list-table:: Register map
+   :header-rows: 1
+   :widths: 9 15 9 12 55
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - rw
+     - 0x0001
+     - 0 start, 1 hold, 2 override (pins take the override codes)
+   * - 0x01
+     - STATUS
+     - ro
+     - 0x0000
+     - 3:0 state, 7:4 cause, 8 locked, 9 failed, 10 checker sync,
+       11 counter at 0, 12 counter at 255, 13 band moved for a second DAC
+       search
+   * - 0x02
+     - ERRORS
+     - ro
+     - 0x0000
+     - errored words since the check passed, saturating
+   * - 0x03
+     - CODES
+     - ro
+     - 0x0020
+     - 7:0 DAC code (the counter's from TRACK on), 9:8 band
+   * - 0x04, 0x05
+     - TRIM_D
+     - ro
+     - 0x0000
+     - trims d0 (5:0) and d1 (13:8), then d2 and d3
+   * - 0x06, 0x07
+     - TRIM_E
+     - ro
+     - 0x0000
+     - trims e0 and e1, then e2 and e3
+   * - 0x08
+     - WINDOW
+     - ro
+     - 0x0000
+     - clk1g count of the last search window
+   * - 0x09
+     - OVR_CODES
+     - rw
+     - 0x0020
+     - 7:0 override code, 9:8 override band
+   * - 0x0A, 0x0B
+     - OVR_TRIM_D
+     - rw
+     - 0x0000
+     - override trims d0 and d1, then d2 and d3
+   * - 0x0C, 0x0D
+     - OVR_TRIM_E
+     - rw
+     - 0x0000
+     - override trims e0 and e1, then e2 and e3
+   * - 0x0E
+     - RESET_TIME
+     - rw
+     - 0x03E8
+     - ring hold in RESET, clk_ref cycles
+   * - 0x0F
+     - TIMEOUT_A
+     - rw
+     - 0x1010
+     - 7:0 RESET, 15:8 CAL, units of 256 clk_ref cycles
+   * - 0x10
+     - TIMEOUT_B
+     - rw
+     - 0x5018
+     - 7:0 BAND, 15:8 DAC
+   * - 0x11
+     - TIMEOUT_C
+     - rw
+     - 0x2828
+     - 7:0 TRACK, 15:8 CHECK
+
+6.6 Bench
+~~~~~~~~~
+
+The logic bench (``python3 benches/logic/run.py``) runs ``rx_logic`` in
+Icarus under cocotb and closes its loops around the lane model
+(``model/loop.py``). The testbench shell generates clk_ref exactly and
+clk2g from the duration of each model word, in steps of 1 fs with no
+accumulated rounding. It launches d2g and e2g 30 ps after the rising edge
+of clk2g in the lane's pin order and feeds band, code, cp_en, cal and trims
+back into the model every word. While ring_rst is high clk2g stands still.
+Each case starts with a reset, and the output bits that are neither 0 nor 1
+during reset are counted. In every case the bench also mirrors the
+random-walk filter on the counter's own votes and requires the counter's
+code to match the mirror after every vote. The cases are listed below.
+
+.. list-table:: Cases of the logic bench
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Case
+     - Set-up
+     - Pass
+   * - train_p5000, train_0, train_m5000
+     - nominal parameters, data at +5000, 0 and -5000 ppm
+     - LOCKED within 50 us, then 2 us locked with no errored word and the
+       counter off both ends
+   * - cal_offsets
+     - offsets of +40 and -20 mV on d1 and d2, +10 and -25 mV on e0 and e3
+     - as training, and every trim cancels its sampler's offset within one
+       trim step
+   * - cal_fail
+     - 150 mV offset on d2, beyond the trim range
+     - FAIL with cause 3
+   * - band_edge
+     - 450 ppm DAC steps with nominal band spacing, 4 GHz at code 249 of
+       band 1
+     - as training, after a second DAC search in band 2
+   * - hold_long_run
+     - hold set at lock, 256 zeros at 44 us, hold cleared at 46 us
+     - code constant over the hold, unchanged for 40 words after it and at
+       most one step in 200, errored words counted at the ends of the run,
+       then LOCKED, in sync and no new errored word
+   * - reset_in_tracking
+     - reset 1 us after lock
+     - LOCKED again within 50 us of the release
+   * - wrong_order
+     - the two retimed words of every clk2g word swapped
+     - FAIL with cause 6
+
+With the nominal parameters the DAC search cannot end within 12 codes of
+an end, because the bands are 204 codes apart and searched at code 32. The
+band_edge case therefore narrows the DAC step.
+
+6.7 Results
+~~~~~~~~~~~
+
+The bench passed all nine cases with no unknown output bit during reset,
+in the run ``python3 benches/logic/run.py`` on the logic as committed with
+this datasheet (nominal model parameters, seed 1, 4 min 0 s on two
+processes). Its training figures are below. Training time runs from the
+release of reset to LOCKED, and the codes are those read at LOCKED.
+
+.. list-table:: Training on the model (logic bench)
+   :header-rows: 1
+   :widths: 22 16 10 10 42
+
+   * - Case
+     - Training (us)
+     - Band
+     - Code
+     - Note
+   * - train_p5000
+     - 23.28
+     - 1
+     - 137
+     - data at +5000 ppm
+   * - train_0
+     - 22.96
+     - 1
+     - 127
+     - data at 0 ppm
+   * - train_m5000
+     - 23.00
+     - 1
+     - 119
+     - data at -5000 ppm
+   * - cal_offsets
+     - 22.96
+     - 1
+     - 127
+     - worst residual offset after trim -2.0 mV (d2)
+   * - band_edge
+     - 39.64
+     - 2
+     - 22
+     - second DAC search after code 249 in band 1
+
+The sequencer's own step lengths account for most of the time: 1 us of
+ring hold, 4.2 us of band search and 16.6 us of DAC search. Calibration,
+tracking and the check take the rest.
+
+With the planted fault ``tests/faults/logic_vote_sign.patch`` applied to a
+copy, which swaps the early and late sums of the vote, seven of the nine
+cases failed in the same bench. Every training ended in FAIL with cause 7,
+because the counter walked away from the data rate before 128 error-free
+words.
+
+7. Crossed corners
+------------------
+
+The specification's ranges (supply 0.7 V within 5 %, 0 to 105 C, passives
+within 15 %) allow corners that the three sign-off corners do not hold. Each
+block's shortest bench was run once at four crossings, outside CI: ss at
+0 C (0.665 V), ff at 105 C with 0.665 V, ss devices with resistors and
+capacitors at 0.85, and ff devices with them at 1.15. The runs are
+``python3 benches/run_block.py DECK --corner C`` with the options
+``--temp``, ``--vdd``, ``--rscale`` and ``--cscale``, and for the sampler
+its mismatch bench on 12 seeds (schematic). The results are below; a
+failing case is listed in ``signoff/pending``.
+
+.. list-table:: Blocks at the crossed corners (schematic)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Block
+     - ss, 0 C
+     - ff, 105 C, 0.665 V
+     - ss, passives 0.85
+     - ff, passives 1.15
+   * - pad capacitance
+     - within 128 to 172 fF
+     - within 128 to 172 fF
+     - within 128 to 172 fF
+     - within 128 to 172 fF
+   * - calibration switch Ron
+     - 134 ohm
+     - 88 ohm
+     - as ss (145 ohm)
+     - as ff (67 ohm)
+   * - CML buffer gain, bandwidth
+     - 1.86, at least 12.8 GHz
+     - 1.72, at least 12.8 GHz
+     - 1.57, at least 12.8 GHz
+     - 2.04, at least 12.8 GHz
+   * - sampler trim step, range, decision at 5 mV, offset after trim
+     - 2.10 to 2.40 mV, ±71.0 mV, 64.8 ps, 2.06 mV
+     - 2.78 to 3.11 mV, ±94.5 mV, 51.1 ps, 2.44 mV
+     - 2.39 to 2.74 mV, ±80.7 mV, 69.1 ps, 2.31 mV
+     - 3.27 to 3.58 mV, ±109.3 mV, 41.8 ps, 2.56 mV
+   * - retimer setup / hold margin
+     - 36.9 / 30.6 ps
+     - 41.3 / 30.0 ps
+     - not run (no passives)
+     - not run (no passives)
+   * - divider at 4, 5 and 6 GHz, demultiplexer
+     - correct, 0 wrong bits
+     - correct, 0 wrong bits
+     - correct, 0 wrong bits
+     - correct, 0 wrong bits
+   * - oscillator at band 1, code 128
+     - 3.638 GHz
+     - 4.357 GHz
+     - 3.830 GHz
+     - 4.194 GHz
+   * - bands and DAC, band 0 code 0 to band 3 code 255
+     - 3.173 to 4.234 GHz, covers
+     - 3.866 to 4.975 GHz, **misses 3.8 GHz**
+     - not run
+     - not run
+   * - charge pump step per vote (Kp)
+     - 2.24 uA (about 625 ppm)
+     - 2.34 uA, inside 600 to 800 ppm
+     - 2.04 uA (about 570 ppm), **below 600 ppm**
+     - 2.75 uA (about 880 ppm), **above 800 ppm**
+   * - DAC count (freq_dac_tb)
+     - **aborted**, time step too small
+     - monotonic, LSB 1.733 uA
+     - not run (no passive sets a DAC current)
+     - not run (no passive sets a DAC current)
+   * - ring start from rest
+     - 1.609 ns
+     - 1.605 ns
+     - 1.611 ns
+     - 1.605 ns
+
+Three cases miss. At ff with 105 C and 0.665 V the lowest frequency is
+3.87 GHz, so the bands and DAC do not reach down to 3.8 GHz there, and
+lowering the base current would push the largest DAC step at ff past its
+700 ppm design value. With the passives crossed against the devices the
+charge pump's step per vote no longer follows RP/Rgm exactly, so Kp moves
+outside its 600 to 800 ppm design window (drift and training at those
+settings are not simulated). The DAC's transient count at ss 0 C stops with
+a time step too small; it completes at the other settings. The CML buffer
+compresses by 1.0 to 1.9 dB at 0.4 Vppd at every setting, against the
+plan's linearity to 0.4 Vppd.
+
+8. Status
 ---------
 
-Only the rows ``prbs_tt`` and ``prbs_tt_bits`` are held at tt in this
-release of the lane. Every other row of the specification, every bench not
-built yet, and the faults, are listed in ``signoff/pending`` with their
-reasons. The design notes in ``doc/notes/`` keep each design failure met,
-with its cause and fix, and ``doc/design_review.rst`` keeps the review
-findings.
+Every row of the specification that is not met, every bench not built yet
+and the items of the plan still open are listed in ``signoff/pending`` with
+their reasons, and ``signoff run`` prints them as open. Not built yet: the
+logic's OpenROAD flow and its slack and routing rows, the DAC mismatch bench
+(stretch row ``dac_step_mismatch``), the report of how every margin moves
+with doubled wire loads, the ss 0 C make target for the lane, and the two
+lane runs that show the proportional loop's sign and size. The design notes
+in ``doc/notes/`` keep each design failure met, with its cause and fix, and
+``doc/design_review.rst`` keeps the review findings with their covers.
+
+Sign-off currently runs longer than the 30 minutes aimed at for CI on 8
+cores: the model's block simulations cost about 36 CPU minutes a corner and
+its lane part about 25, and the sampler bench about 20, and benches share no
+results, so the lane bench repeats the model's lane part at each of its
+four settings and the two circuit faults repeat their benches at every
+corner.
