@@ -95,9 +95,12 @@ sampler input. Last, the whole transistor lane runs with PRBS7 through the
 package pair, 32 preamble bits and 127 checked bits, compared at the demux
 outputs, with the proportional path closed.
 
-The results below come from the lane bench under ``signoff run`` in the run
-named in the table's title (schematic, the model's figures from the model
-built from schematic block runs).
+The results below come from one ``signoff run signoff/lane.toml --only
+spec`` on a clean clone of the project as committed with this datasheet
+(schematic; the model's eye from the model built from schematic block
+runs). With every other bench of the sign-off sharing the 8 cores, each lane
+bench took about 60 minutes of wall time, of which the transistor lane's
+transient was about 15 CPU minutes.
 
 .. list-table:: Lane at each corner (lane bench under signoff run, schematic)
    :header-rows: 1
@@ -108,49 +111,49 @@ built from schematic block runs).
      - ss
      - ff
    * - band / DAC code from the 0 ppm training
-     - not run / not run
-     - not run / not run
-     - not run / not run
+     - 2 / 36
+     - 2 / 133
+     - 1 / 46
    * - trims d0 d1 d2 d3 e0 e1 e2 e3
-     - not run not run not run not run not run not run not run not run
-     - not run not run not run not run not run not run not run not run
-     - not run not run not run not run not run not run not run not run
+     - +1 +1 +0 +0 -1 -2 +0 +1
+     - +2 +1 +0 +0 -2 -2 +0 +1
+     - +1 +1 +0 +0 -1 -2 +0 +1
    * - free-running error (ppm), at most 1000
-     - not run
-     - not run
-     - not run
+     - 94
+     - 846
+     - 332
    * - effective sampling delay (ps)
-     - not run
-     - not run
-     - not run
+     - 8.29
+     - 9.18
+     - 7.33
    * - start phase error (UI), at most 0.1
-     - not run
-     - not run
-     - not run
+     - 0.013
+     - 0.019
+     - 0.006
    * - eye height at the sampler inputs (mV), at least 70 at ss
-     - not run
-     - not run
-     - not run
+     - 360
+     - 353
+     - 344
    * - eye width at the sampler inputs (UI), at least 0.5 at ss
-     - not run
-     - not run
-     - not run
+     - 0.906
+     - 0.898
+     - 0.910
    * - model eye height (mV) / width (UI)
-     - not run / not run
-     - not run / not run
-     - not run / not run
+     - 375 / 0.926
+     - 370 / 0.935
+     - 356 / 0.922
    * - model against transistors, height / width (%), at most 20
-     - not run / not run
-     - not run / not run
-     - not run / not run
+     - 4.0 / 2.2
+     - 4.9 / 4.1
+     - 3.3 / 1.3
    * - bit errors / bits compared
-     - not run / not run
-     - not run / not run
-     - not run / not run
+     - 0 / 127
+     - 0 / 127
+     - 0 / 127
    * - energy per bit (pJ), at most 1.2 at tt
-     - not run
-     - not run
-     - not run
+     - 0.187
+     - 0.165
+     - 0.211
 
 A short run proves no low error rate: the lane compares 127 bits, and
 ngspice's devices are silent in a transient. The eye is the deterministic
@@ -318,10 +321,10 @@ trim transfer and their effective sampling delay. From these it gives the
 ring's f(band, code), the deterministic and statistical eyes and a
 phase-domain loop on which the logic is trained. Its method is written up
 in ``doc/notes/model.rst``. The figures below come from the model bench
-(``python3 benches/lane.py model``, the job of ``make model``) in the runs
-named in section 6 of those notes: at tt one whole run, at ss and ff the
-lane part with drift, margin and the ±5000 ppm trainings run on the
-parameters it wrote, and no direct transients.
+(``python3 benches/lane.py model``, the job of ``make model``) under the
+same ``signoff run`` as section 3, at each corner. Kp, RP·CR, the latency
+and the sampling delay come from the runs named in section 6 of the model
+notes.
 
 .. list-table:: Model figures (model, from schematic block simulations)
    :header-rows: 1
@@ -337,16 +340,16 @@ parameters it wrote, and no direct transients.
      - yes
    * - largest DAC step (ppm), at most 1000
      - 640
-     - 618
-     - 685
+     - 586
+     - 652
    * - bands and DAC cover (GHz), 3.8 to 4.2 needed
      - 3.481 to 4.600
-     - 3.359 to 4.354
-     - 3.621 to 4.850
+     - 3.381 to 4.357
+     - 3.650 to 4.852
    * - f(band, code) against 16 direct transients (ppm), at most 250
      - 211
-     - not run
-     - not run
+     - **1017**
+     - 80
    * - Kp (ppm per net vote)
      - 744
      - 641
@@ -365,24 +368,27 @@ parameters it wrote, and no direct transients.
      - 356 mV / 0.922 UI
    * - drift over 64 identical bits (UI), at most 0.1; errors
      - 0.038; 0
-     - 0.035; 0
-     - 0.044; 0
+     - 0.033; 0
+     - 0.042; 0
    * - timing margin at 1e-12 (UI), stretch 0.2
      - 0.606
-     - 0.630
-     - 0.593
+     - 0.629
+     - 0.596
    * - training at ±5000 ppm, worse (us), at most 50
      - 23.11
-     - 23.41
-     - 23.07
+     - 23.58
+     - 23.03
 
 The error rate behind the timing margin is an estimate of the model, with
 0.01 UI rms random jitter and 1 mV rms noise at the sampler inputs; the
 margin also deducts the loop's dither, the plan's sampler aperture (0.05
 UI) and its clock spacing error (2 × 1.5 ps), which are not measured. Kp at
 ff is above the 800 ppm of the drift budget, and drift there still meets
-its row. ``doc/plots/training_tt.png`` shows the band and code of the
-three trainings at tt against time.
+its row. At ss the model's f(band, code) lies 1017 ppm from the direct
+transients of the loaded oscillator, so the row ``dac_model_error`` is not
+met there; the lane's own free run at the logic's codes sat 846 ppm off at
+ss. ``doc/plots/training_tt.png`` shows the band and code of the three
+trainings at tt against time, from the same run.
 
 6. Logic
 --------
@@ -943,8 +949,10 @@ lane runs that show the proportional loop's sign and size. The design notes
 in ``doc/notes/`` keep each design failure met, with its cause and fix, and
 ``doc/design_review.rst`` keeps the review findings with their covers.
 
-Sign-off currently runs longer than the 30 minutes aimed at for CI on 8
-cores: the model's block simulations cost about 36 CPU minutes a corner and
+The model's f(band, code) misses the direct transients by 1017 ppm at ss
+(row ``dac_model_error``), and Kp at ff (843 to 849 ppm per vote) is above
+the drift budget's 800 ppm. Sign-off currently runs longer than the 30
+minutes aimed at for CI on 8 cores: the model's block simulations cost about 36 CPU minutes a corner and
 its lane part about 25, and the sampler bench about 20, and benches share no
 results, so the lane bench repeats the model's lane part at each of its
 four settings and the two circuit faults repeat their benches at every

@@ -29,40 +29,38 @@ of every net between blocks. The package pair is a generated RLGC ladder in
 
 ## 2 Results
 
-The table gives every figure measured so far, with the run that made it. All
-come from schematic (transistor) simulation unless the source column says
-otherwise; nothing is drawn or extracted. Rows of the specification that are
-not met or not built yet are listed in `signoff/pending`.
+The table gives the main figures with the run that made them. The lane and
+model figures come from one `signoff run signoff/lane.toml --only spec` on a
+clean clone of the project as committed with this file; the lane figures are
+schematic (transistor) simulation, the model figures come from the model
+built from schematic block simulations at the same corner. Nothing is drawn
+or extracted. Rows of the specification that are not met or not built yet
+are listed in `signoff/pending`; `doc/datasheet.rst` gives every figure.
 
-The lane figures come from one run of the lane bench at tt
-(`SIGNOFF_CORNER=tt python3 benches/lane.py`, the job of `make lane`) on the
-design as committed with this file; the start-up figures from the start-up
-deck (`benches/startup.sp`) at each corner.
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors over 127 checked bits after a 32-bit preamble | 0 | 0 | 0 | 0 | lane bench, schematic |
+| band / code from the logic's 0 ppm training on the model | 2 / 36 | 2 / 133 | 1 / 46 | | lane bench, model |
+| free-running error at those codes (ppm) | 94 | 846 | 332 | at most 1000 | lane bench, schematic |
+| start phase error at the first checked bit (UI) | 0.013 | 0.019 | 0.006 | at most 0.1 | lane bench, schematic |
+| eye height / width at the sampler inputs | 360 mV / 0.906 UI | 353 mV / 0.898 UI | 344 mV / 0.910 UI | 70 mV / 0.5 UI at ss | lane bench, schematic |
+| model against transistors, eye height / width (%) | 4.0 / 2.2 | 4.9 / 4.1 | 3.3 / 1.3 | at most 20 | lane bench, model and schematic |
+| energy per bit, whole lane supply (pJ) | 0.187 | | | at most 1.2 at tt | lane bench, schematic |
+| sampler offset after trim, worst of 64 seeds (mV) | 2.63 | 2.38 | 3.63 | at most 12 | sampler bench, schematic |
+| largest DAC step (ppm) | 640 | 586 | 652 | at most 1000 | model bench, model |
+| bands and DAC cover (GHz) | 3.48 to 4.60 | 3.38 to 4.36 | 3.65 to 4.85 | 3.8 to 4.2 | model bench, model |
+| f(band, code) against direct transients (ppm) | 211 | 1017 | 80 | at most 250 | model bench, model against schematic |
+| training at ±5000 ppm, worse (us) | 23.1 | 23.6 | 23.0 | at most 50 | model bench, logic on the model |
+| drift over 64 identical bits (UI), errors | 0.038, 0 | 0.033, 0 | 0.042, 0 | at most 0.1, 0 | model bench, model |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (UI) | 0.61 | 0.63 | 0.60 | 0.2 (stretch) | model bench, model estimate |
+| logic bench: failures / cases / unknown outputs after reset | 0 / 9 / 0 | | | 0 / at least 1 / 0 | logic bench, RTL in Icarus |
 
-| Figure | Value | Limit | Corner | Source |
-|---|---|---|---|---|
-| PRBS7 errors over 127 checked bits after a 32-bit preamble | 0 | 0 | tt | lane bench, schematic |
-| bits compared at the demux outputs | 127 | at least 127 | tt | lane bench, schematic |
-| eye height at the sampler inputs | 324 mV | at least 70 mV (at ss) | tt | lane bench, schematic |
-| eye width at the sampler inputs | 0.91 UI | at least 0.5 UI (at ss) | tt | lane bench, schematic |
-| energy per bit, whole lane supply | 0.173 pJ/bit | at most 1.2 pJ/bit | tt | lane bench, schematic |
-| start phase error at the first checked bit | 0.025 UI | at most 0.1 UI | tt | lane bench, schematic |
-| free-running error at band 1, code 176 | 101 ppm | at most 1000 ppm | tt | lane bench, schematic |
-| ring start from rest | 1.80 / 1.91 / 1.92 ns | at most 5 ns | tt / ss / ff | start-up deck, schematic |
-| eye height at the sampler inputs | 313 mV | at least 70 mV | ss | lane bench under `signoff run`, schematic |
-| eye width at the sampler inputs | 0.906 UI | at least 0.5 UI | ss | lane bench under `signoff run`, schematic |
-| PRBS7 errors over 127 checked bits | 51 | 0 | ss | lane bench under `signoff run`, schematic; ring at band 3, code 255 runs 17.6 % slow |
-
-The lane is closed at tt only. At ss and ff the ring at band 1, code 128
-runs at 3.00 and 5.07 GHz, so bands and DAC do not yet reach 4 GHz there:
-at ss the lane bench picks band 3, code 255, which runs free at 3.29 GHz,
-and the data cannot be tracked. At ff the lane's DC operating point does not
-converge yet, so the bench stops there. Those rows stay in `signoff/pending`.
-The tt and ss figures of the lane bench under `signoff run` are the CI run of
-this commit; the tt row of the first table is the separate `make lane` run,
-which chose code 176 where the CI run chose 175 (240 ppm).
-The model, the logic, the mismatch benches and the flow are not built yet.
-The datasheet, `doc/datasheet.rst`, gives the block figures.
+The lane carries PRBS7 at every corner on the codes and trims that the
+logic found by training on the model, with the proportional loop closed and
+fixed-seed mismatch on its eight samplers. A short run proves no low error
+rate: 127 bits are compared and ngspice's devices are silent. The model's
+f(band, code) misses the direct transients by 1017 ppm at ss, so that row
+stays open. The logic's OpenROAD flow is not built yet.
 
 ## 3 Use
 
