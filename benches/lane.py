@@ -7,7 +7,6 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +18,7 @@ from model.bits import BitsError, compare, serial_stream  # noqa: E402
 from model.energy import EnergyError, energy_per_bit  # noqa: E402
 from model.eye import EyeError, crossing_times, crossings, eye, mean_phase  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
+from model.pulse import superpose  # noqa: E402
 from model.tx import tx_lines  # noqa: E402
 
 # --------------------------------------------------------------------------
@@ -36,9 +36,11 @@ PRBS_SEED = 0x7F
 TX_START = 0.5e-9            # first bit leaves the transmitter
 RELEASE_EARLIEST = 0.3e-9    # supply and bias settle before the ring runs
 SETTLE_AFTER_RELEASE = 1.2e-9
-TAIL_BITS = 40               # retimer, demux and channel latency after the last checked bit
+# Channel, retimer and demux delay the received stream by 15 bits at tt
+# (clean-clone sign-off run); 28 leave a word and more beyond it.
+TAIL_BITS = 28               # bits sent after the last checked bit
 
-FREE_RUN_STOP = 3.5e-9
+FREE_RUN_STOP = 2.5e-9
 FREE_RUN_RELEASE = 0.3e-9
 FREE_RUN_SETTLE = 0.6e-9
 OP_TIMEOUT_S = 180
@@ -312,16 +314,6 @@ def oscillator_frequency(folder, header, vdd, band, code, trims, stop=FREE_RUN_S
     return 1 / period, edges - FREE_RUN_RELEASE
 
 
-def front_end(folder, header, bits):
-    """Differential sampler input of the front end alone, driven by the lane's bits."""
-    run_folder = Path(folder) / "front"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    stop = TX_START + (len(bits) + 8) * UI
-    simulate(front_end_deck(header, bits, stop), run_folder, "front")
-    table = read_columns(run_folder / "front.txt")
-    return table["time"], column(table, "v(sip)") - column(table, "v(sin)")
-
-
 def lock_instant(time, differential, bits):
     """Delay from a bit's launch to the data samplers' lock instant at the sampler input.
 
@@ -475,11 +467,7 @@ def run_lane(folder, plot=None):
     total_bits = PREAMBLE + CHECKED + TAIL_BITS
     bits = prbs7(total_bits, PRBS_SEED)
 
-    # model and front end side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        front = pool.submit(front_end, folder, header, bits)
-        plan = model_plan(folder, corner, header)
-        front_time, front_differential = front.result()
+    plan = model_plan(folder, corner, header)
     band, code, trims = plan["band"], plan["code"], plan["trims"]
     sampling_delay = plan["sampling_delay_s"]
     print(f"band = {band}")
@@ -492,7 +480,8 @@ def run_lane(folder, plot=None):
     print(f"free_run_ghz = {frequency / 1e9:.6f}")
     print(f"free_run_error_ppm = {abs(frequency / TARGET_HZ - 1) * 1e6:.1f}")
 
-    lock = lock_instant(front_time, front_differential, bits)
+    # the model's lock instant: the lane's bits superposed on the front end's pulse response
+    lock = lock_instant(*superpose(plan["pulse_time"], plan["pulse"], bits, TX_START), bits)
     release, _ = release_time(edges, lock - sampling_delay)
     stop = TX_START + total_bits * UI
     run_folder = folder / "lane"

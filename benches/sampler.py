@@ -42,7 +42,12 @@ MAX_STEP = "2p"
 # A trim that runs the wrong way leaves more than 100 mV, which the search
 # must still measure.
 SEARCH_SPAN = 0.256          # V differential, either side of zero
-RESOLUTION = 0.25e-3         # V, width of the last bracket
+RESOLUTION = 0.25e-3         # V, width of the last bracket unless told
+# Before trim the offsets give only their spread, which 1 mV brackets
+# measure within 1 % at a sigma of 6 mV; after trim 0.5 mV is a twentieth
+# of the 12 mV limit.
+OFFSET_RESOLUTION = 1e-3     # V
+RESIDUAL_RESOLUTION = 0.5e-3  # V
 OFFSET_WINDOW = 32e-3        # V, searched first before trim
 RESIDUAL_WINDOW = 8e-3       # V, searched first after trim
 TRIM_DECISIONS = 1           # per step of the trim search, inputs shorted
@@ -192,9 +197,9 @@ def calibration():
 
 
 def trimmed_offsets():
-    offset, _ = yield from at_code(windowed_search(OFFSET_WINDOW), 0, 0)
+    offset, _ = yield from at_code(windowed_search(OFFSET_WINDOW, OFFSET_RESOLUTION), 0, 0)
     sign, magnitude, _ = yield from shorted(trim_search())
-    residual, _ = yield from at_code(windowed_search(RESIDUAL_WINDOW), sign, magnitude)
+    residual, _ = yield from at_code(windowed_search(RESIDUAL_WINDOW, RESIDUAL_RESOLUTION), sign, magnitude)
     return {"offset_mv": offset * 1e3, "trim5": sign, "magnitude": magnitude,
             "residual_mv": residual * 1e3}
 
@@ -455,7 +460,9 @@ class Bank:
         self.count = len(seeds)
         commands = ["option klu"]
         for index, seed in enumerate(seeds, 1):
-            commands += mismatch.alter_lines(instance(index), devices, seed)
+            # a seed of None leaves that sampler without mismatch
+            if seed is not None:
+                commands += mismatch.alter_lines(instance(index), devices, seed)
         commands += ["let supply = @vdd[dc]", "print supply"]
         text = session.step(commands)
         self.supply = read_values(text, ["supply"])["supply"]
@@ -525,9 +532,11 @@ class Bank:
 
 def longest_calibration():
     """Cycles of the longest calibration, with both windows missed and a settling cycle at every code."""
-    outer = steps_for(OFFSET_WINDOW, SEARCH_SPAN) + steps_for(RESIDUAL_WINDOW, SEARCH_SPAN)
-    return (steps_for(-OFFSET_WINDOW, OFFSET_WINDOW) + steps_for(-RESIDUAL_WINDOW, RESIDUAL_WINDOW)
-            + outer + 6 * TRIM_DECISIONS + 6)
+    offset = steps_for(-OFFSET_WINDOW, OFFSET_WINDOW, OFFSET_RESOLUTION) + \
+        steps_for(OFFSET_WINDOW, SEARCH_SPAN, OFFSET_RESOLUTION)
+    residual = steps_for(-RESIDUAL_WINDOW, RESIDUAL_WINDOW, RESIDUAL_RESOLUTION) + \
+        steps_for(RESIDUAL_WINDOW, SEARCH_SPAN, RESIDUAL_RESOLUTION)
+    return offset + residual + 6 * TRIM_DECISIONS + 6
 
 
 MAX_CYCLES = longest_calibration()

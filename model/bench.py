@@ -39,8 +39,14 @@ class ModelBenchError(RuntimeError):
 # --------------------------------------------------------------------------
 
 def source_levels(voltage):
-    """Two VRING levels for the source sweeps, 20 mV outside the ring's range."""
-    return [round(float(np.min(voltage)) - 0.02, 3), round(float(np.max(voltage)) + 0.02, 3)]
+    """Three VRING levels for the source sweeps: 20 mV outside the ring's range and its middle.
+
+    Near the top of the range at ss the sources' current bends with VRING,
+    and a straight line between two levels put the model 1000 ppm low in
+    the middle of the range; a parabola through three follows the bend.
+    """
+    low, high = float(np.min(voltage)) - 0.02, float(np.max(voltage)) + 0.02
+    return [round(low, 3), round((low + high) / 2, 3), round(high, 3)]
 
 
 def stair_steps():
@@ -69,7 +75,8 @@ def _simulate_blocks(pool, folder, header, vdd, lane_only):
     first, second = stair_steps()
     stairs = [pool.submit(blocks.ring_curves, folder, header, vdd, first, "stairs_a", load),
               pool.submit(blocks.ring_curves, folder, header, vdd, second, "stairs_b", load)]
-    trim = pool.submit(blocks.sampler_trim, folder, header)
+    timing = pool.submit(blocks.sampler_timing, folder, header)
+    thresholds = pool.submit(blocks.sampler_thresholds, folder, header)
 
     # sources swept at VRING levels that bracket the ring's own
     parts = [future.result() for future in stairs]
@@ -77,7 +84,6 @@ def _simulate_blocks(pool, folder, header, vdd, lane_only):
     levels = source_levels(ring.voltage)
     pump = pool.submit(blocks.pump, folder, header, levels)
     sources = [pool.submit(blocks.source_currents, folder, header, level) for level in levels]
-    offsets = pool.submit(blocks.sampler_offsets, folder, header)
 
     # the pump's resting current joins the band and DAC at VRING
     slopes, rest, tau = pump.result()
@@ -86,7 +92,7 @@ def _simulate_blocks(pool, folder, header, vdd, lane_only):
     current, voltage, table = oscillator.solve(source_table, ring)
 
     lock_band, lock_code = lock_point(table)
-    sampling_delay = trim.result()["sampling_delay_s"]
+    sampling_delay = timing.result()
     latency = pool.submit(blocks.latency, folder, header, vdd, lock_band, lock_code, sampling_delay, tau)
     front = pool.submit(blocks.front_pulse, folder, header)
     directs = {}
@@ -96,7 +102,9 @@ def _simulate_blocks(pool, folder, header, vdd, lane_only):
                 directs[(band, code)] = pool.submit(blocks.direct_frequency, folder, header, vdd, band, code,
                                                    load)
 
-    sampler_result = dict(trim.result(), offsets_mv=offsets.result())
+    offsets, shifts = thresholds.result()
+    sampler_result = {"offsets_mv": offsets, "trim_codes": list(blocks.TRIM_CODES), "trim_shift_mv": shifts,
+                      "sampling_delay_s": sampling_delay}
     pulse_time, pulse = front.result()
     direct = [(band, code, future.result()) for (band, code), future in directs.items()]
     latency_ui, latency_hz = latency.result()

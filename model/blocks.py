@@ -30,9 +30,12 @@ STAIR_DWELL = 0.9e-9          # each band and code held
 # Current and VRING are averaged over exactly the periods that are counted,
 # which keeps (I, F) on the 1.2 ns curve within 70 ppm at 0.9 ns a step.
 STAIR_SETTLE = 0.25e-9        # of the dwell, before the edges are counted
-DIRECT_SETTLE = 0.85e-9       # after release, before the edges are counted
+# The band source settles from the held ring's VRING for about 1.3 ns: at
+# ss, band 3, code 0 the ring still fell 150 ppm after 0.85 ns, and then
+# held within 3 ppm from 1.35 to 7.4 ns.
+DIRECT_SETTLE = 1.35e-9       # after release, before the edges are counted
 # Four periods read: the frequency then lies within 42 ppm of a 2 ns reading.
-DIRECT_STOP = 1.85e-9
+DIRECT_STOP = 2.35e-9
 TRIM_CODES = [-31, -16, -8, 0, 8, 16, 31]
 BISECTION_STEPS = 9
 OFFSET_RANGE = 0.08           # V either side, 0.31 mV after the bisection
@@ -256,7 +259,9 @@ CLOCKS = [f"v(ck{k})" for k in range(8)]
 # Band, DAC and resting pump current into VRING
 # --------------------------------------------------------------------------
 
-SOURCE_BAND_TIME = 1e-9       # each band held at code 0, bands 3 to 0
+# Bands 2 to 1 switch both band bits, and at ss band 1 still read 0.77 uA
+# (about 250 ppm of the ring) low after 1 ns; after 3 ns it had settled.
+SOURCE_BAND_TIME = 3e-9       # each band held at code 0, bands 3 to 0
 # A code held 0.6 ns reads within 0.04 LSB of one held 1 ns.
 SOURCE_CODE_TIME = 0.6e-9     # each code held, counting from 0 at band 0
 SOURCE_SAMPLE = (0.75, 0.95)  # part of each hold that is averaged
@@ -795,30 +800,64 @@ def thresholds_mv(log, units, span):
     return values
 
 
-def sampler_offsets(folder, header):
-    """Input-referred offsets (mV) of the lane's eight samplers under their fixed seeds."""
+def sampler_bench():
+    path = spice.ROOT / "benches" / "sampler.py"
+    if not path.is_file():
+        raise BlockError("no sampler bench to take the sampler bank from")
+    specification = importlib.util.spec_from_file_location("sampler_bench", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def sampler_thresholds(folder, header):
+    """Offsets of the lane's eight samplers under their fixed seeds, and the trim transfer.
+
+    One bank of the sampler bench holds the eight lane samplers at trim
+    code 0 and seven samplers without mismatch at the codes of TRIM_CODES,
+    all behind the buffer's load at its output common mode. Their
+    thresholds are bisected side by side, one decision a clock cycle, in
+    one transient. Returns (offsets in mV, trim shifts in mV).
+    """
+    bench = sampler_bench()
+    folder = Path(folder) / "thresholds"
+    folder.mkdir(parents=True, exist_ok=True)
     devices = mismatch.transistors(mismatch.netlist_text("sampler"), "sampler")
-    units = [(f"m{name}", 0) for name in SAMPLERS]
-    seed_lines = []
-    for name in SAMPLERS:
-        seed_lines += mismatch.alter_lines(f"xm{name}", devices, mismatch.LANE_SEEDS[name])
-    folder = Path(folder) / "offsets"
-    log = simulate(sampler_deck(header, units, seed_lines, False, OFFSET_RANGE), folder, "offsets")
-    return (-thresholds_mv(log, units, OFFSET_RANGE)).tolist()
+    seeds = [mismatch.LANE_SEEDS[name] for name in SAMPLERS] + [None] * len(TRIM_CODES)
+    codes = [0] * len(SAMPLERS) + list(TRIM_CODES)
+    spans = [OFFSET_RANGE] * len(SAMPLERS) + [TRIM_RANGE] * len(TRIM_CODES)
+    requests = [(0.0, int(code >= 0), min(abs(code), 31)) for code in codes]
+    try:
+        common_mode = bench.buffer_common_mode(folder, header)
+        session = bench.Session(folder, "bank", bench.bank_deck(header, common_mode, len(seeds)))
+        try:
+            bank = bench.Bank(session, devices, seeds)
+            # the first cycle resolves the latches from the operating point, at each sampler's own code
+            bank.cycle(requests, judged=False)
+            searches = [bench.at_code(bench.bisection(-span, span, 2 * span / 2 ** BISECTION_STEPS), sign, magnitude)
+                        for span, (_, sign, magnitude) in zip(spans, requests)]
+            found = [bench.threshold(points) for points in bench.lockstep(searches, bank.cycle)]
+        finally:
+            session.close()
+    except bench.BenchError as error:
+        raise BlockError(f"sampler thresholds: {error}") from None
+    found = np.array(found) * 1e3
+    if np.any(np.abs(found) > np.array(spans) * 1e3 * 0.99):
+        raise BlockError("a threshold bisection ran to the end of its range")
+    offsets = -found[:len(SAMPLERS)]
+    trims = found[len(SAMPLERS):]
+    shifts = -(trims - trims[TRIM_CODES.index(0)])
+    return offsets.tolist(), shifts.tolist()
 
 
-def sampler_trim(folder, header):
-    """Trim transfer of a sampler without mismatch, and its effective sampling delay."""
-    units = [(f"t{index}", code) for index, code in enumerate(TRIM_CODES)]
-    folder = Path(folder) / "trim"
-    log = simulate(sampler_deck(header, units, [], True, TRIM_RANGE), folder, "trim")
-    thresholds = thresholds_mv(log, units, TRIM_RANGE)
+def sampler_timing(folder, header):
+    """Effective sampling delay of a sampler without mismatch at trim code 0 (s)."""
+    folder = Path(folder) / "timing"
+    log = simulate(sampler_deck(header, [], [], True, TRIM_RANGE), folder, "timing")
     window = printed(log, ["step_window"])[0]
     if window > 0.5e-12:
         raise BlockError(f"sampling instant bisection left a {window * 1e12:.2f} ps window")
-    return {"trim_codes": list(TRIM_CODES),
-            "trim_shift_mv": (-(thresholds - thresholds[TRIM_CODES.index(0)])).tolist(),
-            "sampling_delay_s": sampling_delay(read_columns(folder / "timing.txt"))}
+    return sampling_delay(read_columns(folder / "timing.txt"))
 
 
 def sampling_delay(table):

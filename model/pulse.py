@@ -10,7 +10,7 @@ from model.tx import UI
 
 PREAMBLE = 32
 CHECKED = 127
-TAIL_BITS = 40
+TAIL_BITS = 28                # as the lane bench sends
 PRBS_SEED = 0x7F
 TX_START = 0.5e-9
 STEPS_PER_UI = 128

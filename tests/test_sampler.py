@@ -58,18 +58,20 @@ def test_bisection_levels_of_a_known_sequence():
     assert points == [(0.5, 1), (0.25, 0), (0.375, 1)]
 
 
-@pytest.mark.parametrize("true_threshold", [3.3e-3, -17.1e-3, 0.02e-3, 31.6e-3])
+@pytest.mark.parametrize("true_threshold", [3.3e-3, -17.1e-3, 0.02e-3, 30.6e-3])
 def test_offset_search_inside_window(true_threshold):
-    found, points = bench.drive(bench.windowed_search(bench.OFFSET_WINDOW), comparator(true_threshold))
-    assert len(points) == 8
-    assert abs(found - true_threshold) <= bench.RESOLUTION / 2
-
-
-@pytest.mark.parametrize("true_threshold", [1.3e-3, -7.6e-3, 0.0])
-def test_residual_search_inside_window(true_threshold):
-    found, points = bench.drive(bench.windowed_search(bench.RESIDUAL_WINDOW), comparator(true_threshold))
+    found, points = bench.drive(bench.windowed_search(bench.OFFSET_WINDOW, bench.OFFSET_RESOLUTION),
+                                comparator(true_threshold))
     assert len(points) == 6
-    assert abs(found - true_threshold) <= bench.RESOLUTION / 2
+    assert abs(found - true_threshold) <= bench.OFFSET_RESOLUTION / 2
+
+
+@pytest.mark.parametrize("true_threshold", [1.3e-3, -7.2e-3, 0.0])
+def test_residual_search_inside_window(true_threshold):
+    found, points = bench.drive(bench.windowed_search(bench.RESIDUAL_WINDOW, bench.RESIDUAL_RESOLUTION),
+                                comparator(true_threshold))
+    assert len(points) == 5
+    assert abs(found - true_threshold) <= bench.RESIDUAL_RESOLUTION / 2
 
 
 @pytest.mark.parametrize("true_threshold", [50e-3, -101.3e-3, 8.05e-3, -7.99e-3, 250e-3])
@@ -165,9 +167,9 @@ def test_trim_search_bad_decision_fails():
 def test_calibration_of_a_known_sampler():
     threshold_at, decide = model_sampler(-10.1e-3, sign_raises=bench.SIGN_RAISES)
     result = bench.drive(bench.calibration(), decide)
-    assert result["offset_mv"] == pytest.approx(-10.1, abs=0.125)
+    assert result["offset_mv"] == pytest.approx(-10.1, abs=bench.OFFSET_RESOLUTION * 1e3 / 2)
     assert (result["trim5"], result["magnitude"]) == (0, 3)
-    assert result["residual_mv"] == pytest.approx(threshold_at(0, 3) * 1e3, abs=0.125)
+    assert result["residual_mv"] == pytest.approx(threshold_at(0, 3) * 1e3, abs=bench.RESIDUAL_RESOLUTION * 1e3 / 2)
 
 
 @pytest.mark.parametrize("offsets", [[12e-3, -2e-3, 0.4e-3], [0.4e-3, -2e-3, 12e-3]])
@@ -182,8 +184,8 @@ def test_lockstep_keeps_each_sampler_its_own(offsets):
 
     results = bench.lockstep([bench.calibration() for _ in offsets], cycle)
     for offset, result in zip(offsets, results):
-        assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=0.125)
-    assert 8 + 6 * bench.TRIM_DECISIONS + 6 < len(cycles) <= bench.MAX_CYCLES
+        assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=bench.OFFSET_RESOLUTION * 1e3 / 2)
+    assert 6 + 6 * bench.TRIM_DECISIONS + 5 < len(cycles) <= bench.MAX_CYCLES
 
 
 def test_settling_repeats_each_new_code_and_drops_its_decision():
