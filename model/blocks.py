@@ -705,77 +705,27 @@ def latency(folder, header, vdd, band, code, sampling_delay, tau):
 # Samplers: offsets, trim transfer, effective sampling instant
 # --------------------------------------------------------------------------
 
-def trim_pins(code):
-    """Sign and magnitude pins of a trim code, sign high for zero and up as the lane sets them."""
-    sign = "{vdd}" if code >= 0 else "0"
-    magnitude = min(abs(code), 31)
-    return sign, ["{vdd}" if (magnitude >> k) & 1 else "0" for k in range(4, -1, -1)]
-
-
-def sampler_deck(header, units, seed_lines, timing, span):
-    """Samplers whose thresholds are bisected at once, each on its own input.
-
-    units are (name, trim code), each threshold searched over +-span (V).
-    With timing, one more sampler bisects the time of an input step against
-    its clock instead.
-    """
-    lines = []
-    for unit, code in units:
-        sign, bits = trim_pins(code)
-        lines += [f"vtr{unit}5 tr{unit}5 0 {sign}"]
-        lines += [f"vtr{unit}{4 - k} tr{unit}{4 - k} 0 {bit}" for k, bit in enumerate(bits)]
-        lines += [f"vp{unit} inp_src{unit} cm 0", f"vn{unit} inn_src{unit} cm 0",
-                  f"rp{unit} inp_src{unit} inp{unit} 300", f"rn{unit} inn_src{unit} inn{unit} 300",
-                  f"x{unit} inp{unit} inn{unit} clk q{unit} qb{unit} "
-                  + " ".join(f"tr{unit}{k}" for k in range(5, -1, -1)) + " vdd 0 sampler",
-                  f"cq{unit} q{unit} 0 1.5f", f"cqb{unit} qb{unit} 0 1.5f",
-                  f"cw{unit}p inp{unit} 0 {{8f*wire}}", f"cw{unit}n inn{unit} 0 {{8f*wire}}"]
-    if timing:
-        # a step of -50 to +50 mV in 30 ps whose time is bisected
-        lines += ["vtime_p tinp_src cm pwl(0 -0.025 300p -0.025 330p 0.025)",
-                  "vtime_n tinn_src cm pwl(0 0.025 300p 0.025 330p -0.025)",
-                  "rtime_p tinp_src tinp 300", "rtime_n tinn_src tinn 300",
-                  "vtrim_one trim_one 0 {vdd}",
-                  "xtiming tinp tinn clk tq tqb trim_one 0 0 0 0 0 vdd 0 sampler",
-                  "ctq tq 0 1.5f", "ctqb tqb 0 1.5f",
-                  "cwtp tinp 0 {8f*wire}", "cwtn tinn 0 {8f*wire}"]
-
-    search = ["let supply = @vdd[dc]", "let half = supply/2"]
-    for unit, _ in units:
-        search += [f"let low_{unit} = -{span}", f"let high_{unit} = {span}"]
-    search += ["let early = 250e-12", "let late = 450e-12", "let step = 0",
-               f"while step lt {BISECTION_STEPS}"]
-    for unit, _ in units:
-        search += [f"  let middle = (low_{unit} + high_{unit})/2",
-                   "  let plus = middle/2", "  let minus = -middle/2",
-                   f"  alter vp{unit} dc = $&plus", f"  alter vn{unit} dc = $&minus"]
-    if timing:
-        search += ["  let t_step = (early + late)/2", "  let t_end = t_step + 30e-12",
-                   "  alter @vtime_p[pwl] = [ 0 -0.025 $&t_step -0.025 $&t_end 0.025 ]",
-                   "  alter @vtime_n[pwl] = [ 0 0.025 $&t_step 0.025 $&t_end -0.025 ]"]
-    search += ["  tran 1p 460p 0 1p"]
-    for unit, _ in units:
-        search += [f"  let q_end = v(q{unit})[length(v(q{unit}))-1]",
-                   f"  let middle = (low_{unit} + high_{unit})/2",
-                   "  if q_end gt half", f"    let high_{unit} = middle",
-                   "  else", f"    let low_{unit} = middle", "  end"]
-    if timing:
-        # a decision of 1 means the step came before the sampling instant
-        search += ["  let q_end = v(tq)[length(v(tq))-1]",
-                   "  if q_end gt half", "    let early = t_step", "  else", "    let late = t_step", "  end"]
-    search += ["  destroy all", "  let step = step + 1", "end"]
-    for unit, _ in units:
-        search += [f"let threshold_{unit} = (low_{unit} + high_{unit})/2", f"print threshold_{unit}"]
-    if timing:
-        search += ["let t_step = (early + late)/2", "let t_end = t_step + 30e-12",
-                   "alter @vtime_p[pwl] = [ 0 -0.025 $&t_step -0.025 $&t_end 0.025 ]",
-                   "alter @vtime_n[pwl] = [ 0 0.025 $&t_step 0.025 $&t_end -0.025 ]",
-                   "tran 1p 460p 0 1p",
-                   "set wr_singlescale", "set wr_vecnames",
-                   "wrdata timing.txt v(tinp) v(tinn) v(clk)",
-                   "let step_window = late - early", "print step_window"]
-
-    return f"""* sampler thresholds by bisection{", and the sampling instant" if timing else ""}
+def timing_deck(header):
+    """One sampler without mismatch whose input step is bisected in time against its clock."""
+    search = ["let supply = @vdd[dc]", "let half = supply/2",
+              "let early = 250e-12", "let late = 450e-12", "let step = 0",
+              f"while step lt {BISECTION_STEPS}",
+              "  let t_step = (early + late)/2", "  let t_end = t_step + 30e-12",
+              "  alter @vtime_p[pwl] = [ 0 -0.025 $&t_step -0.025 $&t_end 0.025 ]",
+              "  alter @vtime_n[pwl] = [ 0 0.025 $&t_step 0.025 $&t_end -0.025 ]",
+              "  tran 1p 460p 0 1p",
+              # a decision of 1 means the step came before the sampling instant
+              "  let q_end = v(tq)[length(v(tq))-1]",
+              "  if q_end gt half", "    let early = t_step", "  else", "    let late = t_step", "  end",
+              "  destroy all", "  let step = step + 1", "end",
+              "let t_step = (early + late)/2", "let t_end = t_step + 30e-12",
+              "alter @vtime_p[pwl] = [ 0 -0.025 $&t_step -0.025 $&t_end 0.025 ]",
+              "alter @vtime_n[pwl] = [ 0 0.025 $&t_step 0.025 $&t_end -0.025 ]",
+              "tran 1p 460p 0 1p",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata timing.txt v(tinp) v(tinn) v(clk)",
+              "let step_window = late - early", "print step_window"]
+    return f"""* the sampling instant of a sampler, by bisection of an input step in time
 {includes(header, ["sampler"])}
 vdd vdd 0 {{vdd}}
 vcm cm 0 {SAMPLER_COMMON_MODE}
@@ -783,21 +733,42 @@ vcm cm 0 {SAMPLER_COMMON_MODE}
 vclk clk_src 0 pulse(0 {{vdd}} 100p 10p 10p 115p 250p)
 rclk clk_src clk 100
 cwclk clk 0 {{4f*wire}}
-{chr(10).join(lines)}
+* a step of -50 to +50 mV in 30 ps whose time is bisected
+vtime_p tinp_src cm pwl(0 -0.025 300p -0.025 330p 0.025)
+vtime_n tinn_src cm pwl(0 0.025 300p 0.025 330p -0.025)
+rtime_p tinp_src tinp 300
+rtime_n tinn_src tinn 300
+vtrim_one trim_one 0 {{vdd}}
+xtiming tinp tinn clk tq tqb trim_one 0 0 0 0 0 vdd 0 sampler
+ctq tq 0 1.5f
+ctqb tqb 0 1.5f
+cwtp tinp 0 {{8f*wire}}
+cwtn tinn 0 {{8f*wire}}
 .control
 option numdgt=10
-{chr(10).join(seed_lines)}
 {chr(10).join(search)}
 .endc
 .end
 """
 
 
-def thresholds_mv(log, units, span):
-    values = np.array(printed(log, [f"threshold_{unit}" for unit, _ in units])) * 1e3
-    if np.any(np.abs(values) > span * 1e3 * 0.99):
+def offsets_and_shifts(thresholds, spans):
+    """Offsets of the lane samplers and shifts of the trim codes (mV) from the bank's thresholds (V).
+
+    The first len(SAMPLERS) thresholds are the lane samplers at code 0, the
+    rest the samplers at TRIM_CODES. An offset is input-referred (a positive
+    offset makes a 1 more likely), and so is a shift against code 0.
+    """
+    found = np.asarray(thresholds, dtype=float) * 1e3
+    spans = np.asarray(spans, dtype=float) * 1e3
+    if found.shape != (len(SAMPLERS) + len(TRIM_CODES),) or spans.shape != found.shape:
+        raise BlockError(f"{found.size} thresholds for {len(SAMPLERS)} samplers and {len(TRIM_CODES)} trim codes")
+    if not np.all(np.isfinite(found)):
+        raise BlockError("a threshold is not a number")
+    if np.any(np.abs(found) > spans * 0.99):
         raise BlockError("a threshold bisection ran to the end of its range")
-    return values
+    trims = found[len(SAMPLERS):]
+    return (-found[:len(SAMPLERS)]).tolist(), (-(trims - trims[TRIM_CODES.index(0)])).tolist()
 
 
 def sampler_bench():
@@ -841,19 +812,13 @@ def sampler_thresholds(folder, header):
             session.close()
     except bench.BenchError as error:
         raise BlockError(f"sampler thresholds: {error}") from None
-    found = np.array(found) * 1e3
-    if np.any(np.abs(found) > np.array(spans) * 1e3 * 0.99):
-        raise BlockError("a threshold bisection ran to the end of its range")
-    offsets = -found[:len(SAMPLERS)]
-    trims = found[len(SAMPLERS):]
-    shifts = -(trims - trims[TRIM_CODES.index(0)])
-    return offsets.tolist(), shifts.tolist()
+    return offsets_and_shifts(found, spans)
 
 
 def sampler_timing(folder, header):
     """Effective sampling delay of a sampler without mismatch at trim code 0 (s)."""
     folder = Path(folder) / "timing"
-    log = simulate(sampler_deck(header, [], [], True, TRIM_RANGE), folder, "timing")
+    log = simulate(timing_deck(header), folder, "timing")
     window = printed(log, ["step_window"])[0]
     if window > 0.5e-12:
         raise BlockError(f"sampling instant bisection left a {window * 1e12:.2f} ps window")

@@ -137,33 +137,37 @@ def test_trim_table_between_measured_codes():
     assert table[0] == pytest.approx(93.0)
 
 
-def test_trim_pins_as_the_lane_sets_them():
-    assert blocks.trim_pins(5) == ("{vdd}", ["0", "0", "{vdd}", "0", "{vdd}"])
-    assert blocks.trim_pins(-5)[0] == "0"
-    assert blocks.trim_pins(0)[0] == "{vdd}"
-
-
 def test_first_code_of_a_band_is_held_twice():
     held, read = blocks.held_steps([(0, 0), (0, 255), (1, 0), (1, 255)])
     assert held == [(0, 0), (0, 255), (1, 0), (1, 0), (1, 255)]
     assert read == [True, True, False, True, True]
 
 
-def test_thresholds_in_millivolts_within_their_span():
-    log = "threshold_ma = 6.2500000000e-03\nthreshold_mb = -4.1250000000e-02\n"
-    units = [("ma", 0), ("mb", 0)]
-    assert blocks.thresholds_mv(log, units, 0.08).tolist() == [pytest.approx(6.25), pytest.approx(-41.25)]
+SPANS = [blocks.OFFSET_RANGE] * 8 + [blocks.TRIM_RANGE] * 7
+
+
+def test_offsets_and_shifts_are_input_referred():
+    # a lane sampler whose threshold is 6.25 mV needs +6.25 mV to give 1: offset -6.25 mV
+    lane = [6.25e-3, -41.25e-3, 0, 0, 0, 0, 0, 0.5e-3]
+    # thresholds fall as the code rises, 1 mV off at code 0
+    trims = [91e-3, 47e-3, 23e-3, 1e-3, -21e-3, -45e-3, -89e-3]
+    offsets, shifts = blocks.offsets_and_shifts(lane + trims, SPANS)
+    assert offsets[0] == pytest.approx(-6.25) and offsets[1] == pytest.approx(41.25)
+    assert offsets[7] == pytest.approx(-0.5)
+    assert shifts[blocks.TRIM_CODES.index(0)] == 0
+    assert shifts[0] == pytest.approx(-90.0) and shifts[-1] == pytest.approx(90.0)
+
+
+@pytest.mark.parametrize("thresholds", [[0.0] * 14, [0.0] * 14 + [np.nan], [0.0] * 7 + [0.0795] + [0.0] * 7])
+def test_offsets_and_shifts_fail_on_bad_thresholds(thresholds):
     with pytest.raises(BlockError):
-        blocks.thresholds_mv(log, units, 0.04)
-    with pytest.raises(BlockError):
-        blocks.thresholds_mv("threshold_ma = 6.25e-03\n", units, 0.08)
+        blocks.offsets_and_shifts(thresholds, SPANS if len(thresholds) == 15 else SPANS[:len(thresholds)])
 
 
 def test_bisection_reaches_the_resolution_it_claims():
     assert 2 * blocks.OFFSET_RANGE / 2 ** blocks.BISECTION_STEPS <= 0.32e-3
     assert 2 * blocks.TRIM_RANGE / 2 ** blocks.BISECTION_STEPS <= 0.63e-3
-    deck = blocks.sampler_deck("header.spice", [("ma", 0)], [], False, blocks.OFFSET_RANGE)
-    assert "let low_ma = -0.08" in deck and "let high_ma = 0.08" in deck
+    assert f"while step lt {blocks.BISECTION_STEPS}" in blocks.timing_deck("header.spice")
 
 
 def test_current_averaged_over_the_counted_periods():
