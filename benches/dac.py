@@ -10,7 +10,6 @@
 # aimed at its monotonic row.
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -61,9 +60,7 @@ def main():
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()
     corner = spice.corner_from_environment()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or
-                  spice.ROOT / "build" / "dac" / corner["name"])
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = spice.run_folder("dac", corner["name"], arguments.out)
     try:
         header = spice.header_path(folder, corner)
         blocks.use_netlist(spice.netlist_lines(CELLS))

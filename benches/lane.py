@@ -67,6 +67,10 @@ WORD_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
 
 DATA_CLOCKS = ["ck0", "ck2", "ck4", "ck6"]
 
+# Niceness of the ngspice runs of each part (spice.PRIORITY)
+LANE_NICE = 5
+MODEL_NICE = 10
+
 
 class BenchError(RuntimeError):
     pass
@@ -531,8 +535,10 @@ def main():
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR") or arguments.out or \
-        spice.ROOT / "build" / arguments.part / os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = spice.run_folder(arguments.part, os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
+    # The lane bench is the longest of the sign-off run and the model bench
+    # is on no other bench's path, so both yield to the short benches.
+    spice.PRIORITY["nice"] = LANE_NICE if arguments.part == "lane" else MODEL_NICE
     try:
         if arguments.part == "model":
             run_model(folder, arguments.plot)

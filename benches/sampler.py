@@ -302,7 +302,7 @@ class Session:
         self.buffer = b""
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
         try:
-            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+            self.process = subprocess.Popen(spice.command(["ngspice", "-p", f"{name}.sp"]), cwd=self.folder,
                                             env=environment, stdin=subprocess.PIPE,
                                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         except FileNotFoundError:
@@ -610,8 +610,7 @@ def main():
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()
     seeds = mismatch.BENCH_SEEDS[:arguments.seeds] if arguments.seeds else mismatch.BENCH_SEEDS
-    folder = os.environ.get("SIGNOFF_DIR") or arguments.out or \
-        spice.ROOT / "build" / "sampler" / os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = spice.run_folder("sampler", os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
     try:
         run_bench(folder, seeds, max(1, arguments.workers), max(1, arguments.bank))
     except (spice.SpiceError, mismatch.MismatchError, BenchError) as error:

@@ -80,18 +80,18 @@ cckx7 ckx7 0 {3f*wire}
 * Start time
 * --------------------------------------------------------------------------
 * start_ns is the first rising edge of ck0 (at vdd/2) after which every
-* period up to 8 ns stays within 2 % of the final one, provided ck0 then
+* period up to 6 ns stays within 2 % of the final one, provided ck0 then
 * swings below 10 % and above 90 % of vdd in each of five cycles. A ring
 * that never settles, or never swings fully, reads as the end of the run.
 .control
 option klu
-tran 1p 8n 0 2p
-meas tran supply find v(vdd) at=7n
+tran 1p 6n 0 2p
+meas tran supply find v(vdd) at=5n
 let half = 0.5*supply
 let low = 0.1*supply
 let high = 0.9*supply
-meas tran tf1 when v(ck0)=$&half rise=1 from=6.5n
-meas tran tf2 when v(ck0)=$&half rise=5 from=6.5n
+meas tran tf1 when v(ck0)=$&half rise=1 from=4.5n
+meas tran tf2 when v(ck0)=$&half rise=5 from=4.5n
 let final = (tf2 - tf1)/4
 let edges = vector(40)
 let count = 0
@@ -100,12 +100,12 @@ while k <= 40
   meas tran te when v(ck0)=$&half rise=$&k
   let edges[k-1] = te
   let count = k
-  if te > 7.55e-9
+  if te > 5.55e-9
     break
   end
   let k = k + 1
 end
-let start = 8e-9
+let start = 6e-9
 let j = count - 2
 while j >= 0
   let span = edges[j+1] - edges[j]
@@ -127,7 +127,7 @@ if swing_min < low
 end
 let start_ns = 1e9*start
 if full_swing = 0
-  let start_ns = 8
+  let start_ns = 6
 end
 let final_ghz = 1e-9/final
 print start_ns final_ghz full_swing

@@ -313,7 +313,6 @@ def figures(result):
 
 def main():
     import argparse
-    import os
     import sys
 
     parser = argparse.ArgumentParser(description="model bench at the corner that signoff gives, else tt")
@@ -323,9 +322,7 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     arguments = parser.parse_args()
     corner = spice.corner_from_environment()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or
-                  spice.ROOT / "build" / "model" / corner["name"])
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = spice.run_folder("model", corner["name"], arguments.out)
     try:
         header = spice.header_path(folder, corner)
         result = run(folder, corner, header, spice.netlist_lines(blocks.OSCILLATOR_CELLS + ["alexander_pd"]),

@@ -771,16 +771,6 @@ def offsets_and_shifts(thresholds, spans):
     return (-found[:len(SAMPLERS)]).tolist(), (-(trims - trims[TRIM_CODES.index(0)])).tolist()
 
 
-def sampler_bench():
-    path = spice.ROOT / "benches" / "sampler.py"
-    if not path.is_file():
-        raise BlockError("no sampler bench to take the sampler bank from")
-    specification = importlib.util.spec_from_file_location("sampler_bench", path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
 def sampler_thresholds(folder, header):
     """Offsets of the lane's eight samplers under their fixed seeds, and the trim transfer.
 
@@ -790,7 +780,7 @@ def sampler_thresholds(folder, header):
     thresholds are bisected side by side, one decision a clock cycle, in
     one transient. Returns (offsets in mV, trim shifts in mV).
     """
-    bench = sampler_bench()
+    bench = bench_module("sampler")
     folder = Path(folder) / "thresholds"
     folder.mkdir(parents=True, exist_ok=True)
     devices = mismatch.transistors(mismatch.netlist_text("sampler"), "sampler")
@@ -853,11 +843,12 @@ PULSE_LEAD = 40
 PULSE_TAIL = 40
 
 
-def lane_bench():
-    path = spice.ROOT / "benches" / "lane.py"
+def bench_module(name):
+    """A bench script of benches/ as a module, whose decks or runs a block run repeats."""
+    path = spice.ROOT / "benches" / f"{name}.py"
     if not path.is_file():
-        raise BlockError("no lane bench to take the front end deck from")
-    specification = importlib.util.spec_from_file_location("lane_bench", path)
+        raise BlockError(f"no {name} bench to take its deck from")
+    specification = importlib.util.spec_from_file_location(f"{name}_bench", path)
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
     return module
@@ -868,7 +859,7 @@ def front_pulse(folder, header):
 
     Returns (time from the one's transmitter edge, volts).
     """
-    lane = lane_bench()
+    lane = bench_module("lane")
     bits = [0] * PULSE_LEAD + [1] + [0] * PULSE_TAIL
     folder = Path(folder) / "front"
     stop = lane.TX_START + len(bits) * UI

@@ -27,6 +27,19 @@ class SpiceError(RuntimeError):
     pass
 
 
+# Niceness of the ngspice runs of this process. Under signoff the benches
+# share the cores, and the lane at ss with doubled wires is queued behind
+# the sampler and start-up runs, so the long lane and model benches run
+# their simulations at a lower priority and the short benches finish first.
+PRIORITY = {"nice": 0}
+
+
+def command(argv):
+    """argv of an ngspice run, at the niceness of PRIORITY."""
+    level = int(PRIORITY["nice"])
+    return (["nice", "-n", str(level)] if level else []) + list(argv)
+
+
 # --------------------------------------------------------------------------
 # Corners
 # --------------------------------------------------------------------------
@@ -47,6 +60,13 @@ def corner_from_environment():
     if "SIGNOFF_WIRE" in os.environ:
         corner["params"]["wire"] = float(os.environ["SIGNOFF_WIRE"])
     return corner
+
+
+def run_folder(bench, corner, out=None):
+    """The run folder that signoff gives, else the one asked for, else build/BENCH/CORNER."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or out or ROOT / "build" / bench / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
 
 
 def header_text(corner, seed=1):
@@ -102,7 +122,7 @@ def run(deck_text, folder, name, timeout_s=3600):
     deck.write_text(deck_text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+        done = subprocess.run(command(["ngspice", "-b", deck.name]), cwd=folder, env=environment,
                               capture_output=True, text=True, timeout=timeout_s)
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed") from None

@@ -33,9 +33,10 @@ The block simulations are listed below.
        over the whole periods counted after 0.25 ns
    * - sources
      - band source and frequency DAC, 10 uA bias currents from the bench,
-       VRING held 20 mV below and above the ring's range, every code
-       counted in Gray order in one transient, 0.6 ns a code
-     - band and DAC current into VRING, 4 x 256 x 2
+       VRING held 20 mV below and above the ring's range and at the middle
+       of those, each band held 3 ns at code 0, then every code counted in
+       Gray order in one transient, 0.6 ns a code
+     - band and DAC current into VRING, 4 x 256 x 3
    * - pump
      - bias block and charge pump, VRING held at the same two levels,
        static votes -4 to +4 and cp_en low as operating points, one up vote
@@ -43,21 +44,25 @@ The block simulations are listed below.
      - ring current per net vote and at rest, time constant at vp
    * - direct
      - the stairs circuit at four codes of each band, static, 1 ns
-       measured after 0.85 ns
+       measured after 1.35 ns
      - ring frequency at 16 codes
    * - latency
      - the loaded ring with the real samplers, retimer and divider, band
        source, DAC, detector and pump, at the lock code, and one transition
        at the sampler inputs
      - latency from the completing data sample to the pump's current
-   * - offsets
-     - the eight lane samplers under their fixed mismatch seeds, thresholds
-       bisected at once, nine steps over +-80 mV (0.31 mV)
-     - input-referred offsets
-   * - trim
-     - seven samplers at trim codes -31 to 31, nine steps over +-160 mV
-       (0.63 mV), and one whose input step is bisected in time (0.39 ps)
-     - trim transfer and effective sampling delay
+   * - thresholds
+     - one bank of the sampler bench: the eight lane samplers under their
+       fixed mismatch seeds at trim code 0 and seven samplers without
+       mismatch at trim codes -31 to 31, behind the buffer's load at its
+       output common mode, thresholds bisected side by side one decision a
+       clock cycle in one transient, nine steps over +-80 mV (0.31 mV) and
+       +-160 mV (0.63 mV)
+     - input-referred offsets and the trim transfer
+   * - timing
+     - one sampler without mismatch whose input step is bisected in time
+       (0.39 ps)
+     - effective sampling delay
    * - front
      - the lane bench's front end deck: transmitter, package pair, pads,
        termination, calibration switch, buffer and eight idle samplers
@@ -72,7 +77,7 @@ solved from
 
     I = I_src(band, code, V_ring(I))
 
-with I_src interpolated between the two held VRING levels and V_ring(I)
+with I_src a parabola through the three held VRING levels and V_ring(I)
 and F(I) interpolated (monotone cubic) between the stairs points. Then
 f(band, code) = F(I). A current more than 2 % of the stairs' span outside
 them fails the run.
@@ -444,3 +449,33 @@ deck now starts at rest with the supply ramped in 100 ps, releases the
 ring at 1 ns, enables the pump at 1.5 ns and makes the transition at 3 ns,
 and it runs in 3.5 minutes. Every operating point of the model's decks is
 also cut off after 15 minutes, so a search like this one fails the run.
+
+Table 1000 ppm below the direct transients at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone sign-off run of the previous closing note the model's
+f(band, code) lay 1017 ppm below the direct transients at ss (211 ppm at
+tt, 80 ppm at ff), all 16 errors negative, the largest at band 1 code 255
+in the middle of VRING's range. Read back from that model bench's own
+files at ss, the stairs' F(I) agreed with the direct runs at the stairs'
+own currents, so the ring's curve was sound and the error lay in the
+source currents, from two causes:
+
+* the sources were swept at two VRING levels, 0.315 and 0.401 V, and
+  interpolated on a straight line between them. Near the top of the range
+  at ss the sources' current bends with VRING, and the chord lay 1 to
+  3 uA below it in the middle of the range. A third sweep at the middle
+  (0.358 V) and a parabola through the three took the largest error to
+  372 ppm;
+* each band was held 1 ns at code 0, and band 1 follows band 2, a step
+  that switches both band bits. Band 1 then still read 0.77 uA low; held
+  3 ns it had settled (bands 2 and 3 moved less than 0.1 uA), which took
+  the largest error to 274 ppm, at band 3.
+
+The direct transients themselves settled slowly at band 3: at ss, band 3,
+code 0 the ring fell 150 ppm from the reading at 0.85 to 1.85 ns and then
+held within 3 ppm from 1.35 to 7.4 ns after release, as the band source
+settled from the held ring's VRING. The direct runs are now read from 1.35
+to 2.35 ns after release. With the three changes the model bench gave 91
+ppm at tt and 145 ppm at ss (schematic, ``benches/lane.py model`` at each
+corner, run side by side on this machine).
