@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: setup channel model lane sampler logic blocks test check signoff clean
+.PHONY: setup channel model lane sampler dac logic blocks test check signoff clean
 
 # --------------------------------------------------------------------------
 # Set-up
@@ -42,6 +42,9 @@ lane: setup
 
 sampler: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/sampler.py
+
+dac: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/dac.py
 
 logic: setup
 	$(PYTHON) benches/logic/run.py

@@ -15,7 +15,7 @@ from model.prbs import PERIOD, prbs7
 from model.pulse import deterministic_eye
 from model.tx import UI
 
-WORKERS = 2
+WORKERS = 3                   # the stairs, and the sampler and front end runs beside them
 TARGET_HZ = 4e9
 STAIR_CODES = 6               # ring points a band, two staircases of two bands
 DIRECT_CODES = [0, 85, 170, 255]
@@ -69,14 +69,16 @@ def simulate_blocks(folder, header, vdd, lane_only, workers):
 
 
 def _simulate_blocks(pool, folder, header, vdd, lane_only):
-    # Runs on the path to the latency run go first, and the runs that
-    # nothing waits for fill the workers after it.
+    # The stairs and the sources lead to the latency run, the longest path;
+    # the sampler runs and the front end fill a third worker meanwhile, and
+    # the direct transients fill the workers after the latency run starts.
     load = blocks.clock_load(folder, header)
     first, second = stair_steps()
     stairs = [pool.submit(blocks.ring_curves, folder, header, vdd, first, "stairs_a", load),
               pool.submit(blocks.ring_curves, folder, header, vdd, second, "stairs_b", load)]
-    timing = pool.submit(blocks.sampler_timing, folder, header)
     thresholds = pool.submit(blocks.sampler_thresholds, folder, header)
+    timing = pool.submit(blocks.sampler_timing, folder, header)
+    front = pool.submit(blocks.front_pulse, folder, header)
 
     # sources swept at VRING levels that bracket the ring's own
     parts = [future.result() for future in stairs]
@@ -94,7 +96,6 @@ def _simulate_blocks(pool, folder, header, vdd, lane_only):
     lock_band, lock_code = lock_point(table)
     sampling_delay = timing.result()
     latency = pool.submit(blocks.latency, folder, header, vdd, lock_band, lock_code, sampling_delay, tau)
-    front = pool.submit(blocks.front_pulse, folder, header)
     directs = {}
     if not lane_only:
         for band in range(4):
