@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -33,23 +32,31 @@ PREAMBLE = 32
 CHECKED = 127
 PRBS_SEED = 0x7F
 
-TX_START = 0.5e-9            # first bit leaves the transmitter
-RELEASE_EARLIEST = 0.3e-9    # supply and bias settle before the ring runs
+# The lane and its free run start at rest: the supply ramps in 100 ps and
+# the bias and sources settle for 1 ns before the ring may be released.
+# The lane's operating point at ff found no solution by any gmin or source
+# stepping at band 1 code 47 (the samplers' and flip-flops' latches), and
+# the latency run of the model starts at rest in the same way.
+SUPPLY_RAMP = 0.1e-9
+TX_START = 1.2e-9            # first bit leaves the transmitter
+RELEASE_EARLIEST = 1.0e-9    # supply and bias settle before the ring runs
 SETTLE_AFTER_RELEASE = 1.2e-9
 # Channel, retimer and demux delay the received stream by 15 bits at tt
-# (clean-clone sign-off run); 28 leave a word and more beyond it.
+# (lane bench, schematic); 28 leave a word and more beyond it.
 TAIL_BITS = 28               # bits sent after the last checked bit
 
-FREE_RUN_STOP = 2.5e-9
-FREE_RUN_RELEASE = 0.3e-9
+FREE_RUN_RELEASE = 1.0e-9
 FREE_RUN_SETTLE = 0.6e-9
-OP_TIMEOUT_S = 180
+# The ring still speeds up for more than 3 ns after release (at ss by about
+# 800 ppm from 0.6 to 3.5 ns after it), so the frequency is read from 0.6 to
+# 3.2 ns after release, as it was read from the lane's operating point.
+FREE_RUN_STOP = 4.2e-9
 
 # KLU and a 2 ps ceiling on the time step: about twice as fast as SPARSE at
 # 1 ps, with ring edges within 0.3 ps of it over 1.5 ns of free run at tt.
-# KLU's operating point failed on some codes with the default gmin steps
-# and converged with 50.
+# The front end alone starts from its operating point, the lane from rest.
 TRAN = "option klu gminsteps=50\ntran 1p {stop:.4e} 0 2p"
+TRAN_REST = "option klu gminsteps=50\ntran 1p {stop:.4e} 0 2p uic"
 
 # Solver options tried in turn when a run fails. gminsteps=50 selects the
 # older gmin stepping, which fails wherever plain Newton fails, and then
@@ -81,54 +88,21 @@ class BenchError(RuntimeError):
 # --------------------------------------------------------------------------
 
 
-def simulate(deck, folder, name, timeout_s=3600):
+def simulate(deck, folder, name, cpu_s=3600):
     """One run, tried again with the other solver options of RETRIES when it fails."""
     options, others = RETRIES
     try:
-        return spice.run(deck, folder, name, timeout_s)
+        return spice.run(deck, folder, name, cpu_s)
     except spice.SpiceError:
         if options not in deck:
             raise
         failure = None
         for other in others:
             try:
-                return spice.run(deck.replace(options, other), folder, name, timeout_s)
+                return spice.run(deck.replace(options, other), folder, name, cpu_s)
             except spice.SpiceError as error:
                 failure = error
         raise failure
-
-
-def operating_point(deck, folder):
-    """Node voltages of the deck's DC operating point, as .nodeset lines.
-
-    ngspice's own operating point inside a transient failed on the lane at
-    some codes where a plain op of the same deck converged, and nodesets
-    taken from another code failed too, so every transient starts from
-    nodesets that a plain op of its own deck found.
-    """
-    body, _, control = deck.partition(".control")
-    alters = "".join(line + "\n" for line in control.splitlines() if line.startswith("alter "))
-    # A plain op that converges takes under a minute; a failing one can
-    # search for most of an hour, so it is cut short.
-    log = simulate(body + ".control\n" + alters + "option klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
-                   Path(folder), "op", OP_TIMEOUT_S)
-    lines = []
-    for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
-        if "#" in match[1]:
-            continue
-        try:
-            lines.append(f".nodeset v({match[1]})={float(match[2]):.9e}")
-        except ValueError:
-            continue
-    if len(lines) < 100:
-        raise BenchError("operating point printed too few node voltages")
-    return "\n".join(lines) + "\n"
-
-
-def simulate_settled(deck, folder, name):
-    """A transient started from nodesets at the deck's own operating point."""
-    nodeset = operating_point(deck, folder)
-    return simulate(deck.replace(".control", nodeset + ".control", 1), folder, name)
 
 
 # --------------------------------------------------------------------------
@@ -193,11 +167,15 @@ def includes(header, with_channel):
     return "\n".join(lines)
 
 
+def supply_ramp():
+    return f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})"
+
+
 def free_run_deck(header, band, code, trims, stop=FREE_RUN_STOP, release=FREE_RUN_RELEASE):
-    """Loaded oscillator inside the whole lane, line idle, proportional path off."""
+    """Loaded oscillator inside the whole lane, line idle, proportional path off, from rest."""
     return f"""* free-running lane oscillator, band {band} code {code}
 {includes(header, False)}
-vdd vdd 0 {{vdd}}
+{supply_ramp()}
 * idle line: transmitter at its common mode behind 50 ohm per side
 vtx txcm 0 0.45
 rtxp txcm rxp 50
@@ -210,7 +188,7 @@ rtxn txcm rxn 50
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-{TRAN.format(stop=stop)}
+{TRAN_REST.format(stop=stop)}
 wrdata ck0.txt v(xlane.ck0)
 .endc
 .end
@@ -221,9 +199,9 @@ def lane_deck(header, band, code, trims, bits, release, enable_at, stop):
     saved = ["v(xlane.sip)", "v(xlane.sin)", "v(clk2g)", "i(vdd)"]
     saved += [f"v(xlane.{clock})" for clock in DATA_CLOCKS + ["ck1", "ck3", "ck5", "ck7"]]
     saved += [f"v(d2g{k})" for k in range(8)]
-    return f"""* transistor lane, PRBS7 through the package pair
+    return f"""* transistor lane, PRBS7 through the package pair, from rest
 {includes(header, True)}
-vdd vdd 0 {{vdd}}
+{supply_ramp()}
 {tx_lines(bits, "txp", "txn", TX_START, UI)}
 xpair txp txn rxp rxn 0 package_pair
 {lane_instance(band, code, trims)}
@@ -234,7 +212,7 @@ xpair txp txn rxp rxn 0 package_pair
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-{TRAN.format(stop=stop)}
+{TRAN_REST.format(stop=stop)}
 wrdata lane.txt {" ".join(saved)}
 .endc
 .end
@@ -307,7 +285,7 @@ def oscillator_frequency(folder, header, vdd, band, code, trims, stop=FREE_RUN_S
     """Frequency of the lane's restored ck0 after the ring settles, and its rising edges."""
     run_folder = Path(folder) / f"osc_b{band}_c{code}"
     run_folder.mkdir(parents=True, exist_ok=True)
-    simulate_settled(free_run_deck(header, band, code, trims, stop), run_folder, "osc")
+    simulate(free_run_deck(header, band, code, trims, stop), run_folder, "osc")
     table = read_columns(run_folder / "ck0.txt")
     time = table["time"]
     edges = crossing_times(time, column(table, "v(xlane.ck0)"), vdd / 2)
@@ -491,7 +469,7 @@ def run_lane(folder, plot=None):
     run_folder = folder / "lane"
     run_folder.mkdir(parents=True, exist_ok=True)
     enable_at = TX_START + lock - UI / 2
-    simulate_settled(lane_deck(header, band, code, trims, bits, release, enable_at, stop), run_folder, "lane")
+    simulate(lane_deck(header, band, code, trims, bits, release, enable_at, stop), run_folder, "lane")
     table = read_columns(run_folder / "lane.txt")
     time = table["time"]
     differential = column(table, "v(xlane.sip)") - column(table, "v(xlane.sin)")

@@ -41,7 +41,7 @@ BISECTION_STEPS = 9
 OFFSET_RANGE = 0.08           # V either side, 0.31 mV after the bisection
 TRIM_RANGE = 0.16             # V either side, 0.63 mV after the bisection
 SAMPLER_COMMON_MODE = 0.5
-OP_TIMEOUT_S = 900
+OP_CPU_S = 900                # CPU seconds for an operating point
 # gates of the retimer's and divider's first clock stages, about 7 and 4 fins
 RETIMER_CLOCK_LOAD = 1.0e-15
 
@@ -54,19 +54,19 @@ class BlockError(RuntimeError):
 # Runs and waveforms
 # --------------------------------------------------------------------------
 
-def simulate(deck, folder, name, timeout_s=3600):
+def simulate(deck, folder, name, cpu_s=3600):
     """One run in its own folder; an operating point that KLU misses is tried on SPARSE."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        return spice.run(deck, folder, name, timeout_s)
+        return spice.run(deck, folder, name, cpu_s)
     except spice.SpiceError:
         if SPARSE[0] not in deck:
             raise
         log = folder / f"{name}.log"
         if log.is_file():
             log.rename(folder / f"{name}_klu.log")
-        return spice.run(deck.replace(*SPARSE), folder, name, timeout_s)
+        return spice.run(deck.replace(*SPARSE), folder, name, cpu_s)
 
 
 def settled(deck, folder, name):
@@ -79,7 +79,7 @@ def settled(deck, folder, name):
     # An operating point that converges takes a few minutes; a failing one
     # can search for most of an hour, so it is cut short.
     log = simulate(body + ".control\noption klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
-                   folder, f"{name}_op", OP_TIMEOUT_S)
+                   folder, f"{name}_op", OP_CPU_S)
     lines = []
     for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
         if "#" in match[1]:
@@ -795,8 +795,14 @@ def sampler_thresholds(folder, header):
             bank = bench.Bank(session, devices, seeds)
             # the first cycle resolves the latches from the operating point, at each sampler's own code
             bank.cycle(requests, judged=False)
-            searches = [bench.at_code(bench.bisection(-span, span, 2 * span / 2 ** BISECTION_STEPS), sign, magnitude)
-                        for span, (_, sign, magnitude) in zip(spans, requests)]
+            # A sampler without mismatch at code 0 sits on its threshold at
+            # zero input and need not resolve there in a cycle, so every
+            # search is set a quarter of its resolution off zero.
+            searches = []
+            for span, (_, sign, magnitude) in zip(spans, requests):
+                resolution = 2 * span / 2 ** BISECTION_STEPS
+                low, high = -span - resolution / 4, span - resolution / 4
+                searches.append(bench.at_code(bench.bisection(low, high, resolution), sign, magnitude))
             found = [bench.threshold(points) for points in bench.lockstep(searches, bank.cycle)]
         finally:
             session.close()

@@ -4,6 +4,8 @@
 
 import os
 import re
+import resource
+import signal
 import subprocess
 import tomllib
 from pathlib import Path
@@ -114,8 +116,20 @@ def write_spiceinit(folder):
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
-def run(deck_text, folder, name, timeout_s=3600):
-    """Runs one deck in its folder and returns the log. Any fatal line raises."""
+def cpu_limit(seconds):
+    """A function that caps the CPU time of the process it runs in, for Popen's preexec_fn.
+
+    The cap counts the run's own work, so a loaded machine, on which every
+    run takes longer in wall time, does not trip it.
+    """
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (int(seconds), int(seconds)))
+    return limit
+
+
+def run(deck_text, folder, name, cpu_s=3600):
+    """Runs one deck in its folder and returns the log. Any fatal line raises, and so
+    does a run that uses more than cpu_s seconds of CPU."""
     folder = Path(folder)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
@@ -123,11 +137,12 @@ def run(deck_text, folder, name, timeout_s=3600):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
         done = subprocess.run(command(["ngspice", "-b", deck.name]), cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout_s)
+                              capture_output=True, text=True, preexec_fn=cpu_limit(cpu_s))
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{name}: ngspice timed out after {timeout_s} s") from None
+    if done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+        raise SpiceError(f"{name}: ngspice stopped at its limit of {cpu_s} CPU seconds")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     fatal = [line.strip() for line in log.splitlines() if FATAL.search(line)]
