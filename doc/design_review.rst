@@ -332,7 +332,13 @@ their fixes are below.
        sit near their metastable points in DC at ff. The lane bench now
        tries the default dynamic gmin stepping when that option fails.
        The circuit is unchanged, since the samplers' DC state is their
-       normal held state.
+       normal held state. In a later clean-clone run the logic chose band
+       1 code 47 at ff, where no option found the operating point (dynamic
+       and true gmin stepping and source stepping all failed, on KLU and
+       SPARSE). The lane and its free run now start at rest and ramp the
+       supply in 100 ps, as the chip powers up and as the model's latency
+       run already did, and the ring is released after 1 ns; every latch
+       settles to one of its states during the ramp.
      - The lane bench at ff (rows ``prbs``, ``prbs_bits``,
        ``start_phase``, ``free_run``).
    * - L4

@@ -448,7 +448,7 @@ where the same deck converged in under a minute with the first ring. The
 deck now starts at rest with the supply ramped in 100 ps, releases the
 ring at 1 ns, enables the pump at 1.5 ns and makes the transition at 3 ns,
 and it runs in 3.5 minutes. Every operating point of the model's decks is
-also cut off after 15 minutes, so a search like this one fails the run.
+also cut off after 900 CPU seconds, so a search like this one fails the run.
 
 Table 1000 ppm below the direct transients at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -59,6 +59,28 @@ schematic). An idle line held at a differential level did not help. The
 cause is not found yet; the lane bench now cuts a failing operating point
 short after 300 s and the rows at ff stay in the pending list.
 
+Later the default dynamic gmin stepping passed at band 1 code 46, but at
+band 1 code 47, which the logic chose at ff in a later clean-clone run,
+dynamic and true gmin stepping and source stepping all failed, on KLU and
+on SPARSE, with singular-matrix warnings at the internal drain nodes of the
+samplers' trim varactors and set devices. A latch held with its clock
+static has two stable states, and no stepping found one here. The lane and
+its free run now start at rest: the supply ramps in 100 ps, the sources
+and bias settle for 1 ns with the ring held, and only then is the ring
+released, as the chip powers up. The free run at band 1 code 47 at ff then
+ran 4.00032 GHz (schematic, free-run deck of the lane bench).
+
+Ring speeding up for 3 ns after release
+---------------------------------------
+Released from its held state, the lane's ring runs slow and speeds up for
+more than 3 ns: at tt, band 2 code 36, the periods of ck0 ran 250.16,
+250.12, 250.08 ... 249.98 ps, and at ss, band 2 code 133, from 250.03 to
+249.82 ps 3.2 ns after release, about 800 ppm (free-run deck of the lane
+bench, from rest, released at 1 ns and run to 4.5 ns). The free run is
+read from 0.6 to 3.2 ns after release, as it was read from the operating
+point before, and the lane's loop absorbs the rest of the drift. Whether
+the bias or VRING settles this slowly is not measured yet.
+
 Ring frequency followed the passive spread
 ------------------------------------------
 The 66 fF phase loads were ideal capacitors that scale with cscale, and they
