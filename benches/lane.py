@@ -33,13 +33,13 @@ CHECKED = 127
 PRBS_SEED = 0x7F
 
 # The lane and its free run start at rest: the supply ramps in 100 ps and
-# the bias and sources settle for 1 ns before the ring may be released.
+# the bias and sources settle for 0.9 ns before the ring may be released.
 # The lane's operating point at ff found no solution by any gmin or source
 # stepping at band 1 code 47 (the samplers' and flip-flops' latches), and
 # the latency run of the model starts at rest in the same way.
 SUPPLY_RAMP = 0.1e-9
 TX_START = 1.2e-9            # first bit leaves the transmitter
-RELEASE_EARLIEST = 1.0e-9    # supply and bias settle before the ring runs
+RELEASE_EARLIEST = 0.9e-9    # supply and bias settle before the ring runs
 SETTLE_AFTER_RELEASE = 1.2e-9
 # Channel, retimer and demux delay the received stream by 15 bits at tt
 # (lane bench, schematic); 28 leave a word and more beyond it.
@@ -311,16 +311,21 @@ def lock_instant(time, differential, bits):
     return centre + (lock - centre + UI / 2) % UI - UI / 2
 
 
-def release_time(edges_from_release, delay):
-    """Release so that a settled ck0 pin edge falls `delay` after the launch of a bit near the first checked one."""
+def release_time(edges_from_release, delay, aim=FREE_RUN_RELEASE):
+    """Release so that a settled ck0 pin edge falls `delay` after the launch of a bit near the first checked one.
+
+    Of the edges and bits that allow it, the release nearest `aim` is taken:
+    released at the free run's own instant, the lane's ring has the same
+    history as the free run until the first bits arrive, so the free run's
+    edges are the lane's, the ring's slow drift after release included.
+    """
     settled = edges_from_release[edges_from_release > SETTLE_AFTER_RELEASE]
-    target_bits = [PREAMBLE - shift for shift in range(4)]
-    for edge in settled:
-        for bit in target_bits:
-            release = TX_START + bit * UI + delay - edge
-            if release >= RELEASE_EARLIEST:
-                return release, bit
-    raise BenchError("no ring edge falls on the first checked bits after settling")
+    choices = [(TX_START + bit * UI + delay - edge, bit) for edge in settled
+               for bit in (PREAMBLE - shift for shift in range(4))]
+    choices = [(release, bit) for release, bit in choices if release >= RELEASE_EARLIEST]
+    if not choices:
+        raise BenchError("no ring edge falls on the first checked bits after settling")
+    return min(choices, key=lambda choice: abs(choice[0] - aim))
 
 
 def start_phase_error(time, differential, clocks, vdd, first_bit_time, sampling_delay):

@@ -104,6 +104,15 @@ def test_release_puts_a_settled_edge_on_the_target():
     assert release >= lane.RELEASE_EARLIEST
 
 
+@pytest.mark.parametrize("aim", [1.0e-9, 1.6e-9])
+def test_release_nearest_the_aim(aim):
+    edges = np.arange(0.05e-9, 4e-9, 250e-12)
+    release, _ = lane.release_time(edges, 2.3 * UI, aim)
+    # edges 250 ps apart and four target bits 62.5 ps apart leave a release within 31.25 ps of any aim
+    assert abs(release - aim) <= 31.25e-12 + 1e-15
+    assert release >= lane.RELEASE_EARLIEST
+
+
 def test_release_fails_without_settled_edges():
     with pytest.raises(lane.BenchError):
         lane.release_time(np.array([0.1e-9, 0.2e-9]), 2.3 * UI)
