@@ -87,20 +87,25 @@ transfer and effective sampling delay, the latency and the front end's
 pulse response, and the 0 ppm training of the logic on that model. The
 lane's own oscillator then runs free at the band and code that the training
 chose, with the trims it found and the fixed mismatch seeds of the eight
-samplers (delvtrand on every sampler device, 12 mV/√nfin), and the ring is
-released so that the data samplers' effective sampling instants meet the
-lock phase at the first checked bit. The lock phase is where the edge
-samplers' effective sampling instants sit on the mean zero crossing of the
-sampler input. Last, the whole transistor lane runs with PRBS7 through the
-package pair, 32 preamble bits and 127 checked bits, compared at the demux
-outputs, with the proportional path closed.
+samplers (delvtrand on every sampler device, 12 mV/√nfin). Both the free run
+and the lane start at rest: the supply ramps in 100 ps and the ring is held
+while the bias settles. The lane's ring is released within half a UI of the
+free run's own release, at the instant that puts the data samplers'
+effective sampling instants on the lock phase at the first checked bit, so
+the free run's edges are the lane's until the first bits arrive. The lock
+phase is where the edge samplers' effective sampling instants sit on the
+mean zero crossing of the model's waveform: the lane's bits superposed on
+the front end's pulse response. Last, the whole transistor lane runs with
+PRBS7 through the package pair, 32 preamble bits and 127 checked bits,
+compared at the demux outputs, with the proportional path closed.
 
-The results below come from one ``signoff run signoff/lane.toml --only
-spec`` on a clean clone of the project as committed with this datasheet
-(schematic; the model's eye from the model built from schematic block
-runs). With every other bench of the sign-off sharing the 8 cores, each lane
-bench took about 60 minutes of wall time, of which the transistor lane's
-transient was about 15 CPU minutes.
+The results below come from the ``signoff run signoff/lane.toml`` of
+``.ci/run`` on a clean clone of the project at the commit that precedes this
+datasheet's, which differs from it in documents only (schematic; the
+model's eye from the model built from schematic block runs). That run took
+35.6 minutes of wall time on 8 cores for the whole of ``.ci/run``. The
+lane bench at tt took 30.6 minutes of it: its model part 16, the free run 3
+and the lane's transient 11.5, with every other bench sharing the cores.
 
 .. list-table:: Lane at each corner (lane bench under signoff run, schematic)
    :header-rows: 1
@@ -112,40 +117,44 @@ transient was about 15 CPU minutes.
      - ff
    * - band / DAC code from the 0 ppm training
      - 2 / 36
-     - 2 / 133
-     - 1 / 46
+     - 2 / 131
+     - 1 / 47
    * - trims d0 d1 d2 d3 e0 e1 e2 e3
      - +1 +1 +0 +0 -1 -2 +0 +1
-     - +2 +1 +0 +0 -2 -2 +0 +1
-     - +1 +1 +0 +0 -1 -2 +0 +1
+     - +1 +1 +0 -1 -2 -3 +0 +1
+     - +1 +1 +0 +0 -1 -1 +0 +1
    * - free-running error (ppm), at most 1000
-     - 94
-     - 846
-     - 332
+     - 186
+     - 475
+     - 134
    * - effective sampling delay (ps)
-     - 8.29
-     - 9.18
-     - 7.33
+     - 8.25
+     - 9.04
+     - 7.06
+   * - ring release (ns after the start of the supply ramp)
+     - 0.972
+     - 1.030
+     - 1.031
    * - start phase error (UI), at most 0.1
      - 0.013
-     - 0.019
-     - 0.006
+     - 0.020
+     - 0.014
    * - eye height at the sampler inputs (mV), at least 70 at ss
      - 360
      - 353
-     - 344
+     - 345
    * - eye width at the sampler inputs (UI), at least 0.5 at ss
      - 0.906
-     - 0.898
-     - 0.910
+     - 0.900
+     - 0.908
    * - model eye height (mV) / width (UI)
      - 375 / 0.926
-     - 370 / 0.935
+     - 370 / 0.936
      - 356 / 0.922
    * - model against transistors, height / width (%), at most 20
      - 4.0 / 2.2
-     - 4.9 / 4.1
-     - 3.3 / 1.3
+     - 4.8 / 3.9
+     - 3.3 / 1.5
    * - bit errors / bits compared
      - 0 / 127
      - 0 / 127
@@ -159,7 +168,9 @@ A short run proves no low error rate: the lane compares 127 bits, and
 ngspice's devices are silent in a transient. The eye is the deterministic
 eye of the 127 checked bits at the differential sampler input; the model's
 eye is the superposition of the front end's pulse response over the same
-bits, measured the same way. ``doc/plots/eye_ss.png`` shows the eye at ss.
+bits, measured the same way. ``doc/plots/eye_ss.png`` and
+``doc/plots/eye_tt.png`` show the eyes at ss and tt, drawn by the lane
+bench's eye plot from the waveforms that the lane bench wrote in that run.
 The energy is the mean current of the lane's supply, bench bias current
 included, over the checked bits, times the supply, divided by 16 Gb/s; the
 termination is fed by the transmitter and is not counted.
@@ -286,7 +297,19 @@ charge pump and bias block) take 1.88 mW at tt at band 1 code 128, and the
 The sampler mismatch bench (``benches/sampler.py``, 64 fixed seeds,
 delvtrand on every sampler device with a sigma of 12 mV/√nfin, the logic's
 6-step trim search on the sampler's own decisions) gave the figures below
-under ``signoff sim``.
+in the clean-clone ``signoff run`` of section 3. The offset before trim is
+bracketed to 1 mV, the offset after trim to 0.5 mV. The bench run on the
+first eight seeds, those of the lane's own samplers, is the short run at
+which the sampler's circuit fault is aimed (bench ``sampler_lane``, row
+``lane_sampler_offset`` of the project's configuration).
+
+The DAC bench (``benches/dac.py``, the job of ``make dac``) counts every
+code of every band into VRING held at 0.36 V, as the model's sources run
+does, and is the short run at which the DAC's circuit fault is aimed (row
+``dac_current_monotonic``). In the same run it gave an LSB of 1.629, 1.530
+and 1.762 uA at tt, ss and ff, steps of 0.991 to 1.006, 0.960 to 1.040 and
+0.975 to 1.026 LSB, so the current rises with every code of every band,
+and 255·I_LSB of 2.41, 2.41 and 2.40 band steps (schematic).
 
 .. list-table:: Sampler offsets over 64 seeds (schematic)
    :header-rows: 1
@@ -297,17 +320,21 @@ under ``signoff sim``.
      - ss
      - ff
    * - offset sigma before trim (mV)
-     - 5.77
-     - 5.77
-     - 5.81
+     - 5.75
+     - 5.78
+     - 5.79
    * - worst offset before trim (mV)
-     - 14.63
-     - 14.38
-     - 14.88
+     - 14.5
+     - 14.5
+     - 14.5
    * - worst offset after trim (mV), at most 12
-     - 2.63
-     - 2.38
-     - 3.63
+     - 2.75
+     - 2.25
+     - 3.75
+   * - worst offset after trim of the lane's eight samplers (mV), at most 12
+     - 2.75
+     - 2.25
+     - 2.25
 
 5. Model
 --------
@@ -339,56 +366,58 @@ notes.
      - yes
      - yes
    * - largest DAC step (ppm), at most 1000
-     - 640
-     - 586
-     - 652
+     - 638
+     - 582
+     - 650
    * - bands and DAC cover (GHz), 3.8 to 4.2 needed
-     - 3.481 to 4.600
-     - 3.381 to 4.357
-     - 3.650 to 4.852
+     - 3.481 to 4.601
+     - 3.383 to 4.359
+     - 3.650 to 4.853
    * - f(band, code) against 16 direct transients (ppm), at most 250
-     - 211
-     - **1017**
-     - 80
+     - 91
+     - 145
+     - 90
    * - Kp (ppm per net vote)
-     - 744
-     - 641
-     - 849
+     - 745
+     - 637
+     - 843
    * - RP·CR / latency (UI)
-     - 2.81 / 6.54
+     - 2.80 / 6.54
      - 3.60 / 7.18
-     - 2.14 / 6.39
+     - 2.14 / 6.25
    * - effective sampling delay (UI)
-     - 0.133
-     - 0.148
-     - 0.116
+     - 0.132
+     - 0.145
+     - 0.113
    * - deterministic eye at the sampler inputs, height / width
      - 375 mV / 0.926 UI
      - 370 mV / 0.936 UI
      - 356 mV / 0.922 UI
    * - drift over 64 identical bits (UI), at most 0.1; errors
-     - 0.038; 0
+     - 0.037; 0
      - 0.033; 0
-     - 0.042; 0
+     - 0.047; 0
    * - timing margin at 1e-12 (UI), stretch 0.2
-     - 0.606
-     - 0.629
+     - 0.609
+     - 0.637
      - 0.596
    * - training at ±5000 ppm, worse (us), at most 50
-     - 23.11
-     - 23.58
-     - 23.03
+     - 23.87
+     - 23.41
+     - 23.15
 
 The error rate behind the timing margin is an estimate of the model, with
 0.01 UI rms random jitter and 1 mV rms noise at the sampler inputs; the
 margin also deducts the loop's dither, the plan's sampler aperture (0.05
 UI) and its clock spacing error (2 × 1.5 ps), which are not measured. Kp at
 ff is above the 800 ppm of the drift budget, and drift there still meets
-its row. At ss the model's f(band, code) lies 1017 ppm from the direct
-transients of the loaded oscillator, so the row ``dac_model_error`` is not
-met there; the lane's own free run at the logic's codes sat 846 ppm off at
-ss. ``doc/plots/training_tt.png`` shows the band and code of the three
-trainings at tt against time, from the same run.
+its row. The model's f(band, code) lay 1017 ppm below the direct transients
+at ss in the previous sign-off run; the sources are now swept at three VRING
+levels, each band is held 3 ns and the direct transients are read after
+1.35 ns (section 7 of the model notes), and the row is met at every corner.
+``doc/plots/training_tt.png`` shows the band and code of the three
+trainings at tt against time, drawn by the lane bench's training plot from
+the trainings that the model bench wrote in the run of section 3.
 
 6. Logic
 --------
@@ -949,11 +978,24 @@ lane runs that show the proportional loop's sign and size. The design notes
 in ``doc/notes/`` keep each design failure met, with its cause and fix, and
 ``doc/design_review.rst`` keeps the review findings with their covers.
 
-The model's f(band, code) misses the direct transients by 1017 ppm at ss
-(row ``dac_model_error``), and Kp at ff (843 to 849 ppm per vote) is above
-the drift budget's 800 ppm. Sign-off currently runs longer than the 30
-minutes aimed at for CI on 8 cores: the model's block simulations cost about 36 CPU minutes a corner and
-its lane part about 25, and the sampler bench about 20, and benches share no
-results, so the lane bench repeats the model's lane part at each of its
-four settings and the two circuit faults repeat their benches at every
-corner.
+Every binding row at tt, ss and ff is met in the run of section 3 except
+the five rows of the logic's flow, which is not built yet. The three faults
+of ``tests/faults/`` were caught in the same run: the swapped vote sign by
+``logic_bench`` (7 of 9 cases failed), the DAC unit on its neighbour's
+select line by ``dac_current_monotonic`` (0 at every corner) and the
+swapped trim sign by ``lane_sampler_offset`` (82 to 125 mV after trim). The
+two circuit faults are aimed at the short runs of the DAC and sampler
+benches, since a fault reruns its row at every corner. The lane at ss with
+doubled wire loads (stretch row ``prbs_wire2``) did not run: in the lane
+bench's model part, samplers of the threshold bank at ss with doubled
+wires had not switched their outputs 175 ps after the clock edge that
+flipped them (sampler 1: q 0.555 V, qb 0.425 V), which the issue on doubled wire loads
+takes up.
+
+Kp at ff (843 ppm per vote) is above the drift budget's 800 ppm, and drift
+there still meets its row. ``.ci/run`` took 35.6 minutes on 8 cores (32.2 in
+a run one change of the lane bench's release earlier), against the 30 minutes aimed at:
+the four lane benches each repeat the model's lane part, about 12 CPU
+minutes, before their 11-minute transients, the model bench costs about 20
+CPU minutes a corner and the sampler bench about 11, and benches share no
+results.

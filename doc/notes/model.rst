@@ -178,6 +178,11 @@ directions of the step are run and the worse is reported.
 6 Results
 ---------
 
+The datasheet gives the model's figures of the latest clean-clone sign-off
+run. The tables of this section come from the earlier runs that they name,
+before the sources were swept at three levels and before the samplers'
+thresholds moved to one bank of the sampler bench (section 7).
+
 The figures below come from the model, built from schematic (transistor)
 block simulations. At tt they come from one run of ``python3 -m model.bench``
 with two workers, with the cells that carry the widened clock buffer

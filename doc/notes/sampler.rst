@@ -74,12 +74,20 @@ every SR latch near its metastable point.
 
 Each sampler then takes the following steps:
 
-#. the threshold at code zero, by bisection within ±32 mV to a 0.25 mV
-   bracket (8 decisions),
+#. the threshold at code zero, by bisection within ±32 mV to a 1 mV
+   bracket (6 decisions), which gives the spread before trim within 1 %
+   at a sigma of 6 mV,
 #. the six-step search of section 1 at shorted inputs, with one decision a
    step (6 decisions),
-#. the threshold at the chosen code, by bisection within ±8 mV to a 0.25 mV
-   bracket (6 decisions).
+#. the threshold at the chosen code, by bisection within ±8 mV to a 0.5 mV
+   bracket (5 decisions), a twentieth of the 12 mV limit.
+
+The brackets were 0.25 mV until the sign-off run had to fit in CI; the
+coarser ones save three of about 27 clock cycles a bank. Dropping the
+settling cycle at each new magnitude code, which would save five more, was
+tried at ss on the 64 seeds: the worst offset after trim rose from 2.25 to
+39.3 mV, so a magnitude change, too, needs that cycle there (sampler bench
+at ss with a settling cycle only where the sign changed, schematic).
 
 Every change of trim code is followed by one cycle whose decision is
 dropped, so the trim controls have 350 ps to settle. A threshold is the

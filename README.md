@@ -29,9 +29,10 @@ of every net between blocks. The package pair is a generated RLGC ladder in
 
 ## 2 Results
 
-The table gives the main figures with the run that made them. The lane and
-model figures come from one `signoff run signoff/lane.toml --only spec` on a
-clean clone of the project as committed with this file; the lane figures are
+The table gives the main figures with the run that made them. The figures
+come from the `signoff run signoff/lane.toml` of `.ci/run` on a clean clone
+of the project at the commit before this file's, which differs from it in
+documents only (35.6 minutes on 8 cores for the whole of `.ci/run`); the lane figures are
 schematic (transistor) simulation, the model figures come from the model
 built from schematic block simulations at the same corner. Nothing is drawn
 or extracted. Rows of the specification that are not met or not built yet
@@ -40,27 +41,30 @@ are listed in `signoff/pending`; `doc/datasheet.rst` gives every figure.
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors over 127 checked bits after a 32-bit preamble | 0 | 0 | 0 | 0 | lane bench, schematic |
-| band / code from the logic's 0 ppm training on the model | 2 / 36 | 2 / 133 | 1 / 46 | | lane bench, model |
-| free-running error at those codes (ppm) | 94 | 846 | 332 | at most 1000 | lane bench, schematic |
-| start phase error at the first checked bit (UI) | 0.013 | 0.019 | 0.006 | at most 0.1 | lane bench, schematic |
-| eye height / width at the sampler inputs | 360 mV / 0.906 UI | 353 mV / 0.898 UI | 344 mV / 0.910 UI | 70 mV / 0.5 UI at ss | lane bench, schematic |
-| model against transistors, eye height / width (%) | 4.0 / 2.2 | 4.9 / 4.1 | 3.3 / 1.3 | at most 20 | lane bench, model and schematic |
+| band / code from the logic's 0 ppm training on the model | 2 / 36 | 2 / 131 | 1 / 47 | | lane bench, model |
+| free-running error at those codes (ppm) | 186 | 475 | 134 | at most 1000 | lane bench, schematic |
+| start phase error at the first checked bit (UI) | 0.013 | 0.020 | 0.014 | at most 0.1 | lane bench, schematic |
+| eye height / width at the sampler inputs | 360 mV / 0.906 UI | 353 mV / 0.900 UI | 345 mV / 0.908 UI | 70 mV / 0.5 UI at ss | lane bench, schematic |
+| model against transistors, eye height / width (%) | 4.0 / 2.2 | 4.8 / 3.9 | 3.3 / 1.5 | at most 20 | lane bench, model and schematic |
 | energy per bit, whole lane supply (pJ) | 0.187 | | | at most 1.2 at tt | lane bench, schematic |
-| sampler offset after trim, worst of 64 seeds (mV) | 2.63 | 2.38 | 3.63 | at most 12 | sampler bench, schematic |
-| largest DAC step (ppm) | 640 | 586 | 652 | at most 1000 | model bench, model |
+| sampler offset after trim, worst of 64 seeds (mV) | 2.75 | 2.25 | 3.75 | at most 12 | sampler bench, schematic |
+| DAC current rises with every code of every band | yes | yes | yes | | DAC bench, schematic |
+| largest DAC step (ppm) | 638 | 582 | 650 | at most 1000 | model bench, model |
 | bands and DAC cover (GHz) | 3.48 to 4.60 | 3.38 to 4.36 | 3.65 to 4.85 | 3.8 to 4.2 | model bench, model |
-| f(band, code) against direct transients (ppm) | 211 | 1017 | 80 | at most 250 | model bench, model against schematic |
-| training at ±5000 ppm, worse (us) | 23.1 | 23.6 | 23.0 | at most 50 | model bench, logic on the model |
-| drift over 64 identical bits (UI), errors | 0.038, 0 | 0.033, 0 | 0.042, 0 | at most 0.1, 0 | model bench, model |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (UI) | 0.61 | 0.63 | 0.60 | 0.2 (stretch) | model bench, model estimate |
+| f(band, code) against direct transients (ppm) | 91 | 145 | 90 | at most 250 | model bench, model against schematic |
+| training at ±5000 ppm, worse (us) | 23.9 | 23.4 | 23.2 | at most 50 | model bench, logic on the model |
+| drift over 64 identical bits (UI), errors | 0.037, 0 | 0.033, 0 | 0.047, 0 | at most 0.1, 0 | model bench, model |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (UI) | 0.61 | 0.64 | 0.60 | 0.2 (stretch) | model bench, model estimate |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 9 / 0 | | | 0 / at least 1 / 0 | logic bench, RTL in Icarus |
 
 The lane carries PRBS7 at every corner on the codes and trims that the
 logic found by training on the model, with the proportional loop closed and
 fixed-seed mismatch on its eight samplers. A short run proves no low error
-rate: 127 bits are compared and ngspice's devices are silent. The model's
-f(band, code) misses the direct transients by 1017 ppm at ss, so that row
-stays open. The logic's OpenROAD flow is not built yet.
+rate: 127 bits are compared and ngspice's devices are silent. The three
+planted faults of `tests/faults/` are caught in the same run. The logic's
+OpenROAD flow is not built yet, the lane at ss with doubled wire loads did
+not run, and `.ci/run` takes longer than the 30 minutes aimed at; these
+stand in `signoff/pending`.
 
 ## 3 Use
 
@@ -78,7 +82,8 @@ matplotlib, pytest, cocotb) before its first job:
 
 `make lane CORNER=ss` runs another corner. `make model` runs the model bench
 (block simulations, the model, the logic trained on it) and plots the
-trainings, `make sampler` the sampler mismatch bench, `make logic` the
+trainings, `make sampler` the sampler mismatch bench, `make dac` the DAC
+and band source current over every code, `make logic` the
 logic's cocotb bench, and `make blocks` every block testbench at one corner.
 `make channel` regenerates the package pair and its loss plot.
 
@@ -88,7 +93,7 @@ logic's cocotb bench, and `make blocks` every block testbench at one corner.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `rx_lane` |
 | `rtl/` | the logic, synthesisable SystemVerilog, top `rx_logic` |
-| `benches/` | the model and lane benches (`lane.py`), the sampler mismatch bench, the start-up deck, the package pair, block testbenches in `benches/blocks/`, the logic bench in `benches/logic/` |
+| `benches/` | the model and lane benches (`lane.py`), the sampler mismatch bench, the DAC bench, the start-up deck, the package pair, block testbenches in `benches/blocks/`, the logic bench in `benches/logic/` |
 | `model/` | channel, transmitter, PRBS, the model's block runs, oscillator table, eyes and loop, mismatch, and the eye, bit and energy measurements |
 | `tests/` | tests of the model and the measurements; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
