@@ -422,5 +422,12 @@ below.
      - serious
      - The lane bench runs only the part of the model that the lane uses,
        direct transients start from an initial condition and last about
-       2 ns, and the model's fault aims at the shortest model row.
-     - The CI wall time, recorded with each landing.
+       2 ns, and the model's fault aims at the shortest model row. With the
+       faults on the model and the 64-seed sampler bench, CI took 106
+       minutes; the DAC fault now aims at the DAC bench's current row (one
+       source sweep a corner, the same sweep that the model's table is built
+       from, and it still moves the model's dac_monotonic to 0), and the
+       sampler fault at the sampler bench on the lane's eight seeds, so the
+       faults take 4 minutes. Open: .ci/run took 35.6 minutes.
+     - The CI wall time, recorded with each landing (pending row
+       ci-time).
