@@ -17,7 +17,8 @@ from model.bits import BitsError, compare, serial_stream  # noqa: E402
 from model.energy import EnergyError, energy_per_bit  # noqa: E402
 from model.eye import EyeError, crossing_times, crossings, eye, mean_phase  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
-from model.pulse import superpose  # noqa: E402
+# The lane sends the same preamble, checked bits and tail as the model's eye
+from model.pulse import CHECKED, PREAMBLE, PRBS_SEED, TAIL_BITS, superpose  # noqa: E402
 from model.tx import tx_lines  # noqa: E402
 
 # --------------------------------------------------------------------------
@@ -28,9 +29,6 @@ REFERENCE_HZ = 1e9
 TARGET_HZ = 4 * REFERENCE_HZ
 UI = 1 / (4 * TARGET_HZ)
 BIT_RATE = 1 / UI
-PREAMBLE = 32
-CHECKED = 127
-PRBS_SEED = 0x7F
 
 # The lane and its free run start at rest: the supply ramps in 100 ps and
 # the bias and sources settle for 0.9 ns before the ring may be released.
@@ -41,9 +39,6 @@ SUPPLY_RAMP = 0.1e-9
 TX_START = 1.2e-9            # first bit leaves the transmitter
 RELEASE_EARLIEST = 0.9e-9    # supply and bias settle before the ring runs
 SETTLE_AFTER_RELEASE = 1.2e-9
-# Channel, retimer and demux delay the received stream by 15 bits at tt
-# (lane bench, schematic); 28 leave a word and more beyond it.
-TAIL_BITS = 28               # bits sent after the last checked bit
 
 FREE_RUN_RELEASE = 1.0e-9
 FREE_RUN_SETTLE = 0.6e-9

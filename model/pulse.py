@@ -10,7 +10,10 @@ from model.tx import UI
 
 PREAMBLE = 32
 CHECKED = 127
-TAIL_BITS = 28                # as the lane bench sends
+# Bits sent after the last checked one, for the channel, retimer and demux
+# delay: with 28, 127 bits were compared at tt, ss and ff in the clean-clone
+# sign-off run (lane bench, schematic).
+TAIL_BITS = 28
 PRBS_SEED = 0x7F
 TX_START = 0.5e-9
 STEPS_PER_UI = 128

@@ -140,11 +140,10 @@ def run(deck_text, folder, name, cpu_s=3600):
                               capture_output=True, text=True, preexec_fn=cpu_limit(cpu_s))
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed") from None
-    if done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        raise SpiceError(f"{name}: ngspice stopped at its limit of {cpu_s} CPU seconds")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    if done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise SpiceError(f"{name}: ngspice stopped at its limit of {cpu_s} CPU seconds")
     fatal = [line.strip() for line in log.splitlines() if FATAL.search(line)]
     if done.returncode != 0 or fatal:
         reason = fatal[0] if fatal else f"exit code {done.returncode}"
