@@ -431,3 +431,15 @@ below.
        faults take 4 minutes. Open: .ci/run took 35.6 minutes.
      - The CI wall time, recorded with each landing (pending row
        ci-time).
+   * - F4
+     - Released 0.15 UI early from a phase that may itself sit 0.1 UI
+       from lock, one loop-polarity run reaches lock in about 29 bits and
+       dithers, so a 64-bit fit halves its slope and the difference misses
+       the model's by 40 %.
+     - serious
+     - The two runs are released 0.3 UI early and late from the model's
+       lock phase, each slope fitted over at most 48 bits after the loop's
+       latency and before the phase reaches lock.
+     - The loop row at tt and its fault with up and down swapped at the
+       pump; not built yet (pending row lane-loop-polarity, issue on
+       doubled wire loads).
