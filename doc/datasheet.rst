@@ -994,7 +994,9 @@ takes up.
 
 Kp at ff (843 ppm per vote) is above the drift budget's 800 ppm, and drift
 there still meets its row. ``.ci/run`` took 35.6 minutes on 8 cores (32.2 in
-a run one change of the lane bench's release earlier), against the 30 minutes aimed at:
+a run one change of the lane bench's release earlier, and 30.7 in a later run
+after changes to comments and bit-count constants only, with the same
+verdict), against the 30 minutes aimed at:
 the four lane benches each repeat the model's lane part, about 12 CPU
 minutes, before their 11-minute transients, the model bench costs about 20
 CPU minutes a corner and the sampler bench about 11, and benches share no
