@@ -70,7 +70,7 @@ WORD_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
 DATA_CLOCKS = ["ck0", "ck2", "ck4", "ck6"]
 
 # Niceness of the ngspice runs of each part (spice.PRIORITY)
-LANE_NICE = 5
+LANE_NICE = 0
 MODEL_NICE = 10
 
 
@@ -214,12 +214,13 @@ wrdata lane.txt {" ".join(saved)}
 """
 
 
-def front_end_deck(header, bits, stop):
-    """Transmitter, pair and receive front end with the samplers idle, for the eye's delay."""
-    return f"""* front end alone, for the delay from transmitter to sampler input
+def front_end_deck(header, bits, start, stop):
+    """Transmitter, pair and receive front end with the samplers idle, from the
+    operating point with the line in its first bit: the model's pulse response."""
+    return f"""* front end alone, for the pulse response at the sampler inputs
 {includes(header, True)}
 vdd vdd 0 {{vdd}}
-{tx_lines(bits, "txp", "txn", TX_START, UI)}
+{tx_lines(bits, "txp", "txn", start, UI, settled=True)}
 xpair txp txn rxp rxn 0 package_pair
 ibias vdd ibias 50u
 xpadp rxp padp vdd 0 rx_pad
@@ -514,8 +515,8 @@ def main():
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()
     folder = spice.run_folder(arguments.part, os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
-    # The lane bench is the longest of the sign-off run and the model bench
-    # is on no other bench's path, so both yield to the short benches.
+    # The lane bench is the longest path of the sign-off run, and the model
+    # bench is on no other bench's path, so the model yields to the lane.
     spice.PRIORITY["nice"] = LANE_NICE if arguments.part == "lane" else MODEL_NICE
     try:
         if arguments.part == "model":

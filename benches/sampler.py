@@ -302,11 +302,12 @@ class Session:
         self.buffer = b""
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
         try:
-            self.process = subprocess.Popen(spice.command(["ngspice", "-p", f"{name}.sp"]), cwd=self.folder,
-                                            env=environment, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise BenchError("ngspice is not installed") from None
+            self.process = spice.start(spice.command(["ngspice", "-p", f"{name}.sp"]), cwd=self.folder,
+                                       env=environment, stdin=subprocess.PIPE,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except spice.SpiceError as error:
+            self.log.close()
+            raise BenchError(str(error)) from None
 
     def step(self, commands):
         self.count += 1
@@ -337,6 +338,8 @@ class Session:
             chunk = os.read(stream, 65536)
             if not chunk:
                 self.log.write(self.buffer.decode(errors="replace"))
+                if spice.stopped():
+                    raise BenchError("ngspice ended because another run of the bench failed")
                 raise BenchError(f"ngspice quit (see {self.log.name})")
             self.buffer += chunk
 
@@ -348,6 +351,7 @@ class Session:
         except (BrokenPipeError, subprocess.TimeoutExpired):
             self.process.kill()
             self.process.wait()
+        spice.finish(self.process)
         self.log.close()
 
 
@@ -543,6 +547,15 @@ MAX_CYCLES = longest_calibration()
 
 
 def run_bank(folder, header, common_mode, devices, seeds):
+    """Calibrations of one bank; a failure ends the other banks' runs too."""
+    try:
+        return _run_bank(folder, header, common_mode, devices, seeds)
+    except BaseException:
+        spice.stop_all()
+        raise
+
+
+def _run_bank(folder, header, common_mode, devices, seeds):
     bank_folder = Path(folder) / f"bank{seeds[0]:02d}"
     bank_folder.mkdir(parents=True, exist_ok=True)
     session = Session(bank_folder, "bank", bank_deck(header, common_mode, len(seeds)))
@@ -608,7 +621,9 @@ def main():
                         default=int(os.environ.get("SAMPLER_WORKERS", WORKERS)))
     parser.add_argument("--bank", type=int, default=BANK_SIZE, help="samplers in one deck")
     parser.add_argument("--out", help="run folder when signoff gives none")
+    parser.add_argument("--nice", type=int, default=0, help="niceness of the ngspice runs")
     arguments = parser.parse_args()
+    spice.PRIORITY["nice"] = arguments.nice
     seeds = mismatch.BENCH_SEEDS[:arguments.seeds] if arguments.seeds else mismatch.BENCH_SEEDS
     folder = spice.run_folder("sampler", os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
     try:

@@ -4,7 +4,7 @@
 
 import importlib.util
 import json
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +15,8 @@ from model.prbs import PERIOD, prbs7
 from model.pulse import deterministic_eye
 from model.tx import UI
 
-WORKERS = 3                   # the stairs, and the sampler and front end runs beside them
+WORKERS = 4                   # the stairs, the sampler and front end runs beside them, then
+                              # the sources beside the latency run
 TARGET_HZ = 4e9
 STAIR_CODES = 6               # ring points a band, two staircases of two bands
 DIRECT_CODES = [0, 85, 170, 255]
@@ -56,65 +57,113 @@ def stair_steps():
     return steps[:len(steps) // 2], steps[len(steps) // 2:]
 
 
+class Runs:
+    """The block runs of a bench on a pool of workers.
+
+    A result is waited for while watching every run submitted, so the
+    first failure anywhere ends the bench at once: the runs still going
+    are stopped and the queued ones dropped.
+    """
+
+    def __init__(self, workers):
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.submitted = []
+
+    def submit(self, function, *arguments):
+        future = self.pool.submit(function, *arguments)
+        self.submitted.append(future)
+        return future
+
+    def result(self, future):
+        while True:
+            for other in self.submitted:
+                if other.done() and other.exception() is not None:
+                    other.result()
+            if future.done():
+                return future.result()
+            wait([other for other in self.submitted if not other.done()], return_when=FIRST_COMPLETED)
+
+    def close(self, failed):
+        if failed:
+            spice.stop_all()
+        self.pool.shutdown(wait=True, cancel_futures=failed)
+
+
 def simulate_blocks(folder, header, vdd, lane_only, workers):
-    pool = ThreadPoolExecutor(max_workers=workers)
+    runs = Runs(workers)
+    failed = True
     try:
-        return _simulate_blocks(pool, folder, header, vdd, lane_only)
-    except BaseException:
-        # a failed run ends the bench without waiting for the queued ones
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise
+        found = _simulate_blocks(runs, folder, header, vdd, lane_only)
+        failed = False
+        return found
     finally:
-        pool.shutdown(wait=True)
+        runs.close(failed)
 
 
-def _simulate_blocks(pool, folder, header, vdd, lane_only):
-    # The stairs and the sources lead to the latency run, the longest path;
-    # the sampler runs and the front end fill a third worker meanwhile, and
-    # the direct transients fill the workers after the latency run starts.
+def _simulate_blocks(runs, folder, header, vdd, lane_only):
+    # The stairs lead to the latency run, the longest path; the sampler runs
+    # and the front end fill the other workers meanwhile, the sources run
+    # beside the latency run, and the direct transients fill the workers
+    # after them.
     load = blocks.clock_load(folder, header)
     first, second = stair_steps()
-    stairs = [pool.submit(blocks.ring_curves, folder, header, vdd, first, "stairs_a", load),
-              pool.submit(blocks.ring_curves, folder, header, vdd, second, "stairs_b", load)]
-    thresholds = pool.submit(blocks.sampler_thresholds, folder, header)
-    timing = pool.submit(blocks.sampler_timing, folder, header)
-    front = pool.submit(blocks.front_pulse, folder, header)
+    stairs = [runs.submit(blocks.ring_curves, folder, header, vdd, first, "stairs_a", load),
+              runs.submit(blocks.ring_curves, folder, header, vdd, second, "stairs_b", load)]
+    thresholds = runs.submit(blocks.sampler_thresholds, folder, header)
+    timing = runs.submit(blocks.sampler_timing, folder, header)
+    front = runs.submit(blocks.front_pulse, folder, header)
 
     # sources swept at VRING levels that bracket the ring's own
-    parts = [future.result() for future in stairs]
+    parts = [runs.result(future) for future in stairs]
     ring = oscillator.Ring(*[np.concatenate([part[index] for part in parts]) for index in range(3)])
     levels = source_levels(ring.voltage)
-    pump = pool.submit(blocks.pump, folder, header, levels)
-    sources = [pool.submit(blocks.source_currents, folder, header, level) for level in levels]
+    # The latency run counts its slots at its own ring frequency, so it
+    # needs the ring near 4 GHz only, and the stairs' own points place it.
+    near_band, near_code = stairs_lock_point(first + second, np.concatenate([part[1] for part in parts]))
+    latency = runs.submit(blocks.latency_run, folder, header, near_band, near_code)
+    pump = runs.submit(blocks.pump, folder, header, levels)
+    sources = [runs.submit(blocks.source_currents, folder, header, level) for level in levels]
 
     # the pump's resting current joins the band and DAC at VRING
-    slopes, rest, tau = pump.result()
-    currents = np.stack([future.result() for future in sources], axis=2) + rest[None, None, :]
+    slopes, rest, tau = runs.result(pump)
+    currents = np.stack([runs.result(future) for future in sources], axis=2) + rest[None, None, :]
     source_table = oscillator.Sources(currents, levels)
     current, voltage, table = oscillator.solve(source_table, ring)
 
     lock_band, lock_code = lock_point(table)
-    sampling_delay = timing.result()
-    latency = pool.submit(blocks.latency, folder, header, vdd, lock_band, lock_code, sampling_delay, tau)
     directs = {}
     if not lane_only:
         for band in range(4):
             for code in DIRECT_CODES:
-                directs[(band, code)] = pool.submit(blocks.direct_frequency, folder, header, vdd, band, code,
-                                                   load)
+                directs[(band, code)] = runs.submit(blocks.direct_frequency, folder, header, vdd, band, code,
+                                                    load)
 
-    offsets, shifts = thresholds.result()
+    offsets, shifts = runs.result(thresholds)
+    sampling_delay = runs.result(timing)
     sampler_result = {"offsets_mv": offsets, "trim_codes": list(blocks.TRIM_CODES), "trim_shift_mv": shifts,
                       "sampling_delay_s": sampling_delay}
-    pulse_time, pulse = front.result()
-    direct = [(band, code, future.result()) for (band, code), future in directs.items()]
-    latency_ui, latency_hz = latency.result()
+    pulse_time, pulse = runs.result(front)
+    runs.result(latency)
+    latency_ui, latency_hz = blocks.latency_measured(folder, vdd, sampling_delay, tau)
+    direct = [(band, code, runs.result(future)) for (band, code), future in directs.items()]
 
     return {"levels": levels, "source_currents": currents, "ring": ring, "current": current,
             "voltage": voltage, "f_table": table, "pump_slopes": slopes, "tau_s": tau,
             "samplers": sampler_result, "pulse_time": pulse_time, "pulse": pulse, "direct": direct,
             "latency_ui": latency_ui, "latency_ring_hz": latency_hz,
             "lock_band": lock_band, "lock_code": lock_code, "clock_load_f": load}
+
+
+def stairs_lock_point(steps, frequency):
+    """lock_point() of the stairs' own (band, code) points, a straight line between codes."""
+    estimate = np.empty((4, 256))
+    for band in range(4):
+        points = sorted((code, value) for (step_band, code), value in zip(steps, frequency) if step_band == band)
+        if len(points) < 2:
+            raise ModelBenchError(f"the stairs hold {len(points)} codes of band {band}")
+        codes, found = zip(*points)
+        estimate[band] = np.interp(np.arange(256), codes, found)
+    return lock_point(estimate)
 
 
 def lock_point(table):

@@ -262,14 +262,33 @@ CLOCKS = [f"v(ck{k})" for k in range(8)]
 # Bands 2 to 1 switch both band bits, and at ss band 1 still read 0.77 uA
 # (about 250 ppm of the ring) low after 1 ns; after 3 ns it had settled.
 SOURCE_BAND_TIME = 3e-9       # each band held at code 0, bands 3 to 0
-# A code held 0.6 ns reads within 0.04 LSB of one held 1 ns.
-SOURCE_CODE_TIME = 0.6e-9     # each code held, counting from 0 at band 0
+# A code held 0.6 ns reads within 0.04 LSB of one held 1 ns. Counted in
+# Gray order, a step that flips one of the three binary LSBs switches one
+# binary cell, and one that flips a higher bit moves thermometer units and
+# their decode. Every code held 0.3 ns read up to 0.7 LSB off the 0.6 ns
+# table at tt, all of it after thermometer steps; with those held 0.6 ns
+# and the binary steps 0.3 ns, the table read within 0.034 LSB of it at tt
+# and ss, and the count takes 98 ns instead of 166 (sources runs, schematic).
+SOURCE_CODE_TIME = 0.3e-9     # each code reached by a binary LSB step
+SOURCE_SEGMENT_TIME = 0.6e-9  # each code reached by a thermometer step
+BINARY_BITS = 3
 SOURCE_SAMPLE = (0.75, 0.95)  # part of each hold that is averaged
 SOURCE_EDGE = 40e-12
 
 
 def gray(index):
     return index ^ (index >> 1)
+
+
+def code_holds():
+    """Start and length of each Gray index's hold, from the start of the count (s).
+
+    Index 0 and every index whose step flips a bit above the binary LSBs
+    are held SOURCE_SEGMENT_TIME, the rest SOURCE_CODE_TIME.
+    """
+    holds = np.array([SOURCE_SEGMENT_TIME if index == 0 or (index & -index) >= 1 << BINARY_BITS
+                      else SOURCE_CODE_TIME for index in range(256)])
+    return np.concatenate([[0.0], np.cumsum(holds)[:-1]]), holds
 
 
 def source_deck(header, level):
@@ -282,13 +301,14 @@ def source_deck(header, level):
     a time step too small where several bits switched at once.
     """
     counting = 4 * SOURCE_BAND_TIME
+    starts, holds = code_holds()
     codes = []
     for k in range(8):
         points = [(0.0, 0)]
         for index in range(1, 256):
             bit = (gray(index) >> k) & 1
             if bit != points[-1][1]:
-                change = counting + index * SOURCE_CODE_TIME
+                change = counting + starts[index]
                 points += [(change - SOURCE_EDGE / 2, points[-1][1]), (change + SOURCE_EDGE / 2, bit)]
         pwl = " ".join(f"{time:.5e} {'{vdd}' if bit else 0}" for time, bit in points)
         codes.append(f"vcode{k} code{k} 0 pwl({pwl})")
@@ -296,7 +316,7 @@ def source_deck(header, level):
     band0 = (f"pwl(0 {{vdd}} {SOURCE_BAND_TIME - 10e-12:.5e} {{vdd}} {SOURCE_BAND_TIME + 10e-12:.5e} 0 "
              f"{2 * SOURCE_BAND_TIME - 10e-12:.5e} 0 {2 * SOURCE_BAND_TIME + 10e-12:.5e} {{vdd}} "
              f"{3 * SOURCE_BAND_TIME - 10e-12:.5e} {{vdd}} {3 * SOURCE_BAND_TIME + 10e-12:.5e} 0)")
-    stop = counting + 256 * SOURCE_CODE_TIME
+    stop = counting + starts[-1] + holds[-1]
     return f"""* band and DAC current into VRING held at {level:.3f} V
 {includes(header, ["bias", "band_source", "freq_dac"])}
 vdd vdd 0 {{vdd}}
@@ -324,10 +344,10 @@ wrdata sweep.txt i(vring)
 """
 
 
-def held_means(time, value, starts, hold):
+def held_means(time, value, starts, holds):
     """Mean of value over the sampled part of each hold."""
     means = []
-    for start in starts:
+    for start, hold in zip(starts, np.broadcast_to(holds, np.shape(starts))):
         means.append(window_mean(time, value, start + SOURCE_SAMPLE[0] * hold, start + SOURCE_SAMPLE[1] * hold))
     return np.array(means)
 
@@ -343,10 +363,11 @@ def sweep_currents(table, level):
     time = table["time"]
     current = column(table, "i(vring)")
     counting = 4 * SOURCE_BAND_TIME
-    if time[-1] < counting + 255.95 * SOURCE_CODE_TIME:
+    starts, holds = code_holds()
+    if time[-1] < counting + starts[-1] + 0.95 * holds[-1]:
         raise BlockError(f"VRING {level:.3f} V: the count stops at {time[-1] * 1e9:.2f} ns")
     bands = held_means(time, current, np.arange(3, -1, -1) * SOURCE_BAND_TIME, SOURCE_BAND_TIME)
-    held = held_means(time, current, counting + np.arange(256) * SOURCE_CODE_TIME, SOURCE_CODE_TIME)
+    held = held_means(time, current, counting + starts, holds)
     codes = np.empty(256)
     codes[[gray(index) for index in range(256)]] = held
     if abs(bands[0] - codes[0]) > 2e-3 * abs(codes[0]):
@@ -662,9 +683,17 @@ wrdata latency.txt {" ".join(CLOCKS + ["v(sip)", "v(sin)", "v(vp)", "v(xcp.vref)
 
 def latency(folder, header, vdd, band, code, sampling_delay, tau):
     """Slots from the data sample that completes a vote to the pump's change of current."""
-    folder = Path(folder) / "latency"
-    simulate(latency_deck(header, band, code), folder, "latency")
-    table = read_columns(folder / "latency.txt")
+    latency_run(folder, header, band, code)
+    return latency_measured(folder, vdd, sampling_delay, tau)
+
+
+def latency_run(folder, header, band, code):
+    simulate(latency_deck(header, band, code), Path(folder) / "latency", "latency")
+
+
+def latency_measured(folder, vdd, sampling_delay, tau):
+    """latency() from the waveforms of latency_run, in slots of the ring's own frequency."""
+    table = read_columns(Path(folder) / "latency" / "latency.txt")
     time = table["time"]
     frequency = ring_frequency(table, vdd, LATENCY_STEP - 0.9e-9, LATENCY_STEP)
     slot = 1 / (4 * frequency)
@@ -845,7 +874,12 @@ def trim_table(codes, shifts):
 # Front end pulse response
 # --------------------------------------------------------------------------
 
-PULSE_LEAD = 40
+# The front end starts from its operating point with the line in a zero,
+# so a few zeros before the one give the baseline. Started from the line's
+# common mode instead, the idle zeros still crept by 0.3 mV in 150 ps after
+# 2.5 ns, and the creep went into the pulse's tail.
+PULSE_START = 0.1e-9          # first zero leaves the transmitter
+PULSE_LEAD = 6
 PULSE_TAIL = 40
 
 
@@ -868,12 +902,12 @@ def front_pulse(folder, header):
     lane = bench_module("lane")
     bits = [0] * PULSE_LEAD + [1] + [0] * PULSE_TAIL
     folder = Path(folder) / "front"
-    stop = lane.TX_START + len(bits) * UI
-    simulate(lane.front_end_deck(header, bits, stop), folder, "front")
+    stop = PULSE_START + len(bits) * UI
+    simulate(lane.front_end_deck(header, bits, PULSE_START, stop), folder, "front")
     table = read_columns(folder / "front.txt")
     time = table["time"]
     differential = column(table, "v(sip)") - column(table, "v(sin)")
-    edge = lane.TX_START + PULSE_LEAD * UI
+    edge = PULSE_START + PULSE_LEAD * UI
     baseline = window_mean(time, differential, edge - 4 * UI, edge)
     if baseline > -0.02:
         raise BlockError(f"the idle zeros sit at {baseline * 1e3:.1f} mV, not below the threshold")

@@ -7,6 +7,7 @@ import re
 import resource
 import signal
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -30,9 +31,9 @@ class SpiceError(RuntimeError):
 
 
 # Niceness of the ngspice runs of this process. Under signoff the benches
-# share the cores, and the lane at ss with doubled wires is queued behind
-# the sampler and start-up runs, so the long lane and model benches run
-# their simulations at a lower priority and the short benches finish first.
+# share the cores: the lane bench, the longest path of the run, keeps full
+# priority, and benches on no other bench's path (the model and the 64-seed
+# sampler runs) yield to it.
 PRIORITY = {"nice": 0}
 
 
@@ -40,6 +41,44 @@ def command(argv):
     """argv of an ngspice run, at the niceness of PRIORITY."""
     level = int(PRIORITY["nice"])
     return (["nice", "-n", str(level)] if level else []) + list(argv)
+
+
+# Every ngspice of this process while it runs. A bench ends at its first
+# failed run, so stop_all ends the runs still going and refuses new ones,
+# instead of letting the bench wait for results it can no longer use.
+_RUNNING = set()
+_RUNNING_LOCK = threading.Lock()
+_STOPPED = threading.Event()
+
+
+def start(argv, **options):
+    """Popen of an ngspice run, tracked until finish() is called on it."""
+    with _RUNNING_LOCK:
+        if _STOPPED.is_set():
+            raise SpiceError("not started: another run of the bench failed")
+        try:
+            process = subprocess.Popen(argv, **options)
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not installed") from None
+        _RUNNING.add(process)
+    return process
+
+
+def finish(process):
+    with _RUNNING_LOCK:
+        _RUNNING.discard(process)
+
+
+def stop_all():
+    """Ends every ngspice run of this process and refuses new ones."""
+    with _RUNNING_LOCK:
+        _STOPPED.set()
+        for process in _RUNNING:
+            process.kill()
+
+
+def stopped():
+    return _STOPPED.is_set()
 
 
 # --------------------------------------------------------------------------
@@ -135,18 +174,22 @@ def run(deck_text, folder, name, cpu_s=3600):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    process = start(command(["ngspice", "-b", deck.name]), cwd=folder, env=environment,
+                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                    preexec_fn=cpu_limit(cpu_s))
     try:
-        done = subprocess.run(command(["ngspice", "-b", deck.name]), cwd=folder, env=environment,
-                              capture_output=True, text=True, preexec_fn=cpu_limit(cpu_s))
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not installed") from None
-    log = done.stdout + done.stderr
+        stdout, stderr = process.communicate()
+    finally:
+        finish(process)
+    log = stdout + stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+    if process.returncode == -signal.SIGKILL and stopped():
+        raise SpiceError(f"{name}: ended because another run of the bench failed")
+    if process.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
         raise SpiceError(f"{name}: ngspice stopped at its limit of {cpu_s} CPU seconds")
     fatal = [line.strip() for line in log.splitlines() if FATAL.search(line)]
-    if done.returncode != 0 or fatal:
-        reason = fatal[0] if fatal else f"exit code {done.returncode}"
+    if process.returncode != 0 or fatal:
+        reason = fatal[0] if fatal else f"exit code {process.returncode}"
         raise SpiceError(f"{name}: {reason} (see {folder / (name + '.log')})")
     return log
 

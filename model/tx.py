@@ -19,11 +19,14 @@ def _level(volts):
     return f"{volts:.6g}"
 
 
-def source_points(bits, start, ui=UI, edge=EDGE, swing=SWING, common_mode=COMMON_MODE, sign=1):
+def source_points(bits, start, ui=UI, edge=EDGE, swing=SWING, common_mode=COMMON_MODE, sign=1,
+                  settled=False):
     """PWL points (time, open-circuit volts) of one side.
 
-    The line idles at the common mode until the first edge, and every edge is
-    centred on its bit boundary, the first one at start."""
+    The line idles at the common mode until the first edge, or at the first
+    bit's level when settled (an operating point then starts the line in
+    that bit), and every edge is centred on its bit boundary, the first one
+    at start."""
     if not bits:
         raise ValueError("no bits to send")
     if not 0 < edge <= ui:
@@ -33,7 +36,8 @@ def source_points(bits, start, ui=UI, edge=EDGE, swing=SWING, common_mode=COMMON
     # Open-circuit swing is twice the swing into the matched load.
     amplitude = sign * swing / 2
     levels = [common_mode + (amplitude if bit else -amplitude) for bit in bits]
-    points = [(0.0, common_mode), (start - edge / 2, common_mode), (start + edge / 2, levels[0])]
+    idle = levels[0] if settled else common_mode
+    points = [(0.0, idle), (start - edge / 2, idle), (start + edge / 2, levels[0])]
     for index in range(1, len(bits)):
         if levels[index] == levels[index - 1]:
             continue
@@ -49,11 +53,12 @@ def _pwl(points, per_line=6):
 
 
 def tx_lines(bits, node_p, node_n, start, ui=UI, edge=EDGE, swing=SWING,
-             common_mode=COMMON_MODE, resistance=RESISTANCE, pad=PAD, name="tx", ground="0"):
+             common_mode=COMMON_MODE, resistance=RESISTANCE, pad=PAD, name="tx", ground="0",
+             settled=False):
     """SPICE lines of the bench transmitter driving node_p and node_n."""
     lines = [f"* bench transmitter, {len(bits)} bits of {ui * 1e12:g} ps from {start * 1e9:g} ns"]
     for suffix, node, sign in (("p", node_p, 1), ("n", node_n, -1)):
-        points = source_points(bits, start, ui, edge, swing, common_mode, sign)
+        points = source_points(bits, start, ui, edge, swing, common_mode, sign, settled)
         source = f"{name}_src{suffix}"
         lines += [f"v{name}{suffix} {source} {ground} {_pwl(points)}",
                   f"r{name}{suffix} {source} {node} {resistance:g}",

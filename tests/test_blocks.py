@@ -51,18 +51,31 @@ def test_missing_printed_value_fails():
 
 
 def test_sweep_that_stops_early_fails():
-    time = np.arange(0, 100e-9, 10e-12)
+    starts, _ = blocks.code_holds()
+    time = np.arange(0, 4 * blocks.SOURCE_BAND_TIME + starts[-1], 10e-12)
     with pytest.raises(BlockError):
         blocks.sweep_currents({"time": time, "i(vring)": np.ones_like(time)}, 0.45)
+
+
+def test_code_holds_follow_the_bit_that_flips():
+    starts, holds = blocks.code_holds()
+    short, long = blocks.SOURCE_CODE_TIME, blocks.SOURCE_SEGMENT_TIME
+    assert short < long
+    # index 4 flips Gray bit 2, a binary LSB; index 8 flips bit 3, a thermometer bit
+    assert holds[4] == short and holds[8] == long and holds[128] == long and holds[0] == long
+    assert np.count_nonzero(holds == long) == 32
+    assert starts[1] == pytest.approx(long) and starts[9] == pytest.approx(2 * long + 7 * short)
+    assert np.allclose(np.diff(starts), holds[:-1])
 
 
 def test_sweep_currents_of_a_known_count():
     # 2 mA at band 0 code 0, 300 uA a band, 2 uA a code
     counting = 4 * blocks.SOURCE_BAND_TIME
-    time = np.arange(0, counting + 256 * blocks.SOURCE_CODE_TIME + 1e-12, 10e-12)
+    starts, holds = blocks.code_holds()
+    time = np.arange(0, counting + starts[-1] + holds[-1] + 1e-12, 10e-12)
     band = np.clip(3 - np.floor(time / blocks.SOURCE_BAND_TIME), 0, 3)
     # codes are held in Gray order
-    index = np.clip(np.floor((time - counting) / blocks.SOURCE_CODE_TIME), 0, 255).astype(int)
+    index = np.clip(np.searchsorted(starts, time - counting, side="right") - 1, 0, 255)
     code = index ^ (index >> 1)
     current = 2e-3 + 300e-6 * np.where(time < counting, band, 0) + 2e-6 * code
     found = blocks.sweep_currents({"time": time, "i(vring)": current}, 0.45)
@@ -181,3 +194,47 @@ def test_current_averaged_over_the_counted_periods():
     assert blocks.spanned_mean(time, ramp, ends) == pytest.approx(1e-3 + 1e-3 * middle / 3e-9, rel=1e-4)
     assert blocks.spanned_mean(time, ramp, ends) != pytest.approx(blocks.window_mean(time, ramp, 0.52e-9, 1.47e-9),
                                                                   rel=1e-3)
+
+
+# --------------------------------------------------------------------------
+# Block runs on the model bench's workers
+# --------------------------------------------------------------------------
+
+def test_a_failed_run_ends_the_wait_for_another(monkeypatch):
+    import threading
+    import time
+
+    from model import bench
+
+    stops = []
+    monkeypatch.setattr(bench.spice, "stop_all", lambda: stops.append(True))
+    release = threading.Event()
+    runs = bench.Runs(2)
+
+    def slow():
+        release.wait(20)
+        return 1
+
+    def failing():
+        raise BlockError("a run failed")
+
+    started = time.monotonic()
+    long_run = runs.submit(slow)
+    runs.submit(failing)
+    try:
+        with pytest.raises(BlockError, match="a run failed"):
+            runs.result(long_run)
+        assert time.monotonic() - started < 10
+    finally:
+        release.set()
+        runs.close(True)
+    assert stops == [True]
+
+
+def test_results_come_back_when_every_run_succeeds():
+    from model import bench
+
+    runs = bench.Runs(2)
+    first, second = runs.submit(lambda: 1), runs.submit(lambda: 2)
+    assert runs.result(second) == 2 and runs.result(first) == 1
+    runs.close(False)

@@ -180,3 +180,32 @@ def test_figures_list_only_what_was_made():
     from model import bench
     result = {"margin_ui": 0.3, "dac_monotonic": 1, "params": None}
     assert bench.figures(result) == [("dac_monotonic", 1.0), ("margin_ui", 0.3)]
+
+
+# --------------------------------------------------------------------------
+# Lock point of the stairs' own points
+# --------------------------------------------------------------------------
+
+def test_stairs_lock_point_takes_the_most_central_code_near_4_ghz():
+    from model import bench
+
+    codes = [0, 51, 102, 153, 204, 255]
+    # band b runs 3.4 + 0.3 b GHz at code 0 and rises 0.6 GHz over the codes
+    steps = [(band, code) for band in range(4) for code in codes]
+    frequency = [3.4e9 + 0.3e9 * band + 0.6e9 * code / 255 for band, code in steps]
+    band, code = bench.stairs_lock_point(steps, frequency)
+    # 4 GHz lies at code 255 in band 0, 127.5 in band 1 and 0 in band 2
+    assert band == 1 and code in (127, 128)
+    # the same points in another order give the same answer
+    order = list(reversed(range(len(steps))))
+    assert bench.stairs_lock_point([steps[k] for k in order], [frequency[k] for k in order]) == (band, code)
+
+
+def test_stairs_lock_point_without_a_band_fails():
+    import pytest
+
+    from model import bench
+
+    steps = [(band, code) for band in range(3) for code in (0, 255)]
+    with pytest.raises(bench.ModelBenchError):
+        bench.stairs_lock_point(steps, [4e9] * len(steps))

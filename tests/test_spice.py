@@ -16,3 +16,35 @@ def test_command_at_a_lower_priority_runs_under_nice():
         assert spice.command(["ngspice", "-b", "deck.sp"]) == ["nice", "-n", "5", "ngspice", "-b", "deck.sp"]
     finally:
         spice.PRIORITY["nice"] = 0
+
+
+# --------------------------------------------------------------------------
+# Runs ended together
+# --------------------------------------------------------------------------
+
+def test_stop_all_ends_a_running_process_and_refuses_new_ones(monkeypatch):
+    import subprocess
+    import threading
+
+    import pytest
+
+    monkeypatch.setattr(spice, "_STOPPED", threading.Event())
+    monkeypatch.setattr(spice, "_RUNNING", set())
+    process = spice.start(["sleep", "30"], stdout=subprocess.DEVNULL)
+    assert not spice.stopped()
+    spice.stop_all()
+    assert process.wait(timeout=10) < 0
+    spice.finish(process)
+    assert spice.stopped()
+    with pytest.raises(spice.SpiceError, match="another run"):
+        spice.start(["sleep", "30"])
+
+
+def test_a_missing_program_fails(monkeypatch):
+    import threading
+
+    import pytest
+
+    monkeypatch.setattr(spice, "_STOPPED", threading.Event())
+    with pytest.raises(spice.SpiceError, match="not installed"):
+        spice.start(["no-such-ngspice-program"])

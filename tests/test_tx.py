@@ -144,3 +144,16 @@ def test_prbs7_refuses_bad_seed():
         prbs7(10, 0)
     with pytest.raises(ValueError):
         prbs7(10, 128)
+
+
+def test_settled_line_idles_at_its_first_bit():
+    from model.tx import COMMON_MODE, SWING, source_points
+
+    idle = source_points([0, 1, 0], START)
+    settled = source_points([0, 1, 0], START, settled=True)
+    assert idle[0] == (0.0, COMMON_MODE)
+    assert settled[0] == (0.0, pytest.approx(COMMON_MODE - SWING / 2))
+    # the same levels from the first bit on, in both
+    assert idle[2:] == settled[2:]
+    high = source_points([1, 0], START, sign=-1, settled=True)
+    assert high[0][1] == pytest.approx(COMMON_MODE - SWING / 2)

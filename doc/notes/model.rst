@@ -35,7 +35,8 @@ The block simulations are listed below.
      - band source and frequency DAC, 10 uA bias currents from the bench,
        VRING held 20 mV below and above the ring's range and at the middle
        of those, each band held 3 ns at code 0, then every code counted in
-       Gray order in one transient, 0.6 ns a code
+       Gray order in one transient, 0.6 ns a code after a step of the
+       thermometer bits and 0.3 ns after a step of the binary LSBs
      - band and DAC current into VRING, 4 x 256 x 3
    * - pump
      - bias block and charge pump, VRING held at the same two levels,
@@ -48,8 +49,9 @@ The block simulations are listed below.
      - ring frequency at 16 codes
    * - latency
      - the loaded ring with the real samplers, retimer and divider, band
-       source, DAC, detector and pump, at the lock code, and one transition
-       at the sampler inputs
+       source, DAC, detector and pump, at the band and code nearest 4 GHz
+       on the stairs' own points (a straight line between their codes), and
+       one transition at the sampler inputs
      - latency from the completing data sample to the pump's current
    * - thresholds
      - one bank of the sampler bench: the eight lane samplers under their
@@ -65,7 +67,9 @@ The block simulations are listed below.
      - effective sampling delay
    * - front
      - the lane bench's front end deck: transmitter, package pair, pads,
-       termination, calibration switch, buffer and eight idle samplers
+       termination, calibration switch, buffer and eight idle samplers,
+       from the operating point with the line in a zero, six zeros, a one
+       and forty zeros
      - pulse response at the sampler inputs
 
 2 Oscillator table
@@ -317,37 +321,47 @@ workers at ss and three at ff. Its figures are given below.
      - 24.5 / 13.0
      - 25.7 / 11.0
 
-The run times of the block runs at tt, each one ngspice process, are given
-below for the run of the tt column, made while other runs shared the eight
-cores. That run took 36 CPU minutes and 21 minutes of wall time with two
-workers, the three trainings included. The lane's part, without the direct
-transients and the trainings at 5000 ppm, is about 28 CPU minutes. The
-latency run waits for the stairs, the sources and the trim, so these are
-started first.
+The CPU times of the block runs at tt, each one ngspice process, are
+given below, measured with ``/usr/bin/time`` on every ngspice run of
+``benches/lane.py model`` at tt on an otherwise idle machine, before and
+after the changes of the design failure "Model runs and the CI time"
+(section 7). The whole bench took 26.8 CPU minutes and 10.0 minutes of
+wall time with three workers before, and 22.0 CPU minutes and 7.3 minutes
+with four after, the three trainings included.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Time
+     - CPU before (s)
+     - CPU after (s)
    * - stairs, each of two
-     - 3.6 min
-   * - sources, each of two levels
-     - 2.7 min
-   * - offsets
-     - 4.8 min
-   * - trim and sampling instant
-     - 3.9 min
-   * - direct, each of 16
-     - 37 s
-   * - latency
-     - 4.4 min
+     - 174
+     - 164
+   * - sources, each of three levels
+     - 121 to 124
+     - 53 to 64
+   * - thresholds (one bank)
+     - 89
+     - 90
+   * - timing
+     - 15
+     - 13
    * - front
-     - 1.7 min
+     - 78
+     - 42
+   * - latency
+     - 155
+     - 132
+   * - direct, each of 16
+     - 19 to 34
+     - 19 to 31
    * - pump
-     - 22 s
+     - 22
+     - 20
    * - clock load
-     - 3 s
+     - 3
+     - 2
 
 The shorter holds were chosen on the waveforms of 1.2 ns steps and 1 ns
 codes. Read over 0.25 to 0.9 ns of a 1.2 ns step, with the current and
@@ -484,3 +498,39 @@ settled from the held ring's VRING. The direct runs are now read from 1.35
 to 2.35 ns after release. With the three changes the model bench gave 91
 ppm at tt and 145 ppm at ss (schematic, ``benches/lane.py model`` at each
 corner, run side by side on this machine).
+
+Model runs and the CI time
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone sign-off run of the previous closing note, .ci/run took
+30.7 minutes against the 30 aimed at. Each of the four lane benches runs
+the model's lane part before its own transients, and under the shared
+cores that part took 14 minutes of wall time at tt, the stairs, then the
+sources, then the latency run in a row. Three changes, each checked at tt
+on the model bench (schematic):
+
+* the sources count held every code 0.6 ns. Held 0.3 ns, codes after a
+  step of the thermometer bits read up to 0.7 LSB off, while those after
+  a binary LSB step read within 0.013 LSB; the count now holds 0.6 ns only
+  after thermometer steps, reads within 0.034 LSB of the 0.6 ns table at
+  tt and ss, and takes half the CPU;
+* the front end started with the line at its common mode and reached the
+  idle zeros' level over more than 2.5 ns, still creeping by 0.3 mV in
+  150 ps when the one was sent, and the creep went into the pulse's tail
+  (-1.5 mV at 36 UI against +0.15 mV from a settled start). The run now
+  starts from the operating point with the line in a zero, which needs
+  six zeros before the one instead of forty: the model eye at tt moved
+  from 374.9 mV / 0.926 UI to 377.1 mV / 0.938 UI and the front run takes
+  half the CPU;
+* the latency run counts its slots at its own ring frequency, so it needs
+  the ring near 4 GHz only; it now starts as soon as the stairs end, at
+  the band and code that the stairs' own points place nearest 4 GHz, and
+  runs beside the sources, on four workers instead of three.
+
+The model bench at tt then gave the same DAC figures (step max 637 ppm,
+direct error 91 ppm), drift 0.041 UI against 0.037 and margin 0.626 UI
+against 0.609 from the new pulse, in 7.3 minutes instead of 10.0. A failed
+block run now also ends the bench's other runs at once: in that sign-off
+run the lane at ss with doubled wires failed in its sampler bank after
+49 s and still ran its stairs, sources and latency for another 6 minutes.
+
