@@ -70,7 +70,7 @@ WORD_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
 DATA_CLOCKS = ["ck0", "ck2", "ck4", "ck6"]
 
 # Niceness of the ngspice runs of each part (spice.PRIORITY)
-LANE_NICE = 0
+LANE_NICE = 5
 MODEL_NICE = 10
 
 
@@ -515,8 +515,9 @@ def main():
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()
     folder = spice.run_folder(arguments.part, os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
-    # The lane bench is the longest path of the sign-off run, and the model
-    # bench is on no other bench's path, so the model yields to the lane.
+    # The sign-off run queues benches behind the first eight, so the short
+    # ones must finish first to free their places; the model bench is on no
+    # other bench's path and yields to the lane.
     spice.PRIORITY["nice"] = LANE_NICE if arguments.part == "lane" else MODEL_NICE
     try:
         if arguments.part == "model":

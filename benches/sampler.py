@@ -359,20 +359,6 @@ class Session:
 # Decks
 # --------------------------------------------------------------------------
 
-def corner_from_environment():
-    """The corner, with any crossed setting that signoff hands the bench."""
-    corner = spice.corner_from_environment()
-    for name in ("vdd", "temp"):
-        given = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if given is not None:
-            corner[name] = float(given)
-    for name in ("rscale", "cscale"):
-        given = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if given is not None:
-            corner["params"][name] = float(given)
-    return corner
-
-
 def includes(header):
     return "\n".join([f".include {header}"] + spice.netlist_lines(CELLS))
 
@@ -587,7 +573,7 @@ def banks(seeds, size):
 def run_bench(folder, seeds, workers, bank_size):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    corner = corner_from_environment()
+    corner = spice.corner_from_environment()
     header = spice.header_path(folder, corner)
     devices = mismatch.transistors(mismatch.netlist_text("sampler"), "sampler")
     common_mode = buffer_common_mode(folder, header)
@@ -621,9 +607,7 @@ def main():
                         default=int(os.environ.get("SAMPLER_WORKERS", WORKERS)))
     parser.add_argument("--bank", type=int, default=BANK_SIZE, help="samplers in one deck")
     parser.add_argument("--out", help="run folder when signoff gives none")
-    parser.add_argument("--nice", type=int, default=0, help="niceness of the ngspice runs")
     arguments = parser.parse_args()
-    spice.PRIORITY["nice"] = arguments.nice
     seeds = mismatch.BENCH_SEEDS[:arguments.seeds] if arguments.seeds else mismatch.BENCH_SEEDS
     folder = spice.run_folder("sampler", os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
     try:

@@ -15,8 +15,8 @@ from model.prbs import PERIOD, prbs7
 from model.pulse import deterministic_eye
 from model.tx import UI
 
-WORKERS = 4                   # the stairs, the sampler and front end runs beside them, then
-                              # the sources beside the latency run
+WORKERS = 3                   # the stairs and the sampler runs, then the latency run beside
+                              # the pump and sources
 TARGET_HZ = 4e9
 STAIR_CODES = 6               # ring points a band, two staircases of two bands
 DIRECT_CODES = [0, 85, 170, 255]

@@ -20,7 +20,12 @@ SAMPLERS = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
 # KLU with a 2 ps ceiling, as the lane bench runs, so that ring edges here
 # and in the lane come from the same time step.
 TRAN = "option klu gminsteps=50\ntran 1p {stop:.4e} 0 2p"
-SPARSE = ("option klu gminsteps=50", "option gminsteps=50")
+# Solver options tried in turn where a run fails. At ff, band 1 code 0, the
+# direct deck's operating point on KLU with the older gmin stepping ran to
+# NaN after 147 CPU seconds, and on SPARSE it took minutes, while KLU with
+# the default dynamic gmin stepping converged in 7 s.
+OPTIONS = "option klu gminsteps=50"
+RETRIES = ["option klu", "option gminsteps=50"]
 
 RELEASE = 50e-12              # ring reset released
 STAIR_START = 0.9e-9          # first step of the staircase
@@ -55,18 +60,26 @@ class BlockError(RuntimeError):
 # --------------------------------------------------------------------------
 
 def simulate(deck, folder, name, cpu_s=3600):
-    """One run in its own folder; an operating point that KLU misses is tried on SPARSE."""
+    """One run in its own folder, tried again with the solver options of RETRIES where it fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
         return spice.run(deck, folder, name, cpu_s)
     except spice.SpiceError:
-        if SPARSE[0] not in deck:
+        if OPTIONS not in deck or spice.stopped():
             raise
+    failure = None
+    for attempt, options in enumerate(RETRIES, 1):
         log = folder / f"{name}.log"
         if log.is_file():
-            log.rename(folder / f"{name}_klu.log")
-        return spice.run(deck.replace(*SPARSE), folder, name, cpu_s)
+            log.rename(folder / f"{name}_failed{attempt}.log")
+        try:
+            return spice.run(deck.replace(OPTIONS, options), folder, name, cpu_s)
+        except spice.SpiceError as error:
+            if spice.stopped():
+                raise
+            failure = error
+    raise failure
 
 
 def settled(deck, folder, name):

@@ -31,9 +31,9 @@ class SpiceError(RuntimeError):
 
 
 # Niceness of the ngspice runs of this process. Under signoff the benches
-# share the cores: the lane bench, the longest path of the run, keeps full
-# priority, and benches on no other bench's path (the model and the 64-seed
-# sampler runs) yield to it.
+# share the cores and the run starts eight at a time, so the short benches
+# keep full priority and free their places for the queued ones, while the
+# lane and model benches run their simulations at a lower priority.
 PRIORITY = {"nice": 0}
 
 
@@ -91,15 +91,22 @@ def corners():
 
 
 def corner_from_environment():
-    """The corner that signoff hands a command bench, else tt."""
+    """The corner that signoff hands a command bench, else tt, with any crossed
+    supply, temperature, passive scale or wire load given beside it."""
     name = os.environ.get("SIGNOFF_CORNER", "tt")
     table = corners()
     if name not in table:
         raise SpiceError(f"unknown corner {name!r}")
     corner = dict(table[name])
     corner["params"] = dict(corner["params"])
-    if "SIGNOFF_WIRE" in os.environ:
-        corner["params"]["wire"] = float(os.environ["SIGNOFF_WIRE"])
+    for key, place in (("vdd", corner), ("temp", corner), ("rscale", corner["params"]),
+                       ("cscale", corner["params"]), ("wire", corner["params"])):
+        given = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if given is not None:
+            try:
+                place[key] = float(given)
+            except ValueError:
+                raise SpiceError(f"SIGNOFF_{key.upper()} is not a number: {given!r}") from None
     return corner
 
 

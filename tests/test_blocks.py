@@ -238,3 +238,43 @@ def test_results_come_back_when_every_run_succeeds():
     first, second = runs.submit(lambda: 1), runs.submit(lambda: 2)
     assert runs.result(second) == 2 and runs.result(first) == 1
     runs.close(False)
+
+
+# --------------------------------------------------------------------------
+# Solver retries
+# --------------------------------------------------------------------------
+
+def _failing_run(succeed_on, seen):
+    from model import spice
+
+    def run(deck, folder, name, cpu_s=3600):
+        options = next(line for line in deck.splitlines() if line.startswith("option"))
+        seen.append(options)
+        if options == succeed_on:
+            return "done"
+        raise spice.SpiceError("no operating point")
+    return run
+
+
+def test_a_failed_run_is_tried_on_dynamic_gmin_then_sparse(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(blocks.spice, "run", _failing_run("option gminsteps=50", seen))
+    deck = "* deck\n.control\noption klu gminsteps=50\nop\n.endc\n"
+    assert blocks.simulate(deck, tmp_path, "op") == "done"
+    assert seen == ["option klu gminsteps=50", "option klu", "option gminsteps=50"]
+
+
+def test_the_last_failure_is_raised_when_every_option_fails(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(blocks.spice, "run", _failing_run(None, seen))
+    with pytest.raises(blocks.spice.SpiceError):
+        blocks.simulate("* deck\n.control\noption klu gminsteps=50\nop\n.endc\n", tmp_path, "op")
+    assert len(seen) == 3
+
+
+def test_a_deck_without_the_options_is_not_retried(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(blocks.spice, "run", _failing_run(None, seen))
+    with pytest.raises(blocks.spice.SpiceError):
+        blocks.simulate("* deck\n.control\noption klu\nop\n.endc\n", tmp_path, "op")
+    assert seen == ["option klu"]

@@ -48,3 +48,35 @@ def test_a_missing_program_fails(monkeypatch):
     monkeypatch.setattr(spice, "_STOPPED", threading.Event())
     with pytest.raises(spice.SpiceError, match="not installed"):
         spice.start(["no-such-ngspice-program"])
+
+
+# --------------------------------------------------------------------------
+# Corners from the environment
+# --------------------------------------------------------------------------
+
+def test_crossed_settings_replace_the_corners_own(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    monkeypatch.setenv("SIGNOFF_WIRE", "2")
+    corner = spice.corner_from_environment()
+    assert corner["name"] == "ss" and corner["temp"] == 0.0 and corner["vdd"] == 0.665
+    assert corner["params"]["wire"] == 2.0 and corner["params"]["rscale"] == 1.15
+    # the lock's own table is untouched
+    assert spice.corners()["ss"]["temp"] == 105
+
+
+def test_a_garbled_crossed_setting_fails(monkeypatch):
+    import pytest
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7V")
+    with pytest.raises(spice.SpiceError):
+        spice.corner_from_environment()
+
+
+def test_an_unknown_corner_fails(monkeypatch):
+    import pytest
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    with pytest.raises(spice.SpiceError):
+        spice.corner_from_environment()

@@ -327,7 +327,8 @@ given below, measured with ``/usr/bin/time`` on every ngspice run of
 after the changes of the design failure "Model runs and the CI time"
 (section 7). The whole bench took 26.8 CPU minutes and 10.0 minutes of
 wall time with three workers before, and 22.0 CPU minutes and 7.3 minutes
-with four after, the three trainings included.
+with four after, the three trainings included. The bench runs three
+workers, since under signoff it shares the cores with the other benches.
 
 .. list-table::
    :header-rows: 1
@@ -525,7 +526,7 @@ on the model bench (schematic):
 * the latency run counts its slots at its own ring frequency, so it needs
   the ring near 4 GHz only; it now starts as soon as the stairs end, at
   the band and code that the stairs' own points place nearest 4 GHz, and
-  runs beside the sources, on four workers instead of three.
+  runs beside the pump and the sources.
 
 The model bench at tt then gave the same DAC figures (step max 637 ppm,
 direct error 91 ppm), drift 0.041 UI against 0.037 and margin 0.626 UI
