@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: setup channel model lane sampler dac logic blocks test check signoff clean
+.PHONY: setup channel model lane sampler dac logic blocks bathtub wire-margins ss0c test check signoff clean
 
 # --------------------------------------------------------------------------
 # Set-up
@@ -52,6 +52,25 @@ logic: setup
 blocks: setup
 	@for deck in benches/blocks/*_tb.sp; do \
 	  echo "== $$deck"; $(PYTHON) benches/run_block.py $$deck --corner $(CORNER) || exit 1; done
+
+# The model's statistical eye at one corner as a bathtub
+bathtub: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model --out build/bathtub/$(CORNER) \
+	  --bathtub doc/plots/bathtub_$(CORNER).png
+
+# --------------------------------------------------------------------------
+# Sweeps outside CI, recorded in doc/ (failures too)
+# --------------------------------------------------------------------------
+
+# Every margin at ss with the wire loads as estimated and doubled
+wire-margins: setup
+	$(PYTHON) benches/margins.py --corner ss --set wire=1 --set wire=2 --jobs 4 \
+	  --out build/wire_margins --table doc/wire_margins.rst --title "Margins with doubled wire loads"
+
+# The slow corner at 0 C, where temperature inversion can make it slower
+ss0c: setup
+	$(PYTHON) benches/margins.py --corner ss --set temp=0 --bench startup --bench sampler --bench lane \
+	  --jobs 3 --out build/ss0c --table doc/ss0c.rst --title "The slow corner at 0 C"
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

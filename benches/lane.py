@@ -425,13 +425,15 @@ def training_plot(path, runs):
     Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
-def run_model(folder, plot=None):
+def run_model(folder, plot=None, bathtub=None):
     corner = spice.corner_from_environment()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     found = model_bench.run(folder, corner, spice.header_path(folder, corner), spice.netlist_lines(CELLS))
     for name, value in model_bench.figures(found):
         print(f"{name} = {value:.6g}")
+    if bathtub:
+        model_bench.bathtub_plot(bathtub, found)
     if plot:
         if found.get("training") is None:
             raise BenchError("no training to plot")
@@ -512,6 +514,7 @@ def main():
     parser.add_argument("part", nargs="?", choices=["model", "lane"], default="lane",
                         help="the model bench alone, or the model's lane part and the transistor lane")
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
+    parser.add_argument("--bathtub", help="PNG of the statistical eye's bathtub (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()
     folder = spice.run_folder(arguments.part, os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
@@ -521,7 +524,7 @@ def main():
     spice.PRIORITY["nice"] = LANE_NICE if arguments.part == "lane" else MODEL_NICE
     try:
         if arguments.part == "model":
-            run_model(folder, arguments.plot)
+            run_model(folder, arguments.plot, arguments.bathtub)
         else:
             run_lane(folder, arguments.plot)
     except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError,

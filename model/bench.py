@@ -28,7 +28,7 @@ DRIFT_LOCK_PERIODS = 40       # PRBS7 periods before the identical bits
 DITHER_WORDS = 2000
 
 FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz", "dac_direct_error_ppm",
-           "train_us", "drift_ui", "drift_errors", "margin_ui"]
+           "train_us", "drift_ui", "drift_errors", "margin_ui", "kp_ppm"]
 
 
 class ModelBenchError(RuntimeError):
@@ -383,7 +383,14 @@ def main():
     for name, value in figures(result):
         print(f"{name} = {value:.6g}")
     if arguments.bathtub and "bathtub" in result:
-        statistical.bathtub_plot(arguments.bathtub, *result["bathtub"], result["bathtub_sampling_ui"])
+        bathtub_plot(arguments.bathtub, result)
+
+
+def bathtub_plot(path, result):
+    """The statistical eye's bathtub, titled with its margin and the jitter and noise it assumes."""
+    title = (f"{result['corner']}: margin {result['margin_ui']:.2f} UI at 1e-12, "
+             f"{JITTER_UI:g} UI rms jitter, {NOISE_MV:g} mV rms noise")
+    statistical.bathtub_plot(path, *result["bathtub"], result["bathtub_sampling_ui"], title)
 
 
 if __name__ == "__main__":

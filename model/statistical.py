@@ -154,7 +154,7 @@ def margin(pulse_time, pulse, dither_ui, ui=UI, noise_v=NOISE_V, jitter_ui=JITTE
 # Plot
 # --------------------------------------------------------------------------
 
-def bathtub_plot(path, phase, rate, sampling_ui=None):
+def bathtub_plot(path, phase, rate, sampling_ui=None, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -167,6 +167,8 @@ def bathtub_plot(path, phase, rate, sampling_ui=None):
     axes.set_ylim(1e-18, 1)
     axes.set_xlabel("sampling phase after the bit edge, less whole UIs of delay (UI)")
     axes.set_ylabel("error rate (model estimate)")
+    if title:
+        axes.set_title(title, fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -85,7 +85,13 @@ matplotlib, pytest, cocotb) before its first job:
 trainings, `make sampler` the sampler mismatch bench, `make dac` the DAC
 and band source current over every code, `make logic` the
 logic's cocotb bench, and `make blocks` every block testbench at one corner.
-`make channel` regenerates the package pair and its loss plot.
+`make channel` regenerates the package pair and its loss plot, and
+`make bathtub CORNER=ss` the model's bathtub plot at one corner. Two
+sweeps run outside CI and write their tables into `doc/`, failures too:
+`make wire-margins` runs the model, lane, sampler and start-up benches at ss
+with the wire loads as estimated and doubled (`doc/wire_margins.rst`), and
+`make ss0c` the start-up, sampler and lane benches at ss and 0 C
+(`doc/ss0c.rst`).
 
 ## 4 Layout of the project
 
