@@ -418,6 +418,11 @@ levels, each band is held 3 ns and the direct transients are read after
 ``doc/plots/training_tt.png`` shows the band and code of the three
 trainings at tt against time, drawn by the lane bench's training plot from
 the trainings that the model bench wrote in the run of section 3.
+``doc/plots/bathtub_ss.png`` shows the statistical eye's error rate against
+the sampling phase at ss, from ``make bathtub CORNER=ss`` (the model bench
+at ss, model estimate): the margin at 1e-12 is 0.67 UI with 0.01 UI rms
+jitter and 1 mV rms noise, and the green line is the data samplers' phase,
+half a UI after the mean crossing.
 
 6. Logic
 --------
@@ -944,7 +949,7 @@ failing case is listed in ``signoff/pending``.
      - 2.04 uA (about 570 ppm), **below 600 ppm**
      - 2.75 uA (about 880 ppm), **above 800 ppm**
    * - DAC count (freq_dac_tb)
-     - **aborted**, time step too small
+     - monotonic, LSB 1.464 uA (rerun, see below)
      - monotonic, LSB 1.733 uA
      - not run (no passive sets a DAC current)
      - not run (no passive sets a DAC current)
@@ -960,8 +965,13 @@ lowering the base current would push the largest DAC step at ff past its
 700 ppm design value. With the passives crossed against the devices the
 charge pump's step per vote no longer follows RP/Rgm exactly, so Kp moves
 outside its 600 to 800 ppm design window (drift and training at those
-settings are not simulated). The DAC's transient count at ss 0 C stops with
-a time step too small; it completes at the other settings. The CML buffer
+settings are not simulated). The DAC's transient count at ss 0 C first
+stopped with a time step too small. Rerun on the count as it stands (Gear
+integration and 500 ohm code lines), ``python3 benches/run_block.py
+benches/blocks/freq_dac_tb.sp --corner ss --temp 0`` completes and gives a
+monotonic DAC with an LSB of 1.464 uA, and the DAC bench of CI (``SIGNOFF_CORNER=ss
+SIGNOFF_TEMP=0 python3 benches/dac.py``) agrees: monotonic, LSB 1.464 uA,
+band overlap 2.42 (schematic). The CML buffer
 compresses by 1.0 to 1.9 dB at 0.4 Vppd at every setting, against the
 plan's linearity to 0.4 Vppd.
 

@@ -165,6 +165,9 @@ def bathtub_plot(path, phase, rate, sampling_ui=None, title=None):
     if sampling_ui is not None:
         axes.axvline(sampling_ui, color="tab:green", linewidth=0.7)
     axes.set_ylim(1e-18, 1)
+    if sampling_ui is not None:
+        # the bit's own eye; a UI away from the sampling phase the neighbours are sampled
+        axes.set_xlim(sampling_ui - 0.75, sampling_ui + 0.75)
     axes.set_xlabel("sampling phase after the bit edge, less whole UIs of delay (UI)")
     axes.set_ylabel("error rate (model estimate)")
     if title:
