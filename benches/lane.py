@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# lane.py  model and transistor lane benches
+# lane.py  model, transistor lane and loop polarity benches
 # ==========================================================================
 
 import argparse
@@ -12,13 +12,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import bench as model_bench  # noqa: E402
-from model import mismatch, spice  # noqa: E402
+from model import blocks, mismatch, oscillator, polarity, spice  # noqa: E402
 from model.bits import BitsError, compare, serial_stream  # noqa: E402
 from model.energy import EnergyError, energy_per_bit  # noqa: E402
 from model.eye import EyeError, crossing_times, crossings, eye, mean_phase  # noqa: E402
-from model.prbs import prbs7  # noqa: E402
+from model.loop import LoopError  # noqa: E402
+from model.prbs import PERIOD, prbs7  # noqa: E402
 # The lane sends the same preamble, checked bits and tail as the model's eye
-from model.pulse import CHECKED, PREAMBLE, PRBS_SEED, TAIL_BITS, superpose  # noqa: E402
+from model.pulse import CHECKED, PREAMBLE, PRBS_SEED, TAIL_BITS, deterministic_eye, superpose  # noqa: E402
 from model.tx import tx_lines  # noqa: E402
 
 # --------------------------------------------------------------------------
@@ -509,10 +510,221 @@ def run_lane(folder, plot=None):
         eye_plot(plot, time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED)
 
 
+# --------------------------------------------------------------------------
+# Loop polarity
+# --------------------------------------------------------------------------
+
+# Bands 1 and 2 reach 4 GHz at tt, ss and ff. Three codes a band are
+# enough, because the free-running error cancels in the difference of the
+# two slopes.
+LOOP_BANDS = (1, 2)
+LOOP_CODES = (0, 128, 255)
+LOOP_RELEASE = RELEASE_EARLIEST
+# The start is taken at the first ck0 edge this long after release. The
+# ring still drifts then, but both runs share its history.
+LOOP_SETTLE = 0.3e-9
+LOOP_START_UI = 0.3
+# The plan bounds the latency at 8 UI on average and 12 UI on slice 3. The
+# model takes the mean bound instead of the latency run (132 CPU s, 6.5 UI
+# at tt), and the fit starts after the slice-3 bound and two RP*CR.
+LATENCY_MEAN_UI = 8.0
+LATENCY_BOUND_UI = 12.0
+FIT_BITS = 32
+LOOP_WORKERS = 3
+LOOP_NICE = 0
+
+
+def ring_free_run_deck(header, band, code, clock_load, release, stop):
+    """Ring, clock buffers, band source, DAC and resting pump from rest, the
+    sampler clock pins as the charge they draw."""
+    return f"""* lane oscillator alone from rest, band {band} code {code}
+{blocks.includes(header, blocks.OSCILLATOR_CELLS)}
+{supply_ramp()}
+{blocks.sources_into_ring(blocks.code_bits("band", band, 2), blocks.code_bits("code", code, 8))}
+{blocks.loaded_ring(clock_load=clock_load, release=release)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{TRAN_REST.format(stop=stop)}
+wrdata ck0.txt v(ck0)
+.endc
+.end
+"""
+
+
+def loop_deck(header, band, code, bits, tx_start, release, enable_at, stop):
+    saved = [f"v(xlane.{clock})" for clock in DATA_CLOCKS] + ["v(xlane.vp)"]
+    return f"""* transistor lane from rest, proportional path closed at the first bit
+{includes(header, True)}
+{supply_ramp()}
+{tx_lines(bits, "txp", "txn", tx_start, UI)}
+xpair txp txn rxp rxn 0 package_pair
+{lane_instance(band, code, {})}
+{release_source(release)}
+{cp_source(enable_at)}
+.control
+{sampler_mismatch()}
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{TRAN_REST.format(stop=stop)}
+wrdata loop.txt {" ".join(saved)}
+.endc
+.end
+"""
+
+
+def first_edge(folder, header, vdd, band, code, clock_load):
+    """First ck0 pin edge of the oscillator LOOP_SETTLE or more after release.
+
+    The oscillator alone put its edges within 0.6 ps of the whole lane's
+    free run at tt, for a quarter of the CPU time.
+    """
+    run_folder = Path(folder) / f"free_b{band}_c{code}"
+    stop = LOOP_RELEASE + LOOP_SETTLE + 0.4e-9
+    simulate(ring_free_run_deck(header, band, code, clock_load, LOOP_RELEASE, stop), run_folder, "free")
+    table = read_columns(run_folder / "ck0.txt")
+    edges = crossing_times(table["time"], column(table, "v(ck0)"), vdd / 2)
+    edges = edges[edges >= LOOP_RELEASE + LOOP_SETTLE]
+    if edges.size == 0:
+        raise BenchError(f"the ring at band {band} code {code} gives no ck0 edge after settling")
+    return float(edges[0])
+
+
+def loop_run(folder, header, band, code, bits, tx_start, enable_at, stop):
+    run_folder = Path(folder)
+    run_folder.mkdir(parents=True, exist_ok=True)
+    simulate(loop_deck(header, band, code, bits, tx_start, LOOP_RELEASE, enable_at, stop), run_folder, "loop")
+    return read_columns(run_folder / "loop.txt")
+
+
+def loop_blocks(runs, folder, header, vdd):
+    """What the two lane runs and the model's slopes take from block runs at the corner."""
+    # sampler clock pins, as a load for the ring decks
+    load = blocks.clock_load(folder, header)
+
+    # ring points in two bands: a band and code near 4 GHz and the ring's gain there
+    stairs = {band: runs.submit(blocks.ring_curves, folder, header, vdd, [(band, code) for code in LOOP_CODES],
+                                f"stairs_b{band}", load) for band in LOOP_BANDS}
+    # the model's lock phase: front end pulse and effective sampling delay
+    front = runs.submit(blocks.front_pulse, folder, header)
+    timing = runs.submit(blocks.sampler_timing, folder, header)
+
+    points, parts = [], []
+    for band, future in stairs.items():
+        current, frequency, voltage = runs.result(future)
+        points += [(band, code, value) for code, value in zip(LOOP_CODES, current)]
+        parts.append((current, frequency, voltage))
+    ring = oscillator.Ring(*[np.concatenate([part[index] for part in parts]) for index in range(3)])
+    band, code, current = polarity.near_target(points, ring)
+
+    # Kp and RP*CR at the ring's own VRING, beside the free run that times the start
+    pump = runs.submit(blocks.pump, folder, header, [round(float(ring.v(current)), 3)])
+    edge = runs.submit(first_edge, folder, header, vdd, band, code, load)
+    slopes, _, tau = runs.result(pump)
+    return {"band": band, "code": code, "frequency": float(ring.f(current)),
+            "gain": float(ring.gain_hz_per_a(current)), "pump_slope": float(slopes[0]), "tau": tau,
+            "edge": runs.result(edge), "sampling_delay": runs.result(timing), "pulse": runs.result(front)}
+
+
+def run_loop(folder):
+    corner = spice.corner_from_environment()
+    vdd = float(corner["vdd"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = spice.header_path(folder, corner)
+    if not CHANNEL.is_file():
+        raise BenchError(f"no channel netlist {CHANNEL.name}")
+
+    runs = model_bench.Runs(LOOP_WORKERS)
+    failed = True
+    try:
+        found = loop_blocks(runs, folder, header, vdd)
+        band, code = found["band"], found["code"]
+        sampling_delay = found["sampling_delay"]
+        pulse_time, pulse = found["pulse"]
+        rpcr_ui = found["tau"] / UI
+        fit_start = int(np.ceil(LATENCY_BOUND_UI + 2 * rpcr_ui))
+        count = fit_start + FIT_BITS
+
+        # the model's lock instant over the lane's own bits, as the lane bench takes it
+        lane_bits = prbs7(PREAMBLE + CHECKED + TAIL_BITS, PRBS_SEED)
+        lock = lock_instant(*superpose(pulse_time, pulse, lane_bits, TX_START), lane_bits)
+
+        # Both runs release the ring at the free run's instant, so its edges
+        # stand for theirs until the pump is enabled, and the transmitter
+        # starts 0.6 UI apart to put the first data sample either side of lock.
+        bits = prbs7(count + 2, PRBS_SEED)
+        plans, tables = {}, {}
+        for name, offset in (("early", -LOOP_START_UI), ("late", LOOP_START_UI)):
+            tx_start = found["edge"] + sampling_delay - lock - offset * UI
+            enable_at = tx_start + lock - UI / 2
+            stop = tx_start + lock + (count + 1) * UI
+            plans[name] = (tx_start, enable_at)
+            tables[name] = runs.submit(loop_run, folder / f"loop_{name}", header, band, code, bits,
+                                       tx_start, enable_at, stop)
+        tables = {name: runs.result(future) for name, future in tables.items()}
+        failed = False
+    finally:
+        runs.close(failed)
+
+    # lane: phase of every data sample against the model's lock phase
+    measured = {}
+    for name, table in tables.items():
+        tx_start, enable_at = plans[name]
+        phases, owners, bit = polarity.sampling_phases(
+            table["time"], [column(table, f"v(xlane.{clock})") for clock in DATA_CLOCKS], vdd / 2,
+            sampling_delay, tx_start + lock, UI, enable_at)
+        if bit[0] != 0:
+            raise BenchError(f"the {name} run's first data sample after the pump's enable is bit {bit[0]}")
+        if phases.size < count:
+            raise BenchError(f"the {name} run holds {phases.size} data samples, the fit needs {count}")
+        slope, window = polarity.phase_slope(phases, owners, fit_start, FIT_BITS)
+        measured[name] = (float(phases[0]), slope, window)
+
+    # model: the same starts and fit, Kp from the pump and ring runs
+    # The model takes the size of Kp from the pump run and its sign from the
+    # design (an up vote speeds the ring), so the row judges the polarity of
+    # the lane, pump included, against a loop that pulls toward lock.
+    kp_ppm = abs(found["pump_slope"]) * found["gain"] / found["frequency"] * 1e6
+    eye_found = deterministic_eye(pulse_time, pulse)
+    params = polarity.model_params(kp_ppm, rpcr_ui, LATENCY_MEAN_UI, eye_found["height"] * 1e3 / 2,
+                                   eye_found["width"], sampling_delay / UI)
+    predicted = {}
+    for name, (start, _, _) in measured.items():
+        phases, owners = polarity.model_phases(params, prbs7(PERIOD, PRBS_SEED), start, count)
+        predicted[name] = (start, polarity.phase_slope(phases, owners, fit_start, FIT_BITS)[0])
+
+    difference = polarity.slope_difference(*[(start, slope) for start, slope, _ in measured.values()])
+    model_difference = polarity.slope_difference(*predicted.values())
+    if model_difference <= 0:
+        raise BenchError(f"the model's slope difference is {model_difference:.3g} UI a bit, not positive")
+
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"ring_gain_ghz_per_ma = {found['gain'] * 1e-12:.4f}")
+    print(f"pump_ua_per_vote = {found['pump_slope'] * 1e6:.4f}")
+    print(f"kp_ppm = {kp_ppm:.1f}")
+    print(f"rpcr_ui = {rpcr_ui:.3f}")
+    print(f"sampling_delay_ps = {sampling_delay * 1e12:.3f}")
+    print(f"lock_delay_ps = {lock * 1e12:.3f}")
+    print(f"fit_start_bit = {fit_start}")
+    for name, (start, slope, window) in measured.items():
+        print(f"phase_start_{name}_ui = {start:.4f}")
+        print(f"fit_bits_{name} = {window[1] - window[0]}")
+        print(f"slope_{name}_ui_per_bit = {slope:.6f}")
+        print(f"model_slope_{name}_ui_per_bit = {predicted[name][1]:.6f}")
+    print(f"slope_difference = {difference:.6f}")
+    print(f"model_slope_difference = {model_difference:.6f}")
+    print(f"polarity_ratio = {difference / model_difference:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("part", nargs="?", choices=["model", "lane"], default="lane",
-                        help="the model bench alone, or the model's lane part and the transistor lane")
+    parser.add_argument("part", nargs="?", choices=["model", "lane", "loop"], default="lane",
+                        help="the model bench alone, the model's lane part and the transistor lane, "
+                             "or two short lane runs either side of lock")
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
     parser.add_argument("--bathtub", help="PNG of the statistical eye's bathtub (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
@@ -521,14 +733,17 @@ def main():
     # The sign-off run queues benches behind the first eight, so the short
     # ones must finish first to free their places; the model bench is on no
     # other bench's path and yields to the lane.
-    spice.PRIORITY["nice"] = LANE_NICE if arguments.part == "lane" else MODEL_NICE
+    spice.PRIORITY["nice"] = {"lane": LANE_NICE, "model": MODEL_NICE, "loop": LOOP_NICE}[arguments.part]
     try:
         if arguments.part == "model":
             run_model(folder, arguments.plot, arguments.bathtub)
+        elif arguments.part == "loop":
+            run_loop(folder)
         else:
             run_lane(folder, arguments.plot)
-    except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError,
-            mismatch.MismatchError, model_bench.ModelBenchError) as error:
+    except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError, mismatch.MismatchError,
+            model_bench.ModelBenchError, blocks.BlockError, oscillator.OscillatorError,
+            polarity.PolarityError, LoopError) as error:
         print(f"{arguments.part}: {error}", file=sys.stderr)
         sys.exit(1)
 

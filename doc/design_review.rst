@@ -440,6 +440,9 @@ below.
      - The two runs are released 0.3 UI early and late from the model's
        lock phase, each slope fitted over at most 48 bits after the loop's
        latency and before the phase reaches lock.
-     - The loop row at tt and its fault with up and down swapped at the
-       pump; not built yet (pending row lane-loop-polarity, issue on
-       doubled wire loads).
+     - The row lane_loop_polarity (loop bench at tt, ``benches/lane.py
+       loop``: 0.3 UI early and late, 32 bits fitted from bit 18, stopped
+       within 0.1 UI of lock) and its fault
+       ``tests/faults/pump_up_down_swapped.patch``; ratio 0.99 without the
+       fault and -0.97 with it at tt (schematic, pump notes part 2);
+       ``tests/test_polarity.py``.

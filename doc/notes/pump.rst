@@ -73,3 +73,172 @@ which gives about 570 and 880 ppm against the ring's sensitivity of those
 device corners. Both lie outside 600 to 800 ppm. At ss 0 C the step is
 2.24 uA and at ff with 105 C and 0.665 V it is 2.34 uA, inside the window.
 This is not mended yet.
+
+Proportional loop in the lane
+=============================
+
+1 Loop polarity bench
+---------------------
+
+The loop bench (``python3 benches/lane.py loop``) shows that the
+proportional path of the transistor lane pulls the sampling phase toward
+lock, at the rate that the phase-domain loop model predicts. Two short runs
+of the whole lane start from rest with the proportional path closed from the
+first bit, one with the data samples 0.3 UI early against the model's lock
+phase and one 0.3 UI late. In each run the phase of every data sampling
+instant (a rising pin edge of ck0, ck2, ck4 or ck6 plus the samplers'
+effective sampling delay) is taken against the lock instant of its bit,
+and a line is fitted to it. The loop model (``LaneModel``) runs from the
+same two start phases over the same bits, and its slopes are fitted in the
+same way. The row's figure is
+
+    polarity_ratio = (s_early - s_late) / (m_early - m_late)
+
+where s are the lane's slopes and m the model's, in UI per bit. The
+difference removes the ring's free-running error, which moves both runs
+alike, and a loop of the wrong sign gives a negative ratio.
+
+The bench takes from block runs at the corner only what the two runs and
+the model need. The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - Used for
+   * - clock load
+     - sampler clock pin as a capacitance
+     - load of the ring decks
+   * - stairs, bands 1 and 2 at codes 0, 128 and 255, a deck a band
+     - ring current, frequency and VRING
+     - band and code nearest 4 GHz (DAC current straight between the
+       codes, F(I) a cubic), ring gain there
+   * - front
+     - pulse response at the sampler inputs
+     - model's lock phase, model's eye
+   * - timing
+     - effective sampling delay
+     - lock phase, sampling instants
+   * - pump, at the ring's VRING
+     - ring current per net vote, RP·CR
+     - Kp, start of the fit
+   * - oscillator free run
+     - first ck0 edge 0.3 ns or more after release
+     - transmitter start of each lane run
+   * - two lane runs
+     - data clock pins and vp
+     - the lane's slopes
+
+Both lane runs release the ring at 0.9 ns, as the free run does, with the
+trims at zero and the samplers' fixed mismatch seeds. The free run is the
+oscillator alone (ring, clock buffers, band source, DAC and resting pump,
+with the sampler clock pins as capacitors), from rest. At tt, band 1 code
+143, its ck0 edges lay within 0.6 ps of those of the whole lane's free run
+(exploratory runs of both decks in /tmp/loop, schematic), and it took 20 CPU
+seconds against 79. The transmitter starts so that the sampling instant of
+that edge lies 0.3 UI before or after the lock instant of the first bit, and
+cp_en rises half a UI before that lock instant.
+
+The fit starts at bit ceil(12 + 2 RP·CR), after the plan's bound on the
+latency of slice 3, and spans 32 bits (eight ring periods) with one
+intercept for each data clock, so the static spacing of the four phases
+does not tilt it. It ends earlier where the phase comes within 0.1 UI of
+the lock phase, and a fit of fewer than 16 bits fails the run. The model
+runs a ring at exactly the data rate with the plan's bound on the mean
+latency (8 UI) instead of the latency run, the measured RP·CR, the
+deterministic eye's height and width, and no noise, jitter or offsets. It
+takes the size of Kp from the pump and ring runs and its sign from the
+design (an up vote speeds the ring), so a pump of the wrong sign shows as a
+negative ratio and is not followed by the model.
+
+2 Results at tt
+---------------
+
+The figures below come from ``python3 benches/lane.py loop --out
+/tmp/loop/run1`` at tt on this tree, and from the same command on a copy of
+the tree with ``tests/faults/pump_up_down_swapped.patch`` applied (``--out
+/tmp/loop/fault1``). The slopes marked lane come from the schematic
+(transistor) lane, the model's from the loop model built from schematic
+block runs. Both runs were made with the machine shared by two other
+engineers, and the times include every ngspice run of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, up and down swapped
+   * - band / code
+     - 1 / 143
+     - 1 / 143
+   * - pump current per net vote (uA)
+     - 2.391
+     - -2.391
+   * - Kp (ppm per net vote) / RP·CR (UI)
+     - 743.7 / 2.81
+     - 743.7 / 2.68
+   * - start phase, early / late (UI)
+     - -0.291 / +0.310
+     - -0.291 / +0.310
+   * - fit (bits)
+     - 18 to 49
+     - 18 to 49
+   * - lane slope, early / late (UI per bit)
+     - +0.000870 / -0.001828
+     - -0.001794 / +0.000859
+   * - model slope, early / late (UI per bit)
+     - +0.001362 / -0.001358
+     - +0.001366 / -0.001362
+   * - slope difference, lane / model (UI per bit)
+     - 0.002698 / 0.002719
+     - -0.002653 / 0.002727
+   * - polarity_ratio
+     - 0.992
+     - -0.973
+   * - wall time (min) / CPU time (min)
+     - 4.8 / 10.0
+     - 5.2 / 10.2
+
+The mean of the two lane slopes, -0.00048 UI per bit, is mostly the ring
+running about 480 ppm fast against the data at code 143, its drift after release
+included, and it cancels in the difference. With the fault the lane's
+runs move away from lock at nearly the rate at which they approach it
+without it.
+
+The model's latency moves the ratio because the slope depends on which
+transitions reach the pump inside the fit. Refitted on the waveforms of the
+run above, the ratio is 0.965 with the 6.54 UI that the model bench's
+latency run measured at tt, 0.992 with the 8 UI bound and 1.085 with the
+12 UI bound of slice 3.
+
+The exploratory runs measured the cost of the pieces with ``/usr/bin/time``
+on each ngspice run at tt: stairs 52 CPU seconds a deck, front 42, timing
+11, pump 19, free run 20, clock load 3. A lane run costs about 52 CPU
+seconds a nanosecond. Only tt was run, since the row names tt only.
+
+3 Failures met while building the bench
+---------------------------------------
+
+Slope read low at the start of the sequence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+PRBS7 from the lane's seed begins with six zeros and has 12 transitions in
+its first 32 bits, against 15 to 20 later. In a first pair of 72-bit runs
+(cp_en about 0.55 ns after release) the lane's slopes grew through the
+first 20 bits, and a 32-bit fit from bit 8 read a difference 30 % below one
+from bit 20.
+The model follows the same bits, but the latency it is given then decides
+how many of the sparse transitions fall inside the fit. The fit now starts
+after the slice-3 bound and two RP·CR (bit 18 at tt), where the three
+latencies above give ratios within 0.965 to 1.085.
+
+Whole lane as the free run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A free run of the whole lane, as the lane bench makes it, took 79 CPU
+seconds to reach 1.55 ns at tt, on the bench's critical path between the
+stairs and the lane runs. The oscillator alone gives the start edge within
+0.6 ps (0.01 UI) for 20 CPU seconds, which saves about a minute of wall
+time, and the measured start phases, not the aimed ones, go into the
+model.
