@@ -964,8 +964,12 @@ Three cases miss. At ff with 105 C and 0.665 V the lowest frequency is
 lowering the base current would push the largest DAC step at ff past its
 700 ppm design value. With the passives crossed against the devices the
 charge pump's step per vote no longer follows RP/Rgm exactly, so Kp moves
-outside its 600 to 800 ppm design window (drift and training at those
-settings are not simulated). The DAC's transient count at ss 0 C first
+outside its 600 to 800 ppm design window. The model bench at those two
+settings (``python3 benches/margins.py --corner ss --set
+rscale=0.85,cscale=0.85 --bench model`` and the same at ff with 1.15, model
+from schematic block runs) gives Kp 570 and 936 ppm, and the rows that Kp
+serves still hold there: drift 0.035 and 0.041 UI with no errors, training
+24.0 and 23.0 us, timing margin 0.63 UI. The DAC's transient count at ss 0 C first
 stopped with a time step too small. Rerun on the count as it stands (Gear
 integration and 500 ohm code lines), ``python3 benches/run_block.py
 benches/blocks/freq_dac_tb.sp --corner ss --temp 0`` completes and gives a
