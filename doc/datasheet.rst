@@ -181,6 +181,42 @@ slice 3 and the edge of slice 2 are held one cycle on ck4. The demux keeps
 that order in each half of its 8-bit words (d2g3, d2g0, d2g1, d2g2, then
 d2g7, d2g4, d2g5, d2g6).
 
+The loop bench (``benches/lane.py loop``, row ``lane_loop_polarity`` at tt)
+shows the proportional path acting on transistors. It runs the whole lane
+twice from rest with the pump enabled at the first bit, started 0.3 UI early
+and 0.3 UI late of the model's lock phase, fits the phase of the data
+sampling instants over 32 bits from bit 18 (after the loop's latency and
+two RP·CR), and compares the difference of the two slopes with the loop
+model's for the same starts and bits. Its block runs are the few that the
+two runs need: two short staircases for a code near 4 GHz and the ring's
+gain, the pump, the front end and the sampling delay, with trims at zero;
+the model takes the plan's 8 UI latency bound. The table below gives its
+run at tt with the cells as they stood before the doubled-wire work
+(``python3 benches/lane.py loop``, schematic, model from schematic block
+runs; 4.8 minutes of wall time and 10 CPU minutes on a shared machine).
+
+.. list-table:: Proportional loop at tt (loop bench, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, up and down swapped at the pump
+   * - band / code, Kp (ppm a net vote)
+     - 1 / 143, 744
+     - 1 / 143, 744
+   * - start phase early / late (UI)
+     - -0.291 / +0.310
+     - -0.291 / +0.310
+   * - slope early / late (UI a bit)
+     - +0.00087 / -0.00183
+     - -0.00179 / +0.00086
+   * - slope difference, lane / model (UI a bit)
+     - 0.00270 / 0.00272
+     - -0.00265 / 0.00273
+   * - polarity ratio, 0.7 to 1.3
+     - 0.99
+     - -0.97
+
 4. Block results
 ----------------
 
