@@ -347,6 +347,48 @@ and 1.762 uA at tt, ss and ff, steps of 0.991 to 1.006, 0.960 to 1.040 and
 0.975 to 1.026 LSB, so the current rises with every code of every band,
 and 255·I_LSB of 2.41, 2.41 and 2.40 band steps (schematic).
 
+The DAC mismatch bench (``benches/dac_mismatch.py``, stretch row
+``dac_step_mismatch``) gives every device of the bias block, band source and
+DAC a delvtrand of 12 mV/√nfin for four fixed seeds, counts each seed's
+thermometer levels and binary codes into its own held VRING and forms every
+code as their sum (checked against the two binary groups to 0.1 LSB), and
+turns the steps into ppm with the loaded ring's own F(I) from a staircase at
+the same corner. Its first runs (``SIGNOFF_CORNER=C python3
+benches/dac_mismatch.py``, schematic) gave the figures below. The DAC does
+not hold its targets under mismatch: the binary cells of 2, 4 and 8 fins
+depart from their weights by 15.5, 9.4 and 5.2 % rms at tt, and one seed's
+reference mirrors put its whole range 21 % low, where it no longer covers
+3.8 to 4.2 GHz. The binding DAC rows are judged on the model, which carries
+no source mismatch; these cases are listed in ``signoff/pending``.
+
+.. list-table:: DAC and band source with mismatch, four seeds (dac_mismatch bench, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - largest step (ppm), stretch at most 1000
+     - 1036
+     - 864
+     - 1114
+   * - largest step (LSB)
+     - 1.62
+     - 1.49
+     - 1.72
+   * - DNL sigma (LSB), plan at most 0.15
+     - 0.39
+     - 0.30
+     - 0.45
+   * - monotonic on every seed
+     - no (0.017 LSB back)
+     - yes
+     - no (0.154 LSB back)
+   * - smallest band overlap (255·I_LSB over the band step)
+     - 1.93
+     - 2.04
+     - 1.87
+
 .. list-table:: Sampler offsets over 64 seeds (schematic)
    :header-rows: 1
    :widths: 40 20 20 20

@@ -174,3 +174,314 @@ high for 38.6 % of the period at tt against 46.5 % before (osc_tb, band 1
 code 128, tt, schematic). The restorer's NMOS was widened from 4 to 10 fins,
 which gives 43.6 % at tt, 45.4 % at ss and 41.7 % at ff and slows the ring
 by 0.3 % with the larger input load (same bench).
+
+16 DAC mismatch bench
+---------------------
+
+16.1 Method
+~~~~~~~~~~~
+
+The bench ``benches/dac_mismatch.py`` gives every transistor of the bias
+block, the band source and the DAC its own DELVTRAND, drawn with a sigma of
+12 mV/√nfin from fixed seeds 1 to 4 (``model/mismatch.py``), the same at
+every corner. The bias block is included because its ib_band and ib_dac
+mirrors set the band step and the LSB. Each seed's three blocks feed their
+own VRING source held at 0.36 V, beside a copy without mismatch, all on the
+same band and code lines in one transient. The ring has no mismatch, and
+the resting pump's current is the nominal one.
+
+A full count of the 256 codes costs 50 to 95 CPU seconds a seed. The
+units are steered and never switched off and VRING is held, so the cells
+meet only at the held node and the bias gate. Each seed therefore counts
+the 32 thermometer levels at binary code 0 and the eight binary codes at
+levels 0 and 31, and every code is formed as a sum, at about a quarter of
+the cost of a full count. The binary codes are taken on a line between the
+two levels, and the run fails if the two groups differ by more than 0.1
+LSB. The DAC is counted at band 3, which settles from the operating point,
+and the other bands follow at one code in Gray order. Four seeds and the
+copy, with the ring staircase beside them, take about two to three CPU
+minutes a corner, and each further seed adds about 25 s.
+
+A step is taken in ppm of the ring frequency at the lower code's current.
+The ring's F(I) comes from the bench's own staircase of the loaded ring fed
+by the nominal sources at band 0 codes 0 and 255, with a bench current of
+-0.5 mA and +0.9 mA beside the sources at those codes, since mismatch moves
+a seed's currents by up to a fifth. ln F is a quadratic in ln I over the
+four points. The two points without the bench current carry a source
+current into the held VRING over to the ring current on a line (the
+resting pump's current and the sources' own fall as VRING rises). The
+frequency range of a seed is its lowest and highest frequency over every
+band and code on the same curve.
+
+16.2 Results
+~~~~~~~~~~~~
+
+The figures below come from one run at each corner, ``python3
+benches/dac_mismatch.py`` with SIGNOFF_CORNER set (schematic). The DNL
+sigma is the largest, over the eight kinds of step (code mod 8), of the RMS
+difference between the seeds' DNL and the copy's. The stretch row
+``dac_step_mismatch`` allows 1000 ppm.
+
+.. list-table:: DAC mismatch bench, four seeds (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - largest step (ppm), at most 1000
+     - 1036
+     - 864
+     - 1114
+   * - largest step (LSB) / smallest step (LSB)
+     - 1.621 / -0.017
+     - 1.493 / 0.197
+     - 1.721 / -0.154
+   * - monotonic over the seeds
+     - no
+     - yes
+     - no
+   * - DNL sigma (LSB), plan 0.15
+     - 0.391
+     - 0.298
+     - 0.447
+   * - smallest band overlap, at least 1.25
+     - 1.930
+     - 2.039
+     - 1.867
+   * - spread of the seeds' LSB (% of nominal)
+     - 25.4
+     - 18.6
+     - 28.7
+   * - highest low end / lowest high end over the seeds (GHz)
+     - 3.607 / 4.026
+     - 3.454 / 3.999
+     - 3.811 / 4.153
+   * - copy without mismatch: largest step (ppm)
+     - 640
+     - 581
+     - 653
+   * - copy without mismatch: LSB (uA), steps (LSB)
+     - 1.629, 0.986 to 1.042
+     - 1.529, 0.975 to 1.062
+     - 1.762, 0.955 to 1.074
+   * - copy without mismatch: band overlap
+     - 2.406
+     - 2.409
+     - 2.396
+   * - copy without mismatch: frequency range (GHz)
+     - 3.480 to 4.604
+     - 3.379 to 4.360
+     - 3.649 to 4.855
+   * - binary groups apart (LSB), at most 0.1
+     - 0.021
+     - 0.034
+     - 0.014
+   * - ring exponent d ln F / d ln I, low to high end
+     - 0.688 to 0.591
+     - 0.639 to 0.539
+     - 0.705 to 0.606
+   * - ngspice CPU / wall time (s)
+     - 140 / 92
+     - 111 / 78
+     - 135 / 95
+
+Earlier runs of the same counts and staircase on a busier machine took
+141, 120 and 187 CPU seconds at tt, ss and ff, so the CPU time moves by
+about a third with the load.
+
+The full count of ``benches/dac.py`` at the same corners gave the nominal
+figures below (schematic). Against it, the copy's steps lie within 0.030,
+0.037 and 0.059 LSB and its band steps within 0.2 uA, which checks the sums.
+The copy's largest steps and frequency ranges lie within 0.6 % of the model
+bench's figures in the datasheet (638, 582 and 650 ppm, and 3.481 to 4.601,
+3.383 to 4.359 and 3.650 to 4.853 GHz).
+
+.. list-table:: DAC bench, full count without mismatch (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - LSB (uA)
+     - 1.6285
+     - 1.5296
+     - 1.7621
+   * - steps (LSB)
+     - 0.978 to 1.026
+     - 0.960 to 1.035
+     - 0.940 to 1.070
+   * - band overlap
+     - 2.406
+     - 2.411
+     - 2.396
+   * - CPU time (s)
+     - 95
+     - 56
+     - 49
+
+The seeds at tt are listed below. The bench writes the same table as
+``dac_mismatch_seeds.csv`` in its run folder.
+
+.. list-table:: Seeds at tt (schematic)
+   :header-rows: 1
+
+   * - Seed
+     - Band 0 code 0 (mA)
+     - LSB (uA)
+     - Steps (LSB)
+     - Largest step (ppm)
+     - Frequency range (GHz)
+   * - none
+     - 1.500
+     - 1.629
+     - 0.986 to 1.042
+     - 640
+     - 3.480 to 4.604
+   * - 1
+     - 1.545
+     - 1.365
+     - 0.729 to 1.621
+     - 723
+     - 3.539 to 4.601
+   * - 2
+     - 1.494
+     - 1.630
+     - 0.263 to 1.488
+     - 852
+     - 3.471 to 4.592
+   * - 3
+     - 1.188
+     - 1.292
+     - 0.515 to 1.621
+     - 1036
+     - 3.033 to 4.026
+   * - 4
+     - 1.595
+     - 1.707
+     - -0.017 to 1.280
+     - 794
+     - 3.607 to 4.756
+
+The stretch row is met at ss and missed by 36 ppm at tt and by 114 ppm at
+ff. Section 16.3 gives the causes.
+
+16.3 Design failures
+~~~~~~~~~~~~~~~~~~~~
+
+Every failure below was met on schematic simulation with this bench or its
+decks.
+
+Largest step over 1000 ppm with mismatch
+''''''''''''''''''''''''''''''''''''''''
+
+At tt and ff the largest step is that of seed 3 from code 3 to code 4 in
+band 0, where the 4-LSB binary cell (three 8-fin devices) turns on and the
+1- and 2-LSB cells (2 and 4 fins) turn off. The 4-LSB cell reads 4.33 LSB
+and the two others 2.71 LSB together at tt, so the step is 1.62 LSB, and
+band 0 at the lowest codes gives about 640 ppm a nominal LSB. The spread
+grows as the cells get smaller. Over the four seeds the binary cells of 1,
+2 and 4 LSB depart from their weight by 15.5, 9.4 and 5.2 % RMS and the
+8-LSB units spread by 2.8 % at tt, and all of them spread more at ff (0 C)
+and less at ss (105 C). A step into a thermometer unit adds one unit and
+drops all three binary cells, so its DNL spreads by about 0.39 LSB at tt,
+which is the DNL sigma above and 2.6 times the plan's 0.15 LSB.
+
+The DAC is not changed here. An estimate, not simulated: the current
+spread of a cell falls as 1/√nfin at a fixed cell current, so about four
+times the fins in every current device of the units and binary cells would
+halve it and bring the largest step of these seeds near 840 ppm at tt.
+About seven times at tt (nine at ff) would bring the DNL sigma to 0.15 LSB.
+The DAC's bias gate then carries four to nine times its present 1800 fins,
+so the local reference that drives it must grow with it to keep its
+settling.
+
+Steps back under mismatch
+'''''''''''''''''''''''''
+
+Seed 4 steps back by 0.017 LSB at tt and by 0.154 LSB at ff at code 152,
+the step into unit 19. Its three binary cells together read 7.49 LSB at tt
+(7.55 at ff) against 7 nominal, so a unit on the low side of its spread
+adds less than the binary cells that it replaces. The copy without
+mismatch rises with every code at every corner, as does the full count.
+The cause and the mend are those of the previous failure.
+
+Frequency range and LSB moved by the reference mirrors
+''''''''''''''''''''''''''''''''''''''''''''''''''''''
+
+Seed 3 moves its band and DAC currents down together by 21 % at tt, and
+its frequency range to 3.033 to 4.026 GHz (3.092 to 3.999 GHz at ss,
+3.109 to 4.153 GHz at ff), so neither 4.2 GHz nor, at ss, 4 GHz is
+reached. Its largest offsets on that path are -4.5 and -6.4 mV on the bias
+block's 8-fin outputs ib_band and ib_dac against +2.7 mV on its 42-fin
+diode, and +9.6 and +6.3 mV on the 4-fin input diodes of the band source
+and the DAC. At ff seed 4 starts at 3.811 GHz, above 3.8 GHz. Seed 1 moves
+the LSB alone by -16 % against its band currents, with offsets of up to 12
+mV on the 4- and 8-fin devices of the DAC's own input and local reference.
+A step in ppm follows the DAC's current over the ring current, so such a
+seed has every step smaller, and one with the opposite sign every step
+larger. The model builds its cover rows without mismatch and does not see
+this. Larger devices in the bias block's outputs, the input diodes and the
+local references' NMOS mirrors would narrow it, or a wider band range would
+absorb it (neither simulated).
+
+Seeds outside the ring's staircase
+''''''''''''''''''''''''''''''''''
+
+A first staircase of the ring at the nominal sources' band 0 code 0, band
+0 code 255 and band 3 code 255 spanned 1.50 to 2.43 mA of source current,
+while seed 3 reached down to 1.19 mA, so its steps at the bottom of band 0
+lay outside the fitted curve. The staircase now adds a bench current of
+-0.5 and +0.9 mA beside the nominal sources, reaching 1.13 to 2.90 mA of
+ring current at tt. The line between the two nominal points that gives the
+ring current lay within 2.2 uA of band 3 code 255 read in another
+staircase, and the fitted exponent lay within 0.5 % of the exponents
+between the points of an independent five-point staircase at tt (0.637,
+0.621 and 0.609 against 0.638, 0.620 and 0.612).
+
+Lowest staircase point with one clock edge
+''''''''''''''''''''''''''''''''''''''''''
+
+At 1.13 mA the ring runs at 2.75 GHz, and a clock had only one rising edge
+in the 0.65 ns that a step of the staircase reads. That point now comes
+first and is read from 0.5 to 1.8 ns. At tt its periods from 0.5 ns on held
+within 0.1 ps (364.1 ps), while the first one after the release was 5 ps
+shorter.
+
+Operating point with current drawn beside the sources
+'''''''''''''''''''''''''''''''''''''''''''''''''''''
+
+With the bench current at -0.5 mA from t = 0, the staircase's operating
+point on KLU with 50 gmin steps ran 126 CPU seconds to NaN at ff before
+the retry with dynamic gmin stepping converged, and the bench took 337 CPU
+seconds. The bench current now starts from zero and reaches -0.5 mA within
+50 ps, and the first operating point converged in about 2 s at tt, ss and
+ff.
+
+Band 3 slow to settle in a short count
+''''''''''''''''''''''''''''''''''''''
+
+With the DAC counted at band 0 and the bands stepped after it (1, 3, 2),
+band 3 read 2.8 uA short of its final current 1.15 ns after band bit 1
+turned on at ss, and settled within 0.05 uA only after 1.9 ns, because the
+284-fin pair's gates charge through 2-fin pass gates. A band bit that
+turns off settled within 0.06 uA in 0.9 ns. The count now runs at band 3
+from the operating point and steps to bands 2 and 0 (1 ns each) and then
+1 (1.5 ns).
+
+Binary codes lower with every unit on
+'''''''''''''''''''''''''''''''''''''
+
+The binary codes at level 31 read up to 0.02 LSB (tt), 0.03 LSB (ss) and
+0.01 LSB (ff) below those at level 0, most where the 2- and 4-LSB cells are
+both on. The cause is not measured. The sums take the binary codes on a
+line between the two levels, and the run fails if the groups differ by
+more than 0.1 LSB.
+
+Time step ceiling of the count
+''''''''''''''''''''''''''''''
+
+With a 50 ps ceiling the count stopped with a time step too small at the
+DAC's row decode 4.27 ns in, at tt. The count keeps the 20 ps ceiling of
+the DAC bench.

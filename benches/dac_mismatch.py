@@ -1,0 +1,583 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# dac_mismatch.py  DAC steps and band overlap under seeded mismatch
+# ==========================================================================
+
+import argparse
+import csv
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import blocks, mismatch, spice  # noqa: E402
+
+# --------------------------------------------------------------------------
+# Bench plan
+# --------------------------------------------------------------------------
+
+CELLS = ["bias", "band_source", "freq_dac"]
+VRING = 0.36                  # V, as the DAC bench holds it
+BIAS_CURRENT = 50e-6
+
+# Every transistor of the bias block, the band source and the DAC takes its
+# own DELVTRAND of 12 mV / sqrt(nfin) (model/mismatch.py). The bias block is
+# included because its ib_dac and ib_band mirrors set the LSB and the band
+# step, so its mismatch moves every step in ppm and the band overlap.
+SEEDS = (1, 2, 3, 4)
+WRAPPER = "dac_mismatch_sources"
+
+# A full count of the 256 codes costs 50 to 95 CPU seconds a seed.
+# The units are steered and never switched off, and VRING is held, so the
+# cells meet only at the held node and the bias gate. Each seed therefore
+# counts the 32 thermometer levels at binary code 0 and the eight binary
+# codes at levels 0 and 31, and every code is formed as a sum, at about a
+# quarter of the cost. The binary codes at level 31 read up to 0.02 LSB
+# (tt) and 0.04 LSB (ss) below those at level 0, so the sums take them on
+# a line between the two levels, and two groups further apart than
+# SUPERPOSITION_LSB fail the run.
+SUPERPOSITION_LSB = 0.1
+
+# The count runs at band 3 from the operating point, and the other bands
+# follow at the last level in Gray order. A band bit that turns off settles
+# within 0.06 uA in 0.9 ns at ss. One that turns on is slower, because its
+# pair's gates charge through 2-fin pass gates: band bit 0 (142 fins) was
+# within 0.06 uA after 1.15 ns, while band bit 1 (284 fins) read 2.8 uA
+# short then and needed 1.9 ns.
+COUNT_BAND = 3
+BAND_HOLDS = {2: 1.0e-9, 0: 1.0e-9, 1: 1.5e-9}
+THERMOMETER_HOLD = blocks.SOURCE_SEGMENT_TIME
+BINARY_HOLD = blocks.SOURCE_CODE_TIME
+BAND_EDGE = 20e-12
+CODE_EDGE = blocks.SOURCE_EDGE
+MAX_STEP = "20p"
+BINARY_GRAY = tuple(blocks.gray(index) for index in range(1, 8))
+CHECKED_LEVEL = 31
+
+# The ring's gain comes from a staircase of the loaded ring fed by the
+# nominal sources at the ends of band 0, and with a bench current beside
+# them that reaches past the sources' range, since mismatch moves a seed's
+# currents by up to a fifth (the reference mirrors move band and DAC together).
+# Staying in band 0 spares the second hold that a band change needs. ln F
+# is a quadratic in ln I over the four points. The two points without the
+# bench current tie the sources' current into the held VRING to the ring
+# current (the resting pump's current and the sources' fall with VRING)
+# on a line, which lay within 2.2 uA of band 3 code 255 at tt.
+RING_STEPS = ((0, 0, -0.5e-3), (0, 0, 0.0), (0, 255, 0.0), (0, 255, 0.9e-3))
+RING_EDGE = 50e-12
+# The lowest point runs near 2.7 GHz, where two rising edges of each clock
+# need more than the 0.65 ns that a step reads, so it comes first and is
+# read from soon after the release. At tt its periods from 0.5 ns on held within
+# 0.1 ps, while the first one after the release was 5 ps shorter.
+FIRST_READ = 0.5e-9
+# Staircase points scatter by 100 to 150 ppm about a smooth F(I)
+RING_FIT_PPM = 500
+EXPONENT_RANGE = (0.2, 1.2)   # d ln F / d ln I of a current-fed ring
+# Seeds may move the currents past the staircase by this part of its span
+RING_MARGIN = 0.05
+
+WORKERS = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Count schedule
+# --------------------------------------------------------------------------
+
+def schedule():
+    """Held states of the count as (kind, band, level, binary, hold).
+
+    kind is "level" (binary code 0), "binary", "close" (binary code 0 again
+    after a binary group) or "band". Each state differs from the one before
+    in exactly one band or code bit.
+    """
+    states = [("level", COUNT_BAND, 0, 0, THERMOMETER_HOLD)]
+    for index in range(32):
+        level = blocks.gray(index)
+        if index:
+            states.append(("level", COUNT_BAND, level, 0, THERMOMETER_HOLD))
+        if level in (0, CHECKED_LEVEL):
+            states += [("binary", COUNT_BAND, level, binary, BINARY_HOLD) for binary in BINARY_GRAY]
+            states.append(("close", COUNT_BAND, level, 0, BINARY_HOLD))
+    states += [("band", band, level, 0, hold) for band, hold in BAND_HOLDS.items()]
+    return states
+
+
+def check_schedule(states):
+    previous = None
+    for kind, band, level, binary, hold in states:
+        word = (band << 8) | (level << 3) | binary
+        if previous is not None and bin(word ^ previous).count("1") != 1:
+            raise BenchError(f"count state {kind} {band} {level} {binary} changes more than one bit")
+        previous = word
+    return states
+
+
+def bit_sources(name, values, count, starts, edge):
+    """PWL sources for count bits of values, each bit changed at the start of its state."""
+    lines = []
+    for bit in range(count - 1, -1, -1):
+        points = [(0.0, (values[0] >> bit) & 1)]
+        for value, start in zip(values[1:], starts[1:]):
+            level = (value >> bit) & 1
+            if level != points[-1][1]:
+                points += [(start - edge / 2, points[-1][1]), (start + edge / 2, level)]
+        pwl = " ".join(f"{time:.5e} {'{vdd}' if level else 0}" for time, level in points)
+        lines.append(f"v{name}{bit} {name}{bit} 0 pwl({pwl})")
+    return lines
+
+
+def timing(states):
+    holds = np.array([state[4] for state in states])
+    return np.concatenate([[0.0], np.cumsum(holds)[:-1]]), holds
+
+
+# --------------------------------------------------------------------------
+# Deck
+# --------------------------------------------------------------------------
+
+def wrapper_text():
+    codes = " ".join(f"code{bit}" for bit in range(7, -1, -1))
+    return f"""* bias, band source and DAC of one seed, as the lane joins them
+.subckt {WRAPPER} band1 band0 {codes} vring ibias vdd vss
+xbias ibias ib_cml ib_band ib_dac ib_cp vdd vss bias
+xband band1 band0 vring ib_band vdd vss band_source
+xdac {codes} vring ib_dac vdd vss freq_dac
+cw_ib_cml ib_cml vss {{6f*wire}}
+cw_ib_cp ib_cp vss {{6f*wire}}
+cw_ib_band ib_band vss {{6f*wire}}
+cw_ib_dac ib_dac vss {{6f*wire}}
+.ends
+"""
+
+
+def netlist_text():
+    """The three cells' subcircuits, from signoff's netlist where it gives one."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return mismatch.netlist_text(CELLS[0])
+    return "".join(mismatch.netlist_text(cell) for cell in CELLS)
+
+
+def source_devices():
+    return mismatch.transistors(netlist_text() + wrapper_text(), WRAPPER)
+
+
+def instance(index):
+    return f"xsrc{index}"
+
+
+def count_deck(header, seeds, devices):
+    """Every seed's bias, band source and DAC on shared band and code lines,
+    each into its own VRING held at VRING. A seed of None has no mismatch."""
+    states = check_schedule(schedule())
+    starts, holds = timing(states)
+    bands = [band for _, band, _, _, _ in states]
+    codes = [(level << 3) | binary for _, _, level, binary, _ in states]
+    band_lines = bit_sources("band", bands, 2, starts, BAND_EDGE)
+    code_lines = bit_sources("code", codes, 8, starts, CODE_EDGE)
+    wired = " ".join(f"code{bit}" for bit in range(7, -1, -1))
+    instances, commands, currents = [], [], []
+    for index, seed in enumerate(seeds, 1):
+        instances += [f"ibias{index} vdd ibias{index} {BIAS_CURRENT:.3e}",
+                      f"vring{index} vring{index} 0 {VRING:.4f}",
+                      f"{instance(index)} band1 band0 {wired} vring{index} ibias{index} vdd 0 {WRAPPER}"]
+        currents.append(f"i(vring{index})")
+        if seed is not None:
+            commands += mismatch.alter_lines(instance(index), devices, seed)
+            commands += check_lines(index, devices)
+    stop = starts[-1] + holds[-1]
+    return f"""* band and DAC of {len(seeds)} seeds counted into VRING held at {VRING:.3f} V
+.include {header}
+{chr(10).join(spice.netlist_lines(CELLS))}
+{wrapper_text()}
+vdd vdd 0 {{vdd}}
+{chr(10).join(band_lines)}
+{chr(10).join(code_lines)}
+{chr(10).join(instances)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{chr(10).join(commands)}
+option klu gminsteps=50
+tran 1n {stop:.5e} 0 {MAX_STEP}
+wrdata sweep.txt {" ".join(currents)}
+.endc
+.end
+"""
+
+
+def checked_devices(devices):
+    """Three devices per seed whose offset is read back after the alter lines."""
+    return [devices[0], devices[len(devices) // 2], devices[-1]]
+
+
+def check_lines(index, devices):
+    lines = []
+    for number, (name, _) in enumerate(checked_devices(devices)):
+        lines += [f"let delvt_{index}_{number} = @n.{instance(index)}.{name}[delvtrand]",
+                  f"print delvt_{index}_{number}"]
+    return lines
+
+
+def check_offsets(log, seeds, devices):
+    """The offsets that ngspice holds must be those that the alter lines set."""
+    for index, seed in enumerate(seeds, 1):
+        if seed is None:
+            continue
+        drawn = mismatch.offsets(devices, seed)
+        for number, (name, _) in enumerate(checked_devices(devices)):
+            found = blocks.printed(log, [f"delvt_{index}_{number}"])[0]
+            if abs(found - drawn[name]) > 1e-9 + 1e-6 * abs(drawn[name]):
+                raise BenchError(f"seed {seed}: {name} holds delvtrand {found:.4g} V, "
+                                 f"not the {drawn[name]:.4g} V set")
+
+
+# --------------------------------------------------------------------------
+# Readings
+# --------------------------------------------------------------------------
+
+def readings(table, count):
+    """Held current of every state for each of count seeds, count x states (A)."""
+    states = schedule()
+    starts, holds = timing(states)
+    time = table["time"]
+    if time[-1] < starts[-1] + blocks.SOURCE_SAMPLE[1] * holds[-1]:
+        raise BenchError(f"the count stops at {time[-1] * 1e9:.2f} ns")
+    return np.array([blocks.held_means(time, blocks.column(table, f"i(vring{index})"), starts, holds)
+                     for index in range(1, count + 1)])
+
+
+def superposed(held, states=None):
+    """4 x 256 current table of one seed, and the binary groups' disagreement (A).
+
+    held is the current of every state of the schedule. A code's current
+    is its thermometer level at binary code 0, plus its binary code's
+    current over binary code 0 (on a line between the two groups'
+    levels), plus its band's current over COUNT_BAND at the same code. Within
+    a group, binary code 0 is taken on a straight line between its
+    readings before and after the group, which takes out the thermometer's
+    settling tail.
+    """
+    states = schedule() if states is None else states
+    held = np.asarray(held, dtype=float)
+    if held.shape != (len(states),) or not np.all(np.isfinite(held)):
+        raise BenchError(f"{held.size} readings for a schedule of {len(states)} states")
+    starts, holds = timing(states)
+    read_at = starts + np.mean(blocks.SOURCE_SAMPLE) * holds
+    levels = np.full(32, np.nan)
+    level_at = np.full(32, np.nan)
+    bands = np.full(4, np.nan)
+    bands[COUNT_BAND] = 0.0
+    groups = {}
+    for (kind, band, level, binary, _), value, time in zip(states, held, read_at):
+        if kind == "level":
+            levels[level], level_at[level] = value, time
+        elif kind == "binary":
+            groups.setdefault(level, []).append((binary, value, time))
+        elif kind == "close":
+            closing = groups.get(level, [])
+            if np.isnan(levels[level]) or len(closing) != 7:
+                raise BenchError(f"binary group at level {level} is incomplete")
+            times = np.array([time for _, _, time in closing])
+            base = np.interp(times, [level_at[level], time], [levels[level], value])
+            group = np.zeros(8)
+            group[[binary for binary, _, _ in closing]] = [value for _, value, _ in closing] - base
+            groups[level] = group
+        else:
+            bands[band] = value - levels[level]
+    complete = sorted(level for level, group in groups.items() if isinstance(group, np.ndarray))
+    if np.any(np.isnan(levels)) or np.any(np.isnan(bands)) or complete != [0, CHECKED_LEVEL]:
+        raise BenchError("the schedule misses a level, a band or a binary group")
+    low, high = groups[0], groups[CHECKED_LEVEL]
+    binary = low + np.outer(np.arange(32) / CHECKED_LEVEL, high - low)
+    codes = (levels[:, None] + binary).reshape(256)
+    return codes[None, :] + bands[:, None], float(np.max(np.abs(high - low)))
+
+
+# --------------------------------------------------------------------------
+# Ring gain
+# --------------------------------------------------------------------------
+
+class RingGain:
+    """ln F of the loaded ring as a quadratic in ln I through its staircase
+    points, with the sources' current into the held VRING carried over to
+    the ring current on the line through the anchors (source, ring) (A)."""
+
+    def __init__(self, currents, frequencies, anchors, margin=RING_MARGIN):
+        currents = np.asarray(currents, dtype=float)
+        frequencies = np.asarray(frequencies, dtype=float)
+        anchors = np.asarray(anchors, dtype=float)
+        if currents.shape != frequencies.shape or currents.ndim != 1 or currents.size < 3:
+            raise BenchError("the ring gain needs three points of current and frequency or more")
+        if anchors.ndim != 2 or anchors.shape[1] != 2 or anchors.shape[0] < 2:
+            raise BenchError("the ring gain needs two (source, ring) current pairs or more")
+        if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(frequencies)) and
+                np.all(np.isfinite(anchors))) or np.any(currents <= 0) or np.any(frequencies <= 0):
+            raise BenchError("a ring point is not a positive number")
+        order = np.argsort(currents)
+        currents, frequencies = currents[order], frequencies[order]
+        if np.any(np.diff(currents) <= 0) or np.any(np.diff(frequencies) <= 0):
+            raise BenchError("the ring's frequency does not rise with its current")
+        if np.ptp(anchors[:, 0]) <= 0:
+            raise BenchError("the anchors need two different source currents")
+        self.slope, self.offset = np.polyfit(anchors[:, 0], anchors[:, 1], 1)
+        if not 0.5 < self.slope < 1.5:
+            raise BenchError(f"the ring current moves {self.slope:.3f} times the sources' current")
+
+        self.centre = float(np.log(np.sqrt(currents[0] * currents[-1])))
+        span = currents[-1] - currents[0]
+        self.low = currents[0] - margin * span
+        self.high = currents[-1] + margin * span
+        x = np.log(currents) - self.centre
+        self.fit = np.polynomial.Polynomial.fit(x, np.log(frequencies), 2, domain=[-1, 1], window=[-1, 1])
+        self.fit_ppm = float(np.max(np.abs(np.expm1(np.log(frequencies) - self.fit(x)))) * 1e6)
+        if self.fit_ppm > RING_FIT_PPM:
+            raise BenchError(f"ring points lie {self.fit_ppm:.0f} ppm off a smooth ln F(ln I)")
+        exponent = self.fit.deriv()(np.linspace(np.log(self.low), np.log(self.high), 50) - self.centre)
+        if np.any(exponent < EXPONENT_RANGE[0]) or np.any(exponent > EXPONENT_RANGE[1]):
+            raise BenchError(f"the ring's F goes as I to the power {np.min(exponent):.2f} to "
+                             f"{np.max(exponent):.2f}, outside {EXPONENT_RANGE[0]} to {EXPONENT_RANGE[1]}")
+        self.exponent = (float(exponent[0]), float(exponent[-1]))
+
+    def ring_current(self, source):
+        return self.offset + self.slope * np.asarray(source, dtype=float)
+
+    def log_frequency(self, source):
+        """ln F at the ring current that a source current into the held VRING gives."""
+        current = self.ring_current(source)
+        if np.any(current < self.low) or np.any(current > self.high):
+            raise BenchError(f"ring currents {np.min(current) * 1e3:.4g} to {np.max(current) * 1e3:.4g} mA "
+                             f"lie outside the staircase's {self.low * 1e3:.4g} to {self.high * 1e3:.4g} mA")
+        return self.fit(np.log(current) - self.centre)
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+def check_tables(tables):
+    tables = np.asarray(tables, dtype=float)
+    if tables.ndim != 3 or tables.shape[1:] != (4, 256) or tables.shape[0] < 1:
+        raise BenchError("current tables must be seeds x 4 x 256")
+    if not np.all(np.isfinite(tables)):
+        raise BenchError("a current table holds a value that is not a number")
+    return tables
+
+
+def steps_ppm(tables, gain):
+    """Step of every code in ppm of the lower code's frequency, seeds x 4 x 255."""
+    logs = gain.log_frequency(check_tables(tables))
+    return np.expm1(np.diff(logs, axis=2)) * 1e6
+
+
+def lsbs(tables):
+    """Mean step of each seed (A), which must be positive."""
+    tables = check_tables(tables)
+    lsb = np.mean(np.diff(tables, axis=2), axis=(1, 2))
+    if np.any(lsb <= 0):
+        raise BenchError("a seed's mean DAC step is not positive")
+    return lsb
+
+
+def dnl(tables):
+    """DNL of every code step of band 0, seeds x 255 (LSB of each seed).
+
+    The band source adds a constant to every code of a band, so the steps
+    in current are those of band 0 in every band.
+    """
+    tables = check_tables(tables)
+    return np.diff(tables[:, 0, :], axis=1) / lsbs(tables)[:, None] - 1
+
+
+def dnl_sigma(tables, nominal):
+    """Largest, over the eight kinds of step (code mod 8), of the RMS
+    deviation of the seeds' DNL from the nominal DNL (LSB)."""
+    deviation = dnl(tables) - dnl(nominal)[0]
+    kinds = np.arange(255) % 8
+    return float(max(np.sqrt(np.mean(deviation[:, kinds == kind] ** 2)) for kind in range(8)))
+
+
+def band_overlap(tables):
+    """Smallest 255 LSB over the band step, over seeds and band pairs."""
+    tables = check_tables(tables)
+    steps = np.diff(tables[:, :, 0], axis=1)
+    if np.any(steps <= 0):
+        raise BenchError("a seed's band currents do not rise from band 0 to band 3")
+    return float(np.min(255 * lsbs(tables)[:, None] / steps))
+
+
+def seed_rows(tables, seeds, gain):
+    """One row of figures for each seed, for the run folder."""
+    tables = check_tables(tables)
+    if len(seeds) != tables.shape[0]:
+        raise BenchError(f"{len(seeds)} seeds for {tables.shape[0]} tables")
+    steps = np.diff(tables[:, 0, :], axis=1) / lsbs(tables)[:, None]
+    ppm = steps_ppm(tables, gain)
+    rows = []
+    for index, seed in enumerate(seeds):
+        rows.append({"seed": "nominal" if seed is None else seed,
+                     "base_ma": f"{tables[index, 0, 0] * 1e3:.5f}",
+                     "lsb_ua": f"{lsbs(tables)[index] * 1e6:.5f}",
+                     "step_min_lsb": f"{np.min(steps[index]):.4f}",
+                     "step_max_lsb": f"{np.max(steps[index]):.4f}",
+                     "step_max_ppm": f"{np.max(np.abs(ppm[index])):.1f}",
+                     "band_overlap": f"{band_overlap(tables[index:index + 1]):.4f}"})
+    return rows
+
+
+def frequency_range(tables, gain):
+    """Lowest and highest ring frequency of each seed over every band and code (Hz)."""
+    logs = gain.log_frequency(check_tables(tables)).reshape(tables.shape[0], -1)
+    return np.exp(np.min(logs, axis=1)), np.exp(np.max(logs, axis=1))
+
+
+def figures(tables, nominal, gain):
+    tables = check_tables(tables)
+    nominal = check_tables(nominal)
+    low, high = frequency_range(tables, gain)
+    nominal_low, nominal_high = frequency_range(nominal, gain)
+    steps = np.diff(tables, axis=2)
+    in_lsb = steps / lsbs(tables)[:, None, None]
+    ppm = steps_ppm(tables, gain)
+    worst = np.unravel_index(np.argmax(np.abs(ppm)), ppm.shape)
+    return {"seeds": tables.shape[0],
+            "step_max_ppm": float(np.abs(ppm[worst])),
+            "step_max_seed_index": int(worst[0]),
+            "step_max_band": int(worst[1]),
+            "step_max_code": int(worst[2]) + 1,
+            "step_max_lsb": float(np.max(np.abs(in_lsb))),
+            "step_min_lsb": float(np.min(in_lsb)),
+            "step_mean_ppm": float(np.mean(ppm)),
+            "dnl_sigma_lsb": dnl_sigma(tables, nominal),
+            "monotonic": int(np.all(steps > 0)),
+            "band_overlap_min": band_overlap(tables),
+            "range_low_max_ghz": float(np.max(low)) / 1e9,
+            "range_high_min_ghz": float(np.min(high)) / 1e9,
+            "lsb_spread_pct": float(np.ptp(lsbs(tables)) / lsbs(nominal)[0] * 100),
+            "step_max_ppm_nominal": float(np.max(np.abs(steps_ppm(nominal, gain)))),
+            "step_max_lsb_nominal": float(np.max(np.abs(np.diff(nominal, axis=2)) / lsbs(nominal)[0])),
+            "lsb_ua_nominal": float(lsbs(nominal)[0]) * 1e6,
+            "band_overlap_nominal": band_overlap(nominal),
+            "range_low_nominal_ghz": float(nominal_low[0]) / 1e9,
+            "range_high_nominal_ghz": float(nominal_high[0]) / 1e9}
+
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+def count(folder, header, seeds, devices):
+    """4 x 256 tables of each seed, and the largest binary group disagreement (A)."""
+    folder = Path(folder) / "count"
+    log = blocks.simulate(count_deck(header, seeds, devices), folder, "count")
+    check_offsets(log, seeds, devices)
+    held = readings(blocks.read_columns(folder / "sweep.txt"), len(seeds))
+    found = [superposed(row) for row in held]
+    return np.array([table for table, _ in found]), max(error for _, error in found)
+
+
+def ring_deck(header, held, clock_load):
+    """The model's staircase deck with the bench current stepped beside the sources."""
+    deck = blocks.staircase_deck(header, [(band, code) for band, code, _ in held], clock_load)
+    # The current starts from zero, because the operating point with 0.5 mA
+    # drawn beside the sources ran 126 CPU seconds to NaN at ff before the
+    # solver's second try converged; from zero it converged in 2 s.
+    points = [(0.0, 0.0), (RING_EDGE, held[0][2])]
+    for index in range(1, len(held)):
+        if held[index][2] != points[-1][1]:
+            change = blocks.STAIR_START + index * blocks.STAIR_DWELL
+            points += [(change - RING_EDGE / 2, points[-1][1]), (change + RING_EDGE / 2, held[index][2])]
+    pwl = " ".join(f"{time:.5e} {current:.4e}" for time, current in points)
+    return deck.replace(".control", f"* bench current beside the sources, inside the sensed current\n"
+                                    f"iextra vdd vsrc pwl({pwl})\n.control", 1)
+
+
+def ring(folder, header, vdd):
+    """Sensed current and frequency of the loaded ring at RING_STEPS."""
+    load = blocks.clock_load(folder, header)
+    folder = Path(folder) / "ring"
+    held, read = blocks.held_steps(list(RING_STEPS))
+    blocks.settled(ring_deck(header, held, load), folder, "stairs")
+    table = blocks.read_columns(folder / "stairs.txt")
+    current, frequency = [], []
+    for index in np.nonzero(read)[0]:
+        start = blocks.STAIR_START + index * blocks.STAIR_DWELL
+        begin = FIRST_READ if index == 0 else start + blocks.STAIR_SETTLE
+        found, ends = blocks.ring_periods(table, vdd, begin, start + blocks.STAIR_DWELL)
+        frequency.append(found)
+        current.append(blocks.spanned_mean(table["time"], blocks.column(table, "i(vsense)"), ends))
+    return np.array(current), np.array(frequency)
+
+
+def stopping(job):
+    """A run whose failure ends the other runs of the bench."""
+    def run(*arguments):
+        try:
+            return job(*arguments)
+        except BaseException:
+            spice.stop_all()
+            raise
+    return run
+
+
+def run_bench(folder, seeds):
+    corner = spice.corner_from_environment()
+    header = spice.header_path(folder, corner)
+    devices = source_devices()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        counted = pool.submit(stopping(count), folder, header, [None] + list(seeds), devices)
+        ringing = pool.submit(stopping(ring), folder, header, corner["vdd"])
+        tables, disagreement = counted.result()
+        current, frequency = ringing.result()
+
+    nominal, tables = tables[:1], tables[1:]
+    lsb = lsbs(nominal)[0]
+    error_lsb = disagreement / lsb
+    if error_lsb > SUPERPOSITION_LSB:
+        raise BenchError(f"binary groups at levels 0 and {CHECKED_LEVEL} differ by {error_lsb:.3f} LSB, "
+                         f"more than {SUPERPOSITION_LSB} LSB, so the codes are not sums of their cells")
+    anchors = [(nominal[0, band, code], ring_current) for (band, code, extra), ring_current
+               in zip(RING_STEPS, current) if extra == 0]
+    gain = RingGain(current, frequency, anchors)
+    found = figures(tables, nominal, gain)
+    found["step_max_seed"] = seeds[found.pop("step_max_seed_index")]
+    rows = seed_rows(np.concatenate([nominal, tables]), [None] + list(seeds), gain)
+    with open(Path(folder) / "dac_mismatch_seeds.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    found["superposition_error_lsb"] = error_lsb
+    found["ring_fit_ppm"] = gain.fit_ppm
+    found["ring_exponent_low"], found["ring_exponent_high"] = gain.exponent
+    found["ring_current_slope"] = gain.slope
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DAC steps under seeded mismatch at the corner "
+                                                 "that signoff gives")
+    parser.add_argument("--out", help="run folder when signoff gives none")
+    arguments = parser.parse_args()
+    corner = spice.corner_from_environment()
+    folder = spice.run_folder("dac_mismatch", corner["name"], arguments.out)
+    try:
+        found = run_bench(folder, SEEDS)
+    except (spice.SpiceError, blocks.BlockError, mismatch.MismatchError, BenchError) as error:
+        print(f"dac_mismatch: {error}", file=sys.stderr)
+        sys.exit(1)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["ngspice_cpu_s"] = used.ru_utime + used.ru_stime
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

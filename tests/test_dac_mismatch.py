@@ -1,0 +1,416 @@
+# ==========================================================================
+# test_dac_mismatch.py  figures of the DAC mismatch bench
+# ==========================================================================
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blocks, mismatch
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("dac_mismatch_bench", ROOT / "benches" / "dac_mismatch.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+LSB = 1.6e-6
+BASE = 1.6e-3
+BAND = 170e-6
+ALPHA = 0.6
+
+
+def table(lsb=LSB, band=BAND, steps=None):
+    """4 x 256 currents, lsb a code, band a band, with given code steps in LSB."""
+    codes = np.concatenate([[0.0], np.cumsum(np.ones(255) if steps is None else steps)]) * lsb
+    return BASE + np.arange(4)[:, None] * band + codes[None, :]
+
+
+RING = np.array([BASE - 200e-6, BASE, BASE + 500e-6, BASE + 3 * BAND + 255 * LSB + 200e-6])
+SAME = [(BASE, BASE), (BASE + 500e-6, BASE + 500e-6)]
+
+
+def power_gain(anchors=SAME):
+    """A ring whose F goes as I to the power ALPHA, over the tables' range,
+    fed by sources whose current the ring takes unchanged."""
+    return bench.RingGain(RING, 4e9 * (RING / BASE) ** ALPHA, anchors)
+
+
+def step_ppm(low, high):
+    return ((high / low) ** ALPHA - 1) * 1e6
+
+
+# --------------------------------------------------------------------------
+# Count schedule and deck
+# --------------------------------------------------------------------------
+
+def test_schedule_switches_one_bit_a_state():
+    states = bench.check_schedule(bench.schedule())
+    assert states[0][:4] == ("level", 3, 0, 0)
+    assert sorted(state[2] for state in states if state[0] == "level") == list(range(32))
+    assert all(state[1] == 3 for state in states if state[0] != "band")
+    assert [state[1] for state in states if state[0] == "band"] == [2, 0, 1]
+    groups = [state[2] for state in states if state[0] == "close"]
+    assert groups == [0, bench.CHECKED_LEVEL]
+
+
+def test_schedule_with_two_bits_at_once_fails():
+    states = bench.schedule()
+    states.insert(2, ("level", 0, 3, 0, 1e-9))
+    with pytest.raises(bench.BenchError):
+        bench.check_schedule(states)
+
+
+def test_bit_sources_change_at_each_start():
+    lines = bench.bit_sources("code", [0, 1, 3, 2], 2, [0.0, 1e-9, 2e-9, 3e-9], 40e-12)
+    assert lines[0] == "vcode1 code1 0 pwl(0.00000e+00 0 1.98000e-09 0 2.02000e-09 {vdd})"
+    assert lines[1] == ("vcode0 code0 0 pwl(0.00000e+00 0 9.80000e-10 0 1.02000e-09 {vdd} "
+                        "2.98000e-09 {vdd} 3.02000e-09 0)")
+
+
+def test_deck_alters_every_device_of_each_seed_only(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    devices = bench.source_devices()
+    names = dict(devices)
+    assert names["xbias.nn_dac"] == 8
+    assert names["xband.nband12"] == 284
+    assert names["xdac.xunit31.nsrc3"] == 16
+    assert names["xdac.nbit0sw"] == 2
+    deck = bench.count_deck("/tmp/header.spice", [None, 7], devices)
+    alters = [line for line in deck.splitlines() if line.startswith("alter @n.")]
+    assert len(alters) == len(devices)
+    assert all(line.startswith("alter @n.xsrc2.") for line in alters)
+    assert "alter @n.xsrc2.xdac.xunit31.nsrc3[delvtrand]=" in deck
+
+
+def test_offsets_read_back_must_match():
+    devices = [("xdac.na", 4), ("xdac.nb", 16), ("xdac.nc", 2)]
+    drawn = mismatch.offsets(devices, 3)
+    lines = [f"delvt_2_{number} = {drawn[name]:.9e}" for number, (name, _) in enumerate(devices)]
+    bench.check_offsets("\n".join(lines), [None, 3], devices)
+    with pytest.raises(blocks.BlockError):
+        bench.check_offsets("\n".join(lines[:2]), [None, 3], devices)
+    lines[1] = f"delvt_2_1 = {-drawn['xdac.nb']:.9e}"
+    with pytest.raises(bench.BenchError):
+        bench.check_offsets("\n".join(lines), [None, 3], devices)
+
+
+# --------------------------------------------------------------------------
+# Readings and superposition
+# --------------------------------------------------------------------------
+
+def cell_readings(levels, binary, bands, drift=0.0, second=None):
+    """Readings of every state from known cells, with an optional drift (A/s)
+    within each binary group and another binary table at the checked level."""
+    states = bench.schedule()
+    starts, holds = bench.timing(states)
+    read_at = starts + np.mean(blocks.SOURCE_SAMPLE) * holds
+    held, opened = [], None
+    for (kind, band, level, code, _), time in zip(states, read_at):
+        cells = second if (second is not None and level == bench.CHECKED_LEVEL) else binary
+        if kind == "level":
+            opened = time
+            held.append(levels[level] + bands[band])
+        elif kind == "binary":
+            held.append(levels[level] + cells[code] + bands[band] + drift * (time - opened))
+        elif kind == "close":
+            held.append(levels[level] + bands[band] + drift * (time - opened))
+        else:
+            held.append(levels[level] + bands[band])
+    return np.array(held)
+
+
+def known_cells():
+    generator = np.random.default_rng(5)
+    units = 8 * LSB * (1 + 0.05 * generator.standard_normal(31))
+    levels = BASE + np.concatenate([[0.0], np.cumsum(units)])
+    binary = np.array([0, 1, 2, 3, 4, 5, 6, 7]) * LSB * 1.02
+    bands = np.array([0.0, BAND, 2 * BAND, 3 * BAND])
+    return levels, binary, bands
+
+
+def test_superposed_table_is_the_sum_of_its_cells():
+    levels, binary, bands = known_cells()
+    found, disagreement = bench.superposed(cell_readings(levels, binary, bands))
+    expected = (levels[:, None] + binary[None, :]).reshape(256)[None, :] + bands[:, None]
+    assert found == pytest.approx(expected, rel=0, abs=1e-12)
+    assert disagreement == pytest.approx(0.0, abs=1e-15)
+
+
+def test_settling_within_a_group_is_taken_out():
+    levels, binary, bands = known_cells()
+    found, disagreement = bench.superposed(cell_readings(levels, binary, bands, drift=0.2 * LSB / 1e-9))
+    expected = (levels[:, None] + binary[None, :]).reshape(256)[None, :] + bands[:, None]
+    assert found == pytest.approx(expected, rel=0, abs=1e-12)
+    assert disagreement == pytest.approx(0.0, abs=1e-15)
+
+
+def test_groups_that_differ_are_reported_and_taken_on_a_line():
+    levels, binary, bands = known_cells()
+    second = binary.copy()
+    second[5] += 0.1 * LSB
+    found, disagreement = bench.superposed(cell_readings(levels, binary, bands, second=second))
+    assert disagreement == pytest.approx(0.1 * LSB)
+    for level, share in ((0, 0.0), (31, 1.0), (10, 10 / 31)):
+        step = found[0, 8 * level + 5] - found[0, 8 * level + 4]
+        assert step == pytest.approx(binary[5] - binary[4] + share * 0.1 * LSB)
+
+
+@pytest.mark.parametrize("cut", ["short", "nan"])
+def test_garbled_readings_fail(cut):
+    levels, binary, bands = known_cells()
+    held = cell_readings(levels, binary, bands)
+    if cut == "short":
+        held = held[:-1]
+    else:
+        held[10] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.superposed(held)
+
+
+@pytest.mark.parametrize("dropped", ["checked group", "band 0"])
+def test_a_schedule_without_a_group_or_band_fails(dropped):
+    if dropped == "band 0":
+        states = [state for state in bench.schedule() if state[:2] != ("band", 0)]
+    else:
+        states = [state for state in bench.schedule() if not
+                  (state[0] in ("binary", "close") and state[2] == bench.CHECKED_LEVEL)]
+    with pytest.raises(bench.BenchError):
+        bench.superposed(np.ones(len(states)), states)
+
+
+def test_readings_of_a_held_waveform():
+    states = bench.schedule()
+    starts, holds = bench.timing(states)
+    time = np.linspace(0, starts[-1] + holds[-1], 40000)
+    index = np.searchsorted(starts, time, side="right") - 1
+    value = 1e-3 + 1e-6 * index
+    found = bench.readings({"time": time, "i(vring1)": value, "i(vring2)": 2 * value}, 2)
+    assert found[0] == pytest.approx(1e-3 + 1e-6 * np.arange(len(states)))
+    assert found[1] == pytest.approx(2 * found[0])
+
+
+def test_readings_of_a_count_cut_short_fail():
+    states = bench.schedule()
+    starts, _ = bench.timing(states)
+    time = np.linspace(0, starts[-1], 1000)
+    with pytest.raises(bench.BenchError):
+        bench.readings({"time": time, "i(vring1)": np.ones_like(time)}, 1)
+
+
+def test_readings_of_a_missing_seed_fail():
+    states = bench.schedule()
+    starts, holds = bench.timing(states)
+    time = np.linspace(0, starts[-1] + holds[-1], 4000)
+    with pytest.raises(blocks.BlockError):
+        bench.readings({"time": time, "i(vring1)": np.ones_like(time)}, 2)
+
+
+# --------------------------------------------------------------------------
+# Ring gain
+# --------------------------------------------------------------------------
+
+def test_power_law_ring_gives_its_own_steps():
+    gain = power_gain()
+    assert gain.exponent == pytest.approx((ALPHA, ALPHA))
+    low, high = BASE, BASE + 2 * LSB
+    found = np.expm1(gain.log_frequency(high) - gain.log_frequency(low)) * 1e6
+    assert found == pytest.approx(step_ppm(low, high), rel=1e-6)
+
+
+def test_ring_points_in_any_order():
+    order = [3, 0, 2, 1]
+    gain = bench.RingGain(RING[order], 4e9 * (RING[order] / BASE) ** ALPHA, SAME[::-1])
+    assert gain.log_frequency(BASE + 100e-6) == pytest.approx(power_gain().log_frequency(BASE + 100e-6))
+
+
+def test_source_currents_are_carried_to_the_ring():
+    # the ring takes 120 uA more than the sources at BASE, and 3 % less of every step
+    anchors = [(BASE, BASE + 120e-6), (BASE + 500e-6, BASE + 120e-6 + 0.97 * 500e-6)]
+    gain = power_gain(anchors)
+    assert gain.slope == pytest.approx(0.97)
+    assert gain.ring_current(BASE + 100e-6) == pytest.approx(BASE + 120e-6 + 97e-6)
+    low = BASE + 120e-6
+    found = np.expm1(gain.log_frequency(BASE + LSB) - gain.log_frequency(BASE)) * 1e6
+    assert found == pytest.approx(step_ppm(low, low + 0.97 * LSB), rel=1e-6)
+
+
+@pytest.mark.parametrize("frequencies", [[4.0e9, 3.9e9, 4.4e9], [4.0e9, np.nan, 4.4e9], [4.0e9, 4.2e9]])
+def test_bad_ring_points_fail(frequencies):
+    currents = np.array([1.6e-3, 2.0e-3, 2.5e-3])[:len(frequencies)]
+    with pytest.raises(bench.BenchError):
+        bench.RingGain(currents, np.array(frequencies), SAME)
+
+
+@pytest.mark.parametrize("anchors", [[(BASE, BASE)], [(BASE, BASE), (BASE, BASE + 1e-6)],
+                                     [(BASE, BASE), (BASE + 500e-6, BASE + 1500e-6)],
+                                     [(BASE, BASE), (BASE + 500e-6, np.nan)]])
+def test_bad_anchors_fail(anchors):
+    with pytest.raises(bench.BenchError):
+        power_gain(anchors)
+
+
+def test_a_ring_far_from_a_current_fed_one_fails():
+    with pytest.raises(bench.BenchError):
+        bench.RingGain(RING, 4e9 * (RING / BASE) ** 2, SAME)
+
+
+def test_a_smooth_fit_is_required_of_four_points():
+    frequencies = 4e9 * (RING / BASE) ** ALPHA
+    frequencies[1] *= 1.002
+    with pytest.raises(bench.BenchError):
+        bench.RingGain(RING, frequencies, SAME)
+
+
+def test_currents_past_the_ring_fail():
+    with pytest.raises(bench.BenchError):
+        power_gain().log_frequency(np.array([1.0e-3]))
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+def seeds_with(big=None, small=None):
+    """An ideal seed with one step of big LSB at code 100 (the next one
+    smaller by as much), and one with small LSB at code 50."""
+    first = np.ones(255)
+    second = np.ones(255)
+    if big is not None:
+        first[99], first[100] = big, 2 - big
+    if small is not None:
+        second[49], second[50] = small, 2 - small
+    return np.array([table(steps=first), table(steps=second)])
+
+
+def test_ideal_dac():
+    tables = np.array([table()])
+    found = bench.figures(tables, tables, power_gain())
+    assert found["seeds"] == 1
+    assert found["step_max_lsb"] == pytest.approx(1.0)
+    assert found["step_max_ppm"] == pytest.approx(step_ppm(BASE, BASE + LSB), rel=1e-6)
+    assert found["step_max_band"] == 0 and found["step_max_code"] == 1
+    assert found["dnl_sigma_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert found["monotonic"] == 1
+    assert found["band_overlap_min"] == pytest.approx(255 * LSB / BAND)
+    assert found["lsb_ua_nominal"] == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_step_in_either_seed_order(order):
+    tables = seeds_with(big=2.0, small=1.5)[list(order)]
+    found = bench.figures(tables, np.array([table()]), power_gain())
+    low = BASE + 99 * LSB
+    assert found["step_max_lsb"] == pytest.approx(2.0)
+    assert found["step_max_ppm"] == pytest.approx(step_ppm(low, low + 2 * LSB), rel=1e-6)
+    assert found["step_max_seed_index"] == order.index(0)
+    assert found["step_max_code"] == 100 and found["step_max_band"] == 0
+
+
+def test_a_step_twice_as_large_is_caught():
+    low = BASE + 99 * LSB
+    double = bench.figures(seeds_with(big=2.0), np.array([table()]), power_gain())["step_max_ppm"]
+    assert double / step_ppm(low, low + LSB) == pytest.approx(2.0, rel=2e-3)
+
+
+def test_the_same_current_step_is_largest_in_band_zero():
+    ppm = bench.steps_ppm(np.array([table()]), power_gain())
+    assert np.all(ppm[0, 0] > ppm[0, 1]) and np.all(ppm[0, 2] > ppm[0, 3])
+
+
+def test_step_back_is_not_monotonic():
+    tables = seeds_with(big=2.5)
+    found = bench.figures(tables, np.array([table()]), power_gain())
+    assert found["monotonic"] == 0
+    assert found["step_min_lsb"] == pytest.approx(-0.5)
+
+
+def test_dnl_sigma_of_one_carry_step_pair():
+    steps = np.ones(255)
+    steps[7], steps[15] = 1.5, 0.5
+    deviant = table(steps=steps)
+    nominal = np.array([table()])
+    alone = bench.dnl_sigma(np.array([deviant]), nominal)
+    assert alone == pytest.approx(np.sqrt(0.5 / 31))
+    for pair in ([deviant, table()], [table(), deviant]):
+        assert bench.dnl_sigma(np.array(pair), nominal) == pytest.approx(np.sqrt(0.5 / 62))
+
+
+def test_dnl_sigma_is_taken_against_the_nominal_dnl():
+    steps = np.ones(255)
+    steps[7], steps[15] = 1.5, 0.5
+    same = np.array([table(steps=steps)])
+    assert bench.dnl_sigma(same, same) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_overlap_takes_the_widest_band_step_of_any_seed(order):
+    wide = table()
+    wide[3] += 100e-6
+    tables = np.array([table(), wide])[list(order)]
+    assert bench.band_overlap(tables) == pytest.approx(255 * LSB / (BAND + 100e-6))
+
+
+def test_overlap_of_a_twice_as_large_lsb():
+    assert bench.band_overlap(np.array([table(lsb=2 * LSB)])) == pytest.approx(2 * 255 * LSB / BAND)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_frequency_range_takes_the_narrowest_seed(order):
+    low = table()
+    high = table(lsb=1.2 * LSB)
+    high += 100e-6
+    tables = np.array([low, high])[list(order)]
+    found = bench.figures(tables, np.array([table()]), power_gain())
+    assert found["range_low_max_ghz"] == pytest.approx(4 * ((BASE + 100e-6) / BASE) ** ALPHA)
+    assert found["range_high_min_ghz"] == pytest.approx(4 * ((BASE + 3 * BAND + 255 * LSB) / BASE) ** ALPHA)
+    assert found["range_low_nominal_ghz"] == pytest.approx(4.0)
+
+
+def test_seed_rows_name_each_seed_and_its_worst():
+    rows = bench.seed_rows(seeds_with(big=2.0, small=1.5), [None, 9], power_gain())
+    assert [row["seed"] for row in rows] == ["nominal", 9]
+    assert [float(row["step_max_lsb"]) for row in rows] == pytest.approx([2.0, 1.5])
+    assert [float(row["step_min_lsb"]) for row in rows] == pytest.approx([0.0, 0.5])
+    assert float(rows[0]["base_ma"]) == pytest.approx(BASE * 1e3)
+    with pytest.raises(bench.BenchError):
+        bench.seed_rows(seeds_with(), [None], power_gain())
+
+
+@pytest.mark.parametrize("bad", [np.zeros((1, 4, 255)), np.full((1, 4, 256), np.nan), np.zeros((4, 256))])
+def test_garbled_tables_fail(bad):
+    with pytest.raises(bench.BenchError):
+        bench.figures(bad, np.array([table()]), power_gain())
+
+
+def test_falling_dac_fails():
+    with pytest.raises(bench.BenchError):
+        bench.lsbs(np.array([table(lsb=-LSB)]))
+
+
+def test_bands_out_of_order_fail():
+    with pytest.raises(bench.BenchError):
+        bench.band_overlap(np.array([table(band=-BAND)]))
+
+
+def test_bench_current_steps_with_the_staircase(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    held = [(0, 0, -1e-3), (0, 0, -1e-3), (2, 5, 0.0), (2, 9, 2e-3)]
+    deck = bench.ring_deck("/tmp/header.spice", held, 0.4e-15)
+    lines = [line for line in deck.splitlines() if line.startswith("iextra ")]
+    assert len(lines) == 1 and lines[0].startswith("iextra vdd vsrc pwl(")
+    points = [float(word) for word in lines[0].split("pwl(")[1].rstrip(")").split()]
+    times, currents = points[0::2], points[1::2]
+    second = blocks.STAIR_START + 2 * blocks.STAIR_DWELL
+    third = blocks.STAIR_START + 3 * blocks.STAIR_DWELL
+    assert times == pytest.approx([0.0, 50e-12, second - 25e-12, second + 25e-12,
+                                   third - 25e-12, third + 25e-12])
+    assert currents == pytest.approx([0.0, -1e-3, -1e-3, 0.0, 0.0, 2e-3])
+    assert deck.index("iextra") < deck.index(".control")
+
+
+def test_ring_staircase_reads_every_step():
+    held, read = blocks.held_steps(list(bench.RING_STEPS))
+    assert held == list(bench.RING_STEPS) and all(read)
+    assert sum(1 for _, _, extra in bench.RING_STEPS if extra == 0) == 2
