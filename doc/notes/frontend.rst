@@ -71,13 +71,85 @@ where it spanned 0.450 to 0.546 V before. Section 7 gives the figures.
 The buffer compresses a 0.4 Vppd 8 GHz square wave by 1.0 to 1.9 dB against
 its small-signal gain (cml_buffer_tb at the three corners and four
 crossings, schematic simulation), so the customary 1 dB limit is not met
-at 0.4 Vppd. The buffer before section 5 gave 0.9 to 1.8 dB at lower gain.
-This stays open. The load drop of about 0.2 V that the common mode window
-allows limits the differential output to 0.4 V peak, and an output of
-0.6 Vppd at a gain of 1.5 sits at three quarters of that limit, where the
-falling side also pushes the pair towards triode. A fix needs more load
-drop for the signal than for the bias, for example a PMOS current bleed
-into the loads with common mode feedback. No such circuit has been tried.
+at 0.4 Vppd. This stays open, and the cell is still that of section 5.
+
+A rising output can go no higher than vdd, so its swing above the common mode
+is bounded by the load drop, which the common mode window holds between 0.187
+V (ss0c) and 0.221 V (ff-rc). At a gain of 1.85 a 0.4 Vppd input asks each
+output to rise by 0.185 V, and the pair must then carry less than a tenth of
+its bias current on that side. The degenerated pair is not linear so close to
+cut-off, and the falling side brings the other device near triode.
+
+The bench figure was split into its parts with three exploratory decks built
+on the cell of section 5, each run through ``benches/run_block.py`` at the
+same corner and crossing flags as section 7 (schematic simulation). The
+decks are not kept in the tree. The first is cml_buffer_tb with the
+transmitter swing cut tenfold (0.04 Vppd), so it measures no compression at
+all. The second sweeps the buffer alone at DC with ideal inputs at a 0.45 V
+common mode and compares the output at ±0.2 V with the slope at zero. The
+third does the same with both drains held at 0.5 V by voltage sources, which
+leaves the pair and tails without their loads. The table below gives the
+compression in dB.
+
+.. list-table:: Parts of the compression at 0.4 Vppd (dB)
+   :header-rows: 1
+
+   * - Setting
+     - cml_buffer_tb
+     - cml_buffer_tb at 0.04 Vppd
+     - Buffer at DC
+     - Pair at DC, drains at 0.5 V
+   * - tt
+     - 1.35
+     - 0.42
+     - 1.02
+     - 0.86
+   * - ss
+     - 1.86
+     - 0.49
+     - 1.29
+     - 0.69
+   * - ff
+     - 1.02
+     - 0.34
+     - 0.93
+     - 0.90
+   * - ss0c
+     - 1.83
+     - 0.48
+     - 1.17
+     - 1.00
+   * - ff105
+     - 1.43
+     - 0.32
+     - 1.53
+     - 0.66
+   * - ss-rc
+     - 1.07
+     - 0.32
+     - 1.03
+     - 0.74
+   * - ff-rc
+     - 1.58
+     - 0.46
+     - 0.97
+     - 0.81
+
+Three conclusions follow. The bench reads 0.3 to 0.5 dB on a buffer that does
+not compress, because the chain (12 to 15 GHz) has not settled when the output
+is averaged 40 to 55 ps after each transmitter edge ends. More peaking from
+the degeneration capacitor would lower that part of the figure without making
+the buffer more linear (section 2), so it was not used. The pair alone takes
+0.66 to 1.00 dB, so a larger signal swing at the loads cannot meet the limit
+by itself and a more linear transconductor is needed. The PMOS bleed with
+common mode feedback made the compression worse at every setting (section 8).
+
+The next candidate is a transconductor that holds each input device at a
+constant current, such as a flipped voltage follower on each side with the
+degeneration resistor between the two sources and the shunt device mirrored
+into the present loads. It keeps the 675 ohm loads, the bandwidth and the
+common mode of section 5, and leaves only the rising side's headroom. It has
+not been tried.
 
 7. Crossed corners
 ------------------
@@ -219,3 +291,82 @@ least 10 GHz and an output common mode between about 0.45 and 0.54 V.
      - 0.514
      - 1.58
      - 0.43
+
+8. PMOS bleed into the loads
+----------------------------
+
+A PMOS current bleed into both outputs with common mode feedback was tried
+for the linearity of section 6. Two pmos_lvt sources (l=20n, one fin per
+5 uA) fed 100 or 300 uA into each output. The mirrored tails grew to 21 or
+32 fins and the resistive tails fell to 750 or 500 ohm in the same ratio, so
+that the loads still carried about 300 uA. The 675 ohm loads and the 500 ohm
+degeneration were kept for the bandwidth. The feedback was ideal to give the
+best case. Two 20 kohm resistors sensed the output common mode, and a
+voltage-controlled source of gain 20 compared it with vdd - 0.2 V and drove
+both PMOS gates through a 1 kohm and 1 pF filter. It held the common mode
+between 0.465 and 0.539 V. The figures below come from cml_buffer_tb with
+this cell at each setting of section 7 (schematic simulation, exploratory
+deck not kept in the tree).
+
+.. list-table:: Buffer with a PMOS bleed and ideal common mode feedback
+   :header-rows: 1
+
+   * - Setting
+     - Gain, 100 uA bleed
+     - Compression, 100 uA bleed (dB)
+     - Gain, 300 uA bleed
+     - Compression, 300 uA bleed (dB)
+     - Compression, section 5 cell (dB)
+   * - tt
+     - 1.87
+     - 1.55
+     - 1.99
+     - 1.97
+     - 1.35
+   * - ss
+     - 1.68
+     - 1.81
+     - 1.76
+     - 2.09
+     - 1.86
+   * - ff
+     - 1.93
+     - 1.30
+     - 2.05
+     - 1.74
+     - 1.02
+   * - ss0c
+     - 1.92
+     - 1.88
+     - 2.08
+     - 2.34
+     - 1.83
+   * - ff105
+     - 1.68
+     - 1.44
+     - 1.75
+     - 1.70
+     - 1.43
+   * - ss-rc
+     - 1.62
+     - 1.17
+     - 1.71
+     - 1.42
+     - 1.07
+   * - ff-rc
+     - 1.98
+     - 1.91
+     - 2.10
+     - 2.42
+     - 1.58
+
+The bleed raised the supply current at tt from 607 uA to 764 and 1059 uA
+(0.42 to 0.53 and 0.74 mW). The compression rose because the rising output
+comes within 42 mV of vdd at tt and 36 mV at ff (DC sweep at ±0.2 V input),
+where the bleed PMOS has left saturation, which takes 80 to 100 mV in weak
+inversion. Its current then falls just where the pair current falls, and the
+load conductance rises at the top of the swing. A larger bleed makes it
+worse. Doubling the loads to 1350 ohm with a 150 uA ideal bleed instead cut
+the chain bandwidth to 5.8 GHz at tt. The bleed helps only while each output
+stays about 0.1 V below vdd, which at 0.4 Vppd means a gain near 1.0. It was
+not adopted.
