@@ -74,6 +74,84 @@ device corners. Both lie outside 600 to 800 ppm. At ss 0 C the step is
 2.24 uA and at ff with 105 C and 0.665 V it is 2.34 uA, inside the window.
 This is not mended yet.
 
+Kp at ff above 800 ppm
+----------------------
+
+The degenerated pair set only about three quarters of Gm through Rgm. The
+rest came from the tails' output conductance and the input devices, which
+grow at ff, and the unit currents rise with the supply, so the vote
+current of the model's pump run rose by 15 % from ss to ff, as did the
+ring's gain. Kp was 637 ppm at ss and 843 ppm at ff. The ring's gain at 4 GHz follows temperature
+more than process: 279 ppm per uA at ss 105 C, 306 at ss 0 C, 321 at ff
+0 C and 314 at ff 105 C with 0.665 V (model stairs, exploratory runs in
+/tmp/kp/ring, schematic).
+
+The pair was replaced by flipped followers. Each input device carries a
+fixed 10 uA, so all of vp - vref falls across Rgm and Kp follows RP/Rgm at
+every rscale. The output copy of the shunt is 3 fins rvt beside 8 fins sram.
+The sram part runs deeper below threshold, so the vote current rises with
+temperature where the ring's gain falls. Rgm is 51 kohm. RP, CR, the unit
+pumps and the rest current of about 110 uA at tt are unchanged.
+
+The table below gives Kp from the model's pump run (bias block, at the
+ring's VRING) times the ring's gain at 4 GHz, before and after the change
+(``/tmp/kp/pump_kp.py`` around ``model.blocks.pump`` and
+``model.blocks.ring_curves``, model from schematic block runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Kp before (ppm)
+     - Kp after (ppm)
+     - vote current after (uA)
+   * - tt
+     - 745
+     - 704
+     - 2.26
+   * - ss
+     - 637
+     - 699
+     - 2.50
+   * - ff
+     - 843
+     - 728
+     - 2.27
+   * - ss 0 C
+     - not run
+     - 623
+     - 2.04
+   * - ff 105 C 0.665 V
+     - not run
+     - 761
+     - 2.43
+   * - ss, rscale and cscale 0.85
+     - 570
+     - 689
+     - 2.47
+   * - ff, rscale and cscale 1.15
+     - 936
+     - 738
+     - 2.30
+
+The "before" figures at tt, ss and ff come from the same script on the
+unchanged cell, and those of the crossed passives from the model bench
+runs in ``signoff/pending``. ``charge_pump_tb`` (schematic) keeps RP·CR at
+171, 216 and 131 ps at tt, ss and ff, the up-down match and the vp step.
+The rest current now moves with temperature, from 102 uA at ss 0 C to
+128 uA at ff 105 C (97 and 122 uA before). The extra 6 uA at ff 105 C
+should raise the lowest frequency there by about 0.2 % (estimate, not
+simulated), where 3.8 GHz is already missed. The nonlinearity of
+the step rises from 1.8 to 4.5 % at ss 0 C and from 4.9 to 6.2 % at
+ff 105 C.
+
+The whole model bench was run at ff only (``SIGNOFF_CORNER=ff python3 -m
+model.bench --workers 2``, model from schematic block runs): Kp 728 ppm,
+drift 0.040 UI with no errors, training 23.4 us and timing margin 0.62 UI,
+against 843 ppm, 0.047 UI, 23.2 us and 0.60 UI in the datasheet's
+sign-off run of the old cell. The model bench at
+tt and ss and the lane benches were not run on the new cell.
+
 Proportional loop in the lane
 =============================
 
