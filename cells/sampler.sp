@@ -29,30 +29,35 @@ Npre_int_n      int_n      clk        vdd        vdd  pmos_lvt  l=20n nfin=2   a
 * --------------------------------------------------------------------------
 * Output latch
 * --------------------------------------------------------------------------
-* Each latch output is buffered by two inverters. Driven directly, the NAND
-* gates load lat_p and lat_n by the held state, and the sampler then keeps
-* a memory of its previous decision.
-* 1 fin: light load on the latch nodes
-Nbuf_p_up       buf_p      lat_p      vdd        vdd  pmos_lvt  l=20n nfin=1   adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nbuf_p_dn       buf_p      lat_p      vss        vss  nmos_lvt  l=20n nfin=1   adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nbuf_n_up       buf_n      lat_n      vdd        vdd  pmos_lvt  l=20n nfin=1   adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nbuf_n_dn       buf_n      lat_n      vss        vss  nmos_lvt  l=20n nfin=1   adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-* 2 fins: drives one NAND input
-Nset_p_up       set_p      buf_p      vdd        vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nset_p_dn       set_p      buf_p      vss        vss  nmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nset_n_up       set_n      buf_n      vdd        vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nset_n_dn       set_n      buf_n      vss        vss  nmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+* Each StrongARM output is buffered by two inverters. Driven directly, the
+* output stage loads lat_p and lat_n by the held state, and the sampler then
+* keeps a memory of its previous decision.
+* 2 fins: set inverter and the opposite pull-down
+Nbuf_p_up       buf_p      lat_p      vdd        vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Nbuf_p_dn       buf_p      lat_p      vss        vss  nmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Nbuf_n_up       buf_n      lat_n      vdd        vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Nbuf_n_dn       buf_n      lat_n      vss        vss  nmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+* 3 fins: drives the 6-fin pull-up
+Nset_p_up       set_p      buf_p      vdd        vdd  pmos_lvt  l=20n nfin=3   adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
+Nset_p_dn       set_p      buf_p      vss        vss  nmos_lvt  l=20n nfin=3   adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
+Nset_n_up       set_n      buf_n      vdd        vdd  pmos_lvt  l=20n nfin=3   adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
+Nset_n_dn       set_n      buf_n      vss        vss  nmos_lvt  l=20n nfin=3   adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
 
-* NAND SR latch
-* 2 + 3 fins: drives the 1.5 fF retimer load
-Nq_up_set       q          set_p      vdd        vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nq_up_hold      q          qb         vdd        vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nq_dn_hold      q          qb         q_mid      vss  nmos_lvt  l=20n nfin=3   adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
-Nq_dn_set       q_mid      set_p      vss        vss  nmos_lvt  l=20n nfin=3   adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
-Nqb_up_set      qb         set_n      vdd        vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nqb_up_hold     qb         q          vdd        vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Nqb_dn_hold     qb         q          qb_mid     vss  nmos_lvt  l=20n nfin=3   adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
-Nqb_dn_set      qb_mid     set_n      vss        vss  nmos_lvt  l=20n nfin=3   adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
+* Output drivers
+* Each output is pulled up by its own set signal and down by the other
+* side's buffer, so q and qb switch together. A NAND SR latch moves its
+* falling output only after the rising one, and at ss with doubled wire
+* the set pulse ended first and left the latch metastable.
+* 6 fins up, 4 down: 6 fF of doubled wire and a retimer input at ss
+Nq_up           q          set_p      vdd        vdd  pmos_lvt  l=20n nfin=6   adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
+Nq_dn           q          buf_n      vss        vss  nmos_lvt  l=20n nfin=4   adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nqb_up          qb         set_n      vdd        vdd  pmos_lvt  l=20n nfin=6   adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
+Nqb_dn          qb         buf_p      vss        vss  nmos_lvt  l=20n nfin=4   adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+* 1 fin: keeper for the reset phase, overridden by the drivers
+Nq_keep_up      q          qb         vdd        vdd  pmos_lvt  l=20n nfin=1   adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nq_keep_dn      q          qb         vss        vss  nmos_lvt  l=20n nfin=1   adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nqb_keep_up     qb         q          vdd        vdd  pmos_lvt  l=20n nfin=1   adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nqb_keep_dn     qb         q          vss        vss  nmos_lvt  l=20n nfin=1   adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
 
 * --------------------------------------------------------------------------
 * Offset trim
@@ -166,8 +171,6 @@ Cw_buf_p        buf_p      vss {0.15f*wire}
 Cw_buf_n        buf_n      vss {0.15f*wire}
 Cw_set_p        set_p      vss {0.15f*wire}
 Cw_set_n        set_n      vss {0.15f*wire}
-Cw_q_mid        q_mid      vss {0.15f*wire}
-Cw_qb_mid       qb_mid     vss {0.15f*wire}
 Cw_sign_b       sign_b     vss {0.15f*wire}
 Cw_sel_p0       sel_p0     vss {0.15f*wire}
 Cw_sel_n0       sel_n0     vss {0.15f*wire}

@@ -1,4 +1,4 @@
-demultiplexer and divider testbench, bit order and launch delays
+demultiplexer and divider testbench, bit order, launch delays and output levels
 .include header.spice
 .include cells/divider.sp
 .include cells/demux.sp
@@ -60,26 +60,26 @@ Xdm rd0 rd1 rd2 rd3 re0 re1 re2 re3 clk2g
 * divider starts low, so clk2g rises after the ck4 edges at 125 ps + 500 ps * n
 .ic v(xdiv.s)=0 v(xdiv.m)=0
 
-* logic clock pin and the 20 um wire on clk2g
-Cl_clk2g clk2g 0 {1f+4f*wire}
+* clk2g wire inside the lane, and the logic pin with its 20 um of wire, as in the lane
+Cl_clk2g clk2g 0 {9f*wire}
 
-* logic input and wire on each output
-Cl_d2g0 d2g0 0 {1f+0.15f*wire}
-Cl_d2g1 d2g1 0 {1f+0.15f*wire}
-Cl_d2g2 d2g2 0 {1f+0.15f*wire}
-Cl_d2g3 d2g3 0 {1f+0.15f*wire}
-Cl_d2g4 d2g4 0 {1f+0.15f*wire}
-Cl_d2g5 d2g5 0 {1f+0.15f*wire}
-Cl_d2g6 d2g6 0 {1f+0.15f*wire}
-Cl_d2g7 d2g7 0 {1f+0.15f*wire}
-Cl_e2g0 e2g0 0 {1f+0.15f*wire}
-Cl_e2g1 e2g1 0 {1f+0.15f*wire}
-Cl_e2g2 e2g2 0 {1f+0.15f*wire}
-Cl_e2g3 e2g3 0 {1f+0.15f*wire}
-Cl_e2g4 e2g4 0 {1f+0.15f*wire}
-Cl_e2g5 e2g5 0 {1f+0.15f*wire}
-Cl_e2g6 e2g6 0 {1f+0.15f*wire}
-Cl_e2g7 e2g7 0 {1f+0.15f*wire}
+* logic pin and its 20 um of wire on each output, as in the lane
+Cl_d2g0 d2g0 0 {5f*wire}
+Cl_d2g1 d2g1 0 {5f*wire}
+Cl_d2g2 d2g2 0 {5f*wire}
+Cl_d2g3 d2g3 0 {5f*wire}
+Cl_d2g4 d2g4 0 {5f*wire}
+Cl_d2g5 d2g5 0 {5f*wire}
+Cl_d2g6 d2g6 0 {5f*wire}
+Cl_d2g7 d2g7 0 {5f*wire}
+Cl_e2g0 e2g0 0 {5f*wire}
+Cl_e2g1 e2g1 0 {5f*wire}
+Cl_e2g2 e2g2 0 {5f*wire}
+Cl_e2g3 e2g3 0 {5f*wire}
+Cl_e2g4 e2g4 0 {5f*wire}
+Cl_e2g5 e2g5 0 {5f*wire}
+Cl_e2g6 e2g6 0 {5f*wire}
+Cl_e2g7 e2g7 0 {5f*wire}
 
 .control
 tran 1p 5.05n
@@ -98,38 +98,77 @@ echo clk2g_rise_ps = $&clk2g_rise_ps
 linearize
 let hv = v(vdd)[0] / 2
 
-* clk2g to output, first rising and first falling launch of each output
+* clk2g to output, first rising and first falling launch of each output,
+* at mid-supply and at 80 % (rising) or 20 % (falling) of the supply. The
+* logic samples on the falling edge of clk2g, so every output must have
+* reached its level by then.
+let high = 0.8 * v(vdd)[0]
+let low = 0.2 * v(vdd)[0]
+set high = "$&high"
+set low = "$&low"
+meas tran clk2g_high trig v(clk2g) val=$hvs rise=1 td=1066p targ v(clk2g) val=$hvs fall=1 td=1066p
 meas tran d2g0_fall trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g0) val=$hvs fall=1 td=2066p
+meas tran d2g0_fall_level trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g0) val=$low fall=1 td=2066p
 meas tran d2g0_rise trig v(clk2g) val=$hvs rise=1 td=2566p targ v(d2g0) val=$hvs rise=1 td=2566p
+meas tran d2g0_rise_level trig v(clk2g) val=$hvs rise=1 td=2566p targ v(d2g0) val=$high rise=1 td=2566p
 meas tran d2g1_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g1) val=$hvs rise=1 td=1066p
+meas tran d2g1_rise_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g1) val=$high rise=1 td=1066p
 meas tran d2g1_fall trig v(clk2g) val=$hvs rise=1 td=2566p targ v(d2g1) val=$hvs fall=1 td=2566p
+meas tran d2g1_fall_level trig v(clk2g) val=$hvs rise=1 td=2566p targ v(d2g1) val=$low fall=1 td=2566p
 meas tran d2g2_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g2) val=$hvs fall=1 td=1066p
+meas tran d2g2_fall_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g2) val=$low fall=1 td=1066p
 meas tran d2g2_rise trig v(clk2g) val=$hvs rise=1 td=1566p targ v(d2g2) val=$hvs rise=1 td=1566p
+meas tran d2g2_rise_level trig v(clk2g) val=$hvs rise=1 td=1566p targ v(d2g2) val=$high rise=1 td=1566p
 meas tran d2g3_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g3) val=$hvs rise=1 td=1066p
+meas tran d2g3_rise_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g3) val=$high rise=1 td=1066p
 meas tran d2g3_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(d2g3) val=$hvs fall=1 td=1566p
+meas tran d2g3_fall_level trig v(clk2g) val=$hvs rise=1 td=1566p targ v(d2g3) val=$low fall=1 td=1566p
 meas tran d2g4_rise trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g4) val=$hvs rise=1 td=2066p
+meas tran d2g4_rise_level trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g4) val=$high rise=1 td=2066p
 meas tran d2g4_fall trig v(clk2g) val=$hvs rise=1 td=4066p targ v(d2g4) val=$hvs fall=1 td=4066p
+meas tran d2g4_fall_level trig v(clk2g) val=$hvs rise=1 td=4066p targ v(d2g4) val=$low fall=1 td=4066p
 meas tran d2g5_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g5) val=$hvs fall=1 td=1066p
+meas tran d2g5_fall_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g5) val=$low fall=1 td=1066p
 meas tran d2g5_rise trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g5) val=$hvs rise=1 td=2066p
+meas tran d2g5_rise_level trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g5) val=$high rise=1 td=2066p
 meas tran d2g6_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g6) val=$hvs fall=1 td=1066p
+meas tran d2g6_fall_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g6) val=$low fall=1 td=1066p
 meas tran d2g6_rise trig v(clk2g) val=$hvs rise=1 td=1566p targ v(d2g6) val=$hvs rise=1 td=1566p
+meas tran d2g6_rise_level trig v(clk2g) val=$hvs rise=1 td=1566p targ v(d2g6) val=$high rise=1 td=1566p
 meas tran d2g7_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g7) val=$hvs fall=1 td=1066p
+meas tran d2g7_fall_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(d2g7) val=$low fall=1 td=1066p
 meas tran d2g7_rise trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g7) val=$hvs rise=1 td=2066p
+meas tran d2g7_rise_level trig v(clk2g) val=$hvs rise=1 td=2066p targ v(d2g7) val=$high rise=1 td=2066p
 meas tran e2g0_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g0) val=$hvs rise=1 td=1066p
+meas tran e2g0_rise_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g0) val=$high rise=1 td=1066p
 meas tran e2g0_fall trig v(clk2g) val=$hvs rise=1 td=2066p targ v(e2g0) val=$hvs fall=1 td=2066p
+meas tran e2g0_fall_level trig v(clk2g) val=$hvs rise=1 td=2066p targ v(e2g0) val=$low fall=1 td=2066p
 meas tran e2g1_rise trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g1) val=$hvs rise=1 td=1566p
+meas tran e2g1_rise_level trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g1) val=$high rise=1 td=1566p
 meas tran e2g1_fall trig v(clk2g) val=$hvs rise=1 td=2566p targ v(e2g1) val=$hvs fall=1 td=2566p
+meas tran e2g1_fall_level trig v(clk2g) val=$hvs rise=1 td=2566p targ v(e2g1) val=$low fall=1 td=2566p
 meas tran e2g2_fall trig v(clk2g) val=$hvs rise=1 td=2066p targ v(e2g2) val=$hvs fall=1 td=2066p
+meas tran e2g2_fall_level trig v(clk2g) val=$hvs rise=1 td=2066p targ v(e2g2) val=$low fall=1 td=2066p
 meas tran e2g3_fall trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g3) val=$hvs fall=1 td=1066p
+meas tran e2g3_fall_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g3) val=$low fall=1 td=1066p
 meas tran e2g3_rise trig v(clk2g) val=$hvs rise=1 td=3066p targ v(e2g3) val=$hvs rise=1 td=3066p
+meas tran e2g3_rise_level trig v(clk2g) val=$hvs rise=1 td=3066p targ v(e2g3) val=$high rise=1 td=3066p
 meas tran e2g4_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g4) val=$hvs rise=1 td=1066p
+meas tran e2g4_rise_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g4) val=$high rise=1 td=1066p
 meas tran e2g4_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g4) val=$hvs fall=1 td=1566p
+meas tran e2g4_fall_level trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g4) val=$low fall=1 td=1566p
 meas tran e2g5_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g5) val=$hvs rise=1 td=1066p
+meas tran e2g5_rise_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g5) val=$high rise=1 td=1066p
 meas tran e2g5_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g5) val=$hvs fall=1 td=1566p
+meas tran e2g5_fall_level trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g5) val=$low fall=1 td=1566p
 meas tran e2g6_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g6) val=$hvs fall=1 td=1566p
+meas tran e2g6_fall_level trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g6) val=$low fall=1 td=1566p
 meas tran e2g6_rise trig v(clk2g) val=$hvs rise=1 td=3066p targ v(e2g6) val=$hvs rise=1 td=3066p
+meas tran e2g6_rise_level trig v(clk2g) val=$hvs rise=1 td=3066p targ v(e2g6) val=$high rise=1 td=3066p
 meas tran e2g7_rise trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g7) val=$hvs rise=1 td=1066p
+meas tran e2g7_rise_level trig v(clk2g) val=$hvs rise=1 td=1066p targ v(e2g7) val=$high rise=1 td=1066p
 meas tran e2g7_fall trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g7) val=$hvs fall=1 td=1566p
+meas tran e2g7_fall_level trig v(clk2g) val=$hvs rise=1 td=1566p targ v(e2g7) val=$low fall=1 td=1566p
 let launches = unitvec(31)
 let launches[0] = d2g0_fall
 let launches[1] = d2g0_rise
@@ -162,6 +201,44 @@ let launches[27] = e2g6_fall
 let launches[28] = e2g6_rise
 let launches[29] = e2g7_rise
 let launches[30] = e2g7_fall
+let levels = unitvec(31)
+let levels[0] = d2g0_fall_level
+let levels[1] = d2g0_rise_level
+let levels[2] = d2g1_rise_level
+let levels[3] = d2g1_fall_level
+let levels[4] = d2g2_fall_level
+let levels[5] = d2g2_rise_level
+let levels[6] = d2g3_rise_level
+let levels[7] = d2g3_fall_level
+let levels[8] = d2g4_rise_level
+let levels[9] = d2g4_fall_level
+let levels[10] = d2g5_fall_level
+let levels[11] = d2g5_rise_level
+let levels[12] = d2g6_fall_level
+let levels[13] = d2g6_rise_level
+let levels[14] = d2g7_fall_level
+let levels[15] = d2g7_rise_level
+let levels[16] = e2g0_rise_level
+let levels[17] = e2g0_fall_level
+let levels[18] = e2g1_rise_level
+let levels[19] = e2g1_fall_level
+let levels[20] = e2g2_fall_level
+let levels[21] = e2g3_fall_level
+let levels[22] = e2g3_rise_level
+let levels[23] = e2g4_rise_level
+let levels[24] = e2g4_fall_level
+let levels[25] = e2g5_rise_level
+let levels[26] = e2g5_fall_level
+let levels[27] = e2g6_fall_level
+let levels[28] = e2g6_rise_level
+let levels[29] = e2g7_rise_level
+let levels[30] = e2g7_fall_level
+let level_max_ps = vecmax(levels) * 1e12
+let clk2g_high_ps = clk2g_high * 1e12
+let level_margin_ps = clk2g_high_ps - level_max_ps
+echo level_max_ps = $&level_max_ps
+echo clk2g_high_ps = $&clk2g_high_ps
+echo level_margin_ps = $&level_margin_ps
 let launch_min_ps = vecmin(launches) * 1e12
 let launch_max_ps = vecmax(launches) * 1e12
 echo launch_min_ps = $&launch_min_ps

@@ -50,11 +50,18 @@ Vtrim1   trim1    0        0
 Vtrim0   trim0    0        0
 
 * --------------------------------------------------------------------------
-* Sampler and retimer load
+* Sampler, retimer input and wire
 * --------------------------------------------------------------------------
 Xsampler inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 vdd vss sampler
-Cload_q  q        0        1.5f
-Cload_qb qb       0        1.5f
+Nload_q_up   q_load   q    vdd vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nload_q_dn   q_load   q    0   0   nmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nload_qb_up  qb_load  qb   vdd vdd pmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+Nload_qb_dn  qb_load  qb   0   0   nmos_lvt l=20n nfin=1 adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
+* 15 um of wire to the retimer
+Cw_q         q        0    {3f*wire}
+Cw_qb        qb       0    {3f*wire}
+Cw_q_load    q_load   0    {0.15f*wire}
+Cw_qb_load   qb_load  0    {0.15f*wire}
 
 .control
 let supply = @vdd[dc]
@@ -73,19 +80,26 @@ destroy all
 
 * Decision delay, supply current, clock charge and kickback. The input
 * toggles between +a/2 and -a/2 in every reset phase, so q rises after the
-* even rising edges and qb after the odd ones. Kickback is the peak of the
-* input node against its source, single-ended and differential.
+* even rising edges and qb after the odd ones. The delay is that of the
+* later output of each decision, because the retimer reads q on both
+* edges, and the first change is that of the earlier one, for the
+* retimer's hold time. Kickback is the peak of the input node against
+* its source, single-ended and differential.
 foreach amplitude 0.005 0.1
   let plus = $amplitude/2
   let minus = -$amplitude/2
   alter @vdiff_p[pulse] = [ $&minus $&plus 240p 20p 20p 230p 500p ]
   alter @vdiff_n[pulse] = [ $&plus $&minus 240p 20p 20p 230p 500p ]
   tran 0.5p 3.1n
-  meas tran delay_rise trig v(clk) val=$half rise=10 targ v(q) val=$half rise=1 td=2.35n
-  meas tran delay_fall trig v(clk) val=$half rise=11 targ v(qb) val=$half rise=1 td=2.6n
-  let delay = 1e12*max(delay_rise, delay_fall)
+  meas tran delay_q_rise trig v(clk) val=$half rise=10 targ v(q) val=$half rise=1 td=2.35n
+  meas tran delay_qb_fall trig v(clk) val=$half rise=10 targ v(qb) val=$half fall=1 td=2.35n
+  meas tran delay_qb_rise trig v(clk) val=$half rise=11 targ v(qb) val=$half rise=1 td=2.6n
+  meas tran delay_q_fall trig v(clk) val=$half rise=11 targ v(q) val=$half fall=1 td=2.6n
+  let delay = 1e12*max(max(delay_q_rise, delay_qb_fall), max(delay_qb_rise, delay_q_fall))
+  let first = 1e12*min(min(delay_q_rise, delay_qb_fall), min(delay_qb_rise, delay_q_fall))
   let millivolts = 1000*$amplitude
   echo "delay_ps_$&millivolts = $&delay"
+  echo "first_change_ps_$&millivolts = $&first"
   if $amplitude lt 0.05
     meas tran supply_current avg i(vdd) from=600p to=2.6n
     let clock_current = -i(vclk)

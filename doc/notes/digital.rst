@@ -155,37 +155,73 @@ rail swing.
 7. Demultiplexer
 ----------------
 
-The demultiplexer testbench (demux_tb) checks the bit order of 144 outputs
-and measures the launch delay from clk2g to every output, at its first
-rising and first falling change. clk2g carries the logic's clock pin (1 fF)
-and the 20 um wire to it. The timing margins, which take 14 transients, are
-in their own testbench (demux_margin_tb). At tt every stream can move
-114 ps later and 117 ps earlier than its nominal time with no wrong bit
-(demux_margin_tb, tt, schematic simulation). It was not run at the other
-settings. The launch delays below are the input delays for the logic's
-flow (demux_tb, schematic simulation).
+Each output flip-flop of the demultiplexer drives the logic pin and its
+20 um of wire through a 6-fin inverter, fed by a 2-fin slave inverter. The
+eight flip-flops that hold the older word drive only the next flip-flop and
+keep 1 and 2 fins. The demultiplexer testbench (demux_tb) loads clk2g with
+9 fF and each output with 5 fF per wire unit, as the lane bench does. It
+checks the bit order of 144 outputs and measures, from clk2g at mid-supply,
+the launch delay to every output at its first rising and first falling
+change at mid-supply, and the time until the output reaches 80 % (rising)
+or 20 % (falling) of the supply. The logic samples on the falling edge of
+clk2g, so the level margin is the high time of clk2g less the latest of
+these times. The timing margins against the input streams, which take 14
+transients, are in their own testbench (demux_margin_tb). At tt every
+stream could move 114 ps later and 117 ps earlier than its nominal time with
+no wrong bit (demux_margin_tb, tt, schematic simulation, on the
+demultiplexer before its outputs were enlarged). It was not run at the
+other settings nor after the change.
 
-.. list-table:: Demultiplexer at every setting
+The demultiplexer testbench gave the figures below (``python3
+benches/run_block.py benches/blocks/demux_tb.sp --corner C --wire W``,
+schematic simulation). The launch delays are input delays for the logic's
+flow.
+
+.. list-table:: Demultiplexer with the lane's loads
    :header-rows: 1
 
    * - Setting
      - Launch delay, min to max (ps)
+     - Latest level (ps)
+     - clk2g high time (ps)
+     - Level margin (ps)
      - Bits wrong of 144
-   * - tt
-     - 53.7 to 60.2
+     - Demux power (uW)
+   * - tt, wire = 1
+     - 59.9 to 66.2
+     - 74.3
+     - 248.1
+     - 173.8
      - 0
-   * - ss
-     - 73.2 to 82.1
+     - 60.5
+   * - ss, wire = 1
+     - 81.4 to 90.5
+     - 102.7
+     - 245.0
+     - 142.3
      - 0
-   * - ff
-     - 41.9 to 47.1
+     - 53.9
+   * - ss, wire = 2
+     - 108.5 to 119.4
+     - 142.4
+     - 235.8
+     - 93.3
      - 0
-   * - ss0c
-     - 67.9 to 75.9
+     - 75.4
+   * - ff, wire = 1
+     - 46.8 to 51.7
+     - 57.7
+     - 249.6
+     - 191.9
      - 0
-   * - ff105
-     - 50.9 to 57.2
-     - 0
+     - 70.5
+
+The enlarged outputs cost 3.9 uW at tt (56.6 uW before, the same testbench
+on the earlier cell), 0.24 fJ per bit at 16 Gb/s, and 160 fins. The clock
+and data inputs are unchanged. The crossed settings ss0c and ff105 were not
+run again after the change. Before it, with the lighter loads of the earlier
+testbench, the launch delays were 67.9 to 75.9 ps at ss0c and 50.9 to
+57.2 ps at ff105.
 
 8. Crossed corners
 ------------------
@@ -198,3 +234,22 @@ crossing gives the deck of ss or ff with two unused parameters changed. The
 divider and demultiplexer testbenches were run there and repeated their ss
 and ff figures exactly. The retimer testbench was not run at the passive
 crossings for that reason.
+
+9. Demultiplexer outputs at doubled wire loads
+----------------------------------------------
+
+With the sampler mended, the lane at ss with wire = 2 read d2g off a logic
+level at 2.870 ns (``SIGNOFF_CORNER=ss SIGNOFF_WIRE=2 python3
+benches/lane.py lane``, schematic). Each demultiplexer output drove the
+logic pin and 20 um of wire, 10 fF there, from a 2-fin inverter sized for
+about 2 fF, and its edges took about 200 ps. When clk2g fell, d2g4 and d2g5
+had reached only 0.51 V of 0.665 V. The demultiplexer testbench had loaded
+the outputs with 1.15 fF and read them at mid-supply 300 ps after the clk2g
+rise, so it passed. With the lane's loads the same testbench gave a level
+margin of -1.6 ps on the earlier cell at ss with wire = 2 (demux_tb, ss,
+wire = 2, schematic). The output flip-flops now drive through 6 fins from a
+2-fin slave inverter, which gives 93.3 ps, and the testbench carries the
+lane's loads and checks the level at the clk2g fall. In a trial on a copy of
+the testbench with 9 fF on each output (ss, wire = 2, schematic), a divider
+output of 8 fins in place of 4 raised the level margin by a further 15 ps
+only, so the divider is unchanged.

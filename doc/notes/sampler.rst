@@ -2,7 +2,7 @@ Sampler design notes
 ====================
 
 The sampler is a StrongARM latch whose outputs are buffered by two inverters
-into a NAND SR latch. Its offset trim has a sign bit (trim5) and five
+into an output latch (section 5). Its offset trim has a sign bit (trim5) and five
 magnitude bits (trim4 to trim0). Bit k moves 2^k varactor fins of
 capacitance from one integration node to the other. Every figure below comes
 from schematic (transistor) simulation in ngspice, and each names the run that
@@ -66,11 +66,11 @@ sources, trim sources, clock resistor and loads, and four decks run side by
 side. The samplers of a deck are searched in lockstep, so one clock cycle of
 one transient gives every sampler its next decision. The transient is never
 restarted. It stops 175 ps after every rising clock edge, in the reset phase,
-where q is read from the SR latch and the sources for the next decision are
-changed, which leaves 100 ps for the input to settle. A decision can
+where q is read from the output latch and the sources for the next decision
+are changed, which leaves 100 ps for the input to settle. A decision can
 therefore carry the memory of the one before, which section 5 bounds at
-0.01 mV. The first cycle is not judged, because the operating point leaves
-every SR latch near its metastable point.
+0.15 mV. The first cycle is not judged, because the operating point leaves
+every output latch near its metastable point.
 
 Each sampler then takes the following steps:
 
@@ -246,7 +246,7 @@ least ±60 mV, a decision within 80 ps at 5 mV and the specification's 12 mV
 after trim. The smallest margins are the step of 2.10 mV at ss and 0 C, where
 the supply is low and the common mode sits between those of ss and tt, and
 the step of 3.88 mV at ff. The step follows the input pair's overdrive.
-Interpolated between this run and the 4.4 mV at 0.58 V of section 5, a buffer
+Interpolated between this run and the 4.4 mV at 0.58 V of section 6, a buffer
 common mode about 10 mV above the 0.536 V of ff would take the ff step past
 4 mV.
 
@@ -296,12 +296,206 @@ ngspice's default dynamic gmin stepping converged with every node between the
 rails, so the lane's operating point needs that stepping as a fallback when
 the one with ``gminsteps=50`` fails.
 
-5. Earlier design failures
+These runs were made with the NAND SR latch. Its replacement (section 5) also
+holds with both set signals inactive, through two cross-coupled keepers, and
+the lane's operating point at ff was not run again with it.
+
+5. Output latch and retimer timing
+----------------------------------
+
+Each output is pulled up by a 6-fin PMOS from its own set signal (set_p for
+q) and pulled down by a 4-fin NMOS from the other side's buffer (buf_n for
+q), so q and qb move together one stage after the StrongARM decides. Two
+1-fin cross-coupled keepers hold the decision through the reset phase and
+are overridden by the drivers. The buffers have 2 fins and the set
+inverters 3. The cell keeps its 129 transistors.
+
+The retimer sets the time allowed. Its testbench moves each input taken on
+cka 80 ps after that sampler's clock edge, and the setup margin is the
+further delay that still gives no wrong bit, bound by d2, whose sampler
+clock comes 125 ps before cka. A sampler output may therefore arrive up to
+80 ps plus the setup margin after its own clock edge. The hold margin is
+counted from 40 ps before the 80 ps, so an output may change as early as
+40 ps less the hold margin after its clock edge. The retimer
+testbench (``python3 benches/run_block.py benches/blocks/retimer_tb.sp
+--corner ss --wire W``, schematic) gave a cka setup margin of 37.5 ps with
+wire = 1 and 30.6 ps with wire = 2, and a cka hold margin of 30.6 and
+35.0 ps. With the figures of digital.rst at tt and ff, the window is as
+follows.
+
+.. list-table:: Sampler output window allowed by the retimer (retimer_tb, schematic)
+   :header-rows: 1
+
+   * - Setting
+     - Latest arrival (ps)
+     - Earliest change (ps)
+   * - tt, wire = 1
+     - 120.0
+     - 10.0
+   * - ss, wire = 1
+     - 117.5
+     - 9.4
+   * - ss, wire = 2
+     - 110.6
+     - 5.0
+   * - ff, wire = 1
+     - 122.5
+     - 10.0
+
+The sampler testbench (``python3 benches/run_block.py
+benches/blocks/sampler_tb.sp --corner C --wire W``, schematic) gave the
+delays below, from the clock at mid-supply to the later output of a
+decision at mid-supply, and the first change, that of the earlier output.
+The rows of the NAND latch come from the same testbench run on the cell as
+it was before the change.
+
+.. list-table:: Sampler output timing with the lane's load (sampler_tb, schematic)
+   :header-rows: 1
+
+   * - Setting
+     - Latch
+     - Delay at 5 mV (ps)
+     - Delay at 100 mV (ps)
+     - First change at 100 mV (ps)
+   * - tt, wire = 1
+     - NAND
+     - 89.8
+     - 83.3
+     - 53.6
+   * - tt, wire = 1
+     - present
+     - 44.2
+     - 37.3
+     - 37.1
+   * - ss, wire = 1
+     - NAND
+     - 124.9
+     - 115.5
+     - 73.7
+   * - ss, wire = 1
+     - present
+     - 60.0
+     - 50.1
+     - 49.4
+   * - ss, wire = 2
+     - NAND
+     - 189.6
+     - 177.4
+     - 102.6
+   * - ss, wire = 2
+     - present
+     - 74.2
+     - 63.3
+     - 63.2
+   * - ff, wire = 1
+     - present
+     - 34.8
+     - 29.6
+     - 29.6
+
+The NAND latch missed the latest arrival at ss already with wire = 1 for a
+5 mV input, and by 79 ps with wire = 2. The present latch leaves 36.4 ps at
+ss with wire = 2 for a 5 mV input. The input that binds the latest arrival
+is d2, a data sampler, which sees the open eye (at least 70 mV). The edge
+samplers, which see small inputs, are sampled at least 31 ps earlier
+against their retimer clock. At ff the first change at 100 mV comes 19.6 ps
+after the earliest change allowed.
+
+The larger output stage costs supply current, and nothing at the clock or
+the input, whose devices are unchanged. The figures below come from the
+same testbench runs at tt.
+
+.. list-table:: Cost of the output latch at tt (sampler_tb, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - NAND latch
+     - Present latch
+   * - supply power at 4 GHz, input toggling (uW)
+     - 25.57
+     - 26.84
+   * - clock capacitance (fF)
+     - 1.279
+     - 1.279
+   * - input capacitance in reset / evaluation (fF)
+     - 0.172 / 0.480
+     - 0.172 / 0.480
+   * - kickback, single-ended / differential (mV)
+     - 15.96 / 1.13
+     - 15.96 / 1.05
+   * - trim step (mV per LSB)
+     - 2.73 to 3.09
+     - 2.73 to 3.06
+   * - output stage fins (both sides)
+     - 32
+     - 44
+
+Eight samplers draw 10 uW more, 0.6 fJ per bit at 16 Gb/s. The buffers'
+gates and the drivers' drains depend a little on the held state, so the
+present latch keeps a memory of the previous decision. The thresholds after
+a -50 mV and after a +50 mV decision differ by 0.01 mV at tt (one step of
+the bisection), 0.11 mV at ss with wire = 1, and 0.15 mV at ss with
+wire = 2. For the NAND latch at ss the same check ran to the end of its
+range, because q had not settled when it was read 105 ps after the edge.
+
+The trim step at ss is 2.05 to 2.50 mV per LSB with wire = 1 and 1.81 to
+2.31 mV with wire = 2, below the sampler's 2 mV budget. The wire load on the
+integration nodes doubles and dilutes the varactor step, which the output
+latch does not touch. The calibration still leaves at most 1.25 mV there.
+
+The sampler bench on the lane's eight seeds (``SIGNOFF_CORNER=C
+SIGNOFF_WIRE=W python3 benches/sampler.py --seeds 8 --workers 1``,
+schematic) gave the figures below after the change.
+
+.. list-table:: Sampler bench, lane seeds 1 to 8, present latch (schematic)
+   :header-rows: 1
+
+   * - Setting
+     - Common mode (V)
+     - Offset sigma before trim (mV)
+     - Worst before trim (mV)
+     - Worst after trim (mV)
+     - Largest magnitude
+     - ngspice CPU time (s)
+   * - tt, wire = 1
+     - 0.503
+     - 4.46
+     - 6.50
+     - 2.25
+     - 2
+     - 110.5
+   * - ss, wire = 1
+     - 0.461
+     - 4.67
+     - 7.50
+     - 1.25
+     - 3
+     - 111.8
+   * - ss, wire = 2
+     - 0.461
+     - 4.67
+     - 7.50
+     - 1.25
+     - 3
+     - 112.2
+   * - ff, wire = 1
+     - 0.536
+     - 4.67
+     - 7.50
+     - 2.25
+     - 2
+     - 74.9
+
+The tables of sections 2 and 3 were measured with the NAND latch. The 64
+seeds and the crossed corners were not run again with the present latch.
+
+6. Earlier design failures
 --------------------------
 
-The failures below were met while sizing the sampler. Their figures come from
-the sampler testbench at tt on earlier versions of the cell, with the input at
-a fixed 0.5 V common mode behind 600 ohm.
+The failures below were met while sizing the sampler. Unless a subsection
+names its run, the figures come from the sampler testbench at tt on earlier
+versions of the cell, with the input at a fixed 0.5 V common mode behind
+600 ohm.
 
 Memory of the previous decision
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -312,7 +506,8 @@ capacitance depends on the state the latch holds (the series NMOS has its
 source grounded or floating), so the held state loaded one StrongARM output
 more than the other and pulled the next decision its way. Two inverters now
 buffer each StrongARM output. The thresholds after a -50 mV and after a +50 mV
-decision now agree within the 0.01 mV resolution of the bisection.
+decision then agreed within the 0.01 mV resolution of the bisection. Section 5
+gives the figures of the present output latch.
 
 Offset at trim code zero
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -360,3 +555,19 @@ up to about 0.54 V. An SLVT input pair narrowed the spread from 0.45 V to
 0.58 V only from a factor 1.58 to 1.49, and varactors on the latch nodes
 widened it. The testbench now takes its common mode from the buffer at each
 corner, so its step is the one the lane sees (section 3).
+
+NAND SR latch at doubled wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss with wire = 2 the lane bench stopped in its model part, because a
+sampler of the threshold bank had q at 0.555 V and qb at 0.425 V when they
+were read 175 ps after the clock edge (``SIGNOFF_CORNER=ss SIGNOFF_WIRE=2
+python3 benches/lane.py lane``, schematic). The NAND SR latch drives q from
+a 2-fin PMOS into 6.3 fF (twice 3 fF of wire and a retimer input), and its
+other output moves only after the first. With the lane's load its later
+output came 177 to 190 ps after the clock edge (section 5), later than the
+end of the set pulse, which follows the clock's fall at 125 ps, so the latch
+was left near its metastable point. The testbench had not shown this,
+because it loaded q and qb with 1.5 fF and timed only the rising output of
+each decision. The output latch of section 5 drives both outputs at once,
+and the testbench now carries the lane's load and times both outputs.
