@@ -260,19 +260,19 @@ mode from the buffer at the same corner.
      - 128.1
      - rx_pad_tb
    * - sampler trim step (mV per LSB)
-     - 2.73 to 3.08
-     -
-     - 3.52 to 3.88
+     - 2.73 to 3.06
+     - 2.05 to 2.50
+     - 3.52 to 3.85
      - sampler_tb
    * - sampler trim range (mV)
-     - ±92.3
-     -
-     - ±118.0
+     - ±91.9
+     - ±73.6
+     - ±117.1
      - sampler_tb
-   * - sampler decision at 5 mV (ps)
-     - 52.0
-     -
-     - 40.7
+   * - sampler decision at 5 mV, later output, lane load (ps)
+     - 44.2
+     - 60.0
+     - 34.8
      - sampler_tb
    * - ring at band 0 code 0 / band 1 code 128 / band 3 code 255 (GHz)
      - 3.495 / 3.989 / 4.619
@@ -290,9 +290,9 @@ mode from the buffer at the same corner.
      - 2.40
      - freq_dac_tb
    * - ring current step per net vote (uA)
-     - 2.35
-     - 2.28
+     - 2.22
      - 2.48
+     - 2.14
      - charge_pump_tb, vring 0.36 V
    * - source margin over saturation at 4.2 GHz (mV)
      -
@@ -319,13 +319,26 @@ mode from the buffer at the same corner.
      - 0
      - 0
      - demux_tb
-   * - demux clk2g to output, logic load on clk2g (ps)
-     - 53.7 to 60.2
-     - 73.2 to 82.1
-     - 41.9 to 47.1
+   * - demux clk2g to output, lane loads (ps)
+     - 59.9 to 66.2
+     - 81.4 to 90.5
+     - 46.8 to 51.7
+     - demux_tb
+   * - demux outputs at their level before the clk2g fall (ps)
+     - 173.8
+     - 142.3
+     - 191.9
      - demux_tb
 
-The ring's frequency at a fixed code moves by a factor of 1.08 to 1.11
+The sampler and demux figures are those of the cells sized for the lane's
+loads (sampler notes section 5, digital notes section 7): the sampler's
+testbench and the demux's carry the lane's output loads, 3 fF of wire and a
+retimer input on each sampler output and 5 fF on each demux output, times
+wire. At ss with doubled wires the sampler's later output comes 74.2 ps
+after the clock at 5 mV, 36.4 ps before the retimer's setup limit, and the
+demux outputs settle 93.3 ps before the clk2g fall. The pump's step per
+vote is that of the flipped-follower transconductor (pump notes, "Kp at ff
+above 800 ppm"). The ring's frequency at a fixed code moves by a factor of 1.08 to 1.11
 between ss and ff. The oscillator and its bias (ring, band source, DAC,
 charge pump and bias block) take 1.88 mW at tt at band 1 code 128, and the
 16 clock buffers 0.31 mW (osc_tb, schematic).
