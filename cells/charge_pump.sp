@@ -96,28 +96,21 @@ Xunit2    up2 dn2 cp_en vp vref ibias nbias vdd vss charge_pump_unit
 Xunit3    up3 dn3 cp_en vp vref ibias nbias vdd vss charge_pump_unit
 
 * transconductor
-* Flipped followers: each input device carries a fixed 10 uA, so its source
-* follows its gate and the whole of vp - vref falls across Rgm at every
-* corner and rscale. The vref-side shunt takes up the Rgm current, and its
-* copy feeds the output mirror.
-Np_fb_p   gm_yp  ibias  vdd    vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-7 psej=1.76e-7
-Np_fb_n   gm_yn  ibias  vdd    vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-7 psej=1.76e-7
-Nn_in_p   gm_yp  vp     gm_sp  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Nn_in_n   gm_yn  vref   gm_sn  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-* 51k: 2.26 uA of ring current per vote at tt, about 700 ppm
-Rgm       gm_sp  gm_sn  {51k*rscale}
-* 4 fins rvt: gate near 0.37 V, which leaves the input devices 0.15 V
-Nn_sh_p   gm_sp  gm_yp  vss    vss nmos_rvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-7 psej=1.76e-7
-Nn_sh_n   gm_sn  gm_yn  vss    vss nmos_rvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-7 psej=1.76e-7
-* The copy is part rvt and part sram. The sram part runs deeper below
-* threshold than the shunt, so its gain rises with temperature and lifts the
-* vote current where the ring's gain falls (ss at 105 C). 3 + 8 fins set
-* that slope, and the rest current stays near 110 uA at tt.
-Nn_copy   gm_dp  gm_yn  vss    vss nmos_rvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-7 psej=1.49e-7
-Nn_copyt  gm_dp  gm_yn  vss    vss nmos_sram l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
+* Split tails with Rgm between the sources, so the input range carries no
+* DC drop. Rgm sets about three quarters of Gm and the output conductance
+* of the tails the rest.
+* 8 fins slvt: 10 uA leaves the tails about 0.22 V of drain voltage
+Nn_in_p   gm_dp  vp     gm_sp  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
+Nn_in_n   gm_dn  vref   gm_sn  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
+* 45k: 2.35 uA of ring current per vote, 740 ppm at 1.26 GHz/mA (tt)
+Rgm       gm_sp  gm_sn  {45k*rscale}
+* 25 fins: 10 uA tails, 1:1 with the nbias diode
+Nn_tail_p gm_sp  nbias  vss    vss nmos_lvt l=20n nfin=25 adej=2.3e-14 asej=2.3e-14 pdej=7.43e-7 psej=7.43e-7
+Nn_tail_n gm_sn  nbias  vss    vss nmos_lvt l=20n nfin=25 adej=2.3e-14 asej=2.3e-14 pdej=7.43e-7 psej=7.43e-7
 * 8 fins: low density keeps the output device saturated with vring near 0.4 V
-Np_load   gm_dp  gm_dp  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-* 78 fins: 112 uA at vring = 0.36 V (tt)
+Np_load_p gm_dp  gm_dp  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
+Np_load_n gm_dn  gm_dn  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
+* 78 fins: 110 uA at vring = 0.36 V
 Np_out    vring  gm_dp  vdd    vdd pmos_lvt l=20n nfin=78 adej=7.176e-14 asej=7.176e-14 pdej=2.174e-6 psej=2.174e-6
 
 * wire load
@@ -125,8 +118,7 @@ Cw_nbias  nbias  vss {0.15f*wire}
 Cw_en_b   en_b   vss {0.15f*wire}
 Cw_vref   vref   vss {0.15f*wire}
 Cw_gm_dp  gm_dp  vss {0.15f*wire}
-Cw_gm_yp  gm_yp  vss {0.15f*wire}
-Cw_gm_yn  gm_yn  vss {0.15f*wire}
+Cw_gm_dn  gm_dn  vss {0.15f*wire}
 Cw_gm_sp  gm_sp  vss {0.15f*wire}
 Cw_gm_sn  gm_sn  vss {0.15f*wire}
 

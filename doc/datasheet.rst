@@ -290,9 +290,9 @@ mode from the buffer at the same corner.
      - 2.40
      - freq_dac_tb
    * - ring current step per net vote (uA)
-     - 2.22
+     - 2.35
+     - 2.28
      - 2.48
-     - 2.14
      - charge_pump_tb, vring 0.36 V
    * - source margin over saturation at 4.2 GHz (mV)
      -
@@ -336,9 +336,7 @@ testbench and the demux's carry the lane's output loads, 3 fF of wire and a
 retimer input on each sampler output and 5 fF on each demux output, times
 wire. At ss with doubled wires the sampler's later output comes 74.2 ps
 after the clock at 5 mV, 36.4 ps before the retimer's setup limit, and the
-demux outputs settle 93.3 ps before the clk2g fall. The pump's step per
-vote is that of the flipped-follower transconductor (pump notes, "Kp at ff
-above 800 ppm"). The ring's frequency at a fixed code moves by a factor of 1.08 to 1.11
+demux outputs settle 93.3 ps before the clk2g fall. The ring's frequency at a fixed code moves by a factor of 1.08 to 1.11
 between ss and ff. The oscillator and its bias (ring, band source, DAC,
 charge pump and bias block) take 1.88 mW at tt at band 1 code 128, and the
 16 clock buffers 0.31 mW (osc_tb, schematic).

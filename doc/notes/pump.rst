@@ -74,8 +74,8 @@ device corners. Both lie outside 600 to 800 ppm. At ss 0 C the step is
 2.24 uA and at ff with 105 C and 0.665 V it is 2.34 uA, inside the window.
 This is not mended yet.
 
-Kp at ff above 800 ppm
-----------------------
+Kp at ff above 800 ppm (taken back)
+-----------------------------------
 
 The degenerated pair set only about three quarters of Gm through Rgm. The
 rest came from the tails' output conductance and the input devices, which
@@ -149,8 +149,20 @@ The whole model bench was run at ff only (``SIGNOFF_CORNER=ff python3 -m
 model.bench --workers 2``, model from schematic block runs): Kp 728 ppm,
 drift 0.040 UI with no errors, training 23.4 us and timing margin 0.62 UI,
 against 843 ppm, 0.047 UI, 23.2 us and 0.60 UI in the datasheet's
-sign-off run of the old cell. The model bench at
-tt and ss and the lane benches were not run on the new cell.
+sign-off run of the old cell.
+
+The change was then taken back. With it, the lane bench at ss read a
+free-running error of 1005 ppm at band 2 code 120 (``make wire-margins``,
+wire = 1, schematic), above the row's 1000 ppm, and 1132 ppm with doubled
+wires, where the old cell had given 475 ppm and, with doubled wires, 137
+ppm. The model's f(band, code) takes the pump's resting current from an
+operating point with cp_en low, while the lane's free run starts at rest
+and is read from 0.6 to 3.2 ns after release; the flipped followers' rest
+current had not settled to the operating point's value by then, which is
+the likely cause, not measured. The cell stays as before and Kp at ff
+stays at 843 ppm (pending item kp-ff). A retry needs the rest current's
+settling from a start at rest measured and brought under the ring's own
+settling.
 
 Proportional loop in the lane
 =============================
