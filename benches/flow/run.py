@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# run.py  rx_logic through the ORFS flow on asap7
+# ==========================================================================
+
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+BENCH = Path(__file__).resolve().parent
+CONFIG = BENCH / "config.mk"
+REPORT_SCRIPT = BENCH / "report.tcl"
+DESIGN_PATH = Path("asap7") / "rx_logic" / "base"
+STAGE_FOLDERS = ("logs", "objects", "reports", "results")
+
+# Library corner of each session and the process tag of its Liberty files
+LIBRARY_TAGS = {"slow": "_SS_", "fast": "_FF_", "typical": "_TT_"}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Report parsing
+# --------------------------------------------------------------------------
+
+def sections(text):
+    """Lines of each '--- name' section of a report written by report.tcl."""
+    found = {}
+    name = None
+    for line in text.splitlines():
+        if line.startswith("--- "):
+            name = line[4:].strip()
+            if name in found:
+                raise FlowError(f"section '{name}' appears twice")
+            found[name] = []
+        elif name is not None:
+            found[name].append(line)
+    if "end" not in found:
+        raise FlowError("report is cut short (no end marker)")
+    return found
+
+
+def section(found, name):
+    if name not in found:
+        raise FlowError(f"report has no '{name}' section")
+    return [line for line in found[name] if line.strip()]
+
+
+def check_corner(found, corner):
+    lines = section(found, "corner")
+    if not lines or lines[0].strip() != corner:
+        raise FlowError(f"report is not from the {corner} corner")
+    libraries = [match[1] for line in lines[1:] if (match := re.fullmatch(r"liberty (\S+)", line.strip()))]
+    if len(libraries) != len(lines) - 1 or not libraries:
+        raise FlowError(f"{corner} report lists no Liberty files or garbled ones")
+    foreign = [name for name in libraries if LIBRARY_TAGS[corner] not in name]
+    if foreign:
+        raise FlowError(f"{corner} report read other corners' libraries: {', '.join(foreign)}")
+
+
+def parse_timing(text, corner):
+    """Worst setup and hold slack in ps of one corner's report."""
+    found = sections(text)
+    check_corner(found, corner)
+
+    warnings = section(found, "check_setup")
+    if warnings:
+        raise FlowError(f"{corner} check_setup: {warnings[0].strip()}")
+
+    slack = {}
+    for line in section(found, "worst slack"):
+        match = re.fullmatch(rf"worst slack (max|min) ({NUMBER})", line.strip())
+        if not match:
+            raise FlowError(f"{corner} worst slack line not understood: {line.strip()!r}")
+        if match[1] in slack:
+            raise FlowError(f"{corner} report gives the worst {match[1]} slack twice")
+        slack[match[1]] = float(match[2])
+    for check in ("max", "min"):
+        if check not in slack:
+            raise FlowError(f"{corner} report has no worst {check} slack")
+    return {"setup": slack["max"], "hold": slack["min"]}
+
+
+def parse_typical(text):
+    """Die area, cell area and count without fill and tap cells, and power."""
+    found = sections(text)
+    check_corner(found, "typical")
+
+    lines = section(found, "design area")
+    match = re.fullmatch(rf"Design area ({NUMBER}) um\^2 ({NUMBER})% utilization\.", lines[0].strip()) if len(lines) == 1 else None
+    if not match:
+        raise FlowError("design area line not understood")
+    cell_area = float(match[1])
+
+    lines = section(found, "die")
+    match = re.fullmatch(rf"die ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})", lines[0].strip()) if len(lines) == 1 else None
+    if not match:
+        raise FlowError("die line not understood")
+    x0, y0, x1, y1 = (float(value) for value in match.groups())
+    if x1 <= x0 or y1 <= y0:
+        raise FlowError("die box is empty")
+
+    usage = {}
+    lines = section(found, "cell usage")
+    if not lines or not lines[0].startswith("Cell type report:"):
+        raise FlowError("cell usage table has no header")
+    for line in lines[1:]:
+        match = re.fullmatch(rf"\s*(\S.*?)\s+(\d+)\s+({NUMBER})", line)
+        if not match:
+            raise FlowError(f"cell usage line not understood: {line.strip()!r}")
+        usage[match[1]] = int(match[2])
+    if "Total" not in usage:
+        raise FlowError("cell usage table has no total")
+    physical = usage.get("Fill cell", 0) + usage.get("Tap cell", 0)
+    cells = usage["Total"] - physical
+    if cells <= 0:
+        raise FlowError("cell usage leaves no logic cells")
+
+    totals = [line for line in section(found, "power") if line.startswith("Total ")]
+    match = re.fullmatch(rf"Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%",
+                         totals[0].strip()) if len(totals) == 1 else None
+    if not match:
+        raise FlowError("power total line not understood")
+    power = float(match[4])
+    if power <= 0:
+        raise FlowError("power total is not positive")
+
+    return {"area_um2": (x1 - x0) * (y1 - y0), "cell_area_um2": cell_area, "cells": cells,
+            "power_uw": power * 1e6}
+
+
+def parse_route(log_text, metrics_text):
+    """Detailed-route violations left after the last iteration."""
+    if "Complete detail routing." not in log_text:
+        raise FlowError("detailed route log has no completion line")
+    counts = re.findall(r"Number of violations = (\d+)\.", log_text)
+    if not counts:
+        raise FlowError("detailed route log gives no violation count")
+    violations = int(counts[-1])
+    try:
+        metrics = json.loads(metrics_text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"detailed route metrics are not JSON: {error}") from None
+    recorded = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
+    if not isinstance(recorded, int):
+        raise FlowError("detailed route metrics give no violation count")
+    if recorded != violations:
+        raise FlowError(f"detailed route log gives {violations} violations, its metrics {recorded}")
+    return violations
+
+
+# --------------------------------------------------------------------------
+# Flow
+# --------------------------------------------------------------------------
+
+def read(path):
+    if not path.is_file():
+        raise FlowError(f"missing {path}")
+    return path.read_text(errors="replace")
+
+
+def make(folder, targets, log, extra_environment=None):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts")
+    environment = dict(os.environ, **(extra_environment or {}))
+    command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+               f"WORK_HOME={folder}", *targets]
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, env=environment, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise FlowError(f"{' '.join(targets)} failed (exit {result.returncode}), see {log}")
+
+
+def run_flow(folder):
+    for name in STAGE_FOLDERS:
+        shutil.rmtree(folder / name / DESIGN_PATH, ignore_errors=True)
+    make(folder, ["route"], folder / "flow.log")
+
+    figures = {}
+    for corner in ("slow", "fast", "typical"):
+        report = folder / f"report_{corner}.rpt"
+        report.unlink(missing_ok=True)
+        make(folder, ["run", f"RUN_SCRIPT={REPORT_SCRIPT}", f"RUN_LOG_NAME_STEM=report_{corner}"],
+             folder / f"report_{corner}.log",
+             {"FLOW_REPORT_CORNER": corner, "FLOW_REPORT_FILE": str(report)})
+        if corner == "typical":
+            figures.update(parse_typical(read(report)))
+        else:
+            slack = parse_timing(read(report), corner)
+            figures[f"setup_slack_{corner}_ps"] = slack["setup"]
+            figures[f"hold_slack_{corner}_ps"] = slack["hold"]
+
+    logs = folder / "logs" / DESIGN_PATH
+    figures["route_violations"] = parse_route(read(logs / "5_2_route.log"), read(logs / "5_2_route.json"))
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", help="run folder, else $SIGNOFF_DIR, else build/flow/run")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or BENCH.parent.parent / "build" / "flow" / "run")
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    start = time.monotonic()
+    try:
+        figures = run_flow(folder)
+    except FlowError as error:
+        sys.exit(f"flow: {error}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    order = ["setup_slack_slow_ps", "hold_slack_slow_ps", "setup_slack_fast_ps", "hold_slack_fast_ps",
+             "route_violations", "area_um2", "cell_area_um2", "cells", "power_uw"]
+    for name in order:
+        value = figures[name]
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print(f"flow: {time.monotonic() - start:.0f} s wall, {children.ru_utime + children.ru_stime:.0f} s CPU "
+          f"in {folder}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
