@@ -985,7 +985,7 @@ are the demux's clock-to-output delays with the lane's loads, at most
 90.5 ps at ss and at least 46.8 ps at ff (demux_tb, schematic), and the
 capture is on the falling edge of clk2g. clk1g is a generated clock on the
 inverter behind the divide-by-two register. The figures below come from
-the helper run of the flow on the logic as committed (extracted layout,
+a run of the flow bench outside CI on the logic as committed (extracted layout,
 868 s of wall time and 24 CPU minutes on a shared machine); the sign-off run
 of section 3 repeats them.
 
