@@ -170,9 +170,11 @@ Each was checked against the design as it stands.
      - Two short lane runs started 0.15 UI early and 0.15 UI late; the
        difference of their phase slopes must have the model's sign and
        size, which cancels the free-running error.
-     - Not built yet; listed in ``signoff/pending`` under
-       ``lane-loop-polarity``. The charge pump's sign (up raises the ring
-       current) is shown today only by its block bench.
+     - The loop bench (``benches/lane.py loop``) and its row
+       ``lane_loop_polarity`` at tt, with the starts moved to 0.3 UI by
+       finding F4: the lane's slope difference is 0.99 of the model's, and
+       -0.97 with up and down swapped at the pump
+       (``tests/faults/pump_up_down_swapped.patch``), schematic.
    * - S2
      - No bench checks hold between the demultiplexer and the logic: the
        demux launches on clk2g and the logic captures on clk2g after its
@@ -183,11 +185,13 @@ Each was checked against the design as it stands.
        flow's input delays are set from the demux delays measured at ss
        and ff with the logic's load on clk2g.
      - The falling-edge capture is built in the logic (rx_capture). The
-       flow and its input delays are not built yet, listed in
-       ``signoff/pending`` under ``logic-demux-capture``. The demux bench
-       with the logic's load on clk2g measures clk2g to output at 53.7 to
-       60.2 ps (tt), 73.2 to 82.1 ps (ss) and 41.9 to 47.1 ps (ff),
-       schematic.
+       flow bench's SDC sets the d2g and e2g input delays from the demux
+       bench with the lane's loads, 81.4 to 90.5 ps at ss and 46.8 to
+       51.7 ps at ff (schematic, demux outputs resized for those loads),
+       and the routed logic holds with 10.25 ps at the slow corner and
+       14.12 ps at the fast one (flow bench, extracted layout). The layout
+       fault ``tests/faults/flow_input_delay_edge.patch`` writes that
+       delay against the capturing edge and fails ``flow_setup_slow``.
 
 3. Changes made during design
 -----------------------------
