@@ -1119,36 +1119,30 @@ plan's linearity to 0.4 Vppd.
 8. Status
 ---------
 
-Every row of the specification that is not met, every bench not built yet
-and the items of the plan still open are listed in ``signoff/pending`` with
-their reasons, and ``signoff run`` prints them as open. Not built yet: the
-logic's OpenROAD flow and its slack and routing rows, the DAC mismatch bench
-(stretch row ``dac_step_mismatch``), the report of how every margin moves
-with doubled wire loads, the ss 0 C make target for the lane, and the two
-lane runs that show the proportional loop's sign and size. The design notes
-in ``doc/notes/`` keep each design failure met, with its cause and fix, and
+Every row of the specification that is not met and the items of the plan
+still open are listed in ``signoff/pending`` with their reasons, and
+``signoff run`` prints them as open. The logic's flow (section 6.8), the
+loop bench (section 3), the DAC mismatch bench (section 4) and the margin
+sweeps outside CI (``make wire-margins``, ``make ss0c``, section 9) are
+built. Still open: the DAC under mismatch (its largest step, its
+monotonicity and one seed's cover, section 4), the CML buffer's
+compression at 0.4 Vppd, Kp at ff above its design window, the cover at ff
+with 105 C and 0.665 V, and the time of ``.ci/run``. The design notes in
+``doc/notes/`` keep each design failure met, with its cause and fix, and
 ``doc/design_review.rst`` keeps the review findings with their covers.
 
-Every binding row at tt, ss and ff is met in the run of section 3 except
-the five rows of the logic's flow, which is not built yet. The three faults
-of ``tests/faults/`` were caught in the same run: the swapped vote sign by
-``logic_bench`` (7 of 9 cases failed), the DAC unit on its neighbour's
-select line by ``dac_current_monotonic`` (0 at every corner) and the
-swapped trim sign by ``lane_sampler_offset`` (82 to 125 mV after trim). The
-two circuit faults are aimed at the short runs of the DAC and sampler
-benches, since a fault reruns its row at every corner. The lane at ss with
-doubled wire loads (stretch row ``prbs_wire2``) did not run: in the lane
-bench's model part, samplers of the threshold bank at ss with doubled
-wires had not switched their outputs 175 ps after the clock edge that
-flipped them (sampler 1: q 0.555 V, qb 0.425 V), which the issue on doubled wire loads
-takes up.
+The lane figures of section 3 come from the clean-clone sign-off run made
+before the sampler's output latch and the demux outputs were resized for
+the lane's loads (sampler notes section 5, digital notes section 7). In
+that run every binding row at tt, ss and ff was met except the five rows of
+the logic's flow, which was not built then, and the three faults of that
+time were caught. With the resized cells the lane bench gave 0 errors of
+127 at tt (wire 1) and at ss with doubled wires in direct runs (section 9),
+and at ss the margin sweep repeats the lane at both wire loads.
 
-Kp at ff (843 ppm per vote) is above the drift budget's 800 ppm, and drift
-there still meets its row. ``.ci/run`` took 35.6 minutes on 8 cores (32.2 in
-a run one change of the lane bench's release earlier, and 30.7 in a later run
-after changes to comments and bit-count constants only, with the same
-verdict), against the 30 minutes aimed at:
-the four lane benches each repeat the model's lane part, about 12 CPU
-minutes, before their 11-minute transients, the model bench costs about 20
-CPU minutes a corner and the sampler bench about 11, and benches share no
-results.
+The time of ``.ci/run`` is out of reach of the 30 minutes aimed at after
+three attempts (best 30.7 minutes; 36.3 after the third, with 243 CPU
+minutes). Sign-off's spec group is bound by total CPU: the four lane
+benches and three model benches each repeat the model's block runs (about
+13 CPU minutes), the lane transient takes about 11 CPU minutes a corner,
+the sampler bench 12, and the flow 24, and benches share no results.

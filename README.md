@@ -60,11 +60,16 @@ are listed in `signoff/pending`; `doc/datasheet.rst` gives every figure.
 The lane carries PRBS7 at every corner on the codes and trims that the
 logic found by training on the model, with the proportional loop closed and
 fixed-seed mismatch on its eight samplers. A short run proves no low error
-rate: 127 bits are compared and ngspice's devices are silent. The three
-planted faults of `tests/faults/` are caught in the same run. The logic's
-OpenROAD flow is not built yet, the lane at ss with doubled wire loads did
-not run, and `.ci/run` takes longer than the 30 minutes aimed at; these
-stand in `signoff/pending`.
+rate: 127 bits are compared and ngspice's devices are silent. The lane
+figures above were made before the sampler's output latch and the demux
+outputs were resized for the lane's loads; with the resized cells the lane
+carries its 127 bits at tt and at ss with doubled wire loads (direct lane
+bench runs, schematic). The loop bench shows the proportional path acting
+at 0.99 of the model's rate at tt, the logic's OpenROAD flow routes it with
+102 / 10 ps of setup / hold slack at the slow corner (extracted layout),
+and the DAC mismatch bench finds the DAC short of its targets under
+mismatch. That, the CML buffer's compression, Kp at ff and the time of
+`.ci/run`, over the 30 minutes aimed at, stand in `signoff/pending`.
 
 ## 3 Use
 
