@@ -1146,3 +1146,107 @@ minutes). Sign-off's spec group is bound by total CPU: the four lane
 benches and three model benches each repeat the model's block runs (about
 13 CPU minutes), the lane transient takes about 11 CPU minutes a corner,
 the sampler bench 12, and the flow 24, and benches share no results.
+
+9. Margins with doubled wire loads and at ss 0 C
+------------------------------------------------
+
+On ASAP7 nothing analog is drawn, so the wire loads of every net, doubled,
+stand in for the layout. ``make wire-margins`` runs the model, lane,
+sampler and start-up benches at ss with the wire loads as estimated
+(wire = 1) and doubled (wire = 2), and ``make ss0c`` the start-up, sampler
+and lane benches at ss with 0.665 V and 0 C, where temperature inversion
+can make the ring and the samplers slower than at 105 C. Both write a table
+into ``doc/`` with ``benches/margins.py``, which names every run:
+``doc/wire_margins.rst`` and ``doc/ss0c.rst``. The wire-load table, made on
+the cells as committed with this datasheet (128 CPU minutes), is repeated
+below; the lane figures come from the schematic, those marked model from
+the model bench's model built from schematic block runs at that setting.
+
+.. list-table:: Margins at ss, wire loads as estimated and doubled (make wire-margins)
+   :header-rows: 1
+
+   * - Margin
+     - Source
+     - wire 1
+     - wire 2
+     - Difference
+   * - eye height at the sampler inputs (mV)
+     - schematic
+     - 352.8
+     - 307.6
+     - -45.2 (-12.8 %)
+   * - eye width at the sampler inputs (UI)
+     - schematic
+     - 0.900
+     - 0.861
+     - -0.039 (-4.3 %)
+   * - start phase against the lock phase (UI)
+     - schematic
+     - 0.019
+     - 0.014
+     - -0.006
+   * - free-running error at the trained code (ppm)
+     - schematic
+     - 476 (band 2, code 131)
+     - 137 (band 3, code 59)
+     - -338
+   * - bit errors / bits checked
+     - schematic
+     - 0 / 127
+     - 0 / 127
+     -
+   * - energy per bit (pJ)
+     - schematic
+     - 0.166
+     - 0.185
+     - +0.019 (+11.7 %)
+   * - DAC cover (GHz)
+     - model
+     - 3.383 to 4.359
+     - 3.337 to 4.303
+     - -0.046 / -0.057
+   * - DAC largest step (ppm)
+     - model
+     - 582
+     - 583
+     - +0.5
+   * - Kp per net vote (ppm)
+     - model
+     - 637
+     - 621
+     - -17 (-2.6 %)
+   * - training time (us)
+     - model
+     - 23.76
+     - 23.34
+     - -0.42
+   * - drift over 64 identical bits (UI)
+     - model
+     - 0.033
+     - 0.032
+     - -0.001
+   * - timing margin at 1e-12 (UI)
+     - model
+     - 0.669
+     - 0.608
+     - -0.060 (-9.0 %)
+   * - sampler offset after trim, 64 seeds (mV)
+     - schematic
+     - 2.25
+     - 2.25
+     - 0
+   * - ring start from rest (ns)
+     - schematic
+     - 1.602
+     - 1.614
+     - +0.012
+
+The doubled wires cost 13 % of the eye height (the buffer's output node and
+the samplers' inputs carry twice the wire) and add 12 % to the energy per
+bit, and every row still holds with margin. The free-running error and the
+start phase change with the trained code and the release instant rather
+than with the wires: with doubled wires the slower ring moves the training
+from band 2 to band 3. Before the sampler's output latch and the demux
+outputs were resized (section 4), the lane at ss with doubled wires did not
+reach its transient: the sampler's outputs were not at logic levels 175 ps
+after the clock (sampler notes section 5).
