@@ -191,14 +191,16 @@ wrdata ck0.txt v(xlane.ck0)
 """
 
 
-def lane_deck(header, band, code, trims, bits, release, enable_at, stop):
-    saved = ["v(xlane.sip)", "v(xlane.sin)", "v(clk2g)", "i(vdd)"]
-    saved += [f"v(xlane.{clock})" for clock in DATA_CLOCKS + ["ck1", "ck3", "ck5", "ck7"]]
-    saved += [f"v(d2g{k})" for k in range(8)]
+def lane_deck(header, band, code, trims, bits, release, enable_at, stop, tx_start=TX_START, saved=None,
+              name="lane"):
+    if saved is None:
+        saved = ["v(xlane.sip)", "v(xlane.sin)", "v(clk2g)", "i(vdd)"]
+        saved += [f"v(xlane.{clock})" for clock in DATA_CLOCKS + ["ck1", "ck3", "ck5", "ck7"]]
+        saved += [f"v(d2g{k})" for k in range(8)]
     return f"""* transistor lane, PRBS7 through the package pair, from rest
 {includes(header, True)}
 {supply_ramp()}
-{tx_lines(bits, "txp", "txn", TX_START, UI)}
+{tx_lines(bits, "txp", "txn", tx_start, UI)}
 xpair txp txn rxp rxn 0 package_pair
 {lane_instance(band, code, trims)}
 {release_source(release)}
@@ -209,7 +211,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 {TRAN_REST.format(stop=stop)}
-wrdata lane.txt {" ".join(saved)}
+wrdata {name}.txt {" ".join(saved)}
 .endc
 .end
 """
@@ -554,25 +556,9 @@ wrdata ck0.txt v(ck0)
 
 
 def loop_deck(header, band, code, bits, tx_start, release, enable_at, stop):
+    """The lane deck at zero trims, with the proportional path closed at the first bit."""
     saved = [f"v(xlane.{clock})" for clock in DATA_CLOCKS] + ["v(xlane.vp)"]
-    return f"""* transistor lane from rest, proportional path closed at the first bit
-{includes(header, True)}
-{supply_ramp()}
-{tx_lines(bits, "txp", "txn", tx_start, UI)}
-xpair txp txn rxp rxn 0 package_pair
-{lane_instance(band, code, {})}
-{release_source(release)}
-{cp_source(enable_at)}
-.control
-{sampler_mismatch()}
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-{TRAN_REST.format(stop=stop)}
-wrdata loop.txt {" ".join(saved)}
-.endc
-.end
-"""
+    return lane_deck(header, band, code, {}, bits, release, enable_at, stop, tx_start, saved, "loop")
 
 
 def first_edge(folder, header, vdd, band, code, clock_load):
