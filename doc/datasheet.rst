@@ -1131,14 +1131,19 @@ with 105 C and 0.665 V, and the time of ``.ci/run``. The design notes in
 ``doc/notes/`` keep each design failure met, with its cause and fix, and
 ``doc/design_review.rst`` keeps the review findings with their covers.
 
-The lane figures of section 3 come from the clean-clone sign-off run made
-before the sampler's output latch and the demux outputs were resized for
-the lane's loads (sampler notes section 5, digital notes section 7). In
-that run every binding row at tt, ss and ff was met except the five rows of
-the logic's flow, which was not built then, and the three faults of that
-time were caught. With the resized cells the lane bench gave 0 errors of
-127 at tt (wire 1) and at ss with doubled wires in direct runs (section 9),
-and at ss the margin sweep repeats the lane at both wire loads.
+In the clean-clone sign-off run at commit bc26674 (cells as committed with
+this datasheet) all 32 rows of the spec group passed: the lane at tt, ss
+and ff and at ss with doubled wire loads (0 errors of 127 bits, eye 308 mV
+/ 0.861 UI), the loop row (0.99), the flow's five rows, and the model and
+block rows. The stretch row dac_step_mismatch was missed at tt and ff
+(1036 and 1114 ppm). Lane at tt / ss / ff in that run: band and code 2 / 35,
+2 / 131, 1 / 47; free-running error 663, 476 and 134 ppm; start phase 0.012,
+0.019 and 0.014 UI; eye 361 mV / 0.904 UI, 353 mV / 0.900 UI and 345 mV /
+0.908 UI; energy 0.188 pJ/bit at tt (schematic). Section 3's table is from
+the previous clean-clone run, before the sampler's output latch and the demux
+outputs were resized; the figures here replace it. That run shared the
+machine with the wire-margin sweep, so its time (55 minutes for the spec
+group) is not CI's own.
 
 The time of ``.ci/run`` is out of reach of the 30 minutes aimed at after
 three attempts (best 30.7 minutes; 36.3 after the third, with 243 CPU
