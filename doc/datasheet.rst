@@ -1255,3 +1255,11 @@ from band 2 to band 3. Before the sampler's output latch and the demux
 outputs were resized (section 4), the lane at ss with doubled wires did not
 reach its transient: the sampler's outputs were not at logic levels 175 ps
 after the clock (sampler notes section 5).
+
+At ss with 0.665 V and 0 C (``make ss0c``, on the committed cells,
+schematic) the lane trained to band 3 code 126 and carried its 127 bits
+with no error: free-running error 554 ppm, start phase 0.020 UI, eye 384 mV
+/ 0.900 UI (model 406 mV / 0.943 UI), 0.162 pJ/bit. The ring started
+1.601 ns after release, and the worst of the 64 samplers after trim was
+2.25 mV. The table is ``doc/ss0c.rst``.
+
