@@ -443,14 +443,19 @@ def run_model(folder, plot=None, bathtub=None):
         training_plot(plot, found["training"]["runs"])
 
 
-def run_lane(folder, plot=None):
+def lane_setting(folder):
+    """Corner, supply, run folder and header of a bench that simulates the whole lane."""
     corner = spice.corner_from_environment()
-    vdd = float(corner["vdd"])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header_path(folder, corner)
     if not CHANNEL.is_file():
         raise BenchError(f"no channel netlist {CHANNEL.name}")
+    return corner, float(corner["vdd"]), folder, header
+
+
+def run_lane(folder, plot=None):
+    corner, vdd, folder, header = lane_setting(folder)
 
     total_bits = PREAMBLE + CHECKED + TAIL_BITS
     bits = prbs7(total_bits, PRBS_SEED)
@@ -615,13 +620,7 @@ def loop_blocks(runs, folder, header, vdd):
 
 
 def run_loop(folder):
-    corner = spice.corner_from_environment()
-    vdd = float(corner["vdd"])
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = spice.header_path(folder, corner)
-    if not CHANNEL.is_file():
-        raise BenchError(f"no channel netlist {CHANNEL.name}")
+    _, vdd, folder, header = lane_setting(folder)
 
     runs = model_bench.Runs(LOOP_WORKERS)
     failed = True
