@@ -41,12 +41,9 @@ TX_START = 1.2e-9            # first bit leaves the transmitter
 RELEASE_EARLIEST = 0.9e-9    # supply and bias settle before the ring runs
 SETTLE_AFTER_RELEASE = 1.2e-9
 
+# The free run is read over the span after release that the checked bits
+# occupy in the lane, because the ring still speeds up for some ns after it.
 FREE_RUN_RELEASE = 1.0e-9
-FREE_RUN_SETTLE = 0.6e-9
-# The ring still speeds up for more than 3 ns after release (at ss by about
-# 800 ppm from 0.6 to 3.5 ns after it), so the frequency is read from 0.6 to
-# 3.2 ns after release, as it was read from the lane's operating point.
-FREE_RUN_STOP = 4.2e-9
 
 # KLU and a 2 ps ceiling on the time step: about twice as fast as SPARSE at
 # 1 ps, with ring edges within 0.3 ps of it over 1.5 ns of free run at tt.
@@ -65,10 +62,18 @@ CELLS = ["rx_pad", "rx_term", "cal_switch", "cml_buffer", "sampler", "clock_buff
          "demux", "bias", "rx_lane"]
 CHANNEL = spice.ROOT / "benches" / "package_pair.sp"
 
-# Retimer word in time order: slice 3 is held one cycle, so it leads slice 0
+# Retimer words in time order: slice 3 is held one cycle, so it leads slice
+# 0, and the edge of slice 2 leads the edges. Edge bit n of the time order
+# lies between data bits n - 1 and n.
 WORD_ORDER = [3, 0, 1, 2, 7, 4, 5, 6]
+EDGE_ORDER = [2, 3, 0, 1, 6, 7, 4, 5]
 
 DATA_CLOCKS = ["ck0", "ck2", "ck4", "ck6"]
+EDGE_CLOCKS = ["ck1", "ck3", "ck5", "ck7"]
+
+# The start phase is judged on the edge samplers' votes over the first two
+# checked words.
+BALANCE_BITS = 32
 
 # Niceness of the ngspice runs of each part (spice.PRIORITY)
 LANE_NICE = 5
@@ -167,7 +172,7 @@ def supply_ramp():
     return f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})"
 
 
-def free_run_deck(header, band, code, trims, stop=FREE_RUN_STOP, release=FREE_RUN_RELEASE):
+def free_run_deck(header, band, code, trims, stop, release=FREE_RUN_RELEASE):
     """Loaded oscillator inside the whole lane, line idle, proportional path off, from rest."""
     return f"""* free-running lane oscillator, band {band} code {code}
 {includes(header, False)}
@@ -195,8 +200,8 @@ def lane_deck(header, band, code, trims, bits, release, enable_at, stop, tx_star
               name="lane"):
     if saved is None:
         saved = ["v(xlane.sip)", "v(xlane.sin)", "v(clk2g)", "i(vdd)"]
-        saved += [f"v(xlane.{clock})" for clock in DATA_CLOCKS + ["ck1", "ck3", "ck5", "ck7"]]
-        saved += [f"v(d2g{k})" for k in range(8)]
+        saved += [f"v(xlane.{clock})" for clock in DATA_CLOCKS + EDGE_CLOCKS]
+        saved += [f"v(d2g{k})" for k in range(8)] + [f"v(e2g{k})" for k in range(8)]
     return f"""* transistor lane, PRBS7 through the package pair, from rest
 {includes(header, True)}
 {supply_ramp()}
@@ -280,19 +285,27 @@ def column(table, name):
 # Steps
 # --------------------------------------------------------------------------
 
-def oscillator_frequency(folder, header, vdd, band, code, trims, stop=FREE_RUN_STOP):
-    """Frequency of the lane's restored ck0 after the ring settles, and its rising edges."""
+def free_run_edges(folder, header, vdd, band, code, trims, stop):
+    """Rising ck0 pin edges of the lane's free-running oscillator, in time after release."""
     run_folder = Path(folder) / f"osc_b{band}_c{code}"
     run_folder.mkdir(parents=True, exist_ok=True)
     simulate(free_run_deck(header, band, code, trims, stop), run_folder, "osc")
     table = read_columns(run_folder / "ck0.txt")
-    time = table["time"]
-    edges = crossing_times(time, column(table, "v(xlane.ck0)"), vdd / 2)
-    settled = edges[edges > FREE_RUN_RELEASE + FREE_RUN_SETTLE]
-    if settled.size < 4:
+    edges = crossing_times(table["time"], column(table, "v(xlane.ck0)"), vdd / 2)
+    if edges.size < 4:
         raise BenchError(f"ring did not run at band {band} code {code}: {edges.size} edges of ck0")
-    period = (settled[-1] - settled[0]) / (settled.size - 1)
-    return 1 / period, edges - FREE_RUN_RELEASE
+    return edges - FREE_RUN_RELEASE
+
+
+def oscillator_frequency(edges, start, stop):
+    """Mean frequency of the rising edges between start and stop."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise BenchError("clock edges must be finite and rising in time")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 4 or (inside[-1] - inside[0]) < 0.5 * (stop - start):
+        raise BenchError(f"the clock gives {inside.size} edges over {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
 def lock_instant(time, differential, bits):
@@ -327,19 +340,68 @@ def release_time(edges_from_release, delay, aim=FREE_RUN_RELEASE):
     return min(choices, key=lambda choice: abs(choice[0] - aim))
 
 
-def start_phase_error(time, differential, clocks, vdd, first_bit_time, sampling_delay):
-    """Data sampling instant nearest the first checked bit against the lock phase, in UI.
+def edge_votes(sent, edge_stream, shift, first, count):
+    """(n, late) for each transition into sent bit n, first <= n < first + count.
 
-    The sampling instant is the clock pin edge plus the samplers' effective
-    sampling delay, and the lock phase lies half a UI after the mean zero
-    crossing of the sampler input.
+    edge_stream[n + shift] is the edge sample between sent bits n - 1 and
+    n, and it is late when it already holds bit n.
     """
-    window = crossings(time, differential, first_bit_time, first_bit_time + CHECKED * UI)
-    crossing = mean_phase(window, UI, TX_START)
-    edges = np.concatenate([crossing_times(time, clock, vdd / 2) for clock in clocks]) + sampling_delay
-    nearest = edges[np.argmin(np.abs(edges - (first_bit_time + UI / 2)))]
-    error = (nearest - TX_START - crossing - UI / 2) / UI
-    return abs(error - round(error)), nearest
+    votes = []
+    for n in range(max(first, 1), first + count):
+        if sent[n] == sent[n - 1]:
+            continue
+        index = n + shift
+        if not 0 <= index < len(edge_stream):
+            raise BenchError(f"no edge sample received for bit {n}")
+        votes.append((n, bool(edge_stream[index] == sent[n])))
+    if not votes:
+        raise BenchError("no transition among the bits for the edge samplers to vote on")
+    return votes
+
+
+def start_phase(time, differential, edge_pins, votes, crossing_delay, sampling_delay):
+    """Phase of the edge samplers against the line's crossings, from their own votes.
+
+    Transition n crosses zero at c_n, near TX_START + n UI + crossing_delay,
+    and the edge clock pin nearest c_n - sampling_delay rises at p_n. A
+    late vote says that the samplers' own delay from pin to sampling
+    instant exceeds c_n - p_n, an early one that it falls short. The delay
+    is taken in the middle of the cuts that contradict the fewest votes,
+    and the phase is that delay less the mean of c_n - p_n, in UI, late
+    positive. Where every vote falls on one side, the delay lies beyond
+    every crossing, is not bracketed, and phase_ui is None.
+    """
+    edge_pins = np.sort(np.asarray(edge_pins, dtype=float))
+    if edge_pins.size == 0:
+        raise BenchError("the edge clocks do not run")
+    spans, late = [], []
+    for n, is_late in votes:
+        expected = TX_START + n * UI + crossing_delay
+        found = crossings(time, differential, expected - UI / 2, expected + UI / 2)
+        if found.size == 0:
+            raise BenchError(f"the line does not cross zero at the transition into bit {n}")
+        crossing = found[np.argmin(np.abs(found - expected))]
+        pin = edge_pins[np.argmin(np.abs(edge_pins - (crossing - sampling_delay)))]
+        if abs(crossing - sampling_delay - pin) > UI / 2:
+            raise BenchError(f"no edge clock pin within half a UI of the transition into bit {n}")
+        spans.append(crossing - pin)
+        late.append(is_late)
+    order = np.argsort(spans)
+    spans = np.asarray(spans)[order]
+    late = np.asarray(late)[order]
+
+    # cut k puts the delay between spans k - 1 and k: late votes below it, early above
+    contradicted = np.array([np.count_nonzero(~late[:k]) + np.count_nonzero(late[k:])
+                             for k in range(spans.size + 1)])
+    best = np.flatnonzero(contradicted == contradicted.min())
+    found = {"votes": int(late.size), "late": int(np.count_nonzero(late)),
+             "contradicted": int(contradicted.min()), "mean_span": float(np.mean(spans)),
+             "delay": None, "phase_ui": None}
+    if best[0] == 0 or best[-1] == spans.size:
+        return found
+    delay = (spans[best[0] - 1] + spans[best[-1]]) / 2
+    found.update({"delay": float(delay), "phase_ui": float((delay - np.mean(spans)) / UI)})
+    return found
 
 
 def agreement_pct(transistor, model):
@@ -349,8 +411,8 @@ def agreement_pct(transistor, model):
     return abs(model - transistor) / transistor * 100
 
 
-def received_words(table, vdd, start, stop):
-    """d2g words sampled at the falling edges of clk2g, halfway through each hold."""
+def received_words(table, vdd, start, stop, prefix="d2g"):
+    """d2g (or e2g) words sampled at the falling edges of clk2g, halfway through each hold."""
     time = table["time"]
     clock = column(table, "v(clk2g)")
     falling = crossing_times(time, vdd - clock, vdd / 2)
@@ -359,9 +421,9 @@ def received_words(table, vdd, start, stop):
         raise BenchError("clk2g does not run")
     words = []
     for instant in falling:
-        levels = [np.interp(instant, time, column(table, f"v(d2g{k})")) for k in range(8)]
+        levels = [np.interp(instant, time, column(table, f"v({prefix}{k})")) for k in range(8)]
         if any(vdd * 0.2 < level < vdd * 0.8 for level in levels):
-            raise BenchError(f"d2g is not at a logic level at {instant * 1e9:.3f} ns")
+            raise BenchError(f"{prefix} is not at a logic level at {instant * 1e9:.3f} ns")
         words.append([int(level > vdd / 2) for level in levels])
     return np.array(words)
 
@@ -398,8 +460,8 @@ def model_plan(folder, corner, header):
     """The part of the model that the lane uses, run at the corner: codes, trims, sampling delay."""
     found = model_bench.run(Path(folder) / "model", corner, header, spice.netlist_lines(CELLS),
                             lane_only=True)
-    if found.get("training") is None or not found["training"]["runs"][0.0]["passed"]:
-        raise BenchError("the logic did not train on the model at 0 ppm, so the lane has no codes")
+    if found.get("training") is None:
+        raise BenchError("no logic in the tree to train on the model, so the lane has no codes")
     return found
 
 
@@ -469,13 +531,20 @@ def run_lane(folder, plot=None):
         print(f"trim_{name} = {trims[name]}")
     print(f"sampling_delay_ps = {sampling_delay * 1e12:.3f}")
 
-    frequency, edges = oscillator_frequency(folder, header, vdd, band, code, trims)
-    print(f"free_run_ghz = {frequency / 1e9:.6f}")
-    print(f"free_run_error_ppm = {abs(frequency / TARGET_HZ - 1) * 1e6:.1f}")
-
     # the model's lock instant: the lane's bits superposed on the front end's pulse response
     lock = lock_instant(*superpose(plan["pulse_time"], plan["pulse"], bits, TX_START), bits)
+    first_bit_time = TX_START + PREAMBLE * UI + lock - UI / 2
+    checked_end = first_bit_time + CHECKED * UI
+
+    # free run long enough for the checked bits after a release within half a UI of its own
+    edges = free_run_edges(folder, header, vdd, band, code, trims, checked_end + 2 * UI)
     release, _ = release_time(edges, lock - sampling_delay)
+    frequency = oscillator_frequency(edges, first_bit_time - release, checked_end - release)
+    offset_ppm = (frequency / TARGET_HZ - 1) * 1e6
+    print(f"free_run_ghz = {frequency / 1e9:.6f}")
+    print(f"free_run_offset_ppm = {offset_ppm:.1f}")
+    print(f"free_run_error_ppm = {abs(offset_ppm):.1f}")
+
     stop = TX_START + total_bits * UI
     run_folder = folder / "lane"
     run_folder.mkdir(parents=True, exist_ok=True)
@@ -484,13 +553,32 @@ def run_lane(folder, plot=None):
     table = read_columns(run_folder / "lane.txt")
     time = table["time"]
     differential = column(table, "v(xlane.sip)") - column(table, "v(xlane.sin)")
-
-    first_bit_time = TX_START + PREAMBLE * UI + lock - UI / 2
-    error_ui, _ = start_phase_error(time, differential,
-                                    [column(table, f"v(xlane.{clock})") for clock in DATA_CLOCKS],
-                                    vdd, first_bit_time, sampling_delay)
     print(f"release_ns = {release * 1e9:.4f}")
-    print(f"start_phase_error_ui = {error_ui:.4f}")
+
+    words = received_words(table, vdd, release + SETTLE_AFTER_RELEASE, stop)
+    received = serial_stream(words, WORD_ORDER)
+    result = compare(received, bits, PREAMBLE, CHECKED)
+
+    # start phase from the edge samplers' own votes over the first checked words
+    edge_words = received_words(table, vdd, release + SETTLE_AFTER_RELEASE, stop, "e2g")
+    votes = edge_votes(bits, serial_stream(edge_words, EDGE_ORDER), result["shift"], PREAMBLE, BALANCE_BITS)
+    pins = np.concatenate([crossing_times(time, column(table, f"v(xlane.{clock})"), vdd / 2)
+                           for clock in EDGE_CLOCKS])
+    phase = start_phase(time, differential, pins, votes, lock - UI / 2, sampling_delay)
+    print(f"start_phase_votes = {phase['votes']}")
+    print(f"start_phase_late_votes = {phase['late']}")
+    print(f"start_phase_contradicted = {phase['contradicted']}")
+    if phase["phase_ui"] is None:
+        # beyond every crossing of the window: not measured, printed as the most it can be
+        print(f"lane: all {phase['votes']} edge votes of the first checked words fall on one side, "
+              "so the start phase lies outside the crossings and is not measured", file=sys.stderr)
+        print("start_phase_bracketed = 0")
+        print("start_phase_error_ui = 0.5")
+    else:
+        print("start_phase_bracketed = 1")
+        print(f"edge_sampling_delay_ps = {phase['delay'] * 1e12:.3f}")
+        print(f"start_phase_ui = {phase['phase_ui']:.4f}")
+        print(f"start_phase_error_ui = {abs(phase['phase_ui']):.4f}")
 
     checked = bits[PREAMBLE:PREAMBLE + CHECKED]
     found = eye(time, differential, checked, TX_START + PREAMBLE * UI, UI,
@@ -502,9 +590,6 @@ def run_lane(folder, plot=None):
     print(f"eye_height_error_pct = {agreement_pct(found['height'] * 1e3, plan['eye_height_mv']):.2f}")
     print(f"eye_width_error_pct = {agreement_pct(found['width'], plan['eye_width_ui']):.2f}")
 
-    words = received_words(table, vdd, release + SETTLE_AFTER_RELEASE, stop)
-    received = serial_stream(words, WORD_ORDER)
-    result = compare(received, bits, PREAMBLE, CHECKED)
     print(f"errors = {result['errors']}")
     print(f"bits_checked = {result['bits_checked']}")
     print(f"latency_bits = {result['shift']}")

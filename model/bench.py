@@ -268,8 +268,13 @@ def logic_trainer():
     return module.train
 
 
-def training(params, folder, lane_only):
-    trainer = logic_trainer()
+def training(params, folder, lane_only, trainer=None):
+    """The logic trained on the model at each offset of TRAIN_PPM (0 ppm alone for the lane).
+
+    A training that does not pass ends the bench: its train_us is the
+    time at which it stopped, locked or not, so it says nothing of the row.
+    """
+    trainer = trainer or logic_trainer()
     if trainer is None:
         return None
     Path(folder).mkdir(parents=True, exist_ok=True)
@@ -277,11 +282,14 @@ def training(params, folder, lane_only):
     params.to_json(path)
     runs = {}
     for ppm in ([0.0] if lane_only else TRAIN_PPM):
-        runs[ppm] = trainer(path, ppm, Path(folder) / f"train_{ppm:+.0f}ppm")
+        run = trainer(path, ppm, Path(folder) / f"train_{ppm:+.0f}ppm")
+        if not run["passed"]:
+            raise ModelBenchError(f"the logic's training at {ppm:+.0f} ppm did not pass: state {run['state']}, "
+                                  f"cause {run['cause']}, stopped after {run['train_us']:.2f} us")
+        runs[ppm] = run
     result = {"runs": runs, "band": runs[0.0]["band"], "code": runs[0.0]["code"],
-              "trims": runs[0.0]["trims"], "passed": all(run["passed"] for run in runs.values())}
+              "trims": runs[0.0]["trims"], "passed": True}
     if not lane_only:
-        # a run that never locks reports the whole length of its run
         result["train_us"] = max(runs[ppm]["train_us"] for ppm in (5000.0, -5000.0))
     return result
 

@@ -57,38 +57,129 @@ def test_lock_instant_fails_on_a_flat_line():
 
 
 # --------------------------------------------------------------------------
-# Start phase
+# Start phase from the edge samplers' votes
 # --------------------------------------------------------------------------
 
-def start_phase(pin_offset, sampling_delay, delay=4.0 * UI):
-    time, differential = line(delay)
-    first_bit_time = lane.TX_START + lane.PREAMBLE * UI + delay
-    lock = first_bit_time + UI / 2
-    pins = lock + pin_offset - sampling_delay + np.arange(-4, 40) * 4 * UI
-    return lane.start_phase_error(time, differential, [clock(pins, time)], 0.7,
-                                  first_bit_time, sampling_delay)[0]
+DELAY = 4.0 * UI
+# crossings spread over about 0.1 UI by the pattern, as ISI spreads them
+SPREAD = 0.05 * UI * np.sin(2.4 * np.arange(len(BITS)))
 
 
-def test_start_phase_zero_at_lock():
-    assert start_phase(0.0, 8e-12) == pytest.approx(0.0, abs=0.01)
+def jittered_line(rise=20e-12, amplitude=0.1):
+    """The lane's bits with the crossing into bit n at TX_START + n UI + DELAY + SPREAD[n]."""
+    time = np.arange(0, lane.TX_START + (len(BITS) + 20) * UI, STEP)
+    launches = lane.TX_START + np.arange(len(BITS)) * UI + DELAY + SPREAD
+    index = np.clip(np.searchsorted(launches, time) - 1, 0, len(BITS) - 1)
+    level = np.where(np.asarray(BITS)[index] == 1, amplitude, -amplitude)
+    previous = np.where(np.asarray(BITS)[np.maximum(index - 1, 0)] == 1, amplitude, -amplitude)
+    ramp = np.clip((time - launches[index]) / rise + 0.5, 0, 1)
+    return time, previous + (level - previous) * ramp
 
 
-@pytest.mark.parametrize("offset_ui", [0.2, -0.3])
-def test_start_phase_gives_the_offset(offset_ui):
-    assert start_phase(offset_ui * UI, 8e-12) == pytest.approx(abs(offset_ui), abs=0.01)
+def lane_start(assumed_delay, true_delay, pin_offset=0.0):
+    """Edge pins aimed with the assumed delay, votes cast at the true one, as the lane bench reads them."""
+    time, differential = jittered_line()
+    crossings = lane.TX_START + np.arange(len(BITS)) * UI + DELAY + SPREAD
+    pins = lane.TX_START + np.arange(len(BITS)) * UI + DELAY - assumed_delay + pin_offset
+    edge_stream = [BITS[n] if pins[n] + true_delay > crossings[n] else BITS[n - 1]
+                   for n in range(1, len(BITS))]
+    # edge_stream[k] lies between bits k and k + 1, so bit n's edge sample is at n - 1
+    votes = lane.edge_votes(BITS, edge_stream, -1, lane.PREAMBLE, lane.BALANCE_BITS)
+    return lane.start_phase(time, differential, pins, votes, DELAY, assumed_delay)
 
 
-def test_start_phase_adds_the_sampling_delay_to_the_pins():
-    # Pins placed for an 8 ps delay and measured as if the delay were 0
-    # (or its sign swapped) must read 8 ps (16 ps) off, 0.128 (0.256) UI.
-    time, differential = line(4.0 * UI)
-    first_bit_time = lane.TX_START + lane.PREAMBLE * UI + 4.0 * UI
-    pins = first_bit_time + UI / 2 - 8e-12 + np.arange(-4, 40) * 4 * UI
-    clocks = [clock(pins, time)]
-    assert lane.start_phase_error(time, differential, clocks, 0.7, first_bit_time, 0.0)[0] == \
-        pytest.approx(8e-12 / UI, abs=0.01)
-    assert lane.start_phase_error(time, differential, clocks, 0.7, first_bit_time, -8e-12)[0] == \
-        pytest.approx(16e-12 / UI, abs=0.01)
+def row_figure(found):
+    return 0.5 if found["phase_ui"] is None else abs(found["phase_ui"])
+
+
+def test_start_phase_zero_when_the_delay_is_right():
+    found = lane_start(8e-12, 8e-12)
+    assert found["phase_ui"] == pytest.approx(0.0, abs=0.01)
+    assert found["delay"] == pytest.approx(8e-12 + np.mean(SPREAD[[n for n, _ in lane.edge_votes(
+        BITS, BITS[1:], -1, lane.PREAMBLE, lane.BALANCE_BITS)]]), abs=0.01 * UI)
+    assert found["contradicted"] == 0
+
+
+@pytest.mark.parametrize("offset_ui", [0.02, -0.02])
+def test_start_phase_gives_the_offset_with_its_sign(offset_ui):
+    # pins late by 0.02 UI put the sampling instants after the crossings: late positive
+    found = lane_start(8e-12, 8e-12, offset_ui * UI)
+    assert found["phase_ui"] == pytest.approx(offset_ui, abs=0.008)
+
+
+@pytest.mark.parametrize("true_delay", [16e-12, 4e-12])
+def test_start_phase_sees_a_sampling_delay_off_by_two(true_delay):
+    # aimed with 8 ps where the samplers take 16 ps (or 4 ps): 0.128 (0.064) UI off,
+    # beyond every crossing of the window, so the row's figure fails
+    found = lane_start(8e-12, true_delay)
+    assert found["phase_ui"] is None
+    assert found["late"] == (found["votes"] if true_delay > 8e-12 else 0)
+    assert row_figure(found) > 0.1
+
+
+def test_start_phase_does_not_take_the_assumed_delay_as_the_answer():
+    # the assumed delay only pairs pins with crossings; 2 ps off it still reads the truth
+    assert lane_start(8e-12, 8e-12)["phase_ui"] == pytest.approx(
+        lane_start(10e-12, 8e-12, 2e-12)["phase_ui"], abs=0.008)
+
+
+def test_edge_votes_late_and_early():
+    sent = [0, 0, 1, 1, 0, 1, 1, 1]
+    edges = [9, 9, 1, 9, 1, 0, 9, 9]       # 9 never read: no transition there
+    votes = lane.edge_votes(sent, edges, 0, 1, 7)
+    assert votes == [(2, True), (4, False), (5, False)]
+    shifted = lane.edge_votes(sent, [7, 7] + edges, 2, 1, 7)
+    assert shifted == votes
+
+
+def test_edge_votes_fail_outside_the_stream_or_without_transitions():
+    with pytest.raises(lane.BenchError):
+        lane.edge_votes([0, 1, 0, 1], [0, 1], 3, 1, 3)
+    with pytest.raises(lane.BenchError):
+        lane.edge_votes([1, 1, 1, 1], [1, 1, 1, 1], 0, 1, 3)
+
+
+def test_start_phase_fails_without_crossings_or_pins():
+    time = np.arange(0, 20e-9, STEP)
+    votes = [(lane.PREAMBLE + 1, True)]
+    with pytest.raises(lane.BenchError):
+        lane.start_phase(time, np.full(time.size, 0.05), [1e-9], votes, DELAY, 8e-12)
+    time, differential = jittered_line()
+    with pytest.raises(lane.BenchError):
+        lane.start_phase(time, differential, [], votes, DELAY, 8e-12)
+    with pytest.raises(lane.BenchError):
+        lane.start_phase(time, differential, [0.1e-9], votes, DELAY, 8e-12)
+
+
+# --------------------------------------------------------------------------
+# Free-running frequency
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset_ppm", [300.0, -700.0])
+def test_free_run_frequency_with_its_sign(offset_ppm):
+    period = 1 / (lane.TARGET_HZ * (1 + offset_ppm * 1e-6))
+    edges = np.arange(0.1e-9, 12e-9, period)
+    frequency = lane.oscillator_frequency(edges, 2.3e-9, 10.3e-9)
+    assert (frequency / lane.TARGET_HZ - 1) * 1e6 == pytest.approx(offset_ppm, abs=2.0)
+
+
+def test_free_run_frequency_only_over_its_span():
+    # 800 ppm slow for 3 ns after release, on target afterwards
+    slow = np.arange(0.0, 3e-9, 1 / (lane.TARGET_HZ * (1 - 800e-6)))
+    fast = slow[-1] + np.arange(1, 40) / lane.TARGET_HZ
+    edges = np.concatenate([slow, fast])
+    assert lane.oscillator_frequency(edges, 3.1e-9, 12e-9) == pytest.approx(lane.TARGET_HZ, rel=2e-6)
+    assert lane.oscillator_frequency(edges, 0.0, 3e-9) == pytest.approx(lane.TARGET_HZ * (1 - 800e-6), rel=2e-6)
+
+
+def test_free_run_frequency_fails_on_too_few_or_garbled_edges():
+    edges = np.arange(0.0, 12e-9, 250e-12)
+    with pytest.raises(lane.BenchError):
+        lane.oscillator_frequency(edges[:10], 2.3e-9, 10.3e-9)
+    with pytest.raises(lane.BenchError):
+        lane.oscillator_frequency(np.where(np.arange(edges.size) == 20, np.nan, edges), 2.3e-9, 10.3e-9)
+    with pytest.raises(lane.BenchError):
+        lane.oscillator_frequency(edges[::-1], 2.3e-9, 10.3e-9)
 
 
 # --------------------------------------------------------------------------

@@ -182,6 +182,41 @@ def test_figures_list_only_what_was_made():
     assert bench.figures(result) == [("dac_monotonic", 1.0), ("margin_ui", 0.3)]
 
 
+def fake_trainer(outcomes):
+    """A stand-in for the logic's training: (passed, train_us, cause) at each offset."""
+    def train(params_json, data_ppm, folder):
+        passed, train_us, cause = outcomes[data_ppm]
+        return {"train_us": train_us, "band": 2, "code": 36, "trims": {}, "passed": passed,
+                "cause": cause, "state": "LOCKED" if passed else "FAIL", "trace": []}
+    return train
+
+
+def test_training_takes_the_slower_of_the_two_offsets(tmp_path):
+    from model import bench
+    outcomes = {5000.0: (True, 23.1, 0), -5000.0: (True, 24.0, 0), 0.0: (True, 22.5, 0)}
+    found = bench.training(LoopParams.nominal(), tmp_path, False, fake_trainer(outcomes))
+    assert found["train_us"] == 24.0
+    outcomes[5000.0], outcomes[-5000.0] = outcomes[-5000.0], outcomes[5000.0]
+    assert bench.training(LoopParams.nominal(), tmp_path, False, fake_trainer(outcomes))["train_us"] == 24.0
+
+
+@pytest.mark.parametrize("ppm", [5000.0, -5000.0, 0.0])
+def test_failed_training_fails_the_bench(tmp_path, ppm):
+    # the vote fault ended in FAIL after 33.07 us, inside the 50 us row
+    from model import bench
+    outcomes = {5000.0: (True, 23.1, 0), -5000.0: (True, 24.0, 0), 0.0: (True, 22.5, 0)}
+    outcomes[ppm] = (False, 33.07, 7)
+    with pytest.raises(bench.ModelBenchError, match="cause 7"):
+        bench.training(LoopParams.nominal(), tmp_path, False, fake_trainer(outcomes))
+
+
+def test_failed_training_fails_the_lane_part(tmp_path):
+    from model import bench
+    outcomes = {0.0: (False, 1.75, 3)}
+    with pytest.raises(bench.ModelBenchError, match="cause 3"):
+        bench.training(LoopParams.nominal(), tmp_path, True, fake_trainer(outcomes))
+
+
 # --------------------------------------------------------------------------
 # Lock point of the stairs' own points
 # --------------------------------------------------------------------------

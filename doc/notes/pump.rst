@@ -250,8 +250,8 @@ The figures below come from ``python3 benches/lane.py loop --out
 the tree with ``tests/faults/pump_up_down_swapped.patch`` applied (``--out
 /tmp/loop/fault1``). The slopes marked lane come from the schematic
 (transistor) lane, the model's from the loop model built from schematic
-block runs. Both runs were made with the machine shared by two other
-engineers, and the times include every ngspice run of the bench.
+block runs. The times include every ngspice run of the bench, and other
+runs shared the machine's cores meanwhile.
 
 .. list-table::
    :header-rows: 1
