@@ -234,8 +234,14 @@ xbuf bufip bufin sip sin ib_cml vdd 0 cml_buffer
 xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
 * idle samplers as the buffer's load, clocks low
 {chr(10).join(f"xs{k} sip sin 0 q{k} qb{k} 0 0 0 0 0 0 vdd 0 sampler" for k in range(8))}
+* wires as in the lane
 cw_sip sip 0 {{8f*wire}}
 cw_sin sin 0 {{8f*wire}}
+cw_padp padp 0 {{4f*wire}}
+cw_padn padn 0 {{4f*wire}}
+cw_vct vct 0 {{2f*wire}}
+cw_bufip bufip 0 {{1f*wire}}
+cw_bufin bufin 0 {{1f*wire}}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -265,6 +271,8 @@ def read_columns(path):
         raise BenchError(f"waveform file {path.name} holds a line that is not numbers") from None
     if data.ndim != 2 or data.shape[1] != len(names):
         raise BenchError(f"waveform file {path.name} has ragged columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"waveform file {path.name} holds a value that is not a number")
     keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
     return {name.lower(): data[keep, index] for index, name in enumerate(names)}
 

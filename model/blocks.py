@@ -511,9 +511,13 @@ cqb qb 0 1.5f
 
 def clock_load(folder, header):
     """Capacitance that draws the sampler clock pin's charge of one rising edge (F)."""
-    folder = Path(folder) / "clock_load"
-    simulate(clock_load_deck(header), folder, "clock")
-    table = read_columns(folder / "clock.txt")
+    simulate(clock_load_deck(header), Path(folder) / "clock_load", "clock")
+    return clock_load_measured(folder)
+
+
+def clock_load_measured(folder):
+    """clock_load() from the waveforms of its run."""
+    table = read_columns(Path(folder) / "clock_load" / "clock.txt")
     time = table["time"]
     clock = column(table, "v(clk)")
     supply = float(np.max(clock))
@@ -522,17 +526,30 @@ def clock_load(folder, header):
     rising = rising[rising > 0.5e-9]
     if rising.size == 0 or supply < 0.5:
         raise BlockError("the sampler clock does not rise")
-    start = falling[falling < rising[0]][-1]
-    stop = falling[falling > rising[0]]
-    if stop.size == 0:
-        raise BlockError("the sampler clock does not fall after its rise")
-    inside = (time >= start) & (time <= stop[0])
-    charge = np.trapezoid(column(table, "i(vsense)")[inside], time[inside])
+    before = falling[falling < rising[0]]
+    after = falling[falling > rising[0]]
+    if before.size == 0 or after.size == 0:
+        raise BlockError("the sampler clock does not fall before and after its rise")
+
+    # The window runs from the middle of the low phase to the middle of the
+    # high phase, with interpolated ends. A gate load draws no net charge
+    # over a whole period, so a window from fall to fall reads only the
+    # current cut off at its own ends.
+    start = (before[-1] + rising[0]) / 2
+    stop = (rising[0] + after[0]) / 2
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
     # current into the sense source's positive node flows into the pin
-    load = abs(charge) / supply
+    charge = np.trapezoid(np.interp(points, time, column(table, "i(vsense)")), points)
+    swing = float(np.interp(stop, time, clock) - np.interp(start, time, clock))
+    if swing < 0.8 * supply:
+        raise BlockError(f"the sampler clock swings {swing * 1e3:.0f} mV across its rising edge")
+    if charge <= 0:
+        raise BlockError("the sampler clock pin gives up charge on a rising edge")
+    load = charge / swing
     if not 0.05e-15 < load < 20e-15:
         raise BlockError(f"sampler clock load of {load * 1e15:.3f} fF is not believable")
-    return load
+    return float(load)
 
 
 # --------------------------------------------------------------------------

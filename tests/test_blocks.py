@@ -278,3 +278,211 @@ def test_a_deck_without_the_options_is_not_retried(monkeypatch, tmp_path):
     with pytest.raises(blocks.spice.SpiceError):
         blocks.simulate("* deck\n.control\noption klu\nop\n.endc\n", tmp_path, "op")
     assert seen == ["option klu"]
+
+
+# --------------------------------------------------------------------------
+# Waveform files with values that are not numbers
+# --------------------------------------------------------------------------
+
+def write_table(path, table):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.10e",
+               header=" ".join(names), comments=" ")
+
+
+@pytest.mark.parametrize("value", ["nan", "-nan", "inf", "-inf"])
+def test_a_value_that_is_not_a_number_fails(tmp_path, value):
+    path = tmp_path / "sweep.txt"
+    path.write_text(f" time i(vring)\n 0.0e+00 2.0e-03\n 1.0e-11 {value}\n 2.0e-11 2.0e-03\n")
+    with pytest.raises(BlockError, match="sweep.txt"):
+        blocks.read_columns(path)
+
+
+# --------------------------------------------------------------------------
+# Latency
+# --------------------------------------------------------------------------
+
+VDD = 0.7
+# clocks() puts the rising crossings of ck k this long after k/8 of a period
+CLOCK_EDGE = 5e-12
+
+
+def latency_table(frequency, latency_slots, tau, sign=1, delay=8e-12, input_at=30e-12, vote=True):
+    """Clocks, one input transition and vp answering a vote of four slots a known time after
+    the data sample that completes it."""
+    table = clocks(frequency, stop=blocks.LATENCY_STOP)
+    time = table["time"]
+    slot = 1 / (4 * frequency)
+    crossing = blocks.LATENCY_STEP + input_at
+    differential = 0.05 * np.clip((time - crossing) / 10e-12, -1, 1)
+    table["v(sip)"] = 0.5 + differential / 2
+    table["v(sin)"] = 0.5 - differential / 2
+
+    # data samples: rising edges of ck0, ck2, ck4 and ck6, a slot apart
+    samples = CLOCK_EDGE + delay + np.arange(int(blocks.LATENCY_STOP / slot) + 1) * slot
+    sample = samples[samples > crossing][0]
+    assert min(abs(samples - crossing)) > 10e-12
+
+    start = sample + latency_slots * slot
+    width = 4 * slot
+    rise = 0.02 * (1 - np.exp(-np.clip(time - start, 0, width) / tau))
+    response = rise * np.exp(-np.clip(time - start - width, 0, None) / tau)
+    table["v(vp)"] = 0.46 + (sign * response if vote else 0.0 * time)
+    table["v(xcp.vref)"] = np.full(time.size, 0.43)
+    return table
+
+
+@pytest.mark.parametrize("frequency, latency_slots, tau, sign",
+                         [(4.0e9, 7.3, 170e-12, 1), (3.6e9, 9.6, 85e-12, -1), (4.2e9, 5.2, 120e-12, 1)])
+def test_latency_of_a_known_vote(tmp_path, frequency, latency_slots, tau, sign):
+    table = latency_table(frequency, latency_slots, tau, sign)
+    write_table(tmp_path / "latency" / "latency.txt", table)
+    found, ring = blocks.latency_measured(tmp_path, VDD, 8e-12, tau)
+    assert found == pytest.approx(latency_slots, abs=0.03)
+    assert ring == pytest.approx(frequency, rel=2e-4)
+
+
+def test_latency_counts_from_the_sample_with_its_delay(tmp_path):
+    # with the delay left out, or its sign swapped, the vote would lie 8 or 16 ps later
+    table = latency_table(4e9, 7.3, 170e-12, delay=8e-12)
+    write_table(tmp_path / "latency" / "latency.txt", table)
+    slot = 1 / 16e9
+    assert blocks.latency_measured(tmp_path, VDD, 8e-12, 170e-12)[0] == pytest.approx(7.3, abs=0.03)
+    assert blocks.latency_measured(tmp_path, VDD, 0.0, 170e-12)[0] == pytest.approx(7.3 + 8e-12 / slot, abs=0.03)
+
+
+def test_latency_run_then_measurement(tmp_path, monkeypatch):
+    table = latency_table(4e9, 6.4, 170e-12)
+
+    def run(deck, folder, name, cpu_s=3600):
+        write_table(folder / f"{name}.txt", table)
+        return ""
+
+    monkeypatch.setattr(blocks, "simulate", run)
+    found, ring = blocks.latency(tmp_path, "header.spice", VDD, 2, 35, 8e-12, 170e-12)
+    assert found == pytest.approx(6.4, abs=0.03) and ring == pytest.approx(4e9, rel=2e-4)
+
+
+def test_latency_without_a_vote_fails(tmp_path):
+    table = latency_table(4e9, 7.3, 170e-12, vote=False)
+    write_table(tmp_path / "latency" / "latency.txt", table)
+    with pytest.raises(BlockError, match="no vote"):
+        blocks.latency_measured(tmp_path, VDD, 8e-12, 170e-12)
+
+
+def test_latency_without_an_input_transition_fails(tmp_path):
+    table = latency_table(4e9, 7.3, 170e-12)
+    table["v(sip)"], table["v(sin)"] = np.full(table["time"].size, 0.475), np.full(table["time"].size, 0.525)
+    write_table(tmp_path / "latency" / "latency.txt", table)
+    with pytest.raises(BlockError, match="do not cross"):
+        blocks.latency_measured(tmp_path, VDD, 8e-12, 170e-12)
+
+
+def test_latency_with_a_stopped_clock_fails(tmp_path):
+    table = latency_table(4e9, 7.3, 170e-12)
+    table["v(ck6)"] = np.zeros(table["time"].size)
+    write_table(tmp_path / "latency" / "latency.txt", table)
+    with pytest.raises(BlockError, match="ck6"):
+        blocks.latency_measured(tmp_path, VDD, 8e-12, 170e-12)
+
+
+def test_latency_without_its_file_fails(tmp_path):
+    with pytest.raises(BlockError, match="latency.txt"):
+        blocks.latency_measured(tmp_path, VDD, 8e-12, 170e-12)
+
+
+def test_latency_with_a_garbled_file_fails(tmp_path):
+    table = latency_table(4e9, 7.3, 170e-12)
+    path = tmp_path / "latency" / "latency.txt"
+    write_table(path, table)
+    lines = path.read_text().splitlines()
+    lines[3000] = lines[3000].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BlockError, match="latency.txt"):
+        blocks.latency_measured(tmp_path, VDD, 8e-12, 170e-12)
+
+
+def test_latency_without_the_pump_reference_fails(tmp_path):
+    table = latency_table(4e9, 7.3, 170e-12)
+    del table["v(xcp.vref)"]
+    write_table(tmp_path / "latency" / "latency.txt", table)
+    with pytest.raises(BlockError, match="xcp.vref"):
+        blocks.latency_measured(tmp_path, VDD, 8e-12, 170e-12)
+
+
+# --------------------------------------------------------------------------
+# Sampler clock load
+# --------------------------------------------------------------------------
+
+def clock_pin(load, nonlinear=False, vdd=0.72, step=2e-12, period=250e-12, edge=30e-12):
+    """Buffer output into a pin of a known capacitance, on ngspice's 2 ps points.
+
+    Rising edges are centred 146.7 ps into each period and falling edges
+    123.75 ps later, both raised cosines, so no edge lies on a time point.
+    Given nonlinear, the pin's capacitance rises from 0.5 to 1.5 times load
+    across the swing, which draws the same charge.
+    """
+    time = np.arange(0, 1.0e-9 + step / 2, step)
+    high = 123.75e-12
+    phase = (time - 146.7e-12 + edge / 2) % period
+    rising = phase < edge
+    falling = (phase >= high) & (phase < high + edge)
+    voltage = np.where(phase < high, vdd, 0.0)
+    voltage = np.where(rising, vdd * (1 - np.cos(np.pi * phase / edge)) / 2, voltage)
+    voltage = np.where(falling, vdd * (1 + np.cos(np.pi * (phase - high) / edge)) / 2, voltage)
+    slope = np.where(rising, vdd * np.pi / (2 * edge) * np.sin(np.pi * phase / edge), 0.0)
+    slope = np.where(falling, -vdd * np.pi / (2 * edge) * np.sin(np.pi * (phase - high) / edge), slope)
+    capacitance = load * (0.5 + voltage / vdd) if nonlinear else np.full(time.size, load)
+    return {"time": time, "i(vsense)": capacitance * slope, "v(clk)": voltage}
+
+
+@pytest.mark.parametrize("load, nonlinear", [(1.28e-15, False), (0.6e-15, False), (2.5e-15, True)])
+def test_clock_load_of_a_known_capacitance(tmp_path, load, nonlinear):
+    write_table(tmp_path / "clock_load" / "clock.txt", clock_pin(load, nonlinear))
+    assert blocks.clock_load_measured(tmp_path) * 1e15 == pytest.approx(load * 1e15, rel=0.01)
+
+
+def test_clock_load_run_then_measurement(tmp_path, monkeypatch):
+    def run(deck, folder, name, cpu_s=3600):
+        assert "clock_buffer" in deck and "vsense ck clk 0" in deck
+        write_table(folder / f"{name}.txt", clock_pin(1.28e-15))
+        return ""
+
+    monkeypatch.setattr(blocks, "simulate", run)
+    assert blocks.clock_load(tmp_path, "header.spice") * 1e15 == pytest.approx(1.28, rel=0.01)
+
+
+def test_clock_load_with_the_current_reversed_fails(tmp_path):
+    table = clock_pin(1.28e-15)
+    table["i(vsense)"] = -table["i(vsense)"]
+    write_table(tmp_path / "clock_load" / "clock.txt", table)
+    with pytest.raises(BlockError, match="gives up charge"):
+        blocks.clock_load_measured(tmp_path)
+
+
+def test_clock_load_of_a_clock_that_does_not_rise_fails(tmp_path):
+    table = clock_pin(1.28e-15)
+    table["v(clk)"] = np.zeros(table["time"].size)
+    write_table(tmp_path / "clock_load" / "clock.txt", table)
+    with pytest.raises(BlockError, match="does not rise"):
+        blocks.clock_load_measured(tmp_path)
+
+
+def test_clock_load_of_an_unbelievable_pin_fails(tmp_path):
+    write_table(tmp_path / "clock_load" / "clock.txt", clock_pin(40e-15))
+    with pytest.raises(BlockError, match="not believable"):
+        blocks.clock_load_measured(tmp_path)
+
+
+def test_clock_load_without_its_file_fails(tmp_path):
+    with pytest.raises(BlockError, match="clock.txt"):
+        blocks.clock_load_measured(tmp_path)
+
+
+def test_clock_load_without_its_current_fails(tmp_path):
+    table = clock_pin(1.28e-15)
+    del table["i(vsense)"]
+    write_table(tmp_path / "clock_load" / "clock.txt", table)
+    with pytest.raises(BlockError, match="vsense"):
+        blocks.clock_load_measured(tmp_path)

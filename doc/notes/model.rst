@@ -68,6 +68,7 @@ The block simulations are listed below.
    * - front
      - the lane bench's front end deck: transmitter, package pair, pads,
        termination, calibration switch, buffer and eight idle samplers,
+       with the lane's wire capacitors on every net between them,
        from the operating point with the line in a zero, six zeros, a one
        and forty zeros
      - pulse response at the sampler inputs
@@ -444,7 +445,7 @@ Ring decks at the lane's cost per ns
 With the eight samplers, the retimer and the divider on the clocks, a
 ring deck ran at about 45 s a nanosecond, close to the whole lane. The
 sampler clock pins are now capacitors that draw the charge of one pin on
-a rising edge (0.35 fF at tt), measured at the same corner, and the ring
+a rising edge (1.28 fF at tt), measured at the same corner, and the ring
 decks run at about 20 s a nanosecond. The latency run keeps the real
 samplers and retimer.
 
@@ -535,3 +536,37 @@ block run now also ends the bench's other runs at once: in that sign-off
 run the lane at ss with doubled wires failed in its sampler bank after
 49 s and still ran its stairs, sources and latency for another 6 minutes.
 
+Clock load read over a whole period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock load run integrated the pin current from the falling edge
+before a rising edge to the falling edge after it, a whole period, and
+cut the window at the run's 2 ps time points. Over a whole period a gate
+load draws no net charge, so the result was the current of the two
+falling edges lost at the window's ends: 0.40 fF at tt, where the pin
+draws 0.895 fC across a 0.70 V rising edge, 1.28 fF (schematic,
+``model.blocks.clock_load`` at tt). The charge is now taken from the middle
+of the low phase to the middle of the high phase with interpolated ends,
+and divided by the clock's swing over that window. A charge that is not
+positive fails the run. The ring frequency hardly depends on the load,
+because the clock buffers stand between it and the ring: a direct run at
+band 2, code 35 gave 3.998397 GHz with 0.40 fF and 3.998404 GHz with
+1.28 fF (schematic, ``model.blocks.direct_frequency`` at tt).
+
+Front end without the input wires
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The front end deck of the pulse response carried the wires on sip and sin
+but not those on padp, padn, vct, bufip and bufin that the top level
+places. They are now in the deck in the top level's form. The model eye
+at tt moved from 377.09 mV / 0.9375 UI to 376.59 mV / 0.9355 UI
+(``model.blocks.front_pulse`` at tt with the lane bench's cells, then
+``model.pulse.deterministic_eye``).
+
+Waveform values that are not numbers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane bench's reader accepted nan and inf, and a d2g3 column of NaN was
+read back as bit 0 because a comparison with NaN is false. The lane
+bench's and the block runs' readers now fail on any value that is not a
+finite number, and name the file.
