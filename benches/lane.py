@@ -407,8 +407,10 @@ def start_phase(time, differential, edge_pins, votes, crossing_delay, sampling_d
              "delay": None, "phase_ui": None}
     if best[0] == 0 or best[-1] == spans.size:
         return found
-    delay = (spans[best[0] - 1] + spans[best[-1]]) / 2
-    found.update({"delay": float(delay), "phase_ui": float((delay - np.mean(spans)) / UI)})
+    low, high = spans[best[0] - 1], spans[best[-1]]
+    delay = (low + high) / 2
+    found.update({"delay": float(delay), "phase_ui": float((delay - np.mean(spans)) / UI),
+                  "bracket_ui": float((high - low) / UI)})
     return found
 
 
@@ -507,10 +509,10 @@ def run_model(folder, plot=None, bathtub=None):
         print(f"{name} = {value:.6g}")
     if bathtub:
         model_bench.bathtub_plot(bathtub, found)
-    if plot:
-        if found.get("training") is None:
-            raise BenchError("no training to plot")
-        training_plot(plot, found["training"]["runs"])
+    # every run keeps its own plot, from which the documents take theirs
+    if found.get("training") is None:
+        raise BenchError("no training to plot")
+    training_plot(plot or folder / "training.png", found["training"]["runs"])
 
 
 def lane_setting(folder):
@@ -586,6 +588,7 @@ def run_lane(folder, plot=None):
         print("start_phase_bracketed = 1")
         print(f"edge_sampling_delay_ps = {phase['delay'] * 1e12:.3f}")
         print(f"start_phase_ui = {phase['phase_ui']:.4f}")
+        print(f"start_phase_bracket_ui = {phase['bracket_ui']:.4f}")
         print(f"start_phase_error_ui = {abs(phase['phase_ui']):.4f}")
 
     checked = bits[PREAMBLE:PREAMBLE + CHECKED]
@@ -606,8 +609,7 @@ def run_lane(folder, plot=None):
                             TX_START + PREAMBLE * UI, TX_START + (PREAMBLE + CHECKED) * UI)
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
 
-    if plot:
-        eye_plot(plot, time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED)
+    eye_plot(plot or folder / "eye.png", time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED)
 
 
 # --------------------------------------------------------------------------
