@@ -705,11 +705,29 @@ def run_loop(folder):
     print(f"polarity_ratio = {difference / model_difference:.4f}")
 
 
+# --------------------------------------------------------------------------
+# Frequency table
+# --------------------------------------------------------------------------
+
+# The model bench's f(band, code) and its figures alone, for the fault that
+# must move a row of the model at one corner.
+TABLE_NICE = 0
+
+
+def run_table(folder):
+    corner = spice.corner_from_environment()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found = model_bench.table(folder, corner, spice.header_path(folder, corner), spice.netlist_lines(CELLS))
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("part", nargs="?", choices=["model", "lane", "loop"], default="lane",
+    parser.add_argument("part", nargs="?", choices=["model", "lane", "loop", "table"], default="lane",
                         help="the model bench alone, the model's lane part and the transistor lane, "
-                             "or two short lane runs either side of lock")
+                             "two short lane runs either side of lock, or the model's frequency table alone")
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
     parser.add_argument("--bathtub", help="PNG of the statistical eye's bathtub (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
@@ -718,12 +736,15 @@ def main():
     # The sign-off run queues benches behind the first eight, so the short
     # ones must finish first to free their places; the model bench is on no
     # other bench's path and yields to the lane.
-    spice.PRIORITY["nice"] = {"lane": LANE_NICE, "model": MODEL_NICE, "loop": LOOP_NICE}[arguments.part]
+    spice.PRIORITY["nice"] = {"lane": LANE_NICE, "model": MODEL_NICE, "loop": LOOP_NICE,
+                              "table": TABLE_NICE}[arguments.part]
     try:
         if arguments.part == "model":
             run_model(folder, arguments.plot, arguments.bathtub)
         elif arguments.part == "loop":
             run_loop(folder)
+        elif arguments.part == "table":
+            run_table(folder)
         else:
             run_lane(folder, arguments.plot)
     except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError, mismatch.MismatchError,

@@ -513,6 +513,41 @@ at ss, model estimate): the margin at 1e-12 is 0.67 UI with 0.01 UI rms
 jitter and 1 mV rms noise, and the green line is the data samplers' phase,
 half a UI after the mean crossing.
 
+The table bench (``python3 benches/lane.py table``, row
+``model_table_monotonic`` at tt) builds f(band, code) alone, through the
+same function as the model bench: the sampler clock load, the ring's two
+staircases, the band and DAC currents at three VRING levels and the charge
+pump run. It leaves out the samplers, the front end, the latency run and
+the direct transients, so a circuit fault of the frequency path can rerun
+it at one corner. The pump run is kept for its resting current, which joins
+the sources at VRING. Its Kp and RP·CR are not used here, and it took 19 to
+31 CPU seconds, during which the third source sweep waited for a worker.
+The table below gives the bench at tt on the tree as committed with this
+section, and on a copy with ``tests/faults/dac_binary_select_swapped.patch``
+applied, in which the 2 LSB and 4 LSB binary cells of the DAC take each
+other's select lines (model, from schematic block runs; 6.2 and 5.3
+minutes of wall time, 13.6 and 11.7 CPU minutes, on a shared machine with
+three runs at once).
+
+.. list-table:: Frequency table at tt (table bench, model from schematic block runs)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, binary cells' select lines swapped
+   * - DAC monotonic in every band
+     - yes
+     - no
+   * - largest DAC step (ppm)
+     - 637
+     - 1909
+   * - bands and DAC cover (GHz)
+     - 3.481 to 4.601
+     - 3.481 to 4.601
+
+With the fault, the source sweep at 0.361 V steps back by 3.0 LSB at every
+code whose three low bits go from 011 to 100, 32 steps in each band.
+
 6. Logic
 --------
 

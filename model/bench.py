@@ -106,29 +106,21 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
     # beside the latency run, and the direct transients fill the workers
     # after them.
     load = blocks.clock_load(folder, header)
-    first, second = stair_steps()
-    stairs = [runs.submit(blocks.ring_curves, folder, header, vdd, first, "stairs_a", load),
-              runs.submit(blocks.ring_curves, folder, header, vdd, second, "stairs_b", load)]
-    thresholds = runs.submit(blocks.sampler_thresholds, folder, header)
-    timing = runs.submit(blocks.sampler_timing, folder, header)
-    front = runs.submit(blocks.front_pulse, folder, header)
+    beside = {}
 
-    # sources swept at VRING levels that bracket the ring's own
-    parts = [runs.result(future) for future in stairs]
-    ring = oscillator.Ring(*[np.concatenate([part[index] for part in parts]) for index in range(3)])
-    levels = source_levels(ring.voltage)
-    # The latency run counts its slots at its own ring frequency, so it
-    # needs the ring near 4 GHz only, and the stairs' own points place it.
-    near_band, near_code = stairs_lock_point(first + second, np.concatenate([part[1] for part in parts]))
-    latency = runs.submit(blocks.latency_run, folder, header, near_band, near_code)
-    pump = runs.submit(blocks.pump, folder, header, levels)
-    sources = [runs.submit(blocks.source_currents, folder, header, level) for level in levels]
+    def stairs_submitted(stairs):
+        beside["thresholds"] = runs.submit(blocks.sampler_thresholds, folder, header)
+        beside["timing"] = runs.submit(blocks.sampler_timing, folder, header)
+        beside["front"] = runs.submit(blocks.front_pulse, folder, header)
+        # The latency run counts its slots at its own ring frequency, so it
+        # needs the ring near 4 GHz only, and the stairs' own points place it.
+        steps = [step for part, _ in stairs for step in part]
+        frequency = np.concatenate([runs.result(future)[1] for _, future in stairs])
+        beside["latency"] = runs.submit(blocks.latency_run, folder, header, *stairs_lock_point(steps, frequency))
 
-    # the pump's resting current joins the band and DAC at VRING
-    slopes, rest, tau = runs.result(pump)
-    currents = np.stack([runs.result(future) for future in sources], axis=2) + rest[None, None, :]
-    source_table = oscillator.Sources(currents, levels)
-    current, voltage, table = oscillator.solve(source_table, ring)
+    found = frequency_table(runs, folder, header, vdd, load, stairs_submitted)
+    thresholds, timing, front, latency = [beside[name] for name in ("thresholds", "timing", "front", "latency")]
+    table, tau = found["f_table"], found["tau_s"]
 
     lock_band, lock_code = lock_point(table)
     directs = {}
@@ -147,11 +139,67 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
     latency_ui, latency_hz = blocks.latency_measured(folder, vdd, sampling_delay, tau)
     direct = [(band, code, runs.result(future)) for (band, code), future in directs.items()]
 
+    found.update({"samplers": sampler_result, "pulse_time": pulse_time, "pulse": pulse, "direct": direct,
+                  "latency_ui": latency_ui, "latency_ring_hz": latency_hz,
+                  "lock_band": lock_band, "lock_code": lock_code, "clock_load_f": load})
+    return found
+
+
+def frequency_table(runs, folder, header, vdd, load, stairs_submitted=None):
+    """f(band, code) from the ring's two staircases, the band and DAC currents
+    at three VRING levels and the pump's resting current.
+
+    stairs_submitted, where given, is called with the (steps, future) of
+    each staircase as soon as both are queued and before the sources are,
+    so that the caller's runs take their places ahead of the sources.
+    """
+    first, second = stair_steps()
+    stairs = [(first, runs.submit(blocks.ring_curves, folder, header, vdd, first, "stairs_a", load)),
+              (second, runs.submit(blocks.ring_curves, folder, header, vdd, second, "stairs_b", load))]
+    if stairs_submitted is not None:
+        stairs_submitted(stairs)
+
+    # sources swept at VRING levels that bracket the ring's own
+    parts = [runs.result(future) for _, future in stairs]
+    ring = oscillator.Ring(*[np.concatenate([part[index] for part in parts]) for index in range(3)])
+    levels = source_levels(ring.voltage)
+    pump = runs.submit(blocks.pump, folder, header, levels)
+    sources = [runs.submit(blocks.source_currents, folder, header, level) for level in levels]
+
+    # the pump's resting current joins the band and DAC at VRING
+    slopes, rest, tau = runs.result(pump)
+    currents = np.stack([runs.result(future) for future in sources], axis=2) + rest[None, None, :]
+    current, voltage, table = oscillator.solve(oscillator.Sources(currents, levels), ring)
     return {"levels": levels, "source_currents": currents, "ring": ring, "current": current,
-            "voltage": voltage, "f_table": table, "pump_slopes": slopes, "tau_s": tau,
-            "samplers": sampler_result, "pulse_time": pulse_time, "pulse": pulse, "direct": direct,
-            "latency_ui": latency_ui, "latency_ring_hz": latency_hz,
-            "lock_band": lock_band, "lock_code": lock_code, "clock_load_f": load}
+            "voltage": voltage, "f_table": table, "pump_slopes": slopes, "tau_s": tau}
+
+
+TABLE_FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz"]
+
+
+def table(folder, corner, header, netlist_lines, workers=WORKERS):
+    """The frequency table alone from its block runs at the corner, and its figures.
+
+    Any failing simulation or measurement raises ModelBenchError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks.use_netlist(netlist_lines)
+    runs = Runs(workers)
+    failed = True
+    try:
+        load = blocks.clock_load(folder, header)
+        found = frequency_table(runs, folder, header, float(corner["vdd"]), load)
+        measured = oscillator.figures(found["f_table"])
+        failed = False
+    except ModelBenchError:
+        raise
+    except Exception as error:
+        raise ModelBenchError(f"{type(error).__name__}: {error}") from error
+    finally:
+        runs.close(failed)
+        blocks.use_netlist(None)
+    return {name: measured[name] for name in TABLE_FIGURES}
 
 
 def stairs_lock_point(steps, frequency):
