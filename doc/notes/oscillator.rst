@@ -3,11 +3,16 @@ Oscillator design notes
 
 Common-mode latch of the ring
 -----------------------------
-With keepers at a quarter or less of the stage inverters the ring settled into a
-static state in which both halves carried the same signal (an even number of
-inversions around the loop for the common mode). The keepers were raised to half
-the strength of the stage inverters, and the reset holds ph0 low and ph4 high,
-so the released state is differential.
+With keepers at a quarter or less of the stage inverters the first ring
+settled into a static state in which both halves carried the same signal (an
+even number of inversions around the loop for the common mode). Its keepers
+were raised to 64 fins, half of its 128-fin inverters. When the drivers were
+widened to 512 fins the keepers went to 128 fins, so they are a quarter of
+the stage inverters again, and the reset now breaks the latch instead. Reset
+opens the first stage's enable switches, and the kick holds ph0 low and ph4
+high with no driver fighting it, so the released state is differential. In
+the free runs of "Ring speeding up for 3 ns after release", ph4 rose half a
+period after ph0 at tt and ss.
 
 Runaway of vring with a small ring
 ----------------------------------
@@ -76,10 +81,76 @@ Released from its held state, the lane's ring runs slow and speeds up for
 more than 3 ns: at tt, band 2 code 36, the periods of ck0 ran 250.16,
 250.12, 250.08 ... 249.98 ps, and at ss, band 2 code 133, from 250.03 to
 249.82 ps 3.2 ns after release, about 800 ppm (free-run deck of the lane
-bench, from rest, released at 1 ns and run to 4.5 ns). The free run is
-read from 0.6 to 3.2 ns after release, as it was read from the operating
-point before, and the lane's loop absorbs the rest of the drift. Whether
-the bias or VRING settles this slowly is not measured yet.
+bench, from rest, released at 1 ns and run to 4.5 ns). The cause is the
+charge pump's reference level vref, which is still settling from the supply
+ramp when the ring is released. Its divider and Cref give it a time constant
+of 0.81 ns at tt and 1.04 ns at ss, so at the release it lies 119 and 148 mV
+below its final 427 and 408 mV. The clamp holds vp on vref, and the
+transconductor's tails see the rise as drain voltage, so its output current
+into vring grows by 56 nA/mV at tt and 60 nA/mV at ss, 2.9 and 5.3 uA from
+0.7 ns after release to the end. The ring follows the current into vring
+with d ln F / d ln I of 0.67 at tt and 0.60 at ss (fitted over the same
+cycles, close to the exponents of the DAC mismatch bench), and the
+transconductor's share alone gives 136 of the 154 ppm measured 2.2 ns after
+release at tt and 287 of 286 ppm at ss. At tt most of the rest comes from
+the replica diode, whose foot charges from vring for about 0.65 ns after its
+switch opens. The band source's gates took a kick of up to 2 mV at the
+release and were back within 0.01 mV after 1.2 ns, the DAC's gate after
+0.7 ns, the bias block's outputs moved by less than 0.05 mV, and the clock
+buffers run from vdd. With vref held at its final value by an ideal source
+from the end of the supply ramp, the drift is gone. The frequency then lies
+within 40 ppm of its end value from 0.9 ns after release at tt, within
+25 ppm from 1.5 ns at ss and within 10 ppm from 2 ns at both, and the end
+periods agree with the plain runs within 3 ppm.
+
+The table gives the drift of the frequency against its end value, taken as
+the mean of the cycles more than 10 ns after release, negative where the
+ring is slow. The runs are the free-run deck of the lane bench
+(``free_run_deck`` in ``benches/lane.py``) with the candidate nodes and
+source currents saved, trims 0, from rest, released at 1 ns and run to
+12 ns, and the same deck with vref held (schematic, tree at commit 9aec6ee,
+runs in /tmp/osc_settle). At tt the period steps by 4 fs 7.1 ns after
+release in both runs with no node moving, which sets the resolution at about
+15 ppm.
+
+.. list-table:: Ring drift after release, lane free run (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt, band 2 code 36
+     - ss, band 2 code 131
+   * - time constant of the drift (ns)
+     - 0.80
+     - 0.97
+   * - largest drift (ppm)
+     - -765 at 0.7 ns
+     - -966 at 1.0 ns
+   * - drift 2.3 ns after release (ppm)
+     - -139
+     - -266
+   * - drift 10.5 ns after release (ppm)
+     - 0
+     - 0
+   * - mean over 0.6 to 3.2 ns after release (ppm)
+     - -293
+     - -452
+   * - mean over 2.3 to 10.5 ns after release (ppm)
+     - -7
+     - -31
+   * - drift 2.3 ns after release, vref held (ppm)
+     - -1
+     - 4
+   * - end period (ps)
+     - 249.974
+     - 250.006
+
+The share of vref is set by the time from the supply ramp to the release,
+and a free run released five of its time constants after the ramp (4 ns at
+tt, 5 ns at ss) would keep only the short tails of the replica and the band
+source. A fix belongs to the pump's reference. A low-impedance copy of the
+divider switched onto vref while ring_rst is held would settle it before the
+release, and cascoded tails would keep the transconductor's output from
+following the level of vref.
 
 Ring frequency followed the passive spread
 ------------------------------------------
