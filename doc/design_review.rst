@@ -450,3 +450,88 @@ below.
        ``tests/faults/pump_up_down_swapped.patch``; ratio 0.99 without the
        fault and -0.97 with it at tt (schematic, pump notes part 2);
        ``tests/test_polarity.py``.
+
+7. Review of the landed lane
+----------------------------
+
+The lane as landed, with every row of the spec group met, was reviewed in
+three parts by reading and short runs: the netlists and block benches, the
+way each bench makes its figures, and the logic with its bench and flow.
+The findings on how the figures are made, and their fixes, are below. The
+findings on the supply, mismatch and common mode (H1 to H3), on the logic
+(H7 to H10, H12) and on the changed plan (G1 to G5) are taken up by the
+work on the oscillator's feed, the front end and the logic.
+
+.. list-table:: Findings on how the landed lane's figures are made
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - H4
+     - A training that ended in FAIL reported the time at which it
+       stopped, and the model bench took the larger of the two ±5000 ppm
+       times without looking at the outcome. With the vote fault the
+       training at +5000 ppm failed after 33.07 µs (cause 7), and with the
+       trim transfer reversed after 1.75 µs (cause 3), both inside the
+       50 µs row.
+     - serious
+     - A training at any offset that does not pass ends the model bench
+       with its state, cause and time, and the bench exits non-zero. The
+       lane's 0 ppm training is judged the same way.
+     - ``tests/test_loop.py``: a failed training at +5000, -5000 or 0 ppm,
+       and at 0 ppm in the lane's part, fails the bench with its cause;
+       the slower of two passing trainings is taken in either order. The
+       fault ``tests/faults/logic_vote_sign.patch`` on the row
+       ``logic_bench``.
+   * - H5
+     - start_phase aimed the release with the model's sampling delay and
+       measured the start against the lane's crossings by adding the same
+       delay back, so a factor-2 error in that delay (about 0.13 UI) still
+       read about 0.01 UI. free_run was read 0.6 to 3.2 ns after release,
+       while the ring still sped up by about 800 ppm, and printed
+       unsigned.
+     - serious
+     - The start phase comes from the edge samplers' own votes over the
+       first two checked words: each transition gives the time from its
+       edge clock pin to its zero crossing, a late vote says the samplers'
+       own delay is longer and an early one shorter, and the delay is
+       taken in the middle of the cuts that contradict the fewest votes.
+       The phase is that delay less the mean pin-to-crossing time. Votes
+       all on one side leave the delay unbracketed, and the row then
+       reads 0.5 UI. The free run is simulated over the span after
+       release that the checked bits occupy in the lane, read over that
+       span and printed with its sign (free_run_offset_ppm) beside the
+       row's magnitude.
+     - ``tests/test_lane_timing.py``: a start aimed with 8 ps where the
+       samplers take 16 ps or 4 ps is seen (unbracketed, row failed), and
+       offsets of ±0.02 UI read with their sign; free-running clocks at
+       +300 and -700 ppm, and a clock slow only in its first 3 ns, read
+       over their spans. The rows ``start_phase`` and ``free_run`` at every
+       corner.
+   * - H6
+     - No fault in CI moved a row of the model. The circuit faults were
+       caught on the DAC, sampler and loop benches, and the loop row's
+       model half took the size of Kp alone, so the pump fault could not
+       move it.
+     - serious
+     - A short table bench builds the model's f(band, code) from the ring's
+       staircases, the band and DAC currents and the pump's rest current,
+       with the model bench's own code, and the project row
+       ``model_table_monotonic`` at tt judges it.
+     - The fault ``tests/faults/dac_binary_select_swapped.patch`` (the
+       DAC's 2 and 4 LSB cells on each other's select lines) on that row;
+       ``tests/test_table.py``.
+   * - H11
+     - The datasheet's lane and model tables and its eye and training plots
+       came from a run before the sampler latch, the demux outputs and the
+       pump changed, and the datasheet and README disagreed at tt (free run
+       186 against 663 ppm). A design note named people who do not exist.
+     - minor
+     - The datasheet's sections 3 and 5, the README's table and the eye
+       and training plots are redrawn from one clean-clone run, and the
+       notes are corrected.
+     - The run named in each of those sections.

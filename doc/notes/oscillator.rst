@@ -109,7 +109,7 @@ ring is slow. The runs are the free-run deck of the lane bench
 (``free_run_deck`` in ``benches/lane.py``) with the candidate nodes and
 source currents saved, trims 0, from rest, released at 1 ns and run to
 12 ns, and the same deck with vref held (schematic, tree at commit 9aec6ee,
-runs in /tmp/osc_settle). At tt the period steps by 4 fs 7.1 ns after
+scratch runs outside the project). At tt the period steps by 4 fs 7.1 ns after
 release in both runs with no node moving, which sets the resolution at about
 15 ppm.
 
