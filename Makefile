@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: setup channel model lane sampler dac logic blocks bathtub wire-margins ss0c test check signoff clean
+.PHONY: setup channel model table lane sampler dac logic blocks bathtub wire-margins ss0c test check signoff clean
 
 # --------------------------------------------------------------------------
 # Set-up
@@ -35,6 +35,10 @@ channel: setup
 # Block simulations at one corner, the model built from them, the logic trained on it
 model: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model --plot doc/plots/training_$(CORNER).png
+
+# The model's frequency table alone, the short run of the model's fault
+table: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py table
 
 # The main job: the model's lane part, then the transistor lane at one corner, with its eye plot
 lane: setup

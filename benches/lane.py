@@ -438,7 +438,7 @@ def received_words(table, vdd, start, stop, prefix="d2g"):
     return np.array(words)
 
 
-def eye_plot(path, time, differential, centre, first_start, count):
+def eye_plot(path, time, differential, centre, first_start, count, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -450,6 +450,7 @@ def eye_plot(path, time, differential, centre, first_start, count):
         axes.plot((time[inside] - middle) / UI, differential[inside] * 1e3, color="tab:blue",
                   linewidth=0.5, alpha=0.5)
     axes.set_xlim(-1, 1)
+    axes.set_title(title, fontsize=9)
     axes.set_xlabel("time from eye centre (UI)")
     axes.set_ylabel("sampler input, differential (mV)")
     axes.grid(True, linewidth=0.3)
@@ -475,7 +476,7 @@ def model_plan(folder, corner, header):
     return found
 
 
-def training_plot(path, runs):
+def training_plot(path, runs, title):
     """Band and code against time for each training of the logic on the model."""
     import matplotlib
     matplotlib.use("Agg")
@@ -488,6 +489,7 @@ def training_plot(path, runs):
             raise BenchError(f"the training at {ppm:+.0f} ppm left no trace")
         axes.step(trace[:, 0], trace[:, 1] * 256 + trace[:, 2], where="post", linewidth=0.8,
                   label=f"{ppm:+.0f} ppm")
+    axes.set_title(title, fontsize=9)
     axes.set_xlabel("time from reset release (us)")
     axes.set_ylabel("256 x band + DAC code")
     axes.grid(True, linewidth=0.3)
@@ -512,7 +514,8 @@ def run_model(folder, plot=None, bathtub=None):
     # every run keeps its own plot, from which the documents take theirs
     if found.get("training") is None:
         raise BenchError("no training to plot")
-    training_plot(plot or folder / "training.png", found["training"]["runs"])
+    training_plot(plot or folder / "training.png", found["training"]["runs"],
+                  f"{corner['name']}: the logic trained on the model (model bench)")
 
 
 def lane_setting(folder):
@@ -609,7 +612,8 @@ def run_lane(folder, plot=None):
                             TX_START + PREAMBLE * UI, TX_START + (PREAMBLE + CHECKED) * UI)
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
 
-    eye_plot(plot or folder / "eye.png", time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED)
+    eye_plot(plot or folder / "eye.png", time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED,
+             f"{corner['name']}: sampler inputs over the {CHECKED} checked bits (lane bench, schematic)")
 
 
 # --------------------------------------------------------------------------

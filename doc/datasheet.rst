@@ -99,6 +99,24 @@ the front end's pulse response. Last, the whole transistor lane runs with
 PRBS7 through the package pair, 32 preamble bits and 127 checked bits,
 compared at the demux outputs, with the proportional path closed.
 
+The free-running frequency is read over the span after release that the
+127 checked bits occupy in the lane (about 2.3 to 10.3 ns after it), and
+is printed with its sign as free_run_offset_ppm beside the row's
+magnitude. The ring runs slow for a few ns after release while the charge
+pump's reference vref still settles from the supply ramp (time constant
+0.8 ns at tt and 1.0 ns at ss, oscillator notes), and a reading over that
+span sees its tail only. The start phase is judged on the edge samplers'
+own votes over the first two checked words. Each transition gives the time
+from its edge clock pin to the line's zero crossing at the sampler input. A
+late vote (the edge sample already holds the new bit) says that the
+samplers' own delay from pin to sampling instant is longer than that time,
+an early vote that it is shorter, and the delay is taken in the middle of
+the cuts that contradict the fewest votes. The start phase is that delay
+less the mean pin-to-crossing time, so it does not depend on the model's
+sampling delay, which only aims the release. Where every vote falls on one
+side, the phase lies outside the crossings, is not measured, and the row
+reads 0.5 UI.
+
 The results below come from the ``signoff run signoff/lane.toml`` of
 ``.ci/run`` on a clean clone of the project at the commit that precedes this
 datasheet's, which differs from it in documents only (schematic; the

@@ -85,7 +85,8 @@ matplotlib, pytest, cocotb) before its first job:
 
 `make lane CORNER=ss` runs another corner. `make model` runs the model bench
 (block simulations, the model, the logic trained on it) and plots the
-trainings, `make sampler` the sampler mismatch bench, `make dac` the DAC
+trainings, `make table` the model's frequency table alone from its block
+runs, `make sampler` the sampler mismatch bench, `make dac` the DAC
 and band source current over every code, `make logic` the
 logic's cocotb bench, and `make blocks` every block testbench at one corner.
 `make channel` regenerates the package pair and its loss plot, and
