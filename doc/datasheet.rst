@@ -118,14 +118,15 @@ side, the phase lies outside the crossings, is not measured, and the row
 reads 0.5 UI.
 
 The results below come from the ``signoff run signoff/lane.toml`` of
-``.ci/run`` on a clean clone of the project at the commit that precedes this
-datasheet's, which differs from it in documents only (schematic; the
-model's eye from the model built from schematic block runs). That run took
-35.6 minutes of wall time on 8 cores for the whole of ``.ci/run``. The
-lane bench at tt took 30.6 minutes of it: its model part 16, the free run 3
-and the lane's transient 11.5, with every other bench sharing the cores.
+``.ci/run`` on a clean clone of the project at commit a4ca032, beside a copy
+of the shared documents and with an empty HOME (schematic; the model's eye
+from the model built from schematic block runs). Later commits change
+documents and plots only. That run took 58.7 minutes of wall time on 8
+cores for the whole of ``.ci/run`` and about 381 CPU minutes. The lane bench
+at tt took 40.0 minutes of it: its model part 16.3, the free run 10.9 and
+the lane's transient 12.8, with every other bench sharing the cores.
 
-.. list-table:: Lane at each corner (lane bench under signoff run, schematic)
+.. list-table:: Lane at each corner (lane bench under signoff run at a4ca032, schematic)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -135,60 +136,79 @@ and the lane's transient 11.5, with every other bench sharing the cores.
      - ff
    * - band / DAC code from the 0 ppm training
      - 2 / 36
-     - 2 / 131
-     - 1 / 47
+     - 2 / 132
+     - 1 / 46
    * - trims d0 d1 d2 d3 e0 e1 e2 e3
      - +1 +1 +0 +0 -1 -2 +0 +1
      - +1 +1 +0 -1 -2 -3 +0 +1
      - +1 +1 +0 +0 -1 -1 +0 +1
-   * - free-running error (ppm), at most 1000
-     - 186
-     - 475
-     - 134
-   * - effective sampling delay (ps)
+   * - free-running offset over the checked bits (ppm), magnitude at most 1000
+     - +104
+     - +354
+     - -278
+   * - effective sampling delay, model (ps)
      - 8.25
-     - 9.04
-     - 7.06
+     - 9.44
+     - 7.46
+   * - edge samplers' own delay from their votes (ps)
+     - 8.37
+     - 11.13
+     - 6.83
    * - ring release (ns after the start of the supply ramp)
      - 0.972
-     - 1.030
      - 1.031
-   * - start phase error (UI), at most 0.1
-     - 0.013
-     - 0.020
-     - 0.014
+     - 1.030
+   * - start phase from the edge votes (UI, late positive), magnitude at most 0.1
+     - -0.0036
+     - +0.0058
+     - -0.0012
+   * - edge votes late of all / contradicted; bracket of the delay (UI)
+     - 7 of 16 / 1; 0.020
+     - 9 of 16 / 0; 0.005
+     - 7 of 16 / 0; 0.014
    * - eye height at the sampler inputs (mV), at least 70 at ss
-     - 360
+     - 361
      - 353
      - 345
    * - eye width at the sampler inputs (UI), at least 0.5 at ss
      - 0.906
-     - 0.900
-     - 0.908
+     - 0.898
+     - 0.910
    * - model eye height (mV) / width (UI)
-     - 375 / 0.926
-     - 370 / 0.936
-     - 356 / 0.922
+     - 377 / 0.936
+     - 370 / 0.943
+     - 357 / 0.930
    * - model against transistors, height / width (%), at most 20
-     - 4.0 / 2.2
-     - 4.8 / 3.9
-     - 3.3 / 1.5
+     - 4.4 / 3.2
+     - 4.9 / 5.0
+     - 3.8 / 2.2
    * - bit errors / bits compared
      - 0 / 127
      - 0 / 127
      - 0 / 127
    * - energy per bit (pJ), at most 1.2 at tt
-     - 0.187
-     - 0.165
-     - 0.211
+     - 0.188
+     - 0.166
+     - 0.212
+
+The edge samplers' own delay, read from their votes in the lane, lies
+within 0.7 ps of the model's sampling delay at tt and ff and 1.7 ps (0.027
+UI) above it at ss. The release is aimed with the model's delay, so at ss
+the lane starts about that much late of the edge samplers' balance, and
+the 32 preamble bits with the proportional path closed bring it to
+0.006 UI. In
+the same run the lane at ss with doubled wire loads (band 3, code 59) gave
+0 errors of 127, an eye of 308 mV and 0.863 UI, a free-running offset of
++444 ppm and a start phase of 0.020 UI.
 
 A short run proves no low error rate: the lane compares 127 bits, and
 ngspice's devices are silent in a transient. The eye is the deterministic
 eye of the 127 checked bits at the differential sampler input; the model's
 eye is the superposition of the front end's pulse response over the same
 bits, measured the same way. ``doc/plots/eye_ss.png`` and
-``doc/plots/eye_tt.png`` show the eyes at ss and tt, drawn by the lane
-bench's eye plot from the waveforms that the lane bench wrote in that run.
+``doc/plots/eye_tt.png`` show the eyes at ss and tt. Every run of the lane
+bench draws its eye into its own run folder, and these two are the ones of
+the run at a4ca032.
 The energy is the mean current of the lane's supply, bench bias current
 included, over the checked bits, times the supply, divided by 16 Gb/s; the
 termination is fed by the transmitter and is not counted.
@@ -460,7 +480,7 @@ same ``signoff run`` as section 3, at each corner. Kp, RP·CR, the latency
 and the sampling delay come from the runs named in section 6 of the model
 notes.
 
-.. list-table:: Model figures (model, from schematic block simulations)
+.. list-table:: Model figures (model bench under signoff run at a4ca032, model from schematic block simulations)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -473,58 +493,60 @@ notes.
      - yes
      - yes
    * - largest DAC step (ppm), at most 1000
-     - 638
+     - 637
      - 582
      - 650
    * - bands and DAC cover (GHz), 3.8 to 4.2 needed
-     - 3.481 to 4.601
+     - 3.482 to 4.601
      - 3.383 to 4.359
      - 3.650 to 4.853
    * - f(band, code) against 16 direct transients (ppm), at most 250
-     - 91
-     - 145
-     - 90
+     - 106
+     - 162
+     - 106
    * - Kp (ppm per net vote)
-     - 745
+     - 744
      - 637
      - 843
    * - RP·CR / latency (UI)
      - 2.80 / 6.54
      - 3.60 / 7.18
-     - 2.14 / 6.25
+     - 2.14 / 6.24
    * - effective sampling delay (UI)
      - 0.132
-     - 0.145
-     - 0.113
+     - 0.151
+     - 0.119
    * - deterministic eye at the sampler inputs, height / width
-     - 375 mV / 0.926 UI
-     - 370 mV / 0.936 UI
-     - 356 mV / 0.922 UI
+     - 377 mV / 0.936 UI
+     - 370 mV / 0.943 UI
+     - 357 mV / 0.930 UI
    * - drift over 64 identical bits (UI), at most 0.1; errors
      - 0.037; 0
      - 0.033; 0
-     - 0.047; 0
+     - 0.042; 0
    * - timing margin at 1e-12 (UI), stretch 0.2
-     - 0.609
-     - 0.637
-     - 0.596
-   * - training at ±5000 ppm, worse (us), at most 50
-     - 23.87
-     - 23.41
-     - 23.15
+     - 0.630
+     - 0.669
+     - 0.614
+   * - training at ±5000 ppm, worse (us), at most 50; every training passed
+     - 23.71
+     - 23.35
+     - 22.94
 
 The error rate behind the timing margin is an estimate of the model, with
 0.01 UI rms random jitter and 1 mV rms noise at the sampler inputs; the
 margin also deducts the loop's dither, the plan's sampler aperture (0.05
 UI) and its clock spacing error (2 × 1.5 ps), which are not measured. Kp at
 ff is above the 800 ppm of the drift budget, and drift there still meets
-its row. The model's f(band, code) lay 1017 ppm below the direct transients
-at ss in the previous sign-off run; the sources are now swept at three VRING
-levels, each band is held 3 ns and the direct transients are read after
-1.35 ns (section 7 of the model notes), and the row is met at every corner.
-``doc/plots/training_tt.png`` shows the band and code of the three
-trainings at tt against time, drawn by the lane bench's training plot from
-the trainings that the model bench wrote in the run of section 3.
+its row. A training that does not pass, at any offset, ends the model
+bench with its state and cause, so the training row is judged only on
+trainings that reached LOCKED. The sampler clock load that the ring's runs
+carry is 1.28 fF since the measurement of the pin's charge was corrected
+(model notes), against 0.40 fF before; the table moved by a few ppm, and
+the direct error by 15 ppm at tt and ss. ``doc/plots/training_tt.png``
+shows the band and code of the three trainings at tt against time. Every
+run of the model bench draws its trainings into its own run folder, and
+this plot is the one of the run at a4ca032.
 ``doc/plots/bathtub_ss.png`` shows the statistical eye's error rate against
 the sampling phase at ss, from ``make bathtub CORNER=ss`` (the model bench
 at ss, model estimate): the margin at 1e-12 is 0.67 UI with 0.01 UI rms
@@ -540,12 +562,12 @@ the direct transients, so a circuit fault of the frequency path can rerun
 it at one corner. The pump run is kept for its resting current, which joins
 the sources at VRING. Its Kp and RP·CR are not used here, and it took 19 to
 31 CPU seconds, during which the third source sweep waited for a worker.
-The table below gives the bench at tt on the tree as committed with this
-section, and on a copy with ``tests/faults/dac_binary_select_swapped.patch``
-applied, in which the 2 LSB and 4 LSB binary cells of the DAC take each
-other's select lines (model, from schematic block runs; 6.2 and 5.3
-minutes of wall time, 13.6 and 11.7 CPU minutes, on a shared machine with
-three runs at once).
+The table below gives the bench at tt in the sign-off run at a4ca032,
+and in the same run's fault group on a copy with
+``tests/faults/dac_binary_select_swapped.patch`` applied, in which the
+2 LSB and 4 LSB binary cells of the DAC take each other's select lines
+(model, from schematic block runs). Outside CI, on its own with three runs
+at once, the bench took 6.2 minutes of wall time and 13.6 CPU minutes.
 
 .. list-table:: Frequency table at tt (table bench, model from schematic block runs)
    :header-rows: 1
@@ -558,13 +580,15 @@ three runs at once).
      - no
    * - largest DAC step (ppm)
      - 637
-     - 1909
+     - 1907
    * - bands and DAC cover (GHz)
-     - 3.481 to 4.601
-     - 3.481 to 4.601
+     - 3.482 to 4.601
+     - 3.482 to 4.601
 
-With the fault, the source sweep at 0.361 V steps back by 3.0 LSB at every
-code whose three low bits go from 011 to 100, 32 steps in each band.
+With the fault, the source sweep at 0.361 V stepped back by 3.0 LSB at
+every code whose three low bits go from 011 to 100, 32 steps in each band
+(table bench at tt, outside CI, on the tree before the clock load's
+correction).
 
 6. Logic
 --------
@@ -1184,26 +1208,26 @@ with 105 C and 0.665 V, and the time of ``.ci/run``. The design notes in
 ``doc/notes/`` keep each design failure met, with its cause and fix, and
 ``doc/design_review.rst`` keeps the review findings with their covers.
 
-In the clean-clone sign-off run at commit bc26674 (cells as committed with
-this datasheet) all 32 rows of the spec group passed: the lane at tt, ss
-and ff and at ss with doubled wire loads (0 errors of 127 bits, eye 308 mV
-/ 0.861 UI), the loop row (0.99), the flow's five rows, and the model and
-block rows. The stretch row dac_step_mismatch was missed at tt and ff
-(1036 and 1114 ppm). Lane at tt / ss / ff in that run: band and code 2 / 35,
-2 / 131, 1 / 47; free-running error 663, 476 and 134 ppm; start phase 0.012,
-0.019 and 0.014 UI; eye 361 mV / 0.904 UI, 353 mV / 0.900 UI and 345 mV /
-0.908 UI; energy 0.188 pJ/bit at tt (schematic). Section 3's table is from
-the previous clean-clone run, before the sampler's output latch and the demux
-outputs were resized; the figures here replace it. That run shared the
-machine with the wire-margin sweep, so its time (55 minutes for the spec
-group) is not CI's own.
+In the clean-clone run of ``.ci/run`` at commit a4ca032 (cells as
+committed with this datasheet) all 33 rows of the spec group passed: the
+lane at tt, ss and ff and at ss with doubled wire loads, the loop row
+(0.99), the table row, the flow's five rows, and the model and block rows.
+The stretch row dac_step_mismatch was missed at tt and ff (1036 and
+1114 ppm). The six planted faults were caught: the logic's vote sign
+(logic_bench 7), the DAC's unit select (dac_current_monotonic 0 at every
+corner), the DAC's binary select lines (model_table_monotonic 0), the pump's
+up and down swapped (lane_loop_polarity -0.96), the sampler trim's sign
+(lane_sampler_offset 82 to 124 mV) and the flow's input delay edge
+(flow_setup_slow -69.4 ps). The verdict was SIGNOFF PASS.
 
-The time of ``.ci/run`` is out of reach of the 30 minutes aimed at after
-three attempts (best 30.7 minutes; 36.3 after the third, with 243 CPU
-minutes). Sign-off's spec group is bound by total CPU: the four lane
-benches and three model benches each repeat the model's block runs (about
-13 CPU minutes), the lane transient takes about 11 CPU minutes a corner,
-the sampler bench 12, and the flow 24, and benches share no results.
+That run took 58.7 minutes of wall time on 8 cores and about 381 CPU
+minutes: 0.6 for the tests, 40.9 for sign-off's spec group and 17.1 for its
+faults. The 30 minutes aimed at stay out of reach. The spec group is bound
+by total CPU: the four lane benches and three model benches each repeat the
+model's block runs (about 13 CPU minutes), the lane's free run now spans
+the checked bits (about 11 CPU minutes a corner) and its transient takes
+about 12, the sampler bench 12, the table bench 13 and the flow 24, and
+benches share no results.
 
 9. Margins with doubled wire loads and at ss 0 C
 ------------------------------------------------
@@ -1298,6 +1322,11 @@ the model bench's model built from schematic block runs at that setting.
      - 1.602
      - 1.614
      - +0.012
+
+Both sweeps were run before the free run and the start phase were measured
+as section 3 describes: their free-running error was read 0.6 to 3.2 ns
+after release, unsigned, and their start phase added the model's sampling
+delay back to the clock pins. Their other figures are measured as now.
 
 The doubled wires cost 13 % of the eye height (the buffer's output node and
 the samplers' inputs carry twice the wire) and add 12 % to the energy per
