@@ -511,7 +511,9 @@ work on the oscillator's feed, the front end and the logic.
        offsets of ±0.02 UI read with their sign; free-running clocks at
        +300 and -700 ppm, and a clock slow only in its first 3 ns, read
        over their spans. The rows ``start_phase`` and ``free_run`` at every
-       corner.
+       corner: in the clean-clone run at a4ca032 the start phase read
+       -0.004, +0.006 and -0.001 UI and the free run +104, +354 and
+       -278 ppm at tt, ss and ff (schematic).
    * - H6
      - No fault in CI moved a row of the model. The circuit faults were
        caught on the DAC, sampler and loop benches, and the loop row's
@@ -523,8 +525,9 @@ work on the oscillator's feed, the front end and the logic.
        with the model bench's own code, and the project row
        ``model_table_monotonic`` at tt judges it.
      - The fault ``tests/faults/dac_binary_select_swapped.patch`` (the
-       DAC's 2 and 4 LSB cells on each other's select lines) on that row;
-       ``tests/test_table.py``.
+       DAC's 2 and 4 LSB cells on each other's select lines) on that row,
+       caught in the clean-clone run at a4ca032 (0, largest step
+       1907 ppm); ``tests/test_table.py``.
    * - H11
      - The datasheet's lane and model tables and its eye and training plots
        came from a run before the sampler latch, the demux outputs and the
@@ -534,4 +537,4 @@ work on the oscillator's feed, the front end and the logic.
      - The datasheet's sections 3 and 5, the README's table and the eye
        and training plots are redrawn from one clean-clone run, and the
        notes are corrected.
-     - The run named in each of those sections.
+     - The clean-clone run at a4ca032, named in each of those sections.
