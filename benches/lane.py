@@ -502,11 +502,17 @@ def training_plot(path, runs, title):
     Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
-def run_model(folder, plot=None, bathtub=None):
+def bench_setting(folder):
+    """Corner, run folder and header of a bench at the corner that signoff gives."""
     corner = spice.corner_from_environment()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    found = model_bench.run(folder, corner, spice.header_path(folder, corner), spice.netlist_lines(CELLS))
+    return corner, folder, spice.header_path(folder, corner)
+
+
+def run_model(folder, plot=None, bathtub=None):
+    corner, folder, header = bench_setting(folder)
+    found = model_bench.run(folder, corner, header, spice.netlist_lines(CELLS))
     for name, value in model_bench.figures(found):
         print(f"{name} = {value:.6g}")
     if bathtub:
@@ -520,10 +526,7 @@ def run_model(folder, plot=None, bathtub=None):
 
 def lane_setting(folder):
     """Corner, supply, run folder and header of a bench that simulates the whole lane."""
-    corner = spice.corner_from_environment()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = spice.header_path(folder, corner)
+    corner, folder, header = bench_setting(folder)
     if not CHANNEL.is_file():
         raise BenchError(f"no channel netlist {CHANNEL.name}")
     return corner, float(corner["vdd"]), folder, header
@@ -814,10 +817,8 @@ TABLE_NICE = 0
 
 
 def run_table(folder):
-    corner = spice.corner_from_environment()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    found = model_bench.table(folder, corner, spice.header_path(folder, corner), spice.netlist_lines(CELLS))
+    corner, folder, header = bench_setting(folder)
+    found = model_bench.table(folder, corner, header, spice.netlist_lines(CELLS))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

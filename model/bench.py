@@ -89,11 +89,12 @@ class Runs:
         self.pool.shutdown(wait=True, cancel_futures=failed)
 
 
-def simulate_blocks(folder, header, vdd, lane_only, workers):
+def simulate_blocks(part, workers, *arguments):
+    """part(runs, *arguments) on a pool of workers, every run stopped if it fails."""
     runs = Runs(workers)
     failed = True
     try:
-        found = _simulate_blocks(runs, folder, header, vdd, lane_only)
+        found = part(runs, *arguments)
         failed = False
         return found
     finally:
@@ -182,24 +183,23 @@ def table(folder, corner, header, netlist_lines, workers=WORKERS):
 
     Any failing simulation or measurement raises ModelBenchError.
     """
+    return bench_errors(_table, folder, corner, header, netlist_lines, workers)
+
+
+def _table(folder, corner, header, netlist_lines, workers):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     blocks.use_netlist(netlist_lines)
-    runs = Runs(workers)
-    failed = True
     try:
-        load = blocks.clock_load(folder, header)
-        found = frequency_table(runs, folder, header, float(corner["vdd"]), load)
-        measured = oscillator.figures(found["f_table"])
-        failed = False
-    except ModelBenchError:
-        raise
-    except Exception as error:
-        raise ModelBenchError(f"{type(error).__name__}: {error}") from error
+        found = simulate_blocks(_simulate_table, workers, folder, header, float(corner["vdd"]))
     finally:
-        runs.close(failed)
         blocks.use_netlist(None)
+    measured = oscillator.figures(found["f_table"])
     return {name: measured[name] for name in TABLE_FIGURES}
+
+
+def _simulate_table(runs, folder, header, vdd):
+    return frequency_table(runs, folder, header, vdd, blocks.clock_load(folder, header))
 
 
 def stairs_lock_point(steps, frequency):
@@ -336,7 +336,7 @@ def training(params, folder, lane_only, trainer=None):
                                   f"cause {run['cause']}, stopped after {run['train_us']:.2f} us")
         runs[ppm] = run
     result = {"runs": runs, "band": runs[0.0]["band"], "code": runs[0.0]["code"],
-              "trims": runs[0.0]["trims"], "passed": True}
+              "trims": runs[0.0]["trims"]}
     if not lane_only:
         result["train_us"] = max(runs[ppm]["train_us"] for ppm in (5000.0, -5000.0))
     return result
@@ -353,8 +353,13 @@ def run(folder, corner, header, netlist_lines, lane_only=False, workers=WORKERS)
     result holds the figures of FIGURES that were made and the parameters
     that the lane needs.
     """
+    return bench_errors(_run, folder, corner, header, netlist_lines, lane_only, workers)
+
+
+def bench_errors(function, *arguments):
+    """function(*arguments), with any failure raised as ModelBenchError."""
     try:
-        return _run(folder, corner, header, netlist_lines, lane_only, workers)
+        return function(*arguments)
     except ModelBenchError:
         raise
     except Exception as error:
@@ -367,7 +372,7 @@ def _run(folder, corner, header, netlist_lines, lane_only, workers):
     vdd = float(corner["vdd"])
     blocks.use_netlist(netlist_lines)
     try:
-        simulated = simulate_blocks(folder, header, vdd, lane_only, workers)
+        simulated = simulate_blocks(_simulate_blocks, workers, folder, header, vdd, lane_only)
     finally:
         blocks.use_netlist(None)
 
