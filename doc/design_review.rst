@@ -459,8 +459,8 @@ three parts by reading and short runs: the netlists and block benches, the
 way each bench makes its figures, and the logic with its bench and flow.
 The findings on how the figures are made, and their fixes, are below. The
 findings on the supply, mismatch and common mode (H1 to H3), on the logic
-(H7 to H10, H12) and on the changed plan (G1 to G5) are taken up by the
-work on the oscillator's feed, the front end and the logic.
+(H7 to H10, H12) and on the changed plan (G1 to G5) are listed after
+them, with the fix that the plan takes; their covers are not built yet.
 
 .. list-table:: Findings on how the landed lane's figures are made
    :header-rows: 1
@@ -538,3 +538,104 @@ work on the oscillator's feed, the front end and the logic.
        and training plots are redrawn from one clean-clone run, and the
        notes are corrected.
      - The clean-clone run at a4ca032, named in each of those sections.
+
+The findings below are open. Each fix is in the plan, and none of the
+covers named exists yet.
+
+.. list-table:: Open findings on the landed lane and the changed plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - H1
+     - At band 2 code 36, a +10 mV step of vdd moved the ring from
+       4.0004 to 4.0346 GHz (+8540 ppm); the sources move 1.37 to
+       1.55 % per 10 mV with VRING held.
+     - serious
+     - Supply budget of at most 100 ppm per mV at the trained code.
+     - Not built: a supply bench at every corner and a lane run with a
+       supply step.
+   * - H2
+     - +1σ on each of 24 reference-chain devices gave a band and DAC
+       current sigma of 12.2 %, so about one lane in four misses
+       3.8 to 4.2 GHz (estimate).
+     - serious
+     - 3 % sigma on band, DAC and Kp currents and 6 % cover margin.
+     - Not built: the mismatch rows on fixed seeds in CI and 64 seeds
+       outside it.
+   * - H3
+     - The buffer's tails are in triode at a 0.40 V transmitter common
+       mode, and its gain falls to 0.90 at 0.60 V at ss.
+     - serious
+     - A stated common-mode range of 0.40 to 0.50 V.
+     - Not built: a common-mode sweep of the buffer and the lane at both
+       ends of the range.
+   * - H7
+     - A restart through the start bit left the counter's code on the
+       DAC for the whole hold.
+     - serious
+     - The DAC takes the search code whenever track is low.
+     - Not built: a logic bench case restarting through the start bit.
+   * - H8
+     - One flipped bit counted 1 or 2 errored words, 1000 all-zero words
+       counted 1, and LOCKED has no exit.
+     - serious
+     - All-zero words count, and loss of lock comes from a pattern-free
+       detector.
+     - Not built: cases with one flipped bit and a stuck data path.
+   * - H9
+     - Status flags are decoded combinationally into a synchroniser, and
+       CODES selects on a level that arrives before its data.
+     - minor
+     - Registered flags, selection on the acknowledge, override in CODES.
+     - Not built: a register read-back case at the hand-off.
+   * - H10
+     - The logic bench's "still LOCKED" check cannot fail, its filter
+       monitor mirrors the RTL's votes, and its hold tolerance fails a
+       healthy lane at +5000 ppm.
+     - serious
+     - An independent vote count, hold during a search, and the hold
+       tolerance from the model.
+     - Not built: the cases of H7 to H9 and those named here.
+   * - H12
+     - The flow's ring clocks have no uncertainty, and clk2g is fixed at
+       500 ps while the band search reaches 4.85 GHz at ff.
+     - serious
+     - Uncertainty for the ring's jitter and the period at the fastest
+       rate searched.
+     - Not built: the flow rows under the changed SDC.
+   * - G1
+     - The supply rule counted only NMOS mirrors whose drains ride vdd,
+       leaving about 280 ppm/mV (estimate).
+     - serious
+     - Every device whose drain-source voltage follows vdd counts.
+     - Not built: the supply bench of H1.
+   * - G2
+     - A 10 mV step adds 1000 ppm to a frozen code's 700, above what
+       2·Kp holds.
+     - serious
+     - A 5 mV step, and drift judged at the extreme Kp with the step.
+     - Not built: the extreme-Kp drift row on the model.
+   * - G3
+     - Waits timed by clk_ref at 100 MHz made the searches alone last
+       218 µs.
+     - serious
+     - Every duration after release counted in clk1g words.
+     - Not built: reference-less training rows at 100 MHz.
+   * - G4
+     - No direction detector works on this sampler, and a shortest-pulse
+       detector ends at code 255 and FAIL at ss.
+     - serious
+     - A swept start on a grid spaced at most twice the worst pull-in.
+     - Not built: the pull-in row and harmonic-start cases.
+   * - G5
+     - 256 zeros under hold give 16 all-zero words, and random payload
+       loses PRBS sync at once.
+     - serious
+     - Loss of lock from the pattern-free detector, never under hold.
+     - Not built: the random-payload cases with and without a broken
+       lane.
