@@ -2,6 +2,7 @@
 # bench.py  block simulations to model figures at one corner
 # ==========================================================================
 
+import dataclasses
 import importlib.util
 import json
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -27,8 +28,22 @@ DRIFT_BITS = 64
 DRIFT_LOCK_PERIODS = 40       # PRBS7 periods before the identical bits
 DITHER_WORDS = 2000
 
+# Drift at the extreme Kp with a supply step. The crossings of the pump's
+# passives against the devices put Kp at 570 / 637 ppm at ss with rscale
+# and cscale 0.85 and at 936 / 843 ppm at ff with 1.15 (model bench at
+# those settings, pump notes), about 0.89 and 1.11 times the corner's own
+# Kp, and the budget allows 3 % sigma of mismatch on the pump current.
+KP_CROSSING_LOW = 0.89
+KP_CROSSING_HIGH = 1.11
+KP_MISMATCH_SIGMA = 0.03
+# 5 mV of supply step at the budget's largest sensitivity, 100 ppm/mV,
+# landing this many bits before the identical bits
+SUPPLY_STEP_PPM = 5 * 100.0
+SUPPLY_STEP_LEAD = 2
+
 FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz", "dac_direct_error_ppm",
-           "train_us", "drift_ui", "drift_errors", "margin_ui", "kp_ppm"]
+           "train_us", "drift_ui", "drift_errors", "drift_extreme_ui", "drift_extreme_errors", "margin_ui",
+           "kp_ppm"]
 
 
 class ModelBenchError(RuntimeError):
@@ -259,31 +274,64 @@ def drift(params, seed=1):
     band, code = np.unravel_index(np.argmax(np.abs(steps)), steps.shape)
     worst = {"drift_ui": 0.0, "drift_errors": 0}
     for frozen, data in ((code, code + 1), (code + 1, code)):
-        data_ppm = (params.f_table[band, data] / TARGET_HZ - 1) * 1e6
-        start = DRIFT_LOCK_PERIODS * PERIOD
-        bits = prbs7(start, 0x7F) + [1] * DRIFT_BITS + prbs7(2 * PERIOD, 0x7F)
-        lane = LaneModel(params, data_ppm, seed=seed, pattern=bits)
-        positions, slots, errors = [], [], []
-        for word in range((start + DRIFT_BITS + 64) // 16):
-            result = lane.word(int(band), int(frozen), True, False, [0] * 8)
-            positions.append(lane.positions.copy())
-            errors.append(np.array(result.data) != lane.sent)
-        positions = np.concatenate(positions)
-        errors = np.concatenate(errors)
-        slots = np.arange(positions.size)
-        bit = np.floor(positions).astype(int)
-        inside = (bit >= start) & (bit < start + DRIFT_BITS)
-        if np.count_nonzero(inside) < DRIFT_BITS - 2:
-            raise ModelBenchError("the lane model did not reach the identical bits in lock")
-        phase = positions - slots
-        first = np.argmax(inside)
-        excursion = float(np.max(np.abs(phase[inside] - phase[first])))
-        # errors over the identical bits and the 32 after them
-        window = (bit >= start) & (bit < start + DRIFT_BITS + 32)
+        excursion, errors = identical_bits(params, int(band), int(frozen), int(data), seed)
         worst["drift_ui"] = max(worst["drift_ui"], excursion)
-        worst["drift_errors"] = max(worst["drift_errors"], int(np.count_nonzero(errors[window])))
+        worst["drift_errors"] = max(worst["drift_errors"], errors)
     worst.update({"drift_band": int(band), "drift_code": int(code), "drift_step_ppm": float(np.max(np.abs(steps)))})
     return worst
+
+
+def extreme_kp(kp_ppm):
+    """Kp at its low and high extremes: the passives' crossing and 3 sigma of mismatch."""
+    return (kp_ppm * KP_CROSSING_LOW * (1 - 3 * KP_MISMATCH_SIGMA),
+            kp_ppm * KP_CROSSING_HIGH * (1 + 3 * KP_MISMATCH_SIGMA))
+
+
+def drift_extreme(params, seed=1):
+    """drift() at both extremes of Kp, with the ring stepped by SUPPLY_STEP_PPM
+    either way just before the identical bits; the worst of the eight runs."""
+    steps = oscillator.steps_ppm(params.f_table)
+    band, code = np.unravel_index(np.argmax(np.abs(steps)), steps.shape)
+    step_bit = DRIFT_LOCK_PERIODS * PERIOD - SUPPLY_STEP_LEAD
+    worst = {"drift_extreme_ui": 0.0, "drift_extreme_errors": 0}
+    for kp in extreme_kp(params.kp_ppm):
+        changed = dataclasses.replace(params, kp_ppm=kp)
+        for sign in (1, -1):
+            for frozen, data in ((code, code + 1), (code + 1, code)):
+                excursion, errors = identical_bits(changed, int(band), int(frozen), int(data), seed,
+                                                   sign * SUPPLY_STEP_PPM, step_bit)
+                if excursion > worst["drift_extreme_ui"]:
+                    worst.update({"drift_extreme_ui": excursion, "drift_extreme_kp_ppm": kp,
+                                  "drift_extreme_step_ppm": sign * SUPPLY_STEP_PPM})
+                worst["drift_extreme_errors"] = max(worst["drift_extreme_errors"], errors)
+    return worst
+
+
+def identical_bits(params, band, frozen, data, seed, step_ppm=0.0, step_bit=None):
+    """Phase excursion over the identical bits and errors over them and the 32 after,
+    with the code frozen at frozen and the data at code data's frequency."""
+    data_ppm = (params.f_table[band, data] / TARGET_HZ - 1) * 1e6
+    start = DRIFT_LOCK_PERIODS * PERIOD
+    bits = prbs7(start, 0x7F) + [1] * DRIFT_BITS + prbs7(2 * PERIOD, 0x7F)
+    lane = LaneModel(params, data_ppm, seed=seed, pattern=bits, step_ppm=step_ppm, step_bit=step_bit)
+    positions, errors = [], []
+    for word in range((start + DRIFT_BITS + 64) // 16):
+        result = lane.word(band, frozen, True, False, [0] * 8)
+        positions.append(lane.positions.copy())
+        errors.append(np.array(result.data) != lane.sent)
+    positions = np.concatenate(positions)
+    errors = np.concatenate(errors)
+    slots = np.arange(positions.size)
+    bit = np.floor(positions).astype(int)
+    inside = (bit >= start) & (bit < start + DRIFT_BITS)
+    if np.count_nonzero(inside) < DRIFT_BITS - 2:
+        raise ModelBenchError("the lane model did not reach the identical bits in lock")
+    phase = positions - slots
+    first = np.argmax(inside)
+    excursion = float(np.max(np.abs(phase[inside] - phase[first])))
+    # errors over the identical bits and the 32 after them
+    window = (bit >= start) & (bit < start + DRIFT_BITS + 32)
+    return excursion, int(np.count_nonzero(errors[window]))
 
 
 def dither(params, seed=1):
@@ -399,6 +447,7 @@ def _run(folder, corner, header, netlist_lines, lane_only, workers):
 
     if not lane_only:
         result.update(drift(params))
+        result.update(drift_extreme(params))
         dither_pp, offset = dither(params)
         found = statistical.margin(simulated["pulse_time"], simulated["pulse"], dither_pp)
         result.update({"dither_ui": dither_pp, "loop_phase_offset_ui": offset,

@@ -157,10 +157,12 @@ class LaneModel:
 
     and y is the net vote of the four pump slices, each held one ring
     period, delayed by latency_ui and filtered by RP*CR. An explicit
-    pattern repeats.
+    pattern repeats. A step of step_ppm moves f_ring for every slot that
+    starts at or after data bit step_bit, as a supply step would.
     """
 
-    def __init__(self, params, data_ppm, seed=1, reference_hz=1e9, pattern="prbs7", phase_ui=None):
+    def __init__(self, params, data_ppm, seed=1, reference_hz=1e9, pattern="prbs7", phase_ui=None,
+                 step_ppm=0.0, step_bit=None):
         self.params = params
         self.data_ppm = float(data_ppm)
         self.reference_hz = float(reference_hz)
@@ -194,6 +196,12 @@ class LaneModel:
         self.slope = 2 / params.transition_ui
         self.positions = np.zeros(WORD_SLOTS)
         self.sent = np.zeros(WORD_SLOTS, dtype=int)
+
+        # frequency step
+        self.step_ppm = float(step_ppm)
+        if self.step_ppm != 0 and step_bit is None:
+            raise LoopError("a frequency step needs the bit at which it lands")
+        self.step_bit = None if step_bit is None else float(step_bit)
 
     # ----------------------------------------------------------------------
     # Signal
@@ -251,7 +259,7 @@ class LaneModel:
                 drive = np.zeros(count)
             y = self.filter_start[:count] * self.y + self.filter_matrix[:count, :count] @ drive
             self.y = float(y[-1])
-            frequency = centre * (1 + p.kp_ppm * 1e-6 * y)
+            frequency = self._stepped(centre * (1 + p.kp_ppm * 1e-6 * y))
             advance = self.bits_per_second / (4 * frequency)
             positions = self.x + np.cumsum(advance)
             edge_positions = positions - advance / 2
@@ -282,6 +290,18 @@ class LaneModel:
 
         self.slot += WORD_SLOTS
         return Word(data.tolist(), edges.tolist(), duration)
+
+    def _stepped(self, frequency):
+        """Ring frequency of each slot with the step on the slots that start at or after step_bit.
+
+        A slot's start depends only on the slots before it, so the slots
+        that the step reaches are found from the unstepped advances.
+        """
+        if self.step_ppm == 0:
+            return frequency
+        advance = self.bits_per_second / (4 * frequency)
+        starts = self.x + np.concatenate([[0.0], np.cumsum(advance)[:-1]])
+        return np.where(starts >= self.step_bit, frequency * (1 + self.step_ppm * 1e-6), frequency)
 
     # ----------------------------------------------------------------------
     # Traces

@@ -244,3 +244,50 @@ def test_stairs_lock_point_without_a_band_fails():
     steps = [(band, code) for band in range(3) for code in (0, 255)]
     with pytest.raises(bench.ModelBenchError):
         bench.stairs_lock_point(steps, [4e9] * len(steps))
+
+
+# --------------------------------------------------------------------------
+# Frequency step
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step_ppm", [500.0, -500.0, 37.0])
+def test_step_moves_the_open_loop_slope_by_its_size(step_ppm):
+    # Open loop, the slot's advance in data UI is the data rate over 4 f_ring
+    lane = LaneModel(quiet(), 300.0, phase_ui=0.0, step_ppm=step_ppm, step_bit=100.3)
+    positions = []
+    for _ in range(16):
+        lane.word(1, 128, False, False, ZERO_TRIMS)
+        positions.append(lane.positions.copy())
+    positions = np.concatenate(positions)
+    advance = np.diff(positions)
+    starts = positions[:-1]
+    before = advance[starts < 100.3]
+    after = advance[starts >= 100.3]
+    assert before.size > 50 and after.size > 50
+    assert np.ptp(before) < 1e-12 and np.ptp(after) < 1e-12
+    assert (before[0] / after[0] - 1) * 1e6 == pytest.approx(step_ppm, abs=1e-6)
+
+
+def test_step_without_its_bit_fails():
+    with pytest.raises(LoopError):
+        LaneModel(quiet(), 0.0, step_ppm=500.0)
+
+
+def test_extreme_kp_spans_the_crossings_and_mismatch():
+    from model import bench
+    low, high = bench.extreme_kp(700.0)
+    assert low == pytest.approx(700 * 0.89 * 0.91)
+    assert high == pytest.approx(700 * 1.11 * 1.09)
+
+
+def test_drift_extreme_is_the_worst_of_its_runs():
+    # A 500 ppm step on top of the worst code step drifts further than the
+    # step alone, and the worst run is reported
+    from model import bench
+    params = LoopParams.nominal()
+    plain = bench.drift(params)
+    found = bench.drift_extreme(params)
+    assert found["drift_extreme_ui"] > plain["drift_ui"]
+    assert abs(found["drift_extreme_step_ppm"]) == bench.SUPPLY_STEP_PPM
+    assert found["drift_extreme_kp_ppm"] in bench.extreme_kp(params.kp_ppm)
+    assert 0.5 * 64 * 1100e-6 < found["drift_extreme_ui"] < 1.2 * 64 * 1100e-6
