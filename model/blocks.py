@@ -205,19 +205,19 @@ def code_bits(prefix, value, count):
                      for k in range(count - 1, -1, -1))
 
 
-def loaded_ring(inputs="static", clock_load=None, release=RELEASE):
+def loaded_ring(inputs="static", clock_load=None, release=RELEASE, buffer_supply="vdd"):
     """Ring, clock buffers and their loads as the lane places them.
 
     The samplers, the retimer and the divider hang on the clocks, and the
     sampler inputs are driven by the bench. Given clock_load, the sampler
     clock pins are capacitors of that value and the retimer and divider
-    are their clock inputs alone.
+    are their clock inputs alone. The clock buffers take buffer_supply.
     """
     lines = ["* ring and clock buffers",
              "xring vring ring_rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring"]
-    lines += [f"xcb{k} ph{k} ck{k} vdd 0 clock_buffer" for k in range(8)]
-    lines += ["xcbra ph0 ck_ra vdd 0 clock_buffer", "xcbrb ph4 ck_rb vdd 0 clock_buffer"]
-    lines += [f"xcbx{k} ph{k} ckx{k} vdd 0 clock_buffer" for k in (1, 2, 3, 5, 6, 7)]
+    lines += [f"xcb{k} ph{k} ck{k} {buffer_supply} 0 clock_buffer" for k in range(8)]
+    lines += [f"xcbra ph0 ck_ra {buffer_supply} 0 clock_buffer", f"xcbrb ph4 ck_rb {buffer_supply} 0 clock_buffer"]
+    lines += [f"xcbx{k} ph{k} ckx{k} {buffer_supply} 0 clock_buffer" for k in (1, 2, 3, 5, 6, 7)]
     lines += ["* ring reset from the logic, 200 ohm driver, 20 ps edge",
               f"vrst rst_drv 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
               "rrst rst_drv ring_rst 200"]
@@ -570,6 +570,47 @@ def direct_frequency(folder, header, vdd, band, code, clock_load):
     settled(direct_deck(header, band, code, clock_load), folder, "direct")
     table = read_columns(folder / "direct.txt")
     return ring_frequency(table, vdd, DIRECT_SETTLE, DIRECT_STOP)
+
+
+# --------------------------------------------------------------------------
+# Loaded oscillator, supply step
+# --------------------------------------------------------------------------
+
+SUPPLY_EDGE = 10e-12
+
+
+def supply_step_deck(header, band, code, clock_load, step_at, step_v, stop):
+    """The direct deck with vdd stepped by step_v at step_at.
+
+    Bias, band source, DAC, resting pump and ring take the stepped vdd,
+    and the clock buffers a steady supply of their own, so that the
+    frequency read is the oscillator's alone.
+    """
+    pwl = (f"pwl(0 {{vdd}} {step_at:.6e} {{vdd}} {step_at + SUPPLY_EDGE:.6e} "
+           f"{{vdd{step_v:+.6f}}})")
+    return f"""* loaded oscillator at band {band} code {code}, vdd stepped {step_v * 1e3:+.2f} mV
+{includes(header, OSCILLATOR_CELLS)}
+vdd vdd 0 {pwl}
+* clock buffers on a steady supply of their own
+vbuf vdd_buf 0 {{vdd}}
+{sources_into_ring(code_bits("band", band, 2), code_bits("code", code, 8))}
+{loaded_ring(clock_load=clock_load, buffer_supply="vdd_buf")}
+{control(stop, ["v(ck0)", "v(vring)", "v(vdd)"], "supply")}"""
+
+
+def supply_step_edges(folder, header, vdd, band, code, clock_load, step_at, step_v, stop, name):
+    """Rising ck0 edges of the loaded oscillator whose vdd steps by step_v at step_at (s)."""
+    folder = Path(folder) / name
+    settled(supply_step_deck(header, band, code, clock_load, step_at, step_v, stop), folder, "supply")
+    table = read_columns(folder / "supply.txt")
+    time = table["time"]
+    if time[-1] < 0.999 * stop:
+        raise BlockError(f"{name}: the run stops at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
+    supply = column(table, "v(vdd)")
+    after = supply[time > step_at + 2 * SUPPLY_EDGE]
+    if after.size == 0 or abs(np.mean(after) - vdd - step_v) > 1e-4:
+        raise BlockError(f"{name}: vdd does not step by {step_v * 1e3:+.2f} mV")
+    return crossing_times(time, column(table, "v(ck0)"), vdd / 2)
 
 
 # --------------------------------------------------------------------------
