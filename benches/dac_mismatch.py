@@ -20,16 +20,29 @@ from model import blocks, mismatch, spice  # noqa: E402
 # Bench plan
 # --------------------------------------------------------------------------
 
-CELLS = ["bias", "band_source", "freq_dac"]
+CELLS = ["bias", "band_source", "freq_dac", "charge_pump"]
 VRING = 0.36                  # V, as the DAC bench holds it
 BIAS_CURRENT = 50e-6
 
-# Every transistor of the bias block, the band source and the DAC takes its
-# own DELVTRAND of 12 mV / sqrt(nfin) (model/mismatch.py). The bias block is
-# included because its ib_dac and ib_band mirrors set the LSB and the band
-# step, so its mismatch moves every step in ppm and the band overlap.
-SEEDS = (1, 2, 3, 4)
+# Every transistor of the bias block, the band source, the DAC and the
+# charge pump takes its own DELVTRAND of 12 mV / sqrt(nfin)
+# (model/mismatch.py). The bias block is included because its mirrors set
+# the LSB, the band step and the pump current, so its mismatch moves every
+# step in ppm, the cover and Kp. The pump at rest adds its current into
+# VRING to the count, as in the lane.
+SEEDS = 8                     # seeds 1 to SEEDS
 WRAPPER = "dac_mismatch_sources"
+PUMP_WRAPPER = "dac_mismatch_pump"
+# A count deck holds at most this many seeds, so long runs split over the workers
+COUNT_SEEDS = 8
+
+# What every seed must meet
+COVER_LOW_HZ = 3.8e9
+COVER_HIGH_HZ = 4.2e9
+STEP_LIMIT_PPM = 1000.0
+KP_WINDOW_PPM = (600.0, 800.0)
+TARGET_HZ = 4e9
+VOTES = tuple(range(-4, 5))
 
 # A full count of the 256 codes costs 50 to 95 CPU seconds a seed.
 # The units are steered and never switched off, and VRING is held, so the
@@ -150,6 +163,26 @@ def wrapper_text():
 xbias ibias ib_cml ib_band ib_dac ib_cp vdd vss bias
 xband band1 band0 vring ib_band vdd vss band_source
 xdac {codes} vring ib_dac vdd vss freq_dac
+* pump at rest
+xcp vss vss vss vss vss vss vss vss vp vring vss ib_cp vdd vss charge_pump
+cw_vp vp vss {{1f*wire}}
+cw_ib_cml ib_cml vss {{6f*wire}}
+cw_ib_cp ib_cp vss {{6f*wire}}
+cw_ib_band ib_band vss {{6f*wire}}
+cw_ib_dac ib_dac vss {{6f*wire}}
+.ends
+"""
+
+
+def pump_wrapper_text():
+    """Bias and pump of one seed, named as in the count's wrapper so that they
+    draw the same offsets."""
+    votes = "up3 up2 up1 up0 dn3 dn2 dn1 dn0"
+    return f"""* bias and charge pump of one seed, as the lane joins them
+.subckt {PUMP_WRAPPER} {votes} vring cp_en ibias vdd vss
+xbias ibias ib_cml ib_band ib_dac ib_cp vdd vss bias
+xcp {votes} vp vring cp_en ib_cp vdd vss charge_pump
+cw_vp vp vss {{1f*wire}}
 cw_ib_cml ib_cml vss {{6f*wire}}
 cw_ib_cp ib_cp vss {{6f*wire}}
 cw_ib_band ib_band vss {{6f*wire}}
@@ -159,7 +192,7 @@ cw_ib_dac ib_dac vss {{6f*wire}}
 
 
 def netlist_text():
-    """The three cells' subcircuits, from signoff's netlist where it gives one."""
+    """The cells' subcircuits, from signoff's netlist where it gives one."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return mismatch.netlist_text(CELLS[0])
     return "".join(mismatch.netlist_text(cell) for cell in CELLS)
@@ -167,6 +200,10 @@ def netlist_text():
 
 def source_devices():
     return mismatch.transistors(netlist_text() + wrapper_text(), WRAPPER)
+
+
+def pump_devices():
+    return mismatch.transistors(netlist_text() + pump_wrapper_text(), PUMP_WRAPPER)
 
 
 def instance(index):
@@ -219,10 +256,11 @@ def checked_devices(devices):
     return [devices[0], devices[len(devices) // 2], devices[-1]]
 
 
-def check_lines(index, devices):
+def check_lines(index, devices, path=None):
+    path = instance(index) if path is None else path
     lines = []
     for number, (name, _) in enumerate(checked_devices(devices)):
-        lines += [f"let delvt_{index}_{number} = @n.{instance(index)}.{name}[delvtrand]",
+        lines += [f"let delvt_{index}_{number} = @n.{path}.{name}[delvtrand]",
                   f"print delvt_{index}_{number}"]
     return lines
 
@@ -238,6 +276,64 @@ def check_offsets(log, seeds, devices):
             if abs(found - drawn[name]) > 1e-9 + 1e-6 * abs(drawn[name]):
                 raise BenchError(f"seed {seed}: {name} holds delvtrand {found:.4g} V, "
                                  f"not the {drawn[name]:.4g} V set")
+
+
+def pump_deck(header, seeds, devices, level):
+    """Every seed's bias and pump into its own VRING held at level, an operating
+    point at each net vote with the pump enabled."""
+    instances, commands = [], []
+    votes = " ".join([f"up{unit}" for unit in range(3, -1, -1)] + [f"dn{unit}" for unit in range(3, -1, -1)])
+    for index, seed in enumerate(seeds, 1):
+        instances += [f"ibias{index} vdd ibias{index} {BIAS_CURRENT:.3e}",
+                      f"vring{index} vring{index} 0 {level:.4f}",
+                      f"{pump_instance(index)} {votes} vring{index} cp_en ibias{index} vdd 0 {PUMP_WRAPPER}"]
+        if seed is not None:
+            commands += mismatch.alter_lines(pump_instance(index), devices, seed)
+            commands += check_lines(index, devices, pump_instance(index))
+    commands.append("let supply = @vdd[dc]")
+    for net in VOTES:
+        for unit in range(4):
+            commands.append(f"alter vup{unit} dc = {'$&supply' if unit < net else 0}")
+            commands.append(f"alter vdn{unit} dc = {'$&supply' if unit < -net else 0}")
+        commands.append("op")
+        for index in range(1, len(seeds) + 1):
+            name = pump_name(index, net)
+            commands += [f"let {name} = i(vring{index})", f"print {name}"]
+    sources = "\n".join(f"vup{unit} up{unit} 0 0\nvdn{unit} dn{unit} 0 0" for unit in range(4))
+    return f"""* bias and pump of {len(seeds)} seeds, ring current per net vote at VRING {level:.3f} V
+.include {header}
+{chr(10).join(spice.netlist_lines(["bias", "charge_pump"]))}
+{pump_wrapper_text()}
+vdd vdd 0 {{vdd}}
+vcpen cp_en 0 {{vdd}}
+{sources}
+{chr(10).join(instances)}
+.control
+option numdgt=10
+{chr(10).join(commands)}
+.endc
+.end
+"""
+
+
+def pump_instance(index):
+    return f"xpump{index}"
+
+
+def pump_name(index, net):
+    return f"pump_{index}_{'p' if net >= 0 else 'm'}{abs(net)}"
+
+
+def pump_slopes(log, count):
+    """Ring current per net vote of each seed, from the printed operating points (A)."""
+    slopes = []
+    for index in range(1, count + 1):
+        current = np.array(blocks.printed(log, [pump_name(index, net) for net in VOTES]))
+        slope, offset = np.polyfit(VOTES, current, 1)
+        if np.max(np.abs(current - (slope * np.array(VOTES) + offset))) > 0.25 * abs(slope):
+            raise BenchError(f"pump of seed index {index}: the current is not a line in the net vote")
+        slopes.append(slope)
+    return np.array(slopes)
 
 
 # --------------------------------------------------------------------------
@@ -358,6 +454,31 @@ class RingGain:
                              f"lie outside the staircase's {self.low * 1e3:.4g} to {self.high * 1e3:.4g} mA")
         return self.fit(np.log(current) - self.centre)
 
+    def current_at(self, frequency):
+        """Ring current at which the fit gives frequency (A)."""
+        grid = np.linspace(np.log(self.low), np.log(self.high), 2001)
+        logs = self.fit(grid - self.centre)
+        target = np.log(frequency)
+        if np.any(np.diff(logs) <= 0) or not logs[0] <= target <= logs[-1]:
+            raise BenchError(f"the ring does not reach {frequency / 1e9:.3f} GHz inside its staircase")
+        return float(np.exp(np.interp(target, logs, grid)))
+
+    def gain_hz_per_a(self, current):
+        """dF/dI of the ring at a ring current (Hz/A)."""
+        x = np.log(current) - self.centre
+        return float(np.exp(self.fit(x)) * self.fit.deriv()(x) / current)
+
+
+def lock_level(frequency, voltage, target=TARGET_HZ):
+    """VRING of the ring at the target frequency, on a line in ln F between its points (V)."""
+    frequency = np.asarray(frequency, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    order = np.argsort(frequency)
+    frequency, voltage = frequency[order], voltage[order]
+    if frequency.size < 2 or np.any(np.diff(voltage) <= 0) or not frequency[0] <= target <= frequency[-1]:
+        raise BenchError(f"the ring points do not bracket {target / 1e9:.3f} GHz with VRING rising")
+    return float(np.interp(np.log(target), np.log(frequency), voltage))
+
 
 # --------------------------------------------------------------------------
 # Figures
@@ -414,22 +535,30 @@ def band_overlap(tables):
     return float(np.min(255 * lsbs(tables)[:, None] / steps))
 
 
-def seed_rows(tables, seeds, gain):
+def seed_rows(tables, seeds, gain, kp_ppm=None):
     """One row of figures for each seed, for the run folder."""
     tables = check_tables(tables)
     if len(seeds) != tables.shape[0]:
         raise BenchError(f"{len(seeds)} seeds for {tables.shape[0]} tables")
     steps = np.diff(tables[:, 0, :], axis=1) / lsbs(tables)[:, None]
     ppm = steps_ppm(tables, gain)
+    logs = gain.log_frequency(tables)
+    misses = None if kp_ppm is None else seed_misses(tables, gain, kp_ppm)
     rows = []
     for index, seed in enumerate(seeds):
+        extra = {}
+        if misses is not None:
+            extra = {"low_ghz": f"{np.exp(logs[index, 0, 0]) / 1e9:.4f}",
+                     "high_ghz": f"{np.exp(logs[index, 3, 255]) / 1e9:.4f}",
+                     "kp_ppm": f"{kp_ppm[index]:.1f}",
+                     "missed": ", ".join(misses[index]) or "none"}
         rows.append({"seed": "nominal" if seed is None else seed,
                      "base_ma": f"{tables[index, 0, 0] * 1e3:.5f}",
                      "lsb_ua": f"{lsbs(tables)[index] * 1e6:.5f}",
                      "step_min_lsb": f"{np.min(steps[index]):.4f}",
                      "step_max_lsb": f"{np.max(steps[index]):.4f}",
                      "step_max_ppm": f"{np.max(np.abs(ppm[index])):.1f}",
-                     "band_overlap": f"{band_overlap(tables[index:index + 1]):.4f}"})
+                     "band_overlap": f"{band_overlap(tables[index:index + 1]):.4f}", **extra})
     return rows
 
 
@@ -437,6 +566,45 @@ def frequency_range(tables, gain):
     """Lowest and highest ring frequency of each seed over every band and code (Hz)."""
     logs = gain.log_frequency(check_tables(tables)).reshape(tables.shape[0], -1)
     return np.exp(np.min(logs, axis=1)), np.exp(np.max(logs, axis=1))
+
+
+def seed_misses(tables, gain, kp_ppm):
+    """What each seed misses of the cover, monotonicity, the step limit and the Kp window."""
+    tables = check_tables(tables)
+    kp_ppm = np.asarray(kp_ppm, dtype=float)
+    if kp_ppm.shape != (tables.shape[0],) or not np.all(np.isfinite(kp_ppm)):
+        raise BenchError(f"{kp_ppm.size} Kp values for {tables.shape[0]} seeds")
+    logs = gain.log_frequency(tables)
+    ppm = steps_ppm(tables, gain)
+    misses = []
+    for index in range(tables.shape[0]):
+        missed = []
+        if np.exp(logs[index, 0, 0]) > COVER_LOW_HZ:
+            missed.append("cover low")
+        if np.exp(logs[index, 3, 255]) < COVER_HIGH_HZ:
+            missed.append("cover high")
+        if np.any(np.diff(tables[index], axis=1) <= 0):
+            missed.append("monotonic")
+        if np.max(np.abs(ppm[index])) > STEP_LIMIT_PPM:
+            missed.append("step")
+        if not KP_WINDOW_PPM[0] <= kp_ppm[index] <= KP_WINDOW_PPM[1]:
+            missed.append("Kp")
+        misses.append(missed)
+    return misses
+
+
+def cover_figures(tables, gain, kp_ppm):
+    """Worst cover, Kp range and the count of seeds that miss anything."""
+    tables = check_tables(tables)
+    logs = gain.log_frequency(tables)
+    kp_ppm = np.asarray(kp_ppm, dtype=float)
+    misses = seed_misses(tables, gain, kp_ppm)
+    return {"all_monotonic": int(np.all(np.diff(tables, axis=2) > 0)),
+            "cover_low_ghz": float(np.max(np.exp(logs[:, 0, 0]))) / 1e9,
+            "cover_high_ghz": float(np.min(np.exp(logs[:, 3, 255]))) / 1e9,
+            "kp_low_ppm": float(np.min(kp_ppm)),
+            "kp_high_ppm": float(np.max(kp_ppm)),
+            "seeds_missed": sum(1 for missed in misses if missed)}
 
 
 def figures(tables, nominal, gain):
@@ -501,20 +669,42 @@ def ring_deck(header, held, clock_load):
 
 
 def ring(folder, header, vdd):
-    """Sensed current and frequency of the loaded ring at RING_STEPS."""
+    """Sensed current, frequency and VRING of the loaded ring at RING_STEPS."""
     load = blocks.clock_load(folder, header)
     folder = Path(folder) / "ring"
     held, read = blocks.held_steps(list(RING_STEPS))
     blocks.settled(ring_deck(header, held, load), folder, "stairs")
     table = blocks.read_columns(folder / "stairs.txt")
-    current, frequency = [], []
+    current, frequency, voltage = [], [], []
     for index in np.nonzero(read)[0]:
         start = blocks.STAIR_START + index * blocks.STAIR_DWELL
         begin = FIRST_READ if index == 0 else start + blocks.STAIR_SETTLE
         found, ends = blocks.ring_periods(table, vdd, begin, start + blocks.STAIR_DWELL)
         frequency.append(found)
         current.append(blocks.spanned_mean(table["time"], blocks.column(table, "i(vsense)"), ends))
-    return np.array(current), np.array(frequency)
+        voltage.append(blocks.spanned_mean(table["time"], blocks.column(table, "v(vring)"), ends))
+    return np.array(current), np.array(frequency), np.array(voltage)
+
+
+def pump(folder, header, seeds, devices, level):
+    """Ring current per net vote of each seed's pump at VRING held at level (A)."""
+    folder = Path(folder) / "pump"
+    log = blocks.simulate(pump_deck(header, seeds, devices, level), folder, "pump")
+    check_offsets(log, seeds, devices)
+    return pump_slopes(log, len(seeds))
+
+
+def ring_and_pump(folder, header, vdd, seeds, devices):
+    """The ring's points, then every seed's pump at the ring's VRING at 4 GHz."""
+    current, frequency, voltage = ring(folder, header, vdd)
+    level = lock_level(frequency, voltage)
+    return current, frequency, level, pump(folder, header, seeds, devices, level)
+
+
+def groups(seeds, size=COUNT_SEEDS):
+    """The seeds in count decks of at most size, the nominal (None) first."""
+    seeds = [None] + list(seeds)
+    return [seeds[start:start + size] for start in range(0, len(seeds), size)]
 
 
 def stopping(job):
@@ -528,15 +718,19 @@ def stopping(job):
     return run
 
 
-def run_bench(folder, seeds):
+def run_bench(folder, seeds, workers=WORKERS):
     corner = spice.corner_from_environment()
     header = spice.header_path(folder, corner)
     devices = source_devices()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        counted = pool.submit(stopping(count), folder, header, [None] + list(seeds), devices)
-        ringing = pool.submit(stopping(ring), folder, header, corner["vdd"])
-        tables, disagreement = counted.result()
-        current, frequency = ringing.result()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        ringing = pool.submit(stopping(ring_and_pump), folder, header, corner["vdd"], [None] + list(seeds),
+                              pump_devices())
+        counts = [pool.submit(stopping(count), Path(folder) / f"group{index}", header, group, devices)
+                  for index, group in enumerate(groups(seeds))]
+        found = [future.result() for future in counts]
+        current, frequency, level, slopes = ringing.result()
+    tables = np.concatenate([table for table, _ in found])
+    disagreement = max(error for _, error in found)
 
     nominal, tables = tables[:1], tables[1:]
     lsb = lsbs(nominal)[0]
@@ -547,9 +741,13 @@ def run_bench(folder, seeds):
     anchors = [(nominal[0, band, code], ring_current) for (band, code, extra), ring_current
                in zip(RING_STEPS, current) if extra == 0]
     gain = RingGain(current, frequency, anchors)
+    lock_current = gain.current_at(TARGET_HZ)
+    kp_ppm = slopes * gain.gain_hz_per_a(lock_current) / TARGET_HZ * 1e6
     found = figures(tables, nominal, gain)
+    found.update(cover_figures(tables, gain, kp_ppm[1:]))
+    found["kp_nominal_ppm"] = float(kp_ppm[0])
     found["step_max_seed"] = seeds[found.pop("step_max_seed_index")]
-    rows = seed_rows(np.concatenate([nominal, tables]), [None] + list(seeds), gain)
+    rows = seed_rows(np.concatenate([nominal, tables]), [None] + list(seeds), gain, kp_ppm)
     with open(Path(folder) / "dac_mismatch_seeds.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
@@ -558,25 +756,101 @@ def run_bench(folder, seeds):
     found["ring_fit_ppm"] = gain.fit_ppm
     found["ring_exponent_low"], found["ring_exponent_high"] = gain.exponent
     found["ring_current_slope"] = gain.slope
-    return found
+    found["lock_vring_v"] = level
+    found["ring_gain_ghz_per_ma"] = gain.gain_hz_per_a(lock_current) * 1e-12
+    return found, rows
+
+
+# --------------------------------------------------------------------------
+# Tables
+# --------------------------------------------------------------------------
+
+SUMMARY = [("seeds", "seeds", "{:.0f}"),
+           ("seeds that miss anything", "seeds_missed", "{:.0f}"),
+           ("largest step (ppm, at most 1000)", "step_max_ppm", "{:.0f}"),
+           ("every seed monotonic (1 if so)", "all_monotonic", "{:.0f}"),
+           ("highest band 0 code 0 (GHz, at most 3.8)", "cover_low_ghz", "{:.3f}"),
+           ("lowest band 3 code 255 (GHz, at least 4.2)", "cover_high_ghz", "{:.3f}"),
+           ("lowest Kp (ppm per net vote, at least 600)", "kp_low_ppm", "{:.0f}"),
+           ("highest Kp (ppm per net vote, at most 800)", "kp_high_ppm", "{:.0f}"),
+           ("nominal Kp (ppm per net vote)", "kp_nominal_ppm", "{:.0f}")]
+
+
+def table_text(corner, found=None, rows=None, failure=None):
+    """reST section of one corner's run: its figures and every seed that misses, or its failure."""
+    title = f"Corner {corner}"
+    lines = [title, "-" * len(title), ""]
+    if failure is not None:
+        return "\n".join(lines + [f"The run at {corner} failed, so it gives no figure: {failure}", ""])
+    lines += [f"The figures below come from the dac_mismatch bench at {corner} (transistors, schematic).", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Value"]
+    for label, name, form in SUMMARY:
+        lines += [f"   * - {label}", f"     - {form.format(found[name])}"]
+    lines.append("")
+    missed = [row for row in rows if row["seed"] != "nominal" and row["missed"] != "none"]
+    if not missed:
+        return "\n".join(lines + ["No seed misses anything.", ""])
+    lines += ["The seeds that miss are listed below.", "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Seed", "     - Largest step (ppm)", "     - Band 0 code 0 (GHz)",
+              "     - Band 3 code 255 (GHz)", "     - Kp (ppm)", "     - Missed"]
+    for row in missed:
+        lines += [f"   * - {row['seed']}", f"     - {row['step_max_ppm']}", f"     - {row['low_ghz']}",
+                  f"     - {row['high_ghz']}", f"     - {row['kp_ppm']}", f"     - {row['missed']}"]
+    return "\n".join(lines + [""])
+
+
+def document(sections, path):
+    """doc page from the corners' sections, in the order given; a missing section fails."""
+    parts = []
+    for section in sections:
+        section = Path(section)
+        if not section.is_file():
+            raise BenchError(f"no section {section}: its corner did not run")
+        parts.append(section.read_text())
+    head = ["DAC and pump mismatch", "=====================", "",
+            ".. Generated by make mismatch (benches/dac_mismatch.py); do not edit.", "",
+            "Every device of the bias block, band source, DAC and charge pump takes a threshold offset of "
+            "12 mV/sqrt(nfin) from fixed seeds 1 to N. A seed misses when band 0 code 0 lies above 3.8 GHz, "
+            "band 3 code 255 below 4.2 GHz, a code step falls or exceeds 1000 ppm, or Kp leaves 600 to "
+            "800 ppm per net vote.", ""]
+    Path(path).write_text("\n".join(head) + "\n" + "\n".join(parts))
 
 
 def main():
-    parser = argparse.ArgumentParser(description="DAC steps under seeded mismatch at the corner "
+    parser = argparse.ArgumentParser(description="DAC steps, cover and Kp under seeded mismatch at the corner "
                                                  "that signoff gives")
     parser.add_argument("--out", help="run folder when signoff gives none")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="fixed seeds 1 to N")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--table", help="reST section of this corner's figures")
+    parser.add_argument("--document", nargs="+", metavar=("PATH", "SECTION"),
+                        help="join the corners' sections into one page and run nothing")
     arguments = parser.parse_args()
+    if arguments.document:
+        try:
+            document(arguments.document[1:], arguments.document[0])
+        except BenchError as error:
+            print(f"dac_mismatch: {error}", file=sys.stderr)
+            sys.exit(1)
+        return
+    if arguments.seeds < 1:
+        parser.error("--seeds must be at least 1")
     corner = spice.corner_from_environment()
     folder = spice.run_folder("dac_mismatch", corner["name"], arguments.out)
     try:
-        found = run_bench(folder, SEEDS)
+        found, rows = run_bench(folder, range(1, arguments.seeds + 1), arguments.workers)
     except (spice.SpiceError, blocks.BlockError, mismatch.MismatchError, BenchError) as error:
         print(f"dac_mismatch: {error}", file=sys.stderr)
+        if arguments.table:
+            Path(arguments.table).write_text(table_text(corner["name"], failure=error))
         sys.exit(1)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["ngspice_cpu_s"] = used.ru_utime + used.ru_stime
+    found["ngspice_cpu_s_per_seed"] = found["ngspice_cpu_s"] / arguments.seeds
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    if arguments.table:
+        Path(arguments.table).write_text(table_text(corner["name"], found, rows))
 
 
 if __name__ == "__main__":

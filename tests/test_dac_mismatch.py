@@ -73,15 +73,32 @@ def test_deck_alters_every_device_of_each_seed_only(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     devices = bench.source_devices()
     names = dict(devices)
-    assert names["xbias.nn_dac"] == 8
-    assert names["xband.nband12"] == 284
-    assert names["xdac.xunit31.nsrc3"] == 16
-    assert names["xdac.nbit0sw"] == 2
+    # every device of the four cells, read from their own netlists
+    for cell, path in (("bias", "xbias"), ("band_source", "xband"), ("freq_dac", "xdac"), ("charge_pump", "xcp")):
+        own = mismatch.transistors(mismatch.netlist_text(cell), cell)
+        assert all(names[f"{path}.{name}"] == nfin for name, nfin in own)
+    assert len(devices) == sum(len(mismatch.transistors(mismatch.netlist_text(cell), cell)) for cell in bench.CELLS)
     deck = bench.count_deck("/tmp/header.spice", [None, 7], devices)
     alters = [line for line in deck.splitlines() if line.startswith("alter @n.")]
     assert len(alters) == len(devices)
     assert all(line.startswith("alter @n.xsrc2.") for line in alters)
-    assert "alter @n.xsrc2.xdac.xunit31.nsrc3[delvtrand]=" in deck
+    last, nfin = devices[-1]
+    assert f"alter @n.xsrc2.{last}[delvtrand]=" in deck
+
+
+def test_pump_deck_draws_the_count_offsets(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    sources = mismatch.offsets(bench.source_devices(), 5)
+    pumped = bench.pump_devices()
+    assert pumped and all(name.startswith(("xbias.", "xcp.")) for name, _ in pumped)
+    drawn = mismatch.offsets(pumped, 5)
+    assert all(drawn[name] == sources[name] for name in drawn)
+    deck = bench.pump_deck("/tmp/header.spice", [None, 5], pumped, 0.412)
+    alters = [line for line in deck.splitlines() if line.startswith("alter @n.")]
+    assert len(alters) == len(pumped) and all(line.startswith("alter @n.xpump2.") for line in alters)
+    assert "vring1 vring1 0 0.4120" in deck
+    assert deck.count("\nop\n") == len(bench.VOTES)
+    assert "print pump_2_m4" in deck and "print pump_1_p4" in deck
 
 
 def test_offsets_read_back_must_match():
@@ -414,3 +431,133 @@ def test_ring_staircase_reads_every_step():
     held, read = blocks.held_steps(list(bench.RING_STEPS))
     assert held == list(bench.RING_STEPS) and all(read)
     assert sum(1 for _, _, extra in bench.RING_STEPS if extra == 0) == 2
+
+
+# --------------------------------------------------------------------------
+# Pump, cover and Kp
+# --------------------------------------------------------------------------
+
+def pump_log(slopes, rest=1e-6):
+    return "\n".join(f"{bench.pump_name(index, net)} = {rest + slope * net:.9e}"
+                     for index, slope in enumerate(slopes, 1) for net in bench.VOTES)
+
+
+def test_pump_slopes_of_known_lines():
+    found = bench.pump_slopes(pump_log([2.0e-6, 2.4e-6, -1.0e-6]), 3)
+    assert found == pytest.approx([2.0e-6, 2.4e-6, -1.0e-6], rel=1e-6)
+
+
+def test_pump_that_is_not_a_line_fails():
+    lines = pump_log([2.0e-6]).splitlines()
+    lines[-1] = f"{bench.pump_name(1, 4)} = {1e-6 + 2e-6 * 8:.9e}"
+    with pytest.raises(bench.BenchError):
+        bench.pump_slopes("\n".join(lines), 1)
+
+
+def test_missing_or_garbled_pump_value_fails():
+    with pytest.raises(blocks.BlockError):
+        bench.pump_slopes(pump_log([2.0e-6]), 2)
+    with pytest.raises(blocks.BlockError):
+        bench.pump_slopes(pump_log([2.0e-6]).replace("pump_1_p2 = ", "pump_1_p2 = nan "), 1)
+
+
+def test_gain_and_current_at_a_known_frequency():
+    gain = power_gain()
+    current = gain.current_at(4.1e9)
+    assert current == pytest.approx(BASE * (4.1 / 4.0) ** (1 / ALPHA), rel=1e-5)
+    # dF/dI of F = F0 (I/I0)^a is a F / I
+    assert gain.gain_hz_per_a(current) == pytest.approx(ALPHA * 4.1e9 / current, rel=1e-4)
+    with pytest.raises(bench.BenchError):
+        gain.current_at(9e9)
+
+
+def test_lock_level_between_ring_points():
+    frequency = [3.5e9, 3.9e9, 4.3e9, 4.6e9]
+    voltage = [0.30, 0.34, 0.38, 0.41]
+    level = bench.lock_level(frequency[::-1], voltage[::-1])
+    expected = 0.34 + 0.04 * np.log(4.0 / 3.9) / np.log(4.3 / 3.9)
+    assert level == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.lock_level([4.1e9, 4.3e9], [0.3, 0.4])
+
+
+def cover_gain():
+    """A ring at ALPHA over currents wide enough for tables reaching 3.6 to 4.5 GHz."""
+    ring = np.array([0.7e-3, 1.4e-3, 2.4e-3, 4.2e-3])
+    return bench.RingGain(ring, 4e9 * (ring / BASE) ** ALPHA, [(1e-3, 1e-3), (3e-3, 3e-3)])
+
+
+def ring_table(low_hz, high_hz):
+    """4 x 256 currents whose ring frequency runs from low_hz to high_hz, evenly in current."""
+    low = BASE * (low_hz / 4e9) ** (1 / ALPHA)
+    high = BASE * (high_hz / 4e9) ** (1 / ALPHA)
+    return np.linspace(low, high, 1024).reshape(4, 256)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_cover_takes_the_worst_seed_in_either_order(order):
+    gain = cover_gain()
+    seeds = [ring_table(3.70e9, 4.30e9), ring_table(3.75e9, 4.25e9)]
+    tables = np.array([seeds[index] for index in order])
+    kp = np.array([650.0, 780.0])[list(order)]
+    found = bench.cover_figures(tables, gain, kp)
+    assert found["cover_low_ghz"] == pytest.approx(3.75, rel=1e-5)
+    assert found["cover_high_ghz"] == pytest.approx(4.25, rel=1e-5)
+    assert found["kp_low_ppm"] == 650.0 and found["kp_high_ppm"] == 780.0
+    assert found["all_monotonic"] == 1
+    assert found["seeds_missed"] == 0
+
+
+@pytest.mark.parametrize("low, high, kp, missed", [
+    (3.85e9, 4.30e9, 700.0, ["cover low"]),
+    (3.70e9, 4.15e9, 700.0, ["cover high"]),
+    (3.70e9, 4.30e9, 590.0, ["Kp"]),
+    (3.70e9, 4.30e9, 810.0, ["Kp"]),
+    (3.70e9, 4.30e9, -700.0, ["Kp"])])
+def test_each_miss_is_named(low, high, kp, missed):
+    gain = cover_gain()
+    tables = np.array([ring_table(3.70e9, 4.30e9), ring_table(low, high)])
+    found = bench.seed_misses(tables, gain, [700.0, kp])
+    assert found == [[], missed]
+    assert bench.cover_figures(tables, gain, [700.0, kp])["seeds_missed"] == 1
+
+
+def test_step_and_step_back_are_misses():
+    gain = cover_gain()
+    bad = ring_table(3.70e9, 4.30e9)
+    bad[2, 100] = bad[2, 99] - 1e-9
+    big = ring_table(3.70e9, 4.30e9)
+    big[1, 51:] += 3e-6
+    found = bench.seed_misses(np.array([bad, big]), gain, [700.0, 700.0])
+    assert "monotonic" in found[0]
+    assert "step" in found[1] and "monotonic" not in found[1]
+    assert bench.cover_figures(np.array([bad, big]), gain, [700.0, 700.0])["all_monotonic"] == 0
+
+
+def test_kp_of_the_wrong_count_fails():
+    with pytest.raises(bench.BenchError):
+        bench.seed_misses(np.array([ring_table(3.7e9, 4.3e9)]), cover_gain(), [700.0, 700.0])
+    with pytest.raises(bench.BenchError):
+        bench.seed_misses(np.array([ring_table(3.7e9, 4.3e9)]), cover_gain(), [float("nan")])
+
+
+def test_seeds_in_count_groups():
+    assert bench.groups(range(1, 3)) == [[None, 1, 2]]
+    split = bench.groups(range(1, 65))
+    assert [seed for group in split for seed in group] == [None] + list(range(1, 65))
+    assert max(len(group) for group in split) == bench.COUNT_SEEDS
+
+
+def test_table_names_the_seeds_that_miss_and_failures(tmp_path):
+    found = {name: 1.0 for _, name, _ in bench.SUMMARY}
+    rows = [{"seed": "nominal", "missed": "none"},
+            {"seed": 3, "step_max_ppm": "1200.0", "low_ghz": "3.85", "high_ghz": "4.3", "kp_ppm": "700.0",
+             "missed": "cover low, step"}]
+    text = bench.table_text("ss", found, rows)
+    assert "Corner ss" in text and "cover low, step" in text and "   * - 3" in text
+    assert "failed" in bench.table_text("ff", failure="ngspice aborted")
+    (tmp_path / "tt.rst").write_text(text)
+    bench.document([tmp_path / "tt.rst"], tmp_path / "page.rst")
+    assert "Generated by make mismatch" in (tmp_path / "page.rst").read_text()
+    with pytest.raises(bench.BenchError):
+        bench.document([tmp_path / "tt.rst", tmp_path / "ss.rst"], tmp_path / "page.rst")
