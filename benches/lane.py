@@ -75,6 +75,13 @@ EDGE_CLOCKS = ["ck1", "ck3", "ck5", "ck7"]
 # checked words.
 BALANCE_BITS = 32
 
+# A supply step on the whole lane lands at this checked bit, with a 10 ps
+# edge. The sampling phase is averaged over PHASE_BITS before the step and
+# over the last PHASE_BITS checked bits.
+SUPPLY_STEP_BIT = 40
+SUPPLY_EDGE = 10e-12
+PHASE_BITS = 16
+
 # Niceness of the ngspice runs of each part (spice.PRIORITY)
 LANE_NICE = 5
 MODEL_NICE = 10
@@ -168,8 +175,15 @@ def includes(header, with_channel):
     return "\n".join(lines)
 
 
-def supply_ramp():
-    return f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})"
+def supply_ramp(step=None):
+    """The lane's vdd from rest, with an optional (time, volts) step of SUPPLY_EDGE."""
+    if step is None or step[1] == 0:
+        return f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})"
+    at, volts = step
+    if at <= SUPPLY_RAMP:
+        raise BenchError("a supply step must come after the supply ramp")
+    return (f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}} {at:.6e} {{vdd}} "
+            f"{at + SUPPLY_EDGE:.6e} {{vdd{volts:+.6f}}})")
 
 
 def free_run_deck(header, band, code, trims, stop, release=FREE_RUN_RELEASE):
@@ -197,14 +211,14 @@ wrdata ck0.txt v(xlane.ck0)
 
 
 def lane_deck(header, band, code, trims, bits, release, enable_at, stop, tx_start=TX_START, saved=None,
-              name="lane"):
+              name="lane", supply_step=None):
     if saved is None:
         saved = ["v(xlane.sip)", "v(xlane.sin)", "v(clk2g)", "i(vdd)"]
         saved += [f"v(xlane.{clock})" for clock in DATA_CLOCKS + EDGE_CLOCKS]
         saved += [f"v(d2g{k})" for k in range(8)] + [f"v(e2g{k})" for k in range(8)]
     return f"""* transistor lane, PRBS7 through the package pair, from rest
 {includes(header, True)}
-{supply_ramp()}
+{supply_ramp(supply_step)}
 {tx_lines(bits, "txp", "txn", tx_start, UI)}
 xpair txp txn rxp rxn 0 package_pair
 {lane_instance(band, code, trims)}
@@ -532,7 +546,50 @@ def lane_setting(folder):
     return corner, float(corner["vdd"]), folder, header
 
 
-def run_lane(folder, plot=None):
+def step_phases(phases, bits, step_bit, last_bit, count=PHASE_BITS):
+    """Mean sampling phase over count bits before step_bit and over the count bits up to
+    last_bit, and the largest departure from the first after the step (UI)."""
+    phases = np.asarray(phases, dtype=float)
+    bits = np.asarray(bits)
+    if phases.shape != bits.shape or phases.ndim != 1 or not np.all(np.isfinite(phases)):
+        raise BenchError("sampling phases and their bits must be finite and of one length")
+    before = (bits >= step_bit - count) & (bits < step_bit)
+    after = (bits > last_bit - count) & (bits <= last_bit)
+    following = (bits >= step_bit) & (bits <= last_bit)
+    if np.count_nonzero(before) < count or np.count_nonzero(after) < count:
+        raise BenchError(f"the sampling phases miss bits around the step at bit {step_bit} or before bit {last_bit}")
+    settled = float(np.mean(phases[before]))
+    return {"phase_before_ui": settled, "phase_after_ui": float(np.mean(phases[after])),
+            "phase_excursion_ui": float(np.max(np.abs(phases[following] - settled)))}
+
+
+def phase_record(folder, corner, time, clocks, vdd, sampling_delay, first_lock, start, step_bit, last_bit):
+    """Sampling phase against the bit over the run, as a CSV and a PNG in the run folder."""
+    phases, owners, bit = polarity.sampling_phases(time, clocks, vdd / 2, sampling_delay, first_lock, UI, start)
+    folder = Path(folder)
+    lines = ["bit,phase_ui,clock"] + [f"{n},{phase:.5f},{DATA_CLOCKS[owner]}"
+                                       for n, phase, owner in zip(bit, phases, owners)]
+    (folder / "sampling_phase.csv").write_text("\n".join(lines) + "\n")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.plot(bit, phases, ".", markersize=2)
+    axes.axvline(step_bit, color="tab:red", linewidth=0.8)
+    axes.set_title(f"{corner}: data sampling phase, vdd step at bit {step_bit} (lane bench, schematic)",
+                   fontsize=9)
+    axes.set_xlabel("bit")
+    axes.set_ylabel("sampling phase from lock (UI, late positive)")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / "sampling_phase.png")
+    plt.close(figure)
+    return step_phases(phases, bit, step_bit, last_bit)
+
+
+def run_lane(folder, plot=None, supply_step_mv=0.0):
     corner, vdd, folder, header = lane_setting(folder)
 
     total_bits = PREAMBLE + CHECKED + TAIL_BITS
@@ -565,7 +622,9 @@ def run_lane(folder, plot=None):
     run_folder = folder / "lane"
     run_folder.mkdir(parents=True, exist_ok=True)
     enable_at = TX_START + lock - UI / 2
-    simulate(lane_deck(header, band, code, trims, bits, release, enable_at, stop), run_folder, "lane")
+    step_at = first_bit_time + SUPPLY_STEP_BIT * UI
+    simulate(lane_deck(header, band, code, trims, bits, release, enable_at, stop,
+                       supply_step=(step_at, supply_step_mv * 1e-3)), run_folder, "lane")
     table = read_columns(run_folder / "lane.txt")
     time = table["time"]
     differential = column(table, "v(xlane.sip)") - column(table, "v(xlane.sin)")
@@ -614,6 +673,16 @@ def run_lane(folder, plot=None):
     energy = energy_per_bit(time, -column(table, "i(vdd)"), vdd, BIT_RATE,
                             TX_START + PREAMBLE * UI, TX_START + (PREAMBLE + CHECKED) * UI)
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+
+    if supply_step_mv:
+        # bit n of the checked bits is bit PREAMBLE + n of the stream, which locks at TX_START + lock
+        clocks = [column(table, f"v(xlane.{clock})") for clock in DATA_CLOCKS]
+        found = phase_record(folder, corner["name"], time, clocks, vdd, sampling_delay, TX_START + lock,
+                             release + SETTLE_AFTER_RELEASE, PREAMBLE + SUPPLY_STEP_BIT, PREAMBLE + CHECKED - 1)
+        print(f"supply_step_mv = {supply_step_mv:g}")
+        print(f"supply_step_ns = {step_at * 1e9:.4f}")
+        for name, value in found.items():
+            print(f"{name} = {value:.4f}")
 
     eye_plot(plot or folder / "eye.png", time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED,
              f"{corner['name']}: sampler inputs over the {CHECKED} checked bits (lane bench, schematic)")
@@ -919,6 +988,8 @@ def main():
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
     parser.add_argument("--bathtub", help="PNG of the statistical eye's bathtub (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
+    parser.add_argument("--supply-step-mv", type=float, default=0.0,
+                        help="vdd step on the whole lane at checked bit 40 (lane)")
     arguments = parser.parse_args()
     folder = spice.run_folder(arguments.part, os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
     # The sign-off run queues benches behind the first eight, so the short
@@ -936,7 +1007,7 @@ def main():
         elif arguments.part == "supply":
             run_supply(folder)
         else:
-            run_lane(folder, arguments.plot)
+            run_lane(folder, arguments.plot, arguments.supply_step_mv)
     except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError, mismatch.MismatchError,
             model_bench.ModelBenchError, blocks.BlockError, oscillator.OscillatorError,
             polarity.PolarityError, LoopError) as error:

@@ -88,3 +88,79 @@ def test_window_inside_the_start_up_fails():
 def test_zero_step_fails():
     with pytest.raises(lane.BenchError):
         lane.supply_sensitivity(clock(4.0e9, 4.0e9), STEP_AT, 0.0)
+
+
+# --------------------------------------------------------------------------
+# Lane with a supply step
+# --------------------------------------------------------------------------
+
+def test_lane_deck_steps_the_lane_supply(tmp_path):
+    bits = [0, 1] * 20
+    step_at = lane.TX_START + 40 * lane.UI
+    deck = lane.lane_deck("/tmp/header.spice", 2, 36, {}, bits, 0.95e-9, 1.3e-9, 4e-9,
+                          supply_step=(step_at, 5e-3))
+    (tmp_path / "lane.sp").write_text(deck)
+    lines = [line for line in (tmp_path / "lane.sp").read_text().splitlines() if line.startswith("vdd ")]
+    assert lines == [f"vdd vdd 0 pwl(0 0 1.0000e-10 {{vdd}} {step_at:.6e} {{vdd}} "
+                     f"{step_at + 10e-12:.6e} {{vdd+0.005000}})"]
+    # the lane's one supply feeds every block, the stepped one included
+    assert " vdd 0 ibias ring_rst " in deck
+    low = lane.lane_deck("/tmp/header.spice", 2, 36, {}, bits, 0.95e-9, 1.3e-9, 4e-9, supply_step=(step_at, -5e-3))
+    assert "{vdd-0.005000}" in low
+
+
+def test_lane_deck_without_a_step_is_unchanged():
+    bits = [0, 1] * 20
+    plain = lane.lane_deck("/tmp/header.spice", 2, 36, {}, bits, 0.95e-9, 1.3e-9, 4e-9)
+    zero = lane.lane_deck("/tmp/header.spice", 2, 36, {}, bits, 0.95e-9, 1.3e-9, 4e-9, supply_step=(3e-9, 0.0))
+    assert plain == zero
+    assert "vdd vdd 0 pwl(0 0 1.0000e-10 {vdd})" in plain
+
+
+def test_step_inside_the_ramp_fails():
+    with pytest.raises(lane.BenchError):
+        lane.supply_ramp((0.05e-9, 5e-3))
+
+
+def lane_phases(before, after, step_bit=72, last_bit=158, glide=4):
+    bits = np.arange(20, last_bit + 1)
+    phases = before + np.clip((bits - step_bit) / glide, 0, 1) * (after - before)
+    return phases, bits
+
+
+@pytest.mark.parametrize("before, after", [(0.02, 0.10), (0.02, -0.06), (-0.1, -0.1)])
+def test_phase_before_and_after_the_step(before, after):
+    phases, bits = lane_phases(before, after)
+    found = lane.step_phases(phases, bits, 72, 158)
+    assert found["phase_before_ui"] == pytest.approx(before)
+    assert found["phase_after_ui"] == pytest.approx(after)
+    assert found["phase_excursion_ui"] == pytest.approx(abs(after - before))
+
+
+def test_phase_excursion_takes_the_peak():
+    phases, bits = lane_phases(0.0, 0.05)
+    phases[bits == 90] = -0.2
+    assert lane.step_phases(phases, bits, 72, 158)["phase_excursion_ui"] == pytest.approx(0.2)
+    phases[bits == 90] = 0.3
+    assert lane.step_phases(phases, bits, 72, 158)["phase_excursion_ui"] == pytest.approx(0.3)
+
+
+def test_phases_that_miss_bits_fail():
+    phases, bits = lane_phases(0.0, 0.05)
+    with pytest.raises(lane.BenchError):
+        lane.step_phases(phases[bits < 150], bits[bits < 150], 72, 158)
+    with pytest.raises(lane.BenchError):
+        lane.step_phases(phases[bits > 60], bits[bits > 60], 72, 158)
+    with pytest.raises(lane.BenchError):
+        lane.step_phases(phases[:-1], bits, 72, 158)
+    phases[3] = np.nan
+    with pytest.raises(lane.BenchError):
+        lane.step_phases(phases, bits, 72, 158)
+
+
+def test_supply_step_option_reaches_the_lane(monkeypatch, tmp_path):
+    seen = {}
+    monkeypatch.setattr(lane, "run_lane", lambda folder, plot=None, step=0.0: seen.update(step=step))
+    monkeypatch.setattr(lane.sys, "argv", ["lane.py", "lane", "--supply-step-mv", "5", "--out", str(tmp_path)])
+    lane.main()
+    assert seen["step"] == 5.0
