@@ -899,12 +899,14 @@ def run_table(folder):
 # The loaded oscillator of the model's direct transients at the model's lock
 # point, its vdd stepped by 5 mV either way with a 10 ps edge, the clock
 # buffers on a steady supply of their own. The ring speeds up for about
-# 3 ns after release, so the window before the step starts later than that,
-# and the window after it starts once the feed has settled from the step.
+# 3 ns after release, so the window before the step starts later than that.
+# After a +5 mV step at tt the ring overshot by 420 ppm within 0.4 ns and
+# held within 20 ppm of its final frequency from 1.1 ns on (16 ns run,
+# oscillator notes), so the window after the step starts 2 ns after it.
 SUPPLY_STEP_MV = 5.0
 SUPPLY_EARLIEST = blocks.RELEASE + 3.0e-9
 SUPPLY_STEP_AT = 5.5e-9
-SUPPLY_SETTLE = 1.5e-9
+SUPPLY_SETTLE = 2.0e-9
 SUPPLY_WINDOW = 2.0e-9
 SUPPLY_STOP = SUPPLY_STEP_AT + SUPPLY_SETTLE + SUPPLY_WINDOW + 0.1e-9
 SUPPLY_NICE = 0
@@ -949,8 +951,9 @@ def supply_blocks(runs, folder, header, vdd):
     load = blocks.clock_load(folder, header)
     found = model_bench.frequency_table(runs, folder, header, vdd, load)
     band, code = model_bench.lock_point(found["f_table"])
-    steps = {name: runs.submit(blocks.supply_step_edges, folder, header, vdd, band, code, load, SUPPLY_STEP_AT,
-                               sign * SUPPLY_STEP_MV * 1e-3, SUPPLY_STOP, f"supply_{name}")
+    nodesets = blocks.supply_operating_point(folder, header, band, code, load)
+    steps = {name: runs.submit(blocks.supply_step_edges, folder, header, vdd, band, code, load, nodesets,
+                               SUPPLY_STEP_AT, sign * SUPPLY_STEP_MV * 1e-3, SUPPLY_STOP, f"supply_{name}")
              for name, sign in (("up", 1), ("down", -1))}
     return band, code, float(found["f_table"][band, code]), {name: runs.result(future)
                                                               for name, future in steps.items()}

@@ -88,11 +88,15 @@ def settled(deck, folder, name):
     ngspice's operating point inside a transient fails on the ring decks
     where a plain operating point of the same deck converges.
     """
+    return simulate(with_nodesets(deck, operating_point(deck, folder, name)), folder, name)
+
+
+def operating_point(deck, folder, name, options=OPTIONS):
+    """.nodeset lines from a plain operating point of the deck's circuit."""
     body, _, _ = deck.partition(".control")
     # An operating point that converges takes a few minutes; a failing one
     # can search for most of an hour, so it is cut short.
-    log = simulate(body + ".control\noption klu gminsteps=50\nop\nprint all\n.endc\n.end\n",
-                   folder, f"{name}_op", OP_CPU_S)
+    log = simulate(body + f".control\n{options}\nop\nprint all\n.endc\n.end\n", folder, f"{name}_op", OP_CPU_S)
     lines = []
     for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
         if "#" in match[1]:
@@ -103,7 +107,11 @@ def settled(deck, folder, name):
             continue
     if len(lines) < 20:
         raise BlockError(f"{name}: the operating point printed too few node voltages")
-    return simulate(deck.replace(".control", "\n".join(lines) + "\n.control", 1), folder, name)
+    return lines
+
+
+def with_nodesets(deck, lines):
+    return deck.replace(".control", "\n".join(lines) + "\n.control", 1)
 
 
 def read_columns(path):
@@ -598,10 +606,28 @@ vbuf vdd_buf 0 {{vdd}}
 {control(stop, ["v(ck0)", "v(vring)", "v(vdd)"], "supply")}"""
 
 
-def supply_step_edges(folder, header, vdd, band, code, clock_load, step_at, step_v, stop, name):
+def supply_operating_point(folder, header, band, code, clock_load):
+    """Nodesets of the supply step decks at band and code, which share their start.
+
+    Dynamic gmin stepping is tried first: at tt, band 2 code 36, the older
+    gmin stepping searched for 4 CPU minutes before it failed, and the
+    dynamic one then converged in 7 s.
+    """
+    deck = supply_step_deck(header, band, code, clock_load, 1e-9, 0.0, 2e-9)
+    folder = Path(folder) / "supply_op"
+    try:
+        return operating_point(deck, folder, "supply", RETRIES[0])
+    except (spice.SpiceError, BlockError):
+        if spice.stopped():
+            raise
+        return operating_point(deck, folder, "supply")
+
+
+def supply_step_edges(folder, header, vdd, band, code, clock_load, nodesets, step_at, step_v, stop, name):
     """Rising ck0 edges of the loaded oscillator whose vdd steps by step_v at step_at (s)."""
     folder = Path(folder) / name
-    settled(supply_step_deck(header, band, code, clock_load, step_at, step_v, stop), folder, "supply")
+    deck = supply_step_deck(header, band, code, clock_load, step_at, step_v, stop)
+    simulate(with_nodesets(deck, nodesets), folder, "supply")
     table = read_columns(folder / "supply.txt")
     time = table["time"]
     if time[-1] < 0.999 * stop:
