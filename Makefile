@@ -4,9 +4,11 @@
 
 PYTHON   ?= python3
 CORNER   ?= tt
+JOBS     ?= 2
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: setup channel model table lane sampler dac logic blocks bathtub wire-margins ss0c test check signoff clean
+.PHONY: setup channel model table lane supply sampler dac dac-mismatch logic blocks bathtub wire-margins ss0c \
+        mismatch supply-step test check signoff clean
 
 # --------------------------------------------------------------------------
 # Set-up
@@ -44,11 +46,18 @@ table: setup
 lane: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py lane --plot doc/plots/eye_$(CORNER).png
 
+# Ring frequency against a 5 mV step of vdd at the model's lock point
+supply: setup
+	SIGNOFF_CORNER=$(CORNER) SUPPLY_WORKERS=$(JOBS) $(PYTHON) benches/lane.py supply
+
 sampler: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/sampler.py
 
 dac: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/dac.py
+
+dac-mismatch: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/dac_mismatch.py --workers $(JOBS)
 
 logic: setup
 	$(PYTHON) benches/logic/run.py
@@ -75,6 +84,22 @@ wire-margins: setup
 ss0c: setup
 	$(PYTHON) benches/margins.py --corner ss --set temp=0 --bench startup --bench sampler --bench lane \
 	  --jobs 3 --out build/ss0c --table doc/ss0c.rst --title "The slow corner at 0 C"
+
+# 64 fixed seeds of mismatch on bias, band source, DAC and pump at each
+# corner in turn, JOBS runs at once; a corner that fails is recorded as such
+mismatch: setup
+	mkdir -p build/mismatch
+	rm -f build/mismatch/*.rst
+	-for corner in tt ss ff; do \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/dac_mismatch.py --seeds 64 --workers $(JOBS) \
+	    --out build/mismatch/$$corner --table build/mismatch/$$corner.rst; done
+	$(PYTHON) benches/dac_mismatch.py --document doc/mismatch.rst \
+	  build/mismatch/tt.rst build/mismatch/ss.rst build/mismatch/ff.rst
+
+# The transistor lane with its vdd stepped 5 mV at checked bit 40, at tt and ss
+supply-step: setup
+	$(PYTHON) benches/supply_step.py --corner tt --corner ss --step-mv 5 --jobs $(JOBS) \
+	  --out build/supply_step --table doc/supply_step.rst --plots doc/plots
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

@@ -255,7 +255,8 @@ by 0.3 % with the larger input load (same bench).
 The bench ``benches/dac_mismatch.py`` gives every transistor of the bias
 block, the band source and the DAC its own DELVTRAND, drawn with a sigma of
 12 mV/√nfin from fixed seeds 1 to 4 (``model/mismatch.py``), the same at
-every corner. The bias block is included because its ib_band and ib_dac
+every corner. The results of 16.2 come from that first bench; section 16.3
+adds the charge pump and eight seeds. The bias block is included because its ib_band and ib_dac
 mirrors set the band step and the LSB. Each seed's three blocks feed their
 own VRING source held at 0.36 V, beside a copy without mismatch, all on the
 same band and code lines in one transient. The ring has no mismatch, and
@@ -436,9 +437,60 @@ The seeds at tt are listed below. The bench writes the same table as
      - 3.607 to 4.756
 
 The stretch row is met at ss and missed by 36 ppm at tt and by 114 ppm at
-ff. Section 16.3 gives the causes.
+ff. Section 16.4 gives the causes.
 
-16.3 Design failures
+16.3 Pump, cover and Kp
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench now gives every device of the charge pump its DELVTRAND as well,
+and the pump at rest joins each seed's band and DAC current into the held
+VRING, as in the lane. Each seed's bias block and pump are also placed, under
+the same offsets (the devices keep their names), in one deck of operating
+points at the net votes -4 to +4 with the pump enabled and VRING held at the
+ring's own VRING at 4 GHz, read off the staircase. Kp is the slope of the
+ring current against the net vote, times the ring's dF/dI at its 4 GHz
+current, over 4 GHz. The count runs in decks of at most eight seeds, so that
+64 seeds spread over the workers.
+
+A seed misses when band 0 code 0 lies above 3.8 GHz, band 3 code 255 below
+4.2 GHz, a step falls or exceeds 1000 ppm, or Kp leaves 600 to 800 ppm per
+net vote. The run at tt with seeds 1 and 2 (``python3 benches/dac_mismatch.py
+--seeds 2``, schematic) is listed below.
+
+.. list-table:: Seeds 1 and 2 at tt with the pump (schematic)
+   :header-rows: 1
+
+   * - Seed
+     - Largest step (ppm)
+     - Band 0 code 0 (GHz)
+     - Band 3 code 255 (GHz)
+     - Kp (ppm per net vote)
+     - Missed
+   * - none
+     - 640
+     - 3.479
+     - 4.603
+     - 743
+     - none
+   * - 1
+     - 716
+     - 3.559
+     - 4.617
+     - 909
+     - Kp
+   * - 2
+     - 858
+     - 3.453
+     - 4.578
+     - 639
+     - none
+
+The pump's own mismatch moves Kp by 22 % between two seeds, against the
+budget's 3 % sigma. The run took 188 CPU seconds: about 33 s for each copy in
+the count, 80 s for the ring staircase and 5 s for the pump's operating
+points. With eight seeds the CI bench costs about 6.5 CPU minutes a corner.
+
+16.4 Design failures
 ~~~~~~~~~~~~~~~~~~~~
 
 Every failure below was met on schematic simulation with this bench or its
@@ -556,3 +608,61 @@ Time step ceiling of the count
 With a 50 ps ceiling the count stopped with a time step too small at the
 DAC's row decode 4.27 ns in, at tt. The count keeps the 20 ps ceiling of
 the DAC bench.
+
+17 Supply sensitivity bench
+---------------------------
+
+The supply part of ``benches/lane.py`` builds the model's frequency table at
+the corner, takes the model's lock point from it, and runs the loaded
+oscillator of the model's direct transients there (bias, band source, DAC,
+resting pump and ring) with vdd stepped by +5 mV and, in a second run, by
+-5 mV with a 10 ps edge. The clock buffers and their loads stay on a steady
+supply of their own, so the frequency read is the oscillator's. The figure
+is the change of the ck0 frequency between a 2 ns window that ends at the
+step and one that starts 2 ns after it, in ppm per mV of the step, and the
+row takes the larger magnitude of the two runs.
+
+Settling after a step
+'''''''''''''''''''''
+
+One run at tt, band 2 code 36, released at 50 ps, stepped +5 mV at 8 ns
+and run to 16 ns (schematic), gave the ck0 frequency below, each over one
+period.
+
+.. list-table:: Ring after a +5 mV step at 8 ns, tt (schematic)
+   :header-rows: 1
+
+   * - Time after the step (ns)
+     - Frequency (GHz)
+   * - before the step (3.9 to 7.9 ns after release)
+     - 4.00049 to 4.00050
+   * - 0.39
+     - 4.03458
+   * - 0.64
+     - 4.02152
+   * - 0.89
+     - 4.01845
+   * - 1.13 to 7.86
+     - 4.0173 to 4.0180
+
+The feed overshoots by about 420 ppm and is within 20 ppm of its final
+frequency 1.1 ns after the step. Its periods alternate by about 150 ppm, so
+a window averages whole pairs. The window after the step starts 2 ns after
+it, and the figure read from this run moved by less than 1 ppm/mV for starts
+from 1 to 4 ns (855 to 854 ppm/mV). The window before the step starts
+3.45 ns after release, where the ring had stopped speeding up (4.00048 to
+4.00050 GHz).
+
+The operating point of the step deck failed with the older gmin stepping
+after about 4 CPU minutes ("timestep too small" at ibias) and converged in
+7 s with the default dynamic gmin stepping, so the bench tries the dynamic
+one first and shares one operating point between its two runs.
+
+Ring frequency follows the supply
+'''''''''''''''''''''''''''''''''
+
+The present cells give about 854 ppm/mV at tt (the 16 ns run above,
+schematic), against the budget's 100 ppm/mV. The band, DAC and pump currents
+move with vdd through the mirror devices whose drain-source voltage follows
+it. The row ``supply_ppm_per_mv`` stands in signoff/pending until the
+reworked bias, band source, DAC and pump land.
