@@ -547,8 +547,8 @@ def lane_setting(folder):
 
 
 def step_phases(phases, bits, step_bit, last_bit, count=PHASE_BITS):
-    """Mean sampling phase over count bits before step_bit and over the count bits up to
-    last_bit, and the largest departure from the first after the step (UI)."""
+    """Mean sampling phase over the count bits before step_bit and over the count bits
+    up to last_bit, and the largest departure from the first mean after the step (UI)."""
     phases = np.asarray(phases, dtype=float)
     bits = np.asarray(bits)
     if phases.shape != bits.shape or phases.ndim != 1 or not np.all(np.isfinite(phases)):
@@ -557,7 +557,8 @@ def step_phases(phases, bits, step_bit, last_bit, count=PHASE_BITS):
     after = (bits > last_bit - count) & (bits <= last_bit)
     following = (bits >= step_bit) & (bits <= last_bit)
     if np.count_nonzero(before) < count or np.count_nonzero(after) < count:
-        raise BenchError(f"the sampling phases miss bits around the step at bit {step_bit} or before bit {last_bit}")
+        raise BenchError(f"the sampling phases miss bits before the step at bit {step_bit} "
+                         f"or before bit {last_bit}")
     settled = float(np.mean(phases[before]))
     return {"phase_before_ui": settled, "phase_after_ui": float(np.mean(phases[after])),
             "phase_excursion_ui": float(np.max(np.abs(phases[following] - settled)))}
@@ -677,11 +678,11 @@ def run_lane(folder, plot=None, supply_step_mv=0.0):
     if supply_step_mv:
         # bit n of the checked bits is bit PREAMBLE + n of the stream, which locks at TX_START + lock
         clocks = [column(table, f"v(xlane.{clock})") for clock in DATA_CLOCKS]
-        found = phase_record(folder, corner["name"], time, clocks, vdd, sampling_delay, TX_START + lock,
+        moved = phase_record(folder, corner["name"], time, clocks, vdd, sampling_delay, TX_START + lock,
                              release + SETTLE_AFTER_RELEASE, PREAMBLE + SUPPLY_STEP_BIT, PREAMBLE + CHECKED - 1)
         print(f"supply_step_mv = {supply_step_mv:g}")
         print(f"supply_step_ns = {step_at * 1e9:.4f}")
-        for name, value in found.items():
+        for name, value in moved.items():
             print(f"{name} = {value:.4f}")
 
     eye_plot(plot or folder / "eye.png", time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED,
