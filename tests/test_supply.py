@@ -164,3 +164,34 @@ def test_supply_step_option_reaches_the_lane(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.sys, "argv", ["lane.py", "lane", "--supply-step-mv", "5", "--out", str(tmp_path)])
     lane.main()
     assert seen["step"] == 5.0
+
+
+def data_clocks(first_lock, phase_before, phase_after, step_bit, stop_bit, delay=8e-12, vdd=0.7):
+    """Four data clock pins whose sampling instants sit phase UI after each bit's lock instant."""
+    ui = lane.UI
+    bits = np.arange(0, stop_bit)
+    phases = np.where(bits < step_bit, phase_before, phase_after)
+    rising = first_lock + (bits + phases) * ui - delay
+    time = np.arange(0, rising[-1] + 2 * ui, 0.5e-12)
+    clocks = []
+    for owner in range(4):
+        mine = rising[owner::4]
+        high = np.zeros_like(time, dtype=bool)
+        for edge in mine:
+            high |= (time >= edge) & (time < edge + 2 * ui)
+        clocks.append(np.where(high, vdd, 0.0))
+    return time, clocks
+
+
+def test_phase_record_writes_its_csv_and_plot(tmp_path):
+    first_lock = 1.2e-9 + 30e-12
+    time, clocks = data_clocks(first_lock, 0.05, 0.15, 72, 170)
+    found = lane.phase_record(tmp_path, "tt", time, clocks, 0.7, 8e-12, first_lock, 2.4e-9, 72, 158)
+    assert found["phase_before_ui"] == pytest.approx(0.05, abs=0.01)
+    assert found["phase_after_ui"] == pytest.approx(0.15, abs=0.01)
+    lines = (tmp_path / "sampling_phase.csv").read_text().splitlines()
+    assert lines[0] == "bit,phase_ui,clock"
+    bit, phase, clock = lines[1].split(",")
+    # the first sample after 2.4 ns is bit 19, on the fourth data clock
+    assert int(bit) == 19 and clock == "ck6" and float(phase) == pytest.approx(0.05, abs=0.01)
+    assert (tmp_path / "sampling_phase.png").stat().st_size > 1000
