@@ -661,8 +661,12 @@ one first and shares one operating point between its two runs.
 Ring frequency follows the supply
 '''''''''''''''''''''''''''''''''
 
-The present cells give about 854 ppm/mV at tt (the 16 ns run above,
-schematic), against the budget's 100 ppm/mV. The band, DAC and pump currents
+The present cells give 857 ppm/mV at tt against the budget's 100 ppm/mV
+(``SIGNOFF_CORNER=tt python3 benches/lane.py supply``, schematic, at the
+model's lock point band 1 code 142, 4.00066 GHz): +852 ppm/mV for the +5 mV
+step and +857 ppm/mV for the -5 mV step, and 854 ppm/mV in the 16 ns run
+above. The bench took 17.7 CPU minutes, 12 of them for the model's table and
+2.7 for each step run. The band, DAC and pump currents
 move with vdd through the mirror devices whose drain-source voltage follows
 it. The row ``supply_ppm_per_mv`` stands in signoff/pending until the
 reworked bias, band source, DAC and pump land.
