@@ -180,6 +180,17 @@ its value at their start, and the errors are counted over the identical
 bits and the 32 bits after them, decided against the model's eye. Both
 directions of the step are run and the worse is reported.
 
+The drift at the extreme Kp (``drift_extreme_ui``, ``drift_extreme_errors``)
+repeats this with Kp taken to its low and high extremes, the corner's Kp
+times 0.89 (1 - 3 x 0.03) and 1.11 (1 + 3 x 0.03). The factors 0.89 and 1.11
+are the pump's crossings of passives against devices (570 against 637 ppm at
+ss with rscale and cscale 0.85, 936 against 843 at ff with 1.15), and 0.03 is
+the budget's sigma of mismatch. At each extreme the ring's frequency steps by
+500 ppm up and, in another run, down (5 mV at the budget's 100 ppm/mV) two
+bits before the identical bits, and the worst of the eight runs is reported.
+The lane model applies a step to every recovered-clock slot that starts at
+or after the given bit. The eight runs take a few CPU seconds.
+
 6 Results
 ---------
 
