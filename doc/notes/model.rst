@@ -189,7 +189,10 @@ the budget's sigma of mismatch. At each extreme the ring's frequency steps by
 500 ppm up and, in another run, down (5 mV at the budget's 100 ppm/mV) two
 bits before the identical bits, and the worst of the eight runs is reported.
 The lane model applies a step to every recovered-clock slot that starts at
-or after the given bit. The eight runs take a few CPU seconds.
+or after the given bit. The eight runs take a few CPU seconds. At tt the
+model gave 0.072 UI and no error at the extreme Kp against 0.037 UI at its
+own Kp of 744 ppm (``python3 -m model.bench --workers 2``, model from
+schematic block runs).
 
 6 Results
 ---------
