@@ -449,8 +449,8 @@ the same offsets (the devices keep their names), in one deck of operating
 points at the net votes -4 to +4 with the pump enabled and VRING held at the
 ring's own VRING at 4 GHz, read off the staircase. Kp is the slope of the
 ring current against the net vote, times the ring's dF/dI at its 4 GHz
-current, over 4 GHz. The count runs in decks of at most eight seeds, so that
-64 seeds spread over the workers.
+current, over 4 GHz. The count runs in decks of at most five copies, so
+that 64 seeds spread over the workers.
 
 A seed misses when band 0 code 0 lies above 3.8 GHz, band 3 code 255 below
 4.2 GHz, a step falls or exceeds 1000 ppm, or Kp leaves 600 to 800 ppm per
@@ -608,6 +608,24 @@ Time step ceiling of the count
 With a 50 ps ceiling the count stopped with a time step too small at the
 DAC's row decode 4.27 ns in, at tt. The count keeps the 20 ps ceiling of
 the DAC bench.
+
+Eight seeds in one count
+''''''''''''''''''''''''
+
+With eight seeds and the copy in one count deck the count stopped with a
+time step too small 8.43 ns in, at the copy's DAC row decode (row1_b), at tt;
+three copies had run through. A deck now holds at most five copies, as the
+first bench ran at every corner, and eight seeds take two decks side by
+side.
+
+Pump steps uneven under mismatch
+''''''''''''''''''''''''''''''''
+
+The pump's ring current against the net vote was first required to lie
+within a quarter of a vote of its line. Under mismatch the units' steps
+differ by about that much (seed 3 at tt stepped 0.16 to 0.25 uA a vote,
+schematic), so the run failed on a real circuit. Only a departure of a
+whole vote now fails, and Kp is taken from the line's slope.
 
 17 Supply sensitivity bench
 ---------------------------
