@@ -33,11 +33,9 @@ BIAS_CURRENT = 50e-6
 SEEDS = 8                     # seeds 1 to SEEDS
 WRAPPER = "dac_mismatch_sources"
 PUMP_WRAPPER = "dac_mismatch_pump"
-# A count deck holds at most five copies, as the first bench ran at every
-# corner: with eight seeds and the copy in one deck the count stopped with a
-# time step too small at 8.4 ns at tt (schematic). Long runs split over the
-# workers.
-COUNT_SEEDS = 5
+# Each seed is counted in its own deck, so that a count that fails is tried
+# again alone and the seeds spread over the workers.
+COUNT_SEEDS = 1
 
 # What every seed must meet
 COVER_LOW_HZ = 3.8e9
@@ -71,6 +69,10 @@ BINARY_HOLD = blocks.SOURCE_CODE_TIME
 BAND_EDGE = 20e-12
 CODE_EDGE = blocks.SOURCE_EDGE
 MAX_STEP = "20p"
+# At tt the counts of seeds 5, 6 and 7 stopped with a time step too small
+# just after a thermometer step (8.43, 8.43 and 15.03 ns) on the 20 ps
+# ceiling, and ran through on a 5 ps one at 2.5 times the CPU time.
+RETRY_STEP = "5p"
 BINARY_GRAY = tuple(blocks.gray(index) for index in range(1, 8))
 CHECKED_LEVEL = 31
 
@@ -213,7 +215,7 @@ def instance(index):
     return f"xsrc{index}"
 
 
-def count_deck(header, seeds, devices):
+def count_deck(header, seeds, devices, max_step=MAX_STEP):
     """Every seed's bias, band source and DAC on shared band and code lines,
     each into its own VRING held at VRING. A seed of None has no mismatch."""
     states = check_schedule(schedule())
@@ -247,7 +249,7 @@ set wr_vecnames
 option numdgt=10
 {chr(10).join(commands)}
 option klu gminsteps=50
-tran 1n {stop:.5e} 0 {MAX_STEP}
+tran 1n {stop:.5e} 0 {max_step}
 wrdata sweep.txt {" ".join(currents)}
 .endc
 .end
@@ -650,7 +652,13 @@ def figures(tables, nominal, gain):
 def count(folder, header, seeds, devices):
     """4 x 256 tables of each seed, and the largest binary group disagreement (A)."""
     folder = Path(folder) / "count"
-    log = blocks.simulate(count_deck(header, seeds, devices), folder, "count")
+    try:
+        log = blocks.simulate(count_deck(header, seeds, devices), folder, "count")
+    except spice.SpiceError:
+        if spice.stopped():
+            raise
+        (folder / "count.log").rename(folder / f"count_{MAX_STEP}.log")
+        log = blocks.simulate(count_deck(header, seeds, devices, RETRY_STEP), folder, "count")
     check_offsets(log, seeds, devices)
     held = readings(blocks.read_columns(folder / "sweep.txt"), len(seeds))
     found = [superposed(row) for row in held]
