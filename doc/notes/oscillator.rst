@@ -449,8 +449,8 @@ the same offsets (the devices keep their names), in one deck of operating
 points at the net votes -4 to +4 with the pump enabled and VRING held at the
 ring's own VRING at 4 GHz, read off the staircase. Kp is the slope of the
 ring current against the net vote, times the ring's dF/dI at its 4 GHz
-current, over 4 GHz. The count runs in decks of at most five copies, so
-that 64 seeds spread over the workers.
+current, over 4 GHz. Each seed is counted in a deck of its own, so that 64
+seeds spread over the workers.
 
 A seed misses when band 0 code 0 lies above 3.8 GHz, band 3 code 255 below
 4.2 GHz, a step falls or exceeds 1000 ppm, or Kp leaves 600 to 800 ppm per
@@ -485,10 +485,40 @@ net vote. The run at tt with seeds 1 and 2 (``python3 benches/dac_mismatch.py
      - 639
      - none
 
-The pump's own mismatch moves Kp by 22 % between two seeds, against the
-budget's 3 % sigma. The run took 188 CPU seconds: about 33 s for each copy in
-the count, 80 s for the ring staircase and 5 s for the pump's operating
-points. With eight seeds the CI bench costs about 6.5 CPU minutes a corner.
+The run with eight seeds at tt (``python3 benches/dac_mismatch.py --seeds
+8``, as CI runs it, schematic) gave the figures below, and six of its eight
+seeds miss something.
+
+.. list-table:: Eight seeds at tt with the pump (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - largest step (ppm), seed 6
+     - 1187
+     - stretch, at most 1000
+   * - every seed monotonic
+     - no (seed 4, -0.017 LSB)
+     - 1
+   * - highest band 0 code 0 (GHz)
+     - 3.655
+     - at most 3.8
+   * - lowest band 3 code 255 (GHz), seed 3
+     - 4.025
+     - at least 4.2
+   * - Kp over the seeds (ppm per net vote)
+     - 568 to 998 (nominal 743)
+     - 600 to 800
+   * - seeds that miss anything
+     - 6 (3, 4, 6, 7, 8 and 1)
+     -
+
+The pump's own mismatch moves Kp from 568 to 998 ppm, against the budget's
+3 % sigma. The run took 835 CPU seconds: 38 s for each seed counted on the
+20 ps ceiling, about 130 s for each of seeds 5, 6 and 7, which were counted
+again on the 5 ps ceiling (16.4), 76 s for the ring staircase and 26 s for
+the pump's operating points.
 
 16.4 Design failures
 ~~~~~~~~~~~~~~~~~~~~
@@ -609,14 +639,18 @@ With a 50 ps ceiling the count stopped with a time step too small at the
 DAC's row decode 4.27 ns in, at tt. The count keeps the 20 ps ceiling of
 the DAC bench.
 
-Eight seeds in one count
-''''''''''''''''''''''''
+Counts stopped by a time step too small
+'''''''''''''''''''''''''''''''''''''''
 
 With eight seeds and the copy in one count deck the count stopped with a
-time step too small 8.43 ns in, at the copy's DAC row decode (row1_b), at tt;
-three copies had run through. A deck now holds at most five copies, as the
-first bench ran at every corner, and eight seeds take two decks side by
-side.
+time step too small 8.43 ns in, at tt. Counted alone, seeds 5 and 6 stopped
+at 8.43 ns, just after a thermometer step, and seed 7 at 15.03 ns, while
+seeds 1 to 4 and 8 ran through (schematic). The same happens without the
+pump in the deck. Gear integration moved the stop (seed 6 at 14.43 ns, seed 8
+at 15.03 ns) and cured nothing, while a 5 ps ceiling on the time step ran
+seeds 5, 6 and 7 through at 2.5 times the CPU time (96 s against 38 s for one
+copy). Each seed is now counted in its own deck, and a count that fails is
+run again alone on the 5 ps ceiling. The cause in the cells is not found.
 
 Pump steps uneven under mismatch
 ''''''''''''''''''''''''''''''''
