@@ -864,7 +864,6 @@ def main():
         sys.exit(1)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["ngspice_cpu_s"] = used.ru_utime + used.ru_stime
-    found["ngspice_cpu_s_per_seed"] = found["ngspice_cpu_s"] / arguments.seeds
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     if arguments.table:
