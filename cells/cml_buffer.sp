@@ -4,27 +4,36 @@
 
 .subckt cml_buffer inp inn outp outn ibias vdd vss
 
-* bias reference
-* 2 fins: the 10 uA bias line and about 8 uA through Rref
-Nref    ibias  ibias  vss    vss  nmos_lvt  l=20n nfin=2  adej=1.84e-15 asej=1.84e-15 pdej=1.22e-7  psej=1.22e-7
+* input common mode sense
+* 20 kohm a side loads the 100 ohm termination by 0.5 %, and with 100 fF the
+* replica sees the line's common mode below 160 MHz only.
+Rcmp    inp    icm    {20k*rscale}
+Rcmn    inn    icm    {20k*rscale}
+Ccm     icm    vss    {100f*cscale}
 
 * supply-referred part of the reference
-* 40 kohm: this current rises with the supply and falls with the resistor
-* corner, so the load drop follows vdd and no longer shrinks with the loads.
-* It narrows the output common mode spread and holds the gain at low rscale.
-Rref    vdd    ibias  {40k*rscale}
+* 25 kohm: about 17 uA that rises with the supply and falls with the resistor
+* corner, beside the 10 uA bias line. With 10 uA fixed it holds the load drop
+* near 0.2 V at tt, ss and ff, as the resistive tails of the earlier cell did.
+Rref    vdd    ibias  {25k*rscale}
+
+* replica half circuit
+* The reference flows through a copy of one input device, with its gate at
+* the line's common mode, into a copy of one tail whose gate is the tail
+* line. The tails then carry 10.67 x the reference at the same drain
+* voltage, so the line's common mode moves neither the tail current nor the
+* output common mode, even where the tails' own output resistance is low.
+* 15 and 24 fins: 160/10.67 and 256/10.67, the same current densities.
+Nri     ibias  icm    vr     vss  nmos_lvt  l=20n nfin=15  adej=1.38e-14  asej=1.38e-14  pdej=4.73e-7  psej=4.73e-7
+Nr      vr     ibias  vss    vss  nmos_lvt  l=20n nfin=24  adej=2.208e-14 asej=2.208e-14 pdej=7.16e-7  psej=7.16e-7
 
 * split tails
-* 16 fins each: 8 x the reference, about 145 uA per side.
+* 256 fins each: 1.1 uA per fin keeps vdssat near 85 mV, so the tails stay
+* 20 mV or more inside saturation with the line at 0.40 V, where the sources
+* sit near 0.12 V.
 * Two tails keep the degeneration resistor out of the DC path.
-Ntp     sp     ibias  vss    vss  nmos_lvt  l=20n nfin=16  adej=1.472e-14 asej=1.472e-14 pdej=5e-7     psej=5e-7
-Ntn     sn     ibias  vss    vss  nmos_lvt  l=20n nfin=16  adej=1.472e-14 asej=1.472e-14 pdej=5e-7     psej=5e-7
-
-* resistive part of the tails
-* 1 kohm: about 170 uA per side. This part scales with the load resistors,
-* so the output common mode moves less across corners.
-Rtp     sp     vss    {1000*rscale}
-Rtn     sn     vss    {1000*rscale}
+Ntp     sp     ibias  vss    vss  nmos_lvt  l=20n nfin=256 adej=2.355e-13 asej=2.355e-13 pdej=6.98e-6  psej=6.98e-6
+Ntn     sn     ibias  vss    vss  nmos_lvt  l=20n nfin=256 adej=2.355e-13 asej=2.355e-13 pdej=6.98e-6  psej=6.98e-6
 
 * input pair
 * 160 fins each: 2 uA per fin keeps the pair in weak inversion for the most
@@ -34,8 +43,10 @@ Ninp    outn   inp    sp     vss  nmos_lvt  l=20n nfin=160 adej=1.472e-13 asej=1
 Ninn    outp   inn    sn     vss  nmos_lvt  l=20n nfin=160 adej=1.472e-13 asej=1.472e-13 pdej=4.388e-6 psej=4.388e-6
 
 * source degeneration
-* 500 ohm trades gain for linearity, 25 fF puts its zero near 13 GHz
-Rdeg    sp     sn     {500*rscale}
+* 420 ohm: the tails no longer shunt it, so it is smaller than the earlier
+* 500 ohm. 400 ohm compressed 0.06 dB more at tt and ff, 440 ohm lost 4 % of
+* the swing. 25 fF puts the zero near 13 GHz.
+Rdeg    sp     sn     {420*rscale}
 Cdeg    sp     sn     {25f*cscale}
 
 * loads
@@ -46,5 +57,7 @@ Rln     vdd    outn   {675*rscale}
 * wire load
 Cw_sp   sp     vss    {0.15f*wire}
 Cw_sn   sn     vss    {0.15f*wire}
+Cw_icm  icm    vss    {0.15f*wire}
+Cw_vr   vr     vss    {0.15f*wire}
 
 .ends cml_buffer

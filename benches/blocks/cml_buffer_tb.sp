@@ -19,12 +19,12 @@ Vlow    low    0     0
 Vhigh   high   0     {vdd}
 
 * --------------------------------------------------------------------------
-* transmitter, 50 ohm per side, 0.45 V common mode
+* transmitter, 50 ohm per side, common mode txcm
 * --------------------------------------------------------------------------
 * 0.8 Vppd open circuit gives 0.4 Vppd at the terminated pads
-.param tper=125p trise=15p
-Vtxp    txp    0     dc 0.45 ac  0.5 pulse(0.25 0.65 20p {trise} {trise} {tper/2-trise} {tper})
-Vtxn    txn    0     dc 0.45 ac -0.5 pulse(0.65 0.25 20p {trise} {trise} {tper/2-trise} {tper})
+.param tper=125p trise=15p txcm=0.45
+Vtxp    txp    0     dc {txcm} ac  0.5 pulse({txcm-0.2} {txcm+0.2} 20p {trise} {trise} {tper/2-trise} {tper})
+Vtxn    txn    0     dc {txcm} ac -0.5 pulse({txcm+0.2} {txcm-0.2} 20p {trise} {trise} {tper/2-trise} {tper})
 
 * --------------------------------------------------------------------------
 * lane in use, cal=0
@@ -57,6 +57,64 @@ Ckloadp kout_p 0     {8f+10f*wire}
 Ckloadn kout_n 0     {8f+10f*wire}
 
 .control
+* --------------------------------------------------------------------------
+* transmitter common mode sweep
+* --------------------------------------------------------------------------
+* The budget spans 0.40 to 0.50 V; 0.35 and 0.55 V are printed for
+* information only. A point whose operating point is off leaves the worst
+* figures unprinted, so that a bench reading them fails.
+set margin_min = 1000
+set gain_min = 1000
+set cm_low = 10
+set cm_high = -10
+set sane = 1
+foreach label 035 040 045 050 055
+  let txcm = $label/100
+  alterparam txcm = $&txcm
+  reset
+  op
+  let out_cm = (v(outp)+v(outn))/2
+  let margin_p = 1e3*(v(xbuf.sp) - @n.xbuf.ntp[vdssat])
+  let margin_n = 1e3*(v(xbuf.sn) - @n.xbuf.ntn[vdssat])
+  let margin = min(margin_p, margin_n)
+  if out_cm lt 0.2 or out_cm gt 0.8
+    set sane = 0
+  end
+  echo "out_cm_v_$label = $&out_cm"
+  echo "tail_margin_mv_$label = $&margin"
+  set out_cm = "$&out_cm"
+  set margin = "$&margin"
+  ac lin 1 1e8 1e8
+  let gain = abs(v(outp)-v(outn))/abs(v(bufp)-v(bufn))
+  echo "gain_$label = $&gain"
+  if $label ge 40 and $label le 50
+    if $margin lt $margin_min
+      set margin_min = $margin
+    end
+    if gain lt $gain_min
+      set gain_min = "$&gain"
+    end
+    if $out_cm lt $cm_low
+      set cm_low = $out_cm
+    end
+    if $out_cm gt $cm_high
+      set cm_high = $out_cm
+    end
+  end
+  destroy all
+end
+if $sane eq 1
+  let shift = 1e3*($cm_high - $cm_low)
+  echo "tail_margin_min_mv = $margin_min"
+  echo "gain_min = $gain_min"
+  echo "out_cm_shift_mv = $&shift"
+end
+alterparam txcm = 0.45
+reset
+
+* --------------------------------------------------------------------------
+* operating point at 0.45 V
+* --------------------------------------------------------------------------
 op
 let out_cm = (v(outp)+v(outn))/2
 let supply_ua = -i(Vddbuf)*1e6
