@@ -68,6 +68,7 @@ set gain_min = 1000
 set cm_low = 10
 set cm_high = -10
 set sane = 1
+set points = 0
 foreach label 035 040 045 050 055
   let txcm = $label/100
   alterparam txcm = $&txcm
@@ -88,6 +89,8 @@ foreach label 035 040 045 050 055
   let gain = abs(v(outp)-v(outn))/abs(v(bufp)-v(bufn))
   echo "gain_$label = $&gain"
   if $label ge 40 and $label le 50
+    let points = $points + 1
+    set points = "$&points"
     if $margin lt $margin_min
       set margin_min = $margin
     end
@@ -103,7 +106,7 @@ foreach label 035 040 045 050 055
   end
   destroy all
 end
-if $sane eq 1
+if $sane eq 1 and $points eq 3
   let shift = 1e3*($cm_high - $cm_low)
   echo "tail_margin_min_mv = $margin_min"
   echo "gain_min = $gain_min"
