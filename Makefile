@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: setup channel model table lane sampler dac logic blocks bathtub wire-margins ss0c test check signoff clean
+.PHONY: setup channel model table lane sampler dac logic blocks bathtub wire-margins ss0c cm-range test check signoff clean
 
 # --------------------------------------------------------------------------
 # Set-up
@@ -75,6 +75,11 @@ wire-margins: setup
 ss0c: setup
 	$(PYTHON) benches/margins.py --corner ss --set temp=0 --bench startup --bench sampler --bench lane \
 	  --jobs 3 --out build/ss0c --table doc/ss0c.rst --title "The slow corner at 0 C"
+
+# The lane at ss with the transmitter common mode at both ends of its range
+cm-range: setup
+	$(PYTHON) benches/cm_range.py --corner ss --tx-cm 0.40 --tx-cm 0.50 --out build/cm_range \
+	  --table doc/cm_range.rst
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

@@ -20,7 +20,7 @@ from model.loop import LoopError  # noqa: E402
 from model.prbs import PERIOD, prbs7  # noqa: E402
 # The lane sends the same preamble, checked bits and tail as the model's eye
 from model.pulse import CHECKED, PREAMBLE, PRBS_SEED, TAIL_BITS, deterministic_eye, superpose  # noqa: E402
-from model.tx import tx_lines  # noqa: E402
+from model.tx import COMMON_MODE, line_common_mode, set_line_common_mode, tx_lines  # noqa: E402
 
 # --------------------------------------------------------------------------
 # Lane plan
@@ -178,7 +178,7 @@ def free_run_deck(header, band, code, trims, stop, release=FREE_RUN_RELEASE):
 {includes(header, False)}
 {supply_ramp()}
 * idle line: transmitter at its common mode behind 50 ohm per side
-vtx txcm 0 0.45
+vtx txcm 0 {line_common_mode():.6g}
 rtxp txcm rxp 50
 rtxn txcm rxn 50
 {lane_instance(band, code, trims)}
@@ -524,6 +524,27 @@ def run_model(folder, plot=None, bathtub=None):
                   f"{corner['name']}: the logic trained on the model (model bench)")
 
 
+def trimmed_offsets(plan):
+    """Offset of each lane sampler at the trim code the logic found on the model (mV)."""
+    offsets, codes, shifts, trims = (plan.get(key) for key in
+                                     ("offsets_mv", "trim_codes", "trim_shift_mv", "trims"))
+    if offsets is None or shifts is None or trims is None:
+        raise BenchError("the model plan lacks the sampler offsets or trims")
+    codes = codes if codes is not None else blocks.TRIM_CODES
+    if len(offsets) != len(blocks.SAMPLERS) or len(shifts) != len(codes):
+        raise BenchError("the model plan's sampler offsets or trim table have the wrong length")
+    table = blocks.trim_table(codes, shifts)
+    found = {}
+    for name, offset in zip(blocks.SAMPLERS, offsets):
+        if name not in trims:
+            raise BenchError(f"no trim for sampler {name}")
+        code = int(trims[name])
+        if not -31 <= code <= 31:
+            raise BenchError(f"trim {code} of sampler {name} is out of range")
+        found[name] = float(offset) + float(table[code + 31])
+    return found
+
+
 def lane_setting(folder):
     """Corner, supply, run folder and header of a bench that simulates the whole lane."""
     corner, folder, header = bench_setting(folder)
@@ -546,6 +567,11 @@ def run_lane(folder, plot=None):
     for name in mismatch.LANE_SEEDS:
         print(f"trim_{name} = {trims[name]}")
     print(f"sampling_delay_ps = {sampling_delay * 1e12:.3f}")
+    print(f"tx_common_mode_v = {line_common_mode():.4f}")
+    residuals = trimmed_offsets(plan)
+    for name, value in residuals.items():
+        print(f"offset_trimmed_mv_{name} = {value:.3f}")
+    print(f"offset_trimmed_max_mv = {max(abs(value) for value in residuals.values()):.3f}")
 
     # the model's lock instant: the lane's bits superposed on the front end's pulse response
     lock = lock_instant(*superpose(plan["pulse_time"], plan["pulse"], bits, TX_START), bits)
@@ -831,7 +857,13 @@ def main():
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
     parser.add_argument("--bathtub", help="PNG of the statistical eye's bathtub (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
+    parser.add_argument("--tx-cm", type=float, default=COMMON_MODE, metavar="VOLTS",
+                        help="transmitter common mode, which the line and the calibration then sit at")
     arguments = parser.parse_args()
+    try:
+        set_line_common_mode(arguments.tx_cm)
+    except ValueError as error:
+        parser.error(str(error))
     folder = spice.run_folder(arguments.part, os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
     # The sign-off run queues benches behind the first eight, so the short
     # ones must finish first to free their places; the model bench is on no

@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import mismatch, spice  # noqa: E402
+from model.tx import line_common_mode  # noqa: E402
 
 # --------------------------------------------------------------------------
 # Bench plan
@@ -51,7 +52,6 @@ RESIDUAL_RESOLUTION = 0.5e-3  # V
 OFFSET_WINDOW = 32e-3        # V, searched first before trim
 RESIDUAL_WINDOW = 8e-3       # V, searched first after trim
 TRIM_DECISIONS = 1           # per step of the trim search, inputs shorted
-LINE_COMMON_MODE = 0.45      # buffer inputs during calibration
 BUFFER_LOAD_OHMS = 675       # cml_buffer load resistor, times rscale
 
 # trim5 = 1 with a magnitude lowers the threshold (q high more often with
@@ -364,10 +364,11 @@ def includes(header):
 
 
 def common_mode_deck(header):
+    # calibration shorts the buffer inputs to the line's centre tap
     return f"""* buffer output common mode with shorted inputs
 {includes(header)}
 vdd vdd 0 {{vdd}}
-vin bufin 0 {LINE_COMMON_MODE}
+vin bufin 0 {line_common_mode():.6g}
 ibias vdd ibias 50u
 xbias ibias ib_cml ib_band ib_dac ib_cp vdd 0 bias
 vsink ib_band 0 {{vdd}}

@@ -9,6 +9,23 @@ COMMON_MODE    = 0.45         # V
 RESISTANCE     = 50.0         # ohm a side
 PAD            = 150e-15      # F a side
 
+# Line common mode of this run. A lane run at another transmitter common
+# mode sets it once, before any deck is written, so that the transmitter,
+# the idle line and the samplers' calibration all see the same line.
+LINE_RANGE     = (0.2, 0.6)   # V
+_line = {"common_mode": COMMON_MODE}
+
+
+def set_line_common_mode(volts):
+    volts = float(volts)
+    if not LINE_RANGE[0] <= volts <= LINE_RANGE[1]:
+        raise ValueError(f"line common mode {volts} V lies outside {LINE_RANGE[0]} to {LINE_RANGE[1]} V")
+    _line["common_mode"] = volts
+
+
+def line_common_mode():
+    return _line["common_mode"]
+
 
 def _time(seconds):
     """Time in ps with fs resolution, so that bit edges land exactly."""
@@ -19,7 +36,7 @@ def _level(volts):
     return f"{volts:.6g}"
 
 
-def source_points(bits, start, ui=UI, edge=EDGE, swing=SWING, common_mode=COMMON_MODE, sign=1,
+def source_points(bits, start, ui=UI, edge=EDGE, swing=SWING, common_mode=None, sign=1,
                   settled=False):
     """PWL points (time, open-circuit volts) of one side.
 
@@ -29,6 +46,8 @@ def source_points(bits, start, ui=UI, edge=EDGE, swing=SWING, common_mode=COMMON
     at start."""
     if not bits:
         raise ValueError("no bits to send")
+    if common_mode is None:
+        common_mode = line_common_mode()
     if not 0 < edge <= ui:
         raise ValueError(f"edge {edge} must be positive and no longer than the bit {ui}")
     if start < edge / 2:
@@ -53,7 +72,7 @@ def _pwl(points, per_line=6):
 
 
 def tx_lines(bits, node_p, node_n, start, ui=UI, edge=EDGE, swing=SWING,
-             common_mode=COMMON_MODE, resistance=RESISTANCE, pad=PAD, name="tx", ground="0",
+             common_mode=None, resistance=RESISTANCE, pad=PAD, name="tx", ground="0",
              settled=False):
     """SPICE lines of the bench transmitter driving node_p and node_n."""
     lines = [f"* bench transmitter, {len(bits)} bits of {ui * 1e12:g} ps from {start * 1e9:g} ns"]
