@@ -12,10 +12,17 @@ Rcmn    inn    icm    {20k*rscale}
 Ccm     icm    vss    {100f*cscale}
 
 * supply-referred part of the reference
-* 25 kohm: about 17 uA that rises with the supply and falls with the resistor
-* corner, beside the 10 uA bias line. With 10 uA fixed it holds the load drop
-* near 0.2 V at tt, ss and ff, as the resistive tails of the earlier cell did.
-Rref    vdd    ibias  {25k*rscale}
+* 40 kohm: about 11 uA that rises with the supply and falls with the resistor
+* corner, beside the 10 uA bias line, so the load drop stays near 0.2 V.
+Rref    vdd    ibias  {40k*rscale}
+
+* threshold-referred part of the reference
+* About 6 uA across 16 kohm below a 2-fin PMOS diode. It falls at slow and
+* cold corners, where the samplers' trim step needs a higher common mode,
+* as the resistive tails of the earlier cell did. Rref alone left the common
+* mode 12 mV lower at ss and 0 C.
+Npd     pd     pd     vdd    vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15  asej=1.84e-15  pdej=1.22e-7  psej=1.22e-7
+Rpd     pd     ibias  {16k*rscale}
 
 * replica half circuit
 * The reference flows through a copy of one input device, with its gate at
@@ -43,10 +50,11 @@ Ninp    outn   inp    sp     vss  nmos_lvt  l=20n nfin=160 adej=1.472e-13 asej=1
 Ninn    outp   inn    sn     vss  nmos_lvt  l=20n nfin=160 adej=1.472e-13 asej=1.472e-13 pdej=4.388e-6 psej=4.388e-6
 
 * source degeneration
-* 420 ohm: the tails no longer shunt it, so it is smaller than the earlier
-* 500 ohm. 400 ohm compressed 0.06 dB more at tt and ff, 440 ohm lost 4 % of
-* the swing. 25 fF puts the zero near 13 GHz.
-Rdeg    sp     sn     {420*rscale}
+* 430 ohm: the tails no longer shunt it, so it is smaller than the earlier
+* 500 ohm. At 420 ohm the buffer compressed more than the earlier cell at ss
+* and 0 C, where the common mode is now higher. 25 fF puts the zero near
+* 13 GHz.
+Rdeg    sp     sn     {430*rscale}
 Cdeg    sp     sn     {25f*cscale}
 
 * loads
@@ -59,5 +67,6 @@ Cw_sp   sp     vss    {0.15f*wire}
 Cw_sn   sn     vss    {0.15f*wire}
 Cw_icm  icm    vss    {0.15f*wire}
 Cw_vr   vr     vss    {0.15f*wire}
+Cw_pd   pd     vss    {0.15f*wire}
 
 .ends cml_buffer
