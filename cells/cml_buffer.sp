@@ -19,8 +19,8 @@ Rref    vdd    ibias  {40k*rscale}
 * threshold-referred part of the reference
 * About 6 uA across 16 kohm below a 2-fin PMOS diode. It falls at slow and
 * cold corners, where the samplers' trim step needs a higher common mode,
-* as the resistive tails of the earlier cell did. Rref alone left the common
-* mode 12 mV lower at ss and 0 C.
+* as the resistive tails of the earlier cell did. Rref alone left 0.472 V
+* at ss and 0 C, below the samplers' window.
 Npd     pd     pd     vdd    vdd  pmos_lvt  l=20n nfin=2   adej=1.84e-15  asej=1.84e-15  pdej=1.22e-7  psej=1.22e-7
 Rpd     pd     ibias  {16k*rscale}
 
