@@ -370,3 +370,534 @@ worse. Doubling the loads to 1350 ohm with a 150 uA ideal bleed instead cut
 the chain bandwidth to 5.8 GHz at tt. The bleed helps only while each output
 stays about 0.1 V below vdd, which at 0.4 Vppd means a gain near 1.0. It was
 not adopted.
+
+9. Transmitter common mode
+--------------------------
+
+The centre tap of the termination floats and the link is DC-coupled, so the
+buffer inputs sit at the transmitter's common mode. In the cell of section 5
+the resistive half of each tail (Rtp, Rtn) carried the source voltage over
+1 kohm, and the mirrored half, with 20 nm devices, rose with its drain as
+well. A rise of the line by 0.1 V raised the tail current by about 100 uA a
+side and lowered the output common mode by 61 to 68 mV, and at 0.40 V the
+mirrored tails left saturation (cml_buffer_tb with the transmitter common
+mode swept, the cell of e65e05f, schematic simulation). The samplers' trim
+step follows their input common mode, so the buffer's output common mode
+must not follow the line.
+
+A common mode set by the receiver at the centre tap was not used. With the
+centre tap held at Vr by a stiff source, each side of the line divides
+between the transmitter's 50 ohm and the 50 ohm leg. The line then sits at
+(Vtx + Vr)/2, and each side carries (Vr - Vtx)/100 ohm, 0.5 mA at a 50 mV
+difference and 1 mA in all, which the centre tap driver must source or sink
+and the transmitter must absorb. The buffer would still see half of the
+transmitter's range (0.425 to 0.475 V for 0.40 to 0.50 V), so the cell
+would need the change below anyway.
+
+The tails are now mirrors alone, biased by a replica half circuit. The
+reference current flows through Nri, a copy of one input device whose gate
+is at the line's common mode (sensed by two 20 kohm resistors from the
+inputs), into Nr, a copy of one tail. The reference node drives the tail
+gates, so the loop sets the gate where Nr carries the reference with its
+drain at the tails' own source voltage. The tails then carry 10.67 times
+the reference whatever the line and whatever their output resistance. They
+have 256 fins each, which lowers their vdssat to about 85 mV. The
+degeneration went from 500 to 430 ohm, because the tails no longer shunt
+it. The ports are unchanged. The ibias pin now sits at the tail gate, 0.23
+to 0.28 V over the corners, where the diode of section 5 held 0.36 to 0.40
+V, and the bias cell's ib_cml output then gives 9.3 to 11.1 uA instead of
+8.7 to 10.2 uA (operating point of bias and buffer as in the sampler
+bench's common mode deck, schematic simulation).
+
+The reference is the 10 uA bias line, about 11 uA through Rref (40 kohm
+from vdd) and about 6 uA through Rpd (16 kohm) below a 2-fin PMOS diode. The
+resistive tails of section 5 had made the tail current fall at slow and
+cold corners, where the samplers need a higher common mode. With Rref
+alone at 25 kohm the common mode matched section 5 at tt, ss and ff within
+1.6 mV but sat at 0.472 V at ss and 0 C, 6.6 mV lower than before and below
+the samplers' window there (section 10). The PMOS diode restores that fall.
+
+The tables below come from cml_buffer_tb at the settings of section 7
+(``python3 benches/run_block.py benches/blocks/cml_buffer_tb.sp`` with the
+flags of section 7, schematic simulation), once with the cell of section 5
+and once with the new cell. The bench drives ibias from an ideal 10 uA. The
+tail margin is vds - vdssat of the worse of the two tail devices, and the
+line is the transmitter's common mode. The budget is a margin of at least
+0 mV (20 mV aimed at) and a gain of at least 1.5 from 0.40 to 0.50 V at tt,
+ss and ff.
+
+.. list-table:: Tail margin in mV
+   :header-rows: 1
+
+   * - Setting
+     - Before, 0.40
+     - Before, 0.45
+     - Before, 0.50
+     - After, 0.40
+     - After, 0.45
+     - After, 0.50
+   * - tt
+     - -13
+     - 27
+     - 68
+     - 37
+     - 86
+     - 135
+   * - ss
+     - -25
+     - 14
+     - 53
+     - 30
+     - 79
+     - 128
+   * - ff
+     - -2
+     - 38
+     - 80
+     - 43
+     - 93
+     - 142
+   * - ss0c
+     - -29
+     - 11
+     - 52
+     - 25
+     - 75
+     - 124
+   * - ff105
+     - 7
+     - 47
+     - 87
+     - 56
+     - 104
+     - 152
+   * - ss-rc
+     - -40
+     - -3
+     - 36
+     - 21
+     - 70
+     - 119
+   * - ff-rc
+     - 11
+     - 53
+     - 95
+     - 51
+     - 100
+     - 149
+
+The gain stays at or above 1.62 at tt, ss and ff over the range. At ss-rc
+it falls to 1.48 at 0.50 V, where the section 5 cell gave 1.59, so that
+crossing misses 1.5 at the top of the range.
+
+.. list-table:: Buffer gain
+   :header-rows: 1
+
+   * - Setting
+     - Before, 0.40
+     - Before, 0.45
+     - Before, 0.50
+     - After, 0.40
+     - After, 0.45
+     - After, 0.50
+   * - tt
+     - 1.79
+     - 1.85
+     - 1.88
+     - 1.84
+     - 1.80
+     - 1.78
+   * - ss
+     - 1.66
+     - 1.71
+     - 1.70
+     - 1.71
+     - 1.66
+     - 1.62
+   * - ff
+     - 1.85
+     - 1.91
+     - 1.95
+     - 1.90
+     - 1.86
+     - 1.85
+   * - ss0c
+     - 1.80
+     - 1.86
+     - 1.89
+     - 1.84
+     - 1.79
+     - 1.76
+   * - ff105
+     - 1.68
+     - 1.72
+     - 1.69
+     - 1.68
+     - 1.65
+     - 1.62
+   * - ss-rc
+     - 1.50
+     - 1.57
+     - 1.59
+     - 1.55
+     - 1.50
+     - 1.48
+   * - ff-rc
+     - 1.99
+     - 2.04
+     - 2.07
+     - 2.05
+     - 2.00
+     - 1.98
+
+The output common mode now moves by at most 3.1 mV over 0.40 to 0.50 V at
+tt, ss and ff, and 5.4 mV at ff105.
+
+.. list-table:: Output common mode in V
+   :header-rows: 1
+
+   * - Setting
+     - Before, 0.40
+     - Before, 0.45
+     - Before, 0.50
+     - After, 0.40
+     - After, 0.45
+     - After, 0.50
+   * - tt
+     - 0.535
+     - 0.501
+     - 0.469
+     - 0.502
+     - 0.502
+     - 0.500
+   * - ss
+     - 0.492
+     - 0.459
+     - 0.428
+     - 0.460
+     - 0.459
+     - 0.456
+   * - ff
+     - 0.570
+     - 0.536
+     - 0.504
+     - 0.533
+     - 0.532
+     - 0.531
+   * - ss0c
+     - 0.514
+     - 0.478
+     - 0.446
+     - 0.483
+     - 0.483
+     - 0.482
+   * - ff105
+     - 0.484
+     - 0.452
+     - 0.423
+     - 0.466
+     - 0.464
+     - 0.461
+   * - ss-rc
+     - 0.514
+     - 0.482
+     - 0.452
+     - 0.491
+     - 0.490
+     - 0.488
+   * - ff-rc
+     - 0.548
+     - 0.514
+     - 0.481
+     - 0.503
+     - 0.502
+     - 0.500
+
+The power moves by -4 to +7 % and stays far below the buffer's 3 mW, the
+peaking stays at 0 dB and the chain bandwidth rises by 1.3 to 2.1 GHz. The
+compression is at or below
+that of the section 5 cell at every setting, and the worst setting goes
+from 1.86 to 1.83 dB, so the cml-linearity row stays open. The output swing
+into the sampler load is 0.4 to 4.6 % smaller, because the gain is lower.
+The offset in calibration (cal_offset_mv) reads below 1e-6 mV in both
+cells, since the bench holds no mismatch.
+
+.. list-table:: Buffer at a 0.45 V line, section 5 cell / new cell
+   :header-rows: 1
+
+   * - Setting
+     - Power (mW)
+     - Bandwidth (GHz)
+     - Peaking (dB)
+     - Output swing (Vppd)
+     - Compression (dB)
+   * - tt
+     - 0.425 / 0.431
+     - 13.7 / 15.5
+     - 0.0 / 0.0
+     - 0.620 / 0.602
+     - 1.35 / 1.30
+   * - ss
+     - 0.364 / 0.370
+     - 12.4 / 13.9
+     - 0.0 / 0.0
+     - 0.575 / 0.565
+     - 1.86 / 1.70
+   * - ff
+     - 0.525 / 0.543
+     - 15.0 / 16.8
+     - 0.0 / 0.0
+     - 0.612 / 0.597
+     - 1.02 / 0.98
+   * - ss0c
+     - 0.330 / 0.327
+     - 12.8 / 14.5
+     - 0.0 / 0.0
+     - 0.629 / 0.600
+     - 1.83 / 1.83
+   * - ff105
+     - 0.505 / 0.486
+     - 14.7 / 16.2
+     - 0.0 / 0.0
+     - 0.525 / 0.510
+     - 1.43 / 1.28
+   * - ss-rc
+     - 0.435 / 0.425
+     - 14.2 / 15.5
+     - 0.0 / 0.0
+     - 0.499 / 0.476
+     - 1.07 / 1.05
+   * - ff-rc
+     - 0.432 / 0.462
+     - 13.6 / 15.7
+     - 0.0 / 0.0
+     - 0.710 / 0.707
+     - 1.58 / 1.44
+
+The replica holds the current below 0.40 V as well, but the tails leave
+saturation there. The table gives the new cell at 0.35 and 0.55 V for
+information.
+
+.. list-table:: New cell outside the range
+   :header-rows: 1
+
+   * - Setting
+     - Tail margin at 0.35 V (mV)
+     - Tail margin at 0.55 V (mV)
+     - Gain at 0.35 V
+     - Gain at 0.55 V
+     - Output common mode at 0.35 / 0.55 V
+   * - tt
+     - -14
+     - 184
+     - 2.03
+     - 1.76
+     - 0.502 / 0.498
+   * - ss
+     - -20
+     - 175
+     - 1.86
+     - 1.56
+     - 0.461 / 0.453
+   * - ff
+     - -7
+     - 190
+     - 2.09
+     - 1.83
+     - 0.532 / 0.528
+   * - ss0c
+     - -26
+     - 173
+     - 2.11
+     - 1.74
+     - 0.484 / 0.481
+   * - ff105
+     - 6
+     - 198
+     - 1.76
+     - 1.54
+     - 0.467 / 0.457
+   * - ss-rc
+     - -31
+     - 166
+     - 1.68
+     - 1.45
+     - 0.492 / 0.486
+   * - ff-rc
+     - 1
+     - 197
+     - 2.24
+     - 1.97
+     - 0.502 / 0.496
+
+10. Samplers' trim-step window
+------------------------------
+
+The trim step of a sampler without mismatch was measured against its input
+common mode with the sampler bench's own bank deck and search
+(``bank_deck``, ``Bank`` and ``bisection`` of benches/sampler.py, run from a
+script outside the tree, schematic simulation). Thirteen samplers at the
+codes 0, ±1, ±2, ±4, ±8, ±16 and ±31 sat behind 675 ohm at a fixed common
+mode, and their thresholds were bisected in 13 steps over ±160 mV. The step
+is the local step per LSB between neighbouring codes. The table gives the
+least and greatest step at each common mode.
+
+.. list-table:: Trim step against the sampler input common mode (mV per LSB)
+   :header-rows: 1
+
+   * - Setting
+     - 0.42 V
+     - 0.44 V
+     - 0.46 V
+     - 0.47 V
+     - 0.49 V
+     - 0.50 V
+     - 0.52 V
+     - 0.53 V
+     - 0.56 V
+     - 0.58 V
+   * - tt
+     - 1.95 to 2.17
+     -
+     -
+     -
+     -
+     - 2.70 to 3.01
+     -
+     -
+     -
+     - 3.48 to 3.92
+   * - ss
+     -
+     - 2.03 to 2.32
+     -
+     - 2.11 to 2.56
+     -
+     -
+     - 2.66 to 3.06
+     -
+     -
+     -
+   * - ff
+     -
+     -
+     -
+     -
+     -
+     - 3.09 to 3.37
+     -
+     - 3.40 to 3.74
+     - 3.75 to 4.11
+     -
+   * - ss0c
+     -
+     -
+     - 1.88 to 2.15
+     -
+     - 2.11 to 2.44
+     -
+     -
+     -
+     -
+     -
+   * - ff105
+     -
+     - 2.66 to 2.95
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+
+The window where the step stays within 2 to 4 mV follows by straight lines
+between these points. An edge outside the points measured is given as a
+bound. The buffer's output common mode over a 0.40 to 0.50 V line is taken
+from cml_buffer_tb (ideal 10 uA into ibias), and at 0.45 V with the bias
+cell's ib_cml output (the deck of section 9), which is what the samplers see
+in the lane.
+
+.. list-table:: Trim-step window and the buffer's output common mode (V)
+   :header-rows: 1
+
+   * - Setting
+     - Window
+     - Buffer, 0.40 to 0.50 V line
+     - Buffer with the bias cell, 0.45 V line
+   * - tt
+     - 0.425 to above 0.58
+     - 0.500 to 0.502
+     - 0.500
+   * - ss
+     - below 0.44 to above 0.52
+     - 0.457 to 0.460
+     - 0.459
+   * - ff
+     - below 0.50 to 0.551
+     - 0.531 to 0.533
+     - 0.526
+   * - ss0c
+     - 0.476 to above 0.49
+     - 0.482 to 0.483
+     - 0.488
+   * - ff105
+     - contains 0.44
+     - 0.461 to 0.466
+     - 0.458
+
+The buffer's output common mode lies inside the window at every setting and
+over the whole range of the line. The narrowest margins are 6 mV above the
+lower edge at ss0c (12 mV with the bias cell) and 18 mV below the upper edge
+at ff (25 mV with the bias cell).
+
+11. Common mode bench and lane runs
+-----------------------------------
+
+The deck bench frontend_cm (benches/frontend_cm.sp) holds the front end of
+cml_buffer_tb without the transient and runs in about 2 s a corner. It
+prints the output common mode, the tail margin and the gain at 0.35 to 0.55
+V, and the worst figures over 0.40 to 0.50 V only when all three points
+were read with an operating point between 0.2 and 0.8 V, so that a failed
+point fails the rows. The rows below are judged at every corner.
+
+.. list-table:: Rows of the frontend_cm bench
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - frontend_cm_tail_margin
+     - tail_margin_min_mv
+     - at least 0 mV
+     - 37.1
+     - 30.2
+     - 43.2
+   * - frontend_cm_gain
+     - gain_min
+     - at least 1.5
+     - 1.78
+     - 1.62
+     - 1.85
+   * - frontend_cm_out_shift
+     - out_cm_shift_mv
+     - at most 10 mV
+     - 1.8
+     - 3.1
+     - 1.7
+
+The tt column comes from ``signoff sim signoff/lane.toml frontend_cm
+--corner tt``, and ss and ff from the same deck through
+``benches/run_block.py`` (schematic simulation).
+
+The lane bench takes ``--tx-cm VOLTS`` (0.45 V unless given). The level
+sets the transmitter's sources, the idle line of the free run, the front
+end's pulse run and the buffer inputs of the samplers' calibration on the
+model, so the lane calibrates at the line it sees. ``make cm-range`` runs
+the lane at ss with 0.40 and 0.50 V and writes doc/cm_range.rst. Neither
+the lane at those levels nor the sampler and model benches with the new
+buffer have been run.
