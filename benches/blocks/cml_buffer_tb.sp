@@ -60,7 +60,7 @@ Ckloadn kout_n 0     {8f+10f*wire}
 * --------------------------------------------------------------------------
 * transmitter common mode sweep
 * --------------------------------------------------------------------------
-* The budget spans 0.40 to 0.50 V; 0.35 and 0.55 V are printed for
+* The budget spans 0.40 to 0.50 V, and 0.35 and 0.55 V are printed for
 * information only. A point whose operating point is off leaves the worst
 * figures unprinted, so that a bench reading them fails.
 set margin_min = 1000
