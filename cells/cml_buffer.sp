@@ -17,7 +17,7 @@ Ccm     icm    vss    {100f*cscale}
 Rref    vdd    ibias  {44k*rscale}
 
 * threshold-referred part of the reference
-* About 6 uA across 18 kohm below a 2-fin PMOS diode. It falls at slow and
+* About 7 uA across 18 kohm below a 2-fin PMOS diode. It falls at slow and
 * cold corners, where the samplers' trim step needs a higher common mode,
 * as the resistive tails of the earlier cell did. Rref alone left 0.472 V
 * at ss and 0 C, below the samplers' window.
@@ -36,7 +36,7 @@ Nri     ibias  icm    vr     vss  nmos_lvt  l=20n nfin=15  adej=1.38e-14  asej=1
 Nr      vr     ibias  vss    vss  nmos_lvt  l=20n nfin=48  adej=4.416e-14 asej=4.416e-14 pdej=1.364e-6 psej=1.364e-6
 
 * split tails
-* 512 fins each: 0.6 uA per fin keeps vdssat near 80 mV, so the tails stay
+* 512 fins each: 0.6 uA per fin keeps vdssat near 75 mV, so the tails stay
 * 20 mV or more inside saturation with the line at 0.40 V, where the sources
 * sit near 0.12 V. With 256 fins the replica tail had 24 fins, and its 1 sigma
 * threshold (2.4 mV) moved the output common mode by 10.6 mV.
