@@ -401,21 +401,22 @@ inputs), into Nr, a copy of one tail. The reference node drives the tail
 gates, so the loop sets the gate where Nr carries the reference with its
 drain at the tails' own source voltage. The tails then carry 10.67 times
 the reference whatever the line and whatever their output resistance. They
-have 256 fins each, which lowers their vdssat to about 85 mV. The
-degeneration went from 500 to 430 ohm, because the tails no longer shunt
-it. The ports are unchanged. The ibias pin now sits at the tail gate, 0.23
-to 0.28 V over the corners, where the diode of section 5 held 0.36 to 0.40
-V, and the bias cell's ib_cml output then gives 9.3 to 11.1 uA instead of
+have 512 fins each, which lowers their vdssat to about 75 mV. The
+degeneration went from 500 to 425 ohm, because the tails no longer shunt
+it. The ports are unchanged. The ibias pin now sits at the tail gate, 0.20
+to 0.26 V over the corners, where the diode of section 5 held 0.36 to 0.40
+V, and the bias cell's ib_cml output then gives 9.4 to 11.3 uA instead of
 8.7 to 10.2 uA (operating point of bias and buffer as in the sampler
 bench's common mode deck, schematic simulation).
 
-The reference is the 10 uA bias line, about 11 uA through Rref (40 kohm
-from vdd) and about 6 uA through Rpd (16 kohm) below a 2-fin PMOS diode. The
+The reference is the 10 uA bias line, about 10 uA through Rref (44 kohm
+from vdd) and about 7 uA through Rpd (18 kohm) below a 2-fin PMOS diode. The
 resistive tails of section 5 had made the tail current fall at slow and
 cold corners, where the samplers need a higher common mode. With Rref
-alone at 25 kohm the common mode matched section 5 at tt, ss and ff within
-1.6 mV but sat at 0.472 V at ss and 0 C, 6.6 mV lower than before and below
-the samplers' window there (section 10). The PMOS diode restores that fall.
+alone (25 kohm, first form of this cell with 256-fin tails) the common
+mode matched section 5 at tt, ss and ff within 1.6 mV but sat at 0.472 V at
+ss and 0 C, 6.6 mV lower than before and below the samplers' window there
+(section 10). The PMOS diode restores that fall.
 
 The tables below come from cml_buffer_tb at the settings of section 7
 (``python3 benches/run_block.py benches/blocks/cml_buffer_tb.sp`` with the
@@ -440,55 +441,54 @@ ss and ff.
      - -13
      - 27
      - 68
-     - 37
-     - 86
-     - 135
+     - 44
+     - 93
+     - 142
    * - ss
      - -25
      - 14
      - 53
-     - 30
-     - 79
-     - 128
+     - 37
+     - 86
+     - 134
    * - ff
      - -2
      - 38
      - 80
-     - 43
-     - 93
-     - 142
+     - 50
+     - 99
+     - 148
    * - ss0c
      - -29
      - 11
      - 52
-     - 25
-     - 75
-     - 124
+     - 33
+     - 82
+     - 131
    * - ff105
      - 7
      - 47
      - 87
-     - 56
-     - 104
-     - 152
+     - 61
+     - 109
+     - 156
    * - ss-rc
      - -40
      - -3
      - 36
-     - 21
-     - 70
-     - 119
+     - 28
+     - 77
+     - 125
    * - ff-rc
      - 11
      - 53
      - 95
-     - 51
-     - 100
-     - 149
+     - 57
+     - 106
+     - 155
 
-The gain stays at or above 1.62 at tt, ss and ff over the range. At ss-rc
-it falls to 1.48 at 0.50 V, where the section 5 cell gave 1.59, so that
-crossing misses 1.5 at the top of the range.
+The gain stays at or above 1.64 at tt, ss and ff over the range, and at
+1.50 at ss-rc with the line at 0.50 V, the lowest point of every setting.
 
 .. list-table:: Buffer gain
    :header-rows: 1
@@ -505,53 +505,53 @@ crossing misses 1.5 at the top of the range.
      - 1.85
      - 1.88
      - 1.84
-     - 1.80
-     - 1.78
+     - 1.81
+     - 1.79
    * - ss
      - 1.66
      - 1.71
      - 1.70
-     - 1.71
-     - 1.66
-     - 1.62
+     - 1.72
+     - 1.67
+     - 1.64
    * - ff
      - 1.85
      - 1.91
      - 1.95
-     - 1.90
+     - 1.91
+     - 1.87
      - 1.86
-     - 1.85
    * - ss0c
      - 1.80
      - 1.86
      - 1.89
      - 1.84
-     - 1.79
-     - 1.76
+     - 1.80
+     - 1.78
    * - ff105
      - 1.68
      - 1.72
      - 1.69
-     - 1.68
-     - 1.65
-     - 1.62
+     - 1.70
+     - 1.67
+     - 1.64
    * - ss-rc
      - 1.50
      - 1.57
      - 1.59
-     - 1.55
+     - 1.56
+     - 1.52
      - 1.50
-     - 1.48
    * - ff-rc
      - 1.99
      - 2.04
      - 2.07
      - 2.05
+     - 2.02
      - 2.00
-     - 1.98
 
-The output common mode now moves by at most 3.1 mV over 0.40 to 0.50 V at
-tt, ss and ff, and 5.4 mV at ff105.
+The output common mode now moves by at most 4.5 mV over 0.40 to 0.50 V at
+tt, ss and ff, and 7.3 mV at ff105.
 
 .. list-table:: Output common mode in V
    :header-rows: 1
@@ -568,59 +568,60 @@ tt, ss and ff, and 5.4 mV at ff105.
      - 0.501
      - 0.469
      - 0.502
-     - 0.502
-     - 0.500
+     - 0.501
+     - 0.499
    * - ss
      - 0.492
      - 0.459
      - 0.428
-     - 0.460
-     - 0.459
      - 0.456
+     - 0.455
+     - 0.452
    * - ff
      - 0.570
      - 0.536
      - 0.504
+     - 0.534
      - 0.533
-     - 0.532
      - 0.531
    * - ss0c
      - 0.514
      - 0.478
      - 0.446
-     - 0.483
-     - 0.483
      - 0.482
+     - 0.482
+     - 0.481
    * - ff105
      - 0.484
      - 0.452
      - 0.423
-     - 0.466
-     - 0.464
-     - 0.461
+     - 0.463
+     - 0.460
+     - 0.456
    * - ss-rc
      - 0.514
      - 0.482
      - 0.452
-     - 0.491
-     - 0.490
-     - 0.488
+     - 0.487
+     - 0.486
+     - 0.483
    * - ff-rc
      - 0.548
      - 0.514
      - 0.481
-     - 0.503
-     - 0.502
-     - 0.500
+     - 0.505
+     - 0.504
+     - 0.501
 
-The power moves by -4 to +7 % and stays far below the buffer's 3 mW, the
-peaking stays at 0 dB and the chain bandwidth rises by 1.3 to 2.1 GHz. The
-compression is at or below
-that of the section 5 cell at every setting, and the worst setting goes
-from 1.86 to 1.83 dB, so the cml-linearity row stays open. The output swing
-into the sampler load is 0.4 to 4.6 % smaller, because the gain is lower.
-The offset in calibration (cal_offset_mv) reads below 1e-6 mV in both
-cells, since the bench holds no mismatch.
+The power moves by -2 to +6 % and stays far below the buffer's 3 mW, the
+peaking stays at 0 dB and the chain bandwidth rises by 2.2 to 3.3 GHz. The
+compression is lower than that of the section 5 cell at every setting, and
+the worst setting goes from 1.86 to 1.79 dB, so the cml-linearity row stays
+open. Part of the lower figure may be the faster settling of the chain in
+the bench (section 6) rather than a more linear pair. The output swing into the sampler load
+is 0.3 to 3.3 % smaller, and 0.4 % larger at ff-rc. The offset in
+calibration (cal_offset_mv) reads below 1e-6 mV in both cells, since the
+bench holds no mismatch.
 
 .. list-table:: Buffer at a 0.45 V line, section 5 cell / new cell
    :header-rows: 1
@@ -632,47 +633,47 @@ cells, since the bench holds no mismatch.
      - Output swing (Vppd)
      - Compression (dB)
    * - tt
-     - 0.425 / 0.431
-     - 13.7 / 15.5
+     - 0.425 / 0.432
+     - 13.7 / 16.5
      - 0.0 / 0.0
-     - 0.620 / 0.602
-     - 1.35 / 1.30
+     - 0.620 / 0.608
+     - 1.35 / 1.27
    * - ss
-     - 0.364 / 0.370
-     - 12.4 / 13.9
+     - 0.364 / 0.377
+     - 12.4 / 14.6
      - 0.0 / 0.0
-     - 0.575 / 0.565
-     - 1.86 / 1.70
+     - 0.575 / 0.573
+     - 1.86 / 1.67
    * - ff
-     - 0.525 / 0.543
-     - 15.0 / 16.8
+     - 0.525 / 0.540
+     - 15.0 / 18.2
      - 0.0 / 0.0
-     - 0.612 / 0.597
+     - 0.612 / 0.600
      - 1.02 / 0.98
    * - ss0c
-     - 0.330 / 0.327
-     - 12.8 / 14.5
+     - 0.330 / 0.329
+     - 12.8 / 15.3
      - 0.0 / 0.0
-     - 0.629 / 0.600
-     - 1.83 / 1.83
+     - 0.629 / 0.608
+     - 1.83 / 1.79
    * - ff105
-     - 0.505 / 0.486
-     - 14.7 / 16.2
+     - 0.505 / 0.496
+     - 14.7 / 17.4
      - 0.0 / 0.0
-     - 0.525 / 0.510
-     - 1.43 / 1.28
+     - 0.525 / 0.515
+     - 1.43 / 1.30
    * - ss-rc
-     - 0.435 / 0.425
-     - 14.2 / 15.5
+     - 0.435 / 0.435
+     - 14.2 / 16.4
      - 0.0 / 0.0
-     - 0.499 / 0.476
-     - 1.07 / 1.05
+     - 0.499 / 0.483
+     - 1.07 / 1.02
    * - ff-rc
-     - 0.432 / 0.462
-     - 13.6 / 15.7
+     - 0.432 / 0.458
+     - 13.6 / 16.7
      - 0.0 / 0.0
-     - 0.710 / 0.707
-     - 1.58 / 1.44
+     - 0.710 / 0.713
+     - 1.58 / 1.43
 
 The replica holds the current below 0.40 V as well, but the tails leave
 saturation there. The table gives the new cell at 0.35 and 0.55 V for
@@ -688,47 +689,81 @@ information.
      - Gain at 0.55 V
      - Output common mode at 0.35 / 0.55 V
    * - tt
-     - -14
-     - 184
-     - 2.03
-     - 1.76
-     - 0.502 / 0.498
-   * - ss
-     - -20
-     - 175
-     - 1.86
-     - 1.56
-     - 0.461 / 0.453
-   * - ff
-     - -7
+     - -6
      - 190
-     - 2.09
-     - 1.83
-     - 0.532 / 0.528
+     - 2.01
+     - 1.77
+     - 0.501 / 0.495
+   * - ss
+     - -13
+     - 181
+     - 1.86
+     - 1.57
+     - 0.456 / 0.448
+   * - ff
+     - 0
+     - 196
+     - 2.06
+     - 1.85
+     - 0.533 / 0.527
    * - ss0c
-     - -26
-     - 173
-     - 2.11
-     - 1.74
-     - 0.484 / 0.481
-   * - ff105
-     - 6
-     - 198
+     - -18
+     - 179
+     - 2.08
      - 1.76
-     - 1.54
-     - 0.467 / 0.457
+     - 0.481 / 0.478
+   * - ff105
+     - 12
+     - 202
+     - 1.77
+     - 1.55
+     - 0.464 / 0.451
    * - ss-rc
-     - -31
-     - 166
-     - 1.68
-     - 1.45
-     - 0.492 / 0.486
+     - -22
+     - 173
+     - 1.69
+     - 1.47
+     - 0.487 / 0.480
    * - ff-rc
-     - 1
-     - 197
-     - 2.24
-     - 1.97
-     - 0.502 / 0.496
+     - 8
+     - 203
+     - 2.20
+     - 1.98
+     - 0.504 / 0.496
+
+The replica puts the output common mode on the matching of Nr with the
+tails. A threshold step of 1 sigma (12 mV/sqrt(nfin)) on one device at a
+time moved the output common mode at 0.45 V by the amounts below (one
+operating point each, buffer alone with an ideal 10 uA, schematic
+simulation). Summed in quadrature they give about 9.5 mV at tt, against
+about 5 mV for the reference diode and tails of section 5. The first form of
+this cell, with 256-fin tails and a 24-fin Nr, gave 10.6 mV for Nr alone. A
+fixed-seed mismatch run of the buffer has not been made.
+
+.. list-table:: Output common mode shift for a 1 sigma threshold step (mV)
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss
+   * - Nr (48 fins), new cell
+     - 9.0
+     - 7.5
+   * - Nri (15 fins), new cell
+     - 0.4
+     - 0.3
+   * - Npd (2 fins), new cell
+     - -2.0
+     - -1.8
+   * - Ntp (512 fins), new cell
+     - -1.5
+     - -1.3
+   * - Nref (2 fins), section 5 cell
+     - 4.8
+     - 3.8
+   * - Ntp (16 fins), section 5 cell
+     - -1.0
+     - -0.8
 
 10. Samplers' trim-step window
 ------------------------------
@@ -828,29 +863,30 @@ in the lane.
      - Buffer with the bias cell, 0.45 V line
    * - tt
      - 0.425 to above 0.58
-     - 0.500 to 0.502
-     - 0.500
+     - 0.499 to 0.502
+     - 0.498
    * - ss
      - below 0.44 to above 0.52
-     - 0.457 to 0.460
-     - 0.459
+     - 0.452 to 0.456
+     - 0.454
    * - ff
      - below 0.50 to 0.551
-     - 0.531 to 0.533
+     - 0.532 to 0.534
      - 0.526
    * - ss0c
      - 0.476 to above 0.49
-     - 0.482 to 0.483
-     - 0.488
+     - 0.481 to 0.482
+     - 0.486
    * - ff105
      - contains 0.44
-     - 0.461 to 0.466
-     - 0.458
+     - 0.456 to 0.463
+     - 0.453
 
 The buffer's output common mode lies inside the window at every setting and
-over the whole range of the line. The narrowest margins are 6 mV above the
-lower edge at ss0c (12 mV with the bias cell) and 18 mV below the upper edge
-at ff (25 mV with the bias cell).
+over the whole range of the line. The narrowest margins are 5 mV above the
+lower edge at ss0c (10 mV with the bias cell) and 17 mV below the upper edge
+at ff (25 mV with the bias cell). Neither margin covers the mismatch spread
+of section 9.
 
 11. Common mode bench and lane runs
 -----------------------------------
@@ -874,21 +910,21 @@ point fails the rows. The rows below are judged at every corner.
    * - frontend_cm_tail_margin
      - tail_margin_min_mv
      - at least 0 mV
-     - 37.1
-     - 30.2
-     - 43.2
+     - 44.1
+     - 37.2
+     - 50.2
    * - frontend_cm_gain
      - gain_min
      - at least 1.5
-     - 1.78
-     - 1.62
-     - 1.85
+     - 1.79
+     - 1.64
+     - 1.86
    * - frontend_cm_out_shift
      - out_cm_shift_mv
      - at most 10 mV
-     - 1.8
-     - 3.1
-     - 1.7
+     - 2.7
+     - 4.5
+     - 2.6
 
 The tt column comes from ``signoff sim signoff/lane.toml frontend_cm
 --corner tt``, and ss and ff from the same deck through
