@@ -888,6 +888,30 @@ lower edge at ss0c (10 mV with the bias cell) and 17 mV below the upper edge
 at ff (25 mV with the bias cell). Neither margin covers the mismatch spread
 of section 9.
 
+The sampler testbench takes its input common mode from the buffer and the
+bias cell. With the new buffer it gave the figures below (sampler_tb, schematic
+simulation), beside those of the sampler notes (section 3) with the cell of
+section 5.
+
+.. list-table:: Sampler testbench with the new buffer
+   :header-rows: 1
+
+   * - Setting
+     - Common mode (V)
+     - Step (mV per LSB)
+     - Range (mV)
+     - Section 5 cell
+   * - ss at 0 C
+     - 0.486
+     - 2.10 to 2.40
+     - ±71.2
+     - 0.483 V, 2.10 to 2.40 mV, ±71.0 mV
+   * - ff
+     - 0.526
+     - 3.42 to 3.73
+     - ±113.5
+     - 0.536 V, 3.52 to 3.88 mV, ±118.0 mV
+
 11. Common mode bench and lane runs
 -----------------------------------
 
@@ -934,6 +958,7 @@ The lane bench takes ``--tx-cm VOLTS`` (0.45 V unless given). The level
 sets the transmitter's sources, the idle line of the free run, the front
 end's pulse run and the buffer inputs of the samplers' calibration on the
 model, so the lane calibrates at the line it sees. ``make cm-range`` runs
-the lane at ss with 0.40 and 0.50 V and writes doc/cm_range.rst. Neither
-the lane at those levels nor the sampler and model benches with the new
-buffer have been run.
+the lane at ss with 0.40 and 0.50 V and writes doc/cm_range.rst. The lane
+at those levels has not been run, and neither have the lane, model and
+sampler benches, nor the sampler testbench at tt and ss, with the new
+buffer.
