@@ -8,7 +8,7 @@ JOBS     ?= 2
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
 .PHONY: setup channel model table lane supply sampler dac dac-mismatch logic blocks bathtub wire-margins ss0c \
-        mismatch supply-step test check signoff clean
+        mismatch supply-step cm-range test check signoff clean
 
 # --------------------------------------------------------------------------
 # Set-up
@@ -100,6 +100,11 @@ mismatch: setup
 supply-step: setup
 	$(PYTHON) benches/supply_step.py --corner tt --corner ss --step-mv 5 --jobs $(JOBS) \
 	  --out build/supply_step --table doc/supply_step.rst --plots doc/plots
+
+# The lane at ss with the transmitter common mode at both ends of its range
+cm-range: setup
+	$(PYTHON) benches/cm_range.py --corner ss --tx-cm 0.40 --tx-cm 0.50 --out build/cm_range \
+	  --table doc/cm_range.rst
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

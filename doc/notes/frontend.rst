@@ -370,3 +370,595 @@ worse. Doubling the loads to 1350 ohm with a 150 uA ideal bleed instead cut
 the chain bandwidth to 5.8 GHz at tt. The bleed helps only while each output
 stays about 0.1 V below vdd, which at 0.4 Vppd means a gain near 1.0. It was
 not adopted.
+
+9. Transmitter common mode
+--------------------------
+
+The centre tap of the termination floats and the link is DC-coupled, so the
+buffer inputs sit at the transmitter's common mode. In the cell of section 5
+the resistive half of each tail (Rtp, Rtn) carried the source voltage over
+1 kohm, and the mirrored half, with 20 nm devices, rose with its drain as
+well. A rise of the line by 0.1 V raised the tail current by about 100 uA a
+side and lowered the output common mode by 61 to 68 mV, and at 0.40 V the
+mirrored tails left saturation (cml_buffer_tb with the transmitter common
+mode swept, the cell of e65e05f, schematic simulation). The samplers' trim
+step follows their input common mode, so the buffer's output common mode
+must not follow the line.
+
+A common mode set by the receiver at the centre tap was not used. With the
+centre tap held at Vr by a stiff source, each side of the line divides
+between the transmitter's 50 ohm and the 50 ohm leg. The line then sits at
+(Vtx + Vr)/2, and each side carries (Vr - Vtx)/100 ohm, 0.5 mA at a 50 mV
+difference and 1 mA in all, which the centre tap driver must source or sink
+and the transmitter must absorb. The buffer would still see half of the
+transmitter's range (0.425 to 0.475 V for 0.40 to 0.50 V), so the cell
+would need the change below anyway.
+
+The tails are now mirrors alone, biased by a replica half circuit. The
+reference current flows through Nri, a copy of one input device whose gate
+is at the line's common mode (sensed by two 20 kohm resistors from the
+inputs), into Nr, a copy of one tail. The reference node drives the tail
+gates, so the loop sets the gate where Nr carries the reference with its
+drain at the tails' own source voltage. The tails then carry 10.67 times
+the reference whatever the line and whatever their output resistance. They
+have 512 fins each, which lowers their vdssat to about 75 mV. The
+degeneration went from 500 to 425 ohm, because the tails no longer shunt
+it. The ports are unchanged. The ibias pin now sits at the tail gate, 0.20
+to 0.26 V over the corners, where the diode of section 5 held 0.36 to 0.40
+V, and the bias cell's ib_cml output then gives 9.4 to 11.3 uA instead of
+8.7 to 10.2 uA (operating point of bias and buffer as in the sampler
+bench's common mode deck, schematic simulation).
+
+The reference is the 10 uA bias line, about 10 uA through Rref (44 kohm
+from vdd) and about 7 uA through Rpd (18 kohm) below a 2-fin PMOS diode. The
+resistive tails of section 5 had made the tail current fall at slow and
+cold corners, where the samplers need a higher common mode. With Rref
+alone (25 kohm, first form of this cell with 256-fin tails) the common
+mode matched section 5 at tt, ss and ff within 1.6 mV but sat at 0.472 V at
+ss and 0 C, 6.6 mV lower than before and below the samplers' window there
+(section 10). The PMOS diode restores that fall.
+
+The tables below come from cml_buffer_tb at the settings of section 7
+(``python3 benches/run_block.py benches/blocks/cml_buffer_tb.sp`` with the
+flags of section 7, schematic simulation), once with the cell of section 5
+and once with the new cell. The bench drives ibias from an ideal 10 uA. The
+tail margin is vds - vdssat of the worse of the two tail devices, and the
+line is the transmitter's common mode. The budget is a margin of at least
+0 mV (20 mV aimed at) and a gain of at least 1.5 from 0.40 to 0.50 V at tt,
+ss and ff.
+
+.. list-table:: Tail margin in mV
+   :header-rows: 1
+
+   * - Setting
+     - Before, 0.40
+     - Before, 0.45
+     - Before, 0.50
+     - After, 0.40
+     - After, 0.45
+     - After, 0.50
+   * - tt
+     - -13
+     - 27
+     - 68
+     - 44
+     - 93
+     - 142
+   * - ss
+     - -25
+     - 14
+     - 53
+     - 37
+     - 86
+     - 134
+   * - ff
+     - -2
+     - 38
+     - 80
+     - 50
+     - 99
+     - 148
+   * - ss0c
+     - -29
+     - 11
+     - 52
+     - 33
+     - 82
+     - 131
+   * - ff105
+     - 7
+     - 47
+     - 87
+     - 61
+     - 109
+     - 156
+   * - ss-rc
+     - -40
+     - -3
+     - 36
+     - 28
+     - 77
+     - 125
+   * - ff-rc
+     - 11
+     - 53
+     - 95
+     - 57
+     - 106
+     - 155
+
+The gain stays at or above 1.64 at tt, ss and ff over the range, and at
+1.50 at ss-rc with the line at 0.50 V, the lowest point of every setting.
+
+.. list-table:: Buffer gain
+   :header-rows: 1
+
+   * - Setting
+     - Before, 0.40
+     - Before, 0.45
+     - Before, 0.50
+     - After, 0.40
+     - After, 0.45
+     - After, 0.50
+   * - tt
+     - 1.79
+     - 1.85
+     - 1.88
+     - 1.84
+     - 1.81
+     - 1.79
+   * - ss
+     - 1.66
+     - 1.71
+     - 1.70
+     - 1.72
+     - 1.67
+     - 1.64
+   * - ff
+     - 1.85
+     - 1.91
+     - 1.95
+     - 1.91
+     - 1.87
+     - 1.86
+   * - ss0c
+     - 1.80
+     - 1.86
+     - 1.89
+     - 1.84
+     - 1.80
+     - 1.78
+   * - ff105
+     - 1.68
+     - 1.72
+     - 1.69
+     - 1.70
+     - 1.67
+     - 1.64
+   * - ss-rc
+     - 1.50
+     - 1.57
+     - 1.59
+     - 1.56
+     - 1.52
+     - 1.50
+   * - ff-rc
+     - 1.99
+     - 2.04
+     - 2.07
+     - 2.05
+     - 2.02
+     - 2.00
+
+The output common mode now moves by at most 4.5 mV over 0.40 to 0.50 V at
+tt, ss and ff, and 7.3 mV at ff105.
+
+.. list-table:: Output common mode in V
+   :header-rows: 1
+
+   * - Setting
+     - Before, 0.40
+     - Before, 0.45
+     - Before, 0.50
+     - After, 0.40
+     - After, 0.45
+     - After, 0.50
+   * - tt
+     - 0.535
+     - 0.501
+     - 0.469
+     - 0.502
+     - 0.501
+     - 0.499
+   * - ss
+     - 0.492
+     - 0.459
+     - 0.428
+     - 0.456
+     - 0.455
+     - 0.452
+   * - ff
+     - 0.570
+     - 0.536
+     - 0.504
+     - 0.534
+     - 0.533
+     - 0.531
+   * - ss0c
+     - 0.514
+     - 0.478
+     - 0.446
+     - 0.482
+     - 0.482
+     - 0.481
+   * - ff105
+     - 0.484
+     - 0.452
+     - 0.423
+     - 0.463
+     - 0.460
+     - 0.456
+   * - ss-rc
+     - 0.514
+     - 0.482
+     - 0.452
+     - 0.487
+     - 0.486
+     - 0.483
+   * - ff-rc
+     - 0.548
+     - 0.514
+     - 0.481
+     - 0.505
+     - 0.504
+     - 0.501
+
+The power moves by -2 to +6 % and stays far below the buffer's 3 mW, the
+peaking stays at 0 dB and the chain bandwidth rises by 2.2 to 3.3 GHz. The
+compression is lower than that of the section 5 cell at every setting, and
+the worst setting goes from 1.86 to 1.79 dB, so the cml-linearity row stays
+open. Part of the lower figure may be the faster settling of the chain in
+the bench (section 6) rather than a more linear pair. The output swing into the sampler load
+is 0.3 to 3.3 % smaller, and 0.4 % larger at ff-rc. The offset in
+calibration (cal_offset_mv) reads below 1e-6 mV in both cells, since the
+bench holds no mismatch.
+
+.. list-table:: Buffer at a 0.45 V line, section 5 cell / new cell
+   :header-rows: 1
+
+   * - Setting
+     - Power (mW)
+     - Bandwidth (GHz)
+     - Peaking (dB)
+     - Output swing (Vppd)
+     - Compression (dB)
+   * - tt
+     - 0.425 / 0.432
+     - 13.7 / 16.5
+     - 0.0 / 0.0
+     - 0.620 / 0.608
+     - 1.35 / 1.27
+   * - ss
+     - 0.364 / 0.377
+     - 12.4 / 14.6
+     - 0.0 / 0.0
+     - 0.575 / 0.573
+     - 1.86 / 1.67
+   * - ff
+     - 0.525 / 0.540
+     - 15.0 / 18.2
+     - 0.0 / 0.0
+     - 0.612 / 0.600
+     - 1.02 / 0.98
+   * - ss0c
+     - 0.330 / 0.329
+     - 12.8 / 15.3
+     - 0.0 / 0.0
+     - 0.629 / 0.608
+     - 1.83 / 1.79
+   * - ff105
+     - 0.505 / 0.496
+     - 14.7 / 17.4
+     - 0.0 / 0.0
+     - 0.525 / 0.515
+     - 1.43 / 1.30
+   * - ss-rc
+     - 0.435 / 0.435
+     - 14.2 / 16.4
+     - 0.0 / 0.0
+     - 0.499 / 0.483
+     - 1.07 / 1.02
+   * - ff-rc
+     - 0.432 / 0.458
+     - 13.6 / 16.7
+     - 0.0 / 0.0
+     - 0.710 / 0.713
+     - 1.58 / 1.43
+
+The replica holds the current below 0.40 V as well, but the tails leave
+saturation there. The table gives the new cell at 0.35 and 0.55 V for
+information.
+
+.. list-table:: New cell outside the range
+   :header-rows: 1
+
+   * - Setting
+     - Tail margin at 0.35 V (mV)
+     - Tail margin at 0.55 V (mV)
+     - Gain at 0.35 V
+     - Gain at 0.55 V
+     - Output common mode at 0.35 / 0.55 V
+   * - tt
+     - -6
+     - 190
+     - 2.01
+     - 1.77
+     - 0.501 / 0.495
+   * - ss
+     - -13
+     - 181
+     - 1.86
+     - 1.57
+     - 0.456 / 0.448
+   * - ff
+     - 0
+     - 196
+     - 2.06
+     - 1.85
+     - 0.533 / 0.527
+   * - ss0c
+     - -18
+     - 179
+     - 2.08
+     - 1.76
+     - 0.481 / 0.478
+   * - ff105
+     - 12
+     - 202
+     - 1.77
+     - 1.55
+     - 0.464 / 0.451
+   * - ss-rc
+     - -22
+     - 173
+     - 1.69
+     - 1.47
+     - 0.487 / 0.480
+   * - ff-rc
+     - 8
+     - 203
+     - 2.20
+     - 1.98
+     - 0.504 / 0.496
+
+The replica puts the output common mode on the matching of Nr with the
+tails. A threshold step of 1 sigma (12 mV/sqrt(nfin)) on one device at a
+time moved the output common mode at 0.45 V by the amounts below (one
+operating point each, buffer alone with an ideal 10 uA, schematic
+simulation). Summed in quadrature they give about 9.5 mV at tt, against
+about 5 mV for the reference diode and tails of section 5. The first form of
+this cell, with 256-fin tails and a 24-fin Nr, gave 10.6 mV for Nr alone. A
+fixed-seed mismatch run of the buffer has not been made.
+
+.. list-table:: Output common mode shift for a 1 sigma threshold step (mV)
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss
+   * - Nr (48 fins), new cell
+     - 9.0
+     - 7.5
+   * - Nri (15 fins), new cell
+     - 0.4
+     - 0.3
+   * - Npd (2 fins), new cell
+     - -2.0
+     - -1.8
+   * - Ntp (512 fins), new cell
+     - -1.5
+     - -1.3
+   * - Nref (2 fins), section 5 cell
+     - 4.8
+     - 3.8
+   * - Ntp (16 fins), section 5 cell
+     - -1.0
+     - -0.8
+
+10. Samplers' trim-step window
+------------------------------
+
+The trim step of a sampler without mismatch was measured against its input
+common mode with the sampler bench's own bank deck and search
+(``bank_deck``, ``Bank`` and ``bisection`` of benches/sampler.py, run from a
+script outside the tree, schematic simulation). Thirteen samplers at the
+codes 0, ±1, ±2, ±4, ±8, ±16 and ±31 sat behind 675 ohm at a fixed common
+mode, and their thresholds were bisected in 13 steps over ±160 mV. The step
+is the local step per LSB between neighbouring codes. The table gives the
+least and greatest step at each common mode.
+
+.. list-table:: Trim step against the sampler input common mode (mV per LSB)
+   :header-rows: 1
+
+   * - Setting
+     - 0.42 V
+     - 0.44 V
+     - 0.46 V
+     - 0.47 V
+     - 0.49 V
+     - 0.50 V
+     - 0.52 V
+     - 0.53 V
+     - 0.56 V
+     - 0.58 V
+   * - tt
+     - 1.95 to 2.17
+     -
+     -
+     -
+     -
+     - 2.70 to 3.01
+     -
+     -
+     -
+     - 3.48 to 3.92
+   * - ss
+     -
+     - 2.03 to 2.32
+     -
+     - 2.11 to 2.56
+     -
+     -
+     - 2.66 to 3.06
+     -
+     -
+     -
+   * - ff
+     -
+     -
+     -
+     -
+     -
+     - 3.09 to 3.37
+     -
+     - 3.40 to 3.74
+     - 3.75 to 4.11
+     -
+   * - ss0c
+     -
+     -
+     - 1.88 to 2.15
+     -
+     - 2.11 to 2.44
+     -
+     -
+     -
+     -
+     -
+   * - ff105
+     -
+     - 2.66 to 2.95
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+
+The window where the step stays within 2 to 4 mV follows by straight lines
+between these points. An edge outside the points measured is given as a
+bound. The buffer's output common mode over a 0.40 to 0.50 V line is taken
+from cml_buffer_tb (ideal 10 uA into ibias), and at 0.45 V with the bias
+cell's ib_cml output (the deck of section 9), which is what the samplers see
+in the lane.
+
+.. list-table:: Trim-step window and the buffer's output common mode (V)
+   :header-rows: 1
+
+   * - Setting
+     - Window
+     - Buffer, 0.40 to 0.50 V line
+     - Buffer with the bias cell, 0.45 V line
+   * - tt
+     - 0.425 to above 0.58
+     - 0.499 to 0.502
+     - 0.498
+   * - ss
+     - below 0.44 to above 0.52
+     - 0.452 to 0.456
+     - 0.454
+   * - ff
+     - below 0.50 to 0.551
+     - 0.532 to 0.534
+     - 0.526
+   * - ss0c
+     - 0.476 to above 0.49
+     - 0.481 to 0.482
+     - 0.486
+   * - ff105
+     - contains 0.44
+     - 0.456 to 0.463
+     - 0.453
+
+The buffer's output common mode lies inside the window at every setting and
+over the whole range of the line. The narrowest margins are 5 mV above the
+lower edge at ss0c (10 mV with the bias cell) and 17 mV below the upper edge
+at ff (25 mV with the bias cell). Neither margin covers the mismatch spread
+of section 9.
+
+The sampler testbench takes its input common mode from the buffer and the
+bias cell. With the new buffer it gave the figures below (sampler_tb, schematic
+simulation), beside those of the sampler notes (section 3) with the cell of
+section 5.
+
+.. list-table:: Sampler testbench with the new buffer
+   :header-rows: 1
+
+   * - Setting
+     - Common mode (V)
+     - Step (mV per LSB)
+     - Range (mV)
+     - Section 5 cell
+   * - ss at 0 C
+     - 0.486
+     - 2.10 to 2.40
+     - ±71.2
+     - 0.483 V, 2.10 to 2.40 mV, ±71.0 mV
+   * - ff
+     - 0.526
+     - 3.42 to 3.73
+     - ±113.5
+     - 0.536 V, 3.52 to 3.88 mV, ±118.0 mV
+
+11. Common mode bench and lane runs
+-----------------------------------
+
+The deck bench frontend_cm (benches/frontend_cm.sp) holds the front end of
+cml_buffer_tb without the transient and runs in about 2 s a corner. It
+prints the output common mode, the tail margin and the gain at 0.35 to 0.55
+V, and the worst figures over 0.40 to 0.50 V only when all three points
+were read with an operating point between 0.2 and 0.8 V, so that a failed
+point fails the rows. The rows below are judged at every corner.
+
+.. list-table:: Rows of the frontend_cm bench
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - frontend_cm_tail_margin
+     - tail_margin_min_mv
+     - at least 0 mV
+     - 44.1
+     - 37.2
+     - 50.2
+   * - frontend_cm_gain
+     - gain_min
+     - at least 1.5
+     - 1.79
+     - 1.64
+     - 1.86
+   * - frontend_cm_out_shift
+     - out_cm_shift_mv
+     - at most 10 mV
+     - 2.7
+     - 4.5
+     - 2.6
+
+The tt column comes from ``signoff sim signoff/lane.toml frontend_cm
+--corner tt``, and ss and ff from the same deck through
+``benches/run_block.py`` (schematic simulation).
+
+The lane bench takes ``--tx-cm VOLTS`` (0.45 V unless given). The level
+sets the transmitter's sources, the idle line of the free run, the front
+end's pulse run and the buffer inputs of the samplers' calibration on the
+model, so the lane calibrates at the line it sees. ``make cm-range`` runs
+the lane at ss with 0.40 and 0.50 V and writes doc/cm_range.rst. The lane
+at those levels has not been run, and neither have the lane, model and
+sampler benches, nor the sampler testbench at tt and ss, with the new
+buffer.
