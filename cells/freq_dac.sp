@@ -103,23 +103,15 @@ Cw_on    on     vss {0.15f*wire}
 
 .subckt freq_dac code7 code6 code5 code4 code3 code2 code1 code0 vring ibias vdd vss
 
-* input diode, two in series of 4 fins: 10 uA from the bias block
-Nin1 in_s1 ibias vdd vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nin2 ibias ibias in_s1 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-
-* local reference at 8 x 10 uA
-* The unit stacks put about 1800 fins on the bias gate. Fed by 10 uA it
-* settled in several ns, so a copy at 80 uA drives it.
-Nup1 up_s1 ibias vdd vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
-Nup2 ndiode ibias up_s1 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
-* 8 fins: 10 uA per fin
-Nnd ndiode ndiode vss vss nmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nnm bias ndiode vss vss nmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-
-* reference stack, three in series of 95 fins: 80 uA, 1.63 uA per LSB
-Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=95 adej=8.74e-14 asej=8.74e-14 pdej=2.633e-06 psej=2.633e-06
-Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=95 adej=8.74e-14 asej=8.74e-14 pdej=2.633e-06 psej=2.633e-06
-Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=95 adej=8.74e-14 asej=8.74e-14 pdej=2.633e-06 psej=2.633e-06
+* reference, three in series of 206 fins: 160 uA from the bias block's
+* cascoded sink, 0.777 uA per fin and 1.55 uA per LSB. The sink drives
+* the unit gates directly, so no local copy adds its error or its supply
+* gain, and at 160 uA the 1900 fins of gate settle well within a nanosecond.
+* Vsink carries the sink's current into the gate node and reads it.
+Vsink ibias bias 0
+Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=206 adej=1.895e-13 asej=1.895e-13 pdej=5.63e-06 psej=5.63e-06
+Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=206 adej=1.895e-13 asej=1.895e-13 pdej=5.63e-06 psej=5.63e-06
+Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=206 adej=1.895e-13 asej=1.895e-13 pdej=5.63e-06 psej=5.63e-06
 
 * row thermometer from code7 code6
 Xrow1n code7 code6 row1_b vdd vss freq_dac_nor2
@@ -235,9 +227,6 @@ Nbit2sw vring bit2_b bit2_drain vdd pmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.
 Nbit2dump vss code2 bit2_drain vdd pmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 
 * wire load
-Cw_in_s1 in_s1 vss {0.15f*wire}
-Cw_up_s1 up_s1 vss {0.15f*wire}
-Cw_ndiode ndiode vss {0.15f*wire}
 Cw_bias bias vss {0.15f*wire}
 Cw_ref_s1 ref_s1     vss {0.15f*wire}
 Cw_ref_s2 ref_s2     vss {0.15f*wire}
