@@ -18,9 +18,10 @@ Nref2     ibias     ibias     ref_s1    vdd  pmos_lvt  l=20n nfin=133  adej=1.22
 * --------------------------------------------------------------------------
 * Base
 * --------------------------------------------------------------------------
-* 1125 fins: 1.35 mA, which puts band 0 code 0 6 % below 3.8 GHz
-Nbase1    base_s1   ibias     vdd       vdd  pmos_lvt  l=20n nfin=1125 adej=1.035e-12 asej=1.035e-12 pdej=3.044e-05 psej=3.044e-05
-Nbase2    vring     ibias     base_s1   vdd  pmos_lvt  l=20n nfin=1125 adej=1.035e-12 asej=1.035e-12 pdej=3.044e-05 psej=3.044e-05
+* 1093 fins: 1.31 mA. Band 0 code 0 then lies 6 % below 3.8 GHz
+* at ff with 105 C and 0.665 V, where the ring runs fastest
+Nbase1    base_s1   ibias     vdd       vdd  pmos_lvt  l=20n nfin=1093 adej=1.006e-12 asej=1.006e-12 pdej=2.958e-05 psej=2.958e-05
+Nbase2    vring     ibias     base_s1   vdd  pmos_lvt  l=20n nfin=1093 adej=1.006e-12 asej=1.006e-12 pdej=2.958e-05 psej=2.958e-05
 
 * --------------------------------------------------------------------------
 * Band bit 0

@@ -7,66 +7,67 @@
 * --------------------------------------------------------------------------
 * Reference diode
 * --------------------------------------------------------------------------
-* Stacks of 6 at 1.43 uA per fin. The long stack runs the mirrors
+* Stacks of 8 at 1.06 uA per fin. The long stack runs the mirrors
 * in moderate inversion, where a threshold offset moves the current least,
 * and its gate area keeps every copy near 1 % sigma. The reference is
 * cascoded like the outputs, so all stacks see the same drain voltage.
-Nn_ref1   ref_s1    ibias     vss       vss  nmos_lvt  l=20n nfin=35   adej=3.22e-14 asej=3.22e-14 pdej=1.013e-06 psej=1.013e-06
-Nn_ref2   ref_s2    ibias     ref_s1    vss  nmos_lvt  l=20n nfin=35   adej=3.22e-14 asej=3.22e-14 pdej=1.013e-06 psej=1.013e-06
-Nn_ref3   ref_s3    ibias     ref_s2    vss  nmos_lvt  l=20n nfin=35   adej=3.22e-14 asej=3.22e-14 pdej=1.013e-06 psej=1.013e-06
-Nn_ref4   ref_s4    ibias     ref_s3    vss  nmos_lvt  l=20n nfin=35   adej=3.22e-14 asej=3.22e-14 pdej=1.013e-06 psej=1.013e-06
-Nn_ref5   ref_s5    ibias     ref_s4    vss  nmos_lvt  l=20n nfin=35   adej=3.22e-14 asej=3.22e-14 pdej=1.013e-06 psej=1.013e-06
-Nn_ref6   ref_c     ibias     ref_s5    vss  nmos_lvt  l=20n nfin=35   adej=3.22e-14 asej=3.22e-14 pdej=1.013e-06 psej=1.013e-06
-Nn_refc   ibias     ncas      ref_c     vss  nmos_lvt  l=20n nfin=35   adej=3.22e-14 asej=3.22e-14 pdej=1.013e-06 psej=1.013e-06
+Nn_ref1   ref_s1    ibias     vss       vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
+Nn_ref2   ref_s2    ibias     ref_s1    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
+Nn_ref3   ref_s3    ibias     ref_s2    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
+Nn_ref4   ref_s4    ibias     ref_s3    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
+Nn_ref5   ref_s5    ibias     ref_s4    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
+Nn_ref6   ref_s6    ibias     ref_s5    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
+Nn_ref7   ref_s7    ibias     ref_s6    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
+Nn_ref8   ibias     ibias     ref_s7    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
 
 * --------------------------------------------------------------------------
 * Cascoded outputs into the PMOS reference diodes
 * --------------------------------------------------------------------------
 * The output drains sit a PMOS diode below vdd and follow the supply. The
 * cascodes keep the stacks' drains fixed, so the copies do not.
-* band source and DAC, 112 fins: 160 uA each
-Nn_band1  band_s1   ibias     vss       vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_band2  band_s2   ibias     band_s1   vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_band3  band_s3   ibias     band_s2   vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_band4  band_s4   ibias     band_s3   vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_band5  band_s5   ibias     band_s4   vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_band6  band_c    ibias     band_s5   vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_bandc  ib_band   ncas      band_c    vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_dac1   dac_s1    ibias     vss       vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_dac2   dac_s2    ibias     dac_s1    vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_dac3   dac_s3    ibias     dac_s2    vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_dac4   dac_s4    ibias     dac_s3    vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_dac5   dac_s5    ibias     dac_s4    vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_dac6   dac_c     ibias     dac_s5    vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_dacc   ib_dac    ncas      dac_c     vss  nmos_lvt  l=20n nfin=112  adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-* pump, 7 fins: 10 uA into its 4-fin PMOS diode
-Nn_cp1    cp_s1     ibias     vss       vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_cp2    cp_s2     ibias     cp_s1     vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_cp3    cp_s3     ibias     cp_s2     vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_cp4    cp_s4     ibias     cp_s3     vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_cp5    cp_s5     ibias     cp_s4     vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_cp6    cp_c      ibias     cp_s5     vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_cpc    ib_cp     ncas      cp_c      vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
+* band source and DAC, 150 fins: 160 uA each
+Nn_band1  band_s1   ibias     vss       vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_band2  band_s2   ibias     band_s1   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_band3  band_s3   ibias     band_s2   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_band4  band_s4   ibias     band_s3   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_band5  band_s5   ibias     band_s4   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_band6  band_s6   ibias     band_s5   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_band7  band_s7   ibias     band_s6   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_band8  ib_band   ibias     band_s7   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_dac1   dac_s1    ibias     vss       vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_dac2   dac_s2    ibias     dac_s1    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_dac3   dac_s3    ibias     dac_s2    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_dac4   dac_s4    ibias     dac_s3    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_dac5   dac_s5    ibias     dac_s4    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_dac6   dac_s6    ibias     dac_s5    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_dac7   dac_s7    ibias     dac_s6    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+Nn_dac8   ib_dac    ibias     dac_s7    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+* pump, 9 fins: 10 uA into its 4-fin PMOS diode
+Nn_cp1    cp_s1     ibias     vss       vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_cp2    cp_s2     ibias     cp_s1     vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_cp3    cp_s3     ibias     cp_s2     vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_cp4    cp_s4     ibias     cp_s3     vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_cp5    cp_s5     ibias     cp_s4     vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_cp6    cp_s6     ibias     cp_s5     vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_cp7    cp_s7     ibias     cp_s6     vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_cp8    ib_cp     ibias     cp_s7     vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
 
 * --------------------------------------------------------------------------
 * Turn-around and cascode level
 * --------------------------------------------------------------------------
-* 7 fins: 10 uA into the PMOS turn-around. Its drain needs no cascode,
+* 9 fins: 10 uA into the PMOS turn-around. Its drain needs no cascode,
 * because ib_cml and the cascode level only need the current roughly.
-Nn_turn1  turn_s1   ibias     vss       vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_turn2  turn_s2   ibias     turn_s1   vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_turn3  turn_s3   ibias     turn_s2   vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_turn4  turn_s4   ibias     turn_s3   vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_turn5  turn_s5   ibias     turn_s4   vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
-Nn_turn6  turn      ibias     turn_s5   vss  nmos_lvt  l=20n nfin=7    adej=6.44e-15 asej=6.44e-15 pdej=2.57e-07 psej=2.57e-07
+Nn_turn1  turn_s1   ibias     vss       vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_turn2  turn_s2   ibias     turn_s1   vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_turn3  turn_s3   ibias     turn_s2   vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_turn4  turn_s4   ibias     turn_s3   vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_turn5  turn_s5   ibias     turn_s4   vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_turn6  turn_s6   ibias     turn_s5   vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_turn7  turn_s7   ibias     turn_s6   vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
+Nn_turn8  turn      ibias     turn_s7   vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
 * 9 fins against 8: trims the drain-voltage gain of the output at 0.3 V
 Np_turn   turn      turn      vdd       vdd  pmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
 Np_cml    ib_cml    turn      vdd       vdd  pmos_lvt  l=20n nfin=8    adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-* 10 uA into the cascode-level diode
-Np_ncas   ncas      turn      vdd       vdd  pmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
-* stack of 2 at 1 fin: one gate-source voltage plus the stacks' drop
-Nn_ncas1  ncas_s1   ncas      vss       vss  nmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nn_ncas2  ncas      ncas      ncas_s1   vss  nmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
 
 * wire load
 Cw_ref_s1    ref_s1    vss {0.15f*wire}
@@ -74,32 +75,36 @@ Cw_ref_s2    ref_s2    vss {0.15f*wire}
 Cw_ref_s3    ref_s3    vss {0.15f*wire}
 Cw_ref_s4    ref_s4    vss {0.15f*wire}
 Cw_ref_s5    ref_s5    vss {0.15f*wire}
-Cw_ref_c     ref_c     vss {0.15f*wire}
+Cw_ref_s6    ref_s6    vss {0.15f*wire}
+Cw_ref_s7    ref_s7    vss {0.15f*wire}
 Cw_band_s1   band_s1   vss {0.15f*wire}
 Cw_band_s2   band_s2   vss {0.15f*wire}
 Cw_band_s3   band_s3   vss {0.15f*wire}
 Cw_band_s4   band_s4   vss {0.15f*wire}
 Cw_band_s5   band_s5   vss {0.15f*wire}
-Cw_band_c    band_c    vss {0.15f*wire}
+Cw_band_s6   band_s6   vss {0.15f*wire}
+Cw_band_s7   band_s7   vss {0.15f*wire}
 Cw_dac_s1    dac_s1    vss {0.15f*wire}
 Cw_dac_s2    dac_s2    vss {0.15f*wire}
 Cw_dac_s3    dac_s3    vss {0.15f*wire}
 Cw_dac_s4    dac_s4    vss {0.15f*wire}
 Cw_dac_s5    dac_s5    vss {0.15f*wire}
-Cw_dac_c     dac_c     vss {0.15f*wire}
+Cw_dac_s6    dac_s6    vss {0.15f*wire}
+Cw_dac_s7    dac_s7    vss {0.15f*wire}
 Cw_cp_s1     cp_s1     vss {0.15f*wire}
 Cw_cp_s2     cp_s2     vss {0.15f*wire}
 Cw_cp_s3     cp_s3     vss {0.15f*wire}
 Cw_cp_s4     cp_s4     vss {0.15f*wire}
 Cw_cp_s5     cp_s5     vss {0.15f*wire}
-Cw_cp_c      cp_c      vss {0.15f*wire}
+Cw_cp_s6     cp_s6     vss {0.15f*wire}
+Cw_cp_s7     cp_s7     vss {0.15f*wire}
 Cw_turn_s1   turn_s1   vss {0.15f*wire}
 Cw_turn_s2   turn_s2   vss {0.15f*wire}
 Cw_turn_s3   turn_s3   vss {0.15f*wire}
 Cw_turn_s4   turn_s4   vss {0.15f*wire}
 Cw_turn_s5   turn_s5   vss {0.15f*wire}
-Cw_ncas_s1   ncas_s1   vss {0.15f*wire}
+Cw_turn_s6   turn_s6   vss {0.15f*wire}
+Cw_turn_s7   turn_s7   vss {0.15f*wire}
 Cw_turn      turn      vss {0.15f*wire}
-Cw_ncas      ncas      vss {0.15f*wire}
 
 .ends bias

@@ -8,9 +8,10 @@ headroom_tb  drain voltage over saturation of every source into vring
 * ==========================================================================
 * Sources
 * ==========================================================================
-* vring is held at its level at 4.2 GHz at ss (osc_tb), with every band
-* and DAC source on and the transconductor at rest
-.param vring_dc=0.375
+* vring is held at its level at the top of the cover at ss (osc_tb, band 3
+* code 255), with every band and DAC source on and the transconductor at
+* rest
+.param vring_dc=0.40
 Vdd   vdd   0 {vdd}
 Ibias vdd   ibias 50u
 Vhigh high  0 {vdd}
@@ -27,15 +28,26 @@ Xcp   0 0 0 0 0 0 0 0 vp vring 0 ib_cp vdd 0 charge_pump
 * ==========================================================================
 .control
 op
-let base_mv  = 1e3*(v(xband.base_s1) - v(vring) - @n.xband.nbase2[vdssat])
-let band0_mv = 1e3*(v(xband.band0_s1) - v(vring) - @n.xband.nband02[vdssat])
-let band1_mv = 1e3*(v(xband.band1_s1) - v(vring) - @n.xband.nband12[vdssat])
-let unit_mv  = 1e3*(v(xdac.xunit31.src_s2) - v(xdac.xunit31.drain) - @n.xdac.xunit31.nsrc3[vdssat])
-let bit0_mv  = 1e3*(v(xdac.bit0_s2) - v(xdac.bit0_drain) - @n.xdac.nbit03[vdssat])
-let bit2_mv  = 1e3*(v(xdac.bit2_s2) - v(xdac.bit2_drain) - @n.xdac.nbit23[vdssat])
-let gm_mv    = 1e3*(v(vdd) - v(vring) - @n.xcp.np_out[vdssat])
+* bias block outputs: drain device of each stack
+let nband_mv  = 1e3*(v(ib_band) - v(xbias.band_s7) - @n.xbias.nn_band8[vdssat])
+let ndac_mv   = 1e3*(v(ib_dac) - v(xbias.dac_s7) - @n.xbias.nn_dac8[vdssat])
+let ncp_mv    = 1e3*(v(ib_cp) - v(xbias.cp_s7) - @n.xbias.nn_cp8[vdssat])
+* band source
+let base_mv   = 1e3*(v(xband.base_s1) - v(vring) - @n.xband.nbase2[vdssat])
+let band0_mv  = 1e3*(v(xband.band0_s1) - v(vring) - @n.xband.nband02[vdssat])
+let band1_mv  = 1e3*(v(xband.band1_s1) - v(vring) - @n.xband.nband12[vdssat])
+* DAC: drain devices of the unit and binary stacks
+let unit_mv   = 1e3*(v(xdac.xunit31.src_s2) - v(xdac.xunit31.drain) - @n.xdac.xunit31.nsrc3[vdssat])
+let bit0_mv   = 1e3*(v(xdac.bit0_s2) - v(xdac.bit0_drain) - @n.xdac.nbit03[vdssat])
+let bit2_mv   = 1e3*(v(xdac.bit2_s2) - v(xdac.bit2_drain) - @n.xdac.nbit23[vdssat])
 let switch_mv = 1e3*(v(xdac.xunit31.drain) - v(vring))
-let margin_min_mv = min(min(min(base_mv, band0_mv), min(band1_mv, unit_mv)), min(min(bit0_mv, bit2_mv), gm_mv))
-print base_mv band0_mv band1_mv unit_mv bit0_mv bit2_mv gm_mv switch_mv margin_min_mv
+let gm_mv     = 1e3*(v(vdd) - v(vring) - @n.xcp.np_out[vdssat])
+let bias_min_mv = min(min(nband_mv, ndac_mv), ncp_mv)
+let band_min_mv = min(min(base_mv, band0_mv), band1_mv)
+let dac_min_mv = min(min(unit_mv, bit0_mv), bit2_mv)
+let margin_min_mv = min(min(bias_min_mv, band_min_mv), min(dac_min_mv, gm_mv))
+print nband_mv ndac_mv ncp_mv
+print base_mv band0_mv band1_mv unit_mv bit0_mv bit2_mv switch_mv gm_mv
+print bias_min_mv band_min_mv dac_min_mv margin_min_mv
 .endc
 .end
