@@ -79,14 +79,15 @@ Cw_up  up  vss {0.15f*wire}
 * --------------------------------------------------------------------------
 
 .subckt freq_dac_unit on_b bias vring vdd vss
-* three in series, 16 fins: 13 uA at 0.8 uA per fin. Three leave the
-* drain device 80 mV above saturation at ss with vring at 4.2 GHz.
+* three in series, 24 fins: 12.4 uA at 0.52 uA per fin. The low density
+* leaves the drain device 69 mV above saturation at ss with vring at the
+* top of the cover (0.40 V), where 16 fins left 46 mV.
 Nsrc1 src_s1 bias vdd vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
 Nsrc2 src_s2 bias src_s1 vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
 Nsrc3 drain bias src_s2 vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
 * steered, never switched off, so the stack stays biased and settles fast
 Xon on_b on vdd vss freq_dac_inv
-* 16 fins slvt, as many as the stack: 4 fins dropped 50 mV with vring at
+* slvt, as many fins as the stack: 4 fins dropped 50 mV with vring at
 * 0.375 V, which the source's headroom cannot spare at ss
 Nsw   vring on_b drain vdd pmos_slvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
 Ndump vss   on   drain vdd pmos_slvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
@@ -103,10 +104,11 @@ Cw_on    on     vss {0.15f*wire}
 
 .subckt freq_dac code7 code6 code5 code4 code3 code2 code1 code0 vring ibias vdd vss
 
-* reference, three in series of 206 fins: 160 uA from the bias block's
-* cascoded sink, 0.777 uA per fin and 1.55 uA per LSB. The sink drives
-* the unit gates directly, so no local copy adds its error or its supply
-* gain, and at 160 uA the 1900 fins of gate settle well within a nanosecond.
+* reference, three in series of 309 fins: 160 uA from the bias block's
+* sink at the units' density, 1.55 uA per LSB. The sink drives the unit
+* gates directly, so no local copy adds its error or its supply gain, and
+* 160 uA settles the 3200 fins of gate about as fast as the old 80 uA copy
+* settled 1800.
 * Vsink carries the sink's current into the gate node and reads it.
 Vsink ibias bias 0
 Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=309 adej=2.843e-13 asej=2.843e-13 pdej=8.411e-06 psej=8.411e-06
@@ -205,21 +207,21 @@ Xunit31 unit31_b bias vring vdd vss freq_dac_unit
 
 * binary LSBs
 Xbit0n code0 bit0_b vdd vss freq_dac_inv
-* 2 fins in the stack: 1 LSB
+* 3 fins in the stack: 1 LSB
 Nbit01 bit0_s1 bias vdd vdd pmos_lvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
 Nbit02 bit0_s2 bias bit0_s1 vdd pmos_lvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
 Nbit03 bit0_drain bias bit0_s2 vdd pmos_lvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
 Nbit0sw vring bit0_b bit0_drain vdd pmos_slvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
 Nbit0dump vss code0 bit0_drain vdd pmos_slvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
 Xbit1n code1 bit1_b vdd vss freq_dac_inv
-* 4 fins in the stack: 2 LSB
+* 6 fins in the stack: 2 LSB
 Nbit11 bit1_s1 bias vdd vdd pmos_lvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
 Nbit12 bit1_s2 bias bit1_s1 vdd pmos_lvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
 Nbit13 bit1_drain bias bit1_s2 vdd pmos_lvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
 Nbit1sw vring bit1_b bit1_drain vdd pmos_slvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
 Nbit1dump vss code1 bit1_drain vdd pmos_slvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
 Xbit2n code2 bit2_b vdd vss freq_dac_inv
-* 8 fins in the stack: 4 LSB
+* 12 fins in the stack: 4 LSB
 Nbit21 bit2_s1 bias vdd vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
 Nbit22 bit2_s2 bias bit2_s1 vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
 Nbit23 bit2_drain bias bit2_s2 vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07

@@ -73,10 +73,10 @@ def test_deck_alters_every_device_of_each_seed_only(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     devices = bench.source_devices()
     names = dict(devices)
-    assert names["xbias.nn_dac"] == 8
-    assert names["xband.nband12"] == 284
-    assert names["xdac.xunit31.nsrc3"] == 16
-    assert names["xdac.nbit0sw"] == 2
+    assert names["xbias.nn_dac8"] == 150
+    assert names["xband.nband12"] == 493
+    assert names["xdac.xunit31.nsrc3"] == 24
+    assert names["xdac.nbit0sw"] == 3
     deck = bench.count_deck("/tmp/header.spice", [None, 7], devices)
     alters = [line for line in deck.splitlines() if line.startswith("alter @n.")]
     assert len(alters) == len(devices)
