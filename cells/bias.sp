@@ -7,41 +7,44 @@
 * --------------------------------------------------------------------------
 * Reference diode
 * --------------------------------------------------------------------------
-* Stacks of 8 at 1.06 uA per fin. The long stack runs the mirrors
-* in moderate inversion, where a threshold offset moves the current least,
-* and its gate area keeps every copy near 1 % sigma. The reference is
-* cascoded like the outputs, so all stacks see the same drain voltage.
-Nn_ref1   ref_s1    ibias     vss       vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
-Nn_ref2   ref_s2    ibias     ref_s1    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
-Nn_ref3   ref_s3    ibias     ref_s2    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
-Nn_ref4   ref_s4    ibias     ref_s3    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
-Nn_ref5   ref_s5    ibias     ref_s4    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
-Nn_ref6   ref_s6    ibias     ref_s5    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
-Nn_ref7   ref_s7    ibias     ref_s6    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
-Nn_ref8   ibias     ibias     ref_s7    vss  nmos_lvt  l=20n nfin=47   adej=4.324e-14 asej=4.324e-14 pdej=1.337e-06 psej=1.337e-06
+* Same-gate stacks of eight at 1.11 uA per fin. The long stacks run in
+* moderate inversion, where a threshold offset moves the current least,
+* and their gate area keeps each copy under 1 % sigma. The 8-fin single
+* devices they replace gave 9 % per sigma each.
+Nn_ref1   ref_s1    ibias     vss       vss  nmos_lvt  l=20n nfin=45   adej=4.14e-14 asej=4.14e-14 pdej=1.283e-06 psej=1.283e-06
+Nn_ref2   ref_s2    ibias     ref_s1    vss  nmos_lvt  l=20n nfin=45   adej=4.14e-14 asej=4.14e-14 pdej=1.283e-06 psej=1.283e-06
+Nn_ref3   ref_s3    ibias     ref_s2    vss  nmos_lvt  l=20n nfin=45   adej=4.14e-14 asej=4.14e-14 pdej=1.283e-06 psej=1.283e-06
+Nn_ref4   ref_s4    ibias     ref_s3    vss  nmos_lvt  l=20n nfin=45   adej=4.14e-14 asej=4.14e-14 pdej=1.283e-06 psej=1.283e-06
+Nn_ref5   ref_s5    ibias     ref_s4    vss  nmos_lvt  l=20n nfin=45   adej=4.14e-14 asej=4.14e-14 pdej=1.283e-06 psej=1.283e-06
+Nn_ref6   ref_s6    ibias     ref_s5    vss  nmos_lvt  l=20n nfin=45   adej=4.14e-14 asej=4.14e-14 pdej=1.283e-06 psej=1.283e-06
+Nn_ref7   ref_s7    ibias     ref_s6    vss  nmos_lvt  l=20n nfin=45   adej=4.14e-14 asej=4.14e-14 pdej=1.283e-06 psej=1.283e-06
+Nn_ref8   ibias     ibias     ref_s7    vss  nmos_lvt  l=20n nfin=45   adej=4.14e-14 asej=4.14e-14 pdej=1.283e-06 psej=1.283e-06
 
 * --------------------------------------------------------------------------
-* Cascoded outputs into the PMOS reference diodes
+* Outputs into the PMOS reference diodes
 * --------------------------------------------------------------------------
-* The output drains sit a PMOS diode below vdd and follow the supply. The
-* cascodes keep the stacks' drains fixed, so the copies do not.
-* band source and DAC, 150 fins: 160 uA each
-Nn_band1  band_s1   ibias     vss       vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_band2  band_s2   ibias     band_s1   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_band3  band_s3   ibias     band_s2   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_band4  band_s4   ibias     band_s3   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_band5  band_s5   ibias     band_s4   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_band6  band_s6   ibias     band_s5   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_band7  band_s7   ibias     band_s6   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_band8  ib_band   ibias     band_s7   vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_dac1   dac_s1    ibias     vss       vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_dac2   dac_s2    ibias     dac_s1    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_dac3   dac_s3    ibias     dac_s2    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_dac4   dac_s4    ibias     dac_s3    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_dac5   dac_s5    ibias     dac_s4    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_dac6   dac_s6    ibias     dac_s5    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_dac7   dac_s7    ibias     dac_s6    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
-Nn_dac8   ib_dac    ibias     dac_s7    vss  nmos_lvt  l=20n nfin=150  adej=1.38e-13 asej=1.38e-13 pdej=4.118e-06 psej=4.118e-06
+* The drains sit a PMOS diode below vdd and follow it. A stack of eight
+* moves 60 to 70 ppm per mV of vdd there. A cascode cut that to 11 ppm at
+* tt, but at ss it left the stack and itself only 6 to 16 mV over
+* saturation, so the stacks stand alone with 115 mV.
+* band source and DAC, 144 fins: 160 uA each, fed straight into their
+* reference diodes
+Nn_band1  band_s1   ibias     vss       vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_band2  band_s2   ibias     band_s1   vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_band3  band_s3   ibias     band_s2   vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_band4  band_s4   ibias     band_s3   vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_band5  band_s5   ibias     band_s4   vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_band6  band_s6   ibias     band_s5   vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_band7  band_s7   ibias     band_s6   vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_band8  ib_band   ibias     band_s7   vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_dac1   dac_s1    ibias     vss       vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_dac2   dac_s2    ibias     dac_s1    vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_dac3   dac_s3    ibias     dac_s2    vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_dac4   dac_s4    ibias     dac_s3    vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_dac5   dac_s5    ibias     dac_s4    vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_dac6   dac_s6    ibias     dac_s5    vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_dac7   dac_s7    ibias     dac_s6    vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
+Nn_dac8   ib_dac    ibias     dac_s7    vss  nmos_lvt  l=20n nfin=144  adej=1.325e-13 asej=1.325e-13 pdej=3.956e-06 psej=3.956e-06
 * pump, 9 fins: 10 uA into its 4-fin PMOS diode
 Nn_cp1    cp_s1     ibias     vss       vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
 Nn_cp2    cp_s2     ibias     cp_s1     vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
@@ -53,10 +56,9 @@ Nn_cp7    cp_s7     ibias     cp_s6     vss  nmos_lvt  l=20n nfin=9    adej=8.28
 Nn_cp8    ib_cp     ibias     cp_s7     vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
 
 * --------------------------------------------------------------------------
-* Turn-around and cascode level
+* Turn-around for the CML buffer
 * --------------------------------------------------------------------------
-* 9 fins: 10 uA into the PMOS turn-around. Its drain needs no cascode,
-* because ib_cml and the cascode level only need the current roughly.
+* 9 fins: 10 uA into the PMOS turn-around
 Nn_turn1  turn_s1   ibias     vss       vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
 Nn_turn2  turn_s2   ibias     turn_s1   vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07
 Nn_turn3  turn_s3   ibias     turn_s2   vss  nmos_lvt  l=20n nfin=9    adej=8.28e-15 asej=8.28e-15 pdej=3.11e-07 psej=3.11e-07

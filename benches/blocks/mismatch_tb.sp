@@ -58,6 +58,7 @@ foreach dev xbias.nn_ref1 xbias.nn_ref2 xbias.nn_ref3 xbias.nn_ref4 xbias.nn_ref
   let fins = @n.{$dev}[nfin]
   let shift = 0.012/sqrt(fins)
   alter @n.{$dev}[delvtrand] = $&shift
+  set fin_count = "$&fins"
   op
   let term_band = 100*(1e6*i(Vband)/$band0 - 1)
   let term_fs = 100*(1e6*i(Vdacout)/$fs0 - 1)
@@ -74,7 +75,7 @@ foreach dev xbias.nn_ref1 xbias.nn_ref2 xbias.nn_ref3 xbias.nn_ref4 xbias.nn_ref
   set sum_bit0 = "$&sum"
   let sum = $sum_cp + term_cp^2
   set sum_cp = "$&sum"
-  echo "term $dev fins $&fins band $&term_band fs $&term_fs unit $&term_unit bit0 $&term_bit0 cp $&term_cp"
+  echo "term $dev fins $fin_count band $&term_band fs $&term_fs unit $&term_unit bit0 $&term_bit0 cp $&term_cp"
   alter @n.{$dev}[delvtrand] = 0
   let count = $devices + 1
   set devices = "$&count"
@@ -86,6 +87,7 @@ foreach dev xdac.xunit31.nsrc1 xdac.xunit31.nsrc2 xdac.xunit31.nsrc3 xdac.xunit3
   let fins = @n.{$dev}[nfin]
   let shift = 0.012/sqrt(fins)
   alter @n.{$dev}[delvtrand] = $&shift
+  set fin_count = "$&fins"
   op
   let term_band = 100*(1e6*i(Vband)/$band0 - 1)
   let term_fs = 100*(1e6*i(Vdacout)/$fs0 - 1)
@@ -102,7 +104,7 @@ foreach dev xdac.xunit31.nsrc1 xdac.xunit31.nsrc2 xdac.xunit31.nsrc3 xdac.xunit3
   set sum_bit0 = "$&sum"
   let sum = $sum_cp + term_cp^2
   set sum_cp = "$&sum"
-  echo "term $dev fins $&fins band $&term_band fs $&term_fs unit $&term_unit bit0 $&term_bit0 cp $&term_cp"
+  echo "term $dev fins $fin_count band $&term_band fs $&term_fs unit $&term_unit bit0 $&term_bit0 cp $&term_cp"
   alter @n.{$dev}[delvtrand] = 0
   let count = $devices + 1
   set devices = "$&count"
