@@ -27,9 +27,11 @@ Nbase2    vring     ibias     base_s1   vdd  pmos_lvt  l=20n nfin=1093 adej=1.00
 * Band bit 0
 * --------------------------------------------------------------------------
 * The switches act on the gates, so no switch drop eats into the headroom.
+* 4-fin pass gates: the pairs' gates grew 1.7 times with the band step, and
+* 2-fin pass gates already needed 1.9 ns to turn the old 284-fin pair on.
 Xsel0     band0     band0_b   vdd       vss  band_source_inv
-Npass0n   gate0     band0     ibias     vss  nmos_lvt  l=20n nfin=2    adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Npass0p   gate0     band0_b   ibias     vdd  pmos_lvt  l=20n nfin=2    adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Npass0n   gate0     band0     ibias     vss  nmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Npass0p   gate0     band0_b   ibias     vdd  pmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Noff0     gate0     band0     vdd       vdd  pmos_lvt  l=20n nfin=2    adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 * 247 fins: 297 uA, three quarters of the DAC range
 Nband01   band0_s1  gate0     vdd       vdd  pmos_lvt  l=20n nfin=247  adej=2.272e-13 asej=2.272e-13 pdej=6.737e-06 psej=6.737e-06
@@ -40,8 +42,8 @@ Nband02   vring     gate0     band0_s1  vdd  pmos_lvt  l=20n nfin=247  adej=2.27
 * --------------------------------------------------------------------------
 * The switches act on the gates, so no switch drop eats into the headroom.
 Xsel1     band1     band1_b   vdd       vss  band_source_inv
-Npass1n   gate1     band1     ibias     vss  nmos_lvt  l=20n nfin=2    adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-Npass1p   gate1     band1_b   ibias     vdd  pmos_lvt  l=20n nfin=2    adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Npass1n   gate1     band1     ibias     vss  nmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Npass1p   gate1     band1_b   ibias     vdd  pmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Noff1     gate1     band1     vdd       vdd  pmos_lvt  l=20n nfin=2    adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 * 493 fins: 593 uA, twice bit 0
 Nband11   band1_s1  gate1     vdd       vdd  pmos_lvt  l=20n nfin=493  adej=4.536e-13 asej=4.536e-13 pdej=1.338e-05 psej=1.338e-05
