@@ -73,7 +73,7 @@ def test_deck_alters_every_device_of_each_seed_only(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     devices = bench.source_devices()
     names = dict(devices)
-    assert names["xbias.nn_dac8"] == 150
+    assert names["xbias.nn_dac8"] == 144
     assert names["xband.nband12"] == 493
     assert names["xdac.xunit31.nsrc3"] == 24
     assert names["xdac.nbit0sw"] == 3

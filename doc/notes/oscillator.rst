@@ -556,3 +556,288 @@ Time step ceiling of the count
 With a 50 ps ceiling the count stopped with a time step too small at the
 DAC's row decode 4.27 ns in, at tt. The count keeps the 20 ps ceiling of
 the DAC bench.
+
+17 Reference chain
+------------------
+
+17.1 Design
+~~~~~~~~~~~
+
+The bias block's reference diode and every one of its outputs are same-gate
+stacks of eight NMOS devices at 1.11 uA per fin. The ideal 50 uA of ibias
+flows into a stack of 45-fin devices, and the outputs copy it at the same
+density. The band source and the DAC each take 160 uA straight into their
+PMOS reference diodes, so the chain from ibias to a source into vring has
+three mirrors instead of six. The local copies (Nin, Nup, Nnd, Nnm) of both
+blocks are gone, and with them the 80 uA branches that drove the mirror
+gates. The 160 uA sink now drives those gates itself, so the gate of each
+block settles about as fast as it did from the copy.
+
+The table lists the currents of the chain.
+
+.. list-table:: Reference chain currents (supply_tb, tt, schematic)
+   :header-rows: 1
+
+   * - Node or device
+     - Current
+     - Devices
+   * - ibias, reference diode
+     - 50 uA
+     - 8 x 45 fins
+   * - ib_band, ib_dac
+     - 160 uA each
+     - 8 x 144 fins
+   * - ib_cp (sink into the pump's PMOS diode)
+     - 10.0 uA
+     - 8 x 9 fins
+   * - ib_cml (source), through the PMOS turn-around
+     - 10 uA
+     - 8 x 9 fins, then 9 and 8 fins
+   * - band source reference diode
+     - 160 uA
+     - 2 x 133 fins
+   * - base
+     - 1.31 mA
+     - 2 x 1093 fins
+   * - band bit 0, band bit 1
+     - 297 uA, 593 uA
+     - 2 x 247, 2 x 493 fins
+   * - DAC reference diode
+     - 160 uA
+     - 3 x 309 fins
+   * - DAC unit (8 LSB), LSB
+     - 12.5 uA, 1.57 uA
+     - 3 x 24 fins, 3 x 3 fins
+
+The band step is three quarters of the DAC's range, and the base was cut
+by 12 %, so the range grew at both ends. The DAC's units went from 16 to 24
+fins at the same current, and the binary cells from 2, 4 and 8 to 3, 6 and
+12 fins. At the lower density the drain device of a unit keeps 69 mV over
+saturation at ss with vring at the top of the cover, where 16 fins left
+46 mV. The band source's pass gates went from 2 to 4 fins, because the pairs
+they charge are 1.7 times as large as before.
+
+17.2 Results
+~~~~~~~~~~~~
+
+The supply gain of the sources was read with ``benches/blocks/supply_tb.sp``:
+band 2 code 36 into vring held at 0.36 V, the codes from their own supply,
+and the blocks' vdd raised by 10 mV between two operating points. The
+loaded oscillator was read with ``benches/blocks/osc_supply_tb.sp``: the
+lane's bias, band source, DAC, resting pump and ring on vdd, the clock
+buffers on vddck, vdd stepped by 10 mV at 6 ns, and the frequency of ck0
+taken over eight periods from 3.5 ns and from 9 ns, both more than 3 ns
+after the release and the second 3 ns after the step. The old design was
+run on the same decks with the cells of commit e65e05f.
+
+.. list-table:: Supply gain, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - sources into vring, old (ppm/mV)
+     - 1337
+     - 1539
+     - 1404
+   * - sources into vring (ppm/mV)
+     - 371
+     - 384
+     - 420
+   * - ib_band and ib_dac from the bias block (ppm/mV)
+     - 62, 59
+     - 73, 63
+     - 61, 60
+   * - ib_cp, old and new (ppm/mV)
+     - 452, 63
+     - 395, 73
+     - 501, 61
+   * - ring current, loaded oscillator (ppm/mV)
+     - 419
+     - 416
+     - not run
+   * - ring frequency, loaded oscillator (ppm/mV)
+     - 282
+     - 274
+     - not run
+   * - ring frequency, loaded oscillator, old (ppm/mV)
+     - 852
+     - not run
+     - not run
+
+The loaded runs were made at band 1 code 168, which gave 3.980 GHz at tt
+and 3.934 GHz at ss. At ff with 105 C and 0.665 V the held sources move
+420 ppm/mV (supply_tb). The old design ran at band 2 code 36 (4.000 GHz at
+tt), where its ring current moved 1331 ppm/mV.
+
+The mismatch terms come from ``benches/blocks/mismatch_tb.sp``, which sets
+DELVTRAND to +12 mV/√nfin on one device at a time and reads the band
+current at band 3, the DAC's full scale at code 255, the current of unit 31
+and of the 1-LSB cell, each into vring held at 0.36 V. Unit 31 stands for
+all 31 units, and its terms count 31 times in the full scale. The sigma is
+the root sum of squares of the 59 terms. The design review's run gave
+12.2 % for the band and DAC currents of the old chain.
+
+.. list-table:: Mismatch sigma at +1 sigma a device, schematic
+   :header-rows: 1
+
+   * - Current
+     - tt
+     - ss
+     - ff
+     - Largest terms at tt (%)
+   * - band current, band 3 (%)
+     - 1.46
+     - 1.13
+     - FF_BAND
+     - band source reference 1.14, bias reference 0.75, ib_band 0.42
+   * - DAC full scale, mean LSB (%)
+     - 1.22
+     - 0.96
+     - FF_FS
+     - bias reference 0.75, DAC reference 0.72, units 0.45
+   * - unit, 8 LSB (%)
+     - 2.84
+     - 2.20
+     - FF_UNIT
+     - own stack 2.61, bias reference 0.75, DAC reference 0.72
+   * - 1-LSB cell (%)
+     - 7.25
+     - 5.65
+     - FF_BIT
+     - own stack 7.17, bias reference 0.75, DAC reference 0.72
+   * - ib_cp (%)
+     - 1.86
+     - 1.51
+     - FF_CP
+     - own stack 1.73, bias reference 0.76
+
+The cover was read on the loaded oscillator (osc_tb at band 0 code 0 and
+band 3 code 255, schematic).
+
+.. list-table:: Cover of bands and DAC, osc_tb, schematic
+   :header-rows: 1
+
+   * - Corner
+     - band 0 code 0 (GHz)
+     - band 3 code 255 (GHz)
+     - ring current at band 0 code 0 (mA)
+   * - tt
+     - 3.233
+     - 4.796
+     - 1.447
+   * - ss
+     - 3.257
+     - 4.653
+     - 1.436
+   * - ff
+     - 3.251
+     - 4.880
+     - 1.491
+   * - ff, 105 C, 0.665 V
+     - 3.493
+     - 5.007
+     - 1.502
+   * - ss, 0 C
+     - 3.095
+     - 4.630
+     - 1.391
+
+Every corner and the crossing cover 3.585 to 4.452 GHz. At ss with 0 C
+the transient's own operating point failed at band 3 code 255 (timestep
+too small) where the plain operating point converged, so that point was
+run from zero with uic and read over six periods from 4.06 ns, 3.7 ns after
+the release. The largest DAC
+step lies at the lowest current. At an exponent of 0.64 it is
+0.64 x 1.571 uA / 1.447 mA = 695 ppm at tt, 700 ppm at ss and 674 ppm at ff
+(estimate from the DAC bench's LSB at tt and the ring currents above). The
+DAC bench at tt gave an LSB of 1.571 uA, a band step of 299.3 uA, an
+overlap of 1.338 (255 LSB over the band step), a largest DNL of 0.096 LSB
+and current_monotonic 1 (``benches/dac.py``, tt, schematic).
+
+With vring at 0.40 V at ss, its level at band 3 code 255 (0.395 V), every
+drain device keeps at least 50 mV over its saturation voltage
+(headroom_tb, ss, schematic).
+
+.. list-table:: Headroom at ss, vring 0.40 V (headroom_tb, schematic)
+   :header-rows: 1
+
+   * - Device
+     - Margin over saturation (mV)
+   * - bias outputs ib_band, ib_dac, ib_cp
+     - 112, 143, 113
+   * - base, band bit 0, band bit 1
+     - 67, 67, 67
+   * - DAC unit, 1-LSB and 4-LSB cells
+     - 69, 69, 69
+   * - pump transconductor
+     - 114
+
+The ring started in 1.60 ns at ss and ran at 3.917 GHz (startup bench under
+``signoff sim``, band 1 code 128, schematic). The current of the band source
+and the DAC into vring, read over the first two periods from 3 ns after
+the release, lay within 0.5 ppm of its value 3.4 to 5.6 ns after the release
+at tt and within 65 ppm at ss (osc_supply_tb, schematic). Without the
+sources' own current the chain draws 758 uA from vdd at tt against 779 uA
+before (supply_tb, old and new cells), so it adds no current.
+
+Not run: the loaded-oscillator supply step at ff, the DAC bench at ss and
+ff, the startup bench at tt and ff, ``benches/dac_mismatch.py`` at any
+corner, and the band bits' settling with the 4-fin pass gates.
+
+17.3 Failures met
+~~~~~~~~~~~~~~~~~
+
+Sources followed the supply
+'''''''''''''''''''''''''''
+
+At band 2 code 36 the held sources moved 1337 ppm/mV at tt (supply_tb,
+schematic). Most of it came from the NMOS mirrors whose drains sit a PMOS
+diode below vdd: the 8-fin bias outputs and the Nnm copies of the band
+source and the DAC, each fed through a 10 uA PMOS input diode and an 80 uA
+copy. The bias outputs are now stacks of eight, which move 60 to 73 ppm/mV,
+and they feed the PMOS reference diodes directly. The held sources then
+move 371 to 420 ppm/mV over the corners, still above the 110 ppm/mV that
+the supply budget leaves them. What is left is the output stacks into vring,
+whose drains are fixed while their sources follow vdd. With an ideal
+reference they move about 300 ppm/mV.
+
+Cascodes did not fit at ss
+''''''''''''''''''''''''''
+
+PMOS cascodes on the band source's outputs and on the references, with the
+gate one stack drop and one gate-source voltage below vdd, brought the held
+sources to 49 to 92 ppm/mV at tt, but at ss they stayed at 180 to
+440 ppm/mV, because the cascodes and the stacks left saturation (supply_tb
+and headroom_tb, schematic, runs of a trial version of the cells, not
+kept). BSIM-CMG gives a PMOS at ss and 105 C a saturation voltage of at
+least 0.10 V at any density down to 0.1 uA per fin, so a stack with its
+cascode needs about 0.30 V for 50 mV of margin on each, and with vring at
+0.40 V only 0.265 V is left. The DAC's steering switch driven to the
+cascode level instead of 0 V has the same limit. NMOS cascodes on the bias
+outputs cut their gain from 60 to 11 ppm/mV at tt, but at ss they left the
+stack 6 mV and the cascode 16 mV over saturation, so the outputs are plain
+stacks. A reference stack whose drain follows vring through an amplifier,
+so that it sees the outputs' drain voltage, is the remaining way to meet
+the supply budget within the headroom at ss. It is not built.
+
+Mismatch of the reference mirrors
+'''''''''''''''''''''''''''''''''
+
+The 8-fin bias outputs against the 42-fin reference gave 9.2 % per sigma
+each, and the band and DAC currents 12.2 % (design review H2). The bias
+reference and its outputs are now stacks of eight, which run in moderate
+inversion and carry 360 to 1150 fins of gate, and the PMOS references run
+at 160 uA with 266 and 927 fins. The largest terms at tt are now the band
+source's reference diode (1.14 %) and the bias reference (0.75 %). A unit's
+own stack gives 2.6 %, and the 1-LSB cell's 7.2 %, which is 0.07 LSB.
+
+Low end of the range missed at the fast crossing
+''''''''''''''''''''''''''''''''''''''''''''''''
+
+At ff with 105 C and 0.665 V, band 0 code 0 ran 3.87 GHz with the old
+chain and 3.61 GHz with the base first cut by 10 % to 1.35 mA (osc_tb,
+schematic, a trial version of the cells), above the 3.585 GHz that the cover margin allows. The base is
+now 1.31 mA, which gives 3.49 GHz there. The LSB was cut by 5 % to
+1.55 uA, so the largest step at the lowest current stays near 700 ppm.
