@@ -5,11 +5,11 @@
 .subckt band_source band1 band0 vring ibias vdd vss
 
 * --------------------------------------------------------------------------
-* Reference and cascode level
+* Reference diode
 * --------------------------------------------------------------------------
-* The bias block sinks 160 uA from ibias through a cascoded NMOS copy. It
-* drives the mirror gates directly, so no local copy adds its error, and at
-* 160 uA it settles them in well under a nanosecond.
+* The bias block sinks 160 uA from ibias. The diode drives the mirror gates
+* directly, so no local copy adds its error or its supply gain, and 160 uA
+* settles the 3900 fins of gate about as fast as the old 80 uA copy did.
 * two in series of 133 fins: 1.20 uA per fin, the density of every
 * output stack
 Nref1     ref_s1    ibias     vdd       vdd  pmos_lvt  l=20n nfin=133  adej=1.224e-13 asej=1.224e-13 pdej=3.659e-06 psej=3.659e-06
@@ -18,8 +18,8 @@ Nref2     ibias     ibias     ref_s1    vdd  pmos_lvt  l=20n nfin=133  adej=1.22
 * --------------------------------------------------------------------------
 * Base
 * --------------------------------------------------------------------------
-* 1093 fins: 1.31 mA. Band 0 code 0 then lies 6 % below 3.8 GHz
-* at ff with 105 C and 0.665 V, where the ring runs fastest
+* 1093 fins: 1.31 mA. Band 0 code 0 then lies 8 % below 3.8 GHz at ff
+* with 105 C and 0.665 V, where the ring runs fastest.
 Nbase1    base_s1   ibias     vdd       vdd  pmos_lvt  l=20n nfin=1093 adej=1.006e-12 asej=1.006e-12 pdej=2.958e-05 psej=2.958e-05
 Nbase2    vring     ibias     base_s1   vdd  pmos_lvt  l=20n nfin=1093 adej=1.006e-12 asej=1.006e-12 pdej=2.958e-05 psej=2.958e-05
 
