@@ -79,18 +79,19 @@ Cw_up  up  vss {0.15f*wire}
 * --------------------------------------------------------------------------
 
 .subckt freq_dac_unit on_b bias vring vdd vss
-* three in series, 24 fins: 12.4 uA at 0.52 uA per fin. The low density
-* leaves the drain device 69 mV above saturation at ss with vring at the
-* top of the cover (0.40 V), where 16 fins left 46 mV.
-Nsrc1 src_s1 bias vdd vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
-Nsrc2 src_s2 bias src_s1 vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
-Nsrc3 drain bias src_s2 vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
+* three in series, 32 fins: 12.4 uA at 0.39 uA per fin. The gate area
+* holds the unit's own sigma under 3 % at ff (24 fins gave 3.3 %), and the
+* low density leaves the drain device 83 mV above saturation at ss with
+* vring at the top of the cover (0.40 V), where 16 fins left 46 mV.
+Nsrc1 src_s1 bias vdd vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
+Nsrc2 src_s2 bias src_s1 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
+Nsrc3 drain bias src_s2 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
 * steered, never switched off, so the stack stays biased and settles fast
 Xon on_b on vdd vss freq_dac_inv
 * slvt, as many fins as the stack: 4 fins dropped 50 mV with vring at
 * 0.375 V, which the source's headroom cannot spare at ss
-Nsw   vring on_b drain vdd pmos_slvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
-Ndump vss   on   drain vdd pmos_slvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
+Nsw   vring on_b drain vdd pmos_slvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
+Ndump vss   on   drain vdd pmos_slvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
 
 Cw_src_s1 src_s1 vss {0.15f*wire}
 Cw_src_s2 src_s2 vss {0.15f*wire}
@@ -104,16 +105,16 @@ Cw_on    on     vss {0.15f*wire}
 
 .subckt freq_dac code7 code6 code5 code4 code3 code2 code1 code0 vring ibias vdd vss
 
-* reference, three in series of 309 fins: 160 uA from the bias block's
+* reference, three in series of 412 fins: 160 uA from the bias block's
 * sink at the units' density, 1.55 uA per LSB. The sink drives the unit
 * gates directly, so no local copy adds its error or its supply gain, and
-* 160 uA settles the 3200 fins of gate about as fast as the old 80 uA copy
+* 160 uA settles the 4300 fins of gate about as fast as the old 80 uA copy
 * settled 1800.
 * Vsink carries the sink's current into the gate node and reads it.
 Vsink ibias bias 0
-Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=309 adej=2.843e-13 asej=2.843e-13 pdej=8.411e-06 psej=8.411e-06
-Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=309 adej=2.843e-13 asej=2.843e-13 pdej=8.411e-06 psej=8.411e-06
-Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=309 adej=2.843e-13 asej=2.843e-13 pdej=8.411e-06 psej=8.411e-06
+Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=412 adej=3.79e-13 asej=3.79e-13 pdej=1.119e-05 psej=1.119e-05
+Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=412 adej=3.79e-13 asej=3.79e-13 pdej=1.119e-05 psej=1.119e-05
+Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=412 adej=3.79e-13 asej=3.79e-13 pdej=1.119e-05 psej=1.119e-05
 
 * row thermometer from code7 code6
 Xrow1n code7 code6 row1_b vdd vss freq_dac_nor2
@@ -207,26 +208,26 @@ Xunit31 unit31_b bias vring vdd vss freq_dac_unit
 
 * binary LSBs
 Xbit0n code0 bit0_b vdd vss freq_dac_inv
-* 3 fins in the stack: 1 LSB
-Nbit01 bit0_s1 bias vdd vdd pmos_lvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
-Nbit02 bit0_s2 bias bit0_s1 vdd pmos_lvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
-Nbit03 bit0_drain bias bit0_s2 vdd pmos_lvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
-Nbit0sw vring bit0_b bit0_drain vdd pmos_slvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
-Nbit0dump vss code0 bit0_drain vdd pmos_slvt l=20n nfin=3 adej=2.76e-15 asej=2.76e-15 pdej=1.49e-07 psej=1.49e-07
+* 4 fins in the stack: 1 LSB
+Nbit01 bit0_s1 bias vdd vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit02 bit0_s2 bias bit0_s1 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit03 bit0_drain bias bit0_s2 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit0sw vring bit0_b bit0_drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit0dump vss code0 bit0_drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Xbit1n code1 bit1_b vdd vss freq_dac_inv
-* 6 fins in the stack: 2 LSB
-Nbit11 bit1_s1 bias vdd vdd pmos_lvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
-Nbit12 bit1_s2 bias bit1_s1 vdd pmos_lvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
-Nbit13 bit1_drain bias bit1_s2 vdd pmos_lvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
-Nbit1sw vring bit1_b bit1_drain vdd pmos_slvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
-Nbit1dump vss code1 bit1_drain vdd pmos_slvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-07 psej=2.3e-07
+* 8 fins in the stack: 2 LSB
+Nbit11 bit1_s1 bias vdd vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit12 bit1_s2 bias bit1_s1 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit13 bit1_drain bias bit1_s2 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit1sw vring bit1_b bit1_drain vdd pmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit1dump vss code1 bit1_drain vdd pmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Xbit2n code2 bit2_b vdd vss freq_dac_inv
-* 12 fins in the stack: 4 LSB
-Nbit21 bit2_s1 bias vdd vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
-Nbit22 bit2_s2 bias bit2_s1 vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
-Nbit23 bit2_drain bias bit2_s2 vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
-Nbit2sw vring bit2_b bit2_drain vdd pmos_slvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
-Nbit2dump vss code2 bit2_drain vdd pmos_slvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
+* 16 fins in the stack: 4 LSB
+Nbit21 bit2_s1 bias vdd vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nbit22 bit2_s2 bias bit2_s1 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nbit23 bit2_drain bias bit2_s2 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nbit2sw vring bit2_b bit2_drain vdd pmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nbit2dump vss code2 bit2_drain vdd pmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 
 * wire load
 Cw_bias bias vss {0.15f*wire}

@@ -75,8 +75,8 @@ def test_deck_alters_every_device_of_each_seed_only(monkeypatch):
     names = dict(devices)
     assert names["xbias.nn_dac8"] == 144
     assert names["xband.nband12"] == 493
-    assert names["xdac.xunit31.nsrc3"] == 24
-    assert names["xdac.nbit0sw"] == 3
+    assert names["xdac.xunit31.nsrc3"] == 32
+    assert names["xdac.nbit0sw"] == 4
     deck = bench.count_deck("/tmp/header.spice", [None, 7], devices)
     alters = [line for line in deck.splitlines() if line.startswith("alter @n.")]
     assert len(alters) == len(devices)
