@@ -33,7 +33,8 @@ Xsel0     band0     band0_b   vdd       vss  band_source_inv
 Npass0n   gate0     band0     ibias     vss  nmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Npass0p   gate0     band0_b   ibias     vdd  pmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Noff0     gate0     band0     vdd       vdd  pmos_lvt  l=20n nfin=2    adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
-* 247 fins: 297 uA, three quarters of the DAC range
+* 247 fins: 297 uA, 0.78 of the DAC range, so 255 LSB overlap a band
+* step 1.28 times
 Nband01   band0_s1  gate0     vdd       vdd  pmos_lvt  l=20n nfin=247  adej=2.272e-13 asej=2.272e-13 pdej=6.737e-06 psej=6.737e-06
 Nband02   vring     gate0     band0_s1  vdd  pmos_lvt  l=20n nfin=247  adej=2.272e-13 asej=2.272e-13 pdej=6.737e-06 psej=6.737e-06
 

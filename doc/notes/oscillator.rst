@@ -604,18 +604,22 @@ The table lists the currents of the chain.
      - 2 x 247, 2 x 493 fins
    * - DAC reference diode
      - 160 uA
-     - 3 x 309 fins
+     - 3 x 434 fins
    * - DAC unit (8 LSB), LSB
-     - 12.5 uA, 1.57 uA
-     - 3 x 24 fins, 3 x 3 fins
+     - 11.8 uA, 1.47 uA
+     - 3 x 32 fins, 3 x 4 fins
 
-The band step is three quarters of the DAC's range, and the base was cut
-by 12 %, so the range grew at both ends. The DAC's units went from 16 to 24
-fins at the same current, and the binary cells from 2, 4 and 8 to 3, 6 and
-12 fins. At the lower density the drain device of a unit keeps 69 mV over
-saturation at ss with vring at the top of the cover, where 16 fins left
-46 mV. The band source's pass gates went from 2 to 4 fins, because the pairs
-they charge are 1.7 times as large as before.
+The band step is 0.78 of the DAC's range, and the base was cut by 12 %,
+so the range grew at both ends. The DAC's units went from 16 to 32
+fins at the same current, and the binary cells from 2, 4 and 8 to 4, 8 and
+16 fins. The gate area holds a unit's own sigma under 3 % at ff, where
+24 fins gave 3.3 % (mismatch_tb, ff, schematic), and at the lower density
+the drain device of a unit keeps 83 mV over saturation at ss with vring at
+the top of the cover, where 16 fins left 46 mV. The DAC's reference runs
+5 % denser than the units, which trims the LSB to keep the largest step
+within 700 ppm at the lowest ring current. The band source's pass gates
+went from 2 to 4 fins, because the pairs they charge are 1.7 times as
+large as before.
 
 17.2 Results
 ~~~~~~~~~~~~
@@ -766,11 +770,11 @@ drain device keeps at least 50 mV over its saturation voltage
    * - Device
      - Margin over saturation (mV)
    * - bias outputs ib_band, ib_dac, ib_cp
-     - 112, 143, 113
+     - 112, 162, 113
    * - base, band bit 0, band bit 1
      - 67, 67, 67
    * - DAC unit, 1-LSB and 4-LSB cells
-     - 69, 69, 69
+     - 83, 83, 83
    * - pump transconductor
      - 114
 
@@ -820,7 +824,16 @@ outputs cut their gain from 60 to 11 ppm/mV at tt, but at ss they left the
 stack 6 mV and the cascode 16 mV over saturation, so the outputs are plain
 stacks. A reference stack whose drain follows vring through an amplifier,
 so that it sees the outputs' drain voltage, is the remaining way to meet
-the supply budget within the headroom at ss. It is not built.
+the supply budget within the headroom at ss. It is not built. In a trial
+outside the project (the band source's reference and outputs with an ideal
+160 uA sink, a 16-fin slvt NMOS pair with an ideal 20 uA tail comparing the
+reference drain with vring, and an 8-fin PMOS mirror driving the gates),
+the sources into a held vring moved 1.7 ppm/mV at tt and 7.7 ppm/mV at ss,
+against 312 and 240 ppm/mV with the plain diode, and the tail sat 0.19 V
+above vss at ss. The loop settled within 0.03 % 1 ns after a 10 mV step of
+vdd, but after a 60 mV step of vring it rang for about 2 ns (+10 % after
+0.4 ns, -1.4 % after 2 ns at tt), so its target should be a fixed level
+near vring rather than vring itself.
 
 Mismatch of the reference mirrors
 '''''''''''''''''''''''''''''''''
