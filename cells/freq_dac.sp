@@ -79,10 +79,9 @@ Cw_up  up  vss {0.15f*wire}
 * --------------------------------------------------------------------------
 
 .subckt freq_dac_unit on_b bias vring vdd vss
-* three in series, 32 fins: 12.4 uA at 0.39 uA per fin. The gate area
-* holds the unit's own sigma under 3 % at ff (24 fins gave 3.3 %), and the
-* low density leaves the drain device 83 mV above saturation at ss with
-* vring at the top of the cover (0.40 V), where 16 fins left 46 mV.
+* three in series, 32 fins: 11.8 uA at 0.37 uA per fin. The low density
+* leaves the drain device 85 mV above saturation at ss with vring at the
+* top of the cover (0.40 V), where 16 fins left 46 mV.
 Nsrc1 src_s1 bias vdd vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
 Nsrc2 src_s2 bias src_s1 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
 Nsrc3 drain bias src_s2 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07

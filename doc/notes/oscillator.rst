@@ -612,10 +612,12 @@ The table lists the currents of the chain.
 The band step is 0.78 of the DAC's range, and the base was cut by 12 %,
 so the range grew at both ends. The DAC's units went from 16 to 32
 fins at the same current, and the binary cells from 2, 4 and 8 to 4, 8 and
-16 fins. The gate area holds a unit's own sigma under 3 % at ff, where
-24 fins gave 3.3 % (mismatch_tb, ff, schematic), and at the lower density
-the drain device of a unit keeps 83 mV over saturation at ss with vring at
-the top of the cover, where 16 fins left 46 mV. The DAC's reference runs
+16 fins. At the lower density the drain device of a unit keeps 85 mV over
+saturation at ss with vring at the top of the cover, where 16 fins left
+46 mV. The larger gate area was also meant to hold a unit's sigma under
+3 % at ff, but the devices' higher gm/I at the lower density took most of
+the gain: 3.15 % with 32 fins against 3.26 % with 24 (mismatch_tb, ff,
+schematic). The DAC's reference runs
 5 % denser than the units, which trims the LSB to keep the largest step
 within 700 ppm at the lowest ring current. The band source's pass gates
 went from 2 to 4 fins, because the pairs they charge are 1.7 times as
@@ -650,9 +652,9 @@ run on the same decks with the cells of commit e65e05f.
      - 384
      - 420
    * - ib_band and ib_dac from the bias block (ppm/mV)
-     - 62, 59
-     - 73, 63
-     - 61, 60
+     - 62, 57
+     - 73, 58
+     - 61, 59
    * - ib_cp, old and new (ppm/mV)
      - 452, 63
      - 395, 73
@@ -729,19 +731,19 @@ band 3 code 255, schematic).
      - ring current at band 0 code 0 (mA)
    * - tt
      - 3.233
-     - 4.796
+     - 4.778
      - 1.447
    * - ss
      - 3.257
-     - 4.653
+     - 4.638
      - 1.436
    * - ff
      - 3.251
-     - 4.880
+     - 4.861
      - 1.491
    * - ff, 105 C, 0.665 V
      - 3.493
-     - 5.007
+     - 4.991
      - 1.502
    * - ss, 0 C
      - 3.095
@@ -752,13 +754,45 @@ Every corner and the crossing cover 3.585 to 4.452 GHz. At ss with 0 C
 the transient's own operating point failed at band 3 code 255 (timestep
 too small) where the plain operating point converged, so that point was
 run from zero with uic and read over six periods from 4.06 ns, 3.7 ns after
-the release. The largest DAC
-step lies at the lowest current. At an exponent of 0.64 it is
-0.64 x 1.571 uA / 1.447 mA = 695 ppm at tt, 700 ppm at ss and 674 ppm at ff
-(estimate from the DAC bench's LSB at tt and the ring currents above). The
-DAC bench at tt gave an LSB of 1.571 uA, a band step of 299.3 uA, an
-overlap of 1.338 (255 LSB over the band step), a largest DNL of 0.096 LSB
-and current_monotonic 1 (``benches/dac.py``, tt, schematic).
+the release.
+
+The DAC bench (``benches/dac.py``, schematic) gives the figures below. The
+largest step lies at the lowest ring current, where it is the ring's
+exponent times the LSB over the ring current at band 0 code 0. The exponent
+is 0.64 at tt and 0.59 at ss between band 0 code 0 and the lock point of
+osc_supply_tb, and 0.64 is taken at ff.
+
+.. list-table:: DAC and largest step, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - LSB (uA)
+     - 1.501
+     - 1.494
+     - FF_LSB
+   * - band step (uA)
+     - 299.3
+     - 296.3
+     - FF_BSTEP
+   * - 255 LSB over the band step
+     - 1.279
+     - 1.286
+     - FF_OVL
+   * - largest DNL (LSB)
+     - 0.139
+     - 0.085
+     - FF_DNL
+   * - current_monotonic
+     - 1
+     - 1
+     - FF_MON
+   * - largest step at the lowest current, estimate (ppm)
+     - 667
+     - 612
+     - FF_STEP
 
 With vring at 0.40 V at ss, its level at band 3 code 255 (0.395 V), every
 drain device keeps at least 50 mV over its saturation voltage
@@ -770,11 +804,11 @@ drain device keeps at least 50 mV over its saturation voltage
    * - Device
      - Margin over saturation (mV)
    * - bias outputs ib_band, ib_dac, ib_cp
-     - 112, 162, 113
+     - 112, 165, 113
    * - base, band bit 0, band bit 1
      - 67, 67, 67
    * - DAC unit, 1-LSB and 4-LSB cells
-     - 83, 83, 83
+     - 85, 85, 85
    * - pump transconductor
      - 114
 
@@ -783,7 +817,7 @@ The ring started in 1.60 ns at ss and ran at 3.917 GHz (startup bench under
 and the DAC into vring, read over the first two periods from 3 ns after
 the release, lay within 0.5 ppm of its value 3.4 to 5.6 ns after the release
 at tt and within 65 ppm at ss (osc_supply_tb, schematic). Without the
-sources' own current the chain draws 758 uA from vdd at tt against 779 uA
+sources' own current the chain draws 744 uA from vdd at tt against 779 uA
 before (supply_tb, old and new cells), so it adds no current.
 
 Not run: the loaded-oscillator supply step at ff, the DAC bench at ss and
