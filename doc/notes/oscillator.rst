@@ -591,7 +591,7 @@ The table lists the currents of the chain.
      - 10.0 uA
      - 8 x 9 fins
    * - ib_cml (source), through the PMOS turn-around
-     - 10 uA
+     - 9.5 uA (9.8 uA before, bias_tb, 2-fin load)
      - 8 x 9 fins, then 9 and 8 fins
    * - band source reference diode
      - 160 uA
@@ -660,7 +660,7 @@ run on the same decks with the cells of commit e65e05f.
      - 395, 73
      - 501, 61
    * - ring current, loaded oscillator (ppm/mV)
-     - 419
+     - 418
      - 416
      - not run
    * - ring frequency, loaded oscillator (ppm/mV)
@@ -672,8 +672,8 @@ run on the same decks with the cells of commit e65e05f.
      - not run
      - not run
 
-The loaded runs were made at band 1 code 168, which gave 3.980 GHz at tt
-and 3.934 GHz at ss. At ff with 105 C and 0.665 V the held sources move
+The loaded runs were made at band 1 code 168, which gave 3.966 GHz at tt
+and 3.922 GHz at ss. At ff with 105 C and 0.665 V the held sources move
 420 ppm/mV (supply_tb). The old design ran at band 2 code 36 (4.000 GHz at
 tt), where its ring current moved 1331 ppm/mV.
 
@@ -696,28 +696,35 @@ the root sum of squares of the 59 terms. The design review's run gave
    * - band current, band 3 (%)
      - 1.46
      - 1.13
-     - FF_BAND
-     - band source reference 1.14, bias reference 0.75, ib_band 0.42
+     - 1.68
+     - band source reference 1.14, bias reference 0.75, ib_band 0.43
    * - DAC full scale, mean LSB (%)
-     - 1.22
-     - 0.96
-     - FF_FS
-     - bias reference 0.75, DAC reference 0.72, units 0.45
+     - 1.19
+     - 0.93
+     - 1.36
+     - bias reference 0.75, DAC reference 0.68, units 0.44
    * - unit, 8 LSB (%)
-     - 2.84
-     - 2.20
-     - FF_UNIT
-     - own stack 2.61, bias reference 0.75, DAC reference 0.72
+     - 2.75
+     - 2.04
+     - 3.15
+     - own stack 2.52, bias reference 0.75, DAC reference 0.68
    * - 1-LSB cell (%)
-     - 7.25
-     - 5.65
-     - FF_BIT
-     - own stack 7.17, bias reference 0.75, DAC reference 0.72
+     - 7.02
+     - 5.47
+     - 7.99
+     - own stack 6.94, bias reference 0.75, DAC reference 0.68
    * - ib_cp (%)
      - 1.86
      - 1.51
-     - FF_CP
-     - own stack 1.73, bias reference 0.76
+     - 2.11
+     - own stack 1.70, bias reference 0.77
+
+One operating point of each run failed to converge with its device
+shifted (Nn_dac2 of the bias block at tt, Nsrc1 of unit 31 at ss), so the
+deck ended with an error. Those terms were taken as the mean of their
+neighbours in the list, which for the unit at ss is likely low. The 1-LSB
+cell's own sigma of 7 % is 0.07 LSB. The unit's 3.15 % at ff is above the
+3 % aimed at.
 
 The cover was read on the loaded oscillator (osc_tb at band 0 code 0 and
 band 3 code 255, schematic).
@@ -747,7 +754,7 @@ band 3 code 255, schematic).
      - 1.502
    * - ss, 0 C
      - 3.095
-     - 4.630
+     - 4.612
      - 1.391
 
 Every corner and the crossing cover 3.585 to 4.452 GHz. At ss with 0 C
@@ -772,27 +779,27 @@ osc_supply_tb, and 0.64 is taken at ff.
    * - LSB (uA)
      - 1.501
      - 1.494
-     - FF_LSB
+     - 1.526
    * - band step (uA)
      - 299.3
      - 296.3
-     - FF_BSTEP
+     - 305.2
    * - 255 LSB over the band step
      - 1.279
      - 1.286
-     - FF_OVL
+     - 1.275
    * - largest DNL (LSB)
      - 0.139
      - 0.085
-     - FF_DNL
+     - 0.051
    * - current_monotonic
      - 1
      - 1
-     - FF_MON
+     - 1
    * - largest step at the lowest current, estimate (ppm)
      - 667
      - 612
-     - FF_STEP
+     - 655
 
 With vring at 0.40 V at ss, its level at band 3 code 255 (0.395 V), every
 drain device keeps at least 50 mV over its saturation voltage
@@ -812,17 +819,20 @@ drain device keeps at least 50 mV over its saturation voltage
    * - pump transconductor
      - 114
 
-The ring started in 1.60 ns at ss and ran at 3.917 GHz (startup bench under
+The ring started in 1.60 ns at ss and ran at 3.907 GHz (startup bench under
 ``signoff sim``, band 1 code 128, schematic). The current of the band source
 and the DAC into vring, read over the first two periods from 3 ns after
-the release, lay within 0.5 ppm of its value 3.4 to 5.6 ns after the release
-at tt and within 65 ppm at ss (osc_supply_tb, schematic). Without the
+the release, lay within 133 ppm of its value 3.4 to 5.6 ns after the
+release at tt and within 47 ppm at ss (osc_supply_tb, schematic). With the
+24-fin units and their 3200 fins of DAC gate it lay within 0.5 ppm at tt,
+so the larger gate already shows as a tail. Without the
 sources' own current the chain draws 744 uA from vdd at tt against 779 uA
 before (supply_tb, old and new cells), so it adds no current.
 
-Not run: the loaded-oscillator supply step at ff, the DAC bench at ss and
-ff, the startup bench at tt and ff, ``benches/dac_mismatch.py`` at any
-corner, and the band bits' settling with the 4-fin pass gates.
+Not run: the loaded-oscillator supply step at ff, the startup bench at tt
+and ff, ``benches/dac_mismatch.py`` and its 64-seed run at any corner, the
+block decks freq_dac_tb and osc_tb at the lane's band 1 code 128, and the
+band bits' settling with the 4-fin pass gates.
 
 17.3 Failures met
 ~~~~~~~~~~~~~~~~~
@@ -876,9 +886,9 @@ The 8-fin bias outputs against the 42-fin reference gave 9.2 % per sigma
 each, and the band and DAC currents 12.2 % (design review H2). The bias
 reference and its outputs are now stacks of eight, which run in moderate
 inversion and carry 360 to 1150 fins of gate, and the PMOS references run
-at 160 uA with 266 and 927 fins. The largest terms at tt are now the band
+at 160 uA with 266 and 1302 fins. The largest terms at tt are now the band
 source's reference diode (1.14 %) and the bias reference (0.75 %). A unit's
-own stack gives 2.6 %, and the 1-LSB cell's 7.2 %, which is 0.07 LSB.
+own stack gives 2.5 %, and the 1-LSB cell's 6.9 %, which is 0.07 LSB.
 
 Low end of the range missed at the fast crossing
 ''''''''''''''''''''''''''''''''''''''''''''''''
