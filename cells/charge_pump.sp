@@ -85,9 +85,20 @@ Np_nref_c ncas pc nref_cm vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 
 Np_nref_c2 nref_cm pc nref_m vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
 * The nbias current passes Rncas first, so the tail cascodes' gate sits
 * I*Rncas above nbias and the tails keep about 0.1 V of drain.
-Rncas     ncas   nbias  {10k*rscale}
+Rncas     ncas   nbias  {8k*rscale}
+* nbias diode under a cascode, so its lower device runs at the drain
+* voltage of every tail and the tail current does not move with Rncas
+Nn_nref_c nbias  ncas   nref_lo vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
+Nn_nref   nref_lo nbias vss    vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
+
+* unit sink reference
+* A cascoded copy into a plain diode, which the unit sinks copy at about
+* its own drain voltage, as the unit sources copy pbu.
+Np_dref   dref_m ibias  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
+Np_dref_c nbd    pc     dref_cm vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
+Np_dref_c2 dref_cm pc   dref_m vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
 * 25 fins: low density, ratio to the sinks trimmed for up-down match
-Nn_nref   nbias  nbias  vss    vss nmos_lvt l=20n nfin=25 adej=2.3e-14 asej=2.3e-14 pdej=7.43e-7 psej=7.43e-7
+Nn_dref   nbd    nbd    vss    vss nmos_lvt l=20n nfin=25 adej=2.3e-14 asej=2.3e-14 pdej=7.43e-7 psej=7.43e-7
 
 * unit source reference
 * A plain diode fed from nbias: the unit sources see about the same drain
@@ -109,14 +120,14 @@ Np_vref   vref_m ibias  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36
 Np_vref_c vref   pc     vref_m vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
 Nn_vref_hi vref  vref   vref_lo vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
 * 12 fins: about 0.26 V, room for the tail and its cascode
-Nn_vref_lo vref_lo vref_lo vss  vss nmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-7 psej=3.92e-7
+Nn_vref_lo vref_lo vref_lo vss  vss nmos_lvt l=20n nfin=20 adej=1.84e-14 asej=1.84e-14 pdej=6.08e-7 psej=6.08e-7
 * small, so the 10 uA charges it within the bias start
 Cref      vref   vss    {30f*cscale}
 
 * loop filter
 * RP sets the step at vp, about 10 mV per vote.
-RP        vp     vref   {2.1k*rscale}
-CR        vp     vref   {70f*cscale}
+RP        vp     vref   {3.15k*rscale}
+CR        vp     vref   {47f*cscale}
 
 * vp clamp when disabled
 * 2 + 2 fins: vp carries no pump current when disabled, so only the
@@ -125,10 +136,10 @@ Nn_clamp  vp     en_b   vref   vss nmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84
 Np_clamp  vp     cp_en  vref   vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-7 psej=1.22e-7
 
 * unit pumps
-Xunit0    up0 dn0 cp_en vp vref pbu nbias vdd vss charge_pump_unit
-Xunit1    up1 dn1 cp_en vp vref pbu nbias vdd vss charge_pump_unit
-Xunit2    up2 dn2 cp_en vp vref pbu nbias vdd vss charge_pump_unit
-Xunit3    up3 dn3 cp_en vp vref pbu nbias vdd vss charge_pump_unit
+Xunit0    up0 dn0 cp_en vp vref pbu nbd vdd vss charge_pump_unit
+Xunit1    up1 dn1 cp_en vp vref pbu nbd vdd vss charge_pump_unit
+Xunit2    up2 dn2 cp_en vp vref pbu nbd vdd vss charge_pump_unit
+Xunit3    up3 dn3 cp_en vp vref pbu nbd vdd vss charge_pump_unit
 
 * transconductor
 * Split tails with Rgm between the sources, so the input range carries no
@@ -136,21 +147,21 @@ Xunit3    up3 dn3 cp_en vp vref pbu nbias vdd vss charge_pump_unit
 * 8 fins slvt: 10 uA, matched to the upper vref diode
 Nn_in_p   gm_dp  vp     gm_sp  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
 Nn_in_n   gm_dn  vref   gm_sn  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Rgm       gm_sp  gm_sn  {40k*rscale}
+Rgm       gm_sp  gm_sn  {68k*rscale}
 * 28 fins: 10 uA tails at 0.1 V of drain against the 25-fin nbias diode
 Nn_tail_pc gm_sp ncas   tail_mp vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
 Nn_tail_nc gm_sn ncas   tail_mn vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
 Nn_tail_p tail_mp nbias vss    vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
 Nn_tail_n tail_mn nbias vss    vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
 * 8 fins: 1.25 uA per fin, as the output pair
-Np_load_p load_mp gm_dp vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_load_pc gm_dp pc load_mp vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5.0e-7 psej=5.0e-7
-Np_load_n load_mn gm_dn vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_load_nc gm_dn pc load_mn vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5.0e-7 psej=5.0e-7
+Np_load_p load_mp gm_dp vdd    vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
+Np_load_pc gm_dp pc load_mp vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
+Np_load_n load_mn gm_dn vdd    vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
+Np_load_nc gm_dn pc load_mn vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
 * 78 fins: 110 uA at vring = 0.36 V; the cascode holds the drain of
 * Np_out at that of Np_load_p
-Np_out    out_m  gm_dp  vdd    vdd pmos_lvt l=20n nfin=88 adej=8.096e-14 asej=8.096e-14 pdej=2.444e-6 psej=2.444e-6
-Np_out_c vring pc out_m vdd pmos_lvt l=20n nfin=176 adej=1.6192e-13 asej=1.6192e-13 pdej=4.82e-6 psej=4.82e-6
+Np_out    out_m  gm_dp  vdd    vdd pmos_lvt l=20n nfin=132 adej=1.214e-13 asej=1.214e-13 pdej=3.632e-06 psej=3.632e-06
+Np_out_c vring pc out_m vdd pmos_lvt l=20n nfin=264 adej=2.429e-13 asej=2.429e-13 pdej=7.196e-06 psej=7.196e-06
 
 * wire load
 Cw_pc      pc      vss {0.15f*wire}
@@ -163,6 +174,10 @@ Cw_ref_m   ref_m   vss {0.15f*wire}
 Cw_nref_m  nref_m  vss {0.15f*wire}
 Cw_ncas    ncas    vss {0.15f*wire}
 Cw_nbias   nbias   vss {0.15f*wire}
+Cw_nref_lo nref_lo vss {0.15f*wire}
+Cw_nbd     nbd     vss {0.15f*wire}
+Cw_dref_m  dref_m  vss {0.15f*wire}
+Cw_dref_cm dref_cm vss {0.15f*wire}
 Cw_pbu     pbu     vss {0.15f*wire}
 Cw_uref_m  uref_m  vss {0.15f*wire}
 Cw_en_b    en_b    vss {0.15f*wire}
