@@ -29,15 +29,15 @@ Np_dn_i   dn_on  dn_b   vdd    vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84
 Nn_dn_i   dn_on  dn_b   vss    vss nmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-7 psej=1.22e-7
 
 * up source and steering
-* 4 fins at the density of the 8-fin ibias diode: 5 uA unit current
+* 4 fins at the density of the 8-fin pbias diode: 5 uA unit current
 Np_src    up_node pbias vdd    vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-7 psej=1.76e-7
 * 6 fins: about 15 mV drop at 5 uA with vp near mid-supply
 Np_on     vp     up_b   up_node vdd pmos_lvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-7 psej=2.3e-7
 Np_off    vref   up_on  up_node vdd pmos_lvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-7 psej=2.3e-7
 
 * down sink and steering
-* 10 fins against the 25-fin nbias diode: 5 uA at a 0.43 V drain, trimmed
-* to match the up source
+* 11 fins against the 25-fin nbias diode: 5 uA at the drain voltage of
+* vref, trimmed to match the up source
 Nn_snk    dn_node nbias vss    vss nmos_lvt l=20n nfin=11 adej=1.012e-14 asej=1.012e-14 pdej=3.65e-7 psej=3.65e-7
 * 6 fins: about 15 mV drop at 5 uA with vp near mid-supply
 Nn_on     vp     dn_on  dn_node vss nmos_lvt l=20n nfin=6 adej=5.52e-15 asej=5.52e-15 pdej=2.3e-7 psej=2.3e-7
@@ -62,136 +62,139 @@ Cw_dn_node dn_node vss {0.15f*wire}
 .subckt charge_pump up3 up2 up1 up0 dn3 dn2 dn1 dn0 vp vring cp_en ibias vdd vss
 
 * PMOS cascode gate
-* Every PMOS mirror device below sits under a cascode whose gate is pc, so
-* its drain rests at vdd - I*Rpc whatever vdd does. Rpc_start keeps the
-* generator conducting before nbias is up.
-Rpc       vdd    pc_s   {6k*rscale}
-* 8 fins: 1.25 uA per fin, the density of the cascodes it biases
-Np_pc pc pc pc_cm vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_pc2 pc_cm pc pc_s vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-* cascoded sink as the tails: the drop across Rpc must not follow pc
-Nn_pc_c   pc     ncas   pc_m   vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
-Nn_pc     pc_m   nbias  vss    vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
-Rpc_start pc     vss    {200k*rscale}
+* Every PMOS mirror below has a cascode with its gate on pc, which sits a
+* fixed drop below vdd, so the lower devices keep their drain voltage
+* whatever vdd does. Rpc_start starts the generator before nbias is up.
+Rpc        vdd     pc_s    {6k*rscale}
+* 8 fins each: 1.25 uA per fin, as the references
+Np_pc      pc      pc      pc_cm   vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Np_pc2     pc_cm   pc      pc_s    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+* cascoded like the tails, so the drop across Rpc does not follow pc
+Nn_pc_c    pc      ncas    pc_m    vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
+Nn_pc      pc_m    nbias   vss     vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
+Rpc_start  pc      vss     {200k*rscale}
 
 * references
-* 8 fins: 10 uA at 1.25 uA per fin, about 0.27 V source-gate. The
-* reference sits under a cascode too, so its copies keep its drain voltage.
-Np_ref    ref_m  ibias  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_ref_c ibias pc ref_cm vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_ref_c2 ref_cm pc ref_m vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_nref   nref_m ibias  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_nref_c ncas pc nref_cm vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_nref_c2 nref_cm pc nref_m vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-* The nbias current passes Rncas first, so the tail cascodes' gate sits
-* I*Rncas above nbias and the tails keep about 0.1 V of drain.
-Rncas     ncas   nbias  {8k*rscale}
-* nbias diode under a cascode, so its lower device runs at the drain
-* voltage of every tail and the tail current does not move with Rncas
-Nn_nref_c nbias  ncas   nref_lo vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
-Nn_nref   nref_lo nbias vss    vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
+* 8 fins: 10 uA at 1.25 uA per fin. The reference has the same two-device
+* cascode as its copies, so all lower devices share one drain voltage.
+Np_ref     ref_m   ibias   vdd     vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Np_ref_c   ibias   pc      ref_cm  vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Np_ref_c2  ref_cm  pc      ref_m   vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Np_nref    nref_m  ibias   vdd     vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Np_nref_c  ncas    pc      nref_cm vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Np_nref_c2 nref_cm pc      nref_m  vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+* The nbias current passes Rncas first, so the NMOS cascodes' gate sits
+* 80 mV above nbias and every lower NMOS device keeps that much drain.
+Rncas      ncas    nbias   {8k*rscale}
+* nbias diode under a cascode, at the drain voltage of the tails, so the
+* tail current does not move with Rncas
+Nn_nref_c  nbias   ncas    nref_lo vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
+Nn_nref    nref_lo nbias   vss     vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
 
-* unit sink reference
-* A cascoded copy into a plain diode, which the unit sinks copy at about
-* its own drain voltage, as the unit sources copy pbu.
-Np_dref   dref_m ibias  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_dref_c nbd    pc     dref_cm vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_dref_c2 dref_cm pc   dref_m vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-* 25 fins: low density, ratio to the sinks trimmed for up-down match
-Nn_dref   nbd    nbd    vss    vss nmos_lvt l=20n nfin=25 adej=2.3e-14 asej=2.3e-14 pdej=7.43e-7 psej=7.43e-7
-
-* unit source reference
-* A plain diode fed from nbias: the unit sources see about the same drain
-* voltage as this diode, while the cascoded reference above runs its lower
-* device near 0.1 V, which would put the up units 25 % above the down units.
-Np_uref   pbu    pbu    vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Nn_uref_c pbu    ncas   uref_m vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
-Nn_uref   uref_m nbias  vss    vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
+* unit references
+* The unit sources and sinks copy plain diodes near their own drain
+* voltage. Copied from the cascoded reference, whose lower device runs near
+* 0.1 V, the up units came out 25 % above the down units.
+Np_uref    pbu     pbu     vdd     vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nn_uref_c  pbu     ncas    uref_m  vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
+Nn_uref    uref_m  nbias   vss     vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
+Np_dref    dref_m  ibias   vdd     vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Np_dref_c  nbd     pc      dref_cm vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Np_dref_c2 dref_cm pc      dref_m  vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+* 25 fins: low density, ratio to the 11-fin sinks trimmed for up-down match
+Nn_dref    nbd     nbd     vss     vss nmos_lvt l=20n nfin=25 adej=2.3e-14 asej=2.3e-14 pdej=7.43e-07 psej=7.43e-07
 
 * enable
-Np_en     en_b   cp_en  vdd    vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-7 psej=1.22e-7
-Nn_en     en_b   cp_en  vss    vss nmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-7 psej=1.22e-7
+Np_en      en_b    cp_en   vdd     vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Nn_en      en_b    cp_en   vss     vss nmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 
 * reference level
-* A copy of the 10 uA into an lvt diode under an slvt diode the size of
-* the input device, so the pair's sources rest one lvt gate-source above
-* vss at every corner and supply.
-Np_vref   vref_m ibias  vdd    vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Np_vref_c vref   pc     vref_m vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Nn_vref_hi vref  vref   vref_lo vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-* 12 fins: about 0.26 V, room for the tail and its cascode
-Nn_vref_lo vref_lo vref_lo vss  vss nmos_lvt l=20n nfin=20 adej=1.84e-14 asej=1.84e-14 pdej=6.08e-7 psej=6.08e-7
-* small, so the 10 uA charges it within the bias start
-Cref      vref   vss    {30f*cscale}
+* A copy of the 10 uA into an lvt diode under an slvt diode at the input
+* device's density, so the pair's sources rest one lvt gate-source above
+* vss, about 0.24 V, whatever vdd does.
+Np_vref    vref_m  ibias   vdd     vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Np_vref_c  vref    pc      vref_m  vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nn_vref_hi vref    vref    vref_lo vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+* 20 fins: room for the tail and its cascode at ss
+Nn_vref_lo vref_lo vref_lo vss     vss nmos_lvt l=20n nfin=20 adej=1.84e-14 asej=1.84e-14 pdej=6.08e-07 psej=6.08e-07
+* Small, so the 10 uA charges vref well inside the bias start.
+Cref       vref    vss     {30f*cscale}
 
 * loop filter
-* RP sets the step at vp, about 10 mV per vote.
-RP        vp     vref   {3.15k*rscale}
-CR        vp     vref   {47f*cscale}
+* RP sets the step at vp, about 15 mV per vote. The step is larger than
+* Rgm's share of Gm needs, so the input devices' 2/gm stays small against
+* Rgm and Kp follows RP/Rgm with the passives crossed.
+RP         vp      vref    {3.15k*rscale}
+CR         vp      vref    {47f*cscale}
 
 * vp clamp when disabled
 * 2 + 2 fins: vp carries no pump current when disabled, so only the
 * settling to vref depends on this size
-Nn_clamp  vp     en_b   vref   vss nmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-7 psej=1.22e-7
-Np_clamp  vp     cp_en  vref   vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-7 psej=1.22e-7
+Nn_clamp   vp      en_b    vref    vss nmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
+Np_clamp   vp      cp_en   vref    vdd pmos_lvt l=20n nfin=2 adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 
 * unit pumps
-Xunit0    up0 dn0 cp_en vp vref pbu nbd vdd vss charge_pump_unit
-Xunit1    up1 dn1 cp_en vp vref pbu nbd vdd vss charge_pump_unit
-Xunit2    up2 dn2 cp_en vp vref pbu nbd vdd vss charge_pump_unit
-Xunit3    up3 dn3 cp_en vp vref pbu nbd vdd vss charge_pump_unit
+Xunit0     up0 dn0 cp_en vp vref pbu nbd vdd vss charge_pump_unit
+Xunit1     up1 dn1 cp_en vp vref pbu nbd vdd vss charge_pump_unit
+Xunit2     up2 dn2 cp_en vp vref pbu nbd vdd vss charge_pump_unit
+Xunit3     up3 dn3 cp_en vp vref pbu nbd vdd vss charge_pump_unit
 
 * transconductor
 * Split tails with Rgm between the sources, so the input range carries no
-* DC drop. The tails are cascoded, so Gm follows 1/Rgm.
-* 8 fins slvt: 10 uA, matched to the upper vref diode
-Nn_in_p   gm_dp  vp     gm_sp  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Nn_in_n   gm_dn  vref   gm_sn  vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-7 psej=2.84e-7
-Rgm       gm_sp  gm_sn  {68k*rscale}
-* 28 fins: 10 uA tails at 0.1 V of drain against the 25-fin nbias diode
-Nn_tail_pc gm_sp ncas   tail_mp vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
-Nn_tail_nc gm_sn ncas   tail_mn vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
-Nn_tail_p tail_mp nbias vss    vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
-Nn_tail_n tail_mn nbias vss    vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-7 psej=8.24e-7
-* 8 fins: 1.25 uA per fin, as the output pair
-Np_load_p load_mp gm_dp vdd    vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
-Np_load_pc gm_dp pc load_mp vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
-Np_load_n load_mn gm_dn vdd    vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
-Np_load_nc gm_dn pc load_mn vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
-* 78 fins: 110 uA at vring = 0.36 V; the cascode holds the drain of
-* Np_out at that of Np_load_p
-Np_out    out_m  gm_dp  vdd    vdd pmos_lvt l=20n nfin=132 adej=1.214e-13 asej=1.214e-13 pdej=3.632e-06 psej=3.632e-06
-Np_out_c vring pc out_m vdd pmos_lvt l=20n nfin=264 adej=2.429e-13 asej=2.429e-13 pdej=7.196e-06 psej=7.196e-06
+* DC drop. The tails are cascoded, so their output conductance adds
+* nothing to Gm.
+* 8 fins slvt: 10 uA, at the density of the upper vref diode
+Nn_in_p    gm_dp   vp      gm_sp   vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nn_in_n    gm_dn   vref    gm_sn   vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+* 68k: 2.3 uA of ring current per vote, Kp 613 to 791 ppm over the corners
+Rgm        gm_sp   gm_sn   {68k*rscale}
+* 28 fins: 10 uA, as the nbias diode
+Nn_tail_pc gm_sp   ncas    tail_mp vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
+Nn_tail_nc gm_sn   ncas    tail_mn vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
+Nn_tail_p  tail_mp nbias   vss     vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
+Nn_tail_n  tail_mn nbias   vss     vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
+* loads and output
+* 12 fins: 0.83 uA per fin. The low density lifts gm_dp, which gives the
+* input devices their drain voltage at ss and 0 C. Each load has the
+* output's cascode, so Np_load_p and Np_out share one drain voltage.
+Np_load_p  load_mp gm_dp   vdd     vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
+Np_load_pc gm_dp   pc      load_mp vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
+Np_load_n  load_mn gm_dn   vdd     vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
+Np_load_nc gm_dn   pc      load_mn vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
+* 132 fins: 114 uA at vring = 0.36 V
+Np_out     out_m   gm_dp   vdd     vdd pmos_lvt l=20n nfin=132 adej=1.214e-13 asej=1.214e-13 pdej=3.632e-06 psej=3.632e-06
+* 264 fins: low density, for the least vdssat with vring at 0.39 V
+Np_out_c   vring   pc      out_m   vdd pmos_lvt l=20n nfin=264 adej=2.429e-13 asej=2.429e-13 pdej=7.196e-06 psej=7.196e-06
 
 * wire load
-Cw_pc      pc      vss {0.15f*wire}
-Cw_pc_cm   pc_cm   vss {0.15f*wire}
-Cw_nref_cm nref_cm vss {0.15f*wire}
-Cw_ref_cm  ref_cm  vss {0.15f*wire}
-Cw_pc_s    pc_s    vss {0.15f*wire}
-Cw_pc_m    pc_m    vss {0.15f*wire}
-Cw_ref_m   ref_m   vss {0.15f*wire}
-Cw_nref_m  nref_m  vss {0.15f*wire}
-Cw_ncas    ncas    vss {0.15f*wire}
-Cw_nbias   nbias   vss {0.15f*wire}
-Cw_nref_lo nref_lo vss {0.15f*wire}
-Cw_nbd     nbd     vss {0.15f*wire}
-Cw_dref_m  dref_m  vss {0.15f*wire}
-Cw_dref_cm dref_cm vss {0.15f*wire}
-Cw_pbu     pbu     vss {0.15f*wire}
-Cw_uref_m  uref_m  vss {0.15f*wire}
-Cw_en_b    en_b    vss {0.15f*wire}
-Cw_vref    vref    vss {0.15f*wire}
-Cw_vref_m  vref_m  vss {0.15f*wire}
-Cw_vref_lo vref_lo vss {0.15f*wire}
-Cw_gm_dp   gm_dp   vss {0.15f*wire}
-Cw_gm_dn   gm_dn   vss {0.15f*wire}
-Cw_gm_sp   gm_sp   vss {0.15f*wire}
-Cw_gm_sn   gm_sn   vss {0.15f*wire}
-Cw_tail_mp tail_mp vss {0.15f*wire}
-Cw_tail_mn tail_mn vss {0.15f*wire}
-Cw_load_mp load_mp vss {0.15f*wire}
-Cw_load_mn load_mn vss {0.15f*wire}
-Cw_out_m   out_m   vss {0.15f*wire}
+Cw_pc      pc      vss     {0.15f*wire}
+Cw_pc_s    pc_s    vss     {0.15f*wire}
+Cw_pc_cm   pc_cm   vss     {0.15f*wire}
+Cw_pc_m    pc_m    vss     {0.15f*wire}
+Cw_ref_m   ref_m   vss     {0.15f*wire}
+Cw_ref_cm  ref_cm  vss     {0.15f*wire}
+Cw_nref_m  nref_m  vss     {0.15f*wire}
+Cw_nref_cm nref_cm vss     {0.15f*wire}
+Cw_ncas    ncas    vss     {0.15f*wire}
+Cw_nbias   nbias   vss     {0.15f*wire}
+Cw_nref_lo nref_lo vss     {0.15f*wire}
+Cw_pbu     pbu     vss     {0.15f*wire}
+Cw_uref_m  uref_m  vss     {0.15f*wire}
+Cw_dref_m  dref_m  vss     {0.15f*wire}
+Cw_dref_cm dref_cm vss     {0.15f*wire}
+Cw_nbd     nbd     vss     {0.15f*wire}
+Cw_en_b    en_b    vss     {0.15f*wire}
+Cw_vref    vref    vss     {0.15f*wire}
+Cw_vref_m  vref_m  vss     {0.15f*wire}
+Cw_vref_lo vref_lo vss     {0.15f*wire}
+Cw_gm_dp   gm_dp   vss     {0.15f*wire}
+Cw_gm_dn   gm_dn   vss     {0.15f*wire}
+Cw_gm_sp   gm_sp   vss     {0.15f*wire}
+Cw_gm_sn   gm_sn   vss     {0.15f*wire}
+Cw_tail_mp tail_mp vss     {0.15f*wire}
+Cw_tail_mn tail_mn vss     {0.15f*wire}
+Cw_load_mp load_mp vss     {0.15f*wire}
+Cw_load_mn load_mn vss     {0.15f*wire}
+Cw_out_m   out_m   vss     {0.15f*wire}
 
 .ends charge_pump

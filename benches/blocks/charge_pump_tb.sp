@@ -123,6 +123,15 @@ let i_gm0_v320_ua = i(Vring)[0] * 1e6
 let i_gm0_v360_ua = i(Vring)[1] * 1e6
 let i_gm0_v400_ua = i(Vring)[2] * 1e6
 print i_gm0_v320_ua i_gm0_v360_ua i_gm0_v400_ua
+
+* rest current against the supply, zero net vote, vring at 0.36 V
+let supply = v(vdd)[0]
+let supply_lo = supply - 0.01
+let supply_hi = supply + 0.01
+dc Vdd $&supply_lo $&supply_hi 0.01
+let i_rest_dvdd_ua_mv = (i(Vring)[2] - i(Vring)[0]) * 1e6 / 20
+let vref_dvdd_mv_mv = (v(xpump.vref)[2] - v(xpump.vref)[0]) / 0.02
+print i_rest_dvdd_ua_mv vref_dvdd_mv_mv
 .endc
 
 .end
