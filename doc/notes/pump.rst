@@ -164,6 +164,248 @@ stays at 843 ppm (pending item kp-ff). A retry needs the rest current's
 settling from a start at rest measured and brought under the ring's own
 settling.
 
+Supply-insensitive pump and transconductor
+------------------------------------------
+
+The review found the transconductor's rest current moving 0.16 uA per mV
+of vdd with an ideal 10 uA ibias (0.21 uA per mV with the bias block) and
+vref, a divider of vdd, settling for about 4 ns after the supply ramp.
+The cell was reworked as follows, with the port list and the node vref
+kept.
+
+* vref is a copy of the pump's 10 uA into an lvt diode (Nn_vref_lo) under
+  an slvt diode at the input devices' density (Nn_vref_hi), so the pair's
+  sources rest one lvt gate-source above vss. Cref is 30 fF, so the 10 uA
+  charges it within the bias start.
+* Every PMOS copy of ibias has a two-device cascode with its gate on pc,
+  which a generator (Rpc, Np_pc, Np_pc2 and a cascoded sink) holds a fixed
+  drop below vdd. The reference (Np_ref) has the same cascode, so its
+  copies keep its drain voltage at every supply.
+* The nbias diode, the tails, the unit-source feed and the generator's sink
+  are NMOS pairs under a cascode whose gate (ncas) sits 80 mV above nbias
+  (Rncas), so their lower devices share one drain voltage.
+* The output mirror is Np_load_p against Np_out, each under a cascode on pc
+  (Np_load_pc, Np_out_c), so Np_out's drain no longer follows vdd.
+* The unit sources copy a plain diode (Np_uref) fed from nbias and the unit
+  sinks a plain diode (Nn_dref) fed by a cascoded copy, each at about the
+  drain voltage of its copies.
+* RP is 3.15 kohm (about 15 mV per vote) with CR 47 fF, which keeps RP·CR,
+  and Rgm is 68 kohm, so 2/gm of the input devices is a smaller part of
+  Rgm and Kp follows RP/Rgm with the passives crossed.
+
+The rest current's supply slope below comes from operating points at
+vdd ± 10 mV with vring at 0.36 V. cp_en low and cp_en high at zero net vote
+give the same figure to the fourth digit, since vp then equals vref
+(``/tmp/pump/pump.py``, exploratory, schematic, bias block from this tree).
+The ideal-sink figure is also printed by ``charge_pump_tb``
+(``i_rest_dvdd_ua_mv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - before, ideal sink (uA/mV)
+     - before, bias block (uA/mV)
+     - after, ideal sink (uA/mV)
+     - after, bias block (uA/mV)
+   * - tt
+     - 0.162
+     - 0.206
+     - 0.013
+     - 0.065
+   * - ss
+     - 0.143
+     - 0.180
+     - 0.029
+     - 0.076
+   * - ff
+     - 0.204
+     - 0.262
+     - 0.012
+     - 0.071
+
+With the ideal sink the pump's own share is 6, 15 and 6 ppm per mV of a
+2 mA ring at tt, ss and ff. The rest of the bias-block figure is the bias
+block's ib_cp, which is being reworked.
+
+Kp below is the ring current per net vote from ``model.blocks.pump`` (bias
+block, vring at the ring's level at 4 GHz) times the ring's gain at 4 GHz
+from ``model.blocks.ring_curves`` (bands 1 and 2, codes 0, 128 and 255)
+at each setting, both schematic. The crossed settings take the ring's gain
+of their device corner, since the ring core holds no resistor. At ff with
+105 C and 0.665 V no band reaches 4 GHz, so the gain is read at the lowest
+frequency, 4.066 GHz. The "before" figures are those of the review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - ring gain (ppm/uA)
+     - vote current (uA)
+     - Kp after (ppm)
+     - Kp before (ppm)
+     - RP·CR (ps)
+   * - tt
+     - 311.2
+     - 2.301
+     - 716
+     - 744
+     - 179
+   * - ss
+     - 279.0
+     - 2.321
+     - 648
+     - 637
+     - 228
+   * - ff
+     - 320.2
+     - 2.437
+     - 780
+     - 843
+     - 136
+   * - ss, rscale and cscale 0.85
+     - 279.0
+     - 2.211
+     - 617
+     - 570
+     - 139
+   * - ff, rscale and cscale 1.15
+     - 320.2
+     - 2.470
+     - 791
+     - 936
+     - 225
+   * - ss 0 C
+     - 307.0
+     - 1.996
+     - 613
+     - not run
+     - 229
+   * - ff 105 C 0.665 V
+     - 303.3
+     - 2.584
+     - 784
+     - not run
+     - 136
+
+From a start at rest, with the supply ramped in 100 ps as the lane does
+and the bias block fed its ideal 50 uA, the rest current came within
+0.2 uA of its final value 1.57, 1.69 and 1.25 ns after the ramp began at
+tt, ss and ff, and vref within 0.2 mV after 2.17, 2.60 and 1.67 ns. The old
+cell took 3.83, 4.78 and 2.89 ns for the current at tt, ss and ff (transient, vring
+at 0.36 V, cp_en low, ``/tmp/pump/pump.py``, schematic).
+
+``charge_pump_tb`` (ideal sink, schematic) gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - RP·CR (ps)
+     - 173
+     - 218
+     - 132
+   * - up-down match, single votes (%)
+     - -1.53
+     - -0.81
+     - +1.80
+   * - up-down match, two up with two down (%)
+     - -1.02
+     - -0.45
+     - +1.39
+   * - vp step (mV per vote)
+     - 15.2
+     - 17.4
+     - 13.3
+   * - nonlinearity (%)
+     - 3.1
+     - 6.4
+     - 1.2
+   * - supply current (uA)
+     - 218
+     - 221
+     - 220
+
+The old cell gave -0.50, 0.00 and -4.28 % (single votes), 2.7, 4.6 and
+4.3 % nonlinearity and 194, 189 and 212 uA at tt, ss and ff.
+
+Threshold mismatch of 12 mV/sqrt(nfin), +1 sigma on one device at a time
+(operating points of the net votes -4 to +4, ideal sink, vring at the
+ring's level, ``/tmp/pump/mism.py``, schematic), gives the sigma of the
+vote slope below. The old cell gave 16.6 % at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kp sigma (%)
+     - rest current sigma (uA)
+     - largest three (%)
+   * - tt
+     - 11.3
+     - 15.6
+     - Np_load_p 4.8, Np_ref 4.7, Nn_dref 4.1
+   * - ss
+     - 8.9
+     - 11.7
+     - Nn_dref 4.4, Np_load_p 3.4, Np_ref 3.0
+   * - ff
+     - 13.4
+     - 18.0
+     - Np_ref 5.9, Np_load_p 5.8, Nn_dref 4.2
+
+Every current of the chain scales Kp in full, and the devices run at a
+gm/I of 14 to 35 per volt, so 3 % needs several hundred fins in each
+reference and in Np_load_p. This is not met.
+
+The output cascode does not fit the 50 mV rule at ss. With vring at 0.39 V
+(operating point, ss, schematic) Np_out has 191 mV of drain against a
+vdssat of 135 mV (56 mV of margin), while Np_out_c has 84 mV against 121
+mV (-37 mV, and -23 mV at 0.375 V). Two PMOS devices at this corner need
+at least 0.26 V for their vdssat alone, against 0.275 V between vdd and
+vring. The tail cascode Nn_tail_pc has 46 mV of margin at ss. Near the
+edge of saturation the cascode still holds the supply slope at ss to
+0.033 and 0.037 uA per mV with vring at 0.375 and 0.39 V (ideal sink,
+operating points, schematic).
+
+Up units 25 % above down units
+------------------------------
+
+With every PMOS copy taken from the cascoded reference, whose lower device
+runs near 0.1 V of drain, the unit sources (about 0.2 V of drain) gave
+6.4 uA against 5.0 uA from the sinks at tt (operating point, schematic).
+The unit sources now copy a plain diode fed from nbias and the sinks a
+plain diode fed by a cascoded copy, and the two agree within 1 % at tt,
+ss and ff.
+
+Pump run's operating point fails with a 1 Mohm start resistor
+-------------------------------------------------------------
+
+With Rpc_start at 1 Mohm the model's pump deck failed its first operating
+point at tt under ``option gminsteps=50`` (``model.blocks.pump``,
+schematic). The start resistor is 200 kohm, which also converges there.
+
+Kp low with the passives crossed at ss
+--------------------------------------
+
+With the nbias diode plain, the tails' lower devices ran at 0.1 V of drain
+set by Rncas, so the tail current and the input devices' gm fell with
+rscale. Kp at ss with rscale 0.85 was 578 ppm (pump and ring runs,
+schematic). The nbias diode now sits under the same cascode as the tails,
+and the step per vote was raised to 15 mV with Rgm, which brings it to
+617 ppm.
+
+Kp low at ss 0 C
+----------------
+
+At ss 0 C the input devices had about 90 mV of drain at rest and went into
+triode on up votes, and Kp was 597 ppm (pump and ring runs, schematic).
+The loads were made 12 fins against 132 for the output, which lifts gm_dp,
+and Kp there is 613 ppm.
+
 Proportional loop in the lane
 =============================
 
