@@ -168,8 +168,9 @@ Supply-insensitive pump and transconductor
 ------------------------------------------
 
 The review found the transconductor's rest current moving 0.16 uA per mV
-of vdd with an ideal 10 uA ibias (0.21 uA per mV with the bias block) and
-vref, a divider of vdd, settling for about 4 ns after the supply ramp.
+of vdd with an ideal 10 uA ibias (0.21 uA per mV with the bias block),
+and with vref a divider of vdd the rest current settled for about 4 ns
+after the supply ramp.
 The cell was reworked as follows, with the port list and the node vref
 kept.
 
@@ -177,7 +178,8 @@ kept.
   an slvt diode at the input devices' density (Nn_vref_hi), so the pair's
   sources rest one lvt gate-source above vss. Cref is 30 fF, so the 10 uA
   charges it within the bias start.
-* Every PMOS copy of ibias has a two-device cascode with its gate on pc,
+* Every PMOS copy of ibias has a cascode with its gate on pc (two devices
+  in the reference chain),
   which a generator (Rpc, Np_pc, Np_pc2 and a cascoded sink) holds a fixed
   drop below vdd. The reference (Np_ref) has the same cascode, so its
   copies keep its drain voltage at every supply.
