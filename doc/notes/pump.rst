@@ -290,6 +290,12 @@ frequency, 4.066 GHz. The "before" figures are those of the review.
      - not run
      - 136
 
+The whole model bench was run at ff on the new cell (``SIGNOFF_CORNER=ff
+python3 -m model.bench --workers 2``, model from schematic block runs):
+Kp 781 ppm, RP·CR 2.17 UI, drift 0.047 UI with no errors, training
+23.6 us and timing margin 0.62 UI. The lane bench and its free run were
+not run, nor the model bench at other settings.
+
 From a start at rest, with the supply ramped in 100 ps as the lane does
 and the bias block fed its ideal 50 uA, the rest current came within
 0.2 uA of its final value 1.57, 1.69 and 1.25 ns after the ramp began at
