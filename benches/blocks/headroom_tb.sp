@@ -41,13 +41,15 @@ let unit_mv   = 1e3*(v(xdac.xunit31.src_s2) - v(xdac.xunit31.drain) - @n.xdac.xu
 let bit0_mv   = 1e3*(v(xdac.bit0_s2) - v(xdac.bit0_drain) - @n.xdac.nbit03[vdssat])
 let bit2_mv   = 1e3*(v(xdac.bit2_s2) - v(xdac.bit2_drain) - @n.xdac.nbit23[vdssat])
 let switch_mv = 1e3*(v(xdac.xunit31.drain) - v(vring))
-let gm_mv     = 1e3*(v(vdd) - v(vring) - @n.xcp.np_out[vdssat])
+* transconductor output and its cascode
+let gm_mv     = 1e3*(v(vdd) - v(xcp.out_m) - @n.xcp.np_out[vdssat])
+let gmc_mv    = 1e3*(v(xcp.out_m) - v(vring) - @n.xcp.np_out_c[vdssat])
 let bias_min_mv = min(min(nband_mv, ndac_mv), ncp_mv)
 let band_min_mv = min(min(base_mv, band0_mv), band1_mv)
 let dac_min_mv = min(min(unit_mv, bit0_mv), bit2_mv)
-let margin_min_mv = min(min(bias_min_mv, band_min_mv), min(dac_min_mv, gm_mv))
+let margin_min_mv = min(min(bias_min_mv, band_min_mv), min(dac_min_mv, min(gm_mv, gmc_mv)))
 print nband_mv ndac_mv ncp_mv
-print base_mv band0_mv band1_mv unit_mv bit0_mv bit2_mv switch_mv gm_mv
+print base_mv band0_mv band1_mv unit_mv bit0_mv bit2_mv switch_mv gm_mv gmc_mv
 print bias_min_mv band_min_mv dac_min_mv margin_min_mv
 .endc
 .end
