@@ -92,13 +92,20 @@ trainings, `make table` the model's frequency table alone from its block
 runs, `make sampler` the sampler mismatch bench, `make dac` the DAC
 and band source current over every code, `make logic` the
 logic's cocotb bench, and `make blocks` every block testbench at one corner.
+`make supply` runs the ring's frequency against a 5 mV step of vdd at the
+model's lock point, and `make dac-mismatch` the mismatch bench of the
+frequency path on its eight fixed seeds.
 `make channel` regenerates the package pair and its loss plot, and
-`make bathtub CORNER=ss` the model's bathtub plot at one corner. Two
+`make bathtub CORNER=ss` the model's bathtub plot at one corner. Five
 sweeps run outside CI and write their tables into `doc/`, failures too:
 `make wire-margins` runs the model, lane, sampler and start-up benches at ss
-with the wire loads as estimated and doubled (`doc/wire_margins.rst`), and
+with the wire loads as estimated and doubled (`doc/wire_margins.rst`),
 `make ss0c` the start-up, sampler and lane benches at ss and 0 C
-(`doc/ss0c.rst`).
+(`doc/ss0c.rst`), `make mismatch` 64 seeds of mismatch on bias, band
+source, DAC and pump at tt, ss and ff (`doc/mismatch.rst`), `make cm-range`
+the lane at ss with the transmitter's common mode at 0.40 and 0.50 V
+(`doc/cm_range.rst`), and `make supply-step` the lane at tt and ss with vdd
+stepped by 5 mV at checked bit 40 (`doc/supply_step.rst`).
 
 ## 4 Layout of the project
 
