@@ -5,50 +5,23 @@
 .subckt band_source band1 band0 vring ibias vdd vss
 
 * --------------------------------------------------------------------------
-* Reference stack
+* Reference diode
 * --------------------------------------------------------------------------
-* The bias block sinks 160 uA from ibias. Its drain is held at the level
-* below by the amplifier, so the reference sees the outputs' drain voltage
-* and the ratio no longer follows vdd.
+* The bias block sinks 160 uA from ibias. The diode drives the mirror gates
+* directly, so no local copy adds its error or its supply gain, and 160 uA
+* settles the 3900 fins of gate about as fast as the old 80 uA copy did.
 * two in series of 133 fins: 1.20 uA per fin, the density of every
 * output stack
-Nref1     ref_s1    gate      vdd       vdd  pmos_lvt  l=20n nfin=133  adej=1.224e-13 asej=1.224e-13 pdej=3.659e-06 psej=3.659e-06
-Nref2     ibias     gate      ref_s1    vdd  pmos_lvt  l=20n nfin=133  adej=1.224e-13 asej=1.224e-13 pdej=3.659e-06 psej=3.659e-06
-
-* --------------------------------------------------------------------------
-* Level and tail
-* --------------------------------------------------------------------------
-* copy of the reference into an NMOS diode: the level near vring
-Nlev1     lev_s1    gate      vdd       vdd  pmos_lvt  l=20n nfin=33    adej=3.036e-14 asej=3.036e-14 pdej=9.59e-07 psej=9.59e-07
-Nlev2     level     gate      lev_s1    vdd  pmos_lvt  l=20n nfin=33    adej=3.036e-14 asej=3.036e-14 pdej=9.59e-07 psej=9.59e-07
-Nlevel    level     level     vss       vss  nmos_lvt  l=20n nfin=8     adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-* A few uA that need no gate line: with the gate at vdd the copy and the
-* tail would otherwise carry nothing and the loop could rest there.
-Nkick1    kick_s1   vss       vdd       vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick2    kick_s2   vss       kick_s1   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick3    kick_s3   vss       kick_s2   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick4    kick_s4   vss       kick_s3   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick5    kick_s5   vss       kick_s4   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick6    kick_s6   vss       kick_s5   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick7    kick_s7   vss       kick_s6   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick8    level     vss       kick_s7   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Ntail     tail      level     vss       vss  nmos_lvt  l=20n nfin=4     adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-
-* --------------------------------------------------------------------------
-* Amplifier
-* --------------------------------------------------------------------------
-Nin_ref   amp_m     ibias     tail      vss  nmos_slvt l=20n nfin=16    adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nin_lev   gate      level     tail      vss  nmos_slvt l=20n nfin=16    adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nload_m   amp_m     amp_m     vdd       vdd  pmos_lvt  l=20n nfin=8     adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nload_o   gate      amp_m     vdd       vdd  pmos_lvt  l=20n nfin=8     adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nref1     ref_s1    ibias     vdd       vdd  pmos_lvt  l=20n nfin=133  adej=1.224e-13 asej=1.224e-13 pdej=3.659e-06 psej=3.659e-06
+Nref2     ibias     ibias     ref_s1    vdd  pmos_lvt  l=20n nfin=133  adej=1.224e-13 asej=1.224e-13 pdej=3.659e-06 psej=3.659e-06
 
 * --------------------------------------------------------------------------
 * Base
 * --------------------------------------------------------------------------
 * 1093 fins: 1.31 mA. Band 0 code 0 then lies 8 % below 3.8 GHz at ff
 * with 105 C and 0.665 V, where the ring runs fastest.
-Nbase1    base_s1   gate      vdd       vdd  pmos_lvt  l=20n nfin=1093 adej=1.006e-12 asej=1.006e-12 pdej=2.958e-05 psej=2.958e-05
-Nbase2    vring     gate      base_s1   vdd  pmos_lvt  l=20n nfin=1093 adej=1.006e-12 asej=1.006e-12 pdej=2.958e-05 psej=2.958e-05
+Nbase1    base_s1   ibias     vdd       vdd  pmos_lvt  l=20n nfin=1093 adej=1.006e-12 asej=1.006e-12 pdej=2.958e-05 psej=2.958e-05
+Nbase2    vring     ibias     base_s1   vdd  pmos_lvt  l=20n nfin=1093 adej=1.006e-12 asej=1.006e-12 pdej=2.958e-05 psej=2.958e-05
 
 * --------------------------------------------------------------------------
 * Band bit 0
@@ -57,8 +30,8 @@ Nbase2    vring     gate      base_s1   vdd  pmos_lvt  l=20n nfin=1093 adej=1.00
 * 4-fin pass gates: the pairs' gates grew 1.7 times with the band step, and
 * 2-fin pass gates already needed 1.9 ns to turn the old 284-fin pair on.
 Xsel0     band0     band0_b   vdd       vss  band_source_inv
-Npass0n   gate0     band0     gate      vss  nmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Npass0p   gate0     band0_b   gate      vdd  pmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Npass0n   gate0     band0     ibias     vss  nmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Npass0p   gate0     band0_b   ibias     vdd  pmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Noff0     gate0     band0     vdd       vdd  pmos_lvt  l=20n nfin=2    adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 * 247 fins: 297 uA, 0.78 of the DAC range, so 255 LSB overlap a band
 * step 1.28 times
@@ -70,8 +43,8 @@ Nband02   vring     gate0     band0_s1  vdd  pmos_lvt  l=20n nfin=247  adej=2.27
 * --------------------------------------------------------------------------
 * The switches act on the gates, so no switch drop eats into the headroom.
 Xsel1     band1     band1_b   vdd       vss  band_source_inv
-Npass1n   gate1     band1     gate      vss  nmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Npass1p   gate1     band1_b   gate      vdd  pmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Npass1n   gate1     band1     ibias     vss  nmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Npass1p   gate1     band1_b   ibias     vdd  pmos_lvt  l=20n nfin=4    adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Noff1     gate1     band1     vdd       vdd  pmos_lvt  l=20n nfin=2    adej=1.84e-15 asej=1.84e-15 pdej=1.22e-07 psej=1.22e-07
 * 493 fins: 593 uA, twice bit 0
 Nband11   band1_s1  gate1     vdd       vdd  pmos_lvt  l=20n nfin=493  adej=4.536e-13 asej=4.536e-13 pdej=1.338e-05 psej=1.338e-05
@@ -80,18 +53,6 @@ Nband12   vring     gate1     band1_s1  vdd  pmos_lvt  l=20n nfin=493  adej=4.53
 * wire load
 Cw_ref_s1    ref_s1    vss {0.15f*wire}
 Cw_ibias     ibias     vss {0.15f*wire}
-Cw_gate      gate      vss {0.15f*wire}
-Cw_lev_s1    lev_s1    vss {0.15f*wire}
-Cw_level     level     vss {0.15f*wire}
-Cw_kick_s1   kick_s1   vss {0.15f*wire}
-Cw_kick_s2   kick_s2   vss {0.15f*wire}
-Cw_kick_s3   kick_s3   vss {0.15f*wire}
-Cw_kick_s4   kick_s4   vss {0.15f*wire}
-Cw_kick_s5   kick_s5   vss {0.15f*wire}
-Cw_kick_s6   kick_s6   vss {0.15f*wire}
-Cw_kick_s7   kick_s7   vss {0.15f*wire}
-Cw_tail      tail      vss {0.15f*wire}
-Cw_amp_m     amp_m     vss {0.15f*wire}
 Cw_base_s1   base_s1   vss {0.15f*wire}
 Cw_band0_b   band0_b   vss {0.15f*wire}
 Cw_gate0     gate0     vss {0.15f*wire}

@@ -106,42 +106,15 @@ Cw_on    on     vss {0.15f*wire}
 
 * reference, three in series of 434 fins: 160 uA from the bias block's
 * sink at 5 % above the units' density, 1.50 uA per LSB, which keeps the
-* largest step near 670 ppm at the lowest ring current. The amplifier
-* below holds the reference's drain at a level near vring and drives the
-* unit gates, so the ratio no longer follows vdd.
-* Vsink carries the sink's current into the reference's drain and reads it.
-Vsink ibias ref_d 0
+* largest step near 670 ppm at the lowest ring current. The sink drives the unit
+* gates directly, so no local copy adds its error or its supply gain, and
+* 160 uA settles the 4400 fins of gate about as fast as the old 80 uA copy
+* settled 1800.
+* Vsink carries the sink's current into the gate node and reads it.
+Vsink ibias bias 0
 Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
 Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
-Nref3 ref_d bias ref_s2 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
-
-* --------------------------------------------------------------------------
-* Level and tail
-* --------------------------------------------------------------------------
-* copy of the reference into an NMOS diode: the level near vring
-Nlev1     lev_s1    bias      vdd       vdd  pmos_lvt  l=20n nfin=108  adej=9.936e-14 asej=9.936e-14 pdej=2.984e-06 psej=2.984e-06
-Nlev2     lev_s2    bias      lev_s1    vdd  pmos_lvt  l=20n nfin=108  adej=9.936e-14 asej=9.936e-14 pdej=2.984e-06 psej=2.984e-06
-Nlev3     level     bias      lev_s2    vdd  pmos_lvt  l=20n nfin=108  adej=9.936e-14 asej=9.936e-14 pdej=2.984e-06 psej=2.984e-06
-Nlevel    level     level     vss       vss  nmos_lvt  l=20n nfin=8     adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-* A few uA that need no gate line: with the unit gates at vdd the copy and the
-* tail would otherwise carry nothing and the loop could rest there.
-Nkick1    kick_s1   vss       vdd       vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick2    kick_s2   vss       kick_s1   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick3    kick_s3   vss       kick_s2   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick4    kick_s4   vss       kick_s3   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick5    kick_s5   vss       kick_s4   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick6    kick_s6   vss       kick_s5   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick7    kick_s7   vss       kick_s6   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Nkick8    level     vss       kick_s7   vdd  pmos_lvt  l=20n nfin=1    adej=9.2e-16 asej=9.2e-16 pdej=9.5e-08 psej=9.5e-08
-Ntail     tail      level     vss       vss  nmos_lvt  l=20n nfin=4     adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-
-* --------------------------------------------------------------------------
-* Amplifier
-* --------------------------------------------------------------------------
-Nin_ref   amp_m     ref_d     tail      vss  nmos_slvt l=20n nfin=16    adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nin_lev   bias      level     tail      vss  nmos_slvt l=20n nfin=16    adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nload_m   amp_m     amp_m     vdd       vdd  pmos_lvt  l=20n nfin=8     adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nload_o   bias      amp_m     vdd       vdd  pmos_lvt  l=20n nfin=8     adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
 
 * row thermometer from code7 code6
 Xrow1n code7 code6 row1_b vdd vss freq_dac_nor2
@@ -260,19 +233,6 @@ Nbit2dump vss code2 bit2_drain vdd pmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1
 Cw_bias bias vss {0.15f*wire}
 Cw_ref_s1 ref_s1     vss {0.15f*wire}
 Cw_ref_s2 ref_s2     vss {0.15f*wire}
-Cw_ref_d ref_d      vss {0.15f*wire}
-Cw_lev_s1 lev_s1     vss {0.15f*wire}
-Cw_lev_s2 lev_s2     vss {0.15f*wire}
-Cw_level level      vss {0.15f*wire}
-Cw_kick_s1 kick_s1    vss {0.15f*wire}
-Cw_kick_s2 kick_s2    vss {0.15f*wire}
-Cw_kick_s3 kick_s3    vss {0.15f*wire}
-Cw_kick_s4 kick_s4    vss {0.15f*wire}
-Cw_kick_s5 kick_s5    vss {0.15f*wire}
-Cw_kick_s6 kick_s6    vss {0.15f*wire}
-Cw_kick_s7 kick_s7    vss {0.15f*wire}
-Cw_tail tail       vss {0.15f*wire}
-Cw_amp_m amp_m      vss {0.15f*wire}
 Cw_row1_b row1_b     vss {0.15f*wire}
 Cw_row1 row1       vss {0.15f*wire}
 Cw_row2_b row2_b     vss {0.15f*wire}

@@ -52,10 +52,9 @@ set sum_unit = 0
 set sum_bit0 = 0
 set sum_cp = 0
 
-* bias block, band source and DAC references, amplifiers and binary cells,
-* once each
+* bias block, band source and DAC reference and binary cells, once each
 set weight = 1
-foreach dev xbias.nn_ref1 xbias.nn_ref2 xbias.nn_ref3 xbias.nn_ref4 xbias.nn_ref5 xbias.nn_ref6 xbias.nn_ref7 xbias.nn_ref8 xbias.nn_band1 xbias.nn_band2 xbias.nn_band3 xbias.nn_band4 xbias.nn_band5 xbias.nn_band6 xbias.nn_band7 xbias.nn_band8 xbias.nn_dac1 xbias.nn_dac2 xbias.nn_dac3 xbias.nn_dac4 xbias.nn_dac5 xbias.nn_dac6 xbias.nn_dac7 xbias.nn_dac8 xbias.nn_cp1 xbias.nn_cp2 xbias.nn_cp3 xbias.nn_cp4 xbias.nn_cp5 xbias.nn_cp6 xbias.nn_cp7 xbias.nn_cp8 xband.nref1 xband.nref2 xband.nbase1 xband.nbase2 xband.nband01 xband.nband02 xband.nband11 xband.nband12 xband.nlev1 xband.nlev2 xband.nlevel xband.ntail xband.nin_ref xband.nin_lev xband.nload_m xband.nload_o xdac.nref1 xdac.nref2 xdac.nref3 xdac.nlev3 xdac.nlev1 xdac.nlev2 xdac.nlevel xdac.ntail xdac.nin_ref xdac.nin_lev xdac.nload_m xdac.nload_o xdac.nbit01 xdac.nbit02 xdac.nbit03 xdac.nbit0sw xdac.nbit11 xdac.nbit12 xdac.nbit13 xdac.nbit1sw xdac.nbit21 xdac.nbit22 xdac.nbit23 xdac.nbit2sw
+foreach dev xbias.nn_ref1 xbias.nn_ref2 xbias.nn_ref3 xbias.nn_ref4 xbias.nn_ref5 xbias.nn_ref6 xbias.nn_ref7 xbias.nn_ref8 xbias.nn_band1 xbias.nn_band2 xbias.nn_band3 xbias.nn_band4 xbias.nn_band5 xbias.nn_band6 xbias.nn_band7 xbias.nn_band8 xbias.nn_dac1 xbias.nn_dac2 xbias.nn_dac3 xbias.nn_dac4 xbias.nn_dac5 xbias.nn_dac6 xbias.nn_dac7 xbias.nn_dac8 xbias.nn_cp1 xbias.nn_cp2 xbias.nn_cp3 xbias.nn_cp4 xbias.nn_cp5 xbias.nn_cp6 xbias.nn_cp7 xbias.nn_cp8 xband.nref1 xband.nref2 xband.nbase1 xband.nbase2 xband.nband01 xband.nband02 xband.nband11 xband.nband12 xdac.nref1 xdac.nref2 xdac.nref3 xdac.nbit01 xdac.nbit02 xdac.nbit03 xdac.nbit0sw xdac.nbit11 xdac.nbit12 xdac.nbit13 xdac.nbit1sw xdac.nbit21 xdac.nbit22 xdac.nbit23 xdac.nbit2sw
   let fins = @n.{$dev}[nfin]
   let shift = 0.012/sqrt(fins)
   alter @n.{$dev}[delvtrand] = $&shift

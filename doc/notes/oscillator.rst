@@ -1064,3 +1064,178 @@ chain and 3.61 GHz with the base first cut by 10 % to 1.35 mA (osc_tb,
 schematic, a trial version of the cells), above the 3.585 GHz that the cover margin allows. The base is
 now 1.31 mA, which gives 3.49 GHz there. The LSB was cut by 5 % to
 1.55 uA, so the largest step at the lowest current stays near 700 ppm.
+
+18.4 Servoed reference drain (third attempt, not kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band source's and the DAC's reference stacks were given the outputs'
+drain voltage instead of their own gate voltage. The 160 uA sink fed the
+reference's drain, and an amplifier held that drain at a level made from
+a vss-referenced element and drove the gate line. Both the reference and
+the outputs then had their sources on vdd and their drains on nodes fixed
+to vss, and the sink's own drain no longer followed vdd either. The cells
+are those of commit e58b100. The main branch keeps the reference diodes of
+18.1, because the servo slowed the gate line's settling after a code or
+band step, which broke the DAC bench and start-up (below).
+
+The table lists the devices added to each block.
+
+.. list-table:: Servo devices of commit e58b100 (each block)
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Purpose
+   * - level copy (Nlev)
+     - 2 x 33 fins (band), 3 x 108 fins (DAC)
+     - 40 uA copy of the reference at its density
+   * - level diode (Nlevel)
+     - 8-fin NMOS lvt diode
+     - level at 0.344 V (tt), 0.352 V (ss), 0.331 V (ff)
+   * - start-up leak (Nkick1 to Nkick8)
+     - eight 1-fin PMOS in series, gates at vss
+     - 2.6 to 6.6 uA into the level diode, so the loop cannot rest with the gate line at vdd
+   * - tail (Ntail)
+     - 4-fin NMOS lvt, gate on the level
+     - 22 uA, 0.164 V (tt) and 0.188 V (ss) above vss
+   * - pair (Nin_ref, Nin_lev)
+     - 16-fin NMOS slvt
+     - reference drain against the level
+   * - load mirror (Nload_m, Nload_o)
+     - 8-fin PMOS lvt
+     - output onto the gate line
+
+The figures below are of commit e58b100 unless a row names a trial
+variant. Every figure is schematic.
+
+.. list-table:: Servoed reference drain against the reference diodes of 18.1
+   :header-rows: 1
+
+   * - Figure (deck or bench)
+     - tt
+     - ss
+     - ff
+   * - held sources, band 2 code 36 (supply_tb, ppm/mV)
+     - 19.7 (371)
+     - 26.2 (384)
+     - 22.6 (420)
+   * - held sources, band 0 code 0 (supply_tb, ppm/mV)
+     - 19.9
+     - 29.1
+     - 22.2
+   * - held sources, band 3 code 255 (supply_tb, ppm/mV)
+     - 18.9
+     - 24.0
+     - 21.5
+   * - ib_band and ib_dac from the bias block (supply_tb, ppm/mV)
+     - 2.6, 2.3 (62, 57)
+     - 3.1, 2.2 (73, 58)
+     - 2.4, 2.4 (61, 59)
+   * - loaded ring frequency (osc_supply_tb, ppm/mV)
+     - 83.7 (282)
+     - 91.8 (274)
+     - not run
+   * - loaded ring current (osc_supply_tb, ppm/mV)
+     - 100.5 (418)
+     - 98.9 (416)
+     - not run
+   * - sources into vring after release (osc_supply_tb, ppm)
+     - -69 (133)
+     - -65 (47)
+     - not run
+   * - ring start (startup, ns, at most 5)
+     - 4.65
+     - 4.69 (1.60)
+     - no start within the bench (start_ns 6, full_swing 0)
+   * - DAC bench, current_monotonic (dac.py)
+     - 0 (1)
+     - not run
+     - not run
+   * - DAC bench, steps (dac.py, LSB)
+     - -17.6 to 12.8
+     - not run
+     - not run
+   * - drain device over saturation, vring 0.40 V (headroom_tb, mV)
+     - not run
+     - outputs 67 and 85 as before, ib_band 97 (112), ib_dac 101 (165)
+     - not run
+   * - band current sigma, band 3 (mismatch_tb, %)
+     - 1.56 (1.46)
+     - 1.24 (1.13)
+     - not run
+   * - DAC full scale sigma (mismatch_tb, %)
+     - 1.27 (1.19)
+     - 1.00 (0.93)
+     - not run
+   * - unit sigma, 8 LSB (mismatch_tb, %)
+     - 2.73 (2.75)
+     - 2.17 (2.04)
+     - not run
+   * - current added from vdd (supply_tb, uA)
+     - 118
+     - not run
+     - not run
+
+The figures in brackets are those of 18.2. The startup figures at tt and
+ff are from ``benches/run_block.py benches/startup.sp``, the one at ss from
+``signoff sim signoff/lane.toml startup --corner ss``.
+
+At tt in mismatch_tb every unit and 1-LSB term of the servo, even that of a
+device outside the DAC, read 0.75 % against the deck's first operating
+point, so the sigmas above are taken from the logged terms less the terms
+of the pump's bias stack, which reach neither the band nor the DAC. The
+deck's own sums gave 7.07 % for the unit at tt for that reason. At ss
+the baseline was clean. The amplifier and level devices give 0.10 to 0.16 %
+each, and the start-up leak was not shifted.
+
+The supply budget of the held sources (110 ppm/mV) was met at every
+corner and code. What is left is mostly the level: the start-up leak is
+about a tenth of the level diode's current and follows vdd, so the level
+moves about 0.03 mV per mV of vdd, which the reference's drain conductance
+turns into about 10 ppm/mV. The amplifier's offset enters the same way,
+about 300 ppm of current for each mV of offset between the reference's
+drain and the level.
+
+The loaded ring still missed its 80 ppm/mV at ss, and at tt it met it
+only with the compensated trial below (78.5 ppm/mV). In that trial the
+sources inside the loaded ring moved 11 ppm/mV at tt and 30 ppm/mV at ss
+while the ring current moved 96 and 104 ppm/mV. The difference is the
+pump's rest current, about 0.11 mA of the 1.96 mA into vring, which moves
+about 1200 ppm/mV (estimate from those two figures). With the sources at
+zero the ring current would still move about 85 ppm/mV, so the loaded
+ring's budget cannot be met by the band source and the DAC alone.
+
+Gate line too slow after a step
+'''''''''''''''''''''''''''''''
+
+The reference diode of 18.1 holds the gate line at an impedance of about
+1/gm of the reference, so the kick of a steered unit or of a band bit's
+pass gate through the gate capacitance is gone within a fraction of the
+DAC bench's 0.3 ns hold. The servo loop has two slow nodes, the gate line
+(about 4400 fins of gate in the DAC, 0.055 fF each at tt) and the
+reference's drain, whose resistance is that of the stack and the sink,
+so a loop fast enough to settle a code in 0.3 ns rings. With commit
+e58b100 the current into vring rang by about 3 % for more than 1 ns after
+a band step, and the DAC bench at tt gave steps of -17.6 to 12.8 LSB
+(current_monotonic 0, dac.py, schematic). Start-up slowed from 1.60 to
+4.69 ns at ss, and at ff the ring did not start within the startup bench.
+
+Two trial variants, not committed, were run on the DAC bench at tt
+(dac.py, schematic):
+
+- An ideal 0.3 pF capacitor from the reference's drain to the gate line
+  (which makes the reference a diode at high frequency) gave
+  current_monotonic 1, but steps of 0.34 to 1.93 LSB and a 2 % overshoot
+  with a tail of more than 2 ns after a band step. As a MOS capacitor it
+  would need about 5500 fins. The largest step of 1.93 LSB is about
+  1300 ppm at the lowest ring current, against the 700 ppm budget.
+- With 0.2 pF, a 16-fin tail (88 uA), a 64-fin pair and a 32-fin load the
+  loop rang harder (steps -18.1 to 15.7 LSB). In osc_supply_tb this variant
+  gave 78.5 and 91.8 ppm/mV of ring frequency at tt and ss, and the
+  sources after release lay 183 and 390 ppm off their later value, against
+  200.
+
+A servo that keeps the diode's low impedance on the gate line needs either
+a gate line with far less capacitance or a compensation capacitor of the
+order of the gate line itself, and the start-up at ff needs its own
+look. Neither fits the remaining schedule, so the reference diodes stay.
