@@ -1094,10 +1094,10 @@ The table lists the devices added to each block.
      - level at 0.344 V (tt), 0.352 V (ss), 0.331 V (ff)
    * - start-up leak (Nkick1 to Nkick8)
      - eight 1-fin PMOS in series, gates at vss
-     - 2.6 to 6.6 uA into the level diode, so the loop cannot rest with the gate line at vdd
+     - 2.6 to 6.6 uA into the level diode, meant to keep the loop from resting with the gate line at vdd
    * - tail (Ntail)
      - 4-fin NMOS lvt, gate on the level
-     - 22 uA, 0.164 V (tt) and 0.188 V (ss) above vss
+     - about 20 uA, 0.164 V (tt) and 0.188 V (ss) above vss
    * - pair (Nin_ref, Nin_lev)
      - 16-fin NMOS slvt
      - reference drain against the level
@@ -1105,8 +1105,9 @@ The table lists the devices added to each block.
      - 8-fin PMOS lvt
      - output onto the gate line
 
-The figures below are of commit e58b100 unless a row names a trial
-variant. Every figure is schematic.
+The figures below are of commit e58b100 and schematic. The held sources
+at band 0 code 0 and band 3 code 255 were read with copies of supply_tb
+whose band and code parameters were changed.
 
 .. list-table:: Servoed reference drain against the reference diodes of 18.1
    :header-rows: 1
@@ -1201,9 +1202,10 @@ only with the compensated trial below (78.5 ppm/mV). In that trial the
 sources inside the loaded ring moved 11 ppm/mV at tt and 30 ppm/mV at ss
 while the ring current moved 96 and 104 ppm/mV. The difference is the
 pump's rest current, about 0.11 mA of the 1.96 mA into vring, which moves
-about 1200 ppm/mV (estimate from those two figures). With the sources at
-zero the ring current would still move about 85 ppm/mV, so the loaded
-ring's budget cannot be met by the band source and the DAC alone.
+about 1400 to 1500 ppm/mV (estimate from those figures). With the sources at
+zero the ring current would still move about 86 ppm/mV at tt and 76 ppm/mV
+at ss, so the loaded ring's budget cannot be met by the band source and
+the DAC alone.
 
 Gate line too slow after a step
 '''''''''''''''''''''''''''''''
@@ -1212,7 +1214,8 @@ The reference diode of 18.1 holds the gate line at an impedance of about
 1/gm of the reference, so the kick of a steered unit or of a band bit's
 pass gate through the gate capacitance is gone within a fraction of the
 DAC bench's 0.3 ns hold. The servo loop has two slow nodes, the gate line
-(about 4400 fins of gate in the DAC, 0.055 fF each at tt) and the
+(about 4400 fins of gate in the DAC, 0.055 fF each at tt in an AC run
+of one device) and the
 reference's drain, whose resistance is that of the stack and the sink,
 so a loop fast enough to settle a code in 0.3 ns rings. With commit
 e58b100 the current into vring rang by about 3 % for more than 1 ns after
@@ -1229,7 +1232,7 @@ Two trial variants, not committed, were run on the DAC bench at tt
   with a tail of more than 2 ns after a band step. As a MOS capacitor it
   would need about 5500 fins. The largest step of 1.93 LSB is about
   1300 ppm at the lowest ring current, against the 700 ppm budget.
-- With 0.2 pF, a 16-fin tail (88 uA), a 64-fin pair and a 32-fin load the
+- With 0.2 pF, a 16-fin tail (about 85 uA), a 64-fin pair and a 32-fin load the
   loop rang harder (steps -18.1 to 15.7 LSB). In osc_supply_tb this variant
   gave 78.5 and 91.8 ppm/mV of ring frequency at tt and ss, and the
   sources after release lay 183 and 390 ppm off their later value, against
