@@ -36,9 +36,11 @@ DITHER_WORDS = 2000
 KP_CROSSING_LOW = 0.89
 KP_CROSSING_HIGH = 1.11
 KP_MISMATCH_SIGMA = 0.03
-# 5 mV of supply step at the budget's largest sensitivity, 100 ppm/mV,
-# landing this many bits before the identical bits
-SUPPLY_STEP_PPM = 5 * 100.0
+# 5 mV of supply step at the ring's largest measured sensitivity, 265 ppm/mV
+# at ff (239 tt, 252 ss; supply bench at the model's lock point, schematic),
+# which misses the budget's 100 ppm/mV, landing this many bits before the
+# identical bits
+SUPPLY_STEP_PPM = 5 * 265.0
 SUPPLY_STEP_LEAD = 2
 
 FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz", "dac_direct_error_ppm",

@@ -281,8 +281,9 @@ def test_extreme_kp_spans_the_crossings_and_mismatch():
 
 
 def test_drift_extreme_is_the_worst_of_its_runs():
-    # A 500 ppm step on top of the worst code step drifts further than the
-    # step alone, and the worst run is reported
+    # A supply step on top of the worst code step (500 ppm in the nominal
+    # parameters) drifts further than the code step alone, and the worst run
+    # is reported
     from model import bench
     params = LoopParams.nominal()
     plain = bench.drift(params)
@@ -290,4 +291,5 @@ def test_drift_extreme_is_the_worst_of_its_runs():
     assert found["drift_extreme_ui"] > plain["drift_ui"]
     assert abs(found["drift_extreme_step_ppm"]) == bench.SUPPLY_STEP_PPM
     assert found["drift_extreme_kp_ppm"] in bench.extreme_kp(params.kp_ppm)
-    assert 0.5 * 64 * 1100e-6 < found["drift_extreme_ui"] < 1.2 * 64 * 1100e-6
+    open_loop = 64 * (500 + bench.SUPPLY_STEP_PPM) * 1e-6
+    assert 0.5 * open_loop < found["drift_extreme_ui"] < 1.2 * open_loop

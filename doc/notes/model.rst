@@ -186,8 +186,15 @@ times 0.89 (1 - 3 x 0.03) and 1.11 (1 + 3 x 0.03). The factors 0.89 and 1.11
 are the pump's crossings of passives against devices (570 against 637 ppm at
 ss with rscale and cscale 0.85, 936 against 843 at ff with 1.15), and 0.03 is
 the budget's sigma of mismatch. At each extreme the ring's frequency steps by
-500 ppm up and, in another run, down (5 mV at the budget's 100 ppm/mV) two
-bits before the identical bits, and the worst of the eight runs is reported.
+1325 ppm up and, in another run, down two bits before the identical bits,
+and the worst of the eight runs is reported. The step is 5 mV at the
+ring's largest measured sensitivity, 265 ppm/mV at ff (239 at tt and 252 at
+ss, supply bench, schematic), and not at the budget's 100 ppm/mV, which the
+lane misses (signoff/pending). At the budget's 500 ppm the nominal loop
+parameters drift 0.072 UI, and at 1325 ppm 0.119 UI with no error
+(``model.bench.drift_extreme`` on ``LoopParams.nominal()``), because the
+proportional path is idle over identical bits and the phase runs open loop
+at the code's error plus the step.
 The lane model applies a step to every recovered-clock slot that starts at
 or after the given bit. The eight runs take a few CPU seconds. At tt the
 model gave 0.072 UI and no error at the extreme Kp against 0.037 UI at its
