@@ -458,9 +458,10 @@ The lane as landed, with every row of the spec group met, was reviewed in
 three parts by reading and short runs: the netlists and block benches, the
 way each bench makes its figures, and the logic with its bench and flow.
 The findings on how the figures are made, and their fixes, are below. The
-findings on the supply, mismatch and common mode (H1 to H3), on the logic
-(H7 to H10, H12) and on the changed plan (G1 to G5) are listed after
-them, with the fix that the plan takes; their covers are not built yet.
+findings on the supply, mismatch and common mode (H1 to H3) and the two
+on the changed plan that concern them (G1, G2) follow, with their fixes and
+covers. The findings on the logic (H7 to H10, H12) and the rest of the
+changed plan (G3 to G5) are listed last; their covers are not built yet.
 
 .. list-table:: Findings on how the landed lane's figures are made
    :header-rows: 1
@@ -539,6 +540,83 @@ them, with the fix that the plan takes; their covers are not built yet.
        notes are corrected.
      - The clean-clone run at a4ca032, named in each of those sections.
 
+The oscillator's feed and the front end were reworked against these
+findings. The figures below come from schematic runs of the benches named;
+where a budget is still missed, signoff/pending holds it with its best
+figure and attempts.
+
+.. list-table:: Findings on the supply, mismatch and common mode
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - H1
+     - At band 2 code 36, a +10 mV step of vdd moved the ring from
+       4.0004 to 4.0346 GHz (+8540 ppm), and the sources moved 1.37 to
+       1.55 % per 10 mV with VRING held. The supply bench read
+       857 ppm/mV at tt on those cells.
+     - serious
+     - The bias block's outputs are same-gate stacks of eight, and the
+       band source and DAC take 160 uA straight into their reference
+       diodes, so three mirrors follow vdd instead of six. The pump's
+       VREF comes from its own current, and its references, tails and
+       output are cascoded. The ring now moves 239, 252 and 265 ppm/mV
+       at tt, ss and ff. The budget of 100 ppm/mV is still missed after
+       three attempts (stacks, cascodes that do not fit at ss, a servoed
+       reference drain that rang and stopped the ring's start at ff),
+       and stands in signoff/pending.
+     - The supply bench and its row ``supply_ppm_per_mv`` at every corner
+       (the loaded oscillator at the model's lock point, vdd stepped
+       5 mV either way); ``make supply-step`` runs the lane at tt and ss
+       with the step at checked bit 40.
+   * - H2
+     - +1σ on each of 24 reference-chain devices gave a band and DAC
+       current sigma of 12.2 %, so about one lane in four missed
+       3.8 to 4.2 GHz (estimate), and the pump's Kp spread with it.
+     - serious
+     - Larger reference and output areas at the outputs' density: band
+       current sigma 1.1 to 1.7 %, DAC full scale 0.9 to 1.4 % and an
+       8-LSB unit 2.0 to 3.2 % (mismatch_tb, schematic). The nominal
+       cover widened to 3.23 to 4.78 GHz at tt and reaches 3.49 GHz at
+       ff, 105 C, 0.665 V. The pump's mirrors were enlarged for its Kp
+       (pump notes).
+     - The DAC mismatch bench on eight fixed seeds a corner in CI, now
+       with the pump, and its rows ``dac_mismatch_monotonic``,
+       ``dac_mismatch_cover_low``, ``dac_mismatch_cover_high`` and the Kp
+       pair; ``make mismatch`` on 64 seeds at tt, ss and ff.
+   * - H3
+     - The buffer's tails were in triode at a 0.40 V transmitter common
+       mode, and its output common mode fell 0.66 V per V of input.
+     - serious
+     - The resistive tails are gone, and a replica of one input device
+       at the line's sensed common mode sets the mirrored tails at their
+       own source voltage. Over 0.40 to 0.50 V the tails keep at least
+       37 mV over saturation, the gain at least 1.64, and the output
+       common mode moves at most 4.5 mV (cml_buffer_tb, schematic).
+     - The bench ``frontend_cm`` and its rows at every corner;
+       ``make cm-range`` runs the lane at ss at both ends of the range.
+   * - G1
+     - The supply rule counted only NMOS mirrors whose drains ride vdd.
+     - serious
+     - Every device whose drain-source voltage follows vdd counts: the
+       PMOS outputs into VRING, the pump's references and output, and
+       VREF.
+     - The supply bench steps the whole feed (bias, band source, DAC,
+       pump at rest and ring), so every such device is in its figure.
+   * - G2
+     - A 10 mV step added 1000 ppm to a frozen code's 700, above what
+       2·Kp holds.
+     - serious
+     - The step is 5 mV, and drift is judged on the model at the extreme
+       Kp (corner, crossing and 3σ) with the step two bits before the
+       64 identical bits, at the ring's measured sensitivity.
+     - The rows ``drift_extreme`` and ``drift_extreme_errors`` on the
+       model bench at every corner.
+
 The findings below are open. Each fix is in the plan, and none of the
 covers named exists yet.
 
@@ -551,29 +629,6 @@ covers named exists yet.
      - Severity
      - Fix
      - Cover
-   * - H1
-     - At band 2 code 36, a +10 mV step of vdd moved the ring from
-       4.0004 to 4.0346 GHz (+8540 ppm); the sources move 1.37 to
-       1.55 % per 10 mV with VRING held.
-     - serious
-     - Supply budget of at most 100 ppm per mV at the trained code.
-     - Not built: a supply bench at every corner and a lane run with a
-       supply step.
-   * - H2
-     - +1σ on each of 24 reference-chain devices gave a band and DAC
-       current sigma of 12.2 %, so about one lane in four misses
-       3.8 to 4.2 GHz (estimate).
-     - serious
-     - 3 % sigma on band, DAC and Kp currents and 6 % cover margin.
-     - Not built: the mismatch rows on fixed seeds in CI and 64 seeds
-       outside it.
-   * - H3
-     - The buffer's tails are in triode at a 0.40 V transmitter common
-       mode, and its gain falls to 0.90 at 0.60 V at ss.
-     - serious
-     - A stated common-mode range of 0.40 to 0.50 V.
-     - Not built: a common-mode sweep of the buffer and the lane at both
-       ends of the range.
    * - H7
      - A restart through the start bit left the counter's code on the
        DAC for the whole hold.
@@ -608,18 +663,6 @@ covers named exists yet.
      - Uncertainty for the ring's jitter and the period at the fastest
        rate searched.
      - Not built: the flow rows under the changed SDC.
-   * - G1
-     - The supply rule counted only NMOS mirrors whose drains ride vdd,
-       leaving about 280 ppm/mV (estimate).
-     - serious
-     - Every device whose drain-source voltage follows vdd counts.
-     - Not built: the supply bench of H1.
-   * - G2
-     - A 10 mV step adds 1000 ppm to a frozen code's 700, above what
-       2·Kp holds.
-     - serious
-     - A 5 mV step, and drift judged at the extreme Kp with the step.
-     - Not built: the extreme-Kp drift row on the model.
    * - G3
      - Waits timed by clk_ref at 100 MHz made the searches alone last
        218 µs.
