@@ -674,8 +674,8 @@ is the change of the ck0 frequency between a 2 ns window that ends at the
 step and one that starts 2 ns after it, in ppm per mV of the step, and the
 row takes the larger magnitude of the two runs.
 
-Settling after a step
-'''''''''''''''''''''
+17.1 Settling after a step
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 One run at tt, band 2 code 36, released at 50 ps, stepped +5 mV at 8 ns
 and run to 16 ns (schematic), gave the ck0 frequency below, each over one
@@ -710,8 +710,8 @@ after about 4 CPU minutes ("timestep too small" at ibias) and converged in
 7 s with the default dynamic gmin stepping, so the bench tries the dynamic
 one first and shares one operating point between its two runs.
 
-Ring frequency follows the supply
-'''''''''''''''''''''''''''''''''
+17.2 Ring frequency follows the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The present cells give 857 ppm/mV at tt against the budget's 100 ppm/mV
 (``SIGNOFF_CORNER=tt python3 benches/lane.py supply``, schematic, at the
