@@ -414,6 +414,77 @@ triode on up votes, and Kp was 597 ppm (pump and ring runs, schematic).
 The loads were made 12 fins against 132 for the output, which lifts gm_dp,
 and Kp there is 613 ppm.
 
+Kp mismatch above its budget
+----------------------------
+
+With 12 mV/sqrt(nfin) of DELVTRAND on one device at a time (+1 sigma, ideal
+10 uA sink, vring at 0.36 V, root sum of squares), the reworked pump's vote
+slope spread by 11.3 % at tt, 8.9 % at ss and 13.4 % at ff, against the
+budget's 3 %, and its rest current by 15.6 uA at tt. Every current of the
+reference chain scales Kp in full, and the 8-fin PMOS references and the
+28-fin NMOS mirrors ran near weak inversion, where gm/I is 14 to 35 per
+volt. A first try with four times the fins at the same current in the
+PMOS references gained almost nothing (Np_ref 4.7 % to 4.5 % at tt),
+because the lower density raised gm/I as much as the area lowered the Vt
+sigma. The cell was resized as follows.
+
+* Np_ref and its copies (Np_nref, Np_dref, Np_vref) are two-device stacks
+  of 8 fins with one gate, which puts them deeper in inversion at 10 uA.
+* The unit diodes and their copies are stacks too (Np_uref 35 + 35 fins
+  against Np_src 16 + 16, Nn_dref 100 + 100 against Nn_snk 44 + 44), with
+  the ratios trimmed for up-down match at tt.
+* The nbias diode, the tails, the unit-source feed and the generator's
+  sink are 112 fins instead of 28 at the same current.
+* Rgm is 70 kohm, because the new unit currents raised Kp at ff 105 C
+  0.665 V to 812 ppm with 68 kohm.
+
+The figures below are from the ranking script's operating points
+(schematic), votes of -4, 0 and +4.
+
+========  ================  ================  =======================================
+Corner    Kp sigma          Rest sigma        Largest terms after
+          before / after    before / after
+========  ================  ================  =======================================
+tt        11.3 / 6.9 %      15.6 / 10.9 uA    Np_load_p 4.8, Nn_nref 1.8, Np_ref 1.6 %
+ss        8.9 / 5.2 %       11.7 / 8.4 uA     Np_load_p 3.4, Nn_nref 1.3, Nn_dref 1.2 %
+ff        13.4 / 8.2 %      18.0 / 12.6 uA    Np_load_p 5.8, Np_ref 2.2, Nn_nref 2.0 %
+========  ================  ================  =======================================
+
+The budget is still not met. Np_load_p against the 132-fin Np_out alone
+gives 4.8 % at tt, at 0.83 uA per fin. It cannot run deeper in inversion
+or be stacked without the same for Np_out, whose cascode already lacks
+headroom at ss, and four times its fins at the same density would need
+four times the transconductor's current. The remaining terms (the nbias
+and unit mirrors, the cascodes of the reference) are near 1 % each and would
+need about four times their area again.
+
+Kp per net vote with the new sizes is given in the following table
+(``model.blocks.pump`` slope times the ring gain of ``model.blocks.ring_curves``,
+schematic).
+
+==============================  ========
+Setting                         Kp (ppm)
+==============================  ========
+tt                              692
+ss                              637
+ff                              734
+ss, rscale = cscale = 0.85      622
+ff, rscale = cscale = 1.15      725
+ss, 0 C                         608
+ff, 105 C, vdd 0.665 V          762
+==============================  ========
+
+The rest current moves 0.015, 0.030 and 0.014 uA per mV of vdd at tt, ss
+and ff with the ideal sink (0.023, 0.042 and 0.021 with the bias block),
+and settles within 0.2 uA 1.91, 2.02 and 1.69 ns after the supply ramp.
+RP·CR is 181, 231 and 138 ps. In ``charge_pump_tb`` the up-down step
+match is -1.78, -0.47 and +1.97 % at tt, ss and ff (-1.53, -0.81 and
++1.80 % before), the vp step 14.7, 17.0 and 12.8 mV, and the supply
+current 219 to 222 uA (0.6 to 0.8 uA more than before). Np_out and
+Np_out_c are unchanged. At ss with vring at 0.39 V, Np_out_c has 83.0 mV
+across it (83.8 mV before) and Np_out 227 mV, so its margin over vdssat is
+still about 37 mV short (operating point, ss, schematic).
+
 Proportional loop in the lane
 =============================
 
