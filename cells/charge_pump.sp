@@ -161,24 +161,26 @@ Xunit3     up3 dn3 cp_en vp vref pbu nbd vdd vss charge_pump_unit
 * Split tails with Rgm between the sources, so the input range carries no
 * DC drop. The tails are cascoded, so their output conductance adds
 * nothing to Gm.
-* 8 fins slvt: 10 uA, at the density of the upper vref diode
-Nn_in_p    gm_dp   vp      gm_sp   vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nn_in_n    gm_dn   vref    gm_sn   vss nmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-* 70k: 2.2 uA of ring current per vote, Kp 608 to 762 ppm over the corners
-Rgm        gm_sp   gm_sn   {70k*rscale}
-* 112 fins: 10 uA, as the nbias diode
-Nn_tail_pc gm_sp   ncas    tail_mp vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
-Nn_tail_nc gm_sn   ncas    tail_mn vss nmos_lvt l=20n nfin=28 adej=2.576e-14 asej=2.576e-14 pdej=8.24e-07 psej=8.24e-07
-Nn_tail_p  tail_mp nbias   vss     vss nmos_lvt l=20n nfin=112 adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
-Nn_tail_n  tail_mn nbias   vss     vss nmos_lvt l=20n nfin=112 adej=1.03e-13 asej=1.03e-13 pdej=3.092e-06 psej=3.092e-06
+* 16 fins slvt: 20 uA, at the density of the upper vref diode. The
+* transconductor runs at twice the nbias current so that the loads can
+* have twice the fins at the same density, for less Kp mismatch.
+Nn_in_p    gm_dp   vp      gm_sp   vss nmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nn_in_n    gm_dn   vref    gm_sn   vss nmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+* 35k: 2.2 uA of ring current per vote, Kp 608 to 762 ppm over the corners
+Rgm        gm_sp   gm_sn   {35k*rscale}
+* 224 fins: 20 uA, at the nbias diode's density
+Nn_tail_pc gm_sp   ncas    tail_mp vss nmos_lvt l=20n nfin=56 adej=5.152e-14 asej=5.152e-14 pdej=1.58e-06 psej=1.58e-06
+Nn_tail_nc gm_sn   ncas    tail_mn vss nmos_lvt l=20n nfin=56 adej=5.152e-14 asej=5.152e-14 pdej=1.58e-06 psej=1.58e-06
+Nn_tail_p  tail_mp nbias   vss     vss nmos_lvt l=20n nfin=224 adej=2.061e-13 asej=2.061e-13 pdej=6.116e-06 psej=6.116e-06
+Nn_tail_n  tail_mn nbias   vss     vss nmos_lvt l=20n nfin=224 adej=2.061e-13 asej=2.061e-13 pdej=6.116e-06 psej=6.116e-06
 * loads and output
-* 12 fins: 0.83 uA per fin. The low density lifts gm_dp, which gives the
+* 24 fins: 0.83 uA per fin. The low density lifts gm_dp, which gives the
 * input devices their drain voltage at ss and 0 C. Each load has the
 * output's cascode, so Np_load_p and Np_out share one drain voltage.
-Np_load_p  load_mp gm_dp   vdd     vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
-Np_load_pc gm_dp   pc      load_mp vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
-Np_load_n  load_mn gm_dn   vdd     vdd pmos_lvt l=20n nfin=12 adej=1.104e-14 asej=1.104e-14 pdej=3.92e-07 psej=3.92e-07
-Np_load_nc gm_dn   pc      load_mn vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
+Np_load_p  load_mp gm_dp   vdd     vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
+Np_load_pc gm_dp   pc      load_mp vdd pmos_lvt l=20n nfin=48 adej=4.416e-14 asej=4.416e-14 pdej=1.364e-06 psej=1.364e-06
+Np_load_n  load_mn gm_dn   vdd     vdd pmos_lvt l=20n nfin=24 adej=2.208e-14 asej=2.208e-14 pdej=7.16e-07 psej=7.16e-07
+Np_load_nc gm_dn   pc      load_mn vdd pmos_lvt l=20n nfin=48 adej=4.416e-14 asej=4.416e-14 pdej=1.364e-06 psej=1.364e-06
 * 132 fins: 114 uA at vring = 0.36 V
 Np_out     out_m   gm_dp   vdd     vdd pmos_lvt l=20n nfin=132 adej=1.214e-13 asej=1.214e-13 pdej=3.632e-06 psej=3.632e-06
 * 264 fins: low density, for the least vdssat with vring at 0.39 V
