@@ -435,8 +435,13 @@ sigma. The cell was resized as follows.
   the ratios trimmed for up-down match at tt.
 * The nbias diode, the tails, the unit-source feed and the generator's
   sink are 112 fins instead of 28 at the same current.
-* Rgm is 70 kohm, because the new unit currents raised Kp at ff 105 C
-  0.665 V to 812 ppm with 68 kohm.
+* Rgm would be 70 kohm, because the new unit currents raised Kp at ff
+  105 C 0.665 V to 812 ppm with 68 kohm.
+* The transconductor then runs at twice the current, as two copies of
+  itself in parallel: 20 uA tails of 224 fins under 56-fin cascodes,
+  16-fin input devices, 24-fin loads and Rgm 35 kohm. Kp and the rest
+  current are unchanged, and the loads have twice the fins at 0.83 uA per
+  fin. The pump draws about 20 uA more.
 
 The figures below are from the ranking script's operating points
 (schematic), votes of -4, 0 and +4.
@@ -445,16 +450,17 @@ The figures below are from the ranking script's operating points
 Corner    Kp sigma          Rest sigma        Largest terms after
           before / after    before / after
 ========  ================  ================  =======================================
-tt        11.3 / 6.9 %      15.6 / 10.9 uA    Np_load_p 4.8, Nn_nref 1.8, Np_ref 1.6 %
-ss        8.9 / 5.2 %       11.7 / 8.4 uA     Np_load_p 3.4, Nn_nref 1.3, Nn_dref 1.2 %
-ff        13.4 / 8.2 %      18.0 / 12.6 uA    Np_load_p 5.8, Np_ref 2.2, Nn_nref 2.0 %
+tt        11.3 / 6.0 %      15.6 / 8.9 uA     Np_load_p 3.4, Nn_nref 1.8, Np_ref 1.6 %
+ss        8.9 / 4.6 %       11.7 / 6.8 uA     Np_load_p 2.4, Nn_nref 1.3, Nn_dref 1.2 %
+ff        13.4 / 7.1 %      18.0 / 10.3 uA    Np_load_p 4.1, Np_ref 2.2, Nn_nref 2.0 %
 ========  ================  ================  =======================================
 
-The budget is still not met. Np_load_p against the 132-fin Np_out alone
-gives 4.8 % at tt, at 0.83 uA per fin. It cannot run deeper in inversion
-or be stacked without the same for Np_out, whose cascode already lacks
-headroom at ss, and four times its fins at the same density would need
-four times the transconductor's current. The remaining terms (the nbias
+With the stacks alone and a single transconductor the figures were 6.9 %
+at tt, 5.2 % at ss and 8.2 % at ff. The budget is still not met.
+Np_load_p against the 132-fin Np_out still gives 3.4 % at tt and 4.1 % at ff. It cannot run
+deeper in inversion or be stacked without the same for Np_out, whose
+cascode already lacks headroom at ss, so a further halving needs four
+times the present transconductor current (about 80 uA more). The remaining terms (the nbias
 and unit mirrors, the cascodes of the reference) are near 1 % each and would
 need about four times their area again.
 
@@ -476,11 +482,12 @@ ff, 105 C, vdd 0.665 V          762
 
 The rest current moves 0.015, 0.030 and 0.014 uA per mV of vdd at tt, ss
 and ff with the ideal sink (0.023, 0.042 and 0.021 with the bias block),
-and settles within 0.2 uA 1.91, 2.02 and 1.69 ns after the supply ramp.
-RP·CR is 181, 231 and 138 ps. In ``charge_pump_tb`` the up-down step
+and settles within 0.2 uA 1.91, 2.40 and 1.63 ns after the supply ramp.
+RP·CR is 182, 231 and 138 ps. In ``charge_pump_tb`` the up-down step
 match is -1.78, -0.47 and +1.97 % at tt, ss and ff (-1.53, -0.81 and
-+1.80 % before), the vp step 14.7, 17.0 and 12.8 mV, and the supply
-current 219 to 222 uA (0.6 to 0.8 uA more than before). Np_out and
++1.80 % before), the vp step 14.7, 17.0 and 12.8 mV (15.2, 17.4 and
+13.3 mV before) with an unchanged 63 % time of 1.68, 1.72 and 1.64 ns,
+and the supply current 239 to 242 uA (about 21 uA more than before). Np_out and
 Np_out_c are unchanged. At ss with vring at 0.39 V, Np_out_c has 83.0 mV
 across it (83.8 mV before) and Np_out 227 mV, so its margin over vdssat is
 still about 37 mV short (operating point, ss, schematic).
