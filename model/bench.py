@@ -28,14 +28,15 @@ DRIFT_BITS = 64
 DRIFT_LOCK_PERIODS = 40       # PRBS7 periods before the identical bits
 DITHER_WORDS = 2000
 
-# Drift at the extreme Kp with a supply step. The crossings of the pump's
-# passives against the devices put Kp at 570 / 637 ppm at ss with rscale
-# and cscale 0.85 and at 936 / 843 ppm at ff with 1.15 (model bench at
-# those settings, pump notes), about 0.89 and 1.11 times the corner's own
-# Kp, and the budget allows 3 % sigma of mismatch on the pump current.
-KP_CROSSING_LOW = 0.89
-KP_CROSSING_HIGH = 1.11
-KP_MISMATCH_SIGMA = 0.03
+# Drift at the extreme Kp with a supply step. Against the corner's own Kp,
+# the passives crossed against the devices and the temperature corners move
+# the reworked pump's Kp from 0.954 (608 against 637 ppm at ss and 0 C) to
+# 1.038 times (762 against 734 ppm at ff, 105 C and 0.665 V), and the pump's
+# mismatch gives a Kp sigma of up to 7.1 % at ff (+1 sigma on each device,
+# pump notes, schematic).
+KP_CROSSING_LOW = 0.954
+KP_CROSSING_HIGH = 1.038
+KP_MISMATCH_SIGMA = 0.071
 # 5 mV of supply step at the ring's largest measured sensitivity, 265 ppm/mV
 # at ff (239 tt, 252 ss; supply bench at the model's lock point, schematic),
 # which misses the budget's 100 ppm/mV, landing this many bits before the

@@ -276,8 +276,9 @@ def test_step_without_its_bit_fails():
 def test_extreme_kp_spans_the_crossings_and_mismatch():
     from model import bench
     low, high = bench.extreme_kp(700.0)
-    assert low == pytest.approx(700 * 0.89 * 0.91)
-    assert high == pytest.approx(700 * 1.11 * 1.09)
+    assert low == pytest.approx(700 * bench.KP_CROSSING_LOW * (1 - 3 * bench.KP_MISMATCH_SIGMA))
+    assert high == pytest.approx(700 * bench.KP_CROSSING_HIGH * (1 + 3 * bench.KP_MISMATCH_SIGMA))
+    assert low < 700 < high
 
 
 def test_drift_extreme_is_the_worst_of_its_runs():

@@ -182,10 +182,11 @@ directions of the step are run and the worse is reported.
 
 The drift at the extreme Kp (``drift_extreme_ui``, ``drift_extreme_errors``)
 repeats this with Kp taken to its low and high extremes, the corner's Kp
-times 0.89 (1 - 3 x 0.03) and 1.11 (1 + 3 x 0.03). The factors 0.89 and 1.11
-are the pump's crossings of passives against devices (570 against 637 ppm at
-ss with rscale and cscale 0.85, 936 against 843 at ff with 1.15), and 0.03 is
-the budget's sigma of mismatch. At each extreme the ring's frequency steps by
+times 0.954 (1 - 3 x 0.071) and 1.038 (1 + 3 x 0.071). The factors 0.954 and
+1.038 are the reworked pump's widest settings against their corner (608
+against 637 ppm at ss and 0 C, 762 against 734 at ff with 105 C and
+0.665 V; the passive crossings lie between), and 0.071 is the pump's Kp
+sigma of mismatch at ff (pump notes). At each extreme the ring's frequency steps by
 1325 ppm up and, in another run, down two bits before the identical bits,
 and the worst of the eight runs is reported. The step is 5 mV at the
 ring's largest measured sensitivity, 265 ppm/mV at ff (239 at tt and 252 at
