@@ -1242,3 +1242,27 @@ A servo that keeps the diode's low impedance on the gate line needs either
 a gate line with far less capacitance or a compensation capacitor of the
 order of the gate line itself, and the start-up at ff needs its own
 look. Neither fits the remaining schedule, so the reference diodes stay.
+
+18.5 Model's table off the direct transients at ss (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run at 5c7897b, with the reworked reference chain
+and pump, the model's f(band, code) missed the direct transients of the
+loaded oscillator by up to 261 ppm at ss (row ``dac_model_error``, at most
+250), and by 196 and 186 ppm at tt and ff, where the cells before the
+rework gave 106 to 162 ppm. At ss the table runs high at low codes and low
+at high codes of each band: +224 ppm at band 0 code 0 and -264 ppm at
+band 2 code 255 (the run's own ``loop_params.json`` against its
+``direct_b*_c*`` transients, which had settled within about 100 ppm over
+their read window). The DAC count that the table is built from
+(``sources_362mv``, ss) shows why: after a thermometer step the current
+into the held VRING rings for longer than the 0.6 ns hold. At the step into
+Gray index 128 it read 1610.0 uA halfway through the hold, 1599.2 uA over
+the averaged part (75 to 95 % of the hold) and 1602.2 uA at its end, and at
+index 32 1382.5, 1384.0 and 1383.5 uA. The DAC's reference diode now
+carries 160 uA into a gate line of 3 x 434 reference fins and 31 units of
+3 x 32 fins, about twice the gate of the cell before, so the line settles
+more slowly after the select lines switch. The count's holds or the gate
+line's drive must change, and the DAC mismatch bench, which counts with the
+same holds, must be read again, since its step at ff back by 0.12 LSB may
+be the same lag. Not fixed in this run.
