@@ -1158,15 +1158,33 @@ still open are listed in ``signoff/pending`` with their reasons, and
 ``signoff run`` prints them as open. The logic's flow (section 6.8), the
 loop bench (section 3), the DAC mismatch bench (section 4) and the margin
 sweeps outside CI (``make wire-margins``, ``make ss0c``, section 9) are
-built. Still open: the DAC under mismatch (its largest step, its
-monotonicity and one seed's cover, section 4), the CML buffer's
-compression at 0.4 Vppd, Kp at ff above its design window, the cover at ff
-with 105 C and 0.665 V, and the time of ``.ci/run``. The design notes in
+built, and so are the supply, common-mode and extreme-drift rows and the
+mismatch run of the whole frequency path (section 10). Still open: the
+ring's supply sensitivity and the extreme drift that follows from it, the
+DAC's monotonicity and largest step at ff under mismatch, the pump's Kp
+sigma, the model's table at ss, the CML buffer's compression at 0.4 Vppd,
+and the time of ``.ci/run``. The design notes in
 ``doc/notes/`` keep each design failure met, with its cause and fix, and
 ``doc/design_review.rst`` keeps the review findings with their covers.
 
+The oscillator's feed (bias block, band source, DAC and charge pump) and
+the CML buffer were then reworked for the supply, mismatch and common-mode
+budgets (section 10). The clean-clone run of ``.ci/run`` at commit 5c7897b
+on those cells took 84 minutes of wall time on 8 cores and about 560 CPU
+minutes, counting sweeps that ran beside it at the lowest priority for its
+first 53 minutes. Its spec group passed 40 of 44 items in 61 minutes: the
+lane at tt, ss and ff and at ss with doubled wires had no error in 127
+bits, with start phases of -0.010, +0.006, -0.013 and +0.018 UI and free
+runs within 197 ppm, and training took 23.3 to 23.6 us. Three failures are
+listed in ``signoff/pending`` (the supply row, the drift at the extreme Kp
+that follows from it, and the DAC's monotonicity at ff under mismatch), and
+one is not: the model's table missed the direct transients by 261 ppm at
+ss, against 250 (oscillator notes 18.5), so the run ended in SIGNOFF FAIL.
+All six planted faults were caught, in 23 minutes. Sections 3 and 5 still
+give the run at a4ca032 on the cells before the rework.
+
 In the clean-clone run of ``.ci/run`` at commit a4ca032 (cells as
-committed with this datasheet) all 33 rows of the spec group passed: the
+they stood before the rework of section 10) all 33 rows of the spec group passed: the
 lane at tt, ss and ff and at ss with doubled wire loads, the loop row
 (0.99), the table row, the flow's five rows, and the model and block rows.
 The stretch row dac_step_mismatch was missed at tt and ff (1036 and
