@@ -1266,3 +1266,17 @@ more slowly after the select lines switch. The count's holds or the gate
 line's drive must change, and the DAC mismatch bench, which counts with the
 same holds, must be read again, since its step at ff back by 0.12 LSB may
 be the same lag. Not fixed in this run.
+
+A first check of the holds did not cure it. With every thermometer step
+held 1.5 ns instead of 0.6 ns and every binary step 0.5 ns instead of
+0.3 ns, the model bench at ss gave 256 ppm instead of 261
+(``SIGNOFF_CORNER=ss python3 -m model.bench --workers 8`` on a scratch copy
+with those holds, model from schematic block runs), so the lag of the count
+explains only a few ppm. The error runs across each band's DAC range, about
+-220 to -320 ppm from code 0 to code 255, which is about 0.25 % of the
+DAC's full scale: the DAC gives more current in the running oscillator than
+into a held VRING. The larger units couple the ring's VRING ripple into the
+DAC's gate line through their gate-drain capacitance, and a gate line that
+rectifies that ripple would do this; a decoupling capacitor on the gate
+line, or a count against a rippling VRING, is the next thing to try. Not
+measured yet.
