@@ -4,15 +4,12 @@
 # ==========================================================================
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from margins import cell, figures  # noqa: E402
+from margins import bench_environment, cell, figures, launch  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 PYTHON = sys.executable
 
 SAMPLERS = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
@@ -49,24 +46,13 @@ def level(text):
 
 def command(corner, volts, folder):
     """argv and environment of the lane bench at the corner and common mode."""
-    environment = dict(os.environ, SIGNOFF_CORNER=corner)
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        environment.pop(name, None)
     argv = [PYTHON, "benches/lane.py", "lane", "--tx-cm", f"{volts:.2f}", "--out", str(folder)]
-    return argv, environment
+    return argv, bench_environment(corner)
 
 
 def run(corner, volts, folder):
     """One lane run: (figures, exit code, last error line)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    argv, environment = command(corner, volts, folder)
-    process = subprocess.Popen(argv, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True)
-    stdout, stderr = process.communicate()
-    (folder / "bench.log").write_text(stdout + stderr)
-    errors = [line for line in stderr.splitlines() if line.strip()]
-    return figures(stdout), process.returncode, (errors[-1] if errors else "")
+    return launch(*command(corner, volts, folder), folder)
 
 
 # --------------------------------------------------------------------------

@@ -161,6 +161,15 @@ def timing(states):
 # Deck
 # --------------------------------------------------------------------------
 
+# wire loads of the bias lines and vp, alike in both wrappers
+WRAPPER_LOADS = """cw_vp vp vss {1f*wire}
+cw_ib_cml ib_cml vss {6f*wire}
+cw_ib_cp ib_cp vss {6f*wire}
+cw_ib_band ib_band vss {6f*wire}
+cw_ib_dac ib_dac vss {6f*wire}
+"""
+
+
 def wrapper_text():
     codes = " ".join(f"code{bit}" for bit in range(7, -1, -1))
     return f"""* bias, band source and DAC of one seed, as the lane joins them
@@ -170,12 +179,7 @@ xband band1 band0 vring ib_band vdd vss band_source
 xdac {codes} vring ib_dac vdd vss freq_dac
 * pump at rest
 xcp vss vss vss vss vss vss vss vss vp vring vss ib_cp vdd vss charge_pump
-cw_vp vp vss {{1f*wire}}
-cw_ib_cml ib_cml vss {{6f*wire}}
-cw_ib_cp ib_cp vss {{6f*wire}}
-cw_ib_band ib_band vss {{6f*wire}}
-cw_ib_dac ib_dac vss {{6f*wire}}
-.ends
+{WRAPPER_LOADS}.ends
 """
 
 
@@ -187,12 +191,7 @@ def pump_wrapper_text():
 .subckt {PUMP_WRAPPER} {votes} vring cp_en ibias vdd vss
 xbias ibias ib_cml ib_band ib_dac ib_cp vdd vss bias
 xcp {votes} vp vring cp_en ib_cp vdd vss charge_pump
-cw_vp vp vss {{1f*wire}}
-cw_ib_cml ib_cml vss {{6f*wire}}
-cw_ib_cp ib_cp vss {{6f*wire}}
-cw_ib_band ib_band vss {{6f*wire}}
-cw_ib_dac ib_dac vss {{6f*wire}}
-.ends
+{WRAPPER_LOADS}.ends
 """
 
 

@@ -85,11 +85,17 @@ def figures(text):
 # Runs
 # --------------------------------------------------------------------------
 
-def command(bench, corner, values, folder):
-    """argv and environment of one bench at the corner with the setting."""
+def bench_environment(corner):
+    """The environment of a bench run by hand at the corner, without signoff's own paths."""
     environment = dict(os.environ, SIGNOFF_CORNER=corner)
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         environment.pop(name, None)
+    return environment
+
+
+def command(bench, corner, values, folder):
+    """argv and environment of one bench at the corner with the setting."""
+    environment = bench_environment(corner)
     for name, value in values.items():
         environment[f"SIGNOFF_{name.upper()}"] = f"{value:g}"
     if bench in ("model", "lane"):
@@ -106,9 +112,13 @@ def command(bench, corner, values, folder):
 
 def run(bench, corner, values, folder):
     """One bench run: (figures, exit code, last error line)."""
+    return launch(*command(bench, corner, values, folder), folder)
+
+
+def launch(argv, environment, folder):
+    """A bench's command run in its folder: (figures, exit code, last error line)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    argv, environment = command(bench, corner, values, folder)
     process = subprocess.Popen(argv, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
                                stderr=subprocess.PIPE, text=True)
     stdout, stderr = process.communicate()

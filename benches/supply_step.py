@@ -4,16 +4,16 @@
 # ==========================================================================
 
 import argparse
-import importlib.util
 import os
 import resource
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from margins import bench_environment, figures, launch  # noqa: E402
+
 PYTHON = sys.executable
 
 # (label, figure, format)
@@ -29,36 +29,18 @@ ROWS = [("band and code", None, None),
         ("free-running error (ppm)", "free_run_error_ppm", "{:.0f}")]
 
 
-def margins_module():
-    specification = importlib.util.spec_from_file_location("margins", ROOT / "benches" / "margins.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
 # --------------------------------------------------------------------------
 # Runs
 # --------------------------------------------------------------------------
 
 def command(corner, step_mv, folder):
-    environment = dict(os.environ, SIGNOFF_CORNER=corner)
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        environment.pop(name, None)
     argv = [PYTHON, "benches/lane.py", "lane", "--supply-step-mv", f"{step_mv:g}", "--out", str(folder)]
-    return argv, environment
+    return argv, bench_environment(corner)
 
 
 def run(corner, step_mv, folder):
     """One lane run: (figures, exit code, last error line)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    argv, environment = command(corner, step_mv, folder)
-    process = subprocess.Popen(argv, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True)
-    stdout, stderr = process.communicate()
-    (folder / "bench.log").write_text(stdout + stderr)
-    errors = [line for line in stderr.splitlines() if line.strip()]
-    return margins_module().figures(stdout), process.returncode, (errors[-1] if errors else "")
+    return launch(*command(corner, step_mv, folder), folder)
 
 
 # --------------------------------------------------------------------------

@@ -31,5 +31,5 @@ def test_figure_not_printed_is_named():
 
 
 def test_figures_read_from_the_lane_output():
-    found = supply_step.margins_module().figures("band = 1\nphase_before_ui = -0.0123\nnoise\n")
+    found = supply_step.figures("band = 1\nphase_before_ui = -0.0123\nnoise\n")
     assert found == {"band": 1.0, "phase_before_ui": -0.0123}
