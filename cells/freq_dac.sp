@@ -102,7 +102,7 @@ Cw_on    on     vss {0.15f*wire}
 * DAC
 * --------------------------------------------------------------------------
 
-.subckt freq_dac code7 code6 code5 code4 code3 code2 code1 code0 vring ibias vdd vss
+.subckt freq_dac code7 code6 code5 code4 code3 code2 code1 code0 vring bias vdd vss
 
 * reference, three in series of 434 fins: 160 uA from the bias block's
 * sink at 5 % above the units' density, 1.50 uA per LSB, which keeps the
@@ -110,8 +110,6 @@ Cw_on    on     vss {0.15f*wire}
 * gates directly, so no local copy adds its error or its supply gain, and
 * 160 uA settles the 4400 fins of gate about as fast as the old 80 uA copy
 * settled 1800.
-* Vsink carries the sink's current into the gate node and reads it.
-Vsink ibias bias 0
 Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
 Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
 Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
