@@ -7,7 +7,7 @@ CORNER   ?= tt
 JOBS     ?= 2
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: setup channel model table lane supply sampler dac dac-mismatch logic blocks bathtub wire-margins ss0c \
+.PHONY: setup channel model table lane sampler dac dac-mismatch logic blocks bathtub wire-margins ss0c \
         mismatch supply-step cm-range test check signoff clean
 
 # --------------------------------------------------------------------------
@@ -45,10 +45,6 @@ table: setup
 # The main job: the model's lane part, then the transistor lane at one corner, with its eye plot
 lane: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py lane --plot doc/plots/eye_$(CORNER).png
-
-# Ring frequency against a 5 mV step of vdd at the model's lock point
-supply: setup
-	SIGNOFF_CORNER=$(CORNER) SUPPLY_WORKERS=$(JOBS) $(PYTHON) benches/lane.py supply
 
 sampler: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/sampler.py

@@ -321,13 +321,10 @@ def free_run_edges(folder, header, vdd, band, code, trims, stop):
 
 def oscillator_frequency(edges, start, stop):
     """Mean frequency of the rising edges between start and stop."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise BenchError("clock edges must be finite and rising in time")
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 4 or (inside[-1] - inside[0]) < 0.5 * (stop - start):
-        raise BenchError(f"the clock gives {inside.size} edges over {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
-    return (inside.size - 1) / (inside[-1] - inside[0])
+    try:
+        return blocks.edge_frequency(edges, start, stop)
+    except blocks.BlockError as error:
+        raise BenchError(str(error)) from None
 
 
 def lock_instant(time, differential, bits):
@@ -919,102 +916,11 @@ def run_table(folder):
         print(f"{name} = {value:.6g}")
 
 
-# --------------------------------------------------------------------------
-# Supply sensitivity
-# --------------------------------------------------------------------------
-
-# The loaded oscillator of the model's direct transients at the model's lock
-# point, its vdd stepped by 5 mV either way with a 10 ps edge, the clock
-# buffers on a steady supply of their own. The ring speeds up for about
-# 3 ns after release, so the window before the step starts later than that.
-# After a +5 mV step at tt the ring overshot by 420 ppm within 0.4 ns and
-# held within 20 ppm of its final frequency from 1.1 ns on (16 ns run,
-# oscillator notes), so the window after the step starts 2 ns after it.
-SUPPLY_STEP_MV = 5.0
-SUPPLY_EARLIEST = blocks.RELEASE + 3.0e-9
-SUPPLY_STEP_AT = 5.5e-9
-SUPPLY_SETTLE = 2.0e-9
-SUPPLY_WINDOW = 2.0e-9
-SUPPLY_STOP = SUPPLY_STEP_AT + SUPPLY_SETTLE + SUPPLY_WINDOW + 0.1e-9
-SUPPLY_NICE = 0
-
-
-def window_frequency(edges, start, stop):
-    """oscillator_frequency() over a window that the edges cover from end to end."""
-    frequency = oscillator_frequency(edges, start, stop)
-    edges = np.asarray(edges, dtype=float)
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside[0] - start > 1.5 / frequency or stop - inside[-1] > 1.5 / frequency:
-        raise BenchError(f"the clock does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
-    return frequency
-
-
-def supply_sensitivity(edges, step_at, step_mv, settle=SUPPLY_SETTLE, window=SUPPLY_WINDOW,
-                       earliest=SUPPLY_EARLIEST):
-    """(f_after / f_before - 1) in ppm per mV of a supply step of step_mv at step_at (s).
-
-    The frequency before is read over the window that ends at the step,
-    and the one after over the window that starts settle after it.
-    """
-    if step_mv == 0:
-        raise BenchError("a supply step of 0 mV gives no sensitivity")
-    if step_at - window < earliest:
-        raise BenchError(f"the window before the step starts at {(step_at - window) * 1e9:.3f} ns, "
-                         f"before {earliest * 1e9:.3f} ns")
-    before = window_frequency(edges, step_at - window, step_at)
-    after = window_frequency(edges, step_at + settle, step_at + settle + window)
-    return (after / before - 1) * 1e6 / step_mv, before, after
-
-
-def worse_sensitivity(up, down):
-    """The larger magnitude of two supply sensitivities."""
-    values = np.array([up, down], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise BenchError("a supply sensitivity is not a number")
-    return float(np.max(np.abs(values)))
-
-
-def supply_blocks(runs, folder, header, vdd):
-    load = blocks.clock_load(folder, header)
-    found = model_bench.frequency_table(runs, folder, header, vdd, load)
-    band, code = model_bench.lock_point(found["f_table"])
-    nodesets = blocks.supply_operating_point(folder, header, band, code, load)
-    steps = {name: runs.submit(blocks.supply_step_edges, folder, header, vdd, band, code, load, nodesets,
-                               SUPPLY_STEP_AT, sign * SUPPLY_STEP_MV * 1e-3, SUPPLY_STOP, f"supply_{name}")
-             for name, sign in (("up", 1), ("down", -1))}
-    return band, code, float(found["f_table"][band, code]), {name: runs.result(future)
-                                                              for name, future in steps.items()}
-
-
-def run_supply(folder):
-    corner, folder, header = bench_setting(folder)
-    workers = int(os.environ.get("SUPPLY_WORKERS", model_bench.WORKERS))
-    blocks.use_netlist(spice.netlist_lines(CELLS))
-    try:
-        band, code, model_hz, edges = model_bench.simulate_blocks(supply_blocks, workers, folder, header,
-                                                                 float(corner["vdd"]))
-    finally:
-        blocks.use_netlist(None)
-
-    found = {}
-    for name, sign in (("up", 1), ("down", -1)):
-        found[name], before, after = supply_sensitivity(edges[name], SUPPLY_STEP_AT, sign * SUPPLY_STEP_MV)
-        print(f"supply_{name}_before_ghz = {before / 1e9:.6f}")
-        print(f"supply_{name}_after_ghz = {after / 1e9:.6f}")
-    print(f"band = {band}")
-    print(f"code = {code}")
-    print(f"model_ghz = {model_hz / 1e9:.6f}")
-    print(f"supply_up_ppm_per_mv = {found['up']:.2f}")
-    print(f"supply_down_ppm_per_mv = {found['down']:.2f}")
-    print(f"supply_ppm_per_mv = {worse_sensitivity(found['up'], found['down']):.2f}")
-
-
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("part", nargs="?", choices=["model", "lane", "loop", "table", "supply"], default="lane",
+    parser.add_argument("part", nargs="?", choices=["model", "lane", "loop", "table"], default="lane",
                         help="the model bench alone, the model's lane part and the transistor lane, "
-                             "two short lane runs either side of lock, the model's frequency table alone, "
-                             "or the ring's frequency against a vdd step at the model's lock point")
+                             "two short lane runs either side of lock, or the model's frequency table alone")
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
     parser.add_argument("--bathtub", help="PNG of the statistical eye's bathtub (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
@@ -1032,7 +938,7 @@ def main():
     # ones must finish first to free their places; the model bench is on no
     # other bench's path and yields to the lane.
     spice.PRIORITY["nice"] = {"lane": LANE_NICE, "model": MODEL_NICE, "loop": LOOP_NICE,
-                              "table": TABLE_NICE, "supply": SUPPLY_NICE}[arguments.part]
+                              "table": TABLE_NICE}[arguments.part]
     try:
         if arguments.part == "model":
             run_model(folder, arguments.plot, arguments.bathtub)
@@ -1040,8 +946,6 @@ def main():
             run_loop(folder)
         elif arguments.part == "table":
             run_table(folder)
-        elif arguments.part == "supply":
-            run_supply(folder)
         else:
             run_lane(folder, arguments.plot, arguments.supply_step_mv)
     except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError, mismatch.MismatchError,

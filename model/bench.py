@@ -37,16 +37,14 @@ DITHER_WORDS = 2000
 KP_CROSSING_LOW = 0.954
 KP_CROSSING_HIGH = 1.038
 KP_MISMATCH_SIGMA = 0.071
-# 5 mV of supply step at the ring's largest measured sensitivity, 265 ppm/mV
-# at ff (239 tt, 252 ss; supply bench at the model's lock point, schematic),
-# which misses the budget's 100 ppm/mV, landing this many bits before the
-# identical bits
-SUPPLY_STEP_PPM = 5 * 265.0
+# The supply step moves the ring by 5 mV times the corner's own sensitivity,
+# measured here on the loaded oscillator at the lock point, and lands this
+# many bits before the identical bits.
 SUPPLY_STEP_LEAD = 2
 
 FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz", "dac_direct_error_ppm",
            "train_us", "drift_ui", "drift_errors", "drift_extreme_ui", "drift_extreme_errors", "margin_ui",
-           "kp_ppm"]
+           "kp_ppm", "supply_up_ppm_per_mv", "supply_down_ppm_per_mv", "supply_ppm_per_mv"]
 
 
 class ModelBenchError(RuntimeError):
@@ -142,12 +140,20 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
     table, tau = found["f_table"], found["tau_s"]
 
     lock_band, lock_code = lock_point(table)
-    directs = {}
+    directs, supply = {}, {}
     if not lane_only:
+        # the loaded oscillator at the lock point with vdd stepped either
+        # way, its start shared, then the direct transients
+        operating = runs.submit(blocks.supply_operating_point, folder, header, lock_band, lock_code, load)
         for band in range(4):
             for code in DIRECT_CODES:
                 directs[(band, code)] = runs.submit(blocks.direct_frequency, folder, header, vdd, band, code,
                                                     load)
+        nodesets = runs.result(operating)
+        supply = {sign: runs.submit(blocks.supply_step_edges, folder, header, vdd, lock_band, lock_code, load,
+                                    nodesets, blocks.SUPPLY_STEP_AT, sign * blocks.SUPPLY_STEP_MV * 1e-3,
+                                    blocks.SUPPLY_STOP, f"supply_{'up' if sign > 0 else 'down'}")
+                  for sign in (1, -1)}
 
     offsets, shifts = runs.result(thresholds)
     sampling_delay = runs.result(timing)
@@ -157,8 +163,9 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
     runs.result(latency)
     latency_ui, latency_hz = blocks.latency_measured(folder, vdd, sampling_delay, tau)
     direct = [(band, code, runs.result(future)) for (band, code), future in directs.items()]
+    supply_edges = {sign: runs.result(future) for sign, future in supply.items()}
 
-    found.update({"samplers": sampler_result, "pulse_time": pulse_time, "pulse": pulse, "direct": direct,
+    found.update({"samplers": sampler_result, "supply_edges": supply_edges, "pulse_time": pulse_time, "pulse": pulse, "direct": direct,
                   "latency_ui": latency_ui, "latency_ring_hz": latency_hz,
                   "lock_band": lock_band, "lock_code": lock_code, "clock_load_f": load})
     return found
@@ -180,16 +187,20 @@ def frequency_table(runs, folder, header, vdd, load, stairs_submitted=None):
 
     # sources swept at VRING levels that bracket the ring's own
     parts = [runs.result(future) for _, future in stairs]
-    ring = oscillator.Ring(*[np.concatenate([part[index] for part in parts]) for index in range(3)])
-    levels = source_levels(ring.voltage)
+    _, frequency, voltage = [np.concatenate([part[index] for part in parts]) for index in range(3)]
+    levels = source_levels(voltage)
     pump = runs.submit(blocks.pump, folder, header, levels)
     sources = [runs.submit(blocks.source_currents, folder, header, level) for level in levels]
 
     # the pump's resting current joins the band and DAC at VRING
     slopes, rest, tau = runs.result(pump)
     currents = np.stack([runs.result(future) for future in sources], axis=2) + rest[None, None, :]
-    current, voltage, table = oscillator.solve(oscillator.Sources(currents, levels), ring)
-    return {"levels": levels, "source_currents": currents, "ring": ring, "current": current,
+    sources = oscillator.Sources(currents, levels)
+    points = [(band, code, found, level) for (band, code), found, level
+              in zip(first + second, frequency, voltage)]
+    rings = oscillator.band_rings(points, sources)
+    current, voltage, table = oscillator.solve(sources, rings)
+    return {"levels": levels, "source_currents": currents, "rings": rings, "current": current,
             "voltage": voltage, "f_table": table, "pump_slopes": slopes, "tau_s": tau}
 
 
@@ -247,8 +258,8 @@ def lock_point(table):
 # --------------------------------------------------------------------------
 
 def loop_params(simulated, eye_found):
-    ring = simulated["ring"]
     band, code = simulated["lock_band"], simulated["lock_code"]
+    ring = simulated["rings"][band]
     current = simulated["current"][band, code]
     voltage = simulated["voltage"][band, code]
     slope = float(np.interp(voltage, simulated["levels"], simulated["pump_slopes"]))
@@ -290,8 +301,25 @@ def extreme_kp(kp_ppm):
             kp_ppm * KP_CROSSING_HIGH * (1 + 3 * KP_MISMATCH_SIGMA))
 
 
-def drift_extreme(params, seed=1):
-    """drift() at both extremes of Kp, with the ring stepped by SUPPLY_STEP_PPM
+def supply_figures(edges):
+    """Supply sensitivity of the loaded oscillator from its up and down steps (ppm/mV).
+
+    edges maps the sign of the step to the rising clock edges of its run.
+    """
+    found = {}
+    for sign, name in ((1, "up"), (-1, "down")):
+        if sign not in edges:
+            raise ModelBenchError(f"no run with vdd stepped {name}")
+        found[f"supply_{name}_ppm_per_mv"], before, after = blocks.supply_sensitivity(
+            edges[sign], blocks.SUPPLY_STEP_AT, sign * blocks.SUPPLY_STEP_MV)
+        found[f"supply_{name}_before_ghz"], found[f"supply_{name}_after_ghz"] = before / 1e9, after / 1e9
+    found["supply_ppm_per_mv"] = blocks.worse_sensitivity(found["supply_up_ppm_per_mv"],
+                                                          found["supply_down_ppm_per_mv"])
+    return found
+
+
+def drift_extreme(params, step_ppm, seed=1):
+    """drift() at both extremes of Kp, with the ring stepped by step_ppm
     either way just before the identical bits; the worst of the eight runs."""
     steps = oscillator.steps_ppm(params.f_table)
     band, code = np.unravel_index(np.argmax(np.abs(steps)), steps.shape)
@@ -302,10 +330,10 @@ def drift_extreme(params, seed=1):
         for sign in (1, -1):
             for frozen, data in ((code, code + 1), (code + 1, code)):
                 excursion, errors = identical_bits(changed, int(band), int(frozen), int(data), seed,
-                                                   sign * SUPPLY_STEP_PPM, step_bit)
+                                                   sign * step_ppm, step_bit)
                 if excursion > worst["drift_extreme_ui"]:
                     worst.update({"drift_extreme_ui": excursion, "drift_extreme_kp_ppm": kp,
-                                  "drift_extreme_step_ppm": sign * SUPPLY_STEP_PPM})
+                                  "drift_extreme_step_ppm": sign * step_ppm})
                 worst["drift_extreme_errors"] = max(worst["drift_extreme_errors"], errors)
     return worst
 
@@ -450,7 +478,8 @@ def _run(folder, corner, header, netlist_lines, lane_only, workers):
 
     if not lane_only:
         result.update(drift(params))
-        result.update(drift_extreme(params))
+        result.update(supply_figures(simulated["supply_edges"]))
+        result.update(drift_extreme(params, blocks.SUPPLY_STEP_MV * result["supply_ppm_per_mv"]))
         dither_pp, offset = dither(params)
         found = statistical.margin(simulated["pulse_time"], simulated["pulse"], dither_pp)
         result.update({"dither_ui": dither_pp, "loop_phase_offset_ui": offset,

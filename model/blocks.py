@@ -29,12 +29,15 @@ RETRIES = ["option klu", "option gminsteps=50"]
 
 RELEASE = 50e-12              # ring reset released
 STAIR_START = 0.9e-9          # first step of the staircase
-STAIR_DWELL = 0.9e-9          # each band and code held
-# The ring follows VRING within 50 ps, so its frequency and current are
-# read together while the DAC's bias still settles.
-# Current and VRING are averaged over exactly the periods that are counted,
-# which keeps (I, F) on the 1.2 ns curve within 70 ppm at 0.9 ns a step.
-STAIR_SETTLE = 0.25e-9        # of the dwell, before the edges are counted
+# Each band and code is held 1.2 ns and read after 0.5 ns. With the
+# reworked reference chain, steps held 0.9 ns and read after 0.25 ns ran up
+# to 388 ppm below the direct transients at the same band and code at ss,
+# because VRING still rose through the read; held 1.2 ns and read after
+# 0.5 ns they lay within 56 ppm of them (stairs at ss against the direct
+# transients of the clean-clone run at 5c7897b, schematic).
+STAIR_DWELL = 1.2e-9          # each band and code held
+# VRING and the current are averaged over exactly the periods that are counted.
+STAIR_SETTLE = 0.5e-9         # of the dwell, before the edges are counted
 # The band source settles from the held ring's VRING for about 1.3 ns: at
 # ss, band 3, code 0 the ring still fell 150 ppm after 0.85 ns, and then
 # held within 3 ppm from 1.35 to 7.4 ns.
@@ -637,6 +640,66 @@ def supply_step_edges(folder, header, vdd, band, code, clock_load, nodesets, ste
     if after.size == 0 or abs(np.mean(after) - vdd - step_v) > 1e-4:
         raise BlockError(f"{name}: vdd does not step by {step_v * 1e3:+.2f} mV")
     return crossing_times(time, column(table, "v(ck0)"), vdd / 2)
+
+
+# The oscillator's frequency is read over a window before the step and one
+# that starts SUPPLY_SETTLE after it. The ring speeds up for about 3 ns
+# after release, so the window before the step starts later than that.
+# After a +5 mV step at tt the ring overshot by 420 ppm within 0.4 ns and
+# held within 20 ppm of its final frequency from 1.1 ns on (16 ns run,
+# oscillator notes), so the window after the step starts 2 ns after it.
+SUPPLY_STEP_MV = 5.0
+SUPPLY_EARLIEST = RELEASE + 3.0e-9
+SUPPLY_STEP_AT = 5.5e-9
+SUPPLY_SETTLE = 2.0e-9
+SUPPLY_WINDOW = 2.0e-9
+SUPPLY_STOP = SUPPLY_STEP_AT + SUPPLY_SETTLE + SUPPLY_WINDOW + 0.1e-9
+
+
+def edge_frequency(edges, start, stop):
+    """Mean frequency of the rising edges between start and stop."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise BlockError("clock edges must be finite and rising in time")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 4 or (inside[-1] - inside[0]) < 0.5 * (stop - start):
+        raise BlockError(f"the clock gives {inside.size} edges over {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def window_frequency(edges, start, stop):
+    """edge_frequency() over a window that the edges cover from end to end."""
+    frequency = edge_frequency(edges, start, stop)
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside[0] - start > 1.5 / frequency or stop - inside[-1] > 1.5 / frequency:
+        raise BlockError(f"the clock does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return frequency
+
+
+def supply_sensitivity(edges, step_at, step_mv, settle=SUPPLY_SETTLE, window=SUPPLY_WINDOW,
+                       earliest=SUPPLY_EARLIEST):
+    """(f_after / f_before - 1) in ppm per mV of a supply step of step_mv at step_at (s).
+
+    The frequency before is read over the window that ends at the step,
+    and the one after over the window that starts settle after it.
+    """
+    if step_mv == 0:
+        raise BlockError("a supply step of 0 mV gives no sensitivity")
+    if step_at - window < earliest:
+        raise BlockError(f"the window before the step starts at {(step_at - window) * 1e9:.3f} ns, "
+                         f"before {earliest * 1e9:.3f} ns")
+    before = window_frequency(edges, step_at - window, step_at)
+    after = window_frequency(edges, step_at + settle, step_at + settle + window)
+    return (after / before - 1) * 1e6 / step_mv, before, after
+
+
+def worse_sensitivity(up, down):
+    """The larger magnitude of two supply sensitivities."""
+    values = np.array([up, down], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise BlockError("a supply sensitivity is not a number")
+    return float(np.max(np.abs(values)))
 
 
 # --------------------------------------------------------------------------

@@ -125,19 +125,54 @@ class Sources:
 # Operating point of every code
 # --------------------------------------------------------------------------
 
-def solve(sources, ring, iterations=40, tolerance=1e-9):
+def band_rings(points, sources, degree=2):
+    """One ring curve a band, against the current that the count gives at each stair point.
+
+    points holds (band, code, frequency, VRING) of the running ring. At one
+    current the ring runs up to about 100 ppm apart between bands and codes,
+    because the steered DAC units load VRING and the band source gives the
+    running ring a little more or less than into a held VRING (oscillator
+    notes 18.5). Each band's curve is therefore F and V against the count's
+    own current at that band, code and VRING, so that whatever the running
+    ring adds, smoothly in code, lies in its curve. Returns four Rings.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 4:
+        raise OscillatorError("stair points must be rows of band, code, frequency and VRING")
+    rings = []
+    for band in range(BANDS):
+        mine = points[points[:, 0] == band]
+        if mine.shape[0] < degree + 3:
+            raise OscillatorError(f"band {band} has {mine.shape[0]} stair points, at least {degree + 3} needed")
+        codes = mine[:, 1].astype(int)
+        if np.any(codes < 0) or np.any(codes >= CODES) or np.any(codes != mine[:, 1]):
+            raise OscillatorError(f"band {band} has a stair code that is not a code")
+        counted = np.array([sources.at(np.full((BANDS, CODES), level))[band, code]
+                            for code, level in zip(codes, mine[:, 3])])
+        rings.append(Ring(counted, mine[:, 2], mine[:, 3], degree=degree))
+    return rings
+
+
+def solve(sources, rings, iterations=40, tolerance=1e-9):
     """Ring current, VRING and frequency of every band and code.
 
     The sources feed the ring, whose node voltage sets their output
     current, so I = I_src(band, code, V_ring(I)) is iterated from the
-    middle level. Returns (current, voltage, frequency), each 4 x 256.
+    middle level. rings is one Ring for every band or a Ring a band.
+    Returns (current, voltage, frequency), each 4 x 256.
     """
-    low, high = ring.current[0], ring.current[-1]
+    rings = [rings] * BANDS if isinstance(rings, Ring) else list(rings)
+    if len(rings) != BANDS:
+        raise OscillatorError(f"solve needs one ring or {BANDS}, got {len(rings)}")
+
+    def each(function, current):
+        return np.stack([function(ring, row) for ring, row in zip(rings, current)])
+
     voltage = np.full((BANDS, CODES), sources.levels.mean())
     current = sources.at(voltage)
     for _ in range(iterations):
         # early iterates may stray past the measured ring, the answer may not
-        voltage = ring.v(np.clip(current, low, high))
+        voltage = each(lambda ring, row: ring.v(np.clip(row, ring.current[0], ring.current[-1])), current)
         updated = sources.at(voltage)
         change = np.max(np.abs(updated - current))
         current = updated
@@ -145,7 +180,7 @@ def solve(sources, ring, iterations=40, tolerance=1e-9):
             break
     else:
         raise OscillatorError(f"ring current did not settle, last change {change * 1e6:.3g} uA")
-    return current, ring.v(current), ring.f(current)
+    return current, each(Ring.v, current), each(Ring.f, current)
 
 
 # --------------------------------------------------------------------------

@@ -288,9 +288,12 @@ def test_drift_extreme_is_the_worst_of_its_runs():
     from model import bench
     params = LoopParams.nominal()
     plain = bench.drift(params)
-    found = bench.drift_extreme(params)
+    found = bench.drift_extreme(params, 1325.0)
     assert found["drift_extreme_ui"] > plain["drift_ui"]
-    assert abs(found["drift_extreme_step_ppm"]) == bench.SUPPLY_STEP_PPM
+    assert abs(found["drift_extreme_step_ppm"]) == 1325.0
     assert found["drift_extreme_kp_ppm"] in bench.extreme_kp(params.kp_ppm)
-    open_loop = 64 * (500 + bench.SUPPLY_STEP_PPM) * 1e-6
+    open_loop = 64 * (500 + 1325.0) * 1e-6
     assert 0.5 * open_loop < found["drift_extreme_ui"] < 1.2 * open_loop
+    # a step half as large drifts less
+    smaller = bench.drift_extreme(params, 662.5)
+    assert smaller["drift_extreme_ui"] < found["drift_extreme_ui"]

@@ -139,6 +139,47 @@ def test_solve_meets_the_sources_on_the_ring_line():
     assert oscillator.monotonic(frequency) == 1
 
 
+def band_points(sources, offsets_ppm):
+    """Stair points of a running ring that runs offsets_ppm[band] apart from
+    the known ring at the count's current, at six codes a band."""
+    ring, _, _ = known_parts()
+    points = []
+    for band in range(4):
+        for code in (0, 51, 102, 153, 204, 255):
+            # the operating point of this band and code on the known ring
+            current = oscillator.solve(sources, ring)[0][band, code]
+            level = float(ring.v(current))
+            points.append((band, code, float(ring.f(current)) * (1 + offsets_ppm[band] * 1e-6), level))
+    return points
+
+
+@pytest.mark.parametrize("offsets", [(300.0, 0.0, -200.0, 100.0), (-200.0, 100.0, 300.0, 0.0)])
+def test_band_rings_carry_each_band_own_offset(offsets):
+    ring, sources, _ = known_parts()
+    plain = oscillator.solve(sources, ring)[2]
+    rings = oscillator.band_rings(band_points(sources, offsets), sources)
+    _, _, frequency = oscillator.solve(sources, rings)
+    for band, offset in enumerate(offsets):
+        # every code of the band, the ones between the stair codes too
+        assert np.allclose(frequency[band] / plain[band] - 1, offset * 1e-6, atol=5e-6)
+
+
+def test_band_rings_need_every_band():
+    _, sources, _ = known_parts()
+    points = [point for point in band_points(sources, (0.0,) * 4) if point[0] != 2]
+    with pytest.raises(OscillatorError):
+        oscillator.band_rings(points, sources)
+    with pytest.raises(OscillatorError):
+        oscillator.band_rings([(0, 12.5, 4e9, 0.46)] * 6, sources)
+
+
+def test_solve_takes_one_ring_or_four():
+    ring, sources, _ = known_parts()
+    with pytest.raises(OscillatorError):
+        oscillator.solve(sources, [ring, ring])
+    assert np.allclose(oscillator.solve(sources, [ring] * 4)[2], oscillator.solve(sources, ring)[2])
+
+
 def test_current_outside_the_ring_sweep_fails():
     ring, sources, _ = known_parts()
     high = Sources(sources.current * 2, sources.levels)

@@ -8,13 +8,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import bench, blocks
+
 SPEC = importlib.util.spec_from_file_location(
     "lane_bench", Path(__file__).resolve().parent.parent / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(lane)
 
-STEP_AT = lane.SUPPLY_STEP_AT
-STOP = lane.SUPPLY_STOP
+STEP_AT = blocks.SUPPLY_STEP_AT
+STOP = blocks.SUPPLY_STOP
 
 
 def clock(before_hz, after_hz, step_at=STEP_AT, stop=STOP, glide=0.5e-9):
@@ -34,7 +36,7 @@ def clock(before_hz, after_hz, step_at=STEP_AT, stop=STOP, glide=0.5e-9):
 def test_known_step_is_read(step_mv, ppm_per_mv):
     before = 4.0e9
     after = before * (1 + ppm_per_mv * step_mv * 1e-6)
-    found, low, high = lane.supply_sensitivity(clock(before, after), STEP_AT, step_mv)
+    found, low, high = blocks.supply_sensitivity(clock(before, after), STEP_AT, step_mv)
     assert found == pytest.approx(ppm_per_mv, rel=0.01)
     assert low == pytest.approx(before, rel=1e-5)
     assert high == pytest.approx(after, rel=1e-5)
@@ -42,19 +44,19 @@ def test_known_step_is_read(step_mv, ppm_per_mv):
 
 def test_factor_two_and_sign_are_caught():
     after = 4.0e9 * (1 + 850e-6 * 5)
-    found, _, _ = lane.supply_sensitivity(clock(4.0e9, after), STEP_AT, 5.0)
+    found, _, _ = blocks.supply_sensitivity(clock(4.0e9, after), STEP_AT, 5.0)
     assert abs(found - 2 * 850) > 0.1 * 850
     assert abs(found - 850 / 2) > 0.1 * 850
     # the same rise read as a fall of vdd has the opposite sign
-    swapped, _, _ = lane.supply_sensitivity(clock(4.0e9, after), STEP_AT, -5.0)
+    swapped, _, _ = blocks.supply_sensitivity(clock(4.0e9, after), STEP_AT, -5.0)
     assert swapped == pytest.approx(-850, rel=0.01)
 
 
 def test_window_after_the_step_waits_for_the_feed():
     # read straight after the step, the glide would pull the figure low
     edges = clock(4.0e9, 4.0e9 * (1 + 4250e-6), glide=1.0e-9)
-    early, _, _ = lane.supply_sensitivity(edges, STEP_AT, 5.0, settle=0.0)
-    settled, _, _ = lane.supply_sensitivity(edges, STEP_AT, 5.0, settle=1.0e-9)
+    early, _, _ = blocks.supply_sensitivity(edges, STEP_AT, 5.0, settle=0.0)
+    settled, _, _ = blocks.supply_sensitivity(edges, STEP_AT, 5.0, settle=1.0e-9)
     assert settled == pytest.approx(850, rel=0.01)
     assert early < 0.9 * settled
 
@@ -62,32 +64,48 @@ def test_window_after_the_step_waits_for_the_feed():
 @pytest.mark.parametrize("up, down, worst", [(850.0, -120.0, 850.0), (-120.0, 850.0, 850.0),
                                              (30.0, -90.0, 90.0), (-90.0, 30.0, 90.0)])
 def test_worse_step_is_taken(up, down, worst):
-    assert lane.worse_sensitivity(up, down) == worst
+    assert blocks.worse_sensitivity(up, down) == worst
 
 
 def test_short_record_fails():
     edges = clock(4.0e9, 4.02e9)
-    with pytest.raises(lane.BenchError):
-        lane.supply_sensitivity(edges[edges < STOP - 0.6e-9], STEP_AT, 5.0)
-    with pytest.raises(lane.BenchError):
-        lane.supply_sensitivity(edges[edges > STEP_AT - 1.0e-9], STEP_AT, 5.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.supply_sensitivity(edges[edges < STOP - 0.6e-9], STEP_AT, 5.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.supply_sensitivity(edges[edges > STEP_AT - 1.0e-9], STEP_AT, 5.0)
 
 
 def test_missing_record_fails():
-    with pytest.raises(lane.BenchError):
-        lane.supply_sensitivity(np.array([]), STEP_AT, 5.0)
-    with pytest.raises(lane.BenchError):
-        lane.worse_sensitivity(float("nan"), 10.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.supply_sensitivity(np.array([]), STEP_AT, 5.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.worse_sensitivity(float("nan"), 10.0)
 
 
 def test_window_inside_the_start_up_fails():
-    with pytest.raises(lane.BenchError):
-        lane.supply_sensitivity(clock(4.0e9, 4.02e9), 4.0e-9, 5.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.supply_sensitivity(clock(4.0e9, 4.02e9), 4.0e-9, 5.0)
 
 
 def test_zero_step_fails():
-    with pytest.raises(lane.BenchError):
-        lane.supply_sensitivity(clock(4.0e9, 4.0e9), STEP_AT, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.supply_sensitivity(clock(4.0e9, 4.0e9), STEP_AT, 0.0)
+
+
+def test_model_bench_takes_the_worse_step():
+    # unequal sensitivities in both orders, each read from its own run
+    for up_ppm, down_ppm in ((240.0, 90.0), (90.0, 240.0)):
+        edges = {1: clock(4.0e9, 4.0e9 * (1 + up_ppm * 5e-6)),
+                 -1: clock(4.0e9, 4.0e9 * (1 - down_ppm * 5e-6))}
+        found = bench.supply_figures(edges)
+        assert found["supply_up_ppm_per_mv"] == pytest.approx(up_ppm, rel=0.01)
+        assert found["supply_down_ppm_per_mv"] == pytest.approx(down_ppm, rel=0.01)
+        assert found["supply_ppm_per_mv"] == pytest.approx(max(up_ppm, down_ppm), rel=0.01)
+
+
+def test_model_bench_without_a_step_run_fails():
+    with pytest.raises(bench.ModelBenchError):
+        bench.supply_figures({1: clock(4.0e9, 4.004e9)})
 
 
 # --------------------------------------------------------------------------

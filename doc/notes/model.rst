@@ -82,10 +82,20 @@ solved from
 
     I = I_src(band, code, V_ring(I))
 
-with I_src a parabola through the three held VRING levels and V_ring(I)
-and F(I) interpolated (monotone cubic) between the stairs points. Then
-f(band, code) = F(I). A current more than 2 % of the stairs' span outside
-them fails the run.
+with I_src a parabola through the three held VRING levels, and V_ring(I)
+and F(I) a parabola for each band through that band's six stairs points.
+Then f(band, code) = F_band(I). A current more than 2 % of the band's
+stairs span outside them fails the run.
+
+The current of each band's curves is not the current sensed in the stairs
+but the one that the sources run gives at the stairs point's band, code and
+VRING. At one current the running ring differs by up to about 100 ppm
+between bands and codes: the steered DAC units load VRING more at high
+codes, and VRING's ripple makes the band source give the running ring a
+few tenths of a microampere more or less than into a held VRING
+(oscillator notes, section 18.5). On the count's own current axis these
+effects, smooth in code, lie inside each band's curve. The ring's gain for
+Kp is the lock band's dF/dI on that axis.
 
 The figures are defined as follows. A step is the change of one code
 against the lower code's frequency. The cover is the connected part of the

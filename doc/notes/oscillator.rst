@@ -1243,8 +1243,8 @@ a gate line with far less capacitance or a compensation capacitor of the
 order of the gate line itself, and the start-up at ff needs its own
 look. Neither fits the remaining schedule, so the reference diodes stay.
 
-18.5 Model's table off the direct transients at ss (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+18.5 Model's table off the direct transients at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the clean-clone CI run at 5c7897b, with the reworked reference chain
 and pump, the model's f(band, code) missed the direct transients of the
@@ -1280,3 +1280,53 @@ DAC's gate line through their gate-drain capacitance, and a gate line that
 rectifies that ripple would do this; a decoupling capacitor on the gate
 line, or a count against a rippling VRING, is the next thing to try. Not
 measured yet.
+
+The cause was found in the stairs and in the model's one F(I), not in the
+DAC. The runs below are the block runs of the clean-clone CI run at
+5c7897b at ss, read again, and scratch decks built from the model's own
+direct deck (schematic).
+
+- The direct transients are settled. Run to 9 ns instead of 2.35 ns, the
+  loaded oscillator at band 0 code 0 and at band 2 code 255 held within
+  12 ppm of its reading from 1.35 to 2.35 ns (3.262828 and 4.368340 GHz).
+- The stairs were not. Held 0.9 ns and read from 0.25 ns, the stairs at
+  code 255 ran 184, 252, 388 and 385 ppm below the direct transients of
+  bands 0 to 3 at the same code, because VRING still rose by about 0.3 mV
+  through the read. Held 1.2 ns and read from 0.5 ns, every stairs point at
+  code 0 or 255 lay within 56 ppm of its direct transient.
+- At one current the ring does not run at one frequency. A cubic F(I)
+  through the 24 stairs points of the longer holds left residuals that ran
+  from -70 to -100 ppm at code 0 to +80 to +106 ppm at code 255 in every
+  band. The ring follows the capacitance on VRING: at band 2 code 255,
+  150 fF added on VRING raised it by 217 ppm at the same current, 1 pF by
+  630 ppm and 3 pF by 775 ppm, and the DAC steers the drains and switches
+  of more units onto VRING at higher codes.
+- The band source gives the running ring a little more or less than the
+  count. With a sense source on each source in the direct deck, it gave
+  1325.39 uA at band 0 code 0 (VRING 0.3297 V) against 1325.65 uA counted
+  into that VRING held, and 1890.45 against 1890.08 uA at band 2 code 255
+  (0.3816 V), while the DAC (379.21 against 379.18 uA) and the resting
+  pump (114.31 against 114.3 uA) agreed. The ring's current ripples by 58
+  to 177 uA peak to peak. A 1 pF capacitor from either gate line (ib_dac
+  or ib_band) to vdd moved the direct frequency by at most 15 ppm, so the
+  gate lines do not carry it.
+
+A decoupling capacitor on VRING was tried and not kept: 30000 fins of
+NMOS gate (about 1.5 pF at ss, 0.049 fF a fin at 0.36 V from an AC run of
+one device) in the ring made VRING settle with a time constant of about
+0.2 ns, the stairs at code 255 then ran 1226 to 1640 ppm below the direct
+transients and the table 1142 ppm off (model bench at ss on a scratch copy),
+and the same pole would lie in the proportional path.
+
+The fix is in the model's table. The stairs hold each step 1.2 ns and read
+it from 0.5 ns, and each band has its own F(I) and V(I), a parabola through
+its six stairs points, against the current that the sources run gives at
+each point's band, code and VRING instead of the current sensed in the
+stairs (model notes, section 2). Read that way, the CI run's own sources
+and direct transients with new stairs gave 70, 63 and 54 ppm at ss, tt and
+ff, from 261, 196 and 186. The model bench on the changed tree gave
+69.7 ppm at ss and 63.0 ppm at tt (``SIGNOFF_CORNER=ss python3 -m
+model.bench --workers 3``, schematic block runs), with Kp 639 and 694 ppm
+against 638 and 693 before. The longer holds cost about a third more
+of each staircase run.
+

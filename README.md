@@ -92,9 +92,10 @@ trainings, `make table` the model's frequency table alone from its block
 runs, `make sampler` the sampler mismatch bench, `make dac` the DAC
 and band source current over every code, `make logic` the
 logic's cocotb bench, and `make blocks` every block testbench at one corner.
-`make supply` runs the ring's frequency against a 5 mV step of vdd at the
-model's lock point, and `make dac-mismatch` the mismatch bench of the
-frequency path on its eight fixed seeds.
+The model bench also steps vdd by 5 mV either way on the loaded oscillator
+at the model's lock point and prints the ring's supply sensitivity.
+`make dac-mismatch` runs the mismatch bench of the frequency path on its
+eight fixed seeds.
 `make channel` regenerates the package pair and its loss plot, and
 `make bathtub CORNER=ss` the model's bathtub plot at one corner. Five
 sweeps run outside CI and write their tables into `doc/`, failures too:
