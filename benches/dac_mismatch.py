@@ -92,6 +92,14 @@ RING_EDGE = 50e-12
 # read from soon after the release. At tt its periods from 0.5 ns on held within
 # 0.1 ps, while the first one after the release was 5 ps shorter.
 FIRST_READ = 0.5e-9
+# Each point is held 0.9 ns and read from 0.25 ns, the holds that the model's
+# stairs had before. The model's stairs now hold 1.2 ns, and this deck with
+# those holds stopped at ff with a time step too small at its last time
+# point, at either of two stop times (ngspice, three solver settings).
+# Points read early sit up to about 400 ppm off their settled frequency at
+# the top of the DAC (oscillator notes 18.5), far inside the cover's margin.
+RING_DWELL = 0.9e-9
+RING_SETTLE = 0.25e-9
 # Staircase points scatter by 100 to 150 ppm about a smooth F(I)
 RING_FIT_PPM = 500
 EXPONENT_RANGE = (0.2, 1.2)   # d ln F / d ln I of a current-fed ring
@@ -666,14 +674,14 @@ def count(folder, header, seeds, devices):
 
 def ring_deck(header, held, clock_load):
     """The model's staircase deck with the bench current stepped beside the sources."""
-    deck = blocks.staircase_deck(header, [(band, code) for band, code, _ in held], clock_load)
+    deck = blocks.staircase_deck(header, [(band, code) for band, code, _ in held], clock_load, RING_DWELL)
     # The current starts from zero, because the operating point with 0.5 mA
     # drawn beside the sources ran 126 CPU seconds to NaN at ff before the
     # solver's second try converged; from zero it converged in 2 s.
     points = [(0.0, 0.0), (RING_EDGE, held[0][2])]
     for index in range(1, len(held)):
         if held[index][2] != points[-1][1]:
-            change = blocks.STAIR_START + index * blocks.STAIR_DWELL
+            change = blocks.STAIR_START + index * RING_DWELL
             points += [(change - RING_EDGE / 2, points[-1][1]), (change + RING_EDGE / 2, held[index][2])]
     pwl = " ".join(f"{time:.5e} {current:.4e}" for time, current in points)
     return deck.replace(".control", f"* bench current beside the sources, inside the sensed current\n"
@@ -689,9 +697,9 @@ def ring(folder, header, vdd):
     table = blocks.read_columns(folder / "stairs.txt")
     current, frequency, voltage = [], [], []
     for index in np.nonzero(read)[0]:
-        start = blocks.STAIR_START + index * blocks.STAIR_DWELL
-        begin = FIRST_READ if index == 0 else start + blocks.STAIR_SETTLE
-        found, ends = blocks.ring_periods(table, vdd, begin, start + blocks.STAIR_DWELL)
+        start = blocks.STAIR_START + index * RING_DWELL
+        begin = FIRST_READ if index == 0 else start + RING_SETTLE
+        found, ends = blocks.ring_periods(table, vdd, begin, start + RING_DWELL)
         frequency.append(found)
         current.append(blocks.spanned_mean(table["time"], blocks.column(table, "i(vsense)"), ends))
         voltage.append(blocks.spanned_mean(table["time"], blocks.column(table, "v(vring)"), ends))

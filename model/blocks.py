@@ -410,15 +410,15 @@ def source_currents(folder, header, level):
 # Ring F(I) and V(I)
 # --------------------------------------------------------------------------
 
-def stepped_bits(prefix, values, count):
-    """PWL sources holding each value for a stair step, 20 ps edges."""
+def stepped_bits(prefix, values, count, dwell=STAIR_DWELL):
+    """PWL sources holding each value for a stair step of dwell, 20 ps edges."""
     lines = []
     for k in range(count):
         points = [(0.0, (values[0] >> k) & 1)]
         for index in range(1, len(values)):
             bit = (values[index] >> k) & 1
             if bit != points[-1][1]:
-                change = STAIR_START + index * STAIR_DWELL
+                change = STAIR_START + index * dwell
                 points += [(change - 10e-12, points[-1][1]), (change + 10e-12, bit)]
         pwl = " ".join(f"{time:.5e} {'{vdd}' if bit else 0}" for time, bit in points)
         lines.append(f"v{prefix}{k} {prefix}{k} 0 pwl({pwl})")
@@ -445,16 +445,17 @@ cw_ib_cp ib_cp 0 {{6f*wire}}
 vsense vsrc vring 0"""
 
 
-def staircase_deck(header, steps, clock_load):
-    """The loaded ring fed by the band source and DAC, stepped through (band, code) pairs.
+def staircase_deck(header, steps, clock_load, dwell=STAIR_DWELL):
+    """The loaded ring fed by the band source and DAC, stepped through (band, code) pairs
+    held dwell each.
 
     The ring current is sensed, so the steps need not be known in advance.
     A bench current source has no supply limit, and the ring held in reset
     takes none, so the operating point of an ideal source fails.
     """
-    bands = stepped_bits("band", [band for band, _ in steps], 2)
-    codes = stepped_bits("code", [code for _, code in steps], 8)
-    stop = STAIR_START + len(steps) * STAIR_DWELL
+    bands = stepped_bits("band", [band for band, _ in steps], 2, dwell)
+    codes = stepped_bits("code", [code for _, code in steps], 8, dwell)
+    stop = STAIR_START + len(steps) * dwell
     return f"""* loaded ring fed through a sense source, band and code stepped
 {includes(header, OSCILLATOR_CELLS)}
 vdd vdd 0 {{vdd}}

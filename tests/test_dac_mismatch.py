@@ -419,12 +419,21 @@ def test_bench_current_steps_with_the_staircase(monkeypatch):
     assert len(lines) == 1 and lines[0].startswith("iextra vdd vsrc pwl(")
     points = [float(word) for word in lines[0].split("pwl(")[1].rstrip(")").split()]
     times, currents = points[0::2], points[1::2]
-    second = blocks.STAIR_START + 2 * blocks.STAIR_DWELL
-    third = blocks.STAIR_START + 3 * blocks.STAIR_DWELL
+    second = blocks.STAIR_START + 2 * bench.RING_DWELL
+    third = blocks.STAIR_START + 3 * bench.RING_DWELL
     assert times == pytest.approx([0.0, 50e-12, second - 25e-12, second + 25e-12,
                                    third - 25e-12, third + 25e-12])
     assert currents == pytest.approx([0.0, -1e-3, -1e-3, 0.0, 0.0, 2e-3])
     assert deck.index("iextra") < deck.index(".control")
+    # the band and code steps of the deck land with the bench current's
+    band1 = [line for line in deck.splitlines() if line.startswith("vband1 ")][0]
+    edges = [float(word) for word in band1.split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert edges == pytest.approx([0.0, second - 10e-12, second + 10e-12])
+    code2 = [line for line in deck.splitlines() if line.startswith("vcode2 ")][0]
+    edges = [float(word) for word in code2.split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert edges == pytest.approx([0.0, second - 10e-12, second + 10e-12, third - 10e-12, third + 10e-12])
+    # and the run stops at the end of the last step
+    assert f"tran 1p {blocks.STAIR_START + 4 * bench.RING_DWELL:.4e}" in deck
 
 
 def test_ring_staircase_reads_every_step():
