@@ -119,15 +119,14 @@ side, the phase lies outside the crossings, is not measured, and the row
 reads 0.5 UI.
 
 The results below come from the ``signoff run signoff/lane.toml`` of
-``.ci/run`` on a clean clone of the project at commit a4ca032, beside a copy
+``.ci/run`` on a clean clone of the project at commit 0bf99a6, beside a copy
 of the shared documents and with an empty HOME (schematic; the model's eye
-from the model built from schematic block runs). Later commits change
-documents and plots only. That run took 58.7 minutes of wall time on 8
-cores for the whole of ``.ci/run`` and about 381 CPU minutes. The lane bench
-at tt took 40.0 minutes of it: its model part 16.3, the free run 10.9 and
-the lane's transient 12.8, with every other bench sharing the cores.
+from the model built from schematic block runs). That run took 80
+minutes of wall time on 8 cores for the whole of ``.ci/run`` and about
+597 CPU minutes, counting ``make mismatch``, which ran beside it at the
+lowest priority for its last 20 minutes.
 
-.. list-table:: Lane at each corner (lane bench under signoff run at a4ca032, schematic)
+.. list-table:: Lane at each corner (lane bench under signoff run at 0bf99a6, schematic)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -136,71 +135,70 @@ the lane's transient 12.8, with every other bench sharing the cores.
      - ss
      - ff
    * - band / DAC code from the 0 ppm training
-     - 2 / 36
-     - 2 / 132
-     - 1 / 46
+     - 1 / 185
+     - 1 / 211
+     - 1 / 167
    * - trims d0 d1 d2 d3 e0 e1 e2 e3
      - +1 +1 +0 +0 -1 -2 +0 +1
      - +1 +1 +0 -1 -2 -3 +0 +1
-     - +1 +1 +0 +0 -1 -1 +0 +1
+     - +1 +1 +0 +0 -1 -2 +0 +1
    * - free-running offset over the checked bits (ppm), magnitude at most 1000
-     - +104
-     - +354
-     - -278
+     - -186.5
+     - -401.1
+     - -196.9
    * - effective sampling delay, model (ps)
      - 8.25
      - 9.44
      - 7.46
    * - edge samplers' own delay from their votes (ps)
-     - 8.37
-     - 11.13
-     - 6.83
+     - 8.56
+     - 11.84
+     - 6.75
    * - ring release (ns after the start of the supply ramp)
-     - 0.972
-     - 1.031
-     - 1.030
+     - 1.016
+     - 1.012
+     - 1.024
    * - start phase from the edge votes (UI, late positive), magnitude at most 0.1
-     - -0.0036
-     - +0.0058
-     - -0.0012
+     - -0.0095
+     - +0.0127
+     - -0.0134
    * - edge votes late of all / contradicted; bracket of the delay (UI)
-     - 7 of 16 / 1; 0.020
-     - 9 of 16 / 0; 0.005
-     - 7 of 16 / 0; 0.014
+     - 6 of 16 / 0; 0.001
+     - 10 of 16 / 0; 0.007
+     - 5 of 16 / 0; 0.005
    * - eye height at the sampler inputs (mV), at least 70 at ss
-     - 361
-     - 353
-     - 345
+     - 364
+     - 363
+     - 346
    * - eye width at the sampler inputs (UI), at least 0.5 at ss
-     - 0.906
-     - 0.898
+     - 0.912
      - 0.910
+     - 0.916
    * - model eye height (mV) / width (UI)
-     - 377 / 0.936
-     - 370 / 0.943
-     - 357 / 0.930
+     - 381 / 0.943
+     - 377 / 0.947
+     - 360 / 0.938
    * - model against transistors, height / width (%), at most 20
-     - 4.4 / 3.2
-     - 4.9 / 5.0
-     - 3.8 / 2.2
+     - 4.7 / 3.4
+     - 3.9 / 4.1
+     - 4.2 / 2.4
    * - bit errors / bits compared
      - 0 / 127
      - 0 / 127
      - 0 / 127
    * - energy per bit (pJ), at most 1.2 at tt
-     - 0.188
-     - 0.166
-     - 0.212
+     - 0.179
+     - 0.164
+     - 0.203
 
 The edge samplers' own delay, read from their votes in the lane, lies
-within 0.7 ps of the model's sampling delay at tt and ff and 1.7 ps (0.027
+within 0.7 ps of the model's sampling delay at tt and ff and 2.4 ps (0.039
 UI) above it at ss. The release is aimed with the model's delay, so at ss
 the lane starts about that much late of the edge samplers' balance, and
 the 32 preamble bits with the proportional path closed bring it to
-0.006 UI. In
-the same run the lane at ss with doubled wire loads (band 3, code 59) gave
-0 errors of 127, an eye of 308 mV and 0.863 UI, a free-running offset of
-+444 ppm and a start phase of 0.020 UI.
+0.013 UI. In the same run the lane at ss with doubled wire loads (band 2,
+code 47) gave 0 errors of 127, an eye of 318 mV and 0.877 UI, a
+free-running offset of -369 ppm and a start phase of +0.026 UI.
 
 A short run proves no low error rate: the lane compares 127 bits, and
 ngspice's devices are silent in a transient. The eye is the deterministic
@@ -209,7 +207,7 @@ eye is the superposition of the front end's pulse response over the same
 bits, measured the same way. ``doc/plots/eye_ss.png`` and
 ``doc/plots/eye_tt.png`` show the eyes at ss and tt. Every run of the lane
 bench draws its eye into its own run folder, and these two are the ones of
-the run at a4ca032.
+the run at 0bf99a6.
 The energy is the mean current of the lane's supply, bench bias current
 included, over the checked bits, times the supply, divided by 16 Gb/s; the
 termination is fed by the transmitter and is not counted.
@@ -230,7 +228,8 @@ model's for the same starts and bits. Its block runs are the few that the
 two runs need: two short staircases for a code near 4 GHz and the ring's
 gain, the pump, the front end and the sampling delay, with trims at zero;
 the model takes the plan's 8 UI latency bound. The table below gives its
-run at tt with the cells as they stood before the doubled-wire work
+run at tt in the sign-off run at 0bf99a6, and a run with the pump's up and
+down swapped on the cells as they stood before the doubled-wire work
 (``python3 benches/lane.py loop``, schematic, model from schematic block
 runs; 4.8 minutes of wall time and 10 CPU minutes on a shared machine).
 
@@ -238,22 +237,22 @@ runs; 4.8 minutes of wall time and 10 CPU minutes on a shared machine).
    :header-rows: 1
 
    * - Figure
-     - tt
-     - tt, up and down swapped at the pump
+     - tt, run at 0bf99a6
+     - tt, up and down swapped at the pump, earlier cells
    * - band / code, Kp (ppm a net vote)
-     - 1 / 143, 744
+     - 1 / 186, 693
      - 1 / 143, 744
    * - start phase early / late (UI)
-     - -0.291 / +0.310
+     - -0.306 / +0.295
      - -0.291 / +0.310
    * - slope early / late (UI a bit)
-     - +0.00087 / -0.00183
+     - +0.00091 / -0.00156
      - -0.00179 / +0.00086
    * - slope difference, lane / model (UI a bit)
-     - 0.00270 / 0.00272
+     - 0.00247 / 0.00253
      - -0.00265 / 0.00273
    * - polarity ratio, 0.7 to 1.3
-     - 0.99
+     - 0.98
      - -0.97
 
 4. Block results
@@ -443,7 +442,7 @@ same ``signoff run`` as section 3, at each corner. Kp, RP·CR, the latency
 and the sampling delay come from the runs named in section 6 of the model
 notes.
 
-.. list-table:: Model figures (model bench under signoff run at a4ca032, model from schematic block simulations)
+.. list-table:: Model figures (model bench under signoff run at 0bf99a6, model from schematic block simulations)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -456,52 +455,58 @@ notes.
      - yes
      - yes
    * - largest DAC step (ppm), at most 1000
-     - 637
-     - 582
-     - 650
+     - 676
+     - 617
+     - 702
    * - bands and DAC cover (GHz), 3.8 to 4.2 needed
-     - 3.482 to 4.601
-     - 3.383 to 4.359
-     - 3.650 to 4.853
+     - 3.234 to 4.782
+     - 3.263 to 4.644
+     - 3.236 to 4.855
    * - f(band, code) against 16 direct transients (ppm), at most 250
-     - 106
-     - 162
-     - 106
+     - 63.0
+     - 69.7
+     - 54.0
    * - Kp (ppm per net vote)
-     - 744
-     - 637
-     - 843
+     - 694
+     - 639
+     - 736
    * - RP·CR / latency (UI)
-     - 2.80 / 6.54
-     - 3.60 / 7.18
-     - 2.14 / 6.24
+     - 2.90 / 6.69
+     - 3.70 / 7.17
+     - 2.21 / 6.40
    * - effective sampling delay (UI)
      - 0.132
      - 0.151
      - 0.119
    * - deterministic eye at the sampler inputs, height / width
-     - 377 mV / 0.936 UI
-     - 370 mV / 0.943 UI
-     - 357 mV / 0.930 UI
+     - 381 mV / 0.943 UI
+     - 377 mV / 0.947 UI
+     - 360 mV / 0.938 UI
    * - drift over 64 identical bits (UI), at most 0.1; errors
-     - 0.037; 0
-     - 0.033; 0
+     - 0.040; 0
+     - 0.035; 0
      - 0.042; 0
+   * - ring against vdd at the lock point, +5 / -5 mV (ppm/mV), at most 100
+     - 239.8 / 240.2
+     - 247.1 / 254.0
+     - 265.3 / 269.3
+   * - drift at the extreme Kp with a 5 mV step (UI), at most 0.1; errors
+     - 0.125; 0
+     - 0.120; 0
+     - 0.130; 0
    * - timing margin at 1e-12 (UI), stretch 0.2
-     - 0.630
-     - 0.669
-     - 0.614
+     - 0.667
+     - 0.675
+     - 0.636
    * - training at ±5000 ppm, worse (us), at most 50; every training passed
-     - 23.71
-     - 23.35
-     - 22.94
+     - 23.31
+     - 23.72
+     - 23.31
 
 The error rate behind the timing margin is an estimate of the model, with
 0.01 UI rms random jitter and 1 mV rms noise at the sampler inputs; the
 margin also deducts the loop's dither, the plan's sampler aperture (0.05
-UI) and its clock spacing error (2 × 1.5 ps), which are not measured. Kp at
-ff is above the 800 ppm of the drift budget, and drift there still meets
-its row. A training that does not pass, at any offset, ends the model
+UI) and its clock spacing error (2 × 1.5 ps), which are not measured. A training that does not pass, at any offset, ends the model
 bench with its state and cause, so the training row is judged only on
 trainings that reached LOCKED. The sampler clock load that the ring's runs
 carry is 1.28 fF since the measurement of the pin's charge was corrected
@@ -509,7 +514,7 @@ carry is 1.28 fF since the measurement of the pin's charge was corrected
 the direct error by 15 ppm at tt and ss. ``doc/plots/training_tt.png``
 shows the band and code of the three trainings at tt against time. Every
 run of the model bench draws its trainings into its own run folder, and
-this plot is the one of the run at a4ca032.
+this plot is the one of the run at 0bf99a6.
 ``doc/plots/bathtub_ss.png`` shows the statistical eye's error rate against
 the sampling phase at ss, from ``make bathtub CORNER=ss`` (the model bench
 at ss, model estimate): the margin at 1e-12 is 0.67 UI with 0.01 UI rms
@@ -525,12 +530,13 @@ the direct transients, so a circuit fault of the frequency path can rerun
 it at one corner. The pump run is kept for its resting current, which joins
 the sources at VRING. Its Kp and RP·CR are not used here, and it took 19 to
 31 CPU seconds, during which the third source sweep waited for a worker.
-The table below gives the bench at tt in the sign-off run at a4ca032,
+The table below gives the bench at tt in the sign-off run at 0bf99a6,
 and in the same run's fault group on a copy with
 ``tests/faults/dac_binary_select_swapped.patch`` applied, in which the
 2 LSB and 4 LSB binary cells of the DAC take each other's select lines
 (model, from schematic block runs). Outside CI, on its own with three runs
-at once, the bench took 6.2 minutes of wall time and 13.6 CPU minutes.
+at once, the bench took 6.2 minutes of wall time and 13.6 CPU minutes
+before the stairs' holds went from 0.9 to 1.2 ns.
 
 .. list-table:: Frequency table at tt (table bench, model from schematic block runs)
    :header-rows: 1
@@ -542,11 +548,11 @@ at once, the bench took 6.2 minutes of wall time and 13.6 CPU minutes.
      - yes
      - no
    * - largest DAC step (ppm)
-     - 637
-     - 1907
+     - 676
+     - 2015
    * - bands and DAC cover (GHz)
-     - 3.482 to 4.601
-     - 3.482 to 4.601
+     - 3.234 to 4.782
+     - 3.234 to 4.782
 
 With the fault, the source sweep at 0.361 V stepped back by 3.0 LSB at
 every code whose three low bits go from 011 to 100, 32 steps in each band
@@ -1162,28 +1168,42 @@ built, and so are the supply, common-mode and extreme-drift rows and the
 mismatch run of the whole frequency path (section 10). Still open: the
 ring's supply sensitivity and the extreme drift that follows from it, the
 DAC's monotonicity and largest step at ff under mismatch, the pump's Kp
-sigma, the model's table at ss, the CML buffer's compression at 0.4 Vppd,
-and the time of ``.ci/run``. The design notes in
+sigma, the CML buffer's compression at 0.4 Vppd, and the time of
+``.ci/run``. The design notes in
 ``doc/notes/`` keep each design failure met, with its cause and fix, and
 ``doc/design_review.rst`` keeps the review findings with their covers.
 
 The oscillator's feed (bias block, band source, DAC and charge pump) and
 the CML buffer were then reworked for the supply, mismatch and common-mode
 budgets (section 10). The clean-clone run of ``.ci/run`` at commit 5c7897b
-on those cells took 84 minutes of wall time on 8 cores and about 560 CPU
-minutes, counting sweeps that ran beside it at the lowest priority for its
-first 53 minutes. Its spec group passed 40 of 44 items in 61 minutes: the
-lane at tt, ss and ff and at ss with doubled wires had no error in 127
-bits, with start phases of -0.010, +0.006, -0.013 and +0.018 UI and free
-runs within 197 ppm, and training took 23.3 to 23.6 us. Three failures are
-listed in ``signoff/pending`` (the supply row, the drift at the extreme Kp
-that follows from it, and the DAC's monotonicity at ff under mismatch), and
-one is not: the model's table missed the direct transients by 261 ppm at
-ss, against 250 (oscillator notes 18.5), so the run ended in SIGNOFF FAIL.
-All six planted faults were caught, in 23 minutes. Sections 3 and 5 still
-give the run at a4ca032 on the cells before the rework.
+on those cells ended in SIGNOFF FAIL, because the model's table missed the
+direct transients by 261 ppm at ss against 250. The stairs behind the
+model's ring curve were read before VRING had settled, and one F(I) for
+every band could not follow what the band and code add to the running ring;
+the stairs now hold 1.2 ns and each band has its own curve against the
+count's current (oscillator notes 18.5). The supply steps moved into the
+model bench, whose table they share, and the supply bench, which made the
+table a second time, was removed.
 
-In the clean-clone run of ``.ci/run`` at commit a4ca032 (cells as
+The clean-clone run of ``.ci/run`` at commit 0bf99a6 took 80 minutes
+of wall time on 8 cores and about 597 CPU minutes, counting ``make
+mismatch`` beside it at the lowest priority for its last 20 minutes (tests
+0.8, spec group 54.1, faults 25.1). Its spec group passed 41 of 44 items: the
+lane at tt, ss and ff and at ss with doubled wires had no error in 127
+bits, with start phases of -0.010, +0.013, -0.013 and +0.026 UI and free
+runs within 401 ppm; the model's table lay within 63, 70 and 54 ppm of
+the direct transients; training took 23.3 to 23.7 us. The three failures
+are listed in ``signoff/pending``: the supply row (240, 254 and 269 ppm/mV),
+the drift at the extreme Kp that follows from it (0.125, 0.120 and
+0.130 UI), and the DAC's monotonicity at ff under mismatch. All six planted faults were caught: the logic's vote sign (logic_bench 7),
+the DAC's unit select (dac_current_monotonic 0 at every corner), the DAC's
+binary select lines (model_table_monotonic 0), the pump's up and down
+swapped (lane_loop_polarity -0.97), the sampler trim's sign
+(lane_sampler_offset 80 to 122 mV) and the flow's input delay edge
+(flow_setup_slow -69.4 ps).
+The verdict was SIGNOFF OPEN.
+
+Before that, in the clean-clone run of ``.ci/run`` at commit a4ca032 (cells as
 they stood before the rework of section 10) all 33 rows of the spec group passed: the
 lane at tt, ss and ff and at ss with doubled wire loads, the loop row
 (0.99), the table row, the flow's five rows, and the model and block rows.
@@ -1336,16 +1356,16 @@ is a diode stack carrying a copy of the pump's own 10 uA, and its
 references, tails and output device are cascoded on a vdd-referenced gate.
 What remains is the output stacks' own drain conductance into VRING.
 
-The supply bench (``benches/lane.py supply``, row ``supply_ppm_per_mv``)
-takes the band and code of the model's lock point at its corner and runs
-the loaded oscillator with bias, band source, DAC, resting pump and ring on
-vdd and the clock buffers on a supply of their own. vdd steps by +5 mV and,
-in a second run, by -5 mV with a 10 ps edge, and the frequency is read from
-3 ns after release up to the step and from 2 ns after the step, when the
-feed has settled within 20 ppm. The table gives the CI run at 5c7897b
-(schematic) and the same bench on the cells before the rework.
+The model bench (row ``supply_ppm_per_mv``) takes the band and code of its
+own lock point at its corner and runs the loaded oscillator with bias,
+band source, DAC, resting pump and ring on vdd and the clock buffers on a
+supply of their own. vdd steps by +5 mV and, in a second run, by -5 mV
+with a 10 ps edge, and the frequency is read from 3 ns after release up to
+the step and from 2 ns after the step, when the feed has settled within
+20 ppm. The table gives the CI run at 0bf99a6 (schematic) and the supply
+bench that made the same runs before on the cells before the rework.
 
-.. list-table:: Ring frequency against vdd at the model's lock point (supply bench, schematic)
+.. list-table:: Ring frequency against vdd at the model's lock point (model bench, schematic)
    :header-rows: 1
 
    * - Figure
@@ -1354,7 +1374,7 @@ feed has settled within 20 ppm. The table gives the CI run at 5c7897b
      - ff
    * - band / code of the model's lock point
      - 1 / 185
-     - 1 / 212
+     - 1 / 211
      - 1 / 167
    * - +5 mV step (ppm/mV)
      - +239.8
@@ -1392,7 +1412,8 @@ the band source, the DAC and the charge pump, counts every code of every
 band into a held VRING, turns the currents into frequency on the loaded
 ring's own F(I), and takes each seed's Kp from its pump's current per net
 vote at the ring's VRING at 4 GHz. CI runs eight seeds a corner. The table
-gives the CI run at 5c7897b (schematic).
+gives the CI run at 0bf99a6 (schematic); every figure is as in the run at
+5c7897b, since neither the cells nor the bench's own staircase changed.
 
 .. list-table:: Eight fixed seeds of mismatch (dac_mismatch bench, schematic)
    :header-rows: 1
@@ -1514,8 +1535,14 @@ ring's gain at 4 GHz, schematic).
 The model bench judges drift at the extreme Kp as well as at the corner's
 own (rows ``drift_extreme`` and ``drift_extreme_errors``): Kp at 0.954 and
 1.038 times the corner's with 3σ of the pump's 7.1 % either way, and the
-ring stepped by 5 mV at the measured 265 ppm/mV two bits before the
-64 identical bits. In the CI run at 5c7897b the model drifted 0.126, 0.124 and 0.134 UI at tt, ss and ff with no error, against 0.1 UI, while the specification's drift row at the corner's own Kp read 0.040, 0.035 and 0.041 UI. Over identical bits the proportional path is idle and the phase runs open loop at the frozen code's error plus the step, so the extreme drift follows from the supply sensitivity and stands in ``signoff/pending`` with it.
+ring stepped by 5 mV at the corner's own measured supply sensitivity two
+bits before the 64 identical bits. In the CI run at 0bf99a6 the model
+drifted 0.125, 0.120 and 0.130 UI at tt, ss and ff with no error, against
+0.1 UI, while the specification's drift row at the corner's own Kp read
+0.040, 0.035 and 0.042 UI. Over identical bits the proportional path is
+idle and the phase runs open loop at the frozen code's error plus the step,
+so the extreme drift follows from the supply sensitivity and stands in
+``signoff/pending`` with it.
 
 10.4 Transmitter common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -564,15 +564,16 @@ figure and attempts.
        band source and DAC take 160 uA straight into their reference
        diodes, so three mirrors follow vdd instead of six. The pump's
        VREF comes from its own current, and its references, tails and
-       output are cascoded. The ring now moves 239, 252 and 265 ppm/mV
-       at tt, ss and ff. The budget of 100 ppm/mV is still missed after
+       output are cascoded. The ring now moves 240, 254 and 269 ppm/mV
+       at tt, ss and ff (clean-clone CI run at 0bf99a6). The budget of 100 ppm/mV is still missed after
        three attempts (stacks, cascodes that do not fit at ss, a servoed
        reference drain that rang and stopped the ring's start at ff),
        and stands in signoff/pending.
-     - The supply bench and its row ``supply_ppm_per_mv`` at every corner
-       (the loaded oscillator at the model's lock point, vdd stepped
-       5 mV either way); ``make supply-step`` runs the lane at tt and ss
-       with the step at checked bit 40.
+     - The row ``supply_ppm_per_mv`` at every corner, on the loaded
+       oscillator at the model's lock point with vdd stepped 5 mV either
+       way (first its own supply bench, now two runs of the model bench,
+       which made the same table); ``make supply-step`` runs the lane at
+       tt and ss with the step at checked bit 40.
    * - H2
      - +1σ on each of 24 reference-chain devices gave a band and DAC
        current sigma of 12.2 %, so about one lane in four missed
@@ -605,15 +606,16 @@ figure and attempts.
      - Every device whose drain-source voltage follows vdd counts: the
        PMOS outputs into VRING, the pump's references and output, and
        VREF.
-     - The supply bench steps the whole feed (bias, band source, DAC,
-       pump at rest and ring), so every such device is in its figure.
+     - The model bench's supply steps move the whole feed (bias, band
+       source, DAC, pump at rest and ring), so every such device is in
+       the figure.
    * - G2
      - A 10 mV step added 1000 ppm to a frozen code's 700, above what
        2·Kp holds.
      - serious
      - The step is 5 mV, and drift is judged on the model at the extreme
        Kp (corner, crossing and 3σ) with the step two bits before the
-       64 identical bits, at the ring's measured sensitivity.
+       64 identical bits, at the corner's own measured sensitivity.
      - The rows ``drift_extreme`` and ``drift_extreme_errors`` on the
        model bench at every corner.
 

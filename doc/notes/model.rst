@@ -196,12 +196,16 @@ times 0.954 (1 - 3 x 0.071) and 1.038 (1 + 3 x 0.071). The factors 0.954 and
 1.038 are the reworked pump's widest settings against their corner (608
 against 637 ppm at ss and 0 C, 762 against 734 at ff with 105 C and
 0.665 V; the passive crossings lie between), and 0.071 is the pump's Kp
-sigma of mismatch at ff (pump notes). At each extreme the ring's frequency steps by
-1325 ppm up and, in another run, down two bits before the identical bits,
-and the worst of the eight runs is reported. The step is 5 mV at the
-ring's largest measured sensitivity, 265 ppm/mV at ff (239 at tt and 252 at
-ss, supply bench, schematic), and not at the budget's 100 ppm/mV, which the
-lane misses (signoff/pending). At the budget's 500 ppm the nominal loop
+sigma of mismatch at ff (pump notes). At each extreme the ring's frequency steps
+up and, in another run, down two bits before the identical bits, and the
+worst of the eight runs is reported. The step is 5 mV at the corner's own
+sensitivity, which the model bench measures on the loaded oscillator at its
+lock point with vdd stepped 5 mV either way (the larger of the two; 240,
+254 and 269 ppm/mV at tt, ss and ff in the CI run at 0bf99a6, schematic),
+and not at the budget's 100 ppm/mV, which the lane misses
+(signoff/pending). Until commit 0bf99a6 the step was a fixed 1325 ppm,
+5 mV at the largest sensitivity then measured (265 ppm/mV at ff) by a
+supply bench of its own that made the model's table a second time. At the budget's 500 ppm the nominal loop
 parameters drift 0.072 UI, and at 1325 ppm 0.119 UI with no error
 (``model.bench.drift_extreme`` on ``LoopParams.nominal()``), because the
 proportional path is idle over identical bits and the phase runs open loop

@@ -714,8 +714,9 @@ one first and shares one operating point between its two runs.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The present cells give 857 ppm/mV at tt against the budget's 100 ppm/mV
-(``SIGNOFF_CORNER=tt python3 benches/lane.py supply``, schematic, at the
-model's lock point band 1 code 142, 4.00066 GHz): +852 ppm/mV for the +5 mV
+(the supply bench of that time, ``SIGNOFF_CORNER=tt python3 benches/lane.py
+supply``, since folded into the model bench, schematic, at the model's lock
+point band 1 code 142, 4.00066 GHz): +852 ppm/mV for the +5 mV
 step and +857 ppm/mV for the -5 mV step, and 854 ppm/mV in the 16 ns run
 above. The bench took 17.7 CPU minutes, 12 of them for the model's table and
 2.7 for each step run. The band, DAC and pump currents
