@@ -1326,8 +1326,50 @@ each point's band, code and VRING instead of the current sensed in the
 stairs (model notes, section 2). Read that way, the CI run's own sources
 and direct transients with new stairs gave 70, 63 and 54 ppm at ss, tt and
 ff, from 261, 196 and 186. The model bench on the changed tree gave
-69.7 ppm at ss and 63.0 ppm at tt (``SIGNOFF_CORNER=ss python3 -m
-model.bench --workers 3``, schematic block runs), with Kp 639 and 694 ppm
-against 638 and 693 before. The longer holds cost about a third more
+69.7, 63.0 and 54.0 ppm at ss, tt and ff (``SIGNOFF_CORNER=ss python3 -m
+model.bench --workers 3``, schematic block runs), with Kp 639, 694 and
+736 ppm against 638, 693 and 735 before, and the clean-clone CI run at
+0bf99a6 gave the same figures. The longer holds cost about a third more
 of each staircase run.
 
+
+18.6 DAC monotonic under mismatch at ff: six-high stacks (second attempt, not merged)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row ``dac_mismatch_monotonic`` fails at ff: in the CI runs at 5c7897b
+and 0bf99a6 one of the eight seeds steps back by 0.12 LSB, with a DNL
+sigma of 0.35 LSB over the seeds (dac_mismatch bench, schematic). At a
+step from a binary code x111 to the next thermometer unit, the unit and the
+three binary cells switch, and at one density their current errors add as
+about 8, 5.7, 4 and 2.8 times the 32-fin unit's relative sigma, so the
+unit dominates. The first attempt, 32 fins a unit instead of 24, gained
+little, because the lower density raised gm/I about as much as the area
+cut the threshold sigma (section 18.1).
+
+The second attempt keeps the fins and the density and doubles each
+same-gate stack of the DAC from three devices to six: reference, units and
+binary cells alike, so the ratios stay and each composite device is twice
+as long. On a scratch copy with that change only:
+
+- Eight seeds at ff (``SIGNOFF_CORNER=ff python3 benches/dac_mismatch.py
+  --seeds 8 --workers 3``, schematic): every seed monotonic, smallest step
+  +0.198 LSB (from -0.123), DNL sigma 0.197 LSB (from 0.352), largest
+  step 964 ppm (from 1127, so the stretch row ``dac_step_mismatch`` would
+  be met at ff), cover 3.270 to 4.786 GHz, Kp 671 to 774 ppm as before.
+- Nominal DAC at ff (``benches/dac.py``, schematic): monotonic, but the
+  steps ran 0.71 to 1.29 LSB with the count's holds of 0.6 ns a
+  thermometer step and 0.3 ns a binary step, against 0.96 to 1.05 LSB on
+  the three-high cells. With holds of 1.5 and 0.6 ns the six-high cells
+  gave 0.987 to 1.007 LSB (DNL 0.013 LSB). The doubled gate area of the
+  units and reference (about 8600 fins on the gate line instead of 4400)
+  slows the line after the select lines switch, so the count reads a code
+  before it has settled.
+
+So the stacks meet the mismatch rows at ff on the block bench, at the
+price of slower code steps. Landing them needs the count's holds of the
+model and the DAC benches lengthened (about twice the sources runs' time
+in every model build), the headroom of the six-high units at ss with VRING
+at the top of the cover, the start-up deck and the model's table at every
+corner, and a clean-clone CI run. The whole CI of this session had already
+run when the attempt was made, so the change is not merged and the row
+stays open with two recorded attempts.
