@@ -706,12 +706,23 @@ def ring(folder, header, vdd):
     return np.array(current), np.array(frequency), np.array(voltage)
 
 
+# One deck with the pumps of all 64 seeds and the nominal ran at tt for 26
+# CPU minutes and 38 minutes of wall time without finishing, where the nine
+# of CI took under a minute, so the pumps run in decks of at most nine: the
+# nominal and CI's eight seeds stay one deck.
+PUMP_SEEDS = 9
+
+
 def pump(folder, header, seeds, devices, level):
     """Ring current per net vote of each seed's pump at VRING held at level (A)."""
-    folder = Path(folder) / "pump"
-    log = blocks.simulate(pump_deck(header, seeds, devices, level), folder, "pump")
-    check_offsets(log, seeds, devices)
-    return pump_slopes(log, len(seeds))
+    slopes = []
+    for index, start in enumerate(range(0, len(seeds), PUMP_SEEDS)):
+        group = seeds[start:start + PUMP_SEEDS]
+        run_folder = Path(folder) / ("pump" if index == 0 else f"pump{index}")
+        log = blocks.simulate(pump_deck(header, group, devices, level), run_folder, "pump")
+        check_offsets(log, group, devices)
+        slopes.append(pump_slopes(log, len(group)))
+    return np.concatenate(slopes)
 
 
 def ring_and_pump(folder, header, vdd, seeds, devices):

@@ -470,6 +470,40 @@ def test_missing_or_garbled_pump_value_fails():
         bench.pump_slopes(pump_log([2.0e-6]).replace("pump_1_p2 = ", "pump_1_p2 = nan "), 1)
 
 
+def grouped_pump_runs(monkeypatch, seeds, slope_of):
+    """bench.pump() on a stub simulator whose log gives each seed slope_of(seed);
+    returns the slopes and the (folder, seeds) of each deck."""
+    decks = []
+
+    def fake_deck(header, group, devices, level):
+        return group
+
+    def fake_simulate(group, folder, name):
+        decks.append((Path(folder).name, list(group)))
+        return pump_log([slope_of(seed) for seed in group])
+
+    monkeypatch.setattr(bench, "pump_deck", fake_deck)
+    monkeypatch.setattr(bench.blocks, "simulate", fake_simulate)
+    monkeypatch.setattr(bench, "check_offsets", lambda log, group, devices: None)
+    return bench.pump("/tmp/run", "/tmp/header.spice", seeds, [], 0.36), decks
+
+
+def test_pump_runs_in_decks_of_nine_in_seed_order(monkeypatch):
+    # unequal slopes, so a lost or reordered deck shows
+    seeds = [None] + list(range(1, 21))
+    found, decks = grouped_pump_runs(monkeypatch, seeds, lambda seed: (2.0 + 0.01 * (seed or 0)) * 1e-6)
+    assert [name for name, _ in decks] == ["pump", "pump1", "pump2"]
+    assert [len(group) for _, group in decks] == [9, 9, 3]
+    assert found == pytest.approx([(2.0 + 0.01 * (seed or 0)) * 1e-6 for seed in seeds], rel=1e-6)
+
+
+def test_pump_of_the_nominal_and_eight_seeds_is_one_deck(monkeypatch):
+    seeds = [None] + list(range(1, 9))
+    found, decks = grouped_pump_runs(monkeypatch, seeds, lambda seed: 2.2e-6)
+    assert decks == [("pump", seeds)]
+    assert found.shape == (9,)
+
+
 def test_gain_and_current_at_a_known_frequency():
     gain = power_gain()
     current = gain.current_at(4.1e9)
