@@ -1401,7 +1401,12 @@ left with VRING at the top of the cover, and a reference drain servoed to a
 fixed level met 20 to 26 ppm/mV on the held sources but rang after every
 code and band step and stopped the ring's start at ff (oscillator notes 18).
 ``make supply-step`` runs the whole lane at tt and ss with vdd stepped by
-5 mV at checked bit 40 (``doc/supply_step.rst``).
+5 mV at checked bit 40 (``doc/supply_step.rst``). On the cells and benches
+of commit 0bf99a6 (run from the tree at 808a438, which changed documents
+only) the lane had no error in 127 bits at either corner, and the data
+sampling phase moved by at most 0.040 UI at tt and 0.045 UI at ss after
+the step, from +0.003 to -0.033 UI and from -0.020 to -0.062 UI over the
+last 16 checked bits (lane bench, schematic; about 99 CPU minutes for both).
 
 10.2 Mismatch of the frequency path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1483,7 +1488,26 @@ output device, whose cascode has no headroom left at ss (pump notes).
 
 ``make mismatch`` runs 64 seeds at tt, ss and ff and writes
 ``doc/mismatch.rst`` with the seeds that miss cover, monotonicity, the
-1000 ppm step or the Kp window.
+1000 ppm step or the Kp window. Its run at commit ea8852a (the cells of
+0bf99a6; the bench then ran its pumps in decks of nine, since one deck of
+all 65 had not finished in 38 minutes) gave, on the schematic:
+
+- tt: every seed monotonic, cover at worst 3.294 to 4.710 GHz, Kp 593 to
+  773 ppm; 12 of 64 seeds miss, 10 on the 1000 ppm step alone (largest
+  1176 ppm) and 2 on the step and a Kp below 600 ppm.
+- ss: every seed monotonic, cover at worst 3.306 to 4.597 GHz, largest
+  step 966 ppm; 7 of 64 seeds miss, all on Kp (lowest 566 ppm).
+- ff: the run failed and gives no figure. One seed's ring current at the
+  top of the cover (2.853 mA) lies past the bench's staircase, which
+  reaches 2.835 mA with its margin, so its frequency could not be read. The
+  staircase's top point must reach further before ff can be counted.
+
+So on 64 seeds the frequency path covers 3.8 to 4.2 GHz with margin and is
+monotonic at tt and ss, while the largest step and the Kp window miss on a
+fifth and a ninth of the seeds at tt and ss: the step through the DAC
+unit's and binary cells' sigma (signoff/pending, row-dac_step_mismatch),
+Kp through the pump's Kp sigma of 4.6 to 7.1 % (signoff/pending,
+pump-kp-mismatch).
 
 10.3 Cover and Kp
 ~~~~~~~~~~~~~~~~~
