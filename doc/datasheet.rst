@@ -1620,6 +1620,10 @@ rework.
 
 Margins and gains are the worst over the three line levels. The samplers'
 trim step stays within 2 to 4 mV over each corner's output common mode
-(sampler bank runs, schematic, front end notes 10). ``make cm-range`` runs
-the whole lane at ss with the line at 0.40 and at 0.50 V
-(``doc/cm_range.rst``).
+(sampler bank runs, schematic, front end notes 10). ``make cm-range`` ran
+the whole lane at ss with the line at 0.40 and at 0.50 V on the tree of
+eded46c (transistors, schematic, model calibration). Both runs were free
+of errors over 127 checked bits, with eyes of 369.9 mV and 0.906 UI at
+0.40 V and 347.8 mV and 0.908 UI at 0.50 V, and every sampler within
+2.19 mV after trim (the lane over the transmitter common mode, generated
+table in ``doc/cm_range.rst``).
