@@ -1625,5 +1625,5 @@ the whole lane at ss with the line at 0.40 and at 0.50 V on the tree of
 eded46c (transistors, schematic, model calibration). Both runs were free
 of errors over 127 checked bits, with eyes of 369.9 mV and 0.906 UI at
 0.40 V and 347.8 mV and 0.908 UI at 0.50 V, and every sampler within
-2.19 mV after trim (the lane over the transmitter common mode, generated
-table in ``doc/cm_range.rst``).
+2.19 mV after trim (generated table "Lane over the transmitter common
+mode").
