@@ -436,7 +436,7 @@ response, the eight samplers' offsets under the lane's mismatch seeds, their
 trim transfer and their effective sampling delay. From these it gives the
 ring's f(band, code), the deterministic and statistical eyes and a
 phase-domain loop on which the logic is trained. Its method is written up
-in ``doc/notes/model.rst``. The figures below come from the model bench
+in the model design notes. The figures below come from the model bench
 (``python3 benches/lane.py model``, the job of ``make model``) under the
 same ``signoff run`` as section 3, at each corner. Kp, RP·CR, the latency
 and the sampling delay come from the runs named in section 6 of the model
@@ -1169,9 +1169,9 @@ mismatch run of the whole frequency path (section 10). Still open: the
 ring's supply sensitivity and the extreme drift that follows from it, the
 DAC's monotonicity and largest step at ff under mismatch, the pump's Kp
 sigma, the CML buffer's compression at 0.4 Vppd, and the time of
-``.ci/run``. The design notes in
-``doc/notes/`` keep each design failure met, with its cause and fix, and
-``doc/design_review.rst`` keeps the review findings with their covers.
+``.ci/run``. The design notes keep each design failure met, with its
+cause and fix, and the design review keeps the review findings with their
+covers.
 
 The oscillator's feed (bias block, band source, DAC and charge pump) and
 the CML buffer were then reworked for the supply, mismatch and common-mode
@@ -1233,8 +1233,8 @@ sampler and start-up benches at ss with the wire loads as estimated
 (wire = 1) and doubled (wire = 2), and ``make ss0c`` the start-up, sampler
 and lane benches at ss with 0.665 V and 0 C, where temperature inversion
 can make the ring and the samplers slower than at 105 C. Both write a table
-into ``doc/`` with ``benches/margins.py``, which names every run:
-``doc/wire_margins.rst`` and ``doc/ss0c.rst``. The wire-load table, made on
+into the documents with ``benches/margins.py``, which names every run:
+"Margins with doubled wire loads" and "The slow corner at 0 C". The wire-load table, made on
 the cells as committed with this datasheet (128 CPU minutes), is repeated
 below; the lane figures come from the schematic, those marked model from
 the model bench's model built from schematic block runs at that setting.
@@ -1338,7 +1338,7 @@ schematic) the lane trained to band 3 code 126 and carried its 127 bits
 with no error: free-running error 554 ppm, start phase 0.020 UI, eye 384 mV
 / 0.900 UI (model 406 mV / 0.943 UI), 0.162 pJ/bit. The ring started
 1.601 ns after release, and the worst of the 64 samplers after trim was
-2.25 mV. The table is ``doc/ss0c.rst``.
+2.25 mV. The table is "The slow corner at 0 C".
 
 10. Supply, mismatch and common mode
 ------------------------------------
@@ -1401,7 +1401,7 @@ left with VRING at the top of the cover, and a reference drain servoed to a
 fixed level met 20 to 26 ppm/mV on the held sources but rang after every
 code and band step and stopped the ring's start at ff (oscillator notes 18).
 ``make supply-step`` runs the whole lane at tt and ss with vdd stepped by
-5 mV at checked bit 40 (``doc/supply_step.rst``). On the cells and benches
+5 mV at checked bit 40 (generated table "Lane with a supply step"). On the cells and benches
 of commit 0bf99a6 (run from the tree at 808a438, which changed documents
 only) the lane had no error in 127 bits at either corner, and the data
 sampling phase moved by at most 0.040 UI at tt and 0.045 UI at ss after
@@ -1486,8 +1486,8 @@ output device, whose cascode has no headroom left at ss (pump notes).
      - 4.6 %
      - 7.1 %
 
-``make mismatch`` runs 64 seeds at tt, ss and ff and writes
-``doc/mismatch.rst`` with the seeds that miss cover, monotonicity, the
+``make mismatch`` runs 64 seeds at tt, ss and ff and writes the table
+"DAC and pump mismatch" with the seeds that miss cover, monotonicity, the
 1000 ppm step or the Kp window. Its run at commit ea8852a (the cells of
 0bf99a6; the bench then ran its pumps in decks of nine, since one deck of
 all 65 had not finished in 38 minutes) gave, on the schematic:

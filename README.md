@@ -37,7 +37,7 @@ at the lowest priority for its last 20 minutes) and ended in SIGNOFF OPEN: every
 is listed in `signoff/pending`. The lane figures are schematic (transistor)
 simulation, the model figures come from the model built from schematic
 block simulations at the same corner, and the flow's from its extracted
-layout. `doc/datasheet.rst` gives every figure.
+layout. The datasheet gives every figure.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -108,13 +108,13 @@ eight fixed seeds.
 `make bathtub CORNER=ss` the model's bathtub plot at one corner. Five
 sweeps run outside CI and write their tables into `doc/`, failures too:
 `make wire-margins` runs the model, lane, sampler and start-up benches at ss
-with the wire loads as estimated and doubled (`doc/wire_margins.rst`),
+with the wire loads as estimated and doubled ("Margins with doubled wire loads"),
 `make ss0c` the start-up, sampler and lane benches at ss and 0 C
-(`doc/ss0c.rst`), `make mismatch` 64 seeds of mismatch on bias, band
-source, DAC and pump at tt, ss and ff (`doc/mismatch.rst`), `make cm-range`
+("The slow corner at 0 C"), `make mismatch` 64 seeds of mismatch on bias, band
+source, DAC and pump at tt, ss and ff ("DAC and pump mismatch"), `make cm-range`
 the lane at ss with the transmitter's common mode at 0.40 and 0.50 V
-(`doc/cm_range.rst`), and `make supply-step` the lane at tt and ss with vdd
-stepped by 5 mV at checked bit 40 (`doc/supply_step.rst`).
+("Lane over the transmitter common mode"), and `make supply-step` the lane at tt and ss with vdd
+stepped by 5 mV at checked bit 40 ("Lane with a supply step").
 
 ## 4 Layout of the project
 
