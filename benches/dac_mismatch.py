@@ -84,8 +84,11 @@ CHECKED_LEVEL = 31
 # is a quadratic in ln I over the four points. The two points without the
 # bench current tie the sources' current into the held VRING to the ring
 # current (the resting pump's current and the sources' fall with VRING)
-# on a line, which lay within 2.2 uA of band 3 code 255 at tt.
-RING_STEPS = ((0, 0, -0.5e-3), (0, 0, 0.0), (0, 255, 0.0), (0, 255, 0.9e-3))
+# on a line, which lay within 2.2 uA of band 3 code 255 at tt. With 0.9 mA
+# beside the top, one seed of 64 at ff ran 2.853 mA at band 3 code 255,
+# past the 2.835 mA that the staircase reached with its margin, so the top
+# point takes 1.1 mA.
+RING_STEPS = ((0, 0, -0.5e-3), (0, 0, 0.0), (0, 255, 0.0), (0, 255, 1.1e-3))
 RING_EDGE = 50e-12
 # The lowest point runs near 2.7 GHz, where two rising edges of each clock
 # need more than the 0.65 ns that a step reads, so it comes first and is

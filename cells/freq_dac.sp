@@ -79,12 +79,18 @@ Cw_up  up  vss {0.15f*wire}
 * --------------------------------------------------------------------------
 
 .subckt freq_dac_unit on_b bias vring vdd vss
-* three in series, 32 fins: 11.8 uA at 0.37 uA per fin. The low density
-* leaves the drain device 85 mV above saturation at ss with vring at the
-* top of the cover (0.40 V), where 16 fins left 46 mV.
+* six in series, 32 fins: 11.8 uA at 0.37 uA per fin. Six in series at
+* the density of three halve the threshold variance, so the unit's sigma
+* falls from 2.0 to 1.3 % at ss and the DNL sigma at ff from 0.35 to 0.20
+* LSB (mismatch_tb and dac_mismatch bench, schematic). The drain device
+* keeps 56 mV over saturation at ss with vring at 0.38 V and 37 mV at the
+* top of the cover (0.40 V), where three in series kept 85 mV.
 Nsrc1 src_s1 bias vdd vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
 Nsrc2 src_s2 bias src_s1 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
-Nsrc3 drain bias src_s2 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
+Nsrc3 src_s3 bias src_s2 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
+Nsrc4 src_s4 bias src_s3 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
+Nsrc5 src_s5 bias src_s4 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
+Nsrc6 drain bias src_s5 vdd pmos_lvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14 pdej=9.32e-07 psej=9.32e-07
 * steered, never switched off, so the stack stays biased and settles fast
 Xon on_b on vdd vss freq_dac_inv
 * slvt, as many fins as the stack: 4 fins dropped 50 mV with vring at
@@ -94,6 +100,9 @@ Ndump vss   on   drain vdd pmos_slvt l=20n nfin=32 adej=2.944e-14 asej=2.944e-14
 
 Cw_src_s1 src_s1 vss {0.15f*wire}
 Cw_src_s2 src_s2 vss {0.15f*wire}
+Cw_src_s3 src_s3 vss {0.15f*wire}
+Cw_src_s4 src_s4 vss {0.15f*wire}
+Cw_src_s5 src_s5 vss {0.15f*wire}
 Cw_drain drain  vss {0.15f*wire}
 Cw_on    on     vss {0.15f*wire}
 .ends
@@ -104,15 +113,18 @@ Cw_on    on     vss {0.15f*wire}
 
 .subckt freq_dac code7 code6 code5 code4 code3 code2 code1 code0 vring bias vdd vss
 
-* reference, three in series of 434 fins: 160 uA from the bias block's
-* sink at 5 % above the units' density, 1.50 uA per LSB, which keeps the
+* reference, six in series of 434 fins, as the units: 160 uA from the bias block's
+* sink at 5 % above the units' density, 1.48 uA per LSB at tt, which keeps the
 * largest step near 670 ppm at the lowest ring current. The sink drives the unit
-* gates directly, so no local copy adds its error or its supply gain, and
-* 160 uA settles the 4400 fins of gate about as fast as the old 80 uA copy
-* settled 1800.
+* gates directly, so no local copy adds its error or its supply gain. Six
+* in series put about 8600 fins on the line, twice as many as three, and a
+* thermometer step settles within 0.02 LSB only after about 1.5 ns.
 Nref1 ref_s1 bias vdd vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
 Nref2 ref_s2 bias ref_s1 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
-Nref3 bias bias ref_s2 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
+Nref3 ref_s3 bias ref_s2 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
+Nref4 ref_s4 bias ref_s3 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
+Nref5 ref_s5 bias ref_s4 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
+Nref6 bias bias ref_s5 vdd pmos_lvt l=20n nfin=434 adej=3.993e-13 asej=3.993e-13 pdej=1.179e-05 psej=1.179e-05
 
 * row thermometer from code7 code6
 Xrow1n code7 code6 row1_b vdd vss freq_dac_nor2
@@ -209,21 +221,30 @@ Xbit0n code0 bit0_b vdd vss freq_dac_inv
 * 4 fins in the stack: 1 LSB
 Nbit01 bit0_s1 bias vdd vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Nbit02 bit0_s2 bias bit0_s1 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
-Nbit03 bit0_drain bias bit0_s2 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit03 bit0_s3 bias bit0_s2 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit04 bit0_s4 bias bit0_s3 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit05 bit0_s5 bias bit0_s4 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
+Nbit06 bit0_drain bias bit0_s5 vdd pmos_lvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Nbit0sw vring bit0_b bit0_drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Nbit0dump vss code0 bit0_drain vdd pmos_slvt l=20n nfin=4 adej=3.68e-15 asej=3.68e-15 pdej=1.76e-07 psej=1.76e-07
 Xbit1n code1 bit1_b vdd vss freq_dac_inv
 * 8 fins in the stack: 2 LSB
 Nbit11 bit1_s1 bias vdd vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Nbit12 bit1_s2 bias bit1_s1 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
-Nbit13 bit1_drain bias bit1_s2 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit13 bit1_s3 bias bit1_s2 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit14 bit1_s4 bias bit1_s3 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit15 bit1_s5 bias bit1_s4 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
+Nbit16 bit1_drain bias bit1_s5 vdd pmos_lvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Nbit1sw vring bit1_b bit1_drain vdd pmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Nbit1dump vss code1 bit1_drain vdd pmos_slvt l=20n nfin=8 adej=7.36e-15 asej=7.36e-15 pdej=2.84e-07 psej=2.84e-07
 Xbit2n code2 bit2_b vdd vss freq_dac_inv
 * 16 fins in the stack: 4 LSB
 Nbit21 bit2_s1 bias vdd vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 Nbit22 bit2_s2 bias bit2_s1 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
-Nbit23 bit2_drain bias bit2_s2 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nbit23 bit2_s3 bias bit2_s2 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nbit24 bit2_s4 bias bit2_s3 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nbit25 bit2_s5 bias bit2_s4 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
+Nbit26 bit2_drain bias bit2_s5 vdd pmos_lvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 Nbit2sw vring bit2_b bit2_drain vdd pmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 Nbit2dump vss code2 bit2_drain vdd pmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1.472e-14 pdej=5e-07 psej=5e-07
 

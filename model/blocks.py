@@ -293,8 +293,12 @@ SOURCE_BAND_TIME = 3e-9       # each band held at code 0, bands 3 to 0
 # table at tt, all of it after thermometer steps; with those held 0.6 ns
 # and the binary steps 0.3 ns, the table read within 0.034 LSB of it at tt
 # and ss, and the count takes 98 ns instead of 166 (sources runs, schematic).
-SOURCE_CODE_TIME = 0.3e-9     # each code reached by a binary LSB step
-SOURCE_SEGMENT_TIME = 0.6e-9  # each code reached by a thermometer step
+# The DAC's six-high stacks put about twice the gate on the bias line, which
+# then settles more slowly: at ff those holds read steps of 0.71 to 1.29
+# LSB, holds of 1.5 ns and 0.3 ns 0.89 to 1.07, and holds of 1.5 ns and
+# 0.6 ns 0.987 to 1.007 (DAC bench, schematic). The count takes 194 ns.
+SOURCE_CODE_TIME = 0.6e-9     # each code reached by a binary LSB step
+SOURCE_SEGMENT_TIME = 1.5e-9  # each code reached by a thermometer step
 BINARY_BITS = 3
 SOURCE_SAMPLE = (0.75, 0.95)  # part of each hold that is averaged
 SOURCE_EDGE = 40e-12

@@ -37,9 +37,9 @@ let base_mv   = 1e3*(v(xband.base_s1) - v(vring) - @n.xband.nbase2[vdssat])
 let band0_mv  = 1e3*(v(xband.band0_s1) - v(vring) - @n.xband.nband02[vdssat])
 let band1_mv  = 1e3*(v(xband.band1_s1) - v(vring) - @n.xband.nband12[vdssat])
 * DAC: drain devices of the unit and binary stacks
-let unit_mv   = 1e3*(v(xdac.xunit31.src_s2) - v(xdac.xunit31.drain) - @n.xdac.xunit31.nsrc3[vdssat])
-let bit0_mv   = 1e3*(v(xdac.bit0_s2) - v(xdac.bit0_drain) - @n.xdac.nbit03[vdssat])
-let bit2_mv   = 1e3*(v(xdac.bit2_s2) - v(xdac.bit2_drain) - @n.xdac.nbit23[vdssat])
+let unit_mv   = 1e3*(v(xdac.xunit31.src_s5) - v(xdac.xunit31.drain) - @n.xdac.xunit31.nsrc6[vdssat])
+let bit0_mv   = 1e3*(v(xdac.bit0_s5) - v(xdac.bit0_drain) - @n.xdac.nbit06[vdssat])
+let bit2_mv   = 1e3*(v(xdac.bit2_s5) - v(xdac.bit2_drain) - @n.xdac.nbit26[vdssat])
 let switch_mv = 1e3*(v(xdac.xunit31.drain) - v(vring))
 * transconductor output and its cascode
 let gm_mv     = 1e3*(v(vdd) - v(xcp.out_m) - @n.xcp.np_out[vdssat])

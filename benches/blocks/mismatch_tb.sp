@@ -54,7 +54,7 @@ set sum_cp = 0
 
 * bias block, band source and DAC reference and binary cells, once each
 set weight = 1
-foreach dev xbias.nn_ref1 xbias.nn_ref2 xbias.nn_ref3 xbias.nn_ref4 xbias.nn_ref5 xbias.nn_ref6 xbias.nn_ref7 xbias.nn_ref8 xbias.nn_band1 xbias.nn_band2 xbias.nn_band3 xbias.nn_band4 xbias.nn_band5 xbias.nn_band6 xbias.nn_band7 xbias.nn_band8 xbias.nn_dac1 xbias.nn_dac2 xbias.nn_dac3 xbias.nn_dac4 xbias.nn_dac5 xbias.nn_dac6 xbias.nn_dac7 xbias.nn_dac8 xbias.nn_cp1 xbias.nn_cp2 xbias.nn_cp3 xbias.nn_cp4 xbias.nn_cp5 xbias.nn_cp6 xbias.nn_cp7 xbias.nn_cp8 xband.nref1 xband.nref2 xband.nbase1 xband.nbase2 xband.nband01 xband.nband02 xband.nband11 xband.nband12 xdac.nref1 xdac.nref2 xdac.nref3 xdac.nbit01 xdac.nbit02 xdac.nbit03 xdac.nbit0sw xdac.nbit11 xdac.nbit12 xdac.nbit13 xdac.nbit1sw xdac.nbit21 xdac.nbit22 xdac.nbit23 xdac.nbit2sw
+foreach dev xbias.nn_ref1 xbias.nn_ref2 xbias.nn_ref3 xbias.nn_ref4 xbias.nn_ref5 xbias.nn_ref6 xbias.nn_ref7 xbias.nn_ref8 xbias.nn_band1 xbias.nn_band2 xbias.nn_band3 xbias.nn_band4 xbias.nn_band5 xbias.nn_band6 xbias.nn_band7 xbias.nn_band8 xbias.nn_dac1 xbias.nn_dac2 xbias.nn_dac3 xbias.nn_dac4 xbias.nn_dac5 xbias.nn_dac6 xbias.nn_dac7 xbias.nn_dac8 xbias.nn_cp1 xbias.nn_cp2 xbias.nn_cp3 xbias.nn_cp4 xbias.nn_cp5 xbias.nn_cp6 xbias.nn_cp7 xbias.nn_cp8 xband.nref1 xband.nref2 xband.nbase1 xband.nbase2 xband.nband01 xband.nband02 xband.nband11 xband.nband12 xdac.nref1 xdac.nref2 xdac.nref3 xdac.nref4 xdac.nref5 xdac.nref6 xdac.nbit01 xdac.nbit02 xdac.nbit03 xdac.nbit04 xdac.nbit05 xdac.nbit06 xdac.nbit0sw xdac.nbit11 xdac.nbit12 xdac.nbit13 xdac.nbit14 xdac.nbit15 xdac.nbit16 xdac.nbit1sw xdac.nbit21 xdac.nbit22 xdac.nbit23 xdac.nbit24 xdac.nbit25 xdac.nbit26 xdac.nbit2sw
   let fins = @n.{$dev}[nfin]
   let shift = 0.012/sqrt(fins)
   alter @n.{$dev}[delvtrand] = $&shift
@@ -83,7 +83,7 @@ end
 
 * unit 31, for every unit
 set weight = 31
-foreach dev xdac.xunit31.nsrc1 xdac.xunit31.nsrc2 xdac.xunit31.nsrc3 xdac.xunit31.nsw
+foreach dev xdac.xunit31.nsrc1 xdac.xunit31.nsrc2 xdac.xunit31.nsrc3 xdac.xunit31.nsrc4 xdac.xunit31.nsrc5 xdac.xunit31.nsrc6 xdac.xunit31.nsw
   let fins = @n.{$dev}[nfin]
   let shift = 0.012/sqrt(fins)
   alter @n.{$dev}[delvtrand] = $&shift
