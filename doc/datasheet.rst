@@ -1488,26 +1488,27 @@ output device, whose cascode has no headroom left at ss (pump notes).
 
 ``make mismatch`` runs 64 seeds at tt, ss and ff and writes the table
 "DAC and pump mismatch" with the seeds that miss cover, monotonicity, the
-1000 ppm step or the Kp window. Its run at commit ea8852a (the cells of
-0bf99a6; the bench then ran its pumps in decks of nine, since one deck of
-all 65 had not finished in 38 minutes) gave, on the schematic:
+1000 ppm step or the Kp window. Its run on the cells and benches of
+bd1e8b7 (six-high DAC stacks, the mismatch bench's staircase reaching
+1.1 mA past the top; about 20 minutes for the three corners on four
+workers) gave, on the schematic:
 
-- tt: every seed monotonic, cover at worst 3.294 to 4.710 GHz, Kp 593 to
-  773 ppm; 12 of 64 seeds miss, 10 on the 1000 ppm step alone (largest
-  1176 ppm) and 2 on the step and a Kp below 600 ppm.
-- ss: every seed monotonic, cover at worst 3.306 to 4.597 GHz, largest
-  step 966 ppm; 7 of 64 seeds miss, all on Kp (lowest 566 ppm).
-- ff: the run failed and gives no figure. One seed's ring current at the
-  top of the cover (2.853 mA) lies past the bench's staircase, which
-  reaches 2.835 mA with its margin, so its frequency could not be read. The
-  staircase's top point must reach further before ff can be counted.
+- tt: every seed monotonic, cover at worst 3.293 to 4.698 GHz, largest
+  step 930 ppm, Kp 593 to 773 ppm; 2 of 64 seeds miss, both on Kp
+  (592.7 and 599.4 ppm).
+- ss: every seed monotonic, cover at worst 3.305 to 4.583 GHz, largest
+  step 773 ppm, Kp 565 to 706 ppm; 7 of 64 seeds miss, all on Kp.
+- ff: every seed monotonic, cover at worst 3.307 to 4.752 GHz, largest
+  step 1015 ppm, Kp 612 to 829 ppm; 8 of 64 seeds miss, all on Kp above
+  800 ppm and one of them also on the step.
 
-So on 64 seeds the frequency path covers 3.8 to 4.2 GHz with margin and is
-monotonic at tt and ss, while the largest step and the Kp window miss on a
-fifth and a ninth of the seeds at tt and ss: the step through the DAC
-unit's and binary cells' sigma (signoff/pending, row-dac_step_mismatch),
-Kp through the pump's Kp sigma of 4.6 to 7.1 % (signoff/pending,
-pump-kp-mismatch).
+On the three-high DAC of 0bf99a6 the same run (commit ea8852a) had 12 and
+7 seeds missing at tt and ss, 10 of them at tt on the step alone (largest
+1176 ppm), and at ff it failed, because one seed's ring current at the
+top of the cover lay past the bench's staircase. So on 64 seeds the
+frequency path now covers 3.8 to 4.2 GHz with margin and is monotonic at
+every corner, and what misses is Kp, through the pump's Kp sigma of 4.6
+to 7.1 % (signoff/pending, pump-kp-mismatch).
 
 10.3 Cover and Kp
 ~~~~~~~~~~~~~~~~~
