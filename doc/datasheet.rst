@@ -1474,10 +1474,14 @@ output device, whose cascode has no headroom left at ss (pump notes).
      - 1.13 %
      - 1.68 %
    * - DAC full scale
-     - 1.19 %
-     - 0.93 %
-     - 1.36 %
+     - 0.99 %
+     - 0.79 %
+     - 1.13 %
    * - DAC unit of 8 LSB
+     - 1.72 %
+     - 1.34 %
+     - 1.97 %
+   * - DAC unit of 8 LSB, three-high stacks of 0bf99a6
      - 2.75 %
      - about 2.0 %
      - 3.15 %

@@ -30,7 +30,9 @@ Xdac  high high high high high high high high vdacout ib_dac vdd 0 freq_dac
 * for all of them and its terms count 31 times in the full scale. The
 * spreads are the root sum of squares of the terms.
 .control
-option klu
+* KLU failed the operating point at tt with +1 sigma on the DAC reference
+* of six in series, and sparse agrees with it at ss and ff
+option sparse
 op
 let band_ua = 1e6*i(Vband)
 let fs_ua = 1e6*i(Vdacout)
