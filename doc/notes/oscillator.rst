@@ -1408,3 +1408,44 @@ missed. The start-up deck at ff started in 2.64 ns. The units' drain
 device has less headroom than with three in series, 36.6 mV over
 saturation at the top of the cover at ss, but stays saturated over the
 whole of the cover.
+
+``make mismatch`` on these cells (64 seeds a corner) found every seed
+monotonic at tt, ss and ff, with largest steps of 930, 773 and 1015 ppm.
+The seeds that miss (2, 7 and 8 of 64) miss on Kp, and one at ff also on
+the step.
+
+18.7 Deeper band-source stacks against the supply (not kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band source carries about 2.2 of the ring's 2.5 mA through two-high
+stacks, so deeper stacks were tried on it alone, at the same fins and
+density, with the reference diode stacked alike. The figures below are
+operating points of bias, band source and DAC into a held VRING with vdd
+stepped by 5 mV (scratch decks, band 1 code 200 at VRING 0.36 V at tt and
+0.365 V at ss, headroom at band 3 code 255, schematic).
+
+.. list-table:: Band source with two, three and four in series (schematic)
+   :header-rows: 1
+
+   * - Stack
+     - held sources, tt (ppm/mV)
+     - held sources, ss (ppm/mV)
+     - drain device over saturation at ss, VRING 0.38 / 0.40 V (mV)
+   * - two (as kept)
+     - 346
+     - 371
+     - 86 / 67
+   * - three
+     - 267
+     - 341
+     - 50 / 31
+   * - four
+     - 234
+     - 365
+     - 21 / 1
+
+Deeper stacks cut the held sources' sensitivity at tt by a third but
+hardly at ss, where the drain device runs out of headroom, and at ss the
+four-high stack is worse than the two-high one. The band source stays
+two-high, and the supply row stays open with the three attempts of
+sections 18.3 and 18.4.
