@@ -1447,5 +1447,5 @@ stepped by 5 mV (scratch decks, band 1 code 200 at VRING 0.36 V at tt and
 Deeper stacks cut the held sources' sensitivity at tt by a third but
 hardly at ss, where the drain device runs out of headroom, and at ss the
 four-high stack is worse than the two-high one. The band source stays
-two-high, and the supply row stays open with the three attempts of
-sections 18.3 and 18.4.
+two-high, and the supply row stays open after the three attempts of
+sections 18.1 to 18.4.
