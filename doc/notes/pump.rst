@@ -492,6 +492,169 @@ Np_out_c are unchanged. At ss with vring at 0.39 V, Np_out_c has 83.0 mV
 across it (83.8 mV before) and Np_out 227 mV, so its margin over vdssat is
 still about 37 mV short (operating point, ss, schematic).
 
+Kp mismatch, third attempt
+--------------------------
+
+The second attempt left Kp sigma at 6.0 % at tt, 4.6 % at ss and 7.1 % at
+ff. The ranking script of this attempt reproduces those figures on the
+unchanged cell (5.98, 4.57 and 7.09 %, rest sigma 8.88, 6.82 and 10.27 uA)
+before any change was made. The method is that of the second attempt, with
+DELVTRAND of +12 mV/sqrt(nfin) on one device at a time, operating points at
+net votes -4, 0 and +4, the ideal 10 uA sink and vring at 0.36 V. A positive
+DELVTRAND lowers the threshold magnitude, and the terms change sign with it
+and keep their size. Every altered operating point starts from the node
+voltages of the nominal one (``.nodeset``), because at ff several of them
+did not converge from zero with KLU or with the default solver.
+
+Three causes share the spread. In the variance at tt the output mirror
+(Np_load_p against Np_out) has 39 %, the reference column on ibias
+(Np_ref, Np_ref_s, Np_ref_c, Np_ref_c2) 15 % and the other mirrors of the
+chain the remaining 46 %. Np_out cannot run deeper in inversion because its
+cascode already lacks headroom at ss, and more fins at the same current
+gained nothing (Np_out at 264 fins gave 1.73 % at ff against 1.77 %), so
+only a lower mirror ratio helps, and that costs transconductor current. The
+reference column carries the 10 uA of the bias block, so it can only gain
+from deeper stacks. The other mirrors are the nbias, unit-source and
+unit-sink mirrors. Their NMOS devices run in weak inversion, where gm/I no
+longer rises as the density falls, so their terms fall as the square root
+of their area.
+
+The candidate cell (not merged) keeps the topology, the port list and
+every node. It changes the sizes below.
+
+* The transconductor runs as four copies of the original 10 uA one
+  instead of two. The tails carry 40 uA (Nn_tail_p and Nn_tail_n 896 fins under 224-fin
+  cascodes), Nn_in_p and Nn_in_n are 32 fins, the loads 48 fins under
+  96-fin cascodes and Rgm 17.5 kohm. Np_out stays at 132 fins, so the
+  mirror ratio halves.
+* The nbias branch carries 20 uA. Np_nref and its cascodes are 16 + 16 fins,
+  Rncas is 4 kohm, so ncas still sits 80 mV above nbias, and the nbias
+  diode Nn_nref is 448 fins under a 112-fin cascode. Its copies keep the
+  new density (Nn_pc 224 fins under 56, Nn_uref 448 under 112).
+* The unit-source diode Np_uref is 140 + 140 fins at 20 uA and the unit
+  sources Np_src 32 + 32 fins, which doubles their area at 5 uA.
+* The unit-sink feed carries 20 uA. Np_dref and its cascodes are 16 + 16
+  fins, the diode Nn_dref is 399 + 399 fins and the unit sinks Nn_snk
+  88 + 88 fins. The 399 centres the up-down match between tt and ff.
+
+The figures below compare the unchanged cell and the candidate
+(``/work/scratch-pump/mism.py`` for the sigmas, ``tb.py`` for
+``charge_pump_tb`` at each setting, ``oppt.py`` for the headroom at ss with
+vring at 0.39 V, all exploratory and schematic).
+
+========  ================  ================  ===========================================
+Corner    Kp sigma          Rest sigma        Largest terms after
+          before / after    before / after
+========  ================  ================  ===========================================
+tt        5.98 / 4.40 %     8.88 / 6.49 uA    Np_load_p 2.38, Np_ref 1.56, Np_out 1.46 %
+ss        4.57 / 3.29 %     6.82 / 4.96 uA    Np_load_p 1.67, Np_out 1.03, Np_ref_c 0.96 %
+ff        7.09 / 5.29 %     10.27 / 7.62 uA   Np_load_p 2.88, Np_ref 2.13, Np_out 1.76 %
+========  ================  ================  ===========================================
+
+The 3 % budget is not met at any corner. The best figures are 4.40 % at
+tt, 3.29 % at ss and 5.29 % at ff.
+
+The block figures of ``charge_pump_tb`` (ideal sink) are given in the
+following table as before / after.
+
+==============================  ==================  ==================  ==================
+Figure                          tt                  ss                  ff
+==============================  ==================  ==================  ==================
+rest current (uA)               112.31 / 112.84     114.81 / 116.26     113.00 / 113.51
+current per net vote (uA)       2.223 / 2.245       2.289 / 2.321       2.279 / 2.301
+up-down match, single (%)       -1.79 / -1.90       -0.47 / +0.02       +1.96 / +2.15
+up-down match, mixed (%)        -1.45 / -1.54       -0.66 / -0.16       +1.37 / +1.41
+rest slope on vdd (uA/mV)       0.0152 / 0.0145     0.0295 / 0.0280     0.0138 / 0.0133
+RP·CR (ps)                      173.5 / 172.5       218.0 / 216.2       133.0 / 132.6
+nonlinearity (%)                2.58 / 2.49         4.60 / 3.94         0.73 / 0.67
+supply current (uA)             238.9 / 311.7       242.1 / 317.5       241.6 / 314.8
+==============================  ==================  ==================  ==================
+
+The current per net vote at the crossed settings is given below as
+before / after (``charge_pump_tb``, schematic).
+
+==============================  ==================  ======
+Setting                         vote current (uA)   change
+==============================  ==================  ======
+ss, rscale = cscale = 0.85      2.240 / 2.286       +2.0 %
+ff, rscale = cscale = 1.15      2.246 / 2.270       +1.1 %
+ss, 0 C                         1.991 / 2.008       +0.9 %
+ff, 105 C, vdd 0.665 V          2.490 / 2.566       +3.1 %
+==============================  ==================  ======
+
+The ring's gain was not rerun. Scaled by the vote current, the Kp of the
+second attempt would move from 762 to about 785 ppm at ff 105 C with
+0.665 V and from 608 to about 613 ppm at ss 0 C, inside 600 to 800 ppm
+(estimate, not simulated).
+
+The headroom at ss with vring at 0.39 V (operating point at zero vote,
+schematic) is given below for the drain device of every stack whose margin
+over vdssat is below 60 mV before or after. Every other drain device keeps
+at least 86 mV.
+
+==========  ==============  =============
+Device      before (mV)     after (mV)
+==========  ==============  =============
+Np_out_c    -37.9           -39.1
+Np_vref_c   -47.1           -49.7
+Np_load_p   +44.4           +44.9
+Nn_nref_c   +26.6           +5.3
+Np_uref     +67.6           +48.7
+Nn_dref     +75.7           +53.7
+Np_ref_c    +54.6           +51.4
+==========  ==============  =============
+
+The candidate therefore fails the 50 mV rule at Np_uref by 1.3 mV and takes
+21 mV from Nn_nref_c, which already lacked margin. The drain-source voltage
+of Nn_nref_c is its own gate-source voltage less the 80 mV across Rncas,
+and at half the current per fin it has 24 mV less of it. A variant with the
+NMOS cascodes at their old current per fin and Np_uref at 122 + 122 fins
+against Np_src at 28 + 28 restored Nn_nref_c to 26.5 mV and Np_uref to
+53.3 mV, but its vote slope at tt rose by 6.7 % (ranking script), so it was
+dropped.
+
+From a start at rest, with the supply ramped in 100 ps, cp_en low, vring at
+0.36 V and the ideal 10 uA sink (``startup.py``, transient, schematic), the
+candidate starts at every corner but settles more slowly, likely because
+the nbias node now carries nearly four times the gate area (not measured
+apart). The times in the following table are before / after.
+
+========  =============================  ==============================
+Corner    rest current within 0.2 uA     vref within 0.2 mV
+========  =============================  ==============================
+tt        2.74 / 4.32 ns                 3.03 / 4.17 ns
+ss        2.78 / 4.17 ns                 2.65 / 4.28 ns
+ff        2.30 / 3.72 ns                 2.58 / 3.62 ns
+========  =============================  ==============================
+
+The following variants were also tried and were not kept.
+
+* Three-device PMOS stacks in the reference column and its copies gave
+  4.07, 3.13 and 4.78 % at tt, ss and ff, but raised the rest current's
+  supply slope to 0.0173 uA/mV at tt and 0.0162 uA/mV at ff.
+* A transconductor of five copies (tails of 50 uA) on top of those stacks
+  lowered the current per vote at ss by 3.3 % against the unchanged cell
+  and raised its nonlinearity from 4.4 % (four copies) to 6.3 %.
+* Cascodes of twice the fins in the reference column raised Np_ref's term
+  (5.07 % against 4.78 % at ff), likely because the lower stack then has
+  more drain voltage and runs less deep in triode. A larger Rpc (9 kohm)
+  did the same (6.41 % against 5.72 %).
+* A four-device stack in the reference column gained only 0.1 % at ff
+  and was not pursued.
+
+The candidate was not committed to the cell, because it breaks the
+headroom rule at Np_uref and Nn_nref_c, lifts the up-down match at ff to
++2.15 % and slows the start. Its netlist is kept with the scratch scripts (``/work/scratch-pump/vL.sp``).
+A 3 % pump needs another topology. In the candidate the output mirror and
+the reference column alone give 4.4 % at ff, and the remaining supply
+budget of about 27 uA leaves little room for a lower mirror ratio.
+
+The following were not run: Kp sigma at the crossed settings, the ring's
+gain and the model's pump run on the candidate, the bias block in place
+of the ideal sink (including ``headroom_tb``), the mismatch bench with
+random seeds, the lane and model benches. Resistor mismatch is not part of
+the ranking.
+
 Proportional loop in the lane
 =============================
 
