@@ -519,7 +519,7 @@ unit-sink mirrors. Their NMOS devices run in weak inversion, where gm/I no
 longer rises as the density falls, so their terms fall as the square root
 of their area.
 
-The candidate cell (not merged) keeps the topology, the port list and
+The candidate cell (not kept) keeps the topology, the port list and
 every node. It changes the sizes below.
 
 * The transconductor runs as four copies of the original 10 uA one
@@ -538,9 +538,9 @@ every node. It changes the sizes below.
   88 + 88 fins. The 399 centres the up-down match between tt and ff.
 
 The figures below compare the unchanged cell and the candidate
-(``/work/scratch-pump/mism.py`` for the sigmas, ``tb.py`` for
-``charge_pump_tb`` at each setting, ``oppt.py`` for the headroom at ss with
-vring at 0.39 V, all exploratory and schematic).
+(a ranking script for the sigmas, ``charge_pump_tb`` at each setting and
+operating points for the headroom at ss with vring at 0.39 V, all
+exploratory scratch runs that are not committed, schematic).
 
 ========  ================  ================  ===========================================
 Corner    Kp sigma          Rest sigma        Largest terms after
@@ -614,7 +614,7 @@ against Np_src at 28 + 28 restored Nn_nref_c to 26.5 mV and Np_uref to
 dropped.
 
 From a start at rest, with the supply ramped in 100 ps, cp_en low, vring at
-0.36 V and the ideal 10 uA sink (``startup.py``, transient, schematic), the
+0.36 V and the ideal 10 uA sink (scratch transient, schematic), the
 candidate starts at every corner but settles more slowly, likely because
 the nbias node now carries nearly four times the gate area (not measured
 apart). The times in the following table are before / after.
