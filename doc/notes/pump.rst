@@ -644,10 +644,10 @@ The following variants were also tried and were not kept.
 
 The candidate was not committed to the cell, because it breaks the
 headroom rule at Np_uref and Nn_nref_c, lifts the up-down match at ff to
-+2.15 % and slows the start. Its netlist is kept with the scratch scripts (``/work/scratch-pump/vL.sp``).
-A 3 % pump needs another topology. In the candidate the output mirror and
-the reference column alone give 4.4 % at ff, and the remaining supply
-budget of about 27 uA leaves little room for a lower mirror ratio.
++2.15 % and slows the start. Its sizes are those listed above. A 3 % pump
+needs another topology, since in the candidate the output mirror and the
+reference column alone give 4.4 % at ff, and each further halving of the
+mirror ratio costs the transconductor's current again.
 
 The following were not run: Kp sigma at the crossed settings, the ring's
 gain and the model's pump run on the candidate, the bias block in place
