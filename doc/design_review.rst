@@ -579,12 +579,14 @@ figure and attempts.
        current sigma of 12.2 %, so about one lane in four missed
        3.8 to 4.2 GHz (estimate), and the pump's Kp spread with it.
      - serious
-     - Larger reference and output areas at the outputs' density: band
-       current sigma 1.1 to 1.7 %, DAC full scale 0.9 to 1.4 % and an
-       8-LSB unit 2.0 to 3.2 % (mismatch_tb, schematic). The nominal
-       cover widened to 3.23 to 4.78 GHz at tt and reaches 3.49 GHz at
-       ff, 105 C, 0.665 V. The pump's mirrors were enlarged for its Kp
-       (pump notes).
+     - Larger reference and output areas at the outputs' density, and
+       six-high same-gate stacks in the DAC: band current sigma 1.1 to
+       1.7 %, DAC full scale 0.8 to 1.1 % and an 8-LSB unit 1.3 to 2.0 %
+       (mismatch_tb, schematic). The nominal cover widened to 3.23 to
+       4.78 GHz at tt and reaches 3.49 GHz at ff, 105 C, 0.665 V. On 64
+       seeds every corner is monotonic and covers 3.8 to 4.2 GHz. The
+       pump's mirrors were enlarged for its Kp, whose sigma of 4.6 to
+       7.1 % still misses its 3 % after three attempts (pump notes).
      - The DAC mismatch bench on eight fixed seeds a corner in CI, now
        with the pump, and its rows ``dac_mismatch_monotonic``,
        ``dac_mismatch_cover_low``, ``dac_mismatch_cover_high`` and the Kp
