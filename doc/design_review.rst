@@ -564,8 +564,9 @@ figure and attempts.
        band source and DAC take 160 uA straight into their reference
        diodes, so three mirrors follow vdd instead of six. The pump's
        VREF comes from its own current, and its references, tails and
-       output are cascoded. The ring now moves 240, 254 and 269 ppm/mV
-       at tt, ss and ff (clean-clone CI run at 0bf99a6). The budget of 100 ppm/mV is still missed after
+       output are cascoded, and the DAC's stacks are six high. The ring now
+       moves 231, 248 and 255 ppm/mV at tt, ss and ff (clean-clone CI
+       run at 988e256). The budget of 100 ppm/mV is still missed after
        three attempts (stacks, cascodes that do not fit at ss, a servoed
        reference drain that rang and stopped the ring's start at ff),
        and stands in signoff/pending.
