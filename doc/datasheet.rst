@@ -27,8 +27,8 @@ transistor lane runs at the band, code and trims that this training finds.
 Each figure below says whether it comes from a schematic (transistor)
 simulation in ngspice on the ASAP7 models, with junction areas on every
 device and the estimated wire loads of the plan, or from the model built
-from such simulations. Nothing is drawn, so no figure comes from an
-extracted layout.
+from such simulations. Nothing analog is drawn, so only the routed
+logic's figures (section 6.8) come from an extracted layout.
 
 2. Pins
 -------
@@ -119,14 +119,14 @@ side, the phase lies outside the crossings, is not measured, and the row
 reads 0.5 UI.
 
 The results below come from the ``signoff run signoff/lane.toml`` of
-``.ci/run`` on a clean clone of the project at commit 0bf99a6, beside a copy
+``.ci/run`` on a clean clone of the project at commit 988e256, beside a copy
 of the shared documents and with an empty HOME (schematic; the model's eye
-from the model built from schematic block runs). That run took 80
-minutes of wall time on 8 cores for the whole of ``.ci/run`` and about
-597 CPU minutes, counting ``make mismatch``, which ran beside it at the
-lowest priority for its last 20 minutes.
+from the model built from schematic block runs). The whole of ``.ci/run``
+took 36.0 minutes of wall time on 8 cores and about 170 CPU minutes, with
+nothing else running beside it. The machine is not the one of the earlier
+runs, so these times are not comparable with theirs (section 8).
 
-.. list-table:: Lane at each corner (lane bench under signoff run at 0bf99a6, schematic)
+.. list-table:: Lane at each corner (lane bench under signoff run at 988e256, schematic)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -135,37 +135,37 @@ lowest priority for its last 20 minutes.
      - ss
      - ff
    * - band / DAC code from the 0 ppm training
-     - 1 / 185
-     - 1 / 211
-     - 1 / 167
+     - 1 / 189
+     - 1 / 215
+     - 1 / 172
    * - trims d0 d1 d2 d3 e0 e1 e2 e3
      - +1 +1 +0 +0 -1 -2 +0 +1
      - +1 +1 +0 -1 -2 -3 +0 +1
      - +1 +1 +0 +0 -1 -2 +0 +1
    * - free-running offset over the checked bits (ppm), magnitude at most 1000
-     - -186.5
-     - -401.1
-     - -196.9
+     - +351.2
+     - -100.8
+     - +280.2
    * - effective sampling delay, model (ps)
      - 8.25
      - 9.44
      - 7.46
    * - edge samplers' own delay from their votes (ps)
-     - 8.56
-     - 11.84
-     - 6.75
+     - 8.616
+     - 11.616
+     - 6.005
    * - ring release (ns after the start of the supply ramp)
-     - 1.016
-     - 1.012
-     - 1.024
+     - 1.0127
+     - 1.0082
+     - 1.0216
    * - start phase from the edge votes (UI, late positive), magnitude at most 0.1
-     - -0.0095
-     - +0.0127
-     - -0.0134
+     - -0.0172
+     - +0.0053
+     - -0.0353
    * - edge votes late of all / contradicted; bracket of the delay (UI)
-     - 6 of 16 / 0; 0.001
-     - 10 of 16 / 0; 0.007
-     - 5 of 16 / 0; 0.005
+     - 4 of 16 / 0; 0.0051
+     - 9 of 16 / 0; 0.0057
+     - 1 of 16 / 0; 0.0259
    * - eye height at the sampler inputs (mV), at least 70 at ss
      - 364
      - 363
@@ -179,26 +179,27 @@ lowest priority for its last 20 minutes.
      - 377 / 0.947
      - 360 / 0.938
    * - model against transistors, height / width (%), at most 20
-     - 4.7 / 3.4
-     - 3.9 / 4.1
-     - 4.2 / 2.4
+     - 4.73 / 3.43
+     - 3.88 / 4.08
+     - 4.03 / 2.35
    * - bit errors / bits compared
      - 0 / 127
      - 0 / 127
      - 0 / 127
    * - energy per bit (pJ), at most 1.2 at tt
-     - 0.179
-     - 0.164
-     - 0.203
+     - 0.178
+     - 0.163
+     - 0.202
 
 The edge samplers' own delay, read from their votes in the lane, lies
-within 0.7 ps of the model's sampling delay at tt and ff and 2.4 ps (0.039
-UI) above it at ss. The release is aimed with the model's delay, so at ss
-the lane starts about that much late of the edge samplers' balance, and
-the 32 preamble bits with the proportional path closed bring it to
-0.013 UI. In the same run the lane at ss with doubled wire loads (band 2,
-code 47) gave 0 errors of 127, an eye of 318 mV and 0.877 UI, a
-free-running offset of -369 ppm and a start phase of +0.026 UI.
+0.4 ps above the model's sampling delay at tt, 2.2 ps (0.035 UI) above it
+at ss and 1.5 ps (0.023 UI) below it at ff. The release is aimed with the
+model's delay, so the lane starts off the edge samplers' balance by about
+that much, late at ss and early at ff. After the 32 preamble bits with the
+proportional path closed the start phase is +0.005 UI at ss and -0.035 UI
+at ff. In the same run the lane at ss with doubled wire loads (band 2,
+code 48) gave 0 errors of 127, an eye of 318 mV and 0.877 UI, a
+free-running offset of -257.5 ppm and a start phase of +0.031 UI.
 
 A short run proves no low error rate: the lane compares 127 bits, and
 ngspice's devices are silent in a transient. The eye is the deterministic
@@ -207,7 +208,7 @@ eye is the superposition of the front end's pulse response over the same
 bits, measured the same way. ``doc/plots/eye_ss.png`` and
 ``doc/plots/eye_tt.png`` show the eyes at ss and tt. Every run of the lane
 bench draws its eye into its own run folder, and these two are the ones of
-the run at 0bf99a6.
+the run at 988e256.
 The energy is the mean current of the lane's supply, bench bias current
 included, over the checked bits, times the supply, divided by 16 Gb/s; the
 termination is fed by the transmitter and is not counted.
@@ -228,7 +229,7 @@ model's for the same starts and bits. Its block runs are the few that the
 two runs need: two short staircases for a code near 4 GHz and the ring's
 gain, the pump, the front end and the sampling delay, with trims at zero;
 the model takes the plan's 8 UI latency bound. The table below gives its
-run at tt in the sign-off run at 0bf99a6, and a run with the pump's up and
+run at tt in the sign-off run at 988e256, and a run with the pump's up and
 down swapped on the cells as they stood before the doubled-wire work
 (``python3 benches/lane.py loop``, schematic, model from schematic block
 runs; 4.8 minutes of wall time and 10 CPU minutes on a shared machine).
@@ -237,30 +238,32 @@ runs; 4.8 minutes of wall time and 10 CPU minutes on a shared machine).
    :header-rows: 1
 
    * - Figure
-     - tt, run at 0bf99a6
+     - tt, run at 988e256
      - tt, up and down swapped at the pump, earlier cells
    * - band / code, Kp (ppm a net vote)
-     - 1 / 186, 693
+     - 1 / 189, 693
      - 1 / 143, 744
    * - start phase early / late (UI)
-     - -0.306 / +0.295
+     - -0.306 / +0.294
      - -0.291 / +0.310
    * - slope early / late (UI a bit)
-     - +0.00091 / -0.00156
+     - +0.00082 / -0.00164
      - -0.00179 / +0.00086
    * - slope difference, lane / model (UI a bit)
-     - 0.00247 / 0.00253
+     - 0.00246 / 0.00253
      - -0.00265 / 0.00273
    * - polarity ratio, 0.7 to 1.3
-     - 0.98
+     - 0.97
      - -0.97
 
 4. Block results
 ----------------
 
 The block testbenches in ``benches/blocks/`` gave the figures below
-(``python3 benches/run_block.py DECK --corner C``, schematic). The buffer,
-oscillator, DAC and pump rows come from the runs of the reworked blocks
+(``python3 benches/run_block.py DECK --corner C``, schematic). The DAC rows
+and the ring start come from the DAC bench and the start-up deck in the
+clean-clone CI run at 988e256 of section 3, on the six-high DAC stacks. The
+buffer, oscillator and pump rows come from the runs of the reworked blocks
 named in their notes (front end notes 9 to 11, oscillator notes 18, pump
 notes), the rest from the blocks as they stood at a4ca032, which these
 blocks do not load. The sampler figures take the input common mode from
@@ -321,14 +324,14 @@ the buffer at the same corner.
      - 3.251 / 4.861
      - osc_tb, lane loading
    * - DAC LSB (uA)
-     - 1.501
+     - 1.479
+     - 1.471
      - 1.494
-     - 1.526
      - DAC bench
    * - 255·I_LSB over the band step (at least 1.25)
-     - 1.28
-     - 1.29
-     - 1.28
+     - 1.26
+     - 1.27
+     - 1.25
      - DAC bench
    * - ring current step per net vote (uA)
      - 2.22
@@ -341,9 +344,9 @@ the buffer at the same corner.
      -
      - headroom_tb
    * - ring start from rest (ns)
-     - 2.39
-     - 1.60
-     - 2.63
+     - 2.40
+     - 2.40
+     - 2.64
      - start-up deck
    * - retimer setup / hold margin (ps)
      - 40.0 / 30.0
@@ -391,11 +394,14 @@ which the sampler's circuit fault is aimed (bench ``sampler_lane``, row
 The DAC bench (``benches/dac.py``, the job of ``make dac``) counts every
 code of every band into VRING held at 0.36 V, as the model's sources run
 does, and is the short run at which the DAC's circuit fault is aimed (row
-``dac_current_monotonic``). On the reworked reference chain it gave an
-LSB of 1.501, 1.494 and 1.526 uA at tt, ss and ff, a current that rises
-with every code of every band, and 255·I_LSB of 1.28, 1.29 and 1.28 band
-steps (``SIGNOFF_CORNER=C python3 benches/dac.py``, schematic, oscillator
-notes 18).
+``dac_current_monotonic``). The count holds each code 1.5 ns after a
+thermometer step and 0.6 ns after a binary step, because the six-high
+stacks load the gate line with about twice the gate area and a shorter
+hold reads a code before it has settled (oscillator notes 18.6). In the
+CI run at 988e256 of section 3 it gave an LSB of 1.479, 1.471 and
+1.494 uA at tt, ss and ff, steps of 0.985 to 1.008, 0.973 to 1.015 and
+0.987 to 1.007 LSB, a current that rises with every code of every band,
+and 255·I_LSB of 1.26, 1.27 and 1.25 band steps (schematic).
 
 The DAC mismatch bench now takes the whole frequency path, pump included;
 section 10 gives its figures.
@@ -409,9 +415,9 @@ section 10 gives its figures.
      - ss
      - ff
    * - offset sigma before trim (mV)
-     - 5.75
+     - 5.72
      - 5.78
-     - 5.79
+     - 5.78
    * - worst offset before trim (mV)
      - 14.5
      - 14.5
@@ -419,10 +425,10 @@ section 10 gives its figures.
    * - worst offset after trim (mV), at most 12
      - 2.75
      - 2.25
-     - 3.75
+     - 3.25
    * - worst offset after trim of the lane's eight samplers (mV), at most 12
-     - 2.75
      - 2.25
+     - 1.25
      - 2.25
 
 5. Model
@@ -442,7 +448,7 @@ same ``signoff run`` as section 3, at each corner. Kp, RP·CR, the latency
 and the sampling delay come from the runs named in section 6 of the model
 notes.
 
-.. list-table:: Model figures (model bench under signoff run at 0bf99a6, model from schematic block simulations)
+.. list-table:: Model figures (model bench under signoff run at 988e256, model from schematic block simulations)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -455,17 +461,17 @@ notes.
      - yes
      - yes
    * - largest DAC step (ppm), at most 1000
-     - 676
-     - 617
-     - 702
+     - 660
+     - 601
+     - 678
    * - bands and DAC cover (GHz), 3.8 to 4.2 needed
-     - 3.234 to 4.782
-     - 3.263 to 4.644
-     - 3.236 to 4.855
+     - 3.234 to 4.777
+     - 3.263 to 4.640
+     - 3.236 to 4.846
    * - f(band, code) against 16 direct transients (ppm), at most 250
-     - 63.0
-     - 69.7
-     - 54.0
+     - 52.7
+     - 108.4
+     - 83.9
    * - Kp (ppm per net vote)
      - 694
      - 639
@@ -483,25 +489,25 @@ notes.
      - 377 mV / 0.947 UI
      - 360 mV / 0.938 UI
    * - drift over 64 identical bits (UI), at most 0.1; errors
-     - 0.040; 0
-     - 0.035; 0
-     - 0.042; 0
+     - 0.039; 0
+     - 0.034; 0
+     - 0.041; 0
    * - ring against vdd at the lock point, +5 / -5 mV (ppm/mV), at most 100
-     - 239.8 / 240.2
-     - 247.1 / 254.0
-     - 265.3 / 269.3
+     - 230.4 / 231.3
+     - 241.6 / 247.5
+     - 253.3 / 254.7
    * - drift at the extreme Kp with a 5 mV step (UI), at most 0.1; errors
-     - 0.125; 0
-     - 0.120; 0
-     - 0.130; 0
+     - 0.115; 0
+     - 0.123; 0
+     - 0.129; 0
    * - timing margin at 1e-12 (UI), stretch 0.2
-     - 0.667
-     - 0.675
-     - 0.636
+     - 0.640
+     - 0.660
+     - 0.630
    * - training at ±5000 ppm, worse (us), at most 50; every training passed
-     - 23.31
-     - 23.72
-     - 23.31
+     - 23.21
+     - 23.26
+     - 23.28
 
 The error rate behind the timing margin is an estimate of the model, with
 0.01 UI rms random jitter and 1 mV rms noise at the sampler inputs; the
@@ -514,7 +520,7 @@ carry is 1.28 fF since the measurement of the pin's charge was corrected
 the direct error by 15 ppm at tt and ss. ``doc/plots/training_tt.png``
 shows the band and code of the three trainings at tt against time. Every
 run of the model bench draws its trainings into its own run folder, and
-this plot is the one of the run at 0bf99a6.
+this plot is the one of the run at 988e256.
 ``doc/plots/bathtub_ss.png`` shows the statistical eye's error rate against
 the sampling phase at ss, from ``make bathtub CORNER=ss`` (the model bench
 at ss, model estimate): the margin at 1e-12 is 0.67 UI with 0.01 UI rms
@@ -530,7 +536,7 @@ the direct transients, so a circuit fault of the frequency path can rerun
 it at one corner. The pump run is kept for its resting current, which joins
 the sources at VRING. Its Kp and RP·CR are not used here, and it took 19 to
 31 CPU seconds, during which the third source sweep waited for a worker.
-The table below gives the bench at tt in the sign-off run at 0bf99a6,
+The table below gives the bench at tt in the sign-off run at 988e256,
 and in the same run's fault group on a copy with
 ``tests/faults/dac_binary_select_swapped.patch`` applied, in which the
 2 LSB and 4 LSB binary cells of the DAC take each other's select lines
@@ -548,11 +554,11 @@ before the stairs' holds went from 0.9 to 1.2 ns.
      - yes
      - no
    * - largest DAC step (ppm)
-     - 676
-     - 2015
+     - 660
+     - 1979
    * - bands and DAC cover (GHz)
-     - 3.234 to 4.782
-     - 3.234 to 4.782
+     - 3.234 to 4.777
+     - 3.234 to 4.777
 
 With the fault, the source sweep at 0.361 V stepped back by 3.0 LSB at
 every code whose three low bits go from 011 to 100, 32 steps in each band
@@ -1165,10 +1171,9 @@ still open are listed in ``signoff/pending`` with their reasons, and
 loop bench (section 3), the DAC mismatch bench (section 4) and the margin
 sweeps outside CI (``make wire-margins``, ``make ss0c``, section 9) are
 built, and so are the supply, common-mode and extreme-drift rows and the
-mismatch run of the whole frequency path (section 10). Still open: the
+mismatch run of the whole frequency path (section 10). Still open are the
 ring's supply sensitivity and the extreme drift that follows from it, the
-DAC's monotonicity and largest step at ff under mismatch, the pump's Kp
-sigma, the CML buffer's compression at 0.4 Vppd, and the time of
+pump's Kp sigma, the CML buffer's compression at 0.4 Vppd and the time of
 ``.ci/run``. The design notes keep each design failure met, with its
 cause and fix, and the design review keeps the review findings with their
 covers.
@@ -1185,23 +1190,32 @@ count's current (oscillator notes 18.5). The supply steps moved into the
 model bench, whose table they share, and the supply bench, which made the
 table a second time, was removed.
 
-The clean-clone run of ``.ci/run`` at commit 0bf99a6 took 80 minutes
-of wall time on 8 cores and about 597 CPU minutes, counting ``make
-mismatch`` beside it at the lowest priority for its last 20 minutes (tests
-0.8, spec group 54.1, faults 25.1). Its spec group passed 41 of 44 items: the
-lane at tt, ss and ff and at ss with doubled wires had no error in 127
-bits, with start phases of -0.010, +0.013, -0.013 and +0.026 UI and free
-runs within 401 ppm; the model's table lay within 63, 70 and 54 ppm of
-the direct transients; training took 23.3 to 23.7 us. The three failures
-are listed in ``signoff/pending``: the supply row (240, 254 and 269 ppm/mV),
-the drift at the extreme Kp that follows from it (0.125, 0.120 and
-0.130 UI), and the DAC's monotonicity at ff under mismatch. All six planted faults were caught: the logic's vote sign (logic_bench 7),
-the DAC's unit select (dac_current_monotonic 0 at every corner), the DAC's
-binary select lines (model_table_monotonic 0), the pump's up and down
-swapped (lane_loop_polarity -0.97), the sampler trim's sign
-(lane_sampler_offset 80 to 122 mV) and the flow's input delay edge
-(flow_setup_slow -69.4 ps).
-The verdict was SIGNOFF OPEN.
+The clean-clone run of ``.ci/run`` at commit 988e256 took 36.0 minutes
+of wall time on 8 cores and about 170 CPU minutes (tests 0.5, spec group
+22.4, faults 13.0), with nothing else running beside it. It ran on a
+different machine from the earlier runs below, so its times are not
+comparable with theirs. Its spec group passed 42 of 44 items. The lane at
+tt, ss and ff and at ss with doubled wires had no error in 127 bits, with
+start phases of -0.017, +0.005, -0.035 and +0.031 UI and free runs within
+351.2 ppm. The model's table lay within 52.7, 108.4 and 83.9 ppm of the
+direct transients, and training took 23.2 to 23.3 us. Every seed of the
+eight-seed mismatch run was monotonic at every corner, and the stretch row
+``dac_step_mismatch`` was met with 849, 713 and 921 ppm. The two failures
+are listed in ``signoff/pending``. They are the supply row (231, 248 and
+255 ppm/mV, against 240, 254 and 269 before the six-high DAC stacks) and
+the drift at the extreme Kp that follows from it (0.115, 0.123 and
+0.129 UI). All six planted faults were caught: the logic's vote sign
+(logic_bench 7), the DAC's unit select (dac_current_monotonic 0 at every
+corner), the DAC's binary select lines (model_table_monotonic 0), the
+pump's up and down swapped (lane_loop_polarity -0.97), the sampler trim's
+sign (lane_sampler_offset 80 to 122 mV) and the flow's input delay edge
+(flow_setup_slow -69.4 ps). The verdict was SIGNOFF OPEN.
+
+The run at 0bf99a6 before it, on the three-high DAC stacks, took
+80 minutes and about 597 CPU minutes on a slower machine, counting ``make
+mismatch`` beside it at the lowest priority for its last 20 minutes. It
+also missed the DAC's monotonicity at ff under mismatch (smallest step
+-0.123 LSB on one of the eight seeds), and its verdict was SIGNOFF OPEN.
 
 Before that, in the clean-clone run of ``.ci/run`` at commit a4ca032 (cells as
 they stood before the rework of section 10) all 33 rows of the spec group passed: the
@@ -1362,8 +1376,11 @@ band source, DAC, resting pump and ring on vdd and the clock buffers on a
 supply of their own. vdd steps by +5 mV and, in a second run, by -5 mV
 with a 10 ps edge, and the frequency is read from 3 ns after release up to
 the step and from 2 ns after the step, when the feed has settled within
-20 ppm. The table gives the CI run at 0bf99a6 (schematic) and the supply
-bench that made the same runs before on the cells before the rework.
+20 ppm. The table gives the CI run at 988e256 (schematic), the row's
+figures in the CI run at 0bf99a6 on the three-high DAC stacks, and the
+supply bench that made the same runs before on the cells before the rework.
+The run at 988e256 does not print the band and code of the model's lock
+point.
 
 .. list-table:: Ring frequency against vdd at the model's lock point (model bench, schematic)
    :header-rows: 1
@@ -1373,22 +1390,26 @@ bench that made the same runs before on the cells before the rework.
      - ss
      - ff
    * - band / code of the model's lock point
-     - 1 / 185
-     - 1 / 211
-     - 1 / 167
+     - not printed by this run
+     - not printed by this run
+     - not printed by this run
    * - +5 mV step (ppm/mV)
-     - +239.8
-     - +247.1
-     - +265.3
+     - +230.4
+     - +241.6
+     - +253.3
    * - -5 mV step (ppm/mV)
-     - +240.2
-     - +254.0
-     - +269.3
+     - +231.3
+     - +247.5
+     - +254.7
    * - row ``supply_ppm_per_mv``, at most 100
+     - 231
+     - 248
+     - 255
+   * - row ``supply_ppm_per_mv`` at 0bf99a6, three-high DAC stacks
      - 240
      - 254
      - 269
-   * - before the rework, same bench (ppm/mV)
+   * - before the rework, supply bench (ppm/mV)
      - 857
      - not run
      - not run
@@ -1416,9 +1437,13 @@ shift of 12 mV/√nfin from fixed seeds on every device of the bias block,
 the band source, the DAC and the charge pump, counts every code of every
 band into a held VRING, turns the currents into frequency on the loaded
 ring's own F(I), and takes each seed's Kp from its pump's current per net
-vote at the ring's VRING at 4 GHz. CI runs eight seeds a corner. The table
-gives the CI run at 0bf99a6 (schematic); every figure is as in the run at
-5c7897b, since neither the cells nor the bench's own staircase changed.
+vote at the ring's VRING at 4 GHz. CI runs eight seeds a corner. The
+count holds each code 1.5 ns after a thermometer step and 0.6 ns after a
+binary step, as in the DAC bench, and the loaded ring's staircase, to
+which its F(I) is fitted, reaches 1.1 mA past band 0 code 255. The table
+gives the CI run at 988e256 on the six-high DAC stacks and, for ff, the
+CI run at 0bf99a6 on the three-high stacks with the staircase reaching
+0.9 mA past the top (schematic).
 
 .. list-table:: Eight fixed seeds of mismatch (dac_mismatch bench, schematic)
    :header-rows: 1
@@ -1427,31 +1452,39 @@ gives the CI run at 0bf99a6 (schematic); every figure is as in the run at
      - tt
      - ss
      - ff
+     - ff at 0bf99a6, three-high
    * - largest step (ppm), stretch row at most 1000
-     - 1000
-     - 872
+     - 849
+     - 713
+     - 921
      - 1127
    * - smallest step (LSB)
-     - 0.039
-     - 0.217
+     - +0.476
+     - +0.598
+     - +0.379
      - -0.123
    * - DNL sigma (LSB)
-     - 0.30
-     - 0.23
+     - 0.172
+     - 0.133
+     - 0.197
      - 0.35
    * - monotonic on every seed
      - yes
      - yes
+     - yes
      - no
    * - cover, highest band 0 code 0 / lowest band 3 code 255 (GHz)
-     - 3.265 / 4.741
-     - 3.286 / 4.619
+     - 3.265 / 4.727
+     - 3.285 / 4.603
+     - 3.270 / 4.786
      - 3.271 / 4.803
    * - Kp lowest / nominal / highest (ppm a net vote)
-     - 644 / 693 / 716
+     - 644 / 692 / 716
      - 612 / 638 / 658
+     - 671 / 733 / 774
      - 671 / 734 / 774
    * - seeds that miss cover, monotonicity, 1000 ppm or the Kp window
+     - 0 of 8
      - 0 of 8
      - 0 of 8
      - 4 of 8
@@ -1565,13 +1598,13 @@ The model bench judges drift at the extreme Kp as well as at the corner's
 own (rows ``drift_extreme`` and ``drift_extreme_errors``): Kp at 0.954 and
 1.038 times the corner's with 3σ of the pump's 7.1 % either way, and the
 ring stepped by 5 mV at the corner's own measured supply sensitivity two
-bits before the 64 identical bits. In the CI run at 0bf99a6 the model
-drifted 0.125, 0.120 and 0.130 UI at tt, ss and ff with no error, against
-0.1 UI, while the specification's drift row at the corner's own Kp read
-0.040, 0.035 and 0.042 UI. Over identical bits the proportional path is
-idle and the phase runs open loop at the frozen code's error plus the step,
-so the extreme drift follows from the supply sensitivity and stands in
-``signoff/pending`` with it.
+bits before the 64 identical bits. In the CI run at 988e256 the model
+drifted 0.115, 0.123 and 0.129 UI at tt, ss and ff with no error, against
+0.1 UI (0.125, 0.120 and 0.130 UI at 0bf99a6), while the specification's
+drift row at the corner's own Kp read 0.039, 0.034 and 0.041 UI. Over
+identical bits the proportional path is idle and the phase runs open loop
+at the frozen code's error plus the step, so the extreme drift follows
+from the supply sensitivity and stands in ``signoff/pending`` with it.
 
 10.4 Transmitter common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -31,10 +31,11 @@ of every net between blocks. The package pair is a generated RLGC ladder in
 
 The table gives the main figures with the run that made them. The figures
 come from the `signoff run signoff/lane.toml` of `.ci/run` on a clean clone
-of the project at commit 0bf99a6, which took 80 minutes and about
-597 CPU minutes on 8 cores (counting `make mismatch`, which ran beside it
-at the lowest priority for its last 20 minutes) and ended in SIGNOFF OPEN: every failing item
-is listed in `signoff/pending`. The lane figures are schematic (transistor)
+of the project at commit 988e256, which took 36.0 minutes of wall time and
+about 170 CPU minutes on 8 cores with nothing else running beside it.
+These times cannot be compared with those of the earlier runs, which were
+made on a different machine. The run ended in SIGNOFF OPEN, and both failing
+items are listed in `signoff/pending`. The lane figures are schematic (transistor)
 simulation, the model figures come from the model built from schematic
 block simulations at the same corner, and the flow's from its extracted
 layout. The datasheet gives every figure.
@@ -42,27 +43,27 @@ layout. The datasheet gives every figure.
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors over 127 checked bits after a 32-bit preamble | 0 | 0 | 0 | 0 | lane bench, schematic |
-| band / code from the logic's 0 ppm training on the model | 1 / 185 | 1 / 211 | 1 / 167 | | lane bench, model |
-| free-running offset at those codes over the checked bits (ppm) | -187 | -401 | -197 | magnitude at most 1000 | lane bench, schematic |
-| start phase at the first checked words, from the edge samplers' votes (UI) | -0.010 | +0.013 | -0.013 | magnitude at most 0.1 | lane bench, schematic |
+| band / code from the logic's 0 ppm training on the model | 1 / 189 | 1 / 215 | 1 / 172 | | lane bench, model |
+| free-running offset at those codes over the checked bits (ppm) | +351 | -101 | +280 | magnitude at most 1000 | lane bench, schematic |
+| start phase at the first checked words, from the edge samplers' votes (UI) | -0.017 | +0.005 | -0.035 | magnitude at most 0.1 | lane bench, schematic |
 | eye height / width at the sampler inputs | 364 mV / 0.912 UI | 363 mV / 0.910 UI | 346 mV / 0.916 UI | 70 mV / 0.5 UI at ss | lane bench, schematic |
-| model against transistors, eye height / width (%) | 4.7 / 3.4 | 3.9 / 4.1 | 4.2 / 2.4 | at most 20 | lane bench, model and schematic |
-| energy per bit, whole lane supply (pJ) | 0.179 | | | at most 1.2 at tt | lane bench, schematic |
+| model against transistors, eye height / width (%) | 4.73 / 3.43 | 3.88 / 4.08 | 4.03 / 2.35 | at most 20 | lane bench, model and schematic |
+| energy per bit, whole lane supply (pJ) | 0.178 | | | at most 1.2 at tt | lane bench, schematic |
 | PRBS7 errors at ss with doubled wire loads, eye | | 0, 318 mV / 0.877 UI | | 0 (stretch) | lane bench, schematic |
-| proportional loop, lane slope difference over the model's | 0.98 | | | 0.7 to 1.3 | loop bench, schematic and model |
+| proportional loop, lane slope difference over the model's | 0.97 | | | 0.7 to 1.3 | loop bench, schematic and model |
 | sampler offset after trim, worst of 64 seeds (mV) | 2.75 | 2.25 | 3.25 | at most 12 | sampler bench, schematic |
-| largest DAC step (ppm) | 676 | 617 | 702 | at most 1000 | model bench, model |
+| largest DAC step (ppm) | 660 | 601 | 678 | at most 1000 | model bench, model |
 | model's frequency table monotonic (table bench) | yes | | | yes | table bench, model |
 | bands and DAC cover (GHz) | 3.23 to 4.78 | 3.26 to 4.64 | 3.24 to 4.85 | 3.8 to 4.2 | model bench, model |
-| f(band, code) against direct transients (ppm) | 63 | 70 | 54 | at most 250 | model bench, model against schematic |
-| ring frequency against vdd at the lock point (ppm/mV) | 240 | 254 | 269 | at most 100 (not met) | model bench, schematic |
-| mismatch of the frequency path, eight seeds: cover (GHz), Kp (ppm) | 3.27 to 4.74, 644 to 716 | 3.29 to 4.62, 612 to 658 | 3.27 to 4.80, 671 to 774 | 3.8 to 4.2, 600 to 800 | DAC mismatch bench, schematic |
-| every mismatch seed monotonic; largest step with mismatch (ppm) | yes; 1000 | yes; 872 | no; 1127 | yes; 1000 (stretch) | DAC mismatch bench, schematic |
+| f(band, code) against direct transients (ppm) | 52.7 | 108.4 | 83.9 | at most 250 | model bench, model against schematic |
+| ring frequency against vdd at the lock point (ppm/mV) | 231 | 248 | 255 | at most 100 (not met) | model bench, schematic |
+| mismatch of the frequency path, eight seeds: cover (GHz), Kp (ppm) | 3.26 to 4.73, 644 to 716 | 3.29 to 4.60, 612 to 658 | 3.27 to 4.79, 671 to 774 | 3.8 to 4.2, 600 to 800 | DAC mismatch bench, schematic |
+| every mismatch seed monotonic; largest step with mismatch (ppm) | yes; 849 | yes; 713 | yes; 921 | yes; 1000 (stretch) | DAC mismatch bench, schematic |
 | buffer tail margin (mV) / gain, transmitter common mode 0.40 to 0.50 V | 44 / 1.79 | 37 / 1.64 | 50 / 1.86 | at least 0 / 1.5 | frontend_cm bench, schematic |
-| training at ±5000 ppm, worse, every training passed (us) | 23.3 | 23.7 | 23.3 | at most 50 | model bench, logic on the model |
-| drift over 64 identical bits (UI), errors | 0.040, 0 | 0.035, 0 | 0.042, 0 | at most 0.1, 0 | model bench, model |
-| drift at the extreme Kp with a 5 mV supply step (UI), errors | 0.125, 0 | 0.120, 0 | 0.130, 0 | at most 0.1 (not met), 0 | model bench, model |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (UI) | 0.67 | 0.68 | 0.64 | 0.2 (stretch) | model bench, model estimate |
+| training at ±5000 ppm, worse, every training passed (us) | 23.2 | 23.3 | 23.3 | at most 50 | model bench, logic on the model |
+| drift over 64 identical bits (UI), errors | 0.039, 0 | 0.034, 0 | 0.041, 0 | at most 0.1, 0 | model bench, model |
+| drift at the extreme Kp with a 5 mV supply step (UI), errors | 0.115, 0 | 0.123, 0 | 0.129, 0 | at most 0.1 (not met), 0 | model bench, model |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (UI) | 0.64 | 0.66 | 0.63 | 0.2 (stretch) | model bench, model estimate |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 9 / 0 | | | 0 / at least 1 / 0 | logic bench, RTL in Icarus |
 | routed logic: setup / hold slack, slow and fast corner (ps), route violations | 102 / 10, 173 / 14, 0 | | | at least 0, 0 | flow bench, extracted layout |
 
@@ -70,15 +71,17 @@ The lane carries PRBS7 at every corner on the codes and trims that the
 logic found by training on the model, with the proportional loop closed and
 fixed-seed mismatch on its eight samplers. A short run proves no low error
 rate: 127 bits are compared and ngspice's devices are silent. Every
-binding row met in that run, at ss with doubled wire loads too, and the
-six planted faults were caught.
-Three rows are not met and stand in `signoff/pending` with their best
-figures and attempts: the ring's supply sensitivity, the drift at the
-extreme Kp that follows from it, and monotonicity of the DAC on every
-mismatch seed at ff. The DAC step under mismatch (a stretch row), the CML
-buffer's compression, the pump's Kp sigma, its output cascode's headroom
-at ss and the time of `.ci/run`, over the 30 minutes aimed at, stand there
-too.
+other row met in that run, at ss with doubled wire loads too, and the six
+planted faults were caught. Two rows are not met and stand in
+`signoff/pending` with their best figures and attempts. They are the
+ring's supply sensitivity (240, 254 and 269 ppm/mV in the run at 0bf99a6,
+before the DAC's stacks went from three to six devices) and the drift at
+the extreme Kp that follows from it. With the six-high stacks every
+mismatch seed is monotonic at ff too, where one of eight stepped back by
+0.123 LSB before, and the stretch row on the DAC step under mismatch is
+met at every corner. The CML buffer's compression, the pump's Kp sigma,
+its output cascode's headroom at ss and the time of `.ci/run`, over the
+30 minutes aimed at, stand in `signoff/pending` too.
 
 ## 3 Use
 
