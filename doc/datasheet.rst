@@ -1551,7 +1551,7 @@ to 7.1 % (signoff/pending, pump-kp-mismatch).
 ~~~~~~~~~~~~~~~~~
 
 The base current is 1.31 mA, the band bits 297 and 593 uA (0.78 of the
-DAC's range) and the LSB 1.50 uA, so the nominal cover reaches at least
+DAC's range) and the LSB 1.48 uA at tt (DAC bench, CI run at 988e256), so the nominal cover reaches at least
 6 % beyond 3.8 and 4.2 GHz at every corner and at the crossing ff, 105 C,
 0.665 V (osc_tb direct transients, schematic). The pump's Gm follows
 1/Rgm now that its tails are cascoded, so Kp follows RP/Rgm and stays in
