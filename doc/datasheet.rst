@@ -1422,12 +1422,14 @@ left with VRING at the top of the cover, and a reference drain servoed to a
 fixed level met 20 to 26 ppm/mV on the held sources but rang after every
 code and band step and stopped the ring's start at ff (oscillator notes 18).
 ``make supply-step`` runs the whole lane at tt and ss with vdd stepped by
-5 mV at checked bit 40 (generated table "Lane with a supply step"). On the cells and benches
-of commit 0bf99a6 (run from the tree at 808a438, which changed documents
-only) the lane had no error in 127 bits at either corner, and the data
-sampling phase moved by at most 0.040 UI at tt and 0.045 UI at ss after
-the step, from +0.003 to -0.033 UI and from -0.020 to -0.062 UI over the
-last 16 checked bits (lane bench, schematic; about 99 CPU minutes for both).
+5 mV at checked bit 40 (generated table "Lane with a supply step"). On the
+cells and benches of 988e256, the tree of the CI run, the lane had no
+error in 127 bits at either corner, and the data sampling phase moved by
+at most 0.043 UI at tt and 0.051 UI at ss after the step, from -0.009 to
+-0.049 UI and from -0.027 to -0.074 UI over the last 16 checked bits
+(lane bench, schematic; 14.9 CPU minutes for both on the machine of that
+CI run). On the three-high DAC of 0bf99a6 the same run had moved the
+phase by 0.040 and 0.045 UI.
 
 10.2 Mismatch of the frequency path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
