@@ -1662,7 +1662,9 @@ Margins and gains are the worst over the three line levels. The samplers'
 trim step stays within 2 to 4 mV over each corner's output common mode
 (sampler bank runs, schematic, front end notes 10). ``make cm-range`` ran
 the whole lane at ss with the line at 0.40 and at 0.50 V on the tree of
-eded46c (transistors, schematic, model calibration). Both runs were free
+eded46c and again on 988e256, the tree of the CI run, which gave the same
+table, since none of its figures depends on the DAC (transistors,
+schematic, model calibration). Both runs were free
 of errors over 127 checked bits, with eyes of 369.9 mV and 0.906 UI at
 0.40 V and 347.8 mV and 0.908 UI at 0.50 V, and every sampler within
 2.19 mV after trim (generated table "Lane over the transmitter common
