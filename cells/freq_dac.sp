@@ -252,6 +252,9 @@ Nbit2dump vss code2 bit2_drain vdd pmos_slvt l=20n nfin=16 adej=1.472e-14 asej=1
 Cw_bias bias vss {0.15f*wire}
 Cw_ref_s1 ref_s1     vss {0.15f*wire}
 Cw_ref_s2 ref_s2     vss {0.15f*wire}
+Cw_ref_s3 ref_s3     vss {0.15f*wire}
+Cw_ref_s4 ref_s4     vss {0.15f*wire}
+Cw_ref_s5 ref_s5     vss {0.15f*wire}
 Cw_row1_b row1_b     vss {0.15f*wire}
 Cw_row1 row1       vss {0.15f*wire}
 Cw_row2_b row2_b     vss {0.15f*wire}
@@ -306,13 +309,22 @@ Cw_unit31_b unit31_b   vss {0.15f*wire}
 Cw_bit0_b bit0_b     vss {0.15f*wire}
 Cw_bit0_s1 bit0_s1    vss {0.15f*wire}
 Cw_bit0_s2 bit0_s2    vss {0.15f*wire}
+Cw_bit0_s3 bit0_s3    vss {0.15f*wire}
+Cw_bit0_s4 bit0_s4    vss {0.15f*wire}
+Cw_bit0_s5 bit0_s5    vss {0.15f*wire}
 Cw_bit0_drain bit0_drain vss {0.15f*wire}
 Cw_bit1_b bit1_b     vss {0.15f*wire}
 Cw_bit1_s1 bit1_s1    vss {0.15f*wire}
 Cw_bit1_s2 bit1_s2    vss {0.15f*wire}
+Cw_bit1_s3 bit1_s3    vss {0.15f*wire}
+Cw_bit1_s4 bit1_s4    vss {0.15f*wire}
+Cw_bit1_s5 bit1_s5    vss {0.15f*wire}
 Cw_bit1_drain bit1_drain vss {0.15f*wire}
 Cw_bit2_b bit2_b     vss {0.15f*wire}
 Cw_bit2_s1 bit2_s1    vss {0.15f*wire}
 Cw_bit2_s2 bit2_s2    vss {0.15f*wire}
+Cw_bit2_s3 bit2_s3    vss {0.15f*wire}
+Cw_bit2_s4 bit2_s4    vss {0.15f*wire}
+Cw_bit2_s5 bit2_s5    vss {0.15f*wire}
 Cw_bit2_drain bit2_drain vss {0.15f*wire}
 .ends
