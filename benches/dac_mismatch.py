@@ -36,6 +36,11 @@ PUMP_WRAPPER = "dac_mismatch_pump"
 # Each seed is counted in its own deck, so that a count that fails is tried
 # again alone and the seeds spread over the workers.
 COUNT_SEEDS = 1
+# One deck with the pumps of all 64 seeds and the nominal ran at tt for 26
+# CPU minutes and 38 minutes of wall time without finishing, where the nine
+# of CI took under a minute, so the pumps run in decks of at most nine: the
+# nominal and CI's eight seeds stay one deck.
+PUMP_SEEDS = 9
 
 # What every seed must meet
 COVER_LOW_HZ = 3.8e9
@@ -709,18 +714,10 @@ def ring(folder, header, vdd):
     return np.array(current), np.array(frequency), np.array(voltage)
 
 
-# One deck with the pumps of all 64 seeds and the nominal ran at tt for 26
-# CPU minutes and 38 minutes of wall time without finishing, where the nine
-# of CI took under a minute, so the pumps run in decks of at most nine: the
-# nominal and CI's eight seeds stay one deck.
-PUMP_SEEDS = 9
-
-
 def pump(folder, header, seeds, devices, level):
     """Ring current per net vote of each seed's pump at VRING held at level (A)."""
     slopes = []
-    for index, start in enumerate(range(0, len(seeds), PUMP_SEEDS)):
-        group = seeds[start:start + PUMP_SEEDS]
+    for index, group in enumerate(chunks(seeds, PUMP_SEEDS)):
         run_folder = Path(folder) / ("pump" if index == 0 else f"pump{index}")
         log = blocks.simulate(pump_deck(header, group, devices, level), run_folder, "pump")
         check_offsets(log, group, devices)
@@ -735,10 +732,15 @@ def ring_and_pump(folder, header, vdd, seeds, devices):
     return current, frequency, level, pump(folder, header, seeds, devices, level)
 
 
+def chunks(items, size):
+    """items in consecutive lists of at most size, in order."""
+    items = list(items)
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
 def groups(seeds, size=COUNT_SEEDS):
     """The seeds in count decks of at most size, the nominal (None) first."""
-    seeds = [None] + list(seeds)
-    return [seeds[start:start + size] for start in range(0, len(seeds), size)]
+    return chunks([None] + list(seeds), size)
 
 
 def stopping(job, failures):
