@@ -1409,6 +1409,13 @@ device has less headroom than with three in series, 36.6 mV over
 saturation at the top of the cover at ss, but stays saturated over the
 whole of the cover.
 
+On the six-high cells ``mismatch_tb`` failed its operating point at tt
+with +1 sigma on the DAC reference's fourth device: KLU reported a
+singular matrix at nodes of switched-off cells, the operating point gave
+NaN, and every later term was lost. With the sparse solver the run
+converges at tt and gives the same figures as KLU at ss and ff, so the
+testbench now uses it.
+
 ``make mismatch`` on these cells (64 seeds a corner) found every seed
 monotonic at tt, ss and ff, with largest steps of 930, 773 and 1015 ppm.
 The seeds that miss (2, 7 and 8 of 64) miss on Kp, and one at ff also on
