@@ -1211,6 +1211,16 @@ pump's up and down swapped (lane_loop_polarity -0.97), the sampler trim's
 sign (lane_sampler_offset 80 to 122 mV) and the flow's input delay edge
 (flow_setup_slow -69.4 ps). The verdict was SIGNOFF OPEN.
 
+A second clean-clone run, at 9a0e7f7, followed two changes: wire loads on
+the DAC's new stack nodes and a refactor of the mismatch bench's decks. It
+took 35.5 minutes and about 160 CPU minutes and ended alike, with 42 of 44
+items, the same two failures and all six faults caught. Its lane at ff
+trained to band 1 code 171 instead of 172 and gave a start phase of
+-0.014 UI, a free run of +186 ppm, an eye of 346 mV and no error. Every
+other row lay within 0.4 % of the run at 988e256 (schematic, model from
+schematic block runs). The tables of this datasheet give the run at
+988e256.
+
 The run at 0bf99a6 before it, on the three-high DAC stacks, took
 80 minutes and about 597 CPU minutes on a slower machine, counting ``make
 mismatch`` beside it at the lowest priority for its last 20 minutes. It

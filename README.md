@@ -35,7 +35,9 @@ of the project at commit 988e256, which took 36.0 minutes of wall time and
 about 170 CPU minutes on 8 cores with nothing else running beside it.
 These times cannot be compared with those of the earlier runs, which were
 made on a different machine. The run ended in SIGNOFF OPEN, and both failing
-items are listed in `signoff/pending`. The lane figures are schematic (transistor)
+items are listed in `signoff/pending`. A second clean-clone run at 9a0e7f7, after wire loads
+were added on the DAC's new stack nodes, ended alike in 35.5 minutes (section 8
+of the datasheet gives its few changed figures). The lane figures are schematic (transistor)
 simulation, the model figures come from the model built from schematic
 block simulations at the same corner, and the flow's from its extracted
 layout. The datasheet gives every figure.
