@@ -1216,8 +1216,10 @@ the DAC's new stack nodes and a refactor of the mismatch bench's decks. It
 took 35.5 minutes and about 160 CPU minutes and ended alike, with 42 of 44
 items, the same two failures and all six faults caught. Its lane at ff
 trained to band 1 code 171 instead of 172 and gave a start phase of
--0.014 UI, a free run of +186 ppm, an eye of 346 mV and no error. Every
-other row lay within 0.4 % of the run at 988e256 (schematic, model from
+-0.014 UI, a free run of +186 ppm, an eye of 346 mV and no error, and
+its eye-height agreement there read 4.16 % instead of 4.03 %. Of the other
+rows, the table error at ff moved most (84.4 against 83.9 ppm), and every
+one lay within 0.7 % of the run at 988e256 (schematic, model from
 schematic block runs). The tables of this datasheet give the run at
 988e256.
 
