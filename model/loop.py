@@ -352,6 +352,7 @@ class VoteCounter:
         self.total = 0
         self.words = 0
         if vote == 0:
+            self.run = 0
             return self.code
         self.run = self.run + 1 if vote == self.last_vote else 1
         self.last_vote = vote

@@ -7,7 +7,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from model.loop import LaneModel, LoopError, LoopParams, VoteCounter
+from model.loop import LaneModel, LoopError, LoopParams, VoteCounter, Word
 
 CASES = "tests/cases"
 ZERO_TRIMS = [0] * 8
@@ -57,6 +57,45 @@ def test_reversed_pump_does_not_lock():
         if index >= 1000:
             errors += int(np.count_nonzero(np.array(word.data) != lane.sent))
     assert errors > 0.1 * 500 * 16
+
+
+# --------------------------------------------------------------------------
+# Vote counter
+# --------------------------------------------------------------------------
+
+VOTE_WORDS = {
+    # alternating bits after a 0, edges taking the new bit: late on all 16
+    "up": ([1, 0] * 8, [1, 0] * 8),
+    # the same bits, edges keeping the old one: early on all 16
+    "down": ([1, 0] * 8, [0] + [1, 0] * 7 + [1]),
+    # no transition after a 0: no vote
+    "zero": ([0] * 16, [0] * 16),
+}
+
+
+def counted(votes, code=100):
+    """Codes of a counter of one word a vote after each of the votes."""
+    counter = VoteCounter(code, words_per_vote=1)
+    codes = []
+    for vote in votes:
+        data, edges = VOTE_WORDS[vote]
+        codes.append(counter.update(Word(data, edges, 0.0)))
+    return codes
+
+
+@pytest.mark.parametrize("vote, step", [("up", 1), ("down", -1)])
+def test_three_like_votes_step_once(vote, step):
+    assert counted([vote] * 6) == [100, 100, 100 + step, 100 + step, 100 + step, 100 + 2 * step]
+
+
+def test_zero_vote_restarts_the_run():
+    assert counted(["up", "up", "zero", "up"]) == [100] * 4
+    assert counted(["up", "up", "zero", "up", "up", "up"]) == [100] * 5 + [101]
+    assert counted(["down", "down", "zero", "down", "down"]) == [100] * 5
+
+
+def test_opposite_vote_restarts_the_run():
+    assert counted(["up", "up", "down", "up", "up"]) == [100] * 5
 
 
 # --------------------------------------------------------------------------
