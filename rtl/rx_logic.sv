@@ -64,6 +64,9 @@ module rx_logic (
     logic        vote_down;
     logic [7:0]  counter_code;
     logic        tracking;
+    logic [1:0]  tracking_seen;
+    logic        in_lock;
+    logic        lost;
     logic        at_min;
     logic        at_max;
     logic        cal_done;
@@ -81,14 +84,31 @@ module rx_logic (
     logic        cal_done_ref;
     logic        prbs_sync_ref;
     logic        prbs_pass_ref;
-    logic        tracking_ref;
+    logic        in_lock_ref;
+    logic        lost_ref;
     logic        at_min_ref;
     logic        at_max_ref;
     logic [15:0] clock_count_ref;
     logic [15:0] errors_ref;
+    logic [15:0] errors_last;
+    logic [15:0] errors_seen;
+    logic [16:0] errors_sum;
+    logic        arm_before;
     logic [7:0]  counter_code_ref;
     logic        start;
     logic        override;
+    logic        relock;
+    logic        refless;
+    logic [15:0] lock_window;
+    logic [7:0]  lock_limit;
+    logic [15:0] idle_limit;
+    logic [1:0]  hint_band;
+    logic [7:0]  hint_code;
+    logic [15:0] sweep_dwell;
+    logic        loss_of_lock;
+    logic [5:0]  start_index;
+    logic [4:0]  false_locks;
+    logic [7:0]  code_read;
     logic [1:0]  override_band;
     logic [7:0]  override_code;
     logic [47:0] override_trims;
@@ -137,6 +157,20 @@ module rx_logic (
         .clk(clk1g), .rst_n(rst1g_n), .data, .arm(arm_1g), .sync(prbs_sync), .pass(prbs_pass), .errors(prbs_errors)
     );
 
+    rx_lock_detect lock_detect (
+        .clk(clk1g), .rst_n(rst1g_n), .enable(tracking), .freeze(hold_1g), .data, .edges,
+        .window(lock_window), .limit(lock_limit), .idle_limit, .in_lock, .lost
+    );
+
+    // The track acknowledge is the counter's own tracking level, two words
+    // late, so that the Gray copy of a freshly loaded code has settled
+    // before the register side reads it.
+    always_ff @(posedge clk1g or negedge rst1g_n)
+        if (!rst1g_n)
+            tracking_seen <= '0;
+        else
+            tracking_seen <= {tracking_seen[0], tracking};
+
     // ----------------------------------------------------------------------
     // Crossings
     // ----------------------------------------------------------------------
@@ -147,13 +181,13 @@ module rx_logic (
     );
 
     rx_sync #(.WIDTH(2)) acknowledge (
-        .clk(clk_ref), .rst_n(rst_ref_n), .in({track_1g, arm_1g}), .out({track_ack, arm_ack})
+        .clk(clk_ref), .rst_n(rst_ref_n), .in({tracking_seen[1], arm_1g}), .out({track_ack, arm_ack})
     );
 
-    rx_sync #(.WIDTH(6)) to_ref (
+    rx_sync #(.WIDTH(7)) to_ref (
         .clk(clk_ref), .rst_n(rst_ref_n),
-        .in({cal_done, prbs_sync, prbs_pass, tracking, at_min, at_max}),
-        .out({cal_done_ref, prbs_sync_ref, prbs_pass_ref, tracking_ref, at_min_ref, at_max_ref})
+        .in({cal_done, prbs_sync, prbs_pass, in_lock, lost, at_min, at_max}),
+        .out({cal_done_ref, prbs_sync_ref, prbs_pass_ref, in_lock_ref, lost_ref, at_min_ref, at_max_ref})
     );
 
     rx_gray_cross #(.WIDTH(16)) clock_cross (
@@ -175,22 +209,48 @@ module rx_logic (
     // Sequencer and registers
     // ----------------------------------------------------------------------
 
+    // Errored words since the check was armed, from the increments of the
+    // wrapping clk1g count
+    assign errors_sum = 17'(errors_seen) + 17'(errors_ref - errors_last);
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            errors_last <= '0;
+            errors_seen <= '0;
+            arm_before  <= 1'b0;
+        end else begin
+            errors_last <= errors_ref;
+            arm_before  <= arm;
+            if (arm && !arm_before)
+                errors_seen <= '0;
+            else if (arm)
+                errors_seen <= errors_sum[16] ? '1 : errors_sum[15:0];
+        end
+
     rx_sequencer sequencer (
-        .clk(clk_ref), .rst_n(rst_ref_n), .start, .hold, .reset_time,
+        .clk(clk_ref), .rst_n(rst_ref_n), .start, .hold, .refless, .relock, .hint_band, .hint_code,
+        .sweep_dwell, .reset_time,
         .timeout_reset, .timeout_cal, .timeout_band, .timeout_dac, .timeout_track, .timeout_check,
         .clock_count(clock_count_ref), .cal_done(cal_done_ref), .cal_counts, .track_ack, .arm_ack,
-        .prbs_sync(prbs_sync_ref), .prbs_pass(prbs_pass_ref),
+        .prbs_sync(prbs_sync_ref), .prbs_pass(prbs_pass_ref), .in_lock(in_lock_ref), .lost(lost_ref),
         .ring_rst, .cal, .cp_en, .band(search_band), .code(search_code), .trims(search_trims),
-        .cal_request, .track, .arm, .state, .cause, .researched, .window_count
+        .cal_request, .track, .arm, .state, .cause, .researched, .window_count,
+        .loss_of_lock, .start_index, .false_locks
     );
+
+    // CODES shows what the DAC pins carry: the override, else the counter
+    // once its load is acknowledged, else the sequencer's code
+    assign code_read = override ? override_code : track && track_ack ? counter_code_ref : search_code;
 
     rx_regs registers (
         .clk(clk_ref), .rst_n(rst_ref_n), .addr(reg_addr), .write(reg_write), .wdata(reg_wdata),
-        .rdata(reg_rdata), .start, .hold, .override, .override_band, .override_code,
+        .rdata(reg_rdata), .start, .hold, .override, .relock, .refless, .override_band, .override_code,
         .override_trims, .reset_time, .timeout_reset, .timeout_cal, .timeout_band, .timeout_dac,
-        .timeout_track, .timeout_check, .state, .cause, .prbs_sync(prbs_sync_ref),
-        .at_min(at_min_ref), .at_max(at_max_ref), .researched, .errors(errors_ref),
-        .band, .code(tracking_ref ? counter_code_ref : search_code), .trims, .window_count
+        .timeout_track, .timeout_check, .lock_window, .lock_limit, .idle_limit, .hint_band, .hint_code,
+        .sweep_dwell, .state, .cause, .locked, .prbs_sync(prbs_sync_ref),
+        .at_min(at_min_ref), .at_max(at_max_ref), .researched, .errors(errors_seen),
+        .band, .code(code_read), .trims, .window_count, .loss_of_lock, .in_lock(in_lock_ref),
+        .start_index, .false_locks
     );
 
     // ----------------------------------------------------------------------
@@ -198,9 +258,11 @@ module rx_logic (
     // ----------------------------------------------------------------------
 
     // The counter drives the DAC from its own load onwards, so the pin never
-    // shows a stale counter value while the hand-off crosses domains.
+    // shows a stale counter value while the hand-off crosses domains. With
+    // track low the search code is on the pins, whatever clk1g last held,
+    // because clk1g stops with the ring.
     assign band  = override ? override_band  : search_band;
-    assign dac   = override ? override_code  : tracking ? counter_code : search_code;
+    assign dac   = override ? override_code  : track && tracking ? counter_code : search_code;
     assign trims = override ? override_trims : search_trims;
 
     assign {trim_e3, trim_e2, trim_e1, trim_e0, trim_d3, trim_d2, trim_d1, trim_d0} = trims;

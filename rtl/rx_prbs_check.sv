@@ -24,8 +24,9 @@ module rx_prbs_check (
     logic        passed;
 
     // Bit n against bits n-6 and n-7. An all-zero word satisfies the
-    // recursion, and PRBS7 never sends 16 zeros, so that word counts as no
-    // sync rather than as a good word.
+    // recursion, and PRBS7 never sends 16 zeros, so that word is errored.
+    // One flipped bit breaks the recursion at n, n+6 and n+7, so it errs
+    // one word at word positions 0 to 8 and two words at 9 to 15.
     assign stream = {data, history};
 
     always_comb
@@ -59,10 +60,10 @@ module rx_prbs_check (
             else if (pass_run == 8'(PASS_WORDS))
                 passed <= 1'b1;
 
-            // errored words after the first pass
-            if (!arm)
-                errors <= '0;
-            else if (passed && mismatch != '0 && errors != '1)
+            // Errored words from the first pass on, while armed. The count
+            // wraps and is never cleared, so that it crosses in Gray code;
+            // the register side counts its increments from the arm.
+            if (arm && passed && !good)
                 errors <= errors + 16'd1;
         end
 

@@ -56,7 +56,15 @@ module rx_walk_counter (
             end
         end
 
-    assign at_min = code == 8'h00;
-    assign at_max = code == 8'hFF;
+    // Registered so that a synchroniser never samples the decode while the
+    // code dithers between 0x7F and 0x80
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            at_min <= 1'b0;
+            at_max <= 1'b0;
+        end else begin
+            at_min <= code == 8'h00;
+            at_max <= code == 8'hFF;
+        end
 
 endmodule

@@ -12,7 +12,7 @@ import pytest
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "logic"
 sys.path.insert(0, str(BENCH))
 from logic_harness import (DATA_PINS, EDGE_PINS, OUTPUT_BITS, SWAPPED_DATA_PINS, Lane,  # noqa: E402
-                           pack, signed_trim, unknown_bits)
+                           match_votes, pack, signed_trim, unknown_bits, window_votes, word_votes)
 from logic_sim import BenchError  # noqa: E402
 
 from model.loop import LoopParams  # noqa: E402
@@ -109,3 +109,51 @@ def test_train_fails_on_garbled_parameters(tmp_path):
     garbled.write_text("{ not json")
     with pytest.raises(BenchError):
         train(garbled, 0, tmp_path / "run")
+
+
+# --------------------------------------------------------------------------
+# Independent vote count
+# --------------------------------------------------------------------------
+
+def test_late_and_early_edges_of_one_word():
+    # data 0 1 1 0 ..., edges: slot 1 took the new bit (late), slot 3 the old (early)
+    data = [0, 1, 1, 0] + [0] * 12
+    edges = [0, 1, 1, 1] + [0] * 12
+    assert word_votes([(data, edges)]) == [1 - 1]
+    late_only = [0, 1, 1, 0] + [0] * 12
+    assert word_votes([(data, late_only)]) == [2]
+    early_only = [0, 0, 1, 1] + [0] * 12
+    assert word_votes([(data, early_only)]) == [-2]
+
+
+def test_bit_before_a_word_is_the_last_of_the_one_before():
+    ones = ([1] * 16, [1] * 16)
+    # the first edge of the second word sits between two ones: neither late nor early
+    assert word_votes([ones, ones]) == [1 - 0, 0]
+
+
+def test_window_votes_take_the_sign_of_sixteen_words():
+    counts = [1] * 16 + [-1] * 16 + [0] * 16 + [2] * 3
+    assert window_votes(counts, 0) == [1, -1, 0]
+    assert window_votes(counts, 8) == [0, -1]
+
+
+def test_votes_match_at_one_phase_and_shift():
+    rng = np.random.default_rng(3)
+    counts = list(rng.integers(-3, 4, 16 * 40))
+    expected = [window_votes(counts, phase) for phase in range(16)]
+    observed = expected[5][4:30]
+    assert match_votes(expected, observed) == (5, 4)
+    # inverted votes or a 15-word window match nowhere
+    assert match_votes(expected, [-vote for vote in observed]) is None
+    fifteen = [int(np.sign(sum(counts[first:first + 15]))) for first in range(5, len(counts) - 15, 15)]
+    assert match_votes(expected, fifteen[2:28]) is None
+
+
+def test_too_few_votes_never_match():
+    assert match_votes([[1, -1, 1]], [1, -1]) is None
+
+
+def test_garbled_word_fails():
+    with pytest.raises(ValueError):
+        word_votes([([0] * 15, [0] * 16)])

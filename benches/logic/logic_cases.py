@@ -7,20 +7,27 @@ import os
 
 import cocotb
 import numpy as np
-from cocotb.triggers import First, RisingEdge, Timer
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
-from logic_harness import (CODES, CONTROL, ERRORS, HOLD, START, STATUS, FilterMonitor, Lane,
-                           now_us, read_register, status_fields, unknown_bits, write_register)
-from model.loop import SAMPLERS, LoopParams
+from logic_harness import (CODES, CONTROL, ERRORS, HOLD, OVERRIDE, OVR_CODES, REFLESS, RELOCK, RESET_TIME,
+                           RESET_TIME_NS, START, STATUS, SWEEP_HINT, SWEEP_STAT, FilterMonitor, Lane,
+                           match_votes, now_us, read_register, status_fields, sweep_fields, unknown_bits,
+                           window_votes, word_votes, write_register)
+from model.loop import SAMPLERS, LaneModel, LoopParams, VoteCounter
 from model.prbs import PERIOD, prbs7
 
-STATES = ["IDLE", "RESET", "CAL", "BAND", "DAC", "TRACK", "CHECK", "LOCKED", "FAIL"]
+STATES = ["IDLE", "RESET", "CAL", "BAND", "DAC", "TRACK", "CHECK", "LOCKED", "FAIL", "SWEEP"]
+BAND_STATE, DAC_STATE, LOCKED_STATE = 3, 4, 7
 CAUSE_CAL_RANGE = 3
 CAUSE_SYNC = 6
+CAUSE_LOST = 9
+SEARCH_CODE = 32
 
 TRAIN_LIMIT_US = 50.0
+REFLESS_LIMIT_US = 200.0
 AFTER_LOCK_US = 2.0
 BIT_RATE = 16e9
+LOCK_TOLERANCE = 0.01         # a lock at the data's rate: ring within 1 % of a quarter of it
 
 
 class Checks:
@@ -51,28 +58,64 @@ async def power_on(dut):
     return unknown, now_us()
 
 
-async def settle(dut, limit_us):
-    """Wait for LOCKED or FAIL, at most limit_us."""
-    if int(dut.locked.value) or int(dut.failed.value):
-        return
-    await First(RisingEdge(dut.locked), RisingEdge(dut.failed), Timer(round(limit_us * 1000), "ns"))
+async def configure(dut, spec):
+    """Registers that a case sets while the ring is still held after reset."""
+    # the register side leaves reset two clk_ref edges after rst_n
+    for _ in range(4):
+        await RisingEdge(dut.clk_ref)
+    megahertz = spec.get("clk_ref_mhz", 1000.0)
+    if megahertz != 1000.0:
+        # the ring hold stays 1 us at any reference rate
+        await write_register(dut, RESET_TIME, round(RESET_TIME_NS * megahertz / 1000.0))
+    if spec.get("hint") is not None:
+        band, code = spec["hint"]
+        await write_register(dut, SWEEP_HINT, (band << 8) | code)
+    control = START | (REFLESS if spec.get("refless") else 0) | (RELOCK if spec.get("relock") else 0)
+    if control != START:
+        await write_register(dut, CONTROL, control)
+
+
+def limit_of(spec):
+    return REFLESS_LIMIT_US if spec.get("refless") else TRAIN_LIMIT_US
+
+
+async def settle(dut, limit_us, first_start_only=False):
+    """Wait for LOCKED or FAIL, at most limit_us, or until the sweep leaves its first start."""
+    deadline = now_us() + limit_us
+    while not (int(dut.locked.value) or int(dut.failed.value)):
+        if first_start_only and int(dut.dut.start_index.value) != 0:
+            return
+        remaining = deadline - now_us()
+        if remaining <= 0:
+            return
+        triggers = [RisingEdge(dut.locked), RisingEdge(dut.failed), Timer(max(round(remaining * 1000), 1), "ns")]
+        if first_start_only:
+            triggers.append(dut.dut.start_index.value_change)
+        await First(*triggers)
 
 
 async def summary(dut, lane, start_us):
+    train_us = round(now_us() - start_us, 3)
     status = status_fields(await read_register(dut, STATUS))
     codes = await read_register(dut, CODES)
-    return {"train_us": round(now_us() - start_us, 3), "state": STATES[status["state"]],
+    sweep = sweep_fields(await read_register(dut, SWEEP_STAT))
+    return {"train_us": train_us, "state": STATES[status["state"]],
             "cause": status["cause"], "band": (codes >> 8) & 3, "code": codes & 255,
-            "trims": lane.trims(), "researched": status["researched"], "locked": status["locked"]}
+            "trims": lane.trims(), "researched": status["researched"], "locked": status["locked"],
+            "start": sweep["start"], "false_locks": sweep["false_locks"],
+            "loss_of_lock": status["loss_of_lock"]}
 
 
-async def train(dut, lane, checks, result, start_us, label=""):
-    await settle(dut, TRAIN_LIMIT_US)
+async def train(dut, lane, checks, result, start_us, spec, label=""):
+    limit = limit_of(spec)
+    await settle(dut, limit, spec.get("first_start_only", False))
     result.update(await summary(dut, lane, start_us))
-    checks.add(f"{label}LOCKED within {TRAIN_LIMIT_US:g} us (state {result['state']}, "
-               f"cause {result['cause']}, {result['train_us']:.2f} us)",
-               result["locked"] and result["train_us"] <= TRAIN_LIMIT_US)
-    return result["locked"]
+    ok = result["locked"] and result["train_us"] <= limit
+    if spec.get("first_start_only"):
+        ok = ok and result["start"] == 0
+    checks.add(f"{label}LOCKED within {limit:g} us (state {result['state']}, cause {result['cause']}, "
+               f"{result['train_us']:.2f} us, start {result['start']})", ok)
+    return ok
 
 
 async def after_lock(dut, checks, label=""):
@@ -81,18 +124,28 @@ async def after_lock(dut, checks, label=""):
     status = status_fields(await read_register(dut, STATUS))
     errors = await read_register(dut, ERRORS)
     checks.add(f"{label}still LOCKED {AFTER_LOCK_US:g} us after lock with 0 errored words "
-               f"(state {STATES[status['state']]}, {errors} errored)",
-               status["locked"] and errors == 0)
+               f"(state {STATES[status['state']]}, {errors} errored, loss of lock {status['loss_of_lock']})",
+               status["locked"] and status["state"] == LOCKED_STATE and errors == 0)
     checks.add(f"{label}counter off both ends", not status["at_min"] and not status["at_max"])
 
 
+def data_ring_hz(lane):
+    return lane.model.bits_per_second / 4
+
+
+def ring_error(lane, band, code):
+    """Relative error of the ring at (band, code) against a quarter of the data rate."""
+    return lane.model.params.f_table[band, code] / data_ring_hz(lane) - 1
+
+
 # --------------------------------------------------------------------------
-# Cases
+# Training cases
 # --------------------------------------------------------------------------
 
 async def case_train(dut, lane, spec, checks, result):
     result["unknown_outputs"], start = await power_on(dut)
-    if await train(dut, lane, checks, result, start):
+    await configure(dut, spec)
+    if await train(dut, lane, checks, result, start, spec) and not spec.get("first_start_only"):
         await after_lock(dut, checks)
 
 
@@ -124,8 +177,12 @@ async def case_cal_fail(dut, lane, spec, checks, result):
 
 
 async def case_wrong_order(dut, lane, spec, checks, result):
-    lane.wrong_order()
+    if spec.get("inverted"):
+        lane.mode = "inverted"
+    else:
+        lane.wrong_order()
     result["unknown_outputs"], start = await power_on(dut)
+    await configure(dut, spec)
     await settle(dut, spec["limit_us"])
     result.update(await summary(dut, lane, start))
     checks.add(f"checker refuses the stream: FAIL with the sync cause (state {result['state']}, "
@@ -133,9 +190,44 @@ async def case_wrong_order(dut, lane, spec, checks, result):
                result["state"] == "FAIL" and result["cause"] == CAUSE_SYNC)
 
 
+async def case_false_lock(dut, lane, spec, checks, result):
+    """Reference-less training from a start far from the data's rate: LOCKED at the data's rate or FAIL."""
+    result["unknown_outputs"], start = await power_on(dut)
+    await configure(dut, spec)
+    await settle(dut, REFLESS_LIMIT_US)
+    result.update(await summary(dut, lane, start))
+    error = ring_error(lane, result["band"], result["code"])
+    ending = "LOCKED" if result["locked"] else result["state"]
+    checks.add(f"ends LOCKED at the data's rate or in FAIL, never LOCKED elsewhere (from band {spec['hint'][0]} "
+               f"code {spec['hint'][1]}: {ending} at band {result['band']} code {result['code']}, "
+               f"{error * 1e6:+.0f} ppm off a quarter of the data rate, start {result['start']}, "
+               f"{result['false_locks']} false locks, {result['train_us']:.2f} us)",
+               (result["locked"] and abs(error) <= LOCK_TOLERANCE) or result["state"] == "FAIL")
+    checks.add(f"a locked lane passes the check with no errored word: {ending}",
+               not result["locked"] or await read_register(dut, ERRORS) == 0)
+
+
+# --------------------------------------------------------------------------
+# Hold, restart and register cases
+# --------------------------------------------------------------------------
+
+def model_tracking_steps(params, data_ppm, band, code, words, seed=1):
+    """Largest code excursion of the model's own twin loop from a locked code over a run of words."""
+    lane = LaneModel(params, data_ppm, seed=seed)
+    counter = VoteCounter(code)
+    for _ in range(400):
+        counter.update(lane.word(band, counter.code, True, False, [0] * 8))
+    first = counter.code
+    largest = 0
+    for _ in range(words):
+        counter.update(lane.word(band, counter.code, True, False, [0] * 8))
+        largest = max(largest, abs(counter.code - first))
+    return largest
+
+
 async def case_hold(dut, lane, spec, checks, result):
     result["unknown_outputs"], start = await power_on(dut)
-    if not await train(dut, lane, checks, result, start):
+    if not await train(dut, lane, checks, result, start, spec):
         return
     run_start = spec["zeros_at_us"]
     checks.add(f"locked before the run of {spec['zeros']} zeros at {run_start:g} us",
@@ -156,10 +248,13 @@ async def case_hold(dut, lane, spec, checks, result):
     checks.add(f"code frozen over {len(held)} words of hold ({min(held)} to {max(held)})",
                len(held) > 0 and min(held) == max(held))
     code = held[-1] if held else -1
+
+    # the model's own loop at this offset sets how far the code may walk
+    tolerance = model_tracking_steps(lane.model.params, lane.model.data_ppm, result["band"], code, 200) + 1
     steps = [abs(value - code) for value in after[:200]]
-    checks.add(f"no jump at release: first 40 words at {code}, at most 1 step in 200 words "
-               f"(largest {max(steps) if steps else 'none'})",
-               len(after) >= 200 and max(steps[:40]) == 0 and max(steps) <= 1)
+    checks.add(f"no jump at release: first 40 words at {code}, at most {tolerance} steps in 200 words as the "
+               f"model's loop walks at {lane.model.data_ppm:+.0f} ppm (largest {max(steps) if steps else 'none'})",
+               len(after) >= 200 and max(steps[:40]) == 0 and max(steps) <= tolerance)
 
     # checker back in sync with no new errored word
     await Timer(500, "ns")
@@ -169,13 +264,228 @@ async def case_hold(dut, lane, spec, checks, result):
     errors = await read_register(dut, ERRORS)
     checks.add(f"checker counted the broken sequence at the run's ends ({before} errored words)",
                before > 0)
-    checks.add(f"LOCKED and in sync after the run, no new errored word ({before} then {errors})",
-               status["locked"] and status["sync"] and errors == before)
+    checks.add(f"LOCKED and in sync after the run, no new errored word and no loss of lock "
+               f"({before} then {errors}, loss of lock {status['loss_of_lock']})",
+               status["locked"] and status["sync"] and errors == before and not status["loss_of_lock"])
 
+
+async def case_hold_search(dut, lane, spec, checks, result):
+    """Hold set during the band or DAC search freezes the search, which then completes."""
+    result["unknown_outputs"], start = await power_on(dut)
+    target = BAND_STATE if spec["search"] == "band" else DAC_STATE
+    while int(dut.dut.state.value) != target:
+        await RisingEdge(dut.clk_ref)
+    if target == DAC_STATE:
+        await Timer(3000, "ns")
+    await write_register(dut, CONTROL, START | HOLD)
+    await Timer(100, "ns")
+    pins = []
+    until = now_us() + spec["hold_us"]
+    while now_us() < until:
+        await RisingEdge(dut.clk_ref)
+        pins.append((int(dut.band.value), int(dut.dac.value), int(dut.dut.state.value)))
+    await write_register(dut, CONTROL, START)
+    checks.add(f"{spec['search']} search frozen over {spec['hold_us']:g} us of hold "
+               f"({len(set(pins))} distinct band, code and state)",
+               len(pins) > 0 and len(set(pins)) == 1 and pins[0][2] == target)
+    if await train(dut, lane, checks, result, start, {"name": spec["name"]}):
+        await after_lock(dut, checks)
+
+
+async def case_restart(dut, lane, spec, checks, result):
+    """Start cleared and set again under hold: search code on the DAC all through the ring's hold."""
+    result["unknown_outputs"], start = await power_on(dut)
+    if not await train(dut, lane, checks, result, start, spec, "first training: "):
+        return
+    await Timer(500, "ns")
+    await write_register(dut, CONTROL, START | HOLD)
+    await Timer(200, "ns")
+    await write_register(dut, CONTROL, 0)
+    restart = now_us()
+    held = []
+    while now_us() < restart + 0.5:
+        await RisingEdge(dut.clk_ref)
+        if int(dut.ring_rst.value):
+            held.append(int(dut.dac.value))
+    await write_register(dut, CONTROL, START)
+    control = await read_register(dut, CONTROL)
+    while int(dut.ring_rst.value):
+        await RisingEdge(dut.clk_ref)
+        held.append(int(dut.dac.value))
+    checks.add(f"DAC pin at the search code {SEARCH_CODE} over {len(held)} cycles of ring hold "
+               f"(codes seen {sorted(set(held))})", len(held) > 0 and set(held) == {SEARCH_CODE})
+    checks.add(f"the restart cleared hold (CONTROL 0x{control:04x})", control & HOLD == 0)
+    if await train(dut, lane, checks, result, restart, spec, "after restart: "):
+        await after_lock(dut, checks, "after restart: ")
+
+
+async def case_codes_readback(dut, lane, spec, checks, result):
+    """CODES read every clk_ref cycle across the hand-off: the search code or the DAC pin's code."""
+    result["unknown_outputs"], start = await power_on(dut)
+    while int(dut.dut.state.value) != DAC_STATE:
+        await RisingEdge(dut.clk_ref)
+    dut.reg_addr.value = CODES
+    wrong = []
+    reads = 0
+    pins = []
+    while int(dut.dut.state.value) <= DAC_STATE or reads < 3000:
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        pins.append(int(dut.dac.value))
+        code = int(dut.reg_rdata.value) & 255
+        search = int(dut.dut.search_code.value)
+        state = int(dut.dut.state.value)
+        if state > DAC_STATE:
+            reads += 1
+            nearby = pins[-6:]
+            if code != search and not any(abs(code - pin) <= 1 for pin in nearby):
+                wrong.append((round(now_us(), 4), code, search, nearby[-1]))
+    checks.add(f"CODES matched the DAC pins over {reads} reads from the hand-off on "
+               f"({len(wrong)} wrong, first {wrong[0] if wrong else None})", reads > 0 and not wrong)
+    await Timer(10, "ns")
+    await write_register(dut, OVR_CODES, (2 << 8) | 77)
+    await write_register(dut, CONTROL, START | OVERRIDE)
+    await Timer(10, "ns")
+    codes = await read_register(dut, CODES)
+    checks.add(f"CODES shows the override on both fields (0x{codes:04x})", codes == (2 << 8) | 77)
+
+
+# --------------------------------------------------------------------------
+# Checker and loss-of-lock cases
+# --------------------------------------------------------------------------
+
+async def rtl_word_offset(dut, lane):
+    """Slot of the harness's word at which the RTL's 16-bit words begin (0 or 8)."""
+    lane.sent.clear()
+    lane.record_sent = True
+    await Timer(200, "ns")
+    await RisingEdge(dut.dut.clk1g)
+    await ReadOnly()
+    value = int(dut.dut.data.value)
+    lane.record_sent = False
+    await Timer(1, "ns")
+    word = [(value >> n) & 1 for n in range(16)]
+    stream = [bit for data, _ in lane.sent for bit in data]
+
+    # PRBS7 repeats every 127 bits, and the RTL's word lags the harness by a
+    # few words only, so the latest match within one period is the one
+    for first in range(len(stream) - 16, max(len(stream) - 16 - 120, -1), -1):
+        if stream[first:first + 16] == word:
+            return first % 16
+    raise RuntimeError("the RTL's word is not in the stream sent")
+
+
+async def case_flipped_bit(dut, lane, spec, checks, result):
+    """One flipped bit errs one word at word positions 0 to 8 and two at 9 to 15."""
+    result["unknown_outputs"], start = await power_on(dut)
+    if not await train(dut, lane, checks, result, start, spec):
+        return
+    await Timer(1000, "ns")
+    offset = await rtl_word_offset(dut, lane)
+    counts = [await read_register(dut, ERRORS)]
+    for position in spec["positions"]:
+        lane.flips[lane.words + 20] = [(position + offset) % 16]
+        await Timer(200, "ns")
+        counts.append(await read_register(dut, ERRORS))
+    expected = [1 if position <= 8 else 2 for position in spec["positions"]]
+    found = [int(value) for value in np.diff(counts)]
+    checks.add(f"errored words per flipped bit at word positions {spec['positions']}: {found}, "
+               f"expected {expected} (harness offset {offset})", counts[0] == 0 and found == expected)
+    status = status_fields(await read_register(dut, STATUS))
+    checks.add("still LOCKED with no loss of lock", status["locked"] and not status["loss_of_lock"])
+
+
+async def case_stuck(dut, lane, spec, checks, result):
+    """A data path stuck low after lock: errored words count and loss of lock is raised."""
+    result["unknown_outputs"], start = await power_on(dut)
+    if not await train(dut, lane, checks, result, start, spec):
+        return
+    await Timer(1000, "ns")
+    lane.mode = "stuck"
+    stuck = now_us()
+    while not status_fields(await read_register(dut, STATUS))["loss_of_lock"] and now_us() < stuck + 5.0:
+        await Timer(50, "ns")
+    raised = now_us() - stuck
+    status = status_fields(await read_register(dut, STATUS))
+    errors = await read_register(dut, ERRORS)
+    checks.add(f"loss of lock raised {raised:.2f} us after the data path stuck low, within 2 us",
+               status["loss_of_lock"] and raised <= 2.0)
+    checks.add(f"with relock off the lane leaves LOCKED for FAIL with the loss cause (state "
+               f"{STATES[status['state']]}, cause {status['cause']}, pin {int(dut.locked.value)})",
+               not int(dut.locked.value) and STATES[status["state"]] == "FAIL" and status["cause"] == CAUSE_LOST)
+    checks.add(f"stuck words counted as errored ({errors} in {raised:.2f} us)", errors >= 100)
+
+
+async def case_payload(dut, lane, spec, checks, result):
+    """Random payload after lock: no loss of lock; then the lane broken: loss of lock and a new training."""
+    result["unknown_outputs"], start = await power_on(dut)
+    await configure(dut, spec)
+    if not await train(dut, lane, checks, result, start, spec):
+        return
+    checks.add(f"locked before the payload at {spec['payload_at_us']:g} us",
+               now_us() - start < spec["payload_at_us"] - 1.0)
+    await Timer(round((start + spec["payload_at_us"] + spec["payload_us"] - now_us()) * 1000), "ns")
+    status = status_fields(await read_register(dut, STATUS))
+    checks.add(f"{spec['payload_us']:g} us of random payload: still LOCKED with no loss of lock "
+               f"(state {STATES[status['state']]}, loss of lock {status['loss_of_lock']})",
+               status["locked"] and not status["loss_of_lock"] and status["state"] == LOCKED_STATE)
+    if not spec.get("break_us"):
+        return
+
+    # lane broken for a while, then restored
+    lane.mode = "stuck"
+    broken = now_us()
+    seen_reset = False
+    while now_us() < broken + spec["break_us"]:
+        await RisingEdge(dut.clk_ref)
+        seen_reset = seen_reset or int(dut.dut.state.value) == 1
+    lane.mode = "model"
+    status = status_fields(await read_register(dut, STATUS))
+    checks.add(f"loss of lock raised and training restarted from RESET while broken "
+               f"(loss of lock {status['loss_of_lock']}, RESET seen {seen_reset})",
+               status["loss_of_lock"] and seen_reset)
+    restored = now_us()
+    await settle(dut, TRAIN_LIMIT_US)
+    result.update(await summary(dut, lane, restored))
+    checks.add(f"LOCKED again within {TRAIN_LIMIT_US:g} us of the lane's repair "
+               f"(state {result['state']}, {result['train_us']:.2f} us)", result["locked"])
+
+
+async def case_vote_count(dut, lane, spec, checks, result):
+    """The RTL's votes against a count of its own words made here, over random words."""
+    result["unknown_outputs"], start = await power_on(dut)
+    if not await train(dut, lane, checks, result, start, spec):
+        return
+    await Timer(500, "ns")
+    lane.mode = "random"
+    await Timer(100, "ns")
+    words = []
+    votes = []
+    logic = dut.dut
+    while len(words) < spec["words"]:
+        await RisingEdge(logic.clk1g)
+        await ReadOnly()
+        data = int(logic.data.value)
+        edges = int(logic.edges.value)
+        words.append(([(data >> n) & 1 for n in range(16)], [(edges >> n) & 1 for n in range(16)]))
+        if int(logic.vote_valid.value):
+            votes.append(int(logic.vote_up.value) - int(logic.vote_down.value))
+    counts = word_votes(words)
+    expected = [window_votes(counts, phase) for phase in range(16)]
+    observed = votes[1:-1]
+    found = match_votes(expected, observed)
+    checks.add(f"{len(observed)} RTL votes over random words equal the sign of late minus early edges "
+               f"over 16 words counted here (match {found}, {sum(1 for v in observed if v)} non-zero)",
+               found is not None and any(observed))
+
+
+# --------------------------------------------------------------------------
+# Reset
+# --------------------------------------------------------------------------
 
 async def case_reset(dut, lane, spec, checks, result):
     result["unknown_outputs"], start = await power_on(dut)
-    if not await train(dut, lane, checks, result, start, "first training: "):
+    if not await train(dut, lane, checks, result, start, spec, "first training: "):
         return
     await Timer(1000, "ns")
     dut.rst_n.value = 0
@@ -183,24 +493,35 @@ async def case_reset(dut, lane, spec, checks, result):
     result["unknown_outputs"] += unknown_bits(dut.outputs.value)
     dut.rst_n.value = 1
     checks.add("reset in tracking leaves LOCKED", not int(dut.locked.value))
-    if await train(dut, lane, checks, result, now_us(), "after reset: "):
+    if await train(dut, lane, checks, result, now_us(), spec, "after reset: "):
         await after_lock(dut, checks, "after reset: ")
 
 
 CASES = {"train": case_train, "band_edge": case_band_edge, "cal_trims": case_cal_trims,
-         "cal_fail": case_cal_fail,
-         "wrong_order": case_wrong_order, "hold": case_hold, "reset": case_reset}
+         "cal_fail": case_cal_fail, "wrong_order": case_wrong_order, "hold": case_hold,
+         "reset": case_reset, "false_lock": case_false_lock, "hold_search": case_hold_search,
+         "restart": case_restart, "codes_readback": case_codes_readback, "flipped_bit": case_flipped_bit,
+         "stuck": case_stuck, "payload": case_payload, "vote_count": case_vote_count}
 
 
 def pattern_for(spec):
-    """PRBS7 with a run of zeros at a given time, or plain PRBS7."""
-    if "zeros" not in spec:
-        return "prbs7"
+    """PRBS7 with a run of zeros or a stretch of random payload at a given time, or plain PRBS7.
+
+    The model's bits start with the ring's release, about 1 us after reset,
+    so a stretch placed by time lands up to that much later.
+    """
     period = np.array(prbs7(PERIOD, 0x7F), dtype=np.int8)
-    before = int(spec["zeros_at_us"] * 1e-6 * BIT_RATE) // PERIOD + 1
-    after = int(10e-6 * BIT_RATE) // PERIOD + 1
-    return np.concatenate([np.tile(period, before), np.zeros(spec["zeros"], dtype=np.int8),
-                           np.tile(period, after)])
+    after = int(60e-6 * BIT_RATE) // PERIOD + 1
+    if "zeros" in spec:
+        before = int(spec["zeros_at_us"] * 1e-6 * BIT_RATE) // PERIOD + 1
+        return np.concatenate([np.tile(period, before), np.zeros(spec["zeros"], dtype=np.int8),
+                               np.tile(period, after)])
+    if "payload_at_us" in spec:
+        before = int((spec["payload_at_us"] - 1.0) * 1e-6 * BIT_RATE) // PERIOD + 1
+        length = int((spec["payload_us"] + spec.get("break_us", 0.0) + 1.0) * 1e-6 * BIT_RATE)
+        payload = np.random.default_rng(spec.get("seed", 1) + 2000).integers(0, 2, length, dtype=np.int8)
+        return np.concatenate([np.tile(period, before), payload, np.tile(period, after)])
+    return "prbs7"
 
 
 # --------------------------------------------------------------------------
@@ -211,6 +532,7 @@ def pattern_for(spec):
 async def logic_case(dut):
     spec = json.loads(os.environ["LOGIC_CASE"])
     params = LoopParams.from_json(spec["params"])
+    dut.ref_half.value = 500e3 / spec.get("clk_ref_mhz", 1000.0)
     lane = Lane(dut, params, spec["data_ppm"], seed=spec.get("seed", 1), pattern=pattern_for(spec))
     checks = Checks()
     result = {"name": spec["name"], "unknown_outputs": 0}

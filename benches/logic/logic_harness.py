@@ -2,6 +2,7 @@
 # logic_harness.py  closes rx_logic's loops around the lane model
 # ==========================================================================
 
+import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
@@ -29,8 +30,10 @@ HELD_WORD_PS = 1000.0
 LAUNCH_PS = 30.0
 
 # registers
-CONTROL, STATUS, ERRORS, CODES, WINDOW = 0x00, 0x01, 0x02, 0x03, 0x08
-START, HOLD = 1, 2
+CONTROL, STATUS, ERRORS, CODES, WINDOW, OVR_CODES, RESET_TIME = 0x00, 0x01, 0x02, 0x03, 0x08, 0x09, 0x0E
+LOCK_WINDOW, LOCK_LIMIT, IDLE_LIMIT, SWEEP_HINT, SWEEP_DWELL, SWEEP_STAT = 0x12, 0x13, 0x14, 0x15, 0x16, 0x17
+START, HOLD, OVERRIDE, RELOCK, REFLESS = 1, 2, 4, 8, 16
+RESET_TIME_NS = 1000
 
 
 def pack(bits, pins):
@@ -68,6 +71,11 @@ class Lane:
     def __init__(self, dut, params, data_ppm, seed=1, pattern="prbs7"):
         self.dut = dut
         self.model = LaneModel(params, data_ppm, seed=seed, pattern=pattern)
+        self.random = np.random.default_rng(seed + 1000)
+        self.mode = "model"
+        self.flips = {}
+        self.sent = []
+        self.record_sent = False
         self.data_pins = DATA_PINS
         self.edge_pins = EDGE_PINS
         self.exact_s = 0.0
@@ -123,6 +131,21 @@ class Lane:
             edges = [self.carry_edge] + word.edges[:15]
             self.carry_data = word.data[15]
             self.carry_edge = word.edges[15]
+
+            # lane faults and stimuli in place of the model's samples
+            if self.mode == "random":
+                data = self.random.integers(0, 2, 16).tolist()
+                edges = self.random.integers(0, 2, 16).tolist()
+            elif self.mode == "stuck":
+                data = [0] * 16
+                edges = [0] * 16
+            elif self.mode == "inverted" and not self.field(CAL, 1):
+                data = [1 - bit for bit in data]
+                edges = [1 - bit for bit in edges]
+            for slot in self.flips.pop(self.words, []):
+                data[slot] ^= 1
+            if self.record_sent:
+                self.sent.append((list(data), list(edges)))
 
             halves = self.delays(word.duration_s)
             dut.first_d.value = pack(data[:8], self.data_pins)
@@ -236,4 +259,56 @@ async def read_register(dut, address):
 def status_fields(word):
     return {"state": word & 15, "cause": (word >> 4) & 15, "locked": (word >> 8) & 1,
             "failed": (word >> 9) & 1, "sync": (word >> 10) & 1, "at_min": (word >> 11) & 1,
-            "at_max": (word >> 12) & 1, "researched": (word >> 13) & 1}
+            "at_max": (word >> 12) & 1, "researched": (word >> 13) & 1, "loss_of_lock": (word >> 14) & 1,
+            "in_lock": (word >> 15) & 1}
+
+
+def sweep_fields(word):
+    return {"start": word & 63, "false_locks": (word >> 8) & 31}
+
+
+# --------------------------------------------------------------------------
+# Independent vote count
+# --------------------------------------------------------------------------
+
+def word_votes(words):
+    """Late minus early edge count of each 16-bit word in time order, bit 0 oldest.
+
+    words is a list of (data, edges) bit lists. Edge n lies between data n-1
+    and data n; it is late when it differs from data n-1 and early when it
+    differs from data n. The first word takes 0 as the bit before it.
+    """
+    result = []
+    last = 0
+    for data, edges in words:
+        data = np.asarray(data, dtype=int)
+        edges = np.asarray(edges, dtype=int)
+        if data.shape != (16,) or edges.shape != (16,):
+            raise ValueError("a word must hold 16 data and 16 edge bits")
+        previous = np.concatenate([[last], data[:-1]])
+        result.append(int(np.sum(previous ^ edges) - np.sum(edges ^ data)))
+        last = int(data[-1])
+    return result
+
+
+def window_votes(counts, phase, words_per_vote=16):
+    """Sign of the counts summed over windows of words_per_vote words from phase on."""
+    votes = []
+    for first in range(phase, len(counts) - words_per_vote + 1, words_per_vote):
+        votes.append(int(np.sign(sum(counts[first:first + words_per_vote]))))
+    return votes
+
+
+def match_votes(expected_by_phase, observed, least=8):
+    """(phase, shift) at which the observed votes equal a phase's expected votes.
+
+    Returns None when no phase and shift match every observed vote over at
+    least `least` votes.
+    """
+    if len(observed) < least:
+        return None
+    for phase, expected in enumerate(expected_by_phase):
+        for shift in range(0, len(expected) - len(observed) + 1):
+            if expected[shift:shift + len(observed)] == observed:
+                return phase, shift
+    return None

@@ -17,7 +17,10 @@ module logic_tb;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
 
-    always #500 clk_ref = ~clk_ref;
+    // half period set by the harness, 500 ps for 1 GHz
+    real         ref_half  = 500.0;
+
+    always #(ref_half) clk_ref = ~clk_ref;
 
     // ----------------------------------------------------------------------
     // Lane words, written by the harness one recovered-clock word at a time

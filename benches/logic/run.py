@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from logic_sim import ROOT, BenchError, build, simulate  # noqa: E402
 from model.loop import LoopParams  # noqa: E402
 
-WORKERS = 2
+WORKERS = 4
 
 # --------------------------------------------------------------------------
 # Parameters of the cases
@@ -58,6 +58,17 @@ def band_edge_params():
     return params
 
 
+def harmonic_hint(params, ratio):
+    """Band and code whose ring runs nearest ratio times a quarter of 16 Gb/s, in the band where it is most central."""
+    target = 4e9 * ratio
+    choices = []
+    for band in range(4):
+        code = int(np.argmin(np.abs(params.f_table[band] - target)))
+        choices.append((abs(params.f_table[band, code] / target - 1) > 2e-3, abs(code - 128), band, code))
+    _, _, band, code = min(choices)
+    return [band, code]
+
+
 def cases(folder):
     nominal = folder / "nominal.json"
     LoopParams.nominal().to_json(nominal)
@@ -67,19 +78,46 @@ def cases(folder):
     trimmed_params().to_json(trimmed)
     edge = folder / "band_edge.json"
     band_edge_params().to_json(edge)
-    return [
-        {"name": "reset_in_tracking", "kind": "reset", "params": str(nominal), "data_ppm": 0},
-        {"name": "hold_long_run", "kind": "hold", "params": str(nominal), "data_ppm": 0,
-         "zeros_at_us": 44.0, "zeros": 256, "release_us": 46.0},
+    params = LoopParams.nominal()
+    common = {"params": str(nominal), "data_ppm": 0}
+    found = [
+        {"name": "reset_in_tracking", "kind": "reset", **common},
+        {"name": "hold_long_run", "kind": "hold", **common, "zeros_at_us": 44.0, "zeros": 256, "release_us": 46.0},
         {"name": "band_edge", "kind": "band_edge", "params": str(edge), "data_ppm": 0, "band": 2},
         {"name": "train_p5000", "kind": "train", "params": str(nominal), "data_ppm": 5000},
-        {"name": "train_0", "kind": "train", "params": str(nominal), "data_ppm": 0},
+        {"name": "train_0", "kind": "train", **common},
         {"name": "train_m5000", "kind": "train", "params": str(nominal), "data_ppm": -5000},
         {"name": "cal_offsets", "kind": "cal_trims", "params": str(trimmed), "data_ppm": 0},
-        {"name": "wrong_order", "kind": "wrong_order", "params": str(nominal), "data_ppm": 0,
-         "limit_us": 60.0},
+        {"name": "wrong_order", "kind": "wrong_order", **common, "limit_us": 60.0},
         {"name": "cal_fail", "kind": "cal_fail", "params": str(offset), "data_ppm": 0},
+        {"name": "restart_under_hold", "kind": "restart", **common},
+        {"name": "flipped_bits", "kind": "flipped_bit", **common, "positions": [3, 12, 8, 9]},
+        {"name": "stuck_low", "kind": "stuck", **common},
+        {"name": "hold_in_band_search", "kind": "hold_search", **common, "search": "band", "hold_us": 2.0},
+        {"name": "hold_in_dac_search", "kind": "hold_search", **common, "search": "dac", "hold_us": 2.0},
+        {"name": "codes_at_hand_off", "kind": "codes_readback", **common},
+        {"name": "payload_no_retrain", "kind": "payload", **common, "relock": True, "payload_at_us": 30.0,
+         "payload_us": 5.0},
+        {"name": "payload_then_broken", "kind": "payload", "params": str(nominal), "data_ppm": 5000,
+         "relock": True, "payload_at_us": 30.0, "payload_us": 3.0, "break_us": 1.6},
+        {"name": "vote_count", "kind": "vote_count", **common, "words": 4000},
+        {"name": "refless_wrong_order", "kind": "wrong_order", **common, "refless": True, "limit_us": 200.0},
+        {"name": "refless_swapped_pair", "kind": "wrong_order", **common, "refless": True, "inverted": True,
+         "limit_us": 200.0},
     ]
+    for megahertz in (100, 1000):
+        for ppm in (5000, 0, -5000):
+            found.append({"name": f"refless_{'p' if ppm > 0 else 'm' if ppm < 0 else ''}{abs(ppm)}_{megahertz}mhz",
+                          "kind": "train", "params": str(nominal), "data_ppm": ppm, "refless": True,
+                          "clk_ref_mhz": megahertz})
+    for band in range(4):
+        for code in (0, 255):
+            found.append({"name": f"start_band{band}_code{code}", "kind": "false_lock", **common, "refless": True,
+                          "hint": [band, code]})
+    for label, ratio in (("8_7", 8 / 7), ("6_5", 6 / 5)):
+        found.append({"name": f"start_at_{label}", "kind": "false_lock", **common, "refless": True,
+                      "hint": harmonic_hint(params, ratio)})
+    return found
 
 
 # --------------------------------------------------------------------------
