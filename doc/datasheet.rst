@@ -28,7 +28,7 @@ Each figure below says whether it comes from a schematic (transistor)
 simulation in ngspice on the ASAP7 models, with junction areas on every
 device and the estimated wire loads of the plan, or from the model built
 from such simulations. Nothing analog is drawn, so only the routed
-logic's figures (section 6.8) come from an extracted layout.
+logic's figures (section 6.9) come from an extracted layout.
 
 2. Pins
 -------
@@ -579,7 +579,10 @@ search against the reference, hand-off to the twin loop, and a PRBS7 check.
 In tracking it closes the digital frequency path. Each vote is the sign of
 late minus early edges summed over 16 words, a random-walk filter steps the
 counter only after three consecutive like votes, and the saturating 8-bit
-counter drives the DAC.
+counter drives the DAC. A lock detector on the data and edge samples alone
+watches the lane from tracking on, and after LOCKED it raises loss of lock,
+which can start training again. Without a reference the band and code come
+from a swept start instead of the count against clk_ref (section 6.5).
 
 The logic runs in three clock domains, listed below.
 
@@ -593,7 +596,7 @@ The logic runs in three clock domains, listed below.
      - Contents
    * - clk_ref
      - reference pin
-     - 1 GHz
+     - 1 GHz, or 100 MHz to 1 GHz without a reference
      - sequencer and time-outs, reference window, registers
    * - clk2g
      - lane divider
@@ -602,16 +605,24 @@ The logic runs in three clock domains, listed below.
    * - clk1g
      - clk2g divided by 2 in the logic
      - 1 GHz
-     - 16-bit words, votes, filter, counter, PRBS7 checker, calibration
-       counts, clock count
+     - 16-bit words, votes, filter, counter, lock detector, PRBS7
+       checker, calibration counts, clock count
 
 Counts that move by at most one per clk1g cycle (the clock count, the
 counter code and the errored-word count) cross to clk_ref in Gray code
-through two-flop synchronisers. The counter code jumps only when it is
-loaded, while the sequencer still waits for the track acknowledge. The calibration counts are held still while their done level
-is high and are read only then. Levels from clk_ref (track, hold,
-calibration request, check arm) pass two-flop synchronisers into clk1g, and
-track and arm are synchronised back as acknowledges. Every flip-flop has an
+through two-flop synchronisers. The errored-word count wraps and is never
+cleared, and the register side adds up its increments from the arm of the
+check. The counter code jumps only when it is loaded. The track
+acknowledge is the counter's own tracking level delayed by two clk1g
+cycles, so that the Gray copy of a loaded code has settled before the
+sequencer or the CODES register relies on it. The calibration counts are
+held still while their done level is high and are read only then. Levels
+from clk_ref (track, hold, calibration request, check arm) pass two-flop
+synchronisers into clk1g, and the lock detector's levels, the checker's
+sync and pass and the counter's end flags, all registered in clk1g, pass
+two-flop synchronisers into clk_ref. The lock detector's window, limit and
+idle settings are register levels that must not change while the detector
+runs. Every flip-flop has an
 asynchronous reset from ``rst_n``, released in each domain by its own
 synchroniser, so every output is defined while the ring is held and clk2g
 stands still.
@@ -718,8 +729,11 @@ data bit after it is late, and late moves the code up.
 
 The sequencer runs on clk_ref and leaves IDLE as soon as the start bit is
 set, which it is after reset. Its states are listed below. Every state from
-RESET to CHECK has a time-out, counted in units of 256 clk_ref cycles from
-the state's entry and paused while hold is set.
+RESET to CHECK has a time-out, counted in units of 256 ticks from the
+state's entry and paused while hold is set. A tick is a clk_ref cycle with
+the reference, and a clk1g word from the ring's release on without it
+(section 6.5). The ring hold and the RESET time-out are always counted in
+clk_ref cycles, because clk1g stands still while the ring is held.
 
 .. list-table:: Sequencer states
    :header-rows: 1
@@ -740,7 +754,7 @@ the state's entry and paused while hold is set.
    * - 2
      - CAL
      - cal = 1, each trim searched on its own sampler's count of ones
-     - BAND, or FAIL with cause 3
+     - BAND, or SWEEP without a reference, or FAIL with cause 3
    * - 3
      - BAND
      - cp_en = 0, code 32, band bits 1 then 0 kept while the ring is slower
@@ -754,19 +768,32 @@ the state's entry and paused while hold is set.
    * - 5
      - TRACK
      - cp_en = 1, counter loaded with the searched code and running
-     - CHECK after 256 cycles with the checker in sync
+     - CHECK after 256 cycles with the lock detector locked and the
+       checker in sync
    * - 6
      - CHECK
      - as TRACK, checker armed
-     - LOCKED after 128 consecutive error-free words
+     - LOCKED after 128 consecutive error-free words; without a
+       reference, the next start after a failed check
    * - 7
      - LOCKED
      - as CHECK
-     - none
+     - IDLE on loss of lock with relock set, else FAIL with cause 9
    * - 8
      - FAIL
-     - cal = 0, cp_en = 0, codes kept
+     - cal = 0, cp_en = 0, codes kept; after a loss of lock the loops
+       stay closed
      - none
+   * - 9
+     - SWEEP
+     - cp_en = 1, counter loaded with each start in turn
+     - CHECK when the lock detector finds lock, FAIL after the last start
+
+Clearing the start bit returns the sequencer to IDLE at once, with the ring
+held, band 0 and code 32 on the pins. While track is low the DAC pins carry
+the sequencer's code whatever the counter last held, because the counter's
+clk1g stops with the ring. A write of CONTROL that clears start also clears
+hold, so that a restart under hold is never left frozen.
 
 Calibration takes six steps of 256 samples for every sampler at once. The
 first step measures at code 0 and sets the sign that reduces the count's
@@ -784,8 +811,9 @@ repeats the DAC search. A second result near an end, or one at the end of
 the lowest or highest band, goes to TRACK as it is.
 
 Hold freezes the trims, band and code. The counter stops, its vote sums and
-filter run are cleared, and the proportional path stays closed. In the
-searches a step that is due waits until hold is cleared.
+filter run are cleared, the lock detector's window restarts, and the
+proportional path stays closed. In the searches the step in progress starts
+again once hold is cleared, and a step that is due waits.
 
 The causes of FAIL are listed below.
 
@@ -816,18 +844,72 @@ The causes of FAIL are listed below.
      - DAC time-out, counted from the start of each DAC search
    * - 6
      - sync
-     - TRACK time-out: the checker found no PRBS7 sync
+     - TRACK time-out (no lock or no PRBS7 sync), or, without a
+       reference, the last start that locked found no sync
    * - 7
      - check
-     - CHECK time-out: no run of 128 error-free words
+     - CHECK time-out (no run of 128 error-free words), or, without a
+       reference, the last start that locked found sync but no such run
+   * - 8
+     - no lock
+     - without a reference, no start of the sweep locked
+   * - 9
+     - loss of lock
+     - loss of lock in LOCKED with relock clear
 
 The checker tests every bit against the bits 6 and 7 before it
 (x^7 + x^6 + 1). A word is good when it has no mismatch and is not all
 zeros. Four good words in a row give sync. The errored-word count counts
-words with a mismatch from the first pass of the check on, until the arm
-level drops.
+every word that is not good, from the first pass of the check on and only
+while the check is armed. One flipped bit breaks the recursion at its own
+place and 6 and 7 bits later, so it counts one errored word when it lies at
+word position 0 to 8 (bit 0 the oldest) and two at positions 9 to 15, and
+a data path stuck at either level counts every word.
 
-6.5 Registers
+6.5 Lock detector and reference-less acquisition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock detector counts isolated edge samples, those that differ from the
+data bits on both sides of them, over windows of words that hold a
+transition. A locked ring samples edges at the crossings and data at the
+bit centres, so an edge sample never lies inside a run of equal bits; an
+isolated data sample is normal at lock (a single bit whose two edges read
+the other way) and is not counted. Edges 0, 4, 8 and 12 of each word lie
+between two retimed slice groups and are left out, so that a wrong group
+order still reads as lock and is refused by the PRBS7 check. A window
+passes when its count is at most LOCK_LIMIT. Two passing windows in a row
+give lock, and once locked a failing window or IDLE_LIMIT words with no
+transition give loss of lock. The detector starts afresh whenever the
+counter is loaded and stands still while hold is set. With the reset
+values (256 words a window, 8 samples, 1024 words) a lane that is not
+locked is flagged within about 0.3 us of clk1g words, and a dead one within
+about 1.1 us.
+
+Loss of lock is taken only in LOCKED and never while hold is set. It sets
+STATUS bit 14, which stays set until start is cleared, and with relock set
+in CONTROL training starts again from RESET; otherwise the sequencer goes
+to FAIL with cause 9 and the loops stay closed. Traffic after LOCKED need
+not be PRBS7: the checker stays armed and counts errored words, but only
+the lock detector judges lock.
+
+With refless set in CONTROL the band and code come from a swept start. The
+first start is SWEEP_HINT, whose reset value is the grid point nearest
+4 GHz. Then come the 44 points of a fixed grid, 9000 ppm apart in the ring
+frequency of the model's table at tt from 3.24 to 4.78 GHz, taken from the
+middle of the cover outwards, below and above in turn (logic notes). A
+grid point equal to the hint is passed over. At each start the counter is
+loaded and the twin loop runs for at most SWEEP_DWELL words (3072 at
+reset). When the lock detector finds lock the check is armed; 128
+error-free words give LOCKED, and a check that has not passed within 1024
+words, or a lost lock, moves the sweep to the next start and counts a false
+lock. FAIL comes only after the last start. Calibration, tracking and the
+check are as with the reference, and every duration after the ring's
+release is counted in clk1g words, so clk_ref, which then times only the
+ring hold and the register port, may run at any rate from 100 MHz to 1 GHz.
+The ring hold is RESET_TIME clk_ref cycles in both modes and should be
+scaled with the reference rate.
+
+6.6 Registers
 ~~~~~~~~~~~~~
 
 The registers are 16 bits wide on clk_ref. Their map is below. Reserved
@@ -846,24 +928,29 @@ bits read 0.
      - CONTROL
      - rw
      - 0x0001
-     - 0 start, 1 hold, 2 override (pins take the override codes)
+     - 0 start, 1 hold (cleared by any write that clears start),
+       2 override (pins take the override codes), 3 relock (train again
+       on loss of lock), 4 refless (swept start, no reference)
    * - 0x01
      - STATUS
      - ro
      - 0x0000
      - 3:0 state, 7:4 cause, 8 locked, 9 failed, 10 checker sync,
        11 counter at 0, 12 counter at 255, 13 band moved for a second DAC
-       search
+       search, 14 loss of lock since start was set, 15 lock detector
+       locked
    * - 0x02
      - ERRORS
      - ro
      - 0x0000
-     - errored words since the check passed, saturating
+     - errored words since the check was armed, counted from its first
+       pass, saturating
    * - 0x03
      - CODES
      - ro
      - 0x0020
-     - 7:0 DAC code (the counter's from TRACK on), 9:8 band
+     - 7:0 DAC code, 9:8 band, as on the pins: the override codes, else
+       the counter's once its load is acknowledged, else the sequencer's
    * - 0x04, 0x05
      - TRIM_D
      - ro
@@ -903,7 +990,7 @@ bits read 0.
      - TIMEOUT_A
      - rw
      - 0x1010
-     - 7:0 RESET, 15:8 CAL, units of 256 clk_ref cycles
+     - 7:0 RESET, 15:8 CAL, units of 256 ticks (section 6.4)
    * - 0x10
      - TIMEOUT_B
      - rw
@@ -914,21 +1001,56 @@ bits read 0.
      - rw
      - 0x2828
      - 7:0 TRACK, 15:8 CHECK
+   * - 0x12
+     - LOCK_WINDOW
+     - rw
+     - 0x0100
+     - words with a transition in each lock detector window
+   * - 0x13
+     - LOCK_LIMIT
+     - rw
+     - 0x0008
+     - 7:0 isolated edge samples allowed in a passing window
+   * - 0x14
+     - IDLE_LIMIT
+     - rw
+     - 0x0400
+     - words with no transition that mean loss of lock
+   * - 0x15
+     - SWEEP_HINT
+     - rw
+     - 0x01B6
+     - first start of the sweep, 7:0 code, 9:8 band
+   * - 0x16
+     - SWEEP_DWELL
+     - rw
+     - 0x0C00
+     - clk1g words at each start of the sweep before the next
+   * - 0x17
+     - SWEEP_STATUS
+     - ro
+     - 0x0000
+     - 5:0 start of the sweep (0 the hint, 1 to 44 the grid), 12:8 false
+       locks (starts that locked and failed the check), saturating
 
-6.6 Bench
+6.7 Bench
 ~~~~~~~~~
 
 The logic bench (``python3 benches/logic/run.py``) runs ``rx_logic`` in
 Icarus under cocotb and closes its loops around the lane model
-(``model/loop.py``). The testbench shell generates clk_ref exactly and
-clk2g from the duration of each model word, in steps of 1 fs with no
-accumulated rounding. It launches d2g and e2g 30 ps after the rising edge
-of clk2g in the lane's pin order and feeds band, code, cp_en, cal and trims
-back into the model every word. While ring_rst is high clk2g stands still.
-Each case starts with a reset, and the output bits that are neither 0 nor 1
-during reset are counted. In every case the bench also mirrors the
-random-walk filter on the counter's own votes and requires the counter's
-code to match the mirror after every vote. The cases are listed below.
+(``model/loop.py``). The testbench shell generates clk_ref at the case's
+rate and clk2g from the duration of each model word, in steps of 1 fs with
+no accumulated rounding. It launches d2g and e2g 30 ps after the rising
+edge of clk2g in the lane's pin order and feeds band, code, cp_en, cal and
+trims back into the model every word. While ring_rst is high clk2g stands
+still. Each case starts with a reset, and the output bits that are neither
+0 nor 1 during reset are counted. In every case the bench also mirrors the
+random-walk filter on the counter's votes and requires the counter's code
+to match the mirror after every vote; the votes themselves are checked
+against a count made in the bench in the case vote_count. The cases are
+listed below. All use the nominal model parameters (700 ppm Kp, 500 ppm
+DAC steps, bands 10.2 % apart) and data at 0 ppm unless the set-up says
+otherwise.
 
 .. list-table:: Cases of the logic bench
    :header-rows: 1
@@ -938,7 +1060,7 @@ code to match the mirror after every vote. The cases are listed below.
      - Set-up
      - Pass
    * - train_p5000, train_0, train_m5000
-     - nominal parameters, data at +5000, 0 and -5000 ppm
+     - data at +5000, 0 and -5000 ppm
      - LOCKED within 50 us, then 2 us locked with no errored word and the
        counter off both ends
    * - cal_offsets
@@ -954,21 +1076,66 @@ code to match the mirror after every vote. The cases are listed below.
      - as training, after a second DAC search in band 2
    * - hold_long_run
      - hold set at lock, 256 zeros at 44 us, hold cleared at 46 us
-     - code constant over the hold, unchanged for 40 words after it and at
-       most one step in 200, errored words counted at the ends of the run,
-       then LOCKED, in sync and no new errored word
-   * - reset_in_tracking
-     - reset 1 us after lock
-     - LOCKED again within 50 us of the release
+     - code constant over the hold, unchanged for 40 words after it and
+       within the model's own walk at that offset plus one step over 200
+       words, errored words counted at the ends of the run, then LOCKED,
+       in sync, no new errored word and no loss of lock
+   * - hold_in_band_search, hold_in_dac_search
+     - hold set for 2 us in the band search, or 3 us into the DAC search
+     - band, code and state constant over the hold, then as training
+   * - restart_under_hold
+     - after lock, hold set, then start cleared for 0.5 us and set again
+     - DAC pins at code 32 on every clk_ref cycle of the ring's hold, hold
+       read back clear, then as training
+   * - codes_at_hand_off
+     - CODES read on every clk_ref cycle from the DAC search to 3 us after
+       the hand-off, then the override set
+     - every read is the sequencer's code or within one step of the DAC
+       pins of the last six cycles, and CODES shows the override's band and
+       code
+   * - flipped_bits
+     - after lock, one data bit flipped at word positions 3, 12, 8 and 9
+       in turn
+     - 1, 2, 1 and 2 errored words, and still LOCKED
+   * - stuck_low
+     - after lock, data and edge samples held at 0, relock clear
+     - loss of lock within 2 us, FAIL with cause 9, and the stuck words
+       counted as errored
+   * - payload_no_retrain
+     - relock set, 5 us of random payload from 30 us
+     - still LOCKED with no loss of lock
+   * - payload_then_broken
+     - relock set, data at +5000 ppm, 3 us of random payload from 30 us,
+       then the samples held at 0 for 1.6 us and the lane restored
+     - no loss of lock over the payload, then loss of lock and RESET while
+       broken, and LOCKED again within 50 us of the repair
+   * - vote_count
+     - after lock, random data and edge samples for 4000 words
+     - every vote of the RTL equals the sign of late minus early edges over
+       16 of its words counted in the bench, at one window phase
    * - wrong_order
      - the two retimed words of every clk2g word swapped
      - FAIL with cause 6
+   * - refless_wrong_order, refless_swapped_pair
+     - without a reference, the retimed words swapped, or every sample
+       inverted after calibration as a swapped input pair does
+     - FAIL with cause 6 after the last start
+   * - refless_p5000, refless_0, refless_m5000, each at 100 MHz and 1 GHz
+     - without a reference, data at +5000, 0 and -5000 ppm, clk_ref at
+       100 MHz (ring hold 100 cycles) or 1 GHz
+     - LOCKED within 200 us, then as training
+   * - start_band0_code0 to start_band3_code255, start_at_8_7,
+       start_at_6_5
+     - without a reference, the hint at each end of each band, and at the
+       codes where the ring runs 8/7 and 6/5 of a quarter of the data rate
+     - LOCKED with the ring within 1 % of a quarter of the data rate and no
+       errored word, or FAIL; never LOCKED elsewhere
 
 With the nominal parameters the DAC search cannot end within 12 codes of
 an end, because the bands are 204 codes apart and searched at code 32. The
 band_edge case therefore narrows the DAC step.
 
-6.7 Results
+6.8 Results
 ~~~~~~~~~~~
 
 The bench passed all nine cases with no unknown output bit during reset,
@@ -1022,7 +1189,7 @@ cases failed in the same bench. Every training ended in FAIL with cause 7,
 because the counter walked away from the data rate before 128 error-free
 words.
 
-6.8 Layout
+6.9 Layout
 ~~~~~~~~~~
 
 The logic is placed and routed by the stock OpenROAD-flow-scripts flow on
@@ -1167,7 +1334,7 @@ at the limit of the common-mode row.
 
 Every row of the specification that is not met and the items of the plan
 still open are listed in ``signoff/pending`` with their reasons, and
-``signoff run`` prints them as open. The logic's flow (section 6.8), the
+``signoff run`` prints them as open. The logic's flow (section 6.9), the
 loop bench (section 3), the DAC mismatch bench (section 4) and the margin
 sweeps outside CI (``make wire-margins``, ``make ss0c``, section 9) are
 built, and so are the supply, common-mode and extreme-drift rows and the

@@ -55,3 +55,61 @@ PYTHONPATH given to it, and only the bench's own folder was on that path.
 The simulation module now puts the project root and its own folder on
 ``sys.path`` before it calls the runner, and a training from the command
 line at +5000 ppm locked in 23.28 us.
+
+Start grid of the reference-less sweep
+--------------------------------------
+
+Without a reference the sweep must reach every ring frequency of the cover
+at every corner from one of its starts within one dwell. The pull-in of the
+twin loop was measured on the model in two ways. The model's own loop
+(``LaneModel`` with the plan's vote counter, nominal table, latency 12 UI,
+five seeds) needed at most 1823 words to pull in from ±5000 ppm at Kp
+450 ppm and 2127 words from ±6000 ppm, but up to 8799 words from
+-8000 ppm, so the time grows steeply beyond about 6000 ppm. The logic in
+Icarus on the same model, started at a hint 5000 and 6000 ppm from the
+data either way with the sweep's dwell of 3072 words, locked at the hint in
+every trial at Kp 450 ppm (latency 12 and 16 UI, ``train.py
+--first-start-only``). The lowest Kp of the corners, crossings and three
+sigma of mismatch is about 480 to 550 ppm, so the pull-in within one dwell
+is taken as 6000 ppm and the starts as 9000 ppm apart.
+
+The 44 grid points were placed 9000 ppm apart in the ring frequency of the
+model's f(band, code) at tt, from the table bench's block runs at tt, ss and
+ff on the cells of ff48271, each in the band where its code is most central.
+On those tables the farthest any ring frequency of the cover lies from a
+start is 4747, 4320 and 5107 ppm at tt, ss and ff, which the lowest Kp
+pulls in, and ff, where the steps are widest, has the highest Kp. The
+points are visited from the one nearest 4 GHz outwards, below and above in
+turn, so a lane near 16 Gb/s locks within the first few starts, and the
+last start of the sweep ends about 45 dwells after calibration, about
+140 us of clk1g words.
+
+Register writes lost in the reset synchroniser
+----------------------------------------------
+
+The first reference-less cases at 1 GHz trained exactly as with the
+reference. The bench wrote CONTROL on the first clk_ref edge after rst_n
+rose, while the register side was still held by its reset synchroniser for
+two edges, and the write was lost. At 100 MHz the first write, of
+RESET_TIME, was the one lost, so the ring was held 10 us. The bench now
+waits four clk_ref edges after reset before it writes.
+
+Random payload against random samples
+-------------------------------------
+
+The first payload cases fed random bits in place of the samplers' own data
+and edge samples. The lock detector then saw isolated edge samples
+everywhere and raised loss of lock, as it should for a lane whose samples
+are noise. Random payload is random data that the samplers sample at
+their own phases, so the payload cases now change the model's pattern to
+random bits for a stretch, and only the vote count case feeds random
+samples.
+
+Swapped input pair and calibration
+----------------------------------
+
+The first swapped-pair case inverted every sample, also during
+calibration with the buffer's inputs shorted, and calibration failed with
+cause 3. A swapped pair at the pads inverts the data, not the samplers'
+own offsets, so the case now inverts only while cal is low; it then ends in
+FAIL with cause 6 after the last start.
