@@ -461,7 +461,7 @@ The findings on how the figures are made, and their fixes, are below. The
 findings on the supply, mismatch and common mode (H1 to H3) and the two
 on the changed plan that concern them (G1, G2) follow, with their fixes and
 covers. The findings on the logic (H7 to H10, H12) and the rest of the
-changed plan (G3 to G5) are listed last; their covers are not built yet.
+changed plan (G3 to G5) are listed last.
 
 .. list-table:: Findings on how the landed lane's figures are made
    :header-rows: 1
@@ -622,10 +622,13 @@ figure and attempts.
      - The rows ``drift_extreme`` and ``drift_extreme_errors`` on the
        model bench at every corner.
 
-The findings below are open. Each fix is in the plan, and none of the
-covers named exists yet.
+The logic was repaired and extended against the findings below. Each
+cover was run in the logic bench (``python3 benches/logic/run.py``, RTL in
+Icarus around the model with nominal parameters), and where a finding is a
+bug of the old RTL, the case was also run on a copy with the old behaviour
+put back and failed there.
 
-.. list-table:: Open findings on the landed lane and the changed plan
+.. list-table:: Findings on the logic and the reference-less plan
    :header-rows: 1
    :widths: 5 30 8 30 27
 
@@ -638,52 +641,89 @@ covers named exists yet.
      - A restart through the start bit left the counter's code on the
        DAC for the whole hold.
      - serious
-     - The DAC takes the search code whenever track is low.
-     - Not built: a logic bench case restarting through the start bit.
+     - The DAC pins take the sequencer's code whenever track is low, and
+       clearing start puts band 0 and code 32 on them at once. A write
+       that clears start also clears hold.
+     - Case ``restart_under_hold``: code 32 on all 1500 cycles of the
+       ring's hold, hold read back clear, LOCKED again. On a copy with the
+       old DAC selection the pins read 128 over the hold and the case
+       failed.
    * - H8
      - One flipped bit counted 1 or 2 errored words, 1000 all-zero words
-       counted 1, and LOCKED has no exit.
+       counted 1, and LOCKED had no exit.
      - serious
-     - All-zero words count, and loss of lock comes from a pattern-free
-       detector.
-     - Not built: cases with one flipped bit and a stuck data path.
+     - Every word that is not good counts, all-zero words included, and
+       only while the check is armed; the datasheet states that one bit
+       counts one word at word positions 0 to 8 and two at 9 to 15. A
+       pattern-free lock detector raises loss of lock from LOCKED.
+     - Cases ``flipped_bits`` (1, 2, 1 and 2 words at positions 3, 12, 8
+       and 9) and ``stuck_low`` (loss of lock 1.04 us after the samples
+       stuck at 0, FAIL with cause 9, 1042 errored words).
    * - H9
-     - Status flags are decoded combinationally into a synchroniser, and
-       CODES selects on a level that arrives before its data.
+     - Status flags were decoded combinationally into a synchroniser,
+       CODES selected on a level that arrived before its data, and its
+       code field ignored the override.
      - minor
-     - Registered flags, selection on the acknowledge, override in CODES.
-     - Not built: a register read-back case at the hand-off.
+     - at_min and at_max are registered in clk1g, the track acknowledge
+       is the counter's tracking level two words late, CODES selects on
+       it and shows the override in both fields, and the errored-word
+       count wraps in clk1g while the register side adds its increments.
+     - Case ``codes_at_hand_off``: 3000 reads from the hand-off, none
+       wrong, override shown. On a copy selecting on the synchronised
+       tracking level, one read gave code 0 at the hand-off against 127
+       on the pins, and the override's code was missing.
    * - H10
-     - The logic bench's "still LOCKED" check cannot fail, its filter
-       monitor mirrors the RTL's votes, and its hold tolerance fails a
-       healthy lane at +5000 ppm.
+     - The logic bench's "still LOCKED" check could not fail, its filter
+       monitor mirrored the RTL's votes, no case used the start bit or
+       hold during a search, and its hold tolerance failed a healthy
+       lane at +5000 ppm.
      - serious
-     - An independent vote count, hold during a search, and the hold
-       tolerance from the model.
-     - Not built: the cases of H7 to H9 and those named here.
+     - LOCKED now has exits, so the check can fail; the votes are checked
+       against a count made in the bench over random samples; cases for
+       the start bit and hold in each search; the hold case's tolerance
+       is the model's own walk over 200 words at that offset, plus one
+       step.
+     - Cases ``vote_count`` (248 votes matched at one window phase, 240
+       of them non-zero), ``hold_in_band_search``,
+       ``hold_in_dac_search``, ``restart_under_hold`` and
+       ``hold_long_run``; tests of the vote count in
+       ``tests/test_logic_harness.py`` (a swapped sign and a 15-word
+       window match nowhere).
    * - H12
-     - The flow's ring clocks have no uncertainty, and clk2g is fixed at
+     - The flow's ring clocks had no uncertainty, and clk2g was fixed at
        500 ps while the band search reaches 4.85 GHz at ff.
      - serious
      - Uncertainty for the ring's jitter and the period at the fastest
        rate searched.
-     - Not built: the flow rows under the changed SDC.
+     - The flow rows under the changed SDC (flow notes).
    * - G3
      - Waits timed by clk_ref at 100 MHz made the searches alone last
-       218 µs.
+       218 us.
      - serious
-     - Every duration after release counted in clk1g words.
-     - Not built: reference-less training rows at 100 MHz.
+     - Without a reference every duration after the ring's release is
+       counted in clk1g words; only the ring hold and the RESET time-out
+       stay in clk_ref cycles.
+     - Cases ``refless_*_100mhz`` and ``refless_*_1000mhz``, and the row
+       ``refless_training`` at every corner (model bench, clk_ref at
+       100 MHz).
    * - G4
      - No direction detector works on this sampler, and a shortest-pulse
        detector ends at code 255 and FAIL at ss.
      - serious
-     - A swept start on a grid spaced at most twice the worst pull-in.
-     - Not built: the pull-in row and harmonic-start cases.
+     - A swept start: the hint, then 44 grid points 9000 ppm apart, each
+       held for up to 3072 words while the twin loop pulls in and the
+       lock detector decides; a start that locks but fails the check is
+       a false lock and the sweep goes on.
+     - The row ``pull_in`` at every corner; cases ``start_band*_code*``
+       and ``start_at_8_7``, ``start_at_6_5`` (the harmonic and band-end
+       starts gave false locks that the check refused, and every case
+       ended LOCKED at the data's rate); pull-in trials at Kp 450 ppm
+       (logic notes).
    * - G5
      - 256 zeros under hold give 16 all-zero words, and random payload
        loses PRBS sync at once.
      - serious
-     - Loss of lock from the pattern-free detector, never under hold.
-     - Not built: the random-payload cases with and without a broken
-       lane.
+     - Loss of lock comes only from the lock detector, over words with a
+       transition, never under hold.
+     - Cases ``hold_long_run`` (no loss of lock over the run under hold),
+       ``payload_no_retrain`` and ``payload_then_broken``.
