@@ -29,6 +29,18 @@ export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 
 # --------------------------------------------------------------------------
+# Synthesis
+# --------------------------------------------------------------------------
+
+# The platform's adder map builds every sum as a ripple of full-adder cells,
+# which ABC cannot restructure, and the vote sum then misses the 824 ps
+# clk1g cycle at the slow library. With the map left empty ABC builds the
+# adders from gates. ABC would otherwise take its delay target from the
+# first clock in the SDC (clk_ref), so the clk1g period is given instead.
+export ADDER_MAP_FILE         :=
+export ABC_CLOCK_PERIOD_IN_PS  = 824
+
+# --------------------------------------------------------------------------
 # Floorplan, repair, run
 # --------------------------------------------------------------------------
 

@@ -6,8 +6,11 @@
 # Clocks
 # --------------------------------------------------------------------------
 
+# clk2g is the ring divided by two and is timed at the fastest ring rate
+# that the band search reaches, 4.85 GHz at ff. Its 412.4 ps is rounded
+# down to 412 ps.
 create_clock -name clk_ref -period 1000 [get_ports clk_ref]
-create_clock -name clk2g   -period 500  [get_ports clk2g]
+create_clock -name clk2g   -period 412  [get_ports clk2g]
 
 # clk1g is created on the inverter behind the divide-by-two register in
 # rx_capture, because a generated clock on the register's own output stops
@@ -33,6 +36,11 @@ set divider_gate_output [get_pins -of_objects [lindex $divider_gates 0] -filter 
 create_generated_clock -name clk1g -source [get_ports clk2g] -divide_by 2 $divider_gate_output
 
 set_input_transition 20 [get_ports {clk_ref clk2g}]
+
+# Ring jitter of 0.01 UI rms (0.625 ps) taken at 14 sigma is 8.75 ps, and
+# the divider adds about 1 ps, so both ring clocks carry 10 ps.
+set_clock_uncertainty 10 [get_clocks {clk2g clk1g}]
+set_clock_uncertainty 5  [get_clocks clk_ref]
 
 # Port driver, from whichever threshold flavour the flow has loaded
 set port_drivers [get_lib_cells */BUFx2_ASAP7_75t_*]
@@ -86,7 +94,7 @@ set_output_delay -clock clk_ref -min 0   $register_outputs
 # The codes and enables are levels into the analog blocks and no register
 # samples them. They must settle within one clk1g cycle of their launch.
 set lane_controls [get_ports {ring_rst cal cp_en band[*] dac[*] trim_*}]
-set_max_delay 1000 -to $lane_controls
+set_max_delay 824 -to $lane_controls
 
 set_load 5 [all_outputs]
 
@@ -97,14 +105,16 @@ set_load 5 [all_outputs]
 # clk_ref is the bench reference and clk2g comes from the ring, so the two
 # sides are asynchronous. Every crossing goes through a two-flop
 # synchroniser, a Gray count or a bus held under a synchronised handshake,
-# so only the data path is bounded, to one period of the slower clock.
-set_max_delay 1000 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks {clk2g clk1g}]
-set_max_delay 1000 -ignore_clock_latency -from [get_clocks {clk2g clk1g}] -to [get_clocks clk_ref]
+# so only the data path is bounded. The bound is one clk1g cycle rather
+# than one clk_ref cycle, because the Gray counts step once a clk1g cycle
+# and their bits must land within it, and clk_ref can also run slower.
+set_max_delay 824 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks {clk2g clk1g}]
+set_max_delay 824 -ignore_clock_latency -from [get_clocks {clk2g clk1g}] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks {clk2g clk1g}]
 set_false_path -hold -from [get_clocks {clk2g clk1g}] -to [get_clocks clk_ref]
 
 # rst_n asserts asynchronously in every domain and its release is retimed by
 # each domain's reset synchroniser.
-set_max_delay 1000 -ignore_clock_latency -from [get_ports rst_n]
+set_max_delay 824 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 set_driving_cell -lib_cell $port_driver -pin Y [get_ports rst_n]
