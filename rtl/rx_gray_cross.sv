@@ -34,15 +34,17 @@ module rx_gray_cross #(
         else
             gray <= src_value ^ (src_value >> 1);
 
+    // The binary value is registered, so that its XOR chain does not lead
+    // every path that uses it
     always_ff @(posedge dst_clk or negedge dst_rst_n)
         if (!dst_rst_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
+            dst_value <= '0;
         end else begin
             gray_meta <= gray;
             gray_sync <= gray_meta;
+            dst_value <= gray_to_binary(gray_sync);
         end
-
-    assign dst_value = gray_to_binary(gray_sync);
 
 endmodule

@@ -169,6 +169,7 @@ module rx_sequencer (
     logic [15:0] timer;
     logic [15:0] snapshot;
     logic [15:0] count_seen;
+    logic [15:0] words_passed;
     logic [15:0] tick;
     logic [16:0] timer_next;
     logic [15:0] wait_next;
@@ -203,7 +204,7 @@ module rx_sequencer (
     // Without a reference every duration after the ring's release is
     // counted in clk1g words, whose rate the cover bounds, so that clk_ref
     // may run at any rate from 100 MHz to 1 GHz.
-    assign tick       = sweeping ? clock_count - count_seen : 16'd1;
+    assign tick       = sweeping ? words_passed : 16'd1;
     assign timer_next = 17'(timer) + 17'(tick);
     assign wait_next  = wait_count + tick;
 
@@ -259,6 +260,7 @@ module rx_sequencer (
             timer        <= '0;
             snapshot     <= '0;
             count_seen   <= '0;
+            words_passed <= '0;
             ring_rst     <= 1'b1;
             cal          <= 1'b0;
             cp_en        <= 1'b0;
@@ -280,7 +282,8 @@ module rx_sequencer (
             check_failed <= 1'b0;
             check_cause  <= CAUSE_NONE;
         end else begin
-            count_seen <= clock_count;
+            count_seen   <= clock_count;
+            words_passed <= clock_count - count_seen;
 
             // the time-out pauses while hold is asserted
             if (!hold)
