@@ -498,8 +498,8 @@ def training_plot(path, runs, title):
         trace = np.asarray(run["trace"], dtype=float)
         if trace.ndim != 2 or trace.shape[0] < 2:
             raise BenchError(f"the training at {ppm:+.0f} ppm left no trace")
-        axes.step(trace[:, 0], trace[:, 1] * 256 + trace[:, 2], where="post", linewidth=0.8,
-                  label=f"{ppm:+.0f} ppm")
+        label = f"{ppm:+.0f} ppm" if run.get("start") is None else f"{ppm:+.0f} ppm, start {run['start']}"
+        axes.step(trace[:, 0], trace[:, 1] * 256 + trace[:, 2], where="post", linewidth=0.8, label=label)
     axes.set_title(title, fontsize=9)
     axes.set_xlabel("time from reset release (us)")
     axes.set_ylabel("256 x band + DAC code")
@@ -521,7 +521,7 @@ def bench_setting(folder):
     return corner, folder, spice.header_path(folder, corner)
 
 
-def run_model(folder, plot=None, bathtub=None):
+def run_model(folder, plot=None, bathtub=None, refless_plot=None):
     corner, folder, header = bench_setting(folder)
     found = model_bench.run(folder, corner, header, spice.netlist_lines(CELLS))
     for name, value in model_bench.figures(found):
@@ -533,6 +533,10 @@ def run_model(folder, plot=None, bathtub=None):
         raise BenchError("no training to plot")
     training_plot(plot or folder / "training.png", found["training"]["runs"],
                   f"{corner['name']}: the logic trained on the model (model bench)")
+    if found.get("refless") is None:
+        raise BenchError("no reference-less training to plot")
+    training_plot(refless_plot or folder / "refless_training.png", found["refless"]["runs"],
+                  f"{corner['name']}: the logic trained without a reference, clk_ref at 100 MHz (model bench)")
 
 
 def trimmed_offsets(plan):
@@ -923,6 +927,7 @@ def main():
                              "two short lane runs either side of lock, or the model's frequency table alone")
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
     parser.add_argument("--bathtub", help="PNG of the statistical eye's bathtub (model)")
+    parser.add_argument("--refless-plot", help="PNG of the reference-less training (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
     parser.add_argument("--supply-step-mv", type=float, default=0.0,
                         help="vdd step on the whole lane at checked bit 40 (lane)")
@@ -941,7 +946,7 @@ def main():
                               "table": TABLE_NICE}[arguments.part]
     try:
         if arguments.part == "model":
-            run_model(folder, arguments.plot, arguments.bathtub)
+            run_model(folder, arguments.plot, arguments.bathtub, arguments.refless_plot)
         elif arguments.part == "loop":
             run_loop(folder)
         elif arguments.part == "table":

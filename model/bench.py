@@ -5,6 +5,7 @@
 import dataclasses
 import importlib.util
 import json
+import resource
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -28,6 +29,18 @@ DRIFT_BITS = 64
 DRIFT_LOCK_PERIODS = 40       # PRBS7 periods before the identical bits
 DITHER_WORDS = 2000
 
+# Pull-in search: the plan's budget first, then up or down on the grid
+PULL_IN_BUDGET_PPM = 7000
+PULL_IN_ABOVE_PPM = 14000
+PULL_IN_CAP_PPM = 30000
+PULL_IN_GRID_PPM = 1000
+PULL_IN_CLOCK_MHZ = 1000.0
+
+# Reference-less training from the register's reset hint
+REFLESS_PPM = [0.0, 5000.0, -5000.0]
+REFLESS_CLOCK_MHZ = 100.0
+REFLESS_FIELDS = ["train_us", "band", "code", "passed", "cause", "state", "trace", "start", "starts"]
+
 # Drift at the extreme Kp with a supply step. Against the corner's own Kp,
 # the passives crossed against the devices and the temperature corners move
 # the reworked pump's Kp from 0.954 (608 against 637 ppm at ss and 0 C) to
@@ -44,7 +57,8 @@ SUPPLY_STEP_LEAD = 2
 
 FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz", "dac_direct_error_ppm",
            "train_us", "drift_ui", "drift_errors", "drift_extreme_ui", "drift_extreme_errors", "margin_ui",
-           "kp_ppm", "supply_up_ppm_per_mv", "supply_down_ppm_per_mv", "supply_ppm_per_mv"]
+           "kp_ppm", "supply_up_ppm_per_mv", "supply_down_ppm_per_mv", "supply_ppm_per_mv",
+           "pull_in_ppm", "refless_train_us"]
 
 
 class ModelBenchError(RuntimeError):
@@ -422,6 +436,121 @@ def training(params, folder, lane_only, trainer=None):
 
 
 # --------------------------------------------------------------------------
+# Reference-less training
+# --------------------------------------------------------------------------
+
+def offset_data_ppm(f_table, band, code, offset_ppm):
+    """Data rate against 16 Gb/s that sits offset_ppm from the ring at (band, code)."""
+    return (float(f_table[band, code]) * (1 + offset_ppm * 1e-6) / TARGET_HZ - 1) * 1e6
+
+
+def refless_trainings(trainer, path, jobs, **settings):
+    """The trainer on every job at once, each in its own folder; {key: run}.
+
+    jobs maps a key to (data_ppm, folder). A training that raises or
+    returns a result without its fields ends the bench.
+    """
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {key: pool.submit(trainer, path, data_ppm, folder, **settings)
+                   for key, (data_ppm, folder) in jobs.items()}
+    runs = {}
+    for key, future in futures.items():
+        data_ppm = jobs[key][0]
+        try:
+            run = future.result()
+        except Exception as error:
+            raise ModelBenchError(f"the logic's reference-less training at {data_ppm:+.0f} ppm gave no result: "
+                                  f"{type(error).__name__}: {error}") from error
+        missing = [name for name in REFLESS_FIELDS if not isinstance(run, dict) or name not in run]
+        if missing:
+            raise ModelBenchError(f"the logic's reference-less training at {data_ppm:+.0f} ppm "
+                                  f"returned no {', '.join(missing)}")
+        if not isinstance(run["passed"], (bool, np.bool_)):
+            raise ModelBenchError(f"the logic's reference-less training at {data_ppm:+.0f} ppm "
+                                  f"returned passed = {run['passed']!r}")
+        runs[key] = dict(run, passed=bool(run["passed"]))
+    return runs
+
+
+def pull_in_search(passes):
+    """Largest offset on the grid, up to the cap, at which passes(offset_ppm) holds, 0 if none.
+
+    The budget is tried first, then the offset above it, and the interval
+    left between a pass and a failure is halved on the grid.
+    """
+    grid = PULL_IN_GRID_PPM
+    if passes(PULL_IN_BUDGET_PPM):
+        low, high = PULL_IN_BUDGET_PPM, PULL_IN_CAP_PPM + grid
+        if passes(PULL_IN_ABOVE_PPM):
+            low = PULL_IN_ABOVE_PPM
+        else:
+            high = PULL_IN_ABOVE_PPM
+    else:
+        low, high = 0, PULL_IN_BUDGET_PPM
+    while high - low > grid:
+        middle = low + (high - low) // grid // 2 * grid
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def pull_in(params, folder, trainer=None):
+    """Largest offset from the model's lock point from which the logic pulls in at both signs.
+
+    Each trial trains in reference-less mode from the lock point as its
+    hint and ends when the sweep leaves that first start.
+    """
+    trainer = trainer or logic_trainer()
+    if trainer is None:
+        return None
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "loop_params.json"
+    params.to_json(path)
+    band, code = lock_point(params.f_table)
+    trials = []
+
+    def passes(offset_ppm):
+        jobs = {sign: (offset_data_ppm(params.f_table, band, code, sign * offset_ppm),
+                       folder / "pull_in" / f"{sign * offset_ppm:+d}ppm") for sign in (1, -1)}
+        runs = refless_trainings(trainer, path, jobs, refless=True, clk_ref_mhz=PULL_IN_CLOCK_MHZ,
+                                 hint=(band, code), first_start_only=True)
+        locked = {sign: run["passed"] and run["start"] == 0 for sign, run in runs.items()}
+        trials.append({"offset_ppm": offset_ppm, "locked": locked,
+                       "train_us": {sign: run["train_us"] for sign, run in runs.items()}})
+        return all(locked.values())
+
+    found = pull_in_search(passes)
+    return {"pull_in_ppm": found, "hint": (band, code), "trials": trials}
+
+
+def refless_training(params, folder, trainer=None):
+    """The logic trained in reference-less mode from the reset hint at each offset of REFLESS_PPM.
+
+    clk_ref runs at the slowest rate allowed. A training that does not
+    pass ends the bench, as in training().
+    """
+    trainer = trainer or logic_trainer()
+    if trainer is None:
+        return None
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "loop_params.json"
+    params.to_json(path)
+    jobs = {ppm: (ppm, folder / "refless" / f"{ppm:+.0f}ppm") for ppm in REFLESS_PPM}
+    runs = refless_trainings(trainer, path, jobs, refless=True, clk_ref_mhz=REFLESS_CLOCK_MHZ, hint=None)
+    for ppm in REFLESS_PPM:
+        run = runs[ppm]
+        if not run["passed"]:
+            raise ModelBenchError(f"the logic's reference-less training at {ppm:+.0f} ppm did not pass: "
+                                  f"state {run['state']}, cause {run['cause']}, stopped after "
+                                  f"{run['train_us']:.2f} us with {run['starts']} starts tried")
+    return {"runs": runs, "refless_train_us": max(float(run["train_us"]) for run in runs.values())}
+
+
+# --------------------------------------------------------------------------
 # Bench
 # --------------------------------------------------------------------------
 
@@ -493,9 +622,32 @@ def _run(folder, corner, header, netlist_lines, lane_only, workers):
         result.update({"band": trained["band"], "code": trained["code"], "trims": trained["trims"]})
         if "train_us" in trained:
             result["train_us"] = trained["train_us"]
+
+    if trained is not None and not lane_only:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        reached = pull_in(params, folder)
+        refless = refless_training(params, folder)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result.update({"pull_in": reached, "pull_in_ppm": reached["pull_in_ppm"], "refless": refless,
+                       "refless_train_us": refless["refless_train_us"]})
+        refless_record(folder / "refless.json", reached, refless,
+                       after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime)
     (folder / "model_figures.json").write_text(json.dumps(
         {name: result[name] for name in FIGURES if name in result}, indent=1) + "\n")
     return result
+
+
+def refless_record(path, reached, refless, cpu_s):
+    """The pull-in trials and the reference-less trainings without their traces, as JSON."""
+    trainings = {f"{ppm:+.0f}": {name: run[name] for name in REFLESS_FIELDS if name != "trace"}
+                 for ppm, run in refless["runs"].items()}
+    trials = [{"offset_ppm": trial["offset_ppm"],
+               "locked": {f"{sign:+d}": value for sign, value in trial["locked"].items()},
+               "train_us": {f"{sign:+d}": value for sign, value in trial["train_us"].items()}}
+              for trial in reached["trials"]]
+    Path(path).write_text(json.dumps({"pull_in_ppm": reached["pull_in_ppm"], "hint": list(reached["hint"]),
+                                      "trials": trials, "refless_train_us": refless["refless_train_us"],
+                                      "trainings": trainings, "cpu_s": cpu_s}, indent=1) + "\n")
 
 
 def figures(result):

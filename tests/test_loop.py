@@ -336,3 +336,151 @@ def test_drift_extreme_is_the_worst_of_its_runs():
     # a step half as large drifts less
     smaller = bench.drift_extreme(params, 662.5)
     assert smaller["drift_extreme_ui"] < found["drift_extreme_ui"]
+
+
+# --------------------------------------------------------------------------
+# Reference-less pull-in and training
+# --------------------------------------------------------------------------
+
+def off_centre():
+    """Nominal table 200 ppm fast, so the lock point sits off 4 GHz."""
+    params = LoopParams.nominal()
+    return dataclasses.replace(params, f_table=params.f_table * 1.0002)
+
+
+def pull_in_trainer(below_ppm, above_ppm, calls=None, start=0):
+    """Trainings that lock at the first start for data from -below to +above ppm of the hint's ring."""
+    def train(params_json, data_ppm, folder, refless=False, clk_ref_mhz=1000.0, hint=None,
+              first_start_only=False):
+        ring = LoopParams.from_json(params_json).f_table[hint]
+        offset = round(((1 + data_ppm * 1e-6) * 4e9 / ring - 1) * 1e6, 3)
+        locked = -below_ppm <= offset <= above_ppm
+        if calls is not None:
+            calls.append({"data_ppm": data_ppm, "offset": offset, "refless": refless, "clk_ref_mhz": clk_ref_mhz,
+                          "hint": hint, "first_start_only": first_start_only})
+        return {"train_us": 4.0 if locked else 6.5, "band": hint[0], "code": hint[1], "trims": {},
+                "passed": locked, "cause": 0 if locked else 9, "state": "LOCKED" if locked else "TRACK",
+                "trace": [], "start": start if locked else None, "starts": 1}
+    return train
+
+
+@pytest.mark.parametrize("below, above, expected", [
+    (12345, 12345, 12000), (9000, 15000, 9000), (15000, 9000, 9000), (4321, 4321, 4000),
+    (30000, 30000, 30000), (50000, 50000, 30000), (-1, -1, 0), (999, 999, 0)])
+def test_pull_in_search_finds_the_grid_point_below_the_limit(tmp_path, below, above, expected):
+    from model import bench
+    calls = []
+    found = bench.pull_in(off_centre(), tmp_path, pull_in_trainer(below, above, calls))
+    assert found["pull_in_ppm"] == expected
+    assert len(found["trials"]) <= 8
+    assert len(calls) == 2 * len(found["trials"])
+    assert found["trials"][0]["offset_ppm"] == 7000
+
+
+def test_pull_in_trials_offset_the_data_from_the_lock_point(tmp_path):
+    from model import bench
+    params = off_centre()
+    band, code = bench.lock_point(params.f_table)
+    calls = []
+    found = bench.pull_in(params, tmp_path, pull_in_trainer(12345, 12345, calls))
+    assert found["hint"] == (band, code)
+    ring = params.f_table[band, code]
+    for trial in found["trials"]:
+        offset = trial["offset_ppm"]
+        rates = sorted(call["data_ppm"] for call in calls
+                       if call["offset"] in (offset, -offset))
+        expected = sorted((ring * (1 + sign * offset * 1e-6) / 4e9 - 1) * 1e6 for sign in (1, -1))
+        assert rates == pytest.approx(expected, abs=1e-6)
+    assert all(call["refless"] and call["first_start_only"] and call["clk_ref_mhz"] == 1000.0
+               and call["hint"] == (band, code) for call in calls)
+    assert sorted(set(abs(call["offset"]) for call in calls)) == [7000, 10000, 12000, 13000, 14000]
+
+
+def test_pull_in_needs_the_first_start(tmp_path):
+    from model import bench
+    found = bench.pull_in(off_centre(), tmp_path, pull_in_trainer(20000, 20000, start=1))
+    assert found["pull_in_ppm"] == 0
+
+
+def refless_trainer(outcomes, calls=None):
+    """Reference-less trainings from the reset hint: (passed, train_us, cause, start) at each offset."""
+    def train(params_json, data_ppm, folder, refless=False, clk_ref_mhz=1000.0, hint=None,
+              first_start_only=False):
+        if calls is not None:
+            calls.append({"data_ppm": data_ppm, "refless": refless, "clk_ref_mhz": clk_ref_mhz, "hint": hint,
+                          "first_start_only": first_start_only, "folder": folder})
+        passed, train_us, cause, start = outcomes[data_ppm]
+        return {"train_us": train_us, "band": 1, "code": 140, "trims": {}, "passed": passed, "cause": cause,
+                "state": "LOCKED" if passed else "FAIL", "trace": [(0.0, 0, 32), (train_us, 1, 140)],
+                "start": start if passed else None, "starts": 11 if not passed else start + 1}
+    return train
+
+
+REFLESS_OUTCOMES = {0.0: (True, 41.0, 0, 3), 5000.0: (True, 52.5, 0, 4), -5000.0: (True, 33.0, 0, 2)}
+
+
+@pytest.mark.parametrize("worst", [0.0, 5000.0, -5000.0])
+def test_refless_training_takes_the_slowest_offset(tmp_path, worst):
+    from model import bench
+    outcomes = dict(REFLESS_OUTCOMES)
+    slowest = max(REFLESS_OUTCOMES, key=lambda ppm: REFLESS_OUTCOMES[ppm][1])
+    outcomes[worst], outcomes[slowest] = outcomes[slowest], outcomes[worst]
+    calls = []
+    found = bench.refless_training(LoopParams.nominal(), tmp_path, refless_trainer(outcomes, calls))
+    assert found["refless_train_us"] == 52.5
+    assert found["runs"][worst]["start"] == 4
+    assert sorted(call["data_ppm"] for call in calls) == [-5000.0, 0.0, 5000.0]
+    assert all(call["refless"] and call["clk_ref_mhz"] == 100.0 and call["hint"] is None
+               and not call["first_start_only"] for call in calls)
+    assert len(set(call["folder"] for call in calls)) == 3
+
+
+@pytest.mark.parametrize("ppm", [5000.0, -5000.0, 0.0])
+def test_failed_refless_training_fails_the_bench(tmp_path, ppm):
+    from model import bench
+    outcomes = dict(REFLESS_OUTCOMES)
+    outcomes[ppm] = (False, 200.0, 5, None)
+    with pytest.raises(bench.ModelBenchError, match="cause 5"):
+        bench.refless_training(LoopParams.nominal(), tmp_path, refless_trainer(outcomes))
+
+
+def broken(kind):
+    """A trainer that raises, or whose result lacks a field or holds a garbled one."""
+    good = refless_trainer(REFLESS_OUTCOMES)
+
+    def train(params_json, data_ppm, folder, **settings):
+        if kind == "raises":
+            raise RuntimeError("case train gave no result")
+        run = good(params_json, 0.0, folder, **settings)
+        if kind == "no start":
+            run.pop("start")
+        elif kind == "no trace":
+            run.pop("trace")
+        elif kind == "garbled":
+            run["passed"] = "yes"
+        else:
+            run = None
+        return run
+    return train
+
+
+@pytest.mark.parametrize("kind", ["raises", "no start", "no trace", "garbled", "nothing"])
+@pytest.mark.parametrize("part", ["pull_in", "refless_training"])
+def test_broken_trainer_fails_the_bench(tmp_path, kind, part):
+    from model import bench
+    with pytest.raises(bench.ModelBenchError):
+        getattr(bench, part)(LoopParams.nominal(), tmp_path, broken(kind))
+
+
+def test_refless_record_holds_the_trials_and_trainings(tmp_path):
+    import json
+
+    from model import bench
+    reached = bench.pull_in(off_centre(), tmp_path, pull_in_trainer(9000, 15000))
+    refless = bench.refless_training(LoopParams.nominal(), tmp_path, refless_trainer(REFLESS_OUTCOMES))
+    bench.refless_record(tmp_path / "refless.json", reached, refless, 12.5)
+    record = json.loads((tmp_path / "refless.json").read_text())
+    assert record["pull_in_ppm"] == 9000 and record["refless_train_us"] == 52.5
+    assert record["trials"][1] == {"offset_ppm": 14000, "locked": {"+1": True, "-1": False},
+                                   "train_us": {"+1": 4.0, "-1": 6.5}}
+    assert record["trainings"]["+5000"]["start"] == 4 and "trace" not in record["trainings"]["+5000"]
