@@ -34,9 +34,11 @@ channel: setup
 # Benches
 # --------------------------------------------------------------------------
 
-# Block simulations at one corner, the model built from them, the logic trained on it
+# Block simulations at one corner, the model built from them, the logic trained on it with and
+# without a reference
 model: setup
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model --plot doc/plots/training_$(CORNER).png
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model --plot doc/plots/training_$(CORNER).png \
+	  --refless-plot doc/plots/refless_training_$(CORNER).png
 
 # The model's frequency table alone, the short run of the model's fault
 table: setup
