@@ -1138,56 +1138,113 @@ band_edge case therefore narrows the DAC step.
 6.8 Results
 ~~~~~~~~~~~
 
-The bench passed all nine cases with no unknown output bit during reset,
-in the run ``python3 benches/logic/run.py`` on the logic as committed with
-this datasheet (nominal model parameters, seed 1, 4 min 0 s on two
-processes). Its training figures are below. Training time runs from the
-release of reset to LOCKED, and the codes are those read at LOCKED.
+The bench passed all 36 cases with no unknown output bit during reset, in
+the run ``python3 benches/logic/run.py`` on the logic of b97a795 (nominal
+model parameters, seed 1, 2 min 32 s of wall time and 9.0 CPU minutes on
+four processes). Its training figures are below. Training time runs from
+the release of reset to LOCKED, and the codes are those read at LOCKED.
 
 .. list-table:: Training on the model (logic bench)
    :header-rows: 1
-   :widths: 22 16 10 10 42
+   :widths: 24 14 8 8 8 38
 
    * - Case
      - Training (us)
      - Band
      - Code
+     - Start
      - Note
    * - train_p5000
-     - 23.28
+     - 23.98
      - 1
      - 137
+     -
      - data at +5000 ppm
    * - train_0
-     - 22.96
+     - 23.22
      - 1
-     - 127
+     - 128
+     -
      - data at 0 ppm
    * - train_m5000
-     - 23.00
+     - 23.73
      - 1
-     - 119
+     - 118
+     -
      - data at -5000 ppm
    * - cal_offsets
-     - 22.96
+     - 23.22
      - 1
-     - 127
+     - 128
+     -
      - worst residual offset after trim -2.0 mV (d2)
    * - band_edge
-     - 39.64
+     - 39.89
      - 2
      - 22
+     -
      - second DAC search after code 249 in band 1
+   * - refless_p5000_100mhz
+     - 15.33
+     - 1
+     - 138
+     - 5
+     - no reference, clk_ref at 100 MHz
+   * - refless_0_100mhz
+     - 17.63
+     - 1
+     - 128
+     - 5
+     - no reference, clk_ref at 100 MHz
+   * - refless_m5000_100mhz
+     - 21.72
+     - 1
+     - 118
+     - 7
+     - no reference, clk_ref at 100 MHz
+   * - refless_p5000_1000mhz
+     - 14.65
+     - 1
+     - 139
+     - 5
+     - no reference, clk_ref at 1 GHz
+   * - refless_0_1000mhz
+     - 15.40
+     - 1
+     - 128
+     - 5
+     - no reference, clk_ref at 1 GHz
+   * - refless_m5000_1000mhz
+     - 20.63
+     - 1
+     - 118
+     - 7
+     - no reference, clk_ref at 1 GHz
 
-The sequencer's own step lengths account for most of the time: 1 us of
-ring hold, 4.2 us of band search and 16.6 us of DAC search. Calibration,
-tracking and the check take the rest.
+The sequencer's own step lengths account for most of the reference
+training: 1 us of ring hold, 4.2 us of band search and 16.6 us of DAC
+search. Without a reference the ring hold and calibration take about
+2 us and each start of the sweep up to 3.1 us. In the nominal table 4 GHz
+lies at code 128 of band 1, and the starts tried before the one that
+locked were the hint (band 1, code 182) and the grid points at codes 202,
+163 and 223 of band 1, and at -5000 ppm also code 143 of band 1 and code 42
+of band 2, each for a full dwell. The starts at both ends of every band and at 8/7 and 6/5 of a
+quarter of the data rate all ended LOCKED at the data's rate in 16.8 to
+19.9 us; the starts above the data's rate at codes 255 of band 2, 0 and
+255 of band 3 and at both harmonics each gave one false lock that the
+check refused. With the retimed words swapped or the input pair swapped
+the whole sweep ran, with 18 to 20 false locks, and ended in FAIL with
+cause 6 after 111 to 114 us.
 
 With the planted fault ``tests/faults/logic_vote_sign.patch`` applied to a
 copy, which swaps the early and late sums of the vote, seven of the nine
-cases failed in the same bench. Every training ended in FAIL with cause 7,
-because the counter walked away from the data rate before 128 error-free
-words.
+cases of the bench as it stood before the lock detector failed, because
+every training ended in FAIL with the counter walked away from the data
+rate; it has not been run on this bench outside the sign-off run. With ``tests/faults/lock_detect_data_positions.patch``,
+which counts isolated samples at data positions instead of edge positions,
+23 of the 36 cases failed: every reference training ended in FAIL with
+cause 6 after 32.8 us, because the detector never found lock in TRACK (run
+on the logic of 24b66d9).
 
 6.9 Layout
 ~~~~~~~~~~
