@@ -25,6 +25,12 @@ The settings that differ from the platform's defaults are listed below.
    * - ``SYNTH_HDL_FRONTEND``
      - slang
      - the RTL is SystemVerilog
+   * - ``ADDER_MAP_FILE``
+     - empty
+     - ABC maps the adders from gates, see section 3.5
+   * - ``ABC_CLOCK_PERIOD_IN_PS``
+     - 824
+     - ABC aims at the clk1g period, not at clk_ref's
    * - ``CORNER``
      - WC
      - synthesis maps against the slow library
@@ -59,28 +65,51 @@ The SDC is in ps and fF. Its clocks are listed below.
 
 .. list-table:: Clocks
    :header-rows: 1
-   :widths: 14 14 72
+   :widths: 12 12 14 62
 
    * - Clock
      - Period
+     - Uncertainty
      - Source
    * - clk_ref
      - 1000 ps
+     - 5 ps
      - port ``clk_ref``
    * - clk2g
-     - 500 ps
+     - 412 ps
+     - 10 ps
      - port ``clk2g``
    * - clk1g
-     - 1000 ps
+     - 824 ps
+     - 10 ps
      - generated, clk2g divided by 2, on the inverter behind the register
        ``capture.clk1g`` (section 3.1)
 
+clk2g is the ring divided by two, so it runs as fast as the ring. The lane
+tracks within ±5000 ppm of 16 Gb/s, but the band search visits the top of
+the oscillator's cover. The fastest ring frequency of the cover is
+4.846 GHz at ff, against 4.777 GHz at tt and 4.640 GHz at ss (model bench
+in the clean-clone CI run at 988e256, datasheet section 5). clk2g is
+therefore timed at a ring of 4.85 GHz, whose half rate has a period of
+412.4 ps, rounded down to 412 ps. clk1g follows at 824 ps. clk_ref stays
+at 1000 ps, its fastest rate, because a slower reference only relaxes the
+paths it clocks.
+
+The uncertainty of the ring clocks stands for the ring's jitter. The model
+assumes 0.01 UI rms of random jitter at 16 Gb/s (0.625 ps rms). At 14 σ
+that is 8.75 ps, and about 1 ps is added for the divider, so clk2g and
+clk1g carry 10 ps for setup and hold. clk_ref comes from a bench reference
+and carries 5 ps. Clock skew is not part of these figures, because the
+routed design is timed with propagated clocks.
+
 A derate of 5 % applies to every cell and net delay at both corners (0.95
 early, 1.05 late). clk_ref is asynchronous to clk2g and clk1g. Every path
-between them is bounded to 1000 ps of data path with the clock latency
+between them is bounded to 824 ps of data path with the clock latency
 ignored, and has no hold check, because each crossing goes through a
 two-flop synchroniser, a Gray count or a bus held under a synchronised
-handshake. ``rst_n`` has the same bound.
+handshake. The bound is one clk1g cycle rather than one clk_ref cycle
+because the Gray counts step once a clk1g cycle and their bits must land
+within it, whatever the rate of clk_ref. ``rst_n`` has the same bound.
 
 The port constraints are listed below.
 
@@ -102,7 +131,7 @@ The port constraints are listed below.
      - 200 ps max, 0 ps min
    * - ``ring_rst``, ``cal``, ``cp_en``, ``band``, ``dac``, ``trim_*``
      - max delay
-     - 1000 ps, one clk1g cycle
+     - 824 ps, one clk1g cycle
    * - every output
      - load
      - 5 fF
@@ -138,7 +167,8 @@ were measured on the schematic with
      - shortest, rounded down, is the min input delay
 
 The demux launches on the rising edge of clk2g and ``rx_capture`` samples on
-the falling edge, so the data has half a clk2g period less the demux delay.
+the falling edge, so the data has half a clk2g period (206 ps) less the
+demux delay.
 Both input delays apply at both library corners, which is pessimistic for
 setup at the fast corner and for hold at the slow corner.
 
@@ -196,10 +226,12 @@ flavour, is listed below.
 
 The flow columns come from the flow's own two-corner reports of runs with
 ``ASAP7_USE_VT`` set to each flavour, and the SLVT one from the bench. These
-runs used the first input delays of section 3.3, which do not bear on these
-paths. Resizing and buffering recover far less than the gap, so the logic is
-built from SLVT cells. The RTL was not changed. Meeting 1 GHz with RVT or
-LVT cells would need both paths shortened in the RTL, which was not tried.
+runs used the first clocks (clk2g at 500 ps, clk1g at 1000 ps, no
+uncertainty), the platform's adder map and the first input delays of
+section 3.3, which do not bear on these paths. Resizing and buffering
+recover far less than the gap, so the logic is built from SLVT cells. The
+RTL was not changed. Meeting 1 GHz with RVT or LVT cells would need both
+paths shortened in the RTL, which was not tried.
 
 3.3 Demux delays from an older demux
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -220,13 +252,52 @@ code had -1.2 ps in the flow's own report after global routing. No register
 samples these pins, and in tracking the DAC code steps at most once per
 vote of 16 clk1g cycles, so the bound is now one clk1g cycle.
 
+3.5 Vote sum at the top of the band search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clocks of section 2 and the platform's adder map, the vote sum in
+``rx_vote`` missed the 824 ps clk1g cycle at the slow corner. The map
+builds each sum as a ripple of full-adder and half-adder cells, which ABC
+takes as fixed cells and cannot restructure. Every other group met, with
+125.04 ps on clk2g and 97.63 ps on clk_ref at the slow corner. The runs
+below are flow bench runs on the RTL of ff48271 with the SDC of 9a1e9f1
+(extracted layout), the last two on a copy with the settings changed.
+
+.. list-table:: Slow-corner setup slack of the vote sum against the adder settings
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Settings
+     - clk1g (vote sum)
+     - worst slack, slow / fast
+     - cell area, die
+   * - platform's adder map, ABC aimed at 1000 ps
+     - -45.12 ps
+     - -45.12 / 118.72 ps
+     - 648 µm², 1441 µm²
+   * - platform's adder map, ABC aimed at 824 ps
+     - -45.12 ps
+     - -45.12 / 118.72 ps
+     - 648 µm², 1441 µm²
+   * - no adder map, ABC aimed at 824 ps
+     - 120.68 ps
+     - 97.28 / 118.58 ps
+     - 688 µm², 1549 µm²
+
+The failing path ran from ``vote.late_held[0]`` into ``vote.vote_up``. ABC's
+delay target alone changed nothing, because the adders were already cells.
+With the map left empty ABC builds the adders from gates, so both settings
+are kept. The RTL was not changed.
+
 4. Results
 ----------
 
-The bench run ``python3 benches/flow/run.py`` gave the figures below
-(extracted layout, OpenRCX, each library corner timed alone).
+The bench run ``python3 benches/flow/run.py`` on a clean export of 9a1e9f1
+gave the figures below (extracted layout, OpenRCX, each library corner
+timed alone). Its RTL is that of 24b66d9, with the lock detector and the
+reference-less sweep.
 
-.. list-table:: Routed logic (flow bench)
+.. list-table:: Routed logic (flow bench at 9a1e9f1)
    :header-rows: 1
    :widths: 34 18 48
 
@@ -234,45 +305,48 @@ The bench run ``python3 benches/flow/run.py`` gave the figures below
      - Value
      - Worst path or note
    * - setup slack, slow
-     - 102.25 ps
-     - clk_ref, clock count step into ``sequencer.magnitude[36]``
+     - 85.19 ps
+     - clk1g, vote sum ``vote.early_held[8]`` into ``vote.vote_down``
    * - hold slack, slow
-     - 10.25 ps
-     - ``reg_wdata[5]`` into ``registers.override_trims[5]``
+     - 13.49 ps
+     - ``reg_wdata[6]`` into ``registers.idle_limit[6]``
    * - setup slack, fast
-     - 172.93 ps
-     - ``d2g[7]`` into the falling-edge capture ``capture.data_new[4]``
+     - 114.02 ps
+     - ``d2g[0]`` into the falling-edge capture ``capture.data_new[1]``
    * - hold slack, fast
-     - 14.12 ps
-     - clk_ref, synchroniser ``to_ref.meta[0]`` into ``to_ref.out[0]``
+     - 5.40 ps
+     - clk1g, synchroniser ``to_1g.meta[2]`` into ``to_1g.out[2]``
    * - detailed-route violations
      - 0
-     - after four iterations (950, 87, 56, 0)
+     - after four iterations (1971, 171, 134, 0)
    * - die
-     - 1441 µm²
-     - 37.96 by 37.96 µm
+     - 2175 µm²
+     - 46.64 by 46.64 µm
    * - cell area
-     - 647 µm²
-     - 51 % of the core, tap cells included
+     - 973 µm²
+     - 49 % of the core, tap cells included
    * - cells
-     - 4818
-     - fill and tap cells excluded, 745 flip-flops and 748 tie cells included
+     - 7327
+     - fill and tap cells excluded, 940 flip-flops and 943 tie cells included
    * - power, typical library
-     - 5.58 mW
+     - 7.11 mW
      - vectorless, ``d2g`` and ``e2g`` at an activity of 0.5
 
-At the slow corner the worst setup slack of each clock is 102 ps (clk_ref),
-114 ps (clk1g, the vote sum) and 179 ps (clk2g). The power is OpenSTA's
-vectorless estimate at the TT library (0.70 V, 25 C) with the other inputs at
-its default activity. It propagates those activities through the logic
-without a simulation, which suits tracking with random data. Each flip-flop with an asynchronous reset is the
-platform's set-and-reset cell, whose unused set or reset pin takes a tie
-cell of its own.
+At the slow corner the worst setup slack of each group is 85 ps (clk1g, the
+vote sum), 115 ps (clk2g, ``d2g[3]`` into ``capture.data_new[0]``), 111 ps
+(clk_ref, ``errors_cross.gray_sync[15]`` into ``errors_seen[1]``), 97 ps
+(reset recovery of the capture registers) and 177 ps (bounded paths,
+``registers.lock_window[0]`` into ``lock_detect.words[12]``). The power is
+OpenSTA's vectorless estimate at the TT library (0.70 V, 25 C) with the
+other inputs at its default activity and the clocks at the rates of
+section 2. It propagates those activities through the logic without a
+simulation, which suits tracking with random data. Each flip-flop with an
+asynchronous reset is the platform's set-and-reset cell, whose unused set
+or reset pin takes a tie cell of its own.
 
-The run took 868 s of wall time and 1467 s of CPU time with two threads a
-step, on a shared machine with a load of 10 to 17. Detailed routing took
-1084 s of that CPU time (597 s of wall time) and global routing 120 s. A
-second run, beside the layout fault's run, gave the same figures. Core
+The run took 504 s of wall time and 1485 s of CPU time with four threads a
+step, on a shared machine. Detailed routing took 1184 s of that CPU time
+(323 s of wall time) and global routing 130 s. Earlier runs at core
 utilisations of 30 % and 38 % left the cost of a full detailed-route
 iteration at about 5 CPU minutes.
 
@@ -281,10 +355,11 @@ iteration at about 5 CPU minutes.
 
 ``tests/faults/flow_input_delay_edge.patch`` writes the max input delay of
 ``d2g`` and ``e2g`` against the falling edge that samples them, adding half
-a clk2g period to the demux delay (341 ps for 91 ps). Run on a copy with
-``python3 benches/flow/run.py --out /tmp/flow/fault_run``, it gave a setup
-slack of -69.37 ps at the slow corner and -76.46 ps at the fast corner, so
-the row ``flow_setup_slow`` fails. Hold slack and routing stayed clean.
+a clk2g period to the demux delay (297 ps for 91 ps). Applied to an export
+of 9a1e9f1 and run with ``python3 benches/flow/run.py --out`` a scratch
+folder, it gave a setup slack of -89.90 ps at the slow corner (``d2g[4]``
+into ``capture.data_new[5]``) and -91.70 ps at the fast corner, so the row
+``flow_setup_slow`` fails. Hold slack and routing stayed clean.
 
 6. What was not run
 -------------------
