@@ -42,7 +42,7 @@ The settings that differ from the platform's defaults are listed below.
      - see section 3.2
    * - ``CORE_UTILIZATION``
      - 45 %
-     - routes clean in four detailed-route iterations
+     - routes clean, see section 4
    * - ``HOLD_SLACK_MARGIN``
      - 5 ps
      - hold repair keeps a small margin
@@ -292,12 +292,13 @@ are kept. The RTL was not changed.
 4. Results
 ----------
 
-The bench run ``python3 benches/flow/run.py`` on a clean export of 9a1e9f1
+The bench run ``python3 benches/flow/run.py`` on a clean export of f39da00
 gave the figures below (extracted layout, OpenRCX, each library corner
-timed alone). Its RTL is that of 24b66d9, with the lock detector and the
-reference-less sweep.
+timed alone). Its RTL is that of b97a795, with the lock detector, the
+reference-less sweep and the Gray crossings that register their binary
+value.
 
-.. list-table:: Routed logic (flow bench at 9a1e9f1)
+.. list-table:: Routed logic (flow bench at f39da00)
    :header-rows: 1
    :widths: 34 18 48
 
@@ -305,50 +306,57 @@ reference-less sweep.
      - Value
      - Worst path or note
    * - setup slack, slow
-     - 85.19 ps
-     - clk1g, vote sum ``vote.early_held[8]`` into ``vote.vote_down``
+     - 110.76 ps
+     - reset recovery, ``reset_2g.rst_n`` into ``capture.edge_new[0]``
    * - hold slack, slow
-     - 13.49 ps
-     - ``reg_wdata[6]`` into ``registers.idle_limit[6]``
+     - 13.33 ps
+     - ``reg_wdata[6]`` into ``registers.timeout_band[6]``
    * - setup slack, fast
-     - 114.02 ps
-     - ``d2g[0]`` into the falling-edge capture ``capture.data_new[1]``
+     - 113.88 ps
+     - ``e2g[2]`` into the falling-edge capture ``capture.edge_new[0]``
    * - hold slack, fast
-     - 5.40 ps
-     - clk1g, synchroniser ``to_1g.meta[2]`` into ``to_1g.out[2]``
+     - 6.45 ps
+     - clk2g, the divide-by-two register ``capture.clk1g`` into itself
    * - detailed-route violations
      - 0
-     - after four iterations (1971, 171, 134, 0)
+     - after six iterations (1796, 193, 100, 3, 3, 0)
    * - die
-     - 2175 µm²
-     - 46.64 by 46.64 µm
+     - 2208 µm²
+     - 46.99 by 46.99 µm
    * - cell area
-     - 973 µm²
+     - 992 µm²
      - 49 % of the core, tap cells included
    * - cells
-     - 7327
-     - fill and tap cells excluded, 940 flip-flops and 943 tie cells included
+     - 7424
+     - fill and tap cells excluded, 996 flip-flops and 999 tie cells included
    * - power, typical library
-     - 7.11 mW
+     - 6.94 mW
      - vectorless, ``d2g`` and ``e2g`` at an activity of 0.5
 
-At the slow corner the worst setup slack of each group is 85 ps (clk1g, the
-vote sum), 115 ps (clk2g, ``d2g[3]`` into ``capture.data_new[0]``), 111 ps
-(clk_ref, ``errors_cross.gray_sync[15]`` into ``errors_seen[1]``), 97 ps
-(reset recovery of the capture registers) and 177 ps (bounded paths,
-``registers.lock_window[0]`` into ``lock_detect.words[12]``). The power is
-OpenSTA's vectorless estimate at the TT library (0.70 V, 25 C) with the
-other inputs at its default activity and the clocks at the rates of
-section 2. It propagates those activities through the logic without a
-simulation, which suits tracking with random data. Each flip-flop with an
-asynchronous reset is the platform's set-and-reset cell, whose unused set
-or reset pin takes a tie cell of its own.
+At the slow corner the worst setup slack of each group is 111 ps (reset
+recovery), 115 ps (clk2g, ``e2g[2]`` into ``capture.edge_new[0]``), 129 ps
+(clk1g, the vote sum ``vote.early_held[0]`` into ``vote.vote_up``), 319 ps
+(clk_ref, ``sequencer.start_index[1]`` into ``sequencer.state[3]``) and
+221 ps (bounded paths, ``registers.idle_limit[2]`` into
+``lock_detect.total[8]``). The power is OpenSTA's vectorless estimate at the
+TT library (0.70 V, 25 C) with the other inputs at its default activity and
+the clocks at the rates of section 2. It propagates those activities
+through the logic without a simulation, which suits tracking with random
+data. Each flip-flop with an asynchronous reset is the platform's
+set-and-reset cell, whose unused set or reset pin takes a tie cell of its
+own.
 
-The run took 504 s of wall time and 1485 s of CPU time with four threads a
-step, on a shared machine. Detailed routing took 1184 s of that CPU time
-(323 s of wall time) and global routing 130 s. Earlier runs at core
+The run took 555 s of wall time and 1602 s of CPU time with four threads a
+step, on a shared machine. Detailed routing took 1280 s of that CPU time
+(362 s of wall time) and global routing 137 s. Earlier runs at core
 utilisations of 30 % and 38 % left the cost of a full detailed-route
 iteration at about 5 CPU minutes.
+
+The same bench on a clean export of 9a1e9f1 (RTL of 24b66d9, before the
+Gray crossings were registered) met every row as well. Its worst setup
+slack was 85.19 ps at the slow corner (the vote sum) and 114.02 ps at the
+fast one, its worst hold slack 13.49 ps and 5.40 ps, with no route
+violation.
 
 5. Layout fault
 ---------------
