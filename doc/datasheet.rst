@@ -1253,17 +1253,23 @@ The logic is placed and routed by the stock OpenROAD-flow-scripts flow on
 the asap7 platform with SLVT cells (bench ``flow``, ``python3
 benches/flow/run.py``, settings in ``benches/flow/config.mk`` and
 ``benches/flow/rx_logic.sdc``). Synthesis maps against the slow library,
-and placement, clock tree and routing are repaired at the slow library
-corner (SS, 0.63 V, 100 C) and the fast one (FF, 0.77 V, 0 C). The routed
-design is timed one library corner at a time with OpenRCX parasitics and a
-derate of 5 % on every cell and net delay. The input delays of d2g and e2g
-are the demux's clock-to-output delays with the lane's loads, at most
-90.5 ps at ss and at least 46.8 ps at ff (demux_tb, schematic), and the
-capture is on the falling edge of clk2g. clk1g is a generated clock on the
-inverter behind the divide-by-two register. The figures below come from
-a run of the flow bench outside CI on the logic as committed (extracted layout,
-868 s of wall time and 24 CPU minutes on a shared machine); the sign-off run
-of section 3 repeats them.
+with the platform's adder map left out so that ABC builds the vote sum for
+an 824 ps clk1g, and placement, clock tree and routing are repaired at the
+slow library corner (SS, 0.63 V, 100 C) and the fast one (FF, 0.77 V,
+0 C). The routed design is timed one library corner at a time with OpenRCX
+parasitics and a derate of 5 % on every cell and net delay.
+
+clk2g is timed at 412 ps and clk1g at 824 ps, the ring at 4.85 GHz, the top
+of the cover that the band search and the sweep visit at ff, and both carry
+10 ps of uncertainty for the ring's jitter; clk_ref is timed at 1 GHz with
+5 ps. Every crossing and the lane's control pins are bounded to one clk1g
+cycle. The input delays of d2g and e2g are the demux's clock-to-output
+delays with the lane's loads, at most 90.5 ps at ss and at least 46.8 ps
+at ff (demux_tb, schematic), and the capture is on the falling edge of
+clk2g. clk1g is a generated clock on the inverter behind the divide-by-two
+register. The figures below come from a run of the flow bench outside CI on
+the logic of b97a795 (extracted layout, 555 s of wall time and 27 CPU
+minutes on a shared machine); the sign-off run of section 3 repeats them.
 
 .. list-table:: Routed logic (flow bench, extracted layout)
    :header-rows: 1
@@ -1271,28 +1277,29 @@ of section 3 repeats them.
    * - Figure
      - Value
    * - worst setup slack, slow / fast corner (ps)
-     - 102.25 / 172.93
+     - 110.76 / 113.88
    * - worst hold slack, slow / fast corner (ps)
-     - 10.25 / 14.12
+     - 13.33 / 6.45
    * - detailed-route violations
      - 0
-   * - die, core utilisation
-     - 37.96 × 37.96 um (1441 um²), 45 %
+   * - die
+     - 46.99 × 46.99 um (2208 um²)
    * - cells (fill and taps excluded), cell area
-     - 4818, 647 um²
+     - 7424, 992 um²
    * - power at the TT library (0.70 V, 25 C), vectorless, d2g and e2g at activity 0.5
-     - 5.58 mW
+     - 6.94 mW
 
-With RVT or LVT cells the vote sum (two 16-bit population counts, their sum
-and sign in one clk1g cycle) and the sequencer's step on the clock count
-(a 16-bit Gray-to-binary conversion, a subtraction and a compare in one
-clk_ref cycle) miss 1 GHz at the slow library by 83 to 523 ps, so the flow
-uses SLVT cells (flow notes). The logic's vectorless power is an estimate
-of the flow and is not in the lane's energy per bit, which is the lane
-supply's. The layout fault ``tests/faults/flow_input_delay_edge.patch``
-writes the d2g and e2g input delay against the capturing falling edge
-(341 ps instead of 91); on a copy the flow then gave a setup slack of
--69.4 ps at the slow corner and -76.5 ps at the fast one.
+The lock detector, the sweep and the register side of the errored-word
+count took the logic from 4818 cells and 647 um² to 7424 cells and
+992 um². With RVT or LVT cells the vote sum (two 16-bit population counts,
+their sum and sign in one clk1g cycle) misses its clock at the slow
+library, so the flow uses SLVT cells (flow notes). The logic's vectorless
+power is an estimate of the flow and is not in the lane's energy per bit,
+which is the lane supply's. The layout fault
+``tests/faults/flow_input_delay_edge.patch`` writes the d2g and e2g input
+delay against the capturing falling edge (297 ps instead of 91, half of the
+412 ps period added); on a copy of 9a1e9f1 the flow then gave a setup slack
+of -89.9 ps at the slow corner and -91.7 ps at the fast one.
 
 7. Crossed corners
 ------------------

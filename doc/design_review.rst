@@ -693,9 +693,15 @@ put back and failed there.
      - The flow's ring clocks had no uncertainty, and clk2g was fixed at
        500 ps while the band search reaches 4.85 GHz at ff.
      - serious
-     - Uncertainty for the ring's jitter and the period at the fastest
-       rate searched.
-     - The flow rows under the changed SDC (flow notes).
+     - clk2g timed at 412 ps and clk1g at 824 ps (the ring at 4.85 GHz),
+       10 ps of uncertainty on both for the ring's jitter, crossings and
+       lane pins bounded to one clk1g cycle; the vote sum, at -45 ps on
+       the platform's adder map, is left to ABC.
+     - The flow rows at slow and fast: setup 110.8 and 113.9 ps, hold
+       13.3 and 6.5 ps, no route violation (flow bench on the logic of
+       b97a795, extracted layout); the fault
+       ``tests/faults/flow_input_delay_edge.patch`` at 297 ps gave
+       -89.9 ps.
    * - G3
      - Waits timed by clk_ref at 100 MHz made the searches alone last
        218 us.
