@@ -898,7 +898,7 @@ first start is SWEEP_HINT, whose reset value is the grid point nearest
 frequency of the model's table at tt from 3.24 to 4.78 GHz, taken from the
 middle of the cover outwards, below and above in turn (logic notes). A
 grid point equal to the hint is passed over. At each start the counter is
-loaded and the twin loop runs for at most SWEEP_DWELL words (3072 at
+loaded and the twin loop runs for at most SWEEP_DWELL words (4096 at
 reset). When the lock detector finds lock the check is armed; 128
 error-free words give LOCKED, and a check that has not passed within 1024
 words, or a lost lock, moves the sweep to the next start and counts a false
@@ -1024,7 +1024,7 @@ bits read 0.
    * - 0x16
      - SWEEP_DWELL
      - rw
-     - 0x0C00
+     - 0x1000
      - clk1g words at each start of the sweep before the next
    * - 0x17
      - SWEEP_STATUS
@@ -1139,9 +1139,9 @@ band_edge case therefore narrows the DAC step.
 ~~~~~~~~~~~
 
 The bench passed all 36 cases with no unknown output bit during reset, in
-the run ``python3 benches/logic/run.py`` on the logic of b97a795 (nominal
-model parameters, seed 1, 2 min 32 s of wall time and 9.0 CPU minutes on
-four processes). Its training figures are below. Training time runs from
+the run ``python3 benches/logic/run.py`` on the logic as committed with
+this datasheet (nominal model parameters, seed 1, 2 min 30 s of wall time
+and 10.1 CPU minutes on four processes). Its training figures are below. Training time runs from
 the release of reset to LOCKED, and the codes are those read at LOCKED.
 
 .. list-table:: Training on the model (logic bench)
@@ -1185,37 +1185,37 @@ the release of reset to LOCKED, and the codes are those read at LOCKED.
      -
      - second DAC search after code 249 in band 1
    * - refless_p5000_100mhz
-     - 15.33
+     - 13.99
      - 1
      - 138
-     - 5
+     - 3
      - no reference, clk_ref at 100 MHz
    * - refless_0_100mhz
-     - 17.63
+     - 21.09
      - 1
      - 128
      - 5
      - no reference, clk_ref at 100 MHz
    * - refless_m5000_100mhz
-     - 21.72
+     - 27.41
      - 1
      - 118
      - 7
      - no reference, clk_ref at 100 MHz
    * - refless_p5000_1000mhz
-     - 14.65
+     - 12.92
      - 1
-     - 139
-     - 5
+     - 138
+     - 3
      - no reference, clk_ref at 1 GHz
    * - refless_0_1000mhz
-     - 15.40
+     - 21.15
      - 1
      - 128
      - 5
      - no reference, clk_ref at 1 GHz
    * - refless_m5000_1000mhz
-     - 20.63
+     - 26.84
      - 1
      - 118
      - 7
@@ -1224,17 +1224,18 @@ the release of reset to LOCKED, and the codes are those read at LOCKED.
 The sequencer's own step lengths account for most of the reference
 training: 1 us of ring hold, 4.2 us of band search and 16.6 us of DAC
 search. Without a reference the ring hold and calibration take about
-2 us and each start of the sweep up to 3.1 us. In the nominal table 4 GHz
+2 us and each start of the sweep up to 4.1 us. In the nominal table 4 GHz
 lies at code 128 of band 1, and the starts tried before the one that
-locked were the hint (band 1, code 182) and the grid points at codes 202,
-163 and 223 of band 1, and at -5000 ppm also code 143 of band 1 and code 42
-of band 2, each for a full dwell. The starts at both ends of every band and at 8/7 and 6/5 of a
-quarter of the data rate all ended LOCKED at the data's rate in 16.8 to
-19.9 us; the starts above the data's rate at codes 255 of band 2, 0 and
-255 of band 3 and at both harmonics each gave one false lock that the
-check refused. With the retimed words swapped or the input pair swapped
-the whole sweep ran, with 18 to 20 false locks, and ended in FAIL with
-cause 6 after 111 to 114 us.
+locked were the hint (band 1, code 182) and the grid points at codes 202
+and 163 of band 1, and at 0 and -5000 ppm also code 223, and at -5000 ppm
+code 143 of band 1 and code 42 of band 2, each for a full dwell. The starts
+at both ends of every band and at 8/7 and 6/5 of a quarter of the data rate
+all ended LOCKED at the data's rate in 20.4 to 24.6 us; the starts above
+the data's rate at code 255 of band 2, codes 0 and 255 of band 3 and at
+both harmonics each gave one false lock that the check refused. With the
+retimed words swapped or the input pair swapped the whole sweep ran, with
+22 and 18 false locks, and ended in FAIL with cause 6 after 138.3 and
+145.6 us.
 
 With the planted fault ``tests/faults/logic_vote_sign.patch`` applied to a
 copy, which swaps the early and late sums of the vote, seven of the nine

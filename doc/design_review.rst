@@ -717,7 +717,7 @@ put back and failed there.
        detector ends at code 255 and FAIL at ss.
      - serious
      - A swept start: the hint, then 44 grid points 9000 ppm apart, each
-       held for up to 3072 words while the twin loop pulls in and the
+       held for up to 4096 words while the twin loop pulls in and the
        lock detector decides; a start that locks but fails the check is
        a false lock and the sweep goes on.
      - The row ``pull_in`` at every corner; cases ``start_band*_code*``

@@ -105,7 +105,7 @@ module rx_regs (
             idle_limit     <= 16'd1024;
             hint_band      <= 2'd1;
             hint_code      <= 8'd182;
-            sweep_dwell    <= 16'd3072;
+            sweep_dwell    <= 16'd4096;
         end else if (write) begin
             case (addr)
                 // a write that clears start clears hold too, so that a

@@ -67,8 +67,8 @@ five seeds) needed at most 1823 words to pull in from ±5000 ppm at Kp
 450 ppm and 2127 words from ±6000 ppm, but up to 8799 words from
 -8000 ppm, so the time grows steeply beyond about 6000 ppm. The logic in
 Icarus on the same model, started at a hint 5000 and 6000 ppm from the
-data either way with the sweep's dwell of 3072 words, locked at the hint in
-every trial at Kp 450 ppm (latency 12 and 16 UI, ``train.py
+data either way with a dwell of 3072 words, locked at the hint in every
+trial at Kp 450 ppm (latency 12 and 16 UI, ``train.py
 --first-start-only``). The lowest Kp of the corners, crossings and three
 sigma of mismatch is about 480 to 550 ppm, so the pull-in within one dwell
 is taken as 6000 ppm and the starts as 9000 ppm apart.
@@ -81,8 +81,31 @@ start is 4747, 4320 and 5107 ppm at tt, ss and ff, which the lowest Kp
 pulls in, and ff, where the steps are widest, has the highest Kp. The
 points are visited from the one nearest 4 GHz outwards, below and above in
 turn, so a lane near 16 Gb/s locks within the first few starts, and the
-last start of the sweep ends about 45 dwells after calibration, about
-140 us of clk1g words.
+last start of the sweep ends about 45 dwells after calibration. The dwell
+is 4096 words (next section), so a lane at the edge of the cover takes
+longest: without a reference at ss, with clk_ref at 100 MHz, data whose
+ring frequency lies 0.2 % inside the top of the cover locked at start 38
+after 161.8 us, and data at the bottom after 76.2 us, where starts well
+above the data's rate ended early on false locks that the check refused
+(the model of the ss model bench on this tree, logic with the 4096-word
+dwell).
+
+Pull-in trapped by the PRBS7 period
+-----------------------------------
+
+The model bench at ss on the first sweep, with a dwell of 3072 words, gave
+a pull-in of 6000 ppm against the plan's 7000: from -7000 ppm the counter
+moved one code in 192 votes. With the code frozen and the data 7000 ppm
+below the ring, the mean vote over 2400 words was -0.12 on PRBS7 and -0.52
+on random data, and on PRBS7 it was -0.95 at -8000 ppm, so the slipping
+loop is trapped near -7000 ppm where the slip and the pattern's 127-bit
+period line up with the 256-bit vote (``LaneModel`` with the ss
+parameters, seed 1). The model's own loop still pulled in from -7000 ppm
+in 2719 and 3375 words on PRBS7 (two seeds), against 1055 and 1599 on
+random data. The dwell is therefore 4096 words: from -7000 ppm at ss the
+logic locked at the hint 5.78 us after reset, about 4030 words into the
+dwell, and from -8000 ppm at 6.05 us. The sweep's worst case grows from
+about 140 to about 185 us, still within the 200 us of the plan.
 
 Register writes lost in the reset synchroniser
 ----------------------------------------------
