@@ -1226,9 +1226,10 @@ training: 1 us of ring hold, 4.2 us of band search and 16.6 us of DAC
 search. Without a reference the ring hold and calibration take about
 2 us and each start of the sweep up to 4.1 us. In the nominal table 4 GHz
 lies at code 128 of band 1, and the starts tried before the one that
-locked were the hint (band 1, code 182) and the grid points at codes 202
-and 163 of band 1, and at 0 and -5000 ppm also code 223, and at -5000 ppm
-code 143 of band 1 and code 42 of band 2, each for a full dwell. The starts
+locked, each for a full dwell, were the hint (band 1, code 182) and code
+202 at +5000 ppm, which then locked from code 163; the hint and codes 202,
+163 and 223 at 0 ppm, which locked from code 143; and those, code 143 and
+code 42 of band 2 at -5000 ppm, which locked from code 124. The starts
 at both ends of every band and at 8/7 and 6/5 of a quarter of the data rate
 all ended LOCKED at the data's rate in 20.4 to 24.6 us; the starts above
 the data's rate at code 255 of band 2, codes 0 and 255 of band 3 and at
