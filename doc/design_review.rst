@@ -624,9 +624,8 @@ figure and attempts.
 
 The logic was repaired and extended against the findings below. Each
 cover was run in the logic bench (``python3 benches/logic/run.py``, RTL in
-Icarus around the model with nominal parameters), and where a finding is a
-bug of the old RTL, the case was also run on a copy with the old behaviour
-put back and failed there.
+Icarus around the model with nominal parameters). For H7 and H9 the case
+was also run on a copy with the old behaviour put back, and failed there.
 
 .. list-table:: Findings on the logic and the reference-less plan
    :header-rows: 1
