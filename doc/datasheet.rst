@@ -448,7 +448,7 @@ same ``signoff run`` as section 3, at each corner. Kp, RP·CR, the latency
 and the sampling delay come from the runs named in section 6 of the model
 notes.
 
-.. list-table:: Model figures (model bench under signoff run at 988e256, model from schematic block simulations)
+.. list-table:: Model figures (model bench under signoff run at cea8979, model from schematic block simulations)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -502,12 +502,40 @@ notes.
      - 0.129; 0
    * - timing margin at 1e-12 (UI), stretch 0.2
      - 0.640
-     - 0.660
-     - 0.630
+     - 0.687
+     - 0.634
    * - training at ±5000 ppm, worse (us), at most 50; every training passed
-     - 23.21
-     - 23.26
-     - 23.28
+     - 24.78
+     - 23.75
+     - 23.73
+   * - pull-in from the lock point, both signs (ppm), at least 7000
+     - 12000
+     - 9000
+     - 15000
+   * - training without a reference, clk_ref at 100 MHz, worst of 0 and
+       ±5000 ppm (us), at most 200
+     - 3.70
+     - 16.07
+     - 4.47
+
+The other figures are those of the run at 988e256, since no cell changed
+between the two. Training now waits in TRACK for the lock detector, and
+the vote counter that the dither and margin use restarts its run on a zero
+vote as the logic does, so the training times and the margins moved. The
+pull-in is the largest offset of the data from the ring at the model's
+lock point (band 1 codes 188, 215 and 171), on a 1000 ppm grid, from which
+the logic without a reference locks at its first start with that point as
+the hint, at both signs (trials at 7000 ppm first, then up by bisection to
+at most 30000). At ss the trials at 10000 and 14000 ppm failed below the
+data's rate and those at 7000, 8000 and 9000 passed, and at tt and ff the
+pull-in was limited at 13000 and 16000 ppm. The trainings without a
+reference start at the register's hint (band 1, code 182) with clk_ref at
+100 MHz and the ring held 1 us: at tt and ff all three locked at the hint,
+and at ss the training at -5000 ppm locked at the hint, the one at
++5000 ppm at the first grid start after it (band 1, code 202, which walked
+to 228), and the one at 0 ppm at the third (band 1, code 223, which walked
+to 216). ``doc/plots/refless_training_ss.png`` shows the three
+trainings at ss against time (run at cea8979).
 
 The error rate behind the timing margin is an estimate of the model, with
 0.01 UI rms random jitter and 1 mV rms noise at the sampler inputs; the
@@ -520,7 +548,7 @@ carry is 1.28 fF since the measurement of the pin's charge was corrected
 the direct error by 15 ppm at tt and ss. ``doc/plots/training_tt.png``
 shows the band and code of the three trainings at tt against time. Every
 run of the model bench draws its trainings into its own run folder, and
-this plot is the one of the run at 988e256.
+this plot is the one of the run at cea8979.
 ``doc/plots/bathtub_ss.png`` shows the statistical eye's error rate against
 the sampling phase at ss, from ``make bathtub CORNER=ss`` (the model bench
 at ss, model estimate): the margin at 1e-12 is 0.67 UI with 0.01 UI rms
@@ -1239,10 +1267,9 @@ retimed words swapped or the input pair swapped the whole sweep ran, with
 145.6 us.
 
 With the planted fault ``tests/faults/logic_vote_sign.patch`` applied to a
-copy, which swaps the early and late sums of the vote, seven of the nine
-cases of the bench as it stood before the lock detector failed, because
-every training ended in FAIL with the counter walked away from the data
-rate; it has not been run on this bench outside the sign-off run. With ``tests/faults/lock_detect_data_positions.patch``,
+copy, which swaps the early and late sums of the vote, 21 of the 36
+cases failed in the clean-clone sign-off run at cea8979, because the
+counter walked away from the data rate. With ``tests/faults/lock_detect_data_positions.patch``,
 which counts isolated samples at data positions instead of edge positions,
 23 of the 36 cases failed: every reference training ended in FAIL with
 cause 6 after 32.8 us, because the detector never found lock in TRACK (run
@@ -1269,9 +1296,8 @@ cycle. The input delays of d2g and e2g are the demux's clock-to-output
 delays with the lane's loads, at most 90.5 ps at ss and at least 46.8 ps
 at ff (demux_tb, schematic), and the capture is on the falling edge of
 clk2g. clk1g is a generated clock on the inverter behind the divide-by-two
-register. The figures below come from a run of the flow bench outside CI on
-the logic of b97a795 (extracted layout, 555 s of wall time and 27 CPU
-minutes on a shared machine); the sign-off run of section 3 repeats them.
+register. The figures below come from the flow bench in the clean-clone
+sign-off run at cea8979 (extracted layout, section 8).
 
 .. list-table:: Routed logic (flow bench, extracted layout)
    :header-rows: 1
@@ -1279,21 +1305,21 @@ minutes on a shared machine); the sign-off run of section 3 repeats them.
    * - Figure
      - Value
    * - worst setup slack, slow / fast corner (ps)
-     - 110.76 / 113.88
+     - 112.02 / 113.88
    * - worst hold slack, slow / fast corner (ps)
-     - 13.33 / 6.45
+     - 13.87 / 6.44
    * - detailed-route violations
      - 0
    * - die
      - 46.99 × 46.99 um (2208 um²)
    * - cells (fill and taps excluded), cell area
-     - 7424, 992 um²
+     - 7431, 995 um²
    * - power at the TT library (0.70 V, 25 C), vectorless, d2g and e2g at activity 0.5
-     - 6.94 mW
+     - 6.95 mW
 
 The lock detector, the sweep and the register side of the errored-word
-count took the logic from 4818 cells and 647 um² to 7424 cells and
-992 um². With RVT or LVT cells the vote sum (two 16-bit population counts,
+count took the logic from 4818 cells and 647 um² to 7431 cells and
+995 um². With RVT or LVT cells the vote sum (two 16-bit population counts,
 their sum and sign in one clk1g cycle) misses its clock at the slow
 library, so the flow uses SLVT cells (flow notes). The logic's vectorless
 power is an estimate of the flow and is not in the lane's energy per bit,
@@ -1443,6 +1469,25 @@ corner), the DAC's binary select lines (model_table_monotonic 0), the
 pump's up and down swapped (lane_loop_polarity -0.97), the sampler trim's
 sign (lane_sampler_offset 80 to 122 mV) and the flow's input delay edge
 (flow_setup_slow -69.4 ps). The verdict was SIGNOFF OPEN.
+
+The logic then gained the lock detector, loss of lock and the
+reference-less sweep (section 6), and the flow's ring clocks were timed at
+4.85 GHz with jitter uncertainty. The clean-clone run of ``.ci/run`` at
+commit cea8979, with an empty HOME, took 61.5 minutes of wall time on 8
+cores and about 433 CPU minutes (tests 0.4, spec group 40.5, faults 20.6),
+with nothing heavy running beside it. Its spec group passed 44 of 46 items,
+the two failures being the supply and extreme-drift rows listed in
+``signoff/pending``, with the same figures as at 988e256, and its lane,
+sampler, mismatch and loop figures were those of the run at 9a0e7f7,
+since no cell changed. The logic bench passed its 36 cases with no unknown
+output, and the flow gave setup slack of 112.0 and 113.9 ps and hold slack
+of 13.9 and 6.4 ps at the slow and fast corners with no route violation.
+The model bench gave a pull-in of 12000, 9000 and 15000 ppm and
+reference-less training in 3.70, 16.07 and 4.47 us at tt, ss and ff
+(section 5). All seven planted faults were caught: the logic's vote sign
+(logic_bench 21) and the lock detector counting at data positions
+(logic_bench 23) among them, and the flow's input delay edge at 297 ps gave
+-89.9 ps. The verdict was SIGNOFF OPEN.
 
 A second clean-clone run, at 9a0e7f7, followed two changes: wire loads on
 the DAC's new stack nodes and a refactor of the mismatch bench's decks. It
