@@ -409,18 +409,27 @@ def logic_trainer():
     return module.train
 
 
+def logic_setting(params, folder, trainer):
+    """The trainer, else the logic's own, and the parameters written for it; (None, None) without logic."""
+    trainer = trainer or logic_trainer()
+    if trainer is None:
+        return None, None
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "loop_params.json"
+    params.to_json(path)
+    return trainer, path
+
+
 def training(params, folder, lane_only, trainer=None):
     """The logic trained on the model at each offset of TRAIN_PPM (0 ppm alone for the lane).
 
     A training that does not pass ends the bench: its train_us is the
     time at which it stopped, locked or not, so it says nothing of the row.
     """
-    trainer = trainer or logic_trainer()
+    trainer, path = logic_setting(params, folder, trainer)
     if trainer is None:
         return None
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    path = Path(folder) / "loop_params.json"
-    params.to_json(path)
     runs = {}
     for ppm in ([0.0] if lane_only else TRAIN_PPM):
         run = trainer(path, ppm, Path(folder) / f"train_{ppm:+.0f}ppm")
@@ -502,13 +511,10 @@ def pull_in(params, folder, trainer=None):
     Each trial trains in reference-less mode from the lock point as its
     hint and ends when the sweep leaves that first start.
     """
-    trainer = trainer or logic_trainer()
+    trainer, path = logic_setting(params, folder, trainer)
     if trainer is None:
         return None
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "loop_params.json"
-    params.to_json(path)
     band, code = lock_point(params.f_table)
     trials = []
 
@@ -532,13 +538,10 @@ def refless_training(params, folder, trainer=None):
     clk_ref runs at the slowest rate allowed. A training that does not
     pass ends the bench, as in training().
     """
-    trainer = trainer or logic_trainer()
+    trainer, path = logic_setting(params, folder, trainer)
     if trainer is None:
         return None
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "loop_params.json"
-    params.to_json(path)
     jobs = {ppm: (ppm, folder / "refless" / f"{ppm:+.0f}ppm") for ppm in REFLESS_PPM}
     runs = refless_trainings(trainer, path, jobs, refless=True, clk_ref_mhz=REFLESS_CLOCK_MHZ, hint=None)
     for ppm in REFLESS_PPM:
