@@ -7,7 +7,7 @@ CORNER   ?= tt
 JOBS     ?= 2
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: setup channel model table lane sampler dac dac-mismatch logic blocks bathtub wire-margins ss0c \
+.PHONY: setup channel model table lane sampler dac dac-mismatch logic blocks bathtub plots wire-margins ss0c \
         mismatch supply-step cm-range test check signoff clean
 
 # --------------------------------------------------------------------------
@@ -35,18 +35,18 @@ channel: setup
 # --------------------------------------------------------------------------
 
 # Block simulations at one corner, the model built from them, the logic trained on it with and
-# without a reference
+# without a reference, with the training plots in the run folder
 model: setup
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model --plot doc/plots/training_$(CORNER).png \
-	  --refless-plot doc/plots/refless_training_$(CORNER).png
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model
 
 # The model's frequency table alone, the short run of the model's fault
 table: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py table
 
 # The main job: the model's lane part, then the transistor lane at one corner, with its eye plot
+# in the run folder
 lane: setup
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py lane --plot doc/plots/eye_$(CORNER).png
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py lane
 
 sampler: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/sampler.py
@@ -64,10 +64,26 @@ blocks: setup
 	@for deck in benches/blocks/*_tb.sp; do \
 	  echo "== $$deck"; $(PYTHON) benches/run_block.py $$deck --corner $(CORNER) || exit 1; done
 
-# The model's statistical eye at one corner as a bathtub
+# The model's statistical eye at one corner as a bathtub, in the run folder
 bathtub: setup
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model --out build/bathtub/$(CORNER) \
-	  --bathtub doc/plots/bathtub_$(CORNER).png
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py model --out build/bathtub/$(CORNER) --bathtub
+
+# The datasheet's eye, training and bathtub plots renewed in doc/plots, from runs at the corners committed
+plots: setup
+	rm -rf build/plots
+	env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST SIGNOFF_CORNER=tt \
+	  $(PYTHON) benches/lane.py lane --out build/plots/lane_tt
+	env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST SIGNOFF_CORNER=ss \
+	  $(PYTHON) benches/lane.py lane --out build/plots/lane_ss
+	env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST SIGNOFF_CORNER=tt \
+	  $(PYTHON) benches/lane.py model --out build/plots/model_tt
+	env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST SIGNOFF_CORNER=ss \
+	  $(PYTHON) benches/lane.py model --out build/plots/model_ss --bathtub
+	cp build/plots/lane_tt/eye.png doc/plots/eye_tt.png
+	cp build/plots/lane_ss/eye.png doc/plots/eye_ss.png
+	cp build/plots/model_tt/training.png doc/plots/training_tt.png
+	cp build/plots/model_ss/refless_training.png doc/plots/refless_training_ss.png
+	cp build/plots/model_ss/bathtub.png doc/plots/bathtub_ss.png
 
 # --------------------------------------------------------------------------
 # Sweeps outside CI, recorded in doc/ (failures too)

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import bench as model_bench  # noqa: E402
+from model.bench import step  # noqa: E402
 from model import blocks, mismatch, oscillator, polarity, spice  # noqa: E402
 from model.bits import BitsError, compare, serial_stream  # noqa: E402
 from model.energy import EnergyError, energy_per_bit  # noqa: E402
@@ -86,6 +87,11 @@ PHASE_BITS = 16
 LANE_NICE = 5
 MODEL_NICE = 10
 
+# The lane transient costs about 3.4 CPU seconds a bit at tt, the lane
+# bench's measured rate. It gives the wall time that a lane run is expected
+# to take on a free core, an estimate only.
+LANE_CPU_S_PER_BIT = 3.4
+
 
 class BenchError(RuntimeError):
     pass
@@ -111,6 +117,15 @@ def simulate(deck, folder, name, cpu_s=3600):
             except spice.SpiceError as error:
                 failure = error
         raise failure
+
+
+def lane_plan(bit_count, runs=1):
+    """What a lane transient of bit_count bits is expected to take, as the text of its start."""
+    if bit_count <= 0:
+        raise BenchError(f"a lane transient of {bit_count} bits")
+    each = "" if runs == 1 else f" each, {runs} runs at once"
+    return (f"{bit_count} bits{each}, about {LANE_CPU_S_PER_BIT * bit_count:.0f} s of wall time expected "
+            f"(estimate: {LANE_CPU_S_PER_BIT:g} CPU s a bit at tt, a free core a run)")
 
 
 # --------------------------------------------------------------------------
@@ -527,16 +542,23 @@ def run_model(folder, plot=None, bathtub=None, refless_plot=None):
     for name, value in model_bench.figures(found):
         print(f"{name} = {value:.6g}")
     if bathtub:
-        model_bench.bathtub_plot(bathtub, found)
+        # --bathtub without a path puts it in the run folder
+        path = folder / "bathtub.png" if bathtub is True else bathtub
+        with step(f"bathtub plot into {path}"):
+            model_bench.bathtub_plot(path, found)
     # every run keeps its own plot, from which the documents take theirs
     if found.get("training") is None:
         raise BenchError("no training to plot")
-    training_plot(plot or folder / "training.png", found["training"]["runs"],
-                  f"{corner['name']}: the logic trained on the model (model bench)")
+    path = plot or folder / "training.png"
+    with step(f"training plot into {path}"):
+        training_plot(path, found["training"]["runs"],
+                      f"{corner['name']}: the logic trained on the model (model bench)")
     if found.get("refless") is None:
         raise BenchError("no reference-less training to plot")
-    training_plot(refless_plot or folder / "refless_training.png", found["refless"]["runs"],
-                  f"{corner['name']}: the logic trained without a reference, clk_ref at 100 MHz (model bench)")
+    path = refless_plot or folder / "refless_training.png"
+    with step(f"reference-less training plot into {path}"):
+        training_plot(path, found["refless"]["runs"],
+                      f"{corner['name']}: the logic trained without a reference, clk_ref at 100 MHz (model bench)")
 
 
 def trimmed_offsets(plan):
@@ -638,7 +660,8 @@ def run_lane(folder, plot=None, supply_step_mv=0.0):
     checked_end = first_bit_time + CHECKED * UI
 
     # free run long enough for the checked bits after a release within half a UI of its own
-    edges = free_run_edges(folder, header, vdd, band, code, trims, checked_end + 2 * UI)
+    with step("free run"):
+        edges = free_run_edges(folder, header, vdd, band, code, trims, checked_end + 2 * UI)
     release, _ = release_time(edges, lock - sampling_delay)
     frequency = oscillator_frequency(edges, first_bit_time - release, checked_end - release)
     offset_ppm = (frequency / TARGET_HZ - 1) * 1e6
@@ -651,8 +674,10 @@ def run_lane(folder, plot=None, supply_step_mv=0.0):
     run_folder.mkdir(parents=True, exist_ok=True)
     enable_at = TX_START + lock - UI / 2
     step_at = first_bit_time + SUPPLY_STEP_BIT * UI
-    simulate(lane_deck(header, band, code, trims, bits, release, enable_at, stop,
-                       supply_step=(step_at, supply_step_mv * 1e-3)), run_folder, "lane")
+    deck = lane_deck(header, band, code, trims, bits, release, enable_at, stop,
+                     supply_step=(step_at, supply_step_mv * 1e-3))
+    with step("lane transient", lane_plan(len(bits))):
+        simulate(deck, run_folder, "lane")
     table = read_columns(run_folder / "lane.txt")
     time = table["time"]
     differential = column(table, "v(xlane.sip)") - column(table, "v(xlane.sin)")
@@ -712,8 +737,10 @@ def run_lane(folder, plot=None, supply_step_mv=0.0):
         for name, value in moved.items():
             print(f"{name} = {value:.4f}")
 
-    eye_plot(plot or folder / "eye.png", time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED,
-             f"{corner['name']}: sampler inputs over the {CHECKED} checked bits (lane bench, schematic)")
+    path = plot or folder / "eye.png"
+    with step(f"eye plot into {path}"):
+        eye_plot(path, time, differential, found["centre"], TX_START + PREAMBLE * UI, CHECKED,
+                 f"{corner['name']}: sampler inputs over the {CHECKED} checked bits (lane bench, schematic)")
 
 
 # --------------------------------------------------------------------------
@@ -824,7 +851,8 @@ def run_loop(folder):
     runs = model_bench.Runs(LOOP_WORKERS)
     failed = True
     try:
-        found = loop_blocks(runs, folder, header, vdd)
+        with step("block runs"):
+            found = loop_blocks(runs, folder, header, vdd)
         band, code = found["band"], found["code"]
         sampling_delay = found["sampling_delay"]
         pulse_time, pulse = found["pulse"]
@@ -848,7 +876,8 @@ def run_loop(folder):
             plans[name] = (tx_start, enable_at)
             tables[name] = runs.submit(loop_run, folder / f"loop_{name}", header, band, code, bits,
                                        tx_start, enable_at, stop)
-        tables = {name: runs.result(future) for name, future in tables.items()}
+        with step("lane transients, early and late", lane_plan(len(bits), len(tables))):
+            tables = {name: runs.result(future) for name, future in tables.items()}
         failed = False
     finally:
         runs.close(failed)
@@ -926,7 +955,9 @@ def main():
                         help="the model bench alone, the model's lane part and the transistor lane, "
                              "two short lane runs either side of lock, or the model's frequency table alone")
     parser.add_argument("--plot", help="PNG of the eye at the sampler inputs (lane), or of the training (model)")
-    parser.add_argument("--bathtub", help="PNG of the statistical eye's bathtub (model)")
+    parser.add_argument("--bathtub", nargs="?", const=True, metavar="PNG",
+                        help="PNG of the statistical eye's bathtub (model), bathtub.png in the run folder "
+                             "when no path is given")
     parser.add_argument("--refless-plot", help="PNG of the reference-less training (model)")
     parser.add_argument("--out", help="run folder when signoff gives none")
     parser.add_argument("--supply-step-mv", type=float, default=0.0,
@@ -934,6 +965,9 @@ def main():
     parser.add_argument("--tx-cm", type=float, default=COMMON_MODE, metavar="VOLTS",
                         help="transmitter common mode, which the line and the calibration then sit at")
     arguments = parser.parse_args()
+    if isinstance(arguments.bathtub, str) and not arguments.bathtub.lower().endswith(".png"):
+        # "--bathtub model" would take the part for the path
+        parser.error(f"--bathtub takes a .png path or none, not {arguments.bathtub!r}")
     try:
         set_line_common_mode(arguments.tx_cm)
     except ValueError as error:
@@ -944,6 +978,7 @@ def main():
     # other bench's path and yields to the lane.
     spice.PRIORITY["nice"] = {"lane": LANE_NICE, "model": MODEL_NICE, "loop": LOOP_NICE,
                               "table": TABLE_NICE}[arguments.part]
+    model_bench.PROGRESS["label"] = arguments.part
     try:
         if arguments.part == "model":
             run_model(folder, arguments.plot, arguments.bathtub, arguments.refless_plot)

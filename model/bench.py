@@ -2,10 +2,13 @@
 # bench.py  block simulations to model figures at one corner
 # ==========================================================================
 
+import contextlib
 import dataclasses
 import importlib.util
 import json
 import resource
+import sys
+import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -58,11 +61,38 @@ SUPPLY_STEP_LEAD = 2
 FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz", "dac_direct_error_ppm",
            "train_us", "drift_ui", "drift_errors", "drift_extreme_ui", "drift_extreme_errors", "margin_ui",
            "kp_ppm", "supply_up_ppm_per_mv", "supply_down_ppm_per_mv", "supply_ppm_per_mv",
+           "supply_band", "supply_code", "supply_up_before_ghz", "supply_down_before_ghz",
            "pull_in_ppm", "refless_train_us"]
+# The supply row's figure is printed only with the operating point it was measured at
+SUPPLY_POINT = ["supply_band", "supply_code", "supply_up_before_ghz", "supply_down_before_ghz"]
 
 
 class ModelBenchError(RuntimeError):
     pass
+
+
+# --------------------------------------------------------------------------
+# Progress
+# --------------------------------------------------------------------------
+
+# The label of the progress messages: the bench's part, which its script sets
+PROGRESS = {"label": "model"}
+
+
+@contextlib.contextmanager
+def step(name, plan=""):
+    """Says on stderr that a step starts, with its plan where given, and how
+    many wall seconds it took, or after how many it failed; the failure is
+    raised on. stdout keeps the figures alone."""
+    label = PROGRESS["label"]
+    print(f"[{label}] {name}: start" + (f", {plan}" if plan else ""), file=sys.stderr, flush=True)
+    started = time.monotonic()
+    try:
+        yield
+    except BaseException:
+        print(f"[{label}] {name}: failed after {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+        raise
+    print(f"[{label}] {name}: done in {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
 
 
 # --------------------------------------------------------------------------
@@ -154,7 +184,7 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
     table, tau = found["f_table"], found["tau_s"]
 
     lock_band, lock_code = lock_point(table)
-    directs, supply = {}, {}
+    directs, supply, supply_point = {}, {}, None
     if not lane_only:
         # the loaded oscillator at the lock point with vdd stepped either
         # way, its start shared, then the direct transients
@@ -164,6 +194,7 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
                 directs[(band, code)] = runs.submit(blocks.direct_frequency, folder, header, vdd, band, code,
                                                     load)
         nodesets = runs.result(operating)
+        supply_point = (lock_band, lock_code)
         supply = {sign: runs.submit(blocks.supply_step_edges, folder, header, vdd, lock_band, lock_code, load,
                                     nodesets, blocks.SUPPLY_STEP_AT, sign * blocks.SUPPLY_STEP_MV * 1e-3,
                                     blocks.SUPPLY_STOP, f"supply_{'up' if sign > 0 else 'down'}")
@@ -179,7 +210,8 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
     direct = [(band, code, runs.result(future)) for (band, code), future in directs.items()]
     supply_edges = {sign: runs.result(future) for sign, future in supply.items()}
 
-    found.update({"samplers": sampler_result, "supply_edges": supply_edges, "pulse_time": pulse_time, "pulse": pulse, "direct": direct,
+    found.update({"samplers": sampler_result, "supply_edges": supply_edges, "supply_point": supply_point,
+                  "pulse_time": pulse_time, "pulse": pulse, "direct": direct,
                   "latency_ui": latency_ui, "latency_ring_hz": latency_hz,
                   "lock_band": lock_band, "lock_code": lock_code, "clock_load_f": load})
     return found
@@ -234,7 +266,8 @@ def _table(folder, corner, header, netlist_lines, workers):
     folder.mkdir(parents=True, exist_ok=True)
     blocks.use_netlist(netlist_lines)
     try:
-        found = simulate_blocks(_simulate_table, workers, folder, header, float(corner["vdd"]))
+        with step("block runs"):
+            found = simulate_blocks(_simulate_table, workers, folder, header, float(corner["vdd"]))
     finally:
         blocks.use_netlist(None)
     measured = oscillator.figures(found["f_table"])
@@ -315,12 +348,21 @@ def extreme_kp(kp_ppm):
             kp_ppm * KP_CROSSING_HIGH * (1 + 3 * KP_MISMATCH_SIGMA))
 
 
-def supply_figures(edges):
-    """Supply sensitivity of the loaded oscillator from its up and down steps (ppm/mV).
+def supply_figures(edges, point):
+    """Supply sensitivity of the loaded oscillator from its up and down steps (ppm/mV),
+    with the band and code that both runs were made at.
 
-    edges maps the sign of the step to the rising clock edges of its run.
+    edges maps the sign of the step to the rising clock edges of its run,
+    and point is the runs' (band, code).
     """
-    found = {}
+    if not isinstance(point, tuple) or len(point) != 2:
+        raise ModelBenchError("the supply runs have no operating point (band and code)")
+    band, code = point
+    if not (isinstance(band, (int, np.integer)) and isinstance(code, (int, np.integer))
+            and 0 <= band <= 3 and 0 <= code <= 255):
+        raise ModelBenchError(f"the supply runs' operating point band {band!r} code {code!r} "
+                              "is not a band and code of the lane")
+    found = {"supply_band": int(band), "supply_code": int(code)}
     for sign, name in ((1, "up"), (-1, "down")):
         if sign not in edges:
             raise ModelBenchError(f"no run with vdd stepped {name}")
@@ -583,7 +625,8 @@ def _run(folder, corner, header, netlist_lines, lane_only, workers):
     vdd = float(corner["vdd"])
     blocks.use_netlist(netlist_lines)
     try:
-        simulated = simulate_blocks(_simulate_blocks, workers, folder, header, vdd, lane_only)
+        with step("block runs"):
+            simulated = simulate_blocks(_simulate_blocks, workers, folder, header, vdd, lane_only)
     finally:
         blocks.use_netlist(None)
 
@@ -609,17 +652,22 @@ def _run(folder, corner, header, netlist_lines, lane_only, workers):
                             "data_clock_ui": (crossing + 0.5 - params.sampling_delay_ui) % 1.0}
 
     if not lane_only:
-        result.update(drift(params))
-        result.update(supply_figures(simulated["supply_edges"]))
-        result.update(drift_extreme(params, blocks.SUPPLY_STEP_MV * result["supply_ppm_per_mv"]))
-        dither_pp, offset = dither(params)
-        found = statistical.margin(simulated["pulse_time"], simulated["pulse"], dither_pp)
+        with step("drift"):
+            result.update(drift(params))
+        result.update(supply_figures(simulated["supply_edges"], simulated["supply_point"]))
+        with step("drift at the extreme Kp"):
+            result.update(drift_extreme(params, blocks.SUPPLY_STEP_MV * result["supply_ppm_per_mv"]))
+        with step("loop at lock (dither)"):
+            dither_pp, offset = dither(params)
+        with step("statistical eye"):
+            found = statistical.margin(simulated["pulse_time"], simulated["pulse"], dither_pp)
         result.update({"dither_ui": dither_pp, "loop_phase_offset_ui": offset,
                        "margin_ui": found["margin_ui"], "stat_width_ui": found["width_ui"],
                        "stat_height_mv": found["height_v"] * 1e3, "bathtub": (found["phase"], found["rate"]),
                        "bathtub_sampling_ui": found["sampling_ui"]})
 
-    trained = training(params, folder, lane_only)
+    with step("training (logic in Icarus)"):
+        trained = training(params, folder, lane_only)
     result["training"] = trained
     if trained is not None:
         result.update({"band": trained["band"], "code": trained["code"], "trims": trained["trims"]})
@@ -628,8 +676,10 @@ def _run(folder, corner, header, netlist_lines, lane_only, workers):
 
     if trained is not None and not lane_only:
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        reached = pull_in(params, folder)
-        refless = refless_training(params, folder)
+        with step("pull-in (logic in Icarus)"):
+            reached = pull_in(params, folder)
+        with step("reference-less training (logic in Icarus)"):
+            refless = refless_training(params, folder)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         result.update({"pull_in": reached, "pull_in_ppm": reached["pull_in_ppm"], "refless": refless,
                        "refless_train_us": refless["refless_train_us"]})
@@ -654,7 +704,14 @@ def refless_record(path, reached, refless, cpu_s):
 
 
 def figures(result):
-    """(name, value) of every model figure that the result holds, in print order."""
+    """(name, value) of every model figure that the result holds, in print order.
+
+    A supply sensitivity without its operating point raises ModelBenchError.
+    """
+    if "supply_ppm_per_mv" in result:
+        missing = [name for name in SUPPLY_POINT if name not in result]
+        if missing:
+            raise ModelBenchError(f"the supply sensitivity comes without its {', '.join(missing)}")
     return [(name, float(result[name])) for name in FIGURES if name in result]
 
 

@@ -97,7 +97,7 @@ def test_model_bench_takes_the_worse_step():
     for up_ppm, down_ppm in ((240.0, 90.0), (90.0, 240.0)):
         edges = {1: clock(4.0e9, 4.0e9 * (1 + up_ppm * 5e-6)),
                  -1: clock(4.0e9, 4.0e9 * (1 - down_ppm * 5e-6))}
-        found = bench.supply_figures(edges)
+        found = bench.supply_figures(edges, (2, 36))
         assert found["supply_up_ppm_per_mv"] == pytest.approx(up_ppm, rel=0.01)
         assert found["supply_down_ppm_per_mv"] == pytest.approx(down_ppm, rel=0.01)
         assert found["supply_ppm_per_mv"] == pytest.approx(max(up_ppm, down_ppm), rel=0.01)
@@ -105,7 +105,35 @@ def test_model_bench_takes_the_worse_step():
 
 def test_model_bench_without_a_step_run_fails():
     with pytest.raises(bench.ModelBenchError):
-        bench.supply_figures({1: clock(4.0e9, 4.004e9)})
+        bench.supply_figures({1: clock(4.0e9, 4.004e9)}, (2, 36))
+
+
+def steps_both_ways():
+    return {1: clock(4.0e9, 4.0e9 * (1 + 240e-6 * 5)), -1: clock(4.0e9, 4.0e9 * (1 - 90e-6 * 5))}
+
+
+def test_model_bench_prints_the_supply_operating_point():
+    found = bench.supply_figures(steps_both_ways(), (2, 36))
+    assert found["supply_band"] == 2 and found["supply_code"] == 36
+    assert found["supply_up_before_ghz"] == pytest.approx(4.0, rel=1e-5)
+    printed = [f"{name} = {value:.6g}" for name, value in bench.figures(found)]
+    index = printed.index("supply_ppm_per_mv = 240")
+    assert printed[index + 1:index + 5] == ["supply_band = 2", "supply_code = 36", "supply_up_before_ghz = 4",
+                                            "supply_down_before_ghz = 4"]
+
+
+@pytest.mark.parametrize("point", [None, 2, (2,), (2.0, 36), (4, 36), (2, 256), (-1, 36)])
+def test_supply_runs_without_an_operating_point_fail(point):
+    with pytest.raises(bench.ModelBenchError):
+        bench.supply_figures(steps_both_ways(), point)
+
+
+@pytest.mark.parametrize("missing", bench.SUPPLY_POINT)
+def test_supply_figure_without_its_operating_point_is_not_printed(missing):
+    found = bench.supply_figures(steps_both_ways(), (2, 36))
+    del found[missing]
+    with pytest.raises(bench.ModelBenchError):
+        bench.figures(found)
 
 
 # --------------------------------------------------------------------------
@@ -213,3 +241,47 @@ def test_phase_record_writes_its_csv_and_plot(tmp_path):
     # the first sample after 2.4 ns is bit 19, on the fourth data clock
     assert int(bit) == 19 and clock == "ck6" and float(phase) == pytest.approx(0.05, abs=0.01)
     assert (tmp_path / "sampling_phase.png").stat().st_size > 1000
+
+
+# --------------------------------------------------------------------------
+# Operating point of the supply runs in the model bench
+# --------------------------------------------------------------------------
+
+def fake_model_blocks(monkeypatch, seen):
+    """Every block run of the model bench replaced, the supply steps recording their band and code."""
+    from tests.test_table import fake_blocks
+    fake_blocks(monkeypatch)
+    monkeypatch.setattr(blocks, "sampler_thresholds", lambda folder, header: (np.zeros(8), np.zeros(63)))
+    monkeypatch.setattr(blocks, "sampler_timing", lambda folder, header: 8e-12)
+    monkeypatch.setattr(blocks, "front_pulse", lambda folder, header: (np.arange(4) * 1e-12, np.zeros(4)))
+    monkeypatch.setattr(blocks, "latency_run", lambda folder, header, band, code: None)
+    monkeypatch.setattr(blocks, "latency_measured", lambda folder, vdd, delay, tau: (6.5, 4e9))
+    monkeypatch.setattr(blocks, "direct_frequency", lambda folder, header, vdd, band, code, load: 4e9)
+    monkeypatch.setattr(blocks, "supply_operating_point", lambda folder, header, band, code, load: ["nodeset"])
+
+    def supply_step_edges(folder, header, vdd, band, code, load, nodesets, step_at, step_v, stop, name):
+        seen[name] = (band, code)
+        return clock(4.0e9, 4.0e9 * (1 + 50e-6 * step_v * 1e3))
+
+    monkeypatch.setattr(blocks, "supply_step_edges", supply_step_edges)
+
+
+def test_model_bench_keeps_the_supply_runs_operating_point(monkeypatch, tmp_path):
+    seen = {}
+    fake_model_blocks(monkeypatch, seen)
+    found = bench.simulate_blocks(bench._simulate_blocks, 2, tmp_path, tmp_path / "header.spice", 0.7, False)
+    point = bench.lock_point(found["f_table"])
+    assert found["supply_point"] == point
+    assert seen == {"supply_up": point, "supply_down": point}
+    figures = bench.supply_figures(found["supply_edges"], found["supply_point"])
+    assert (figures["supply_band"], figures["supply_code"]) == point
+    assert figures["supply_ppm_per_mv"] == pytest.approx(50, rel=0.01)
+
+
+def test_lane_part_of_the_model_has_no_supply_point(monkeypatch, tmp_path):
+    seen = {}
+    fake_model_blocks(monkeypatch, seen)
+    found = bench.simulate_blocks(bench._simulate_blocks, 2, tmp_path, tmp_path / "header.spice", 0.7, True)
+    assert found["supply_point"] is None and seen == {}
+    with pytest.raises(bench.ModelBenchError):
+        bench.supply_figures(found["supply_edges"], found["supply_point"])

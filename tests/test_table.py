@@ -167,7 +167,11 @@ def test_table_part_fails_on_a_failed_run(monkeypatch, tmp_path, capsys):
     assert stopped.value.code == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert captured.err.startswith("table: ") and "stairs" in captured.err
+    # the progress of the block runs, then the error as the last line
+    lines = captured.err.splitlines()
+    assert lines[0] == "[table] block runs: start"
+    assert lines[-2].startswith("[table] block runs: failed after ")
+    assert lines[-1].startswith("table: ") and "stairs" in lines[-1]
 
 
 # --------------------------------------------------------------------------
