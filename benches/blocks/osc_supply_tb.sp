@@ -116,6 +116,7 @@ let freq_after_ghz = 8e-9/(tb2 - ta2)
 meas tran iring_before avg i(vsense) from=$&ta1 to=$&tb1
 meas tran iring_after avg i(vsense) from=$&ta2 to=$&tb2
 meas tran vring_before avg v(vring) from=$&ta1 to=$&tb1
+meas tran level_before avg v(xbias.level) from=$&ta1 to=$&tb1
 let step_mv = 1e3*(v(vdd)[length(v(vdd)) - 1] - v(vdd)[0])
 let freq_ppm_mv = 1e6*(freq_after_ghz/freq_before_ghz - 1)/step_mv
 let current_ppm_mv = 1e6*(iring_after/iring_before - 1)/step_mv
@@ -126,6 +127,6 @@ meas tran td when v(ck0)=$&half rise=3 from=3.32n
 meas tran sources_early avg i(Vm_sources) from=$&tc to=$&td
 meas tran sources_late avg i(Vm_sources) from=$&ta1 to=$&tb1
 let release_ppm = 1e6*(sources_early/sources_late - 1)
-print freq_before_ghz freq_after_ghz step_mv freq_ppm_mv current_ppm_mv iring_before_ma vring_before release_ppm
+print freq_before_ghz freq_after_ghz step_mv freq_ppm_mv current_ppm_mv iring_before_ma vring_before level_before release_ppm
 .endc
 .end
