@@ -732,3 +732,177 @@ was also run on a copy with the old behaviour put back, and failed there.
        transition, never under hold.
      - Cases ``hold_long_run`` (no loss of lock over the run under hold),
        ``payload_no_retrain`` and ``payload_then_broken``.
+
+8. Review of the lane on a real chip and of the changed feed
+------------------------------------------------------------
+
+The lane on a real chip (mismatch, common mode, supply) was reviewed by
+reading and short runs, and the options for the oscillator's feed were
+then reviewed against the loaded ring. Their findings (I1 to I5, J1 to J5)
+and the fixes are below. The figures come from schematic runs of the decks
+and benches named.
+
+.. list-table:: Findings on the lane on a real chip and on the feed's options
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - I1
+     - The loaded ring moved 231 to 255 ppm/mV of vdd at the trained code,
+       and a 3 mVpp ripple at 30 MHz moved it 248 ppm/mV at ss.
+     - serious
+     - A supply sense in the bias block differences two replicas of the
+       band source's output stack, one with its drain near vring and one
+       with its drain a diode drop below vdd, and injects the difference
+       into the band and DAC reference nodes, so the outputs follow their
+       references again. The loaded oscillator (osc_supply_tb, band 1
+       code 168) moves +8.2, +33.8, -14.3, +30.2 and +15.2 ppm/mV at tt,
+       ss, ff, ss 0 C and ff 105 C 0.665 V, against 230.6, 238.2, not
+       run, 252.0 and 228.5 before. The model bench at ss gave 41.8 ppm/mV
+       at its lock point (band 1 code 203).
+     - Row ``supply_ppm_per_mv`` at every corner; row
+       ``osc_supply_ppm_per_mv`` at tt with the fault
+       ``supply_sense_drains_swapped`` (185.5 ppm/mV with it, block run);
+       the ripple deck osc_ripple_tb.
+   * - I2
+     - make mismatch found 2, 7 and 8 of 64 seeds missing at tt, ss and
+       ff, one ff seed on the 1000 ppm step too, while signoff/pending
+       named only the Kp window.
+     - serious
+     - signoff/pending states the 64-seed budget as one row with every
+       kind of miss and the seeds that miss, rerun with every device of
+       the supply sense.
+     - make mismatch, its table in the mismatch document.
+   * - I3
+     - The supply row did not print the band and code it was measured at.
+     - minor
+     - The model bench prints supply_band, supply_code and the frequency
+       before each step beside the row, and stops when the operating point
+       is missing.
+     - tests/test_supply.py.
+   * - I4
+     - The compression row in pending named no limit.
+     - minor
+     - The row states the plan's linearity to 0.4 Vppd, taken as at most
+       1 dB of compression.
+     - signoff/pending.
+   * - I5
+     - make lane printed nothing for 12 minutes and rewrote a committed
+       plot.
+     - minor
+     - Each step of the model, lane, loop and table parts says on stderr
+       when it starts and how long it took, the lane transient states its
+       bits and expected time, plots go into the run folder, and make
+       plots renews the datasheet's.
+     - tests/test_progress.py, tests/test_plots.py.
+   * - J1
+     - The budget has three owners: the ring's own footer gain (21 to
+       35 ppm/mV), the pump's rest current (about 76 ppm/mV of ring
+       current) and the sources (384 ppm/mV of their current at ss).
+     - serious
+     - The injection is set past full cancellation at the lock point, so
+       the sources move -33, -29 and -49 ppm/mV at tt, ss and ff into a
+       held vring (supply_tb at band 1 code 190) and take up the pump's
+       and the ring's terms there.
+     - The loaded-ring runs of I1 at every corner and both crossings.
+   * - J2
+     - A lower VRING alone leaves about 117 ppm/mV.
+     - serious
+     - Not taken; it needs the ring, band source, DAC, bias outputs and
+       pump changed together.
+     - None needed.
+   * - J3
+     - A plain feed-forward transconductance falls 22 to 28 % from 0 to
+       105 C while the stacks' gain does not.
+     - serious
+     - The sense stack is a replica of the outputs at their density: with
+       an ideal gate it gains 314, 304 and 362 ppm/mV at tt, ss and ff
+       against 317, 311 and 363 for the base stack (trial deck, schematic).
+     - The crossings ss 0 C (+30.2) and ff 105 C 0.665 V (+15.2 ppm/mV).
+   * - J4
+     - A servoed gate line did not start from rest at ff.
+     - serious
+     - Not taken; the reference diodes stay on the gate lines, and the
+       sense has no loop that must start.
+     - Row ``ring_start``: 2.66, 2.40 and 2.65 ns at tt, ss and ff
+       (startup deck, block runs).
+   * - J5
+     - 100 ppm/mV does not close at the lowest Kp by the arithmetic.
+     - serious
+     - The extreme-Kp drift row decides: at ss the model bench gave
+       0.058 UI at 41.8 ppm/mV (0.123 before).
+     - Row ``drift_extreme`` at every corner.
+
+The supply sense was reviewed before its cells were drawn, against the
+specification and the changed plan alone. The plan then had the held stack
+cascoded with its gate on the band gate line and a two-high copy. The
+findings and their fixes follow.
+
+.. list-table:: Findings on the supply sense plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - K1
+     - The difference's noise, injected into both references, would be
+       about as large as the bias path's own, and no transient shows it.
+     - serious
+     - The sense stacks are 320 fins (about 350 uA), twice the plan's,
+       which halves the noise power injected for the same correction. The
+       feed's current noise into a held vring at 10 MHz rose from 122.1 to
+       146.5 pA/rtHz at tt (feed_noise_tb, schematic), 0.077 ppm/rtHz of
+       its current. As white frequency noise that gives an estimated
+       2.0 ps rms of ring phase over 64 identical bits (1.7 ps before), a
+       term the model's statistical eye does not hold.
+     - feed_noise_tb; the pending row ``feed-noise``.
+   * - K2
+     - The pair's mismatch gives a static offset of the reference currents
+       (estimate 2.3 % sigma) that comes off the cover margin.
+     - serious
+     - The level diode and copy are eight high at 330 fins, and the PMOS
+       stacks 320 and 304 fins, so the offset falls (estimate 1.2 % of
+       the difference's scale).
+     - make mismatch with every device of the sense.
+   * - K3
+     - The cascode gated from the gate line holds the held stack at 0.10
+       to 0.12 V, so the standing difference is about 18 %, not a few.
+     - serious
+     - No cascode. The held stack drains into the difference diode, whose
+       drop is close to the reference diodes', and the sinks were raised
+       to 173 and 165 uA so the diodes keep 160 uA: 159.3, 161.4 and
+       155.4 uA in the band diode at tt, ss and ff (supply_tb at band 1
+       code 190).
+     - The cover rows of the model bench at every corner.
+   * - K4
+     - A loop through the gate line exists where the replicas' gm differ.
+     - minor
+     - Without the cascode the replicas differ by 5 % of fins only, and
+       every ratio was set on closed-loop runs.
+     - DAC bench at tt monotonic with steps of 0.984 to 1.009 LSB; row
+       ``dac_model_error`` at every corner.
+   * - K5
+     - The copy on the difference node and the bias sinks add supply gains
+       the sense stack does not replicate, and the level diode sits 20 to
+       50 mV off vring.
+     - minor
+     - The copy is eight high at the sinks' density, so its gain tracks
+       the sinks'; the injection ratio is set on the total.
+     - osc_supply_tb prints the level beside vring.
+   * - K6
+     - The planned fault, a cascode on the sense stack, turns the
+       injection off instead of reversing it.
+     - minor
+     - The fault swaps the two stacks' drains, which turns the injection
+       off; it reads as the sensitivity back near its old figure and the
+       band current up by the standing injection.
+     - Fault ``supply_sense_drains_swapped`` on row
+       ``osc_supply_ppm_per_mv``: 185.5 ppm/mV and 4.155 GHz against
+       8.8 ppm/mV and 3.991 GHz (block runs at tt).

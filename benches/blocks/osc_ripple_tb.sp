@@ -107,7 +107,7 @@ Cw_ib_cml ib_cml 0 {6f*wire}
 * sensitivity and its lag behind vdd.
 .control
 option klu
-tran 2p 70.8n 0 2p
+tran 2p 72n 0 2p
 let half = v(vddck)[0]/2
 let edges = vector(300)
 let count = 0
@@ -122,15 +122,15 @@ while k <= 300
   let k = k + 1
 end
 let n = count - 1
-let t0 = edges[0:n-1]
-let t1 = edges[1:n]
+let t0 = edges[0,n-1]
+let t1 = edges[1,n]
 let f = 1/(t1 - t0)
 let m = (t0 + t1)/2 - 4e-9
 let w = 2*pi*30e6
 let inside = (m ge 0) and (m lt 2/30e6)
-let fm = sum(f*inside)/sum(inside)
-let in_phase = 2*sum((f - fm)*sin(w*m)*inside)/sum(inside)
-let quadrature = 2*sum((f - fm)*cos(w*m)*inside)/sum(inside)
+let fm = mean(f*inside)/mean(inside)
+let in_phase = 2*mean((f - fm)*sin(w*m)*inside)/mean(inside)
+let quadrature = 2*mean((f - fm)*cos(w*m)*inside)/mean(inside)
 let ripple_ppm_mv = 1e6*sqrt(in_phase*in_phase + quadrature*quadrature)/fm/(1e3*ripple)
 let in_phase_ppm_mv = 1e6*in_phase/fm/(1e3*ripple)
 let lag_deg = -180/pi*atan(quadrature/in_phase)

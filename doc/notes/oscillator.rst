@@ -1456,3 +1456,113 @@ hardly at ss, where the drain device runs out of headroom, and at ss the
 four-high stack is worse than the two-high one. The band source stays
 two-high, and the supply row stays open after the three attempts of
 sections 18.1 to 18.4.
+
+19 Supply sense
+---------------
+
+19.1 Design
+~~~~~~~~~~~
+
+The band source's and DAC's output stacks have their sources on vdd and
+their drains on vring, so their drain-source voltage follows vdd, while
+that of their reference diodes is the diodes' own gate-source voltage at a
+fixed current. The outputs therefore gain about 310 to 360 ppm of current
+per mV of vdd (two-high band stacks) and 130 to 150 ppm/mV (six-high DAC
+stacks) over their references, with an ideal reference current
+(parts trial, band 1 code 190, vring held at 0.36 V, schematic). The
+supply sense in the bias block measures that gain on replicas and takes it
+out of the references, so the outputs follow their references again at
+every band and code.
+
+Two PMOS stacks two high, at the outputs' density of 1.20 uA per fin and
+with their gates on the band gate line, form the replicas. The sense stack
+(320 fins) drains into an NMOS diode stack eight high whose level lies near
+vring at the lock point, so its drain-source voltage is that of the
+outputs. The held stack (304 fins) drains into the difference diode, a
+PMOS diode stack whose drop is close to the reference diodes', so its
+drain-source voltage is that of a reference. An eight-high NMOS copy of
+the level diode pulls the sense current out of the difference node, and the
+difference diode carries what the held stack does not supply: about 5 % of
+the sense current at nominal vdd, plus the outputs' gain times the step.
+Two PMOS copies of the difference diode inject it into the band and DAC
+reference nodes, where it comes off each diode's 160 uA. The bias block's
+band and DAC sinks were raised from 160 to 173 and 165 uA (156 and
+148 fins), so the diodes keep 160 uA at nominal vdd.
+
+Both replicas sit on the same gate line, so a move of the line is common
+to them and cancels in the difference. The copy's drain sits on the
+difference node, which follows vdd as the bias sinks' drains do, and at the
+sinks' density it adds the sinks' own supply gain to the difference, so the
+sense also takes that up. The reference diodes stay on the gate lines, so
+settling after a code or band step and the start from rest stay as they
+were, and the injection devices' drains sit on the reference nodes, a fixed
+drop below vdd, so they add no supply gain of their own.
+
+The injection into the band reference is 0.70 of the difference (14 fins
+against 20) and into the DAC's 0.25 (5 fins), past full cancellation at
+the lock point, so that the sources also take up the pump's rest current
+and the ring's own footer gain there. It therefore holds exactly only near
+the lock point, which is where the ring runs once trained.
+
+.. list-table:: Supply sense devices (bias block)
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current at tt
+   * - sense stack (Np_sense1, Np_sense2)
+     - 2 x 320 fins, pmos_lvt
+     - 348 uA
+   * - held stack (Np_held1, Np_held2)
+     - 2 x 304 fins, pmos_lvt
+     - about 330 uA
+   * - level diode (Nn_level1 to 8), copy (Nn_copy1 to 8)
+     - 8 x 330 fins each, nmos_lvt
+     - 348 uA each
+   * - difference diode (Np_diff1, Np_diff2)
+     - 2 x 20 fins, pmos_lvt
+     - about 19 uA
+   * - injection into ib_band, ib_dac
+     - 2 x 14 and 2 x 5 fins, pmos_lvt
+     - about 13 and 5 uA
+
+The sense adds 0.78 mA from vdd at tt, 0.54 mW or 0.034 pJ/bit at
+16 Gb/s (bias, band source and DAC into vring held at 0.36 V, band 1
+code 190, with and without the sense, schematic).
+
+19.2 Attempts
+~~~~~~~~~~~~~
+
+The attempts of the changed feed are counted afresh. Before the cells were
+drawn, the plan was reviewed against the specification alone (design
+review, section 8), and its findings shaped the second attempt.
+
+First attempt, held stack cascoded (not kept). The held stack drained
+through a PMOS cascode into the difference node, and the copy was two high.
+With the cascode's gate on the band gate line (slvt, 64 fins) the held
+stack kept only 0.07 V of drain-source voltage and ran in triode, so the
+difference stood at 42 uA instead of a few. With the gate two PMOS diodes
+below vdd, the cascode itself kept only 0.06 V (tt) to 0.19 V (ss) over
+its drain, and the two-high copy on the difference node, which follows
+vdd, added a gain of its own that did not follow the corner. The held
+sources (bias, band source and DAC into vring held at 0.36 V, band 1
+code 190, sense stacks of 160 fins, injection equal to the difference,
+schematic trial decks) moved -15, +66 and -44 ppm/mV at tt, ss and ff,
+a spread of 110 ppm/mV that no injection ratio could centre. Cause: a
+cascode that does not fit and a copy that does not match the sinks. Fix:
+the second attempt.
+
+Second attempt, held stack on the difference diode (kept). The cascode is
+gone, the held stack drains straight into the difference diode, whose drop
+sets its drain-source voltage, and the level diode and copy are eight high
+at the bias sinks' density. At 160 fins and the same injection the held
+sources moved 97, 116 and 97 ppm/mV at tt, ss and ff, a spread of
+19 ppm/mV, and each step of the injection ratio moved them alike. The
+loaded oscillator (osc_supply_tb with the trial cells, band 1 code 168,
+5 mV step, schematic) gave -37, -4 and -69 ppm/mV at tt, ss and ff with an
+injection of 1.83 times the difference, so the pump's and the ring's own
+terms, which the sense does not replicate, are larger at ss than at ff.
+The sense stacks were then doubled to 320 fins, which halves the offset
+and the noise that the difference injects for the same correction, and
+the ratio brought to 0.79: -18, -0.2, -44, +4.2 and -9.8 ppm/mV at tt, ss,
+ff, ss 0 C and ff 105 C 0.665 V. The ratio kept, 0.70, centres them.
