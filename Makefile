@@ -8,7 +8,7 @@ JOBS     ?= 2
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
 .PHONY: setup channel model table lane sampler dac dac-mismatch logic blocks bathtub plots wire-margins ss0c \
-        mismatch supply-step cm-range test check signoff clean
+        mismatch supply-step supply-corners cm-range test check signoff clean
 
 # --------------------------------------------------------------------------
 # Set-up
@@ -114,6 +114,19 @@ mismatch: setup
 supply-step: setup
 	$(PYTHON) benches/supply_step.py --corner tt --corner ss --step-mv 5 --jobs $(JOBS) \
 	  --out build/supply_step --table doc/supply_step.rst --plots doc/plots
+
+# The loaded oscillator's step and ripple decks at the corners and the two
+# crossings, JOBS runs at once
+SUPPLY_SETTINGS = tt ss ff ss:--temp=0 ff:--temp=105:--vdd=0.665
+supply-corners: setup
+	@for deck in osc_supply_tb osc_ripple_tb; do for setting in $(SUPPLY_SETTINGS); do \
+	  corner=$${setting%%:*}; extra=$$(echo $${setting#$$corner} | tr ':=' '  '); \
+	  name=$$deck-$$(echo $$setting | tr ':=.' '___'); \
+	  echo "$(PYTHON) benches/run_block.py benches/blocks/$$deck.sp --corner $$corner $$extra \
+	    --out build/supply_corners/$$name > build/supply_corners/$$name.txt"; done; done \
+	  | (mkdir -p build/supply_corners && xargs -P $(JOBS) -I{} sh -c '{}')
+	@for result in build/supply_corners/*.txt; do echo "== $$result"; \
+	  grep -E 'freq_ppm_mv|ripple_ppm_mv|in_phase_ppm_mv|freq_before_ghz|freq_ghz' $$result; done
 
 # The lane at ss with the transmitter common mode at both ends of its range
 cm-range: setup

@@ -1566,3 +1566,108 @@ The sense stacks were then doubled to 320 fins, which halves the offset
 and the noise that the difference injects for the same correction, and
 the ratio brought to 0.79: -18, -0.2, -44, +4.2 and -9.8 ppm/mV at tt, ss,
 ff, ss 0 C and ff 105 C 0.665 V. The ratio kept, 0.70, centres them.
+
+19.3 Results
+~~~~~~~~~~~~
+
+The loaded oscillator was read with ``benches/blocks/osc_supply_tb.sp``
+(band 1 code 168, vdd stepped 10 mV, frequency over eight periods before
+and 3 ns after the step) and ``benches/blocks/osc_ripple_tb.sp`` (band 1
+code 188, 3 mVpp at 30 MHz from 4 ns, the first harmonic of the ck0
+frequency over two ripple periods), each with ``benches/run_block.py`` on
+the cells of f3acb82 (schematic). The figures before come from the same
+decks on the cells of be37aeb, the tree before the sense.
+
+.. list-table:: Ring frequency against vdd, before and with the supply sense (schematic)
+   :header-rows: 1
+
+   * - Setting
+     - step, before (ppm/mV)
+     - step, with the sense (ppm/mV)
+     - ripple, with the sense: magnitude / in phase (ppm/mV)
+   * - tt
+     - +230.6
+     - +8.2
+     - 36.6 / +11.0
+   * - ss
+     - +238.2
+     - +33.8
+     - 56.5 / +39.5
+   * - ff
+     - not run (model bench at its lock point: 255)
+     - -14.3
+     - 45.5 / -10.8
+   * - ss, 0 C
+     - +252.0
+     - +30.2
+     - see below
+   * - ff, 105 C, 0.665 V
+     - +228.5
+     - +15.2
+     - 44.9 / +18.8
+
+At ss before the sense the ripple deck gave 247.7 ppm/mV, 245.5 of it in
+phase, which repeats the figure of design review I1. With the sense, the
+part in quadrature (about 35 to 44 ppm/mV, leading vdd) is what remains
+of the ripple at every corner, and it stood at 32 ppm/mV before the sense
+too, so it is the feed's capacitive coupling from vdd rather than the
+sense's own lag. The in-phase part agrees with the step within about
+6 ppm/mV.
+
+The short supply bench (``benches/osc_supply.sp``, band 1 code 188, +5 mV)
+gave 8.8 ppm/mV at 3.991 GHz at tt. With the fault
+``tests/faults/supply_sense_drains_swapped.patch`` it gave 185.5 ppm/mV at
+4.155 GHz: the injection is off, and the band current is up by its
+standing part.
+
+The model bench at ss (``SIGNOFF_CORNER=ss python3 benches/lane.py
+model``, cells of f3acb82, model from schematic block runs) measured
+41.8 ppm/mV at its lock point, band 1 code 203 at 4.0004 GHz (38.6 for
+the +5 mV step, 41.8 for -5 mV), against 248 before, and gave a drift at
+the extreme Kp of 0.058 UI (0.123 before), Kp 639 ppm, a cover of 3.282
+to 4.662 GHz, a largest step of 596 ppm, a table error of 94 ppm and a
+pull-in of 11000 ppm.
+
+.. list-table:: Start, cover, DAC and noise with the supply sense (schematic)
+   :header-rows: 1
+
+   * - Figure (deck or bench)
+     - tt
+     - ss
+     - ff
+   * - ring start (startup, ns, at most 5)
+     - 2.66
+     - 2.40 (1.60 before)
+     - 2.65 (2.64 before)
+   * - DAC bench (dac.py): LSB, steps
+     - 1.474 uA, 0.984 to 1.009 LSB
+     - not run
+     - not run
+   * - band reference diode at band 1 code 190 (supply_tb, uA)
+     - 159.3
+     - 161.4
+     - 155.4
+   * - held sources at band 1 code 190 (supply_tb, ppm/mV)
+     - -32.6 (346.2 before)
+     - -28.8
+     - -48.9
+   * - feed's current noise at 10 MHz (feed_noise_tb, pA/rtHz)
+     - 146.5 (122.1 before)
+     - not run
+     - not run
+
+The crossings' cover was read with osc_tb at band 0 code 0 and band 3
+code 255: 3.173 to 4.702 GHz at ss, 0 C (3.095 to 4.612 before) and 3.426
+to 4.912 GHz at ff, 105 C, 0.665 V (3.493 to 4.991 before), so both keep
+more than 6 % beyond 3.8 and 4.2 GHz. At ss, 0 C the transient's own
+operating point failed at band 3 code 255, as before, and that point was
+run from zero with uic and read from 4.06 ns.
+
+The sense leaves the feed's current noise 20 % higher. As white frequency
+noise at the ring's slope of 0.6 it gives an estimated 2.0 ps rms of phase
+over 64 identical bits, 1.7 ps before, which no row holds yet
+(signoff/pending, feed-noise).
+
+Not run: the DAC bench at ss and ff (CI runs it), mismatch_tb with the
+sense's devices (the 64-seed run has them), the feed's noise at ss and
+ff, and the ring's own device noise.
