@@ -868,9 +868,11 @@ findings and their fixes follow.
        (estimate 2.3 % sigma) that comes off the cover margin.
      - serious
      - The level diode and copy are eight high at 330 fins, and the PMOS
-       stacks 320 and 304 fins, so the offset falls (estimate 1.2 % of
-       the difference's scale).
-     - make mismatch with every device of the sense.
+       stacks 320 and 304 fins. On 64 seeds with every device of the
+       sense, every seed stays inside the cover at every corner, at worst
+       3.329 to 4.686, 3.346 to 4.605 and 3.300 to 4.670 GHz at tt, ss and
+       ff (3.293 to 4.698, 3.305 to 4.583 and 3.307 to 4.752 before).
+     - make mismatch (mismatch document).
    * - K3
      - The cascode gated from the gate line holds the held stack at 0.10
        to 0.12 V, so the standing difference is about 18 %, not a few.

@@ -102,6 +102,11 @@ matplotlib, pytest, cocotb) before its first job:
     make lane     # the main job: the model's lane part, then the transistor lane at tt, with its eye plot
     make check    # the tests, then signoff run on signoff/lane.toml
 
+The long benches say on stderr when each step starts and how long it took,
+and before the lane transient how many bits it simulates and about how
+long that takes. Their plots go into the run folder (`build/lane/tt` for
+`make lane`), and `make plots` renews the datasheet's plots in `doc/plots`.
+
 `make lane CORNER=ss` runs another corner. `make model` runs the model bench
 (block simulations, the model, the logic trained on it with the reference
 and without it, and the loop's pull-in) and plots the trainings, `make table` the model's frequency table alone from its block
@@ -109,7 +114,10 @@ runs, `make sampler` the sampler mismatch bench, `make dac` the DAC
 and band source current over every code, `make logic` the
 logic's cocotb bench, and `make blocks` every block testbench at one corner.
 The model bench also steps vdd by 5 mV either way on the loaded oscillator
-at the model's lock point and prints the ring's supply sensitivity.
+at the model's lock point and prints the ring's supply sensitivity with the
+band and code it was measured at, and `make supply-corners` runs the loaded
+oscillator's step and 30 MHz ripple decks at tt, ss, ff and the crossings
+ss 0 C and ff 105 C 0.665 V.
 `make dac-mismatch` runs the mismatch bench of the frequency path on its
 eight fixed seeds.
 `make channel` regenerates the package pair and its loss plot, and
