@@ -1600,7 +1600,7 @@ decks on the cells of be37aeb, the tree before the sense.
    * - ss, 0 C
      - +252.0
      - +30.2
-     - see below
+     - 53.6 / +32.6 (from zero with uic)
    * - ff, 105 C, 0.665 V
      - +228.5
      - +15.2
@@ -1661,7 +1661,9 @@ code 255: 3.173 to 4.702 GHz at ss, 0 C (3.095 to 4.612 before) and 3.426
 to 4.912 GHz at ff, 105 C, 0.665 V (3.493 to 4.991 before), so both keep
 more than 6 % beyond 3.8 and 4.2 GHz. At ss, 0 C the transient's own
 operating point failed at band 3 code 255, as before, and that point was
-run from zero with uic and read from 4.06 ns.
+run from zero with uic and read from 4.06 ns. The ripple deck's own
+operating point failed there too (timestep too small at ibias), so it was
+run from zero with uic as well.
 
 The sense leaves the feed's current noise 20 % higher. As white frequency
 noise at the ring's slope of 0.6 it gives an estimated 2.0 ps rms of phase
