@@ -1665,6 +1665,13 @@ run from zero with uic and read from 4.06 ns. The ripple deck's own
 operating point failed there too (timestep too small at ibias), so it was
 run from zero with uic as well.
 
+At the crossings the ring started in 3.47 ns at ss, 0 C (1.60 ns before,
+make ss0c on the cells before the sense) and in 1.85 ns at ff, 105 C,
+0.665 V (startup deck, block runs), within the 5 ns of the row. At ss,
+0 C the feed now takes longer to come within 2 % of its final current,
+through the sense's level and difference nodes, which carry less current
+when cold.
+
 The sense leaves the feed's current noise 20 % higher. As white frequency
 noise at the ring's slope of 0.6 it gives an estimated 2.0 ps rms of phase
 over 64 identical bits, 1.7 ps before, which no row holds yet
