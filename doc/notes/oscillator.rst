@@ -1668,9 +1668,9 @@ run from zero with uic as well.
 At the crossings the ring started in 3.47 ns at ss, 0 C (1.60 ns before,
 make ss0c on the cells before the sense) and in 1.85 ns at ff, 105 C,
 0.665 V (startup deck, block runs), within the 5 ns of the row. At ss,
-0 C the feed now takes longer to come within 2 % of its final current,
-through the sense's level and difference nodes, which carry less current
-when cold.
+0 C the ring now takes longer to come within 2 % of its final frequency.
+The cause was not traced; the sense's level and difference nodes are the
+new nodes on the path from the bias to the references.
 
 The sense leaves the feed's current noise 20 % higher. As white frequency
 noise at the ring's slope of 0.6 it gives an estimated 2.0 ps rms of phase
