@@ -1431,11 +1431,27 @@ loop bench (section 3), the DAC mismatch bench (section 4) and the margin
 sweeps outside CI (``make wire-margins``, ``make ss0c``, section 9) are
 built, and so are the supply, common-mode and extreme-drift rows and the
 mismatch run of the whole frequency path (section 10). Still open are the
-ring's supply sensitivity and the extreme drift that follows from it, the
-pump's Kp sigma, the CML buffer's compression at 0.4 Vppd and the time of
-``.ci/run``. The design notes keep each design failure met, with its
-cause and fix, and the design review keeps the review findings with their
-covers.
+pump's Kp sigma and the 64-seed mismatch budget that it leads, the CML
+buffer's compression at 0.4 Vppd, the feed's noise, which no row holds,
+and the time of ``.ci/run``. The design notes keep each design failure
+met, with its cause and fix, and the design review keeps the review
+findings with their covers.
+
+The clean-clone run of ``.ci/run`` at commit ae108ab, with an empty HOME,
+took 76.2 minutes of wall time on 8 cores and about 528 CPU minutes
+(tests 0.5, spec group 48.3, faults 27.3; three block decks ran beside it
+for its first 25 minutes). It ended in SIGNOFF PASS: the lock 2 of 2, the
+spec group 47 of 47 and the faults 8 of 8. With the supply sense (section
+10.1) the ring moved 10.2, 41.8 and 10.6 ppm/mV at tt, ss and ff at the
+model's lock points and 8.8 ppm/mV in the short supply bench at tt, and
+the extreme-Kp drift came to 0.045, 0.058 and 0.054 UI, so both rows that
+had stood open are met. The lane had no error in 127 bits at every corner
+and at ss with doubled wires, with an eye of 362.8 mV and 0.910 UI at ss,
+0.212 pJ/bit at tt (0.178 before the sense), start phases within
+0.018 UI and free runs within 97.4 ppm. The sense's fault
+(``supply_sense_drains_swapped``) gave 185.5 ppm/mV at 4.155 GHz in the
+short supply bench, and the seven earlier faults were caught as before.
+The figures of the runs below are kept as they were.
 
 The oscillator's feed (bias block, band source, DAC and charge pump) and
 the CML buffer were then reworked for the supply, mismatch and common-mode
@@ -1650,27 +1666,37 @@ with no error: free-running error 554 ppm, start phase 0.020 UI, eye 384 mV
 10.1 Oscillator's feed against the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every current into VRING comes from vdd through a device whose drain sits
-on a node that does not follow vdd, so the feed is built to keep as few of
-those devices as possible. The bias block's reference diode and outputs
-are same-gate stacks of eight NMOS devices, and the band source and the
-DAC take their 160 uA straight into their PMOS reference diodes, so three
-mirrors lie between ibias and VRING instead of six. The charge pump's VREF
-is a diode stack carrying a copy of the pump's own 10 uA, and its
-references, tails and output device are cascoded on a vdd-referenced gate.
-What remains is the output stacks' own drain conductance into VRING.
+Every current into VRING comes from vdd through an output stack whose
+drain sits on VRING, so its drain-source voltage follows vdd while that of
+its reference diode does not. The bias block's reference diode and outputs
+are same-gate stacks of eight NMOS devices, the band source and the DAC
+take their reference current straight into their PMOS reference diodes,
+and the charge pump's VREF is a diode stack carrying a copy of the pump's
+own 10 uA, with its references, tails and output cascoded. A supply sense
+in the bias block takes out what remains. Two replicas of a band-source
+output stack on the band gate line, one draining near VRING's level and
+one a diode drop below vdd, carry currents that differ by the outputs'
+drain conductance times the change of vdd, and copies of that difference
+are injected into the band and DAC reference nodes, so each reference
+diode gives up what its outputs gain. The injection is set a little past
+full cancellation, so that at the lock point the sources also take up the
+pump's rest current and the ring's own gain. The sense draws 0.78 mA at
+tt (0.034 pJ/bit), and the bias block's band and DAC sinks carry 173 and
+165 uA, so the reference diodes keep 160 uA at nominal vdd.
 
 The model bench (row ``supply_ppm_per_mv``) takes the band and code of its
-own lock point at its corner and runs the loaded oscillator with bias,
-band source, DAC, resting pump and ring on vdd and the clock buffers on a
-supply of their own. vdd steps by +5 mV and, in a second run, by -5 mV
-with a 10 ps edge, and the frequency is read from 3 ns after release up to
-the step and from 2 ns after the step, when the feed has settled within
-20 ppm. The table gives the CI run at 988e256 (schematic), the row's
-figures in the CI run at 0bf99a6 on the three-high DAC stacks, and the
-supply bench that made the same runs before on the cells before the rework.
-The run at 988e256 does not print the band and code of the model's lock
-point.
+own lock point at its corner and runs the loaded oscillator with bias and
+sense, band source, DAC, resting pump and ring on vdd and the clock buffers
+on a supply of their own. vdd steps by +5 mV and, in a second run, by
+-5 mV with a 10 ps edge, and the frequency is read from 3 ns after release
+up to the step and from 2 ns after the step. The row takes the larger
+magnitude. The short supply bench (row ``osc_supply_ppm_per_mv``, tt, band
+1 code 188, +5 mV) is the row that the sense's fault is aimed at. The table
+gives the clean-clone CI run at ae108ab (schematic), where the short bench
+read +8.8 ppm/mV at 3.991 GHz with the sense's level diode at 0.390 V and
+vring at 0.359 V, and the extreme-Kp drift (row ``drift_extreme``) came to
+0.045, 0.058 and 0.054 UI at tt, ss and ff against 0.1 (0.115, 0.123 and
+0.129 UI before the sense).
 
 .. list-table:: Ring frequency against vdd at the model's lock point (model bench, schematic)
    :header-rows: 1
@@ -1680,46 +1706,76 @@ point.
      - ss
      - ff
    * - band / code of the model's lock point
-     - not printed by this run
-     - not printed by this run
-     - not printed by this run
+     - 1 / 193
+     - 1 / 203
+     - 1 / 209
    * - +5 mV step (ppm/mV)
-     - +230.4
-     - +241.6
-     - +253.3
+     - +10.2
+     - +38.6
+     - -9.8
    * - -5 mV step (ppm/mV)
-     - +231.3
-     - +247.5
-     - +254.7
+     - +10.2
+     - +41.8
+     - -10.6
    * - row ``supply_ppm_per_mv``, at most 100
+     - 10.2
+     - 41.8
+     - 10.6
+   * - row before the supply sense (CI run at 988e256)
      - 231
      - 248
      - 255
-   * - row ``supply_ppm_per_mv`` at 0bf99a6, three-high DAC stacks
-     - 240
-     - 254
-     - 269
-   * - before the rework, supply bench (ppm/mV)
-     - 857
-     - not run
-     - not run
 
-The budget is 100 ppm/mV, so a 5 mV step and the largest DAC step stay
-within what the proportional path holds at the lowest Kp. It is not met
-after three attempts and stands in ``signoff/pending``. Cascodes on the
-output stacks met it at tt but need about 0.30 V at ss, where 0.265 V is
-left with VRING at the top of the cover, and a reference drain servoed to a
-fixed level met 20 to 26 ppm/mV on the held sources but rang after every
-code and band step and stopped the ring's start at ff (oscillator notes 18).
+The loaded oscillator's own decks give the sensitivity at the corners and
+the two crossings under a step and under a 3 mVpp ripple at 30 MHz
+(``make supply-corners``; the figures below come from single runs of the
+same decks on the cells of f3acb82 with ``benches/run_block.py``,
+schematic, and at ss 0 C the ripple deck from zero with uic, because its
+own operating point failed there).
+
+.. list-table:: Loaded oscillator against a step and a ripple of vdd (osc_supply_tb, osc_ripple_tb, schematic)
+   :header-rows: 1
+
+   * - Setting
+     - step at band 1 code 168, before the sense (ppm/mV)
+     - step at band 1 code 168 (ppm/mV)
+     - ripple at band 1 code 188, magnitude / in phase (ppm/mV)
+   * - tt
+     - +230.6
+     - +8.2
+     - 36.6 / +11.0
+   * - ss
+     - +238.2
+     - +33.8
+     - 56.5 / +39.5 (247.7 / +245.5 before)
+   * - ff
+     - not run
+     - -14.3
+     - 45.5 / -10.8
+   * - ss, 0 C
+     - +252.0
+     - +30.2
+     - 53.6 / +32.6
+   * - ff, 105 C, 0.665 V
+     - +228.5
+     - +15.2
+     - 44.9 / +18.8
+
+What remains of the ripple is mostly in quadrature with vdd, 35 to
+44 ppm/mV, and it stood at 32 ppm/mV before the sense, so it is the feed's
+capacitive coupling from vdd. The budget is 100 ppm/mV, so a 5 mV step
+and the largest DAC step stay within what the proportional path holds at
+the lowest Kp. The sense's design, its attempts and the runs behind it
+are in the oscillator notes (section 19), and its review in the design
+review (section 8).
+
 ``make supply-step`` runs the whole lane at tt and ss with vdd stepped by
 5 mV at checked bit 40 (generated table "Lane with a supply step"). On the
-cells and benches of 988e256, the tree of the CI run, the lane had no
-error in 127 bits at either corner, and the data sampling phase moved by
-at most 0.043 UI at tt and 0.051 UI at ss after the step, from -0.009 to
--0.049 UI and from -0.027 to -0.074 UI over the last 16 checked bits
-(lane bench, schematic; 14.9 CPU minutes for both on the machine of that
-CI run). On the three-high DAC of 0bf99a6 the same run had moved the
-phase by 0.040 and 0.045 UI.
+cells and benches of ae108ab the lane had no error in 127 bits at either
+corner, at band 1 code 193 (tt) and band 1 code 203 (ss), and the data
+sampling phase moved by at most 0.011 UI at tt and 0.020 UI at ss after
+the step (lane bench, schematic; 68.2 CPU minutes for both). Before the
+sense, on the cells of 988e256, it had moved by 0.043 and 0.051 UI.
 
 10.2 Mismatch of the frequency path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1733,9 +1789,10 @@ vote at the ring's VRING at 4 GHz. CI runs eight seeds a corner. The
 count holds each code 1.5 ns after a thermometer step and 0.6 ns after a
 binary step, as in the DAC bench, and the loaded ring's staircase, to
 which its F(I) is fitted, reaches 1.1 mA past band 0 code 255. The table
-gives the CI run at 988e256 on the six-high DAC stacks and, for ff, the
-CI run at 0bf99a6 on the three-high stacks with the staircase reaching
-0.9 mA past the top (schematic).
+gives the clean-clone CI run at ae108ab, with the supply sense and its
+devices under mismatch too, and, for ff, the CI run at 0bf99a6 on the
+three-high stacks with the staircase reaching 0.9 mA past the top
+(schematic).
 
 .. list-table:: Eight fixed seeds of mismatch (dac_mismatch bench, schematic)
    :header-rows: 1
@@ -1746,19 +1803,19 @@ CI run at 0bf99a6 on the three-high stacks with the staircase reaching
      - ff
      - ff at 0bf99a6, three-high
    * - largest step (ppm), stretch row at most 1000
-     - 849
-     - 713
-     - 921
+     - 845
+     - 704
+     - 937
      - 1127
    * - smallest step (LSB)
-     - +0.476
-     - +0.598
+     - +0.479
+     - +0.601
      - +0.379
      - -0.123
    * - DNL sigma (LSB)
      - 0.172
      - 0.133
-     - 0.197
+     - 0.198
      - 0.35
    * - monotonic on every seed
      - yes
@@ -1766,15 +1823,15 @@ CI run at 0bf99a6 on the three-high stacks with the staircase reaching
      - yes
      - no
    * - cover, highest band 0 code 0 / lowest band 3 code 255 (GHz)
-     - 3.265 / 4.727
-     - 3.285 / 4.603
-     - 3.270 / 4.786
+     - 3.254 / 4.702
+     - 3.300 / 4.617
+     - 3.212 / 4.694
      - 3.271 / 4.803
-   * - Kp lowest / nominal / highest (ppm a net vote)
-     - 644 / 692 / 716
-     - 612 / 638 / 658
-     - 671 / 733 / 774
-     - 671 / 734 / 774
+   * - Kp lowest / highest (ppm a net vote)
+     - 644 / 716
+     - 612 / 658
+     - 671 / 774
+     - 671 / 774
    * - seeds that miss cover, monotonicity, 1000 ppm or the Kp window
      - 0 of 8
      - 0 of 8
@@ -1817,40 +1874,46 @@ output device, whose cascode has no headroom left at ss (pump notes).
 
 ``make mismatch`` runs 64 seeds at tt, ss and ff and writes the table
 "DAC and pump mismatch" with the seeds that miss cover, monotonicity, the
-1000 ppm step or the Kp window. Its run on the cells and benches of
-bd1e8b7 (six-high DAC stacks, the mismatch bench's staircase reaching
-1.1 mA past the top; about 20 minutes for the three corners on four
-workers) gave, on the schematic:
+1000 ppm step or the Kp window. Its run on the cells of d0b374f, which
+are those of the CI run at ae108ab (every device of the bias block with
+its supply sense, the band source, the DAC and the pump; four workers),
+gave, on the schematic:
 
-- tt: every seed monotonic, cover at worst 3.293 to 4.698 GHz, largest
-  step 930 ppm, Kp 593 to 773 ppm; 2 of 64 seeds miss, both on Kp
-  (592.7 and 599.4 ppm).
-- ss: every seed monotonic, cover at worst 3.305 to 4.583 GHz, largest
-  step 773 ppm, Kp 565 to 706 ppm; 7 of 64 seeds miss, all on Kp.
-- ff: every seed monotonic, cover at worst 3.307 to 4.752 GHz, largest
-  step 1015 ppm, Kp 612 to 829 ppm; 8 of 64 seeds miss, all on Kp above
-  800 ppm and one of them also on the step.
+- tt: every seed monotonic, cover at worst 3.329 to 4.686 GHz, largest
+  step 920 ppm, Kp 593 to 773 ppm; 2 of 64 seeds miss, both on Kp
+  (592.8 and 599.5 ppm).
+- ss: every seed monotonic, cover at worst 3.346 to 4.605 GHz, largest
+  step 759 ppm, Kp 565 to 706 ppm; 7 of 64 seeds miss, all on Kp.
+- ff: every seed monotonic, cover at worst 3.300 to 4.670 GHz, largest
+  step 1025 ppm, Kp 613 to 829 ppm; 9 of 64 seeds miss, eight on Kp
+  above 800 ppm, one of them also on the step (1025.2 ppm), and one on
+  the step alone (1002.7 ppm).
 
-On the three-high DAC of 0bf99a6 the same run (commit ea8852a) had 12 and
-7 seeds missing at tt and ss, 10 of them at tt on the step alone (largest
-1176 ppm), and at ff it failed, because one seed's ring current at the
-top of the cover lay past the bench's staircase. So on 64 seeds the
-frequency path now covers 3.8 to 4.2 GHz with margin and is monotonic at
-every corner, and what misses is Kp, through the pump's Kp sigma of 4.6
-to 7.1 % (signoff/pending, pump-kp-mismatch).
+Before the supply sense (cells of bd1e8b7) the same run had 2, 7 and 8
+seeds missing, with a cover at worst 3.293 to 4.698, 3.305 to 4.583 and
+3.307 to 4.752 GHz. So on 64 seeds the frequency path covers 3.8 to
+4.2 GHz with margin and is monotonic at every corner with the sense's own
+mismatch, and what misses is Kp, through the pump's Kp sigma of 4.6 to
+7.1 % (signoff/pending, pump-kp-mismatch), and at ff the step on two
+seeds. signoff/pending holds the 64-seed budget as one row
+(mismatch-64-seeds) with every seed that misses.
 
 10.3 Cover and Kp
 ~~~~~~~~~~~~~~~~~
 
 The base current is 1.31 mA, the band bits 297 and 593 uA (0.78 of the
-DAC's range) and the LSB 1.48 uA at tt (DAC bench, CI run at 988e256), so the nominal cover reaches at least
-6 % beyond 3.8 and 4.2 GHz at every corner and at the crossing ff, 105 C,
-0.665 V (osc_tb direct transients, schematic). The pump's Gm follows
-1/Rgm now that its tails are cascoded, so Kp follows RP/Rgm and stays in
-600 to 800 ppm at the corners and crossings (model.blocks.pump times the
-ring's gain at 4 GHz, schematic).
+DAC's range) and the LSB 1.47 uA at tt (DAC bench, CI run at ae108ab), so
+the nominal cover reaches at least 6 % beyond 3.8 and 4.2 GHz at every
+corner and at both crossings. The corners' cover and Kp come from the
+model bench of the CI run at ae108ab (the model's table from schematic
+block runs, Kp from the pump's runs times the ring's gain at 4 GHz), and
+the crossings' cover from osc_tb direct transients on the cells of f3acb82
+(schematic). The pump's Gm follows 1/Rgm now that its tails are cascoded,
+so Kp follows RP/Rgm and stays in 600 to 800 ppm at the corners and
+crossings. The crossings' Kp were not rerun with the supply sense, whose
+cells the pump does not share; their figures are those of 988e256.
 
-.. list-table:: Nominal cover and Kp (osc_tb and the pump's runs, schematic)
+.. list-table:: Nominal cover and Kp (model bench and osc_tb, schematic)
    :header-rows: 1
 
    * - Setting
@@ -1858,45 +1921,47 @@ ring's gain at 4 GHz, schematic).
      - band 3 code 255 (GHz)
      - Kp (ppm a net vote)
    * - tt
-     - 3.233
-     - 4.778
-     - 692
+     - 3.226
+     - 4.767
+     - 694
    * - ss
-     - 3.257
-     - 4.638
-     - 637
+     - 3.282
+     - 4.662
+     - 639
    * - ff
-     - 3.251
-     - 4.861
-     - 734
+     - 3.173
+     - 4.765
+     - 735
    * - ss, 0 C
-     - 3.095
-     - 4.612
-     - 608
+     - 3.173
+     - 4.702
+     - 608 (988e256)
    * - ff, 105 C, 0.665 V
-     - 3.493
-     - 4.991
-     - 762
+     - 3.426
+     - 4.912
+     - 762 (988e256)
    * - ss, rscale and cscale 0.85
      - not run
      - not run
-     - 622
+     - 622 (988e256)
    * - ff, rscale and cscale 1.15
      - not run
      - not run
-     - 725
+     - 725 (988e256)
 
 The model bench judges drift at the extreme Kp as well as at the corner's
 own (rows ``drift_extreme`` and ``drift_extreme_errors``): Kp at 0.954 and
 1.038 times the corner's with 3σ of the pump's 7.1 % either way, and the
 ring stepped by 5 mV at the corner's own measured supply sensitivity two
-bits before the 64 identical bits. In the CI run at 988e256 the model
-drifted 0.115, 0.123 and 0.129 UI at tt, ss and ff with no error, against
-0.1 UI (0.125, 0.120 and 0.130 UI at 0bf99a6), while the specification's
-drift row at the corner's own Kp read 0.039, 0.034 and 0.041 UI. Over
-identical bits the proportional path is idle and the phase runs open loop
-at the frozen code's error plus the step, so the extreme drift follows
-from the supply sensitivity and stands in ``signoff/pending`` with it.
+bits before the 64 identical bits. In the CI run at ae108ab the model
+drifted 0.045, 0.058 and 0.054 UI at tt, ss and ff with no error, against
+0.1 UI, at the supply sense's 10.2, 41.8 and 10.6 ppm/mV, while the
+specification's drift row at the corner's own Kp read 0.039, 0.033 and
+0.042 UI. Before the sense, at 231 to 255 ppm/mV, the extreme drift was
+0.115, 0.123 and 0.129 UI (CI run at 988e256). Over identical bits the
+proportional path is idle and the phase runs open loop at the frozen
+code's error plus the step, so the extreme drift follows from the supply
+sensitivity.
 
 10.4 Transmitter common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -762,8 +762,10 @@ and benches named.
        references again. The loaded oscillator (osc_supply_tb, band 1
        code 168) moves +8.2, +33.8, -14.3, +30.2 and +15.2 ppm/mV at tt,
        ss, ff, ss 0 C and ff 105 C 0.665 V, against 230.6, 238.2, not
-       run, 252.0 and 228.5 before. The model bench at ss gave 41.8 ppm/mV
-       at its lock point (band 1 code 203).
+       run, 252.0 and 228.5 before. In the clean-clone CI run at ae108ab
+       the model bench gave 10.2, 41.8 and 10.6 ppm/mV at tt, ss and ff at
+       its lock points (band 1 codes 193, 203 and 209), and the 30 MHz
+       ripple moves it 36.6 to 56.5 ppm/mV over the corners and crossings.
      - Row ``supply_ppm_per_mv`` at every corner; row
        ``osc_supply_ppm_per_mv`` at tt with the fault
        ``supply_sense_drains_swapped`` (185.5 ppm/mV with it, block run);
@@ -833,8 +835,8 @@ and benches named.
    * - J5
      - 100 ppm/mV does not close at the lowest Kp by the arithmetic.
      - serious
-     - The extreme-Kp drift row decides: at ss the model bench gave
-       0.058 UI at 41.8 ppm/mV (0.123 before).
+     - The extreme-Kp drift row decides: 0.045, 0.058 and 0.054 UI at tt,
+       ss and ff in the CI run at ae108ab (0.115, 0.123 and 0.129 before).
      - Row ``drift_extreme`` at every corner.
 
 The supply sense was reviewed before its cells were drawn, against the

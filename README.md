@@ -31,62 +31,63 @@ of every net between blocks. The package pair is a generated RLGC ladder in
 
 The table gives the main figures with the run that made them. The figures
 come from the `signoff run signoff/lane.toml` of `.ci/run` on a clean clone
-of the project at commit cea8979, with an empty HOME, which took 61.5 minutes
-of wall time and about 433 CPU minutes on 8 cores. The run ended in SIGNOFF
-OPEN, and both failing items are listed in `signoff/pending`. No cell
-changed since the clean-clone run at 9a0e7f7, and every lane, sampler and
-mismatch figure is the same as in that run. The lane figures are schematic
-(transistor) simulation, the model figures come from the model built from
-schematic block simulations at the same corner, the logic's from the RTL in
-Icarus on that model, and the flow's from its extracted layout. The
-datasheet gives every figure.
+of the project at commit ae108ab, with an empty HOME, which took 76.2
+minutes of wall time and about 528 CPU minutes on 8 cores. The run ended
+in SIGNOFF PASS: the spec group met all of its 47 items, and the eight
+planted faults were caught. The items of `signoff/pending` are budgets of
+the plan and items of the project, not rows of the sign-off. The
+lane figures are schematic (transistor) simulation, the model figures come
+from the model built from schematic block simulations at the same corner,
+the logic's from the RTL in Icarus on that model, and the flow's from its
+extracted layout. The datasheet gives every figure.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors over 127 checked bits after a 32-bit preamble | 0 | 0 | 0 | 0 | lane bench, schematic |
-| band / code from the logic's 0 ppm training on the model | 1 / 189 | 1 / 215 | 1 / 171 | | lane bench, model |
-| free-running offset at those codes over the checked bits (ppm) | +351 | -101 | -186 | magnitude at most 1000 | lane bench, schematic |
-| start phase at the first checked words, from the edge samplers' votes (UI) | -0.017 | +0.005 | -0.014 | magnitude at most 0.1 | lane bench, schematic |
+| band / code from the logic's 0 ppm training on the model | 1 / 193 | 1 / 203 | 1 / 209 | | lane bench, model |
+| free-running offset at those codes over the checked bits (ppm) | -29 | +97 | -2 | magnitude at most 1000 | lane bench, schematic |
+| start phase at the first checked words, from the edge samplers' votes (UI) | -0.012 | +0.005 | -0.018 | magnitude at most 0.1 | lane bench, schematic |
 | eye height / width at the sampler inputs | 364 mV / 0.912 UI | 363 mV / 0.910 UI | 346 mV / 0.916 UI | 70 mV / 0.5 UI at ss | lane bench, schematic |
-| model against transistors, eye height / width (%) | 4.73 / 3.43 | 3.88 / 4.08 | 4.16 / 2.35 | at most 20 | lane bench, model and schematic |
-| energy per bit, whole lane supply (pJ) | 0.178 | | | at most 1.2 at tt | lane bench, schematic |
+| model against transistors, eye height / width (%) | 4.71 / 3.43 | 3.89 / 4.08 | 4.11 / 2.35 | at most 20 | lane bench, model and schematic |
+| energy per bit, whole lane supply (pJ) | 0.212 | | | at most 1.2 at tt | lane bench, schematic |
 | PRBS7 errors at ss with doubled wire loads, eye | | 0, 318 mV / 0.877 UI | | 0 (stretch) | lane bench, schematic |
 | proportional loop, lane slope difference over the model's | 0.97 | | | 0.7 to 1.3 | loop bench, schematic and model |
 | sampler offset after trim, worst of 64 seeds (mV) | 2.75 | 2.25 | 3.25 | at most 12 | sampler bench, schematic |
-| largest DAC step (ppm) | 660 | 601 | 678 | at most 1000 | model bench, model |
+| largest DAC step (ppm) | 660 | 596 | 691 | at most 1000 | model bench, model |
 | model's frequency table monotonic (table bench) | yes | | | yes | table bench, model |
-| bands and DAC cover (GHz) | 3.23 to 4.78 | 3.26 to 4.64 | 3.24 to 4.85 | 3.8 to 4.2 | model bench, model |
-| f(band, code) against direct transients (ppm) | 52.7 | 108.4 | 83.9 | at most 250 | model bench, model against schematic |
-| ring frequency against vdd at the lock point (ppm/mV) | 231 | 248 | 255 | at most 100 (not met) | model bench, schematic |
-| mismatch of the frequency path, eight seeds: cover (GHz), Kp (ppm) | 3.26 to 4.73, 644 to 716 | 3.29 to 4.60, 612 to 658 | 3.27 to 4.79, 671 to 774 | 3.8 to 4.2, 600 to 800 | DAC mismatch bench, schematic |
-| every mismatch seed monotonic; largest step with mismatch (ppm) | yes; 849 | yes; 713 | yes; 921 | yes; 1000 (stretch) | DAC mismatch bench, schematic |
+| bands and DAC cover (GHz) | 3.23 to 4.77 | 3.28 to 4.66 | 3.17 to 4.77 | 3.8 to 4.2 | model bench, model |
+| f(band, code) against direct transients (ppm) | 49.6 | 94.3 | 58.5 | at most 250 | model bench, model against schematic |
+| ring frequency against vdd at the lock point (ppm/mV) | 10.2 | 41.8 | 10.6 | at most 100 | model bench, schematic |
+| ring frequency against a +5 mV step, band 1 code 188 (ppm/mV) | 8.8 | | | at most 100 in magnitude | osc_supply bench, schematic |
+| ring start from rest (ns) | 2.66 | 2.40 | 2.65 | at most 5 | startup bench, schematic |
+| mismatch of the frequency path, eight seeds: cover (GHz), Kp (ppm) | 3.25 to 4.70, 644 to 716 | 3.30 to 4.62, 612 to 658 | 3.21 to 4.69, 671 to 774 | 3.8 to 4.2, 600 to 800 | DAC mismatch bench, schematic |
+| every mismatch seed monotonic; largest step with mismatch (ppm) | yes; 845 | yes; 704 | yes; 937 | yes; 1000 (stretch) | DAC mismatch bench, schematic |
 | buffer tail margin (mV) / gain, transmitter common mode 0.40 to 0.50 V | 44 / 1.79 | 37 / 1.64 | 50 / 1.86 | at least 0 / 1.5 | frontend_cm bench, schematic |
-| training at ±5000 ppm, worse, every training passed (us) | 24.8 | 23.7 | 23.7 | at most 50 | model bench, logic on the model |
-| pull-in from the lock point at both signs, without a reference (ppm) | 12000 | 9000 | 15000 | at least 7000 | model bench, logic on the model |
-| training without a reference, clk_ref at 100 MHz, 0 and ±5000 ppm, worst (us) | 3.7 | 16.1 | 4.5 | at most 200 | model bench, logic on the model |
-| drift over 64 identical bits (UI), errors | 0.039, 0 | 0.034, 0 | 0.041, 0 | at most 0.1, 0 | model bench, model |
-| drift at the extreme Kp with a 5 mV supply step (UI), errors | 0.115, 0 | 0.123, 0 | 0.129, 0 | at most 0.1 (not met), 0 | model bench, model |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (UI) | 0.64 | 0.69 | 0.63 | 0.2 (stretch) | model bench, model estimate |
+| training at ±5000 ppm, worse, every training passed (us) | 24.0 | 23.7 | 23.7 | at most 50 | model bench, logic on the model |
+| pull-in from the lock point at both signs, without a reference (ppm) | 12000 | 11000 | 13000 | at least 7000 | model bench, logic on the model |
+| training without a reference, clk_ref at 100 MHz, 0 and ±5000 ppm, worst (us) | 4.2 | 6.5 | 6.3 | at most 200 | model bench, logic on the model |
+| drift over 64 identical bits (UI), errors | 0.039, 0 | 0.033, 0 | 0.042, 0 | at most 0.1, 0 | model bench, model |
+| drift at the extreme Kp with a 5 mV supply step (UI), errors | 0.045, 0 | 0.058, 0 | 0.054, 0 | at most 0.1, 0 | model bench, model |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (UI) | 0.68 | 0.69 | 0.63 | 0.2 (stretch) | model bench, model estimate |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 36 / 0 | | | 0 / at least 1 / 0 | logic bench, RTL in Icarus |
 | routed logic, ring clocks at 4.85 GHz: setup / hold slack, slow and fast corner (ps), route violations | 112 / 14, 114 / 6, 0 | | | at least 0, 0 | flow bench, extracted layout |
 
 The lane carries PRBS7 at every corner on the codes and trims that the
 logic found by training on the model, with the proportional loop closed and
 fixed-seed mismatch on its eight samplers. A short run proves no low error
-rate: 127 bits are compared and ngspice's devices are silent. Every
-other row met in that run, at ss with doubled wire loads too, and the seven
-planted faults were caught. The logic trains the lane with the reference or
-without it, from a swept start, and after lock a pattern-free lock detector
-raises loss of lock and can start training again. Two rows are not met and stand in
-`signoff/pending` with their best figures and attempts. They are the
-ring's supply sensitivity (240, 254 and 269 ppm/mV in the run at 0bf99a6,
-before the DAC's stacks went from three to six devices) and the drift at
-the extreme Kp that follows from it. With the six-high stacks every
-mismatch seed is monotonic at ff too, where one of eight stepped back by
-0.123 LSB before, and the stretch row on the DAC step under mismatch is
-met at every corner. The CML buffer's compression, the pump's Kp sigma,
-its output cascode's headroom at ss and the time of `.ci/run`, over the
-30 minutes aimed at, stand in `signoff/pending` too.
+rate: 127 bits are compared and ngspice's devices are silent. Every row of
+the spec group met in that run, at ss with doubled wire loads too. The
+logic trains the lane with the reference or without it, from a swept
+start, and after lock a pattern-free lock detector raises loss of lock and
+can start training again. A supply sense in the bias block takes the
+output stacks' drain conductance out of the band and DAC references, so
+the ring moves 10 to 42 ppm/mV of vdd at its lock point instead of 231 to
+255, and the drift at the extreme Kp that follows from it is met. The CML
+buffer's compression, the pump's Kp sigma and its output cascode's
+headroom at ss, the 64-seed mismatch budget (Kp at every corner and the
+step on two seeds at ff), the feed's noise, which no row holds yet, and
+the time of `.ci/run`, over the 30 minutes aimed at, stand in
+`signoff/pending`.
 
 ## 3 Use
 
