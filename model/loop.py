@@ -159,10 +159,18 @@ class LaneModel:
     period, delayed by latency_ui and filtered by RP*CR. An explicit
     pattern repeats. A step of step_ppm moves f_ring for every slot that
     starts at or after data bit step_bit, as a supply step would.
+
+    Sinusoidal jitter moves every data edge by
+
+        j(p) = sj_uipp / 2 * sin(2 pi sj_hz p / bit rate)
+
+    UI at data position p, so a sample at p sees the bit of p - j(p). The
+    ring's white frequency noise adds ring_noise_ui rms of phase to every
+    slot, a random walk of the sampling phase.
     """
 
     def __init__(self, params, data_ppm, seed=1, reference_hz=1e9, pattern="prbs7", phase_ui=None,
-                 step_ppm=0.0, step_bit=None):
+                 step_ppm=0.0, step_bit=None, sj_uipp=0.0, sj_hz=0.0, ring_noise_ui=0.0):
         self.params = params
         self.data_ppm = float(data_ppm)
         self.reference_hz = float(reference_hz)
@@ -202,6 +210,13 @@ class LaneModel:
         if self.step_ppm != 0 and step_bit is None:
             raise LoopError("a frequency step needs the bit at which it lands")
         self.step_bit = None if step_bit is None else float(step_bit)
+
+        # sinusoidal jitter and ring noise
+        if sj_uipp < 0 or sj_hz < 0 or ring_noise_ui < 0:
+            raise LoopError("jitter amplitude, frequency and ring noise must not be negative")
+        self.sj_half_ui = float(sj_uipp) / 2
+        self.sj_radians_per_ui = 2 * np.pi * float(sj_hz) / self.bits_per_second
+        self.ring_noise_ui = float(ring_noise_ui)
 
     # ----------------------------------------------------------------------
     # Signal
@@ -261,6 +276,8 @@ class LaneModel:
             self.y = float(y[-1])
             frequency = self._stepped(centre * (1 + p.kp_ppm * 1e-6 * y))
             advance = self.bits_per_second / (4 * frequency)
+            if self.ring_noise_ui > 0:
+                advance = advance + self.ring_noise_ui * self.rng.standard_normal(count)
             positions = self.x + np.cumsum(advance)
             edge_positions = positions - advance / 2
             self.x = float(positions[-1])
@@ -272,13 +289,13 @@ class LaneModel:
                 sampled = np.zeros(2 * count)
             else:
                 instants = np.concatenate([positions, edge_positions])
-                sampled = self.voltage(instants + p.jitter_ui * draws[:2, part].ravel())
+                sampled = self.voltage(self.unjittered(instants) + p.jitter_ui * draws[:2, part].ravel())
             sampled += np.concatenate([shifts[slots % 4], shifts[4 + (slots - 1) % 4]])
             sampled += p.noise_mv * draws[2:, part].ravel()
             data[part] = sampled[:count] > 0
             edges[part] = sampled[count:] > 0
             self.positions[part] = positions
-            self.sent[part] = self.bits[np.floor(positions).astype(np.int64) % self.bits.size]
+            self.sent[part] = self.bits[np.floor(self.unjittered(positions)).astype(np.int64) % self.bits.size]
 
             # Alexander votes: late (up) when the edge sample took the new bit
             previous = np.concatenate([[self.last_data], data[part][:-1]])
@@ -290,6 +307,12 @@ class LaneModel:
 
         self.slot += WORD_SLOTS
         return Word(data.tolist(), edges.tolist(), duration)
+
+    def unjittered(self, positions):
+        """Positions on the data as sent, with the sinusoidal jitter taken out."""
+        if self.sj_half_ui == 0:
+            return positions
+        return positions - self.sj_half_ui * np.sin(self.sj_radians_per_ui * positions)
 
     def _stepped(self, frequency):
         """Ring frequency of each slot with the step on the slots that start at or after step_bit.
@@ -360,3 +383,87 @@ class VoteCounter:
             self.code = int(min(max(self.code + vote, 0), 255))
             self.run = 0
         return self.code
+
+
+class LogicCounter:
+    """The logic's vote and random-walk counter, one clk1g cycle a word.
+
+    Registers as in rx_capture, rx_vote and rx_walk_counter while tracking:
+    the captured word, the held late and early flags, the 16-word sum, the
+    registered vote and the counter's run and code. The lane delivers its
+    words one bit late, slice 3 of the previous ring cycle first, as the
+    retimer does. The clk1g edge that starts a word captures the word
+    before it, and the pins are read for a word before that edge, so a
+    vote reaches the ring five words after the last word of its window
+    (clk1g rising with the first clk2g edge of a word).
+    """
+
+    def __init__(self, code, words_per_vote=16, run_length=3):
+        self.code = int(code)
+        self.words_per_vote = words_per_vote
+        self.run_length = run_length
+        self.carry = (0, 0)
+        self.captured = (np.zeros(WORD_SLOTS, dtype=int), np.zeros(WORD_SLOTS, dtype=int))
+        self.last_bit = 0
+        self.late_held = 0
+        self.early_held = 0
+        self.total = 0
+        self.words = 0
+        self.vote = 0
+        self.run = 0
+        self.run_up = False
+        self.vote_valid = False
+
+    def cycle(self, data, edges):
+        """One clk1g edge with this logic word on the capture's input; the code after it."""
+        data = np.asarray(data, dtype=int)
+        edges = np.asarray(edges, dtype=int)
+        captured_data, captured_edges = self.captured
+        previous = np.concatenate([[self.last_bit], captured_data[:-1]])
+        late = int(np.sum(previous ^ captured_edges))
+        early = int(np.sum(captured_edges ^ captured_data))
+        total = self.total + self.late_held - self.early_held
+
+        # counter on the vote registered at the last edge
+        if self.vote != 0:
+            up = self.vote > 0
+            if self.run != 0 and self.run_up == up:
+                if self.run + 1 == self.run_length:
+                    self.run = 0
+                    self.code = min(self.code + 1, 255) if up else max(self.code - 1, 0)
+                else:
+                    self.run += 1
+            else:
+                self.run = 1
+                self.run_up = up
+        elif self.vote_valid:
+            self.run = 0
+
+        # vote
+        self.vote_valid = self.words == self.words_per_vote - 1
+        if self.vote_valid:
+            self.vote = int(np.sign(total))
+            self.total = 0
+            self.words = 0
+        else:
+            self.vote = 0
+            self.total = total
+            self.words += 1
+
+        self.last_bit = int(captured_data[-1])
+        self.late_held, self.early_held = late, early
+        self.captured = (data, edges)
+        return self.code
+
+    def update(self, word):
+        """The code for the next word, then the lane's word into the capture.
+
+        The pins are read for the next word before the clk1g edge that
+        captures this one.
+        """
+        code = self.code
+        data = [self.carry[0]] + list(word.data[:15])
+        edges = [self.carry[1]] + list(word.edges[:15])
+        self.carry = (word.data[15], word.edges[15])
+        self.cycle(data, edges)
+        return code

@@ -216,7 +216,70 @@ model gave 0.072 UI and no error at the extreme Kp against 0.037 UI at its
 own Kp of 744 ppm (``python3 -m model.bench --workers 2``, model from
 schematic block runs).
 
-6 Results
+6 Jitter tolerance
+------------------
+
+The jitter tolerance is that of the locked lane on the loop model, with
+the logic's counter in place of the plan's (``LogicCounter``). The counter
+takes a word a clk1g cycle through the same registers as rx_capture,
+rx_vote and rx_walk_counter, so a vote reaches the ring five words after
+the last word of its window. A test drives the RTL of rx_vote and
+rx_walk_counter in Icarus with 3000 biased random words and compares the
+code after every cycle. The lane starts at the band that locks at 0 ppm
+and the code nearest the data's rate, at the bit centre.
+
+Sinusoidal jitter moves every data edge by
+
+    j(p) = A / 2 sin(2 pi f_j p / R)
+
+UI at data position p, where A is the amplitude in UIpp and R the bit
+rate, so a sample at p takes the bit of p - j(p). The loop sees the
+jittered data through its samplers as before. The ring adds white
+frequency noise, a random step of the sampling phase at every slot of
+0.0044 UI rms: 0.257 ps from the feed's current noise (146.5 pA/rtHz into a
+held vring at tt, feed_noise_tb, schematic, 0.077 ppm/rtHz of the feed
+times the current-to-frequency slope of 0.6, so h0 = 2.1e-15 /Hz and
+sqrt(h0 T / 2) over one UI T) and 0.1 ps for the ring's own devices, an
+estimate from the ring-oscillator formula of Hajimiri, Limotyrakis and Lee
+("Jitter and phase noise in ring oscillators", IEEE JSSC, 1999) at
+0.6 mW. The ring's device noise is not simulated, and the same noise is
+taken at every corner. The drift and dither rows run without it.
+
+A point passes when, over the judged bits, the sampling phase taken
+against the data's own bit edges never leaves its bit (no slip), no bit
+is decided wrongly, and the statistical eye's error rate at each data
+sample's phase averages at most 1e-12. The statistical eye is the margin
+row's: the channel's ISI from the front end's pulse response, 1 mV rms
+noise at the sampler inputs and 0.01 UI rms random jitter, with the loop's
+phase half a UI after the mean crossing. The loop model draws its own
+1 mV and 0.01 UI for its votes and decisions. Samplers keep their
+simulated offsets untrimmed. The judged bits are 98304, or four jitter
+periods where that is longer (640000 at 100 kHz), after 16384 bits of
+settling with the jitter on. So below 1e6 bits a pass rests on the
+estimate, not on a count of errors.
+
+The amplitude starts at the mask and doubles or halves until the result
+changes, and then the ratio of the passing and failing amplitudes is
+halved four times, so the tolerance lies within a factor of 2^(1/16), about 4 %, below the true one
+for a monotonic result. The search stops at 64 UIpp. The mask is the
+project's own, 0.3 UIpp from 10 MHz up and rising 20 dB a decade below,
+3 UIpp at 1 MHz and 30 UIpp at 100 kHz. It claims compliance with no
+standard.
+
+The tracked offset is the largest data offset, on a 1000 ppm grid up to
+40000 ppm either way, at which the lane in the 0 ppm band runs 1e6 bits
+with no slip, no error and the estimate at most 1e-12, starting at the
+code nearest the data's rate. Past the band's last code the counter
+saturates and the proportional path alone cannot hold the offset.
+
+``make jtol`` sweeps 100 kHz to 200 MHz at 0 and ±5000 ppm at tt, ss and
+ff, with the model bench's loop parameters and statistical eye from a run
+folder (build/signoff/lane/spec/model after a sign-off run, else it runs
+the model bench), and writes jtol.json and jtol.png. The model bench
+gives the 20 MHz point at 0 and ±5000 ppm at every corner as the row
+``jtol_20mhz``.
+
+7 Results
 ---------
 
 The datasheet gives the model's figures of the latest clean-clone sign-off
@@ -429,7 +492,7 @@ smaller than with the 2 ns reading. The F(I) fit at tt holds within 69 ppm
 with the hold after a band change and the current read over the counted
 periods.
 
-7 Design failures
+8 Design failures
 -----------------
 
 Every failure below was met while building the block runs, on schematic
