@@ -8,7 +8,7 @@ JOBS     ?= 2
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
 .PHONY: setup channel model table lane sampler dac dac-mismatch logic blocks bathtub plots wire-margins ss0c \
-        mismatch supply-step supply-corners cm-range test check signoff clean
+        mismatch supply-step supply-corners cm-range jtol test check signoff clean
 
 # --------------------------------------------------------------------------
 # Set-up
@@ -88,6 +88,15 @@ plots: setup
 # --------------------------------------------------------------------------
 # Sweeps outside CI, recorded in doc/ (failures too)
 # --------------------------------------------------------------------------
+
+# Jitter tolerance from 100 kHz to 200 MHz at 0 and +-5000 ppm and the
+# tracked offset, on the model at tt, ss and ff, JOBS points at once; the
+# loop parameters and statistical eyes come from the last sign-off run's
+# model bench, and a corner without one runs the model bench first
+MODEL_RUNS ?= build/signoff/lane/spec/model
+jtol: setup
+	$(PYTHON) benches/jtol.py --model-runs $(MODEL_RUNS) --out build/jtol --jobs $(JOBS) \
+	  --commit $$(git rev-parse --short HEAD)
 
 # Every margin at ss with the wire loads as estimated and doubled
 wire-margins: setup

@@ -33,7 +33,7 @@ SEARCH_HALVINGS = 4
 
 # Tracked offset search on a grid, with the band that locks at 0 ppm
 TRACK_GRID_PPM = 1000.0
-TRACK_CAP_PPM = 40000.0
+TRACK_CAP_PPM = 100000.0
 
 # Ring noise as white frequency noise, a random walk of the sampling phase.
 # The band and DAC feed: 146.5 pA/rtHz into a held vring at 10 MHz at tt

@@ -267,7 +267,7 @@ project's own, 0.3 UIpp from 10 MHz up and rising 20 dB a decade below,
 standard.
 
 The tracked offset is the largest data offset, on a 1000 ppm grid up to
-40000 ppm either way, at which the lane in the 0 ppm band runs 1e6 bits
+100000 ppm either way, at which the lane in the 0 ppm band runs 1e6 bits
 with no slip, no error and the estimate at most 1e-12, starting at the
 code nearest the data's rate. Past the band's last code the counter
 saturates and the proportional path alone cannot hold the offset.
