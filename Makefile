@@ -7,7 +7,7 @@ CORNER   ?= tt
 JOBS     ?= 2
 PACKAGES  = numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: setup channel model table lane sampler dac dac-mismatch logic blocks bathtub plots wire-margins ss0c \
+.PHONY: setup channel model table lane sampler dac dac-mismatch logic blocks bathtub plots datasheet wire-margins ss0c \
         mismatch supply-step supply-corners cm-range test check signoff clean
 
 # --------------------------------------------------------------------------
@@ -84,6 +84,20 @@ plots: setup
 	cp build/plots/model_tt/training.png doc/plots/training_tt.png
 	cp build/plots/model_ss/refless_training.png doc/plots/refless_training_ss.png
 	cp build/plots/model_ss/bathtub.png doc/plots/bathtub_ss.png
+
+# The datasheet's tables and plots and the README's results from the release run and the
+# jitter-tolerance run of the same commit; the generator writes nothing if an input is missing
+RUN      ?= build/signoff/lane
+JTOL     ?= build/jtol
+COMMIT   ?=
+RUN_NOTE ?=
+WALL_MIN ?=
+CPU_MIN  ?=
+datasheet:
+	@test -n "$(COMMIT)" -a -n "$(RUN_NOTE)" -a -n "$(WALL_MIN)" -a -n "$(CPU_MIN)" || \
+	  { echo "make datasheet needs COMMIT, RUN_NOTE, WALL_MIN and CPU_MIN"; exit 1; }
+	$(PYTHON) benches/datasheet.py --run-dir $(RUN) --jtol $(JTOL) --commit $(COMMIT) \
+	  --run "$(RUN_NOTE)" --wall-min $(WALL_MIN) --cpu-min $(CPU_MIN)
 
 # --------------------------------------------------------------------------
 # Sweeps outside CI, recorded in doc/ (failures too)

@@ -28,7 +28,10 @@ Each figure below says whether it comes from a schematic (transistor)
 simulation in ngspice on the ASAP7 models, with junction areas on every
 device and the estimated wire loads of the plan, or from the model built
 from such simulations. Nothing analog is drawn, so only the routed
-logic's figures (section 6.9) come from an extracted layout.
+logic's figures (section 6.9) come from an extracted layout. Every table
+and plot that reports a figure is generated from one sign-off run, the
+release run of section 8, and names it.
+
 
 2. Pins
 -------
@@ -78,6 +81,7 @@ The top level ``rx_lane`` has the pins below.
      - out
      - data and edge bits at 2 GHz, two retimed words per clk2g cycle
 
+
 3. Lane results
 ---------------
 
@@ -104,114 +108,35 @@ The free-running frequency is read over the span after release that the
 127 checked bits occupy in the lane (about 2.3 to 10.3 ns after it), and
 is printed with its sign as free_run_offset_ppm beside the row's
 magnitude. The ring runs slow for a few ns after release while the charge
-pump's reference vref still settles from the supply ramp (time constant
-0.8 ns at tt and 1.0 ns at ss, oscillator notes), and a reading over that
-span sees its tail only. The start phase is judged on the edge samplers'
-own votes over the first two checked words. Each transition gives the time
-from its edge clock pin to the line's zero crossing at the sampler input. A
-late vote (the edge sample already holds the new bit) says that the
-samplers' own delay from pin to sampling instant is longer than that time,
-an early vote that it is shorter, and the delay is taken in the middle of
-the cuts that contradict the fewest votes. The start phase is that delay
-less the mean pin-to-crossing time, so it does not depend on the model's
-sampling delay, which only aims the release. Where every vote falls on one
-side, the phase lies outside the crossings, is not measured, and the row
-reads 0.5 UI.
+pump's reference vref still settles from the supply ramp (oscillator
+notes), and a reading over that span sees its tail only. The start phase
+is judged on the edge samplers' own votes over the first two checked
+words. Each transition gives the time from its edge clock pin to the
+line's zero crossing at the sampler input. A late vote (the edge sample
+already holds the new bit) says that the samplers' own delay from pin to
+sampling instant is longer than that time, an early vote that it is
+shorter, and the delay is taken in the middle of the cuts that contradict
+the fewest votes. The start phase is that delay less the mean
+pin-to-crossing time, so it does not depend on the model's sampling delay,
+which only aims the release. Where every vote falls on one side, the phase
+lies outside the crossings, is not measured, and the row reads 0.5 UI.
+The release is aimed with the model's delay, so the lane starts off the
+edge samplers' balance by the difference between the two delays in the
+table below.
 
-The results below come from the ``signoff run signoff/lane.toml`` of
-``.ci/run`` on a clean clone of the project at commit 988e256, beside a copy
-of the shared documents and with an empty HOME (schematic; the model's eye
-from the model built from schematic block runs). The whole of ``.ci/run``
-took 36.0 minutes of wall time on 8 cores and about 170 CPU minutes, with
-nothing else running beside it. The machine is not the one of the earlier
-runs, so these times are not comparable with theirs (section 8).
-
-.. list-table:: Lane at each corner (lane bench under signoff run at 988e256, schematic)
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - band / DAC code from the 0 ppm training
-     - 1 / 189
-     - 1 / 215
-     - 1 / 172
-   * - trims d0 d1 d2 d3 e0 e1 e2 e3
-     - +1 +1 +0 +0 -1 -2 +0 +1
-     - +1 +1 +0 -1 -2 -3 +0 +1
-     - +1 +1 +0 +0 -1 -2 +0 +1
-   * - free-running offset over the checked bits (ppm), magnitude at most 1000
-     - +351.2
-     - -100.8
-     - +280.2
-   * - effective sampling delay, model (ps)
-     - 8.25
-     - 9.44
-     - 7.46
-   * - edge samplers' own delay from their votes (ps)
-     - 8.616
-     - 11.616
-     - 6.005
-   * - ring release (ns after the start of the supply ramp)
-     - 1.0127
-     - 1.0082
-     - 1.0216
-   * - start phase from the edge votes (UI, late positive), magnitude at most 0.1
-     - -0.0172
-     - +0.0053
-     - -0.0353
-   * - edge votes late of all / contradicted; bracket of the delay (UI)
-     - 4 of 16 / 0; 0.0051
-     - 9 of 16 / 0; 0.0057
-     - 1 of 16 / 0; 0.0259
-   * - eye height at the sampler inputs (mV), at least 70 at ss
-     - 364
-     - 363
-     - 346
-   * - eye width at the sampler inputs (UI), at least 0.5 at ss
-     - 0.912
-     - 0.910
-     - 0.916
-   * - model eye height (mV) / width (UI)
-     - 381 / 0.943
-     - 377 / 0.947
-     - 360 / 0.938
-   * - model against transistors, height / width (%), at most 20
-     - 4.73 / 3.43
-     - 3.88 / 4.08
-     - 4.03 / 2.35
-   * - bit errors / bits compared
-     - 0 / 127
-     - 0 / 127
-     - 0 / 127
-   * - energy per bit (pJ), at most 1.2 at tt
-     - 0.178
-     - 0.163
-     - 0.202
-
-The edge samplers' own delay, read from their votes in the lane, lies
-0.4 ps above the model's sampling delay at tt, 2.2 ps (0.035 UI) above it
-at ss and 1.5 ps (0.023 UI) below it at ff. The release is aimed with the
-model's delay, so the lane starts off the edge samplers' balance by about
-that much, late at ss and early at ff. After the 32 preamble bits with the
-proportional path closed the start phase is +0.005 UI at ss and -0.035 UI
-at ff. In the same run the lane at ss with doubled wire loads (band 2,
-code 48) gave 0 errors of 127, an eye of 318 mV and 0.877 UI, a
-free-running offset of -257.5 ppm and a start phase of +0.031 UI.
+.. include:: datasheet/lane.rst
 
 A short run proves no low error rate: the lane compares 127 bits, and
 ngspice's devices are silent in a transient. The eye is the deterministic
-eye of the 127 checked bits at the differential sampler input; the model's
+eye of the 127 checked bits at the differential sampler input. The model's
 eye is the superposition of the front end's pulse response over the same
-bits, measured the same way. ``doc/plots/eye_ss.png`` and
-``doc/plots/eye_tt.png`` show the eyes at ss and tt. Every run of the lane
-bench draws its eye into its own run folder, and these two are the ones of
-the run at 988e256.
-The energy is the mean current of the lane's supply, bench bias current
-included, over the checked bits, times the supply, divided by 16 Gb/s; the
-termination is fed by the transmitter and is not counted.
+bits, measured the same way. The energy is the mean current of the lane's
+supply, bench bias current included, over the checked bits, times the
+supply, divided by 16 Gb/s. The termination is fed by the transmitter and
+is not counted. Every run of the lane bench draws its eye into its own run
+folder.
+
+.. include:: datasheet/eyes.rst
 
 The retimed word holds its bits out of port order. In time order the data
 bits are rd3, rd0, rd1, rd2 and the edge bits re2, re3, re0, re1, because
@@ -227,169 +152,21 @@ sampling instants over 32 bits from bit 18 (after the loop's latency and
 two RP·CR), and compares the difference of the two slopes with the loop
 model's for the same starts and bits. Its block runs are the few that the
 two runs need: two short staircases for a code near 4 GHz and the ring's
-gain, the pump, the front end and the sampling delay, with trims at zero;
-the model takes the plan's 8 UI latency bound. The table below gives its
-run at tt in the sign-off run at 988e256, and a run with the pump's up and
-down swapped on the cells as they stood before the doubled-wire work
-(``python3 benches/lane.py loop``, schematic, model from schematic block
-runs; 4.8 minutes of wall time and 10 CPU minutes on a shared machine).
+gain, the pump, the front end and the sampling delay, with trims at zero.
+The model takes the plan's 8 UI latency bound. The pump's planted fault
+(up and down swapped) is aimed at this bench, and section 8 gives its
+result.
 
-.. list-table:: Proportional loop at tt (loop bench, schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt, run at 988e256
-     - tt, up and down swapped at the pump, earlier cells
-   * - band / code, Kp (ppm a net vote)
-     - 1 / 189, 693
-     - 1 / 143, 744
-   * - start phase early / late (UI)
-     - -0.306 / +0.294
-     - -0.291 / +0.310
-   * - slope early / late (UI a bit)
-     - +0.00082 / -0.00164
-     - -0.00179 / +0.00086
-   * - slope difference, lane / model (UI a bit)
-     - 0.00246 / 0.00253
-     - -0.00265 / 0.00273
-   * - polarity ratio, 0.7 to 1.3
-     - 0.97
-     - -0.97
+.. include:: datasheet/loop.rst
 
 4. Block results
 ----------------
 
-The block testbenches in ``benches/blocks/`` gave the figures below
-(``python3 benches/run_block.py DECK --corner C``, schematic). The DAC rows
-and the ring start come from the DAC bench and the start-up deck in the
-clean-clone CI run at 988e256 of section 3, on the six-high DAC stacks. The
-buffer, oscillator and pump rows come from the runs of the reworked blocks
-named in their notes (front end notes 9 to 11, oscillator notes 18, pump
-notes), the rest from the blocks as they stood at a4ca032, which these
-blocks do not load. The sampler figures take the input common mode from
-the buffer at the same corner.
-
-.. list-table:: Block figures (schematic)
-   :header-rows: 1
-   :widths: 34 13 13 13 27
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Bench
-   * - CML buffer gain, input to output, line at 0.45 V
-     - 1.81
-     - 1.67
-     - 1.87
-     - cml_buffer_tb
-   * - CML chain bandwidth (GHz)
-     - 16.6
-     - 14.7
-     - 18.2
-     - cml_buffer_tb
-   * - CML output common mode (V)
-     - 0.501
-     - 0.455
-     - 0.534
-     - cml_buffer_tb
-   * - calibration switch Ron (ohm)
-     - 96
-     - 145
-     - 67
-     - cal_switch_tb
-   * - pad capacitance (fF)
-     - 150.0
-     - 172.0
-     - 128.1
-     - rx_pad_tb
-   * - sampler trim step (mV per LSB)
-     - 2.73 to 3.06
-     - 2.05 to 2.50
-     - 3.52 to 3.85
-     - sampler_tb
-   * - sampler trim range (mV)
-     - ±91.9
-     - ±73.6
-     - ±117.1
-     - sampler_tb
-   * - sampler decision at 5 mV, later output, lane load (ps)
-     - 44.2
-     - 60.0
-     - 34.8
-     - sampler_tb
-   * - ring at band 0 code 0 / band 3 code 255 (GHz)
-     - 3.233 / 4.778
-     - 3.257 / 4.638
-     - 3.251 / 4.861
-     - osc_tb, lane loading
-   * - DAC LSB (uA)
-     - 1.479
-     - 1.471
-     - 1.494
-     - DAC bench
-   * - 255·I_LSB over the band step (at least 1.25)
-     - 1.26
-     - 1.27
-     - 1.25
-     - DAC bench
-   * - ring current step per net vote (uA)
-     - 2.22
-     - 2.28
-     - 2.29
-     - model.blocks.pump, bias block
-   * - source margin over saturation, VRING 0.40 V (mV)
-     -
-     - 85 (DAC), 67 (band), 112 (bias), 54 (Gm), -46 (Gm cascode)
-     -
-     - headroom_tb
-   * - ring start from rest (ns)
-     - 2.40
-     - 2.40
-     - 2.64
-     - start-up deck
-   * - retimer setup / hold margin (ps)
-     - 40.0 / 30.0
-     - 37.5 / 30.6
-     - 42.5 / 30.0
-     - retimer_tb
-   * - demux bits wrong of 144
-     - 0
-     - 0
-     - 0
-     - demux_tb
-   * - demux clk2g to output, lane loads (ps)
-     - 59.9 to 66.2
-     - 81.4 to 90.5
-     - 46.8 to 51.7
-     - demux_tb
-   * - demux outputs at their level before the clk2g fall (ps)
-     - 173.8
-     - 142.3
-     - 191.9
-     - demux_tb
-
-The sampler and demux figures are those of the cells sized for the lane's
-loads (sampler notes section 5, digital notes section 7): the sampler's
-testbench and the demux's carry the lane's output loads, 3 fF of wire and a
-retimer input on each sampler output and 5 fF on each demux output, times
-wire. At ss with doubled wires the sampler's later output comes 74.2 ps
-after the clock at 5 mV, 36.4 ps before the retimer's setup limit, and the
-demux outputs settle 93.3 ps before the clk2g fall. The oscillator and its
-bias took 1.88 mW at tt at band 1 code 128 before the rework of its feed,
-and the 16 clock buffers 0.31 mW (osc_tb, schematic). The reworked
-reference chain draws 35 uA less overhead and the pump about 40 uA more
-(oscillator and pump notes). The transconductor's output cascode sits below
-saturation at ss, which is listed in ``signoff/pending``.
-
-The sampler mismatch bench (``benches/sampler.py``, 64 fixed seeds,
-delvtrand on every sampler device with a sigma of 12 mV/√nfin, the logic's
-6-step trim search on the sampler's own decisions) gave the figures below
-in the clean-clone ``signoff run`` of section 3. The offset before trim is
-bracketed to 1 mV, the offset after trim to 0.5 mV. The bench run on the
-first eight seeds, those of the lane's own samplers, is the short run at
-which the sampler's circuit fault is aimed (bench ``sampler_lane``, row
-``lane_sampler_offset`` of the project's configuration).
+The block testbenches in ``benches/blocks/`` (``python3
+benches/run_block.py DECK --corner C``) are design records: their figures
+are kept in the design notes of each block with the run that made them,
+and they are not release figures. The release run holds the DAC bench, the
+start-up deck and the sampler mismatch bench, whose figures follow.
 
 The DAC bench (``benches/dac.py``, the job of ``make dac``) counts every
 code of every band into VRING held at 0.36 V, as the model's sources run
@@ -397,39 +174,25 @@ does, and is the short run at which the DAC's circuit fault is aimed (row
 ``dac_current_monotonic``). The count holds each code 1.5 ns after a
 thermometer step and 0.6 ns after a binary step, because the six-high
 stacks load the gate line with about twice the gate area and a shorter
-hold reads a code before it has settled (oscillator notes 18.6). In the
-CI run at 988e256 of section 3 it gave an LSB of 1.479, 1.471 and
-1.494 uA at tt, ss and ff, steps of 0.985 to 1.008, 0.973 to 1.015 and
-0.987 to 1.007 LSB, a current that rises with every code of every band,
-and 255·I_LSB of 1.26, 1.27 and 1.25 band steps (schematic).
+hold reads a code before it has settled (oscillator notes 18.6). The
+start-up deck starts the loaded oscillator from rest with no initial
+condition and reads the time to full swing.
 
-The DAC mismatch bench now takes the whole frequency path, pump included;
-section 10 gives its figures.
+.. include:: datasheet/blocks.rst
 
-.. list-table:: Sampler offsets over 64 seeds (schematic)
-   :header-rows: 1
-   :widths: 40 20 20 20
+The sampler mismatch bench (``benches/sampler.py``, 64 fixed seeds,
+delvtrand on every sampler device with a sigma of 12 mV/√nfin, the logic's
+6-step trim search on the sampler's own decisions) takes the input common
+mode from the buffer at the same corner. The offset before trim is
+bracketed to 1 mV, the offset after trim to 0.5 mV. The bench run on the
+first eight seeds, those of the lane's own samplers, is the short run at
+which the sampler's circuit fault is aimed (bench ``sampler_lane``, row
+``lane_sampler_offset`` of the project's configuration).
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - offset sigma before trim (mV)
-     - 5.72
-     - 5.78
-     - 5.78
-   * - worst offset before trim (mV)
-     - 14.5
-     - 14.5
-     - 14.5
-   * - worst offset after trim (mV), at most 12
-     - 2.75
-     - 2.25
-     - 3.25
-   * - worst offset after trim of the lane's eight samplers (mV), at most 12
-     - 2.25
-     - 1.25
-     - 2.25
+.. include:: datasheet/sampler.rst
+
+The DAC mismatch bench takes the whole frequency path, pump included.
+Section 10 gives its figures.
 
 5. Model
 --------
@@ -442,118 +205,38 @@ response, the eight samplers' offsets under the lane's mismatch seeds, their
 trim transfer and their effective sampling delay. From these it gives the
 ring's f(band, code), the deterministic and statistical eyes and a
 phase-domain loop on which the logic is trained. Its method is written up
-in the model design notes. The figures below come from the model bench
-(``python3 benches/lane.py model``, the job of ``make model``) under the
-same ``signoff run`` as section 3, at each corner. Kp, RP·CR, the latency
-and the sampling delay come from the runs named in section 6 of the model
-notes.
+in the model design notes. The model bench (``python3 benches/lane.py
+model``, the job of ``make model``) runs it at each corner. Kp is the
+pump's current step per net vote times the ring's gain at 4 GHz.
 
-.. list-table:: Model figures (model bench under signoff run at cea8979, model from schematic block simulations)
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - DAC monotonic in every band
-     - yes
-     - yes
-     - yes
-   * - largest DAC step (ppm), at most 1000
-     - 660
-     - 601
-     - 678
-   * - bands and DAC cover (GHz), 3.8 to 4.2 needed
-     - 3.234 to 4.777
-     - 3.263 to 4.640
-     - 3.236 to 4.846
-   * - f(band, code) against 16 direct transients (ppm), at most 250
-     - 52.7
-     - 108.4
-     - 83.9
-   * - Kp (ppm per net vote)
-     - 694
-     - 639
-     - 736
-   * - RP·CR / latency (UI)
-     - 2.90 / 6.69
-     - 3.70 / 7.17
-     - 2.21 / 6.40
-   * - effective sampling delay (UI)
-     - 0.132
-     - 0.151
-     - 0.119
-   * - deterministic eye at the sampler inputs, height / width
-     - 381 mV / 0.943 UI
-     - 377 mV / 0.947 UI
-     - 360 mV / 0.938 UI
-   * - drift over 64 identical bits (UI), at most 0.1; errors
-     - 0.039; 0
-     - 0.034; 0
-     - 0.041; 0
-   * - ring against vdd at the lock point, +5 / -5 mV (ppm/mV), at most 100
-     - 230.4 / 231.3
-     - 241.6 / 247.5
-     - 253.3 / 254.7
-   * - drift at the extreme Kp with a 5 mV step (UI), at most 0.1; errors
-     - 0.115; 0
-     - 0.123; 0
-     - 0.129; 0
-   * - timing margin at 1e-12 (UI), stretch 0.2
-     - 0.640
-     - 0.687
-     - 0.634
-   * - training at ±5000 ppm, worse (us), at most 50; every training passed
-     - 24.78
-     - 23.75
-     - 23.73
-   * - pull-in from the lock point, both signs (ppm), at least 7000
-     - 12000
-     - 9000
-     - 15000
-   * - training without a reference, clk_ref at 100 MHz, worst of 0 and
-       ±5000 ppm (us), at most 200
-     - 3.70
-     - 16.07
-     - 4.47
-
-The other figures are those of the run at 988e256, since no cell changed
-between the two. Training now waits in TRACK for the lock detector, and
-the vote counter that the dither and margin use restarts its run on a zero
-vote as the logic does, so the training times and the margins moved. The
-pull-in is the largest offset of the data from the ring at the model's
-lock point (band 1 codes 188, 215 and 171), on a 1000 ppm grid, from which
-the logic without a reference locks at its first start with that point as
-the hint, at both signs (trials at 7000 ppm first, then up by bisection to
-at most 30000). At ss the trials at 10000 and 14000 ppm failed below the
-data's rate and those at 7000, 8000 and 9000 passed, and at tt and ff the
-pull-in was limited at 13000 and 16000 ppm. The trainings without a
-reference start at the register's hint (band 1, code 182) with clk_ref at
-100 MHz and the ring held 1 us: at tt and ff all three locked at the hint,
-and at ss the training at -5000 ppm locked at the hint, the one at
-+5000 ppm at the first grid start after it (band 1, code 202, which walked
-to 228), and the one at 0 ppm at the third (band 1, code 223, which walked
-to 216). ``doc/plots/refless_training_ss.png`` shows the three
-trainings at ss against time (run at cea8979).
+.. include:: datasheet/model.rst
 
 The error rate behind the timing margin is an estimate of the model, with
-0.01 UI rms random jitter and 1 mV rms noise at the sampler inputs; the
+0.01 UI rms random jitter and 1 mV rms noise at the sampler inputs. The
 margin also deducts the loop's dither, the plan's sampler aperture (0.05
-UI) and its clock spacing error (2 × 1.5 ps), which are not measured. A training that does not pass, at any offset, ends the model
-bench with its state and cause, so the training row is judged only on
-trainings that reached LOCKED. The sampler clock load that the ring's runs
-carry is 1.28 fF since the measurement of the pin's charge was corrected
-(model notes), against 0.40 fF before; the table moved by a few ppm, and
-the direct error by 15 ppm at tt and ss. ``doc/plots/training_tt.png``
-shows the band and code of the three trainings at tt against time. Every
-run of the model bench draws its trainings into its own run folder, and
-this plot is the one of the run at cea8979.
-``doc/plots/bathtub_ss.png`` shows the statistical eye's error rate against
-the sampling phase at ss, from ``make bathtub CORNER=ss`` (the model bench
-at ss, model estimate): the margin at 1e-12 is 0.67 UI with 0.01 UI rms
-jitter and 1 mV rms noise, and the green line is the data samplers' phase,
+UI) and its clock spacing error (2 × 1.5 ps), which are not measured. A
+training that does not pass, at any offset, ends the model bench with its
+state and cause, so the training row is judged only on trainings that
+reached LOCKED. Training waits in TRACK for the lock detector, and the vote
+counter that the dither and margin use restarts its run on a zero vote as
+the logic does.
+
+The pull-in is the largest offset of the data from the ring at the model's
+lock point, on a 1000 ppm grid, from which the logic without a reference
+locks at its first start with that point as the hint, at both signs. The
+trials start at 7000 ppm and go up by bisection to at most 30000 ppm. The
+trainings without a reference start at the register's hint with clk_ref at
+100 MHz and the ring held 1 us.
+
+.. include:: datasheet/refless.rst
+
+Every run of the model bench draws its trainings into its own run folder.
+With ``--bathtub`` (``make bathtub CORNER=ss``) it also draws the
+statistical eye's error rate against the sampling phase, with 0.01 UI rms
+jitter and 1 mV rms noise. Its green line is the data samplers' phase,
 half a UI after the mean crossing.
+
+.. include:: datasheet/trainings.rst
 
 The table bench (``python3 benches/lane.py table``, row
 ``model_table_monotonic`` at tt) builds f(band, code) alone, through the
@@ -562,36 +245,13 @@ staircases, the band and DAC currents at three VRING levels and the charge
 pump run. It leaves out the samplers, the front end, the latency run and
 the direct transients, so a circuit fault of the frequency path can rerun
 it at one corner. The pump run is kept for its resting current, which joins
-the sources at VRING. Its Kp and RP·CR are not used here, and it took 19 to
-31 CPU seconds, during which the third source sweep waited for a worker.
-The table below gives the bench at tt in the sign-off run at 988e256,
-and in the same run's fault group on a copy with
-``tests/faults/dac_binary_select_swapped.patch`` applied, in which the
-2 LSB and 4 LSB binary cells of the DAC take each other's select lines
-(model, from schematic block runs). Outside CI, on its own with three runs
-at once, the bench took 6.2 minutes of wall time and 13.6 CPU minutes
-before the stairs' holds went from 0.9 to 1.2 ns.
+the sources at VRING. Its Kp and RP·CR are not used here. The DAC's
+select-line fault (``tests/faults/dac_binary_select_swapped.patch``) gives
+the 2 LSB and 4 LSB binary cells each other's select lines, so the current
+steps back wherever the three low bits of the code go from 011 to 100.
+Section 8 gives its result.
 
-.. list-table:: Frequency table at tt (table bench, model from schematic block runs)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - tt, binary cells' select lines swapped
-   * - DAC monotonic in every band
-     - yes
-     - no
-   * - largest DAC step (ppm)
-     - 660
-     - 1979
-   * - bands and DAC cover (GHz)
-     - 3.234 to 4.777
-     - 3.234 to 4.777
-
-With the fault, the source sweep at 0.361 V stepped back by 3.0 LSB at
-every code whose three low bits go from 011 to 100, 32 steps in each band
-(table bench at tt, outside CI, on the tree before the clock load's
-correction).
+.. include:: datasheet/table.rst
 
 6. Logic
 --------
@@ -1166,114 +826,28 @@ band_edge case therefore narrows the DAC step.
 6.8 Results
 ~~~~~~~~~~~
 
-The bench passed all 36 cases with no unknown output bit during reset, in
-the run ``python3 benches/logic/run.py`` on the logic as committed with
-this datasheet (nominal model parameters, seed 1, 2 min 30 s of wall time
-and 10.1 CPU minutes on four processes). Its training figures are below. Training time runs from
-the release of reset to LOCKED, and the codes are those read at LOCKED.
+The logic bench runs in the release run as bench ``logic`` (``python3
+benches/logic/run.py``) with the nominal model parameters. In the table
+below, Start is the start of the sweep that locked (0 the hint, 1 to 44 the
+grid) and False locks counts the starts that locked and then failed the
+check.
 
-.. list-table:: Training on the model (logic bench)
-   :header-rows: 1
-   :widths: 24 14 8 8 8 38
-
-   * - Case
-     - Training (us)
-     - Band
-     - Code
-     - Start
-     - Note
-   * - train_p5000
-     - 23.98
-     - 1
-     - 137
-     -
-     - data at +5000 ppm
-   * - train_0
-     - 23.22
-     - 1
-     - 128
-     -
-     - data at 0 ppm
-   * - train_m5000
-     - 23.73
-     - 1
-     - 118
-     -
-     - data at -5000 ppm
-   * - cal_offsets
-     - 23.22
-     - 1
-     - 128
-     -
-     - worst residual offset after trim -2.0 mV (d2)
-   * - band_edge
-     - 39.89
-     - 2
-     - 22
-     -
-     - second DAC search after code 249 in band 1
-   * - refless_p5000_100mhz
-     - 13.99
-     - 1
-     - 138
-     - 3
-     - no reference, clk_ref at 100 MHz
-   * - refless_0_100mhz
-     - 21.09
-     - 1
-     - 128
-     - 5
-     - no reference, clk_ref at 100 MHz
-   * - refless_m5000_100mhz
-     - 27.41
-     - 1
-     - 118
-     - 7
-     - no reference, clk_ref at 100 MHz
-   * - refless_p5000_1000mhz
-     - 12.92
-     - 1
-     - 138
-     - 3
-     - no reference, clk_ref at 1 GHz
-   * - refless_0_1000mhz
-     - 21.15
-     - 1
-     - 128
-     - 5
-     - no reference, clk_ref at 1 GHz
-   * - refless_m5000_1000mhz
-     - 26.84
-     - 1
-     - 118
-     - 7
-     - no reference, clk_ref at 1 GHz
+.. include:: datasheet/logic.rst
 
 The sequencer's own step lengths account for most of the reference
 training: 1 us of ring hold, 4.2 us of band search and 16.6 us of DAC
-search. Without a reference the ring hold and calibration take about
-2 us and each start of the sweep up to 4.1 us. In the nominal table 4 GHz
-lies at code 128 of band 1, and the starts tried before the one that
-locked, each for a full dwell, were the hint (band 1, code 182) and code
-202 at +5000 ppm, which then locked from code 163; the hint and codes 202,
-163 and 223 at 0 ppm, which locked from code 143; and those, code 143 and
-code 42 of band 2 at -5000 ppm, which locked from code 124. The starts
-at both ends of every band and at 8/7 and 6/5 of a quarter of the data rate
-all ended LOCKED at the data's rate in 20.4 to 24.6 us; the starts above
-the data's rate at code 255 of band 2, codes 0 and 255 of band 3 and at
-both harmonics each gave one false lock that the check refused. With the
-retimed words swapped or the input pair swapped the whole sweep ran, with
-22 and 18 false locks, and ended in FAIL with cause 6 after 138.3 and
-145.6 us.
+search. Without a reference the ring hold and calibration take about 2 us
+and each start of the sweep up to 4.1 us. In the nominal table 4 GHz lies
+at code 128 of band 1, and the reset hint is band 1 code 182, so a training
+without a reference tries the hint and the grid points nearest it for a
+full dwell each before the one that locks.
 
-With the planted fault ``tests/faults/logic_vote_sign.patch`` applied to a
-copy, which swaps the early and late sums of the vote, 21 of the 36
-cases failed in the clean-clone sign-off run at cea8979, because the
-counter walked away from the data rate. With ``tests/faults/lock_detect_data_positions.patch``,
-which counts isolated samples at data positions instead of edge positions,
-23 of the 36 cases failed: every reference training ended in FAIL with
-cause 6 after 32.8 us, because the detector never found lock in TRACK (run
-on the logic of 24b66d9).
+Two planted faults are aimed at the logic bench.
+``tests/faults/logic_vote_sign.patch`` swaps the early and late sums of the
+vote, so the counter walks away from the data rate.
+``tests/faults/lock_detect_data_positions.patch`` counts isolated samples
+at data positions instead of edge positions, so the detector never finds
+lock in TRACK. Section 8 gives how many cases each made fail.
 
 6.9 Layout
 ~~~~~~~~~~
@@ -1290,375 +864,74 @@ parasitics and a derate of 5 % on every cell and net delay.
 
 clk2g is timed at 412 ps and clk1g at 824 ps, the ring at 4.85 GHz, the top
 of the cover that the band search and the sweep visit at ff, and both carry
-10 ps of uncertainty for the ring's jitter; clk_ref is timed at 1 GHz with
+10 ps of uncertainty for the ring's jitter. clk_ref is timed at 1 GHz with
 5 ps. Every crossing and the lane's control pins are bounded to one clk1g
-cycle. The input delays of d2g and e2g are the demux's clock-to-output
-delays with the lane's loads, at most 90.5 ps at ss and at least 46.8 ps
-at ff (demux_tb, schematic), and the capture is on the falling edge of
-clk2g. clk1g is a generated clock on the inverter behind the divide-by-two
-register. The figures below come from the flow bench in the clean-clone
-sign-off run at cea8979 (extracted layout, section 8).
+cycle. The input delays of d2g and e2g are set to the demux's
+clock-to-output delays with the lane's loads (91 ps at most and 46 ps at
+least, from the demultiplexer's testbench in the digital notes), and the
+capture is on the falling edge of clk2g. clk1g is a generated clock on the
+inverter behind the divide-by-two register.
 
-.. list-table:: Routed logic (flow bench, extracted layout)
-   :header-rows: 1
+.. include:: datasheet/flow.rst
 
-   * - Figure
-     - Value
-   * - worst setup slack, slow / fast corner (ps)
-     - 112.02 / 113.88
-   * - worst hold slack, slow / fast corner (ps)
-     - 13.87 / 6.44
-   * - detailed-route violations
-     - 0
-   * - die
-     - 46.99 × 46.99 um (2208 um²)
-   * - cells (fill and taps excluded), cell area
-     - 7431, 995 um²
-   * - power at the TT library (0.70 V, 25 C), vectorless, d2g and e2g at activity 0.5
-     - 6.95 mW
-
-The lock detector, the sweep and the register side of the errored-word
-count took the logic from 4818 cells and 647 um² to 7431 cells and
-995 um². With RVT or LVT cells the vote sum (two 16-bit population counts,
-their sum and sign in one clk1g cycle) misses its clock at the slow
-library, so the flow uses SLVT cells (flow notes). The logic's vectorless
-power is an estimate of the flow and is not in the lane's energy per bit,
-which is the lane supply's. The layout fault
-``tests/faults/flow_input_delay_edge.patch`` writes the d2g and e2g input
-delay against the capturing falling edge (297 ps instead of 91, half of the
-412 ps period added); on a copy of 9a1e9f1 the flow then gave a setup slack
-of -89.9 ps at the slow corner and -91.7 ps at the fast one.
+With RVT or LVT cells the vote sum (two 16-bit population counts, their
+sum and sign in one clk1g cycle) misses its clock at the slow library, so
+the flow uses SLVT cells (flow notes). The logic's vectorless power is an
+estimate of the flow and is not in the lane's energy per bit, which is the
+lane supply's. The layout fault ``tests/faults/flow_input_delay_edge.patch``
+writes the d2g and e2g input delay against the capturing falling edge
+(half of the 412 ps period added), and section 8 gives the slack it left.
 
 7. Crossed corners
 ------------------
 
 The specification's ranges (supply 0.7 V within 5 %, 0 to 105 C, passives
-within 15 %) allow corners that the three sign-off corners do not hold. Each
-block's shortest bench was run once at four crossings, outside CI: ss at
-0 C (0.665 V), ff at 105 C with 0.665 V, ss devices with resistors and
-capacitors at 0.85, and ff devices with them at 1.15. The runs are
-``python3 benches/run_block.py DECK --corner C`` with the options
-``--temp``, ``--vdd``, ``--rscale`` and ``--cscale``, and for the sampler
-its mismatch bench on 12 seeds (schematic). The buffer, oscillator and
-pump rows come from the reworked blocks (front end notes 9, oscillator
-notes 18, pump notes), the rest from the blocks as they stood before. The
-results are below; a failing case is listed in ``signoff/pending``.
+within 15 %) allow corners that the three sign-off corners do not hold:
+ss at 0 C (0.665 V), ff at 105 C with 0.665 V, ss devices with resistors
+and capacitors at 0.85, and ff devices with them at 1.15. Each block's
+shortest bench was run at these crossings outside the release run
+(``python3 benches/run_block.py DECK --corner C`` with ``--temp``,
+``--vdd``, ``--rscale`` and ``--cscale``). These runs are design records
+kept in the design notes (front end notes, section 7, digital notes,
+section 8, oscillator notes, sections 18 and 19, and the pump notes), each
+with its own run named there, and are not release figures. A crossing
+that fails is listed in ``signoff/pending``.
 
-.. list-table:: Blocks at the crossed corners (schematic)
-   :header-rows: 1
-   :widths: 20 20 20 20 20
+8. Release run and status
+-------------------------
 
-   * - Block
-     - ss, 0 C
-     - ff, 105 C, 0.665 V
-     - ss, passives 0.85
-     - ff, passives 1.15
-   * - pad capacitance
-     - within 128 to 172 fF
-     - within 128 to 172 fF
-     - within 128 to 172 fF
-     - within 128 to 172 fF
-   * - calibration switch Ron
-     - 134 ohm
-     - 88 ohm
-     - as ss (145 ohm)
-     - as ff (67 ohm)
-   * - CML buffer gain at a 0.40 to 0.50 V line, bandwidth at 0.45 V
-     - 1.78 to 1.84, 15.3 GHz
-     - 1.64 to 1.70, 17.4 GHz
-     - 1.50 to 1.56, not read
-     - 2.00 to 2.05, not read
-   * - sampler trim step, range, decision at 5 mV, offset after trim
-     - 2.10 to 2.40 mV, ±71.0 mV, 64.8 ps, 2.06 mV
-     - 2.78 to 3.11 mV, ±94.5 mV, 51.1 ps, 2.44 mV
-     - 2.39 to 2.74 mV, ±80.7 mV, 69.1 ps, 2.31 mV
-     - 3.27 to 3.58 mV, ±109.3 mV, 41.8 ps, 2.56 mV
-   * - retimer setup / hold margin
-     - 36.9 / 30.6 ps
-     - 41.3 / 30.0 ps
-     - not run (no passives)
-     - not run (no passives)
-   * - divider at 4, 5 and 6 GHz, demultiplexer
-     - correct, 0 wrong bits
-     - correct, 0 wrong bits
-     - correct, 0 wrong bits
-     - correct, 0 wrong bits
-   * - bands and DAC, band 0 code 0 to band 3 code 255
-     - 3.095 to 4.612 GHz, covers
-     - 3.493 to 4.991 GHz, covers
-     - not run
-     - not run
-   * - charge pump Kp (ppm a net vote)
-     - 608
-     - 762
-     - 622
-     - 725
-   * - DAC count (freq_dac_tb)
-     - monotonic, LSB 1.464 uA (rerun, see below)
-     - monotonic, LSB 1.733 uA
-     - not run (no passive sets a DAC current)
-     - not run (no passive sets a DAC current)
-   * - ring start from rest
-     - 1.609 ns
-     - 1.605 ns
-     - 1.611 ns
-     - 1.605 ns
+.. include:: datasheet/run.rst
 
-The bands and DAC now cover 3.8 to 4.2 GHz with more than 6 % to spare at
-ff with 105 C and 0.665 V, where the earlier cells reached only 3.87 GHz,
-and the pump's Kp stays inside 600 to 800 ppm at every crossing, where it
-read 570 and 936 ppm with the passives crossed before its tails were
-cascoded (section 10). The oscillator row at band 1 code 128 and the DAC
-count below were not rerun on the reworked cells. The DAC's transient count at ss 0 C first
-stopped with a time step too small. Rerun on the count as it stands (Gear
-integration and 500 ohm code lines), ``python3 benches/run_block.py
-benches/blocks/freq_dac_tb.sp --corner ss --temp 0`` completes and gives a
-monotonic DAC with an LSB of 1.464 uA, and the DAC bench of CI (``SIGNOFF_CORNER=ss
-SIGNOFF_TEMP=0 python3 benches/dac.py``) agrees: monotonic, LSB 1.464 uA,
-band overlap 2.42 (schematic), on the DAC before the rework of its
-reference chain. The CML buffer compresses by 0.98 to 1.79 dB at 0.4 Vppd
-at every setting, against the plan's linearity to 0.4 Vppd, and its gain
-at ss with the passives at 0.85 is 1.50 with the line at 0.50 V, exactly
-at the limit of the common-mode row.
+.. include:: datasheet/rows.rst
 
-8. Status
----------
+Each planted fault is a patch in ``tests/faults/`` that sign-off applies
+to a copy of the project before it reruns the row that the fault is aimed
+at. A fault is caught when that row fails.
+
+.. include:: datasheet/faults.rst
 
 Every row of the specification that is not met and the items of the plan
 still open are listed in ``signoff/pending`` with their reasons, and
-``signoff run`` prints them as open. The logic's flow (section 6.9), the
-loop bench (section 3), the DAC mismatch bench (section 4) and the margin
-sweeps outside CI (``make wire-margins``, ``make ss0c``, section 9) are
-built, and so are the supply, common-mode and extreme-drift rows and the
-mismatch run of the whole frequency path (section 10). Still open are the
-pump's Kp sigma and the 64-seed mismatch budget that it leads, the CML
-buffer's compression at 0.4 Vppd, the feed's noise, which no row holds,
-and the time of ``.ci/run``. The design notes keep each design failure
-met, with its cause and fix, and the design review keeps the review
-findings with their covers.
-
-The clean-clone run of ``.ci/run`` at commit ae108ab, with an empty HOME,
-took 76.2 minutes of wall time on 8 cores and about 528 CPU minutes
-(tests 0.5, spec group 48.3, faults 27.3; three block decks ran beside it
-for its first 25 minutes). It ended in SIGNOFF PASS: the lock 2 of 2, the
-spec group 47 of 47 and the faults 8 of 8. With the supply sense (section
-10.1) the ring moved 10.2, 41.8 and 10.6 ppm/mV at tt, ss and ff at the
-model's lock points and 8.8 ppm/mV in the short supply bench at tt, and
-the extreme-Kp drift came to 0.045, 0.058 and 0.054 UI, so both rows that
-had stood open are met. The lane had no error in 127 bits at every corner
-and at ss with doubled wires, with an eye of 362.8 mV and 0.910 UI at ss,
-0.212 pJ/bit at tt (0.178 before the sense), start phases within
-0.018 UI and free runs within 97.4 ppm. The sense's fault
-(``supply_sense_drains_swapped``) gave 185.5 ppm/mV at 4.155 GHz in the
-short supply bench, and the seven earlier faults were caught as before.
-The figures of the runs below are kept as they were.
-
-The oscillator's feed (bias block, band source, DAC and charge pump) and
-the CML buffer were then reworked for the supply, mismatch and common-mode
-budgets (section 10). The clean-clone run of ``.ci/run`` at commit 5c7897b
-on those cells ended in SIGNOFF FAIL, because the model's table missed the
-direct transients by 261 ppm at ss against 250. The stairs behind the
-model's ring curve were read before VRING had settled, and one F(I) for
-every band could not follow what the band and code add to the running ring;
-the stairs now hold 1.2 ns and each band has its own curve against the
-count's current (oscillator notes 18.5). The supply steps moved into the
-model bench, whose table they share, and the supply bench, which made the
-table a second time, was removed.
-
-The clean-clone run of ``.ci/run`` at commit 988e256 took 36.0 minutes
-of wall time on 8 cores and about 170 CPU minutes (tests 0.5, spec group
-22.4, faults 13.0), with nothing else running beside it. It ran on a
-different machine from the earlier runs below, so its times are not
-comparable with theirs. Its spec group passed 42 of 44 items. The lane at
-tt, ss and ff and at ss with doubled wires had no error in 127 bits, with
-start phases of -0.017, +0.005, -0.035 and +0.031 UI and free runs within
-351.2 ppm. The model's table lay within 52.7, 108.4 and 83.9 ppm of the
-direct transients, and training took 23.2 to 23.3 us. Every seed of the
-eight-seed mismatch run was monotonic at every corner, and the stretch row
-``dac_step_mismatch`` was met with 849, 713 and 921 ppm. The two failures
-are listed in ``signoff/pending``. They are the supply row (231, 248 and
-255 ppm/mV, against 240, 254 and 269 before the six-high DAC stacks) and
-the drift at the extreme Kp that follows from it (0.115, 0.123 and
-0.129 UI). All six planted faults were caught: the logic's vote sign
-(logic_bench 7), the DAC's unit select (dac_current_monotonic 0 at every
-corner), the DAC's binary select lines (model_table_monotonic 0), the
-pump's up and down swapped (lane_loop_polarity -0.97), the sampler trim's
-sign (lane_sampler_offset 80 to 122 mV) and the flow's input delay edge
-(flow_setup_slow -69.4 ps). The verdict was SIGNOFF OPEN.
-
-The logic then gained the lock detector, loss of lock and the
-reference-less sweep (section 6), and the flow's ring clocks were timed at
-4.85 GHz with jitter uncertainty. The clean-clone run of ``.ci/run`` at
-commit cea8979, with an empty HOME, took 61.5 minutes of wall time on 8
-cores and about 433 CPU minutes (tests 0.4, spec group 40.5, faults 20.6),
-with nothing heavy running beside it. Its spec group passed 44 of 46 items,
-the two failures being the supply and extreme-drift rows listed in
-``signoff/pending``, with the same figures as at 988e256, and its lane,
-sampler, mismatch and loop figures were those of the run at 9a0e7f7,
-since no cell changed. The logic bench passed its 36 cases with no unknown
-output, and the flow gave setup slack of 112.0 and 113.9 ps and hold slack
-of 13.9 and 6.4 ps at the slow and fast corners with no route violation.
-The model bench gave a pull-in of 12000, 9000 and 15000 ppm and
-reference-less training in 3.70, 16.07 and 4.47 us at tt, ss and ff
-(section 5). All seven planted faults were caught: the logic's vote sign
-(logic_bench 21) and the lock detector counting at data positions
-(logic_bench 23) among them, and the flow's input delay edge at 297 ps gave
--89.9 ps. The verdict was SIGNOFF OPEN.
-
-A second clean-clone run, at 9a0e7f7, followed two changes: wire loads on
-the DAC's new stack nodes and a refactor of the mismatch bench's decks. It
-took 35.5 minutes and about 160 CPU minutes and ended alike, with 42 of 44
-items, the same two failures and all six faults caught. Its lane at ff
-trained to band 1 code 171 instead of 172 and gave a start phase of
--0.014 UI, a free run of +186 ppm, an eye of 346 mV and no error, and
-its eye-height agreement there read 4.16 % instead of 4.03 %. Of the other
-rows, the table error at ff moved most (84.4 against 83.9 ppm), and every
-one lay within 0.7 % of the run at 988e256 (schematic, model from
-schematic block runs). The tables of this datasheet give the run at
-988e256.
-
-The run at 0bf99a6 before it, on the three-high DAC stacks, took
-80 minutes and about 597 CPU minutes on a slower machine, counting ``make
-mismatch`` beside it at the lowest priority for its last 20 minutes. It
-also missed the DAC's monotonicity at ff under mismatch (smallest step
--0.123 LSB on one of the eight seeds), and its verdict was SIGNOFF OPEN.
-
-Before that, in the clean-clone run of ``.ci/run`` at commit a4ca032 (cells as
-they stood before the rework of section 10) all 33 rows of the spec group passed: the
-lane at tt, ss and ff and at ss with doubled wire loads, the loop row
-(0.99), the table row, the flow's five rows, and the model and block rows.
-The stretch row dac_step_mismatch was missed at tt and ff (1036 and
-1114 ppm). The six planted faults were caught: the logic's vote sign
-(logic_bench 7), the DAC's unit select (dac_current_monotonic 0 at every
-corner), the DAC's binary select lines (model_table_monotonic 0), the pump's
-up and down swapped (lane_loop_polarity -0.96), the sampler trim's sign
-(lane_sampler_offset 82 to 124 mV) and the flow's input delay edge
-(flow_setup_slow -69.4 ps). The verdict was SIGNOFF PASS.
-
-That run took 58.7 minutes of wall time on 8 cores and about 381 CPU
-minutes: 0.6 for the tests, 40.9 for sign-off's spec group and 17.1 for its
-faults. The 30 minutes aimed at stay out of reach. The spec group is bound
-by total CPU: the four lane benches and three model benches each repeat the
-model's block runs (about 13 CPU minutes), the lane's free run now spans
-the checked bits (about 11 CPU minutes a corner) and its transient takes
-about 12, the sampler bench 12, the table bench 13 and the flow 24, and
-benches share no results.
+``signoff run`` prints them as open. Still open are the pump's Kp sigma
+and the 64-seed mismatch budget that it leads, the CML buffer's
+compression at 0.4 Vppd, the feed's noise, which no row holds, and the
+time of ``.ci/run``. The design notes keep each design failure met, with
+its cause and fix, and the design review keeps the review findings with
+their covers.
 
 9. Margins with doubled wire loads and at ss 0 C
 ------------------------------------------------
 
 On ASAP7 nothing analog is drawn, so the wire loads of every net, doubled,
-stand in for the layout. ``make wire-margins`` runs the model, lane,
-sampler and start-up benches at ss with the wire loads as estimated
-(wire = 1) and doubled (wire = 2), and ``make ss0c`` the start-up, sampler
+stand in for the layout. The release run carries the lane at ss with
+doubled wire loads (section 3, row ``prbs_wire2``). ``make wire-margins``
+runs the model, lane, sampler and start-up benches at ss with the wire
+loads as estimated and doubled, and ``make ss0c`` the start-up, sampler
 and lane benches at ss with 0.665 V and 0 C, where temperature inversion
-can make the ring and the samplers slower than at 105 C. Both write a table
-into the documents with ``benches/margins.py``, which names every run:
-"Margins with doubled wire loads" and "The slow corner at 0 C". The wire-load table, made on
-the cells as committed with this datasheet (128 CPU minutes), is repeated
-below; the lane figures come from the schematic, those marked model from
-the model bench's model built from schematic block runs at that setting.
-
-.. list-table:: Margins at ss, wire loads as estimated and doubled (make wire-margins)
-   :header-rows: 1
-
-   * - Margin
-     - Source
-     - wire 1
-     - wire 2
-     - Difference
-   * - eye height at the sampler inputs (mV)
-     - schematic
-     - 352.8
-     - 307.6
-     - -45.2 (-12.8 %)
-   * - eye width at the sampler inputs (UI)
-     - schematic
-     - 0.900
-     - 0.861
-     - -0.039 (-4.3 %)
-   * - start phase against the lock phase (UI)
-     - schematic
-     - 0.019
-     - 0.014
-     - -0.006
-   * - free-running error at the trained code (ppm)
-     - schematic
-     - 476 (band 2, code 131)
-     - 137 (band 3, code 59)
-     - -338
-   * - bit errors / bits checked
-     - schematic
-     - 0 / 127
-     - 0 / 127
-     -
-   * - energy per bit (pJ)
-     - schematic
-     - 0.166
-     - 0.185
-     - +0.019 (+11.7 %)
-   * - DAC cover (GHz)
-     - model
-     - 3.383 to 4.359
-     - 3.337 to 4.303
-     - -0.046 / -0.057
-   * - DAC largest step (ppm)
-     - model
-     - 582
-     - 583
-     - +0.5
-   * - Kp per net vote (ppm)
-     - model
-     - 637
-     - 621
-     - -17 (-2.6 %)
-   * - training time (us)
-     - model
-     - 23.76
-     - 23.34
-     - -0.42
-   * - drift over 64 identical bits (UI)
-     - model
-     - 0.033
-     - 0.032
-     - -0.001
-   * - timing margin at 1e-12 (UI)
-     - model
-     - 0.669
-     - 0.608
-     - -0.060 (-9.0 %)
-   * - sampler offset after trim, 64 seeds (mV)
-     - schematic
-     - 2.25
-     - 2.25
-     - 0
-   * - ring start from rest (ns)
-     - schematic
-     - 1.602
-     - 1.614
-     - +0.012
-
-Both sweeps were run before the free run and the start phase were measured
-as section 3 describes: their free-running error was read 0.6 to 3.2 ns
-after release, unsigned, and their start phase added the model's sampling
-delay back to the clock pins. Their other figures are measured as now.
-
-The doubled wires cost 13 % of the eye height (the buffer's output node and
-the samplers' inputs carry twice the wire) and add 12 % to the energy per
-bit, and every row still holds with margin. The free-running error and the
-start phase change with the trained code and the release instant rather
-than with the wires: with doubled wires the slower ring moves the training
-from band 2 to band 3. Before the sampler's output latch and the demux
-outputs were resized (section 4), the lane at ss with doubled wires did not
-reach its transient: the sampler's outputs were not at logic levels 175 ps
-after the clock (sampler notes section 5).
-
-At ss with 0.665 V and 0 C (``make ss0c``, on the committed cells,
-schematic) the lane trained to band 3 code 126 and carried its 127 bits
-with no error: free-running error 554 ppm, start phase 0.020 UI, eye 384 mV
-/ 0.900 UI (model 406 mV / 0.943 UI), 0.162 pJ/bit. The ring started
-1.601 ns after release, and the worst of the 64 samplers after trim was
-2.25 mV. The table is "The slow corner at 0 C".
+can make the ring and the samplers slower than at 105 C. Both sweeps are
+design records kept in ``doc/`` ("Margins with doubled wire loads" and
+"The slow corner at 0 C"), each with its own run named there, and are not
+release figures.
 
 10. Supply, mismatch and common mode
 ------------------------------------
@@ -1680,9 +953,9 @@ drain conductance times the change of vdd, and copies of that difference
 are injected into the band and DAC reference nodes, so each reference
 diode gives up what its outputs gain. The injection is set a little past
 full cancellation, so that at the lock point the sources also take up the
-pump's rest current and the ring's own gain. The sense draws 0.78 mA at
-tt (0.034 pJ/bit), and the bias block's band and DAC sinks carry 173 and
-165 uA, so the reference diodes keep 160 uA at nominal vdd.
+pump's rest current and the ring's own gain. The bias block's band and DAC
+sinks carry 173 and 165 uA, so the reference diodes keep 160 uA at
+nominal vdd.
 
 The model bench (row ``supply_ppm_per_mv``) takes the band and code of its
 own lock point at its corner and runs the loaded oscillator with bias and
@@ -1691,277 +964,66 @@ on a supply of their own. vdd steps by +5 mV and, in a second run, by
 -5 mV with a 10 ps edge, and the frequency is read from 3 ns after release
 up to the step and from 2 ns after the step. The row takes the larger
 magnitude. The short supply bench (row ``osc_supply_ppm_per_mv``, tt, band
-1 code 188, +5 mV) is the row that the sense's fault is aimed at. The table
-gives the clean-clone CI run at ae108ab (schematic), where the short bench
-read +8.8 ppm/mV at 3.991 GHz with the sense's level diode at 0.390 V and
-vring at 0.359 V, and the extreme-Kp drift (row ``drift_extreme``) came to
-0.045, 0.058 and 0.054 UI at tt, ss and ff against 0.1 (0.115, 0.123 and
-0.129 UI before the sense).
+1 code 188, +5 mV) is the row that the sense's fault is aimed at.
 
-.. list-table:: Ring frequency against vdd at the model's lock point (model bench, schematic)
-   :header-rows: 1
+.. include:: datasheet/supply.rst
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - band / code of the model's lock point
-     - 1 / 193
-     - 1 / 203
-     - 1 / 209
-   * - +5 mV step (ppm/mV)
-     - +10.2
-     - +38.6
-     - -9.8
-   * - -5 mV step (ppm/mV)
-     - +10.2
-     - +41.8
-     - -10.6
-   * - row ``supply_ppm_per_mv``, at most 100
-     - 10.2
-     - 41.8
-     - 10.6
-   * - row before the supply sense (CI run at 988e256)
-     - 231
-     - 248
-     - 255
-
-The loaded oscillator's own decks give the sensitivity at the corners and
-the two crossings under a step and under a 3 mVpp ripple at 30 MHz
-(``make supply-corners``; the figures below come from single runs of the
-same decks on the cells of f3acb82 with ``benches/run_block.py``,
-schematic, and at ss 0 C the ripple deck from zero with uic, because its
-own operating point failed there).
-
-.. list-table:: Loaded oscillator against a step and a ripple of vdd (osc_supply_tb, osc_ripple_tb, schematic)
-   :header-rows: 1
-
-   * - Setting
-     - step at band 1 code 168, before the sense (ppm/mV)
-     - step at band 1 code 168 (ppm/mV)
-     - ripple at band 1 code 188, magnitude / in phase (ppm/mV)
-   * - tt
-     - +230.6
-     - +8.2
-     - 36.6 / +11.0
-   * - ss
-     - +238.2
-     - +33.8
-     - 56.5 / +39.5 (247.7 / +245.5 before)
-   * - ff
-     - not run
-     - -14.3
-     - 45.5 / -10.8
-   * - ss, 0 C
-     - +252.0
-     - +30.2
-     - 53.6 / +32.6
-   * - ff, 105 C, 0.665 V
-     - +228.5
-     - +15.2
-     - 44.9 / +18.8
-
-What remains of the ripple is mostly in quadrature with vdd, 35 to
-44 ppm/mV, and it stood at 32 ppm/mV before the sense, so it is the feed's
-capacitive coupling from vdd. The budget is 100 ppm/mV, so a 5 mV step
-and the largest DAC step stay within what the proportional path holds at
-the lowest Kp. The sense's design, its attempts and the runs behind it
-are in the oscillator notes (section 19), and its review in the design
-review (section 8).
-
-``make supply-step`` runs the whole lane at tt and ss with vdd stepped by
-5 mV at checked bit 40 (generated table "Lane with a supply step"). On the
-cells and benches of ae108ab the lane had no error in 127 bits at either
-corner, at band 1 code 193 (tt) and band 1 code 203 (ss), and the data
-sampling phase moved by at most 0.011 UI at tt and 0.020 UI at ss after
-the step (lane bench, schematic; 68.2 CPU minutes for both). Before the
-sense, on the cells of 988e256, it had moved by 0.043 and 0.051 UI.
+The budget is 100 ppm/mV, so that a 5 mV step and the largest DAC step stay
+within what the proportional path holds at the lowest Kp. The sense's
+design, its attempts and the runs behind it are in the oscillator notes
+(section 19), and its review in the design review (section 8). The loaded
+oscillator's step and 30 MHz ripple decks at the corners and crossings
+(``make supply-corners``) are a design record kept in the oscillator notes
+(section 19) with their own runs named there, and the whole lane with vdd
+stepped by 5 mV at checked bit 40 (``make supply-step``) is a design
+record kept in ``doc/`` ("Lane with a supply step") with its own run named
+there. Neither gives release figures.
 
 10.2 Mismatch of the frequency path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The DAC mismatch bench (``benches/dac_mismatch.py``) puts a threshold
-shift of 12 mV/√nfin from fixed seeds on every device of the bias block,
-the band source, the DAC and the charge pump, counts every code of every
-band into a held VRING, turns the currents into frequency on the loaded
-ring's own F(I), and takes each seed's Kp from its pump's current per net
-vote at the ring's VRING at 4 GHz. CI runs eight seeds a corner. The
-count holds each code 1.5 ns after a thermometer step and 0.6 ns after a
-binary step, as in the DAC bench, and the loaded ring's staircase, to
-which its F(I) is fitted, reaches 1.1 mA past band 0 code 255. The table
-gives the clean-clone CI run at ae108ab, with the supply sense and its
-devices under mismatch too, and, for ff, the CI run at 0bf99a6 on the
-three-high stacks with the staircase reaching 0.9 mA past the top
-(schematic).
+shift of 12 mV/√nfin from fixed seeds on every device of the bias block
+with its supply sense, the band source, the DAC and the charge pump,
+counts every code of every band into a held VRING, turns the currents into
+frequency on the loaded ring's own F(I), and takes each seed's Kp from its
+pump's current per net vote at the ring's VRING at 4 GHz. The release run
+holds eight seeds a corner. The count holds each code 1.5 ns after a
+thermometer step and 0.6 ns after a binary step, as in the DAC bench, and
+the loaded ring's staircase, to which its F(I) is fitted, reaches 1.1 mA
+past band 0 code 255.
 
-.. list-table:: Eight fixed seeds of mismatch (dac_mismatch bench, schematic)
-   :header-rows: 1
+.. include:: datasheet/mismatch.rst
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - ff at 0bf99a6, three-high
-   * - largest step (ppm), stretch row at most 1000
-     - 845
-     - 704
-     - 937
-     - 1127
-   * - smallest step (LSB)
-     - +0.479
-     - +0.601
-     - +0.379
-     - -0.123
-   * - DNL sigma (LSB)
-     - 0.172
-     - 0.133
-     - 0.198
-     - 0.35
-   * - monotonic on every seed
-     - yes
-     - yes
-     - yes
-     - no
-   * - cover, highest band 0 code 0 / lowest band 3 code 255 (GHz)
-     - 3.254 / 4.702
-     - 3.300 / 4.617
-     - 3.212 / 4.694
-     - 3.271 / 4.803
-   * - Kp lowest / highest (ppm a net vote)
-     - 644 / 716
-     - 612 / 658
-     - 671 / 774
-     - 671 / 774
-   * - seeds that miss cover, monotonicity, 1000 ppm or the Kp window
-     - 0 of 8
-     - 0 of 8
-     - 0 of 8
-     - 4 of 8
-
-The sigmas below come from +1σ on one device at a time, summed as a root
-of squares (``benches/blocks/mismatch_tb.sp`` for the reference chain and
-operating points of the pump, schematic). The budget is 3 %. The pump's
-Kp misses it, because its largest term is the load mirror against the
-output device, whose cascode has no headroom left at ss (pump notes).
-
-.. list-table:: Current sigma from mismatch, +1σ a device (schematic)
-   :header-rows: 1
-
-   * - Current
-     - tt
-     - ss
-     - ff
-   * - band (base and band bits)
-     - 1.46 %
-     - 1.13 %
-     - 1.68 %
-   * - DAC full scale
-     - 0.99 %
-     - 0.79 %
-     - 1.13 %
-   * - DAC unit of 8 LSB
-     - 1.72 %
-     - 1.34 %
-     - 1.97 %
-   * - DAC unit of 8 LSB, three-high stacks of 0bf99a6
-     - 2.75 %
-     - about 2.0 %
-     - 3.15 %
-   * - Kp (pump's current per net vote)
-     - 6.0 %
-     - 4.6 %
-     - 7.1 %
-
-``make mismatch`` runs 64 seeds at tt, ss and ff and writes the table
-"DAC and pump mismatch" with the seeds that miss cover, monotonicity, the
-1000 ppm step or the Kp window. Its run on the cells of d0b374f, which
-are those of the CI run at ae108ab (every device of the bias block with
-its supply sense, the band source, the DAC and the pump; four workers),
-gave, on the schematic:
-
-- tt: every seed monotonic, cover at worst 3.329 to 4.686 GHz, largest
-  step 920 ppm, Kp 593 to 773 ppm; 2 of 64 seeds miss, both on Kp
-  (592.8 and 599.5 ppm).
-- ss: every seed monotonic, cover at worst 3.346 to 4.605 GHz, largest
-  step 759 ppm, Kp 565 to 706 ppm; 7 of 64 seeds miss, all on Kp.
-- ff: every seed monotonic, cover at worst 3.300 to 4.670 GHz, largest
-  step 1025 ppm, Kp 613 to 829 ppm; 9 of 64 seeds miss, eight on Kp
-  above 800 ppm, one of them also on the step (1025.2 ppm), and one on
-  the step alone (1002.7 ppm).
-
-Before the supply sense (cells of bd1e8b7) the same run had 2, 7 and 8
-seeds missing, with a cover at worst 3.293 to 4.698, 3.305 to 4.583 and
-3.307 to 4.752 GHz. So on 64 seeds the frequency path covers 3.8 to
-4.2 GHz with margin and is monotonic at every corner with the sense's own
-mismatch, and what misses is Kp, through the pump's Kp sigma of 4.6 to
-7.1 % (signoff/pending, pump-kp-mismatch), and at ff the step on two
-seeds. signoff/pending holds the 64-seed budget as one row
+The pump's Kp sigma from mismatch misses the budget of 3 %, because its
+largest term is the load mirror against the output device, whose cascode
+has no headroom left at ss (pump notes). ``make mismatch`` runs 64 seeds at
+tt, ss and ff. It is a design record kept in ``doc/`` ("DAC and pump
+mismatch") with its own run named there, not a release figure, and
+``signoff/pending`` holds the 64-seed budget as one row
 (mismatch-64-seeds) with every seed that misses.
 
 10.3 Cover and Kp
 ~~~~~~~~~~~~~~~~~
 
-The base current is 1.31 mA, the band bits 297 and 593 uA (0.78 of the
-DAC's range) and the LSB 1.47 uA at tt (DAC bench, CI run at ae108ab), so
-the nominal cover reaches at least 6 % beyond 3.8 and 4.2 GHz at every
-corner and at both crossings. The corners' cover and Kp come from the
-model bench of the CI run at ae108ab (the model's table from schematic
-block runs, Kp from the pump's runs times the ring's gain at 4 GHz), and
-the crossings' cover from osc_tb direct transients on the cells of f3acb82
-(schematic). The pump's Gm follows 1/Rgm now that its tails are cascoded,
-so Kp follows RP/Rgm and stays in 600 to 800 ppm at the corners and
-crossings. The crossings' Kp were not rerun with the supply sense, whose
-cells the pump does not share; their figures are those of 988e256.
-
-.. list-table:: Nominal cover and Kp (model bench and osc_tb, schematic)
-   :header-rows: 1
-
-   * - Setting
-     - band 0 code 0 (GHz)
-     - band 3 code 255 (GHz)
-     - Kp (ppm a net vote)
-   * - tt
-     - 3.226
-     - 4.767
-     - 694
-   * - ss
-     - 3.282
-     - 4.662
-     - 639
-   * - ff
-     - 3.173
-     - 4.765
-     - 735
-   * - ss, 0 C
-     - 3.173
-     - 4.702
-     - 608 (988e256)
-   * - ff, 105 C, 0.665 V
-     - 3.426
-     - 4.912
-     - 762 (988e256)
-   * - ss, rscale and cscale 0.85
-     - not run
-     - not run
-     - 622 (988e256)
-   * - ff, rscale and cscale 1.15
-     - not run
-     - not run
-     - 725 (988e256)
+The base current, the two band bits (0.78 of the DAC's range between
+them) and the DAC's LSB are sized so that the nominal cover reaches well
+beyond 3.8 and 4.2 GHz at every corner. The DAC bench (section 4) gives
+the LSB and band step, and the model bench (section 5) the cover and Kp at
+each corner, the model's table coming from schematic block runs and Kp
+from the pump's runs times the ring's gain at 4 GHz. The pump's Gm follows
+1/Rgm now that its tails are cascoded, so Kp follows RP/Rgm and stays in
+600 to 800 ppm. The crossings' cover and Kp are design records in the
+oscillator and pump notes.
 
 The model bench judges drift at the extreme Kp as well as at the corner's
 own (rows ``drift_extreme`` and ``drift_extreme_errors``): Kp at 0.954 and
 1.038 times the corner's with 3σ of the pump's 7.1 % either way, and the
 ring stepped by 5 mV at the corner's own measured supply sensitivity two
-bits before the 64 identical bits. In the CI run at ae108ab the model
-drifted 0.045, 0.058 and 0.054 UI at tt, ss and ff with no error, against
-0.1 UI, at the supply sense's 10.2, 41.8 and 10.6 ppm/mV, while the
-specification's drift row at the corner's own Kp read 0.039, 0.033 and
-0.042 UI. Before the sense, at 231 to 255 ppm/mV, the extreme drift was
-0.115, 0.123 and 0.129 UI (CI run at 988e256). Over identical bits the
-proportional path is idle and the phase runs open loop at the frozen
-code's error plus the step, so the extreme drift follows from the supply
-sensitivity.
+bits before the 64 identical bits. Over identical bits the proportional
+path is idle and the phase runs open loop at the frozen code's error plus
+the step, so the extreme drift follows from the supply sensitivity.
+Section 5 gives both drifts.
 
 10.4 Transmitter common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1973,54 +1035,24 @@ device with its gate at the line's sensed common mode sets them at their
 own source voltage, so the tail current, and with it the output common
 mode that sets the samplers' trim step, holds while the line moves. The
 bench ``frontend_cm`` (``benches/frontend_cm.sp``) sweeps the line at
-0.40, 0.45 and 0.50 V at every corner. The table gives its figures
-(cml_buffer_tb and frontend_cm, schematic) against the buffer before the
-rework.
+0.40, 0.45 and 0.50 V at every corner. Margins and gains in the rows are
+the worst over the three line levels.
 
-.. list-table:: Buffer over a 0.40 to 0.50 V line (schematic)
-   :header-rows: 1
+.. include:: datasheet/frontend.rst
 
-   * - Setting
-     - tail margin over saturation (mV), before / after
-     - gain, before / after
-     - output common mode (V), after
-   * - tt
-     - -13 / 44
-     - 1.79 / 1.79
-     - 0.499 to 0.502
-   * - ss
-     - -25 / 37
-     - 1.66 / 1.64
-     - 0.452 to 0.456
-   * - ff
-     - -2 / 50
-     - 1.85 / 1.86
-     - 0.532 to 0.534
-   * - ss, 0 C
-     - -29 / 33
-     - 1.80 / 1.78
-     - 0.481 to 0.482
-   * - ff, 105 C, 0.665 V
-     - 7 / 61
-     - 1.68 / 1.64
-     - 0.456 to 0.463
-   * - ss, rscale and cscale 0.85
-     - -40 / 28
-     - 1.50 / 1.50
-     - not read
-   * - ff, rscale and cscale 1.15
-     - 11 / 57
-     - 1.99 / 2.00
-     - not read
+The samplers' trim step stays within 2 to 4 mV over each corner's output
+common mode (front end notes, section 10). ``make cm-range`` runs the whole
+lane at ss with the line at 0.40 and at 0.50 V. It is a design record kept
+in ``doc/`` ("Lane over the transmitter common mode") with its own run
+named there, not a release figure.
 
-Margins and gains are the worst over the three line levels. The samplers'
-trim step stays within 2 to 4 mV over each corner's output common mode
-(sampler bank runs, schematic, front end notes 10). ``make cm-range`` ran
-the whole lane at ss with the line at 0.40 and at 0.50 V on the tree of
-eded46c and again on 988e256, the tree of the CI run, which gave the same
-table, since none of its figures depends on the DAC (transistors,
-schematic, model calibration). Both runs were free
-of errors over 127 checked bits, with eyes of 369.9 mV and 0.906 UI at
-0.40 V and 347.8 mV and 0.908 UI at 0.50 V, and every sampler within
-2.19 mV after trim (generated table "Lane over the transmitter common
-mode").
+11. Jitter tolerance
+--------------------
+
+The jitter tolerance is the largest sinusoidal jitter on the data that the
+lane carries without error, at each jitter frequency and frequency offset
+of the data, set against the mask. It is measured on the model at the
+commit of the release run, so its figures are model estimates, and the
+assumptions behind it are stated with its tables.
+
+.. include:: datasheet/jtol.rst
