@@ -163,9 +163,10 @@ cm-range: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# The release bars: nothing of the sign-off may be open, and only a pass passes
 signoff: setup
-	signoff run signoff/lane.toml 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "sign-off failed"; exit 1; }
+	signoff run signoff/lane.toml --release 2>&1 | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF PASS( |$$)' || { echo "sign-off failed"; exit 1; }
 
 check: test signoff
 
