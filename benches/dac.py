@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import blocks, spice  # noqa: E402
+from benches.sim import blocks, spice  # noqa: E402
 
 CELLS = ["bias", "band_source", "freq_dac"]
 # VRING of the loaded ring at 4 GHz is 0.360 V at tt and 0.365 V at ss

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import blocks, mismatch, spice  # noqa: E402
+from benches.sim import blocks, mismatch, spice  # noqa: E402
 
 # --------------------------------------------------------------------------
 # Bench plan
@@ -26,7 +26,7 @@ BIAS_CURRENT = 50e-6
 
 # Every transistor of the bias block, the band source, the DAC and the
 # charge pump takes its own DELVTRAND of 12 mV / sqrt(nfin)
-# (model/mismatch.py). The bias block is included because its mirrors set
+# (benches/sim/mismatch.py). The bias block is included because its mirrors set
 # the LSB, the band step and the pump current, so its mismatch moves every
 # step in ppm, the cover and Kp. The pump at rest adds its current into
 # VRING to the count, as in the lane.

@@ -11,9 +11,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import bench as model_bench  # noqa: E402
-from model.bench import step  # noqa: E402
-from model import blocks, mismatch, oscillator, polarity, spice  # noqa: E402
+from benches.sim import bench as model_bench  # noqa: E402
+from benches.sim import blocks, mismatch, spice  # noqa: E402
+from benches.sim.bench import step  # noqa: E402
+from model import oscillator, polarity  # noqa: E402
 from model.bits import BitsError, compare, serial_stream  # noqa: E402
 from model.energy import EnergyError, energy_per_bit  # noqa: E402
 from model.eye import EyeError, crossing_times, crossings, eye, mean_phase  # noqa: E402

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
+from benches.sim import spice  # noqa: E402
 
 
 def main():

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import mismatch, spice  # noqa: E402
+from benches.sim import mismatch, spice  # noqa: E402
 from model.tx import line_common_mode  # noqa: E402
 
 # --------------------------------------------------------------------------

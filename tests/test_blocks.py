@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model import blocks
-from model.blocks import BlockError
+from benches.sim import blocks
+from benches.sim.blocks import BlockError
 
 CASES = "tests/cases"
 STEP = 0.5e-12
@@ -204,7 +204,7 @@ def test_a_failed_run_ends_the_wait_for_another(monkeypatch):
     import threading
     import time
 
-    from model import bench
+    from benches.sim import bench
 
     stops = []
     monkeypatch.setattr(bench.spice, "stop_all", lambda: stops.append(True))
@@ -232,7 +232,7 @@ def test_a_failed_run_ends_the_wait_for_another(monkeypatch):
 
 
 def test_results_come_back_when_every_run_succeeds():
-    from model import bench
+    from benches.sim import bench
 
     runs = bench.Runs(2)
     first, second = runs.submit(lambda: 1), runs.submit(lambda: 2)
@@ -245,7 +245,7 @@ def test_results_come_back_when_every_run_succeeds():
 # --------------------------------------------------------------------------
 
 def _failing_run(succeed_on, seen):
-    from model import spice
+    from benches.sim import spice
 
     def run(deck, folder, name, cpu_s=3600):
         options = next(line for line in deck.splitlines() if line.startswith("option"))

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 import skrf
 
-from model import channel, spice
+from benches.sim import spice
+from model import channel
 from model.prbs import prbs7
 from model.tx import tx_lines
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, mismatch
+from benches.sim import blocks, mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("dac_mismatch_bench", ROOT / "benches" / "dac_mismatch.py")

@@ -4,7 +4,7 @@
 
 import pytest
 
-from model import spice
+from benches.sim import spice
 
 DECK = spice.ROOT / "benches" / "frontend_cm.sp"
 FOLDER = spice.ROOT / "build" / "blocks" / "frontend_cm_tests"

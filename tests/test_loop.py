@@ -207,7 +207,7 @@ def test_bad_table_shape_fails():
 def test_drift_figure_at_the_worst_step():
     # Largest step of the nominal table is 2 MHz at band 0 code 0, 600 ppm:
     # 64 bits drift about 64 x 600 ppm, less what the pump's last votes hold
-    from model import bench
+    from benches.sim import bench
     found = bench.drift(LoopParams.nominal())
     assert found["drift_step_ppm"] == pytest.approx(599.5, abs=0.5)
     assert (found["drift_band"], found["drift_code"]) == (0, 0)
@@ -216,7 +216,7 @@ def test_drift_figure_at_the_worst_step():
 
 
 def test_figures_list_only_what_was_made():
-    from model import bench
+    from benches.sim import bench
     result = {"margin_ui": 0.3, "dac_monotonic": 1, "params": None}
     assert bench.figures(result) == [("dac_monotonic", 1.0), ("margin_ui", 0.3)]
 
@@ -231,7 +231,7 @@ def fake_trainer(outcomes):
 
 
 def test_training_takes_the_slower_of_the_two_offsets(tmp_path):
-    from model import bench
+    from benches.sim import bench
     outcomes = {5000.0: (True, 23.1, 0), -5000.0: (True, 24.0, 0), 0.0: (True, 22.5, 0)}
     found = bench.training(LoopParams.nominal(), tmp_path, False, fake_trainer(outcomes))
     assert found["train_us"] == 24.0
@@ -242,7 +242,7 @@ def test_training_takes_the_slower_of_the_two_offsets(tmp_path):
 @pytest.mark.parametrize("ppm", [5000.0, -5000.0, 0.0])
 def test_failed_training_fails_the_bench(tmp_path, ppm):
     # the vote fault ended in FAIL after 33.07 us, inside the 50 us row
-    from model import bench
+    from benches.sim import bench
     outcomes = {5000.0: (True, 23.1, 0), -5000.0: (True, 24.0, 0), 0.0: (True, 22.5, 0)}
     outcomes[ppm] = (False, 33.07, 7)
     with pytest.raises(bench.ModelBenchError, match="cause 7"):
@@ -250,7 +250,7 @@ def test_failed_training_fails_the_bench(tmp_path, ppm):
 
 
 def test_failed_training_fails_the_lane_part(tmp_path):
-    from model import bench
+    from benches.sim import bench
     outcomes = {0.0: (False, 1.75, 3)}
     with pytest.raises(bench.ModelBenchError, match="cause 3"):
         bench.training(LoopParams.nominal(), tmp_path, True, fake_trainer(outcomes))
@@ -261,7 +261,7 @@ def test_failed_training_fails_the_lane_part(tmp_path):
 # --------------------------------------------------------------------------
 
 def test_stairs_lock_point_takes_the_most_central_code_near_4_ghz():
-    from model import bench
+    from benches.sim import bench
 
     codes = [0, 51, 102, 153, 204, 255]
     # band b runs 3.4 + 0.3 b GHz at code 0 and rises 0.6 GHz over the codes
@@ -278,7 +278,7 @@ def test_stairs_lock_point_takes_the_most_central_code_near_4_ghz():
 def test_stairs_lock_point_without_a_band_fails():
     import pytest
 
-    from model import bench
+    from benches.sim import bench
 
     steps = [(band, code) for band in range(3) for code in (0, 255)]
     with pytest.raises(bench.ModelBenchError):
@@ -313,7 +313,7 @@ def test_step_without_its_bit_fails():
 
 
 def test_extreme_kp_spans_the_crossings_and_mismatch():
-    from model import bench
+    from benches.sim import bench
     low, high = bench.extreme_kp(700.0)
     assert low == pytest.approx(700 * bench.KP_CROSSING_LOW * (1 - 3 * bench.KP_MISMATCH_SIGMA))
     assert high == pytest.approx(700 * bench.KP_CROSSING_HIGH * (1 + 3 * bench.KP_MISMATCH_SIGMA))
@@ -324,7 +324,7 @@ def test_drift_extreme_is_the_worst_of_its_runs():
     # A supply step on top of the worst code step (500 ppm in the nominal
     # parameters) drifts further than the code step alone, and the worst run
     # is reported
-    from model import bench
+    from benches.sim import bench
     params = LoopParams.nominal()
     plain = bench.drift(params)
     found = bench.drift_extreme(params, 1325.0)
@@ -368,7 +368,7 @@ def pull_in_trainer(below_ppm, above_ppm, calls=None, start=0):
     (12345, 12345, 12000), (9000, 15000, 9000), (15000, 9000, 9000), (4321, 4321, 4000),
     (30000, 30000, 30000), (50000, 50000, 30000), (-1, -1, 0), (999, 999, 0)])
 def test_pull_in_search_finds_the_grid_point_below_the_limit(tmp_path, below, above, expected):
-    from model import bench
+    from benches.sim import bench
     calls = []
     found = bench.pull_in(off_centre(), tmp_path, pull_in_trainer(below, above, calls))
     assert found["pull_in_ppm"] == expected
@@ -378,7 +378,7 @@ def test_pull_in_search_finds_the_grid_point_below_the_limit(tmp_path, below, ab
 
 
 def test_pull_in_trials_offset_the_data_from_the_lock_point(tmp_path):
-    from model import bench
+    from benches.sim import bench
     params = off_centre()
     band, code = bench.lock_point(params.f_table)
     calls = []
@@ -397,7 +397,7 @@ def test_pull_in_trials_offset_the_data_from_the_lock_point(tmp_path):
 
 
 def test_pull_in_needs_the_first_start(tmp_path):
-    from model import bench
+    from benches.sim import bench
     found = bench.pull_in(off_centre(), tmp_path, pull_in_trainer(20000, 20000, start=1))
     assert found["pull_in_ppm"] == 0
 
@@ -421,7 +421,7 @@ REFLESS_OUTCOMES = {0.0: (True, 41.0, 0, 3), 5000.0: (True, 52.5, 0, 4), -5000.0
 
 @pytest.mark.parametrize("worst", [0.0, 5000.0, -5000.0])
 def test_refless_training_takes_the_slowest_offset(tmp_path, worst):
-    from model import bench
+    from benches.sim import bench
     outcomes = dict(REFLESS_OUTCOMES)
     slowest = max(REFLESS_OUTCOMES, key=lambda ppm: REFLESS_OUTCOMES[ppm][1])
     outcomes[worst], outcomes[slowest] = outcomes[slowest], outcomes[worst]
@@ -437,7 +437,7 @@ def test_refless_training_takes_the_slowest_offset(tmp_path, worst):
 
 @pytest.mark.parametrize("ppm", [5000.0, -5000.0, 0.0])
 def test_failed_refless_training_fails_the_bench(tmp_path, ppm):
-    from model import bench
+    from benches.sim import bench
     outcomes = dict(REFLESS_OUTCOMES)
     outcomes[ppm] = (False, 200.0, 5, None)
     with pytest.raises(bench.ModelBenchError, match="cause 5"):
@@ -467,7 +467,7 @@ def broken(kind):
 @pytest.mark.parametrize("kind", ["raises", "no start", "no trace", "garbled", "nothing"])
 @pytest.mark.parametrize("part", ["pull_in", "refless_training"])
 def test_broken_trainer_fails_the_bench(tmp_path, kind, part):
-    from model import bench
+    from benches.sim import bench
     with pytest.raises(bench.ModelBenchError):
         getattr(bench, part)(LoopParams.nominal(), tmp_path, broken(kind))
 
@@ -475,7 +475,7 @@ def test_broken_trainer_fails_the_bench(tmp_path, kind, part):
 def test_refless_record_holds_the_trials_and_trainings(tmp_path):
     import json
 
-    from model import bench
+    from benches.sim import bench
     reached = bench.pull_in(off_centre(), tmp_path, pull_in_trainer(9000, 15000))
     refless = bench.refless_training(LoopParams.nominal(), tmp_path, refless_trainer(REFLESS_OUTCOMES))
     bench.refless_record(tmp_path / "refless.json", reached, refless, 12.5)

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import mismatch
-from model.mismatch import MismatchError
+from benches.sim import mismatch
+from benches.sim.mismatch import MismatchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 

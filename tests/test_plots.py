@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from model import bench
+from benches.sim import bench
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")

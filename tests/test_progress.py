@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from model import bench
+from benches.sim import bench
 
 SPEC = importlib.util.spec_from_file_location(
     "lane_bench", Path(__file__).resolve().parent.parent / "benches" / "lane.py")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from model import spice
+from benches.sim import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "blocks" / "osc_ripple_tb.sp"

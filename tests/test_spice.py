@@ -2,7 +2,7 @@
 # test_spice.py  ngspice command lines
 # ==========================================================================
 
-from model import spice
+from benches.sim import spice
 
 
 def test_command_at_normal_priority_is_unchanged():

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, blocks
+from benches.sim import bench, blocks
 
 SPEC = importlib.util.spec_from_file_location(
     "lane_bench", Path(__file__).resolve().parent.parent / "benches" / "lane.py")

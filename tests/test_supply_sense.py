@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from model import mismatch
+from benches.sim import mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULT = ROOT / "tests" / "faults" / "supply_sense_drains_swapped.patch"

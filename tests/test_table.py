@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, blocks
-from model.bench import ModelBenchError
+from benches.sim import bench, blocks
+from benches.sim.bench import ModelBenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULT = ROOT / "tests" / "faults" / "dac_binary_select_swapped.patch"

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model import spice
+from benches.sim import spice
 from model.prbs import PERIOD, prbs7
 from model.tx import EDGE, tx_lines
 

@@ -11,7 +11,7 @@ import threading
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 

@@ -4,7 +4,6 @@
 
 import contextlib
 import dataclasses
-import importlib.util
 import json
 import resource
 import sys
@@ -14,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, oscillator, spice, statistical
+from benches.sim import blocks, spice
+from model import oscillator, statistical
 from model.loop import LaneModel, LoopParams, VoteCounter
 from model.prbs import PERIOD, prbs7
 from model.pulse import deterministic_eye
@@ -442,13 +442,13 @@ def dither(params, seed=1):
 
 def logic_trainer():
     """train() of the logic's cocotb harness, or None where it is not in the tree."""
-    path = spice.ROOT / "benches" / "logic" / "train.py"
-    if not path.is_file():
+    try:
+        from benches.logic import train
+    except ModuleNotFoundError as error:
+        if error.name not in ("benches.logic", "benches.logic.train"):
+            raise
         return None
-    specification = importlib.util.spec_from_file_location("logic_train", path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module.train
+    return train.train
 
 
 def logic_setting(params, folder, trainer):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import mismatch, spice
+from benches.sim import mismatch, spice
 from model.eye import crossing_times
 from model.tx import UI
 
