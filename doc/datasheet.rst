@@ -337,7 +337,7 @@ the buffer at the same corner.
      - 2.22
      - 2.28
      - 2.29
-     - model.blocks.pump, bias block
+     - benches.sim.blocks.pump, bias block
    * - source margin over saturation, VRING 0.40 V (mV)
      -
      - 85 (DAC), 67 (band), 112 (bias), 54 (Gm), -46 (Gm cascode)
@@ -435,13 +435,13 @@ section 10 gives its figures.
 --------
 
 The model (``model/``) is built at each corner from block simulations made
-at that corner: the band and DAC currents into VRING, the ring's F(I) and
-VRING(I), direct transients of the loaded oscillator, the charge pump and
-transconductor, the retimer and detector latency, the front end's pulse
-response, the eight samplers' offsets under the lane's mismatch seeds, their
-trim transfer and their effective sampling delay. From these it gives the
-ring's f(band, code), the deterministic and statistical eyes and a
-phase-domain loop on which the logic is trained. Its method is written up
+at that corner (``benches/sim/``): the band and DAC currents into VRING, the
+ring's F(I) and VRING(I), direct transients of the loaded oscillator, the
+charge pump and transconductor, the retimer and detector latency, the front
+end's pulse response, the eight samplers' offsets under the lane's mismatch
+seeds, their trim transfer and their effective sampling delay. From these
+it gives the ring's f(band, code), the deterministic and statistical eyes
+and a phase-domain loop on which the logic is trained. Its method is written up
 in the model design notes. The figures below come from the model bench
 (``python3 benches/lane.py model``, the job of ``make model``) under the
 same ``signoff run`` as section 3, at each corner. Kp, RP·CR, the latency

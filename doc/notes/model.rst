@@ -5,7 +5,7 @@ Model design notes
 --------
 
 The model is built at one corner from block simulations made at that corner,
-and from nothing else. The run ``model.bench.run`` simulates the blocks two
+and from nothing else. The run ``benches.sim.bench.run`` simulates the blocks two
 decks at a time, turns their waveforms into parameters, and then runs the
 oscillator table, the eyes and the phase-domain loop on those parameters.
 The logic is trained on the loop model through the logic's own cocotb
@@ -207,13 +207,13 @@ and not at the budget's 100 ppm/mV, which the lane misses
 5 mV at the largest sensitivity then measured (265 ppm/mV at ff) by a
 supply bench of its own that made the model's table a second time. At the budget's 500 ppm the nominal loop
 parameters drift 0.072 UI, and at 1325 ppm 0.119 UI with no error
-(``model.bench.drift_extreme`` on ``LoopParams.nominal()``), because the
+(``benches.sim.bench.drift_extreme`` on ``LoopParams.nominal()``), because the
 proportional path is idle over identical bits and the phase runs open loop
 at the code's error plus the step.
 The lane model applies a step to every recovered-clock slot that starts at
 or after the given bit. The eight runs take a few CPU seconds. At tt the
 model gave 0.072 UI and no error at the extreme Kp against 0.037 UI at its
-own Kp of 744 ppm (``python3 -m model.bench --workers 2``, model from
+own Kp of 744 ppm (``python3 -m benches.sim.bench --workers 2``, model from
 schematic block runs).
 
 6 Results
@@ -225,12 +225,12 @@ before the sources were swept at three levels and before the samplers'
 thresholds moved to one bank of the sampler bench (section 7).
 
 The figures below come from the model, built from schematic (transistor)
-block simulations. At tt they come from one run of ``python3 -m model.bench``
+block simulations. At tt they come from one run of ``python3 -m benches.sim.bench``
 with two workers, with the cells that carry the widened clock buffer
 restorer and the block runs of section 1. The loop dither at tt was rerun on
 the parameters that this run wrote. At ss and ff the cells are those of the
 oscillator rework, before the restorer was widened, and the runs are
-``python3 -m model.bench --lane-only --workers 1``, so they hold no direct
+``python3 -m benches.sim.bench --lane-only --workers 1``, so they hold no direct
 transients, and the drift, margin and the trainings at 5000 ppm either side
 were run on the parameters that each run wrote. The training figures are
 the logic's own, trained on these parameters through its cocotb harness.
@@ -327,7 +327,7 @@ The kp_ppm at ff (849) is above the plan's 800 ppm ceiling for the drift
 budget, and the drift there is still 0.044 UI.
 
 The lane's part was rerun at ss and ff with the block runs of section 1
-and the widened restorer, by ``python3 -m model.bench --lane-only`` with two
+and the widened restorer, by ``python3 -m benches.sim.bench --lane-only`` with two
 workers at ss and three at ff. Its figures are given below.
 
 .. list-table::
@@ -417,7 +417,7 @@ tt this sum was checked against band and code set together and held for
 below the held currents, which is 0.06 to 0.17 LSB.
 
 With the DAC fault of the oscillator (thermometer unit 20 on the select
-line of unit 21) applied to a copy of the tree, ``python3 -m model.bench
+line of unit 21) applied to a copy of the tree, ``python3 -m benches.sim.bench
 --lane-only --workers 1`` at tt gives dac_monotonic 0 and dac_step_max_ppm
 4837, from a step back of 11.5 uA (7 LSB) at code 160. That run took 26
 CPU minutes and 28 minutes of wall time.
@@ -581,13 +581,13 @@ cut the window at the run's 2 ps time points. Over a whole period a gate
 load draws no net charge, so the result was the current of the two
 falling edges lost at the window's ends: 0.40 fF at tt, where the pin
 draws 0.895 fC across a 0.70 V rising edge, 1.28 fF (schematic,
-``model.blocks.clock_load`` at tt). The charge is now taken from the middle
+``benches.sim.blocks.clock_load`` at tt). The charge is now taken from the middle
 of the low phase to the middle of the high phase with interpolated ends,
 and divided by the clock's swing over that window. A charge that is not
 positive fails the run. The ring frequency hardly depends on the load,
 because the clock buffers stand between it and the ring: a direct run at
 band 2, code 35 gave 3.998397 GHz with 0.40 fF and 3.998404 GHz with
-1.28 fF (schematic, ``model.blocks.direct_frequency`` at tt).
+1.28 fF (schematic, ``benches.sim.blocks.direct_frequency`` at tt).
 
 Front end without the input wires
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -596,7 +596,7 @@ The front end deck of the pulse response carried the wires on sip and sin
 but not those on padp, padn, vct, bufip and bufin that the top level
 places. They are now in the deck in the top level's form. The model eye
 at tt moved from 377.09 mV / 0.9375 UI to 376.59 mV / 0.9355 UI
-(``model.blocks.front_pulse`` at tt with the lane bench's cells, then
+(``benches.sim.blocks.front_pulse`` at tt with the lane bench's cells, then
 ``model.pulse.deterministic_eye``).
 
 Waveform values that are not numbers

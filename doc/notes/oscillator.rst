@@ -254,7 +254,7 @@ by 0.3 % with the larger input load (same bench).
 
 The bench ``benches/dac_mismatch.py`` gives every transistor of the bias
 block, the band source and the DAC its own DELVTRAND, drawn with a sigma of
-12 mV/√nfin from fixed seeds 1 to 4 (``model/mismatch.py``), the same at
+12 mV/√nfin from fixed seeds 1 to 4 (``benches/sim/mismatch.py``), the same at
 every corner. The results of 16.2 come from that first bench; section 16.3
 adds the charge pump and eight seeds. The bias block is included because its ib_band and ib_dac
 mirrors set the band step and the LSB. Each seed's three blocks feed their
@@ -1271,7 +1271,7 @@ be the same lag. Not fixed in this run.
 A first check of the holds did not cure it. With every thermometer step
 held 1.5 ns instead of 0.6 ns and every binary step 0.5 ns instead of
 0.3 ns, the model bench at ss gave 256 ppm instead of 261
-(``SIGNOFF_CORNER=ss python3 -m model.bench --workers 8`` on a scratch copy
+(``SIGNOFF_CORNER=ss python3 -m benches.sim.bench --workers 8`` on a scratch copy
 with those holds, model from schematic block runs), so the lag of the count
 explains only a few ppm. The error runs across each band's DAC range, about
 -220 to -320 ppm from code 0 to code 255, which is about 0.25 % of the
@@ -1327,7 +1327,7 @@ stairs (model notes, section 2). Read that way, the CI run's own sources
 and direct transients with new stairs gave 70, 63 and 54 ppm at ss, tt and
 ff, from 261, 196 and 186. The model bench on the changed tree gave
 69.7, 63.0 and 54.0 ppm at ss, tt and ff (``SIGNOFF_CORNER=ss python3 -m
-model.bench --workers 3``, schematic block runs), with Kp 639, 694 and
+benches.sim.bench --workers 3``, schematic block runs), with Kp 639, 694 and
 736 ppm against 638, 693 and 735 before, and the clean-clone CI run at
 0bf99a6 gave the same figures. The longer holds cost about a third more
 of each staircase run.
@@ -1395,7 +1395,7 @@ of the merged cells (schematic).
      - 55.6 / 46.1 / 36.6 at vring 0.38 / 0.39 / 0.40 V
      - 
 
-At ff the model bench (``SIGNOFF_CORNER=ff python3 -m model.bench
+At ff the model bench (``SIGNOFF_CORNER=ff python3 -m benches.sim.bench
 --workers 3``) gave a monotonic table with a largest step of 678 ppm
 (702 before), a cover of 3.236 to 4.846 GHz, a table error against the
 direct transients of 83.9 ppm (54.0 before, against 250), Kp 736 ppm

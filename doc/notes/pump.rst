@@ -95,8 +95,8 @@ pumps and the rest current of about 110 uA at tt are unchanged.
 
 The table below gives Kp from the model's pump run (bias block, at the
 ring's VRING) times the ring's gain at 4 GHz, before and after the change
-(``/tmp/kp/pump_kp.py`` around ``model.blocks.pump`` and
-``model.blocks.ring_curves``, model from schematic block runs).
+(``/tmp/kp/pump_kp.py`` around ``benches.sim.blocks.pump`` and
+``benches.sim.blocks.ring_curves``, model from schematic block runs).
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ the step rises from 1.8 to 4.5 % at ss 0 C and from 4.9 to 6.2 % at
 ff 105 C.
 
 The whole model bench was run at ff only (``SIGNOFF_CORNER=ff python3 -m
-model.bench --workers 2``, model from schematic block runs): Kp 728 ppm,
+benches.sim.bench --workers 2``, model from schematic block runs): Kp 728 ppm,
 drift 0.040 UI with no errors, training 23.4 us and timing margin 0.62 UI,
 against 843 ppm, 0.047 UI, 23.2 us and 0.60 UI in the datasheet's
 sign-off run of the old cell.
@@ -230,9 +230,9 @@ With the ideal sink the pump's own share is 6, 15 and 6 ppm per mV of a
 2 mA ring at tt, ss and ff. The rest of the bias-block figure is the bias
 block's ib_cp, which is being reworked.
 
-Kp below is the ring current per net vote from ``model.blocks.pump`` (bias
+Kp below is the ring current per net vote from ``benches.sim.blocks.pump`` (bias
 block, vring at the ring's level at 4 GHz) times the ring's gain at 4 GHz
-from ``model.blocks.ring_curves`` (bands 1 and 2, codes 0, 128 and 255)
+from ``benches.sim.blocks.ring_curves`` (bands 1 and 2, codes 0, 128 and 255)
 at each setting, both schematic. The crossed settings take the ring's gain
 of their device corner, since the ring core holds no resistor. At ff with
 105 C and 0.665 V no band reaches 4 GHz, so the gain is read at the lowest
@@ -291,7 +291,7 @@ frequency, 4.066 GHz. The "before" figures are those of the review.
      - 136
 
 The whole model bench was run at ff on the new cell (``SIGNOFF_CORNER=ff
-python3 -m model.bench --workers 2``, model from schematic block runs):
+python3 -m benches.sim.bench --workers 2``, model from schematic block runs):
 Kp 781 ppm, RP·CR 2.17 UI, drift 0.047 UI with no errors, training
 23.6 us and timing margin 0.62 UI. The lane bench and its free run were
 not run, nor the model bench at other settings.
@@ -393,7 +393,7 @@ Pump run's operating point fails with a 1 Mohm start resistor
 -------------------------------------------------------------
 
 With Rpc_start at 1 Mohm the model's pump deck failed its first operating
-point at tt under ``option gminsteps=50`` (``model.blocks.pump``,
+point at tt under ``option gminsteps=50`` (``benches.sim.blocks.pump``,
 schematic). The start resistor is 200 kohm, which also converges there.
 
 Kp low with the passives crossed at ss
@@ -465,7 +465,7 @@ and unit mirrors, the cascodes of the reference) are near 1 % each and would
 need about four times their area again.
 
 Kp per net vote with the new sizes is given in the following table
-(``model.blocks.pump`` slope times the ring gain of ``model.blocks.ring_curves``,
+(``benches.sim.blocks.pump`` slope times the ring gain of ``benches.sim.blocks.ring_curves``,
 schematic).
 
 ==============================  ========

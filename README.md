@@ -140,7 +140,8 @@ stepped by 5 mV at checked bit 40 ("Lane with a supply step").
 | `cells/` | one SPICE subcircuit a block, and the top level `rx_lane` |
 | `rtl/` | the logic, synthesisable SystemVerilog, top `rx_logic` |
 | `benches/` | the model and lane benches (`lane.py`), the sampler mismatch bench, the DAC bench, the start-up deck, the package pair, block testbenches in `benches/blocks/`, the logic bench in `benches/logic/` |
-| `model/` | channel, transmitter, PRBS, the model's block runs, oscillator table, eyes and loop, mismatch, and the eye, bit and energy measurements |
+| `benches/sim/` | what the benches share: the ngspice runner, the block runs, the model bench's assembly and the mismatch seeding |
+| `model/` | the model's equations: channel, transmitter, PRBS, pulse response, deterministic and statistical eyes, oscillator table and loop, and the eye, bit, energy and polarity measurements |
 | `tests/` | tests of the model and the measurements; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, review table, design notes and plots |
