@@ -198,7 +198,7 @@ Section 10 gives its figures.
 --------
 
 The model (``model/``) is built at each corner from block simulations made
-at that corner: the band and DAC currents into VRING, the ring's F(I) and
+at that corner (``benches/sim/``): the band and DAC currents into VRING, the ring's F(I) and
 VRING(I), direct transients of the loaded oscillator, the charge pump and
 transconductor, the retimer and detector latency, the front end's pulse
 response, the eight samplers' offsets under the lane's mismatch seeds, their
