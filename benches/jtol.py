@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 
 from model import jtol  # noqa: E402
 from model.loop import LoopParams  # noqa: E402
-from model.bench import lock_point  # noqa: E402
+from model.oscillator import lock_point  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 ASSUMPTIONS = (

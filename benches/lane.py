@@ -542,12 +542,12 @@ def run_model(folder, plot=None, bathtub=None, refless_plot=None):
     found = model_bench.run(folder, corner, header, spice.netlist_lines(CELLS))
     for name, value in model_bench.figures(found):
         print(f"{name} = {value:.6g}")
-    if bathtub:
-        # --bathtub without a path puts it in the run folder
-        path = folder / "bathtub.png" if bathtub is True else bathtub
-        with step(f"bathtub plot into {path}"):
-            model_bench.bathtub_plot(path, found)
-    # every run keeps its own plot, from which the documents take theirs
+    # every run keeps its own plots, from which the documents take theirs
+    if "bathtub" not in found:
+        raise BenchError("no statistical eye to plot")
+    path = folder / "bathtub.png" if bathtub in (None, True) else bathtub
+    with step(f"bathtub plot into {path}"):
+        model_bench.bathtub_plot(path, found)
     if found.get("training") is None:
         raise BenchError("no training to plot")
     path = plot or folder / "training.png"

@@ -214,6 +214,16 @@ def step_mean_ppm(table):
     return float(np.mean(steps_ppm(table)))
 
 
+def lock_point(table):
+    """Band and code nearest 4 GHz, in the band where that code is most central."""
+    choices = []
+    for band in range(4):
+        code = int(np.argmin(np.abs(table[band] - TARGET_HZ)))
+        choices.append((abs(table[band, code] / TARGET_HZ - 1) > 1e-3, abs(code - 128), band, code))
+    _, _, band, code = min(choices)
+    return band, code
+
+
 def cover(table, target=TARGET_HZ):
     """The connected part of the bands' union that holds the target.
 

@@ -72,11 +72,12 @@ def test_model_part_without_the_supply_point_prints_nothing(monkeypatch, tmp_pat
     assert captured.err.splitlines()[-1].startswith("model: the supply sensitivity comes without its supply_band")
 
 
-def test_bathtub_is_drawn_only_when_asked_and_where_asked(monkeypatch, tmp_path, capsys):
+def test_bathtub_is_drawn_in_the_run_folder_unless_sent_elsewhere(monkeypatch, tmp_path, capsys):
     fake_model(monkeypatch, model_result())
     monkeypatch.setattr(lane.sys, "argv", ["lane.py", "model", "--out", str(tmp_path)])
     lane.main()
-    assert not (tmp_path / "bathtub.png").exists()
+    assert (tmp_path / "bathtub.png").is_file()
+    (tmp_path / "bathtub.png").unlink()
     elsewhere = tmp_path / "elsewhere.png"
     monkeypatch.setattr(lane.sys, "argv", ["lane.py", "model", "--out", str(tmp_path), "--bathtub", str(elsewhere)])
     lane.main()

@@ -14,8 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from benches.sim import blocks, spice
-from model import oscillator, statistical
+from model import jtol, oscillator, statistical
 from model.loop import LaneModel, LoopParams, VoteCounter
+from model.oscillator import lock_point
 from model.prbs import PERIOD, prbs7
 from model.pulse import deterministic_eye
 from model.tx import UI
@@ -31,6 +32,8 @@ TRAIN_PPM = [5000.0, -5000.0, 0.0]
 DRIFT_BITS = 64
 DRIFT_LOCK_PERIODS = 40       # PRBS7 periods before the identical bits
 DITHER_WORDS = 2000
+JTOL_HZ = 2e7                 # the mask's flat part, where the loop no longer tracks
+JTOL_PPM = [0.0, 5000.0, -5000.0]
 
 # Pull-in search: the plan's budget first, then up or down on the grid
 PULL_IN_BUDGET_PPM = 7000
@@ -62,7 +65,7 @@ FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz
            "train_us", "drift_ui", "drift_errors", "drift_extreme_ui", "drift_extreme_errors", "margin_ui",
            "kp_ppm", "supply_up_ppm_per_mv", "supply_down_ppm_per_mv", "supply_ppm_per_mv",
            "supply_band", "supply_code", "supply_up_before_ghz", "supply_down_before_ghz",
-           "pull_in_ppm", "refless_train_us"]
+           "pull_in_ppm", "refless_train_us", "jtol_20mhz_uipp"]
 # The supply row's figure is printed only with the operating point it was measured at
 SUPPLY_POINT = ["supply_band", "supply_code", "supply_up_before_ghz", "supply_down_before_ghz"]
 
@@ -290,14 +293,6 @@ def stairs_lock_point(steps, frequency):
     return lock_point(estimate)
 
 
-def lock_point(table):
-    """Band and code nearest 4 GHz, in the band where that code is most central."""
-    choices = []
-    for band in range(4):
-        code = int(np.argmin(np.abs(table[band] - TARGET_HZ)))
-        choices.append((abs(table[band, code] / TARGET_HZ - 1) > 1e-3, abs(code - 128), band, code))
-    _, _, band, code = min(choices)
-    return band, code
 
 
 # --------------------------------------------------------------------------
@@ -434,6 +429,17 @@ def dither(params, seed=1):
             phases.append(lane.positions - 0.5 - (np.arange(16) + 16 * word))
     phases = np.concatenate(phases)
     return float(np.ptp(phases)), float(np.mean(phases) - np.round(np.mean(phases)))
+
+
+def jitter_point(params, bathtub, path):
+    """Jitter tolerance at JTOL_HZ at each offset of JTOL_PPM, the worst as jtol_20mhz_uipp,
+    with every run recorded at path."""
+    band, _ = lock_point(params.f_table)
+    points = [jtol.tolerance(params, bathtub, offset, JTOL_HZ, band=band) for offset in JTOL_PPM]
+    worst = jtol.worst_tolerance(points)
+    Path(path).write_text(json.dumps(points, indent=1) + "\n")
+    return {"jtol_20mhz_uipp": worst["tolerance_uipp"], "jtol_20mhz_offset_ppm": worst["offset_ppm"],
+            "jtol_20mhz_capped": worst["capped"]}
 
 
 # --------------------------------------------------------------------------
@@ -665,6 +671,10 @@ def _run(folder, corner, header, netlist_lines, lane_only, workers):
                        "margin_ui": found["margin_ui"], "stat_width_ui": found["width_ui"],
                        "stat_height_mv": found["height_v"] * 1e3, "bathtub": (found["phase"], found["rate"]),
                        "bathtub_sampling_ui": found["sampling_ui"]})
+        bathtub = jtol.Bathtub(found["phase"], found["rate"], found["sampling_ui"])
+        bathtub.to_json(folder / "statistical_eye.json")
+        with step("jitter tolerance at 20 MHz"):
+            result.update(jitter_point(params, bathtub, folder / "jtol_20mhz.json"))
 
     with step("training (logic in Icarus)"):
         trained = training(params, folder, lane_only)
