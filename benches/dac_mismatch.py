@@ -857,11 +857,23 @@ def document(sections, path):
     Path(path).write_text("\n".join(head) + "\n" + "\n".join(parts))
 
 
+def chosen_seeds(count, only=None):
+    """Seeds 1 to count, or the seeds of only in the order given."""
+    if not only:
+        if count < 1:
+            raise BenchError("the run needs at least one seed")
+        return list(range(1, count + 1))
+    if any(seed < 1 for seed in only) or len(set(only)) != len(only):
+        raise BenchError(f"seeds {only} must be distinct and at least 1")
+    return list(only)
+
+
 def main():
     parser = argparse.ArgumentParser(description="DAC steps, cover and Kp under seeded mismatch at the corner "
                                                  "that signoff gives")
     parser.add_argument("--out", help="run folder when signoff gives none")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="fixed seeds 1 to N")
+    parser.add_argument("--only", type=int, nargs="+", metavar="SEED", help="these seeds instead of 1 to N")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     parser.add_argument("--table", help="reST section of this corner's figures")
     parser.add_argument("--document", nargs="+", metavar=("PATH", "SECTION"),
@@ -874,12 +886,14 @@ def main():
             print(f"dac_mismatch: {error}", file=sys.stderr)
             sys.exit(1)
         return
-    if arguments.seeds < 1:
-        parser.error("--seeds must be at least 1")
+    try:
+        seeds = chosen_seeds(arguments.seeds, arguments.only)
+    except BenchError as error:
+        parser.error(str(error))
     corner = spice.corner_from_environment()
     folder = spice.run_folder("dac_mismatch", corner["name"], arguments.out)
     try:
-        found, rows = run_bench(folder, range(1, arguments.seeds + 1), arguments.workers)
+        found, rows = run_bench(folder, seeds, arguments.workers)
     except (spice.SpiceError, blocks.BlockError, mismatch.MismatchError, BenchError) as error:
         print(f"dac_mismatch: {error}", file=sys.stderr)
         if arguments.table:

@@ -624,3 +624,14 @@ def test_failed_count_is_tried_again_on_a_finer_step(monkeypatch, tmp_path):
     assert len(decks) == 2
     assert f" 0 {bench.MAX_STEP}\n" in decks[0] and f" 0 {bench.RETRY_STEP}\n" in decks[1]
     assert (tmp_path / "count" / f"count_{bench.MAX_STEP}.log").is_file()
+
+
+def test_chosen_seeds_by_count_or_by_name():
+    assert bench.chosen_seeds(3) == [1, 2, 3]
+    assert bench.chosen_seeds(64, [31, 28]) == [31, 28]
+
+
+@pytest.mark.parametrize("count, only", [(0, None), (8, [0, 28]), (8, [28, 28]), (8, [-3])])
+def test_bad_seed_choices_fail(count, only):
+    with pytest.raises(bench.BenchError):
+        bench.chosen_seeds(count, only)
