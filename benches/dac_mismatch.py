@@ -53,12 +53,12 @@ VOTES = tuple(range(-4, 5))
 # A full count of the 256 codes costs 50 to 95 CPU seconds a seed.
 # The units are steered and never switched off, and VRING is held, so the
 # cells meet only at the held node and the bias gate. Each seed therefore
-# counts the 32 thermometer levels at binary code 0 and the eight binary
-# codes at levels 0 and 31, and every code is formed as a sum, at about a
-# quarter of the cost. The binary codes at level 31 read up to 0.02 LSB
-# (tt) and 0.04 LSB (ss) below those at level 0, so the sums take them on
-# a line between the two levels, and two groups further apart than
-# SUPERPOSITION_LSB fail the run.
+# counts the thermometer levels at binary code 0 and the binary codes at
+# the lowest and highest level, and every code is formed as a sum, at
+# about a quarter of the cost. The binary codes at the highest level read
+# up to 0.02 LSB (tt) and 0.04 LSB (ss) below those at level 0 with 8-LSB
+# units, so the sums take them on a line between the two levels, and two
+# groups further apart than SUPERPOSITION_LSB fail the run.
 SUPERPOSITION_LSB = 0.1
 
 # The count runs at band 3 from the operating point, and the other bands
@@ -78,8 +78,10 @@ MAX_STEP = "20p"
 # just after a thermometer step (8.43, 8.43 and 15.03 ns) on the 20 ps
 # ceiling, and ran through on a 5 ps one at 2.5 times the CPU time.
 RETRY_STEP = "5p"
-BINARY_GRAY = tuple(blocks.gray(index) for index in range(1, 8))
-CHECKED_LEVEL = 31
+BINARY_BITS = blocks.BINARY_BITS
+LEVELS = 256 >> BINARY_BITS
+BINARY_GRAY = tuple(blocks.gray(index) for index in range(1, 1 << BINARY_BITS))
+CHECKED_LEVEL = LEVELS - 1
 
 # The ring's gain comes from a staircase of the loaded ring fed by the
 # nominal sources at the ends of band 0, and with a bench current beside
@@ -133,7 +135,7 @@ def schedule():
     in exactly one band or code bit.
     """
     states = [("level", COUNT_BAND, 0, 0, THERMOMETER_HOLD)]
-    for index in range(32):
+    for index in range(LEVELS):
         level = blocks.gray(index)
         if index:
             states.append(("level", COUNT_BAND, level, 0, THERMOMETER_HOLD))
@@ -147,7 +149,7 @@ def schedule():
 def check_schedule(states):
     previous = None
     for kind, band, level, binary, hold in states:
-        word = (band << 8) | (level << 3) | binary
+        word = (band << 8) | (level << BINARY_BITS) | binary
         if previous is not None and bin(word ^ previous).count("1") != 1:
             raise BenchError(f"count state {kind} {band} {level} {binary} changes more than one bit")
         previous = word
@@ -236,7 +238,7 @@ def count_deck(header, seeds, devices, max_step=MAX_STEP):
     states = check_schedule(schedule())
     starts, holds = timing(states)
     bands = [band for _, band, _, _, _ in states]
-    codes = [(level << 3) | binary for _, _, level, binary, _ in states]
+    codes = [(level << BINARY_BITS) | binary for _, _, level, binary, _ in states]
     band_lines = bit_sources("band", bands, 2, starts, BAND_EDGE)
     code_lines = bit_sources("code", codes, 8, starts, CODE_EDGE)
     wired = " ".join(f"code{bit}" for bit in range(7, -1, -1))
@@ -390,8 +392,8 @@ def superposed(held, states=None):
         raise BenchError(f"{held.size} readings for a schedule of {len(states)} states")
     starts, holds = timing(states)
     read_at = starts + np.mean(blocks.SOURCE_SAMPLE) * holds
-    levels = np.full(32, np.nan)
-    level_at = np.full(32, np.nan)
+    levels = np.full(LEVELS, np.nan)
+    level_at = np.full(LEVELS, np.nan)
     bands = np.full(4, np.nan)
     bands[COUNT_BAND] = 0.0
     groups = {}
@@ -402,11 +404,11 @@ def superposed(held, states=None):
             groups.setdefault(level, []).append((binary, value, time))
         elif kind == "close":
             closing = groups.get(level, [])
-            if np.isnan(levels[level]) or len(closing) != 7:
+            if np.isnan(levels[level]) or len(closing) != len(BINARY_GRAY):
                 raise BenchError(f"binary group at level {level} is incomplete")
             times = np.array([time for _, _, time in closing])
             base = np.interp(times, [level_at[level], time], [levels[level], value])
-            group = np.zeros(8)
+            group = np.zeros(1 << BINARY_BITS)
             group[[binary for binary, _, _ in closing]] = [value for _, value, _ in closing] - base
             groups[level] = group
         else:
@@ -415,7 +417,7 @@ def superposed(held, states=None):
     if np.any(np.isnan(levels)) or np.any(np.isnan(bands)) or complete != [0, CHECKED_LEVEL]:
         raise BenchError("the schedule misses a level, a band or a binary group")
     low, high = groups[0], groups[CHECKED_LEVEL]
-    binary = low + np.outer(np.arange(32) / CHECKED_LEVEL, high - low)
+    binary = low + np.outer(np.arange(LEVELS) / CHECKED_LEVEL, high - low)
     codes = (levels[:, None] + binary).reshape(256)
     return codes[None, :] + bands[:, None], float(np.max(np.abs(high - low)))
 

@@ -48,7 +48,7 @@ def step_ppm(low, high):
 def test_schedule_switches_one_bit_a_state():
     states = bench.check_schedule(bench.schedule())
     assert states[0][:4] == ("level", 3, 0, 0)
-    assert sorted(state[2] for state in states if state[0] == "level") == list(range(32))
+    assert sorted(state[2] for state in states if state[0] == "level") == list(range(bench.LEVELS))
     assert all(state[1] == 3 for state in states if state[0] != "band")
     assert [state[1] for state in states if state[0] == "band"] == [2, 0, 1]
     groups = [state[2] for state in states if state[0] == "close"]
@@ -140,9 +140,10 @@ def cell_readings(levels, binary, bands, drift=0.0, second=None):
 
 def known_cells():
     generator = np.random.default_rng(5)
-    units = 8 * LSB * (1 + 0.05 * generator.standard_normal(31))
+    size = 1 << bench.BINARY_BITS
+    units = size * LSB * (1 + 0.05 * generator.standard_normal(bench.LEVELS - 1))
     levels = BASE + np.concatenate([[0.0], np.cumsum(units)])
-    binary = np.array([0, 1, 2, 3, 4, 5, 6, 7]) * LSB * 1.02
+    binary = np.arange(size) * LSB * 1.02
     bands = np.array([0.0, BAND, 2 * BAND, 3 * BAND])
     return levels, binary, bands
 
@@ -166,12 +167,13 @@ def test_settling_within_a_group_is_taken_out():
 def test_groups_that_differ_are_reported_and_taken_on_a_line():
     levels, binary, bands = known_cells()
     second = binary.copy()
-    second[5] += 0.1 * LSB
+    size, top = 1 << bench.BINARY_BITS, bench.CHECKED_LEVEL
+    second[size - 1] += 0.1 * LSB
     found, disagreement = bench.superposed(cell_readings(levels, binary, bands, second=second))
     assert disagreement == pytest.approx(0.1 * LSB)
-    for level, share in ((0, 0.0), (31, 1.0), (10, 10 / 31)):
-        step = found[0, 8 * level + 5] - found[0, 8 * level + 4]
-        assert step == pytest.approx(binary[5] - binary[4] + share * 0.1 * LSB)
+    for level, share in ((0, 0.0), (top, 1.0), (10, 10 / top)):
+        step = found[0, size * level + size - 1] - found[0, size * level + size - 2]
+        assert step == pytest.approx(binary[size - 1] - binary[size - 2] + share * 0.1 * LSB)
 
 
 @pytest.mark.parametrize("cut", ["short", "nan"])
