@@ -1421,7 +1421,115 @@ monotonic at tt, ss and ff, with largest steps of 930, 773 and 1015 ppm.
 The seeds that miss (2, 7 and 8 of 64) miss on Kp, and one at ff also on
 the step.
 
-18.7 Deeper band-source stacks against the supply (not kept)
+18.7 DAC step under mismatch at ff: 6 + 2 segmentation (third attempt, not kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` on the six-high cells of 18.6 gave a step over 1000 ppm
+at ff on seeds 28 (1025.2 ppm) and 31 (1002.7 ppm). Seeds 1 to 31 were run
+again on those cells (``SIGNOFF_CORNER=ff python3 benches/dac_mismatch.py
+--seeds 31 --workers 2``, cells of 1663b02, schematic), and the tables of
+every seed were read back for the analysis below.
+
+Both misses lie in band 0 at a carry, where the three binary cells turn off
+and the next 8-LSB unit turns on. The table lists the worst steps.
+
+.. list-table:: Largest steps at ff, seeds 1 to 31, cells of 1663b02 (schematic)
+   :header-rows: 1
+
+   * - Seed
+     - Step (ppm)
+     - Band, code
+     - Step (LSB of the seed)
+     - Nominal step there (ppm)
+   * - 28
+     - 1025.2
+     - 0, 63 to 64
+     - 1.588
+     - 648
+   * - 31
+     - 1002.7
+     - 0, 47 to 48
+     - 1.505
+     - 658
+   * - 11
+     - 952.9
+     - 0, 39 to 40
+     - 1.426
+     - 665
+   * - 3
+     - 936.8
+     - 0, 79 to 80
+     - 1.463
+     - 638
+
+The nominal LSB is 1.474 uA and a 1-LSB step at band 0 code 0 is 689 ppm,
+with the ring's exponent at 0.73 at the low end of the staircase and
+1.42 mA of source current there. Band 1 code 0 gives 558 ppm per LSB. The
+seeds' LSB over their band-0 current lies within 2.5 % of nominal (seed 28
++0.5 %, seed 31 +1.7 %), so the ratio of LSB to ring current adds little.
+The excess is the carry itself: over the seeds the carry steps have a
+sigma of 0.198 LSB and reach 1.588 LSB, against 0.077 LSB and 1.194 LSB for
+the other steps. A carry step carries the error of one 8-LSB unit against
+the sum of the 1, 2 and 4-LSB cells, and the unit's own stack dominates it.
+The run gave a largest step of 1025 ppm, cover 3.300 to 4.670 GHz and Kp
+613 to 829 ppm, with 5 of 31 seeds missing (two on the step, the rest on
+Kp). The nominal 255 LSB over the band step was 1.27 and the smallest over
+the seeds 1.21.
+
+A smaller LSB or a higher band-0 bottom would cut every step at the low
+end, but the LSB is held by the band overlap of at least 1.25 (1.25 at ff
+in the DAC bench) and the bottom by the cover margin. The error at a carry
+is set by the size of the unit that switches, so the attempt halved the
+unit rather than resizing its devices: six thermometer bits (63 units of
+4 LSB, 16 fins, six in series) and two binary bits (1 and 2 LSB), at the
+same density, with the same reference, switches scaled to the stacks and
+the same total of source fins. The row decoder takes code7 to code5 and
+the column decoder code4 to code2, built from the gates of the 5 + 3
+decoder. The estimate from the own-stack sigma of 18.6 was a carry sigma
+of about 0.13 LSB instead of 0.19. The count's holds take a thermometer
+step every four codes, so the sources run grows from 194 to about 211 ns.
+
+The decoder was checked by a logic evaluation of the netlist for all 256
+codes (units 1 to code >> 2 on, and no other). The DAC bench at ff
+(``SIGNOFF_CORNER=ff python3 benches/dac.py``, schematic) did not finish.
+It stopped with a time step too small at node ibias 33 ps after the step
+from code 84 to 92, where units 22 and 23 switch together. The mismatch
+bench at ff on seeds 1 to 31 (same command with three workers) was not
+complete at the decision time. Of its count decks, 16 had to be rerun on
+the 5 ps step ceiling, and many of their operating points failed before
+they converged. The nominal and 29 seeds that had finished (not seeds 28
+and 31) gave the current steps below, read from the count decks alone,
+since the run had not yet fitted the ring, so they are in LSB and not in
+ppm.
+
+.. list-table:: 6 + 2 DAC at ff, current steps of the finished counts (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - 5 + 3 (1663b02)
+     - 6 + 2
+   * - nominal LSB (uA)
+     - 1.474
+     - 1.474
+   * - largest step over the seeds (LSB of the seed)
+     - 1.588 (seed 28)
+     - 1.388 (seed 3)
+   * - largest step of seed 3 (LSB)
+     - 1.463
+     - 1.388
+
+The largest step in LSB fell by about 0.2 LSB, which at 650 to 690 ppm per
+LSB would be roughly 130 ppm. The segmentation was not kept. The DAC bench
+did not converge at ff, seeds 28 and 31 and the 64-seed run were not run to
+the end, and the model bench at ff was not started, so neither the step
+nor the cover, Kp, headroom, step uniformity and settling were shown on the
+changed cell. The cells are those of 1663b02. The DAC mismatch bench now
+takes its levels and binary groups from the count's number of binary bits,
+and runs chosen seeds with ``--only``. A next try should first find why the
+count of the 6 + 2 cell fails at a double-unit step (a smaller time step
+ceiling, or a Gray count whose thermometer steps move one unit at a time).
+
+18.8 Deeper band-source stacks against the supply (not kept)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The band source carries about 2.2 of the ring's 2.5 mA through two-high
