@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from model.loop import LaneModel, LogicCounter, LoopError
+from model.oscillator import TARGET_HZ
 from model.statistical import TARGET_BER
 
-TARGET_HZ = 4e9
 BIT_RATE = 16e9
 
 # Sinusoidal jitter frequencies and the data's offsets from 16 Gb/s

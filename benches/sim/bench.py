@@ -33,7 +33,6 @@ DRIFT_BITS = 64
 DRIFT_LOCK_PERIODS = 40       # PRBS7 periods before the identical bits
 DITHER_WORDS = 2000
 JTOL_HZ = 2e7                 # the mask's flat part, where the loop no longer tracks
-JTOL_PPM = [0.0, 5000.0, -5000.0]
 
 # Pull-in search: the plan's budget first, then up or down on the grid
 PULL_IN_BUDGET_PPM = 7000
@@ -432,10 +431,10 @@ def dither(params, seed=1):
 
 
 def jitter_point(params, bathtub, path):
-    """Jitter tolerance at JTOL_HZ at each offset of JTOL_PPM, the worst as jtol_20mhz_uipp,
+    """Jitter tolerance at JTOL_HZ at each offset of jtol.OFFSETS_PPM, the worst as jtol_20mhz_uipp,
     with every run recorded at path."""
     band, _ = lock_point(params.f_table)
-    points = [jtol.tolerance(params, bathtub, offset, JTOL_HZ, band=band) for offset in JTOL_PPM]
+    points = [jtol.tolerance(params, bathtub, offset, JTOL_HZ, band=band) for offset in jtol.OFFSETS_PPM]
     worst = jtol.worst_tolerance(points)
     Path(path).write_text(json.dumps(points, indent=1) + "\n")
     return {"jtol_20mhz_uipp": worst["tolerance_uipp"], "jtol_20mhz_offset_ppm": worst["offset_ppm"],
