@@ -70,6 +70,7 @@ def main():
         sys.exit(1)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

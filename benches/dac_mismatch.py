@@ -905,6 +905,7 @@ def main():
     found["ngspice_cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    spice.print_cpu()
     if arguments.table:
         Path(arguments.table).write_text(table_text(corner["name"], found, rows))
 

@@ -41,6 +41,7 @@ set points = 0
 foreach label 035 040 045 050 055
   let txcm = $label/100
   alterparam txcm = $&txcm
+  rusage time
   reset
   op
   let out_cm = (v(outp)+v(outn))/2
@@ -81,6 +82,8 @@ if $sane eq 1 and $points eq 3
   echo "gain_min = $gain_min"
   echo "out_cm_shift_mv = $&shift"
 end
+* ngspice's own analysis time, which a reset clears
+rusage time
 .endc
 
 .end

@@ -989,6 +989,7 @@ def main():
             run_table(folder)
         else:
             run_lane(folder, arguments.plot, arguments.supply_step_mv)
+        spice.print_cpu()
     except (spice.SpiceError, BenchError, EyeError, BitsError, EnergyError, mismatch.MismatchError,
             model_bench.ModelBenchError, blocks.BlockError, oscillator.OscillatorError,
             polarity.PolarityError, LoopError) as error:

@@ -117,5 +117,7 @@ let current_ppm_mv = 1e6*(iring_after/iring_before - 1)/step_mv
 meas tran vring_before avg v(vring) from=$&ta1 to=$&tb1
 meas tran level_before avg v(xbias.level) from=$&ta1 to=$&tb1
 print freq_before_ghz freq_after_ghz step_mv freq_ppm_mv current_ppm_mv vring_before level_before
+* ngspice's own analysis time, which a reset clears
+rusage time
 .endc
 .end

@@ -613,6 +613,7 @@ def main():
     folder = spice.run_folder("sampler", os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
     try:
         run_bench(folder, seeds, max(1, arguments.workers), max(1, arguments.bank))
+        spice.print_cpu()
     except (spice.SpiceError, mismatch.MismatchError, BenchError) as error:
         print(f"sampler: {error}", file=sys.stderr)
         sys.exit(1)

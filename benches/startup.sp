@@ -131,5 +131,7 @@ if full_swing = 0
 end
 let final_ghz = 1e-9/final
 print start_ns final_ghz full_swing
+* ngspice's own analysis time, which a reset clears
+rusage time
 .endc
 .end

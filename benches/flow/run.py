@@ -15,6 +15,9 @@ import time
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH.parents[1]))
+from benches.sim.spice import print_cpu  # noqa: E402
+
 CONFIG = BENCH / "config.mk"
 REPORT_SCRIPT = BENCH / "report.tcl"
 DESIGN_PATH = Path("asap7") / "rx_logic" / "base"
@@ -229,6 +232,7 @@ def main():
     for name in order:
         value = figures[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print_cpu()
     print(f"flow: {time.monotonic() - start:.0f} s wall, {children.ru_utime + children.ru_stime:.0f} s CPU "
           f"in {folder}", file=sys.stderr)
 

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from logic_sim import ROOT, BenchError, build, simulate  # noqa: E402
+from benches.sim.spice import print_cpu  # noqa: E402
 from model.loop import LoopParams  # noqa: E402
 
 WORKERS = 4
@@ -172,6 +173,7 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
     print(f"unknown_outputs = {unknown}")
+    print_cpu()
     return 1 if broken else 0
 
 

@@ -201,6 +201,26 @@ def run(deck_text, folder, name, cpu_s=3600):
     return log
 
 
+# --------------------------------------------------------------------------
+# CPU time of a bench
+# --------------------------------------------------------------------------
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child it has waited for.
+
+    A child's own children count once it has waited for them, so an ngspice
+    run, a simulator under cocotb and a make of the flow all add theirs.
+    """
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu():
+    """The bench's CPU time as its figure cpu_s."""
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+
+
 def values(log):
     """name = number lines of a log, last value of each name."""
     found = {}
