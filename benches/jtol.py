@@ -21,17 +21,21 @@ from model.loop import LoopParams  # noqa: E402
 from model.oscillator import lock_point  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
+SUMMARY_POINTS = 5
 ASSUMPTIONS = (
     "Model estimates: the phase-domain loop model with the logic's counter (model.loop.LogicCounter, "
     "cycle-exact against rx_vote and rx_walk_counter), built from schematic block runs at each corner. "
-    "A point passes when the lane neither slips nor errs over the judged bits (at least {bits} after "
-    "{settle} bits of settling, or four jitter periods) and the statistical eye's error rate at the "
-    "loop's phases averages at most 1e-12; that eye holds the channel's ISI, 1 mV rms noise at the "
-    "samplers and 0.01 UI rms random jitter. The ring adds {noise:.4f} UI rms of white frequency "
-    "noise a UI: the feed's current noise at tt (feed_noise_tb, schematic) and an estimate for the "
-    "ring's own devices, taken alike at every corner. Samplers are untrimmed (offsets as simulated). "
-    "Amplitudes are searched from the mask by doubling or halving and then {halvings} halvings of "
-    "the ratio, up to {cap} UIpp.")
+    "A run passes when the lane neither slips nor errs over its judged bits and the statistical eye's error "
+    "rate at the loop's phases averages at most 1e-12. A run judges {bits} bits after {settle} bits of "
+    "settling, or four jitter periods where that is longer, so a pass rests on the estimate and not on a "
+    "count of 1e6 bits. The statistical eye holds the channel's ISI, 1 mV rms noise at the samplers and "
+    "0.01 UI rms random jitter. The ring adds {noise:.4f} UI rms of white frequency noise a UI, from the "
+    "feed's current noise at tt (feed_noise_tb, schematic) and an estimate for the ring's own devices, taken "
+    "alike at every corner. Samplers are untrimmed (offsets as simulated). An amplitude passes when it passes "
+    "on each of {seeds} seeds. Amplitudes lie on a grid of {steps} steps an octave through the mask, up to "
+    "{cap} UIpp, and the search walks it one step at a time from the mask, up while amplitudes pass or down "
+    "until one passes. The tolerance is the last amplitude passed below the first that failed, so no "
+    "amplitude tried below it failed.")
 
 
 # --------------------------------------------------------------------------
@@ -64,7 +68,7 @@ def model_run(corner, folder):
 def point_task(task):
     corner, folder, offset, frequency = task
     params, bathtub, band = model_inputs(folder)
-    found = jtol.tolerance(params, bathtub, offset, frequency, band=band)
+    found = jtol.tolerance(params, bathtub, offset, frequency, band=band, octave_steps=jtol.SWEEP_OCTAVE_STEPS)
     return corner, "point", found
 
 
@@ -87,9 +91,11 @@ def sweep(folders, jobs, frequencies, offsets, track=True):
             corner, kind, found = future.result()
             if kind == "point":
                 result[corner]["points"].append(found)
+                failing = found["first_failing_uipp"]
                 print(f"jtol: {corner} {found['offset_ppm']:+.0f} ppm {found['freq_hz'] / 1e6:g} MHz: "
                       f"{found['tolerance_uipp']:.3f} UIpp{' or more' if found['capped'] else ''} "
-                      f"(mask {found['mask_uipp']:.3g})", file=sys.stderr)
+                      f"(mask {found['mask_uipp']:.3g}, first failure "
+                      f"{'none' if failing is None else f'{failing:.3f}'})", file=sys.stderr)
             else:
                 result[corner]["tracked"].append(found)
                 print(f"jtol: {corner} tracked {found['tracked_ppm']:+.0f} ppm", file=sys.stderr)
@@ -107,13 +113,14 @@ def record(result, commit, sources):
         corners[corner] = {
             "model_run": sources[corner],
             "points": [{name: point[name] for name in ("offset_ppm", "freq_hz", "tolerance_uipp", "mask_uipp",
-                                                       "capped", "floored", "bits")}
+                                                       "ratio", "first_failing_uipp", "capped", "floored",
+                                                       "bits", "seeds", "octave_steps")}
                        for point in sorted(found["points"], key=lambda p: (p["offset_ppm"], p["freq_hz"]))],
             "tracked_ppm": tracked,
             "tracked_capped": [run["capped"] for run in sorted(found["tracked"], key=lambda r: r["tracked_ppm"])]}
     frequencies = sorted({point["freq_hz"] for found in result.values() for point in found["points"]})
     text = ASSUMPTIONS.format(bits=jtol.MEASURE_BITS, settle=jtol.SETTLE_BITS, noise=jtol.RING_NOISE_UI,
-                              halvings=jtol.SEARCH_HALVINGS, cap=jtol.SEARCH_CAP_UIPP)
+                              seeds=len(jtol.SEEDS), steps=jtol.SWEEP_OCTAVE_STEPS, cap=f"{jtol.SEARCH_CAP_UIPP:g}")
     return {"commit": commit, "source": "model", "assumptions": {"text": text},
             "mask": [[frequency, float(jtol.mask_uipp(frequency))] for frequency in frequencies],
             "corners": corners}
@@ -154,6 +161,19 @@ def plot(path, recorded):
     Image.open(path).convert("RGB").quantize(colors=16).save(path, optimize=True)
 
 
+def summary(recorded):
+    """Each corner's points against the mask, worst first, and the bits judged."""
+    lines = [f"judged bits: {jtol.MEASURE_BITS} a run after {jtol.SETTLE_BITS} of settling (or four jitter "
+             f"periods), on each of seeds {', '.join(str(seed) for seed in jtol.SEEDS)}"]
+    for corner, found in recorded["corners"].items():
+        lines.append(f"{corner}: tracked {found['tracked_ppm']} ppm, worst against the mask first:")
+        for point in jtol.ranked(found["points"])[:SUMMARY_POINTS]:
+            lines.append(f"  {point['ratio']:6.3f} of the mask  {point['tolerance_uipp']:7.3f} UIpp"
+                         f"{' or more' if point['capped'] else ''} at {point['freq_hz'] / 1e6:g} MHz "
+                         f"{point['offset_ppm']:+.0f} ppm (mask {point['mask_uipp']:.3g})")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description="jitter tolerance and tracked offset on the model")
     parser.add_argument("--model-runs", default="build/signoff/lane/spec/model",
@@ -190,11 +210,8 @@ def main():
     recorded = record(result, arguments.commit, sources)
     (out / "jtol.json").write_text(json.dumps(recorded, indent=1) + "\n")
     plot(out / "jtol.png", recorded)
-    for corner, found in recorded["corners"].items():
-        worst = jtol.worst_tolerance([point | {"margin": point["tolerance_uipp"] / point["mask_uipp"]}
-                                      for point in found["points"]])
-        print(f"{corner}: least tolerance {worst['tolerance_uipp']:.3f} UIpp at {worst['freq_hz'] / 1e6:g} MHz "
-              f"{worst['offset_ppm']:+.0f} ppm; tracked {found['tracked_ppm']} ppm")
+    for line in summary(recorded):
+        print(line)
     return 0
 
 

@@ -25,11 +25,15 @@ MEASURE_BITS = 98304
 PERIODS = 4
 TRACK_BITS = 1_000_000
 
-# Amplitude search: from the mask up or down by doubling, then halving the
-# ratio of the pass and fail amplitudes, up to CAP_UIPP
+# Amplitude grid: the mask times 2^(k / steps) for whole k, from SEARCH_FLOOR_UIPP
+# up to SEARCH_CAP_UIPP, walked one step at a time from the mask on every seed.
+# The model bench's 20 MHz row walks the coarser grid, because it runs at
+# every corner in CI and every step costs three runs.
+SWEEP_OCTAVE_STEPS = 8
+POINT_OCTAVE_STEPS = 2
+SEEDS = (1, 2, 3)
 SEARCH_CAP_UIPP = 64.0
 SEARCH_FLOOR_UIPP = 0.01
-SEARCH_HALVINGS = 4
 
 # Tracked offset search on a grid, with the band that locks at 0 ppm
 TRACK_GRID_PPM = 1000.0
@@ -175,47 +179,60 @@ def judged_bits(jitter_hz):
 # Searches
 # --------------------------------------------------------------------------
 
-def tolerance(params, bathtub, data_ppm, jitter_hz, band=None, seed=1, ring_noise_ui=RING_NOISE_UI):
-    """Largest amplitude (UIpp) that passes at this frequency, and the runs that found it.
+def amplitude_grid(jitter_hz, octave_steps):
+    """Amplitudes (UIpp) of the search at a frequency, rising, and the index of its start."""
+    if int(octave_steps) != octave_steps or octave_steps < 1:
+        raise JitterError("the amplitude grid needs a whole number of steps an octave, at least one")
+    mask = float(mask_uipp(jitter_hz))
+    low = int(np.ceil(octave_steps * np.log2(SEARCH_FLOOR_UIPP / mask) - 1e-9))
+    high = int(np.floor(octave_steps * np.log2(SEARCH_CAP_UIPP / mask) + 1e-9))
+    grid = mask * 2.0 ** (np.arange(low, high + 1) / octave_steps)
+    return grid, min(-low, grid.size - 1)
 
-    capped is True when the cap passed, floored when nothing down to the
+
+def tolerance(params, bathtub, data_ppm, jitter_hz, band=None, seeds=SEEDS, octave_steps=SWEEP_OCTAVE_STEPS,
+              ring_noise_ui=RING_NOISE_UI):
+    """Largest grid amplitude (UIpp) at this frequency below which every amplitude tried passed on
+    every seed, and the runs that found it.
+
+    The walk starts at the mask and goes up one grid step at a time while
+    the amplitude passes, else down until one passes. An amplitude passes
+    when every seed passes and fails at its first failing seed. capped is
+    True when the top of the grid passed, floored when nothing down to the
     floor did (tolerance then 0).
     """
+    seeds = list(seeds)
+    if len(seeds) < 3 or len(set(seeds)) != len(seeds):
+        raise JitterError("a tolerance needs at least three different seeds")
+    grid, start = amplitude_grid(jitter_hz, octave_steps)
     bits = judged_bits(jitter_hz)
-    tried = {}
+    runs = []
 
-    def passes(amplitude):
-        found = run(params, bathtub, data_ppm, jitter_hz, amplitude, bits, band, seed, ring_noise_ui)
-        tried[amplitude] = found
-        return found["passed"]
+    def passes(index):
+        for seed in seeds:
+            found = run(params, bathtub, data_ppm, jitter_hz, float(grid[index]), bits, band, seed, ring_noise_ui)
+            if not isinstance(found, dict) or not isinstance(found.get("passed"), (bool, np.bool_)):
+                raise JitterError(f"a run at {grid[index]:.4g} UIpp gave no pass or fail")
+            runs.append({"uipp": float(grid[index]), "seed": seed, **found})
+            if not found["passed"]:
+                return False
+        return True
 
-    amplitude = min(float(mask_uipp(jitter_hz)), SEARCH_CAP_UIPP)
-    if passes(amplitude):
-        low, high = amplitude, None
-        while high is None and low < SEARCH_CAP_UIPP:
-            amplitude = min(2 * low, SEARCH_CAP_UIPP)
-            if passes(amplitude):
-                low = amplitude
-            else:
-                high = amplitude
+    index = start
+    if passes(index):
+        while index + 1 < grid.size and passes(index + 1):
+            index += 1
+        passed, failed = index, index + 1
     else:
-        low, high = None, amplitude
-        while low is None and high > SEARCH_FLOOR_UIPP:
-            amplitude = max(high / 2, SEARCH_FLOOR_UIPP)
-            if passes(amplitude):
-                low = amplitude
-            else:
-                high = amplitude
-    if low is not None and high is not None:
-        for _ in range(SEARCH_HALVINGS):
-            amplitude = float(np.sqrt(low * high))
-            if passes(amplitude):
-                low = amplitude
-            else:
-                high = amplitude
-    return {"freq_hz": float(jitter_hz), "offset_ppm": float(data_ppm), "tolerance_uipp": low or 0.0,
-            "mask_uipp": float(mask_uipp(jitter_hz)), "capped": high is None, "floored": low is None,
-            "bits": bits, "runs": [{"uipp": key, **value} for key, value in sorted(tried.items())]}
+        while index > 0 and not passes(index - 1):
+            index -= 1
+        passed, failed = index - 1, index
+    mask = float(mask_uipp(jitter_hz))
+    found = float(grid[passed]) if passed >= 0 else 0.0
+    return {"freq_hz": float(jitter_hz), "offset_ppm": float(data_ppm), "tolerance_uipp": found,
+            "mask_uipp": mask, "ratio": found / mask, "capped": failed >= grid.size, "floored": passed < 0,
+            "first_failing_uipp": float(grid[failed]) if failed < grid.size else None,
+            "octave_steps": int(octave_steps), "seeds": seeds, "bits": bits, "runs": runs}
 
 
 def tracked_offset(params, bathtub, sign, band, seed=1, ring_noise_ui=RING_NOISE_UI, bits=TRACK_BITS):
@@ -240,8 +257,24 @@ def tracked_offset(params, bathtub, sign, band, seed=1, ring_noise_ui=RING_NOISE
             "runs": [{"offset_ppm": key, **value} for key, value in sorted(runs.items())]}
 
 
-def worst_tolerance(points):
-    """The least tolerance among points, with its frequency and offset."""
+def ranked(points):
+    """Points by their tolerance over the mask at their frequency, worst first."""
     if not points:
         raise JitterError("no jitter tolerance points")
-    return min(points, key=lambda point: point["tolerance_uipp"])
+    ratios = []
+    for point in points:
+        try:
+            tolerance_uipp = float(point["tolerance_uipp"])
+            mask = float(point["mask_uipp"])
+        except (KeyError, TypeError, ValueError):
+            raise JitterError(f"a jitter tolerance point lacks its tolerance or mask: {point!r}") from None
+        if not np.isfinite(tolerance_uipp) or tolerance_uipp < 0 or not np.isfinite(mask) or mask <= 0:
+            raise JitterError(f"a jitter tolerance point has no valid tolerance or mask: {point!r}")
+        ratios.append(tolerance_uipp / mask)
+    order = sorted(range(len(points)), key=lambda index: ratios[index])
+    return [dict(points[index], ratio=ratios[index]) for index in order]
+
+
+def worst_tolerance(points):
+    """The point with the least tolerance over its mask."""
+    return ranked(points)[0]

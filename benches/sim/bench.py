@@ -431,14 +431,15 @@ def dither(params, seed=1):
 
 
 def jitter_point(params, bathtub, path):
-    """Jitter tolerance at JTOL_HZ at each offset of jtol.OFFSETS_PPM, the worst as jtol_20mhz_uipp,
-    with every run recorded at path."""
+    """Jitter tolerance at JTOL_HZ at each offset of jtol.OFFSETS_PPM on the row's grid, the worst
+    as jtol_20mhz_uipp, with every run recorded at path."""
     band, _ = lock_point(params.f_table)
-    points = [jtol.tolerance(params, bathtub, offset, JTOL_HZ, band=band) for offset in jtol.OFFSETS_PPM]
+    points = [jtol.tolerance(params, bathtub, offset, JTOL_HZ, band=band, octave_steps=jtol.POINT_OCTAVE_STEPS)
+              for offset in jtol.OFFSETS_PPM]
     worst = jtol.worst_tolerance(points)
     Path(path).write_text(json.dumps(points, indent=1) + "\n")
     return {"jtol_20mhz_uipp": worst["tolerance_uipp"], "jtol_20mhz_offset_ppm": worst["offset_ppm"],
-            "jtol_20mhz_capped": worst["capped"]}
+            "jtol_20mhz_capped": worst["capped"], "jtol_20mhz_failing_uipp": worst["first_failing_uipp"]}
 
 
 # --------------------------------------------------------------------------

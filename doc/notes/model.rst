@@ -245,7 +245,7 @@ estimate from the ring-oscillator formula of Hajimiri, Limotyrakis and Lee
 0.6 mW. The ring's device noise is not simulated, and the same noise is
 taken at every corner. The drift and dither rows run without it.
 
-A point passes when, over the judged bits, the sampling phase taken
+A run passes when, over the judged bits, the sampling phase taken
 against the data's own bit edges never leaves its bit (no slip), no bit
 is decided wrongly, and the statistical eye's error rate at each data
 sample's phase averages at most 1e-12. The statistical eye is the margin
@@ -253,18 +253,38 @@ row's: the channel's ISI from the front end's pulse response, 1 mV rms
 noise at the sampler inputs and 0.01 UI rms random jitter, with the loop's
 phase half a UI after the mean crossing. The loop model draws its own
 1 mV and 0.01 UI for its votes and decisions. Samplers keep their
-simulated offsets untrimmed. The judged bits are 98304, or four jitter
-periods where that is longer (640000 at 100 kHz), after 16384 bits of
-settling with the jitter on. So below 1e6 bits a pass rests on the
-estimate, not on a count of errors.
+simulated offsets untrimmed. A run judges 98304 bits (MEASURE_BITS), or
+four jitter periods where that is longer (640000 at 100 kHz), after 16384
+bits of settling with the jitter on. A pass therefore rests on the
+estimate and not on a count of 1e6 error-free bits.
 
-The amplitude starts at the mask and doubles or halves until the result
-changes, and then the ratio of the passing and failing amplitudes is
-halved four times, so the tolerance lies within a factor of 2^(1/16), about 4 %, below the true one
-for a monotonic result. The search stops at 64 UIpp. The mask is the
-project's own, 0.3 UIpp from 10 MHz up and rising 20 dB a decade below,
-3 UIpp at 1 MHz and 30 UIpp at 100 kHz. It claims compliance with no
-standard.
+An amplitude passes when the runs on seeds 1, 2 and 3 all pass. The
+seeds are run in that order, and the first failing seed ends the
+amplitude. The amplitudes lie on a logarithmic grid through the mask,
+mask times 2^(k/n) for whole k, from 0.01 UIpp up to 64 UIpp. The sweep
+takes n = 8, a step of about 9 %, and the model bench's row takes n = 2
+(section 6.1). The search starts at the mask and walks the grid one step
+at a time, upward while each amplitude passes, or downward until one
+passes when the mask fails. The tolerance is the last amplitude that
+passed below the first that failed. Every amplitude tried between the
+mask and the tolerance therefore passed on every seed, and no pass above
+a failing amplitude is reported. Amplitudes below the mask are tried
+only when the mask fails. A point is capped when the top of the grid
+passed and floored (tolerance 0) when nothing down to 0.01 UIpp passed.
+
+Near the edge the result is not monotonic in amplitude, so a bisection
+can report a pass above failing amplitudes. At 3 MHz on nominal
+parameters a fine sweep passed at 1.09 UIpp, failed at 1.16 and 1.24,
+passed at 1.32 and 1.41, failed at 1.50 and passed at 1.66, and a
+bisection from the mask reported 1.68, where two seeds of seven fail
+(design review L2). The grid walk stops below the first failure.
+
+The mask is the project's own, 0.3 UIpp from 10 MHz up and rising 20 dB
+a decade below, 3 UIpp at 1 MHz and 30 UIpp at 100 kHz. It claims
+compliance with no standard. A point's standing is its tolerance over the
+mask at its frequency, and the sweep's summary lists each corner's points
+in that ratio, worst first, so that 2.5 UIpp at 1 MHz (0.83 of its mask)
+ranks ahead of 0.4 UIpp at 200 MHz (1.33).
 
 The tracked offset is the largest data offset, on a 1000 ppm grid up to
 100000 ppm either way, at which the lane in the 0 ppm band runs 1e6 bits
@@ -275,9 +295,51 @@ saturates and the proportional path alone cannot hold the offset.
 ``make jtol`` sweeps 100 kHz to 200 MHz at 0 and ±5000 ppm at tt, ss and
 ff, with the model bench's loop parameters and statistical eye from a run
 folder (build/signoff/lane/spec/model after a sign-off run, else it runs
-the model bench), and writes jtol.json and jtol.png. The model bench
-gives the 20 MHz point at 0 and ±5000 ppm at every corner as the row
-``jtol_20mhz``.
+the model bench). It writes jtol.json and jtol.png and prints the bits
+judged and each corner's five worst points against the mask.
+
+6.1 The 20 MHz row
+~~~~~~~~~~~~~~~~~~
+
+The model bench gives the 20 MHz point at 0 and ±5000 ppm at every corner
+as the row ``jtol_20mhz``, whose figure is the worst of the three offsets.
+The row walks the coarse grid of two steps an octave (0.3, 0.42, 0.6,
+0.85 UIpp at 20 MHz), so the mask is tried exactly and the figure is the
+largest grid amplitude that passed, not an interpolated limit. The first
+failing amplitude is written beside it in jtol_20mhz.json. The coarse grid
+keeps the row's cost near that of the old search. The cost was measured
+by calling ``benches.sim.bench.jitter_point`` once in one Python process
+(CPU time from ``time.process_time``) on ``LoopParams.nominal()``, with a
+statistical eye from ``model.statistical.margin`` of a trapezoidal pulse
+(75 mV, 40 ps edges, a 15 mV post-cursor and 0.05 UI of dither). That
+eye has 0.63 UI of margin, near the tt run's 0.626 UI, but it is not a
+corner's eye, so the figures below are model figures of that eye only.
+The old search ran at commit 8e8245f and the grid walks on branch jtol.
+
+The following table gives the CPU time of the three offsets at 20 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Runs
+     - CPU (s)
+     - Figure (UIpp)
+   * - old: doubling and four halvings, one seed
+     - 20
+     - 48.9
+     - 0.527
+   * - grid of 2 steps an octave, three seeds (the row)
+     - 25
+     - 50.4
+     - 0.424
+   * - grid of 4 steps an octave, three seeds
+     - 43
+     - 89.7
+     - 0.505
+
+The figure is the largest passing grid amplitude, so on the row's grid it
+lies up to 41 % below the first failing one (0.6 UIpp here).
 
 7 Results
 ---------
