@@ -66,9 +66,9 @@ def model_run(corner, folder):
 # --------------------------------------------------------------------------
 
 def point_task(task):
-    corner, folder, offset, frequency = task
+    corner, folder, offset, frequency, octave_steps = task
     params, bathtub, band = model_inputs(folder)
-    found = jtol.tolerance(params, bathtub, offset, frequency, band=band, octave_steps=jtol.SWEEP_OCTAVE_STEPS)
+    found = jtol.tolerance(params, bathtub, offset, frequency, band=band, octave_steps=octave_steps)
     return corner, "point", found
 
 
@@ -79,8 +79,8 @@ def track_task(task):
     return corner, "track", found
 
 
-def sweep(folders, jobs, frequencies, offsets, track=True):
-    points = [(corner, str(folder), offset, frequency) for corner, folder in folders.items()
+def sweep(folders, jobs, frequencies, offsets, track=True, octave_steps=jtol.SWEEP_OCTAVE_STEPS):
+    points = [(corner, str(folder), offset, frequency, octave_steps) for corner, folder in folders.items()
               for offset in offsets for frequency in frequencies]
     tracks = [(corner, str(folder), sign) for corner, folder in folders.items() for sign in (1, -1)] if track else []
     result = {corner: {"points": [], "tracked": []} for corner in folders}
@@ -106,7 +106,7 @@ def sweep(folders, jobs, frequencies, offsets, track=True):
 # Record and plot
 # --------------------------------------------------------------------------
 
-def record(result, commit, sources):
+def record(result, commit, sources, octave_steps=jtol.SWEEP_OCTAVE_STEPS):
     corners = {}
     for corner, found in result.items():
         tracked = sorted(run["tracked_ppm"] for run in found["tracked"])
@@ -120,7 +120,7 @@ def record(result, commit, sources):
             "tracked_capped": [run["capped"] for run in sorted(found["tracked"], key=lambda r: r["tracked_ppm"])]}
     frequencies = sorted({point["freq_hz"] for found in result.values() for point in found["points"]})
     text = ASSUMPTIONS.format(bits=jtol.MEASURE_BITS, settle=jtol.SETTLE_BITS, noise=jtol.RING_NOISE_UI,
-                              seeds=len(jtol.SEEDS), steps=jtol.SWEEP_OCTAVE_STEPS, cap=f"{jtol.SEARCH_CAP_UIPP:g}")
+                              seeds=len(jtol.SEEDS), steps=octave_steps, cap=f"{jtol.SEARCH_CAP_UIPP:g}")
     return {"commit": commit, "source": "model", "assumptions": {"text": text},
             "mask": [[frequency, float(jtol.mask_uipp(frequency))] for frequency in frequencies],
             "corners": corners}
@@ -183,6 +183,8 @@ def main():
     parser.add_argument("--frequency", action="append", type=float, help="jitter frequencies in Hz")
     parser.add_argument("--offset", action="append", type=float, help="data offsets in ppm")
     parser.add_argument("--no-track", action="store_true", help="leave out the tracked offset")
+    parser.add_argument("--octave-steps", type=int, default=jtol.SWEEP_OCTAVE_STEPS,
+                        help="amplitude grid steps an octave")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--commit", default="unknown")
     arguments = parser.parse_args()
@@ -203,11 +205,11 @@ def main():
             model_inputs(folder)
         result = sweep(folders, arguments.jobs, arguments.frequency or jtol.FREQUENCIES_HZ,
                        arguments.offset if arguments.offset is not None else jtol.OFFSETS_PPM,
-                       not arguments.no_track)
+                       not arguments.no_track, arguments.octave_steps)
     except (jtol.JitterError, ValueError) as error:
         print(f"jtol: {error}", file=sys.stderr)
         return 1
-    recorded = record(result, arguments.commit, sources)
+    recorded = record(result, arguments.commit, sources, arguments.octave_steps)
     (out / "jtol.json").write_text(json.dumps(recorded, indent=1) + "\n")
     plot(out / "jtol.png", recorded)
     for line in summary(recorded):

@@ -296,7 +296,14 @@ saturates and the proportional path alone cannot hold the offset.
 ff, with the model bench's loop parameters and statistical eye from a run
 folder (build/signoff/lane/spec/model after a sign-off run, else it runs
 the model bench). It writes jtol.json and jtol.png and prints the bits
-judged and each corner's five worst points against the mask.
+judged and each corner's five worst points against the mask. The option
+``--octave-steps`` sets the sweep's grid. A point costs about three runs
+for every grid step between the mask and its tolerance, so a point far
+above its mask costs several times what the bisection did. On the eye of
+section 6.1 at 0 ppm, 1 MHz took 46 runs and 92.2 CPU s (tolerance 10.09
+UIpp) against 7 runs and 14.4 s before, and 3 MHz took 22 runs and
+45.6 s (1.68 UIpp) against 6 runs and 12.0 s. The whole sweep was not
+run.
 
 6.1 The 20 MHz row
 ~~~~~~~~~~~~~~~~~~
