@@ -26,6 +26,7 @@ module rx_lock_detect (
     logic [9:0]  total_next;
     logic [15:0] idle;
     logic        good_before;
+    logic [1:0]  bad_run;
 
     function automatic logic [4:0] ones(input logic [15:0] bits);
         logic [4:0] count;
@@ -42,6 +43,7 @@ module rx_lock_detect (
     // between two retimed slice groups and are left out, so that a
     // wrong group order still reads as lock and fails the PRBS check.
     localparam logic [15:0] INSIDE_GROUPS = 16'hEEEE;
+    localparam int          LOST_WINDOWS  = 4;
     assign previous   = {data[14:0], last_bit};
     assign isolated   = ones(isolated_held);
     assign total_next = 10'(total) + 10'(isolated);
@@ -55,6 +57,7 @@ module rx_lock_detect (
             total           <= '0;
             idle            <= '0;
             good_before     <= 1'b0;
+            bad_run         <= '0;
             in_lock         <= 1'b0;
             lost            <= 1'b0;
         end else begin
@@ -67,6 +70,7 @@ module rx_lock_detect (
                 total       <= '0;
                 idle        <= '0;
                 good_before <= 1'b0;
+                bad_run     <= '0;
                 in_lock     <= 1'b0;
                 lost        <= 1'b0;
             end else if (freeze) begin
@@ -74,7 +78,10 @@ module rx_lock_detect (
                 total <= '0;
                 idle  <= '0;
 
-            // windows of words that hold a transition
+            // Windows of words that hold a transition. Lock is found on two
+            // good windows in a row and lost on four bad ones. A slip that
+            // the loops take up within two windows (a step of the data's
+            // rate) can touch three, and the lane receives again after it.
             end else if (transition_held) begin
                 idle <= '0;
                 if (words + 16'd1 >= window) begin
@@ -82,11 +89,16 @@ module rx_lock_detect (
                     total <= '0;
                     if (total_next <= 10'(limit)) begin
                         good_before <= 1'b1;
+                        bad_run     <= '0;
                         in_lock     <= in_lock || good_before;
                     end else begin
                         good_before <= 1'b0;
-                        in_lock     <= 1'b0;
-                        lost        <= lost || in_lock;
+                        if (bad_run == 2'(LOST_WINDOWS - 1)) begin
+                            in_lock <= 1'b0;
+                            lost    <= lost || in_lock;
+                        end else begin
+                            bad_run <= bad_run + 2'd1;
+                        end
                     end
                 end else begin
                     words <= words + 16'd1;
@@ -99,6 +111,7 @@ module rx_lock_detect (
                 words       <= '0;
                 total       <= '0;
                 good_before <= 1'b0;
+                bad_run     <= '0;
                 in_lock     <= 1'b0;
                 lost        <= lost || in_lock;
             end else begin

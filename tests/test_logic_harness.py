@@ -12,7 +12,8 @@ import pytest
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "logic"
 sys.path.insert(0, str(BENCH))
 from logic_harness import (DATA_PINS, EDGE_PINS, OUTPUT_BITS, SWAPPED_DATA_PINS, Lane,  # noqa: E402
-                           match_votes, pack, signed_trim, unknown_bits, window_votes, word_votes)
+                           match_votes, mean_code, pack, settling_time, signed_trim, table_code, triangle,
+                           unknown_bits, window_votes, word_votes)
 from logic_sim import BenchError  # noqa: E402
 
 from model.loop import LoopParams  # noqa: E402
@@ -157,3 +158,73 @@ def test_too_few_votes_never_match():
 def test_garbled_word_fails():
     with pytest.raises(ValueError):
         word_votes([([0] * 15, [0] * 16)])
+
+
+# --------------------------------------------------------------------------
+# Counter against the table
+# --------------------------------------------------------------------------
+
+BAND = 4e9 * (1 + 500e-6 * (np.arange(256) - 128))
+
+
+@pytest.mark.parametrize("ppm, code", [(2000, 132.0), (-2000, 124.0), (250, 128.5), (0, 128.0)])
+def test_table_code_of_a_500_ppm_band(ppm, code):
+    assert table_code(BAND, 4e9 * (1 + ppm * 1e-6)) == pytest.approx(code, abs=1e-9)
+
+
+def test_falling_or_short_band_fails():
+    with pytest.raises(ValueError):
+        table_code(BAND[::-1], 4e9)
+    with pytest.raises(ValueError):
+        table_code(BAND[:1], 4e9)
+
+
+def test_rate_outside_the_band_fails():
+    with pytest.raises(ValueError):
+        table_code(BAND, BAND[-1] * 1.001)
+
+
+def step_trace(sign, late=()):
+    """Code 128 up to 10 us, a slew to 132 with one overshoot, then a one-code dither."""
+    slew = [129, 130, 131, 133, 132]
+    trace = [(round(9.0 + 0.1 * index, 3), 1, 128) for index in range(10)]
+    trace += [(round(10.0 + 0.1 * index, 3), 1, 128 + sign * (code - 128)) for index, code in enumerate(slew)]
+    trace += [(round(10.5 + 0.1 * index, 3), 1, 128 + sign * (4 + index % 3 - 1)) for index in range(21)]
+    return trace + [(time, 1, 128 + sign * (code - 128)) for time, code in late]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_moves_and_settles(sign):
+    trace = step_trace(sign)
+    final = mean_code(trace, 10.5, 12.6)
+    assert final - mean_code(trace, 9.0, 10.0) == pytest.approx(4 * sign)
+    assert settling_time(trace, 10.0, final, 1.5) == pytest.approx(0.1)
+
+
+def test_dither_alone_is_settled():
+    trace = step_trace(1)
+    assert settling_time(trace, 10.5, 132.0, 1.5) == 0.0
+
+
+@pytest.mark.parametrize("late", [[(11.05, 130), (12.55, 126)], [(12.55, 126), (11.05, 130)]])
+def test_settling_takes_the_latest_excursion_in_either_order(late):
+    trace = step_trace(1, late)
+    assert settling_time(trace, 10.0, 132.0, 1.5) == pytest.approx(2.55)
+
+
+def test_mean_code_of_an_empty_span_fails():
+    with pytest.raises(ValueError):
+        mean_code(step_trace(1), 20.0, 21.0)
+    with pytest.raises(ValueError):
+        mean_code([], 0.0, 1.0)
+
+
+def test_triangle_of_one_period():
+    period = 1e6 / 33e3
+    values = [triangle(5.0 + fraction * period, 5.0, period) for fraction in (0, 0.25, 0.5, 0.75, 1.0, 1.25)]
+    assert values == pytest.approx([0.0, 0.5, 1.0, 0.5, 0.0, 0.5])
+
+
+def test_triangle_needs_a_period():
+    with pytest.raises(ValueError):
+        triangle(1.0, 0.0, 0.0)

@@ -11,8 +11,9 @@ from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
 from logic_harness import (CODES, CONTROL, ERRORS, HOLD, OVERRIDE, OVR_CODES, REFLESS, RELOCK, RESET_TIME,
                            RESET_TIME_NS, START, STATUS, SWEEP_HINT, SWEEP_STAT, FilterMonitor, Lane,
-                           match_votes, now_us, read_register, status_fields, sweep_fields, unknown_bits,
-                           window_votes, word_votes, write_register)
+                           match_votes, mean_code, now_us, read_register, settling_time, status_fields,
+                           sweep_fields, table_code, triangle, unknown_bits, window_votes, word_votes,
+                           write_register)
 from model.loop import SAMPLERS, LaneModel, LoopParams, VoteCounter
 from model.prbs import PERIOD, prbs7
 
@@ -480,6 +481,140 @@ async def case_vote_count(dut, lane, spec, checks, result):
 
 
 # --------------------------------------------------------------------------
+# Data-rate steps and spread while locked
+# --------------------------------------------------------------------------
+
+STEP_SETTLE_US = 1.0          # the counter must take a step up within this
+STEP_OBSERVE_US = 2.0
+ERROR_LATENCY_US = 0.05       # sampled word to the checker's count
+CODE_TOLERANCE = 1.5          # codes, on averages against the table
+SETTLED_CODES = 1.5           # bang-bang dither of one code either way is lock
+
+
+async def record_errors(dut, times):
+    """Time of every increment of the checker's own count."""
+    while True:
+        await dut.dut.prbs_errors.value_change
+        times.append(now_us())
+
+
+async def record_windows(dut, totals):
+    """Isolated edge samples of every lock-detector window that ends, with its end time."""
+    detector = dut.dut.lock_detect
+    while True:
+        await RisingEdge(dut.dut.clk1g)
+        await ReadOnly()
+        if (int(detector.enable.value) and not int(detector.freeze.value) and int(detector.transition_held.value)
+                and int(detector.words.value) + 1 >= int(detector.window.value)):
+            totals.append((now_us(), int(detector.total_next.value)))
+
+
+async def case_rate_step(dut, lane, spec, checks, result):
+    """A step of the data's rate while locked: errors only while the counter moves, and LOCKED after."""
+    result["unknown_outputs"], start = await power_on(dut)
+    if not await train(dut, lane, checks, result, start, spec):
+        return
+    await Timer(round(spec.get("step_after_us", 1.0) * 1000), "ns")
+    frequencies = lane.model.params.f_table[result["band"]]
+    before = mean_code(lane.trace, now_us() - 1.0, now_us())
+    errors_before = await read_register(dut, ERRORS)
+    error_times = []
+    windows = []
+    watchers = [cocotb.start_soon(record_errors(dut, error_times)), cocotb.start_soon(record_windows(dut, windows))]
+    step_us = now_us()
+    lane.rate_ppm = lambda time: spec["step_ppm"] if time >= step_us else 0.0
+    await Timer(round(STEP_OBSERVE_US * 1000), "ns")
+    for watcher in watchers:
+        watcher.kill()
+
+    # code against the table
+    old_hz = lane.base_bits_per_second / 4
+    new_hz = old_hz * (1 + spec["step_ppm"] * 1e-6)
+    expected = table_code(frequencies, new_hz) - table_code(frequencies, old_hz)
+    final = mean_code(lane.trace, now_us() - 1.0, now_us())
+    moved = final - before
+    checks.add(f"counter took up the step: code moved {moved:+.2f} against {expected:+.2f} from the table "
+               f"(within {CODE_TOLERANCE:g})", abs(moved - expected) <= CODE_TOLERANCE)
+
+    # errors against the counter's settling
+    settled_us = settling_time(lane.trace, step_us, final, SETTLED_CODES)
+    checks.add(f"counter settled {settled_us:.3f} us after the step, within {STEP_SETTLE_US:g} us",
+               settled_us <= STEP_SETTLE_US)
+    last_us = (max(error_times) - step_us) if error_times else None
+    errors_after = await read_register(dut, ERRORS)
+    text = f"{last_us:.3f} us" if last_us is not None else "none"
+    checks.add(f"errored words only while the counter moved: {errors_after - errors_before} errored, last "
+               f"{text} after the step, counter settled at {settled_us:.3f} us",
+               last_us is None or last_us <= settled_us + ERROR_LATENCY_US)
+
+    status = status_fields(await read_register(dut, STATUS))
+    worst = max(windows, key=lambda window: window[1]) if windows else (step_us, -1)
+    checks.add(f"still LOCKED {STEP_OBSERVE_US:g} us after a {spec['step_ppm']:+g} ppm step with no loss of lock "
+               f"(state {STATES[status['state']]}, cause {status['cause']}, loss of lock {status['loss_of_lock']}, "
+               f"worst window {worst[1]} isolated edge samples at {worst[0] - step_us:.3f} us)",
+               status["locked"] and status["state"] == LOCKED_STATE and not status["loss_of_lock"])
+    checks.add("counter off both ends", not status["at_min"] and not status["at_max"])
+    result["step"] = {"moved": moved, "expected": expected, "settled_us": settled_us, "last_error_us": last_us,
+                      "errors": errors_after - errors_before,
+                      "windows": [(round(time - step_us, 3), total) for time, total in windows]}
+
+
+async def case_spread(dut, lane, spec, checks, result):
+    """One period of a triangular down-spread while locked: no errored word and no loss of lock."""
+    result["unknown_outputs"], start = await power_on(dut)
+    if not await train(dut, lane, checks, result, start, spec):
+        return
+    await Timer(1000, "ns")
+    frequencies = lane.model.params.f_table[result["band"]]
+    period_us = 1e6 / spec["spread_hz"]
+    before = mean_code(lane.trace, now_us() - 1.0, now_us())
+    errors_before = await read_register(dut, ERRORS)
+    spread_us = now_us()
+    lane.rate_ppm = lambda time: -spec["spread_ppm"] * triangle(time, spread_us, period_us)
+    await Timer(round(period_us * 1000), "ns")
+    lane.rate_ppm = None
+    lane.model.bits_per_second = lane.base_bits_per_second
+
+    # code at the bottom of the spread against the table
+    old_hz = lane.base_bits_per_second / 4
+    low_hz = old_hz * (1 - spec["spread_ppm"] * 1e-6)
+    expected = table_code(frequencies, low_hz) - table_code(frequencies, old_hz)
+    middle = spread_us + period_us / 2
+    moved = mean_code(lane.trace, middle - 0.5, middle + 0.5) - before
+    checks.add(f"counter followed the spread: code {moved:+.2f} at its bottom against {expected:+.2f} from "
+               f"the table (within {CODE_TOLERANCE:g})", abs(moved - expected) <= CODE_TOLERANCE)
+
+    errors = await read_register(dut, ERRORS)
+    status = status_fields(await read_register(dut, STATUS))
+    checks.add(f"{spec['spread_ppm']:g} ppm down-spread at {spec['spread_hz'] / 1e3:g} kHz over {period_us:.2f} us: "
+               f"{errors - errors_before} errored words", errors == errors_before)
+    checks.add(f"still LOCKED with no loss of lock (state {STATES[status['state']]}, cause {status['cause']}, "
+               f"loss of lock {status['loss_of_lock']})",
+               status["locked"] and status["state"] == LOCKED_STATE and not status["loss_of_lock"])
+    result["spread"] = {"moved": moved, "expected": expected, "errors": errors - errors_before}
+
+
+async def case_random_samples(dut, lane, spec, checks, result):
+    """Samples turned to noise after lock, with transitions throughout: loss of lock within 2 us."""
+    result["unknown_outputs"], start = await power_on(dut)
+    if not await train(dut, lane, checks, result, start, spec):
+        return
+    await Timer(1000, "ns")
+    lane.mode = "random"
+    dead = now_us()
+    while not status_fields(await read_register(dut, STATUS))["loss_of_lock"] and now_us() < dead + 5.0:
+        await Timer(20, "ns")
+    raised = now_us() - dead
+    status = status_fields(await read_register(dut, STATUS))
+    checks.add(f"loss of lock raised {raised:.2f} us after the samples turned to noise, within 2 us",
+               status["loss_of_lock"] and raised <= 2.0)
+    checks.add(f"with relock off the lane leaves LOCKED for FAIL with the loss cause (state "
+               f"{STATES[status['state']]}, cause {status['cause']}, pin {int(dut.locked.value)})",
+               not int(dut.locked.value) and STATES[status["state"]] == "FAIL" and status["cause"] == CAUSE_LOST)
+    result["raised_us"] = raised
+
+
+# --------------------------------------------------------------------------
 # Reset
 # --------------------------------------------------------------------------
 
@@ -501,7 +636,8 @@ CASES = {"train": case_train, "band_edge": case_band_edge, "cal_trims": case_cal
          "cal_fail": case_cal_fail, "wrong_order": case_wrong_order, "hold": case_hold,
          "reset": case_reset, "false_lock": case_false_lock, "hold_search": case_hold_search,
          "restart": case_restart, "codes_readback": case_codes_readback, "flipped_bit": case_flipped_bit,
-         "stuck": case_stuck, "payload": case_payload, "vote_count": case_vote_count}
+         "stuck": case_stuck, "payload": case_payload, "vote_count": case_vote_count,
+         "rate_step": case_rate_step, "spread": case_spread, "random_samples": case_random_samples}
 
 
 def pattern_for(spec):

@@ -87,6 +87,8 @@ class Lane:
         self.trace = []
         self.pins = 0
         self.record_codes = False
+        self.rate_ppm = None
+        self.base_bits_per_second = self.model.bits_per_second
 
     def wrong_order(self):
         self.data_pins = SWAPPED_DATA_PINS
@@ -124,6 +126,10 @@ class Lane:
             band = self.field(BAND, 2)
             code = self.field(DAC, 8)
             trims = [signed_trim(self.field(TRIMS + 6 * k, 6)) for k in range(8)]
+
+            # data-rate profile against time, applied from this word on
+            if self.rate_ppm is not None:
+                self.model.bits_per_second = self.base_bits_per_second * (1 + self.rate_ppm(now_us()) * 1e-6)
             word = self.model.word(band, code, self.field(CP_EN, 1), self.field(CAL, 1), trims)
 
             # one-bit shift: the retimed word starts with slice 3 of the previous ring cycle
@@ -312,3 +318,39 @@ def match_votes(expected_by_phase, observed, least=8):
             if expected[shift:shift + len(observed)] == observed:
                 return phase, shift
     return None
+
+
+# --------------------------------------------------------------------------
+# Counter against the model's table
+# --------------------------------------------------------------------------
+
+def table_code(frequencies, ring_hz):
+    """Fractional code at which one band of the table runs at ring_hz."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or not np.all(np.diff(frequencies) > 0):
+        raise ValueError("a band of the table must rise with the code")
+    if not frequencies[0] <= ring_hz <= frequencies[-1]:
+        raise ValueError(f"{ring_hz / 1e9:.6f} GHz lies outside the band")
+    return float(np.interp(ring_hz, frequencies, np.arange(frequencies.size)))
+
+
+def mean_code(trace, first_us, last_us):
+    """Mean code of the trace's (time_us, band, code) samples from first_us up to last_us."""
+    codes = [code for time, _, code in trace if first_us <= time < last_us]
+    if not codes:
+        raise ValueError(f"no code traced from {first_us:.3f} to {last_us:.3f} us")
+    return float(np.mean(codes))
+
+
+def settling_time(trace, step_us, final, codes):
+    """Time from step_us to the last sample more than codes away from final, 0 when there is none."""
+    away = [time for time, _, code in trace if time >= step_us and abs(code - final) > codes]
+    return max(away) - step_us if away else 0.0
+
+
+def triangle(time_us, start_us, period_us):
+    """Triangle of one period: 0 at start_us, 1 half a period later."""
+    if period_us <= 0:
+        raise ValueError("the period must be positive")
+    phase = ((time_us - start_us) / period_us) % 1.0
+    return 2 * phase if phase < 0.5 else 2 * (1 - phase)

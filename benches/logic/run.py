@@ -17,7 +17,10 @@ from logic_sim import ROOT, BenchError, build, simulate  # noqa: E402
 from benches.sim.spice import print_cpu  # noqa: E402
 from model.loop import LoopParams  # noqa: E402
 
+# Under signoff seven other benches run beside this one, so it keeps to two
+# processes there to hold the whole run near one process a core.
 WORKERS = 4
+SIGNOFF_WORKERS = 2
 
 # --------------------------------------------------------------------------
 # Parameters of the cases
@@ -83,7 +86,7 @@ def cases(folder):
     common = {"params": str(nominal), "data_ppm": 0}
     found = [
         {"name": "reset_in_tracking", "kind": "reset", **common},
-        {"name": "hold_long_run", "kind": "hold", **common, "zeros_at_us": 44.0, "zeros": 256, "release_us": 46.0},
+        {"name": "hold_long_run", "kind": "hold", **common, "zeros_at_us": 28.0, "zeros": 256, "release_us": 30.0},
         {"name": "band_edge", "kind": "band_edge", "params": str(edge), "data_ppm": 0, "band": 2},
         {"name": "train_p5000", "kind": "train", "params": str(nominal), "data_ppm": 5000},
         {"name": "train_0", "kind": "train", **common},
@@ -97,11 +100,16 @@ def cases(folder):
         {"name": "hold_in_band_search", "kind": "hold_search", **common, "search": "band", "hold_us": 2.0},
         {"name": "hold_in_dac_search", "kind": "hold_search", **common, "search": "dac", "hold_us": 2.0},
         {"name": "codes_at_hand_off", "kind": "codes_readback", **common},
-        {"name": "payload_no_retrain", "kind": "payload", **common, "relock": True, "payload_at_us": 30.0,
+        {"name": "payload_no_retrain", "kind": "payload", **common, "relock": True, "payload_at_us": 27.0,
          "payload_us": 5.0},
         {"name": "payload_then_broken", "kind": "payload", "params": str(nominal), "data_ppm": 5000,
-         "relock": True, "payload_at_us": 30.0, "payload_us": 3.0, "break_us": 1.6},
+         "relock": True, "payload_at_us": 27.0, "payload_us": 3.0, "break_us": 1.6},
         {"name": "vote_count", "kind": "vote_count", **common, "words": 4000},
+        {"name": "step_p2000", "kind": "rate_step", **common, "step_ppm": 2000},
+        {"name": "step_m2000", "kind": "rate_step", **common, "step_ppm": -2000},
+        {"name": "step_p3000", "kind": "rate_step", **common, "step_ppm": 3000},
+        {"name": "spread_5000_33khz", "kind": "spread", **common, "spread_ppm": 5000, "spread_hz": 33e3},
+        {"name": "random_samples", "kind": "random_samples", **common},
         {"name": "refless_wrong_order", "kind": "wrong_order", **common, "refless": True, "limit_us": 200.0},
         {"name": "refless_swapped_pair", "kind": "wrong_order", **common, "refless": True, "inverted": True,
          "limit_us": 200.0},
@@ -137,10 +145,15 @@ def main():
     parser = argparse.ArgumentParser(description="logic bench")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
     parser.add_argument("--only", nargs="*", help="case names")
+    parser.add_argument("--workers", type=int,
+                        default=SIGNOFF_WORKERS if os.environ.get("SIGNOFF_DIR") else WORKERS)
     args = parser.parse_args()
 
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if args.workers < 1:
+        print(f"--workers must be at least 1, not {args.workers}")
+        return 1
     selected = [spec for spec in cases(folder) if not args.only or spec["name"] in args.only]
     if not selected:
         print("no case selected")
@@ -152,7 +165,7 @@ def main():
         print(error)
         return 1
 
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+    with ProcessPoolExecutor(max_workers=args.workers) as pool:
         results = list(pool.map(run_case, selected, [folder] * len(selected), [build_dir] * len(selected)))
 
     failures = 0
