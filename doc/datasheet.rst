@@ -566,11 +566,13 @@ the other way) and is not counted. Edges 0, 4, 8 and 12 of each word lie
 between two retimed slice groups and are left out, so that a wrong group
 order still reads as lock and is refused by the PRBS7 check. A window
 passes when its count is at most LOCK_LIMIT. Two passing windows in a row
-give lock, and once locked a failing window or IDLE_LIMIT words with no
-transition give loss of lock. The detector starts afresh whenever the
-counter is loaded and stands still while hold is set. With the reset
-values (256 words a window, 8 samples, 1024 words) a lane that is not
-locked is flagged within about 0.3 us of clk1g words, and a dead one within
+give lock, and once locked four failing windows in a row or IDLE_LIMIT
+words with no transition give loss of lock. Four windows ride out the
+slip of a step of the data's rate, which the loops take up within two
+windows (logic notes). The detector starts afresh whenever the counter is
+loaded and stands still while hold is set. With the reset values (256 words
+a window, 8 samples, 1024 words) a lane whose samples are noise is flagged
+within about 1.03 us of clk1g words, and one with no transition within
 about 1.1 us.
 
 Loss of lock is taken only in LOCKED and never while hold is set. It sets
@@ -763,7 +765,7 @@ otherwise.
        band 1
      - as training, after a second DAC search in band 2
    * - hold_long_run
-     - hold set at lock, 256 zeros at 44 us, hold cleared at 46 us
+     - hold set at lock, 256 zeros at 28 us, hold cleared at 30 us
      - code constant over the hold, unchanged for 40 words after it and
        within the model's own walk at that offset plus one step over 200
        words, errored words counted at the ends of the run, then LOCKED,
@@ -790,13 +792,27 @@ otherwise.
      - loss of lock within 2 us, FAIL with cause 9, and the stuck words
        counted as errored
    * - payload_no_retrain
-     - relock set, 5 us of random payload from 30 us
+     - relock set, 5 us of random payload from 27 us
      - still LOCKED with no loss of lock
    * - payload_then_broken
-     - relock set, data at +5000 ppm, 3 us of random payload from 30 us,
+     - relock set, data at +5000 ppm, 3 us of random payload from 27 us,
        then the samples held at 0 for 1.6 us and the lane restored
      - no loss of lock over the payload, then loss of lock and RESET while
        broken, and LOCKED again within 50 us of the repair
+   * - step_p2000, step_m2000, step_p3000
+     - 1 us after lock, the data's rate stepped by +2000, -2000 or
+       +3000 ppm and watched for 2 us
+     - code moved by the table's figure within 1.5 codes and settled
+       within 1 us, no errored word after it settled, then LOCKED with no
+       loss of lock and the counter off both ends
+   * - spread_5000_33khz
+     - 1 us after lock, one period of a 5000 ppm triangular down-spread at
+       33 kHz
+     - no errored word, no loss of lock, and the code at the spread's
+       bottom within 1.5 codes of the table's
+   * - random_samples
+     - after lock, random data and edge samples, relock clear
+     - loss of lock within 2 us and FAIL with cause 9
    * - vote_count
      - after lock, random data and edge samples for 4000 words
      - every vote of the RTL equals the sign of late minus early edges over

@@ -358,6 +358,55 @@ slack was 85.19 ps at the slow corner (the vote sum) and 114.02 ps at the
 fast one, its worst hold slack 13.49 ps and 5.40 ps, with no route
 violation.
 
+The same bench on branch lock, whose lock detector counts four bad windows
+in a row (logic notes), met every row as well. Its figures are below
+(``python3 benches/flow/run.py --out`` a scratch folder, extracted layout,
+``NUM_CORES`` 2, on the shared machine).
+
+.. list-table:: Routed logic (flow bench on branch lock)
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - Figure
+     - Value
+     - Worst path or note
+   * - setup slack, slow
+     - 97.24 ps
+     - reset recovery, ``reset_2g.rst_n`` into ``capture.data_new[1]``
+   * - hold slack, slow
+     - 2.14 ps
+     - reset removal, ``reset_1g.rst_n`` into ``cal_count.counts[27]``
+   * - setup slack, fast
+     - 113.75 ps
+     - reset recovery, ``reset_2g.rst_n`` into ``capture.data_new[1]``
+   * - hold slack, fast
+     - 6.43 ps
+     - reset removal, ``reset_2g.rst_n`` into ``capture.clk1g``
+   * - detailed-route violations
+     - 0
+     - after four iterations (2078, 251, 115, 0)
+   * - die
+     - 2225 µm²
+     - 47.17 by 47.17 µm
+   * - cell area
+     - 997 µm²
+     - 49 % of the core, tap cells included
+   * - cells
+     - 7467
+     - fill and tap cells excluded, 998 flip-flops and 1001 tie cells included
+   * - power, typical library
+     - 7.12 mW
+     - vectorless, ``d2g`` and ``e2g`` at an activity of 0.5
+
+The run took 1021 s of wall time and 1847 s of CPU time (the bench's
+cpu_s), of which detailed routing took 1474 s of CPU time and 754 s of wall
+time, and global routing 154 s of CPU time. Only the two routing steps use
+more than one thread. ``NUM_CORES`` stays at 2. With one thread the
+detailed route alone would take about 25 minutes of wall time, close to the
+bench's 30-minute limit once the sign-off's other benches share the cores,
+and with four threads the flow would take four cores while seven other
+benches run. No run at one or four threads was made on this RTL.
+
 5. Layout fault
 ---------------
 

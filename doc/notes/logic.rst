@@ -136,3 +136,163 @@ calibration with the buffer's inputs shorted, and calibration failed with
 cause 3. A swapped pair at the pads inverts the data, not the samplers'
 own offsets, so the case now inverts only while cal is low; it then ends in
 FAIL with cause 6 after the last start.
+
+Loss of lock on one bad window
+------------------------------
+
+The first lock detector raised loss of lock on the first window whose
+count of isolated edge samples exceeded LOCK_LIMIT. A step of the data's
+rate while locked makes the phase slip until the counter has moved to the
+new rate, and the window that sees the slip fails although the lane
+receives without error once the counter has settled. The design review
+found this at tt on the model bench's parameters (+3000 ppm, one window of
+14 to 16 samples against 8, FAIL with cause 9). The logic bench's own
+nominal parameters give the results below. They come from scratch runs
+of the bench's rate-step case (an early form that watched for 3 us) with
+the step 2.0 to 2.224 us after LOCKED, in steps of 64 or 32 ns so that the
+slip falls at different places in the windows, RTL in Icarus on the model,
+seed 1.
+
+.. list-table:: Data-rate steps on the nominal model
+   :header-rows: 1
+   :widths: 16 26 58
+
+   * - Step
+     - Detector
+     - Result
+   * - +2000 ppm
+     - one bad window
+     - no loss of lock at four step times, largest window 5 to 8 samples,
+       5 or 6 errored words
+   * - -2000 ppm
+     - one bad window
+     - no loss of lock at four step times, largest window 0 to 5 samples,
+       0 to 6 errored words
+   * - +3000 ppm
+     - one bad window
+     - loss of lock and FAIL with cause 9 at all four step times, largest
+       window 27 to 36 samples, 38 to 55 errored words
+   * - +3000 ppm
+     - two bad windows in a row
+     - loss of lock at three of the same four step times, where two
+       windows in a row held 27 and 16, 13 and 29, and 26 and 36 samples
+   * - +3000 ppm
+     - four bad windows in a row
+     - no loss of lock at eight step times, at most two bad windows in a
+       row, 26 to 55 errored words, the last 0.19 to 0.42 us after the
+       step, and the code 5.90 to 6.06 up against 6.00 from the table
+
+So the ±2000 ppm steps do not move the first detector on the nominal
+model, and only the +3000 ppm step shows the fault here. At +3000 ppm the
+counter takes 0.31 to 0.52 us to settle, and a slip of that length often
+touches two windows with more than 8 samples in each, so two bad windows in
+a row, the repair the review proposed, is not enough. A slip that lasts at
+most two windows (0.51 us) touches at most three, so loss of lock now needs
+four bad windows in a row. Lock is still found on two good windows in a
+row, and a good window restarts the count. The detector's lock output
+also stays high through three bad windows and falls with loss of lock, so
+TRACK, the sweep and the check see lock end at the same moment.
+
+A lane whose samples are noise fails every window, and it is now flagged
+at the end of the fourth, at most about 1.03 us of clk1g words after it
+died (4 windows of 256 words and the few bad words of a window that still
+passed), where the first detector took about 0.26 us. A lane with no
+transitions is flagged by the unchanged IDLE_LIMIT count of 1024 words.
+Both stay within the 2 us the bench requires.
+
+The logic bench gained five cases for this. Each step case trains, waits
+1 us, steps the data's rate through the harness and watches for 2 us. It
+requires the code to move by the table's figure within 1.5 codes, the
+counter to settle (no code more than 1.5 codes from its final mean) within
+1 us, no errored word later than 0.05 us after it settled, LOCKED with no
+loss of lock, and the counter off both ends. The spread case runs one
+period of a 5000 ppm triangular down-spread at 33 kHz and requires no
+errored word, no loss of lock and the code at the spread's bottom within
+1.5 codes of the table's. The case random_samples feeds random data and
+edge samples after lock and requires loss of lock within 2 us and FAIL with
+cause 9, so that the window path is covered as stuck_low covers the idle
+path. The results are below. The first detector is that of main at
+8e8245f in a copy of this branch, run with ``--only`` and the five cases.
+The figures of the four-window detector come from the same five cases on
+this branch, and the whole bench on this branch passed all 41 cases.
+
+.. list-table:: New cases of the logic bench
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Case
+     - First detector
+     - Four bad windows
+   * - step_p2000
+     - passed, largest window 7 samples
+     - passed: code +4.00 (table +4.00), settled 0.160 us, 8 errored words,
+       the last at 0.055 us, largest window 7 samples
+   * - step_m2000
+     - passed
+     - passed: code -4.00 (table -4.00), settled 0.113 us, no errored
+       word, largest window 0
+   * - step_p3000
+     - failed: loss of lock and FAIL with cause 9 after a window of 16 samples
+     - passed: code +6.00 (table +6.00), settled 0.320 us, 31 errored
+       words, the last at 0.225 us, windows of 16 and 14 samples in a row
+   * - spread_5000_33khz
+     - passed
+     - passed: code -9.68 at the bottom (table -10.00), no errored word
+       over 30.30 us
+   * - random_samples
+     - passed: loss of lock after 0.16 us
+     - passed: loss of lock 0.93 us after the samples turned to noise,
+       FAIL with cause 9
+
+The planted fault ``tests/faults/lock_detect_data_positions.patch`` still
+applies to the changed detector (its hunk moved by three lines). Applied
+to a copy of this branch, it made 28 of the 41 cases fail, every case that
+must reach LOCKED. The 13 that passed accept FAIL as an ending or never
+need lock (wrong_order, cal_fail, codes_at_hand_off and the ten
+start cases, which ended in FAIL after the last start).
+
+Cost of the bench
+-----------------
+
+Nearly all of the bench's CPU time goes into the lane model. One call of
+``LaneModel.word`` costs about 0.43 ms, and a word of the testbench,
+with Icarus and cocotb, about 0.5 ms, so the bench costs about 0.5 CPU s per
+simulated microsecond. Most cases train for about 23 us before their own
+stimulus, and the two reference-less cases that must end in FAIL run the
+whole sweep (about 140 us each). The hold and payload cases now start their
+stretches at 28 and 27 us instead of 44 and 30 us, just after the training
+they wait for. That saves about 22 us, and the five new cases add about
+160 us.
+
+Under signoff seven other benches run beside this one, so the bench starts
+two workers when SIGNOFF_DIR is set and four otherwise (``--workers``
+overrides both). The runs below were made on the shared machine.
+
+.. list-table:: Cost of the logic bench
+   :header-rows: 1
+   :widths: 34 12 12 14 14
+
+   * - Run
+     - Cases
+     - Workers
+     - cpu_s
+     - Wall
+   * - main at 8e8245f
+     - 36
+     - 4
+     - 661.2
+     - 2:47
+   * - branch lock
+     - 41
+     - 2
+     - 748.0
+     - 6:06
+   * - branch lock, lock-detector fault
+     - 41
+     - 2
+     - 2155.0
+     - 18:02
+
+Under the fault most trainings run to their limits (50 us with the
+reference, 200 us without), so a faulted run costs about three times a
+clean one.
