@@ -116,7 +116,8 @@ EXPONENT_RANGE = (0.2, 1.2)   # d ln F / d ln I of a current-fed ring
 # Seeds may move the currents past the staircase by this part of its span
 RING_MARGIN = 0.05
 
-WORKERS = 2
+WORKERS = 2                   # ngspice runs at once, by hand
+SIGNOFF_WORKERS = 1           # under signoff, which runs eight benches at once
 
 
 class BenchError(RuntimeError):
@@ -870,13 +871,17 @@ def chosen_seeds(count, only=None):
     return list(only)
 
 
+def default_workers(environment=os.environ):
+    return SIGNOFF_WORKERS if environment.get("SIGNOFF_DIR") else WORKERS
+
+
 def main():
     parser = argparse.ArgumentParser(description="DAC steps, cover and Kp under seeded mismatch at the corner "
                                                  "that signoff gives")
     parser.add_argument("--out", help="run folder when signoff gives none")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="fixed seeds 1 to N")
     parser.add_argument("--only", type=int, nargs="+", metavar="SEED", help="these seeds instead of 1 to N")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--workers", type=int, default=default_workers(), help="ngspice runs at once")
     parser.add_argument("--table", help="reST section of this corner's figures")
     parser.add_argument("--document", nargs="+", metavar=("PATH", "SECTION"),
                         help="join the corners' sections into one page and run nothing")

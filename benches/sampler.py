@@ -58,8 +58,13 @@ BUFFER_LOAD_OHMS = 675       # cml_buffer load resistor, times rscale
 # shorted inputs), so a sampler whose q is high too often gets trim5 = 0.
 SIGN_RAISES = False
 
-BANK_SIZE = 16               # samplers in one deck
-WORKERS = 4
+# Every sampler of a deck shares its time steps, so the regeneration of
+# each one shortens the steps of all. The 64 seeds in banks of 4 took 16 to
+# 35 % less CPU time than in banks of 16, with the same decisions at tt, ss
+# and ff.
+BANK_SIZE = 4                # samplers in one deck
+WORKERS = 4                  # ngspice runs at once, by hand
+SIGNOFF_WORKERS = 1          # under signoff, which runs eight benches at once
 
 
 class BenchError(RuntimeError):
@@ -601,11 +606,16 @@ def run_bench(folder, seeds, workers, bank_size):
     print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
+def default_workers(environment=os.environ):
+    if environment.get("SIGNOFF_DIR"):
+        return SIGNOFF_WORKERS
+    return int(environment.get("SAMPLER_WORKERS", WORKERS))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, help="first N seeds of the bench only")
-    parser.add_argument("--workers", type=int,
-                        default=int(os.environ.get("SAMPLER_WORKERS", WORKERS)))
+    parser.add_argument("--workers", type=int, default=default_workers(), help="ngspice runs at once")
     parser.add_argument("--bank", type=int, default=BANK_SIZE, help="samplers in one deck")
     parser.add_argument("--out", help="run folder when signoff gives none")
     arguments = parser.parse_args()

@@ -637,3 +637,13 @@ def test_chosen_seeds_by_count_or_by_name():
 def test_bad_seed_choices_fail(count, only):
     with pytest.raises(bench.BenchError):
         bench.chosen_seeds(count, only)
+
+
+# --------------------------------------------------------------------------
+# Workers
+# --------------------------------------------------------------------------
+
+def test_one_run_at_a_time_under_signoff():
+    assert bench.default_workers({"SIGNOFF_DIR": "/tmp/run"}) == 1
+    assert bench.default_workers({"SIGNOFF_DIR": ""}) == bench.WORKERS
+    assert bench.default_workers({}) == bench.WORKERS > 1

@@ -322,6 +322,31 @@ def test_bank_alters_each_seed_on_its_own_instance():
     assert [line.split("=")[1] for line in first] != [line.split("=")[1] for line in second]
 
 
+def test_banks_hold_every_seed_once_in_order():
+    seeds = list(range(1, 11))
+    assert bench.banks(seeds, 4) == [[1, 2, 3, 4], [5, 6, 7, 8], [9, 10]]
+    assert bench.banks(seeds[:8], 4) == [[1, 2, 3, 4], [5, 6, 7, 8]]
+    assert bench.banks([3, 1, 2], 16) == [[3, 1, 2]]
+
+
+# --------------------------------------------------------------------------
+# Workers
+# --------------------------------------------------------------------------
+
+def test_one_run_at_a_time_under_signoff():
+    assert bench.default_workers({"SIGNOFF_DIR": "/tmp/run", "SAMPLER_WORKERS": "6"}) == 1
+
+
+def test_workers_by_hand():
+    assert bench.default_workers({}) == bench.WORKERS
+    assert bench.default_workers({"SIGNOFF_DIR": "", "SAMPLER_WORKERS": "3"}) == 3
+
+
+def test_garbled_worker_count_fails():
+    with pytest.raises(ValueError):
+        bench.default_workers({"SAMPLER_WORKERS": "two"})
+
+
 # --------------------------------------------------------------------------
 # Fault
 # --------------------------------------------------------------------------

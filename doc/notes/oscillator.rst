@@ -270,9 +270,10 @@ levels 0 and 31, and every code is formed as a sum, at about a quarter of
 the cost of a full count. The binary codes are taken on a line between the
 two levels, and the run fails if the two groups differ by more than 0.1
 LSB. The DAC is counted at band 3, which settles from the operating point,
-and the other bands follow at one code in Gray order. Four seeds and the
-copy, with the ring staircase beside them, take about two to three CPU
-minutes a corner, and each further seed adds about 25 s.
+and the other bands follow at one code in Gray order. In this first bench
+four seeds and the copy, with the ring staircase beside them, took about two
+to three CPU minutes a corner. Section 16.5 gives the run time of the
+present bench.
 
 A step is taken in ppm of the ring frequency at the lower code's current.
 The ring's F(I) comes from the bench's own staircase of the loaded ring fed
@@ -660,6 +661,59 @@ within a quarter of a vote of its line. Under mismatch the units' steps
 differ by about that much (seed 3 at tt stepped 0.16 to 0.25 uA a vote,
 schematic), so the run failed on a real circuit. Only a departure of a
 whole vote now fails, and Kp is taken from the line's slope.
+
+16.5 Run time
+~~~~~~~~~~~~~
+
+Under signoff, which runs eight benches at once, the bench runs one
+simulation at a time, and by hand two. With eight seeds at tt it took
+459.9 CPU seconds in 460 s of wall time with one simulation at a time
+(``SIGNOFF_CORNER=tt python3 benches/dac_mismatch.py --seeds 8 --workers
+1``, schematic), and 405.0 CPU seconds in a second run with SIGNOFF_DIR set,
+which gave every figure and every seed's row the same. The wall time of
+each part of the first run, from the times of its logs, is listed below.
+
+.. list-table:: DAC mismatch bench at tt, eight seeds, parts of the run (schematic)
+   :header-rows: 1
+
+   * - Part
+     - Wall time (s)
+   * - clock load of a sampler
+     - 14
+   * - ring staircase with its operating point
+     - 56
+   * - operating points of the nine pumps at nine votes
+     - 77
+   * - each of the nine counts
+     - 29 to 38
+   * - the nominal count's first try
+     - 20
+
+The nominal count first stopped with a time step too small at 19.8 ns
+(ibias1) on KLU with 50 gmin steps and ran through on the retry with the
+default gmin stepping, in both runs.
+
+The stop of every transient was checked against the last window that it
+reads. The count ends 75 ps after its last window (the last 5 % of band 1's
+1.5 ns hold), the staircase at the end of its last window, and the full
+count of the DAC bench 30 ps after its last window in 194 ns. The clock-load
+deck runs to 1.0 ns and its window ended at 0.71 ns at tt. A shorter stop
+there would have to be shown at every corner, and the deck is the model
+bench's as well, so its 3 to 4 s was not cut. None of the stops was
+changed.
+
+Two further cuts were tried on the decks of the first run and not kept.
+Saving only the held VRING current took 29.9 s against 28.9 s for the
+count of seed 1. Skipping the first Newton attempt of each pump operating
+point (option noopiter) took 62.0 s against 69.9 s, but moved the pump
+currents in the eighth digit. The step ceilings of the counts (20 ps) and
+of the staircase (2 ps) were kept, because the counts already failed on a
+50 ps ceiling (16.4) and the figures are printed to six digits.
+
+The DAC bench (``SIGNOFF_CORNER=tt python3 benches/dac.py``, schematic)
+took 118.1 CPU seconds in one run and 86.8 s in another with the same code
+and the same figures. The load of other simulations on the machine moves a
+CPU time that much.
 
 17 Supply sensitivity bench
 ---------------------------

@@ -61,11 +61,13 @@ rscale) at the buffer's output common mode, found from an operating point of
 the cml_buffer and bias cells at the same corner. The clock has 10 ps edges
 behind 100 ohm, and q and qb each drive a retimer input inverter.
 
-Sixteen samplers share one deck, each with its own seed, instance, input
-sources, trim sources, clock resistor and loads, and four decks run side by
-side. The samplers of a deck are searched in lockstep, so one clock cycle of
-one transient gives every sampler its next decision. The transient is never
-restarted. It stops 175 ps after every rising clock edge, in the reset phase,
+Four samplers share one deck, each with its own seed, instance, input
+sources, trim sources, clock resistor and loads. Under signoff the decks run
+one at a time, because signoff runs eight benches at once, and by hand four
+run side by side. The samplers of a deck are searched in lockstep, so one
+clock cycle of one transient gives every sampler its next decision. The
+transient is never restarted, and it ends at the read of the deck's last
+decision. It stops 175 ps after every rising clock edge, in the reset phase,
 where q is read from the output latch and the sources for the next decision
 are changed, which leaves 100 ps for the input to settle. A decision can
 therefore carry the memory of the one before, which section 5 bounds at
@@ -147,8 +149,8 @@ An earlier form of the bench ran every decision as its own transient from a
 fresh operating point, with a 2 ps step ceiling and 0.125 mV brackets, and
 took about 30 CPU seconds a seed. On seeds 1 to 16 at tt both forms found the
 same code for every seed. The offsets before trim differed by at most
-0.19 mV and those after trim by at most 0.31 mV. The bench now takes about
-18 CPU seconds a seed at tt.
+0.19 mV and those after trim by at most 0.31 mV. The run time of the present
+bench follows.
 
 The fault ``tests/faults/sampler_trim_sign_swapped.patch`` swaps trim5 and its
 inverse on the select gates, so the cell's polarity no longer matches the
@@ -157,6 +159,109 @@ applied to a copy of the project, the bench at tt (``SIGNOFF_CORNER=tt
 python3 benches/sampler.py``, 5 ps step ceiling) gave 105.1 mV after trim, and
 no seed less than 100.2 mV, in 270 s of wall time and 763 s of ngspice CPU
 time.
+
+Run time
+~~~~~~~~
+
+Every sampler of a deck shares the deck's time steps, so the regeneration of
+each one shortens the steps of all, and small decks cost less CPU time per
+seed. The 64 seeds were run at each corner in decks of 16 and of 4
+(``SIGNOFF_CORNER=C python3 benches/sampler.py --bank B --workers W``, tree
+of 8e8245f with the bench's present defaults, schematic). The offset, code
+and residual of every seed in ``sampler_offsets.csv`` came out the same in
+both, so the figures in the table below belong to either run. Other
+simulations ran on the machine beside these runs, which moves CPU times by
+up to about 20 %.
+
+.. list-table:: Sampler bench, 64 seeds, decks of 16 and of 4 (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Common mode (V)
+     - Offset sigma before trim (mV)
+     - Worst before trim (mV)
+     - Worst after trim (mV)
+     - Largest magnitude
+     - CPU time, decks of 16 (s)
+     - CPU time, decks of 4 (s)
+   * - tt
+     - 0.5002
+     - 5.723
+     - 14.500
+     - 2.750
+     - 5
+     - 576.1
+     - 372.9
+   * - ss
+     - 0.4552
+     - 5.782
+     - 14.500
+     - 2.250
+     - 6
+     - 495.7
+     - 415.4
+   * - ff
+     - 0.5294
+     - 5.784
+     - 14.500
+     - 3.250
+     - 4
+     - 465.1
+     - 367.0
+
+The run in decks of 16 at tt had two decks running at once (295 s of wall
+time). The others ran one deck at a time, as under signoff, and their wall
+time was within 2 s of their CPU time.
+
+The lane's eight seeds (``--seeds 8``) gave the same offset, code and
+residual for every seed in one deck of 8 and in two decks of 4 at each
+corner, the same as those seeds gave in the 64-seed runs. Their CPU times
+are given below. Runs made side by side at tt and at ff, which share
+the machine's load, took 54.9 s and 50.6 s at tt and 52.9 s and 55.7 s at
+ff, so for eight seeds the two forms cost the same.
+
+.. list-table:: Sampler bench, lane seeds 1 to 8 (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma before trim (mV)
+     - Worst before trim (mV)
+     - Worst after trim (mV)
+     - Largest magnitude
+     - CPU time, one deck of 8 (s)
+     - CPU time, two decks of 4 (s)
+   * - tt
+     - 4.464
+     - 6.500
+     - 2.250
+     - 2
+     - 61.7
+     - 43.6
+   * - ss
+     - 4.673
+     - 7.500
+     - 1.250
+     - 3
+     - 49.4
+     - 54.5
+   * - ff
+     - 4.464
+     - 6.500
+     - 2.250
+     - 2
+     - 45.8
+     - 54.7
+
+With the fault ``sampler_trim_sign_swapped`` applied to a copy, the lane's
+eight seeds at tt in decks of 4 gave 98.503 mV after trim at magnitude 31,
+in 67.2 CPU seconds.
+
+The step ceiling stays at 2 ps. On the lane's eight seeds at tt in one deck,
+a 3 ps ceiling took 42.8 CPU seconds against 61.7 s but moved the residual
+of seed 4 by one bracket (-2.25 to -2.75 mV), and with it the worst offset
+after trim from 2.25 to 2.75 mV. A 4 ps ceiling gave the same figures in
+38.5 s. A decision near its threshold can follow any change of the time
+grid, so no ceiling was loosened on one corner's agreement.
 
 Bench failures
 ~~~~~~~~~~~~~~
