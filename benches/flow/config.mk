@@ -48,4 +48,4 @@ export CORE_UTILIZATION   = 45
 export PLACE_DENSITY      = 0.60
 export HOLD_SLACK_MARGIN  = 5
 export PRE_FLOORPLAN_TCL  = $(FLOW_BENCH_DIR)/keep_divider.tcl
-export NUM_CORES         ?= 2
+export NUM_CORES         ?= 4

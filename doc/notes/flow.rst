@@ -50,7 +50,7 @@ The settings that differ from the platform's defaults are listed below.
      - ``keep_divider.tcl``
      - see section 3.1
    * - ``NUM_CORES``
-     - 2
+     - 4
      - threads of each OpenROAD step, taken from the environment if set
 
 The library corners are the platform's own. Slow is SS at 0.63 V and 100 C,
@@ -401,11 +401,21 @@ in a row (logic notes), met every row as well. Its figures are below
 The run took 1021 s of wall time and 1847 s of CPU time (the bench's
 cpu_s), of which detailed routing took 1474 s of CPU time and 754 s of wall
 time, and global routing 154 s of CPU time. Only the two routing steps use
-more than one thread. ``NUM_CORES`` stays at 2. With one thread the
-detailed route alone would take about 25 minutes of wall time, close to the
-bench's 30-minute limit once the sign-off's other benches share the cores,
-and with four threads the flow would take four cores while seven other
-benches run. No run at one or four threads was made on this RTL.
+more than one thread. With one thread the detailed route alone would take
+about 25 minutes of wall time, close to the bench's 30-minute limit once
+the sign-off's other benches share the cores.
+
+``NUM_CORES`` is 4. The flow bench is the sign-off's longest single run: it
+stands late in the queue of the spec group, and its fault is the last run
+of the fault group, where it runs nearly alone. The same RTL run with four
+threads (``NUM_CORES=4 python3 benches/flow/run.py`` on a clone of
+1124b3d, beside other simulations at a load average of about 9) gave every
+figure of the table above to the last digit, in 738 s of wall time and
+1783 s of CPU time, against 1021 s and 1847 s with two threads. Detailed
+routing took 7.5 minutes of wall time at 282 % of a core. A run with the
+core utilization lowered from 45 to 35 % (two threads, same clone) gave
+1741 s of CPU time and slacks within 0.2 ps of these, so the utilization
+stays at 45 %.
 
 5. Layout fault
 ---------------
