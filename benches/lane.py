@@ -88,6 +88,11 @@ PHASE_BITS = 16
 LANE_NICE = 5
 MODEL_NICE = 10
 
+# Simulations at once of each part, under signoff and alone. signoff runs
+# eight benches on eight cores, so each part runs one simulation at a time
+# there, and the model bench, the longest, two.
+RUNS_AT_ONCE = {"lane": (1, 3), "model": (2, 3), "loop": (1, 3), "table": (1, 3)}
+
 # The lane transient costs about 3.4 CPU seconds a bit at tt, the lane
 # bench's measured rate. It gives the wall time that a lane run is expected
 # to take on a free core, an estimate only.
@@ -335,6 +340,15 @@ def free_run_edges(folder, header, vdd, band, code, trims, stop):
     return edges - FREE_RUN_RELEASE
 
 
+def free_run_window(first_bit_time, checked_end, release, run_stop):
+    """Span of the checked bits in time after the lane's release, inside the free run."""
+    start, stop = first_bit_time - release, checked_end - release
+    if start < 0 or stop > run_stop - FREE_RUN_RELEASE:
+        raise BenchError(f"the checked bits, {start * 1e9:.3f} to {stop * 1e9:.3f} ns after release, "
+                         f"lie outside the free run's {(run_stop - FREE_RUN_RELEASE) * 1e9:.3f} ns")
+    return start, stop
+
+
 def oscillator_frequency(edges, start, stop):
     """Mean frequency of the rising edges between start and stop."""
     try:
@@ -365,11 +379,14 @@ def release_time(edges_from_release, delay, aim=FREE_RUN_RELEASE):
     released at the free run's own instant, the lane's ring has the same
     history as the free run until the first bits arrive, so the free run's
     edges are the lane's, the ring's slow drift after release included.
+    A release more than half a UI before `aim` is not taken, because the
+    free run stops half a UI after the checked bits.
     """
     settled = edges_from_release[edges_from_release > SETTLE_AFTER_RELEASE]
     choices = [(TX_START + bit * UI + delay - edge, bit) for edge in settled
                for bit in (PREAMBLE - shift for shift in range(4))]
-    choices = [(release, bit) for release, bit in choices if release >= RELEASE_EARLIEST]
+    choices = [(release, bit) for release, bit in choices
+               if release >= max(RELEASE_EARLIEST, aim - UI / 2)]
     if not choices:
         raise BenchError("no ring edge falls on the first checked bits after settling")
     return min(choices, key=lambda choice: abs(choice[0] - aim))
@@ -497,7 +514,7 @@ def eye_plot(path, time, differential, centre, first_start, count, title):
 def model_plan(folder, corner, header):
     """The part of the model that the lane uses, run at the corner: codes, trims, sampling delay."""
     found = model_bench.run(Path(folder) / "model", corner, header, spice.netlist_lines(CELLS),
-                            lane_only=True)
+                            lane_only=True, workers=spice.runs_at_once(*RUNS_AT_ONCE["lane"]))
     if found.get("training") is None:
         raise BenchError("no logic in the tree to train on the model, so the lane has no codes")
     return found
@@ -539,7 +556,8 @@ def bench_setting(folder):
 
 def run_model(folder, plot=None, bathtub=None, refless_plot=None):
     corner, folder, header = bench_setting(folder)
-    found = model_bench.run(folder, corner, header, spice.netlist_lines(CELLS))
+    found = model_bench.run(folder, corner, header, spice.netlist_lines(CELLS),
+                            workers=spice.runs_at_once(*RUNS_AT_ONCE["model"]))
     for name, value in model_bench.figures(found):
         print(f"{name} = {value:.6g}")
     # every run keeps its own plots, from which the documents take theirs
@@ -660,11 +678,12 @@ def run_lane(folder, plot=None, supply_step_mv=0.0):
     first_bit_time = TX_START + PREAMBLE * UI + lock - UI / 2
     checked_end = first_bit_time + CHECKED * UI
 
-    # free run long enough for the checked bits after a release within half a UI of its own
+    # free run long enough for the checked bits after a release at most half a UI before its own
+    free_run_stop = checked_end + UI / 2
     with step("free run"):
-        edges = free_run_edges(folder, header, vdd, band, code, trims, checked_end + 2 * UI)
+        edges = free_run_edges(folder, header, vdd, band, code, trims, free_run_stop)
     release, _ = release_time(edges, lock - sampling_delay)
-    frequency = oscillator_frequency(edges, first_bit_time - release, checked_end - release)
+    frequency = oscillator_frequency(edges, *free_run_window(first_bit_time, checked_end, release, free_run_stop))
     offset_ppm = (frequency / TARGET_HZ - 1) * 1e6
     print(f"free_run_ghz = {frequency / 1e9:.6f}")
     print(f"free_run_offset_ppm = {offset_ppm:.1f}")
@@ -764,7 +783,6 @@ LOOP_START_UI = 0.3
 LATENCY_MEAN_UI = 8.0
 LATENCY_BOUND_UI = 12.0
 FIT_BITS = 32
-LOOP_WORKERS = 3
 LOOP_NICE = 0
 
 
@@ -849,7 +867,7 @@ def loop_blocks(runs, folder, header, vdd):
 def run_loop(folder):
     _, vdd, folder, header = lane_setting(folder)
 
-    runs = model_bench.Runs(LOOP_WORKERS)
+    runs = model_bench.Runs(spice.runs_at_once(*RUNS_AT_ONCE["loop"]))
     failed = True
     try:
         with step("block runs"):
@@ -945,7 +963,8 @@ TABLE_NICE = 0
 
 def run_table(folder):
     corner, folder, header = bench_setting(folder)
-    found = model_bench.table(folder, corner, header, spice.netlist_lines(CELLS))
+    found = model_bench.table(folder, corner, header, spice.netlist_lines(CELLS),
+                              spice.runs_at_once(*RUNS_AT_ONCE["table"]))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

@@ -204,6 +204,26 @@ def test_release_nearest_the_aim(aim):
     assert release >= lane.RELEASE_EARLIEST
 
 
+@pytest.mark.parametrize("aim", [1.0e-9, 1.0195e-9, 1.6e-9])
+def test_release_never_half_a_ui_before_the_aim(aim):
+    # edges 4.1 UI apart leave gaps wider than a UI between the choices
+    edges = np.arange(0.05e-9, 4e-9, 4.1 * UI)
+    release, _ = lane.release_time(edges, 2.3 * UI, aim)
+    assert aim - UI / 2 <= release <= aim + 0.6 * UI
+
+
+def test_free_run_window_is_the_checked_bits_after_release():
+    start, stop = lane.free_run_window(3.4e-9, 11.3e-9, 1.01e-9, 11.3e-9 + UI / 2)
+    assert start == pytest.approx(2.39e-9, abs=1e-16)
+    assert stop == pytest.approx(10.29e-9, abs=1e-16)
+
+
+@pytest.mark.parametrize("release", [1.0e-9 - 0.6 * UI, 12e-9])
+def test_free_run_window_outside_the_free_run_fails(release):
+    with pytest.raises(lane.BenchError):
+        lane.free_run_window(3.4e-9, 11.3e-9, release, 11.3e-9 + UI / 2)
+
+
 def test_release_fails_without_settled_edges():
     with pytest.raises(lane.BenchError):
         lane.release_time(np.array([0.1e-9, 0.2e-9]), 2.3 * UI)

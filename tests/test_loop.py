@@ -435,6 +435,30 @@ def test_refless_training_takes_the_slowest_offset(tmp_path, worst):
     assert len(set(call["folder"] for call in calls)) == 3
 
 
+@pytest.mark.parametrize("workers, expected", [(1, 1), (2, 2), (None, 3)])
+def test_refless_trainings_run_no_more_than_their_workers_at_once(tmp_path, workers, expected):
+    import threading
+    import time
+
+    from benches.sim import bench
+    train = refless_trainer(REFLESS_OUTCOMES)
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def counted(*arguments, **settings):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.2)
+        with lock:
+            running[0] -= 1
+        return train(*arguments, **settings)
+
+    found = bench.refless_training(LoopParams.nominal(), tmp_path, counted, workers=workers)
+    assert most[0] == expected
+    assert found["refless_train_us"] == 52.5
+
+
 @pytest.mark.parametrize("ppm", [5000.0, -5000.0, 0.0])
 def test_failed_refless_training_fails_the_bench(tmp_path, ppm):
     from benches.sim import bench

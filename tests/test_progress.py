@@ -3,6 +3,9 @@
 # ==========================================================================
 
 import importlib.util
+import re
+import subprocess
+import sys
 import types
 from pathlib import Path
 
@@ -10,26 +13,41 @@ import pytest
 
 from benches.sim import bench
 
+# one CPU second in a child, which the step must count once it has waited
+BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 1.2: pass\n"
+
 SPEC = importlib.util.spec_from_file_location(
     "lane_bench", Path(__file__).resolve().parent.parent / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(lane)
 
 
-def clock(monkeypatch, *readings):
-    """bench's wall clock replaced by the readings given, in turn."""
+def clock(monkeypatch, *readings, cpu=(0.0, 0.0)):
+    """bench's wall clock and CPU count replaced by the readings given, in turn."""
     values = iter(readings)
     monkeypatch.setattr(bench, "time", types.SimpleNamespace(monotonic=lambda: next(values)))
+    counts = iter(cpu)
+    monkeypatch.setattr(bench.spice, "cpu_seconds", lambda: next(counts))
 
 
 def test_step_says_its_start_and_duration_on_stderr(monkeypatch, capsys):
-    clock(monkeypatch, 100.0, 512.4)
+    clock(monkeypatch, 100.0, 512.4, cpu=(30.0, 1270.6))
     monkeypatch.setitem(bench.PROGRESS, "label", "lane")
     with bench.step("block runs"):
         pass
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert captured.err.splitlines() == ["[lane] block runs: start", "[lane] block runs: done in 412 s"]
+    assert captured.err.splitlines() == ["[lane] block runs: start",
+                                         "[lane] block runs: done in 412 s, 1241 CPU s"]
+
+
+def test_step_counts_the_cpu_of_a_run_it_waited_for(monkeypatch, capsys):
+    monkeypatch.setitem(bench.PROGRESS, "label", "model")
+    with bench.step("burn"):
+        subprocess.run([sys.executable, "-c", BURN], check=True)
+    last = capsys.readouterr().err.splitlines()[-1]
+    wall, cpu = re.fullmatch(r"\[model\] burn: done in (\d+) s, (\d+) CPU s", last).groups()
+    assert int(cpu) == 1 and int(wall) >= 1
 
 
 def test_step_gives_its_plan_at_the_start(monkeypatch, capsys):
@@ -50,7 +68,7 @@ def test_failing_step_reports_and_raises_on(monkeypatch, capsys, failure):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.splitlines() == ["[lane] lane transient: start",
-                                         "[lane] lane transient: failed after 7 s"]
+                                         "[lane] lane transient: failed after 7 s, 0 CPU s"]
 
 
 def test_lane_plan_scales_the_bits_of_the_deck():

@@ -80,3 +80,25 @@ def test_an_unknown_corner_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
     with pytest.raises(spice.SpiceError):
         spice.corner_from_environment()
+
+
+# --------------------------------------------------------------------------
+# Simulations at once
+# --------------------------------------------------------------------------
+
+def test_runs_at_once_under_signoff_and_alone(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert spice.runs_at_once(1, 3) == 3
+    assert spice.runs_at_once(3, 1) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spice.runs_at_once(1, 3) == 1
+    assert spice.runs_at_once(3, 1) == 3
+
+
+def test_runs_at_once_of_none_fails(monkeypatch):
+    import pytest
+
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    for count in (0, -2, None, 1.5):
+        with pytest.raises(spice.SpiceError):
+            spice.runs_at_once(1, count)

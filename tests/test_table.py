@@ -142,6 +142,49 @@ def test_missing_or_garbled_block_result_fails(monkeypatch, tmp_path, replaced):
 
 
 # --------------------------------------------------------------------------
+# Block runs of the model and of the lane's part
+# --------------------------------------------------------------------------
+
+def fake_model_blocks(monkeypatch, calls):
+    """The table's fake blocks and every other block run of the model, each call recorded."""
+    fake_blocks(monkeypatch)
+
+    def recorded(name, value):
+        def run(*arguments):
+            calls.append(name)
+            return value
+        return run
+
+    monkeypatch.setattr(blocks, "sampler_thresholds", recorded("thresholds", ([0.0] * 8, [0.0] * 7)))
+    monkeypatch.setattr(blocks, "sampler_timing", recorded("timing", 8e-12))
+    monkeypatch.setattr(blocks, "front_pulse", recorded("front", (np.arange(4.0), np.ones(4))))
+    monkeypatch.setattr(blocks, "latency_run", recorded("latency", None))
+    monkeypatch.setattr(blocks, "latency_measured", recorded("latency measured", (6.7, 4e9)))
+    monkeypatch.setattr(blocks, "supply_operating_point", recorded("supply op", []))
+    monkeypatch.setattr(blocks, "supply_step_edges", recorded("supply", np.arange(10.0)))
+    monkeypatch.setattr(blocks, "direct_frequency", recorded("direct", 4e9))
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_lane_part_runs_no_latency_supply_or_direct_run(monkeypatch, tmp_path, workers):
+    calls = []
+    fake_model_blocks(monkeypatch, calls)
+    found = bench.simulate_blocks(bench._simulate_blocks, workers, tmp_path, tmp_path / "header.spice", 0.7, True)
+    assert sorted(calls) == ["front", "thresholds", "timing"]
+    assert found["latency_ui"] == bench.LANE_LATENCY_UI == 8.0
+    assert found["direct"] == [] and found["supply_edges"] == {}
+
+
+def test_model_runs_its_latency_supply_and_direct_runs(monkeypatch, tmp_path):
+    calls = []
+    fake_model_blocks(monkeypatch, calls)
+    found = bench.simulate_blocks(bench._simulate_blocks, 2, tmp_path, tmp_path / "header.spice", 0.7, False)
+    assert calls.count("latency") == 1 and calls.count("latency measured") == 1
+    assert calls.count("direct") == 16 and calls.count("supply") == 2
+    assert found["latency_ui"] == 6.7
+
+
+# --------------------------------------------------------------------------
 # Bench part
 # --------------------------------------------------------------------------
 

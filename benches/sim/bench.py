@@ -60,6 +60,12 @@ KP_MISMATCH_SIGMA = 0.071
 # many bits before the identical bits.
 SUPPLY_STEP_LEAD = 2
 
+# The lane's own training takes the plan's mean latency bound instead of the
+# latency run. At tt the 0 ppm training gave the same band, code, trims and
+# train_us with 6.24, 6.69 (measured), 7.03 and 8 UI, which span the
+# latency measured at ff, tt and ss.
+LANE_LATENCY_UI = 8.0
+
 FIGURES = ["dac_monotonic", "dac_step_max_ppm", "cover_low_ghz", "cover_high_ghz", "dac_direct_error_ppm",
            "train_us", "drift_ui", "drift_errors", "drift_extreme_ui", "drift_extreme_errors", "margin_ui",
            "kp_ppm", "supply_up_ppm_per_mv", "supply_down_ppm_per_mv", "supply_ppm_per_mv",
@@ -84,17 +90,25 @@ PROGRESS = {"label": "model"}
 @contextlib.contextmanager
 def step(name, plan=""):
     """Says on stderr that a step starts, with its plan where given, and how
-    many wall seconds it took, or after how many it failed; the failure is
-    raised on. stdout keeps the figures alone."""
+    many wall and CPU seconds it took, or after how many it failed; the
+    failure is raised on. stdout keeps the figures alone.
+
+    The CPU seconds are the bench's own and those of the runs it waited
+    for during the step (spice.cpu_seconds)."""
     label = PROGRESS["label"]
     print(f"[{label}] {name}: start" + (f", {plan}" if plan else ""), file=sys.stderr, flush=True)
     started = time.monotonic()
+    cpu = spice.cpu_seconds()
+
+    def spent():
+        return f"{time.monotonic() - started:.0f} s, {spice.cpu_seconds() - cpu:.0f} CPU s"
+
     try:
         yield
     except BaseException:
-        print(f"[{label}] {name}: failed after {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+        print(f"[{label}] {name}: failed after {spent()}", file=sys.stderr, flush=True)
         raise
-    print(f"[{label}] {name}: done in {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+    print(f"[{label}] {name}: done in {spent()}", file=sys.stderr, flush=True)
 
 
 # --------------------------------------------------------------------------
@@ -167,7 +181,7 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
     # The stairs lead to the latency run, the longest path; the sampler runs
     # and the front end fill the other workers meanwhile, the sources run
     # beside the latency run, and the direct transients fill the workers
-    # after them.
+    # after them. The lane's part has no latency run.
     load = blocks.clock_load(folder, header)
     beside = {}
 
@@ -175,6 +189,8 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
         beside["thresholds"] = runs.submit(blocks.sampler_thresholds, folder, header)
         beside["timing"] = runs.submit(blocks.sampler_timing, folder, header)
         beside["front"] = runs.submit(blocks.front_pulse, folder, header)
+        if lane_only:
+            return
         # The latency run counts its slots at its own ring frequency, so it
         # needs the ring near 4 GHz only, and the stairs' own points place it.
         steps = [step for part, _ in stairs for step in part]
@@ -182,7 +198,7 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
         beside["latency"] = runs.submit(blocks.latency_run, folder, header, *stairs_lock_point(steps, frequency))
 
     found = frequency_table(runs, folder, header, vdd, load, stairs_submitted)
-    thresholds, timing, front, latency = [beside[name] for name in ("thresholds", "timing", "front", "latency")]
+    thresholds, timing, front = [beside[name] for name in ("thresholds", "timing", "front")]
     table, tau = found["f_table"], found["tau_s"]
 
     lock_band, lock_code = lock_point(table)
@@ -207,8 +223,11 @@ def _simulate_blocks(runs, folder, header, vdd, lane_only):
     sampler_result = {"offsets_mv": offsets, "trim_codes": list(blocks.TRIM_CODES), "trim_shift_mv": shifts,
                       "sampling_delay_s": sampling_delay}
     pulse_time, pulse = runs.result(front)
-    runs.result(latency)
-    latency_ui, latency_hz = blocks.latency_measured(folder, vdd, sampling_delay, tau)
+    if lane_only:
+        latency_ui, latency_hz = LANE_LATENCY_UI, None
+    else:
+        runs.result(beside["latency"])
+        latency_ui, latency_hz = blocks.latency_measured(folder, vdd, sampling_delay, tau)
     direct = [(band, code, runs.result(future)) for (band, code), future in directs.items()]
     supply_edges = {sign: runs.result(future) for sign, future in supply.items()}
 
@@ -500,13 +519,14 @@ def offset_data_ppm(f_table, band, code, offset_ppm):
     return (float(f_table[band, code]) * (1 + offset_ppm * 1e-6) / TARGET_HZ - 1) * 1e6
 
 
-def refless_trainings(trainer, path, jobs, **settings):
-    """The trainer on every job at once, each in its own folder; {key: run}.
+def refless_trainings(trainer, path, jobs, workers=None, **settings):
+    """The trainer on every job, up to workers at once (all where None), each
+    in its own folder; {key: run}.
 
     jobs maps a key to (data_ppm, folder). A training that raises or
     returns a result without its fields ends the bench.
     """
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), workers or len(jobs))) as pool:
         futures = {key: pool.submit(trainer, path, data_ppm, folder, **settings)
                    for key, (data_ppm, folder) in jobs.items()}
     runs = {}
@@ -552,7 +572,7 @@ def pull_in_search(passes):
     return low
 
 
-def pull_in(params, folder, trainer=None):
+def pull_in(params, folder, trainer=None, workers=None):
     """Largest offset from the model's lock point from which the logic pulls in at both signs.
 
     Each trial trains in reference-less mode from the lock point as its
@@ -568,7 +588,7 @@ def pull_in(params, folder, trainer=None):
     def passes(offset_ppm):
         jobs = {sign: (offset_data_ppm(params.f_table, band, code, sign * offset_ppm),
                        folder / "pull_in" / f"{sign * offset_ppm:+d}ppm") for sign in (1, -1)}
-        runs = refless_trainings(trainer, path, jobs, refless=True, clk_ref_mhz=PULL_IN_CLOCK_MHZ,
+        runs = refless_trainings(trainer, path, jobs, workers, refless=True, clk_ref_mhz=PULL_IN_CLOCK_MHZ,
                                  hint=(band, code), first_start_only=True)
         locked = {sign: run["passed"] and run["start"] == 0 for sign, run in runs.items()}
         trials.append({"offset_ppm": offset_ppm, "locked": locked,
@@ -579,7 +599,7 @@ def pull_in(params, folder, trainer=None):
     return {"pull_in_ppm": found, "hint": (band, code), "trials": trials}
 
 
-def refless_training(params, folder, trainer=None):
+def refless_training(params, folder, trainer=None, workers=None):
     """The logic trained in reference-less mode from the reset hint at each offset of REFLESS_PPM.
 
     clk_ref runs at the slowest rate allowed. A training that does not
@@ -590,7 +610,8 @@ def refless_training(params, folder, trainer=None):
         return None
     folder = Path(folder)
     jobs = {ppm: (ppm, folder / "refless" / f"{ppm:+.0f}ppm") for ppm in REFLESS_PPM}
-    runs = refless_trainings(trainer, path, jobs, refless=True, clk_ref_mhz=REFLESS_CLOCK_MHZ, hint=None)
+    runs = refless_trainings(trainer, path, jobs, workers, refless=True, clk_ref_mhz=REFLESS_CLOCK_MHZ,
+                             hint=None)
     for ppm in REFLESS_PPM:
         run = runs[ppm]
         if not run["passed"]:
@@ -686,9 +707,9 @@ def _run(folder, corner, header, netlist_lines, lane_only, workers):
     if trained is not None and not lane_only:
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         with step("pull-in (logic in Icarus)"):
-            reached = pull_in(params, folder)
+            reached = pull_in(params, folder, workers=workers)
         with step("reference-less training (logic in Icarus)"):
-            refless = refless_training(params, folder)
+            refless = refless_training(params, folder, workers=workers)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         result.update({"pull_in": reached, "pull_in_ppm": reached["pull_in_ppm"], "refless": refless,
                        "refless_train_us": refless["refless_train_us"]})

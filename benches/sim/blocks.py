@@ -653,12 +653,14 @@ def supply_step_edges(folder, header, vdd, band, code, clock_load, nodesets, ste
 # After a +5 mV step at tt the ring overshot by 420 ppm within 0.4 ns and
 # held within 20 ppm of its final frequency from 1.1 ns on (16 ns run,
 # oscillator notes), so the window after the step starts 2 ns after it.
+# The run stops where that window ends, since its last edge then lies
+# within a period of the end, as window_frequency asks.
 SUPPLY_STEP_MV = 5.0
 SUPPLY_EARLIEST = RELEASE + 3.0e-9
 SUPPLY_STEP_AT = 5.5e-9
 SUPPLY_SETTLE = 2.0e-9
 SUPPLY_WINDOW = 2.0e-9
-SUPPLY_STOP = SUPPLY_STEP_AT + SUPPLY_SETTLE + SUPPLY_WINDOW + 0.1e-9
+SUPPLY_STOP = SUPPLY_STEP_AT + SUPPLY_SETTLE + SUPPLY_WINDOW
 
 
 def edge_frequency(edges, start, stop):

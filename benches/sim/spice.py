@@ -110,6 +110,20 @@ def corner_from_environment():
     return corner
 
 
+def runs_at_once(under_signoff, alone):
+    """How many simulations a bench runs side by side.
+
+    signoff runs eight benches at once on eight cores, so a bench that
+    started its own parallel runs there overcommitted the machine and
+    reached its time-out by waiting; outside signoff a bench has the
+    machine to itself.
+    """
+    count = under_signoff if os.environ.get("SIGNOFF_DIR") else alone
+    if not isinstance(count, int) or count < 1:
+        raise SpiceError(f"{count!r} simulations at once")
+    return count
+
+
 def run_folder(bench, corner, out=None):
     """The run folder that signoff gives, else the one asked for, else build/BENCH/CORNER."""
     folder = Path(os.environ.get("SIGNOFF_DIR") or out or ROOT / "build" / bench / corner)
