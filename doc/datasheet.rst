@@ -88,8 +88,9 @@ The top level ``rx_lane`` has the pins below.
 The lane bench (``benches/lane.py lane``, the job of ``make lane``) first
 repeats the part of the model that the lane uses at its corner: the band and
 DAC currents, the ring's F(I), the pump, the samplers' offsets, trim
-transfer and effective sampling delay, the latency and the front end's
-pulse response, and the 0 ppm training of the logic on that model. The
+transfer and effective sampling delay and the front end's pulse response,
+and the 0 ppm training of the logic on that model, which takes the plan's
+8 UI latency bound instead of the latency run (model notes). The
 lane's own oscillator then runs free at the band and code that the training
 chose, with the trims it found and the fixed mismatch seeds of the eight
 samplers (delvtrand on every sampler device, 12 mV/√nfin). Both the free run

@@ -11,9 +11,12 @@ from model.tx import UI
 PREAMBLE = 32
 CHECKED = 127
 # Bits sent after the last checked one, for the channel, retimer and demux
-# delay: with 28, 127 bits were compared at tt, ss and ff in the clean-clone
-# sign-off run (lane bench, schematic).
-TAIL_BITS = 28
+# delay. At tt a bit reached the clk2g edge that samples its word 11.7 to
+# 18.8 UI after it was sent, by its place in the word, and the lane run
+# stops TAIL_BITS + 1 UI after the last checked bit is sent, so 20 leave
+# 2.2 UI over the latest place (lane bench, schematic). 16 would lose the
+# last checked bit wherever it is one of the first two of its word.
+TAIL_BITS = 20
 PRBS_SEED = 0x7F
 TX_START = 0.5e-9
 STEPS_PER_UI = 128

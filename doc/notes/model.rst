@@ -5,8 +5,8 @@ Model design notes
 --------
 
 The model is built at one corner from block simulations made at that corner,
-and from nothing else. The run ``benches.sim.bench.run`` simulates the blocks two
-decks at a time, turns their waveforms into parameters, and then runs the
+and from nothing else. The run ``benches.sim.bench.run`` simulates the blocks
+several decks at a time, turns their waveforms into parameters, and then runs the
 oscillator table, the eyes and the phase-domain loop on those parameters.
 The logic is trained on the loop model through the logic's own cocotb
 harness. Every figure that it returns comes from the model, built from
@@ -53,6 +53,8 @@ The block simulations are listed below.
        on the stairs' own points (a straight line between their codes), and
        one transition at the sampler inputs
      - latency from the completing data sample to the pump's current
+       (the model bench only; the lane's part takes the plan's 8 UI
+       bound, section 8)
    * - thresholds
      - one bank of the sampler bench: the eight lane samplers under their
        fixed mismatch seeds at trim code 0 and seven samplers without
@@ -427,8 +429,8 @@ given below, measured with ``/usr/bin/time`` on every ngspice run of
 after the changes of the design failure "Model runs and the CI time"
 (section 7). The whole bench took 26.8 CPU minutes and 10.0 minutes of
 wall time with three workers before, and 22.0 CPU minutes and 7.3 minutes
-with four after, the three trainings included. The bench runs three
-workers, since under signoff it shares the cores with the other benches.
+with four after, the three trainings included. Section 8 gives the
+number of runs at once under signoff and outside it.
 
 .. list-table::
    :header-rows: 1
@@ -634,6 +636,164 @@ against 0.609 from the new pulse, in 7.3 minutes instead of 10.0. A failed
 block run now also ends the bench's other runs at once: in that sign-off
 run the lane at ss with doubled wires failed in its sampler bank after
 49 s and still ran its stairs, sources and latency for another 6 minutes.
+
+Sign-off CPU with eight benches at once
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean clone of e4a4469 took 107 minutes and 698 CPU minutes on 8 cores
+and failed by time-out, because signoff runs eight benches at once and
+each started three simulations of its own. The lane, model, table and loop
+benches now size their runs by where they run, as given below. The
+reference-less and pull-in trainings of the model bench, which ran two or
+three Icarus runs at once, keep to the same count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs at once under signoff
+     - Runs at once outside it
+     - Niceness
+   * - lane
+     - 1
+     - 3
+     - 5
+   * - model
+     - 2
+     - 3
+     - 10
+   * - table
+     - 1
+     - 3
+     - 0
+   * - loop
+     - 1
+     - 3
+     - 0
+
+The niceness levels are kept. They act only while the cores are
+oversubscribed, and then they let the short fault benches finish ahead of
+the lane and model benches. At about one process a core they cost the long
+benches nothing.
+
+Four cuts were made, none of which changes a row, a corner or a fault:
+
+* the lane's part of the model has no latency run. Its training takes the
+  plan's mean bound of 8 UI, as the loop bench does. On the parameters of
+  the lane bench's run at tt the 0 ppm training gave band 1, code 193, the
+  same trims and 23.231 us at latencies of 6.24, 6.69 (measured), 7.03 and
+  8 UI, which span the latencies measured at ff, tt and ss (section 7). The
+  model bench keeps the latency run;
+* the lane transient carries 20 bits of tail instead of 28 (next
+  paragraph);
+* the lane's free run stops half a UI after the checked bits instead of
+  two UI. The release is now never taken more than half a UI before the
+  free run's own, so the free run always covers the checked bits' span
+  after the lane's release, and a span outside it fails the bench;
+* the supply step runs stop where the window after the step ends instead
+  of 0.1 ns later. The window's last edge then lies within a period of the
+  end, as the reader asks.
+
+The tail was not cut to 16 bits. In the lane bench's run at tt a bit
+reached the clk2g edge that samples its word 11.7 to 18.8 UI after it was
+sent, by its place in the word. The lane run stops TAIL_BITS + 1 UI after
+the last checked bit is sent, so 16 bits of tail would lose the last
+checked bit wherever it is one of the first two of its word. That run had
+it last in its word (11.7 UI, latency_bits 1), which a tail of 11 would
+still have met. The place in the word follows the release, which takes
+one of four bits, and the divider's state from rest, so it can differ at
+another corner. A tail of 20 leaves 2.2 UI over the latest place at tt.
+The lane bench at ss with the tail of 20 (schematic, under the signoff
+setting) compared 127 bits with no error, and its bits reached their word's
+sampling edge 12.0 to 19.1 UI after they were sent, 1.9 UI inside the
+latest place; its last checked bit was again last in its word (latency_bits
+1). The ff corner, whose blocks are faster, and ss with doubled wires were
+not run.
+
+Every other transient was checked against the window that its
+measurement reads and kept. The stairs, sources and direct runs stop
+where their last reading ends. The pump run reads its settled level over
+its last 200 ps, and the latency run the peak of the vote at vp, so both
+would read other values if cut. The front pulse still holds 0.13 mV at 40
+UI after the one, which the eyes sum. The loop bench's lane runs stop 1.5
+UI after the last sample's lock instant, which is kept for the pump's
+fault, whose phase runs away. No time-step ceiling was loosened, because
+no comparison run at the three corners was made.
+
+The runs below were made on this machine beside other simulations, so
+their CPU seconds carry some spread from the load. All are schematic runs
+at tt. "Before" is 8e8245f with three runs at once, and "after" the new
+tree under the signoff setting (SIGNOFF_DIR set), beside one or two of the
+other runs. The table and loop benches simulate the same decks as before,
+so only their after runs were made: the table gave the model bench's four
+table figures and the loop a polarity_ratio of 0.9655, each within its
+20 minutes with one run at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - cpu_s before
+     - cpu_s after
+     - wall before (s)
+     - wall after (s)
+   * - lane
+     - 1984
+     - 1678
+     - 1439
+     - 1739
+   * - model
+     - 1717
+     - 1664
+     - 859
+     - 1005
+   * - table
+     - not run
+     - 732
+     - not run
+     - 733
+   * - loop
+     - not run
+     - 451
+     - not run
+     - 452
+
+The steps of the lane bench at tt took the seconds below (progress lines
+on stderr; the before run's lines gave wall time only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - wall before (s)
+     - wall after (s)
+     - CPU after (s)
+   * - block runs
+     - 561
+     - 883
+     - 821
+   * - training
+     - 17
+     - 13
+     - 14
+   * - free run
+     - 386
+     - 370
+     - 370
+   * - lane transient (187 and 179 bits)
+     - 474
+     - 471
+     - 471
+
+Every figure of the model bench at tt was the same in both runs, the supply
+sensitivities included (10.1761 and 10.2195 ppm/mV). Every figure of the
+lane bench at tt but cpu_s was the same in both runs: band 1 code 193,
+free_run_offset_ppm -28.7, start_phase_ui -0.0123, eye 363.80 mV and
+0.9121 UI, no error over 127 bits, latency_bits 1 and 0.2123 pJ/bit. The
+lane transient's CPU time moved with the load more than with its eight
+fewer bits. A first after run at tt is not counted: a run at ss that
+was started into the same folder overwrote its header before its lane
+transient.
 
 Clock load read over a whole period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -107,7 +107,7 @@ matplotlib, pytest, cocotb) before its first job:
     make lane     # the main job: the model's lane part, then the transistor lane at tt, with its eye plot
     make check    # the tests, then signoff run on signoff/lane.toml
 
-The long benches say on stderr when each step starts and how long it took,
+The long benches say on stderr when each step starts and how long it took in wall and CPU seconds,
 and before the lane transient how many bits it simulates and about how
 long that takes. Their plots go into the run folder (`build/lane/tt` for
 `make lane`). `make datasheet` copies the datasheet's plots into `doc/plots`
