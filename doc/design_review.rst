@@ -910,3 +910,171 @@ findings and their fixes follow.
      - Fault ``supply_sense_drains_swapped`` on row
        ``osc_supply_ppm_per_mv``: 185.5 ppm/mV and 4.155 GHz against
        8.8 ppm/mV and 3.991 GHz (block runs at tt).
+
+9. Review of the release candidate and of the plan's section 8
+--------------------------------------------------------------
+
+The release candidate was reviewed after the loss of lock, the
+reference-less mode and the supply sense had landed, and the plan for the
+sign-off's cost, the noise from the devices and the long-reach mode was
+then reviewed by a reviewer who had only the specification and the plan.
+Their findings (M1 to M7, N1 to N5) and the fixes are below. A finding
+whose fix belongs to work not built yet names that work as its cover: the
+noise from the devices (plan section 8.2) or the long-reach mode (plan
+section 8.3).
+
+.. list-table:: Findings on the release candidate
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - At ss and the lock code (band 1 code 203) a 3 mVpp supply ripple
+       moves the ring 58 ppm/mV at 30 MHz, 146 at 100 MHz and 415 at
+       300 MHz, against 38 for a 5 mV step, from the band gate line and
+       vring coupling to vdd. No figure gives the lane's phase error per mV
+       of supply noise against frequency.
+     - serious
+     - The closed loop's supply-noise transfer from 1 to 300 MHz, from the
+       oscillator's measured magnitude and phase at four or more
+       frequencies, as a project figure at every corner.
+     - The noise from the devices (plan section 8.2), not built yet.
+   * - M2
+     - The jitter-tolerance search doubled and halved its amplitude, so it
+       could report a pass above failing amplitudes: at 3 MHz a fine sweep
+       passes at 1.09, fails at 1.16 and 1.24, passes at 1.32 and 1.41,
+       and the search reported 1.68, where two seeds of seven fail.
+     - serious
+     - A point's tolerance is the largest amplitude on a fixed grid (the
+       mask times powers of 2^(1/n)) below which every amplitude tried
+       passes on seeds 1, 2 and 3. The search walks the grid from the mask
+       and stops below the first failure, so a pass above a failing
+       amplitude is never reported. The sweep uses eight steps an octave
+       and the row at 20 MHz two.
+     - Tests ``test_tolerance_stops_at_the_first_failure`` (the pattern
+       above gives 1.09), ``test_tolerance_needs_every_seed`` and
+       ``test_tolerance_needs_the_last_seed``; row ``jtol_20mhz``.
+   * - M3
+     - The 1e-12 estimate averages the bathtub over the sampled phases of
+       98304 judged bits, so a phase excursion rarer than about 1e-5 never
+       enters it. At 20 MHz 0.463 UIpp passes on 98304 bits and fails on
+       1e6.
+     - serious
+     - The noise-driven part of the tracked phase error's tail is
+       extrapolated and convolved with the bathtub. Until then every
+       jitter-tolerance figure states the bits it judged.
+     - The noise from the devices (plan section 8.2), not built yet.
+   * - M4
+     - The model's assumed ring noise (0.0044 UI a UI, mostly the feed's
+       146.5 pA/rtHz) raises the tracked phase error from 0.021 to
+       0.038 UI rms, and the jitter tolerance at 100 MHz falls to about
+       0.25 UIpp against the project's 0.3 UIpp mask.
+     - serious
+     - The ring's and the feed's noise are simulated, and if confirmed the
+       feed's in-band noise comes down or the loop widens within the Kp
+       window.
+     - The noise from the devices (plan section 8.2), not built yet; the
+       pending row ``feed-noise``.
+   * - M5
+     - The jitter-tolerance sweep's summary ranked points by amplitude, so
+       2.5 UIpp at 1 MHz, under its 3 UIpp mask, would hide behind
+       0.4 UIpp at 200 MHz.
+     - minor
+     - The summary ranks points by tolerance over the mask, worst first.
+     - Tests ``test_ranking_by_ratio_to_the_mask`` (in three orders) and
+       ``test_sweep_summary_worst_first``.
+   * - M6
+     - A clean clone of e4a4469 alone on 8 cores took 107 minutes and
+       698 CPU minutes and ended in SIGNOFF FAIL: the flow bench ran past
+       its 30 minutes and the model benches used 76 of their 80, because
+       eight benches run at once and each started its own parallel
+       simulations (load average above 20).
+     - serious
+     - Every bench prints its CPU time as the figure ``cpu_s``. Under
+       signoff each bench runs one simulation at a time (the model bench
+       two, the flow four threads). The lane's part of the model runs no
+       latency run, its tail is 20 bits, its free run stops half a UI after
+       the checked bits, the supply-step runs stop at their last window,
+       the samplers are simulated four to a deck, and the logic's two
+       faults rerun a short bench of two cases instead of the whole
+       logic bench.
+     - The wall and CPU time of the clean-clone ``.ci/run``, in the pending
+       row ``ci-time`` while they exceed the budget.
+   * - M7
+     - Locked at tt on the model, a +3000 ppm step of the data's rate is
+       taken up by the counter in 0.28 us with 13 errored words, but the
+       one 256-word window that saw the slip held 14 to 16 isolated edge
+       samples against a limit of 8, so loss of lock was raised and the
+       sequencer went to FAIL while the lane received without error. A
+       +2000 ppm step did the same.
+     - serious
+     - Loss of lock needs four bad windows in a row. Two in a row were
+       not enough: at +3000 ppm the slip often spans two windows both over
+       the limit. A dead lane is still flagged within 2 us (0.93 us through
+       the windows, 1.04 us through the idle path, logic bench at tt).
+     - Logic-bench cases ``step_p2000``, ``step_m2000``, ``step_p3000``
+       (which fails on the one-window detector), ``spread_5000_33khz`` and
+       ``random_samples``; the flow rows on the changed logic.
+
+.. list-table:: Findings on the plan's section 8
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N1
+     - After every cut the plan named, the model bench costs about 24 CPU
+       minutes a corner, four lane runs about 17 each, the 64-seed sampler
+       run about 20 a corner and the flow about 27 with its fault as much
+       again, about 300 before the noise benches and the long-reach lane,
+       against a budget of 200.
+     - serious
+     - The budget is 360 CPU minutes and 45 minutes on eight cores with
+       the noise and long-reach work inside it. The README states that CI
+       needs eight cores. The ring devices' transient runs at tt in CI and
+       the long-reach lane at ss, their other corners as make targets.
+     - The README's statement of the eight cores; the pending row
+       ``ci-time``. The noise benches and the long-reach lane are not built
+       yet.
+   * - N2
+     - The loop model gives 0.018, 0.022 and 0.017 UI rms of tracked
+       jitter at tt, ss and ff with a silent ring, bounded at 0.07 UI, so
+       0.01 UI rms would fail everywhere as a budget.
+     - serious
+     - The dither is treated as bounded, only the noise-driven part is
+       extrapolated, its budget is 0.04 UI rms, and the timing margin at
+       1e-12 judges.
+     - The noise from the devices (plan section 8.2), not built yet.
+   * - N3
+     - At ss the termination, degeneration and loads alone give 0.94 mV rms
+       at the sampler inputs, and with the cal switch, pair and tails about
+       1.6 mV, before the sampler's own, so 1 mV rms is no budget.
+     - serious
+     - 2 mV rms with the sampler's own noise, and the voltage budget
+       closed again at the measured worst trimmed offset (7.75 mV left).
+     - The noise from the devices (plan section 8.2), not built yet.
+   * - N4
+     - The loop model makes every transition after a run late by half the
+       eye's closure at any peaking setting, so an edge-based criterion
+       would climb to the top setting, about 0.08 UI worse than the best on
+       the short channel by a linear estimate.
+     - serious
+     - The model's samples come from the superposed pulse response at each
+       setting, and the logic bench holds over- and under-equalized cases.
+     - The long-reach mode (plan section 8.3), not built yet.
+   * - N5
+     - About 87 % of the modelled ring noise is the feed's, and a white
+       source sized from one .noise figure hides the spectrum inside the
+       loop's bandwidth, which decides the tracked error.
+     - serious
+     - The feed enters the model as its .noise spectrum from 100 kHz to
+       1 GHz through the ring's slope, and the ring transient holds the
+       feed and measures only the ring's own devices.
+     - The noise from the devices (plan section 8.2), not built yet.
