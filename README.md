@@ -85,8 +85,8 @@ drain conductance out of the band and DAC references, which keeps the
 ring's supply sensitivity and the drift at the extreme Kp within their
 rows. The CML buffer's compression, the pump's Kp sigma and its output
 cascode's headroom at ss, the 64-seed mismatch budget, the feed's noise,
-which no row holds yet, and the time of `.ci/run`, over the 30 minutes
-aimed at, stand in `signoff/pending`.
+which no row holds yet, and the time of `.ci/run`, over its budget of
+45 minutes and 300 CPU minutes, stand in `signoff/pending`.
 
 The datasheet's tables and plots and the table above are renewed from the
 release run with `make datasheet COMMIT=<hash> RUN_NOTE="<how it was run>"
@@ -100,6 +100,15 @@ kit under `$PDK_ROOT/asap7`, Icarus Verilog 13, Python 3.11, and `signoff`,
 the project's sign-off command. Only a run whose last line is `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means every failing item is listed in
 `signoff/pending`.
+
+CI needs a machine of eight cores. A clean clone of 7f199a0 run alone with
+an empty HOME took 53.2 minutes of wall time and 343 CPU minutes on eight
+cores for `.ci/run`, and the sign-off's rows and faults cannot be run in
+fewer CPU minutes today, so a two-core machine would take about three
+hours, past the 120 minutes that CI allows. Every bench prints its own CPU
+time as the figure `cpu_s`, and under the sign-off each bench runs about
+one simulation at a time, because the sign-off itself runs eight benches at
+once.
 
 The Makefile installs the Python packages (numpy, scipy, scikit-rf,
 matplotlib, pytest, cocotb) before its first job:
