@@ -872,7 +872,7 @@ def chosen_seeds(count, only=None):
 
 
 def default_workers(environment=os.environ):
-    return SIGNOFF_WORKERS if environment.get("SIGNOFF_DIR") else WORKERS
+    return spice.runs_at_once(SIGNOFF_WORKERS, WORKERS, environment)
 
 
 def main():

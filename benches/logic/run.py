@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from logic_sim import ROOT, BenchError, build, simulate  # noqa: E402
-from benches.sim.spice import print_cpu  # noqa: E402
+from benches.sim.spice import print_cpu, runs_at_once  # noqa: E402
 from model.loop import LoopParams  # noqa: E402
 
 # Under signoff seven other benches run beside this one, so it keeps to two
@@ -146,7 +146,7 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
     parser.add_argument("--only", nargs="*", help="case names")
     parser.add_argument("--workers", type=int,
-                        default=SIGNOFF_WORKERS if os.environ.get("SIGNOFF_DIR") else WORKERS)
+                        default=runs_at_once(SIGNOFF_WORKERS, WORKERS))
     args = parser.parse_args()
 
     folder = Path(args.folder).resolve()

@@ -110,7 +110,7 @@ def corner_from_environment():
     return corner
 
 
-def runs_at_once(under_signoff, alone):
+def runs_at_once(under_signoff, alone, environment=os.environ):
     """How many simulations a bench runs side by side.
 
     signoff runs eight benches at once on eight cores, so a bench that
@@ -118,7 +118,7 @@ def runs_at_once(under_signoff, alone):
     reached its time-out by waiting; outside signoff a bench has the
     machine to itself.
     """
-    count = under_signoff if os.environ.get("SIGNOFF_DIR") else alone
+    count = under_signoff if environment.get("SIGNOFF_DIR") else alone
     if not isinstance(count, int) or count < 1:
         raise SpiceError(f"{count!r} simulations at once")
     return count
