@@ -402,19 +402,26 @@ async def case_stuck(dut, lane, spec, checks, result):
     if not await train(dut, lane, checks, result, start, spec):
         return
     await Timer(1000, "ns")
-    lane.mode = "stuck"
-    stuck = now_us()
-    while not status_fields(await read_register(dut, STATUS))["loss_of_lock"] and now_us() < stuck + 5.0:
-        await Timer(50, "ns")
-    raised = now_us() - stuck
-    status = status_fields(await read_register(dut, STATUS))
+    raised = await lane_lost(dut, lane, checks, "stuck", 50, "the data path stuck low")
     errors = await read_register(dut, ERRORS)
-    checks.add(f"loss of lock raised {raised:.2f} us after the data path stuck low, within 2 us",
+    checks.add(f"stuck words counted as errored ({errors} in {raised:.2f} us)", errors >= 100)
+
+
+async def lane_lost(dut, lane, checks, mode, poll_ns, what):
+    """Puts the lane in a dead mode and checks that loss of lock is raised
+    within 2 us and, with relock off, ends in FAIL; returns the time taken (us)."""
+    lane.mode = mode
+    dead = now_us()
+    while not status_fields(await read_register(dut, STATUS))["loss_of_lock"] and now_us() < dead + 5.0:
+        await Timer(poll_ns, "ns")
+    raised = now_us() - dead
+    status = status_fields(await read_register(dut, STATUS))
+    checks.add(f"loss of lock raised {raised:.2f} us after {what}, within 2 us",
                status["loss_of_lock"] and raised <= 2.0)
     checks.add(f"with relock off the lane leaves LOCKED for FAIL with the loss cause (state "
                f"{STATES[status['state']]}, cause {status['cause']}, pin {int(dut.locked.value)})",
                not int(dut.locked.value) and STATES[status["state"]] == "FAIL" and status["cause"] == CAUSE_LOST)
-    checks.add(f"stuck words counted as errored ({errors} in {raised:.2f} us)", errors >= 100)
+    return raised
 
 
 async def case_payload(dut, lane, spec, checks, result):
@@ -600,18 +607,7 @@ async def case_random_samples(dut, lane, spec, checks, result):
     if not await train(dut, lane, checks, result, start, spec):
         return
     await Timer(1000, "ns")
-    lane.mode = "random"
-    dead = now_us()
-    while not status_fields(await read_register(dut, STATUS))["loss_of_lock"] and now_us() < dead + 5.0:
-        await Timer(20, "ns")
-    raised = now_us() - dead
-    status = status_fields(await read_register(dut, STATUS))
-    checks.add(f"loss of lock raised {raised:.2f} us after the samples turned to noise, within 2 us",
-               status["loss_of_lock"] and raised <= 2.0)
-    checks.add(f"with relock off the lane leaves LOCKED for FAIL with the loss cause (state "
-               f"{STATES[status['state']]}, cause {status['cause']}, pin {int(dut.locked.value)})",
-               not int(dut.locked.value) and STATES[status["state"]] == "FAIL" and status["cause"] == CAUSE_LOST)
-    result["raised_us"] = raised
+    result["raised_us"] = await lane_lost(dut, lane, checks, "random", 20, "the samples turned to noise")
 
 
 # --------------------------------------------------------------------------
