@@ -117,7 +117,7 @@ EXPONENT_RANGE = (0.2, 1.2)   # d ln F / d ln I of a current-fed ring
 RING_MARGIN = 0.05
 
 WORKERS = 2                   # ngspice runs at once, by hand
-SIGNOFF_WORKERS = 1           # under signoff, which runs eight benches at once
+SIGNOFF_WORKERS = 2           # at most under signoff, the second on an idle core only
 
 
 class BenchError(RuntimeError):

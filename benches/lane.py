@@ -88,10 +88,12 @@ PHASE_BITS = 16
 LANE_NICE = 5
 MODEL_NICE = 10
 
-# Simulations at once of each part, under signoff and alone. signoff runs
-# eight benches on eight cores, so each part runs one simulation at a time
-# there, and the model bench, the longest, two.
-RUNS_AT_ONCE = {"lane": (1, 3), "model": (2, 3), "loop": (1, 3), "table": (1, 3)}
+# Simulations at once of each part, at most, under signoff and alone.
+# signoff runs eight benches on eight cores, so there a part runs its
+# further simulations only on idle cores (spice.Admission): one at a time
+# while the machine is full, up to three once other benches have finished.
+# The loop part has two lane runs to place side by side.
+RUNS_AT_ONCE = {"lane": (3, 3), "model": (3, 3), "loop": (2, 3), "table": (3, 3)}
 
 # The lane transient costs about 3.4 CPU seconds a bit at tt, the lane
 # bench's measured rate. It gives the wall time that a lane run is expected

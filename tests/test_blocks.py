@@ -264,6 +264,22 @@ def test_a_failed_run_is_tried_on_dynamic_gmin_then_sparse(monkeypatch, tmp_path
     assert seen == ["option klu gminsteps=50", "option klu", "option gminsteps=50"]
 
 
+def test_a_source_sweep_goes_straight_to_sparse(monkeypatch, tmp_path):
+    seen = []
+
+    def run(deck, folder, name, cpu_s=3600):
+        options = [line for line in deck.splitlines() if line.startswith("option") and "numdgt" not in line]
+        seen.extend(options)
+        if options != ["option gminsteps=50"]:
+            raise blocks.spice.SpiceError("time step too small")
+        return "done"
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks, "sweep_currents", lambda table, level: "currents")
+    monkeypatch.setattr(blocks, "read_columns", lambda path: None)
+    assert blocks.source_currents(tmp_path, tmp_path / "header.spice", 0.405) == "currents"
+    assert seen == ["option klu gminsteps=50", "option gminsteps=50"]
+
+
 def test_the_last_failure_is_raised_when_every_option_fails(monkeypatch, tmp_path):
     seen = []
     monkeypatch.setattr(blocks.spice, "run", _failing_run(None, seen))

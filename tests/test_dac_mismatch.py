@@ -643,7 +643,7 @@ def test_bad_seed_choices_fail(count, only):
 # Workers
 # --------------------------------------------------------------------------
 
-def test_one_run_at_a_time_under_signoff():
-    assert bench.default_workers({"SIGNOFF_DIR": "/tmp/run"}) == 1
+def test_runs_at_once_under_signoff_and_alone():
+    assert bench.default_workers({"SIGNOFF_DIR": "/tmp/run"}) == bench.SIGNOFF_WORKERS == 2
     assert bench.default_workers({"SIGNOFF_DIR": ""}) == bench.WORKERS
     assert bench.default_workers({}) == bench.WORKERS > 1

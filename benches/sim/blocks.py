@@ -26,6 +26,11 @@ TRAN = "option klu gminsteps=50\ntran 1p {stop:.4e} 0 2p"
 # the default dynamic gmin stepping converged in 7 s.
 OPTIONS = "option klu gminsteps=50"
 RETRIES = ["option klu", "option gminsteps=50"]
+# The source sweeps go straight to SPARSE where KLU fails: at tt, VRING held
+# at 405 mV, KLU stopped at 177 ns with a time step too small at node ibias
+# under both gmin steppings, 75 CPU seconds each, and SPARSE ran (sign-off
+# run of 7f199a0, lane, model and table benches alike).
+SOURCE_RETRIES = ["option gminsteps=50"]
 
 RELEASE = 50e-12              # ring reset released
 STAIR_START = 0.9e-9          # first step of the staircase
@@ -62,8 +67,9 @@ class BlockError(RuntimeError):
 # Runs and waveforms
 # --------------------------------------------------------------------------
 
-def simulate(deck, folder, name, cpu_s=3600):
-    """One run in its own folder, tried again with the solver options of RETRIES where it fails."""
+def simulate(deck, folder, name, cpu_s=3600, retries=None):
+    """One run in its own folder, tried again with the solver options of
+    retries (RETRIES where none are given) where it fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -72,7 +78,7 @@ def simulate(deck, folder, name, cpu_s=3600):
         if OPTIONS not in deck or spice.stopped():
             raise
     failure = None
-    for attempt, options in enumerate(RETRIES, 1):
+    for attempt, options in enumerate(RETRIES if retries is None else retries, 1):
         log = folder / f"{name}.log"
         if log.is_file():
             log.rename(folder / f"{name}_failed{attempt}.log")
@@ -406,7 +412,7 @@ def sweep_currents(table, level):
 def source_currents(folder, header, level):
     """Current into VRING held at one level, for every band and code, 4 x 256 (A)."""
     folder = Path(folder) / f"sources_{level * 1e3:.0f}mv"
-    simulate(source_deck(header, level), folder, "sources")
+    simulate(source_deck(header, level), folder, "sources", retries=SOURCE_RETRIES)
     return sweep_currents(read_columns(folder / "sweep.txt"), level)
 
 

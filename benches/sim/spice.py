@@ -8,6 +8,7 @@ import resource
 import signal
 import subprocess
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -111,17 +112,117 @@ def corner_from_environment():
 
 
 def runs_at_once(under_signoff, alone, environment=os.environ):
-    """How many simulations a bench runs side by side.
+    """How many simulations a bench runs side by side, at most.
 
     signoff runs eight benches at once on eight cores, so a bench that
     started its own parallel runs there overcommitted the machine and
     reached its time-out by waiting; outside signoff a bench has the
-    machine to itself.
+    machine to itself. Under signoff every run after a bench's first also
+    waits for a free core (see Admission).
     """
     count = under_signoff if environment.get("SIGNOFF_DIR") else alone
     if not isinstance(count, int) or count < 1:
         raise SpiceError(f"{count!r} simulations at once")
     return count
+
+
+# --------------------------------------------------------------------------
+# Free cores
+# --------------------------------------------------------------------------
+
+def idle_and_total(text):
+    """(idle, total) jiffies of the machine from the text of /proc/stat.
+
+    idle counts iowait with it; total is every field of the "cpu" line.
+    """
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "cpu":
+            try:
+                fields = [int(word) for word in words[1:]]
+            except ValueError:
+                raise SpiceError(f"/proc/stat cpu line is not numbers: {line!r}") from None
+            if len(fields) < 5:
+                raise SpiceError(f"/proc/stat cpu line has {len(fields)} fields, not at least 5")
+            return fields[3] + fields[4], sum(fields)
+    raise SpiceError("/proc/stat has no cpu line")
+
+
+def free_cores_between(first, second, cores):
+    """Cores left idle between two (idle, total) readings of /proc/stat."""
+    idle = second[0] - first[0]
+    total = second[1] - first[1]
+    if total <= 0 or idle < 0 or idle > total:
+        raise SpiceError(f"/proc/stat readings out of order: {first} then {second}")
+    return cores * idle / total
+
+
+class Admission:
+    """Starts the runs of a bench under signoff one core at a time.
+
+    The first run of a bench starts at once. A further one starts only
+    while the machine has at least GROW_AT cores idle, read from /proc/stat
+    over the last SAMPLE_S seconds, and at most one a sample, so that the
+    one it started shows in the next reading. signoff runs eight benches
+    on eight cores, so while they all run a bench keeps one run; when some
+    have finished, the benches still running take the idle cores. The
+    figures do not depend on it: each run is a deck of its own.
+    """
+
+    SAMPLE_S = 3.0
+    GROW_AT = 1.0
+
+    def __init__(self, read_stat=None, cores=None, clock=time.monotonic):
+        self.read_stat = read_stat or (lambda: Path("/proc/stat").read_text())
+        self.cores = cores or os.cpu_count() or 1
+        self.clock = clock
+        self.active = 0
+        self.condition = threading.Condition()
+        self.reading = None          # (time, (idle, total)) where the current sample began
+        self.grown_at = None         # when a further run last started
+
+    def fresh_free_cores(self):
+        """Idle cores over a sample that has just ended and began after the last
+        further run started, else None."""
+        now = self.clock()
+        stat = idle_and_total(self.read_stat())
+        # a sample begins afresh after a further run started, and where no run
+        # has asked for so long that the reading would average old load
+        if (self.reading is None or (self.grown_at is not None and self.reading[0] < self.grown_at)
+                or now - self.reading[0] > 2 * self.SAMPLE_S):
+            self.reading = (now, stat)
+            return None
+        if now - self.reading[0] < self.SAMPLE_S:
+            return None
+        free = free_cores_between(self.reading[1], stat, self.cores)
+        self.reading = (now, stat)
+        return free
+
+    def may_start(self):
+        if self.active == 0:
+            return True
+        free = self.fresh_free_cores()
+        return free is not None and free >= self.GROW_AT
+
+    def acquire(self, under_signoff):
+        with self.condition:
+            while True:
+                if _STOPPED.is_set():
+                    raise SpiceError("not started: another run of the bench failed")
+                if not under_signoff or self.may_start():
+                    if self.active > 0 and under_signoff:
+                        self.grown_at = self.clock()
+                    self.active += 1
+                    return
+                self.condition.wait(timeout=self.SAMPLE_S / 3)
+
+    def release(self):
+        with self.condition:
+            self.active -= 1
+            self.condition.notify_all()
+
+
+ADMISSION = Admission()
 
 
 def run_folder(bench, corner, out=None):
@@ -195,13 +296,17 @@ def run(deck_text, folder, name, cpu_s=3600):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    process = start(command(["ngspice", "-b", deck.name]), cwd=folder, env=environment,
-                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                    preexec_fn=cpu_limit(cpu_s))
+    ADMISSION.acquire(bool(os.environ.get("SIGNOFF_DIR")))
     try:
-        stdout, stderr = process.communicate()
+        process = start(command(["ngspice", "-b", deck.name]), cwd=folder, env=environment,
+                        stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                        preexec_fn=cpu_limit(cpu_s))
+        try:
+            stdout, stderr = process.communicate()
+        finally:
+            finish(process)
     finally:
-        finish(process)
+        ADMISSION.release()
     log = stdout + stderr
     (folder / f"{name}.log").write_text(log)
     if process.returncode == -signal.SIGKILL and stopped():
