@@ -95,10 +95,10 @@ MODEL_NICE = 10
 # The loop part has two lane runs to place side by side.
 RUNS_AT_ONCE = {"lane": (3, 3), "model": (3, 3), "loop": (2, 3), "table": (3, 3)}
 
-# The lane transient costs about 3.4 CPU seconds a bit at tt, the lane
-# bench's measured rate. It gives the wall time that a lane run is expected
-# to take on a free core, an estimate only.
-LANE_CPU_S_PER_BIT = 3.4
+# The lane transient costs about 2.6 CPU seconds a bit at tt (453 CPU s for
+# 179 bits in the sign-off run of 7f199a0). It gives the wall time that a
+# lane run is expected to take on a free core, an estimate only.
+LANE_CPU_S_PER_BIT = 2.6
 
 
 class BenchError(RuntimeError):

@@ -73,9 +73,9 @@ def test_failing_step_reports_and_raises_on(monkeypatch, capsys, failure):
 
 def test_lane_plan_scales_the_bits_of_the_deck():
     plan = lane.lane_plan(187)
-    assert plan.startswith("187 bits, about 636 s of wall time expected (estimate: 3.4 CPU s a bit at tt")
-    assert lane.lane_plan(100).startswith("100 bits, about 340 s")
-    assert lane.lane_plan(50, 2).startswith("50 bits each, 2 runs at once, about 170 s")
+    assert plan.startswith("187 bits, about 486 s of wall time expected (estimate: 2.6 CPU s a bit at tt")
+    assert lane.lane_plan(100).startswith("100 bits, about 260 s")
+    assert lane.lane_plan(50, 2).startswith("50 bits each, 2 runs at once, about 130 s")
 
 
 def test_lane_plan_of_no_bits_fails():
