@@ -84,10 +84,6 @@ SUPPLY_STEP_BIT = 40
 SUPPLY_EDGE = 10e-12
 PHASE_BITS = 16
 
-# Niceness of the ngspice runs of each part (spice.PRIORITY)
-LANE_NICE = 5
-MODEL_NICE = 10
-
 # Simulations at once of each part, at most, under signoff and alone.
 # signoff runs eight benches on eight cores, so there a part runs its
 # further simulations only on idle cores (spice.Admission): one at a time
@@ -785,7 +781,6 @@ LOOP_START_UI = 0.3
 LATENCY_MEAN_UI = 8.0
 LATENCY_BOUND_UI = 12.0
 FIT_BITS = 32
-LOOP_NICE = 0
 
 
 def ring_free_run_deck(header, band, code, clock_load, release, stop):
@@ -960,9 +955,6 @@ def run_loop(folder):
 
 # The model bench's f(band, code) and its figures alone, for the fault that
 # must move a row of the model at one corner.
-TABLE_NICE = 0
-
-
 def run_table(folder):
     corner, folder, header = bench_setting(folder)
     found = model_bench.table(folder, corner, header, spice.netlist_lines(CELLS),
@@ -995,11 +987,6 @@ def main():
     except ValueError as error:
         parser.error(str(error))
     folder = spice.run_folder(arguments.part, os.environ.get("SIGNOFF_CORNER", "tt"), arguments.out)
-    # The sign-off run queues benches behind the first eight, so the short
-    # ones must finish first to free their places; the model bench is on no
-    # other bench's path and yields to the lane.
-    spice.PRIORITY["nice"] = {"lane": LANE_NICE, "model": MODEL_NICE, "loop": LOOP_NICE,
-                              "table": TABLE_NICE}[arguments.part]
     model_bench.PROGRESS["label"] = arguments.part
     try:
         if arguments.part == "model":

@@ -307,7 +307,7 @@ class Session:
         self.buffer = b""
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
         try:
-            self.process = spice.start(spice.command(["ngspice", "-p", f"{name}.sp"]), cwd=self.folder,
+            self.process = spice.start(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
                                        env=environment, stdin=subprocess.PIPE,
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         except spice.SpiceError as error:

@@ -31,19 +31,6 @@ class SpiceError(RuntimeError):
     pass
 
 
-# Niceness of the ngspice runs of this process. Under signoff the benches
-# share the cores and the run starts eight at a time, so the short benches
-# keep full priority and free their places for the queued ones, while the
-# lane and model benches run their simulations at a lower priority.
-PRIORITY = {"nice": 0}
-
-
-def command(argv):
-    """argv of an ngspice run, at the niceness of PRIORITY."""
-    level = int(PRIORITY["nice"])
-    return (["nice", "-n", str(level)] if level else []) + list(argv)
-
-
 # Every ngspice of this process while it runs. A bench ends at its first
 # failed run, so stop_all ends the runs still going and refuses new ones,
 # instead of letting the bench wait for results it can no longer use.
@@ -298,7 +285,7 @@ def run(deck_text, folder, name, cpu_s=3600):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     ADMISSION.acquire(bool(os.environ.get("SIGNOFF_DIR")))
     try:
-        process = start(command(["ngspice", "-b", deck.name]), cwd=folder, env=environment,
+        process = start(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                         preexec_fn=cpu_limit(cpu_s))
         try:

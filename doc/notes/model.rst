@@ -716,34 +716,41 @@ benches now size their runs by where they run, as given below. The
 reference-less and pull-in trainings of the model bench, which ran two or
 three Icarus runs at once, keep to the same count.
 
+Under signoff a bench's first simulation starts at once, and each further
+one only while the machine has at least one idle core over a 3 s reading
+of ``/proc/stat``, one more a reading (``spice.Admission``). While eight
+benches run, each then holds one simulation. When benches finish at the end
+of the spec or fault group, those still running take the idle cores. Each
+block run is a deck of its own, so the figures do not depend on the count.
+The table bench at tt gave the same four figures as in the sign-off run of
+7f199a0 (660.096 ppm largest step, 3.22621 and 4.76695 GHz cover) in 6.2
+minutes and 643 CPU s against 12.2 minutes and 705 CPU s, with its stairs
+and sources side by side on a machine that had idle cores.
+
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs at once under signoff
+     - Runs at once under signoff, at most
      - Runs at once outside it
-     - Niceness
    * - lane
-     - 1
      - 3
-     - 5
+     - 3
    * - model
+     - 3
+     - 3
+   * - table
+     - 3
+     - 3
+   * - loop
      - 2
      - 3
-     - 10
-   * - table
-     - 1
-     - 3
-     - 0
-   * - loop
-     - 1
-     - 3
-     - 0
 
-The niceness levels are kept. They act only while the cores are
-oversubscribed, and then they let the short fault benches finish ahead of
-the lane and model benches. At about one process a core they cost the long
-benches nothing.
+The niceness levels of the lane (5) and model (10) benches were dropped
+with the admission. At about one process a core they gave nothing, and
+while the flow's threads oversubscribed the cores they starved the model
+bench at tt, which ran 36 minutes in the sign-off run of 7f199a0 and was
+the spec group's longest.
 
 Four cuts were made, none of which changes a row, a corner or a fault:
 

@@ -106,9 +106,9 @@ an empty HOME took 53.2 minutes of wall time and 343 CPU minutes on eight
 cores for `.ci/run`, and the sign-off's rows and faults cannot be run in
 fewer CPU minutes today, so a two-core machine would take about three
 hours, past the 120 minutes that CI allows. Every bench prints its own CPU
-time as the figure `cpu_s`, and under the sign-off each bench runs about
-one simulation at a time, because the sign-off itself runs eight benches at
-once.
+time as the figure `cpu_s`. The sign-off itself runs eight benches at once,
+so under it a bench starts its first simulation at once and each further
+one only while the machine has an idle core, read from `/proc/stat`.
 
 The Makefile installs the Python packages (numpy, scipy, scikit-rf,
 matplotlib, pytest, cocotb) before its first job:
