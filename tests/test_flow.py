@@ -171,3 +171,151 @@ def test_missing_flow(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(flow.FlowError, match="FLOW_HOME"):
         flow.make(tmp_path, ["route"], tmp_path / "flow.log")
+
+
+# --------------------------------------------------------------------------
+# Routing threads
+# --------------------------------------------------------------------------
+
+def stat(idle, total):
+    """/proc/stat text whose cpu line holds idle of total jiffies."""
+    busy = total - idle
+    return (f"cpu  {busy - busy // 4} 0 {busy // 4} {idle - idle // 10} {idle // 10} 0 0 0 0 0\n"
+            "cpu0 1 0 1 1 0 0 0 0 0 0\nintr 12345\n")
+
+
+START = stat(50_000, 400_000)
+
+
+def after(idle, total):
+    return stat(50_000 + idle, 400_000 + total)
+
+
+@pytest.mark.parametrize("idle, least, threads", [
+    (250, 4, 4),     # a quarter idle: 1 + 2 is 3, raised to the floor
+    (250, 2, 3),
+    (750, 4, 7),     # three quarters idle
+    (737, 4, 6),     # 5.9 cores idle
+    (1000, 4, 8),    # all idle: 1 + 8 held to the ceiling
+    (0, 4, 4),
+    (0, 1, 1),
+])
+def test_route_threads(idle, least, threads):
+    assert flow.route_threads(START, after(idle, 1000), 8, least) == threads
+
+
+def test_route_threads_ceiling():
+    assert flow.route_threads(START, after(1000, 1000), 8, 4, most=6) == 6
+    assert flow.route_threads(START, after(500, 1000), 16, 4) == 8
+
+
+def test_route_threads_readings_swapped():
+    assert flow.route_threads(START, after(750, 1000), 8, 4) == 7
+    with pytest.raises(flow.FlowError, match="out of order"):
+        flow.route_threads(after(750, 1000), START, 8, 4)
+
+
+@pytest.mark.parametrize("garbled", [
+    "cpu  10 0 x 40 0 0 0 0 0 0\n",
+    "cpu  10 0 20\n",
+    "cpu0 1 0 1 1 0 0 0 0 0 0\n",
+    "",
+])
+def test_route_threads_garbled(garbled):
+    with pytest.raises(flow.FlowError, match="idle cores"):
+        flow.route_threads(START, garbled, 8, 4)
+    with pytest.raises(flow.FlowError, match="idle cores"):
+        flow.route_threads(garbled, START, 8, 4)
+
+
+def test_configured_threads():
+    assert flow.configured_threads(flow.CONFIG.read_text()) == 4
+    assert flow.configured_threads("export NUM_CORES         ?= 6\n") == 6
+    for text in ("", "export NUM_CORES ?= four\n", "export NUM_CORES ?= 0\n", "# export NUM_CORES ?= 4\n"):
+        with pytest.raises(flow.FlowError, match="NUM_CORES"):
+            flow.configured_threads(text)
+
+
+class Recorder:
+    """Stands in for make, reading /proc/stat samples times while cts runs."""
+
+    def __init__(self, readings, samples=0):
+        self.readings = list(readings)
+        self.samples = samples
+        self.calls = []
+        self.slept = []
+
+    def make(self, folder, targets, log, extra_environment=None, every_sample=None):
+        self.calls.append((targets, extra_environment))
+        for _ in range(self.samples if every_sample else 0):
+            every_sample()
+
+    def stat(self):
+        return self.readings.pop(0)
+
+
+def under_signoff(tmp_path, recorder):
+    return flow.build(tmp_path, environment={"SIGNOFF_DIR": str(tmp_path)}, stat=recorder.stat,
+                      sleep=recorder.slept.append, cores=8)
+
+
+def test_build_by_hand(tmp_path, monkeypatch):
+    recorder = Recorder([], samples=3)
+    monkeypatch.setattr(flow, "make", recorder.make)
+    assert flow.build(tmp_path, environment={}, stat=recorder.stat, sleep=recorder.slept.append) is None
+    assert recorder.calls == [(["route"], None)]
+    assert recorder.slept == []
+
+
+def test_build_under_signoff(tmp_path, monkeypatch, capsys):
+    recorder = Recorder([START, after(750, 1000)], samples=1)
+    monkeypatch.setattr(flow, "make", recorder.make)
+    assert under_signoff(tmp_path, recorder) == 7
+    assert recorder.calls == [(["cts"], None), (["route"], {"NUM_CORES": "7"})]
+    assert recorder.slept == []
+    assert "route on 7 threads" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, last, threads", [
+    (1000, 250, 4),    # idle early in the tree build, busy at its end
+    (250, 1000, 8),
+])
+def test_build_takes_last_sample(tmp_path, monkeypatch, first, last, threads):
+    middle = after(first, 1000)
+    end = stat(50_000 + first + last, 400_000 + 2000)
+    recorder = Recorder([START, middle, end], samples=2)
+    monkeypatch.setattr(flow, "make", recorder.make)
+    assert under_signoff(tmp_path, recorder) == threads
+    assert recorder.calls[-1] == (["route"], {"NUM_CORES": str(threads)})
+
+
+def test_build_short_tree(tmp_path, monkeypatch):
+    recorder = Recorder([START, after(500, 1000)], samples=0)
+    monkeypatch.setattr(flow, "make", recorder.make)
+    assert under_signoff(tmp_path, recorder) == 5
+    assert recorder.slept == [flow.STAT_SAMPLE_S]
+
+
+def test_build_garbled_reading(tmp_path, monkeypatch):
+    recorder = Recorder([START, "cpu  garbled\n"], samples=1)
+    monkeypatch.setattr(flow, "make", recorder.make)
+    with pytest.raises(flow.FlowError, match="idle cores"):
+        under_signoff(tmp_path, recorder)
+    assert recorder.calls == [(["cts"], None)]
+
+
+def test_missing_flow_under_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(flow.FlowError, match="FLOW_HOME"):
+        flow.build(tmp_path, environment={"SIGNOFF_DIR": str(tmp_path)}, stat=lambda: START, sleep=lambda s: None)
+
+
+def test_make_samples_while_running(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("cts:\n\tsleep 0.5\nbroken:\n\texit 3\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(flow, "STAT_SAMPLE_S", 0.1)
+    samples = []
+    flow.make(tmp_path, ["cts"], tmp_path / "cts.log", every_sample=lambda: samples.append(1))
+    assert 2 <= len(samples) <= 6
+    with pytest.raises(flow.FlowError, match="exit 2"):
+        flow.make(tmp_path, ["broken"], tmp_path / "broken.log", every_sample=lambda: samples.append(1))

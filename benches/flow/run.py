@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -16,7 +17,7 @@ from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH.parents[1]))
-from benches.sim.spice import print_cpu  # noqa: E402
+from benches.sim.spice import SpiceError, free_cores_between, idle_and_total, print_cpu  # noqa: E402
 
 CONFIG = BENCH / "config.mk"
 REPORT_SCRIPT = BENCH / "report.tcl"
@@ -27,6 +28,12 @@ STAGE_FOLDERS = ("logs", "objects", "reports", "results")
 LIBRARY_TAGS = {"slow": "_SS_", "fast": "_FF_", "typical": "_TT_"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Routing threads under signoff. The routed layout and every figure were the
+# same at 4, 5, 6 and 8 threads, so the route stage takes up to 8 where the
+# other benches leave cores idle.
+ROUTE_THREADS_MOST = 8
+STAT_SAMPLE_S = 3.0
 
 
 class FlowError(RuntimeError):
@@ -173,7 +180,9 @@ def read(path):
     return path.read_text(errors="replace")
 
 
-def make(folder, targets, log, extra_environment=None):
+def make(folder, targets, log, extra_environment=None, every_sample=None):
+    """Runs the flow's make on targets, calling every_sample each
+    STAT_SAMPLE_S seconds while it runs."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts")
@@ -181,16 +190,71 @@ def make(folder, targets, log, extra_environment=None):
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={folder}", *targets]
     with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, env=environment, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise FlowError(f"{' '.join(targets)} failed (exit {result.returncode}), see {log}")
+        process = subprocess.Popen(command, cwd=folder, env=environment, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        try:
+            while True:
+                try:
+                    returncode = process.wait(timeout=STAT_SAMPLE_S)
+                    break
+                except subprocess.TimeoutExpired:
+                    if every_sample:
+                        every_sample()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    if returncode != 0:
+        raise FlowError(f"{' '.join(targets)} failed (exit {returncode}), see {log}")
+
+
+def configured_threads(config_text):
+    """The NUM_CORES default of config.mk."""
+    match = re.search(r"^export\s+NUM_CORES\s*\?=\s*(\d+)\s*$", config_text, re.M)
+    if not match or int(match[1]) < 1:
+        raise FlowError("config.mk gives no NUM_CORES default")
+    return int(match[1])
+
+
+def route_threads(first_stat, second_stat, cores, least, most=ROUTE_THREADS_MOST):
+    """Threads of the route stage from two readings of /proc/stat taken while
+    the tree is built. The flow holds about one core then, so the route takes
+    that one and every core left idle, within least and most."""
+    try:
+        free = free_cores_between(idle_and_total(first_stat), idle_and_total(second_stat), cores)
+    except SpiceError as error:
+        raise FlowError(f"idle cores: {error}") from None
+    return max(least, min(most, 1 + math.floor(free)))
+
+
+def read_stat():
+    return Path("/proc/stat").read_text()
+
+
+def build(folder, environment=os.environ, stat=read_stat, sleep=time.sleep, cores=None):
+    """Synthesis through routing. Under signoff the route stage runs on the
+    threads that the other benches leave idle."""
+    if not environment.get("SIGNOFF_DIR"):
+        make(folder, ["route"], folder / "flow.log")
+        return None
+
+    # idle cores over the last full sample of the tree build
+    readings = [stat()]
+    make(folder, ["cts"], folder / "flow.log", every_sample=lambda: readings.append(stat()))
+    if len(readings) < 2:
+        sleep(STAT_SAMPLE_S)
+        readings.append(stat())
+    threads = route_threads(readings[-2], readings[-1], cores or os.cpu_count() or 1,
+                            configured_threads(read(CONFIG)))
+    print(f"flow: route on {threads} threads", file=sys.stderr, flush=True)
+    make(folder, ["route"], folder / "route.log", {"NUM_CORES": str(threads)})
+    return threads
 
 
 def run_flow(folder):
     for name in STAGE_FOLDERS:
         shutil.rmtree(folder / name / DESIGN_PATH, ignore_errors=True)
-    make(folder, ["route"], folder / "flow.log")
+    build(folder)
 
     figures = {}
     for corner in ("slow", "fast", "typical"):

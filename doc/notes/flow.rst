@@ -51,7 +51,8 @@ The settings that differ from the platform's defaults are listed below.
      - see section 3.1
    * - ``NUM_CORES``
      - 4
-     - threads of each OpenROAD step, taken from the environment if set
+     - threads of each OpenROAD step, taken from the environment if set,
+       except the route stage under signoff (section 4)
 
 The library corners are the platform's own. Slow is SS at 0.63 V and 100 C,
 fast is FF at 0.77 V and 0 C, and typical is TT at 0.70 V and 25 C. The slow
@@ -416,6 +417,71 @@ routing took 7.5 minutes of wall time at 282 % of a core. A run with the
 core utilization lowered from 45 to 35 % (two threads, same clone) gave
 1741 s of CPU time and slacks within 0.2 ps of these, so the utilization
 stays at 45 %.
+
+Under signoff the bench runs ``make cts`` at ``NUM_CORES`` and then
+``make route`` (global routing, detailed routing and fill) on as many
+threads as the other benches leave to it. The count is one more than the
+idle cores read from /proc/stat over the last 3 s of the tree build, during
+which the flow itself holds about one core, and it is kept between the
+config's 4 and 8. The bench prints it to stderr. Run by hand, the flow keeps
+``NUM_CORES`` for every step.
+
+The thread count does not change the layout. The flow tree of the
+clean-clone CI run at 7f199a0 (flow bench, stock ORFS flow on the asap7
+platform, four threads) was copied twice with the route stage's results,
+logs and reports removed, and only ``make route`` was run again in each
+copy, with ``NUM_CORES=6`` and ``NUM_CORES=8``, on the RTL, SDC and config
+of that run. Their logs show that synthesis, placement and the clock tree
+were not run again. In both copies every result of the route stage
+(``5_1_grt.odb``, ``route.guide``, ``5_2_route.odb``, ``5_route.odb``, the
+DEF written from it, the route and antenna reports) and the three corner
+reports of ``report.tcl`` were byte for byte those of the four-thread run.
+The figures were therefore the same at 4, 6 and 8 threads: 97.24 and
+2.14 ps of setup and hold slack at the slow corner, 113.75 and 6.43 ps at
+the fast corner, no route violation after the same four iterations, a die
+of 2224.91 µm², 997 µm² of cells, 7467 cells and 7120 µW.
+
+The route stage's times at each count, from the ORFS step logs, are listed
+below. The four-thread run shared the machine with seven other benches
+under signoff, and the others ran beside other work at a load average of 2
+to 6, so their wall times compare only roughly.
+
+.. list-table:: Route stage against thread count (wall / CPU)
+   :header-rows: 1
+   :widths: 10 30 20 20 20
+
+   * - Threads
+     - Run
+     - Global routing
+     - Detailed routing
+     - Route stage
+   * - 4
+     - CI run at 7f199a0
+     - 67.8 s / 173 s
+     - 394.2 s / 1337 s
+     - 465.8 s / 1514 s
+   * - 6
+     - its copy, route stage only
+     - 37.5 s / 136 s
+     - 272.9 s / 1320 s
+     - 314.2 s / 1460 s
+   * - 8
+     - its copy, route stage only
+     - 43.0 s / 158 s
+     - 263.9 s / 1388 s
+     - 310.6 s / 1550 s
+
+The route stage includes fill, 3.8 s at every count. Above six threads the
+detailed router gained little wall time in this pair of runs and used more
+CPU time.
+
+The whole bench was then run once on this scheme with
+``signoff sim signoff/lane.toml flow --corner tt``, beside other work. It
+chose 5 threads for the route stage, and its ``4_cts.odb``, its
+``5_route.odb`` and its three corner reports were again byte for byte those
+of the CI run at 7f199a0. It took 482 s of wall time and 1646 s of CPU
+time, of which the route stage took 345 s of wall time and 1474 s of CPU
+time.
 
 5. Layout fault
 ---------------
