@@ -194,9 +194,10 @@ def after(idle, total):
 @pytest.mark.parametrize("idle, least, threads", [
     (250, 4, 4),     # a quarter idle: 1 + 2 is 3, raised to the floor
     (250, 2, 3),
-    (750, 4, 7),     # three quarters idle
+    (500, 4, 5),     # half idle
     (737, 4, 6),     # 5.9 cores idle
-    (1000, 4, 8),    # all idle: 1 + 8 held to the ceiling
+    (750, 4, 6),     # three quarters idle: 1 + 6 held to the ceiling
+    (1000, 4, 6),
     (0, 4, 4),
     (0, 1, 1),
 ])
@@ -205,12 +206,13 @@ def test_route_threads(idle, least, threads):
 
 
 def test_route_threads_ceiling():
-    assert flow.route_threads(START, after(1000, 1000), 8, 4, most=6) == 6
-    assert flow.route_threads(START, after(500, 1000), 16, 4) == 8
+    assert flow.route_threads(START, after(1000, 1000), 8, 4, most=8) == 8
+    assert flow.route_threads(START, after(500, 1000), 16, 4) == 6
+    assert flow.route_threads(START, after(250, 1000), 16, 4, most=8) == 5
 
 
 def test_route_threads_readings_swapped():
-    assert flow.route_threads(START, after(750, 1000), 8, 4) == 7
+    assert flow.route_threads(START, after(500, 1000), 8, 4) == 5
     with pytest.raises(flow.FlowError, match="out of order"):
         flow.route_threads(after(750, 1000), START, 8, 4)
 
@@ -268,17 +270,17 @@ def test_build_by_hand(tmp_path, monkeypatch):
 
 
 def test_build_under_signoff(tmp_path, monkeypatch, capsys):
-    recorder = Recorder([START, after(750, 1000)], samples=1)
+    recorder = Recorder([START, after(500, 1000)], samples=1)
     monkeypatch.setattr(flow, "make", recorder.make)
-    assert under_signoff(tmp_path, recorder) == 7
-    assert recorder.calls == [(["cts"], None), (["route"], {"NUM_CORES": "7"})]
+    assert under_signoff(tmp_path, recorder) == 5
+    assert recorder.calls == [(["cts"], None), (["route"], {"NUM_CORES": "5"})]
     assert recorder.slept == []
-    assert "route on 7 threads" in capsys.readouterr().err
+    assert "route on 5 threads" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("first, last, threads", [
     (1000, 250, 4),    # idle early in the tree build, busy at its end
-    (250, 1000, 8),
+    (250, 500, 5),
 ])
 def test_build_takes_last_sample(tmp_path, monkeypatch, first, last, threads):
     middle = after(first, 1000)

@@ -30,9 +30,9 @@ LIBRARY_TAGS = {"slow": "_SS_", "fast": "_FF_", "typical": "_TT_"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Routing threads under signoff. The routed layout and every figure were the
-# same at 4, 5, 6 and 8 threads, so the route stage takes up to 8 where the
-# other benches leave cores idle.
-ROUTE_THREADS_MOST = 8
+# same at 4, 5, 6 and 8 threads, so the route stage takes the cores that the
+# other benches leave idle, up to 6: at 8 it took as long and more CPU.
+ROUTE_THREADS_MOST = 6
 STAT_SAMPLE_S = 3.0
 
 

@@ -423,7 +423,8 @@ Under signoff the bench runs ``make cts`` at ``NUM_CORES`` and then
 threads as the other benches leave to it. The count is one more than the
 idle cores read from /proc/stat over the last 3 s of the tree build, during
 which the flow itself holds about one core, and it is kept between the
-config's 4 and 8. The bench prints it to stderr. Run by hand, the flow keeps
+config's 4 and 6, because at 8 the stage took as long and used more CPU
+time (table below). The bench prints it to stderr. Run by hand, the flow keeps
 ``NUM_CORES`` for every step.
 
 The thread count does not change the layout. The flow tree of the
