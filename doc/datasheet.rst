@@ -897,7 +897,12 @@ the flow uses SLVT cells (flow notes). The logic's vectorless power is an
 estimate of the flow and is not in the lane's energy per bit, which is the
 lane supply's. The layout fault ``tests/faults/flow_input_delay_edge.patch``
 writes the d2g and e2g input delay against the capturing falling edge
-(half of the 412 ps period added), and section 8 gives the slack it left.
+(half of the 412 ps period added). It is aimed at the short bench
+``flow_cts``, the flow through clock-tree synthesis timed at the slow
+library corner with wires estimated from placement (row
+``flow_cts_setup_slow``, at least 0 ps; the flow notes, section 5, give
+its slack with and without the fault from single runs), and section 8
+gives the slack it left in the release run.
 
 7. Crossed corners
 ------------------

@@ -191,7 +191,9 @@ Each was checked against the design as it stands.
        and the routed logic holds with 10.25 ps at the slow corner and
        14.12 ps at the fast one (flow bench, extracted layout). The layout
        fault ``tests/faults/flow_input_delay_edge.patch`` writes that
-       delay against the capturing edge and fails ``flow_setup_slow``.
+       delay against the capturing edge and failed ``flow_setup_slow``;
+       it is now aimed at ``flow_cts_setup_slow``, the same slack before
+       routing (flow notes, section 5).
 
 3. Changes made during design
 -----------------------------

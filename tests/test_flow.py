@@ -46,6 +46,28 @@ def test_corner_swapped():
         flow.parse_timing(SLOW, "fast")
 
 
+def test_cts_report():
+    text = SLOW.replace("--- stage\nroute\n", "--- stage\ncts\n")
+    assert flow.parse_timing(text, "slow", "cts") == {"setup": 103.11, "hold": 13.73}
+
+
+def test_stage_swapped():
+    with pytest.raises(flow.FlowError, match="not of the cts stage"):
+        flow.parse_timing(SLOW, "slow", "cts")
+    text = SLOW.replace("--- stage\nroute\n", "--- stage\ncts\n")
+    with pytest.raises(flow.FlowError, match="not of the route stage"):
+        flow.parse_timing(text, "slow")
+    with pytest.raises(flow.FlowError, match="not of the route stage"):
+        flow.parse_typical(TYPICAL.replace("--- stage\nroute\n", "--- stage\ncts\n"))
+
+
+def test_no_stage():
+    with pytest.raises(flow.FlowError, match="no 'stage' section"):
+        flow.parse_timing(SLOW.replace("--- stage\nroute\n", ""), "slow")
+    with pytest.raises(flow.FlowError, match="not of the route stage"):
+        flow.parse_timing(SLOW.replace("--- stage\nroute\n", "--- stage\nroute\ncts\n"), "slow")
+
+
 def test_other_corner_library():
     text = SLOW.replace("SEQ_SLVT_SS", "SEQ_SLVT_FF")
     with pytest.raises(flow.FlowError, match="other corners' libraries"):
@@ -192,12 +214,12 @@ def after(idle, total):
 
 
 @pytest.mark.parametrize("idle, least, threads", [
-    (250, 4, 4),     # a quarter idle: 1 + 2 is 3, raised to the floor
-    (250, 2, 3),
-    (500, 4, 5),     # half idle
-    (737, 4, 6),     # 5.9 cores idle
-    (750, 4, 6),     # three quarters idle: 1 + 6 held to the ceiling
-    (1000, 4, 6),
+    (250, 4, 4),     # a quarter idle: 2 cores, raised to the floor
+    (250, 1, 2),
+    (625, 4, 5),     # five cores idle
+    (737, 4, 5),     # 5.9 cores idle
+    (750, 4, 6),     # three quarters idle
+    (1000, 4, 6),    # all idle: held to the ceiling
     (0, 4, 4),
     (0, 1, 1),
 ])
@@ -208,11 +230,11 @@ def test_route_threads(idle, least, threads):
 def test_route_threads_ceiling():
     assert flow.route_threads(START, after(1000, 1000), 8, 4, most=8) == 8
     assert flow.route_threads(START, after(500, 1000), 16, 4) == 6
-    assert flow.route_threads(START, after(250, 1000), 16, 4, most=8) == 5
+    assert flow.route_threads(START, after(312, 1000), 16, 4, most=8) == 4
 
 
 def test_route_threads_readings_swapped():
-    assert flow.route_threads(START, after(500, 1000), 8, 4) == 5
+    assert flow.route_threads(START, after(625, 1000), 8, 4) == 5
     with pytest.raises(flow.FlowError, match="out of order"):
         flow.route_threads(after(750, 1000), START, 8, 4)
 
@@ -239,18 +261,15 @@ def test_configured_threads():
 
 
 class Recorder:
-    """Stands in for make, reading /proc/stat samples times while cts runs."""
+    """Stands in for make, /proc/stat and the pause between them."""
 
-    def __init__(self, readings, samples=0):
+    def __init__(self, readings):
         self.readings = list(readings)
-        self.samples = samples
         self.calls = []
         self.slept = []
 
-    def make(self, folder, targets, log, extra_environment=None, every_sample=None):
+    def make(self, folder, targets, log, extra_environment=None):
         self.calls.append((targets, extra_environment))
-        for _ in range(self.samples if every_sample else 0):
-            every_sample()
 
     def stat(self):
         return self.readings.pop(0)
@@ -262,7 +281,7 @@ def under_signoff(tmp_path, recorder):
 
 
 def test_build_by_hand(tmp_path, monkeypatch):
-    recorder = Recorder([], samples=3)
+    recorder = Recorder([])
     monkeypatch.setattr(flow, "make", recorder.make)
     assert flow.build(tmp_path, environment={}, stat=recorder.stat, sleep=recorder.slept.append) is None
     assert recorder.calls == [(["route"], None)]
@@ -270,40 +289,43 @@ def test_build_by_hand(tmp_path, monkeypatch):
 
 
 def test_build_under_signoff(tmp_path, monkeypatch, capsys):
-    recorder = Recorder([START, after(500, 1000)], samples=1)
+    recorder = Recorder([START, after(625, 1000)])
     monkeypatch.setattr(flow, "make", recorder.make)
     assert under_signoff(tmp_path, recorder) == 5
-    assert recorder.calls == [(["cts"], None), (["route"], {"NUM_CORES": "5"})]
-    assert recorder.slept == []
-    assert "route on 5 threads" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("first, last, threads", [
-    (1000, 250, 4),    # idle early in the tree build, busy at its end
-    (250, 500, 5),
-])
-def test_build_takes_last_sample(tmp_path, monkeypatch, first, last, threads):
-    middle = after(first, 1000)
-    end = stat(50_000 + first + last, 400_000 + 2000)
-    recorder = Recorder([START, middle, end], samples=2)
-    monkeypatch.setattr(flow, "make", recorder.make)
-    assert under_signoff(tmp_path, recorder) == threads
-    assert recorder.calls[-1] == (["route"], {"NUM_CORES": str(threads)})
-
-
-def test_build_short_tree(tmp_path, monkeypatch):
-    recorder = Recorder([START, after(500, 1000)], samples=0)
-    monkeypatch.setattr(flow, "make", recorder.make)
-    assert under_signoff(tmp_path, recorder) == 5
+    assert recorder.calls == [(["grt"], None), (["route"], {"NUM_CORES": "5"})]
     assert recorder.slept == [flow.STAT_SAMPLE_S]
+    assert "detailed routing on 5 threads" in capsys.readouterr().err
 
 
 def test_build_garbled_reading(tmp_path, monkeypatch):
-    recorder = Recorder([START, "cpu  garbled\n"], samples=1)
+    recorder = Recorder([START, "cpu  garbled\n"])
     monkeypatch.setattr(flow, "make", recorder.make)
     with pytest.raises(flow.FlowError, match="idle cores"):
         under_signoff(tmp_path, recorder)
-    assert recorder.calls == [(["cts"], None)]
+    assert recorder.calls == [(["grt"], None)]
+
+
+def test_cts_reads_its_own_report(tmp_path, monkeypatch):
+    """The short run makes the flow through cts and reads its slow report."""
+    calls = []
+
+    def make(folder, targets, log, extra_environment=None):
+        calls.append(targets)
+        if extra_environment:
+            assert extra_environment["FLOW_REPORT_STAGE"] == "cts"
+            assert extra_environment["FLOW_REPORT_CORNER"] == "slow"
+            Path(extra_environment["FLOW_REPORT_FILE"]).write_text(
+                SLOW.replace("--- stage\nroute\n", "--- stage\ncts\n").replace("103.11", "-58.20"))
+
+    monkeypatch.setattr(flow, "make", make)
+    assert flow.run_cts(tmp_path) == {"setup_slack_slow_ps": -58.20}
+    assert calls[0] == ["cts"] and calls[1][0] == "run" and len(calls) == 2
+
+
+def test_cts_without_report(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "make", lambda *arguments, **keywords: None)
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.run_cts(tmp_path)
 
 
 def test_missing_flow_under_signoff(tmp_path, monkeypatch):
@@ -312,12 +334,10 @@ def test_missing_flow_under_signoff(tmp_path, monkeypatch):
         flow.build(tmp_path, environment={"SIGNOFF_DIR": str(tmp_path)}, stat=lambda: START, sleep=lambda s: None)
 
 
-def test_make_samples_while_running(tmp_path, monkeypatch):
-    (tmp_path / "Makefile").write_text("cts:\n\tsleep 0.5\nbroken:\n\texit 3\n")
+def test_make_runs_the_target_and_fails_on_its_exit(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("grt:\n\ttouch grt.done\nbroken:\n\texit 3\n")
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
-    monkeypatch.setattr(flow, "STAT_SAMPLE_S", 0.1)
-    samples = []
-    flow.make(tmp_path, ["cts"], tmp_path / "cts.log", every_sample=lambda: samples.append(1))
-    assert 2 <= len(samples) <= 6
+    flow.make(tmp_path, ["grt"], tmp_path / "grt.log")
+    assert (tmp_path / "grt.done").is_file()
     with pytest.raises(flow.FlowError, match="exit 2"):
-        flow.make(tmp_path, ["broken"], tmp_path / "broken.log", every_sample=lambda: samples.append(1))
+        flow.make(tmp_path, ["broken"], tmp_path / "broken.log")

@@ -1,5 +1,5 @@
 # ==========================================================================
-# report.tcl  routed rx_logic timed at one library corner
+# report.tcl  rx_logic timed at one library corner, routed or before routing
 # ==========================================================================
 
 # Each corner is timed in its own session with only its own libraries, so
@@ -8,6 +8,7 @@
 
 set corner $::env(FLOW_REPORT_CORNER)
 set report $::env(FLOW_REPORT_FILE)
+set stage  $::env(FLOW_REPORT_STAGE)
 
 switch -- $corner {
     slow    { set libraries $::env(SLOW_LIB_FILES) }
@@ -23,11 +24,25 @@ switch -- $corner {
 foreach library $libraries {
     read_liberty $library
 }
-read_db $::env(RESULTS_DIR)/5_route.odb
-read_sdc $::env(SDC_FILE)
 
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(RCX_RULES)
+# The routed logic with its extracted wires, or the placed logic with its
+# clock tree and the wires estimated from placement, the short check of
+# the constraints before routing.
+switch -- $stage {
+    route {
+        read_db $::env(RESULTS_DIR)/5_route.odb
+        read_sdc $::env(SDC_FILE)
+        define_process_corner -ext_model_index 0 X
+        extract_parasitics -ext_model_file $::env(RCX_RULES)
+    }
+    cts {
+        read_db $::env(RESULTS_DIR)/4_cts.odb
+        read_sdc $::env(SDC_FILE)
+        source $::env(PLATFORM_DIR)/setRC.tcl
+        estimate_parasitics -placement
+    }
+    default { error "report.tcl: unknown stage $stage" }
+}
 set_propagated_clock [all_clocks]
 
 # --------------------------------------------------------------------------
@@ -35,6 +50,8 @@ set_propagated_clock [all_clocks]
 # --------------------------------------------------------------------------
 
 sta::redirect_file_begin $report
+puts "--- stage"
+puts $stage
 puts "--- corner"
 puts $corner
 foreach library $libraries {

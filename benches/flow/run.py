@@ -79,9 +79,16 @@ def check_corner(found, corner):
         raise FlowError(f"{corner} report read other corners' libraries: {', '.join(foreign)}")
 
 
-def parse_timing(text, corner):
+def check_stage(found, stage):
+    lines = section(found, "stage")
+    if len(lines) != 1 or lines[0].strip() != stage:
+        raise FlowError(f"report is not of the {stage} stage")
+
+
+def parse_timing(text, corner, stage="route"):
     """Worst setup and hold slack in ps of one corner's report."""
     found = sections(text)
+    check_stage(found, stage)
     check_corner(found, corner)
 
     warnings = section(found, "check_setup")
@@ -105,6 +112,7 @@ def parse_timing(text, corner):
 def parse_typical(text):
     """Die area, cell area and count without fill and tap cells, and power."""
     found = sections(text)
+    check_stage(found, "route")
     check_corner(found, "typical")
 
     lines = section(found, "design area")
@@ -180,9 +188,7 @@ def read(path):
     return path.read_text(errors="replace")
 
 
-def make(folder, targets, log, extra_environment=None, every_sample=None):
-    """Runs the flow's make on targets, calling every_sample each
-    STAT_SAMPLE_S seconds while it runs."""
+def make(folder, targets, log, extra_environment=None):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts")
@@ -190,22 +196,10 @@ def make(folder, targets, log, extra_environment=None, every_sample=None):
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={folder}", *targets]
     with open(log, "w") as handle:
-        process = subprocess.Popen(command, cwd=folder, env=environment, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        try:
-            while True:
-                try:
-                    returncode = process.wait(timeout=STAT_SAMPLE_S)
-                    break
-                except subprocess.TimeoutExpired:
-                    if every_sample:
-                        every_sample()
-        finally:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    if returncode != 0:
-        raise FlowError(f"{' '.join(targets)} failed (exit {returncode}), see {log}")
+        result = subprocess.run(command, cwd=folder, env=environment, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise FlowError(f"{' '.join(targets)} failed (exit {result.returncode}), see {log}")
 
 
 def configured_threads(config_text):
@@ -217,14 +211,13 @@ def configured_threads(config_text):
 
 
 def route_threads(first_stat, second_stat, cores, least, most=ROUTE_THREADS_MOST):
-    """Threads of the route stage from two readings of /proc/stat taken while
-    the tree is built. The flow holds about one core then, so the route takes
-    that one and every core left idle, within least and most."""
+    """Threads of detailed routing from two readings of /proc/stat taken while
+    the flow waits between its stages: every idle core, within least and most."""
     try:
         free = free_cores_between(idle_and_total(first_stat), idle_and_total(second_stat), cores)
     except SpiceError as error:
         raise FlowError(f"idle cores: {error}") from None
-    return max(least, min(most, 1 + math.floor(free)))
+    return max(least, min(most, math.floor(free)))
 
 
 def read_stat():
@@ -232,41 +225,58 @@ def read_stat():
 
 
 def build(folder, environment=os.environ, stat=read_stat, sleep=time.sleep, cores=None):
-    """Synthesis through routing. Under signoff the route stage runs on the
-    threads that the other benches leave idle."""
+    """Synthesis through routing. Under signoff detailed routing runs on the
+    threads that the other benches leave idle when it starts."""
     if not environment.get("SIGNOFF_DIR"):
         make(folder, ["route"], folder / "flow.log")
         return None
 
-    # idle cores over the last full sample of the tree build
-    readings = [stat()]
-    make(folder, ["cts"], folder / "flow.log", every_sample=lambda: readings.append(stat()))
-    if len(readings) < 2:
-        sleep(STAT_SAMPLE_S)
-        readings.append(stat())
-    threads = route_threads(readings[-2], readings[-1], cores or os.cpu_count() or 1,
-                            configured_threads(read(CONFIG)))
-    print(f"flow: route on {threads} threads", file=sys.stderr, flush=True)
+    # The count is read as late as it can be, after global routing: in the
+    # fault group the other benches are finishing by then.
+    make(folder, ["grt"], folder / "flow.log")
+    first = stat()
+    sleep(STAT_SAMPLE_S)
+    threads = route_threads(first, stat(), cores or os.cpu_count() or 1, configured_threads(read(CONFIG)))
+    print(f"flow: detailed routing on {threads} threads", file=sys.stderr, flush=True)
     make(folder, ["route"], folder / "route.log", {"NUM_CORES": str(threads)})
     return threads
 
 
-def run_flow(folder):
+def clear(folder):
     for name in STAGE_FOLDERS:
         shutil.rmtree(folder / name / DESIGN_PATH, ignore_errors=True)
+
+
+def report(folder, stage, corner):
+    """Runs report.tcl on one stage's database at one library corner."""
+    path = folder / f"report_{stage}_{corner}.rpt"
+    path.unlink(missing_ok=True)
+    make(folder, ["run", f"RUN_SCRIPT={REPORT_SCRIPT}", f"RUN_LOG_NAME_STEM=report_{stage}_{corner}"],
+         folder / f"report_{stage}_{corner}.log",
+         {"FLOW_REPORT_STAGE": stage, "FLOW_REPORT_CORNER": corner, "FLOW_REPORT_FILE": str(path)})
+    return read(path)
+
+
+def run_cts(folder):
+    """Setup slack at the slow library corner after clock-tree synthesis,
+    the wires estimated from placement."""
+    clear(folder)
+    make(folder, ["cts"], folder / "flow.log")
+    slack = parse_timing(report(folder, "cts", "slow"), "slow", "cts")
+    return {"setup_slack_slow_ps": slack["setup"]}
+
+
+def run_flow(folder):
+    clear(folder)
     build(folder)
 
     figures = {}
     for corner in ("slow", "fast", "typical"):
-        report = folder / f"report_{corner}.rpt"
-        report.unlink(missing_ok=True)
-        make(folder, ["run", f"RUN_SCRIPT={REPORT_SCRIPT}", f"RUN_LOG_NAME_STEM=report_{corner}"],
-             folder / f"report_{corner}.log",
-             {"FLOW_REPORT_CORNER": corner, "FLOW_REPORT_FILE": str(report)})
+        text = report(folder, "route", corner)
         if corner == "typical":
-            figures.update(parse_typical(read(report)))
+            figures.update(parse_typical(text))
         else:
-            slack = parse_timing(read(report), corner)
+            slack = parse_timing(text, corner)
             figures[f"setup_slack_{corner}_ps"] = slack["setup"]
             figures[f"hold_slack_{corner}_ps"] = slack["hold"]
 
@@ -278,6 +288,8 @@ def run_flow(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", help="run folder, else $SIGNOFF_DIR, else build/flow/run")
+    parser.add_argument("--cts", action="store_true",
+                        help="synthesis through the clock tree, timed at the slow library corner")
     arguments = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or BENCH.parent.parent / "build" / "flow" / "run")
@@ -286,13 +298,14 @@ def main():
 
     start = time.monotonic()
     try:
-        figures = run_flow(folder)
+        figures = run_cts(folder) if arguments.cts else run_flow(folder)
     except FlowError as error:
         sys.exit(f"flow: {error}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    order = ["setup_slack_slow_ps", "hold_slack_slow_ps", "setup_slack_fast_ps", "hold_slack_fast_ps",
-             "route_violations", "area_um2", "cell_area_um2", "cells", "power_uw"]
+    order = ["setup_slack_slow_ps"] if arguments.cts else [
+        "setup_slack_slow_ps", "hold_slack_slow_ps", "setup_slack_fast_ps", "hold_slack_fast_ps",
+        "route_violations", "area_um2", "cell_area_um2", "cells", "power_uw"]
     for name in order:
         value = figures[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

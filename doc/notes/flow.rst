@@ -52,7 +52,7 @@ The settings that differ from the platform's defaults are listed below.
    * - ``NUM_CORES``
      - 4
      - threads of each OpenROAD step, taken from the environment if set,
-       except the route stage under signoff (section 4)
+       except detailed routing under signoff (section 4)
 
 The library corners are the platform's own. Slow is SS at 0.63 V and 100 C,
 fast is FF at 0.77 V and 0 C, and typical is TT at 0.70 V and 25 C. The slow
@@ -418,14 +418,15 @@ core utilization lowered from 45 to 35 % (two threads, same clone) gave
 1741 s of CPU time and slacks within 0.2 ps of these, so the utilization
 stays at 45 %.
 
-Under signoff the bench runs ``make cts`` at ``NUM_CORES`` and then
-``make route`` (global routing, detailed routing and fill) on as many
-threads as the other benches leave to it. The count is one more than the
-idle cores read from /proc/stat over the last 3 s of the tree build, during
-which the flow itself holds about one core, and it is kept between the
-config's 4 and 6, because at 8 the stage took as long and used more CPU
-time (table below). The bench prints it to stderr. Run by hand, the flow keeps
-``NUM_CORES`` for every step.
+Under signoff the bench runs ``make grt`` (synthesis through global
+routing) at ``NUM_CORES`` and then ``make route`` (detailed routing and
+fill) on as many threads as the other benches leave idle. The count is the
+number of idle cores read from /proc/stat over a 3 s pause of the flow
+after global routing, kept between the config's 4 and 6, because at 8 the
+stage took as long and used more CPU time (table below). It is read this
+late because in the fault group the other benches are finishing by then.
+The bench prints it to stderr. Run by hand, the flow keeps ``NUM_CORES``
+for every step.
 
 The thread count does not change the layout. The flow tree of the
 clean-clone CI run at 7f199a0 (flow bench, stock ORFS flow on the asap7
@@ -477,12 +478,17 @@ detailed router gained little wall time in this pair of runs and used more
 CPU time.
 
 The whole bench was then run once on this scheme with
-``signoff sim signoff/lane.toml flow --corner tt``, beside other work. It
-chose 5 threads for the route stage, and its ``4_cts.odb``, its
-``5_route.odb`` and its three corner reports were again byte for byte those
-of the CI run at 7f199a0. It took 482 s of wall time and 1646 s of CPU
-time, of which the route stage took 345 s of wall time and 1474 s of CPU
-time.
+``signoff sim signoff/lane.toml flow --corner tt`` on the bench of this
+note's commit, alone on the machine. It chose 6 threads for
+detailed routing, which took 267 s of wall time and 1373 s of CPU time
+against 394 s and 1337 s at four threads in the CI run; global routing at
+four threads took 54 s and 161 s. The report step of that run failed
+because report.tcl gained its stage switch (section 5) while it ran; run again on its
+tree, it gave again 97.24 and 2.14 ps at the slow corner, 113.75 and
+6.43 ps at the fast corner, no route violation, a die of 2224.91 µm²,
+997 µm² of cells, 7467 cells and 7120 µW, the figures of the CI run at
+7f199a0. The bench took 465 s of wall time and about 1715 s of CPU time
+(user and system of the whole command), the failed report included.
 
 5. Layout fault
 ---------------
@@ -494,6 +500,26 @@ of 9a1e9f1 and run with ``python3 benches/flow/run.py --out`` a scratch
 folder, it gave a setup slack of -89.90 ps at the slow corner (``d2g[4]``
 into ``capture.data_new[5]``) and -91.70 ps at the fast corner, so the row
 ``flow_setup_slow`` fails. Hold slack and routing stayed clean.
+
+The fault is aimed at the short bench ``flow_cts``
+(``benches/flow/run.py --cts``) and its row ``flow_cts_setup_slow``, setup
+slack at the slow corner of at least 0 ps before routing: the flow through
+clock-tree synthesis at the config's four threads, then ``report.tcl`` on
+``4_cts.odb`` at the slow library corner with the platform's wire RC and
+parasitics estimated from placement. The synthesized netlist alone was
+tried first and is no check: with no placement the reset and the divided
+clock each drive more than 300 pins through one cell, and the slack came
+out at -2234.85 ps on the reset's recovery path.
+
+On the tree of this note's commit, ``signoff sim signoff/lane.toml flow_cts
+--corner tt`` gave 76.07 ps (``reset_2g`` into a recovery check, the
+clock-domain paths at 76.05 ps and above) in 2.3 minutes of wall time and
+176 s of CPU time, against 9.3 minutes and 1551 s for the whole flow under
+the fault in the CI run at 7f199a0. With the patch applied to a copy of
+the same tree, ``python3 benches/flow/run.py --cts`` gave -92.52 ps
+(``e2g[5]`` into ``capture.edge_new[7]``) in 153 s of wall time and 198 s
+of CPU time, so the row fails. The bench stops before routing: a fault
+that shows only in routed wires would need the whole flow.
 
 6. What was not run
 -------------------
