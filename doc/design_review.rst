@@ -435,8 +435,8 @@ below.
        from, and it still moves the model's dac_monotonic to 0), and the
        sampler fault at the sampler bench on the lane's eight seeds, so the
        faults take 4 minutes. Open: .ci/run took 35.6 minutes.
-     - The CI wall time, recorded with each landing (pending row
-       ci-time).
+     - The CI wall time, recorded with each landing (Cost of the
+       sign-off, section 1).
    * - F4
      - Released 0.15 UI early from a phase that may itself sit 0.1 UI
        from lock, one loop-polarity run reaches lock in about 29 bits and
@@ -1003,9 +1003,14 @@ section 8.3).
        the checked bits, the supply-step runs stop at their last window,
        the samplers are simulated four to a deck, and the logic's two
        faults rerun a short bench of two cases instead of the whole
-       logic bench.
-     - The wall and CPU time of the clean-clone ``.ci/run``, in the pending
-       row ``ci-time`` while they exceed the budget.
+       logic bench. Later, further simulations start only on idle cores
+       read from ``/proc/stat``, detailed routing takes the cores left idle
+       after global routing, and the flow's fault reruns the flow only
+       through clock-tree synthesis (Cost of the sign-off, section 4).
+     - The wall and CPU time of the clean-clone ``.ci/run``: 53.2 minutes
+       and 343 CPU minutes at 7f199a0, 41.3 minutes and 289 CPU minutes at
+       59ec3c2, within the 45 and 300 of the budget (Cost of the sign-off,
+       section 1).
    * - M7
      - Locked at tt on the model, a +3000 ppm step of the data's rate is
        taken up by the counter in 0.28 us with 13 errored words, but the
@@ -1042,9 +1047,11 @@ section 8.3).
        the noise and long-reach work inside it. The README states that CI
        needs eight cores. The ring devices' transient runs at tt in CI and
        the long-reach lane at ss, their other corners as make targets.
-     - The README's statement of the eight cores; the pending row
-       ``ci-time``. The noise benches and the long-reach lane are not built
-       yet.
+     - The README's statement of the eight cores; the clean-clone run of
+       59ec3c2, 41.3 minutes and 289 CPU minutes, which leaves 71 of the
+       360 CPU minutes to the noise and long-reach work (Cost of the
+       sign-off, section 1). The noise benches and the long-reach lane are
+       not built yet.
    * - N2
      - The loop model gives 0.018, 0.022 and 0.017 UI rms of tracked
        jitter at tt, ss and ff with a silent ring, bounded at 0.07 UI, so

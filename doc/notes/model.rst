@@ -784,7 +784,10 @@ setting) compared 127 bits with no error, and its bits reached their word's
 sampling edge 12.0 to 19.1 UI after they were sent, 1.9 UI inside the
 latest place; its last checked bit was again last in its word (latency_bits
 1). The ff corner, whose blocks are faster, and ss with doubled wires were
-not run.
+not run then. In the clean-clone sign-off run of 59ec3c2 the lane runs at
+tt, ss and ff and at ss on doubled wires each compared 127 bits with no
+error on the tail of 20 (schematic); their places in the word were not
+read.
 
 Every other transient was checked against the window that its
 measurement reads and kept. The stairs, sources and direct runs stop
