@@ -141,6 +141,17 @@ def admission(machine):
     return spice.Admission(read_stat=machine.read, cores=machine.cores, clock=lambda: machine.now)
 
 
+def sampling(busy):
+    """A machine with `busy` cores at work and a gate with one run active
+    whose first sample has begun."""
+    machine = Machine()
+    machine.busy = busy
+    gate = admission(machine)
+    gate.active = 1
+    gate.may_start()
+    return machine, gate
+
+
 def test_first_run_starts_on_a_full_machine():
     machine = Machine()
     gate = admission(machine)
@@ -161,22 +172,14 @@ def test_further_run_waits_for_an_idle_core():
 
 
 def test_half_an_idle_core_is_not_enough():
-    machine = Machine()
-    machine.busy = 7.5
-    gate = admission(machine)
-    gate.active = 1
-    gate.may_start()
+    machine, gate = sampling(7.5)
     machine.advance(4)
     assert not gate.may_start()
 
 
 def test_one_further_run_a_sample():
     # after a further run starts, the next one needs a sample that began after it
-    machine = Machine()
-    machine.busy = 4
-    gate = admission(machine)
-    gate.active = 1
-    gate.may_start()
+    machine, gate = sampling(4)
     machine.advance(4)
     gate.acquire(True)                       # the second run
     assert gate.active == 2
@@ -188,11 +191,7 @@ def test_one_further_run_a_sample():
 
 
 def test_a_stale_sample_is_begun_again():
-    machine = Machine()
-    machine.busy = 2
-    gate = admission(machine)
-    gate.active = 1
-    gate.may_start()
+    machine, gate = sampling(2)
     machine.advance(60)
     assert not gate.may_start()              # 60 s old: begun afresh, not averaged
     machine.advance(4)
