@@ -17,7 +17,7 @@ from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH.parents[1]))
-from benches.sim.spice import SpiceError, free_cores_between, idle_and_total, print_cpu  # noqa: E402
+from benches.sim.spice import SpiceError, free_cores_between, idle_and_total, print_cpu, read_stat  # noqa: E402
 
 CONFIG = BENCH / "config.mk"
 REPORT_SCRIPT = BENCH / "report.tcl"
@@ -218,10 +218,6 @@ def route_threads(first_stat, second_stat, cores, least, most=ROUTE_THREADS_MOST
     except SpiceError as error:
         raise FlowError(f"idle cores: {error}") from None
     return max(least, min(most, math.floor(free)))
-
-
-def read_stat():
-    return Path("/proc/stat").read_text()
 
 
 def build(folder, environment=os.environ, stat=read_stat, sleep=time.sleep, cores=None):

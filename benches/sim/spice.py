@@ -117,6 +117,11 @@ def runs_at_once(under_signoff, alone, environment=os.environ):
 # Free cores
 # --------------------------------------------------------------------------
 
+def read_stat():
+    """The text of /proc/stat."""
+    return Path("/proc/stat").read_text()
+
+
 def idle_and_total(text):
     """(idle, total) jiffies of the machine from the text of /proc/stat.
 
@@ -159,8 +164,8 @@ class Admission:
     SAMPLE_S = 3.0
     GROW_AT = 1.0
 
-    def __init__(self, read_stat=None, cores=None, clock=time.monotonic):
-        self.read_stat = read_stat or (lambda: Path("/proc/stat").read_text())
+    def __init__(self, read_stat=read_stat, cores=None, clock=time.monotonic):
+        self.read_stat = read_stat
         self.cores = cores or os.cpu_count() or 1
         self.clock = clock
         self.active = 0
