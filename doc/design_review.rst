@@ -1008,9 +1008,9 @@ section 8.3).
        after global routing, and the flow's fault reruns the flow only
        through clock-tree synthesis (Cost of the sign-off, section 4).
      - The wall and CPU time of the clean-clone ``.ci/run``: 53.2 minutes
-       and 343 CPU minutes at 7f199a0, 41.3 minutes and 289 CPU minutes at
-       59ec3c2, within the 45 and 300 of the budget (Cost of the sign-off,
-       section 1).
+       and 343 CPU minutes at 7f199a0, 41.3 and 289 at 59ec3c2, and 43.5
+       and 303 at 1a07b30 with the same benches, against a budget of 45
+       and 300 (Cost of the sign-off, section 1; pending row ``ci-time``).
    * - M7
      - Locked at tt on the model, a +3000 ppm step of the data's rate is
        taken up by the counter in 0.28 us with 13 errored words, but the
@@ -1047,11 +1047,12 @@ section 8.3).
        the noise and long-reach work inside it. The README states that CI
        needs eight cores. The ring devices' transient runs at tt in CI and
        the long-reach lane at ss, their other corners as make targets.
-     - The README's statement of the eight cores; the clean-clone run of
-       59ec3c2, 41.3 minutes and 289 CPU minutes, which leaves 71 of the
-       360 CPU minutes to the noise and long-reach work (Cost of the
-       sign-off, section 1). The noise benches and the long-reach lane are
-       not built yet.
+     - The README's statement of the eight cores; the clean-clone runs
+       of 59ec3c2 and 1a07b30, 289 and 303 CPU minutes for the same
+       benches, which leave about 60 of the 360 CPU minutes to the noise
+       and long-reach work (Cost of the sign-off, section 1); the pending
+       row ``ci-time``. The noise benches and the long-reach lane are not
+       built yet.
    * - N2
      - The loop model gives 0.018, 0.022 and 0.017 UI rms of tracked
        jitter at tt, ss and ff with a silent ring, bounded at 0.07 UI, so

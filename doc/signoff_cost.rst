@@ -38,14 +38,30 @@ cores with an empty HOME, timed as ``.ci/run``, CPU from ``/proc/stat``.
      - 41.3
      - 289
      - 0.5 / 34.7 / 6.1
+   * - 1a07b30
+     - SIGNOFF PASS, 50 of 50 items, 8 of 8 faults
+     - 43.5
+     - 303
+     - 0.5 / 36.6 / 6.4
 
-The budget is 45 minutes of wall time and 300 CPU minutes. The run of
-59ec3c2 met both, by 3.7 minutes and 11 CPU minutes. Its CPU figure is the
-busy time of ``/proc/stat`` over the whole of ``.ci/run`` (user, nice,
-system, iowait, irq, softirq and steal jiffies; nothing else ran), and the
-``cpu_s`` figures of its benches and faults add up to 288.2 minutes. Its
-spec group has one row more than 7f199a0's, ``flow_cts_setup_slow``
-(section 4).
+The budget is 45 minutes of wall time and 300 CPU minutes (pending row
+``ci-time``). The CPU figure is the busy time of ``/proc/stat`` over the
+whole of ``.ci/run`` (user, nice, system, iowait, irq, softirq and steal
+jiffies; nothing else ran). The ``cpu_s`` figures of the benches and faults
+add up to 288.2 minutes in the run of 59ec3c2 and 302.6 in that of
+1a07b30. Both runs have one row more than 7f199a0's,
+``flow_cts_setup_slow`` (section 4).
+
+The two last runs did the same work: between them only the reading of
+``/proc/stat`` moved into one function and the docs changed, and every
+bench made the same simulations. Yet every bench run but one took 1 to
+22 % more CPU time in the second (the DAC bench 89 to 91 CPU s against 74
+to 75, the lane at tt 1453 against 1403, the flow 1730 against 1648; the
+``flow_cts`` bench 2 % less), with steal and iowait negligible. The machine's own spread is therefore about
+5 % on the whole, and 289 and 303 CPU minutes are one figure within it.
+The run of 59ec3c2 met the budget and the run of 1a07b30 missed its CPU
+part by 3 minutes, so the budget is not held with margin and the pending
+row stays until a run clears 300 CPU minutes by more than that spread.
 
 2. Each bench
 -------------

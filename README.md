@@ -101,12 +101,13 @@ the project's sign-off command. Only a run whose last line is `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means every failing item is listed in
 `signoff/pending`.
 
-CI needs a machine of eight cores. A clean clone of 59ec3c2 run alone with
-an empty HOME took 41.3 minutes of wall time and 289 CPU minutes on eight
-cores for `.ci/run` and ended in SIGNOFF PASS, and the sign-off's rows and
-faults cannot be run in fewer CPU minutes today, so a two-core machine
-would take about two and a half hours, past the 120 minutes that CI allows
-(the cost of each bench is in the notes on the cost of the sign-off). Every bench prints its own CPU
+CI needs a machine of eight cores. A clean clone of 1a07b30 run alone with
+an empty HOME took 43.5 minutes of wall time and 303 CPU minutes on eight
+cores for `.ci/run` and ended in SIGNOFF PASS (59ec3c2, with the same
+benches, 41.3 minutes and 289 CPU minutes). The sign-off's rows and faults
+cannot be run in fewer CPU minutes today, so a two-core machine would take
+about two and a half hours, past the 120 minutes that CI allows (the cost
+of each bench is in the notes on the cost of the sign-off). Every bench prints its own CPU
 time as the figure `cpu_s`. The sign-off itself runs eight benches at once,
 so under it a bench starts its first simulation at once and each further
 one only while the machine has an idle core, read from `/proc/stat`.
